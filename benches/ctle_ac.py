@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""CTLE gain and peaking from its own input pins to the slicer inputs."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rxbench import kit, rl  # noqa: E402
+
+CELLS = ["rx_term", "ctle_stage1", "ctle_stage2", "rx_bias"]
+SLICERS = 8
+IREF = 20e-6
+
+# A current-fed node of an unbiased ASAP7 device can leave the first Newton step
+# singular, which kit treats as fatal, so every node gets 1 Gohm to ground.
+SHUNT = ".option rshunt=1e9\n"
+
+
+def loads(with_slicers):
+    if not with_slicers:
+        # eight slicer inputs, gate capacitance only
+        return "Cslicersp outp 0 10f\nCslicersn outn 0 10f\n"
+    lines = ["vclock clock 0 0", "vtrimp trp 0 0.2", "vtrimn trn 0 0.2"]
+    for index in range(SLICERS):
+        lines.append(f"Xslicer{index} outp outn clock trp trn q{index} qb{index} vdd 0 slicer")
+    return "\n".join(lines) + "\n"
+
+
+def deck(setup, with_slicers):
+    return f"""* CTLE gain
+{setup.includes(levels=["ctle"])}
+vsupply vdd 0 {{vdd}}
+{SHUNT}iref iref 0 {IREF}
+Xbias iref ib1 ib2 ibdac vdd 0 rx_bias
+* ring DAC input stand-in
+Ndac ibdac ibdac 0 0 nmos_slvt l=20n nfin=4
+
+* pads, termination and CTLE
+Cpadp inp 0 {{200f*cap_scale}}
+Cpadn inn 0 {{200f*cap_scale}}
+Xterm inp inn vdd 0 rx_term
+vshort short 0 0
+Xctle inp inn outp outn short ib1 ib2 vdd 0 ctle
+{loads(with_slicers)}
+* differential port, blocked at DC so the tap sets the common mode
+vportp sourcep 0 dc 0 ac 0.5
+vportn sourcen 0 dc 0 ac 0.5 180
+Rportp sourcep blockp 50
+Rportn sourcen blockn 50
+Cblockp blockp inp 1
+Cblockn blockn inn 1
+
+.control
+op
+let supply_ma = -i(vsupply)*1000
+let input_cm = (v(inp)+v(inn))/2
+let middle_cm = (v(xctle.midp)+v(xctle.midn))/2
+let output_cm = (v(outp)+v(outn))/2
+echo "operating supply_ma $&supply_ma input_cm $&input_cm middle_cm $&middle_cm output_cm $&output_cm"
+ac dec 50 10meg 40g
+let input = v(inp)-v(inn)
+let output = v(outp)-v(outn)
+let hre = real(output/input)
+let him = imag(output/input)
+{kit.wrdata_lines("ctle_ac.txt", ["hre", "him"])}
+.endc
+.end
+"""
+
+
+def bias_deck(setup):
+    return f"""* Ring DAC bias over its compliance range
+{setup.includes()}
+vsupply vdd 0 {{vdd}}
+{SHUNT}iref iref 0 {IREF}
+Xbias iref ib1 ib2 ibdac vdd 0 rx_bias
+vstage1 ib1 0 0.3
+vstage2 ib2 0 0.3
+vdac ibdac 0 0.3
+
+.control
+dc vdac 0.2 0.45 0.01
+let dac_ua = i(vdac)*1e6
+{kit.wrdata_lines("bias.txt", ["dac_ua"])}
+.endc
+.end
+"""
+
+
+def operating_point(log):
+    match = re.search(r"operating (.*)", log)
+    if not match:
+        raise kit.BenchError("operating point not printed")
+    fields = match.group(1).split()
+    try:
+        return {fields[i]: float(fields[i + 1]) for i in range(0, len(fields), 2)}
+    except (IndexError, ValueError) as exc:
+        raise kit.BenchError(f"garbled operating point '{match.group(1)}'") from exc
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wire-scale", type=float)
+    parser.add_argument("--capacitor-load", action="store_true", help="load with 10 fF a leg even when slicers exist")
+    args = parser.parse_args()
+
+    with_slicers = (kit.SPICE / "slicer.sp").exists() and not args.capacitor_load
+    cells = CELLS + (["slicer"] if with_slicers else [])
+    try:
+        setup = kit.Setup("ctle_ac", cells, corner_name=args.corner, wire_scale=args.wire_scale)
+        log = setup.run("ctle_ac", deck(setup, with_slicers))
+        point = operating_point(log)
+        wave = kit.read_wrdata(setup.workdir / "ctle_ac.txt", ["hre", "him"])
+        figures = rl.gain_figures(wave["time"], wave["hre"] + 1j * wave["him"])
+        setup.run("bias", bias_deck(setup))
+        dac = kit.read_wrdata(setup.workdir / "bias.txt", ["dac_ua"])["dac_ua"]
+    except (kit.BenchError, ValueError) as exc:
+        sys.exit(f"CTLE bench failed: {exc}")
+
+    print(f"# {args.corner}, loaded by {'eight slicers' if with_slicers else '10 fF a leg'}")
+    kit.figures(
+        dc_db=figures["dc_db"],
+        peak_db=figures["peak_db"],
+        peak_ghz=figures["peak_ghz"],
+        gain_8g_db=figures["nyquist_db"],
+        peaking_db=figures["peaking_db"],
+        front_power_mw=point["supply_ma"] * setup.vdd,
+        input_cm_v=point["input_cm"],
+        middle_cm_v=point["middle_cm"],
+        output_cm_v=point["output_cm"],
+        ibdac_min_ua=dac.min(),
+        ibdac_max_ua=dac.max(),
+    )
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,428 @@
+#!/usr/bin/env python3
+"""Transistor bench of the divider and the 1:2 demux behind eight slicers."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from rxbench import kit
+
+PERIOD = 250e-12
+UI = PERIOD / 8
+CLOCK_EDGE = 18e-12
+DATA_EDGE = 20e-12
+FIRST_EDGE = 100e-12
+BUFFER_DELAY = 20e-12
+RING_LOW = 0.27
+RELEASE = 475e-12
+STOP = 4.0e-9
+STEP = 1e-12
+COMMON_MODE = 0.5
+SOURCE_RESISTANCE = 160
+EDGE_INPUT = 0.5e-3
+TRIM = 0.2
+SEED = 2027
+SETTLE_BEFORE_EDGE = 5e-12
+
+# The word launched on a falling edge of clk2g holds the group whose ck0 sample
+# lies 2.5 to 3.5 ring periods earlier. Any other alignment shows as misses.
+LATENCY_MIN = 2.5 * PERIOD
+LATENCY_MAX = 3.5 * PERIOD
+
+INPUTS = {"5mv": 5e-3, "full": None}
+STARTS = {"state0": 0, "state1": 1}
+
+BENCH_CELLS = """\
+.subckt bench_logic_input in out vdd vss
+Nup out in vdd vdd pmos_slvt l=20n nfin=2
+Ndown out in vss vss nmos_slvt l=20n nfin=2
+Cw_out out vss {0.15f*wire_scale}
+Croute in vss {0.5f*wire_scale}
+.ends bench_logic_input
+
+.subckt bench_logic_clock in out vdd vss
+Nup out in vdd vdd pmos_slvt l=20n nfin=4
+Ndown out in vss vss nmos_slvt l=20n nfin=4
+Cw_out out vss {0.15f*wire_scale}
+Croute in vss {1f*wire_scale}
+.ends bench_logic_clock
+"""
+
+OUTPUTS = [f"d2g{i}" for i in range(8)] + [f"e2g{i}" for i in range(8)]
+CELL_NODES = ["captured", "pick", "early_d", "late_d", "early_q", "late_q"]
+
+
+def cell_clocks():
+    """Capture, select and split phase of each demux cell, read from the demux level."""
+    clocks = {}
+    for line in (kit.LEVELS / "demux.sp").read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower().startswith("xcell"):
+            if len(tokens) != 12 or tokens[-1].lower() != "demux_cell":
+                raise kit.BenchError(f"garbled demux cell instance: {line!r}")
+            k = int(tokens[0][5:])
+            clocks[k] = tuple(int(token[2:]) for token in tokens[2:5])
+    if sorted(clocks) != list(range(8)):
+        raise kit.BenchError(f"the demux level wires cells {sorted(clocks)}, not 0 to 7")
+    return clocks
+
+
+# stimulus
+
+def patterns(count):
+    generator = np.random.default_rng(SEED)
+    return generator.integers(0, 2, size=(8, count))
+
+
+def sample_time(k, n):
+    return FIRST_EDGE + k * UI + n * PERIOD
+
+
+def input_levels(k, bit, amplitude, vdd):
+    """inp and inn of slicer k for one bit. Edge slicers sit near zero."""
+    sign = 1.0 if bit else -1.0
+    if k % 2:
+        half = sign * EDGE_INPUT / 2
+        return COMMON_MODE + half, COMMON_MODE - half
+    if amplitude is None:
+        return (vdd, 0.0) if bit else (0.0, vdd)
+    half = sign * amplitude / 2
+    return COMMON_MODE + half, COMMON_MODE - half
+
+
+def pwl(points):
+    body = " ".join(f"{t * 1e12:.3f}p {v:.6g}" for t, v in points)
+    return f"PWL({body})"
+
+
+def input_sources(k, bits, amplitude, vdd):
+    # Every input starts at the common mode. Full-swing levels in the operating
+    # point failed to converge at ss 0 C and at ff.
+    plus, minus = [], []
+    for n, bit in enumerate(bits):
+        high, low = input_levels(k, bit, amplitude, vdd)
+        start = sample_time(k, n) - PERIOD / 2
+        if n == 0:
+            plus += [(0.0, COMMON_MODE), (DATA_EDGE, high)]
+            minus += [(0.0, COMMON_MODE), (DATA_EDGE, low)]
+        else:
+            plus += [(start - DATA_EDGE / 2, plus[-1][1]), (start + DATA_EDGE / 2, high)]
+            minus += [(start - DATA_EDGE / 2, minus[-1][1]), (start + DATA_EDGE / 2, low)]
+    return pwl(plus), pwl(minus)
+
+
+def expected_input(k, bits, time):
+    """Bit applied to slicer k at a sampling instant."""
+    n = int(round((time - sample_time(k, 0)) / PERIOD))
+    if n < 0 or n >= len(bits):
+        raise kit.BenchError(f"slicer {k} sampled at {time * 1e12:.1f} ps, outside its pattern")
+    return int(bits[n])
+
+
+# deck
+
+def vectors():
+    names = [f"ck{k}" for k in range(8)] + [f"q{k}" for k in range(8)] + OUTPUTS
+    names += ["clk2g", "xdemux.sel", "rst_n"]
+    names += [f"xdemux.xcell{k}.{node}" for k in range(8) for node in CELL_NODES]
+    return names
+
+
+def deck(setup, amplitude, release, bits, waves):
+    vdd = setup.vdd
+    lines = [f"* demux bench, {setup.corner}", setup.includes(levels=["demux"]), BENCH_CELLS]
+
+    lines += ["* supplies", f"Vddd vddd 0 {vdd}", f"Vdds vdds 0 {vdd}", f"Vddc vddc 0 {vdd}"]
+
+    # Ring node k is shared by the buffers of ck k and ck k+4, as in the ring level.
+    # Nodes 4 to 7 start high, so every pair is complementary from time zero on.
+    lines.append("* ring nodes and phase buffers")
+    for k in range(8):
+        delay = FIRST_EDGE - BUFFER_DELAY + (k % 4) * UI - CLOCK_EDGE / 2
+        width = PERIOD / 2 - CLOCK_EDGE
+        first, second = (RING_LOW, vdd) if k < 4 else (vdd, RING_LOW)
+        lines += [
+            f"Vring{k} ring_raw{k} 0 PULSE({first} {second} {delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:g}p "
+            f"{CLOCK_EDGE * 1e12:g}p {width * 1e12:.3f}p {PERIOD * 1e12:g}p)",
+            f"Rring{k} ring_raw{k} ring{k} 50",
+        ]
+    for k in range(8):
+        lines += [
+            f"Xbuffer{k} ring{k} ring{(k + 4) % 8} ck{k} vddc 0 phase_buffer",
+            f"Croute{k} ck{k} 0 {{1f*wire_scale}}",
+        ]
+
+    lines += [
+        "* reset",
+        f"Vrst rst_raw 0 PWL(0 0 {release * 1e12:.3f}p 0 {(release + DATA_EDGE) * 1e12:.3f}p {vdd})",
+        "Rrst rst_raw rst_n 200",
+    ]
+
+    lines += ["* slicers", f"Vtrim trim_raw 0 {TRIM}", "Rtrim trim_raw trim 1k"]
+    for k in range(8):
+        plus, minus = input_sources(k, bits[k], amplitude, vdd)
+        lines += [
+            f"Vinp{k} inp_raw{k} 0 {plus}",
+            f"Vinn{k} inn_raw{k} 0 {minus}",
+            f"Rinp{k} inp_raw{k} inp{k} {SOURCE_RESISTANCE}",
+            f"Rinn{k} inn_raw{k} inn{k} {SOURCE_RESISTANCE}",
+            f"Xslicer{k} inp{k} inn{k} ck{k} trim trim q{k} qb{k} vdds 0 slicer",
+        ]
+
+    qs = " ".join(f"q{k}" for k in range(8))
+    cks = " ".join(f"ck{k}" for k in range(8))
+    lines += ["* demux", f"Xdemux {qs} {cks} rst_n {' '.join(OUTPUTS)} clk2g vddd 0 demux"]
+
+    lines.append("* logic inputs")
+    lines += [f"Xload_{name} {name} load_{name} vddc 0 bench_logic_input" for name in OUTPUTS]
+    lines.append("Xload_clk2g clk2g load_clk2g vddc 0 bench_logic_clock")
+
+    saved = [f"v({name})" for name in vectors()] + ["i(vddd)"]
+    lines += [
+        ".control",
+        "save " + " ".join(saved),
+        f"tran {STEP * 1e12:g}p {STOP * 1e9:g}n 0 {STEP * 1e12:g}p",
+        kit.wrdata_lines(waves, saved).rstrip(),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# measurement
+
+def crossings(time, values, threshold, direction):
+    """Times where values cross threshold in one direction (rise, fall) or both."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError("crossings need equal one-dimensional time and value arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("crossings need finite values")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time must never decrease")
+    before, after = values[:-1], values[1:]
+    rising = (before < threshold) & (after >= threshold)
+    falling = (before >= threshold) & (after < threshold)
+    mask = {"rise": rising, "fall": falling, "both": rising | falling}.get(direction)
+    if mask is None:
+        raise ValueError(f"direction must be rise, fall or both, not {direction!r}")
+    index = np.flatnonzero(mask)
+    fraction = (threshold - before[index]) / (after[index] - before[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def margins(edges, transitions):
+    """Setup and hold of every clock edge against the data transitions around it."""
+    edges = np.asarray(edges, dtype=float)
+    transitions = np.sort(np.asarray(transitions, dtype=float))
+    setup = np.full(edges.size, np.inf)
+    hold = np.full(edges.size, np.inf)
+    index = np.searchsorted(transitions, edges)
+    before = index > 0
+    setup[before] = edges[before] - transitions[index[before] - 1]
+    after = index < transitions.size
+    hold[after] = transitions[index[after]] - edges[after]
+    return setup, hold
+
+
+def level(time, values, instant, vdd):
+    """Logic level at an instant, or None when the node is between the rails."""
+    value = float(np.interp(instant, time, values))
+    if value > 0.7 * vdd:
+        return 1
+    if value < 0.3 * vdd:
+        return 0
+    return None
+
+
+def frame_start(launch, ck0_edges):
+    """The ck0 sample that opens the word launched at a falling edge of clk2g."""
+    inside = ck0_edges[(ck0_edges >= launch - LATENCY_MAX) & (ck0_edges < launch - LATENCY_MIN)]
+    if inside.size != 1:
+        return None
+    return float(inside[0])
+
+
+def line_slicer(name):
+    """Slicer k and its sample offset from the frame start for one output line."""
+    index = int(name[3:])
+    k = 2 * (index % 4) + (name[0] == "e")
+    return k, k * UI + (index // 4) * PERIOD
+
+
+class Case:
+    """Waveforms of one run and everything checked on them."""
+
+    def __init__(self, name, data, vdd, release, bits):
+        self.name = name
+        self.data = data
+        self.vdd = vdd
+        self.release = release
+        self.bits = bits
+        self.time = data["time"]
+        self.half = vdd / 2
+        self.edges = {k: crossings(self.time, data[f"ck{k}"], self.half, "rise") for k in range(8)}
+        self.clk_rise = crossings(self.time, data["clk2g"], self.half, "rise")
+        self.clk_fall = crossings(self.time, data["clk2g"], self.half, "fall")
+        if any(e.size < 4 for e in self.edges.values()):
+            raise kit.BenchError(f"{name}: the ring phases did not toggle")
+        if self.clk_rise.size < 2 or self.clk_fall.size < 2:
+            raise kit.BenchError(f"{name}: clk2g did not toggle after reset")
+        after = self.edges[0][self.edges[0] > release]
+        self.first_frame = float(after[0])
+        self.start_edge = int(round((self.first_frame - FIRST_EDGE) / PERIOD))
+        self.misses = []
+        self.slicer_errors = 0
+        self.bits_checked = 0
+        self.worst = {}
+
+    def transitions(self, node):
+        return crossings(self.time, self.data[node], self.half, "both")
+
+    def decision(self, k, edge):
+        following = self.edges[k][self.edges[k] > edge + PERIOD / 2]
+        if following.size == 0:
+            return None, False
+        return level(self.time, self.data[f"q{k}"], following[0] - SETTLE_BEFORE_EDGE, self.vdd), True
+
+    def check_bits(self):
+        for launch in self.clk_fall:
+            start = frame_start(launch, self.edges[0])
+            if start is None or start < self.first_frame - 1e-12:
+                continue
+            capture = self.clk_rise[self.clk_rise > launch]
+            if capture.size == 0 or capture[0] > self.time[-1] - 20e-12:
+                continue
+            words = []
+            for name in OUTPUTS:
+                k, offset = line_slicer(name)
+                nearest = self.edges[k][np.argmin(np.abs(self.edges[k] - (start + offset)))]
+                if abs(nearest - (start + offset)) > UI / 2:
+                    raise kit.BenchError(f"{self.name}: no ck{k} edge near {(start + offset) * 1e12:.0f} ps")
+                wanted, complete = self.decision(k, nearest)
+                if not complete:
+                    break
+                got = level(self.time, self.data[name], capture[0], self.vdd)
+                words.append((name, k, nearest, wanted, got))
+            else:
+                for name, k, nearest, wanted, got in words:
+                    self.bits_checked += 1
+                    if wanted is None or got != wanted:
+                        self.misses.append(f"{name}@{capture[0] * 1e12:.0f}ps wanted {wanted} got {got}")
+                    if k % 2 == 0 and wanted is not None:
+                        if wanted != expected_input(k, self.bits[k], nearest):
+                            self.slicer_errors += 1
+
+    def stage(self, label, pairs):
+        setups, holds = [], []
+        for clock_edges, node in pairs:
+            edges = clock_edges[clock_edges > self.first_frame]
+            setup, hold = margins(edges, self.transitions(node))
+            setups.append(setup)
+            holds.append(hold)
+        setup = np.concatenate(setups)
+        hold = np.concatenate(holds)
+        self.worst[label] = (float(np.min(setup)), float(np.min(hold)))
+
+    def check_timing(self):
+        cells = range(8)
+        clocks = cell_clocks()
+        self.stage("capture", [(self.edges[clocks[k][0]], f"q{k}") for k in cells])
+        self.stage("select", [(self.edges[clocks[k][1]], "xdemux.sel") for k in cells])
+        self.stage("split", [(self.edges[clocks[k][2]], f"xdemux.xcell{k}.{line}_d")
+                             for k in cells for line in ("early", "late")])
+        self.stage("retime", [(self.clk_fall, f"xdemux.xcell{k}.{line}_q")
+                              for k in cells for line in ("early", "late")])
+        self.stage("clk2g", [(self.clk_rise, name) for name in OUTPUTS])
+
+        delays = []
+        for name in OUTPUTS:
+            for change in self.transitions(name):
+                launches = self.clk_fall[self.clk_fall < change]
+                if launches.size and change > self.first_frame:
+                    delays.append(change - launches[-1])
+        if not delays:
+            raise kit.BenchError(f"{self.name}: no d2g or e2g line changed after reset")
+        self.launch = (min(delays), max(delays))
+
+        window = self.time >= self.first_frame
+        current = -self.data["i(vddd)"][window]
+        self.power = float(np.trapezoid(current, self.time[window]) / np.ptp(self.time[window]) * self.vdd)
+
+    def report(self, state):
+        problems = list(self.misses)
+        if self.start_edge % 2 != state:
+            problems.insert(0, f"divider started on ck0 edge {self.start_edge}, wanted parity {state}")
+        if self.bits_checked < 64:
+            problems.insert(0, f"only {self.bits_checked} bits checked")
+        margin_text = " ".join(f"{label} {s * 1e12:.1f}/{h * 1e12:.1f}ps" for label, (s, h) in self.worst.items())
+        detail = (f"bits {self.bits_checked} slicer_errors {self.slicer_errors} setup/hold {margin_text} "
+                  f"launch {self.launch[0] * 1e12:.1f}-{self.launch[1] * 1e12:.1f}ps power {self.power * 1e3:.3f}mW")
+        if problems:
+            shown = "; ".join(problems[:6]) + (f"; {len(problems) - 6} more" if len(problems) > 6 else "")
+            print(f"case {self.name} miss {shown} | {detail}")
+        else:
+            print(f"case {self.name} ok {detail}")
+        return len(problems)
+
+
+def run_case(setup, inputs, start, bits):
+    name = f"{setup.corner}_{inputs}_{start}"
+    release = RELEASE + STARTS[start] * PERIOD
+    amplitude = INPUTS[inputs]
+    setup.run(name, deck(setup, amplitude, release, bits, f"{name}.txt"))
+    saved = [f"v({node})" for node in vectors()] + ["i(vddd)"]
+    raw = kit.read_wrdata(setup.workdir / f"{name}.txt", saved)
+    data = {"time": raw["time"], "i(vddd)": raw["i(vddd)"]}
+    data.update({node: raw[f"v({node})"] for node in vectors()})
+    case = Case(name, data, setup.vdd, release, bits)
+    case.check_bits()
+    case.check_timing()
+    return case
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner when run outside signoff (tt by default)")
+    parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's own")
+    parser.add_argument("--wire-scale", type=float)
+    parser.add_argument("--inputs", choices=sorted(INPUTS), action="append", help="input case, all by default")
+    parser.add_argument("--start", choices=sorted(STARTS), action="append", help="divider start, both by default")
+    args = parser.parse_args()
+
+    setup = kit.Setup("demux", ["phase_buffer", "slicer", "div2", "demux_cell"], corner_name=args.corner,
+                      temp=args.temp, wire_scale=args.wire_scale)
+    bits = patterns(int(STOP / PERIOD) + 2)
+    cases = []
+    misses = 0
+    for inputs in args.inputs or list(INPUTS):
+        for start in args.start or list(STARTS):
+            case = run_case(setup, inputs, start, bits)
+            misses += case.report(STARTS[start])
+            cases.append(case)
+
+    worst = {label: (min(c.worst[label][0] for c in cases), min(c.worst[label][1] for c in cases))
+             for label in cases[0].worst}
+    values = {"demux_misses": misses, "bits_checked": sum(c.bits_checked for c in cases),
+              "slicer_errors": sum(c.slicer_errors for c in cases)}
+    for label, (setup_margin, hold_margin) in worst.items():
+        values[f"{label}_setup_ps"] = setup_margin * 1e12
+        values[f"{label}_hold_ps"] = hold_margin * 1e12
+    values["launch_min_ps"] = min(c.launch[0] for c in cases) * 1e12
+    values["launch_max_ps"] = max(c.launch[1] for c in cases) * 1e12
+    values["power_mw"] = max(c.power for c in cases) * 1e3
+    values["cpu_s"] = setup.cpu_s
+    kit.figures(**values)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (kit.BenchError, ValueError) as exc:
+        print(f"demux: {exc}")
+        sys.exit(1)

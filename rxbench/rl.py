@@ -1,0 +1,78 @@
+"""Return loss and CTLE gain figures from AC sweeps."""
+
+import numpy as np
+
+
+def _sweep(frequency, values):
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values)
+    if frequency.ndim != 1 or frequency.size < 2:
+        raise ValueError("a sweep needs at least two frequencies")
+    if values.shape != frequency.shape:
+        raise ValueError(f"{values.size} values for {frequency.size} frequencies")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
+        raise ValueError("sweep holds non-numbers")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequencies must be positive and rising")
+    return frequency, values
+
+
+def differential_impedance(port_voltage, source_voltage=1.0, reference=100.0):
+    """Impedance behind a port whose source has the reference impedance."""
+    port_voltage = np.asarray(port_voltage, dtype=complex)
+    if port_voltage.size == 0 or not np.all(np.isfinite(port_voltage)):
+        raise ValueError("no port voltage")
+    return reference * port_voltage / (source_voltage - port_voltage)
+
+
+def return_loss_db(impedance, reference=100.0):
+    """-20 log10 |gamma|, infinite for an exact match."""
+    impedance = np.asarray(impedance, dtype=complex)
+    if impedance.size == 0 or not np.all(np.isfinite(impedance)):
+        raise ValueError("no impedance")
+    gamma = np.abs((impedance - reference) / (impedance + reference))
+    with np.errstate(divide="ignore"):
+        return -20.0 * np.log10(gamma)
+
+
+def value_at(frequency, values, target):
+    """Linear interpolation in log frequency, only inside the sweep."""
+    frequency, values = _sweep(frequency, values)
+    if not frequency[0] <= target <= frequency[-1]:
+        raise ValueError(f"{target:g} Hz lies outside the sweep")
+    return np.interp(np.log(target), np.log(frequency), values)
+
+
+def worst_over_band(frequency, return_loss, low, high):
+    """Least return loss from low to high, band edges interpolated.
+
+    Returns the figure in dB and the frequency where it falls.
+    """
+    frequency, return_loss = _sweep(frequency, np.asarray(return_loss, dtype=float))
+    if not low < high:
+        raise ValueError("empty band")
+    # an exact match counts as 1000 dB so that the edges can be interpolated
+    finite = np.where(np.isinf(return_loss), 1e3, return_loss)
+    inside = (frequency > low) & (frequency < high)
+    candidates = [(value_at(frequency, finite, low), low), (value_at(frequency, finite, high), high)]
+    candidates += list(zip(finite[inside], frequency[inside]))
+    return min(candidates, key=lambda item: item[0])
+
+
+def gain_figures(frequency, transfer, nyquist=8e9):
+    """DC gain, peak and Nyquist gain of a transfer function, in dB and GHz."""
+    frequency, transfer = _sweep(frequency, np.asarray(transfer, dtype=complex))
+    magnitude = np.abs(transfer)
+    if np.any(magnitude == 0):
+        raise ValueError("transfer function has a zero point")
+    gain_db = 20.0 * np.log10(magnitude)
+    peak = int(np.argmax(gain_db))
+    dc_db = gain_db[0]
+    nyquist_db = value_at(frequency, gain_db, nyquist)
+    return {
+        "dc_db": dc_db,
+        "peak_db": gain_db[peak],
+        "peak_ghz": frequency[peak] / 1e9,
+        "nyquist_db": nyquist_db,
+        "peaking_db": nyquist_db - dc_db,
+    }

@@ -1,0 +1,127 @@
+"""Offset trim arithmetic: code mapping, flip points and step figures."""
+
+import numpy as np
+
+CODES = 128
+
+
+class TrimError(ValueError):
+    pass
+
+
+def code_fields(code):
+    """Sign, magnitude, coarse and fine tap of a 7-bit offset-binary code."""
+    if not 0 <= code < CODES or int(code) != code:
+        raise TrimError(f"code {code} is outside 0..127")
+    sign = code >> 6
+    magnitude = (code & 63) ^ (0 if sign else 63)
+    return sign, magnitude, magnitude >> 3, magnitude & 7
+
+
+def trim_steps(code):
+    """Nominal trim voltage of a code in ladder steps, (code - 63.5)."""
+    sign, magnitude, _, _ = code_fields(code)
+    return (magnitude + 0.5) * (1 if sign else -1)
+
+
+def flip_threshold(levels, decisions, max_zone=None):
+    """Input level where the decisions of a rising staircase turn from 0 to 1.
+
+    The staircase must rise, start with 0 and end with 1. Near the threshold the
+    slicer can dither for a few levels, since each decision leaves a little
+    charge behind, so we take the middle of the span from the first 1 to the
+    last 0. A dither zone wider than max_zone (in input volts) is an error.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or len(levels) < 2:
+        raise TrimError("levels and decisions must be two equal 1-D sequences")
+    if not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
+        raise TrimError("levels must be finite and rising")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise TrimError("decisions must be 0 or 1")
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise TrimError("the staircase does not bracket the threshold")
+    first_one = int(np.flatnonzero(decisions == 1)[0])
+    last_zero = int(np.flatnonzero(decisions == 0)[-1])
+    low = 0.5 * (levels[first_one - 1] + levels[first_one])
+    high = 0.5 * (levels[last_zero] + levels[last_zero + 1])
+    if high < low:
+        low, high = high, low
+    if max_zone is not None and high - low > max_zone:
+        raise TrimError(f"the decisions dither over {(high - low) * 1e3:.3g} mV")
+    return 0.5 * (low + high)
+
+
+def _check(thresholds):
+    values = np.asarray(thresholds, dtype=float)
+    if values.shape != (CODES,):
+        raise TrimError(f"expected {CODES} thresholds, got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise TrimError("thresholds hold non-numbers")
+    return values
+
+
+def steps(thresholds):
+    """Threshold moved by each count, positive when a higher code lowers it.
+
+    A positive trim voltage makes a 1 more likely, so the threshold falls as the
+    code rises and every step of a monotonic trim is positive.
+    """
+    values = _check(thresholds)
+    return values[:-1] - values[1:]
+
+
+def trim_range(thresholds):
+    """Smaller side of the range, from the untrimmed threshold to either end.
+
+    The untrimmed threshold lies between codes 63 and 64, half a step either side.
+    """
+    values = _check(thresholds)
+    centre = 0.5 * (values[63] + values[64])
+    return min(values[0] - centre, centre - values[-1])
+
+
+def summary(thresholds):
+    step = steps(thresholds)
+    return {
+        "range": trim_range(thresholds),
+        "step_min": float(step.min()),
+        "step_max": float(step.max()),
+        "step_min_code": int(step.argmin()),
+        "step_max_code": int(step.argmax()),
+    }
+
+
+def group_ends():
+    """Codes at both ends of every coarse group, on both signs."""
+    codes = set()
+    for code in range(CODES):
+        _, _, _, fine = code_fields(code)
+        if fine in (0, 7):
+            codes.add(code)
+    return sorted(codes)
+
+
+def fill_groups(measured, trim_voltage):
+    """Thresholds at every code from those measured at the coarse-group ends.
+
+    Inside a coarse group only the fine tap moves, so the threshold is taken as
+    linear in the measured trim voltage between the group's two ends.
+    """
+    trim_voltage = np.asarray(trim_voltage, dtype=float)
+    if trim_voltage.shape != (CODES,) or not np.all(np.isfinite(trim_voltage)):
+        raise TrimError(f"expected {CODES} finite trim voltages")
+    missing = [code for code in group_ends() if code not in measured]
+    if missing:
+        raise TrimError(f"no threshold measured at codes {missing[:4]}")
+    out = np.empty(CODES)
+    for start in range(0, CODES, 8):
+        low, high = start, start + 7
+        span = trim_voltage[high] - trim_voltage[low]
+        if span == 0:
+            raise TrimError(f"codes {low} and {high} give the same trim voltage")
+        for code in range(low, high + 1):
+            weight = (trim_voltage[code] - trim_voltage[low]) / span
+            out[code] = measured[low] + weight * (measured[high] - measured[low])
+    return out

@@ -1,0 +1,25 @@
+* Second CTLE stage, drives the eight slicers
+
+.subckt ctle_stage2 inp inn outp outn ib vdd vss
+* input pair
+N1p outn inp sp vss nmos_slvt l=20n nfin=200  $ 200 fins: 15 mS at 1.2 mA, 10 fF load on the first stage
+N1n outp inn sn vss nmos_slvt l=20n nfin=200  $ matches N1p
+
+* loads
+Rloadp vdd outp {160*res_scale}  $ output near 0.5 V for the NMOS StrongARM inputs
+Rloadn vdd outn {160*res_scale}  $ matches Rloadp
+
+* degeneration
+Rdegen sp sn {210*res_scale}  $ about -0.6 dB at DC
+Cdegen sp sn {360f*cap_scale}  $ zero near 2 GHz, 6 dB of the peaking at 8 GHz
+
+* split tails
+Ntailp sp ib vss vss nmos_slvt l=20n nfin=300  $ 1.2 mA at 4 uA a fin, 0.23 V across it
+Ntailn sn ib vss vss nmos_slvt l=20n nfin=300  $ matches Ntailp
+Nbias ib ib vss vss nmos_slvt l=20n nfin=10  $ 40 uA in, 1:30 to each tail
+
+Cwire_outp outp vss {0.15f*wire_scale}
+Cwire_outn outn vss {0.15f*wire_scale}
+Cwire_sp sp vss {0.15f*wire_scale}
+Cwire_sn sn vss {0.15f*wire_scale}
+.ends ctle_stage2

@@ -1,0 +1,32 @@
+* Phase buffer, ring swing to full-swing clock
+.subckt phase_buffer inp inn out vdd vss
+
+* input inverters, threshold raised toward the ring's mid swing
+Nin_up_p front_n inp vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: threshold near the ring's mid swing
+Nin_down_p front_n inp vss vss nmos_rvt l=20n nfin=1 $ 1 fin rvt: loses to the pull-up at the ring's low level near 0.4 V
+Nin_up_n front_p inn vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: matches Nin_up_p
+Nin_down_n front_p inn vss vss nmos_rvt l=20n nfin=1 $ 1 fin rvt: matches Nin_down_p
+
+* cross-coupled restore, keeps the duty cycle symmetric
+Nlatch_up_p front_p front_n vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: weaker than the input inverters
+Nlatch_down_p front_p front_n vss vss nmos_slvt l=20n nfin=1 $ 1 fin: weaker than the input inverters
+Nlatch_up_n front_n front_p vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: matches Nlatch_up_p
+Nlatch_down_n front_n front_p vss vss nmos_slvt l=20n nfin=1 $ 1 fin: matches Nlatch_down_p
+
+* predriver and dummy
+Npre_up drive front_p vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: fanout of three into the driver
+Npre_down drive front_p vss vss nmos_slvt l=20n nfin=2 $ 2 fins: fanout of three into the driver
+Ndummy_up dummy front_n vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: loads front_n like front_p
+Ndummy_down dummy front_n vss vss nmos_slvt l=20n nfin=2 $ 2 fins: loads front_n like front_p
+
+* output driver
+Nout_up out drive vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: 15 ps edges into 5 fF
+Nout_down out drive vss vss nmos_slvt l=20n nfin=4 $ 4 fins: 15 ps edges into 5 fF
+
+* wire loads
+Cw_front_p front_p vss {0.15f*wire_scale}
+Cw_front_n front_n vss {0.15f*wire_scale}
+Cw_drive drive vss {0.15f*wire_scale}
+Cw_dummy dummy vss {0.15f*wire_scale}
+Cw_out out vss {0.15f*wire_scale}
+.ends phase_buffer

@@ -1,0 +1,55 @@
+* StrongARM slicer with PMOS offset trim pair and NAND SR latch
+.subckt slicer inp inn clk trp trn q qb vdd vss
+
+* input pair and tail
+Ntail tail clk vss vss nmos_slvt l=20n nfin=6 $ 6 fins: 5 mV resolves in 60 ps at ss
+Ninp drain_p inp tail vss nmos_slvt l=20n nfin=8 $ 8 fins: 7.5 mV pair sigma of the 12 mV budget
+Ninn drain_n inn tail vss nmos_slvt l=20n nfin=8 $ 8 fins: matches Ninp
+
+* regenerative latch
+Nlatch_n out_n out_p drain_p vss nmos_slvt l=20n nfin=4 $ 4 fins: mismatch divided by the pair's gain
+Nlatch_p out_p out_n drain_n vss nmos_slvt l=20n nfin=4 $ 4 fins: matches Nlatch_n
+Nload_n out_n out_p vdd vdd pmos_slvt l=20n nfin=3 $ 3 fins: pulls the losing side up fast
+Nload_p out_p out_n vdd vdd pmos_slvt l=20n nfin=3 $ 3 fins: matches Nload_n
+
+* precharge while clk is low
+Npre_out_n out_n clk vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: reset within a half period at ss
+Npre_out_p out_p clk vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: matches Npre_out_n
+Npre_drain_p drain_p clk vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: small node, light clock load
+Npre_drain_n drain_n clk vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: matches Npre_drain_p
+
+* offset trim pair
+* Each side mixes slvt and lvt fins because their trim gains move in opposite
+* directions with the gate common mode, which jumps 7.5 steps at every coarse
+* carry. Either flavour alone makes the carry step too large at ff or too small at tt.
+Ntrim_tail trim_tail vss vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: limits the trim current once decided
+Ntrim_p drain_p trp trim_tail vdd pmos_slvt l=20n nfin=2 $ 2 fins: trim range of 60 mV at tt with the lvt half
+Ntrim_p_lvt drain_p trp trim_tail vdd pmos_lvt l=20n nfin=2 $ 2 fins: cancels the common-mode slope of the slvt half
+Ntrim_n drain_n trn trim_tail vdd pmos_slvt l=20n nfin=2 $ 2 fins: matches Ntrim_p
+Ntrim_n_lvt drain_n trn trim_tail vdd pmos_lvt l=20n nfin=2 $ 2 fins: matches Ntrim_p_lvt
+
+* NAND SR latch
+* Each latch output drives the bottom device of its NAND stack, so its load does
+* not depend on the held state. With the input on top the held state showed up
+* as 11 mV of hysteresis.
+Nset_up q out_n vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: one demux input load
+Nset_hold q qb vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: holds q
+Nset_hold_down q qb set_mid vss nmos_slvt l=20n nfin=2 $ 2 fins: stack of two
+Nset_down set_mid out_n vss vss nmos_slvt l=20n nfin=2 $ 2 fins: stack of two
+Nreset_up qb out_p vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: one demux input load
+Nreset_hold qb q vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: holds qb
+Nreset_hold_down qb q reset_mid vss nmos_slvt l=20n nfin=2 $ 2 fins: stack of two
+Nreset_down reset_mid out_p vss vss nmos_slvt l=20n nfin=2 $ 2 fins: stack of two
+
+* wire loads
+Cw_tail tail vss {0.15f*wire_scale}
+Cw_drain_p drain_p vss {0.15f*wire_scale}
+Cw_drain_n drain_n vss {0.15f*wire_scale}
+Cw_out_p out_p vss {0.15f*wire_scale}
+Cw_out_n out_n vss {0.15f*wire_scale}
+Cw_trim_tail trim_tail vss {0.15f*wire_scale}
+Cw_set_mid set_mid vss {0.15f*wire_scale}
+Cw_reset_mid reset_mid vss {0.15f*wire_scale}
+Cw_q q vss {0.15f*wire_scale}
+Cw_qb qb vss {0.15f*wire_scale}
+.ends slicer

@@ -1,0 +1,48 @@
+* Offset trim ladder shared by the eight slicers
+.subckt trim_ladder c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 vdd vss
+
+* top, sets the string current near 50 uA
+Rtop vdd c7 {7500*res_scale}
+
+* coarse taps, eight steps apart
+Rc76 c7 c6 {720*res_scale}
+Rc65 c6 c5 {720*res_scale}
+Rc54 c5 c4 {720*res_scale}
+Rc43 c4 c3 {720*res_scale}
+Rc32 c3 c2 {720*res_scale}
+Rc21 c2 c1 {720*res_scale}
+Rc10 c1 c0 {720*res_scale}
+
+* half step between c0 and f0
+Rhalf c0 f0 {45*res_scale}
+
+* fine taps, one step of 90 ohm each
+Rf01 f0 f1 {90*res_scale}
+Rf12 f1 f2 {90*res_scale}
+Rf23 f2 f3 {90*res_scale}
+Rf34 f3 f4 {90*res_scale}
+Rf45 f4 f5 {90*res_scale}
+Rf56 f5 f6 {90*res_scale}
+Rf67 f6 f7 {90*res_scale}
+
+* bottom, keeps f7 near 40 mV
+Rbottom f7 vss {800*res_scale}
+
+* wire loads
+Cw_c0 c0 vss {0.15f*wire_scale}
+Cw_c1 c1 vss {0.15f*wire_scale}
+Cw_c2 c2 vss {0.15f*wire_scale}
+Cw_c3 c3 vss {0.15f*wire_scale}
+Cw_c4 c4 vss {0.15f*wire_scale}
+Cw_c5 c5 vss {0.15f*wire_scale}
+Cw_c6 c6 vss {0.15f*wire_scale}
+Cw_c7 c7 vss {0.15f*wire_scale}
+Cw_f0 f0 vss {0.15f*wire_scale}
+Cw_f1 f1 vss {0.15f*wire_scale}
+Cw_f2 f2 vss {0.15f*wire_scale}
+Cw_f3 f3 vss {0.15f*wire_scale}
+Cw_f4 f4 vss {0.15f*wire_scale}
+Cw_f5 f5 vss {0.15f*wire_scale}
+Cw_f6 f6 vss {0.15f*wire_scale}
+Cw_f7 f7 vss {0.15f*wire_scale}
+.ends trim_ladder

@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from rxbench import rl
+
+FREQUENCY = np.geomspace(10e6, 20e9, 301)
+
+
+def shunt_rc(resistance, capacitance, frequency=FREQUENCY):
+    admittance = 1 / resistance + 2j * np.pi * frequency * capacitance
+    return 1 / admittance
+
+
+# impedance to return loss
+
+def test_matched_load_has_no_reflection():
+    assert rl.return_loss_db(np.array([100.0]))[0] > 200
+
+
+@pytest.mark.parametrize("impedance", [50.0, 200.0])
+def test_factor_of_two_gives_one_third(impedance):
+    assert rl.return_loss_db(np.array([impedance]))[0] == pytest.approx(9.542, abs=0.002)
+
+
+def test_reference_is_honoured():
+    assert rl.return_loss_db(np.array([50.0]), reference=50.0)[0] > 200
+    assert rl.return_loss_db(np.array([100.0]), reference=50.0)[0] == pytest.approx(9.542, abs=0.002)
+
+
+def test_port_voltage_gives_impedance():
+    # 100 ohm source, 1 V open circuit: 50 ohm leaves a third of a volt
+    assert rl.differential_impedance(np.array([1 / 3]))[0] == pytest.approx(50.0)
+    assert rl.differential_impedance(np.array([2 / 3]))[0] == pytest.approx(200.0)
+    assert rl.differential_impedance(np.array([0.5]))[0] == pytest.approx(100.0)
+
+
+# worst over the band
+
+def test_shunt_capacitor_is_worst_at_the_top():
+    # 100 ohm with 115 fF differential: |gamma| = wRC / sqrt(4 + (wRC)^2) at 8 GHz
+    loss = rl.return_loss_db(shunt_rc(100.0, 115e-15))
+    worst, frequency = rl.worst_over_band(FREQUENCY, loss, 50e6, 8e9)
+    x = 2 * np.pi * 8e9 * 100 * 115e-15
+    assert frequency == 8e9
+    assert worst == pytest.approx(-20 * np.log10(x / np.sqrt(4 + x**2)), abs=0.05)
+
+
+def test_series_capacitor_is_worst_at_the_bottom():
+    # 100 ohm behind 100 pF: the reactance falls with frequency
+    impedance = 100.0 + 1 / (2j * np.pi * FREQUENCY * 100e-12)
+    loss = rl.return_loss_db(impedance)
+    worst, frequency = rl.worst_over_band(FREQUENCY, loss, 50e6, 8e9)
+    x = 1 / (2 * np.pi * 50e6 * 100e-12 * 100)
+    assert frequency == 50e6
+    assert worst == pytest.approx(-20 * np.log10(x / np.sqrt(4 + x**2)), abs=0.05)
+
+
+def test_dip_inside_the_band_in_both_orders():
+    loss = np.full(FREQUENCY.size, 20.0)
+    inside = int(np.searchsorted(FREQUENCY, 3e9))
+    loss[inside] = 7.0
+    worst, frequency = rl.worst_over_band(FREQUENCY, loss, 50e6, 8e9)
+    assert (worst, frequency) == (7.0, FREQUENCY[inside])
+    loss[inside - 20] = 6.0
+    worst, frequency = rl.worst_over_band(FREQUENCY, loss, 50e6, 8e9)
+    assert (worst, frequency) == (6.0, FREQUENCY[inside - 20])
+
+
+def test_dip_outside_the_band_is_ignored():
+    loss = np.full(FREQUENCY.size, 20.0)
+    loss[-1] = 3.0
+    loss[0] = 4.0
+    assert rl.worst_over_band(FREQUENCY, loss, 50e6, 8e9)[0] == pytest.approx(20.0)
+
+
+# garbled input
+
+@pytest.mark.parametrize("frequency, loss", [
+    ([], []),
+    ([1e9], [10.0]),
+    ([1e9, 2e9, 3e9], [10.0, 11.0]),
+    ([1e9, 3e9, 2e9], [10.0, 11.0, 12.0]),
+    ([1e9, 2e9, 3e9], [10.0, np.nan, 12.0]),
+])
+def test_garbled_sweep_is_refused(frequency, loss):
+    with pytest.raises(ValueError):
+        rl.worst_over_band(frequency, loss, 1e9, 3e9)
+
+
+def test_band_beyond_the_sweep_is_refused():
+    loss = np.full(FREQUENCY.size, 20.0)
+    with pytest.raises(ValueError):
+        rl.worst_over_band(FREQUENCY, loss, 50e6, 40e9)
+
+
+@pytest.mark.parametrize("values", [np.array([]), np.array([np.nan + 0j])])
+def test_missing_impedance_is_refused(values):
+    with pytest.raises(ValueError):
+        rl.return_loss_db(values)
+    with pytest.raises(ValueError):
+        rl.differential_impedance(values)
+
+
+# CTLE gain figures
+
+def test_gain_figures_of_a_zero_and_two_poles():
+    # zero at 2 GHz, poles at 8 and 40 GHz, DC gain 0.8
+    s = 2j * np.pi * FREQUENCY
+    transfer = 0.8 * (1 + s / (2 * np.pi * 2e9)) / ((1 + s / (2 * np.pi * 8e9)) * (1 + s / (2 * np.pi * 40e9)))
+    figures = rl.gain_figures(FREQUENCY, transfer)
+    at_nyquist = 20 * np.log10(np.abs(0.8 * (1 + 4j) / ((1 + 1j) * (1 + 0.2j))))
+    assert figures["dc_db"] == pytest.approx(20 * np.log10(0.8), abs=0.01)
+    assert figures["nyquist_db"] == pytest.approx(at_nyquist, abs=0.02)
+    assert figures["peaking_db"] == pytest.approx(at_nyquist - 20 * np.log10(0.8), abs=0.02)
+    assert figures["peak_db"] > figures["nyquist_db"]
+    assert 8 < figures["peak_ghz"] < 40
+
+
+def test_gain_figures_refuse_a_dead_output():
+    with pytest.raises(ValueError):
+        rl.gain_figures(FREQUENCY, np.zeros(FREQUENCY.size, dtype=complex))

@@ -1,0 +1,160 @@
+import numpy as np
+import pytest
+
+from rxbench import trimcalc
+
+
+def linear_thresholds(slope=-1e-3, offset=2e-3):
+    """Threshold falling by -slope a count, zero trim at code 63.5."""
+    return offset + slope * (np.arange(128) - 63.5)
+
+
+# code mapping
+
+def test_code_fields_known_codes():
+    assert trimcalc.code_fields(0) == (0, 63, 7, 7)
+    assert trimcalc.code_fields(63) == (0, 0, 0, 0)
+    assert trimcalc.code_fields(64) == (1, 0, 0, 0)
+    assert trimcalc.code_fields(70) == (1, 6, 0, 6)
+    assert trimcalc.code_fields(72) == (1, 8, 1, 0)
+    assert trimcalc.code_fields(127) == (1, 63, 7, 7)
+
+
+def test_trim_steps_rise_one_a_count_through_zero():
+    values = [trimcalc.trim_steps(code) for code in range(128)]
+    assert values[0] == -63.5 and values[63] == -0.5 and values[64] == 0.5 and values[127] == 63.5
+    assert np.all(np.diff(values) == 1)
+
+
+@pytest.mark.parametrize("code", [-1, 128, 3.5])
+def test_code_outside_range_fails(code):
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.code_fields(code)
+
+
+# flip point of a staircase
+
+def test_flip_clean():
+    levels = np.arange(10) * 1e-3
+    decisions = [0, 0, 0, 0, 0, 0, 1, 1, 1, 1]
+    assert trimcalc.flip_threshold(levels, decisions) == pytest.approx(5.5e-3)
+
+
+def test_flip_dither_takes_middle_of_zone():
+    levels = np.arange(10) * 1e-4
+    decisions = [0, 0, 0, 1, 0, 1, 0, 1, 1, 1]
+    # first 1 between levels 2 and 3, last 0 between levels 6 and 7
+    assert trimcalc.flip_threshold(levels, decisions) == pytest.approx(4.5e-4)
+
+
+def test_flip_dither_wider_than_allowed_fails():
+    levels = np.arange(10) * 1e-4
+    decisions = [0, 1, 0, 1, 0, 1, 0, 1, 1, 1]
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.flip_threshold(levels, decisions, max_zone=3e-4)
+
+
+@pytest.mark.parametrize("decisions", [
+    [1, 1, 1, 1, 1, 0, 0, 0, 0, 0],
+    [0, 0, 0, 0, 0, 0, 0, 0, 0, 0],
+    [1, 1, 1, 1, 1, 1, 1, 1, 1, 1],
+])
+def test_flip_unbracketed_or_reversed_fails(decisions):
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.flip_threshold(np.arange(10) * 1e-3, decisions)
+
+
+@pytest.mark.parametrize("levels, decisions", [
+    (np.arange(10) * 1e-3, [0, 0, 0, 1, 1]),
+    (np.arange(10)[::-1] * 1e-3, [0] * 5 + [1] * 5),
+    (np.array([0, 1, 2, np.nan, 4, 5]) * 1e-3, [0, 0, 0, 1, 1, 1]),
+    (np.arange(6) * 1e-3, [0, 0, 2, 1, 1, 1]),
+])
+def test_flip_garbled_input_fails(levels, decisions):
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.flip_threshold(levels, decisions)
+
+
+# steps and range
+
+def test_steps_sign_and_size():
+    assert np.allclose(trimcalc.steps(linear_thresholds(-1e-3)), 1e-3)
+    assert np.allclose(trimcalc.steps(linear_thresholds(-2e-3)), 2e-3)
+    assert np.allclose(trimcalc.steps(linear_thresholds(+1e-3)), -1e-3)
+
+
+def test_range_is_the_smaller_side_either_way():
+    values = linear_thresholds()
+    values[:64] += np.linspace(20e-3, 0, 64)  # plus side 83.5 mV, minus side 63.5 mV
+    assert trimcalc.trim_range(values) == pytest.approx(63.5e-3)
+    values = linear_thresholds()
+    values[:64] -= np.linspace(10e-3, 0, 64)  # plus side 53.5 mV
+    values[64:] -= np.linspace(0, 20e-3, 64)  # minus side 83.5 mV
+    assert trimcalc.trim_range(values) == pytest.approx(53.5e-3)
+
+
+def test_range_centre_follows_the_untrimmed_offset():
+    assert trimcalc.trim_range(linear_thresholds(offset=10e-3)) == pytest.approx(63.5e-3)
+
+
+def test_summary_picks_worst_steps_in_both_orders():
+    values = linear_thresholds()
+    values[11:] -= 0.5e-3  # step 10 is 1.5 mV
+    values[101:] += 0.8e-3  # step 100 is 0.2 mV
+    result = trimcalc.summary(values)
+    assert result["step_max"] == pytest.approx(1.5e-3) and result["step_max_code"] == 10
+    assert result["step_min"] == pytest.approx(0.2e-3) and result["step_min_code"] == 100
+
+    values = linear_thresholds()
+    values[11:] += 0.8e-3
+    values[101:] -= 0.5e-3
+    result = trimcalc.summary(values)
+    assert result["step_min"] == pytest.approx(0.2e-3) and result["step_min_code"] == 10
+    assert result["step_max"] == pytest.approx(1.5e-3) and result["step_max_code"] == 100
+
+
+def test_summary_reports_a_reversed_step():
+    values = linear_thresholds()
+    values[40:] += 1.3e-3
+    assert trimcalc.summary(values)["step_min"] == pytest.approx(-0.3e-3)
+
+
+@pytest.mark.parametrize("values", [
+    np.zeros(127),
+    np.zeros((2, 128)),
+    np.concatenate([np.zeros(127), [np.nan]]),
+])
+def test_wrong_or_garbled_thresholds_fail(values):
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.summary(values)
+
+
+# filling the groups
+
+def test_group_ends_are_every_carry_and_zero():
+    ends = trimcalc.group_ends()
+    assert len(ends) == 32
+    assert {0, 7, 8, 55, 56, 63, 64, 71, 72, 119, 120, 127} <= set(ends)
+
+
+def test_fill_groups_follows_the_trim_voltage():
+    voltage = 4.5e-3 * np.array([trimcalc.trim_steps(code) for code in range(128)])
+    voltage[72:] += 2e-3  # a ladder error inside no group
+    truth = 5e-3 - 0.25 * voltage
+    measured = {code: truth[code] for code in trimcalc.group_ends()}
+    assert np.allclose(trimcalc.fill_groups(measured, voltage), truth)
+
+
+def test_fill_groups_with_a_missing_end_fails():
+    voltage = 4.5e-3 * np.array([trimcalc.trim_steps(code) for code in range(128)])
+    measured = {code: 0.0 for code in trimcalc.group_ends() if code != 71}
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.fill_groups(measured, voltage)
+
+
+def test_fill_groups_with_garbled_voltages_fails():
+    measured = {code: 0.0 for code in trimcalc.group_ends()}
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.fill_groups(measured, np.zeros(100))
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.fill_groups(measured, np.zeros(128))
