@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from rxbench import kit
+from rxbench.demuxcheck import crossings, frame_start, launch_window, level, line_slicer, pattern_bit, worst_margins
 
 PERIOD = 250e-12
 UI = PERIOD / 8
@@ -27,11 +28,6 @@ EDGE_INPUT = 0.5e-3
 TRIM = 0.2
 SEED = 2027
 SETTLE_BEFORE_EDGE = 5e-12
-
-# The word launched on a falling edge of clk2g holds the group whose ck0 sample
-# lies 2.5 to 3.5 ring periods earlier. Any other alignment shows as misses.
-LATENCY_MIN = 2.5 * PERIOD
-LATENCY_MAX = 3.5 * PERIOD
 
 INPUTS = {"5mv": 5e-3, "full": None}
 STARTS = {"state0": 0, "state1": 1}
@@ -117,10 +113,10 @@ def input_sources(k, bits, amplitude, vdd):
 
 def expected_input(k, bits, time):
     """Bit applied to slicer k at a sampling instant."""
-    n = int(round((time - sample_time(k, 0)) / PERIOD))
-    if n < 0 or n >= len(bits):
-        raise kit.BenchError(f"slicer {k} sampled at {time * 1e12:.1f} ps, outside its pattern")
-    return int(bits[n])
+    try:
+        return pattern_bit(bits, time, sample_time(k, 0), PERIOD)
+    except ValueError as exc:
+        raise kit.BenchError(f"slicer {k}: {exc}") from exc
 
 
 # deck
@@ -193,68 +189,6 @@ def deck(setup, amplitude, release, bits, waves):
     return "\n".join(lines) + "\n"
 
 
-# measurement
-
-def crossings(time, values, threshold, direction):
-    """Times where values cross threshold in one direction (rise, fall) or both."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ValueError("crossings need equal one-dimensional time and value arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise ValueError("crossings need finite values")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time must never decrease")
-    before, after = values[:-1], values[1:]
-    rising = (before < threshold) & (after >= threshold)
-    falling = (before >= threshold) & (after < threshold)
-    mask = {"rise": rising, "fall": falling, "both": rising | falling}.get(direction)
-    if mask is None:
-        raise ValueError(f"direction must be rise, fall or both, not {direction!r}")
-    index = np.flatnonzero(mask)
-    fraction = (threshold - before[index]) / (after[index] - before[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def margins(edges, transitions):
-    """Setup and hold of every clock edge against the data transitions around it."""
-    edges = np.asarray(edges, dtype=float)
-    transitions = np.sort(np.asarray(transitions, dtype=float))
-    setup = np.full(edges.size, np.inf)
-    hold = np.full(edges.size, np.inf)
-    index = np.searchsorted(transitions, edges)
-    before = index > 0
-    setup[before] = edges[before] - transitions[index[before] - 1]
-    after = index < transitions.size
-    hold[after] = transitions[index[after]] - edges[after]
-    return setup, hold
-
-
-def level(time, values, instant, vdd):
-    """Logic level at an instant, or None when the node is between the rails."""
-    value = float(np.interp(instant, time, values))
-    if value > 0.7 * vdd:
-        return 1
-    if value < 0.3 * vdd:
-        return 0
-    return None
-
-
-def frame_start(launch, ck0_edges):
-    """The ck0 sample that opens the word launched at a falling edge of clk2g."""
-    inside = ck0_edges[(ck0_edges >= launch - LATENCY_MAX) & (ck0_edges < launch - LATENCY_MIN)]
-    if inside.size != 1:
-        return None
-    return float(inside[0])
-
-
-def line_slicer(name):
-    """Slicer k and its sample offset from the frame start for one output line."""
-    index = int(name[3:])
-    k = 2 * (index % 4) + (name[0] == "e")
-    return k, k * UI + (index // 4) * PERIOD
-
-
 class Case:
     """Waveforms of one run and everything checked on them."""
 
@@ -292,7 +226,7 @@ class Case:
 
     def check_bits(self):
         for launch in self.clk_fall:
-            start = frame_start(launch, self.edges[0])
+            start = frame_start(launch, self.edges[0], PERIOD)
             if start is None or start < self.first_frame - 1e-12:
                 continue
             capture = self.clk_rise[self.clk_rise > launch]
@@ -300,7 +234,7 @@ class Case:
                 continue
             words = []
             for name in OUTPUTS:
-                k, offset = line_slicer(name)
+                k, offset = line_slicer(name, PERIOD)
                 nearest = self.edges[k][np.argmin(np.abs(self.edges[k] - (start + offset)))]
                 if abs(nearest - (start + offset)) > UI / 2:
                     raise kit.BenchError(f"{self.name}: no ck{k} edge near {(start + offset) * 1e12:.0f} ps")
@@ -319,15 +253,8 @@ class Case:
                             self.slicer_errors += 1
 
     def stage(self, label, pairs):
-        setups, holds = [], []
-        for clock_edges, node in pairs:
-            edges = clock_edges[clock_edges > self.first_frame]
-            setup, hold = margins(edges, self.transitions(node))
-            setups.append(setup)
-            holds.append(hold)
-        setup = np.concatenate(setups)
-        hold = np.concatenate(holds)
-        self.worst[label] = (float(np.min(setup)), float(np.min(hold)))
+        timing = [(clock_edges, self.transitions(node)) for clock_edges, node in pairs]
+        self.worst[label] = worst_margins(timing, self.first_frame)
 
     def check_timing(self):
         cells = range(8)
@@ -340,15 +267,9 @@ class Case:
                               for k in cells for line in ("early", "late")])
         self.stage("clk2g", [(self.clk_rise, name) for name in OUTPUTS])
 
-        delays = []
-        for name in OUTPUTS:
-            for change in self.transitions(name):
-                launches = self.clk_fall[self.clk_fall < change]
-                if launches.size and change > self.first_frame:
-                    delays.append(change - launches[-1])
-        if not delays:
+        self.launch = launch_window([self.transitions(name) for name in OUTPUTS], self.clk_fall, self.first_frame)
+        if self.launch is None:
             raise kit.BenchError(f"{self.name}: no d2g or e2g line changed after reset")
-        self.launch = (min(delays), max(delays))
 
         window = self.time >= self.first_frame
         current = -self.data["i(vddd)"][window]

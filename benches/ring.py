@@ -2,7 +2,6 @@
 """Ring oscillator band edges: lowest and highest frequency and least band overlap."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -18,8 +17,7 @@ SETTLE = 1.4e-9
 # A 2 ps step reads the frequency about 500 ppm low against a 0.5 ps step. That is
 # far inside the band margins and saves a third of the run time of a 1 ps step.
 STEP = 2e-12
-RELEASE = 0.2e-9
-TAIL = 0.4
+RELEASE = 50e-12
 EDGE = 20e-12
 
 
@@ -51,43 +49,11 @@ def loads():
     return "\n".join(lines) + "\n"
 
 
-def bias_guess(s):
-    """Initial conditions of ring_dac from a DC run of the DAC alone.
-
-    The operating point of the whole ring did not converge at every corner, and the
-    fine reference of the DAC takes tens of nanoseconds to settle from zero. So the
-    ring decks skip the operating point and start the DAC at its own DC solution.
-    """
-    lines = [
-        "* ring DAC bias",
-        s.includes().rstrip(),
-        "vdd vdd 0 {vdd}",
-        "Ibias 0 ibdac 20.32u",
-        "Rbias ibdac 0 1Meg",
-        f"vtail tail 0 {TAIL:g}",
-        "Xdac " + " ".join("0" for _ in range(10)) + " ibdac tail vdd 0 ring_dac",
-        ".control",
-        "op",
-        "print all",
-        ".endc",
-        ".end",
-    ]
-    log = s.run("bias", "\n".join(lines) + "\n")
-    values = dict(re.findall(r"^(ibdac|xdac\.\w+) = (\S+)", log, re.MULTILINE))
-    values.pop("xdac.tail", None)
-    if "ibdac" not in values or "xdac.fine" not in values:
-        raise kit.BenchError("bias: DC run of ring_dac gave no node voltages")
-    ic = [f"v(ibdac)={float(values.pop('ibdac')):.5f}", f"v(xring.tail)={TAIL:g}"]
-    ic += [f"v(xring.{node})={float(value):.5f}" for node, value in values.items()]
-    return ".ic " + " ".join(ic)
-
-
-def netlist(s, band, code, supply=None, reset=None, bias=None, nodeset=""):
+def netlist(s, band, code, supply=None, reset=None, bias=None):
     """The ring with its loads, bias and codes; sources may be replaced by waveforms."""
     vdd = s.vdd
     lines = [
         s.includes(levels=["ring"]).rstrip(),
-        nodeset,
         "",
         "* supplies, the ring apart from its loads",
         supply or "vring vdd_ring 0 {vdd}\nvload vdd_load 0 {vdd}",
@@ -114,15 +80,16 @@ def netlist(s, band, code, supply=None, reset=None, bias=None, nodeset=""):
     return "\n".join(lines) + "\n"
 
 
-def deck(s, band, code, name, nodeset=""):
-    # The kick holds a differential state until the release, so the ring starts
-    # differentially from every corner.
+def deck(s, band, code, name):
+    # The kick holds a differential state through the operating point, so the ring
+    # runs from the release. Starting from .ic of the ring nodes instead failed to
+    # converge at some mid-scale DAC codes.
     reset = f"vreset reset_drive 0 pwl 0 0 {RELEASE:g} 0 {RELEASE + EDGE:g} {s.vdd}"
     lines = [
         f"* ring band {band} code {code}",
-        netlist(s, band, code, reset=reset, nodeset=nodeset).rstrip(),
+        netlist(s, band, code, reset=reset).rstrip(),
         "",
-        f".tran {STEP:g} {STOP:g} uic",
+        f".tran {STEP:g} {STOP:g}",
         ".control",
         "run",
         kit.wrdata_lines(f"{name}.txt", ["v(ck0)", "v(ck4)", "i(vring)"]).rstrip(),
@@ -132,9 +99,9 @@ def deck(s, band, code, name, nodeset=""):
     return "\n".join(lines) + "\n"
 
 
-def measure(s, band, code, nodeset):
+def measure(s, band, code):
     name = f"band{band}_code{code}"
-    s.run(name, deck(s, band, code, name, nodeset))
+    s.run(name, deck(s, band, code, name))
     wave = kit.read_wrdata(s.workdir / f"{name}.txt", ["ck0", "ck4", "iring"])
     late = wave["time"] >= SETTLE
     time = wave["time"][late]
@@ -155,11 +122,10 @@ def main():
     start = kit.stopwatch()
 
     # band edges
-    nodeset = bias_guess(s)
     low, high, power = {}, {}, {}
     for band in range(8):
-        low[band], power[(band, 0)] = measure(s, band, 0, nodeset)
-        high[band], power[(band, DAC_FULL)] = measure(s, band, DAC_FULL, nodeset)
+        low[band], power[(band, 0)] = measure(s, band, 0)
+        high[band], power[(band, DAC_FULL)] = measure(s, band, DAC_FULL)
         print(f"band {band}: {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz", flush=True)
 
     # overlap of neighbours in frequency order

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from rxbench import kit, period  # noqa: E402
-from ring import CELLS, DAC_FULL, bias_guess, netlist  # noqa: E402
+from ring import CELLS, DAC_FULL, netlist  # noqa: E402
 
 RELEASE = 1.5e-9
 LIMIT = 2e-9
@@ -25,7 +25,7 @@ CODES = {"slow": (0, 0), "fast": (7, DAC_FULL)}
 COMMON_MODE = {"p0": 1, "n0": 1, "p1": 0, "n1": 0, "p2": 1, "n2": 1, "p3": 0, "n3": 0}
 
 
-def deck(s, case, band, code, name, nodeset):
+def deck(s, case, band, code, name):
     vdd = s.vdd
     reset = f"vreset reset_drive 0 pwl 0 0 {RELEASE:g} 0 {RELEASE + EDGE:g} {vdd}"
     supply = bias = None
@@ -38,14 +38,13 @@ def deck(s, case, band, code, name, nodeset):
         )
         bias = f"Ibias 0 ibdac pwl 0 0 {RAMP:g} 20.32u"
         option = " uic"
-        nodeset = ""
     elif case == "common_mode":
         ic = ".ic " + " ".join(
             f"v(xring.{node})={vdd if high else 0.25}" for node, high in COMMON_MODE.items()
         )
     lines = [
         f"* ring start-up, {case}, band {band} code {code}",
-        netlist(s, band, code, supply=supply, reset=reset, bias=bias, nodeset=nodeset).rstrip(),
+        netlist(s, band, code, supply=supply, reset=reset, bias=bias).rstrip(),
         "",
         ic,
         f".tran 1p {STOP:g}{option}",
@@ -58,10 +57,10 @@ def deck(s, case, band, code, name, nodeset):
     return "\n".join(lines) + "\n"
 
 
-def check(s, case, speed, nodeset):
+def check(s, case, speed):
     band, code = CODES[speed]
     name = f"{case}_{speed}"
-    s.run(name, deck(s, case, band, code, name, nodeset))
+    s.run(name, deck(s, case, band, code, name))
     wave = kit.read_wrdata(s.workdir / f"{name}.txt", ["p0", "n0", "ck0", "ck4"])
     late = wave["time"] >= RELEASE
     reset = (wave["time"] >= RELEASE - 0.5e-9) & (wave["time"] < RELEASE)
@@ -90,11 +89,10 @@ def main():
     start = kit.stopwatch()
     print(f"corner {s.corner}, {s.temp:g} C, {s.vdd:g} V")
 
-    nodeset = bias_guess(s)
     misses = 0
     for case in ("operating_point", "ramp", "common_mode"):
         for speed in CODES:
-            ok, detail = check(s, case, speed, nodeset)
+            ok, detail = check(s, case, speed)
             misses += not ok
             print(f"case {case}_{speed} {'ok' if ok else 'miss'} {detail}", flush=True)
 

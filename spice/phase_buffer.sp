@@ -20,8 +20,8 @@ Ndummy_up dummy front_n vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: loads front_n l
 Ndummy_down dummy front_n vss vss nmos_slvt l=20n nfin=2 $ 2 fins: loads front_n like front_p
 
 * output driver
-Nout_up out drive vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: 15 ps edges into 5 fF
-Nout_down out drive vss vss nmos_slvt l=20n nfin=4 $ 4 fins: 15 ps edges into 5 fF
+Nout_up out drive vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: drives about 5 fF of clock load
+Nout_down out drive vss vss nmos_slvt l=20n nfin=4 $ 4 fins: drives about 5 fF of clock load
 
 * wire loads
 Cw_front_p front_p vss {0.15f*wire_scale}

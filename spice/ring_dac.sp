@@ -25,7 +25,7 @@ Nfine_bot fine_s2 fine vss vss nmos_lvt l=20n nfin=78 $ matches Nfine_top
 
 * cascode bias
 * The fine node settles in tens of nanoseconds, so every cell is cascoded from ibdac.
-* The series resistor was needed for the operating point to converge at every corner.
+* The series resistor separates the cascode gates from ibdac, which eased the operating point at ff.
 Rcascode ibdac cascode_gate {10k*res_scale}
 
 * binary cells, one LSB is 4.6 nA

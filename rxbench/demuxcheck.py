@@ -1,0 +1,178 @@
+"""Decisions and timing margins from the waveforms of the demux testbench."""
+
+import re
+
+import numpy as np
+
+PHASES = 8
+LINE_NAME = re.compile(r"([de])2g([0-7])")
+
+# The word launched on a falling edge of clk2g holds the group whose ck0 sample
+# lies 2.5 to 3.5 ring periods earlier. Any other alignment shows as misses.
+LATENCY_MIN = 2.5
+LATENCY_MAX = 3.5
+
+
+# input checks
+
+def _times(name, values):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{name} is not numeric: {exc}") from exc
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds non-finite values")
+    return array
+
+
+def _number(name, value, positive=False):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{name} is not a number: {value!r}") from exc
+    if not np.isfinite(number):
+        raise ValueError(f"{name} is not finite")
+    if positive and number <= 0:
+        raise ValueError(f"{name} must be positive, got {number}")
+    return number
+
+
+def _waveform(time, values):
+    time = _times("time", time)
+    values = _times("values", values)
+    if time.size < 2 or time.shape != values.shape:
+        raise ValueError("a waveform needs equal time and value arrays of at least two points")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time must never decrease")
+    return time, values
+
+
+# edges
+
+def crossings(time, values, threshold, direction):
+    """Times where values cross threshold in one direction (rise, fall) or both."""
+    time, values = _waveform(time, values)
+    threshold = _number("threshold", threshold)
+    before, after = values[:-1], values[1:]
+    rising = (before < threshold) & (after >= threshold)
+    falling = (before >= threshold) & (after < threshold)
+    mask = {"rise": rising, "fall": falling, "both": rising | falling}.get(direction)
+    if mask is None:
+        raise ValueError(f"direction must be rise, fall or both, not {direction!r}")
+    index = np.flatnonzero(mask)
+    fraction = (threshold - before[index]) / (after[index] - before[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def level(time, values, instant, vdd):
+    """Logic level at an instant, or None when the node is between the rails."""
+    time, values = _waveform(time, values)
+    instant = _number("instant", instant)
+    vdd = _number("vdd", vdd, positive=True)
+    if instant < time[0] or instant > time[-1]:
+        raise ValueError(f"instant {instant} lies outside the waveform {time[0]} to {time[-1]}")
+    value = float(np.interp(instant, time, values))
+    if value > 0.7 * vdd:
+        return 1
+    if value < 0.3 * vdd:
+        return 0
+    return None
+
+
+# setup and hold
+
+def margins(edges, transitions):
+    """Setup and hold of every clock edge against the data transitions around it.
+
+    An edge with no transition before it (or after it) gets an infinite setup
+    (or hold), so a node that never toggles adds no finite margin.
+    """
+    edges = _times("edges", edges)
+    transitions = np.sort(_times("transitions", transitions))
+    setup = np.full(edges.size, np.inf)
+    hold = np.full(edges.size, np.inf)
+    index = np.searchsorted(transitions, edges)
+    before = index > 0
+    setup[before] = edges[before] - transitions[index[before] - 1]
+    after = index < transitions.size
+    hold[after] = transitions[index[after]] - edges[after]
+    return setup, hold
+
+
+def worst_margins(pairs, after):
+    """Smallest setup and hold over (clock edges, data transitions) pairs, edges later than after only."""
+    after = _number("after", after)
+    setups, holds = [], []
+    for edges, transitions in pairs:
+        edges = _times("edges", edges)
+        setup, hold = margins(edges[edges > after], transitions)
+        setups.append(setup)
+        holds.append(hold)
+    setup = np.concatenate(setups) if setups else np.empty(0)
+    hold = np.concatenate(holds) if holds else np.empty(0)
+    if setup.size == 0:
+        raise ValueError(f"no clock edge after {after}")
+    return float(np.min(setup)), float(np.min(hold))
+
+
+def launch_window(changes, launches, after):
+    """Shortest and longest delay from the last launch edge to a later line change, or None.
+
+    changes holds the transition times of each output line. Only changes
+    after `after` that follow a launch edge count.
+    """
+    after = _number("after", after)
+    launches = _times("launches", launches)
+    delays = []
+    for line in changes:
+        for change in _times("changes", line):
+            earlier = launches[launches < change]
+            if earlier.size and change > after:
+                delays.append(change - earlier[-1])
+    if not delays:
+        return None
+    return float(min(delays)), float(max(delays))
+
+
+# word framing
+
+def frame_start(launch, ck0_edges, period):
+    """The ck0 sample that opens the word launched at a falling edge of clk2g, or None."""
+    launch = _number("launch", launch)
+    ck0_edges = _times("ck0_edges", ck0_edges)
+    period = _number("period", period, positive=True)
+    inside = ck0_edges[(ck0_edges >= launch - LATENCY_MAX * period) & (ck0_edges < launch - LATENCY_MIN * period)]
+    if inside.size != 1:
+        return None
+    return float(inside[0])
+
+
+def line_slicer(name, period):
+    """Slicer k and its sample offset from the frame start for output line d2g<i> or e2g<i>."""
+    match = LINE_NAME.fullmatch(name) if isinstance(name, str) else None
+    if match is None:
+        raise ValueError(f"not a demux output line: {name!r}")
+    period = _number("period", period, positive=True)
+    index = int(match.group(2))
+    k = 2 * (index % 4) + (match.group(1) == "e")
+    return k, k * (period / PHASES) + (index // 4) * period
+
+
+def pattern_bit(bits, instant, first, period):
+    """Bit of a pattern applied once a period from `first` that a sample at `instant` sees."""
+    bits = _times("bits", bits)
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must hold only 0 and 1")
+    instant = _number("instant", instant)
+    first = _number("first", first)
+    period = _number("period", period, positive=True)
+    n = int(round((instant - first) / period))
+    if n < 0 or n >= bits.size:
+        raise ValueError(f"sample at {instant * 1e12:.1f} ps lies outside the pattern")
+    return int(bits[n])
