@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build lane unit blocks signoff pending test plots clean
+.PHONY: all build lane unit blocks demux-bench ring-start-bench signoff pending test plots clean
 
 all: test
 
@@ -18,7 +18,12 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 blocks: build
+	$(MAKE) -j2 demux-bench ring-start-bench
+
+demux-bench:
 	$(PYTHON) benches/demux.py --corner tt
+
+ring-start-bench:
 	$(PYTHON) benches/ring_start.py --corner tt
 
 signoff: build

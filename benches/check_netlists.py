@@ -55,7 +55,7 @@ def main():
     deck = (
         "* hierarchy load\n" + setup.includes(["ctle", "ring", "demux", "rx_lane"])
         + "xlane " + " ".join(ports) + " rx_lane\n"
-        + ".control\necho hierarchy loaded\n.endc\n.end\n"
+        + ".control\necho hierarchy loaded\nquit 0\n.endc\n.end\n"
     )
     setup.run("load", deck)
     devices = mismatch.devices(mismatch.expand_includes(deck, base=setup.workdir))

@@ -22,6 +22,7 @@ IREF = 20e-6
 LATENCY_SPAN = 2e-9
 TRIM_ITERATIONS = 80
 DAC_STEPS = 5
+RETUNE_PPM = 150
 RING_STOP = 3e-9
 LEVELS = ["ctle", "ring", "demux", "rx_lane"]
 LANE_COLUMNS = ["slp", "sln", "ck0", "clk2g"] + [f"d2g{i}" for i in range(8)] + [f"e2g{i}" for i in range(8)] + ["ia", "ic", "id"]
@@ -200,6 +201,7 @@ class Lane:
             if following in [c for c, _ in points]:
                 break
             code = following
+        self.dac_points = sorted(points)
         best = min(points, key=lambda p: abs(p[1] - F_TARGET))
         if best[0] in (0, 1023):
             raise kit.BenchError(f"DAC search ended at a rail in band {band}: {best[1] / 1e9:.4f} GHz")
@@ -373,6 +375,15 @@ def main():
     print(f"# trim codes {lane.codes.trim} after {steps} steps")
 
     frequency, edges, state, t_pre = lane.pre_run("prerun")
+    error_ppm = (frequency / F_TARGET - 1) * 1e6
+    if abs(error_ppm) > RETUNE_PPM:
+        # The search deck carries lighter clock loads than the lane, so one
+        # secant step from the search's slope brings the lane back to 4 GHz.
+        (c1, f1), (c2, f2) = lane.dac_points[0], lane.dac_points[-1]
+        step = round((F_TARGET - frequency) * (c2 - c1) / (f2 - f1))
+        print(f"# pre-run at {frequency / 1e9:.5f} GHz ({error_ppm:.0f} ppm), DAC {lane.codes.dac} moves by {step}")
+        lane.codes.dac = min(max(lane.codes.dac + step, 1), 1022)
+        frequency, edges, state, t_pre = lane.pre_run("prerun_retuned")
     ui = 1 / frequency / 4
     tx_offset_ppm = (UI_NOMINAL / ui - 1) * 1e6
     print(f"# ring {frequency / 1e9:.5f} GHz in the lane pre-run, transmitter bit time {ui * 1e12:.4f} ps")

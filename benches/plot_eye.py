@@ -47,6 +47,10 @@ def main():
     figure.tight_layout()
     args.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out)
+
+    # a 64-colour palette keeps the committed file small
+    from PIL import Image
+    Image.open(args.out).convert("RGB").quantize(colors=64).save(args.out, optimize=True)
     print(f"wrote {args.out}")
 
 

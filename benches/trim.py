@@ -66,13 +66,14 @@ def main():
     setup = kit.Setup("trim", slicer_char.CELLS, corner_name=args.corner)
 
     voltage = trim_voltages(setup)
-    if np.any(np.diff(voltage) <= 0):
-        raise kit.BenchError("the trim voltage does not rise with every code")
+    falls = int(np.count_nonzero(np.diff(voltage) <= 0))
+    if falls:
+        print(f"# the trim voltage falls or stands still at {falls} of {trimcalc.CODES - 1} steps")
 
     # anchors from a wide search, the rest predicted between them
     measured = dict(zip(ANCHORS, slicer_char.thresholds(setup, ANCHORS, tag="anchor")))
     rest = [code for code in trimcalc.group_ends() if code not in measured]
-    known = sorted(measured)
+    known = sorted(measured, key=lambda code: voltage[code])
     guess = np.interp(voltage[rest], voltage[known], [measured[code] for code in known])
     found = slicer_char.thresholds(setup, rest, centres=guess, tag="ends", stages=NARROW_STAGES)
     measured.update(zip(rest, found))

@@ -150,7 +150,7 @@ class Setup:
 
 FATAL = re.compile(
     r"(^|\n)\s*(error|fatal)\b|timestep too small|simulation aborted|"
-    r"run simulation\(s\) aborted|doAnalyses|no such vector|"
+    r"simulation\(s\) aborted|doAnalyses|no such vector|"
     r"could not find|unknown subckt|is not a valid",
     re.IGNORECASE,
 )

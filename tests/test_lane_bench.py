@@ -1,0 +1,155 @@
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rxbench import kit, prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
+lane = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lane)
+
+UI = 62.5e-12
+T_FIRST = 0.5e-9
+LATENCY = 1.0e-9
+VDD = 0.7
+
+
+def synthetic_run(flip=None, swap_edges=False, delay_words=3):
+    """Waveforms of an ideal lane: known eye, ideal clocks, d2g and e2g carrying the bits sent."""
+    bits = prbs.prbs7(lane.PREAMBLE + lane.COMPARED)
+    step = 0.5e-12
+    time = np.arange(0.0, T_FIRST + LATENCY + (len(bits) + 40) * UI, step)
+
+    # slicer input, 0.4 V peak to peak, 60 ps ramps so the eye peaks at the bit centre
+    first_edge = T_FIRST + LATENCY - 0.5 * UI
+    index = np.floor((time - first_edge) / UI).astype(int)
+    level = np.where((index >= 0) & (index < len(bits)), np.take(np.array(bits) * 2 - 1, np.clip(index, 0, len(bits) - 1)), 0)
+    kernel = np.ones(int(60e-12 / step)) / int(60e-12 / step)
+    diff = 0.2 * np.convolve(level, kernel, mode="same")
+
+    # ck0 rises at the centre of every fourth bit
+    ck_phase = ((time - (T_FIRST + LATENCY)) / (4 * UI)) % 1.0
+    ck0 = np.where(ck_phase < 0.5, VDD, 0.0)
+
+    # clk2g rises every eight bits, lines change half a period before
+    word_phase = (time / (8 * UI)) % 1.0
+    clk2g = np.where(word_phase < 0.5, VDD, 0.0)
+    word = np.floor(time / (8 * UI) - 0.5).astype(int)
+    received = np.array(([0] * 8 * delay_words) + list(bits) + [0] * 64)
+    if flip is not None:
+        received[8 * delay_words + flip] ^= 1
+    data = {"time": time, "slp": 0.5 + diff / 2, "sln": 0.5 - diff / 2, "ck0": ck0, "clk2g": clk2g}
+    for line in range(8):
+        positions = np.clip(word * 8 + line, 0, len(received) - 1)
+        data[f"d2g{line}"] = received[positions] * VDD
+        edge_line = (line + 4) % 8 if swap_edges else line
+        data[f"e2g{line}"] = received[np.clip(word * 8 + edge_line, 0, len(received) - 1)] * VDD
+    data["ia"] = np.full_like(time, -1e-3)
+    data["ic"] = np.full_like(time, -0.5e-3)
+    data["id"] = np.zeros_like(time) - 1e-9
+    return bits, data
+
+
+def test_clean_run_reads_known_figures():
+    bits, data = synthetic_run()
+    result = lane.analyse(VDD, bits, data, UI, T_FIRST, LATENCY)
+    assert result["errors"] == 0
+    assert result["bits"] == 127
+    assert result["eye_mv"] == pytest.approx(400, abs=5)
+    assert result["eye_ui"] > 0.8
+    assert result["edge_errors"] == 0
+    assert abs(result["phase_first_ui"]) < 0.05 and abs(result["phase_last_ui"]) < 0.05
+    assert result["split"]["vdda"] == pytest.approx(0.7 * 1e-3 * UI * 1e12, rel=0.01)
+    assert result["split"]["vddc"] == pytest.approx(0.7 * 0.5e-3 * UI * 1e12, rel=0.01)
+    assert result["energy_pj"] == pytest.approx(0.7 * 1.5e-3 * UI * 1e12, rel=0.01)
+
+
+def test_one_wrong_bit_is_one_error():
+    bits, data = synthetic_run(flip=lane.PREAMBLE + 40)
+    assert lane.analyse(VDD, bits, data, UI, T_FIRST, LATENCY)["errors"] == 1
+
+
+def test_bit_outside_the_compared_window_is_not_counted():
+    bits, data = synthetic_run(flip=10)
+    assert lane.analyse(VDD, bits, data, UI, T_FIRST, LATENCY)["errors"] == 0
+
+
+def test_swapped_edge_halves_are_caught():
+    bits, data = synthetic_run(swap_edges=True)
+    assert lane.analyse(VDD, bits, data, UI, T_FIRST, LATENCY)["edge_errors"] > 10
+
+
+def test_inverted_data_is_not_corrected():
+    bits, data = synthetic_run()
+    for line in range(8):
+        data[f"d2g{line}"] = VDD - data[f"d2g{line}"]
+    assert lane.analyse(VDD, bits, data, UI, T_FIRST, LATENCY)["errors"] > 40
+
+
+def test_sampling_half_a_bit_late_shows_in_the_phase():
+    bits, data = synthetic_run()
+    shift = int(round(0.25 * UI / 0.5e-12))
+    data["ck0"] = np.roll(data["ck0"], shift)
+    result = lane.analyse(VDD, bits, data, UI, T_FIRST, LATENCY)
+    assert result["phase_first_ui"] == pytest.approx(0.25, abs=0.03)
+
+
+def run_bench(env_changes):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(env_changes)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py")], env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_missing_header_fails(tmp_path):
+    proc = run_bench({"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(tmp_path / "none.spice"),
+                      "SIGNOFF_NETLIST": str(tmp_path / "none.spice"), "SIGNOFF_DIR": str(tmp_path)})
+    assert proc.returncode != 0
+    assert "missing" in proc.stderr
+    assert "errors =" not in proc.stdout
+
+
+def test_unknown_corner_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* nokit\n")
+    proc = run_bench({"SIGNOFF_CORNER": "nokit", "SIGNOFF_HEADER": str(header),
+                      "SIGNOFF_NETLIST": str(header), "SIGNOFF_DIR": str(tmp_path)})
+    assert proc.returncode != 0
+    assert "unknown corner" in proc.stderr
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(kit.BenchError):
+        kit.read_wrdata(CASES / "garbled_wave.txt", ["slp", "sln"])
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(kit.BenchError):
+        kit.read_wrdata(tmp_path / "absent.txt", ["slp"])
+
+
+@pytest.mark.parametrize("log", [
+    "Error: Transient op failed, timestep too small\n",
+    "tran simulation(s) aborted\n",
+    "Error: unknown subckt: xlane.xring\n",
+])
+def test_failed_run_in_the_log_fails_with_exit_zero(log):
+    with pytest.raises(kit.BenchError):
+        kit.check_log("case", 0, log)
+
+
+def test_failed_run_by_exit_code_fails():
+    with pytest.raises(kit.BenchError):
+        kit.check_log("case", 1, "")
+
+
+def test_clean_log_passes():
+    kit.check_log("case", 0, "Note: Simulation executed from .control section\n")
