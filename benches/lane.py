@@ -24,6 +24,8 @@ TRIM_ITERATIONS = 80
 DAC_STEPS = 5
 RETUNE_PPM = 150
 RING_STOP = 3e-9
+# slicer input to d2g, about three ring periods plus the retime, with margin
+DEMUX_DELAY = 2.0e-9
 LEVELS = ["ctle", "ring", "demux", "rx_lane"]
 LANE_COLUMNS = ["slp", "sln", "ck0", "clk2g"] + [f"d2g{i}" for i in range(8)] + [f"e2g{i}" for i in range(8)] + ["ia", "ic", "id"]
 
@@ -395,7 +397,7 @@ def main():
     t_first = (edges[-1] - t_pre - latency) % ui
     while t_first < 0.3e-9:
         t_first += ui
-    stop = t_first + (PREAMBLE + COMPARED) * ui + latency + 2.5e-9
+    stop = t_first + (PREAMBLE + COMPARED) * ui + latency + DEMUX_DELAY
     bits, data = lane.lane_run(ui, t_first, state, stop)
 
     result = analyse(lane.vdd, bits, data, ui, t_first, latency)

@@ -28,13 +28,16 @@ Serious findings
      - ``benches/demux.py``: slicers, divider and demux on transistors, 5 mV and
        full-swing inputs, both divider start states, every ``d2g`` and ``e2g`` bit
        checked, worst setup and hold printed. ``make test`` runs it at typical.
-     - built; slow and fast corners not yet in CI
+     - built; 0 misses at tt, ss and ff at 0 and 100 °C, CI runs tt
    * - R2
      - Without a CDR the transistor run walks out of the eye over 191 UI.
      - The ring is measured at its codes in a pre-run of the same netlist and the
        transmitter's bit time is set to a quarter of that period, failing beyond
        400 ppm. The ring starts from the pre-run's transistor state.
-     - ``lane`` prints ``tx_offset_ppm``, ``phase_first_ui`` and ``phase_last_ui``.
+     - ``lane`` prints ``tx_offset_ppm``, ``phase_first_ui`` and ``phase_last_ui``
+       and retunes the DAC by one secant step when its pre-run is more than
+       150 ppm off. The phase still walks about 0.1 UI because the DAC's fine
+       reference settles slowly (see the design notes).
      - built; the model's locked phase and ``ring_error_ppm`` wait for the model
    * - R3
      - The planned range of 3.0 to 5.2 GHz at typical misses 4.4 GHz at slow and
@@ -43,7 +46,8 @@ Serious findings
        spacing at ``cap_scale`` 1.15, 10-bit DAC with thermometer top bits.
      - ``ring`` bench rows ``band_low``, ``band_high``, ``band_overlap`` at every
        corner and both temperatures. The DAC mismatch bench is not built.
-     - built; DAC bench pending
+     - rows met at tt and ss; ff does not converge and doubled wire loads miss
+       4.4 GHz; DAC bench pending
    * - R4
      - Four inverting stages are a non-inverting loop for common mode, so the ring
        can sit still in a common-mode pattern.
@@ -51,7 +55,7 @@ Serious findings
      - ``benches/ring_start.py`` from an operating point, a supply ramp and the
        common-mode pattern at the slowest and fastest codes. ``make test`` runs it
        at typical.
-     - built; slow and fast corners not yet in CI
+     - built; 0 misses at tt, CI runs tt
    * - R5
      - A short at the CTLE output cannot null live data and hides the CTLE offset.
      - ``trim_short`` across the CTLE inputs, with the far end in electrical idle
@@ -109,8 +113,9 @@ Minor findings
    * - R11
      - The aux-pair gate common mode jumps at each coarse carry.
      - Print the smallest and largest step over all 127 codes.
-     - ``trim`` bench, row ``trim_monotonic``.
-     - see ``signoff/pending``
+     - ``trim`` bench, row ``trim_monotonic``, and the planted fault that reverses
+       the fine tap bits, which must fail that row.
+     - met at every corner; largest step over the 2 mV design target
    * - R12
      - Seeded random numbers inside ngspice depend on deck order.
      - Draw outside ngspice per named seed and device path, one table per seed.
@@ -157,8 +162,9 @@ Second review
        CDR can never lock.
      - Record ``e2g`` in the lane run and count every edge decision between two
        equal data bits that differs from them.
-     - ``lane`` prints ``edge_errors``. The demux bench checks every ``e2g`` bit
-       against its slicer.
+     - ``lane`` prints ``edge_errors`` and the project's own row
+       ``edge_decisions`` holds it at zero. The demux bench checks every ``e2g``
+       bit against its slicer.
      - built
    * - S2
      - ``d2g`` and ``e2g`` launched and captured on the same ``clk2g`` edge race the
