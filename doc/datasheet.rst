@@ -52,7 +52,73 @@ Whole lane
 Runs: ``signoff sim signoff/lane.toml lane --corner tt`` (typical, both wire
 loads), ``python3 benches/lane.py --corner ss`` and ``--corner ff``.
 
-LANE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - tt, wire loads doubled
+     - limit
+   * - PRBS7 errors in the compared bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bits compared
+     - 127
+     - 127
+     - 127
+     - 127
+     - 127 at least
+   * - eye height at the slicer input (mV)
+     - 344.9
+     - 359.9
+     - 296.9
+     - 344.9
+     - 40 at least
+   * - eye width at the slicer input (UI)
+     - 0.880
+     - 0.897
+     - 0.892
+     - 0.880
+     - 0.35 at least
+   * - edge decisions against equal data neighbours, wrong of checked
+     - 0 of 62
+     - 0 of 62
+     - 0 of 62
+     - 0 of 62
+     - 0
+   * - mean at the slicer input (mV)
+     - 4.07
+     - 3.48
+     - 4.14
+     - 4.41
+     -
+   * - transmitter offset from 16 Gb/s (ppm)
+     - −230
+     - −90
+     - −86
+     - +25
+     - ±400
+   * - sampling phase from the eye centre, first and last compared bit (UI)
+     - 0.055, 0.169
+     - 0.047, 0.158
+     - 0.033, 0.171
+     - 0.061, 0.204
+     -
+   * - band and DAC code
+     - 5, 240
+     - 6, 236
+     - 3, 542
+     - 7, 651
+     -
+
+The bench at slow and fast does not print a run with doubled wire loads here:
+at slow the ring cannot reach 4 GHz with them (``signoff/pending``), and the fast
+run is made by CI.
 
 The eye at the slicer input at typical (``doc/plots/eye_tt.png``, from the typical
 run above, made by ``benches/plot_eye.py``):
@@ -71,7 +137,32 @@ termination divider, bias and ladder (``vdda``), the ring, DAC and phase buffers
 (``vddc``), and the slicers, trim muxes, divider and demux (``vddd``). The logic
 is not built, so its power from the flow is not added yet.
 
-ENERGY_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - supply (pJ/bit)
+     - tt
+     - ss
+     - ff
+   * - ``vdda``: CTLE, termination divider, bias, ladder
+     - 0.217
+     - 0.191
+     - 0.242
+   * - ``vddc``: ring, DAC, phase buffers
+     - 0.012
+     - 0.009
+     - 0.018
+   * - ``vddd``: slicers, trim muxes, divider, demux
+     - 0.022
+     - 0.017
+     - 0.029
+   * - total, against 1.0 pJ/bit at typical
+     - 0.250
+     - 0.217
+     - 0.288
+
+At typical the lane draws 4.0 mW at 16 Gb/s, of which the two CTLE stages take
+most. With the wire loads doubled the total at typical is 0.257 pJ/bit.
 
 Front end
 ---------
@@ -152,15 +243,17 @@ Runs: full signoff run (``trim``), one slicer on the ladder and its mux.
      - 4.35
      - 2 by design, not a limit
    * - lane trim codes of the eight slicers
-     - TRIM_TT
-     - TRIM_SS
-     - TRIM_FF
+     - 62 73 29 57 62 58 77 54
+     - 63 76 23 56 62 58 79 53
+     - 62 73 31 58 62 57 80 55
      -
 
 The step Δ of the ladder is 4.495 mV at 0.70 V and every step of the trim
 voltage lies between 4.49 and 4.51 mV. The largest steps sit at the coarse
 carries, where the aux pair's gate common mode jumps 7.5Δ, and miss the 2 mV
-design target. The offset bench over 32 mismatch draws is not built, so the
+design target. Mid-code is 63.5, so the lane's trim codes show how far each
+slicer with the CTLE sat off before trim in this draw. Slicer 2 took the most,
+about 35 steps (roughly 37 mV) at typical. The offset bench over 32 mismatch draws is not built, so the
 residual offset after trim and the offset before trim are not measured yet.
 
 Clock
@@ -260,12 +353,34 @@ Wire loads doubled
 ------------------
 
 With every estimated wire load doubled (0.30 fF a local net, 2 fF a clock-phase
-route), at typical the eye height moved from WIRE_EYE, the energy per bit from
-WIRE_ENERGY, and the return loss by under 0.01 dB. The slicers' and clock phases'
+route), at typical the eye height moved from 344.9 mV to 344.9 mV and the width from 0.880 UI to 0.880 UI, the energy per bit from
+0.250 to 0.257 pJ/bit, and the return loss by under 0.01 dB. The slicers' and clock phases'
 loads matter most through the ring: its highest frequency falls by about 19% and
 the lane cannot find 4 GHz at slow.
 
 CPU time
 --------
 
-CPU_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - CPU s
+   * - ``lane`` at tt (band and DAC search, trim search, two pre-runs, latency run, 191-bit lane run)
+     - 1345
+   * - ``lane`` at ss
+     - 1094
+   * - ``lane`` at ff
+     - 1243
+   * - ``trim`` at one corner
+     - 241 to 243
+   * - ``ring`` at one corner and temperature
+     - 191 to 225
+   * - ``demux`` bench at one corner, four cases
+     - 337 to 372
+   * - ``ring_start`` bench at tt
+     - 156
+
+The typical lane run shared the machine with other simulations, which inflates
+its CPU time. An earlier typical run on a quieter machine, with one pre-run,
+took 885 s. A whole ``signoff run`` took 21 minutes on 8 cores.

@@ -28,7 +28,23 @@ Every figure below comes from the schematic (transistor netlists with estimated
 wire loads, no layout) and names the run that made it. The logic and the
 real-number model are not built yet, so nothing here comes from the model.
 
-RESULTS_TABLE
+| figure | value | limit | run |
+|---|---|---|---|
+| PRBS7 errors, 127 bits through the channel | 0 at tt, ss and ff | 0 | `signoff sim signoff/lane.toml lane --corner tt`; `python3 benches/lane.py --corner ss` and `--corner ff` |
+| eye at the slicer input, slow corner | 359.9 mV, 0.897 UI | 40 mV, 0.35 UI | `python3 benches/lane.py --corner ss` |
+| eye at the slicer input, typical | 344.9 mV, 0.880 UI | | `signoff sim signoff/lane.toml lane --corner tt` |
+| energy per bit at typical, clock buffers included | 0.250 pJ/bit | 1.0 pJ/bit | `signoff sim signoff/lane.toml lane --corner tt` |
+| differential return loss to 8 GHz, worst corner | 10.0 dB at ss | 8 dB | `signoff run signoff/lane.toml` (bench `rl`) |
+| trim range referred to the input, weakest corner | ±60.1 mV at ss | ±45 mV | `signoff run signoff/lane.toml` (bench `trim`) |
+| smallest trim step over all codes | 0.08 mV at tt | 0 mV | `signoff run signoff/lane.toml` (bench `trim`) |
+| ring coverage at tt and ss, 0 and 100 °C | 2.46 to 4.93 GHz at its narrowest (ss 0 °C) | 3.6 to 4.4 GHz | `signoff run signoff/lane.toml` (bench `ring`) |
+| ring coverage at ff | no result, the bench does not converge | 3.6 to 4.4 GHz | `signoff run signoff/lane.toml` (bench `ring`) |
+| residual offset after trim, lock time, ±400 ppm runs, model agreement | not measured yet | | the offset bench, the model and the logic are not built |
+
+Every figure is from the schematic at the corner named, with one mismatch draw
+on every transistor. The datasheet (`doc/datasheet.rst`) has the full tables,
+and `signoff/pending` lists every row not met and every part not built, with
+its reason.
 
 ## Using it
 
