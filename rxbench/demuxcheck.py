@@ -4,6 +4,8 @@ import re
 
 import numpy as np
 
+from rxbench.measure import _number, _vector
+
 PHASES = 8
 LINE_NAME = re.compile(r"([de])2g([0-7])")
 
@@ -16,31 +18,7 @@ LATENCY_MAX = 3.5
 # input checks
 
 def _times(name, values):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as exc:
-        raise ValueError(f"{name} is not numeric: {exc}") from exc
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds non-finite values")
-    return array
-
-
-def _number(name, value, positive=False):
-    if value is None:
-        raise ValueError(f"{name} is missing")
-    try:
-        number = float(value)
-    except (TypeError, ValueError) as exc:
-        raise ValueError(f"{name} is not a number: {value!r}") from exc
-    if not np.isfinite(number):
-        raise ValueError(f"{name} is not finite")
-    if positive and number <= 0:
-        raise ValueError(f"{name} must be positive, got {number}")
-    return number
+    return _vector(name, values, minimum=0)
 
 
 def _waveform(time, values):
