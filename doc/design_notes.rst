@@ -73,12 +73,45 @@ DAC step and its slow fine reference
    250.09 ps to 250.25 ps over 12 ns, which walks the sampling phase by about
    0.1 UI over the compared bits. The lane's figures ``phase_first_ui`` and
    ``phase_last_ui`` show it. A faster fine reference is the fix still to make.
+   In a trial the fine mirror used single devices instead of three-high stacks
+   and 1.07 µA instead of 0.36 µA, which cuts its gate load by a factor of about
+   2.7 and triples its transconductance. A charge kick on the fine node of the DAC
+   alone at tt 0 °C then decayed to 10% in 2.4 ns, against 19 ns for the present
+   DAC.
 
-Operating point of the ring at fast 100 °C
-   The operating point fails to converge at some band points at ff and 100 °C
-   ("trouble with node ibdac"). A 10 kΩ resistor on the cascode gates fixed band 0
-   only, and a nodeset from a DC run of the DAC fixed some points and broke
-   others. This is still open, and the ``ring`` rows at that corner stay pending.
+Operating point of the ring at the fast corner
+   The operating point fails to converge at some band points at ff, both at 0 °C
+   and at 100 °C ("trouble with node ibdac", then every node NaN). Note that
+   ngspice names ``ibdac`` only because it is the first free node once the
+   solution is NaN, so the node itself is not the cause. Two causes were found.
+   An off DAC cell leaves its cascode drain and the inner nodes of its switch
+   network with no DC path, and with every cascode drain left floating the DAC
+   alone failed with the same message. A trial DAC with a PMOS dump to vdd on
+   every cell and one switch a thermometer unit, driven by decoded enables,
+   converged alone by plain gmin stepping at ff 100 °C. The reset kick's 2-fin
+   pull-up on stage 0 fights the main pull-down, which carries the whole DAC
+   current. With 8 fins the pull-up holds the node near vdd, and two points that
+   had failed converged by plain gmin stepping. Single points at ff 0 °C still
+   failed after both changes. Such a point still failed with the DAC replaced by
+   an ideal current source and passed with the phase buffers removed. An rvt
+   restore latch in the phase buffer cured one point and broke another at
+   typical, so the phase buffer is still to be looked at. The ``ring`` rows at ff
+   stay pending.
+
+Range with doubled wire loads
+   With wire_scale 2 the highest frequency is 3.91 GHz at ss 0 °C, against the
+   4.4 GHz needed. The ring nodes carry little besides their wire load, and every
+   removed band capacitor still loads its node through its plate wire. A trial
+   with a 38 µA base current and a 0.38 fF band unit reached 4.54 GHz at ss 0 °C
+   and 4.50 GHz at ss 100 °C with wire_scale 2, and kept band 0 at DAC code 0 near
+   3.45 GHz at ff 0 °C and 3.48 GHz at ff 100 °C. It was not kept, because with
+   wire_scale 1 the top bands no longer overlapped. Bands 6 and 7 were 37 MHz
+   apart at tt 0 °C and 127 MHz apart at ss 100 °C. A DAC span 18% wider turned
+   the gap at tt 0 °C into an overlap of 57 MHz, which is not enough at ss 100 °C.
+   The band steps grow toward the top band, where a unit capacitor is a larger
+   share of the node. A fix must narrow the top band steps, for example with a
+   smaller unit on bit 0 or with band bits that also switch part of the base
+   current.
 
 Phase buffer input
    The ring's low level is about 0.39 V because the ring current returns through
