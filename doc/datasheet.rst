@@ -50,7 +50,9 @@ Whole lane
 ----------
 
 Runs: ``signoff sim signoff/lane.toml lane --corner tt`` (typical, both wire
-loads), ``python3 benches/lane.py --corner ss`` and ``--corner ff``.
+loads), ``python3 benches/lane.py --corner ss`` and ``--corner ff``. The
+``make test`` run on a clean clone of these circuits repeated every figure below
+to the last printed digit, and added the fast corner with doubled wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +62,10 @@ loads), ``python3 benches/lane.py --corner ss`` and ``--corner ff``.
      - ss
      - ff
      - tt, wire loads doubled
+     - ff, wire loads doubled
      - limit
    * - PRBS7 errors in the compared bits
+     - 0
      - 0
      - 0
      - 0
@@ -72,20 +76,24 @@ loads), ``python3 benches/lane.py --corner ss`` and ``--corner ff``.
      - 127
      - 127
      - 127
+     - 127
      - 127 at least
    * - eye height at the slicer input (mV)
      - 344.9
      - 359.9
      - 296.9
      - 344.9
+     - 298.4
      - 40 at least
    * - eye width at the slicer input (UI)
      - 0.880
      - 0.897
      - 0.892
      - 0.880
+     - 0.893
      - 0.35 at least
    * - edge decisions against equal data neighbours, wrong of checked
+     - 0 of 62
      - 0 of 62
      - 0 of 62
      - 0 of 62
@@ -96,29 +104,34 @@ loads), ``python3 benches/lane.py --corner ss`` and ``--corner ff``.
      - 3.48
      - 4.14
      - 4.41
+     - 4.07
      -
    * - transmitter offset from 16 Gb/s (ppm)
      - −230
      - −90
      - −86
      - +25
+     - +374
      - ±400
    * - sampling phase from the eye centre, first and last compared bit (UI)
      - 0.055, 0.169
      - 0.047, 0.158
      - 0.033, 0.171
      - 0.061, 0.204
+     - 0.012, 0.148
      -
    * - band and DAC code
      - 5, 240
      - 6, 236
      - 3, 542
      - 7, 651
+     - 6, 393
      -
 
-The bench at slow and fast does not print a run with doubled wire loads here:
-at slow the ring cannot reach 4 GHz with them (``signoff/pending``), and the fast
-run is made by CI.
+At slow with doubled wire loads the ring cannot reach 4 GHz, so the lane does not
+run there (``signoff/pending``). At fast with doubled wire loads the DAC's secant
+step after the pre-run overshot to +374 ppm, close to the 400 ppm the bench
+allows.
 
 The eye at the slicer input at typical (``doc/plots/eye_tt.png``, from the typical
 run above, made by ``benches/plot_eye.py``):
@@ -367,11 +380,11 @@ CPU time
    * - run
      - CPU s
    * - ``lane`` at tt (band and DAC search, trim search, two pre-runs, latency run, 191-bit lane run)
-     - 1345
+     - 1236
    * - ``lane`` at ss
-     - 1094
+     - 1160
    * - ``lane`` at ff
-     - 1243
+     - 1257
    * - ``trim`` at one corner
      - 241 to 243
    * - ``ring`` at one corner and temperature
@@ -381,6 +394,7 @@ CPU time
    * - ``ring_start`` bench at tt
      - 156
 
-The typical lane run shared the machine with other simulations, which inflates
-its CPU time. An earlier typical run on a quieter machine, with one pre-run,
-took 885 s. A whole ``signoff run`` took 21 minutes on 8 cores.
+The lane figures are from the clean-clone ``make test`` run, where six lane runs
+share the machine with the other benches, which inflates their CPU time. An
+earlier typical run on a quieter machine, with one pre-run, took 885 s. The
+whole ``make test`` took 40 minutes on 8 cores, of which ``signoff run`` took 31.

@@ -167,3 +167,13 @@ Mismatch that was not applied
    listing cuts names at 21 characters. Every run now reads each device's
    ``delvtrand`` back by name and counts the devices listed, and fails on any
    difference from the drawn table.
+
+Search deck lighter than the lane
+   The band and DAC search runs on the ring, DAC, phase buffers and bias with
+   3 fF on each phase, where the lane carries slicers, demux flops and routes.
+   The lane then ran 290 to 570 ppm slower than the search found, against the
+   400 ppm the transmitter may be set from 16 Gb/s. The bench now takes one
+   secant step on the DAC when its pre-run is more than 150 ppm off and repeats
+   the pre-run. The step uses the slope between the search's outermost codes, so
+   at fast with doubled wire loads it overshot to +374 ppm. A slope from the two
+   codes nearest the result would land closer.
