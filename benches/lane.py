@@ -8,8 +8,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import numpy as np
-
 from rxbench import channel, kit, measure, mismatch, period, prbs
 
 SEED = "lane_a"
@@ -103,7 +101,7 @@ class Lane:
 
     # deck pieces
 
-    def drivers(self, short_level, rst_rise, extra_static=()):
+    def drivers(self, short_level, rst_rise):
         vdd = self.vdd
         lines = [
             "* supplies and reference",
@@ -124,7 +122,6 @@ class Lane:
         else:
             lines.append(f"vrst rst_drv 0 pwl(0 0 {rst_rise:.4g} 0 {rst_rise + 20e-12:.4g} {vdd})")
         lines.append("rrst rst_drv rst_n 100")
-        lines += list(extra_static)
         return "\n".join(lines) + "\n"
 
     def instance(self, kind):
