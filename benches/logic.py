@@ -1,0 +1,449 @@
+#!/usr/bin/env python3
+"""Self-checking bench of rx_logic around the lane model, and its reset test."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rxbench import verilate  # noqa: E402
+from rxbench.kit import BenchError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+PARAMS = {name: CASES / f"model_{name}.txt" for name in ("typical", "slow", "fast")}
+
+TARGET_HZ = 4.0e9
+HIGHEST_HZ = 4.8e9
+BANDS = 8
+CODES = 1024
+
+# fault codes of the sequencer
+RING = 1
+BAND = 2
+TRIM_RAIL = 7
+TRIM_TIMEOUT = 8
+TRIM_CHECK = 9
+CDR = 10
+
+# lock budget from reset, in us
+BAND_US = 4.0
+DAC_US = 7.0
+TRIM_END_US = 16.0
+LOCK_US = 30.0
+RESET_US = 0.01
+RESTART_US = 5.0
+
+# time-outs of the sequencer, in us
+RING_LIMIT_US = 1.0
+BAND_LIMIT_US = 5.0
+CDR_LIMIT_US = 32.0
+
+
+# parameter files
+
+def read_params(path):
+    """A model parameter file as {key: {index: value}}; raise on a garbled line."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing parameter file {path}")
+    table = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        body = line.split("#", 1)[0].split()
+        if not body:
+            continue
+        if len(body) != 3:
+            raise BenchError(f"{path}:{number}: expected `key index value`: {line}")
+        try:
+            index = int(body[1])
+            value = float(body[2])
+        except ValueError as exc:
+            raise BenchError(f"{path}:{number}: garbled line: {line}") from exc
+        if not np.isfinite(value):
+            raise BenchError(f"{path}:{number}: not a finite number: {line}")
+        table.setdefault(body[0], {})[index] = value
+    if not table:
+        raise BenchError(f"parameter file {path} is empty")
+    return table
+
+
+def merged(*tables):
+    """Later tables replace the same key and index of earlier ones."""
+    out = {}
+    for table in tables:
+        for key, values in table.items():
+            out.setdefault(key, {}).update(values)
+    return out
+
+
+def vector(table, key, size):
+    values = table.get(key, {})
+    if sorted(values) != list(range(size)):
+        raise BenchError(f"parameter {key} needs indices 0 to {size - 1}")
+    return np.array([values[i] for i in range(size)])
+
+
+def scalar(table, key):
+    if 0 not in table.get(key, {}):
+        raise BenchError(f"parameter {key} is missing")
+    return table[key][0]
+
+
+def ring_table(table):
+    """Ring frequency by band and DAC code, with the stress cap applied."""
+    ring = vector(table, "ring_hz", BANDS * CODES).reshape(BANDS, CODES)
+    cap = scalar(table, "ring_max_hz")
+    return np.minimum(ring, cap) if cap > 0 else ring
+
+
+def ideal_codes(table):
+    """Code of each slicer whose trim best cancels its offset with the inputs shorted."""
+    trim = vector(table, "trim_mv", 128)
+    offset = vector(table, "offset_mv", 8)
+    idle = scalar(table, "dc_mv") * scalar(table, "short_leak")
+    return [int(np.argmin(np.abs(offset[k] + idle + trim))) for k in range(8)]
+
+
+def override_lines(values):
+    return "".join(f"{key} {index} {value:.9g}\n" for key, index, value in values)
+
+
+def scaled_ring(table, band, code):
+    """The ring table scaled so that `band` at `code` gives the 4 GHz target."""
+    ring = vector(table, "ring_hz", BANDS * CODES).reshape(BANDS, CODES)
+    scale = TARGET_HZ / ring[band, code]
+    return [("ring_hz", i, value * scale) for i, value in enumerate(ring.ravel())]
+
+
+def nearest_band(table, code):
+    """The band whose 4 GHz code lies nearest `code`."""
+    ring = vector(table, "ring_hz", BANDS * CODES).reshape(BANDS, CODES)
+    costs = []
+    for band in range(BANDS):
+        reach = np.searchsorted(ring[band], TARGET_HZ)
+        costs.append(abs(reach - code) if 0 < reach < CODES else CODES)
+    return int(np.argmin(costs))
+
+
+def range_edge_offsets(table):
+    """Offsets that need codes 3 steps inside either end, alternating sign."""
+    trim = vector(table, "trim_mv", 128)
+    idle = scalar(table, "dc_mv") * scalar(table, "short_leak")
+    return [("offset_mv", k, -(trim[3] if k % 2 == 0 else trim[124]) - idle) for k in range(8)]
+
+
+# traces and logs
+
+def read_trace(path):
+    """Training trace rows as (time_us, band, dac); raise on a missing or garbled file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing trace {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("time_us,band,dac"):
+        raise BenchError(f"trace {path} has no header")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) != 13:
+            raise BenchError(f"garbled trace line in {path}: {line}")
+        try:
+            rows.append((float(fields[0]), int(fields[1]), int(fields[2])))
+        except ValueError as exc:
+            raise BenchError(f"garbled trace line in {path}: {line}") from exc
+    if not rows:
+        raise BenchError(f"trace {path} is empty")
+    return rows
+
+
+def highest_frequency(rows, ring):
+    for _, band, code in rows:
+        if not (0 <= band < BANDS and 0 <= code < CODES):
+            raise BenchError(f"trace holds band {band} code {code}, out of range")
+    return max(ring[band, code] for _, band, code in rows)
+
+
+def reset_figure(text, name):
+    """One count the Icarus reset test prints; raise if it is missing or repeated."""
+    found = re.findall(rf"^{name} = (\d+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"the reset test printed no single {name} line")
+    return int(found[0])
+
+
+def reset_unknowns(text):
+    return reset_figure(text, "reset_unknowns")
+
+
+# case checks, each returns its problems
+
+def trained(f):
+    problems = []
+    if f["fault"] != 0:
+        problems.append(f"fault code {f['fault']:g}")
+    if f["model_errors"] != 0:
+        problems.append(f"{f['model_errors']:g} model assertion errors")
+    if f["band_us"] > BAND_US:
+        problems.append(f"band search ended at {f['band_us']:g} us")
+    if f["dac_us"] - f["band_us"] > DAC_US:
+        problems.append(f"DAC search took {f['dac_us'] - f['band_us']:g} us")
+    if f["trim_us"] > TRIM_END_US:
+        problems.append(f"trim ended at {f['trim_us']:g} us")
+    return problems
+
+
+def locked_clean(f, bits):
+    problems = trained(f)
+    if f["locked"] != 1 or "lock_us" not in f:
+        return problems + ["no lock"]
+    if f["lock_us"] > LOCK_US:
+        problems.append(f"lock at {f['lock_us']:g} us")
+    if f["bits"] < bits:
+        problems.append(f"only {f['bits']:g} bits checked")
+    if f["errors"] != 0 or f.get("word_mismatches", 0) != 0:
+        problems.append(f"{f['errors']:g} errors, {f.get('word_mismatches', 0):g} mismatches")
+    if f.get("locked_after", 1) != 1:
+        problems.append("lock lost while checking")
+    return problems
+
+
+def codes_near(f, ideal):
+    codes = [int(f[f"trim{k}"]) for k in range(8)]
+    far = [k for k in range(8) if abs(codes[k] - ideal[k]) > 1]
+    if far:
+        return [f"trim codes {codes} against ideal {ideal} (slicers {far})"]
+    return []
+
+
+def fault_within(f, code, limit_us):
+    problems = []
+    if f["fault"] != code:
+        problems.append(f"fault code {f['fault']:g}, expected {code}")
+    if f["locked"] != 0:
+        problems.append("locked")
+    if "fault_us" not in f or f["fault_us"] > limit_us:
+        problems.append(f"fault at {f.get('fault_us', 'never')} us, limit {limit_us:g}")
+    return problems
+
+
+# the cases
+
+class Case:
+    def __init__(self, name, params="typical", override=None, generated=None, check=None,
+                 trace=False, **plusargs):
+        self.name = name
+        self.params = params
+        self.override = override
+        self.generated = generated
+        self.check = check
+        self.trace = trace
+        self.plusargs = plusargs
+
+
+def lock_case(name, params, bits=20000):
+    return Case(name, params, check=lambda f, c: locked_clean(f, bits) + codes_near(f, ideal_codes(c["table"])),
+                check_bits=bits)
+
+
+def band_climb(f, context):
+    problems = trained(f)
+    if f["band_visited"] > f["band"] + 2:
+        problems.append(f"visited band {f['band_visited']:g} for band {f['band']:g}")
+    highest = highest_frequency(read_trace(context["trace"]), ring_table(context["table"]))
+    if highest > HIGHEST_HZ:
+        problems.append(f"ring ran at {highest / 1e9:.3f} GHz")
+    return problems
+
+
+def cdr_far(f, context):
+    if f["locked"] == 1 and "lock_us" in f:
+        return locked_clean(f, 50000)
+    return fault_within(f, CDR, f["trim_us"] + CDR_LIMIT_US + 0.1)
+
+
+def carry_lock(f, context):
+    problems = locked_clean(f, 200000)
+    if abs(f["dac_int"] - 512) > 8:
+        problems.append(f"integral code {f['dac_int']:g} is not at the carry")
+    return problems
+
+
+def trim_fault(f, context):
+    problems = []
+    if f["fault"] not in (TRIM_RAIL, TRIM_TIMEOUT, TRIM_CHECK):
+        problems.append(f"fault code {f['fault']:g}, expected a trim fault")
+    if f["locked"] != 0 or "lock_us" in f:
+        problems.append("locked with the far end sending during trim")
+    return problems
+
+
+def rail_fault(f, context):
+    problems = fault_within(f, TRIM_RAIL, TRIM_END_US + 1)
+    if not int(f["trim_rail"]) & (1 << 3):
+        problems.append(f"rail mask {int(f['trim_rail']):#04x} misses slicer 3")
+    return problems
+
+
+def restarted(f, context):
+    """Training restarted over the register port keeps its budgets from the restart."""
+    if f["band_us"] <= RESTART_US:
+        return [f"band search ended at {f['band_us']:g} us, before the restart"]
+    shifted = dict(f)
+    for name in ("band_us", "dac_us", "trim_us"):
+        shifted[name] = f[name] - RESTART_US
+    return locked_clean(shifted, 20000)
+
+
+CASE_LIST = [
+    lock_case("lock_typical", "typical"),
+    lock_case("lock_slow", "slow"),
+    lock_case("lock_fast", "fast"),
+    Case("band_climb", check=band_climb, trace=True, stop_us=TRIM_END_US + 2),
+    Case("ring_stopped", override="logic_ring_stopped.txt",
+         check=lambda f, c: fault_within(f, RING, RESET_US + RING_LIMIT_US)),
+    Case("ring_3g3", override="logic_ring_3g3.txt",
+         check=lambda f, c: fault_within(f, BAND, RESET_US + RING_LIMIT_US + BAND_LIMIT_US)),
+    Case("ring_3g9", override="logic_ring_3g9.txt",
+         check=lambda f, c: fault_within(f, BAND, RESET_US + RING_LIMIT_US + BAND_LIMIT_US)),
+    Case("band_edge_plus400", generated=lambda t: scaled_ring(t, nearest_band(t, CODES - 1), CODES - 1),
+         check=lambda f, c: locked_clean(f, 200000),
+         tx_ppm=400, check_bits=200000),
+    Case("band_edge_minus400", generated=lambda t: scaled_ring(t, nearest_band(t, 0), 0),
+         check=lambda f, c: locked_clean(f, 200000),
+         tx_ppm=-400, check_bits=200000),
+    Case("cdr_700ppm", check=lambda f, c: locked_clean(f, 50000),
+         tx_ppm=700, check_bits=50000),
+    Case("cdr_1500ppm", check=cdr_far, tx_ppm=1500, check_bits=50000),
+    Case("dac_carry_plus400", generated=lambda t: scaled_ring(t, nearest_band(t, 512), 512),
+         check=carry_lock, tx_ppm=400, check_bits=200000),
+    Case("dac_carry_minus400", generated=lambda t: scaled_ring(t, nearest_band(t, 512), 512),
+         check=carry_lock, tx_ppm=-400, check_bits=200000),
+    Case("trim_known", override="logic_offsets_known.txt",
+         check=lambda f, c: trained(f) + codes_near(f, ideal_codes(c["table"])),
+         stop_us=TRIM_END_US + 2),
+    Case("trim_range_edge", generated=lambda t: range_edge_offsets(t) + [("noise_mv", 0, 0.0)],
+         check=lambda f, c: trained(f) + codes_near(f, ideal_codes(c["table"])),
+         stop_us=TRIM_END_US + 2),
+    Case("trim_beyond_range", override="logic_offset_beyond.txt", check=rail_fault),
+    Case("tx_during_trim", check=trim_fault, tx_during_trim=True),
+    Case("restart", check=restarted, restart_us=RESTART_US, check_bits=20000),
+]
+
+
+def run_case(case, binary, workdir):
+    """Run one case; returns (problems, figures)."""
+    folder = workdir / case.name
+    folder.mkdir(parents=True, exist_ok=True)
+    table = read_params(PARAMS[case.params])
+    override = None
+    if case.override or case.generated:
+        text = ""
+        if case.override:
+            text += (CASES / case.override).read_text()
+            table = merged(table, read_params(CASES / case.override))
+        if case.generated:
+            values = case.generated(table)
+            text += override_lines(values)
+            extra = {}
+            for key, index, value in values:
+                extra.setdefault(key, {})[index] = value
+            table = merged(table, extra)
+        override = folder / "override.txt"
+        override.write_text(text)
+    context = {"table": table, "trace": folder / "trace.csv"}
+    args = verilate.plusargs(PARAMS[case.params], override,
+                             trace=context["trace"] if case.trace else None, **case.plusargs)
+    figures = verilate.run(binary, args, folder / "run.log")
+    return case.check(figures, context), figures
+
+
+def reset_test(workdir):
+    """Icarus reset test; returns the unknown outputs it counts and its own problems."""
+    folder = workdir / "reset"
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "tb_reset.vvp"
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / "tb_reset.sv"]
+    compile_run = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image), "-s", "tb_reset"] + [str(p) for p in sources],
+        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=600)
+    (folder / "iverilog.log").write_bytes(compile_run.stdout)
+    if compile_run.returncode != 0:
+        raise BenchError(f"iverilog failed:\n{compile_run.stdout.decode(errors='replace')[-2000:]}")
+    sim = subprocess.run(["vvp", "-n", str(image)], cwd=folder, stdout=subprocess.PIPE,
+                         stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=600)
+    text = sim.stdout.decode(errors="replace")
+    (folder / "vvp.log").write_text(text)
+    if sim.returncode != 0:
+        raise BenchError(f"vvp exited with {sim.returncode}")
+    problems = []
+    if reset_figure(text, "reset_fault") != 1 or reset_figure(text, "reset_fault_code") != RING:
+        problems.append("with clk2g still the ring fault is not reported over the register port")
+    return reset_unknowns(text), problems
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--workdir", help="run folder (default $SIGNOFF_DIR or build/bench/logic)")
+    parser.add_argument("--only", nargs="*", help="run these cases alone")
+    args = parser.parse_args()
+
+    default = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench" / "logic"
+    workdir = Path(args.workdir or default).resolve()
+    # every run builds afresh, so no result of an earlier run is reused
+    if workdir.exists() and not args.workdir and not os.environ.get("SIGNOFF_DIR"):
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    known = [case.name for case in CASE_LIST]
+    unknown = [name for name in args.only or [] if name not in known]
+    if unknown:
+        raise BenchError(f"no case {', '.join(unknown)} (cases: {', '.join(known)})")
+    cases = [case for case in CASE_LIST if not args.only or case.name in args.only]
+    start = time.process_time()
+
+    unknowns, reset_problems = reset_test(workdir)
+    binary, _ = verilate.build(workdir)
+
+    def attempt(case):
+        try:
+            return run_case(case, binary, workdir)
+        except BenchError as exc:
+            return [f"did not run: {exc}"], {}
+
+    # two simulations at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(attempt, cases))
+
+    failures = 0
+    tests = len(cases) + 1
+    if reset_problems:
+        failures += 1
+        print(f"FAIL reset_ring_fault: {'; '.join(reset_problems)}")
+    else:
+        print("pass reset_ring_fault")
+    for case, (problems, figures) in zip(cases, results):
+        lock = f" lock {figures['lock_us']:.2f} us" if "lock_us" in figures else ""
+        if problems:
+            failures += 1
+            print(f"FAIL {case.name}{lock}: {'; '.join(problems)}")
+        else:
+            print(f"pass {case.name}{lock}")
+
+    children = os.times()
+    cpu = time.process_time() - start + children.children_user + children.children_system
+    print(f"failures = {failures}")
+    print(f"tests = {tests}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,108 @@
+// Second-order bang-bang CDR acting on the ring DAC.
+// An Alexander detector votes early or late on every transition of the word,
+// and the sign of the vote total drives a proportional step and an integral
+// accumulator with eight fractional bits. While disabled the DAC follows the
+// search code, and once enabled the integral starts from it and moves only
+// after the far end has been seen, so that the random votes of an idle input
+// cannot walk it away.
+
+module bangbang_cdr (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic        integrate,
+  input  logic [9:0]  start_code,
+  input  logic [3:0]  kp,
+  input  logic [3:0]  ki_shift,
+  input  logic [31:0] data_word,
+  input  logic [31:0] edge_word,
+  output logic [9:0]  dac,
+  output logic [9:0]  integral_code
+);
+
+  localparam int FRACTION = 8;
+
+  logic        last_data;
+  logic        last_edge;
+  logic [32:0] data_ext;
+  logic [31:0] edge_ext;
+  logic [31:0] early;
+  logic [31:0] late;
+  logic [5:0]  early_count;
+  logic [5:0]  late_count;
+  logic        vote_up;
+  logic        vote_down;
+  logic [17:0] integral;
+  logic [18:0] integral_next;
+  logic [18:0] ki_step;
+  logic [10:0] proportional_up;
+  logic [10:0] proportional_down;
+
+  function automatic logic [5:0] ones(input logic [31:0] bits);
+    ones = '0;
+    for (int i = 0; i < 32; i++)
+      ones = ones + {5'd0, bits[i]};
+  endfunction
+
+  // Alexander detector, bit 31 pairs with the next word's bit 0
+  assign data_ext = {data_word, last_data};
+  assign edge_ext = {edge_word[30:0], last_edge};
+
+  // an edge sample equal to the earlier bit means the clock is early
+  always_comb
+    for (int n = 0; n < 32; n++) begin
+      early[n] = (data_ext[n] ^ data_ext[n + 1]) & ~(edge_ext[n] ^ data_ext[n]);
+      late[n] = (data_ext[n] ^ data_ext[n + 1]) & (edge_ext[n] ^ data_ext[n]);
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      last_data <= 1'b0;
+      last_edge <= 1'b0;
+    end else begin
+      last_data <= data_word[31];
+      last_edge <= edge_word[31];
+    end
+
+  assign early_count = ones(early);
+  assign late_count = ones(late);
+
+  assign vote_up = late_count > early_count;
+  assign vote_down = early_count > late_count;
+
+  // loop filter
+  assign ki_step = 19'(1 << FRACTION) >> ki_shift;
+  assign integral_next = vote_up ? {1'b0, integral} + ki_step
+                       : vote_down ? {1'b0, integral} - ki_step
+                       : {1'b0, integral};
+  assign proportional_up = {1'b0, integral_code} + {7'd0, kp};
+  assign proportional_down = {1'b0, integral_code} - {7'd0, kp};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      integral <= '0;
+      dac <= '0;
+    end else begin
+      if (!enable) begin
+        integral <= {start_code, 8'd0};
+        dac <= start_code;
+      end else begin
+        if (integrate) begin
+          if (integral_next[18])
+            integral <= vote_up ? '1 : '0;
+          else
+            integral <= integral_next[17:0];
+        end
+
+        if (vote_up)
+          dac <= proportional_up[10] ? 10'd1023 : proportional_up[9:0];
+        else if (vote_down)
+          dac <= proportional_down[10] ? 10'd0 : proportional_down[9:0];
+        else
+          dac <= integral_code;
+      end
+    end
+
+  assign integral_code = integral[17:8];
+
+endmodule

@@ -1,0 +1,86 @@
+// Offset trim counter of one slicer.
+// The 7-bit code counts in offset binary from 64 and steps on each strobe by
+// the majority of the slicer's eight decisions in the last word: a majority of
+// ones steps down, a majority of zeros steps up and a tie holds. Turning points
+// of the dither are kept, and their midpoint is the trimmed code.
+
+module offset_counter (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       clear,
+  input  logic       step,
+  input  logic [7:0] decisions,
+  output logic [6:0] code,
+  output logic [6:0] midpoint,
+  output logic       dithered,
+  output logic       rail_fault
+);
+
+  localparam int REVERSALS = 4;
+  localparam int RAIL_STEPS = 16;
+
+  logic [3:0] ones;
+  logic       up;
+  logic       down;
+  logic       held;
+  logic [6:0] top;
+  logic [6:0] bottom;
+  logic [1:0] direction;  // 01 up, 10 down, 00 none yet
+  logic [2:0] reversals;
+  logic [4:0] rail_steps;
+
+  always_comb begin
+    ones = '0;
+    for (int i = 0; i < 8; i++)
+      ones = ones + {3'd0, decisions[i]};
+  end
+
+  assign down = ones > 4'd4;
+  assign up = ones < 4'd4;
+  assign held = (code == 7'd0 && !up) || (code == 7'd127 && !down);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      code <= 7'd64;
+      top <= 7'd64;
+      bottom <= 7'd64;
+      direction <= '0;
+      reversals <= '0;
+      rail_steps <= '0;
+    end else if (clear) begin
+      code <= 7'd64;
+      top <= 7'd64;
+      bottom <= 7'd64;
+      direction <= '0;
+      reversals <= '0;
+      rail_steps <= '0;
+    end else if (step && !rail_fault) begin
+      rail_steps <= held ? rail_steps + 5'd1 : '0;
+
+      if (up && code != 7'd127)
+        code <= code + 7'd1;
+      else if (down && code != 7'd0)
+        code <= code - 7'd1;
+
+      // turning points
+      if (up && direction == 2'b10) begin
+        bottom <= code;
+        if (reversals != 3'd7)
+          reversals <= reversals + 3'd1;
+      end
+      if (down && direction == 2'b01) begin
+        top <= code;
+        if (reversals != 3'd7)
+          reversals <= reversals + 3'd1;
+      end
+      if (up)
+        direction <= 2'b01;
+      else if (down)
+        direction <= 2'b10;
+    end
+
+  assign midpoint = 7'(({1'b0, top} + {1'b0, bottom}) >> 1);
+  assign dithered = reversals >= 3'(REVERSALS);
+  assign rail_fault = rail_steps == 5'(RAIL_STEPS);
+
+endmodule

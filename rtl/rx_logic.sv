@@ -1,0 +1,184 @@
+// Receive lane logic: deserialiser, training sequencer, offset trim, CDR and
+// PRBS7 checker. The sequencer and registers run on clk_ref so that a dead or
+// wrong ring is still reported, and the trim, CDR and checker run on the word
+// clock divided from clk2g. Commands and status cross between the two with
+// toggle handshakes, and the clk2g count crosses in Gray code.
+
+module rx_logic (
+  input  logic            clk2g,
+  input  logic [7:0]      d2g,
+  input  logic [7:0]      e2g,
+  input  logic            clk_ref,
+  input  logic            rst_n,
+  output logic [7:0]      trim_sign,
+  output logic [7:0][2:0] trim_coarse,
+  output logic [7:0][2:0] trim_fine,
+  output logic            trim_short,
+  output logic [2:0]      band,
+  output logic [9:0]      dac,
+  output logic            clk_word,
+  output logic [31:0]     word,
+  output logic            word_valid,
+  input  logic [5:0]      reg_addr,
+  input  logic [15:0]     reg_wdata,
+  input  logic            reg_write,
+  output logic [15:0]     reg_rdata,
+  output logic            locked,
+  output logic            fault
+);
+
+  localparam int COMMAND_BITS = 34;
+  localparam int STATUS_BITS = 102;
+
+  logic                    rst_ref_n;
+  logic                    rst_word_n;
+  logic [31:0]             data_word;
+  logic [31:0]             edge_word;
+  logic [15:0]             count_gray;
+  logic [31:0]             data_q;
+  logic [31:0]             edge_q;
+
+  logic                    hold;
+  logic                    restart;
+  logic [3:0]              kp;
+  logic [3:0]              ki_shift;
+  logic [2:0]              check_steps;
+  logic [7:0]              bad_limit;
+  logic [3:0]              fault_code;
+  logic [3:0]              state;
+  logic [2:0]              band_visited;
+  logic [15:0]             fll_error;
+  logic [15:0]             time_band;
+  logic [15:0]             time_dac;
+  logic [15:0]             time_trim;
+  logic [15:0]             time_lock;
+
+  logic [2:0]              command_band;
+  logic [9:0]              command_dac;
+  logic                    command_trim;
+  logic                    command_cdr;
+  logic                    command_send;
+  logic                    command_busy;
+  logic [COMMAND_BITS-1:0] command_ref;
+  logic [COMMAND_BITS-1:0] command_word;
+
+  logic                    status_fresh;
+  logic [STATUS_BITS-1:0]  status_word;
+  logic [STATUS_BITS-1:0]  status_ref;
+
+  logic                    word_trim;
+  logic                    word_cdr;
+  logic [9:0]              word_dac;
+  logic [3:0]              word_kp;
+  logic [3:0]              word_ki_shift;
+  logic [2:0]              word_check_steps;
+  logic [7:0]              word_bad_limit;
+  logic [7:0][6:0]         trim_codes;
+  logic                    trim_done;
+  logic [7:0]              rail_mask;
+  logic [7:0]              check_mask;
+  logic                    prbs_synced;
+  logic                    prbs_seen;
+  logic                    prbs_stable;
+  logic [15:0]             errors;
+  logic [9:0]              integral_code;
+
+  logic [7:0][6:0]         ref_trim_codes;
+  logic                    ref_trim_done;
+  logic [7:0]              ref_rail_mask;
+  logic [7:0]              ref_check_mask;
+  logic                    ref_synced;
+  logic                    ref_seen;
+  logic                    ref_stable;
+  logic [15:0]             ref_errors;
+  logic [9:0]              ref_integral;
+
+  // clk2g domain
+  rx_deserialiser deserialiser (
+    .clk2g, .rst_n, .d2g, .e2g, .clk_word, .data_word, .edge_word, .count_gray
+  );
+
+  reset_sync reset_ref (.clk(clk_ref), .rst_n, .rst_sync_n(rst_ref_n));
+  reset_sync reset_word (.clk(clk_word), .rst_n, .rst_sync_n(rst_word_n));
+
+  // reference domain
+  rx_registers registers (
+    .clk(clk_ref), .rst_n(rst_ref_n),
+    .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
+    .hold, .restart, .kp, .ki_shift, .check_steps, .bad_limit,
+    .locked, .fault, .fault_code, .state,
+    .trim_done(ref_trim_done), .prbs_synced(ref_synced), .prbs_seen(ref_seen),
+    .prbs_stable(ref_stable), .band(command_band), .band_visited,
+    .dac_fll(command_dac), .dac_integral(ref_integral), .fll_error,
+    .errors(ref_errors), .time_band, .time_dac, .time_trim, .time_lock,
+    .trim_codes(ref_trim_codes), .rail_mask(ref_rail_mask), .check_mask(ref_check_mask)
+  );
+
+  rx_sequencer sequencer (
+    .clk(clk_ref), .rst_n(rst_ref_n), .count_gray, .hold, .restart,
+    .command_band, .command_dac, .command_trim, .command_cdr, .command_send, .command_busy,
+    .status_fresh, .trim_done(ref_trim_done), .rail_mask(ref_rail_mask),
+    .check_mask(ref_check_mask), .prbs_synced(ref_synced), .prbs_stable(ref_stable),
+    .locked, .fault, .fault_code, .state, .band_visited, .fll_error,
+    .time_band, .time_dac, .time_trim, .time_lock
+  );
+
+  // crossings
+  assign command_ref = {command_band, command_dac, command_trim, command_cdr, kp, ki_shift,
+                        check_steps, bad_limit};
+
+  push_sync #(.WIDTH(COMMAND_BITS)) command_crossing (
+    .clk_source(clk_ref), .rst_source_n(rst_ref_n), .send(command_send),
+    .source_data(command_ref), .busy(command_busy),
+    .clk_dest(clk_word), .rst_dest_n(rst_word_n), .dest_data(command_word)
+  );
+
+  assign {band, word_dac, word_trim, word_cdr, word_kp, word_ki_shift, word_check_steps,
+          word_bad_limit} = command_word;
+
+  assign status_word = {trim_done, rail_mask, check_mask, trim_codes, prbs_synced, prbs_seen,
+                        prbs_stable, errors, integral_code};
+
+  pull_sync #(.WIDTH(STATUS_BITS)) status_crossing (
+    .clk_reader(clk_ref), .rst_reader_n(rst_ref_n), .reader_data(status_ref),
+    .fresh(status_fresh),
+    .clk_source(clk_word), .rst_source_n(rst_word_n), .source_data(status_word)
+  );
+
+  assign {ref_trim_done, ref_rail_mask, ref_check_mask, ref_trim_codes, ref_synced, ref_seen,
+          ref_stable, ref_errors, ref_integral} = status_ref;
+
+  // word domain
+  always_ff @(posedge clk_word or negedge rst_word_n)
+    if (!rst_word_n) begin
+      data_q <= '0;
+      edge_q <= '0;
+    end else begin
+      data_q <= data_word;
+      edge_q <= edge_word;
+    end
+
+  trim_control trim (
+    .clk(clk_word), .rst_n(rst_word_n), .enable(word_trim),
+    .data_word(data_q), .edge_word(edge_q),
+    .check_steps(word_check_steps), .bad_limit(word_bad_limit),
+    .trim_sign, .trim_coarse, .trim_fine, .trim_short,
+    .codes(trim_codes), .done(trim_done),
+    .rail_mask, .check_mask
+  );
+
+  bangbang_cdr cdr (
+    .clk(clk_word), .rst_n(rst_word_n), .enable(word_cdr), .integrate(prbs_seen),
+    .start_code(word_dac), .kp(word_kp), .ki_shift(word_ki_shift),
+    .data_word(data_q), .edge_word(edge_q), .dac, .integral_code
+  );
+
+  prbs7_checker prbs_check (
+    .clk(clk_word), .rst_n(rst_word_n), .enable(word_cdr), .data_word(data_q),
+    .synced(prbs_synced), .seen(prbs_seen), .stable(prbs_stable), .errors
+  );
+
+  assign word = data_q;
+  assign word_valid = word_cdr && prbs_seen;
+
+endmodule

@@ -1,0 +1,470 @@
+// Training sequencer on clk_ref.
+// It counts clk2g through the Gray count to find a ring, climbs the bands from
+// the slowest at DAC code 0 and then descends at code 1023, keeping the band
+// whose DAC estimate lies nearest mid-range. A frequency loop then closes on the
+// DAC in three windows of growing length. It
+// then starts the trim and hands the DAC code to the CDR, and every state ends
+// in a fault code if it does not finish within its time-out.
+
+module rx_sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [15:0] count_gray,
+  input  logic        hold,
+  input  logic        restart,
+
+  output logic [2:0]  command_band,
+  output logic [9:0]  command_dac,
+  output logic        command_trim,
+  output logic        command_cdr,
+  output logic        command_send,
+  input  logic        command_busy,
+
+  input  logic        status_fresh,
+  input  logic        trim_done,
+  input  logic [7:0]  rail_mask,
+  input  logic [7:0]  check_mask,
+  input  logic        prbs_synced,
+  input  logic        prbs_stable,
+
+  output logic        locked,
+  output logic        fault,
+  output logic [3:0]  fault_code,
+  output logic [3:0]  state,
+  output logic [2:0]  band_visited,
+  output logic [15:0] fll_error,
+  output logic [15:0] time_band,
+  output logic [15:0] time_dac,
+  output logic [15:0] time_trim,
+  output logic [15:0] time_lock
+);
+
+  // states
+  localparam logic [3:0] IDLE = 4'd0, RESTART = 4'd1, RING = 4'd2, BAND_LOW = 4'd3,
+                         BAND_HIGH = 4'd4, BAND_ESTIMATE = 4'd5, DAC = 4'd6,
+                         DAC_UPDATE = 4'd7, TRIM = 4'd8, CDR = 4'd9, LOCKED = 4'd10,
+                         FAULT = 4'd11;
+
+  // fault codes
+  localparam logic [3:0] FAULT_RING = 4'd1, FAULT_BAND = 4'd2, FAULT_DAC_LOW = 4'd3,
+                         FAULT_DAC_HIGH = 4'd4, FAULT_DAC_TIMEOUT = 4'd5,
+                         FAULT_WORD_CLOCK = 4'd6, FAULT_TRIM_RAIL = 4'd7,
+                         FAULT_TRIM_TIMEOUT = 4'd8, FAULT_TRIM_CHECK = 4'd9,
+                         FAULT_CDR = 4'd10;
+
+  // windows and time-outs in clk_ref cycles (2 ns)
+  localparam logic [15:0] SETTLE = 16'd16;
+  localparam logic [15:0] RING_WINDOW = 16'd128;
+  localparam logic [15:0] RING_LEAST = 16'd32;
+  localparam logic [15:0] BAND_WINDOW = 16'd112;
+  localparam logic [15:0] HANDSHAKE_LIMIT = 16'd250;
+  localparam logic [15:0] RING_LIMIT = 16'd500;
+  localparam logic [15:0] BAND_LIMIT = 16'd2500;
+  localparam logic [15:0] DAC_LIMIT = 16'd4000;
+  localparam logic [15:0] TRIM_LIMIT = 16'd2000;
+  localparam logic [15:0] CDR_LIMIT = 16'd16000;
+
+  localparam logic [1:0] MEASURE_SEND = 2'd0, MEASURE_WAIT = 2'd1, MEASURE_SETTLE = 2'd2,
+                         MEASURE_COUNT = 2'd3;
+
+  logic [15:0] gray_sync;
+  logic [15:0] count_binary;
+  logic [15:0] ring_count;
+  logic [15:0] window_start;
+  logic [15:0] window;
+  logic [15:0] measured;
+  logic [1:0]  measure_phase;
+  logic        measuring;
+  logic        measure_done;
+  logic [15:0] timer;
+  logic [15:0] state_time;
+  logic [15:0] state_limit;
+  logic [23:0] elapsed;
+  logic [2:0]  band_index;
+  logic        candidate;
+  logic [2:0]  best_band;
+  logic [9:0]  best_code;
+  logic [9:0]  best_distance;
+  logic [15:0] best_span;
+  logic [7:0][15:0] low_count;
+  logic [15:0] span;
+  logic [15:0] target;
+  logic [1:0]  iteration;
+  logic        slower;
+  logic [16:0] error_wide;
+  logic [15:0] error_size;
+  logic [9:0]  estimate;
+  logic [9:0]  distance;
+  logic [10:0] rounded;
+  logic [10:0] code_up;
+  logic [10:0] code_down;
+  logic        divide_start;
+  logic [25:0] numerator;
+  logic [15:0] denominator;
+  logic [25:0] quotient;
+  logic        divide_busy;
+  logic        divide_wait;
+  logic        fll_started;
+  logic [9:0]  next_code;
+  logic        timed;
+  logic [1:0]  status_skip;
+  logic        status_ready;
+
+  // clk2g count in this domain
+  sync_bits #(.WIDTH(16)) gray_in (.clk, .rst_n, .async_in(count_gray), .sync_out(gray_sync));
+
+  always_comb
+    for (int i = 0; i < 16; i++)
+      count_binary[i] = ^(gray_sync >> i);
+
+  serial_divider #(.NUMERATOR(26), .DENOMINATOR(16)) divider (
+    .clk, .rst_n, .start(divide_start), .numerator, .denominator, .quotient, .busy(divide_busy)
+  );
+
+  // target count of a window, four clk2g cycles a clk_ref cycle
+  assign target = window << 2;
+  assign error_wide = {1'b0, target} - {1'b0, measured};
+  assign slower = !error_wide[16];
+  assign error_size = slower ? error_wide[15:0] : 16'(-error_wide[15:0]);
+  assign estimate = quotient[25:10] != '0 ? 10'd1023 : quotient[9:0];
+  assign distance = estimate[9] ? {1'b0, estimate[8:0]} : 10'd512 - estimate;
+  assign rounded = quotient[25:12] != '0 ? 11'd1023 : 11'(quotient[11:1]) + 11'(quotient[0]);
+  assign code_up = {1'b0, command_dac} + rounded;
+  assign code_down = {1'b0, command_dac} - rounded;
+  assign next_code = slower ? (code_up[10] ? 10'd1023 : code_up[9:0])
+                            : (code_down[10] ? 10'd0 : code_down[9:0]);
+  assign timed = state >= RING && state <= CDR;
+  assign status_ready = status_fresh && status_skip == '0;
+  assign measure_done = measuring && measure_phase == MEASURE_COUNT && timer == '0;
+
+  always_comb
+    case (state)
+      RING: state_limit = RING_LIMIT;
+      BAND_LOW, BAND_HIGH, BAND_ESTIMATE: state_limit = BAND_LIMIT;
+      DAC, DAC_UPDATE: state_limit = DAC_LIMIT;
+      TRIM: state_limit = TRIM_LIMIT;
+      CDR: state_limit = CDR_LIMIT;
+      default: state_limit = CDR_LIMIT;
+    endcase
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ring_count <= '0;
+      elapsed <= '0;
+    end else begin
+      ring_count <= count_binary;
+      if (elapsed != '1)
+        elapsed <= elapsed + 24'd1;
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= IDLE;
+      command_band <= '0;
+      command_dac <= '0;
+      command_trim <= 1'b0;
+      command_cdr <= 1'b0;
+      command_send <= 1'b0;
+      locked <= 1'b0;
+      fault <= 1'b0;
+      fault_code <= '0;
+      measuring <= 1'b0;
+      measure_phase <= MEASURE_SEND;
+      window <= '0;
+      window_start <= '0;
+      measured <= '0;
+      timer <= '0;
+      state_time <= '0;
+      band_index <= '0;
+      band_visited <= '0;
+      candidate <= 1'b0;
+      best_band <= '0;
+      best_code <= '0;
+      best_distance <= '0;
+      best_span <= '0;
+      low_count <= '0;
+      span <= '0;
+      iteration <= '0;
+      divide_start <= 1'b0;
+      divide_wait <= 1'b0;
+      fll_started <= 1'b0;
+      numerator <= '0;
+      denominator <= '0;
+      status_skip <= '0;
+      fll_error <= '0;
+      time_band <= '0;
+      time_dac <= '0;
+      time_trim <= '0;
+      time_lock <= '0;
+    end else begin
+      command_send <= 1'b0;
+      divide_start <= 1'b0;
+      if (status_fresh && status_skip != '0 && !measuring)
+        status_skip <= status_skip - 2'd1;
+      if (timed)
+        state_time <= state_time + 16'd1;
+
+      // one window of the clk2g count, after a command and its settling time
+      if (measuring)
+        case (measure_phase)
+          MEASURE_SEND:
+            if (!command_busy) begin
+              command_send <= 1'b1;
+              measure_phase <= MEASURE_WAIT;
+              timer <= HANDSHAKE_LIMIT;
+            end
+          MEASURE_WAIT:
+            if (!command_busy && !command_send) begin
+              measure_phase <= MEASURE_SETTLE;
+              timer <= SETTLE;
+            end else
+              timer <= timer - 16'd1;
+          MEASURE_SETTLE:
+            if (timer == '0) begin
+              measure_phase <= MEASURE_COUNT;
+              window_start <= ring_count;
+              timer <= window - 16'd1;
+            end else
+              timer <= timer - 16'd1;
+          MEASURE_COUNT:
+            if (timer == '0) begin
+              measuring <= 1'b0;
+              measured <= ring_count - window_start;
+            end else
+              timer <= timer - 16'd1;
+        endcase
+
+      if (restart) begin
+        state <= RESTART;
+        state_time <= '0;
+        command_band <= '0;
+        command_dac <= '0;
+        command_trim <= 1'b0;
+        command_cdr <= 1'b0;
+        locked <= 1'b0;
+        fault <= 1'b0;
+        fault_code <= '0;
+        measuring <= 1'b1;
+        measure_phase <= MEASURE_SEND;
+        window <= 16'd1;
+        band_visited <= '0;
+        candidate <= 1'b0;
+        fll_started <= 1'b0;
+        time_band <= '0;
+        time_dac <= '0;
+        time_trim <= '0;
+        time_lock <= '0;
+      end else if (timed && state_time == state_limit) begin
+        state <= FAULT;
+        fault <= 1'b1;
+        locked <= 1'b0;
+        measuring <= 1'b0;
+        case (state)
+          RING: fault_code <= FAULT_RING;
+          BAND_LOW, BAND_HIGH, BAND_ESTIMATE: fault_code <= FAULT_BAND;
+          DAC, DAC_UPDATE: fault_code <= FAULT_DAC_TIMEOUT;
+          TRIM: fault_code <= FAULT_TRIM_TIMEOUT;
+          default: fault_code <= FAULT_CDR;
+        endcase
+      end else if (measuring && measure_phase == MEASURE_WAIT && timer == '0) begin
+        state <= FAULT;
+        fault <= 1'b1;
+        fault_code <= FAULT_WORD_CLOCK;
+        measuring <= 1'b0;
+      end else
+        case (state)
+          IDLE:
+            if (!hold) begin
+              state <= RING;
+              state_time <= '0;
+              measuring <= 1'b1;
+              measure_phase <= MEASURE_SETTLE;
+              timer <= SETTLE;
+              window <= RING_WINDOW;
+            end
+
+          // zero command sent, then wait for release
+          RESTART:
+            if (measure_done)
+              state <= IDLE;
+
+          RING:
+            if (measure_done) begin
+              if (ring_count - window_start < RING_LEAST) begin
+                state <= FAULT;
+                fault <= 1'b1;
+                fault_code <= FAULT_RING;
+              end else begin
+                state <= BAND_LOW;
+                state_time <= '0;
+                band_index <= '0;
+                command_band <= '0;
+                command_dac <= '0;
+                measuring <= 1'b1;
+                measure_phase <= MEASURE_SEND;
+                window <= BAND_WINDOW;
+              end
+            end
+
+          // climb at code 0 until a band starts above the target
+          BAND_LOW:
+            if (!measuring && !measure_done) begin
+              low_count[band_index] <= measured;
+              if (measured > target && band_index == 3'd0) begin
+                state <= FAULT;
+                fault <= 1'b1;
+                fault_code <= FAULT_BAND;
+              end else if (measured > target || band_index == 3'd7) begin
+                state <= BAND_HIGH;
+                if (measured > target) begin
+                  band_index <= band_index - 3'd1;
+                  command_band <= band_index - 3'd1;
+                end
+                command_dac <= 10'd1023;
+                measuring <= 1'b1;
+                measure_phase <= MEASURE_SEND;
+              end else begin
+                band_index <= band_index + 3'd1;
+                command_band <= band_index + 3'd1;
+                band_visited <= band_index + 3'd1;
+                measuring <= 1'b1;
+                measure_phase <= MEASURE_SEND;
+              end
+            end
+
+          // descend at code 1023 while the bands still reach the target
+          BAND_HIGH:
+            if (!measuring && !measure_done) begin
+              if (measured < target) begin
+                if (candidate) begin
+                  state <= DAC;
+                  state_time <= '0;
+                  time_band <= elapsed[18:3];
+                end else begin
+                  state <= FAULT;
+                  fault <= 1'b1;
+                  fault_code <= FAULT_BAND;
+                end
+              end else begin
+                state <= BAND_ESTIMATE;
+                span <= measured - low_count[band_index];
+                numerator <= {target - low_count[band_index], 10'd0};
+                denominator <= measured - low_count[band_index];
+                divide_start <= 1'b1;
+                divide_wait <= 1'b1;
+              end
+            end
+
+          // a lower band only moves the estimate further up
+          BAND_ESTIMATE:
+            if (divide_wait)
+              divide_wait <= 1'b0;
+            else if (!divide_busy) begin
+              if (!candidate || distance < best_distance) begin
+                candidate <= 1'b1;
+                best_band <= band_index;
+                best_code <= estimate;
+                best_distance <= distance;
+                best_span <= span;
+              end
+              if (estimate >= 10'd512 || band_index == 3'd0) begin
+                state <= DAC;
+                state_time <= '0;
+                time_band <= elapsed[18:3];
+              end else begin
+                state <= BAND_HIGH;
+                band_index <= band_index - 3'd1;
+                command_band <= band_index - 3'd1;
+                measuring <= 1'b1;
+                measure_phase <= MEASURE_SEND;
+              end
+            end
+
+          // frequency loop, windows of 4, 8 and 16 band windows
+          DAC:
+            if (!fll_started) begin
+              fll_started <= 1'b1;
+              command_band <= best_band;
+              command_dac <= best_code;
+              iteration <= '0;
+              window <= BAND_WINDOW << 2;
+              measuring <= 1'b1;
+              measure_phase <= MEASURE_SEND;
+            end else if (!measuring) begin
+              state <= DAC_UPDATE;
+              divide_start <= 1'b1;
+              // twice the code change, rounded below
+              numerator <= {error_size, 10'd0} >> (iteration + 2'd1);
+              denominator <= best_span;
+            end
+
+          DAC_UPDATE:
+            if (!divide_start && !divide_busy) begin
+              fll_error <= slower ? error_size : 16'(-error_size);
+              command_dac <= next_code;
+              if (iteration == 2'd2) begin
+                if (next_code == 10'd1023 || next_code == 10'd0) begin
+                  state <= FAULT;
+                  fault <= 1'b1;
+                  fault_code <= next_code == 10'd0 ? FAULT_DAC_LOW : FAULT_DAC_HIGH;
+                end else begin
+                  state <= TRIM;
+                  state_time <= '0;
+                  time_dac <= elapsed[18:3];
+                  command_trim <= 1'b1;
+                  measuring <= 1'b1;
+                  measure_phase <= MEASURE_SEND;
+                  window <= 16'd1;
+                  status_skip <= 2'd2;
+                end
+              end else begin
+                state <= DAC;
+                iteration <= iteration + 2'd1;
+                window <= window << 1;
+                measuring <= 1'b1;
+                measure_phase <= MEASURE_SEND;
+              end
+            end
+
+          // trim in the word domain, polled through the status snapshot
+          TRIM:
+            if (!measuring && status_ready && trim_done) begin
+              if (rail_mask != '0) begin
+                state <= FAULT;
+                fault <= 1'b1;
+                fault_code <= FAULT_TRIM_RAIL;
+              end else if (check_mask != '0) begin
+                state <= FAULT;
+                fault <= 1'b1;
+                fault_code <= FAULT_TRIM_CHECK;
+              end else begin
+                state <= CDR;
+                state_time <= '0;
+                time_trim <= elapsed[18:3];
+                command_cdr <= 1'b1;
+                measuring <= 1'b1;
+                measure_phase <= MEASURE_SEND;
+                status_skip <= 2'd2;
+              end
+            end
+
+          CDR:
+            if (!measuring && status_ready && prbs_stable) begin
+              state <= LOCKED;
+              locked <= 1'b1;
+              if (time_lock == '0)
+                time_lock <= elapsed[18:3];
+            end
+
+          LOCKED:
+            if (status_ready && !prbs_synced) begin
+              state <= CDR;
+              state_time <= '0;
+              locked <= 1'b0;
+            end
+
+          default: ;
+        endcase
+    end
+
+endmodule

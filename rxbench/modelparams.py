@@ -1,0 +1,115 @@
+"""Parameter files of the lane's real-number model: one `key index value` a line."""
+
+import math
+from pathlib import Path
+
+UI_PS = 62.5
+RING_CODES = 1024
+BANDS = 8
+
+# key: number of entries, or None for a list of any length from index 0
+SIZES = {
+    "ui_ps": 1,
+    "pulse_step_ps": 1,
+    "pulse_mv": None,
+    "dc_mv": 1,
+    "short_leak": 1,
+    "offset_mv": 8,
+    "trim_mv": 128,
+    "noise_mv": 1,
+    "clock_delay_ps": 8,
+    "ring_hz": BANDS * RING_CODES,
+    "dac_jump_up_ui": 10,
+    "dac_jump_down_ui": 10,
+    "dac_settle_ns": 1,
+    "jitter_ps": 1,
+    "ring_max_hz": 1,
+    "ring_stopped": 1,
+    "clk2g_delay_ps": 1,
+    "ref_hz": 1,
+}
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def _values(key, value):
+    if key not in SIZES:
+        raise ParameterError(f"unknown key {key}")
+    values = [value] if isinstance(value, (int, float)) else list(value)
+    size = SIZES[key]
+    if size is not None and len(values) != size:
+        raise ParameterError(f"{key} needs {size} values, got {len(values)}")
+    if not values:
+        raise ParameterError(f"{key} is empty")
+    for item in values:
+        if not isinstance(item, (int, float)) or not math.isfinite(item):
+            raise ParameterError(f"{key} holds a value that is not a finite number: {item!r}")
+    return values
+
+
+def check(table):
+    """Raise on a missing key, a wrong count or a value the model would refuse."""
+    missing = [key for key in SIZES if key not in table]
+    if missing:
+        raise ParameterError(f"missing keys: {', '.join(missing)}")
+    values = {key: _values(key, table[key]) for key in SIZES}
+    if values["pulse_step_ps"][0] <= 0 or values["ui_ps"][0] <= 0:
+        raise ParameterError("ui_ps and pulse_step_ps must be positive")
+    span = len(values["pulse_mv"]) * values["pulse_step_ps"][0]
+    if span < 4 * values["ui_ps"][0]:
+        raise ParameterError(f"pulse_mv spans {span:g} ps, shorter than four unit intervals")
+    trim = values["trim_mv"]
+    if any(b <= a for a, b in zip(trim, trim[1:])):
+        raise ParameterError("trim_mv must rise with the code")
+    ring = values["ring_hz"]
+    for band in range(BANDS):
+        row = ring[band * RING_CODES:(band + 1) * RING_CODES]
+        if min(row) <= 0:
+            raise ParameterError(f"ring_hz of band {band} is not positive")
+        if any(b <= a for a, b in zip(row, row[1:])):
+            raise ParameterError(f"ring_hz of band {band} does not rise with every DAC code")
+    return values
+
+
+def write(path, table, title):
+    """Write a parameter file whose first line is `title` as a comment."""
+    values = check(table)
+    lines = [f"# {line}" for line in title.strip().splitlines()]
+    for key in SIZES:
+        lines += [f"{key} {index} {value:.9g}" for index, value in enumerate(values[key])]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read(path):
+    """Read a parameter file into {key: [values]}, raising on anything garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"missing parameter file {path}")
+    entries = {}
+    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise ParameterError(f"{path}:{number}: expected `key index value`, got {raw!r}")
+        key, index, value = fields
+        try:
+            index = int(index)
+            value = float(value)
+        except ValueError as exc:
+            raise ParameterError(f"{path}:{number}: {exc}") from exc
+        if key not in SIZES or index < 0 or not math.isfinite(value):
+            raise ParameterError(f"{path}:{number}: bad entry {raw!r}")
+        entries.setdefault(key, {})[index] = value
+    table = {}
+    for key, items in entries.items():
+        if sorted(items) != list(range(len(items))):
+            raise ParameterError(f"{path}: indices of {key} are not 0 to {len(items) - 1}")
+        table[key] = [items[i] for i in range(len(items))]
+        if SIZES[key] == 1:
+            table[key] = table[key][0]
+    check(table)
+    return table

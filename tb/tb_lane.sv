@@ -1,0 +1,235 @@
+// Lane testbench: rx_logic trained against the real-number lane model
+`timescale 1ps/1fs
+
+module tb_lane;
+
+  localparam real REF_HALF_PS = 1000.0;
+  localparam real BIT_PS = 62.5;
+
+  logic            clk_ref = 1'b0;
+  logic            rst_n = 1'b0;
+  logic            clk2g;
+  logic [7:0]      d2g;
+  logic [7:0]      e2g;
+  logic [7:0]      trim_sign;
+  logic [7:0][2:0] trim_coarse;
+  logic [7:0][2:0] trim_fine;
+  logic            trim_short;
+  logic [2:0]      band;
+  logic [9:0]      dac;
+  logic            clk_word;
+  logic [31:0]     word;
+  logic            word_valid;
+  logic [5:0]      reg_addr = '0;
+  logic [15:0]     reg_wdata = '0;
+  logic            reg_write = 1'b0;
+  logic [15:0]     reg_rdata;
+  logic            locked;
+  logic            fault;
+
+  real     stop_us = 60.0;
+  real     restart_us = -1.0;
+  longint  check_bits = 0;
+  string   trace_path;
+  int      trace_file = 0;
+  real     lock_us = -1.0;
+  real     fault_us = -1.0;
+  real     fll_ppm = 0.0;
+  bit      fll_seen = 1'b0;
+  bit      checking = 1'b0;
+  longint  words_checked = 0;
+  longint  mismatches = 0;
+  real     phase_low = 1.0;
+  real     phase_high = -1.0;
+  logic [6:0] history;
+  bit      history_valid = 1'b0;
+
+  rx_logic dut (.*);
+
+  lane_model model (
+    .rst_n, .band, .dac, .trim_sign, .trim_coarse, .trim_fine, .trim_short,
+    .clk2g, .d2g, .e2g
+  );
+
+  always #(REF_HALF_PS) clk_ref = ~clk_ref;
+
+  // register port, one access per clk_ref cycle
+  task automatic reg_read(input logic [5:0] address, output logic [15:0] value);
+    @(negedge clk_ref);
+    reg_addr = address;
+    @(negedge clk_ref);
+    @(negedge clk_ref);
+    value = reg_rdata;
+  endtask
+
+  task automatic reg_write_word(input logic [5:0] address, input logic [15:0] value);
+    @(negedge clk_ref);
+    reg_addr = address;
+    reg_wdata = value;
+    reg_write = 1'b1;
+    @(negedge clk_ref);
+    reg_write = 1'b0;
+  endtask
+
+  always @(posedge fault)
+    if (fault_us < 0)
+      fault_us = $realtime * 1e-6;
+
+  // ring frequency handed from the frequency loop to the trim
+  always @(posedge trim_short)
+    if (!fll_seen) begin
+      fll_seen = 1'b1;
+      fll_ppm = (model.ring.frequency_hz / 4.0e9 - 1.0) * 1e6;
+    end
+
+  // own check of the received words against PRBS7, self-synchronised
+  always @(posedge clk_word)
+    if (checking) begin
+      logic [38:0] stream;
+      stream = {word, history};
+      if (history_valid)
+        for (int n = 7; n < 39; n++)
+          if (stream[n] != (stream[n - 7] ^ stream[n - 6]))
+            mismatches++;
+      history = word[31:25];
+      history_valid = 1'b1;
+      words_checked++;
+      if (model.phase_ui < phase_low) phase_low = model.phase_ui;
+      if (model.phase_ui > phase_high) phase_high = model.phase_ui;
+    end
+
+  // training trace: every 0.1 us, and at each code change before the CDR runs
+  logic [2:0] traced_band = '0;
+  logic [9:0] traced_dac = '0;
+  real        traced_us = -1.0;
+
+  task automatic trace_line();
+    $fwrite(trace_file, "%.4f,%0d,%0d", $realtime * 1e-6, band, dac);
+    for (int k = 0; k < 8; k++)
+      $fwrite(trace_file, ",%0d", dut.trim_codes[k]);
+    $fwrite(trace_file, ",%.4f,%0d\n", model.phase_ui, dut.state);
+    traced_band = band;
+    traced_dac = dac;
+    traced_us = $realtime * 1e-6;
+  endtask
+
+  always @(posedge clk_ref)
+    if (trace_file != 0 && lock_us < 0 && !fault)
+      if ($realtime * 1e-6 - traced_us >= 0.1 ||
+          (dut.state < 4'd9 && (band != traced_band || dac != traced_dac)))
+        trace_line();
+
+  task automatic print_figures(input bit with_lock);
+    logic [15:0] value;
+    reg_read(6'h05, value);
+    $display("fault = %0d", value);
+    reg_read(6'h04, value);
+    $display("state = %0d", value[11:8]);
+    $display("locked = %0d", value[0]);
+    reg_read(6'h06, value);
+    $display("band = %0d", value[2:0]);
+    $display("band_visited = %0d", value[6:4]);
+    reg_read(6'h07, value);
+    $display("dac_fll = %0d", value);
+    reg_read(6'h08, value);
+    $display("dac_int = %0d", value);
+    reg_read(6'h09, value);
+    $display("fll_error = %0d", $signed(value));
+    $display("fll_ppm = %.1f", fll_ppm);
+    reg_read(6'h0b, value);
+    $display("band_us = %.3f", value * 0.016);
+    reg_read(6'h0c, value);
+    $display("dac_us = %.3f", value * 0.016);
+    reg_read(6'h0d, value);
+    $display("trim_us = %.3f", value * 0.016);
+    for (int k = 0; k < 8; k++) begin
+      reg_read(6'h10 + 6'(k), value);
+      $display("trim%0d = %0d", k, value);
+    end
+    reg_read(6'h18, value);
+    $display("trim_rail = %0d", value);
+    reg_read(6'h19, value);
+    $display("trim_check = %0d", value);
+    $display("phase_ui = %.4f", model.phase_ui);
+    $display("model_errors = %0d", model.assertion_errors);
+    if (fault_us >= 0)
+      $display("fault_us = %.3f", fault_us);
+    if (with_lock)
+      $display("lock_us = %.3f", lock_us);
+  endtask
+
+  initial begin
+    logic [15:0] errors_start;
+    logic [15:0] errors_end;
+    real         deadline_us;
+
+    void'($value$plusargs("stop_us=%f", stop_us));
+    void'($value$plusargs("check_bits=%d", check_bits));
+    void'($value$plusargs("restart_us=%f", restart_us));
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0)
+        $fatal(1, "tb_lane: cannot write the trace file %s", trace_path);
+      $fwrite(trace_file, "time_us,band,dac,trim0,trim1,trim2,trim3,trim4,trim5,trim6,trim7,phase_ui,state\n");
+    end
+
+    #10000;
+    rst_n = 1'b1;
+
+    // training restarted over the register port
+    if (restart_us > 0) begin
+      #(restart_us * 1e6 - $realtime);
+      reg_write_word(6'h00, 16'h0002);
+    end
+
+    // training
+    fork
+      @(posedge locked);
+      @(posedge fault);
+      #(stop_us * 1e6);
+    join_any
+    disable fork;
+
+    if (locked) begin
+      lock_us = $realtime * 1e-6;
+      if (trace_file != 0)
+        trace_line();
+    end
+
+    if (!locked) begin
+      $display("tb_lane: no lock by %.3f us", $realtime * 1e-6);
+      print_figures(1'b0);
+      $display("errors = 0");
+      $display("bits = 0");
+    end else if (check_bits == 0) begin
+      print_figures(1'b1);
+      $display("errors = 0");
+      $display("bits = 0");
+    end else begin
+      // bit count after lock
+      reg_read(6'h0a, errors_start);
+      @(posedge clk_word);
+      checking = 1'b1;
+      deadline_us = $realtime * 1e-6 + 2.0 * check_bits * BIT_PS * 1e-6 + 1.0;
+      fork
+        wait (words_checked * 32 >= check_bits);
+        #((deadline_us - $realtime * 1e-6) * 1e6);
+      join_any
+      disable fork;
+      checking = 1'b0;
+      reg_read(6'h0a, errors_end);
+      print_figures(1'b1);
+      $display("errors = %0d", errors_end - errors_start);
+      $display("bits = %0d", words_checked * 32);
+      $display("word_mismatches = %0d", mismatches);
+      $display("phase_low_ui = %.4f", phase_low);
+      $display("phase_high_ui = %.4f", phase_high);
+      $display("locked_after = %0d", locked);
+    end
+
+    if (trace_file != 0)
+      $fclose(trace_file);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,191 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+from rxbench import verilate  # noqa: E402
+from rxbench.kit import BenchError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def write_params(path, step_mv=1.0, offsets=(0.0,) * 8, dc_mv=0.0, leak=1.0, ring=None, cap=0.0):
+    lines = [f"dc_mv 0 {dc_mv}", f"short_leak 0 {leak}", f"ring_max_hz 0 {cap}"]
+    lines += [f"trim_mv {c} {(c - 63.5) * step_mv}" for c in range(128)]
+    lines += [f"offset_mv {k} {value}" for k, value in enumerate(offsets)]
+    if ring is not None:
+        lines += [f"ring_hz {i} {value}" for i, value in enumerate(np.ravel(ring))]
+    path.write_text("# made by the test\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def linear_ring():
+    """Bands 8% apart, each spanning 12% over the DAC, from 3 GHz."""
+    codes = np.arange(1024)
+    return np.array([3e9 * 1.08 ** band * (1 + 0.12 * codes / 1023) for band in range(8)])
+
+
+def test_ideal_codes_follow_offset_sign_and_step(tmp_path):
+    table = logic.read_params(write_params(tmp_path / "a.txt", offsets=(10.2, -10.2, 0, 0, 0, 0, 0, 0)))
+    codes = logic.ideal_codes(table)
+    # a positive offset needs a negative trim, so a code below mid-scale
+    assert codes[0] == 53 and codes[1] == 74
+    assert codes[2] in (63, 64)
+    doubled = logic.read_params(write_params(tmp_path / "b.txt", step_mv=2.0, offsets=(10.2,) + (0,) * 7))
+    assert logic.ideal_codes(doubled)[0] == 58
+
+
+def test_ideal_codes_include_the_shorted_input(tmp_path):
+    table = logic.read_params(write_params(tmp_path / "a.txt", dc_mv=20.0, leak=0.5))
+    assert logic.ideal_codes(table)[0] == 53
+
+
+def test_read_params_rejects_garbled_and_missing(tmp_path):
+    bad = tmp_path / "bad.txt"
+    bad.write_text("offset_mv 0 1.0\noffset_mv one 2.0\n")
+    with pytest.raises(BenchError):
+        logic.read_params(bad)
+    short = tmp_path / "short.txt"
+    short.write_text("offset_mv 0\n")
+    with pytest.raises(BenchError):
+        logic.read_params(short)
+    with pytest.raises(BenchError):
+        logic.read_params(tmp_path / "none.txt")
+    partial = logic.read_params(write_params(tmp_path / "p.txt"))
+    del partial["trim_mv"][5]
+    with pytest.raises(BenchError):
+        logic.ideal_codes(partial)
+
+
+def test_override_replaces_the_same_key_and_index(tmp_path):
+    base = logic.read_params(write_params(tmp_path / "a.txt", offsets=(1, 2, 3, 4, 5, 6, 7, 8)))
+    over = tmp_path / "o.txt"
+    over.write_text("offset_mv 3 -9\n")
+    table = logic.merged(base, logic.read_params(over))
+    assert logic.vector(table, "offset_mv", 8).tolist() == [1, 2, 3, -9, 5, 6, 7, 8]
+
+
+def test_scaled_ring_puts_the_target_on_the_code(tmp_path):
+    table = logic.read_params(write_params(tmp_path / "a.txt", ring=linear_ring()))
+    values = logic.scaled_ring(table, 5, 1023)
+    ring = np.array([value for _, _, value in values]).reshape(8, 1024)
+    assert ring[5, 1023] == pytest.approx(4e9, rel=1e-12)
+    assert ring[5, 0] == pytest.approx(4e9 / 1.12, rel=1e-9)
+
+
+def test_nearest_band_and_range_edges(tmp_path):
+    table = logic.read_params(write_params(tmp_path / "a.txt", ring=linear_ring()))
+    ring = linear_ring()
+    reach = [np.searchsorted(ring[b], 4e9) for b in range(8)]
+    assert logic.nearest_band(table, 512) == int(np.argmin([abs(r - 512) if 0 < r < 1024 else 1024 for r in reach]))
+    offsets = logic.range_edge_offsets(table)
+    assert offsets[0][2] == pytest.approx(60.5) and offsets[1][2] == pytest.approx(-60.5)
+
+
+def test_ring_cap_applies(tmp_path):
+    table = logic.read_params(write_params(tmp_path / "a.txt", ring=linear_ring(), cap=3.3e9))
+    assert logic.ring_table(table).max() == pytest.approx(3.3e9)
+
+
+def test_highest_frequency_of_a_trace():
+    rows = logic.read_trace(CASES / "logic_trace.csv")
+    ring = np.zeros((8, 1024))
+    ring[0, 1023] = 3.1e9
+    ring[2, 0] = 3.9e9
+    ring[1, 1023] = 3.5e9
+    assert logic.highest_frequency(rows, ring) == 3.9e9
+    assert logic.highest_frequency(list(reversed(rows)), ring) == 3.9e9
+    ring[2, 0], ring[0, 1023] = 3.1e9, 3.9e9
+    assert logic.highest_frequency(rows, ring) == 3.9e9
+
+
+def test_garbled_or_missing_trace_fails(tmp_path):
+    with pytest.raises(BenchError):
+        logic.read_trace(CASES / "logic_trace_garbled.csv")
+    with pytest.raises(BenchError):
+        logic.read_trace(tmp_path / "none.csv")
+    empty = tmp_path / "empty.csv"
+    empty.write_text("time_us,band,dac,trim0,trim1,trim2,trim3,trim4,trim5,trim6,trim7,phase_ui,state\n")
+    with pytest.raises(BenchError):
+        logic.read_trace(empty)
+
+
+def test_reset_count_is_read_and_required():
+    assert logic.reset_unknowns((CASES / "logic_reset.log").read_text()) == 2
+    with pytest.raises(BenchError):
+        logic.reset_unknowns("reset_checks = 67\n")
+    with pytest.raises(BenchError):
+        logic.reset_unknowns("reset_unknowns = 0\nreset_unknowns = 3\n")
+
+
+def figures(**changes):
+    base = {name: 0.0 for name in verilate.FIGURES}
+    base.update(locked=1.0, lock_us=21.0, bits=20000.0, band_us=3.0, dac_us=9.5, trim_us=10.0)
+    base.update(changes)
+    return base
+
+
+def test_lock_checks_catch_each_miss():
+    assert logic.locked_clean(figures(), 20000) == []
+    assert logic.locked_clean(figures(errors=1.0), 20000)
+    assert logic.locked_clean(figures(lock_us=31.0), 20000)
+    assert logic.locked_clean(figures(trim_us=16.5), 20000)
+    assert logic.locked_clean(figures(dac_us=10.5), 20000)
+    assert logic.locked_clean(figures(bits=10000.0), 20000)
+    missing = figures(locked=0.0)
+    del missing["lock_us"]
+    assert logic.locked_clean(missing, 20000)
+
+
+def test_fault_checks_need_code_and_time():
+    fault = figures(locked=0.0, fault=1.0, fault_us=0.4)
+    del fault["lock_us"]
+    assert logic.fault_within(fault, 1, 1.01) == []
+    assert logic.fault_within(fault, 2, 1.01)
+    assert logic.fault_within(dict(fault, fault_us=1.2), 1, 1.01)
+
+
+def test_codes_near_allows_one_step_either_way():
+    ideal = [10, 20, 30, 40, 50, 60, 70, 80]
+    codes = figures(**{f"trim{k}": float(ideal[k] + (1 if k % 2 else -1)) for k in range(8)})
+    assert logic.codes_near(codes, ideal) == []
+    codes["trim5"] = 62.0
+    assert logic.codes_near(codes, ideal)
+
+
+def test_parse_figures():
+    text = "lane_model: seed = 1\nfault = 0\nlock_us = 21.051\n"
+    assert verilate.parse(text, ["fault", "lock_us"]) == {"fault": 0.0, "lock_us": 21.051}
+    with pytest.raises(BenchError):
+        verilate.parse("fault = 0\n", ["fault", "lock_us"])
+    with pytest.raises(BenchError):
+        verilate.parse("fault = zero\n", ["fault"])
+    with pytest.raises(BenchError):
+        verilate.parse("fault = nan\n", ["fault"])
+
+
+def test_plusargs():
+    args = verilate.plusargs("p.txt", None, tx_ppm=400, tx_during_trim=True, trace=None, stop_us=18.0)
+    assert args[0].startswith("+params=") and args[0].endswith("p.txt")
+    assert args[1:] == ["+tx_ppm=400", "+tx_during_trim", "+stop_us=18.0"]
+
+
+def test_run_needs_a_clean_exit_and_its_figures(tmp_path):
+    good = tmp_path / "good.sh"
+    good.write_text("#!/bin/sh\necho 'fault = 0'\necho 'lock_us = 21.5'\n")
+    good.chmod(0o755)
+    figures = verilate.run(good, [], tmp_path / "good.log", require=["fault", "lock_us"])
+    assert figures["lock_us"] == 21.5 and figures["cpu_s"] >= 0
+    bad = tmp_path / "bad.sh"
+    bad.write_text("#!/bin/sh\necho 'fault = 0'\nexit 1\n")
+    bad.chmod(0o755)
+    with pytest.raises(BenchError):
+        verilate.run(bad, [], tmp_path / "bad.log", require=["fault"])
+    with pytest.raises(BenchError):
+        verilate.run(tmp_path / "none", [], tmp_path / "none.log")

@@ -1,0 +1,75 @@
+import math
+
+import pytest
+
+from rxbench import modelparams
+
+
+def table(**changes):
+    """A small valid parameter set."""
+    values = {
+        "ui_ps": 62.5,
+        "pulse_step_ps": 0.5,
+        "pulse_mv": [0.0] * 1000 + [100.0] + [0.0] * 1000,
+        "dc_mv": 0.0,
+        "short_leak": 0.97,
+        "offset_mv": [0.0] * 8,
+        "trim_mv": [code - 63.5 for code in range(128)],
+        "noise_mv": 0.0,
+        "clock_delay_ps": [0.0] * 8,
+        "ring_hz": [3e9 + 1e5 * code + 2e8 * band for band in range(8) for code in range(1024)],
+        "dac_jump_up_ui": [0.0] * 10,
+        "dac_jump_down_ui": [0.0] * 10,
+        "dac_settle_ns": 1.0,
+        "jitter_ps": 0.0,
+        "ring_max_hz": 0.0,
+        "ring_stopped": 0.0,
+        "clk2g_delay_ps": 30.0,
+        "ref_hz": 500e6,
+    }
+    values.update(changes)
+    return values
+
+
+def test_round_trip(tmp_path):
+    path = tmp_path / "p.txt"
+    modelparams.write(path, table(dc_mv=-1.25), "title line\nsecond line")
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# title line" and lines[1] == "# second line"
+    back = modelparams.read(path)
+    assert back["dc_mv"] == -1.25
+    assert back["pulse_mv"][1000] == 100.0 and len(back["pulse_mv"]) == 2001
+    assert back["ring_hz"][1024] == 3.2e9
+
+
+@pytest.mark.parametrize("changes", [
+    {"dc_mv": math.nan},
+    {"offset_mv": [0.0] * 7},
+    {"pulse_mv": [100.0] * 400},
+    {"trim_mv": [63.5 - code for code in range(128)]},
+])
+def test_write_refuses(tmp_path, changes):
+    with pytest.raises(modelparams.ParameterError):
+        modelparams.write(tmp_path / "p.txt", table(**changes), "t")
+
+
+def test_falling_ring_code_refused(tmp_path):
+    ring = table()["ring_hz"]
+    ring[3 * 1024 + 64], ring[3 * 1024 + 63] = ring[3 * 1024 + 63], ring[3 * 1024 + 64]
+    with pytest.raises(modelparams.ParameterError, match="band 3"):
+        modelparams.write(tmp_path / "p.txt", table(ring_hz=ring), "t")
+
+
+def test_read_refuses_garbled_and_missing(tmp_path):
+    path = tmp_path / "p.txt"
+    with pytest.raises(modelparams.ParameterError, match="missing"):
+        modelparams.read(path)
+    modelparams.write(path, table(), "t")
+    text = path.read_text()
+    for bad in (text.replace("dc_mv 0 0", "dc_mv 0 abc"),
+                text.replace("dc_mv 0 0", "dc_mv 0"),
+                text.replace("pulse_mv 5 0\n", ""),
+                text.replace("ref_hz 0 500000000\n", "")):
+        path.write_text(bad)
+        with pytest.raises(modelparams.ParameterError):
+            modelparams.read(path)
