@@ -2,6 +2,7 @@
 """CTLE gain and peaking from its own input pins to the slicer inputs."""
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -18,6 +19,14 @@ IREF = 20e-6
 # singular, which kit treats as fatal, so every node gets 1 Gohm to ground.
 SHUNT = ".option rshunt=1e9\n"
 
+# tail name, drain node and device in the ctle level
+TAILS = [
+    ("stage1p", "xctle.xstage1.sp", "n.xctle.xstage1.ntailp"),
+    ("stage1n", "xctle.xstage1.sn", "n.xctle.xstage1.ntailn"),
+    ("stage2p", "xctle.xstage2.sp", "n.xctle.xstage2.ntailp"),
+    ("stage2n", "xctle.xstage2.sn", "n.xctle.xstage2.ntailn"),
+]
+
 
 def loads(with_slicers):
     if not with_slicers:
@@ -27,6 +36,17 @@ def loads(with_slicers):
     for index in range(SLICERS):
         lines.append(f"Xslicer{index} outp outn clock trp trn q{index} qb{index} vdd 0 slicer")
     return "\n".join(lines) + "\n"
+
+
+def tail_lines():
+    lines = []
+    for name, drain, device in TAILS:
+        lines += [
+            f"let vds_{name} = v({drain})",
+            f"let vdsat_{name} = @{device}[vdssat]",
+            f'echo "tail {name} $&vds_{name} $&vdsat_{name}"',
+        ]
+    return "\n".join(lines)
 
 
 def deck(setup, with_slicers):
@@ -60,6 +80,7 @@ let input_cm = (v(inp)+v(inn))/2
 let middle_cm = (v(xctle.midp)+v(xctle.midn))/2
 let output_cm = (v(outp)+v(outn))/2
 echo "operating supply_ma $&supply_ma input_cm $&input_cm middle_cm $&middle_cm output_cm $&output_cm"
+{tail_lines()}
 ac dec 50 10meg 40g
 let input = v(inp)-v(inn)
 let output = v(outp)-v(outn)
@@ -101,9 +122,16 @@ def operating_point(log):
         raise kit.BenchError(f"garbled operating point '{match.group(1)}'") from exc
 
 
+def cpu_seconds():
+    """CPU time of this process and its finished ngspice runs."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's own")
     parser.add_argument("--wire-scale", type=float)
     parser.add_argument("--capacitor-load", action="store_true", help="load with 10 fF a leg even when slicers exist")
     args = parser.parse_args()
@@ -111,9 +139,11 @@ def main():
     with_slicers = (kit.SPICE / "slicer.sp").exists() and not args.capacitor_load
     cells = CELLS + (["slicer"] if with_slicers else [])
     try:
-        setup = kit.Setup("ctle_ac", cells, corner_name=args.corner, wire_scale=args.wire_scale)
+        setup = kit.Setup("ctle_ac", cells, corner_name=args.corner, wire_scale=args.wire_scale,
+                           temp=args.temp)
         log = setup.run("ctle_ac", deck(setup, with_slicers))
         point = operating_point(log)
+        margins = rl.tail_margins(log, [name for name, _, _ in TAILS])
         wave = kit.read_wrdata(setup.workdir / "ctle_ac.txt", ["hre", "him"])
         figures = rl.gain_figures(wave["time"], wave["hre"] + 1j * wave["him"])
         setup.run("bias", bias_deck(setup))
@@ -121,7 +151,7 @@ def main():
     except (kit.BenchError, ValueError) as exc:
         sys.exit(f"CTLE bench failed: {exc}")
 
-    print(f"# {args.corner}, loaded by {'eight slicers' if with_slicers else '10 fF a leg'}")
+    print(f"# {setup.corner} at {setup.temp:g} C, loaded by {'eight slicers' if with_slicers else '10 fF a leg'}")
     kit.figures(
         dc_db=figures["dc_db"],
         peak_db=figures["peak_db"],
@@ -134,6 +164,8 @@ def main():
         output_cm_v=point["output_cm"],
         ibdac_min_ua=dac.min(),
         ibdac_max_ua=dac.max(),
+        **{f"tail_{name}_margin_mv": margin for name, margin in margins.items()},
+        cpu_s=cpu_seconds(),
     )
 
 

@@ -2,6 +2,7 @@
 """Transistor bench of the divider and the 1:2 demux behind eight slicers."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -10,27 +11,43 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from rxbench import kit
-from rxbench.demuxcheck import crossings, frame_start, launch_window, level, line_slicer, pattern_bit, worst_margins
+from rxbench.demuxcheck import (coverage_problems, crossings, frame_start, launch_window, level, line_slicer,
+                                pattern_bit, worst_margins)
 
 PERIOD = 250e-12
 UI = PERIOD / 8
-CLOCK_EDGE = 18e-12
 DATA_EDGE = 20e-12
-FIRST_EDGE = 100e-12
-BUFFER_DELAY = 20e-12
+FIRST_EDGE = 150e-12
+BUFFER_DELAY = 42e-12
 RING_LOW = 0.27
-RELEASE = 475e-12
-STOP = 4.0e-9
 STEP = 1e-12
+# Steps of up to 3 ps move the margins by under 1 ps against a 1 ps limit and
+# save about a third of the time.
+MAX_STEP = 3e-12
 COMMON_MODE = 0.5
 SOURCE_RESISTANCE = 160
+SMALL_INPUT = 5e-3
 EDGE_INPUT = 0.5e-3
 TRIM = 0.2
-SEED = 2027
 SETTLE_BEFORE_EDGE = 5e-12
 
-INPUTS = {"5mv": 5e-3, "full": None}
-STARTS = {"state0": 0, "state1": 1}
+# Checked words a case, and the time from a frame's ck0 sample to just after
+# the clk2g edge that captures it.
+WORDS = 3
+CAPTURE_SPAN = 4.4 * PERIOD
+
+# Reset is released half a period after a ck0 rise (or where one would be, for
+# state0). The divider then wakes on an even ck0 edge of the pattern (state0) or
+# an odd one (state1).
+RELEASES = {"state0": 25e-12, "state1": 275e-12}
+PARITY = {"state0": 0, "state1": 1}
+
+# Every slicer runs 0110 from its own starting point, so every line toggles
+# from word to word, and a data slicer's early and late lines differ in one of
+# the two states. Each edge slicer runs the complement of the data slicer before
+# it. Data inputs swap between 5 mV and full swing every two periods.
+PATTERN = (0, 1, 1, 0)
+SHIFTS = (0, 2, 1, 3, 2, 0, 3, 1)
 
 BENCH_CELLS = """\
 .subckt bench_logic_input in out vdd vss
@@ -70,23 +87,27 @@ def cell_clocks():
 # stimulus
 
 def patterns(count):
-    generator = np.random.default_rng(SEED)
-    return generator.integers(0, 2, size=(8, count))
+    return np.array([[PATTERN[(n + shift) % len(PATTERN)] for n in range(count)] for shift in SHIFTS])
+
+
+def small_input(k, n):
+    """True when data slicer k sees 5 mV in period n, False for full swing."""
+    return (n // 2 + k // 2) % 2 == 0
 
 
 def sample_time(k, n):
     return FIRST_EDGE + k * UI + n * PERIOD
 
 
-def input_levels(k, bit, amplitude, vdd):
+def input_levels(k, n, bit, vdd):
     """inp and inn of slicer k for one bit. Edge slicers sit near zero."""
     sign = 1.0 if bit else -1.0
     if k % 2:
         half = sign * EDGE_INPUT / 2
         return COMMON_MODE + half, COMMON_MODE - half
-    if amplitude is None:
+    if not small_input(k, n):
         return (vdd, 0.0) if bit else (0.0, vdd)
-    half = sign * amplitude / 2
+    half = sign * SMALL_INPUT / 2
     return COMMON_MODE + half, COMMON_MODE - half
 
 
@@ -95,12 +116,12 @@ def pwl(points):
     return f"PWL({body})"
 
 
-def input_sources(k, bits, amplitude, vdd):
+def input_sources(k, bits, vdd):
     # Every input starts at the common mode. Full-swing levels in the operating
     # point failed to converge at ss 0 C and at ff.
     plus, minus = [], []
     for n, bit in enumerate(bits):
-        high, low = input_levels(k, bit, amplitude, vdd)
+        high, low = input_levels(k, n, bit, vdd)
         start = sample_time(k, n) - PERIOD / 2
         if n == 0:
             plus += [(0.0, COMMON_MODE), (DATA_EDGE, high)]
@@ -111,12 +132,24 @@ def input_sources(k, bits, amplitude, vdd):
     return pwl(plus), pwl(minus)
 
 
+def period_index(k, time):
+    return int(round((time - sample_time(k, 0)) / PERIOD))
+
+
 def expected_input(k, bits, time):
     """Bit applied to slicer k at a sampling instant."""
     try:
         return pattern_bit(bits, time, sample_time(k, 0), PERIOD)
     except ValueError as exc:
         raise kit.BenchError(f"slicer {k}: {exc}") from exc
+
+
+def first_frame(release):
+    return FIRST_EDGE + np.ceil((release - FIRST_EDGE) / PERIOD) * PERIOD
+
+
+def stop_time(release):
+    return first_frame(release) + (WORDS - 1) * 2 * PERIOD + CAPTURE_SPAN
 
 
 # deck
@@ -128,22 +161,22 @@ def vectors():
     return names
 
 
-def deck(setup, amplitude, release, bits, waves):
+def deck(setup, release, bits, waves):
     vdd = setup.vdd
     lines = [f"* demux bench, {setup.corner}", setup.includes(levels=["demux"]), BENCH_CELLS]
 
     lines += ["* supplies", f"Vddd vddd 0 {vdd}", f"Vdds vdds 0 {vdd}", f"Vddc vddc 0 {vdd}"]
 
     # Ring node k is shared by the buffers of ck k and ck k+4, as in the ring level.
-    # Nodes 4 to 7 start high, so every pair is complementary from time zero on.
+    # The nodes are sine waves, as a current-mode ring's nearly are, because the
+    # corners of trapezoids cost a third of all time steps.
     lines.append("* ring nodes and phase buffers")
+    middle, swing = (vdd + RING_LOW) / 2, (vdd - RING_LOW) / 2
     for k in range(8):
-        delay = FIRST_EDGE - BUFFER_DELAY + (k % 4) * UI - CLOCK_EDGE / 2
-        width = PERIOD / 2 - CLOCK_EDGE
-        first, second = (RING_LOW, vdd) if k < 4 else (vdd, RING_LOW)
+        rise = FIRST_EDGE - BUFFER_DELAY + (k % 4) * UI + (k // 4) * PERIOD / 2
+        phase = (-360.0 * rise / PERIOD) % 360.0
         lines += [
-            f"Vring{k} ring_raw{k} 0 PULSE({first} {second} {delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:g}p "
-            f"{CLOCK_EDGE * 1e12:g}p {width * 1e12:.3f}p {PERIOD * 1e12:g}p)",
+            f"Vring{k} ring_raw{k} 0 SIN({middle:.4g} {swing:.4g} {1 / PERIOD:.6g} 0 0 {phase:.3f})",
             f"Rring{k} ring_raw{k} ring{k} 50",
         ]
     for k in range(8):
@@ -160,7 +193,7 @@ def deck(setup, amplitude, release, bits, waves):
 
     lines += ["* slicers", f"Vtrim trim_raw 0 {TRIM}", "Rtrim trim_raw trim 1k"]
     for k in range(8):
-        plus, minus = input_sources(k, bits[k], amplitude, vdd)
+        plus, minus = input_sources(k, bits[k], vdd)
         lines += [
             f"Vinp{k} inp_raw{k} 0 {plus}",
             f"Vinn{k} inn_raw{k} 0 {minus}",
@@ -178,10 +211,13 @@ def deck(setup, amplitude, release, bits, waves):
     lines.append("Xload_clk2g clk2g load_clk2g vddc 0 bench_logic_clock")
 
     saved = [f"v({name})" for name in vectors()] + ["i(vddd)"]
+    # KLU solves this deck about 15% faster than the default solver, with the
+    # same time points and iterations.
     lines += [
+        ".option klu",
         ".control",
         "save " + " ".join(saved),
-        f"tran {STEP * 1e12:g}p {STOP * 1e9:g}n 0 {STEP * 1e12:g}p",
+        f"tran {STEP * 1e12:g}p {stop_time(release) * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p",
         kit.wrdata_lines(waves, saved).rstrip(),
         ".endc",
         ".end",
@@ -212,7 +248,7 @@ class Case:
         self.start_edge = int(round((self.first_frame - FIRST_EDGE) / PERIOD))
         self.misses = []
         self.slicer_errors = 0
-        self.bits_checked = 0
+        self.checked = []
         self.worst = {}
 
     def transitions(self, node):
@@ -245,7 +281,10 @@ class Case:
                 words.append((name, k, nearest, wanted, got))
             else:
                 for name, k, nearest, wanted, got in words:
-                    self.bits_checked += 1
+                    kind = None
+                    if k % 2 == 0:
+                        kind = "5 mV" if small_input(k, period_index(k, nearest)) else "full-swing"
+                    self.checked.append((name, wanted, kind))
                     if wanted is None or got != wanted:
                         self.misses.append(f"{name}@{capture[0] * 1e12:.0f}ps wanted {wanted} got {got}")
                     if k % 2 == 0 and wanted is not None:
@@ -275,12 +314,16 @@ class Case:
         current = -self.data["i(vddd)"][window]
         self.power = float(np.trapezoid(current, self.time[window]) / np.ptp(self.time[window]) * self.vdd)
 
+    @property
+    def bits_checked(self):
+        return len(self.checked)
+
     def report(self, state):
         problems = list(self.misses)
         if self.start_edge % 2 != state:
             problems.insert(0, f"divider started on ck0 edge {self.start_edge}, wanted parity {state}")
-        if self.bits_checked < 64:
-            problems.insert(0, f"only {self.bits_checked} bits checked")
+        decided = [entry for entry in self.checked if entry[1] is not None]
+        problems[:0] = coverage_problems(decided, OUTPUTS, WORDS, ("5 mV", "full-swing"))
         margin_text = " ".join(f"{label} {s * 1e12:.1f}/{h * 1e12:.1f}ps" for label, (s, h) in self.worst.items())
         detail = (f"bits {self.bits_checked} slicer_errors {self.slicer_errors} setup/hold {margin_text} "
                   f"launch {self.launch[0] * 1e12:.1f}-{self.launch[1] * 1e12:.1f}ps power {self.power * 1e3:.3f}mW")
@@ -292,11 +335,10 @@ class Case:
         return len(problems)
 
 
-def run_case(setup, inputs, start, bits):
-    name = f"{setup.corner}_{inputs}_{start}"
-    release = RELEASE + STARTS[start] * PERIOD
-    amplitude = INPUTS[inputs]
-    setup.run(name, deck(setup, amplitude, release, bits, f"{name}.txt"))
+def run_case(setup, start, bits):
+    name = f"{setup.corner}_{start}"
+    release = RELEASES[start]
+    setup.run(name, deck(setup, release, bits, f"{name}.txt"))
     saved = [f"v({node})" for node in vectors()] + ["i(vddd)"]
     raw = kit.read_wrdata(setup.workdir / f"{name}.txt", saved)
     data = {"time": raw["time"], "i(vddd)": raw["i(vddd)"]}
@@ -307,25 +349,29 @@ def run_case(setup, inputs, start, bits):
     return case
 
 
+def cpu_seconds():
+    """CPU time of this process and its finished ngspice runs."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff (tt by default)")
     parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's own")
     parser.add_argument("--wire-scale", type=float)
-    parser.add_argument("--inputs", choices=sorted(INPUTS), action="append", help="input case, all by default")
-    parser.add_argument("--start", choices=sorted(STARTS), action="append", help="divider start, both by default")
+    parser.add_argument("--start", choices=sorted(RELEASES), action="append", help="divider start, both by default")
     args = parser.parse_args()
 
     setup = kit.Setup("demux", ["phase_buffer", "slicer", "div2", "demux_cell"], corner_name=args.corner,
                       temp=args.temp, wire_scale=args.wire_scale)
-    bits = patterns(int(STOP / PERIOD) + 2)
+    bits = patterns(int(max(stop_time(release) for release in RELEASES.values()) / PERIOD) + 2)
     cases = []
     misses = 0
-    for inputs in args.inputs or list(INPUTS):
-        for start in args.start or list(STARTS):
-            case = run_case(setup, inputs, start, bits)
-            misses += case.report(STARTS[start])
-            cases.append(case)
+    for start in args.start or list(RELEASES):
+        case = run_case(setup, start, bits)
+        misses += case.report(PARITY[start])
+        cases.append(case)
 
     worst = {label: (min(c.worst[label][0] for c in cases), min(c.worst[label][1] for c in cases))
              for label in cases[0].worst}
@@ -337,8 +383,10 @@ def main():
     values["launch_min_ps"] = min(c.launch[0] for c in cases) * 1e12
     values["launch_max_ps"] = max(c.launch[1] for c in cases) * 1e12
     values["power_mw"] = max(c.power for c in cases) * 1e3
-    values["cpu_s"] = setup.cpu_s
+    values["cpu_s"] = cpu_seconds()
     kit.figures(**values)
+    if misses or values["slicer_errors"]:
+        raise kit.BenchError(f"{misses} demux misses and {values['slicer_errors']} slicer errors")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 """Differential return loss at the pads, 50 MHz to 8 GHz."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -9,8 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rxbench import kit, rl  # noqa: E402
 
-# signoff hands this bench rx_term and ctle_stage1 only
-CELLS = ["rx_term", "ctle_stage1", "ctle_stage2", "rx_bias"]
+CELLS = ["rx_term", "ctle_stage1", "ctle_stage2", "rx_bias", "slicer"]
+SLICERS = 8
+IREF = 20e-6
 LOW = 50e6
 HIGH = 8e9
 REFERENCE = 100.0
@@ -20,28 +22,33 @@ REFERENCE = 100.0
 SHUNT = ".option rshunt=1e9\n"
 
 
+def slicer_loads():
+    lines = ["vclock clock 0 0", "vtrimp trp 0 0.2", "vtrimn trn 0 0.2"]
+    for index in range(SLICERS):
+        lines.append(f"Xslicer{index} outp outn clock trp trn q{index} qb{index} vdd 0 slicer")
+    return "\n".join(lines) + "\n"
+
+
 def deck(setup):
     return f"""* Differential return loss
-{setup.includes()}
+{setup.includes(levels=["ctle"])}
 vsupply vdd 0 {{vdd}}
 {SHUNT}
+* reference current and bias, as in the lane
+iiref iref 0 {IREF}
+riref iref 0 10meg
+Xbias iref ib1 ib2 ibdac vdd 0 rx_bias
+Ndac ibdac ibdac 0 0 nmos_slvt l=20n nfin=4
+
 * pads and ESD
 Cpadp inp 0 {{200f*cap_scale}}
 Cpadn inn 0 {{200f*cap_scale}}
 
+* termination, CTLE and the eight slicers it drives
 Xterm inp inn vdd 0 rx_term
 vshort short 0 0
-Xstage1 inp inn outp outn short ib vdd 0 ctle_stage1
-
-* 40 uA bias with a 200 kohm source, as from rx_bias
-Ibias vdd ib 40u
-Rbias vdd ib 200k
-
-* ctle_stage2 is not in the signoff netlist of this bench, so its input
-* stands here as the 10 fF a leg that an AC run of it shows at 8 GHz.
-Cloadp outp 0 10f
-Cloadn outn 0 10f
-
+Xctle inp inn outp outn short ib1 ib2 vdd 0 ctle
+{slicer_loads()}
 * 100 ohm differential port, blocked at DC so the tap sets the common mode
 vportp sourcep 0 dc 0 ac 0.5
 vportn sourcen 0 dc 0 ac 0.5 180
@@ -58,6 +65,12 @@ let vim = imag(v(inp)-v(inn))
 .endc
 .end
 """
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished ngspice runs."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
 
 
 def main():
@@ -77,7 +90,7 @@ def main():
         sys.exit(f"return loss bench failed: {exc}")
 
     print(f"# worst at {frequency / 1e9:.3g} GHz, corner {setup.corner}")
-    kit.figures(rl_db=worst)
+    kit.figures(rl_db=worst, cpu_s=cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -154,3 +154,42 @@ def pattern_bit(bits, instant, first, period):
     if n < 0 or n >= bits.size:
         raise ValueError(f"sample at {instant * 1e12:.1f} ps lies outside the pattern")
     return int(bits[n])
+
+
+# coverage of the checked bits
+
+def coverage_problems(checked, lines, words, kinds=()):
+    """What the checked bits leave out, as a list of short messages.
+
+    checked holds (line, value, kind) for every bit compared. Every line must
+    be checked in exactly `words` words and carry both a 0 and a 1. A line
+    whose kinds are not empty must also carry every one of `kinds` (data lines
+    with both input amplitudes, for example).
+    """
+    words = _count_of("words", words)
+    seen = {line: [] for line in lines}
+    for entry in checked:
+        if len(entry) != 3 or entry[0] not in seen:
+            raise ValueError(f"not a checked bit of a listed line: {entry!r}")
+        if entry[1] not in (0, 1):
+            raise ValueError(f"checked bit {entry!r} is neither 0 nor 1")
+        seen[entry[0]].append(entry)
+    problems = []
+    for line, entries in seen.items():
+        if len(entries) != words:
+            problems.append(f"{line} checked {len(entries)} times, not {words}")
+        values = {value for _, value, _ in entries}
+        if values != {0, 1}:
+            problems.append(f"{line} carried only {sorted(values)}")
+        found = {kind for _, _, kind in entries}
+        if any(kind is not None for kind in found):
+            missing = [kind for kind in kinds if kind not in found]
+            if missing:
+                problems.append(f"{line} never carried a {', '.join(missing)} bit")
+    return problems
+
+
+def _count_of(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 1:
+        raise ValueError(f"{name} must be a positive whole number, not {value!r}")
+    return int(value)

@@ -76,3 +76,30 @@ def gain_figures(frequency, transfer, nyquist=8e9):
         "nyquist_db": nyquist_db,
         "peaking_db": nyquist_db - dc_db,
     }
+
+
+def tail_margins(log, names):
+    """Headroom of each tail over saturation, V_DS minus V_DSAT in mV.
+
+    The deck prints one line `tail NAME VDS VDSAT` (volts) for every tail.
+    """
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "tail":
+            continue
+        if len(fields) != 4:
+            raise ValueError(f"garbled tail line {line!r}")
+        try:
+            vds, vdsat = float(fields[2]), float(fields[3])
+        except ValueError as exc:
+            raise ValueError(f"garbled tail line {line!r}") from exc
+        if not (np.isfinite(vds) and np.isfinite(vdsat)) or vdsat <= 0:
+            raise ValueError(f"tail line out of range {line!r}")
+        if fields[1] in found:
+            raise ValueError(f"tail {fields[1]} printed twice")
+        found[fields[1]] = (vds - vdsat) * 1e3
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"no operating point for tail {', '.join(missing)}")
+    return {name: found[name] for name in names}

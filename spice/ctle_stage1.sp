@@ -2,21 +2,21 @@
 
 .subckt ctle_stage1 inp inn outp outn short ib vdd vss
 * input pair
-N1p outn inp sp vss nmos_slvt l=20n nfin=200  $ 200 fins: 1.1 mV sigma, 15 mS at 1.2 mA, 10 fF a leg
-N1n outp inn sn vss nmos_slvt l=20n nfin=200  $ matches N1p
+N1p outn inp sp vss nmos_slvt l=20n nfin=300  $ 300 fins: low V_GS keeps the tail out of triode at ss, about 12 fF a leg, 0.9 mV sigma
+N1n outp inn sn vss nmos_slvt l=20n nfin=300  $ matches N1p
 
 * loads
-Rloadp vdd outp {160*res_scale}  $ 0.19 V drop puts the output near 0.5 V
-Rloadn vdd outn {160*res_scale}  $ matches Rloadp
+Rloadp vdd outp {150*res_scale}  $ 0.18 V drop, DC gain near -1 dB with the wider pair
+Rloadn vdd outn {150*res_scale}  $ matches Rloadp
 
 * degeneration
 Rdegen sp sn {210*res_scale}  $ about -0.6 dB at DC
-Cdegen sp sn {360f*cap_scale}  $ zero near 2 GHz, 6 dB of the peaking at 8 GHz
+Cdegen sp sn {270f*cap_scale}  $ zero near 2.8 GHz, peaking 12.5 dB at 8 GHz with stage 2
 
 * split tails
-Ntailp sp ib vss vss nmos_slvt l=20n nfin=300  $ 1.2 mA at 4 uA a fin, 0.17 V across it
-Ntailn sn ib vss vss nmos_slvt l=20n nfin=300  $ matches Ntailp
-Nbias ib ib vss vss nmos_slvt l=20n nfin=10  $ 40 uA in, 1:30 to each tail
+Ntailp sp ib vss vss nmos_slvt l=20n nfin=600  $ 2 uA a fin keeps V_DSAT near 0.11 V at ss
+Ntailn sn ib vss vss nmos_slvt l=20n nfin=600  $ matches Ntailp
+Nbias ib ib vss vss nmos_slvt l=20n nfin=20  $ 40 uA in, 1:30 to each tail
 
 * trim short, a transmission gate
 Nshortn inp short inn vss nmos_slvt l=20n nfin=4  $ 4 fins: well under 1 fF on the inputs when open

@@ -14,9 +14,9 @@ Rdegen sp sn {210*res_scale}  $ about -0.6 dB at DC
 Cdegen sp sn {360f*cap_scale}  $ zero near 2 GHz, 6 dB of the peaking at 8 GHz
 
 * split tails
-Ntailp sp ib vss vss nmos_slvt l=20n nfin=300  $ 1.2 mA at 4 uA a fin, 0.23 V across it
-Ntailn sn ib vss vss nmos_slvt l=20n nfin=300  $ matches Ntailp
-Nbias ib ib vss vss nmos_slvt l=20n nfin=10  $ 40 uA in, 1:30 to each tail
+Ntailp sp ib vss vss nmos_slvt l=20n nfin=600  $ 2 uA a fin, 55 mV over V_DSAT at ss
+Ntailn sn ib vss vss nmos_slvt l=20n nfin=600  $ matches Ntailp
+Nbias ib ib vss vss nmos_slvt l=20n nfin=20  $ 40 uA in, 1:30 to each tail
 
 Cwire_outp outp vss {0.15f*wire_scale}
 Cwire_outn outn vss {0.15f*wire_scale}

@@ -345,3 +345,53 @@ def test_pattern_bit_by_hand(instant, bit):
 def test_pattern_bit_rejects_samples_outside_or_garbled_bits(bits, instant):
     with pytest.raises(ValueError):
         demuxcheck.pattern_bit(bits, instant, 100 * PS, PERIOD)
+
+
+# coverage of the checked bits
+
+LINES = ["d2g0", "e2g0"]
+KINDS = ("5 mV", "full-swing")
+FULL_COVER = [
+    ("d2g0", 0, "5 mV"), ("d2g0", 1, "full-swing"), ("d2g0", 0, "full-swing"),
+    ("e2g0", 1, None), ("e2g0", 0, None), ("e2g0", 1, None),
+]
+
+
+def test_full_coverage_has_no_problem():
+    assert demuxcheck.coverage_problems(FULL_COVER, LINES, 3, KINDS) == []
+    assert demuxcheck.coverage_problems(FULL_COVER[::-1], LINES, 3, KINDS) == []
+
+
+def test_a_line_checked_too_few_or_too_many_times():
+    assert demuxcheck.coverage_problems(FULL_COVER[:5], LINES, 3, KINDS) == ["e2g0 checked 2 times, not 3"]
+    more = FULL_COVER + [("d2g0", 1, "5 mV")]
+    assert demuxcheck.coverage_problems(more, LINES, 3, KINDS) == ["d2g0 checked 4 times, not 3"]
+
+
+def test_a_line_that_never_toggles():
+    stuck = [(line, 1, kind) for line, _, kind in FULL_COVER]
+    assert demuxcheck.coverage_problems(stuck, LINES, 3, KINDS) == ["d2g0 carried only [1]", "e2g0 carried only [1]"]
+
+
+def test_a_data_line_without_one_amplitude():
+    small_only = [("d2g0", 0, "5 mV"), ("d2g0", 1, "5 mV"), ("d2g0", 1, "5 mV")] + FULL_COVER[3:]
+    assert demuxcheck.coverage_problems(small_only, LINES, 3, KINDS) == ["d2g0 never carried a full-swing bit"]
+
+
+def test_a_listed_line_never_checked():
+    problems = demuxcheck.coverage_problems(FULL_COVER, LINES + ["d2g1"], 3, KINDS)
+    assert problems == ["d2g1 checked 0 times, not 3", "d2g1 carried only []"]
+
+
+@pytest.mark.parametrize("checked, words", [
+    ([("d2g9", 0, None)], 3),
+    ([("d2g0", None, "5 mV")], 3),
+    ([("d2g0", 2, "5 mV")], 3),
+    ([("d2g0", 0)], 3),
+    (FULL_COVER, 0),
+    (FULL_COVER, 2.5),
+    (FULL_COVER, None),
+])
+def test_coverage_rejects_garbled_input(checked, words):
+    with pytest.raises(ValueError):
+        demuxcheck.coverage_problems(checked, LINES, words, KINDS)

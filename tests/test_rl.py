@@ -119,3 +119,34 @@ def test_gain_figures_of_a_zero_and_two_poles():
 def test_gain_figures_refuse_a_dead_output():
     with pytest.raises(ValueError):
         rl.gain_figures(FREQUENCY, np.zeros(FREQUENCY.size, dtype=complex))
+
+
+# tail headroom
+
+TAILS = ["stage1p", "stage1n"]
+
+
+def test_tail_margin_is_vds_less_vdsat():
+    log = "tail stage1p 0.167 0.107\nnoise\ntail stage1n 0.140 0.127\n"
+    margins = rl.tail_margins(log, TAILS)
+    assert margins["stage1p"] == pytest.approx(60.0)
+    assert margins["stage1n"] == pytest.approx(13.0)
+
+
+def test_tail_in_triode_is_negative():
+    margins = rl.tail_margins("tail stage1p 0.080 0.110\ntail stage1n 0.2 0.1\n", TAILS)
+    assert margins["stage1p"] == pytest.approx(-30.0)
+
+
+@pytest.mark.parametrize("log", [
+    "tail stage1p 0.167 0.107\n",
+    "",
+    "tail stage1p 0.167 0.107\ntail stage1n 0.140\n",
+    "tail stage1p 0.167 0.107\ntail stage1n 0.140 nan\n",
+    "tail stage1p 0.167 0.107\ntail stage1n 0.140 x\n",
+    "tail stage1p 0.167 0.107\ntail stage1n 0.140 0\n",
+    "tail stage1p 0.167 0.107\ntail stage1p 0.167 0.107\ntail stage1n 0.14 0.1\n",
+])
+def test_missing_or_garbled_tail_is_refused(log):
+    with pytest.raises(ValueError):
+        rl.tail_margins(log, TAILS)
