@@ -13,11 +13,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rxbench import kit, period  # noqa: E402
 from ring import CELLS, DAC_FULL, netlist  # noqa: E402
 
-RELEASE = 1.5e-9
 LIMIT = 2e-9
-STOP = RELEASE + 3.5e-9
 EDGE = 20e-12
 RAMP = 0.5e-9
+STEP = 2e-12
+HOLD = 0.2e-9
+
+# release of the reset in each case, after the supply ramp where there is one
+RELEASE = {"operating_point": 0.25e-9, "ramp": RAMP + 0.3e-9, "common_mode": 0.25e-9}
+# After the release the ring must start within LIMIT, and then four periods of
+# the slowest code are needed to judge it.
+AFTER = 2.3e-9
 
 CODES = {"slow": (0, 0), "fast": (7, DAC_FULL)}
 
@@ -27,7 +33,8 @@ COMMON_MODE = {"p0": 1, "n0": 1, "p1": 0, "n1": 0, "p2": 1, "n2": 1, "p3": 0, "n
 
 def deck(s, case, band, code, name):
     vdd = s.vdd
-    reset = f"vreset reset_drive 0 pwl 0 0 {RELEASE:g} 0 {RELEASE + EDGE:g} {vdd}"
+    release = RELEASE[case]
+    reset = f"vreset reset_drive 0 pwl 0 0 {release:g} 0 {release + EDGE:g} {vdd}"
     supply = bias = None
     ic = ""
     option = ""
@@ -47,7 +54,7 @@ def deck(s, case, band, code, name):
         netlist(s, band, code, supply=supply, reset=reset, bias=bias).rstrip(),
         "",
         ic,
-        f".tran 1p {STOP:g}{option}",
+        f".tran {STEP:g} {release + AFTER:g}{option}",
         ".control",
         "run",
         kit.wrdata_lines(f"{name}.txt", ["v(xring.p0)", "v(xring.n0)", "v(ck0)", "v(ck4)"]).rstrip(),
@@ -62,8 +69,9 @@ def check(s, case, speed):
     name = f"{case}_{speed}"
     s.run(name, deck(s, case, band, code, name))
     wave = kit.read_wrdata(s.workdir / f"{name}.txt", ["p0", "n0", "ck0", "ck4"])
-    late = wave["time"] >= RELEASE
-    reset = (wave["time"] >= RELEASE - 0.5e-9) & (wave["time"] < RELEASE)
+    release = RELEASE[case]
+    late = wave["time"] >= release
+    reset = (wave["time"] >= release - HOLD) & (wave["time"] < release)
     held = np.ptp(wave["p0"][reset] - wave["n0"][reset]) < 0.05
     time = wave["time"][late]
     try:
@@ -71,7 +79,7 @@ def check(s, case, speed):
         clock = period.differential(time, wave["ck0"][late], wave["ck4"][late], 0.5 * s.vdd, cycles=4)
     except period.PeriodError as error:
         return False, f"not oscillating differentially: {error}"
-    start = max(node.start, clock.start) - RELEASE
+    start = max(node.start, clock.start) - release
     detail = (
         f"{'held' if held else 'running'} in reset, start {start * 1e9:.3f} ns, {clock.frequency / 1e9:.4f} GHz, "
         f"ring swing {node.swing / 2:.3f} V a side, correlation {node.correlation:.2f}"

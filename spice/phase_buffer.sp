@@ -2,16 +2,16 @@
 .subckt phase_buffer inp inn out vdd vss
 
 * input inverters, threshold raised toward the ring's mid swing
-Nin_up_p front_n inp vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: threshold near the ring's mid swing
-Nin_down_p front_n inp vss vss nmos_rvt l=20n nfin=1 $ 1 fin rvt: loses to the pull-up at the ring's low level near 0.4 V
-Nin_up_n front_p inn vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: matches Nin_up_p
-Nin_down_n front_p inn vss vss nmos_rvt l=20n nfin=1 $ 1 fin rvt: matches Nin_down_p
+Nin_up_p front_n inp vdd vdd pmos_slvt l=20n nfin=12 $ 12 fins: threshold near the ring's mid swing
+Nin_down_p front_n inp vss vss nmos_rvt l=20n nfin=6 $ 6 fins rvt: loses to the pull-up at the ring's low level of 0.35 to 0.45 V
+Nin_up_n front_p inn vdd vdd pmos_slvt l=20n nfin=12 $ matches Nin_up_p
+Nin_down_n front_p inn vss vss nmos_rvt l=20n nfin=6 $ matches Nin_down_p
 
 * cross-coupled restore, keeps the duty cycle symmetric
-Nlatch_up_p front_p front_n vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: weaker than the input inverters
-Nlatch_down_p front_p front_n vss vss nmos_slvt l=20n nfin=1 $ 1 fin: weaker than the input inverters
-Nlatch_up_n front_n front_p vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: matches Nlatch_up_p
-Nlatch_down_n front_n front_p vss vss nmos_slvt l=20n nfin=1 $ 1 fin: matches Nlatch_down_p
+Nlatch_up_p front_p front_n vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: weaker than the input inverters
+Nlatch_down_p front_p front_n vss vss nmos_slvt l=20n nfin=6 $ 6 fins: weaker than the input inverters
+Nlatch_up_n front_n front_p vdd vdd pmos_slvt l=20n nfin=6 $ matches Nlatch_up_p
+Nlatch_down_n front_n front_p vss vss nmos_slvt l=20n nfin=6 $ matches Nlatch_down_p
 
 * predriver and dummy
 Npre_up drive front_p vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: fanout of three into the driver

@@ -2,312 +2,380 @@
 .subckt ring_dac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 ibdac tail vdd vss
 
 * reference, 20 uA sourced into ibdac
-Nref_top ibdac ibdac ref_s1 vss nmos_lvt l=20n nfin=28 $ 28 fins: ibdac at 0.25 to 0.32 V over corners
-Nref_mid ref_s1 ibdac ref_s2 vss nmos_lvt l=20n nfin=28 $ three in series stand in for a long channel
-Nref_bot ref_s2 ibdac vss vss nmos_lvt l=20n nfin=28 $ matches Nref_top
+Nref_top ibdac ibdac ref_s1 vss nmos_lvt l=20n nfin=16 $ 16 fins: ibdac near 0.33 V
+Nref_mid ref_s1 ibdac ref_s2 vss nmos_lvt l=20n nfin=16 $ three in series stand in for a long channel
+Nref_bot ref_s2 ibdac vss vss nmos_lvt l=20n nfin=16 $ matches Nref_top
 
-* base current, 27 uA
-Nbase_top tail ibdac base_s1 vss nmos_lvt l=20n nfin=37 $ 37 fins: 1.32x the reference, sets the bottom of a band
-Nbase_mid base_s1 ibdac base_s2 vss nmos_lvt l=20n nfin=37 $ matches Nbase_top
-Nbase_bot base_s2 ibdac vss vss nmos_lvt l=20n nfin=37 $ matches Nbase_top
+* feed, copied to the diodes of the base and the cells
+Nfeed_top feed ibdac feed_s1 vss nmos_lvt l=20n nfin=39 $ 39 fins: about 2.4 times the reference, sets the full scale of the DAC
+Nfeed_mid feed_s1 ibdac feed_s2 vss nmos_lvt l=20n nfin=39 $ matches Nfeed_top
+Nfeed_bot feed_s2 ibdac vss vss nmos_lvt l=20n nfin=39 $ matches Nfeed_top
+Nfeed_diode_top feed_diode_p1 feed vdd vdd pmos_lvt l=20n nfin=64 $ 64 fins: wide for matching, three high against the drain voltage
+Nfeed_diode_mid feed_diode_p2 feed feed_diode_p1 vdd pmos_lvt l=20n nfin=64 $ matches Nfeed_diode_top
+Nfeed_diode_bot feed feed feed_diode_p2 vdd pmos_lvt l=20n nfin=64 $ matches Nfeed_diode_top
+Nfine_mirror_top fine_mirror_p1 feed vdd vdd pmos_lvt l=20n nfin=238 $ 238 fins: 1024 LSB into the fine diode
+Nfine_mirror_mid fine_mirror_p2 feed fine_mirror_p1 vdd pmos_lvt l=20n nfin=238 $ matches Nfine_mirror_top
+Nfine_mirror_bot fine feed fine_mirror_p2 vdd pmos_lvt l=20n nfin=238 $ matches Nfine_mirror_top
+Nbase_mirror_top base_mirror_p1 feed vdd vdd pmos_lvt l=20n nfin=436 $ 436 fins: 1848 LSB into the base diode, so the base gate settles within 1 ns
+Nbase_mirror_mid base_mirror_p2 feed base_mirror_p1 vdd pmos_lvt l=20n nfin=436 $ matches Nbase_mirror_top
+Nbase_mirror_bot base_gate feed base_mirror_p2 vdd pmos_lvt l=20n nfin=436 $ matches Nbase_mirror_top
+Ncascode_mirror_top cascode_mirror_p1 feed vdd vdd pmos_lvt l=20n nfin=256 $ 256 fins: four times the feed, so the cascode gate settles within 1 ns
+Ncascode_mirror_mid cascode_mirror_p2 feed cascode_mirror_p1 vdd pmos_lvt l=20n nfin=256 $ matches Ncascode_mirror_top
+Ncascode_mirror_bot cascode_gate feed cascode_mirror_p2 vdd pmos_lvt l=20n nfin=256 $ matches Ncascode_mirror_top
 
-* fine reference, 0.36 uA into 78 fins
-Nfeed_top feed ibdac feed_s1 vss nmos_lvt l=20n nfin=1 $ 1 fin: 1/28 of the reference
-Nfeed_mid feed_s1 ibdac feed_s2 vss nmos_lvt l=20n nfin=1 $ matches Nfeed_top
-Nfeed_bot feed_s2 ibdac vss vss nmos_lvt l=20n nfin=1 $ matches Nfeed_top
-Nfeed_diode_top feed_p1 feed vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: diode of the 2:1 mirror
-Nfeed_diode_bot feed feed feed_p1 vdd pmos_lvt l=20n nfin=2 $ matches Nfeed_diode_top
-Nfine_mirror_top fine_p1 feed vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: halves the feed current
-Nfine_mirror_bot fine feed fine_p1 vdd pmos_lvt l=20n nfin=1 $ matches Nfine_mirror_top
-Nfine_top fine fine fine_s1 vss nmos_lvt l=20n nfin=78 $ 78 fins: 4.6 nA a fin, so a 64-fin unit is 64 LSB
-Nfine_mid fine_s1 fine fine_s2 vss nmos_lvt l=20n nfin=78 $ matches Nfine_top
-Nfine_bot fine_s2 fine vss vss nmos_lvt l=20n nfin=78 $ matches Nfine_top
+* diodes of the cells and the base
+* Both diodes are cascoded like the cells, so every mirror device sees the same
+* drain voltage at every corner. A plain diode moved the span 40% between ss and ff.
+Nfine_cascode fine cascode_gate fine_c vss nmos_lvt l=20n nfin=1024 $ at the cells' cascode density
+Nfine fine_c fine fine_s vss nmos_rvt l=20n nfin=32768 $ 32768 fins: 1024 LSB at the cells' density, a kick decays to 10% in 0.7 ns
+Rfine fine_s vss {389.65*res_scale} $ 1024 LSB at the cells' degeneration
+Nbase_diode_cascode base_gate cascode_gate base_d vss nmos_lvt l=20n nfin=1848 $ at the cells' cascode density
+Nbase_diode base_d base_gate base_ds vss nmos_rvt l=20n nfin=59136 $ a quarter of the base at the cells' density
+Rbase_diode base_ds vss {215.91*res_scale}
+
+* base current, 7392 LSB
+* The base is a cell that is always on, so the DAC span keeps its ratio to the
+* base at every corner. A three-high base under the shared cascode sat in triode
+* and followed the cascode gate.
+Nbase base_c base_gate base_s vss nmos_rvt l=20n nfin=236544 $ 236544 fins: sets the bottom of a band
+Rbase base_s vss {53.977*res_scale}
+Nbase_cascode tail cascode_gate base_c vss nmos_lvt l=20n nfin=7392 $ holds the base off the tail voltage, so off the supply
 
 * cascode bias
-* The fine node settles in tens of nanoseconds, so every cell is cascoded from ibdac.
-* The series resistor separates the cascode gates from ibdac, which eased the operating point at ff.
-Rcascode ibdac cascode_gate {10k*res_scale}
+Ncascode_bias cascode_gate cascode_gate vss vss nmos_lvt l=20n nfin=16 $ 16 fins: dense, so the cascode sources sit about 0.2 V up
 
-* binary cells, one LSB is 4.6 nA
-Nbit0_cascode bit0 cascode_gate bit0_c vss nmos_lvt l=20n nfin=1 $ 1 fin: cascode as wide as its cell, keeps tail steps off the slow fine node
-Nbit0_top bit0_c fine bit0_s1 vss nmos_lvt l=20n nfin=1 $ 1 fin: weight 1
-Nbit0_mid bit0_s1 fine bit0_s2 vss nmos_lvt l=20n nfin=1 $ matches Nbit0_top
-Nbit0_bot bit0_s2 fine vss vss nmos_lvt l=20n nfin=1 $ matches Nbit0_top
-Nbit0_switch tail dac0 bit0 vss nmos_lvt l=20n nfin=1 $ 1 fin: carries at most 0.15 uA
+* current cells
+* Each cell is degenerated, because its 80 mV across the resistor divides the
+* threshold mismatch of the 32-fin LSB by about three. A cell is switched to the
+* tail by NMOS and dumped to vdd by the dual PMOS network, so it draws the same
+* current on or off and its nodes never discharge.
+* Unit j of the thermometer is on while dac[9:6] >= j. Its NMOS network decodes
+* that from the code bits directly and its PMOS network is the dual.
 
-Nbit1_cascode bit1 cascode_gate bit1_c vss nmos_lvt l=20n nfin=2 $ as wide as its cell
-Nbit1_top bit1_c fine bit1_s1 vss nmos_lvt l=20n nfin=2 $ 2 fins: weight 2
-Nbit1_mid bit1_s1 fine bit1_s2 vss nmos_lvt l=20n nfin=2 $ matches Nbit1_top
-Nbit1_bot bit1_s2 fine vss vss nmos_lvt l=20n nfin=2 $ matches Nbit1_top
-Nbit1_switch tail dac1 bit1 vss nmos_lvt l=20n nfin=1 $ 1 fin: carries at most 0.15 uA
+Nbit0 bit0_c fine bit0_s vss nmos_rvt l=20n nfin=32 $ 32 fins: weight 1
+Rbit0 bit0_s vss {3.99e+05*res_scale} $ about 80 mV at the cell current
+Nbit0_cascode bit0 cascode_gate bit0_c vss nmos_lvt l=20n nfin=1 $ narrow, so a switching cell kicks little charge into the tail
+Nbit0_on_dac0 bit0 dac0 tail vss nmos_slvt l=20n nfin=1 $ 1 fin slvt: a few mV at the LSB current
+Nbit0_dump_dac0 bit0 dac0 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins rvt: dump to vdd, leaks little while off
 
-Nbit2_cascode bit2 cascode_gate bit2_c vss nmos_lvt l=20n nfin=4 $ as wide as its cell
-Nbit2_top bit2_c fine bit2_s1 vss nmos_lvt l=20n nfin=4 $ 4 fins: weight 4
-Nbit2_mid bit2_s1 fine bit2_s2 vss nmos_lvt l=20n nfin=4 $ matches Nbit2_top
-Nbit2_bot bit2_s2 fine vss vss nmos_lvt l=20n nfin=4 $ matches Nbit2_top
-Nbit2_switch tail dac2 bit2 vss nmos_lvt l=20n nfin=1 $ 1 fin: carries at most 0.15 uA
+Nbit1 bit1_c fine bit1_s vss nmos_rvt l=20n nfin=64 $ 64 fins: weight 2
+Rbit1 bit1_s vss {1.995e+05*res_scale}
+Nbit1_cascode bit1 cascode_gate bit1_c vss nmos_lvt l=20n nfin=2
+Nbit1_on_dac1 bit1 dac1 tail vss nmos_slvt l=20n nfin=2
+Nbit1_dump_dac1 bit1 dac1 vdd vdd pmos_rvt l=20n nfin=2
 
-Nbit3_cascode bit3 cascode_gate bit3_c vss nmos_lvt l=20n nfin=8 $ as wide as its cell
-Nbit3_top bit3_c fine bit3_s1 vss nmos_lvt l=20n nfin=8 $ 8 fins: weight 8
-Nbit3_mid bit3_s1 fine bit3_s2 vss nmos_lvt l=20n nfin=8 $ matches Nbit3_top
-Nbit3_bot bit3_s2 fine vss vss nmos_lvt l=20n nfin=8 $ matches Nbit3_top
-Nbit3_switch tail dac3 bit3 vss nmos_lvt l=20n nfin=1 $ 1 fin: carries at most 0.15 uA
+Nbit2 bit2_c fine bit2_s vss nmos_rvt l=20n nfin=128 $ 128 fins: weight 4
+Rbit2 bit2_s vss {99750*res_scale}
+Nbit2_cascode bit2 cascode_gate bit2_c vss nmos_lvt l=20n nfin=4
+Nbit2_on_dac2 bit2 dac2 tail vss nmos_slvt l=20n nfin=4
+Nbit2_dump_dac2 bit2 dac2 vdd vdd pmos_rvt l=20n nfin=2
 
-Nbit4_cascode bit4 cascode_gate bit4_c vss nmos_lvt l=20n nfin=16 $ as wide as its cell
-Nbit4_top bit4_c fine bit4_s1 vss nmos_lvt l=20n nfin=16 $ 16 fins: weight 16
-Nbit4_mid bit4_s1 fine bit4_s2 vss nmos_lvt l=20n nfin=16 $ matches Nbit4_top
-Nbit4_bot bit4_s2 fine vss vss nmos_lvt l=20n nfin=16 $ matches Nbit4_top
-Nbit4_switch tail dac4 bit4 vss nmos_lvt l=20n nfin=1 $ 1 fin: carries at most 0.15 uA
+Nbit3 bit3_c fine bit3_s vss nmos_rvt l=20n nfin=256 $ 256 fins: weight 8
+Rbit3 bit3_s vss {49875*res_scale}
+Nbit3_cascode bit3 cascode_gate bit3_c vss nmos_lvt l=20n nfin=8
+Nbit3_on_dac3 bit3 dac3 tail vss nmos_slvt l=20n nfin=8
+Nbit3_dump_dac3 bit3 dac3 vdd vdd pmos_rvt l=20n nfin=2
 
-Nbit5_cascode bit5 cascode_gate bit5_c vss nmos_lvt l=20n nfin=32 $ as wide as its cell
-Nbit5_top bit5_c fine bit5_s1 vss nmos_lvt l=20n nfin=32 $ 32 fins: weight 32
-Nbit5_mid bit5_s1 fine bit5_s2 vss nmos_lvt l=20n nfin=32 $ matches Nbit5_top
-Nbit5_bot bit5_s2 fine vss vss nmos_lvt l=20n nfin=32 $ matches Nbit5_top
-Nbit5_switch tail dac5 bit5 vss nmos_lvt l=20n nfin=1 $ 1 fin: carries at most 0.15 uA
+Nbit4 bit4_c fine bit4_s vss nmos_rvt l=20n nfin=512 $ 512 fins: weight 16
+Rbit4 bit4_s vss {24938*res_scale}
+Nbit4_cascode bit4 cascode_gate bit4_c vss nmos_lvt l=20n nfin=16
+Nbit4_on_dac4 bit4 dac4 tail vss nmos_slvt l=20n nfin=8
+Nbit4_dump_dac4 bit4 dac4 vdd vdd pmos_rvt l=20n nfin=2
 
-* thermometer cells, unit j is on while dac[9:6] >= j
-* Each unit is switched by a series-parallel NMOS network of the code bits, so the decode needs no gates.
-Nunit1_cascode unit1 cascode_gate unit1_c vss nmos_lvt l=20n nfin=64 $ as wide as its cell
-Nunit1_top unit1_c fine unit1_s1 vss nmos_lvt l=20n nfin=64 $ 64 fins: 64 LSB
-Nunit1_mid unit1_s1 fine unit1_s2 vss nmos_lvt l=20n nfin=64 $ matches Nunit1_top
-Nunit1_bot unit1_s2 fine vss vss nmos_lvt l=20n nfin=64 $ matches Nunit1_top
-Nunit1_dac9 tail dac9 unit1 vss nmos_lvt l=20n nfin=2 $ 2 fins: a few mV at 0.3 uA
-Nunit1_dac8 tail dac8 unit1 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit1_dac7 tail dac7 unit1 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit1_dac6 tail dac6 unit1 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
+Nbit5 bit5_c fine bit5_s vss nmos_rvt l=20n nfin=1024 $ 1024 fins: weight 32
+Rbit5 bit5_s vss {12469*res_scale}
+Nbit5_cascode bit5 cascode_gate bit5_c vss nmos_lvt l=20n nfin=32
+Nbit5_on_dac5 bit5 dac5 tail vss nmos_slvt l=20n nfin=8
+Nbit5_dump_dac5 bit5 dac5 vdd vdd pmos_rvt l=20n nfin=2
 
-Nunit2_cascode unit2 cascode_gate unit2_c vss nmos_lvt l=20n nfin=64 $ as wide as its cell
-Nunit2_top unit2_c fine unit2_s1 vss nmos_lvt l=20n nfin=64 $ 64 fins: 64 LSB
-Nunit2_mid unit2_s1 fine unit2_s2 vss nmos_lvt l=20n nfin=64 $ matches Nunit2_top
-Nunit2_bot unit2_s2 fine vss vss nmos_lvt l=20n nfin=64 $ matches Nunit2_top
-Nunit2_dac9 tail dac9 unit2 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit2_dac8 tail dac8 unit2 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit2_dac7 tail dac7 unit2 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
+Nunit1 unit1_c fine unit1_s vss nmos_rvt l=20n nfin=2048 $ 2048 fins: weight 64
+Runit1 unit1_s vss {6234.4*res_scale}
+Nunit1_cascode unit1 cascode_gate unit1_c vss nmos_lvt l=20n nfin=64
+Nunit1_on_dac9 unit1 dac9 tail vss nmos_slvt l=20n nfin=8 $ 8 fins slvt: a few mV at 14 uA in a stack of four
+Nunit1_on_dac8 unit1 dac8 tail vss nmos_slvt l=20n nfin=8
+Nunit1_on_dac7 unit1 dac7 tail vss nmos_slvt l=20n nfin=8
+Nunit1_on_dac6 unit1 dac6 tail vss nmos_slvt l=20n nfin=8
+Nunit1_dump_dac9 unit1 dac9 unit1_dump_m1 vdd pmos_rvt l=20n nfin=8 $ 8 fins rvt: keeps a dumped unit within about 0.1 V of vdd
+Nunit1_dump_dac8 unit1_dump_m1 dac8 unit1_dump_m2 vdd pmos_rvt l=20n nfin=8
+Nunit1_dump_dac7 unit1_dump_m2 dac7 unit1_dump_m3 vdd pmos_rvt l=20n nfin=8
+Nunit1_dump_dac6 unit1_dump_m3 dac6 vdd vdd pmos_rvt l=20n nfin=8
 
-Nunit3_cascode unit3 cascode_gate unit3_c vss nmos_lvt l=20n nfin=64 $ as wide as its cell
-Nunit3_top unit3_c fine unit3_s1 vss nmos_lvt l=20n nfin=64 $ 64 fins: 64 LSB
-Nunit3_mid unit3_s1 fine unit3_s2 vss nmos_lvt l=20n nfin=64 $ matches Nunit3_top
-Nunit3_bot unit3_s2 fine vss vss nmos_lvt l=20n nfin=64 $ matches Nunit3_top
-Nunit3_dac9 tail dac9 unit3 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit3_dac8 tail dac8 unit3 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit3_dac7 tail dac7 unit3_m1 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit3_dac6 unit3_m1 dac6 unit3 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
+Nunit2 unit2_c fine unit2_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
+Runit2 unit2_s vss {6234.4*res_scale}
+Nunit2_cascode unit2 cascode_gate unit2_c vss nmos_lvt l=20n nfin=64
+Nunit2_on_dac9 unit2 dac9 tail vss nmos_slvt l=20n nfin=8
+Nunit2_on_dac8 unit2 dac8 tail vss nmos_slvt l=20n nfin=8
+Nunit2_on_dac7 unit2 dac7 tail vss nmos_slvt l=20n nfin=8
+Nunit2_dump_dac9 unit2 dac9 unit2_dump_m1 vdd pmos_rvt l=20n nfin=8
+Nunit2_dump_dac8 unit2_dump_m1 dac8 unit2_dump_m2 vdd pmos_rvt l=20n nfin=8
+Nunit2_dump_dac7 unit2_dump_m2 dac7 vdd vdd pmos_rvt l=20n nfin=8
 
-Nunit4_cascode unit4 cascode_gate unit4_c vss nmos_lvt l=20n nfin=64 $ as wide as its cell
-Nunit4_top unit4_c fine unit4_s1 vss nmos_lvt l=20n nfin=64 $ 64 fins: 64 LSB
-Nunit4_mid unit4_s1 fine unit4_s2 vss nmos_lvt l=20n nfin=64 $ matches Nunit4_top
-Nunit4_bot unit4_s2 fine vss vss nmos_lvt l=20n nfin=64 $ matches Nunit4_top
-Nunit4_dac9 tail dac9 unit4 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit4_dac8 tail dac8 unit4 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
+Nunit3 unit3_c fine unit3_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
+Runit3 unit3_s vss {6234.4*res_scale}
+Nunit3_cascode unit3 cascode_gate unit3_c vss nmos_lvt l=20n nfin=64
+Nunit3_on_dac9 unit3 dac9 tail vss nmos_slvt l=20n nfin=8
+Nunit3_on_dac8 unit3 dac8 tail vss nmos_slvt l=20n nfin=8
+Nunit3_on_dac7 unit3 dac7 unit3_on_m1 vss nmos_slvt l=20n nfin=8
+Nunit3_on_dac6 unit3_on_m1 dac6 tail vss nmos_slvt l=20n nfin=8
+Nunit3_dump_dac9 unit3 dac9 unit3_dump_m1 vdd pmos_rvt l=20n nfin=8
+Nunit3_dump_dac8 unit3_dump_m1 dac8 unit3_dump_m2 vdd pmos_rvt l=20n nfin=8
+Nunit3_dump_dac7 unit3_dump_m2 dac7 vdd vdd pmos_rvt l=20n nfin=8
+Nunit3_dump_dac6 unit3_dump_m2 dac6 vdd vdd pmos_rvt l=20n nfin=8
 
-Nunit5_cascode unit5 cascode_gate unit5_c vss nmos_lvt l=20n nfin=64 $ as wide as its cell
-Nunit5_top unit5_c fine unit5_s1 vss nmos_lvt l=20n nfin=64 $ 64 fins: 64 LSB
-Nunit5_mid unit5_s1 fine unit5_s2 vss nmos_lvt l=20n nfin=64 $ matches Nunit5_top
-Nunit5_bot unit5_s2 fine vss vss nmos_lvt l=20n nfin=64 $ matches Nunit5_top
-Nunit5_dac9 tail dac9 unit5 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit5_dac8 tail dac8 unit5_m1 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit5_dac7 unit5_m1 dac7 unit5 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit5_dac6 unit5_m1 dac6 unit5 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
+Nunit4 unit4_c fine unit4_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
+Runit4 unit4_s vss {6234.4*res_scale}
+Nunit4_cascode unit4 cascode_gate unit4_c vss nmos_lvt l=20n nfin=64
+Nunit4_on_dac9 unit4 dac9 tail vss nmos_slvt l=20n nfin=8
+Nunit4_on_dac8 unit4 dac8 tail vss nmos_slvt l=20n nfin=8
+Nunit4_dump_dac9 unit4 dac9 unit4_dump_m1 vdd pmos_rvt l=20n nfin=8
+Nunit4_dump_dac8 unit4_dump_m1 dac8 vdd vdd pmos_rvt l=20n nfin=8
 
-Nunit6_cascode unit6 cascode_gate unit6_c vss nmos_lvt l=20n nfin=64 $ as wide as its cell
-Nunit6_top unit6_c fine unit6_s1 vss nmos_lvt l=20n nfin=64 $ 64 fins: 64 LSB
-Nunit6_mid unit6_s1 fine unit6_s2 vss nmos_lvt l=20n nfin=64 $ matches Nunit6_top
-Nunit6_bot unit6_s2 fine vss vss nmos_lvt l=20n nfin=64 $ matches Nunit6_top
-Nunit6_dac9 tail dac9 unit6 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit6_dac8 tail dac8 unit6_m1 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit6_dac7 unit6_m1 dac7 unit6 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
+Nunit5 unit5_c fine unit5_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
+Runit5 unit5_s vss {6234.4*res_scale}
+Nunit5_cascode unit5 cascode_gate unit5_c vss nmos_lvt l=20n nfin=64
+Nunit5_on_dac9 unit5 dac9 tail vss nmos_slvt l=20n nfin=8
+Nunit5_on_dac8 unit5 dac8 unit5_on_m1 vss nmos_slvt l=20n nfin=8
+Nunit5_on_dac7 unit5_on_m1 dac7 tail vss nmos_slvt l=20n nfin=8
+Nunit5_on_dac6 unit5_on_m1 dac6 tail vss nmos_slvt l=20n nfin=8
+Nunit5_dump_dac9 unit5 dac9 unit5_dump_m1 vdd pmos_rvt l=20n nfin=8
+Nunit5_dump_dac8 unit5_dump_m1 dac8 vdd vdd pmos_rvt l=20n nfin=8
+Nunit5_dump_dac7 unit5_dump_m1 dac7 unit5_dump_m2 vdd pmos_rvt l=20n nfin=8
+Nunit5_dump_dac6 unit5_dump_m2 dac6 vdd vdd pmos_rvt l=20n nfin=8
 
-Nunit7_cascode unit7 cascode_gate unit7_c vss nmos_lvt l=20n nfin=64 $ as wide as its cell
-Nunit7_top unit7_c fine unit7_s1 vss nmos_lvt l=20n nfin=64 $ 64 fins: 64 LSB
-Nunit7_mid unit7_s1 fine unit7_s2 vss nmos_lvt l=20n nfin=64 $ matches Nunit7_top
-Nunit7_bot unit7_s2 fine vss vss nmos_lvt l=20n nfin=64 $ matches Nunit7_top
-Nunit7_dac9 tail dac9 unit7 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit7_dac8 tail dac8 unit7_m1 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit7_dac7 unit7_m1 dac7 unit7_m2 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit7_dac6 unit7_m2 dac6 unit7 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
+Nunit6 unit6_c fine unit6_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
+Runit6 unit6_s vss {6234.4*res_scale}
+Nunit6_cascode unit6 cascode_gate unit6_c vss nmos_lvt l=20n nfin=64
+Nunit6_on_dac9 unit6 dac9 tail vss nmos_slvt l=20n nfin=8
+Nunit6_on_dac8 unit6 dac8 unit6_on_m1 vss nmos_slvt l=20n nfin=8
+Nunit6_on_dac7 unit6_on_m1 dac7 tail vss nmos_slvt l=20n nfin=8
+Nunit6_dump_dac9 unit6 dac9 unit6_dump_m1 vdd pmos_rvt l=20n nfin=8
+Nunit6_dump_dac8 unit6_dump_m1 dac8 vdd vdd pmos_rvt l=20n nfin=8
+Nunit6_dump_dac7 unit6_dump_m1 dac7 vdd vdd pmos_rvt l=20n nfin=8
 
-Nunit8_cascode unit8 cascode_gate unit8_c vss nmos_lvt l=20n nfin=64 $ as wide as its cell
-Nunit8_top unit8_c fine unit8_s1 vss nmos_lvt l=20n nfin=64 $ 64 fins: 64 LSB
-Nunit8_mid unit8_s1 fine unit8_s2 vss nmos_lvt l=20n nfin=64 $ matches Nunit8_top
-Nunit8_bot unit8_s2 fine vss vss nmos_lvt l=20n nfin=64 $ matches Nunit8_top
-Nunit8_dac9 tail dac9 unit8 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
+Nunit7 unit7_c fine unit7_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
+Runit7 unit7_s vss {6234.4*res_scale}
+Nunit7_cascode unit7 cascode_gate unit7_c vss nmos_lvt l=20n nfin=64
+Nunit7_on_dac9 unit7 dac9 tail vss nmos_slvt l=20n nfin=8
+Nunit7_on_dac8 unit7 dac8 unit7_on_m1 vss nmos_slvt l=20n nfin=8
+Nunit7_on_dac7 unit7_on_m1 dac7 unit7_on_m2 vss nmos_slvt l=20n nfin=8
+Nunit7_on_dac6 unit7_on_m2 dac6 tail vss nmos_slvt l=20n nfin=8
+Nunit7_dump_dac9 unit7 dac9 unit7_dump_m1 vdd pmos_rvt l=20n nfin=8
+Nunit7_dump_dac8 unit7_dump_m1 dac8 vdd vdd pmos_rvt l=20n nfin=8
+Nunit7_dump_dac7 unit7_dump_m1 dac7 vdd vdd pmos_rvt l=20n nfin=8
+Nunit7_dump_dac6 unit7_dump_m1 dac6 vdd vdd pmos_rvt l=20n nfin=8
 
-Nunit9_cascode unit9 cascode_gate unit9_c vss nmos_lvt l=20n nfin=64 $ as wide as its cell
-Nunit9_top unit9_c fine unit9_s1 vss nmos_lvt l=20n nfin=64 $ 64 fins: 64 LSB
-Nunit9_mid unit9_s1 fine unit9_s2 vss nmos_lvt l=20n nfin=64 $ matches Nunit9_top
-Nunit9_bot unit9_s2 fine vss vss nmos_lvt l=20n nfin=64 $ matches Nunit9_top
-Nunit9_dac9 tail dac9 unit9_m1 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit9_dac8 unit9_m1 dac8 unit9 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit9_dac7 unit9_m1 dac7 unit9 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit9_dac6 unit9_m1 dac6 unit9 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
+Nunit8 unit8_c fine unit8_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
+Runit8 unit8_s vss {6234.4*res_scale}
+Nunit8_cascode unit8 cascode_gate unit8_c vss nmos_lvt l=20n nfin=64
+Nunit8_on_dac9 unit8 dac9 tail vss nmos_slvt l=20n nfin=8
+Nunit8_dump_dac9 unit8 dac9 vdd vdd pmos_rvt l=20n nfin=8
 
-Nunit10_cascode unit10 cascode_gate unit10_c vss nmos_lvt l=20n nfin=64 $ as wide as its cell
-Nunit10_top unit10_c fine unit10_s1 vss nmos_lvt l=20n nfin=64 $ 64 fins: 64 LSB
-Nunit10_mid unit10_s1 fine unit10_s2 vss nmos_lvt l=20n nfin=64 $ matches Nunit10_top
-Nunit10_bot unit10_s2 fine vss vss nmos_lvt l=20n nfin=64 $ matches Nunit10_top
-Nunit10_dac9 tail dac9 unit10_m1 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit10_dac8 unit10_m1 dac8 unit10 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit10_dac7 unit10_m1 dac7 unit10 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
+Nunit9 unit9_c fine unit9_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
+Runit9 unit9_s vss {6234.4*res_scale}
+Nunit9_cascode unit9 cascode_gate unit9_c vss nmos_lvt l=20n nfin=64
+Nunit9_on_dac9 unit9 dac9 unit9_on_m1 vss nmos_slvt l=20n nfin=8
+Nunit9_on_dac8 unit9_on_m1 dac8 tail vss nmos_slvt l=20n nfin=8
+Nunit9_on_dac7 unit9_on_m1 dac7 tail vss nmos_slvt l=20n nfin=8
+Nunit9_on_dac6 unit9_on_m1 dac6 tail vss nmos_slvt l=20n nfin=8
+Nunit9_dump_dac9 unit9 dac9 vdd vdd pmos_rvt l=20n nfin=8
+Nunit9_dump_dac8 unit9 dac8 unit9_dump_m1 vdd pmos_rvt l=20n nfin=8
+Nunit9_dump_dac7 unit9_dump_m1 dac7 unit9_dump_m2 vdd pmos_rvt l=20n nfin=8
+Nunit9_dump_dac6 unit9_dump_m2 dac6 vdd vdd pmos_rvt l=20n nfin=8
 
-Nunit11_cascode unit11 cascode_gate unit11_c vss nmos_lvt l=20n nfin=64 $ as wide as its cell
-Nunit11_top unit11_c fine unit11_s1 vss nmos_lvt l=20n nfin=64 $ 64 fins: 64 LSB
-Nunit11_mid unit11_s1 fine unit11_s2 vss nmos_lvt l=20n nfin=64 $ matches Nunit11_top
-Nunit11_bot unit11_s2 fine vss vss nmos_lvt l=20n nfin=64 $ matches Nunit11_top
-Nunit11_dac9 tail dac9 unit11_m1 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit11_dac8 unit11_m1 dac8 unit11 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit11_dac7 unit11_m1 dac7 unit11_m2 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit11_dac6 unit11_m2 dac6 unit11 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
+Nunit10 unit10_c fine unit10_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
+Runit10 unit10_s vss {6234.4*res_scale}
+Nunit10_cascode unit10 cascode_gate unit10_c vss nmos_lvt l=20n nfin=64
+Nunit10_on_dac9 unit10 dac9 unit10_on_m1 vss nmos_slvt l=20n nfin=8
+Nunit10_on_dac8 unit10_on_m1 dac8 tail vss nmos_slvt l=20n nfin=8
+Nunit10_on_dac7 unit10_on_m1 dac7 tail vss nmos_slvt l=20n nfin=8
+Nunit10_dump_dac9 unit10 dac9 vdd vdd pmos_rvt l=20n nfin=8
+Nunit10_dump_dac8 unit10 dac8 unit10_dump_m1 vdd pmos_rvt l=20n nfin=8
+Nunit10_dump_dac7 unit10_dump_m1 dac7 vdd vdd pmos_rvt l=20n nfin=8
 
-Nunit12_cascode unit12 cascode_gate unit12_c vss nmos_lvt l=20n nfin=64 $ as wide as its cell
-Nunit12_top unit12_c fine unit12_s1 vss nmos_lvt l=20n nfin=64 $ 64 fins: 64 LSB
-Nunit12_mid unit12_s1 fine unit12_s2 vss nmos_lvt l=20n nfin=64 $ matches Nunit12_top
-Nunit12_bot unit12_s2 fine vss vss nmos_lvt l=20n nfin=64 $ matches Nunit12_top
-Nunit12_dac9 tail dac9 unit12_m1 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit12_dac8 unit12_m1 dac8 unit12 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
+Nunit11 unit11_c fine unit11_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
+Runit11 unit11_s vss {6234.4*res_scale}
+Nunit11_cascode unit11 cascode_gate unit11_c vss nmos_lvt l=20n nfin=64
+Nunit11_on_dac9 unit11 dac9 unit11_on_m1 vss nmos_slvt l=20n nfin=8
+Nunit11_on_dac8 unit11_on_m1 dac8 tail vss nmos_slvt l=20n nfin=8
+Nunit11_on_dac7 unit11_on_m1 dac7 unit11_on_m2 vss nmos_slvt l=20n nfin=8
+Nunit11_on_dac6 unit11_on_m2 dac6 tail vss nmos_slvt l=20n nfin=8
+Nunit11_dump_dac9 unit11 dac9 vdd vdd pmos_rvt l=20n nfin=8
+Nunit11_dump_dac8 unit11 dac8 unit11_dump_m1 vdd pmos_rvt l=20n nfin=8
+Nunit11_dump_dac7 unit11_dump_m1 dac7 vdd vdd pmos_rvt l=20n nfin=8
+Nunit11_dump_dac6 unit11_dump_m1 dac6 vdd vdd pmos_rvt l=20n nfin=8
 
-Nunit13_cascode unit13 cascode_gate unit13_c vss nmos_lvt l=20n nfin=64 $ as wide as its cell
-Nunit13_top unit13_c fine unit13_s1 vss nmos_lvt l=20n nfin=64 $ 64 fins: 64 LSB
-Nunit13_mid unit13_s1 fine unit13_s2 vss nmos_lvt l=20n nfin=64 $ matches Nunit13_top
-Nunit13_bot unit13_s2 fine vss vss nmos_lvt l=20n nfin=64 $ matches Nunit13_top
-Nunit13_dac9 tail dac9 unit13_m1 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit13_dac8 unit13_m1 dac8 unit13_m2 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit13_dac7 unit13_m2 dac7 unit13 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit13_dac6 unit13_m2 dac6 unit13 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
+Nunit12 unit12_c fine unit12_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
+Runit12 unit12_s vss {6234.4*res_scale}
+Nunit12_cascode unit12 cascode_gate unit12_c vss nmos_lvt l=20n nfin=64
+Nunit12_on_dac9 unit12 dac9 unit12_on_m1 vss nmos_slvt l=20n nfin=8
+Nunit12_on_dac8 unit12_on_m1 dac8 tail vss nmos_slvt l=20n nfin=8
+Nunit12_dump_dac9 unit12 dac9 vdd vdd pmos_rvt l=20n nfin=8
+Nunit12_dump_dac8 unit12 dac8 vdd vdd pmos_rvt l=20n nfin=8
 
-Nunit14_cascode unit14 cascode_gate unit14_c vss nmos_lvt l=20n nfin=64 $ as wide as its cell
-Nunit14_top unit14_c fine unit14_s1 vss nmos_lvt l=20n nfin=64 $ 64 fins: 64 LSB
-Nunit14_mid unit14_s1 fine unit14_s2 vss nmos_lvt l=20n nfin=64 $ matches Nunit14_top
-Nunit14_bot unit14_s2 fine vss vss nmos_lvt l=20n nfin=64 $ matches Nunit14_top
-Nunit14_dac9 tail dac9 unit14_m1 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit14_dac8 unit14_m1 dac8 unit14_m2 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit14_dac7 unit14_m2 dac7 unit14 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
+Nunit13 unit13_c fine unit13_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
+Runit13 unit13_s vss {6234.4*res_scale}
+Nunit13_cascode unit13 cascode_gate unit13_c vss nmos_lvt l=20n nfin=64
+Nunit13_on_dac9 unit13 dac9 unit13_on_m1 vss nmos_slvt l=20n nfin=8
+Nunit13_on_dac8 unit13_on_m1 dac8 unit13_on_m2 vss nmos_slvt l=20n nfin=8
+Nunit13_on_dac7 unit13_on_m2 dac7 tail vss nmos_slvt l=20n nfin=8
+Nunit13_on_dac6 unit13_on_m2 dac6 tail vss nmos_slvt l=20n nfin=8
+Nunit13_dump_dac9 unit13 dac9 vdd vdd pmos_rvt l=20n nfin=8
+Nunit13_dump_dac8 unit13 dac8 vdd vdd pmos_rvt l=20n nfin=8
+Nunit13_dump_dac7 unit13 dac7 unit13_dump_m1 vdd pmos_rvt l=20n nfin=8
+Nunit13_dump_dac6 unit13_dump_m1 dac6 vdd vdd pmos_rvt l=20n nfin=8
 
-Nunit15_cascode unit15 cascode_gate unit15_c vss nmos_lvt l=20n nfin=64 $ as wide as its cell
-Nunit15_top unit15_c fine unit15_s1 vss nmos_lvt l=20n nfin=64 $ 64 fins: 64 LSB
-Nunit15_mid unit15_s1 fine unit15_s2 vss nmos_lvt l=20n nfin=64 $ matches Nunit15_top
-Nunit15_bot unit15_s2 fine vss vss nmos_lvt l=20n nfin=64 $ matches Nunit15_top
-Nunit15_dac9 tail dac9 unit15_m1 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit15_dac8 unit15_m1 dac8 unit15_m2 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit15_dac7 unit15_m2 dac7 unit15_m3 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
-Nunit15_dac6 unit15_m3 dac6 unit15 vss nmos_lvt l=20n nfin=2 $ matches Nunit1_dac9
+Nunit14 unit14_c fine unit14_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
+Runit14 unit14_s vss {6234.4*res_scale}
+Nunit14_cascode unit14 cascode_gate unit14_c vss nmos_lvt l=20n nfin=64
+Nunit14_on_dac9 unit14 dac9 unit14_on_m1 vss nmos_slvt l=20n nfin=8
+Nunit14_on_dac8 unit14_on_m1 dac8 unit14_on_m2 vss nmos_slvt l=20n nfin=8
+Nunit14_on_dac7 unit14_on_m2 dac7 tail vss nmos_slvt l=20n nfin=8
+Nunit14_dump_dac9 unit14 dac9 vdd vdd pmos_rvt l=20n nfin=8
+Nunit14_dump_dac8 unit14 dac8 vdd vdd pmos_rvt l=20n nfin=8
+Nunit14_dump_dac7 unit14 dac7 vdd vdd pmos_rvt l=20n nfin=8
+
+Nunit15 unit15_c fine unit15_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
+Runit15 unit15_s vss {6234.4*res_scale}
+Nunit15_cascode unit15 cascode_gate unit15_c vss nmos_lvt l=20n nfin=64
+Nunit15_on_dac9 unit15 dac9 unit15_on_m1 vss nmos_slvt l=20n nfin=8
+Nunit15_on_dac8 unit15_on_m1 dac8 unit15_on_m2 vss nmos_slvt l=20n nfin=8
+Nunit15_on_dac7 unit15_on_m2 dac7 unit15_on_m3 vss nmos_slvt l=20n nfin=8
+Nunit15_on_dac6 unit15_on_m3 dac6 tail vss nmos_slvt l=20n nfin=8
+Nunit15_dump_dac9 unit15 dac9 vdd vdd pmos_rvt l=20n nfin=8
+Nunit15_dump_dac8 unit15 dac8 vdd vdd pmos_rvt l=20n nfin=8
+Nunit15_dump_dac7 unit15 dac7 vdd vdd pmos_rvt l=20n nfin=8
+Nunit15_dump_dac6 unit15 dac6 vdd vdd pmos_rvt l=20n nfin=8
+
+* bias decoupling
+* The wide base couples every tail step into its gate and the cascode gate. With
+* 2 pF and 5 pF here and diodes a quarter as strong, both gates drifted for more
+* than 10 ns after start and the period with them, so the diodes now carry four
+* times the current and the capacitors only damp the kicks.
+Ccascode cascode_gate vss {200f*cap_scale} $ a few times the cascode gates
+Cbase base_gate vss {500f*cap_scale} $ damps tail kicks, small against the diode
 
 * tail decoupling
-Ctail tail vss {20f*cap_scale} $ holds the tail through the eight ring edges of a period
+Ctail tail vss {1p*cap_scale} $ holds the tail through the ring edges and the code steps
 
 * wire loads
-Cw_cascode_gate cascode_gate vss {0.15f*wire_scale}
 Cw_ref_s1 ref_s1 vss {0.15f*wire_scale}
 Cw_ref_s2 ref_s2 vss {0.15f*wire_scale}
-Cw_base_s1 base_s1 vss {0.15f*wire_scale}
-Cw_base_s2 base_s2 vss {0.15f*wire_scale}
 Cw_feed feed vss {0.15f*wire_scale}
 Cw_feed_s1 feed_s1 vss {0.15f*wire_scale}
 Cw_feed_s2 feed_s2 vss {0.15f*wire_scale}
-Cw_feed_p1 feed_p1 vss {0.15f*wire_scale}
+Cw_feed_diode_p1 feed_diode_p1 vss {0.15f*wire_scale}
+Cw_feed_diode_p2 feed_diode_p2 vss {0.15f*wire_scale}
 Cw_fine fine vss {0.15f*wire_scale}
-Cw_fine_p1 fine_p1 vss {0.15f*wire_scale}
-Cw_fine_s1 fine_s1 vss {0.15f*wire_scale}
-Cw_fine_s2 fine_s2 vss {0.15f*wire_scale}
+Cw_fine_mirror_p1 fine_mirror_p1 vss {0.15f*wire_scale}
+Cw_fine_mirror_p2 fine_mirror_p2 vss {0.15f*wire_scale}
+Cw_fine_c fine_c vss {0.15f*wire_scale}
+Cw_fine_s fine_s vss {0.15f*wire_scale}
+Cw_base_gate base_gate vss {0.15f*wire_scale}
+Cw_base_mirror_p1 base_mirror_p1 vss {0.15f*wire_scale}
+Cw_base_mirror_p2 base_mirror_p2 vss {0.15f*wire_scale}
+Cw_base_d base_d vss {0.15f*wire_scale}
+Cw_base_ds base_ds vss {0.15f*wire_scale}
+Cw_base_c base_c vss {0.15f*wire_scale}
+Cw_base_s base_s vss {0.15f*wire_scale}
+Cw_cascode_gate cascode_gate vss {0.15f*wire_scale}
+Cw_cascode_mirror_p1 cascode_mirror_p1 vss {0.15f*wire_scale}
+Cw_cascode_mirror_p2 cascode_mirror_p2 vss {0.15f*wire_scale}
 Cw_tail tail vss {0.15f*wire_scale}
 Cw_bit0 bit0 vss {0.15f*wire_scale}
 Cw_bit0_c bit0_c vss {0.15f*wire_scale}
-Cw_bit0_s1 bit0_s1 vss {0.15f*wire_scale}
-Cw_bit0_s2 bit0_s2 vss {0.15f*wire_scale}
+Cw_bit0_s bit0_s vss {0.15f*wire_scale}
 Cw_bit1 bit1 vss {0.15f*wire_scale}
 Cw_bit1_c bit1_c vss {0.15f*wire_scale}
-Cw_bit1_s1 bit1_s1 vss {0.15f*wire_scale}
-Cw_bit1_s2 bit1_s2 vss {0.15f*wire_scale}
+Cw_bit1_s bit1_s vss {0.15f*wire_scale}
 Cw_bit2 bit2 vss {0.15f*wire_scale}
 Cw_bit2_c bit2_c vss {0.15f*wire_scale}
-Cw_bit2_s1 bit2_s1 vss {0.15f*wire_scale}
-Cw_bit2_s2 bit2_s2 vss {0.15f*wire_scale}
+Cw_bit2_s bit2_s vss {0.15f*wire_scale}
 Cw_bit3 bit3 vss {0.15f*wire_scale}
 Cw_bit3_c bit3_c vss {0.15f*wire_scale}
-Cw_bit3_s1 bit3_s1 vss {0.15f*wire_scale}
-Cw_bit3_s2 bit3_s2 vss {0.15f*wire_scale}
+Cw_bit3_s bit3_s vss {0.15f*wire_scale}
 Cw_bit4 bit4 vss {0.15f*wire_scale}
 Cw_bit4_c bit4_c vss {0.15f*wire_scale}
-Cw_bit4_s1 bit4_s1 vss {0.15f*wire_scale}
-Cw_bit4_s2 bit4_s2 vss {0.15f*wire_scale}
+Cw_bit4_s bit4_s vss {0.15f*wire_scale}
 Cw_bit5 bit5 vss {0.15f*wire_scale}
 Cw_bit5_c bit5_c vss {0.15f*wire_scale}
-Cw_bit5_s1 bit5_s1 vss {0.15f*wire_scale}
-Cw_bit5_s2 bit5_s2 vss {0.15f*wire_scale}
+Cw_bit5_s bit5_s vss {0.15f*wire_scale}
 Cw_unit1 unit1 vss {0.15f*wire_scale}
 Cw_unit1_c unit1_c vss {0.15f*wire_scale}
-Cw_unit1_s1 unit1_s1 vss {0.15f*wire_scale}
-Cw_unit1_s2 unit1_s2 vss {0.15f*wire_scale}
+Cw_unit1_s unit1_s vss {0.15f*wire_scale}
+Cw_unit1_dump_m1 unit1_dump_m1 vss {0.15f*wire_scale}
+Cw_unit1_dump_m2 unit1_dump_m2 vss {0.15f*wire_scale}
+Cw_unit1_dump_m3 unit1_dump_m3 vss {0.15f*wire_scale}
 Cw_unit2 unit2 vss {0.15f*wire_scale}
 Cw_unit2_c unit2_c vss {0.15f*wire_scale}
-Cw_unit2_s1 unit2_s1 vss {0.15f*wire_scale}
-Cw_unit2_s2 unit2_s2 vss {0.15f*wire_scale}
+Cw_unit2_s unit2_s vss {0.15f*wire_scale}
+Cw_unit2_dump_m1 unit2_dump_m1 vss {0.15f*wire_scale}
+Cw_unit2_dump_m2 unit2_dump_m2 vss {0.15f*wire_scale}
 Cw_unit3 unit3 vss {0.15f*wire_scale}
 Cw_unit3_c unit3_c vss {0.15f*wire_scale}
-Cw_unit3_s1 unit3_s1 vss {0.15f*wire_scale}
-Cw_unit3_s2 unit3_s2 vss {0.15f*wire_scale}
-Cw_unit3_m1 unit3_m1 vss {0.15f*wire_scale}
+Cw_unit3_s unit3_s vss {0.15f*wire_scale}
+Cw_unit3_on_m1 unit3_on_m1 vss {0.15f*wire_scale}
+Cw_unit3_dump_m1 unit3_dump_m1 vss {0.15f*wire_scale}
+Cw_unit3_dump_m2 unit3_dump_m2 vss {0.15f*wire_scale}
 Cw_unit4 unit4 vss {0.15f*wire_scale}
 Cw_unit4_c unit4_c vss {0.15f*wire_scale}
-Cw_unit4_s1 unit4_s1 vss {0.15f*wire_scale}
-Cw_unit4_s2 unit4_s2 vss {0.15f*wire_scale}
+Cw_unit4_s unit4_s vss {0.15f*wire_scale}
+Cw_unit4_dump_m1 unit4_dump_m1 vss {0.15f*wire_scale}
 Cw_unit5 unit5 vss {0.15f*wire_scale}
 Cw_unit5_c unit5_c vss {0.15f*wire_scale}
-Cw_unit5_s1 unit5_s1 vss {0.15f*wire_scale}
-Cw_unit5_s2 unit5_s2 vss {0.15f*wire_scale}
-Cw_unit5_m1 unit5_m1 vss {0.15f*wire_scale}
+Cw_unit5_s unit5_s vss {0.15f*wire_scale}
+Cw_unit5_on_m1 unit5_on_m1 vss {0.15f*wire_scale}
+Cw_unit5_dump_m1 unit5_dump_m1 vss {0.15f*wire_scale}
+Cw_unit5_dump_m2 unit5_dump_m2 vss {0.15f*wire_scale}
 Cw_unit6 unit6 vss {0.15f*wire_scale}
 Cw_unit6_c unit6_c vss {0.15f*wire_scale}
-Cw_unit6_s1 unit6_s1 vss {0.15f*wire_scale}
-Cw_unit6_s2 unit6_s2 vss {0.15f*wire_scale}
-Cw_unit6_m1 unit6_m1 vss {0.15f*wire_scale}
+Cw_unit6_s unit6_s vss {0.15f*wire_scale}
+Cw_unit6_on_m1 unit6_on_m1 vss {0.15f*wire_scale}
+Cw_unit6_dump_m1 unit6_dump_m1 vss {0.15f*wire_scale}
 Cw_unit7 unit7 vss {0.15f*wire_scale}
 Cw_unit7_c unit7_c vss {0.15f*wire_scale}
-Cw_unit7_s1 unit7_s1 vss {0.15f*wire_scale}
-Cw_unit7_s2 unit7_s2 vss {0.15f*wire_scale}
-Cw_unit7_m1 unit7_m1 vss {0.15f*wire_scale}
-Cw_unit7_m2 unit7_m2 vss {0.15f*wire_scale}
+Cw_unit7_s unit7_s vss {0.15f*wire_scale}
+Cw_unit7_on_m1 unit7_on_m1 vss {0.15f*wire_scale}
+Cw_unit7_on_m2 unit7_on_m2 vss {0.15f*wire_scale}
+Cw_unit7_dump_m1 unit7_dump_m1 vss {0.15f*wire_scale}
 Cw_unit8 unit8 vss {0.15f*wire_scale}
 Cw_unit8_c unit8_c vss {0.15f*wire_scale}
-Cw_unit8_s1 unit8_s1 vss {0.15f*wire_scale}
-Cw_unit8_s2 unit8_s2 vss {0.15f*wire_scale}
+Cw_unit8_s unit8_s vss {0.15f*wire_scale}
 Cw_unit9 unit9 vss {0.15f*wire_scale}
 Cw_unit9_c unit9_c vss {0.15f*wire_scale}
-Cw_unit9_s1 unit9_s1 vss {0.15f*wire_scale}
-Cw_unit9_s2 unit9_s2 vss {0.15f*wire_scale}
-Cw_unit9_m1 unit9_m1 vss {0.15f*wire_scale}
+Cw_unit9_s unit9_s vss {0.15f*wire_scale}
+Cw_unit9_on_m1 unit9_on_m1 vss {0.15f*wire_scale}
+Cw_unit9_dump_m1 unit9_dump_m1 vss {0.15f*wire_scale}
+Cw_unit9_dump_m2 unit9_dump_m2 vss {0.15f*wire_scale}
 Cw_unit10 unit10 vss {0.15f*wire_scale}
 Cw_unit10_c unit10_c vss {0.15f*wire_scale}
-Cw_unit10_s1 unit10_s1 vss {0.15f*wire_scale}
-Cw_unit10_s2 unit10_s2 vss {0.15f*wire_scale}
-Cw_unit10_m1 unit10_m1 vss {0.15f*wire_scale}
+Cw_unit10_s unit10_s vss {0.15f*wire_scale}
+Cw_unit10_on_m1 unit10_on_m1 vss {0.15f*wire_scale}
+Cw_unit10_dump_m1 unit10_dump_m1 vss {0.15f*wire_scale}
 Cw_unit11 unit11 vss {0.15f*wire_scale}
 Cw_unit11_c unit11_c vss {0.15f*wire_scale}
-Cw_unit11_s1 unit11_s1 vss {0.15f*wire_scale}
-Cw_unit11_s2 unit11_s2 vss {0.15f*wire_scale}
-Cw_unit11_m1 unit11_m1 vss {0.15f*wire_scale}
-Cw_unit11_m2 unit11_m2 vss {0.15f*wire_scale}
+Cw_unit11_s unit11_s vss {0.15f*wire_scale}
+Cw_unit11_on_m1 unit11_on_m1 vss {0.15f*wire_scale}
+Cw_unit11_on_m2 unit11_on_m2 vss {0.15f*wire_scale}
+Cw_unit11_dump_m1 unit11_dump_m1 vss {0.15f*wire_scale}
 Cw_unit12 unit12 vss {0.15f*wire_scale}
 Cw_unit12_c unit12_c vss {0.15f*wire_scale}
-Cw_unit12_s1 unit12_s1 vss {0.15f*wire_scale}
-Cw_unit12_s2 unit12_s2 vss {0.15f*wire_scale}
-Cw_unit12_m1 unit12_m1 vss {0.15f*wire_scale}
+Cw_unit12_s unit12_s vss {0.15f*wire_scale}
+Cw_unit12_on_m1 unit12_on_m1 vss {0.15f*wire_scale}
 Cw_unit13 unit13 vss {0.15f*wire_scale}
 Cw_unit13_c unit13_c vss {0.15f*wire_scale}
-Cw_unit13_s1 unit13_s1 vss {0.15f*wire_scale}
-Cw_unit13_s2 unit13_s2 vss {0.15f*wire_scale}
-Cw_unit13_m1 unit13_m1 vss {0.15f*wire_scale}
-Cw_unit13_m2 unit13_m2 vss {0.15f*wire_scale}
+Cw_unit13_s unit13_s vss {0.15f*wire_scale}
+Cw_unit13_on_m1 unit13_on_m1 vss {0.15f*wire_scale}
+Cw_unit13_on_m2 unit13_on_m2 vss {0.15f*wire_scale}
+Cw_unit13_dump_m1 unit13_dump_m1 vss {0.15f*wire_scale}
 Cw_unit14 unit14 vss {0.15f*wire_scale}
 Cw_unit14_c unit14_c vss {0.15f*wire_scale}
-Cw_unit14_s1 unit14_s1 vss {0.15f*wire_scale}
-Cw_unit14_s2 unit14_s2 vss {0.15f*wire_scale}
-Cw_unit14_m1 unit14_m1 vss {0.15f*wire_scale}
-Cw_unit14_m2 unit14_m2 vss {0.15f*wire_scale}
+Cw_unit14_s unit14_s vss {0.15f*wire_scale}
+Cw_unit14_on_m1 unit14_on_m1 vss {0.15f*wire_scale}
+Cw_unit14_on_m2 unit14_on_m2 vss {0.15f*wire_scale}
 Cw_unit15 unit15 vss {0.15f*wire_scale}
 Cw_unit15_c unit15_c vss {0.15f*wire_scale}
-Cw_unit15_s1 unit15_s1 vss {0.15f*wire_scale}
-Cw_unit15_s2 unit15_s2 vss {0.15f*wire_scale}
-Cw_unit15_m1 unit15_m1 vss {0.15f*wire_scale}
-Cw_unit15_m2 unit15_m2 vss {0.15f*wire_scale}
-Cw_unit15_m3 unit15_m3 vss {0.15f*wire_scale}
+Cw_unit15_s unit15_s vss {0.15f*wire_scale}
+Cw_unit15_on_m1 unit15_on_m1 vss {0.15f*wire_scale}
+Cw_unit15_on_m2 unit15_on_m2 vss {0.15f*wire_scale}
+Cw_unit15_on_m3 unit15_on_m3 vss {0.15f*wire_scale}
 .ends ring_dac

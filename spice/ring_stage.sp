@@ -2,79 +2,54 @@
 .subckt ring_stage inp inn outp outn band0 band1 band2 kick_n tail vdd vss
 
 * main inverters
-Nmain_up_p outp inp vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: twice the cross pair
-Nmain_down_p outp inp tail vss nmos_slvt l=20n nfin=4 $ 4 fins: tail near 0.4 V at the DAC current
-Nmain_up_n outn inn vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: matches Nmain_up_p
-Nmain_down_n outn inn tail vss nmos_slvt l=20n nfin=4 $ 4 fins: matches Nmain_down_p
+* The stage is scaled so that about 1.5 mA of tail current gives 4 GHz in the
+* middle bands, and device capacitance, not the 0.15 fF wire, sets each node.
+Nmain_up_p outp inp vdd vdd pmos_slvt l=20n nfin=640 $ 640 fins: pulls up from a gate at the tail level
+Nmain_down_p outp inp tail vss nmos_lvt l=20n nfin=640 $ 640 fins lvt: swing near 0.3 V at tt, low level above the DAC's headroom
+Nmain_up_n outn inn vdd vdd pmos_slvt l=20n nfin=640 $ matches Nmain_up_p
+Nmain_down_n outn inn tail vss nmos_lvt l=20n nfin=640 $ matches Nmain_down_p
 
 * cross-coupled pair
-Ncross_up_p outp outn vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: keeps antiphase without latching the ring
-Ncross_down_p outp outn tail vss nmos_slvt l=20n nfin=2 $ 2 fins: as Ncross_up_p
-Ncross_up_n outn outp vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: matches Ncross_up_p
-Ncross_down_n outn outp tail vss nmos_slvt l=20n nfin=2 $ 2 fins: matches Ncross_down_p
+Ncross_up_p outp outn vdd vdd pmos_slvt l=20n nfin=320 $ 320 fins: half the main devices, antiphase without latching
+Ncross_down_p outp outn tail vss nmos_lvt l=20n nfin=320 $ as Ncross_up_p
+Ncross_up_n outn outp vdd vdd pmos_slvt l=20n nfin=320 $ matches Ncross_up_p
+Ncross_down_n outn outp tail vss nmos_lvt l=20n nfin=320 $ matches Ncross_down_p
 
 * reset kick, outp high and outn low while kick_n is low
-Nkick_inv_up kick kick_n vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static control
-Nkick_inv_down kick kick_n vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static control
-Nkick_up outp kick_n vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: the pull-down it fights is limited by the DAC
-Nkick_down outn kick vss vss nmos_slvt l=20n nfin=4 $ 4 fins: beats the main pull-up, whose gate sits at the tail
+Nkick_inv_up kick kick_n vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: drives the wide kick pull-down
+Nkick_inv_down kick kick_n vss vss nmos_lvt l=20n nfin=4 $ 4 fins: static control
+Nkick_up outp kick_n vdd vdd pmos_slvt l=20n nfin=1280 $ 1280 fins: slvt at twice the main pull-down, which carries the whole DAC current
+Nkick_down outn kick vss vss nmos_slvt l=20n nfin=640 $ 640 fins: beats the main pull-up
 
 * band select, a high band bit removes its capacitors
-Nband0_inv_up sel0 band0 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static control
-Nband0_inv_down sel0 band0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static control
-Nband1_inv_up sel1 band1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static control
-Nband1_inv_down sel1 band1 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static control
-Nband2_inv_up sel2 band2 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static control
-Nband2_inv_down sel2 band2 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static control
+Nband0_inv_up sel0 band0 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static control
+Nband0_inv_down sel0 band0 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: static control
+Nband1_inv_up sel1 band1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static control
+Nband1_inv_down sel1 band1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: static control
+Nband2_inv_up sel2 band2 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static control
+Nband2_inv_down sel2 band2 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: static control
 
-* band capacitors, one, two and four unit cells a side
-* Every cell has its own plate and switch, so the plate wire load scales with the
-* weight too. One capacitor a bit would see a single plate load and weigh more than binary.
-* A removed plate is held at vdd through 10 Mohm from its band bit. Left floating it
-* sat near vss, the off switch clamped it on every low swing, and the frequency
-* drifted for nanoseconds after start.
-Cband0a_p outp plate0a_p {0.28f*cap_scale}
-Nswitch0a_p plate0a_p sel0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: switch time constant about 1.5 ps
-Rplate0a_p plate0a_p band0 {10Meg*res_scale} $ holds a removed plate at vdd
-Cband1a_p outp plate1a_p {0.28f*cap_scale}
-Nswitch1a_p plate1a_p sel1 vss vss nmos_lvt l=20n nfin=1 $ matches Nswitch0a_p
-Rplate1a_p plate1a_p band1 {10Meg*res_scale}
-Cband1b_p outp plate1b_p {0.28f*cap_scale}
-Nswitch1b_p plate1b_p sel1 vss vss nmos_lvt l=20n nfin=1 $ matches Nswitch0a_p
-Rplate1b_p plate1b_p band1 {10Meg*res_scale}
-Cband2a_p outp plate2a_p {0.28f*cap_scale}
-Nswitch2a_p plate2a_p sel2 vss vss nmos_lvt l=20n nfin=1 $ matches Nswitch0a_p
-Rplate2a_p plate2a_p band2 {10Meg*res_scale}
-Cband2b_p outp plate2b_p {0.28f*cap_scale}
-Nswitch2b_p plate2b_p sel2 vss vss nmos_lvt l=20n nfin=1 $ matches Nswitch0a_p
-Rplate2b_p plate2b_p band2 {10Meg*res_scale}
-Cband2c_p outp plate2c_p {0.28f*cap_scale}
-Nswitch2c_p plate2c_p sel2 vss vss nmos_lvt l=20n nfin=1 $ matches Nswitch0a_p
-Rplate2c_p plate2c_p band2 {10Meg*res_scale}
-Cband2d_p outp plate2d_p {0.28f*cap_scale}
-Nswitch2d_p plate2d_p sel2 vss vss nmos_lvt l=20n nfin=1 $ matches Nswitch0a_p
-Rplate2d_p plate2d_p band2 {10Meg*res_scale}
-Cband0a_n outn plate0a_n {0.28f*cap_scale}
-Nswitch0a_n plate0a_n sel0 vss vss nmos_lvt l=20n nfin=1 $ matches Nswitch0a_p
-Rplate0a_n plate0a_n band0 {10Meg*res_scale}
-Cband1a_n outn plate1a_n {0.28f*cap_scale}
-Nswitch1a_n plate1a_n sel1 vss vss nmos_lvt l=20n nfin=1 $ matches Nswitch0a_p
-Rplate1a_n plate1a_n band1 {10Meg*res_scale}
-Cband1b_n outn plate1b_n {0.28f*cap_scale}
-Nswitch1b_n plate1b_n sel1 vss vss nmos_lvt l=20n nfin=1 $ matches Nswitch0a_p
-Rplate1b_n plate1b_n band1 {10Meg*res_scale}
-Cband2a_n outn plate2a_n {0.28f*cap_scale}
-Nswitch2a_n plate2a_n sel2 vss vss nmos_lvt l=20n nfin=1 $ matches Nswitch0a_p
-Rplate2a_n plate2a_n band2 {10Meg*res_scale}
-Cband2b_n outn plate2b_n {0.28f*cap_scale}
-Nswitch2b_n plate2b_n sel2 vss vss nmos_lvt l=20n nfin=1 $ matches Nswitch0a_p
-Rplate2b_n plate2b_n band2 {10Meg*res_scale}
-Cband2c_n outn plate2c_n {0.28f*cap_scale}
-Nswitch2c_n plate2c_n sel2 vss vss nmos_lvt l=20n nfin=1 $ matches Nswitch0a_p
-Rplate2c_n plate2c_n band2 {10Meg*res_scale}
-Cband2d_n outn plate2d_n {0.28f*cap_scale}
-Nswitch2d_n plate2d_n sel2 vss vss nmos_lvt l=20n nfin=1 $ matches Nswitch0a_p
-Rplate2d_n plate2d_n band2 {10Meg*res_scale}
+* band capacitors, one, two and four units a side
+* A removed plate is held at vdd through 10 Mohm from its band bit, so the off
+* switch never clamps it on a low swing.
+Cband0_p outp plate0_p {8.8f*cap_scale} $ 1 x 8.8 fF: eight bands over about 1.5
+Nswitch0_p plate0_p sel0 vss vss nmos_lvt l=20n nfin=18 $ 18 fins: switch time constant near 2 ps
+Rplate0_p plate0_p band0 {10Meg*res_scale}
+Cband1_p outp plate1_p {17.6f*cap_scale} $ 2 x 8.8 fF: eight bands over about 1.5
+Nswitch1_p plate1_p sel1 vss vss nmos_lvt l=20n nfin=36 $ 36 fins: switch time constant near 2 ps
+Rplate1_p plate1_p band1 {10Meg*res_scale}
+Cband2_p outp plate2_p {35.2f*cap_scale} $ 4 x 8.8 fF: eight bands over about 1.5
+Nswitch2_p plate2_p sel2 vss vss nmos_lvt l=20n nfin=72 $ 72 fins: switch time constant near 2 ps
+Rplate2_p plate2_p band2 {10Meg*res_scale}
+Cband0_n outn plate0_n {8.8f*cap_scale}
+Nswitch0_n plate0_n sel0 vss vss nmos_lvt l=20n nfin=18 $ matches Nswitch0_p
+Rplate0_n plate0_n band0 {10Meg*res_scale}
+Cband1_n outn plate1_n {17.6f*cap_scale}
+Nswitch1_n plate1_n sel1 vss vss nmos_lvt l=20n nfin=36 $ matches Nswitch1_p
+Rplate1_n plate1_n band1 {10Meg*res_scale}
+Cband2_n outn plate2_n {35.2f*cap_scale}
+Nswitch2_n plate2_n sel2 vss vss nmos_lvt l=20n nfin=72 $ matches Nswitch2_p
+Rplate2_n plate2_n band2 {10Meg*res_scale}
 
 * wire loads
 Cw_outp outp vss {0.15f*wire_scale}
@@ -83,18 +58,10 @@ Cw_kick kick vss {0.15f*wire_scale}
 Cw_sel0 sel0 vss {0.15f*wire_scale}
 Cw_sel1 sel1 vss {0.15f*wire_scale}
 Cw_sel2 sel2 vss {0.15f*wire_scale}
-Cw_plate0a_p plate0a_p vss {0.15f*wire_scale}
-Cw_plate1a_p plate1a_p vss {0.15f*wire_scale}
-Cw_plate1b_p plate1b_p vss {0.15f*wire_scale}
-Cw_plate2a_p plate2a_p vss {0.15f*wire_scale}
-Cw_plate2b_p plate2b_p vss {0.15f*wire_scale}
-Cw_plate2c_p plate2c_p vss {0.15f*wire_scale}
-Cw_plate2d_p plate2d_p vss {0.15f*wire_scale}
-Cw_plate0a_n plate0a_n vss {0.15f*wire_scale}
-Cw_plate1a_n plate1a_n vss {0.15f*wire_scale}
-Cw_plate1b_n plate1b_n vss {0.15f*wire_scale}
-Cw_plate2a_n plate2a_n vss {0.15f*wire_scale}
-Cw_plate2b_n plate2b_n vss {0.15f*wire_scale}
-Cw_plate2c_n plate2c_n vss {0.15f*wire_scale}
-Cw_plate2d_n plate2d_n vss {0.15f*wire_scale}
+Cw_plate0_p plate0_p vss {0.15f*wire_scale}
+Cw_plate1_p plate1_p vss {0.15f*wire_scale}
+Cw_plate2_p plate2_p vss {0.15f*wire_scale}
+Cw_plate0_n plate0_n vss {0.15f*wire_scale}
+Cw_plate1_n plate1_n vss {0.15f*wire_scale}
+Cw_plate2_n plate2_n vss {0.15f*wire_scale}
 .ends ring_stage

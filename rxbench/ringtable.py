@@ -1,0 +1,248 @@
+"""DAC cell currents from DC operating points, and the ring table built on them."""
+
+import numpy as np
+
+from rxbench import kit, mismatch
+
+BINARY = [f"bit{bit}" for bit in range(6)]
+UNITS = [f"unit{unit}" for unit in range(1, 16)]
+CELLS = BINARY + UNITS
+
+
+class RingTableError(ValueError):
+    pass
+
+
+# codes whose operating points show which cells each code bit turns on
+DECODE_CODES = [64 * level for level in range(16)] + [1 << bit for bit in range(6)]
+
+
+def dac_deck(s, tail_v, table=None, name="dac", decode=True, nodeset=None):
+    """ring_dac alone with its tail held at tail_v.
+
+    At code 0 it prints the base current and every cell's current. With decode
+    set it then prints every cell's output node at each code of DECODE_CODES.
+    """
+    lines = [
+        f"* ring DAC cell currents, {name}",
+        s.includes().rstrip(),
+        ".option rshunt=1e9",
+        "Ibias 0 ibdac 20.32u",
+        "Rbias ibdac 0 1Meg",
+        f"vtail tail 0 {tail_v:.6g}",
+        "vsupply vdd 0 {vdd}",
+    ]
+    lines += [f"vdac{bit} dac{bit} 0 0" for bit in range(10)]
+    lines += ["Xdac " + " ".join(f"dac{bit}" for bit in range(10)) + " ibdac tail vdd 0 ring_dac"]
+    if nodeset:
+        lines.append(nodeset_lines(nodeset).rstrip())
+    lines.append(".control")
+    if table:
+        lines.append(mismatch.alter_lines(table).rstrip())
+    lines += ["op", "set filetype=ascii", f"write {name}_state.raw all", "echo CELLS_BEGIN", "print -i(vtail)"]
+    lines += [f"print @r.xdac.r{cell}[i]" for cell in CELLS]
+    lines += ["echo CELLS_END"]
+    if decode:
+        for code in DECODE_CODES:
+            lines += [f"alter vdac{bit} dc={((code >> bit) & 1) * s.vdd:.4g}" for bit in range(10)]
+            lines += ["op", f"echo DECODE_BEGIN {code}"]
+            lines += [f"print v(xdac.{cell})" for cell in CELLS]
+            lines += ["echo DECODE_END"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _printed(block):
+    values = {}
+    for line in block.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        try:
+            values[parts[0].strip().lower()] = float(parts[1].split()[0])
+        except (ValueError, IndexError) as exc:
+            raise RingTableError(f"unparsed line {line.strip()!r}") from exc
+    return values
+
+
+def parse_cells(log):
+    """Base current and cell currents from the printed block of a DC run."""
+    start, end = log.find("CELLS_BEGIN"), log.find("CELLS_END")
+    if start < 0 or end < start:
+        raise RingTableError("the run printed no cell currents")
+    printed = _printed(log[start:end])
+    values = {}
+    if "-i(vtail)" in printed:
+        values["base"] = printed["-i(vtail)"]
+    for cell in CELLS:
+        key = f"@r.xdac.r{cell}[i]"
+        if key in printed:
+            values[cell] = abs(printed[key])
+    missing = [cell for cell in ["base"] + CELLS if cell not in values]
+    if missing:
+        raise RingTableError(f"no current printed for {', '.join(missing)}")
+    if not all(np.isfinite(v) and v > 0 for v in values.values()):
+        raise RingTableError("a cell current is zero, negative or not a number")
+    return values
+
+
+def parse_decode(log, tail_v, vdd):
+    """Cells that each code of DECODE_CODES turns on, from their output nodes.
+
+    A cell switched to the tail sits below tail_v (by its switch drop, plus at
+    most 50 mV of margin), and a dumped one more than 150 mV above it.
+    """
+    decode = {}
+    for code in DECODE_CODES:
+        start = log.find(f"DECODE_BEGIN {code}\n")
+        end = log.find("DECODE_END", start)
+        if start < 0 or end < 0:
+            raise RingTableError(f"the run printed no cell nodes at code {code}")
+        printed = _printed(log[start:end])
+        on = set()
+        for cell in CELLS:
+            key = f"v(xdac.{cell})"
+            if key not in printed:
+                raise RingTableError(f"no node voltage of {cell} at code {code}")
+            level = printed[key]
+            if tail_v + 0.05 < level < tail_v + 0.15:
+                raise RingTableError(f"{cell} sits at {level:.3f} V at code {code}, neither on nor dumped")
+            if level <= tail_v + 0.05:
+                on.add(cell)
+        decode[code] = on
+    return decode
+
+
+def nodeset_lines(state, prefix=""):
+    """`.nodeset` cards for the DAC's internal nodes and ibdac, under an instance prefix.
+
+    A draw starts its operating point from the nominal one, which takes about a
+    tenth of the Newton iterations of a cold start.
+    """
+    cards = []
+    for node, value in state.items():
+        if node.startswith("xdac."):
+            cards.append(f"v({prefix}{node})={value:.6g}")
+        elif node == "ibdac":
+            cards.append(f"v(ibdac)={value:.6g}")
+    if not cards:
+        raise RingTableError("the saved state holds no DAC node")
+    return "".join(f".nodeset {card}\n" for card in cards)
+
+
+def cell_currents(s, tail_v, table=None, name="dac", decode=False, nodeset=None):
+    """Current of the base and of every DAC cell at the corner of s, with an optional mismatch table.
+
+    Every cell draws the same current on or off, so one operating point at code 0
+    gives them all. The base is the tail current at code 0. The result also holds
+    the node voltages of that operating point under "state", and with decode set
+    the cells each code of DECODE_CODES turns on under "decode". nodeset may hold
+    such a state from an earlier run to start the operating point from.
+    """
+    log = s.run(name, dac_deck(s, tail_v, table, name, False, nodeset))
+    if table:
+        mismatch.verify(log, table)
+    cells = parse_cells(log)
+    state = kit.read_raw_last(s.workdir / f"{name}_state.raw")
+    cells["state"] = {key[2:-1]: value for key, value in state.items() if key.startswith("v(")}
+    if decode:
+        # the decode run starts each code's operating point from the one just found
+        log = s.run(f"{name}_decode", dac_deck(s, tail_v, table, f"{name}_decode", True, cells["state"]))
+        if table:
+            mismatch.verify(log, table)
+        cells["decode"] = parse_decode(log, tail_v, s.vdd)
+    return cells
+
+
+def dac_devices(s):
+    """Device list of the DAC deck, for mismatch.draw."""
+    text = mismatch.expand_includes(dac_deck(s, 0.35, decode=False), base=s.workdir)
+    return mismatch.devices(text)
+
+
+def nominal_decode():
+    """The designed decode: unit j on while dac[9:6] >= j, bit k on with dac[k]."""
+    decode = {64 * level: {f"unit{unit}" for unit in range(1, level + 1)} for level in range(16)}
+    decode.update({1 << bit: {f"bit{bit}"} for bit in range(6)})
+    return decode
+
+
+def dac_currents(cells, decode=None):
+    """Tail current at each of the 1024 codes from the cell currents and the decode.
+
+    decode maps each code of DECODE_CODES to the cells it turns on; it defaults
+    to cells["decode"] and then to the designed decode. A code turns on the cells
+    of its thermometer level and of each of its set binary bits.
+    """
+    decode = decode or cells.get("decode") or nominal_decode()
+    missing = [code for code in DECODE_CODES if code not in decode]
+    if missing:
+        raise RingTableError(f"the decode lacks codes {missing}")
+    names = [name for name in CELLS if name in cells]
+    if len(names) != len(CELLS) or "base" not in cells:
+        raise RingTableError("the cell currents are incomplete")
+    current = {name: cells[name] for name in names}
+    binary = [sum(current[name] for name in decode[1 << bit]) for bit in range(6)]
+    low = np.array([sum(binary[bit] for bit in range(6) if code >> bit & 1) for code in range(64)])
+    levels = np.array([sum(current[name] for name in decode[64 * level]) for level in range(16)])
+    codes = np.arange(1024)
+    return cells["base"] + low[codes & 63] + levels[codes >> 6]
+
+
+def band_fit(currents, points):
+    """Per band, the frequency as a power of the DAC current through its measured codes.
+
+    points maps (band, code) to a frequency; every band needs two codes. Between
+    more than two codes the fit is piecewise in log-log, and it extends the end
+    pieces beyond them.
+    """
+    fits = {}
+    for (band, code), frequency in points.items():
+        if not 0 <= code < 1024 or not 0 <= band < 8:
+            raise RingTableError(f"point outside the table: band {band} code {code}")
+        if not np.isfinite(frequency) or frequency <= 0:
+            raise RingTableError(f"frequency {frequency} at band {band} code {code}")
+        fits.setdefault(band, []).append((currents[code], frequency))
+    for band in range(8):
+        if band not in fits or len({c for c, _ in fits[band]}) < 2:
+            raise RingTableError(f"band {band} needs points at two codes")
+        fits[band].sort()
+    return fits
+
+
+def frequency_at(fit, current):
+    """Frequency of one band's fit at the given currents."""
+    logs_i = np.log([c for c, _ in fit])
+    logs_f = np.log([f for _, f in fit])
+    x = np.log(np.asarray(current, dtype=float))
+    index = np.clip(np.searchsorted(logs_i, x) - 1, 0, len(fit) - 2)
+    slope = (logs_f[index + 1] - logs_f[index]) / (logs_i[index + 1] - logs_i[index])
+    return np.exp(logs_f[index] + slope * (x - logs_i[index]))
+
+
+def ring_table(cells, points, nominal=None):
+    """Ring frequency at band*1024+code (8192 entries) from cell currents and measured points.
+
+    cells are the currents of the draw to tabulate. points are measured
+    frequencies keyed by (band, code); they belong to the currents in nominal
+    (the cells of the run that measured them), which default to cells.
+    """
+    measured = dac_currents(nominal or cells)
+    fits = band_fit(measured, points)
+    currents = dac_currents(cells)
+    return np.concatenate([frequency_at(fits[band], currents) for band in range(8)])
+
+
+def least_overlap(table):
+    """Least overlap of adjacent bands (Hz) in frequency order, from a ring table."""
+    table = np.asarray(table, dtype=float).reshape(8, 1024)
+    low, high = table.min(axis=1), table.max(axis=1)
+    order = np.argsort(low)
+    return float(min(high[a] - low[b] for a, b in zip(order, order[1:])))
+
+
+def steps_ppm(table):
+    """Smallest and largest step between adjacent codes within a band, in ppm of the frequency."""
+    table = np.asarray(table, dtype=float).reshape(8, 1024)
+    steps = np.diff(table, axis=1) / table[:, :-1] * 1e6
+    return float(steps.min()), float(steps.max())
