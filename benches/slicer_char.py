@@ -2,6 +2,7 @@
 """Design bench of the slicer with its trim ladder and mux, at one corner."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -16,12 +17,13 @@ EDGE = 20e-12
 CLOCK_RESISTANCE = 50
 COMMON_MODE = 0.5
 LEAD_CYCLES = 2
-SLICERS_PER_DECK = 8
 TIME_STEP = "1p"
 MAX_DITHER = 0.0025
 
-# staircase stages: half span (V) and levels
-STAGES = [(0.12, 49), (0.006, 25), (0.0015, 16)]
+# Ramp stages from no prediction: half span (V), levels and largest time step.
+# A 3 ps step moves a flip by up to one 0.4 mV level against 1 ps, so only the
+# coarse stages take it.
+STAGES = [(0.08, 17, "3p"), (0.012, 13, "3p"), (0.0024, 13, None)]
 
 
 def clock_edge(cycle):
@@ -58,29 +60,37 @@ def slicer_lines(name, code, vdd, inp, inn):
         f"vinn_{name} inn_{name} 0 {inn}",
         f"xslicer_{name} inp_{name} inn_{name} clock_{name} trp_{name} trn_{name} q_{name} qb_{name} vdd 0 slicer",
     ]
-    # next stage stand-in: two small gates on each output
-    for out in ("q", "qb"):
-        for index in range(2):
-            load = f"load_{out}_{name}_{index}"
-            lines += [
-                f"n{load}_up {load} {out}_{name} vdd vdd pmos_slvt l=20n nfin=1",
-                f"n{load}_down {load} {out}_{name} 0 0 nmos_slvt l=20n nfin=1",
-            ]
+    lines.append(f"xload_{name} q_{name} qb_{name} vdd 0 slicer_load")
     return lines
 
 
-def deck(setup, bodies, cycles, vectors, data_file, alter="", time_step=TIME_STEP):
+# next stage stand-in: two small gates on each output
+SLICER_LOAD = """.subckt slicer_load q qb vdd vss
+nq0_up q0 q vdd vdd pmos_slvt l=20n nfin=1
+nq0_down q0 q vss vss nmos_slvt l=20n nfin=1
+nq1_up q1 q vdd vdd pmos_slvt l=20n nfin=1
+nq1_down q1 q vss vss nmos_slvt l=20n nfin=1
+nqb0_up qb0 qb vdd vdd pmos_slvt l=20n nfin=1
+nqb0_down qb0 qb vss vss nmos_slvt l=20n nfin=1
+nqb1_up qb1 qb vdd vdd pmos_slvt l=20n nfin=1
+nqb1_down qb1 qb vss vss nmos_slvt l=20n nfin=1
+.ends slicer_load
+"""
+
+
+def deck(setup, bodies, cycles, vectors, data_file, alter="", time_step=TIME_STEP, max_step=None):
     stop = clock_edge(cycles - 1) + PERIOD
     return "\n".join([
         "* slicer bench",
         setup.includes(),
+        SLICER_LOAD,
         "vsupply vdd 0 {vdd}",
         f"vclock clock_source 0 pulse(0 {{vdd}} {PERIOD - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
         "xladder " + " ".join([f"c{i}" for i in range(8)] + [f"f{j}" for j in range(8)]) + " vdd 0 trim_ladder",
         *bodies,
         ".control",
         alter,
-        f"tran {time_step} {stop:.5e}",
+        f"tran {time_step} {stop:.5e}" + (f" 0 {max_step}" if max_step else ""),
         kit.wrdata_lines(data_file, vectors),
         ".endc",
         ".end",
@@ -88,59 +98,186 @@ def deck(setup, bodies, cycles, vectors, data_file, alter="", time_step=TIME_STE
     ])
 
 
-def decisions(wave, name, cycles, vdd):
-    """Decision of every cycle, read from the SR latch before the next edge."""
-    out = []
-    for cycle in range(cycles):
-        index = np.searchsorted(wave["time"], clock_edge(cycle) + 0.8 * PERIOD)
-        q, qb = wave[f"q_{name}"][index], wave[f"qb_{name}"][index]
-        if (q > 0.8 * vdd) == (qb > 0.8 * vdd) or (q < 0.2 * vdd) == (qb < 0.2 * vdd):
-            raise kit.BenchError(f"slicer {name} has no clean decision in cycle {cycle} (q {q:.3f} V, qb {qb:.3f} V)")
-        out.append(1 if q > qb else 0)
-    return out
+def trim_voltages(setup):
+    """V(trp) - V(trn) at every code, one operating point each."""
+    bits = ("sign", "m5", "m4", "m3", "m2", "m1", "m0")
+    taps = " ".join([f"c{i}" for i in range(8)] + [f"f{j}" for j in range(8)])
+    control = []
+    for code in range(trimcalc.CODES):
+        sign, magnitude, _, _ = trimcalc.code_fields(code)
+        values = [sign] + [(magnitude >> bit) & 1 for bit in (5, 4, 3, 2, 1, 0)]
+        control += [f"alter v{bit} dc={setup.vdd * value:g}" for bit, value in zip(bits, values)]
+        control += ["op", f"echo TRIM {code} $&v(trp) $&v(trn)"]
+    text = "\n".join([
+        "* trim voltage by code",
+        setup.includes(),
+        "vsupply vdd 0 {vdd}",
+        *[f"v{bit} {bit} 0 0" for bit in bits],
+        f"xladder {taps} vdd 0 trim_ladder",
+        f"xmux {' '.join(bits)} {taps} trp trn vdd 0 trim_mux",
+        "xslicer inp inn 0 trp trn q qb vdd 0 slicer",
+        "vinp inp 0 0.5",
+        "vinn inn 0 0.5",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+    log = setup.run("trim_voltage", text)
+    found = {}
+    for match in re.finditer(r"^TRIM (\d+) (\S+) (\S+)\s*$", log, re.MULTILINE):
+        found[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+    if sorted(found) != list(range(trimcalc.CODES)):
+        raise kit.BenchError(f"trim voltages listed for {len(found)} of {trimcalc.CODES} codes")
+    return np.array([found[code][0] - found[code][1] for code in range(trimcalc.CODES)])
 
 
-def thresholds(setup, codes, centres=None, tag="thr", alter_for=None, stages=STAGES):
-    """Input threshold of the slicer at each code, by three staircases.
+class Ramp:
+    """One slicer behind its own mux, ramped across a window around centre.
 
-    alter_for(deck_text) may return control lines that set a mismatch draw.
+    seed names a mismatch draw for the slicer, its mux and its load, or is None
+    for a nominal slicer. Ramps with the same link share one window, so that the
+    difference of their thresholds carries no error from the level grid.
+    centre holds the threshold once it is measured.
     """
-    codes = list(codes)
-    centres = list(centres) if centres is not None else [0.0] * len(codes)
-    result = [None] * len(codes)
-    for first in range(0, len(codes), SLICERS_PER_DECK):
-        group = list(range(first, min(first + SLICERS_PER_DECK, len(codes))))
-        centre = {k: centres[k] for k in group}
-        for stage, (span, count) in enumerate(stages):
-            cycles = LEAD_CYCLES + count
-            levels = {}
-            bodies = []
-            for k in group:
-                steps = np.linspace(centre[k] - span, centre[k] + span, count)
-                levels[k] = steps
-                ladder = np.concatenate([np.full(LEAD_CYCLES, steps[0]), steps])
-                inp = f"pwl({staircase(COMMON_MODE + ladder / 2)})"
-                inn = f"pwl({staircase(COMMON_MODE - ladder / 2)})"
-                bodies += slicer_lines(str(k), codes[k], setup.vdd, inp, inn)
-            data = f"{tag}_{first}_{stage}.dat"
-            vectors = [f"v(q_{k})" for k in group] + [f"v(qb_{k})" for k in group]
-            text = deck(setup, bodies, cycles, vectors, data)
-            if alter_for is not None:
-                text = deck(setup, bodies, cycles, vectors, data, alter_for(text))
-            log = setup.run(f"{tag}_{first}_{stage}", text)
-            if alter_for is not None:
-                alter_for.verify(log)
-            names = [f"q_{k}" for k in group] + [f"qb_{k}" for k in group]
-            wave = kit.read_wrdata(setup.workdir / data, names)
-            for k in group:
-                found = decisions(wave, str(k), cycles, setup.vdd)[LEAD_CYCLES:]
-                try:
-                    centre[k] = trimcalc.flip_threshold(levels[k], found, MAX_DITHER)
-                except trimcalc.TrimError as exc:
-                    raise kit.BenchError(f"code {codes[k]}, stage {stage}: {exc}") from exc
-        for k in group:
-            result[k] = centre[k]
-    return np.array(result)
+
+    def __init__(self, name, code, centre, seed=None, link=None):
+        self.name = name
+        self.code = code
+        self.centre = float(centre)
+        self.seed = seed
+        self.link = link if link is not None else f"own_{name}"
+        self.window = self.centre
+
+
+def ramp_edges(count):
+    """Clock edges of the lead cycles and the measured ones."""
+    return [(index + 1) * PERIOD for index in range(LEAD_CYCLES + count)]
+
+
+def ramp_source(start, stop, count, common_mode, sign):
+    """PWL of one input leg: held at start through the lead cycles, then linear to stop."""
+    edges = ramp_edges(count)
+    first, last = edges[LEAD_CYCLES], edges[-1]
+    points = [(0.0, start), (first, start), (last, stop)]
+    return "pwl(" + " ".join(f"{time:.5e} {common_mode + sign * value / 2:.7e}" for time, value in points) + ")"
+
+
+def draw_table(text, seeds):
+    """Drawn delvtrand of every transistor in a deck, by its top-level instance.
+
+    seeds maps a deck instance (xslicer_3) to its draw and the instance name the
+    draw is made for (xslicer), so a draw does not depend on the deck it sits in.
+    A seed of None puts a zero on every device of that instance.
+    """
+    table = {}
+    for path, model, fins in mismatch.devices(mismatch.expand_includes(text)):
+        parts = path.split(".")
+        if len(parts) < 3 or parts[1] not in seeds:
+            raise kit.BenchError(f"transistor {path} belongs to no drawn instance")
+        seed, template = seeds[parts[1]]
+        if seed is None:
+            table[path] = 0.0
+            continue
+        reference = ".".join(["n", template] + parts[2:])
+        table[path] = mismatch.draw([(reference, model, fins)], seed)[reference]
+    return table
+
+
+def ramp_deck(setup, ramps, span, count, data_file, common_mode, max_step=None):
+    """Deck with every ramp's slicer, the shared ladder and the draws of all instances."""
+    bodies = []
+    seeds = {}
+    for ramp in ramps:
+        inp = ramp_source(ramp.window - span, ramp.window + span, count, common_mode, +1)
+        inn = ramp_source(ramp.window - span, ramp.window + span, count, common_mode, -1)
+        bodies += slicer_lines(ramp.name, ramp.code, setup.vdd, inp, inn)
+        for instance in ("xslicer", "xmux", "xload"):
+            seeds[f"{instance}_{ramp.name}".lower()] = (ramp.seed, instance)
+    vectors = [f"v(q_{ramp.name})" for ramp in ramps] + [f"v(qb_{ramp.name})" for ramp in ramps]
+    text = deck(setup, bodies, count, vectors, data_file)
+    table = draw_table(text, seeds)
+    return deck(setup, bodies, count, vectors, data_file, mismatch.alter_lines(table), max_step=max_step), table
+
+
+def ramp_thresholds(setup, ramps, stages, tag, common_mode=COMMON_MODE, retries=4):
+    """Input threshold of every ramp's slicer at its code, by rising ramps in stages.
+
+    Each stage ramps over a window of +- span in count levels around the centres
+    (their mean for linked ramps), with the simulator's step held to max_step
+    (None for the 1 ps default), and moves each centre to the flip it finds. A
+    window that misses a flip, or holds it within two levels of an end, is moved
+    by 1.6 spans and run again with the other misses. Linked ramps whose flips
+    lie on both sides of their window, or that still disagree once it has moved,
+    are measured alone from then on.
+    """
+    links = {}
+    for ramp in ramps:
+        links.setdefault(ramp.link, []).append(ramp)
+    for stage, (span, count, max_step) in enumerate(stages):
+        levels = np.linspace(-span, span, count)
+        for members in links.values():
+            window = float(np.mean([ramp.centre for ramp in members]))
+            for ramp in members:
+                ramp.window = window
+        pending = list(links)
+        for attempt in range(retries + 1):
+            name = f"{tag}_{stage}_{attempt}"
+            running = [ramp for link in pending for ramp in links[link]]
+            text, table = ramp_deck(setup, running, span, count, f"{name}.dat", common_mode, max_step)
+            try:
+                log = setup.run(name, text)
+            except kit.BenchError as exc:
+                # a 3 ps step can stall on the ladder nodes at ff, so the deck runs again at 1 ps
+                if max_step is None or "timestep too small" not in str(exc).lower():
+                    raise
+                print(f"# {name}: timestep too small with a {max_step} step, run again at 1 ps")
+                text, table = ramp_deck(setup, running, span, count, f"{name}.dat", common_mode)
+                log = setup.run(f"{name}_1p", text)
+            mismatch.verify(log, table)
+            names = [f"q_{ramp.name}" for ramp in running] + [f"qb_{ramp.name}" for ramp in running]
+            wave = kit.read_wrdata(setup.workdir / f"{name}.dat", names)
+            instants = [edge + 0.8 * PERIOD for edge in ramp_edges(count)[LEAD_CYCLES:]]
+            missed = []
+            for link in pending:
+                found = {}
+                side = {}
+                for ramp in links[link]:
+                    try:
+                        found[ramp.name] = trimcalc.sample_decisions(
+                            wave["time"], wave[f"q_{ramp.name}"], wave[f"qb_{ramp.name}"], instants, setup.vdd)
+                        side[ramp.name] = trimcalc.bracket(found[ramp.name], margin=2)
+                    except trimcalc.TrimError as exc:
+                        raise kit.BenchError(f"{name}, slicer {ramp.name} at code {ramp.code}: {exc}") from exc
+                sides = set(side.values())
+
+                # thresholds further apart than the window go on alone, and so do
+                # linked ramps that still disagree after their window has moved once
+                moved = attempt > 0 and len(links[link]) > 1 and len(sides) > 1
+                if {"above", "below"} <= sides or moved:
+                    for ramp in links.pop(link):
+                        links[ramp.name] = [ramp]
+                        if side[ramp.name] == "inside":
+                            ramp.centre = trimcalc.flip_threshold(ramp.window + levels, found[ramp.name], MAX_DITHER)
+                        else:
+                            ramp.window += 1.6 * span * (1 if side[ramp.name] == "above" else -1)
+                            missed.append(ramp.name)
+                    continue
+
+                if sides == {"inside"}:
+                    for ramp in links[link]:
+                        ramp.centre = trimcalc.flip_threshold(ramp.window + levels, found[ramp.name], MAX_DITHER)
+                    continue
+                for ramp in links[link]:
+                    ramp.window += 1.6 * span * (1 if "above" in sides else -1)
+                missed.append(link)
+            pending = missed
+            if not pending:
+                break
+        if pending:
+            raise kit.BenchError(f"{tag} stage {stage}: no flip found for {pending}")
+    return np.array([ramp.centre for ramp in ramps])
 
 
 def resolve_times(setup, code, threshold, amplitude=0.005, cycles=6):
@@ -183,31 +320,16 @@ def crossing(time, value, level, start, rising):
     raise kit.BenchError("signal never crosses half supply")
 
 
-class MismatchDraw:
-    """Control lines for one named draw on every transistor of a deck, and their check."""
-
-    def __init__(self, seed):
-        self.seed = seed
-        self.table = None
-
-    def __call__(self, text):
-        self.table = mismatch.draw(mismatch.devices(mismatch.expand_includes(text)), self.seed)
-        return mismatch.alter_lines(self.table)
-
-    def verify(self, log):
-        mismatch.verify(log, self.table)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", choices=sorted(kit.corners()))
-    parser.add_argument("--draws", type=int, default=0, help="mismatch seeds of eight slicers each for the raw offset")
     args = parser.parse_args()
     setup = kit.Setup("slicer_char", CELLS, corner_name=args.corner)
 
     # nominal thresholds
     codes = [0, 7, 8, 32, 55, 56, 63, 64, 71, 72, 95, 119, 120, 127]
-    found = dict(zip(codes, thresholds(setup, codes)))
+    ramps = [Ramp(str(code), code, 0.0) for code in codes]
+    found = dict(zip(codes, ramp_thresholds(setup, ramps, STAGES, "thr")))
     delta = setup.vdd * 90 / (7500 + 7 * 720 + 45 + 7 * 90 + 800)
     centre = 0.5 * (found[63] + found[64])
     near_zero = (found[63] - found[64]) * 1e3
@@ -235,19 +357,6 @@ def main():
         figures[f"power_code{code}_uw"] = power * 1e6
         worst = max(worst, delays.max())
     figures["resolve_ps"] = worst * 1e12
-
-    # raw offset under mismatch, mean of codes 63 and 64
-    if args.draws:
-        raw = []
-        for index in range(args.draws):
-            seed = f"slicer_char_{index}"
-            pair = []
-            for code in (63, 64):
-                draw = MismatchDraw(seed)
-                pair.append(thresholds(setup, [code] * SLICERS_PER_DECK, tag=f"raw{index}_{code}", alter_for=draw))
-            raw += list(0.5 * (pair[0] + pair[1]))
-        raw = np.array(raw)
-        figures.update(raw_sigma_mv=raw.std(ddof=1) * 1e3, raw_worst_mv=np.abs(raw).max() * 1e3, raw_samples=len(raw))
 
     figures["cpu_s"] = setup.cpu_s
     kit.figures(**figures)

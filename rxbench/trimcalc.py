@@ -125,3 +125,46 @@ def fill_groups(measured, trim_voltage):
             weight = (trim_voltage[code] - trim_voltage[low]) / span
             out[code] = measured[low] + weight * (measured[high] - measured[low])
     return out
+
+
+def sample_decisions(time, q, qb, instants, vdd):
+    """Decision held by the SR latch at each instant, 1 when q is high and qb low.
+
+    Both outputs must sit near opposite rails, so a latch caught in transition,
+    a missing output or a swapped supply fails rather than reading as a 0.
+    """
+    time = np.asarray(time, dtype=float)
+    q = np.asarray(q, dtype=float)
+    qb = np.asarray(qb, dtype=float)
+    if time.ndim != 1 or q.shape != time.shape or qb.shape != time.shape or len(time) < 2:
+        raise TrimError("time, q and qb must be three equal 1-D sequences")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(q)) and np.all(np.isfinite(qb))):
+        raise TrimError("the waveform holds non-numbers")
+    if np.any(np.diff(time) <= 0):
+        raise TrimError("time must rise")
+    out = []
+    for instant in instants:
+        if not time[0] <= instant <= time[-1]:
+            raise TrimError(f"no waveform at {instant:.4g} s")
+        index = int(np.searchsorted(time, instant))
+        high, low = (q[index], qb[index]) if q[index] > qb[index] else (qb[index], q[index])
+        if high < 0.8 * vdd or low > 0.2 * vdd:
+            raise TrimError(f"no clean decision at {instant:.4g} s (q {q[index]:.3f} V, qb {qb[index]:.3f} V)")
+        out.append(1 if q[index] > qb[index] else 0)
+    return out
+
+
+def bracket(decisions, margin=1):
+    """Where the threshold lies against a rising ramp: 'inside', 'below' or 'above'.
+
+    Inside means at least margin zeros at the start and margin ones at the end,
+    so that a dither zone is not cut off by the window's edge.
+    """
+    decisions = list(decisions)
+    if len(decisions) < 2 * margin or any(value not in (0, 1) for value in decisions):
+        raise TrimError("decisions must be 0 or 1, and more than twice the margin")
+    if any(decisions[:margin]):
+        return "below"
+    if not all(decisions[-margin:]):
+        return "above"
+    return "inside"

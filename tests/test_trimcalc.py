@@ -158,3 +158,84 @@ def test_fill_groups_with_garbled_voltages_fails():
         trimcalc.fill_groups(measured, np.zeros(100))
     with pytest.raises(trimcalc.TrimError):
         trimcalc.fill_groups(measured, np.zeros(128))
+
+
+# decisions of a rising ramp
+
+PERIOD = 250e-12
+VDD = 0.7
+
+
+def latch_wave(levels, threshold, swap=False):
+    """q and qb of an ideal slicer clocked every PERIOD, deciding level > threshold 30 ps after each edge."""
+    time = np.arange(0.0, (len(levels) + 2) * PERIOD, 1e-12)
+    q = np.zeros_like(time)
+    for index, level in enumerate(levels):
+        q[time >= (index + 1) * PERIOD + 30e-12] = VDD if level > threshold else 0.0
+    qb = VDD - q
+    if swap:
+        q, qb = qb, q
+    instants = [(index + 1) * PERIOD + 0.8 * PERIOD for index in range(len(levels))]
+    return time, q, qb, instants
+
+
+def test_ramp_threshold_known_answer():
+    levels = np.linspace(-12e-3, 12e-3, 25)
+    for threshold in (3.3e-3, -7.9e-3):
+        time, q, qb, instants = latch_wave(levels, threshold)
+        decisions = trimcalc.sample_decisions(time, q, qb, instants, VDD)
+        assert trimcalc.bracket(decisions) == "inside"
+        assert trimcalc.flip_threshold(levels, decisions) == pytest.approx(threshold, abs=0.5e-3)
+
+
+def test_ramp_with_swapped_outputs_fails():
+    levels = np.linspace(-12e-3, 12e-3, 25)
+    time, q, qb, instants = latch_wave(levels, 3.3e-3, swap=True)
+    decisions = trimcalc.sample_decisions(time, q, qb, instants, VDD)
+    assert trimcalc.bracket(decisions) == "below"
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.flip_threshold(levels, decisions)
+
+
+def test_ramp_missing_the_threshold_says_where():
+    levels = np.linspace(-12e-3, 12e-3, 25)
+    for threshold, side in ((20e-3, "above"), (-20e-3, "below")):
+        time, q, qb, instants = latch_wave(levels, threshold)
+        assert trimcalc.bracket(trimcalc.sample_decisions(time, q, qb, instants, VDD)) == side
+
+
+def test_latch_caught_between_rails_fails():
+    levels = np.linspace(-12e-3, 12e-3, 25)
+    time, q, qb, instants = latch_wave(levels, 0.0)
+    qb[time > 5 * PERIOD] = q[time > 5 * PERIOD]
+    with pytest.raises(trimcalc.TrimError, match="clean"):
+        trimcalc.sample_decisions(time, q, qb, instants, VDD)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "backwards", "late"])
+def test_garbled_ramp_waveform_fails(change):
+    levels = np.linspace(-12e-3, 12e-3, 25)
+    time, q, qb, instants = latch_wave(levels, 0.0)
+    if change == "short":
+        q = q[:-1]
+    elif change == "nan":
+        q[100] = np.nan
+    elif change == "backwards":
+        time = time[::-1]
+    else:
+        instants = instants + [time[-1] + PERIOD]
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.sample_decisions(time, q, qb, instants, VDD)
+
+
+@pytest.mark.parametrize("decisions", [[], [0, 1, 2]])
+def test_bracket_of_garbled_decisions_fails(decisions):
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.bracket(decisions)
+
+
+def test_bracket_keeps_a_margin_at_both_ends():
+    assert trimcalc.bracket([0, 0, 0, 1, 1, 1], margin=2) == "inside"
+    assert trimcalc.bracket([0, 1, 0, 1, 1, 1], margin=2) == "below"
+    assert trimcalc.bracket([0, 0, 0, 0, 1, 0, 1], margin=2) == "above"
+    assert trimcalc.bracket([0, 0, 0, 0, 0, 1], margin=1) == "inside"
