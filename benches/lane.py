@@ -1,40 +1,53 @@
 #!/usr/bin/env python3
 """Whole lane on transistors: PRBS7 from the bench transmitter through the channel to d2g and e2g."""
 
-import argparse
-import json
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rxbench import channel, kit, measure, mismatch, period, prbs
+from rxbench import channel, kit, measure, mismatch, period, prbs, rawfile  # noqa: E402
 
 SEED = "lane_a"
-PREAMBLE = 64
+# The typical pulse falls under 1 mV a cursor about 10 UI after its main cursor.
+PREAMBLE = 32
 COMPARED = 127
 UI_NOMINAL = 62.5e-12
 F_TARGET = 4.0e9
 TX_LIMIT_PPM = 400.0
 IREF = 20e-6
-LATENCY_SPAN = 2e-9
-TRIM_ITERATIONS = 80
-DAC_STEPS = 5
-RETUNE_PPM = 150
+PRE_RUN = 3e-9
 RING_STOP = 3e-9
 # slicer input to d2g, about three ring periods plus the retime, with margin
 DEMUX_DELAY = 2.0e-9
 LEVELS = ["ctle", "ring", "demux", "rx_lane"]
 LANE_COLUMNS = ["slp", "sln", "ck0", "clk2g"] + [f"d2g{i}" for i in range(8)] + [f"e2g{i}" for i in range(8)] + ["ia", "ic", "id"]
+CLOCK_PORTS = [f"ck{k}" for k in range(8)]
+STEP = "1p"
+# KLU ran a 1 ns whole-lane deck at tt in 123 s against 159 s, on the same time
+# points and with ck0 edges within a femtosecond.
+WHOLE_LANE_OPTIONS = ".option klu\n"
 
-# instances of rx_lane that each reduced deck keeps
+# Instances of rx_lane that each reduced deck keeps. `ring` is the ring alone
+# with lumped clock loads, `clock` carries every load the lane puts on the ring.
 KEEP = {
-    "clock": ("xbias", "xring", "croute"),
+    "ring": ("xbias", "xring", "croute"),
+    "clock": ("xterm", "xctle", "xbias", "xladder", "xmux", "xslicer", "xring", "croute", "xdemux"),
     "front": ("xterm", "xctle", "xbias", "xladder", "xmux", "xslicer", "croute"),
+    "slicers": ("xladder", "xmux", "xslicer", "croute"),
+    "trim": ("xladder", "xmux"),
     "lane": None,
 }
-CLOCK_PORTS = " ".join(f"ck{k}" for k in range(8))
-STEP = "1p"
+
+# devices of each deck that carry the draw, as path prefixes below xlane
+DRAWN = {
+    "ring": ("xbias", "xring"),
+    "clock": KEEP["clock"],
+    "front": KEEP["front"],
+    "slicers": KEEP["slicers"],
+    "trim": KEEP["trim"],
+    "lane": None,
+}
 
 # The ring starts from a differential state, as the reset kick leaves it.
 RING_START = (
@@ -43,31 +56,54 @@ RING_START = (
 )
 
 
+def lane_lines():
+    return mismatch.logical_lines((kit.LEVELS / "rx_lane.sp").read_text())
+
+
+def lane_ports():
+    for line in lane_lines():
+        if line.lower().startswith(".subckt rx_lane"):
+            return line.split()[2:]
+    raise kit.BenchError("no rx_lane port list")
+
+
+def extra_ports(kind):
+    if kind in ("ring", "clock", "front"):
+        return list(CLOCK_PORTS)
+    if kind == "slicers":
+        return list(CLOCK_PORTS) + [f"inp{k}" for k in range(8)] + [f"inn{k}" for k in range(8)]
+    return []
+
+
 def probe_subckt(kind):
-    """rx_lane cut down to the instances one search needs, under the same names."""
+    """rx_lane cut down to the instances one deck needs, under the same names."""
     keep = KEEP[kind]
-    out = [f".subckt rx_{kind} " + " ".join(lane_ports()) + " " + CLOCK_PORTS]
-    lines = mismatch.logical_lines((kit.LEVELS / "rx_lane.sp").read_text())
-    for line in lines:
+    name = f"rx_{kind}"
+    out = [f".subckt {name} " + " ".join(lane_ports() + extra_ports(kind))]
+    for line in lane_lines():
         lower = line.lower()
         if lower.startswith(".subckt"):
             continue
         if lower.startswith(".ends"):
-            out.append(f".ends rx_{kind}")
-        elif not lower.startswith(keep):
+            out.append(f".ends {name}")
             continue
-        else:
-            out.append(line)
+        if not lower.startswith(keep):
+            continue
+        tokens = line.split()
+        if kind == "slicers" and lower.startswith("xslicer"):
+            k = tokens[0][len("xslicer"):]
+            tokens[1:3] = [f"inp{k}", f"inn{k}"]
+        out.append(" ".join(tokens))
     return "\n".join(out) + "\n"
 
 
 class Codes:
     """Static codes the bench drives onto the lane's control pins."""
 
-    def __init__(self):
-        self.band = 0
-        self.dac = 512
-        self.trim = [64] * 8
+    def __init__(self, band=0, dac=512, trim=None):
+        self.band = band
+        self.dac = dac
+        self.trim = list(trim) if trim is not None else [64] * 8
 
     def pins(self, vdd):
         levels = {}
@@ -84,13 +120,6 @@ class Codes:
         return {pin: level * vdd for pin, level in levels.items()}
 
 
-def lane_ports():
-    for line in mismatch.logical_lines((kit.LEVELS / "rx_lane.sp").read_text()):
-        if line.lower().startswith(".subckt rx_lane"):
-            return line.split()[2:]
-    raise kit.BenchError("no rx_lane port list")
-
-
 class Lane:
     def __init__(self, setup):
         self.s = setup
@@ -101,8 +130,10 @@ class Lane:
 
     # deck pieces
 
-    def drivers(self, short_level, rst_rise):
+    def drivers(self, short, rst_rise, codes=None):
+        """Supplies, bias and control pins; `short` is a level of 0 or 1, or a PWL of the trim short."""
         vdd = self.vdd
+        codes = codes or self.codes
         lines = [
             "* supplies and reference",
             f"vvdda vdda 0 {vdd}",
@@ -112,10 +143,13 @@ class Lane:
             "riref iref 0 10meg",
             "* control pins through 100 ohm",
         ]
-        for pin, level in self.codes.pins(vdd).items():
+        for pin, level in codes.pins(vdd).items():
             lines.append(f"v{pin} {pin}_drv 0 {level:.4g}")
             lines.append(f"r{pin} {pin}_drv {pin} 100")
-        lines.append(f"vshort short_drv 0 {short_level * vdd:.4g}")
+        if isinstance(short, str):
+            lines.append(f"vshort short_drv 0 {short}")
+        else:
+            lines.append(f"vshort short_drv 0 {short * vdd:.4g}")
         lines.append("rshort short_drv short 100")
         if rst_rise is None:
             lines.append(f"vrst rst_drv 0 {vdd}")
@@ -126,183 +160,71 @@ class Lane:
 
     def instance(self, kind):
         name = "rx_lane" if kind == "lane" else f"rx_{kind}"
-        ports = [("0" if port == "vss" else port) for port in self.ports]
-        ports += [f"ck{k}" for k in range(8)] if kind != "lane" else []
+        ports = [("0" if port == "vss" else port) for port in self.ports] + extra_ports(kind)
         body = ["xlane"] + ["+ " + " ".join(ports[i:i + 10]) for i in range(0, len(ports), 10)] + [f"+ {name}"]
         return "\n".join(body) + "\n"
 
-    def deck(self, title, kind, body, control, ic=""):
+    def deck(self, title, kind, body, control, ic="", draw=True, options=""):
         extra = probe_subckt(kind) if kind != "lane" else ""
         return (
-            f"* {title}\n" + self.s.includes(LEVELS) + ".option rshunt=1e9\n" + extra + self.instance(kind) + body + ic
-            + ".control\n" + self.alters(kind) + control + ".endc\n.end\n"
+            f"* {title}\n" + self.s.includes(LEVELS) + ".option rshunt=1e9\n" + options + extra + self.instance(kind)
+            + body + ic + ".control\n" + (self.alters(kind) if draw else "") + control + ".endc\n.end\n"
         )
+
+    def drawn(self, kind):
+        """The part of the draw that falls on the devices of one deck."""
+        prefixes = DRAWN[kind]
+        chosen = {}
+        for device, value in self.table.items():
+            below = ".".join(device.split(".")[2:])
+            if prefixes is None or below.startswith(prefixes):
+                chosen[device] = value
+        return chosen
 
     def alters(self, kind):
         if self.table is None:
-            return ""
-        keep = KEEP[kind]
-        chosen = {}
-        for device, value in self.table.items():
-            parts = device.split(".")
-            if keep is None or (len(parts) > 2 and parts[2].startswith(keep)):
-                chosen[device] = value
-        self._expected = chosen
-        return mismatch.alter_lines(chosen)
+            raise kit.BenchError("no mismatch draw for the lane yet")
+        return mismatch.alter_lines(self.drawn(kind))
 
-    def check_mismatch(self, log):
-        if self.table is not None:
-            mismatch.verify(log, self._expected)
+    def run(self, name, deck, kind, draw=True):
+        """Run a deck and check that its devices carry the draw."""
+        log = self.s.run(name, deck)
+        if draw:
+            mismatch.verify(log, self.drawn(kind))
+        return log
 
     # mismatch draw
 
     def draw_mismatch(self):
-        probe = self.deck("device list", "lane", self.drivers(0, 0.1e-9) + "padp padp_load 0\npadn padn_load 0\n", "")
+        probe = self.deck("device list", "lane", self.drivers(0, 0.1e-9) + "padp padp_load 0\npadn padn_load 0\n",
+                          "", draw=False)
         text = mismatch.expand_includes(probe, base=self.s.workdir)
         devices = mismatch.devices(text)
         self.table = mismatch.draw(devices, SEED)
         mismatch.write_table(self.s.workdir / f"mismatch_{SEED}.tsv", devices, self.table, SEED)
         return len(devices)
 
-    # ring frequency
-
-    def ring_frequency(self, kind, name, stop=RING_STOP):
-        body = self.drivers(0, 0.1e-9) + "rpadp padp 0 50\nrpadn padn 0 50\n"
-        if kind == "clock":
-            body += "".join(f"cload{k} ck{k} 0 3f\n" for k in range(8))
-        wave = f"{name}.txt"
-        control = f"tran {STEP} {stop}\n" + kit.wrdata_lines(wave, ["v(ck0)", "v(ck4)"])
-        log = self.s.run(name, self.deck(name, kind, body, control, ic=RING_START))
-        self.check_mismatch(log)
-        data = kit.read_wrdata(self.s.workdir / wave, ["ck0", "ck4"])
-        window = data["time"] > stop / 3
-        return period.frequency(data["time"][window], data["ck0"][window], cycles=4, level=self.vdd / 2)
-
-    def search_band_dac(self):
-        """Band whose DAC result for 4 GHz lies nearest mid-range, then the DAC code by secant steps."""
-        middle = {}
-        for band in range(8):
-            self.codes.band = band
-            self.codes.dac = 512
-            middle[band] = self.ring_frequency("clock", f"band{band}")
-        band = min(middle, key=lambda b: abs(middle[b] - F_TARGET))
-        self.codes.band = band
-        points = [(512, middle[band])]
-        code = 256 if middle[band] > F_TARGET else 768
-        for _ in range(DAC_STEPS):
-            self.codes.dac = code
-            points.append((code, self.ring_frequency("clock", f"band{band}_dac{code}")))
-            (c1, f1), (c2, f2) = points[-2], points[-1]
-            if f2 == f1:
-                break
-            following = int(round(c2 + (F_TARGET - f2) * (c2 - c1) / (f2 - f1)))
-            following = min(max(following, 0), 1023)
-            if following in [c for c, _ in points]:
-                break
-            code = following
-        self.dac_points = sorted(points)
-        best = min(points, key=lambda p: abs(p[1] - F_TARGET))
-        if best[0] in (0, 1023):
-            raise kit.BenchError(f"DAC search ended at a rail in band {band}: {best[1] / 1e9:.4f} GHz")
-        self.codes.dac = best[0]
-        return best[1]
-
-    # offset trim
-
-    def front_clocks(self):
-        """Eight bench clock phases with 20 ps edges through 50 ohm, as the phase buffers deliver."""
-        t_period = 1 / F_TARGET
-        lines = []
-        for k in range(8):
-            delay = k * t_period / 8
-            lines.append(
-                f"vck{k} ck{k}_drv 0 pulse(0 {self.vdd} {delay + 50e-12:.5g} 20p 20p {t_period / 2 - 20e-12:.5g} {t_period:.5g})"
-            )
-            lines.append(f"rck{k} ck{k}_drv ck{k} 50")
-        return "\n".join(lines) + "\n"
-
-    def trim_step(self, iteration):
-        body = self.drivers(1, 0.05e-9) + "rpadp padp 0 1meg\nrpadn padn 0 1meg\n" + self.front_clocks()
-        name = f"trim_{iteration:02d}"
-        wave = f"{name}.txt"
-        stop = 50e-12 + 3 / F_TARGET + 60e-12
-        control = f"tran {STEP} {stop:.5g}\n" + kit.wrdata_lines(wave, [f"v(xlane.q{k})" for k in range(8)] + [f"v(ck{k})" for k in range(8)])
-        log = self.s.run(name, self.deck(name, "front", body, control))
-        self.check_mismatch(log)
-        data = kit.read_wrdata(self.s.workdir / wave, [f"q{k}" for k in range(8)] + [f"ck{k}" for k in range(8)])
-        votes = []
-        for k in range(8):
-            _, sampled = measure.sample_lines(data["time"], data[f"ck{k}"], {"q": data[f"q{k}"]}, self.vdd / 2, edge="fall")
-            decisions = sampled[:, 0]
-            if len(decisions) < 2:
-                raise kit.BenchError(f"slicer {k} made {len(decisions)} decisions in the trim step")
-            ones = int(decisions[-2:].sum())
-            votes.append(+1 if ones == 2 else (-1 if ones == 0 else 0))
-        return votes
-
-    def search_trim(self):
-        """Up/down counters as the logic runs them: step against the majority, stop once each has dithered."""
-        self.codes.trim = [64] * 8
-        history = [[] for _ in range(8)]
-        done = [False] * 8
-        for iteration in range(TRIM_ITERATIONS):
-            votes = self.trim_step(iteration)
-            for k in range(8):
-                if done[k]:
-                    continue
-                code = self.codes.trim[k]
-                history[k].append(code)
-                visited = history[k]
-                reversed_once = len(visited) >= 3 and visited[-1] == visited[-3] != visited[-2]
-                held = len(visited) >= 3 and visited[-1] == visited[-2] == visited[-3]
-                if reversed_once or held:
-                    done[k] = True
-                    low, high = min(visited[-3:]), max(visited[-3:])
-                    self.codes.trim[k] = (low + high + 1) // 2
-                    continue
-                self.codes.trim[k] = min(max(code - votes[k], 0), 127)
-            if all(done):
-                return iteration + 1
-        raise kit.BenchError(f"trim did not settle in {TRIM_ITERATIONS} steps: codes {self.codes.trim}")
-
-    # the transmitter's latency to the slicer input
-
-    def front_latency(self, ui):
-        """Time from a bit's start at the transmitter to the centre of its eye at the slicer input."""
-        bits = prbs.prbs7(48)
-        t_first = 0.2e-9
-        far = channel.far_end(bits, ui=ui, start=t_first, idle=t_first)
-        body = self.drivers(0, 0.05e-9) + far + self.front_clocks()
-        name = "latency"
-        wave = f"{name}.txt"
-        stop = t_first + 40 * ui + LATENCY_SPAN + 0.2e-9
-        control = f"tran {STEP} {stop:.5g}\n" + kit.wrdata_lines(wave, ["v(xlane.slp)", "v(xlane.sln)"])
-        log = self.s.run(name, self.deck(name, "front", body, control))
-        self.check_mismatch(log)
-        data = kit.read_wrdata(self.s.workdir / wave, ["slp", "sln"])
-        diff = data["slp"] - data["sln"]
-        start = t_first + 8 * ui
-        eye = measure.find_eye(data["time"], diff, ui, bits[8:40], start, start + LATENCY_SPAN, 1e-12)
-        return eye.t0 - start + eye.phase * ui
-
     # pre-run and the lane run
 
-    def pre_run(self, name, stop=4e-9):
+    def pre_run(self, name, stop=PRE_RUN):
         """The whole lane with the far end idle: ring frequency, clock edges and the final state."""
         body = self.drivers(0, 0.1e-9) + channel.far_end([], ui=UI_NOMINAL, start=stop, idle=stop)
         wave = f"{name}.txt"
         control = (
             f"tran {STEP} {stop:.5g}\n" + kit.wrdata_lines(wave, ["v(xlane.ck0)", "v(xlane.ck4)"])
-            + f"set filetype=ascii\nwrite {name}.raw\n"
+            + f"set filetype=binary\nwrite {name}.raw\n"
         )
-        log = self.s.run(name, self.deck(name, "lane", body, control, ic=RING_START))
-        self.check_mismatch(log)
+        self.run(name, self.deck(name, "lane", body, control, ic=RING_START, options=WHOLE_LANE_OPTIONS), "lane")
         data = kit.read_wrdata(self.s.workdir / wave, ["ck0", "ck4"])
         window = data["time"] > stop / 2
-        frequency = period.frequency(data["time"][window], data["ck0"][window], cycles=6, level=self.vdd / 2)
+        frequency = period.frequency(data["time"][window], data["ck0"][window], cycles=4, level=self.vdd / 2)
         edges = rising_edges(data["time"][window], data["ck0"][window], self.vdd / 2)
-        state = kit.read_raw_last(self.s.workdir / f"{name}.raw")
-        return frequency, edges, state, stop
+        try:
+            state = rawfile.read_last(self.s.workdir / f"{name}.raw")
+        except rawfile.RawError as exc:
+            raise kit.BenchError(str(exc)) from exc
+        (self.s.workdir / f"{name}.raw").unlink()
+        return frequency, edges, state
 
     def lane_run(self, ui, t_first, state, stop):
         bits = prbs.prbs7(PREAMBLE + COMPARED)
@@ -311,8 +233,8 @@ class Lane:
         vectors += [f"v(d2g{i})" for i in range(8)] + [f"v(e2g{i})" for i in range(8)]
         vectors += ["i(vvdda)", "i(vvddc)", "i(vvddd)"]
         control = f"tran {STEP} {stop:.5g}\n" + kit.wrdata_lines("lane.txt", vectors)
-        log = self.s.run("lane", self.deck("lane", "lane", body, control, ic=kit.ic_lines(state)))
-        self.check_mismatch(log)
+        deck = self.deck("lane", "lane", body, control, ic=kit.ic_lines(state), options=WHOLE_LANE_OPTIONS)
+        self.run("lane", deck, "lane")
         return bits, kit.read_wrdata(self.s.workdir / "lane.txt", LANE_COLUMNS)
 
 
@@ -357,72 +279,9 @@ def analyse(vdd, bits, data, ui, t_first, latency):
     }
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="corner when run outside signoff")
-    args = parser.parse_args()
-    setup = kit.Setup("lane", kit.LEAVES, corner_name=args.corner)
-    lane = Lane(setup)
-
-    devices = lane.draw_mismatch()
-    print(f"# mismatch draw {SEED} on {devices} transistors")
-
-    f_search = lane.search_band_dac()
-    print(f"# band {lane.codes.band} dac {lane.codes.dac}: {f_search / 1e9:.5f} GHz on the clock deck")
-
-    steps = lane.search_trim()
-    print(f"# trim codes {lane.codes.trim} after {steps} steps")
-
-    frequency, edges, state, t_pre = lane.pre_run("prerun")
-    error_ppm = (frequency / F_TARGET - 1) * 1e6
-    if abs(error_ppm) > RETUNE_PPM:
-        # The search deck carries lighter clock loads than the lane, so one
-        # secant step from the search's slope brings the lane back to 4 GHz.
-        (c1, f1), (c2, f2) = lane.dac_points[0], lane.dac_points[-1]
-        step = round((F_TARGET - frequency) * (c2 - c1) / (f2 - f1))
-        print(f"# pre-run at {frequency / 1e9:.5f} GHz ({error_ppm:.0f} ppm), DAC {lane.codes.dac} moves by {step}")
-        lane.codes.dac = min(max(lane.codes.dac + step, 1), 1022)
-        frequency, edges, state, t_pre = lane.pre_run("prerun_retuned")
-    ui = 1 / frequency / 4
-    tx_offset_ppm = (UI_NOMINAL / ui - 1) * 1e6
-    print(f"# ring {frequency / 1e9:.5f} GHz in the lane pre-run, transmitter bit time {ui * 1e12:.4f} ps")
-    if abs(tx_offset_ppm) > TX_LIMIT_PPM:
-        raise kit.BenchError(f"transmitter would run {tx_offset_ppm:.0f} ppm from 16 Gb/s (limit {TX_LIMIT_PPM:g})")
-
-    latency = lane.front_latency(ui)
-    print(f"# transmitter to slicer input, eye centre: {latency * 1e12:.1f} ps")
-    t_first = (edges[-1] - t_pre - latency) % ui
-    while t_first < 0.3e-9:
-        t_first += ui
-    stop = t_first + (PREAMBLE + COMPARED) * ui + latency + DEMUX_DELAY
-    bits, data = lane.lane_run(ui, t_first, state, stop)
-
-    result = analyse(lane.vdd, bits, data, ui, t_first, latency)
-    eye = result["eye"]
-    (setup.workdir / "eye.json").write_text(json.dumps({
-        "columns": LANE_COLUMNS, "ui": ui, "t0": eye.t0, "phase": eye.phase, "bits": COMPARED,
-        "eye_mv": result["eye_mv"], "eye_ui": result["eye_ui"],
-    }))
-    print(f"# edge decisions between equal data bits: {result['edge_errors']} wrong of {result['edges_checked']}")
-    print("# energy split pJ/bit: " + ", ".join(f"{k} {v:.3f}" for k, v in result["split"].items()))
-    kit.figures(
-        errors=result["errors"],
-        bits=result["bits"],
-        eye_mv=result["eye_mv"],
-        eye_ui=result["eye_ui"],
-        energy_pj=result["energy_pj"],
-        tx_offset_ppm=tx_offset_ppm,
-        phase_first_ui=result["phase_first_ui"],
-        phase_last_ui=result["phase_last_ui"],
-        mean_mv=result["mean_mv"],
-        edge_errors=result["edge_errors"],
-        cpu_s=setup.cpu_s,
-    )
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (kit.BenchError, mismatch.MismatchError, ValueError) as exc:
-        print(f"lane bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    # The lane takes its codes from the logic on the model, so it runs from the model bench.
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import model  # noqa: E402
+
+    sys.exit(model.entry(["--lane"] + sys.argv[1:]))

@@ -1,0 +1,607 @@
+#!/usr/bin/env python3
+"""Blocks characterised on transistors, the model's parameters, the logic on the model and the hand-over to the lane."""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import dac_step  # noqa: E402
+import lane as lanebench  # noqa: E402
+from rxbench import (  # noqa: E402
+    channel, characterise, kit, measure, mismatch, modeleye, modelparams, period, rawfile, ringstep, ringtable,
+    trimcalc, verilate,
+)
+
+UI = channel.UI
+T_RING = 4 * UI
+IDLE_END = 0.2e-9
+STEP = "1p"
+
+# pulse from a step, then the trim short closes on the settled level
+PULSE_SPAN = 3.6e-9
+PULSE_STEP = 1e-12
+LEAK_WAIT = 0.4e-9
+
+# slicer thresholds: a wide staircase, then a narrow one on its result (half span, levels)
+OFFSET_STAGES = [(0.064, 17), (0.006, 13)]
+TRIM_STAGES = [(0.13, 27), (0.008, 17)]
+TRIM_CODES = [0, 16, 32, 48, 63, 88, 108, 127]
+LEAD_CYCLES = 2
+MAX_DITHER = 0.003
+# the second CTLE stage's load resistor, the source impedance the slicers see
+INPUT_OHMS = 160
+
+# aperture: input steps swept across the clock edge, 1 ps apart over eight slicers
+APERTURE_FIRST = -20e-12
+APERTURE_STEP = 1e-12
+APERTURE_CYCLES = 8
+APERTURE_SWING = 0.15
+APERTURE_EDGE = 10e-12
+APERTURE_ZONE = 3e-12
+
+# ring
+BAND_START = 4
+BAND_RATIO_GUESS = 1.08
+MID_CODE = 512
+LIGHT_STEP = "2p"
+
+# logic on the model
+CHECK_BITS = 1_000_000
+PPM = 400
+
+# Stated, not simulated: ngspice devices are silent in transient.
+NOISE_MV = 1.0
+JITTER_PS = 0.046
+STATED = [
+    "noise_mv 1.0: estimate, not simulated; kT/C of a 1 fF StrongARM integrating node is 2 mV rms,",
+    "  taken as about 1 mV at the input after the pair's gain of about two",
+    "jitter_ps 0.046: estimate, not simulated; the largest kT/C period jitter the ring bench estimates",
+    "  for the repaired ring over corners and wire loads (jitter_cycle_ps, 0.030 to 0.046 ps)",
+]
+
+
+def log(text):
+    print(f"# {text}", flush=True)
+
+
+def bench_clocks(vdd, same_phase=False, start=50e-12):
+    """Eight clock phases with 20 ps edges through 50 ohm; all on phase 0 when same_phase."""
+    lines = []
+    for k in range(8):
+        delay = start + (0 if same_phase else k * T_RING / 8)
+        lines.append(f"vck{k} ck{k}_drv 0 pulse(0 {vdd} {delay:.5g} 20p 20p {T_RING / 2 - 20e-12:.5g} {T_RING:.5g})")
+        lines.append(f"rck{k} ck{k}_drv ck{k} 50")
+    return "\n".join(lines) + "\n"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+class Characterisation:
+    def __init__(self, lane):
+        self.lane = lane
+        self.s = lane.s
+        self.vdd = lane.vdd
+
+    # pulse and short leak
+
+    def pulse(self):
+        lane = self.lane
+        t_close = IDLE_END + PULSE_SPAN + 0.05e-9
+        stop = t_close + LEAK_WAIT
+        bits = [1] * (int((stop - IDLE_END) / UI) + 2)
+        short = pwl([(0, 0), (t_close, 0), (t_close + 20e-12, self.vdd)])
+        body = lane.drivers(short, 0.05e-9) + channel.far_end(bits, ui=UI, start=IDLE_END, idle=IDLE_END)
+        body += bench_clocks(self.vdd)
+        control = f"tran {STEP} {stop:.5g}\n" + kit.wrdata_lines("step.txt", ["v(xlane.slp)", "v(xlane.sln)"])
+        lane.run("step", lane.deck("step response", "front", body, control), "front")
+        data = kit.read_wrdata(self.s.workdir / "step.txt", ["slp", "sln"])
+        diff = data["slp"] - data["sln"]
+        grid, pulse, idle = characterise.pulse_from_step(data["time"], diff, IDLE_END, UI, PULSE_STEP, PULSE_SPAN)
+
+        # ripple from the clocked slicers averages out over one ring period
+        def mean(t_end):
+            return measure.mean_level(data["time"], diff, t_end - T_RING, t_end)
+        open_level, closed_level = mean(t_close) - idle, mean(stop) - idle
+        if open_level <= 0:
+            raise kit.BenchError(f"the step left {open_level * 1e3:.3g} mV at the slicer input")
+        leak = closed_level / open_level
+        if not 0 < leak <= 1:
+            raise kit.BenchError(f"trim_short leaves {leak:.3g} of the signal")
+        return {"pulse": pulse * 1e3, "idle": idle, "leak": leak, "step_mv": open_level * 1e3}
+
+    # idle level at the slicer input with the trim short closed
+
+    def idle_level(self):
+        lane = self.lane
+        body = lane.drivers(1, None) + channel.far_end([], ui=UI, start=1e-9, idle=1e-9) + bench_clocks(self.vdd)
+        control = "op\necho IDLE $&v(xlane.slp) $&v(xlane.sln)\n"
+        out = lane.run("idle", lane.deck("idle level, trim short closed", "front", body, control), "front")
+        match = re.search(r"^IDLE (\S+) (\S+)\s*$", out, re.MULTILINE)
+        if not match:
+            raise kit.BenchError("the idle operating point printed no slicer input")
+        slp, sln = float(match.group(1)), float(match.group(2))
+        return slp - sln, 0.5 * (slp + sln)
+
+    # slicer thresholds on the lane's slicers, one staircase each
+
+    def slicer_body(self, inputs, same_phase):
+        """Slicer inputs through the CTLE's output resistance, and the bench clocks."""
+        lines = []
+        for k, (inp, inn) in enumerate(inputs):
+            lines += [f"vinp{k} inp{k}_src 0 {inp}", f"rinp{k} inp{k}_src inp{k} {INPUT_OHMS}",
+                      f"vinn{k} inn{k}_src 0 {inn}", f"rinn{k} inn{k}_src inn{k} {INPUT_OHMS}"]
+        return "\n".join(lines) + "\n" + bench_clocks(self.vdd, same_phase=same_phase)
+
+    def staircase(self, codes, centres, span, count, name, common_mode):
+        """Threshold of each slicer at its code: one rising staircase, a level a clock cycle."""
+        lane = self.lane
+        vdd = self.vdd
+        cycles = LEAD_CYCLES + count
+        first_edge = 50e-12 + 10e-12
+        levels = {}
+        inputs = []
+        for k, centre in enumerate(centres):
+            steps = np.linspace(centre - span, centre + span, count)
+            levels[k] = steps
+            ladder = np.concatenate([np.full(LEAD_CYCLES, steps[0]), steps])
+            points_p, points_n = [(0, common_mode + ladder[0] / 2)], [(0, common_mode - ladder[0] / 2)]
+            for cycle, level in enumerate(ladder[1:], start=1):
+                switch = first_edge + cycle * T_RING - T_RING / 2
+                points_p += [(switch, points_p[-1][1]), (switch + 10e-12, common_mode + level / 2)]
+                points_n += [(switch, points_n[-1][1]), (switch + 10e-12, common_mode - level / 2)]
+            inputs.append((pwl(points_p), pwl(points_n)))
+        body = lane.drivers(0, 0.05e-9, lanebench.Codes(trim=codes)) + self.slicer_body(inputs, True)
+        stop = first_edge + cycles * T_RING
+        vectors = [f"v(ck{k})" for k in range(8)] + [f"v(xlane.q{k})" for k in range(8)]
+        names = [f"ck{k}" for k in range(8)] + [f"q{k}" for k in range(8)]
+        control = f"tran {STEP} {stop:.5g}\n" + kit.wrdata_lines(f"{name}.txt", vectors)
+        lane.run(name, lane.deck(name, "slicers", body, control), "slicers")
+        data = kit.read_wrdata(self.s.workdir / f"{name}.txt", names)
+        found = []
+        for k in range(8):
+            falls, bits = measure.sample_lines(data["time"], data[f"ck{k}"], {"q": data[f"q{k}"]}, vdd / 2, edge="fall")
+            if falls.size < cycles:
+                raise kit.BenchError(f"{name}: slicer {k} saw {falls.size} clock cycles of {cycles}")
+            try:
+                found.append(trimcalc.flip_threshold(levels[k], bits[LEAD_CYCLES:cycles, 0], MAX_DITHER))
+            except trimcalc.TrimError as exc:
+                raise kit.BenchError(f"{name}: slicer {k} at code {codes[k]}: {exc}") from exc
+        return np.array(found)
+
+    def thresholds(self, codes, name, common_mode, stages):
+        wide = self.staircase(codes, [0.0] * 8, *stages[0], f"{name}_wide", common_mode)
+        return self.staircase(codes, wide, *stages[1], f"{name}_narrow", common_mode)
+
+    def trim_voltages(self):
+        """V(trp) - V(trn) of every code, sixteen operating points of the ladder and eight muxes.
+
+        The slicers' trim inputs are PMOS gates and draw no DC current, so they are left out.
+        """
+        lane = self.lane
+        vdd = self.vdd
+        body = lane.drivers(0, None)
+        control = []
+        for j in range(16):
+            codes = lanebench.Codes(trim=[8 * j + k for k in range(8)])
+            for pin, level in codes.pins(vdd).items():
+                if pin.startswith(("sign", "m")):
+                    control.append(f"alter v{pin} dc={level:.4g}")
+            control.append("op")
+            control += [f"echo TRIMV {8 * j + k} $&v(xlane.trp{k}) $&v(xlane.trn{k})" for k in range(8)]
+        text = lane.deck("trim voltages", "trim", body, "\n".join(control) + "\n")
+        out = lane.run("trim_voltage", text, "trim")
+        found = {}
+        for match in re.finditer(r"^TRIMV (\d+) (\S+) (\S+)\s*$", out, re.MULTILINE):
+            found[int(match.group(1))] = float(match.group(2)) - float(match.group(3))
+        if sorted(found) != list(range(128)):
+            raise kit.BenchError(f"trim voltages read for {len(found)} of 128 codes")
+        return np.array([found[code] for code in range(128)])
+
+    def offsets_and_trim(self, common_mode):
+        """Thresholds at code 64 and at the trim anchors on the same slicers, so each slicer's own offset cancels."""
+        middle = self.thresholds([64] * 8, "offset", common_mode, OFFSET_STAGES)
+        anchors = self.thresholds(TRIM_CODES, "trim", common_mode, TRIM_STAGES)
+        voltages = self.trim_voltages()
+        moved = {64: 0.0}
+        for k, code in enumerate(TRIM_CODES):
+            moved[code] = anchors[k] - middle[k]
+        codes = sorted(moved)
+        try:
+            table = characterise.trim_table(codes, [moved[code] for code in codes], voltages)
+        except characterise.CharacteriseError as exc:
+            raise kit.BenchError(f"trim table: {exc}") from exc
+        return middle, table, voltages
+
+    # sampling instant after the clock edge
+
+    def aperture(self, cm):
+        lane = self.lane
+        vdd = self.vdd
+        cycles = LEAD_CYCLES + APERTURE_CYCLES
+        edge_at = 50e-12 + 10e-12
+        half = APERTURE_SWING / 2
+        inputs = []
+        delays = {}
+        for k in range(8):
+            p, n = [(0, cm - half)], [(0, cm + half)]
+            delays[k] = []
+            for cycle in range(LEAD_CYCLES, cycles):
+                edge = edge_at + cycle * T_RING
+                delay = APERTURE_FIRST + ((cycle - LEAD_CYCLES) * 8 + k) * APERTURE_STEP
+                delays[k].append(delay)
+                cross = edge + delay
+                reset = edge - T_RING / 2 + 20e-12
+                for points, sign in ((p, 1), (n, -1)):
+                    points += [(reset, cm - sign * half), (cross - APERTURE_EDGE / 2, cm - sign * half),
+                               (cross + APERTURE_EDGE / 2, cm + sign * half)]
+            p.append((edge_at + cycles * T_RING - T_RING / 2 + 20e-12, cm + half))
+            n.append((edge_at + cycles * T_RING - T_RING / 2 + 20e-12, cm - half))
+            inputs.append((pwl(p), pwl(n)))
+        body = lane.drivers(0, 0.05e-9) + self.slicer_body(inputs, True)
+        stop = edge_at + cycles * T_RING
+        vectors = [f"v(ck{k})" for k in range(8)] + [f"v(xlane.q{k})" for k in range(8)]
+        names = [f"ck{k}" for k in range(8)] + [f"q{k}" for k in range(8)]
+        control = f"tran {STEP} {stop:.5g}\n" + kit.wrdata_lines("aperture.txt", vectors)
+        lane.run("aperture", lane.deck("sampling instant", "slicers", body, control), "slicers")
+        data = kit.read_wrdata(self.s.workdir / "aperture.txt", names)
+        # The sweep interleaves the slicers a picosecond apart, so their points are
+        # pooled. A 15 mV offset moves a slicer's instant by 1 ps on this step.
+        after_edge, decided = [], []
+        for k in range(8):
+            rises, _ = measure.sample_lines(data["time"], data[f"ck{k}"], {"x": data[f"ck{k}"]}, vdd / 2, edge="rise")
+            falls, bits = measure.sample_lines(data["time"], data[f"ck{k}"], {"q": data[f"q{k}"]}, vdd / 2, edge="fall")
+            if rises.size < cycles or falls.size < cycles:
+                raise kit.BenchError(f"aperture: slicer {k} saw {rises.size} clock edges of {cycles}")
+            crossing = np.array([edge_at + (LEAD_CYCLES + i) * T_RING + d for i, d in enumerate(delays[k])])
+            after_edge += list(crossing - rises[LEAD_CYCLES:cycles])
+            decided += list(bits[LEAD_CYCLES:cycles, 0])
+        try:
+            return -characterise.flip_point(-np.array(after_edge), decided, APERTURE_ZONE)
+        except characterise.CharacteriseError as exc:
+            raise kit.BenchError(f"sampling instant: {exc}") from exc
+
+    # ring
+
+    def ring_light(self, band, code):
+        """Ring alone with lumped clock loads: frequency and mean tail voltage."""
+        lane = self.lane
+        codes = lanebench.Codes(band=band, dac=code)
+        body = lane.drivers(0, 0.1e-9, codes) + "".join(f"cload{k} ck{k} 0 3f\n" for k in range(8))
+        name = f"ring_b{band}_c{code}"
+        stop = lanebench.RING_STOP
+        # A 2 ps step reads the ring about 500 ppm low. Only ratios of these runs
+        # enter the table, and the loaded run at 1 ps sets its level.
+        control = f"tran {LIGHT_STEP} {stop}\n" + kit.wrdata_lines(f"{name}.txt", ["v(ck0)", "v(xlane.xring.tail)"])
+        lane.run(name, lane.deck(name, "ring", body, control, ic=lanebench.RING_START), "ring")
+        data = kit.read_wrdata(self.s.workdir / f"{name}.txt", ["ck0", "tail"])
+        window = data["time"] > stop / 2
+        f = period.frequency(data["time"][window], data["ck0"][window], cycles=4, level=self.vdd / 2)
+        return f, float(np.mean(data["tail"][window]))
+
+    def ring_loaded(self, band, code):
+        """Ring with every load the lane puts on it: frequency, phase skews and the clk2g delay."""
+        lane = self.lane
+        body = lane.drivers(0, 0.1e-9, lanebench.Codes(band=band, dac=code))
+        name = f"clock_b{band}_c{code}"
+        stop = lanebench.PRE_RUN
+        vectors = [f"v(ck{k})" for k in range(8)] + ["v(clk2g)"]
+        control = f"tran {STEP} {stop}\n" + kit.wrdata_lines(f"{name}.txt", vectors)
+        deck = lane.deck(name, "clock", body, control, ic=lanebench.RING_START, options=lanebench.WHOLE_LANE_OPTIONS)
+        lane.run(name, deck, "clock")
+        data = kit.read_wrdata(self.s.workdir / f"{name}.txt", [f"ck{k}" for k in range(8)] + ["clk2g"])
+        window = data["time"] > stop / 2
+        time = data["time"][window]
+        f = period.frequency(time, data["ck0"][window], cycles=4, level=self.vdd / 2)
+        edges = {k: lanebench.rising_edges(time, data[f"ck{k}"][window], self.vdd / 2) for k in range(8)}
+        clk2g = lanebench.rising_edges(time, data["clk2g"][window], self.vdd / 2)
+        try:
+            return f, characterise.phase_skews(edges, f), characterise.delay_after(edges[0], clk2g)
+        except characterise.CharacteriseError as exc:
+            raise kit.BenchError(f"loaded clock run: {exc}") from exc
+
+    def dac_currents(self, tail):
+        """Tail current of every code from operating points of the DAC with the lane's own draw."""
+        table = {}
+        for path, _model, _fins in ringtable.dac_devices(self.s):
+            lane_path = "n.xlane.xring." + path[len("n."):]
+            if lane_path not in self.lane.table:
+                raise kit.BenchError(f"the lane's draw has no device {lane_path}")
+            table[path] = self.lane.table[lane_path]
+        try:
+            cells = ringtable.cell_currents(self.s, tail, table, name="dac_currents", decode=True)
+            currents = ringtable.dac_currents(cells)
+        except ringtable.RingTableError as exc:
+            raise kit.BenchError(f"DAC currents: {exc}") from exc
+        return currents
+
+    def ring_shape(self):
+        """Band and the shape of the table from runs of the ring alone and the DAC currents."""
+        points = {}
+        tails = []
+
+        def light(band, code):
+            if (band, code) not in points:
+                f, tail = self.ring_light(band, code)
+                points[(band, code)] = f
+                tails.append(tail)
+                log(f"ring alone, band {band} code {code}: {f / 1e9:.5f} GHz")
+            return points[(band, code)]
+
+        f_start = light(BAND_START, MID_CODE)
+        guess = BAND_START + np.log(lanebench.F_TARGET / f_start) / np.log(BAND_RATIO_GUESS)
+        other = int(np.clip(round(guess), 0, 7))
+        if other == BAND_START:
+            other = BAND_START + (1 if f_start < lanebench.F_TARGET else -1)
+        f_other = light(other, MID_CODE)
+        ratio = (f_other / f_start) ** (1.0 / (other - BAND_START))
+        if ratio <= 1:
+            raise kit.BenchError(f"band {other} runs at {f_other / 1e9:.4f} GHz against {f_start / 1e9:.4f} GHz in band {BAND_START}")
+        band = int(np.clip(round(BAND_START + np.log(lanebench.F_TARGET / f_start) / np.log(ratio)), 0, 7))
+        f_mid = light(band, MID_CODE)
+        light(band, 128 if f_mid > lanebench.F_TARGET else 896)
+
+        currents = self.dac_currents(float(np.mean(tails)))
+        try:
+            table, exponent = characterise.ring_table(currents, points, band)
+        except characterise.CharacteriseError as exc:
+            raise kit.BenchError(f"ring table: {exc}") from exc
+        row = table[band * 1024:(band + 1) * 1024]
+        code = int(np.argmin(np.abs(row - lanebench.F_TARGET)))
+        if code in (0, 1023):
+            raise kit.BenchError(f"the ring alone reaches 4 GHz only at a rail of band {band}")
+        return {"table": table, "band": band, "code": code, "exponent": exponent}
+
+    def dac_steps(self, code):
+        """Phase jumps of an LSB step and of the thermometer carry nearest the code, both ways."""
+        low = min(max(code - code % 2, 2), 1020)
+        carry = 64 * int(np.clip(round(code / 64), 1, 15))
+        # The first segment only lets the ring settle from its initial state.
+        sequence = [low, (low, False), (low + 1, True), (low, True), (carry - 1, False), (carry, True), (carry - 1, True)]
+        try:
+            results = dac_step.run_sequence(self.s, sequence, "_model")
+        except ringstep.StepError as exc:
+            raise kit.BenchError(f"DAC steps: {exc}") from exc
+        up, down, settle = {}, {}, []
+        for before, after, step in results:
+            (up if after > before else down)[dac_step.highest_bit(before, after)] = step.jump_ui
+            settle.append(step.settle_s)
+            log(f"DAC step {before} to {after}: {step.jump_ui:+.5f} UI, settled in {step.settle_s * 1e12:.0f} ps")
+        thermometer = dac_step.highest_bit(carry - 1, carry)
+        if sorted(up) != [0, thermometer] or sorted(down) != [0, thermometer]:
+            raise kit.BenchError(f"DAC steps measured bits {sorted(up)} up and {sorted(down)} down")
+        # binary carries take the LSB's jump and thermometer carries the measured one
+        return {
+            "up": [up[0]] * 6 + [up[thermometer]] * 4,
+            "down": [down[0]] * 6 + [down[thermometer]] * 4,
+            "settle": max(settle),
+            "steps": f"{low} and {low + 1}, {carry - 1} and {carry}",
+        }
+
+    def ring_loaded_at(self, shape):
+        f_loaded, skews, clk2g = self.ring_loaded(shape["band"], shape["code"])
+        row = shape["table"][shape["band"] * 1024:(shape["band"] + 1) * 1024]
+        scale = f_loaded / row[shape["code"]]
+        log(f"ring with the lane's loads, band {shape['band']} code {shape['code']}: {f_loaded / 1e9:.5f} GHz, "
+            f"{(scale - 1) * 1e6:.0f} ppm from the ring alone; exponent {shape['exponent']:.3f}")
+        return {**shape, "table": shape["table"] * scale, "skews": skews, "clk2g": clk2g, "loaded_hz": f_loaded}
+
+
+def characterise_blocks(lane, pool):
+    """Every block run the model needs, two ngspice runs at a time."""
+    char = Characterisation(lane)
+    idle = pool.submit(char.idle_level)
+    shape = pool.submit(char.ring_shape)
+    pulse = pool.submit(char.pulse)
+    idle, common_mode = idle.result()
+    log(f"slicer input with the trim short closed: {idle * 1e3:.2f} mV at {common_mode:.3f} V common mode")
+
+    # A DAC that fails its table stops the bench before the slicer runs start.
+    shape = shape.result()
+    slicers = pool.submit(char.offsets_and_trim, common_mode)
+    aperture = pool.submit(char.aperture, common_mode)
+    ring = pool.submit(char.ring_loaded_at, shape)
+    steps = pool.submit(char.dac_steps, shape["code"])
+    pulse, ring, aperture, steps = pulse.result(), ring.result(), aperture.result(), steps.result()
+    middle, trim_mv, voltages = slicers.result()
+    trim_mv = trim_mv * 1e3
+    offset_mv = [characterise.input_offset(th, idle, trim_mv[64] * 1e-3) * 1e3 for th in middle]
+    clock_delay_ps = (ring["skews"] + aperture) * 1e12
+    t_main, peak = characterise.main_cursor(pulse["pulse"], PULSE_STEP * 1e12)
+    log(f"pulse: main cursor {peak:.1f} mV at {t_main:.1f} ps, step {pulse['step_mv']:.1f} mV, "
+        f"short leak {pulse['leak']:.4f}")
+    log("offsets (mV): " + " ".join(f"{v:.2f}" for v in offset_mv))
+    log(f"trim: {trim_mv[0]:.2f} to {trim_mv[127]:.2f} mV; trim voltage {voltages[0] * 1e3:.1f} to {voltages[127] * 1e3:.1f} mV")
+    log(f"sampling instant {aperture * 1e12:.2f} ps after the clock edge")
+    log("clock_delay_ps: " + " ".join(f"{v:.2f}" for v in clock_delay_ps) + f"; clk2g {ring['clk2g'] * 1e12:.1f} ps")
+
+    table = {
+        "ui_ps": UI * 1e12,
+        "pulse_step_ps": PULSE_STEP * 1e12,
+        "pulse_mv": [float(v) for v in pulse["pulse"]],
+        "dc_mv": 0.0,
+        "short_leak": pulse["leak"],
+        "offset_mv": offset_mv,
+        "trim_mv": [float(v) for v in trim_mv],
+        "noise_mv": NOISE_MV,
+        "clock_delay_ps": [float(v) for v in clock_delay_ps],
+        "ring_hz": [float(v) for v in ring["table"]],
+        "dac_jump_up_ui": steps["up"],
+        "dac_jump_down_ui": steps["down"],
+        "dac_settle_ns": steps["settle"] * 1e9 / 3,
+        "jitter_ps": JITTER_PS,
+        "ring_max_hz": 0.0,
+        "ring_stopped": 0.0,
+        "clk2g_delay_ps": ring["clk2g"] * 1e12,
+        "ref_hz": 500e6,
+    }
+    title = "\n".join([
+        f"written by benches/model.py at corner {lane.s.corner}, with the lane's mismatch draw {lanebench.SEED} unless stated",
+        "pulse_mv: step of the far end at the slicer input, differentiated over one UI, front deck with eight clocked slicers;",
+        "  dc_mv is 0 because the pulse is taken from the idle level, which offset_mv carries",
+        "short_leak: settled step level with trim_short closed over the level with it open",
+        "offset_mv: slicer thresholds at code 64 from staircases through the CTLE's output resistance, less the",
+        "  CTLE's output with trim_short closed from an operating point of the front end",
+        "trim_mv: trim voltages from operating points of ladder and muxes, and threshold shifts at eight codes",
+        "  from staircases on the same slicers, linear in the trim voltage between them",
+        "clock_delay_ps: phase skew of the loaded ring plus the slicers' sampling instant after the clock edge, pooled",
+        f"ring_hz: DAC currents from operating points, f as current to the power {ring['exponent']:.3f} from the ring alone,",
+        f"  scaled to the loaded ring at band {ring['band']} code {ring['code']} ({ring['loaded_hz'] / 1e9:.5f} GHz)",
+        f"dac_jump_up_ui, dac_jump_down_ui: ring alone in band {dac_step.BAND}, nominal devices, steps between codes",
+        f"  {steps['steps']}; the other binary carries take the LSB's jump and the other thermometer carries",
+        "  the measured carry's; dac_settle_ns is a third of the longest settling time of these steps",
+        *STATED,
+    ])
+    return table, title, {"t_main": t_main * 1e-12}
+
+
+# logic on the model
+
+def model_eye(folder, params, tx_ppm):
+    binary, _ = modeleye.build(folder)
+    return modeleye.run(binary, params, tx_ppm=tx_ppm)
+
+
+def logic_run(binary, params, folder, name, **plusargs):
+    figures = verilate.run(binary, verilate.plusargs(params, **plusargs), Path(folder) / f"{name}.log",
+                           require=verilate.LOCKED)
+    if figures["locked"] != 1 or figures["fault"] != 0:
+        raise kit.BenchError(f"{name}: no clean lock on the model (locked {figures['locked']:g}, fault {figures['fault']:g})")
+    if figures["model_errors"] != 0:
+        raise kit.BenchError(f"{name}: the model reported {figures['model_errors']:g} assertion errors")
+    return figures
+
+
+def train(setup, params, pool, both_offsets):
+    folder = setup.workdir / "logic"
+    binary, _ = verilate.build(folder)
+    trace = setup.workdir / "training_trace.csv"
+    jobs = {"lock": pool.submit(logic_run, binary, params, folder, "lock_0ppm", tx_ppm=0, trace=trace)}
+    if both_offsets:
+        for sign, tag in ((1, "plus"), (-1, "minus")):
+            jobs[tag] = pool.submit(logic_run, binary, params, folder, f"check_{tag}{PPM}", tx_ppm=sign * PPM,
+                                    check_bits=CHECK_BITS)
+    return {name: job.result() for name, job in jobs.items()}
+
+
+def handover_lines(lock):
+    trims = " ".join(f"{int(lock[f'trim{k}'])}" for k in range(8))
+    return [
+        f"handover from the 0 ppm lock on the model at {lock['lock_us']:.2f} us:",
+        f"band {int(lock['band'])}, integral DAC code {int(lock['dac_int'])}, trim codes {trims}, "
+        f"phase_ui {lock['phase_ui']:.4f}",
+    ]
+
+
+# the transistor lane at the codes the logic found
+
+def run_lane(setup, lane, params, extras, lock):
+    band, dac = int(lock["band"]), int(lock["dac_int"])
+    lane.codes = lanebench.Codes(band=band, dac=dac, trim=[int(lock[f"trim{k}"]) for k in range(8)])
+    frequency, edges, state = lane.pre_run("prerun")
+    model_hz = params["ring_hz"][band * 1024 + dac]
+    ring_error = characterise.ring_error_ppm(frequency, model_hz)
+    ui = 1 / frequency / 4
+    tx_offset_ppm = (lanebench.UI_NOMINAL / ui - 1) * 1e6
+    log(f"pre-run: ring at {frequency / 1e9:.5f} GHz, model {model_hz / 1e9:.5f} GHz ({ring_error:+.0f} ppm); "
+        f"transmitter bit time {ui * 1e12:.4f} ps ({tx_offset_ppm:+.0f} ppm)")
+    if abs(tx_offset_ppm) > lanebench.TX_LIMIT_PPM:
+        raise kit.BenchError(f"transmitter would run {tx_offset_ppm:.0f} ppm from 16 Gb/s (limit {lanebench.TX_LIMIT_PPM:g})")
+
+    t_main = extras["t_main"]
+    clock_edge = edges[-1] - lanebench.PRE_RUN
+    t_first = characterise.transmitter_start(clock_edge, params["clock_delay_ps"][0] * 1e-12, t_main,
+                                             lock["phase_ui"], ui, earliest=0.3e-9)
+    stop = t_first + (lanebench.PREAMBLE + lanebench.COMPARED) * ui + t_main + lanebench.DEMUX_DELAY
+    log(f"lane run: first bit at {t_first * 1e9:.4f} ns, main cursor {t_main * 1e12:.1f} ps later, "
+        f"{lanebench.PREAMBLE + lanebench.COMPARED} bits to {stop * 1e9:.3f} ns")
+    bits, data = lane.lane_run(ui, t_first, state, stop)
+    result = lanebench.analyse(lane.vdd, bits, data, ui, t_first, t_main)
+    eye = model_eye(setup.workdir / "eye", setup.workdir / "model_params.txt", tx_offset_ppm)
+    agree = characterise.agree_pct(eye["eye_mv"], result["eye_mv"])
+    log(f"eye at the slicer input: {result['eye_mv']:.1f} mV on transistors, {eye['eye_mv']:.1f} mV on the model")
+    log(f"edge decisions between equal data bits: {result['edge_errors']} wrong of {result['edges_checked']}")
+    log("energy split pJ/bit: " + ", ".join(f"{k} {v:.3f}" for k, v in result["split"].items()))
+    return result, {"tx_offset_ppm": tx_offset_ppm, "ring_error_ppm": ring_error, "agree_pct": agree,
+                    "model_eye_mv": eye["eye_mv"]}
+
+
+def cpu_now():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner when run outside signoff")
+    parser.add_argument("--lane", action="store_true", help="go on to the transistor lane (bench lane)")
+    args = parser.parse_args(argv)
+    start = cpu_now()
+    setup = kit.Setup("lane" if args.lane else "model", kit.LEAVES, corner_name=args.corner)
+    lane = lanebench.Lane(setup)
+    log(f"mismatch draw {lanebench.SEED} on {lane.draw_mismatch()} transistors, corner {setup.corner}")
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        table, title, extras = characterise_blocks(lane, pool)
+        params_path = setup.workdir / "model_params.txt"
+        try:
+            modelparams.write(params_path, table, title)
+        except modelparams.ParameterError as exc:
+            raise kit.BenchError(f"model parameters: {exc}") from exc
+        log(f"characterisation done at {cpu_now() - start:.0f} CPU s, parameters in {params_path}")
+
+        runs = train(setup, params_path, pool, both_offsets=not args.lane)
+    lock = runs["lock"]
+    for line in handover_lines(lock):
+        log(line)
+
+    if not args.lane:
+        kit.figures(
+            lock_us=max(run["lock_us"] for run in runs.values()),
+            errors_plus400=runs["plus"]["errors"],
+            bits_plus400=runs["plus"]["bits"],
+            errors_minus400=runs["minus"]["errors"],
+            bits_minus400=runs["minus"]["bits"],
+            cpu_s=cpu_now() - start,
+        )
+        return 0
+
+    result, handover = run_lane(setup, lane, table, extras, lock)
+    kit.figures(
+        errors=result["errors"],
+        bits=result["bits"],
+        eye_mv=result["eye_mv"],
+        eye_ui=result["eye_ui"],
+        energy_pj=result["energy_pj"],
+        edge_errors=result["edge_errors"],
+        tx_offset_ppm=handover["tx_offset_ppm"],
+        phase_first_ui=result["phase_first_ui"],
+        phase_last_ui=result["phase_last_ui"],
+        mean_mv=result["mean_mv"],
+        agree_pct=handover["agree_pct"],
+        ring_error_ppm=handover["ring_error_ppm"],
+        cpu_s=cpu_now() - start,
+    )
+    return 0
+
+
+def entry(argv):
+    try:
+        return main(argv)
+    except (kit.BenchError, mismatch.MismatchError, characterise.CharacteriseError, period.PeriodError,
+            rawfile.RawError, ringstep.StepError, ringtable.RingTableError, ValueError) as exc:
+        print(f"{'lane' if '--lane' in argv else 'model'} bench failed: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(entry(sys.argv[1:]))
