@@ -4,27 +4,44 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build lane unit blocks demux-bench ring-start-bench signoff pending test plots clean
+.PHONY: all build logic-lint logic-bench lane unit blocks demux-bench ring-start-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench signoff pending test plots clean
 
 all: test
 
-build:
+RTL := $(wildcard rtl/*.sv)
+
+build: logic-lint
 	$(PYTHON) benches/check_netlists.py
 
+logic-lint:
+	verilator --lint-only -Wall --top-module rx_logic $(RTL)
+	yosys -q -p "read_slang --top rx_logic $(RTL); hierarchy -check -top rx_logic"
+
+logic-bench:
+	$(PYTHON) benches/logic.py
+
+# signoff keeps a bench's output in its command log, so we follow that while it runs
 lane: build
-	signoff sim signoff/lane.toml lane --corner $(CORNER)
+	signoff sim signoff/lane.toml lane --corner $(CORNER) & \
+	tail --pid=$$! -n +1 -F build/signoff/lane.sim.lane/spec/lane/$(CORNER)/command.log 2>/dev/null; \
+	wait $$!
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 blocks: build
-	$(MAKE) -j2 demux-bench ring-start-bench
+	$(MAKE) -j5 demux-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench
 
 demux-bench:
 	$(PYTHON) benches/demux.py --corner tt
 
-ring-start-bench:
-	$(PYTHON) benches/ring_start.py --corner tt
+ring-start-bench: ring-start-tt ring-start-ss ring-start-ff
+
+ring-start-tt ring-start-ss ring-start-ff:
+	$(PYTHON) benches/ring_start.py --corner $(@:ring-start-%=%)
+
+dac-step-bench:
+	$(PYTHON) benches/dac_step.py --corner tt
 
 signoff: build
 	signoff run signoff/lane.toml
@@ -38,6 +55,7 @@ test: build unit blocks signoff pending
 plots:
 	$(PYTHON) benches/plot_channel.py
 	$(PYTHON) benches/plot_eye.py
+	$(PYTHON) benches/plot_training.py
 
 clean:
 	rm -rf build spec

@@ -10,7 +10,8 @@ Conventions
 
 * Transistors are ASAP7 BSIM-CMG devices, ``N<name> d g s b <model> l=20n nfin=<n>``,
   with ``nmos_slvt``, ``nmos_lvt``, ``nmos_rvt`` and the PMOS equivalents. No leaf
-  sets ``delvtrand``. The benches apply one mismatch draw to every transistor.
+  sets ``delvtrand``. A bench that carries mismatch sets it from a named draw
+  (the datasheet lists which benches do).
 * Resistors are ideal and scale as ``{R*res_scale}``, capacitors as ``{C*cap_scale}``.
 * Every net that a leaf drives (internal nodes and outputs) carries
   ``{0.15f*wire_scale}`` to ``vss``. Each clock-phase route from the ring to a
@@ -49,7 +50,7 @@ Leaf blocks
      - NMOS pass gates pick tap ``c[m5:m3]`` and ``f[m2:m0]``, the sign swaps them onto ``trp``, ``trn``
    * - ``ring_stage``, ``ring_dac``, ``phase_buffer``
      - see ``spice/levels/ring.sp``
-     - differential ring stage with band capacitors, 10-bit current DAC, full-swing phase buffer
+     - differential ring stage with band capacitors, 10-bit current DAC whose cells dump their current to ``vdd`` when off, full-swing phase buffer
    * - ``div2``, ``demux_cell``
      - see ``spice/levels/demux.sp``
      - the single divider and the 1:2 demultiplexer cells
@@ -85,3 +86,597 @@ slicer 2\ *i*\ +1 feeds ``e2g``\ *i* and ``e2g``\ *i+4* the same way, so ``e2g``
 lies between ``d2g``\ *i* and ``d2g``\ *i+1*. Bit 0 is the earliest bit received.
 The demultiplexer launches ``d2g`` and ``e2g`` on the falling edge of ``clk2g``
 and the logic captures them on the rising edge.
+
+Logic
+-----
+
+``rx_logic`` (``rtl/``, one module a file) turns ``d2g`` and ``e2g`` into 32-bit
+words and trains the lane from reset. It runs in three clock domains. The
+deserialiser and a Gray-coded count of ``clk2g`` run on ``clk2g``. The offset
+counters, the CDR and the PRBS7 checker run on ``clk_word``, which is ``clk2g``
+divided by four. The sequencer, its time-outs and the registers run on
+``clk_ref``, so a dead or wrong ring is still reported. Commands cross into the
+word domain, and status back, through toggle handshakes with two-flop
+synchronisers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - domain
+     - meaning
+   * - ``clk2g``, ``d2g[7:0]``, ``e2g[7:0]``
+     - in
+     - clk2g
+     - decisions from the demultiplexer, taken on the rising edge
+   * - ``clk_ref``, ``rst_n``
+     - in
+     - clk_ref
+     - 500 MHz reference, asynchronous reset (every flop is reset)
+   * - ``trim_sign[7:0]``, ``trim_coarse[7:0][2:0]``, ``trim_fine[7:0][2:0]``, ``trim_short``
+     - out
+     - word
+     - slicer trim taps and the CTLE input short
+   * - ``band[2:0]``, ``dac[9:0]``
+     - out
+     - word
+     - ring band and DAC code
+   * - ``clk_word``, ``word[31:0]``, ``word_valid``
+     - out
+     - word
+     - received data, bit 0 earliest, valid once the CDR has seen the far end
+   * - ``reg_addr[5:0]``, ``reg_wdata[15:0]``, ``reg_write``, ``reg_rdata[15:0]``
+     - in, out
+     - clk_ref
+     - register port, read data one cycle after the address
+   * - ``locked``, ``fault``
+     - out
+     - clk_ref
+     - status
+
+Training
+~~~~~~~~
+
+Out of reset the ring sits in band 0 with the DAC at 0. The sequencer first
+counts ``clk2g`` for 128 reference cycles, and fewer than 32 counts means that the
+ring is dead. The band search then climbs from band 0 at DAC code 0, one 112-cycle
+window a band, until a band starts above the 4 GHz target (a count of 448). It
+then descends at code 1023 from the band below, estimates the code of the target
+in each band that still reaches it by linear interpolation between its two
+counts, and keeps the band whose estimate lies nearest code 512. A lower band
+only moves the estimate up, so the descent stops once an estimate passes 512. For
+example, at the typical set the climb ends at band 6 and the descent picks band 5
+near code 240. The climb never runs a band above the target at its top
+code, so the ring stays below 4.8 GHz.
+
+The DAC search is a frequency loop on the chosen band. It counts ``clk2g`` over
+windows of 0.9, 1.8 and 3.6 µs, and after each it moves the code by the count
+error over the band's counts per code, rounded. The last window resolves one
+count in 7168 (140 ppm), so the loop stops within about one DAC step. The trim
+follows with ``trim_short`` closed, and then the CDR takes over from the DAC code
+and waits for the far end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - budget
+     - typical run (model)
+     - time-out
+     - fault code
+   * - ring check
+     -
+     - 0.3 µs
+     - 1 µs
+     - 1
+   * - band search
+     - 4 µs
+     - ends at 2.8 µs
+     - 5 µs
+     - 2
+   * - DAC search
+     - 7 µs
+     - 6.6 µs, ends at 9.4 µs
+     - 8 µs
+     - 3, 4, 5
+   * - trim and its check
+     - ends by 16 µs
+     - 0.6 µs, ends at 10.0 µs
+     - 4 µs
+     - 7, 8, 9
+   * - CDR until lock
+     - 10 µs after the far end starts
+     - lock at 21.05 µs
+     - 32 µs
+     - 10
+
+The typical column is the case ``lock_typical`` of the logic bench
+(``python3 benches/logic.py``) on ``tests/cases/model_typical.txt``, so it comes
+from the model. A handshake that the word domain does not answer within 0.5 µs
+gives fault 6 in any state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault code
+     - meaning
+   * - 0
+     - none
+   * - 1
+     - the ring never counts
+   * - 2
+     - no band reaches the target, or the band search timed out
+   * - 3, 4
+     - the DAC search ended at code 0 or at code 1023
+   * - 5
+     - the DAC search timed out
+   * - 6
+     - the word domain did not answer a handshake
+   * - 7
+     - an offset counter was held at an end of its range for 16 steps
+   * - 8
+     - the trim timed out before every counter dithered
+   * - 9
+     - the trim check found decisions that still mix
+   * - 10
+     - the CDR did not lock within its time-out
+
+Offset counters
+~~~~~~~~~~~~~~~
+
+Each slicer has an ``offset_counter`` (``rtl/offset_counter.sv``) on the word
+clock. Data slicer 2\ *i* owns the data bits *n* of a word with *n* mod 4 = *i*,
+and edge slicer 2\ *i*\ +1 the edge bits with *n* mod 4 = *i*, so each counter
+votes on eight decisions a word.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - ``clk``, ``rst_n``
+     - in
+     - word clock, asynchronous reset to the cleared state
+   * - ``clear``
+     - in
+     - back to the cleared state on the next clock
+   * - ``step``
+     - in
+     - one step on this clock (every fourth word during trim)
+   * - ``decisions[7:0]``
+     - in
+     - the slicer's eight decisions in the last word
+   * - ``code[6:0]``
+     - out
+     - the counting code, 64 when cleared
+   * - ``midpoint[6:0]``
+     - out
+     - (``top`` + ``bottom``) / 2, rounded down
+   * - ``dithered``
+     - out
+     - four or more reversals seen
+   * - ``rail_fault``
+     - out
+     - 16 steps held at an end, after which the counter freezes
+
+When cleared, ``code``, ``top`` and ``bottom`` are 64 and the reversal and rail
+counts are zero. On a step with no rail fault, let *ones* be the number of ones
+in ``decisions``. More than four ones is a vote down, fewer than four a vote up,
+and four is a tie that does not move the code. A vote moves ``code`` by one
+unless it is at 0 (down) or 127 (up). A step is held at an end when ``code`` is 0
+and the vote is not up, or 127 and the vote is not down. The rail count rises on
+every held step, returns to zero on any other step, and ``rail_fault`` is set at
+16. A vote down after the last non-tie vote was up stores the present code as
+``top``, a vote up after a vote down stores it as ``bottom``, and each of these
+counts one reversal (saturating at 7). The code is then decoded as ``trim_sign``
+= *c*\ [6] and {``trim_coarse``, ``trim_fine``} = *c*\ [5:0] XOR ``{6{~c[6]}}``.
+
+Trim ends when all eight counters have dithered, and every slicer takes its
+midpoint. Each slicer is then held four steps above its midpoint for 32 words and
+four steps below for 32 words, after 8 words of settling each. A word counts as
+bad when its eight decisions are not all ones above or all zeros below, and more
+than 8 bad words in either half sets the slicer's bit in the check mask and gives
+fault 9. The steps and the limit are in the register ``TRIM_CHECK``.
+
+CDR
+~~~
+
+The CDR is a second-order bang-bang loop on the DAC code. An Alexander detector
+looks at each of the 32 transitions that end in a word (the first one pairs the
+previous word's last bit and edge sample with bit 0). An edge sample equal to the
+earlier bit is a vote early, and equal to the later bit a vote late. The sign of
+late minus early steps an integral code with 8 fractional bits by *K*\ :sub:`i`,
+and the DAC is the integral code plus *K*\ :sub:`p` in the direction of the vote.
+While the far end is idle the votes are random, so the integral holds its start
+code until the PRBS checker has first synchronised.
+
+The lock and phase figures below come from the logic bench cases
+``band_edge_plus400``, ``band_edge_minus400``, ``dac_carry_plus400``,
+``dac_carry_minus400``, ``cdr_700ppm`` and ``cdr_1500ppm`` on the model's typical
+set, so they are model figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - *K*\ :sub:`p`
+     - 10 DAC codes (register ``CDR_GAIN``)
+   * - *K*\ :sub:`i`
+     - 2\ :sup:`−5` code a word (register ``CDR_GAIN``, shift 5)
+   * - update
+     - every word (2 ns)
+   * - latency in the logic
+     - 7 ``clk2g`` cycles (3.5 ns) from the capture of a word's last group to the DAC
+   * - pull-in without slips
+     - *K*\ :sub:`p` times the DAC step, 950 ppm at the typical set's 95 ppm step
+   * - lock in the model
+     - ±400 and +700 ppm lock 1.05 µs after the far end starts, +1500 ppm gives fault 10
+   * - phase of data slicer 0 in lock (model)
+     - −0.23 to +0.25 UI over 2 · 10\ :sup:`5` bits at ±400 ppm
+
+Beyond the proportional range the loop slips cycles, and the loop delay (the
+logic's latency, the model's demultiplexer and its 5 ns DAC settling) makes the
+average vote of a slip point the wrong way. At +1500 ppm the integral therefore
+walks down and the sequencer reports fault 10 at its time-out.
+
+The PRBS7 checker hunts by checking every bit against the bits seven and six
+places back in the received words, and a word must also hold a one, because all
+zeros obey the recursion too. After four clean words it runs its own register and
+counts every differing bit. Four words with more than eight errors send it back
+to hunting. The lane reports ``locked`` after 512 clean words in a row (1 µs).
+
+Registers
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - access
+     - bits
+   * - 0x00
+     - ``CONTROL``
+     - read, write
+     - [0] hold the sequencer idle, [1] restart training (write 1)
+   * - 0x01
+     - ``CDR_GAIN``
+     - read, write
+     - [3:0] *K*\ :sub:`p` (10), [7:4] *K*\ :sub:`i` shift (5)
+   * - 0x02
+     - ``TRIM_CHECK``
+     - read, write
+     - [2:0] check steps (4), [15:8] bad-word limit (8)
+   * - 0x04
+     - ``STATUS``
+     - read
+     - [0] locked, [1] fault, [2] trim done, [3] checker synchronised, [4] far end seen, [5] 512 clean words, [11:8] state
+   * - 0x05
+     - ``FAULT``
+     - read
+     - [3:0] fault code
+   * - 0x06
+     - ``BAND``
+     - read
+     - [2:0] band, [6:4] highest band visited
+   * - 0x07
+     - ``DAC_FLL``
+     - read
+     - [9:0] code the frequency loop handed over
+   * - 0x08
+     - ``DAC_INTEGRAL``
+     - read
+     - [9:0] integral code of the CDR
+   * - 0x09
+     - ``FLL_ERROR``
+     - read
+     - count error of the last frequency window, signed
+   * - 0x0a
+     - ``ERRORS``
+     - read
+     - PRBS errors since the CDR started, saturating
+   * - 0x0b to 0x0e
+     - ``TIME_BAND``, ``TIME_DAC``, ``TIME_TRIM``, ``TIME_LOCK``
+     - read
+     - end of each step after reset, in 16 ns units
+   * - 0x10 to 0x17
+     - ``TRIM0`` to ``TRIM7``
+     - read
+     - [6:0] trim code of slicer *k*
+   * - 0x18
+     - ``TRIM_RAIL``
+     - read
+     - [7:0] slicers with a rail fault
+   * - 0x19
+     - ``TRIM_CHECK_MASK``
+     - read
+     - [7:0] slicers that failed the trim check
+
+The sequencer states read in ``STATUS`` are 0 idle, 1 restart, 2 ring check, 3
+band climb, 4 band descent, 5 band estimate, 6 DAC window, 7 DAC update, 8 trim,
+9 CDR, 10 locked and 11 fault. The logic is meant to be timed at ``clk2g`` 2.4 GHz
+and a word clock of 600 MHz, and no timing has been run on it yet. The word is
+handed from ``clk2g`` to ``clk_word`` two ``clk2g`` cycles after it is complete,
+which leaves two ``clk2g`` cycles of setup and of hold.
+
+Logic bench
+~~~~~~~~~~~
+
+``benches/logic.py`` (bench ``logic``) builds ``tb/tb_lane.sv`` with Verilator once
+a run and trains the logic on the model's parameter sets in ``tests/cases``, with
+the override files ``tests/cases/logic_*.txt`` or ring tables and offsets that it
+derives from the typical set. Every case that misses its rule counts as one
+failure, and a case that cannot run counts as a failure too. The bench also runs
+``tb/tb_reset.sv`` in Icarus, which releases reset with ``clk2g`` held still and
+counts the output ports that hold an X or Z bit.
+
+A clean training must meet the budgets (band search ends by 4 µs, DAC search
+within 7 µs, trim ends by 16 µs, lock by 30 µs), raise no model assertion and
+check its bits without error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - set up
+     - passes when
+   * - ``lock_typical``, ``lock_slow``, ``lock_fast``
+     - each parameter set, 2 · 10\ :sup:`4` bits
+     - clean training, every trim code within one step of the code that best cancels its offset
+   * - ``band_climb``
+     - typical
+     - highest band visited at most two above the chosen one, ring below 4.8 GHz throughout (from the trace)
+   * - ``ring_stopped``, ``ring_3g3``, ``ring_3g9``
+     - ring held still, capped at 3.3 or 3.9 GHz
+     - fault 1 within 1 µs, fault 2 within 6 µs of reset, read over the register port
+   * - ``band_edge_plus400``, ``band_edge_minus400``
+     - ring table scaled to put 4 GHz on the top (bottom) code of a band, far end at +400 (−400) ppm, 2 · 10\ :sup:`5` bits
+     - clean training
+   * - ``dac_carry_plus400``, ``dac_carry_minus400``
+     - 4 GHz at code 512 of a band, ±400 ppm, 2 · 10\ :sup:`5` bits
+     - clean training with the integral code within 8 of 512
+   * - ``cdr_700ppm``, ``cdr_1500ppm``
+     - far end at +700 or +1500 ppm, 5 · 10\ :sup:`4` bits
+     - clean training, and at 1500 ppm fault 10 within the CDR time-out also passes
+   * - ``trim_known``, ``trim_range_edge``
+     - known offsets, or offsets 3 steps inside either end of the range, noise off
+     - every trim code within one step of its ideal code, no fault
+   * - ``trim_beyond_range``
+     - slicer 3 offset 90 mV
+     - fault 7 with slicer 3 in ``TRIM_RAIL``
+   * - ``tx_during_trim``
+     - far end sending from reset
+     - fault 7, 8 or 9 and no lock
+   * - ``restart``
+     - restart written to ``CONTROL`` at 5 µs
+     - clean training, its budgets counted from the restart
+   * - ``reset_ring_fault``
+     - the Icarus reset test, 2 µs after release with ``clk2g`` still
+     - ``fault`` high and fault code 1 in ``FAULT``
+
+
+Model
+-----
+
+The logic trains against a real-number model of the lane (``model/``), one
+module a part under the top ``lane_model``, which has the ports of ``rx_lane``
+that the logic drives and reads. Every block figure the model uses comes from
+one parameter file (``+params=FILE``), and the model prints the injected noise
+and jitter, the seed and the file each figure came from when it starts.
+
+The far end sends PRBS7 (x\ :sup:`7` + x\ :sup:`6` + 1 from all ones, as the
+transistor benches send it). Bit *n* starts at *t*\ :sub:`n` = *t*\ :sub:`0` +
+*n T*\ :sub:`b` with *T*\ :sub:`b` = ``ui_ps`` / (1 + ``tx_ppm`` · 10\ :sup:`−6`), and
+*a*\ :sub:`n` = ±1 for a one or a zero. Before *t*\ :sub:`0` the far end idles at
+differential zero, so *a*\ :sub:`n` = 0 there. The channel, pads, termination and
+CTLE are one pulse response *p*, interpolated linearly on its grid, and the
+slicer input is
+
+   *v*\ (*t*) = *g* · (``dc_mv`` + Σ\ :sub:`n` *a*\ :sub:`n` *p*\ (*t* − *t*\ :sub:`n`))
+
+with *g* = ``short_leak`` while ``trim_short`` is high and 1 otherwise. Slicer
+*k* decides
+
+   *d*\ :sub:`k` = *v*\ (*t*\ :sub:`k`) + ``offset_mv``\ [*k*] + ``trim_mv``\ [*c*\ :sub:`k`] + ``noise_mv`` · *N* > 0
+
+where *N* is a fresh standard normal number, and *c*\ :sub:`k` is the 7-bit code
+rebuilt from ``trim_sign``, ``trim_coarse`` and ``trim_fine`` as the trim section
+above describes.
+
+The ring is a phase accumulator. Its frequency *f* relaxes toward
+``ring_hz``\ [1024 · band + dac] with the time constant ``dac_settle_ns``, capped
+at ``ring_max_hz`` when that is not zero. A band change moves *f* at once, since
+it only switches capacitors. A DAC code change also shifts the next ``ck0`` edge
+earlier by ``ui_ps`` times the jump of the highest changed bit, from
+``dac_jump_up_ui`` for a rising code and ``dac_jump_down_ui`` for a falling one.
+Each period is 1/*f* plus ``jitter_ps`` · *N*, so the jitter accumulates as it
+does in a free-running ring. Slicer *k* samples at *t*\ :sub:`k` = *t*\ :sub:`ck0` +
+*k T*/8 + ``clock_delay_ps``\ [*k*] after each ``ck0`` edge. While ``rst_n`` is low
+the ring and the divider stand still, and ``ring_stopped`` holds the ring still
+for good.
+
+``clk2g`` rises ``clk2g_delay_ps`` after the first ``ck0`` edge that follows reset
+and toggles on every ``ck0`` edge after that. On a falling edge of ``clk2g`` after
+``ck0`` edge *c*, ``d2g`` and ``e2g`` take ring cycle *c* − 3 as the earlier group
+(bits 0 to 3) and cycle *c* − 2 as the later one (bits 4 to 7). This is the
+latency of the transistor demux, whose word starts with the ``ck0`` sample 2.5 to
+3.5 ring periods before its launch edge.
+
+The model also keeps ``phase_ui``, the sampling instant of data slicer 0 after
+the main cursor of *p*, in UI of the far end and wrapped to [−0.5, 0.5). The
+main cursor is the peak of *p*, placed between grid points by a parabola. For
+example, ``phase_ui`` = 0.08 means that slicer 0 samples 5 ps after the peak of
+the bit it decides.
+
+Plusargs
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - plusarg
+     - default
+     - meaning
+   * - ``+params=FILE``
+     - required
+     - parameter file
+   * - ``+override=FILE``
+     - none
+     - read after ``+params``, each line replaces the same key and index
+   * - ``+tx_ppm=R``
+     - 0
+     - far-end bit rate offset from 16 Gb/s
+   * - ``+tx_idle_us=R``
+     - 20
+     - far end idle until this time
+   * - ``+tx_during_trim``
+     - off
+     - far end sends from time 0
+   * - ``+seed=N``
+     - 1
+     - seed of the noise and the jitter
+
+Checks
+~~~~~~
+
+A missing or garbled parameter file stops the model with ``$fatal``, and so does
+an unknown key, a missing entry, a value that is not a finite number, a gap in
+``pulse_mv``, a pulse shorter than four unit intervals, or a value out of range.
+The ring table must rise with every DAC code in every band, so a DAC slip in the
+circuit's table stops the model before it runs. While the far end sends,
+``trim_short`` must be low (unless ``+tx_during_trim`` is given). A violation is
+printed and counted in ``lane_model.assertion_errors``, which the logic bench
+reports as ``model_errors``.
+
+Parameter file
+~~~~~~~~~~~~~~
+
+One entry a line, ``key index value``, index 0 for a scalar, and ``#`` starts a
+comment. ``benches/model.py`` writes it at each corner from block runs on
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with the lane's mismatch table
+where matching matters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - index
+     - meaning
+     - source
+   * - ``ui_ps``
+     - 0
+     - nominal unit interval, 62.5
+     - 16 Gb/s
+   * - ``pulse_step_ps``
+     - 0
+     - grid of the pulse response
+     - chosen
+   * - ``pulse_mv``
+     - *i*
+     - slicer-input response to one +1 bit in a stream of −1 bits, less the
+       stream alone, halved, at *i* · ``pulse_step_ps`` after the bit starts at
+       the far end (latency included)
+     - channel, pads, ``rx_term``, CTLE and the eight clocked slicers
+   * - ``dc_mv``
+     - 0
+     - level that balanced data rides on
+     - the same front end with the far end idle
+   * - ``short_leak``
+     - 0
+     - share of the signal left with ``trim_short`` closed
+     - the same front end with the short closed
+   * - ``offset_mv``
+     - *k*
+     - input-referred offset of slicer *k*, CTLE offset included
+     - front end and slicers with the lane's mismatch table
+   * - ``trim_mv``
+     - *c*
+     - input-referred trim of code *c*, rising with *c*
+     - slicer, ``trim_mux`` and ``trim_ladder``
+   * - ``noise_mv``
+     - 0
+     - rms noise at each decision
+     - stated, ngspice devices are silent in transient
+   * - ``clock_delay_ps``
+     - *k*
+     - delay from ideal phase *k* to the sampling instant of slicer *k*, from
+       the 50% rising edge of ``ck0`` at the slicer clock pin
+     - skew of the ring phases and aperture of the slicer
+   * - ``ring_hz``
+     - 1024 · band + code
+     - ring frequency (8192 entries)
+     - lane clock deck near the lock code and DC currents of every DAC cell
+   * - ``dac_jump_up_ui``, ``dac_jump_down_ui``
+     - *b*
+     - phase jump of a code step whose highest changed bit is *b*, positive
+       for an advance
+     - DAC code steps at the carries and at an LSB
+   * - ``dac_settle_ns``
+     - 0
+     - time constant of the frequency after a code step
+     - the same code steps
+   * - ``jitter_ps``
+     - 0
+     - rms random jitter of each ring period
+     - stated, with the supply sensitivity of the ring
+   * - ``ring_max_hz``, ``ring_stopped``
+     - 0
+     - stress cases of the logic bench, 0 in a corner's file
+     -
+   * - ``clk2g_delay_ps``
+     - 0
+     - delay from a ``ck0`` rising edge to the ``clk2g`` rising edge
+     - lane clock deck
+   * - ``ref_hz``
+     - 0
+     - ``clk_ref`` frequency, 500 MHz
+     - bench
+
+The logic bench has no corner of its own, so it runs on
+``tests/cases/model_typical.txt``. That file is written by
+``tests/cases/model_params.py``, whose header lines give the source of every
+entry. Its pulse comes from a transistor run of the front end at typical without
+mismatch, while its offsets, trim, ring table and DAC figures are built from the
+figures in the datasheet and design notes, and its noise, jitter, DAC jumps and
+clock delays are stated values until the characterisation measures them.
+Stress cases of the logic bench override single entries.
+
+Model eye
+~~~~~~~~~
+
+``model/eye_tb.sv`` measures the eye of the model the way the lane bench
+measures the transistor eye. It sends a 64-bit preamble and 127 compared bits
+with no noise or jitter, and scans the sampling instant in 0.5 ps steps over one
+UI either side of the main cursor. The eye height is the least one minus the
+greatest zero at the best instant, and the eye width is the span around it where
+the eye is open, interpolated to the crossings. We run it with
+``python3 rxbench/modeleye.py FILE``, which builds it with Verilator and prints
+``eye_mv``, ``eye_ui``, the best instant and both ends of the eye, and ``cpu_s``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter set
+     - eye height (mV)
+     - eye width (UI)
+     - run
+   * - ``tests/cases/model_typical.txt``
+     - 327.3
+     - 0.931
+     - ``python3 rxbench/modeleye.py tests/cases/model_typical.txt``, model
+   * - ``tests/cases/model_slow.txt``
+     - 328.4
+     - 0.922
+     - the same with ``model_slow.txt``, model
+   * - ``tests/cases/model_fast.txt``
+     - 284.1
+     - 0.940
+     - the same with ``model_fast.txt``, model
+
+The transistor lane measured 344.9 mV and 0.880 UI at typical, 359.9 mV and
+0.897 UI at slow and 296.9 mV and 0.892 UI at fast (datasheet, schematic). Those
+runs used the earlier CTLE netlists, so the two sets of figures are not a
+model-agreement result.

@@ -11,8 +11,13 @@ resistor ladder.
 
 Every figure on this page comes from the schematic: the hand-written transistor
 netlists with estimated wire loads (0.15 fF a local net, 1 fF a clock-phase
-route), on one mismatch draw (``lane_a``, 15 mV at one fin over the square root
-of the fin count) on each of the lane's 2277 transistors. Nothing is drawn, and
+route). Mismatch (15 mV of threshold at one fin over the square root of the fin
+count) is carried only where a bench draws it. The lane and model benches apply
+one draw (``lane_a``) to each of the lane's 2277 transistors, and the offset
+bench applies 32 named draws to the CTLE, slicers and trim. The ring bench
+applies 32 named draws to the DAC cells for its band overlap and none for its
+band edges. The ``rl``, ``ctle_ac``, ``demux``, ``trim`` and ``ring_start``
+benches carry no mismatch. Nothing is drawn, and
 the logic and the real-number model are not built yet, so no figure comes from
 an extracted layout or from the model. Each table names its run. The runs named
 "full signoff run" are one ``signoff run signoff/lane.toml`` made while this
@@ -21,22 +26,25 @@ page was written, whose figures CI repeats on every landing.
 Operation
 ---------
 
-The lane bench does what the logic will do, with searches on transistor decks at
-the same corner:
+The lane takes its codes from the logic running on the model at the same
+corner (``benches/model.py``):
 
-1. It picks the band whose DAC result for 4 GHz lies nearest mid-range and finds
-   the DAC code by secant steps, on a deck of ring, DAC, phase buffers and bias.
-2. It trims all eight slicers at once with ``trim_short`` closed and the far end
-   idle. Each 7-bit counter starts at mid-code and steps once a run against the
-   majority of its slicer's last decisions, with no step on a tie, and takes the
-   midpoint once it has dithered.
-3. A 4 ns pre-run of the whole lane with the far end idle measures the ring at
-   those codes. If the ring is more than 150 ppm from 4 GHz the DAC takes one
-   secant step and the pre-run is repeated. The transmitter's bit time is a
-   quarter of the measured period, and the bench fails beyond 400 ppm.
+1. Short transistor runs with the lane's draw characterise the blocks: the
+   pulse at the slicer input from a step of the far end, the CTLE's output with
+   ``trim_short`` closed, each slicer's threshold from staircases at code 64 and
+   at eight other codes, the trim voltage of every code, the slicers' sampling
+   instant, the DAC current of every code, and the ring alone and with the
+   lane's loads.
+2. ``rx_logic`` trains on the model from reset with the far end idle until
+   20 µs, and its lock at 0 ppm hands over the band, the integral DAC code, the
+   eight trim codes and the sampling phase.
+3. A 3 ns pre-run of the whole lane with the far end idle measures the ring at
+   those codes. The transmitter's bit time is a quarter of the measured period,
+   and the bench fails beyond 400 ppm.
 4. The lane run starts every node from the pre-run's final state and sends a
-   64-bit PRBS7 preamble and 127 compared bits. The transmitter's start is set
-   so that ``ck0`` rises at the centre of a bit at the slicer input.
+   32-bit PRBS7 preamble and 127 compared bits. The transmitter's start is set
+   so that slicer 0 samples at the model's locked phase, from the pulse's main
+   cursor and slicer 0's clock delay, never from the transistor eye.
 
 The decisions are read from ``d2g`` and ``e2g`` at the rising edges of
 ``clk2g`` (the demux launches on the falling edge), put in time order and
@@ -180,7 +188,9 @@ most. With the wire loads doubled the total at typical is 0.257 pJ/bit.
 Front end
 ---------
 
-Runs: full signoff run (``rl``), ``python3 benches/ctle_ac.py --corner C``.
+Runs: ``python3 benches/rl.py --corner C`` with and without ``--wire-scale 2``,
+``python3 benches/ctle_ac.py --corner C``. Both benches bias the CTLE from
+``rx_bias`` with the bench's 20 µA reference and load it with the eight slicers.
 
 .. list-table::
    :header-rows: 1
@@ -191,35 +201,49 @@ Runs: full signoff run (``rl``), ``python3 benches/ctle_ac.py --corner C``.
      - ff
      - limit
    * - differential return loss to 8 GHz (dB)
-     - 11.77
-     - 10.00
-     - 13.17
+     - 11.61
+     - 9.83
+     - 13.05
      - 8 at least
    * - the same with wire loads doubled (dB)
-     - 11.77
-     - 10.00
-     - 13.17
+     - 11.60
+     - 9.82
+     - 13.05
      - 8 at least
    * - CTLE DC gain (dB)
-     - −1.13
-     - −1.36
-     - −1.16
+     - −0.97
+     - −1.41
+     - −0.93
      -
    * - CTLE peaking at 8 GHz (dB)
-     - 12.44
-     - 11.40
-     - 11.31
+     - 12.48
+     - 12.28
+     - 10.76
+     -
+   * - first-stage tail, V_DS − V_DSAT (mV)
+     - 106
+     - 60
+     - 148
+     -
+   * - second-stage tail, V_DS − V_DSAT (mV)
+     - 139
+     - 55
+     - 215
      -
    * - CTLE output common mode (V)
-     - 0.508
-     - 0.458
-     - 0.563
+     - 0.503
+     - 0.451
+     - 0.558
      -
    * - termination centre tap (V)
      - 0.455
      - 0.432
      - 0.478
      -
+
+At ss 0 °C (``--temp 0``) the tail margins are 61 and 68 mV and the peaking is
+13.59 dB. Both tails of a stage sit at the same operating point, since the
+bench applies no mismatch.
 
 The worst return loss lies at 8 GHz at every corner. The channel model loses
 14.00 dB at 8 GHz between the bumps and 14.46 dB with the 200 fF pads at each
@@ -230,7 +254,9 @@ end (``python3 benches/channel_check.py``, ``benches/plot_channel.py``):
 Offset trim
 -----------
 
-Runs: full signoff run (``trim``), one slicer on the ladder and its mux.
+Runs: ``python3 benches/trim.py --corner tt`` (and ``ss``, ``ff``), one nominal
+slicer on the ladder and its mux, for the range and steps, and the full signoff
+run (``lane``) for the lane's codes.
 
 .. list-table::
    :header-rows: 1
@@ -241,19 +267,19 @@ Runs: full signoff run (``trim``), one slicer on the ladder and its mux.
      - ff
      - limit
    * - trim range referred to the input, smaller side (mV)
-     - 69.0
-     - 60.1
-     - 75.1
+     - 68.6
+     - 60.0
+     - 74.8
      - 45 at least
    * - smallest step over the 127 steps (mV)
-     - 0.08
-     - 0.68
-     - 0.70
+     - 0 (code 7)
+     - 0.70 (code 126)
+     - 0.3 (code 7)
      - 0 at least
    * - largest step (mV)
-     - 2.93
-     - 2.17
-     - 4.35
+     - 2.4 (code 39)
+     - 1.8 (code 23)
+     - 4.44 (code 39)
      - 2 by design, not a limit
    * - lane trim codes of the eight slicers
      - 62 73 29 57 62 58 77 54
@@ -261,19 +287,90 @@ Runs: full signoff run (``trim``), one slicer on the ladder and its mux.
      - 62 73 31 58 62 57 80 55
      -
 
-The step Δ of the ladder is 4.495 mV at 0.70 V and every step of the trim
+The bench measures the threshold by rising ramps at both codes of every coarse
+carry, which share one window of 0.3 mV levels, and takes it as linear in the
+trim voltage inside a group. A step reads 0 when both codes of a carry flip in
+the same level, as at code 7 at tt, where the earlier staircase version had
+found 0.08 mV. The step Δ of the ladder is 4.495 mV at 0.70 V and every step of the trim
 voltage lies between 4.49 and 4.51 mV. The largest steps sit at the coarse
 carries, where the aux pair's gate common mode jumps 7.5Δ, and miss the 2 mV
 design target. Mid-code is 63.5, so the lane's trim codes show how far each
 slicer with the CTLE sat off before trim in this draw. Slicer 2 took the most,
-about 35 steps (roughly 37 mV) at typical. The offset bench over 32 mismatch draws is not built, so the
-residual offset after trim and the offset before trim are not measured yet.
+about 35 steps (roughly 37 mV) at typical.
+
+Offset before and after trim
+----------------------------
+
+Runs: ``python3 benches/offset.py --corner tt`` (and ``ss``, ``ff``), bench
+``offset``, on the schematic.
+
+The ``trim`` bench carries no mismatch. The ``offset`` bench does, with 32 named
+draws (``offset_00`` to ``offset_31``). Each draw covers one slicer with its mux
+and load, and a front end of ``rx_term``, ``rx_bias`` and both CTLE stages. With
+``trim_short`` closed, an operating point gives the CTLE's output offset in each
+draw. Rising ramps at the slicer input find the slicer's threshold at the
+counter's reset code 64, first in 10 mV and then in 2 mV levels, and the offset
+before trim is that threshold less the CTLE's offset. A Python copy of the
+logic's offset counter, which matches ``rtl/offset_counter.sv`` cycle for cycle
+in Icarus, then trims each draw. It votes on decisions predicted from the trim
+voltage at all 128 codes (operating points) and from nominal thresholds at five
+codes, moved to the draw's own measured thresholds. Both codes of the final
+dither are measured by ramps in 0.4 mV levels at a 1 ps step, and the search is
+repeated until its final code stays put. The residual is the threshold measured
+at that code, less the CTLE's offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, 32 draws
+     - tt
+     - ss
+     - ff
+     - limit
+   * - residual offset after trim, worst draw (mV)
+     - 1.35
+     - 1.91
+     - 3.11
+     - 12 at most
+   * - offset before trim, worst draw (mV)
+     - 24.3
+     - 25.0
+     - 26.2
+     - printed only
+   * - offset before trim, one sigma over the draws (mV)
+     - 9.9
+     - 9.7
+     - 10.5
+     - 12 by design
+   * - CTLE output offset, worst draw (mV)
+     - 6.3
+     - 5.6
+     - 6.4
+     -
+   * - counters ending at a rail
+     - 0
+     - 0
+     - 0
+     - 0
+
+The counter leaves the lower code of its dither, so every residual is positive
+and smaller than the step above it. The worst residual at ff (``offset_15``,
+code 79) sits next to a carry, where the steps at ff reach 4.4 mV. The offset before trim comes from ramps with
+a 3 ps largest step and 2 mV levels, so it is good to about 1 mV. The tt run
+took the ramp's flip as found once the window held a 0 first and a 1 last. The
+ss and ff runs also wanted two of each at the ends, which moved a few windows
+and ran them again.
 
 Clock
 -----
 
-Runs: full signoff run (``ring``), slicers and ``div2`` as loads, each ring node
-from the reset kick.
+Runs: ``python3 benches/ring.py --corner C --temp T`` (the runs that the ``ring``
+rows make), schematic, slicers and ``div2`` as loads, each point started from
+``.ic`` and measured over the last 0.8 ns of a 1.05 ns run. The overlap over 32
+draws comes from DC currents of ``ring_dac`` with each named draw and the
+measured frequency of each band at codes 0 and 1023, not from ring transients.
+The supply sensitivity is measured with ±10 mV on the ring's supply at the band
+edge nearest 4 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -281,47 +378,186 @@ from the reset kick.
    * - corner
      - lowest (GHz)
      - highest (GHz)
-     - least band overlap (MHz)
-     - highest, wire loads doubled (GHz)
+     - least overlap (MHz)
+     - least overlap, 32 DAC draws (MHz)
+     - supply (ppm/mV)
+     - wire loads doubled: lowest / highest (GHz) / overlap (MHz)
    * - tt 0 °C
-     - 2.829
-     - 5.205
-     - 191.5
-     - 4.230
+     - 2.946
+     - 4.848
+     - 175
+     - 155
+     - +240
+     - 2.943 / 4.826 / 177
    * - tt 100 °C
-     - 2.891
-     - 5.296
-     - 218.9
-     - 4.322
+     - 3.135
+     - 5.042
+     - 173
+     - 156
+     - -165
+     - 3.133 / 5.021 / 176
    * - ss 0 °C
-     - 2.462
-     - 4.926
-     - 71.1
-     - 3.913
+     - 2.690
+     - 4.757
+     - 109
+     - 98
+     - +207
+     - 2.688 / 4.734 / 114
    * - ss 100 °C
-     - 2.482
-     - 4.935
-     - 98.4
-     - 3.939
-   * - ff 0 °C and 100 °C
-     - no result
-     - no result
-     - no result
-     - no result
+     - 2.851
+     - 4.925
+     - 106
+     - 95
+     - -267
+     - 2.851 / 4.902 / 112
+   * - ff 0 °C
+     - 3.218
+     - 4.939
+     - 225
+     - 200
+     - +267
+     - 3.216 / 4.919 / 223
+   * - ff 100 °C
+     - 3.442
+     - 5.177
+     - 228
+     - 207
+     - -146
+     - 3.440 / 5.157 / 228
 
-The ring covers 3.6 to 4.4 GHz at typical and slow with the estimated wire
-loads. At fast the bench's operating point does not converge. With the wire
-loads doubled the ring misses 4.4 GHz at typical and slow, because the ring
-nodes carry almost no capacitance beyond the transistors and the wires. Band
-code 0 is the slowest band and a higher DAC code is faster.
+The ring covers 3.6 to 4.4 GHz at every corner and both temperatures, with the
+estimated wire loads and with them doubled. Band code 0 is the slowest band and
+a higher DAC code is faster. The DAC span of one band is 1.30 to 2.05 times the widest band spacing,
+and 1.30 times at ss 100 °C, where the band capacitors are largest. Without
+mismatch a DAC step is 91 to 111 ppm of the frequency. Over the 32 draws every
+step stays positive (11.8 ppm at least) but the largest reaches 201 ppm at ff
+0 °C, above the 150 ppm of the design target.
+
+Near 4 GHz at typical (tt 0 °C) the ring, DAC and phase buffers draw 1.95 mW,
+and 1.60 to 2.80 mW over the other corners. The supply sensitivity is large and
+changes sign with temperature, from −268 ppm/mV at ss 100 °C to +267 ppm/mV at
+ff 0 °C. The lane's energy per bit has not been rerun with this ring. With the
+1.76 mW added at typical it is estimated at 0.36 pJ/bit.
+
+Random jitter of the ring
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Transient runs are noiseless, so the ring's random jitter is an estimate from
+its kT/C noise, computed by the ring bench at the band edge nearest 4 GHz. The
+node capacitance C is the charge that the DAC current delivers in a period,
+spread over the eight node swings of a period. Each of the eight stage delays
+of a period sees sqrt(kT/C) on both halves of the stage against twice the
+single-ended slew S at the crossing, so the period jitter is
+sqrt(8) · sqrt(kT/C) / (sqrt(2) · S). A bang-bang CDR tracks the resulting random
+walk like a first-order loop, which leaves an rms phase error of the period
+jitter times sqrt(f / (4π · f_bw)). We take f_bw = 4 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - node C (fF)
+     - swing (V)
+     - slew (mV/ps)
+     - a period (ps rms)
+     - under a 4 MHz CDR (ps rms)
+   * - tt 0 °C
+     - 161
+     - 0.299
+     - 10.0
+     - 0.031
+     - 0.27
+   * - tt 100 °C
+     - 201
+     - 0.255
+     - 7.3
+     - 0.044
+     - 0.39
+   * - ss 0 °C
+     - 135
+     - 0.312
+     - 10.3
+     - 0.033
+     - 0.29
+   * - ss 100 °C
+     - 182
+     - 0.275
+     - 7.7
+     - 0.044
+     - 0.39
+   * - ff 0 °C
+     - 157
+     - 0.282
+     - 9.3
+     - 0.034
+     - 0.30
+   * - ff 100 °C
+     - 226
+     - 0.240
+     - 6.8
+     - 0.045
+     - 0.39
+
+These are estimates from the schematic. The first ring's estimate was 0.34 to
+0.57 ps a period and 2 to 3 ps under the CDR. Supply noise adds to them through
+the sensitivity above, at several hundred ppm a millivolt.
+
+DAC code steps
+~~~~~~~~~~~~~~
+
+Runs: ``python3 benches/dac_step.py --corner tt``, schematic, band 3, ring and
+DAC with 4 fF on each phase, codes driven through 1 kΩ with 20 ps edges. Each
+step is measured against the phase the ring would have had if its frequency had
+changed ideally at the step, from the edges of ``ck0`` and ``ck4`` over 0.6 ns
+before the step and over 0.6 ns from 0.25 ns after it. A positive jump is a phase
+advance. The bench steps at an LSB, at bit 1, 2 and 5 and at every thermometer
+carry, both ways. The table gives the largest jump of each highest changed bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - highest changed bit
+     - jump up (UI)
+     - jump down (UI)
+   * - 0
+     - +0.0003
+     - +0.0017
+   * - 1
+     - +0.0003
+     - +0.0011
+   * - 2
+     - +0.0011
+     - +0.0007
+   * - 5
+     - +0.0008
+     - −0.0038
+   * - 6
+     - −0.0115
+     - −0.0022
+   * - 7
+     - −0.0065
+     - −0.0074
+   * - 8
+     - +0.0036
+     - −0.0199
+   * - 9
+     - +0.0098
+     - −0.0384
+
+Every step settled within 0.15 ns of the code edge. Bits 3 and 4 are not
+stepped. The jumps carry about ±0.003 UI of error from the ring's slow drift
+after its start from ``.ic`` (design notes). The bench took 399 CPU s at tt with
+two other benches running, over its 300 s budget.
 
 Demultiplexer
 -------------
 
 Runs: ``python3 benches/demux.py --corner C`` with ``--temp`` for the other
-temperature, eight real slicers on phase-buffered clocks, 5 mV and full-swing
-inputs, both divider start states. Every ``d2g`` and ``e2g`` bit matched its
-slicer's decision in all 20 cases. The worst margins are in ps.
+temperature, eight real slicers on phase-buffered clocks, one case for each
+divider start state. Every data slicer swaps between 5 mV and full-swing inputs
+every two ring periods, and the edge slicers see 0.5 mV. Every ``d2g`` and ``e2g``
+bit (48 a case, every line in three words) matched its slicer's decision in all
+10 cases. The worst margins are in ps.
 
 .. list-table::
    :header-rows: 1
@@ -332,35 +568,40 @@ slicer's decision in all 20 cases. The worst margins are in ps.
      - ``clk2g`` fall to output
      - power (mW)
    * - tt
-     - 92.9/141.7
-     - 77.2/47.5
-     - 27.5 to 28.7
-     - 0.173
+     - 93.5/141.9
+     - 77.5/46.9
+     - 27.7 to 28.9
+     - 0.188
    * - ss 100 °C
-     - 83.1/146.6
+     - 83.8/146.8
      - 81.2/43.5
-     - 36.0 to 37.8
-     - 0.154
+     - 36.2 to 38.2
+     - 0.166
    * - ss 0 °C
-     - 87.8/144.4
-     - 79.3/45.5
-     - 32.9 to 34.4
-     - 0.139
+     - 88.4/144.5
+     - 79.2/45.6
+     - 33.1 to 34.7
+     - 0.152
    * - ff 0 °C
-     - 98.0/139.0
-     - 75.2/49.6
-     - 22.6 to 23.3
-     - 0.211
+     - 98.9/139.3
+     - 75.3/49.1
+     - 22.9 to 23.7
+     - 0.231
    * - ff 100 °C
-     - 94.1/140.6
-     - 76.5/48.2
-     - 24.7 to 25.5
-     - 0.237
+     - 95.6/141.0
+     - 76.6/48.0
+     - 24.8 to 25.6
+     - 0.255
 
-The ring start-up bench (``python3 benches/ring_start.py --corner tt``) starts the
+The ring start-up bench (``python3 benches/ring_start.py --corner C``) starts the
 ring from an operating point, a supply ramp and the common-mode pattern at the
-slowest and fastest codes, and every case oscillated differentially within
-0.7 ns of reset (0 misses). CI runs both benches at typical only.
+slowest and fastest codes. With the first ring every case oscillated
+differentially within 0.7 ns of reset at typical. With the present ring, at ss
+(100 °C) and ff (0 °C) the operating-point and common-mode cases start within
+0.54 ns and the kick holds the ring still in every case, but both supply-ramp
+cases miss, since the ring does not run 2 ns after a reset released 0.3 ns
+after the ramp. The typical run has not been repeated with the present ring.
+CI runs the demux bench at typical and the start-up bench at all three corners.
 
 Wire loads doubled
 ------------------
@@ -368,8 +609,10 @@ Wire loads doubled
 With every estimated wire load doubled (0.30 fF a local net, 2 fF a clock-phase
 route), at typical the eye height moved from 344.9 mV to 344.9 mV and the width from 0.880 UI to 0.880 UI, the energy per bit from
 0.250 to 0.257 pJ/bit, and the return loss by under 0.01 dB. The slicers' and clock phases'
-loads matter most through the ring: its highest frequency falls by about 19% and
-the lane cannot find 4 GHz at slow.
+loads mattered most through the first ring, whose highest frequency fell by about
+19%. With the present ring doubled wire loads move its highest frequency by under
+1% (4.757 to 4.734 GHz at ss 0 °C, ring bench), because device capacitance sets
+the ring nodes. The lane has not been rerun with the present ring.
 
 CPU time
 --------
@@ -385,16 +628,27 @@ CPU time
      - 1160
    * - ``lane`` at ff
      - 1257
-   * - ``trim`` at one corner
-     - 241 to 243
-   * - ``ring`` at one corner and temperature
-     - 191 to 225
-   * - ``demux`` bench at one corner, four cases
-     - 337 to 372
-   * - ``ring_start`` bench at tt
-     - 156
+   * - ``trim`` at tt, ss and ff (``python3 benches/trim.py --corner C``)
+     - 501, 504 and 769
+   * - ``offset`` at tt, ss and ff (``python3 benches/offset.py --corner C``)
+     - 1833, 1929 and 2654
+   * - ``ring`` at one corner and temperature (three runs sharing the machine)
+     - 290 to 371
+   * - ``demux`` bench at one corner and temperature, two cases (shared machine)
+     - 200 to 258
+   * - ``rl`` and ``ctle_ac`` at one corner
+     - 1 to 2
+   * - ``ring_start`` bench at tt, ss and ff
+     - 156, 192 and 258
+   * - ``dac_step`` bench at tt
+     - 399
 
 The lane figures are from the clean-clone ``make test`` run, where six lane runs
 share the machine with the other benches, which inflates their CPU time. An
 earlier typical run on a quieter machine, with one pre-run, took 885 s. The
 whole ``make test`` took 40 minutes on 8 cores, of which ``signoff run`` took 31.
+The ``trim`` and ``offset`` runs shared the machine with other benches at a load
+of about 10 on 8 cores. There the earlier staircase version of ``trim`` took
+1064 CPU s at tt, against 241 to 243 s in the signoff run above, so we expect
+about a quarter of these figures on a quiet machine, which was not measured. At
+ff both benches ran their coarse ramps again at 1 ps after a 3 ps step stopped.

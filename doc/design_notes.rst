@@ -23,6 +23,41 @@ Operating point of current-fed diodes
    cut out of a search deck) stopped the operating point altogether. The decks
    carry ``.option rshunt=1e9``, which adds under a nanoampere to any node.
 
+First-stage tail at the edge of saturation
+   At ss 100 °C the 200-fin input pair of the first stage needed 0.29 V of
+   V_GS above a 0.432 V centre tap, which left 0.140 V across its tails
+   against a V_DSAT of 0.127 V, a margin of 14 mV. The input pair now has 300
+   fins and the tails 600 fins (with a 20-fin mirror, so still 1:30). That lowers
+   V_GS by about 30 mV and V_DSAT to 0.107 V. The wider pair adds gain, which a
+   150 Ω load and a 270 fF degeneration capacitor take back. The second stage's
+   tails got 600 fins too. Its margin at ss had been 42 mV, and it had dropped
+   further once the first stage drew a little more current.
+   ``python3 benches/ctle_ac.py --corner C`` on the schematic now gives these tail
+   margins over saturation (first stage, then second): 60 and 55 mV at ss 100 °C,
+   61 and 68 mV at ss 0 °C, 106 and 139 mV at tt, and 148 and 215 mV at ff. The DC gain
+   is −0.97 dB and the peaking at 8 GHz 12.48 dB at tt. The cost is 0.12 mW at
+   tt and 0.17 dB of return loss at ss (10.00 to 9.83 dB, bench ``rl``). Two
+   other fixes were tried. Wider tails alone gained only 15 mV. A centre tap at
+   0.675 of the supply gained 14 mV, but it puts the tap at 0.496 V at ff, right
+   at the 0.50 V the input common mode may reach.
+
+Return loss with stand-ins for the bias and second stage
+   The ``rl`` bench used to feed the first stage from an ideal 40 µA source and
+   to stand 10 fF a leg in for the second stage. It now biases the CTLE from
+   ``rx_bias`` with the bench's 20 µA reference, as the lane does, and loads the
+   first stage with ``ctle_stage2`` driving eight unclocked slicers. With the
+   old CTLE sizes the new bench gave the same figures as the old one to within
+   0.01 dB (11.77, 10.00 and 13.17 dB at tt, ss and ff), so the stand-ins had
+   been accurate.
+
+Unclocked slicers in a transient
+   Slicers with their clock held low make a good AC load, but a transient of
+   channel, CTLE and eight such slicers stopped at ss with "timestep too small"
+   after 8.1 ns, naming a branch of the slicers' bench sources. The same deck
+   ran with 10 fF a leg in their place. We did not look further, because the
+   ``rl`` and ``ctle_ac`` benches run AC only. A transient front end should clock
+   its slicers or use the capacitors.
+
 Slicer and trim
 ---------------
 
@@ -51,6 +86,42 @@ Slicer dither around its threshold
    of the dither zone as the threshold, which leaves about ±0.2 mV of uncertainty
    on each carry step.
 
+Trim bench over its CPU budget
+   The trim bench searched each threshold with staircases of up to 49 levels at a
+   1 ps step and took 1064 CPU s at tt (``python3 benches/trim.py --corner tt``,
+   on a loaded machine). Each slicer in those decks has its own mux of 46
+   transistors, more than the slicer and its load, and an operating mux costs as
+   much to evaluate as a switching one. The bench now uses ramps centred on
+   predictions from the trim voltage, runs its coarse stages with a largest step of
+   3 ps and keeps 1 ps for the last stage alone. The same command then took 501
+   CPU s at tt and 504 s at ss under the same load.
+
+Carry steps from separate windows
+   The first ramp version measured every group end in a window of its own and gave
+   a step of −0.22 mV at code 7 at tt, where the staircases had found +0.08 mV.
+   Two separate level grids cannot resolve a step that small. Both codes of a carry
+   now share one window, so their difference carries no error from the grid, and
+   the step at code 7 reads 0 (both flips in the same 0.3 mV level). At ff a
+   carry step can be wider than the window, and a pair that still disagrees
+   after its window has moved once is measured alone.
+
+Largest time step and threshold accuracy
+   With a 4 ps or 10 ps largest step, a deck of four slicers on 10 ps staircase
+   edges stopped with "timestep too small" at ladder node ``c7``. Continuous ramps
+   run with 3 ps, but they move a flip by up to 0.5 mV against 1 ps, and not by the
+   same amount at every code (the 32 group ends of the trim bench at tt, rerun
+   with 3 ps). Only the coarse stages use 3 ps, and every figure comes from a
+   stage at 1 ps, except the offset before trim. At ff even a ramp deck stopped
+   once with 3 ps at ``c7`` (the trim bench's first anchor stage), and the same
+   deck ran with 2 ps. A coarse stage that stops this way now runs again at 1 ps
+   and says so in the bench's output.
+
+Bench loads outside the mismatch draw
+   The slicer bench put its stand-in for the next stage (two small gates on each
+   output) at the top level of its decks, where ``alter`` cannot set
+   ``delvtrand``, so its mismatch option could not have passed the check that
+   every transistor carries its draw. The loads now sit in a bench subcircuit.
+
 Clock
 -----
 
@@ -61,8 +132,10 @@ Corner spread of the ring
 
 Super-binary band capacitors
    One capacitor a band bit with a shared plate wire load made bit 2 weigh 4.8
-   times bit 0. Each bit now switches one, two or four unit cells, each with its
-   own plate.
+   times bit 0. Each bit then switched one, two or four unit cells, each with its
+   own plate. Since the ring was scaled up (below) a unit is 8.8 fF and the
+   0.15 fF plate wire no longer counts, so each bit is again one capacitor of one,
+   two or four units with one switch.
 
 DAC step and its slow fine reference
    The first DAC stepped 159 ppm with a 20 nA LSB. The LSB is now about 4.6 nA
@@ -72,7 +145,8 @@ DAC step and its slow fine reference
    The drift is not gone: in a lane run at typical the ring period grew from
    250.09 ps to 250.25 ps over 12 ns, which walks the sampling phase by about
    0.1 UI over the compared bits. The lane's figures ``phase_first_ui`` and
-   ``phase_last_ui`` show it. A faster fine reference is the fix still to make.
+   ``phase_last_ui`` show it. The DAC was later rebuilt around a wide fine
+   reference (below).
    In a trial the fine mirror used single devices instead of three-high stacks
    and 1.07 µA instead of 0.36 µA, which cuts its gate load by a factor of about
    2.7 and triples its transconductance. A charge kick on the fine node of the DAC
@@ -95,8 +169,8 @@ Operating point of the ring at the fast corner
    failed after both changes. Such a point still failed with the DAC replaced by
    an ideal current source and passed with the phase buffers removed. An rvt
    restore latch in the phase buffer cured one point and broke another at
-   typical, so the phase buffer is still to be looked at. The ``ring`` rows at ff
-   stay pending.
+   typical, so the phase buffer is still to be looked at. The rebuilt DAC has a
+   DC path on every node, and the ring bench now converges at ff (below).
 
 Range with doubled wire loads
    With wire_scale 2 the highest frequency is 3.91 GHz at ss 0 °C, against the
@@ -114,15 +188,113 @@ Range with doubled wire loads
    current.
 
 Phase buffer input
-   The ring's low level is about 0.39 V because the ring current returns through
-   the shared tail node. An slvt input device would not turn off there, so the
-   phase buffer's input NMOS is rvt.
+   The ring's low level is the tail voltage, 0.35 to 0.5 V over corners, because
+   the ring current returns through the shared tail node. An slvt input device
+   would not turn off there, so the phase buffer's input NMOS is rvt.
 
 Start-up from initial conditions
    The ring bench first set the ring nodes with ``.ic``, which failed to converge
    at DAC codes of 512 and up. It now starts with the reset kick released at
    50 ps. The lane bench still starts its search decks from ``.ic`` and has met
    no failure at typical.
+
+Ring on 30 µA
+   The first ring ran on about 30 µA, so each ring node was about 2.9 fF, most of
+   it wire, and its estimated kT/C jitter was far above what the CDR tracks. Every
+   ring device is now 160 times its first size (640 fins in a main pull-down), a
+   band unit is 8.8 fF, and the DAC gives about 1.4 mA at code 0. A node is then
+   about 160 fF of devices and band capacitors (the charge of a period over eight
+   swings), and ring, DAC and phase buffers draw 1.95 mW near 4 GHz at typical
+   (``python3 benches/ring.py --corner tt --temp 0``, schematic).
+
+Swing of the scaled ring
+   With slvt pull-downs at 1.3 mA the ring swung only 0.19 V at ff 100 °C in a
+   trial deck, and with rvt pull-downs the tail fell to 0.29 V at ss 0 °C, too low
+   for a cascoded DAC cell. We use lvt pull-downs, which hold the tail between
+   0.365 and 0.508 V over the ring runs at every corner.
+
+Span of the DAC over corners
+   A plain fine diode sat at 75 mV of drain voltage at ff 100 °C against about
+   0.2 V on the cells, and DIBL of the 20 nm devices moved the span from 9.1% to
+   12.9% of the base current between ss 0 °C and ff 100 °C (DC runs of
+   ``ring_dac`` alone). The fine diode is now cascoded like the cells, the feed
+   mirrors are three high, and the base is a cell of its own diode at the cells'
+   density, so the span is 13.7% of the base at every corner.
+
+Base current that followed the cascode gate
+   A three-high base mirror from ``ibdac`` under the cells' shared cascode sat in
+   triode. Its current moved 1.6% per 100 mV of tail voltage and by 85 µA for a
+   30 mV kick on the cascode gate (DC and kick runs of ``ring_dac`` alone at tt).
+   The base is now the degenerated cell described above.
+
+Leaking switches at the carries
+   With lvt switches the dumped units leaked into the tail through their off NMOS
+   networks, and the step from code 63 to 64 read 1.36 LSB at ff 100 °C. The NMOS
+   switches are now slvt, whose gate sits below the source when off, and the PMOS
+   dumps are rvt. A unit's dump has 8 fins, because with 2 fins a dumped unit sat
+   at 0.5 V, too close to the tail to tell it from an on unit.
+
+Slow recovery after a start or a code step
+   Cascodes as wide as their cells coupled each switching cell into a cascode gate
+   held by a 2-fin diode, which took about 12 ns to recover, and the ring period
+   stayed off by about 2000 ppm for nanoseconds after each step. The cascodes are
+   now one fin an LSB, the cascode bias carries the feed current, and 2 pF on the
+   cascode gate and 5 pF on the base gate keep the kicks small. A charge of 2 fC
+   put on the fine node of the DAC alone at tt now decays to 10% within 0.7 ns of
+   its peak.
+
+Drift of the ring after a start
+   The bias nodes then settled slowly after a start from ``.ic``. The running
+   ring kicks the cascode gate and the base gate through the gate-drain
+   capacitance of the wide base and its cascode, so both gates move from their
+   operating point to a running level, and with 2 pF and 5 pF on them they took
+   more than 10 ns to get there. In the lane at tt the period grew from 238 to
+   251 ps over the 3 ns pre-run and from 253 to 269 ps over the lane run, so
+   the first lane on the model's codes made 50 errors in 127 bits
+   (``signoff sim signoff/lane.toml lane --corner tt``). A 10 ns run of the lane's
+   ring deck (band 4, code 478, ``lane_a`` draw) showed the period growing from
+   255 to 261 ps while the cascode gate fell by 5 mV and the base gate by 3 mV.
+   The base diode now takes a quarter of the base's density instead of a
+   sixteenth and the cascode bias four times the feed, so both diodes are four
+   times as strong, and the capacitors are a tenth as large. In the same deck
+   the period then settled within about 2 ns to 261.3 ps and moved by less than
+   0.1% over the next 7 ns. The two diodes add about 0.3 mW at typical.
+
+Mismatch of the cells
+   With 16 fins an LSB and 60 mV of degeneration the smallest step over 32 draws
+   was −0.2 LSB, so the DAC was not monotonic in every draw. With 32 fins an LSB
+   and 80 mV the steps over the 32 draws of the ring bench lie between 26.6 and
+   186.1 ppm at ss 0 °C (95.7 to 110.5 ppm without mismatch), so the DAC stays
+   monotonic in every draw but its largest step passes 150 ppm in some of them.
+
+Ring bench over its CPU budget
+   The ring bench took 860 to 1020 CPU s a corner point. Each of its runs spent
+   about a third of its time on a cold operating point (about 1000 Newton
+   iterations, most of them in the DAC) and simulated 3 ns at 2 ps, and the eight
+   slicers and ``div2`` as loads cost about half of every time step. The runs now
+   last 1.05 ns at 3 ps from ``.ic``, the DAC's nodes start from a ``.nodeset`` of
+   the DAC's own operating point, and the period comes from both clock edges. The
+   bench takes 290 to 371 CPU s a point with three runs sharing the machine, still
+   over its 2-minute budget, because the loads stay.
+
+Supply sensitivity
+   The ring's high level is the supply and the tail floats below it, so the
+   frequency should not follow the supply. It still moves by −268 to +267 ppm per mV
+   over corners (ring bench, ±10 mV at the band edge nearest 4 GHz). The sign
+   changes between 0 °C and 100 °C at ff, so at least two effects compete. They
+   are not separated yet.
+
+Phase jump at the carries
+   The DAC step bench at tt reads jumps within ±0.012 UI at every thermometer
+   carry and LSB step except two down steps, −0.038 UI at 512 to 511 and −0.020 UI
+   at 256 to 255 (``python3 benches/dac_step.py --corner tt``). Both are down steps
+   at the carries of bits 8 and 9, where three or four thermometer bits and all six
+   binary bits change at once, so many switch networks pass through half-on states
+   together while each NMOS switch and its PMOS dump share a gate. That cause is
+   not confirmed. A thermometer decode retimed in the logic, or separate gates for
+   switch and dump, would be the next things to try. Note that the ring drifts
+   slowly during these runs (see the slow recovery above), which leaves about
+   ±0.003 UI of uncertainty on each jump.
 
 Demultiplexer
 -------------
@@ -138,6 +310,33 @@ Divider reset glitch
    A flop that resets through a NAND in its master would glitch its output if
    ``rst_n`` rose while the clock is high. The master now resets through a NOR
    and the slave through a NAND, so both halves agree during reset.
+
+Demux bench over its CPU budget
+   The bench ran four cases (5 mV and full-swing inputs, each with both divider
+   start states), each a 4 ns transient limited to 1 ps steps. One case took
+   365 CPU s at tt on a busy machine. About 1650 BSIM-CMG devices switch all the
+   time, and each Newton iteration costs some 30 ms. The bench now runs one case
+   for each start state. Each data slicer swaps between 5 mV and full-swing bits
+   every two ring periods, so every ``d2g`` line carries both amplitudes in both
+   cases. The slicers run the pattern 0110 from different starting points, so
+   every line toggles from word to word. Reset is released 25 ps into the run for
+   state0 and one period later for state1, and each case ends after its third
+   checked word. Steps are limited to 3 ps. The ring nodes are now sine waves,
+   which in a 1.2 ns trial needed 2550 iterations where trapezoids needed 3663,
+   because their corners forced short steps. KLU takes about 15% less CPU time
+   than the default solver, with the same iterations. Since it checks fewer
+   words, the bench now also fails when a line is not checked in every word or
+   never carries both a 0 and a 1, or when a data line never sees both
+   amplitudes. ``python3 benches/demux.py --corner C`` now takes 222 CPU s at tt,
+   200 at ss and 258 at ff on a shared machine (load 8 to 10 on 8 threads). The
+   margins at tt moved by 0.6 ps at most against the state0 case run with
+   trapezoids, the default solver and a 1 ps step limit.
+
+Start-up sensitive to the first steps
+   A 1 ns trial of the old deck stopped at 5 ps with "timestep too small" at
+   ``ring0`` when the step limit was 1 ps or 6 ps, and ran with 3 ps. The same
+   deck had run to 4 ns with a 1 ps limit. We did not find the cause, so a change
+   of the bench's stop time or step limit must be run at every corner.
 
 Channel
 -------
@@ -177,3 +376,105 @@ Search deck lighter than the lane
    the pre-run. The step uses the slope between the search's outermost codes, so
    at fast with doubled wire loads it overshot to +374 ppm. A slope from the two
    codes nearest the result would land closer.
+
+DAC current falling at a carry under the lane's draw
+   With draw ``lane_a`` on the DAC as it stood before the ring repair, the six
+   binary cells together drew 314.7 nA and the first thermometer unit 300.0 nA
+   (DAC operating points in ``python3 benches/model.py --corner tt``), because
+   bit 3 alone drew 49.4 nA against its 36.8 nA share. The tail current fell by
+   15 nA from code 63 to 64, so no ring table could rise with every code and the
+   model bench stopped, as it must. The repaired DAC degenerates every cell.
+   With the DAC as it stood for ``signoff sim signoff/lane.toml lane --corner
+   tt`` the six binary cells drew 9.88 µA together and each thermometer unit
+   9.96 to 10.12 µA under the same draw, so the tail current rose at every carry.
+
+Whole-lane state in an ASCII raw file
+   The pre-run wrote every vector of the whole lane as ASCII to keep its last
+   point, 486 MB for 3 ns at typical. It now writes a binary raw file, reads
+   only the last point and deletes the file.
+
+Front-end deck with staggered clocks
+   A 5.7 ns step run of channel, CTLE and eight slicers on their own ring phases
+   took 186 CPU s at typical on a busy machine, because some slicer switches every
+   31 ps and the steps never grow. A ramp for the slicer offsets on that deck
+   would have taken most of the model bench's budget. The offsets are therefore
+   taken from staircases on the lane's eight slicers, each with its own input
+   through the CTLE's 160 Ω output resistance and all on one clock phase, and
+   the CTLE's share from an operating point of the front end with ``trim_short``
+   closed (2.74 mV at typical with draw ``lane_a``).
+
+Ring period still growing after the pre-run
+   In the first lane run on the model's codes (``signoff sim signoff/lane.toml
+   lane --corner tt``, band 4, DAC code 478) the ring period grew from 238 to
+   251 ps over the 3 ns pre-run and from 253 to 269 ps over the 13.4 ns lane run,
+   against the 250.0 ps the pre-run measured at its end. The sampling phase
+   slipped by several UI and 50 of 127 bits were wrong, although the model's ring
+   table met the transistor ring within 1.7 ppm at the end of the pre-run. An
+   8 ns run of the ring alone at the same codes drifts from 250 to 260 ps whether
+   it starts from ``.ic`` on the ring nodes or from the reset kick, while
+   ``ibdac`` and the tail hold steady. The slow node is not found yet, so the
+   ring must settle within its 2 ns start-up budget, or the benches must start it
+   from its running state, before the lane can hold the handed-over phase.
+
+Slicer kickback in the pulse
+   The step response at the slicer input carries ripple at the ring period from
+   the eight clocked slicers, so the differentiated pulse shows bumps of 0.1 to
+   0.5 mV every fourth post-cursor (step run at typical). The model sums them as
+   inter-symbol interference. They are not removed.
+
+Model
+-----
+
+Level under the pulses
+   The first typical parameter set took ``dc_mv`` as the level under a long
+   stream of −1 bits plus the sum of their pulses, which gave −16 mV at typical.
+   The 5 ns pulse leaves out a slow tail of the step response, and that missing
+   tail landed in ``dc_mv``. In the run with ``trim_short`` closed, the stream's
+   level still moved from −199.7 mV to −205.8 mV between 2 and 6 ns. The generator now takes the level while the
+   far end idles, which is 0.001 mV at typical, since balanced data rides on it.
+
+Parameter file read as empty
+   Verilator's ``$sscanf`` returns −1 instead of the number of conversions when
+   a line ends before the last one, so a check on the count refused every line.
+   The model now splits each line into fields itself and checks there are
+   exactly three.
+
+Static variables in procedural blocks
+   A variable declared with an initial value inside an ``initial`` block is
+   static and takes that value once at time zero. In the eye bench the walk to
+   the eye's edges therefore started from the first scan point, and the width
+   came out as 1.0 UI instead of 0.92 UI. Such variables are now declared
+   ``automatic``.
+
+Logic
+-----
+
+First DAC window read the band search's count
+   The DAC loop started its first update on the same clock on which the window
+   result was latched, so it used the last count of the band search (a 0.22 µs
+   window against a 0.9 µs target). The code jumped to 1023 and the typical run
+   ended in fault 4. The loop now waits until the window is over and its count
+   is stored. Found with ``tb/tb_lane.sv`` on the model's typical set.
+
+PRBS7 checker synchronised on an idle input
+   All zeros obey the PRBS7 recursion. After trim, some slicers sat just below
+   their threshold while the far end idled, the checker saw four clean words of
+   zeros, and the lane reported lock at 11.9 µs, before the far end started. A
+   hunting word must now also hold a one, and any 32 bits of PRBS7 do.
+
+Band search over its 4 µs budget
+   Climbing with two windows a band (code 0, then code 1023) took 4.24 µs when
+   the target sat at the top of band 6 (logic bench case ``band_edge_plus400``).
+   The climb now takes one window a band at code 0 until a band starts above the
+   target, and the descent measures code 1023 only in the bands that can reach
+   it. The same case ends its search at 3.15 µs and the typical set at 2.82 µs.
+
+CDR slips beyond its proportional range
+   With the far end 1500 ppm off the CDR slips cycles, and the loop delay
+   (about 3.5 ns in the logic, the model's demultiplexer and its 5 ns DAC
+   settling) makes the average vote of a slip point the wrong way, so the
+   integral walks down and the sequencer reports fault 10. A proportional step
+   of 15 codes locked this case in a trial run on the model, but widened the
+   phase dither in lock from about ±0.22 to ±0.28 UI, so it was not kept. The default
+   step is 10 codes, 950 ppm at the typical DAC step, against the 700 ppm that
+   the lock budget needs.

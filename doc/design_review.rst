@@ -3,9 +3,12 @@ Design review
 
 The lane plan was reviewed twice against the specification by hand calculation,
 before any circuit was simulated. The first review gave fifteen findings (R1 to
-R15), the second two more (S1 and S2). Each row names the failing case, the fix
-taken into the design and the test or run that covers it. Where that test is not
-built yet, the row says so and the item stands in ``signoff/pending``.
+R15), the second two more (S1 and S2). The first transistor lane was then read
+as netlists and benches (L1 to L8), and the plan for the logic, the model and
+the repaired ring was worked by hand (T1 to T5). Each row names the failing
+case, the fix taken into the design and the test or run that covers it. Where
+that test is not built yet or misses, the row says so and the item stands in
+``signoff/pending``.
 
 Serious findings
 ----------------
@@ -34,55 +37,60 @@ Serious findings
      - The ring is measured at its codes in a pre-run of the same netlist and the
        transmitter's bit time is set to a quarter of that period, failing beyond
        400 ppm. The ring starts from the pre-run's transistor state.
-     - ``lane`` prints ``tx_offset_ppm``, ``phase_first_ui`` and ``phase_last_ui``
-       and retunes the DAC by one secant step when its pre-run is more than
-       150 ppm off. The phase still walks about 0.1 UI because the DAC's fine
-       reference settles slowly (see the design notes).
-     - built; the model's locked phase and ``ring_error_ppm`` wait for the model
+     - ``lane`` prints ``tx_offset_ppm``, ``ring_error_ppm`` (held within
+       ±150 ppm by the project's row ``ring_model_error``), ``phase_first_ui`` and
+       ``phase_last_ui``, and the ``prbs`` rows at every corner. The codes are the
+       integral code of the model's lock at 0 ppm.
+     - built
    * - R3
      - The planned range of 3.0 to 5.2 GHz at typical misses 4.4 GHz at slow and
        3.6 GHz at fast, and binary band capacitors space band 0 widest.
      - Design coverage 2.8 to 5.8 GHz at typical, DAC span sized on the widest band
        spacing at ``cap_scale`` 1.15, 10-bit DAC with thermometer top bits.
      - ``ring`` bench rows ``band_low``, ``band_high``, ``band_overlap`` at every
-       corner and both temperatures. The DAC mismatch bench is not built.
-     - rows met at tt and ss; ff does not converge and doubled wire loads miss
-       4.4 GHz; DAC bench pending
+       corner and both temperatures, normal and doubled wire loads. The bench also
+       prints the least overlap over 32 DAC mismatch draws from DC currents.
+     - built
    * - R4
      - Four inverting stages are a non-inverting loop for common mode, so the ring
        can sit still in a common-mode pattern.
      - A differential kick while ``rst_n`` is low.
      - ``benches/ring_start.py`` from an operating point, a supply ramp and the
        common-mode pattern at the slowest and fastest codes. ``make test`` runs it
-       at typical.
-     - built; 0 misses at tt, CI runs tt
+       at tt, ss and ff.
+     - built; the supply-ramp cases miss at ss and ff (``signoff/pending``)
    * - R5
      - A short at the CTLE output cannot null live data and hides the CTLE offset.
      - ``trim_short`` across the CTLE inputs, with the far end in electrical idle
        during trim. Mismatch on every lane transistor.
      - ``lane`` trims with the short closed and the transmitter idle, on one
-       mismatch draw over every transistor. The model bench and the logic case
-       with the far end sending during trim wait for the model and logic.
-     - partly built
+       mismatch draw over every transistor. Logic bench case ``tx_during_trim``
+       must end in a trim fault, and the model asserts that trim ends before the
+       far end's first bit.
+     - built; the model bench's transmitter idles until 20 µs
    * - R6
      - Status and registers on a ring-derived clock go silent with a dead ring.
      - Sequencer, time-outs and registers on ``clk_ref``.
-     - Logic bench cases with the ring stopped and capped at 3.3 GHz, and the
-       Icarus reset test with ``clk2g`` still.
-     - logic not built
+     - Logic bench cases ``ring_stopped`` and ``ring_3g3``, and the Icarus reset
+       test with ``clk2g`` still.
+     - passes: fault 1 at 0.31 µs, fault 2 at 2.78 µs, no unknown output
    * - R7
      - A binary DAC search on the word clock and a CDR starting 1500 ppm off miss
        50 µs.
      - Count ``clk2g``, run the DAC search as a frequency-locked loop, set Ki from
        the pull-in.
-     - Model ``lock_us`` at every corner, logic case starting 1500 ppm off.
-     - logic and model not built
+     - Model ``lock_us`` at every corner, logic cases ``cdr_700ppm`` and
+       ``cdr_1500ppm``.
+     - built; 1500 ppm ends in its fault at the time-out
    * - R8
      - Benches that repeat the characterisation overrun CI.
      - Characterise only what the model needs, print ``cpu_s`` per bench, aim
        faults at short benches.
-     - ``lane`` prints ``cpu_s``. CI time is recorded in the datasheet.
-     - partly built
+     - Every bench prints ``cpu_s``, and the datasheet lists them with the CI
+       time. The DAC slip is aimed at the model bench and the trim slip at the
+       trim bench.
+     - built; the model, lane, offset and ring benches are over their CPU
+       budgets (``signoff/pending``)
 
 Minor findings
 --------------
@@ -99,17 +107,19 @@ Minor findings
    * - R9
      - Trim before the band search runs the slicers at the wrong clock.
      - Band and DAC first, then trim.
-     - ``lane`` searches band and DAC before trim. Logic bench check of the
-       highest band visited is not built.
-     - partly built
+     - Logic bench case ``band_climb`` checks the highest band and ring frequency
+       visited.
+     - built
    * - R10
      - Stepping every word with three words of latency dithers ±3 steps, and a
        4-4 tie biases the result.
      - Step every four words, no step on a tie, midpoint of the dither, failure
        after 16 steps at an end.
-     - ``lane``'s trim search follows the same rules on transistors. Logic bench
-       cases with known offsets are not built.
-     - partly built
+     - Logic bench cases ``trim_known``, ``trim_range_edge`` and
+       ``trim_beyond_range``, the offset bench's 32 draws, and a unit test that
+       drives ``rtl/offset_counter.sv`` and the offset bench's counter with the
+       same votes.
+     - built
    * - R11
      - The aux-pair gate common mode jumps at each coarse carry.
      - Print the smallest and largest step over all 127 codes.
@@ -126,9 +136,9 @@ Minor findings
      - A target on a band edge, or a DAC search that ends at a rail, goes unreported.
      - Keep the band whose DAC result is nearest mid-range, design overlap at least
        twice 400 ppm plus drift, report out of range.
-     - ``lane``'s band search keeps the band nearest mid-range and fails when no
-       band brackets 4 GHz. Logic cases not built.
-     - partly built
+     - Logic bench cases ``ring_3g9``, ``band_edge_plus400`` and
+       ``band_edge_minus400``.
+     - built
    * - R14
      - The demux's clock-to-output is close to the logic's clock insertion delay at
        the fast corner.
@@ -174,3 +184,124 @@ Second review
        demux bench at each corner.
      - Demux bench prints the launch timing. The SDC and flow are not built.
      - partly built
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 30 10
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+     - state
+   * - L1
+     - The ring ran on about 30 µA, so wire load set its nodes and its kT/C
+       jitter was far above what a bang-bang CDR tracks.
+     - Every ring device 160 times its first size, a band unit of 8.8 fF, about
+       1.4 mA of DAC current.
+     - ``ring`` prints ``power_mw`` and the kT/C jitter estimate
+       (``jitter_cycle_ps``, ``jitter_tracked_ps``), and the datasheet states the
+       method. The model injects the largest estimate.
+     - built
+   * - L2
+     - The ring's frequency followed the supply by several hundred ppm per mV.
+     - Cascoded DAC cells and base, a stated sensitivity.
+     - ``ring`` prints ``supply_ppm_per_mv`` at every point.
+     - measured; still −396 to +267 ppm/mV (``signoff/pending``)
+   * - L3
+     - A DAC cell switched off discharged its nodes and spiked at turn-on, a
+       phase jump of an estimated 0.27 UI.
+     - Every cell steers its current to a dump, so it draws the same current on
+       or off.
+     - ``benches/dac_step.py`` steps the code at the LSB, bits 1, 2 and 5 and every
+       thermometer carry in both directions and prints the signed jump and the
+       settling time. The model takes its jumps from the same measurement at its
+       corner.
+     - built; the largest jump is above the 0.02 UI design target
+       (``signoff/pending``)
+   * - L4
+     - One- and two-fin stacks in the fine reference gave the DAC span 20 to 40%
+       sigma, against a least band overlap of 15% of the span.
+     - A wide, cascoded fine diode at the cells' density and degenerated cells of
+       32 fins an LSB.
+     - ``ring`` prints ``overlap32_mhz``, the least overlap over 32 named draws
+       from DC currents of ``ring_dac``.
+     - built
+   * - L5
+     - The lane placed the transmitter from the transistor eye, a CDR that knows
+       the answer.
+     - The transmitter is placed from the model's locked phase, its main-cursor
+       latency and the clock delay to the sampling instant.
+     - ``lane`` on the model's handover, rows ``prbs_typical`` and
+       ``prbs_corners``.
+     - built
+   * - L6
+     - The documents said every figure carries mismatch, and ``rl`` biased the CTLE
+       from an ideal source with 10 fF for the second stage.
+     - The README and datasheet say which benches carry a draw. ``rl`` takes its
+       bias from ``rx_bias`` and its load from ``ctle_stage2`` and the slicers.
+     - ``rl`` bench, rows ``return_loss`` and ``return_loss_wire2``.
+     - built
+   * - L7
+     - Start-up was checked at typical only.
+     - ``ring_start`` runs at tt, ss and ff.
+     - ``make test`` runs ``benches/ring_start.py`` at the three corners.
+     - built; the supply-ramp cases miss at ss and ff (``signoff/pending``)
+   * - L8
+     - The first CTLE tail had 14 mV over saturation at ss 100 °C.
+     - A wider input pair and wider tails, load and degeneration retuned.
+     - ``benches/ctle_ac.py`` prints each tail's margin at every corner (60 mV
+       at least, at ss 100 °C).
+     - built
+
+Review of the training plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 30 10
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+     - state
+   * - T1
+     - A 50 ppm frequency loop pushes trim past the far end's start at 20 µs.
+     - The loop stops within one DAC step, trim ends by 16 µs, and the CDR pulls
+       in from 700 ppm.
+     - The model asserts that trim ends before the far end's first bit. Logic
+       bench case ``cdr_700ppm``.
+     - built
+   * - T2
+     - A ring table through a few codes misses the 400 ppm hand-over and hides a
+       DAC slip.
+     - The table comes from DC currents of every DAC cell with the lane's draw and
+       from the lane's own clock deck near the lock code. The model asserts that
+       frequency rises with every code.
+     - ``lane`` prints ``ring_error_ppm``, held by ``ring_model_error``. The
+       planted DAC slip (``tests/faults/dac_thermometer_slip.patch``) must fail
+       ``lock_time``.
+     - built
+   * - T3
+     - A phase jump at a thermometer carry, repeated while the CDR dithers across
+       it, acts as a drift of several hundred ppm.
+     - Jumps measured in both directions and carried into the model.
+     - Logic bench cases ``dac_carry_plus400`` and ``dac_carry_minus400``.
+     - built
+   * - T4
+     - Live data during trim leaves every counter near mid-code and passes as
+       trimmed.
+     - After the dither each counter is held a few steps either side of its
+       midpoint, and mixed decisions within a word report a fault.
+     - Logic bench case ``tx_during_trim``.
+     - built
+   * - T5
+     - The CPU budgets overrun with the new benches.
+     - DC runs and ramps for characterisation, shorter block benches, logic bench
+       parameter sets in ``tests/cases``.
+     - Every bench prints ``cpu_s``; the datasheet lists them with the CI time.
+     - model, lane, offset and ring benches over budget (``signoff/pending``)

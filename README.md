@@ -25,24 +25,32 @@ together with each slicer's.
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with estimated
-wire loads, no layout) and names the run that made it. The logic and the
-real-number model are not built yet, so nothing here comes from the model.
+wire loads, no layout) and names the run that made it, except the lock and
+±400 ppm figures, which come from the logic on the model.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| PRBS7 errors, 127 bits through the channel | 0 at tt, ss and ff | 0 | `signoff sim signoff/lane.toml lane --corner tt`; `python3 benches/lane.py --corner ss` and `--corner ff` |
+| PRBS7 errors, 127 bits, first lane with its own transistor searches | 0 at tt, ss and ff | 0 | `signoff sim signoff/lane.toml lane --corner tt`; `python3 benches/lane.py --corner ss` and `--corner ff` |
 | eye at the slicer input, slow corner | 359.9 mV, 0.897 UI | 40 mV, 0.35 UI | `python3 benches/lane.py --corner ss` |
 | eye at the slicer input, typical | 344.9 mV, 0.880 UI | | `signoff sim signoff/lane.toml lane --corner tt` |
 | energy per bit at typical, clock buffers included | 0.250 pJ/bit | 1.0 pJ/bit | `signoff sim signoff/lane.toml lane --corner tt` |
-| differential return loss to 8 GHz, worst corner | 10.0 dB at ss | 8 dB | `signoff run signoff/lane.toml` (bench `rl`) |
-| trim range referred to the input, weakest corner | ±60.1 mV at ss | ±45 mV | `signoff run signoff/lane.toml` (bench `trim`) |
-| smallest trim step over all codes | 0.08 mV at tt | 0 mV | `signoff run signoff/lane.toml` (bench `trim`) |
-| ring coverage at tt and ss, 0 and 100 °C | 2.46 to 4.93 GHz at its narrowest (ss 0 °C) | 3.6 to 4.4 GHz | `signoff run signoff/lane.toml` (bench `ring`) |
-| ring coverage at ff | no result, the bench does not converge | 3.6 to 4.4 GHz | `signoff run signoff/lane.toml` (bench `ring`) |
-| residual offset after trim, lock time, ±400 ppm runs, model agreement | not measured yet | | the offset bench, the model and the logic are not built |
+| differential return loss to 8 GHz, worst corner | 9.83 dB at ss | 8 dB | `signoff sim signoff/lane.toml rl --corner ss` |
+| trim range referred to the input, weakest corner | ±60.0 mV at ss | ±45 mV | `python3 benches/trim.py --corner ss` (bench `trim`) |
+| smallest trim step over all codes | 0 mV at tt (both codes of the carry at code 7 flip in the same 0.3 mV level) | 0 mV | `python3 benches/trim.py --corner tt` (bench `trim`) |
+| ring coverage at tt, ss and ff, 0 and 100 °C | lowest 3.442 GHz at most (ff 100 °C), highest 4.757 GHz at least (ss 0 °C), bands overlapping by 106 MHz at least | 3.6 to 4.4 GHz | `python3 benches/ring.py --corner C --temp T` |
+| least band overlap over 32 DAC mismatch draws | 94.9 MHz (ss 100 °C) | | `python3 benches/ring.py --corner ss --temp 100` |
+| ring, DAC and phase buffers near 4 GHz, typical | 1.95 mW | 1.5 to 2.5 mW (design budget) | `python3 benches/ring.py --corner tt --temp 0` |
+| lock after reset, model | 21.06 µs at tt | 50 µs | `signoff sim signoff/lane.toml model --corner tt` |
+| errors after lock at +400 and −400 ppm, model | 0 in 10^6 bits each at tt | 0 | `signoff sim signoff/lane.toml model --corner tt` |
+| PRBS7 errors on the model's codes, 127 bits | 50 at tt, the ring drifts during the run | 0 | `signoff sim signoff/lane.toml lane --corner tt` |
+| model against transistors, eye height at the slicer input | 1.5% at tt (344.9 against 339.7 mV) | 20% | `signoff sim signoff/lane.toml lane --corner tt` |
+| residual offset after trim, worst of 32 mismatch draws | 3.11 mV at ff (1.35 at tt, 1.91 at ss) | 12 mV | `python3 benches/offset.py --corner ff` (bench `offset`) |
+| offset before trim, worst of 32 mismatch draws | 26.2 mV at ff (24.3 at tt, 25.0 at ss) | printed only | `python3 benches/offset.py --corner C` (bench `offset`) |
 
-Every figure is from the schematic at the corner named, with one mismatch draw
-on every transistor. The datasheet (`doc/datasheet.rst`) has the full tables,
+Every figure is from the schematic at the corner named. The lane and model
+benches carry one mismatch draw on every transistor and the offset bench 32
+draws, while the `rl`, `ctle_ac`, `demux`, `trim` and `ring_start` benches and the
+ring's band edges carry none. The datasheet (`doc/datasheet.rst`) has the full tables,
 and `signoff/pending` lists every row not met and every part not built, with
 its reason.
 
@@ -65,10 +73,16 @@ judges the figures that the benches print against the limits in
 off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which CI prints.
 
-Until the logic and its model exist, the lane bench finds its own codes with
-searches on transistor decks at the same corner: the band and DAC code for
-4 GHz, then the trim codes with an up/down search that steps like the logic's
-counters. The logic running on the model replaces these searches next.
+The lane takes its codes from the logic. `benches/model.py` characterises the
+blocks on transistors at the corner with the lane's mismatch draw, writes the
+model's parameter file and runs `rx_logic` on the model from reset (bench
+`model`). With `--lane` (bench `lane`, also `python3 benches/lane.py`) it goes
+on to the whole lane on transistors with the band, integral DAC code and trim
+codes of the model's lock at 0 ppm. A 3 ns pre-run with the far end idle
+measures the ring at those codes, the transmitter's bit time is set to a
+quarter of that period, and the transmitter is placed so that slicer 0 samples
+at the model's locked phase. `python3 benches/plot_training.py` draws the
+model run's training trace at typical.
 
 ## Layout of the repository
 
