@@ -219,7 +219,8 @@ Span of the DAC over corners
    12.9% of the base current between ss 0 °C and ff 100 °C (DC runs of
    ``ring_dac`` alone). The fine diode is now cascoded like the cells, the feed
    mirrors are three high, and the base is a cell of its own diode at the cells'
-   density, so the span is 13.7% of the base at every corner.
+   density, so the span was 13.7% of the base at every corner (see below for the
+   denser base that replaced it).
 
 Base current that followed the cascode gate
    A three-high base mirror from ``ibdac`` under the cells' shared cascode sat in
@@ -259,6 +260,17 @@ Drift of the ring after a start
    times as strong, and the capacitors are a tenth as large. In the same deck
    the period then settled within about 2 ns to 261.3 ps and moved by less than
    0.1% over the next 7 ns. The two diodes add about 0.3 mW at typical.
+   At ss the base gate still fell by 20 mV over 6 ns, because the base was
+   drawn at the cells' density (236544 fins) and its gate alone was several
+   picofarads. The lane at ss then set its transmitter from a ring still 2%
+   fast at the end of its pre-run and slipped two cycles (36 errors in 127
+   bits, ``lane`` bench at ss in a full signoff run). The base and its diode
+   now run at sixteen times the cells' density (14784 and 3696 fins), which
+   cuts that gate sixteenfold. In the lane's ring deck the period then settles
+   within about 2 ns at ss and tt and moves by under 300 ppm after 3.5 ns. The
+   denser pair loses some headroom, so the base is 1.4 to 4% below its ratio
+   and the span is 13.8 to 14.3% of the base over corners (DC runs of
+   ``ring_dac`` alone, five corner points), where it was 13.7% at every corner.
 
 Mismatch of the cells
    With 16 fins an LSB and 60 mV of degeneration the smallest step over 32 draws

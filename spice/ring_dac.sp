@@ -30,14 +30,15 @@ Nfine_cascode fine cascode_gate fine_c vss nmos_lvt l=20n nfin=1024 $ at the cel
 Nfine fine_c fine fine_s vss nmos_rvt l=20n nfin=32768 $ 32768 fins: 1024 LSB at the cells' density, a kick decays to 10% in 0.7 ns
 Rfine fine_s vss {389.65*res_scale} $ 1024 LSB at the cells' degeneration
 Nbase_diode_cascode base_gate cascode_gate base_d vss nmos_lvt l=20n nfin=1848 $ at the cells' cascode density
-Nbase_diode base_d base_gate base_ds vss nmos_rvt l=20n nfin=59136 $ a quarter of the base at the cells' density
+Nbase_diode base_d base_gate base_ds vss nmos_rvt l=20n nfin=3696 $ a quarter of the base at the base's density
 Rbase_diode base_ds vss {215.91*res_scale}
 
 * base current, 7392 LSB
-* The base is a cell that is always on, so the DAC span keeps its ratio to the
-* base at every corner. A three-high base under the shared cascode sat in triode
-* and followed the cascode gate.
-Nbase base_c base_gate base_s vss nmos_rvt l=20n nfin=236544 $ 236544 fins: sets the bottom of a band
+* The base mirrors its own cascoded diode, so the DAC span stays within 4% of
+* 14% of the base over corners. A three-high base under the shared cascode sat
+* in triode and followed the cascode gate, and a base at the cells' density had
+* so much gate that its bias took 5 ns to settle at ss.
+Nbase base_c base_gate base_s vss nmos_rvt l=20n nfin=14784 $ 14784 fins, sixteen times the cells' density: its gate settles within 1 ns
 Rbase base_s vss {53.977*res_scale}
 Nbase_cascode tail cascode_gate base_c vss nmos_lvt l=20n nfin=7392 $ holds the base off the tail voltage, so off the supply
 

@@ -61,10 +61,12 @@ tools of this repository's CI installed:
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the whole lane at the typical corner and prints its figures |
-| `make test` | builds the netlists, runs the unit tests and block benches, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make lane` | characterises the blocks, trains the logic on the model and runs the whole lane at the typical corner, printing its progress and figures |
+| `make logic-bench` | runs the logic's self-checking bench around the model and its reset test |
+| `make test` | lints the logic, builds the netlists, runs the unit tests and block benches, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-`.ci/run` installs the Python packages pinned in `requirements.txt` and runs
+`.ci/run` installs the Python packages pinned in `requirements.txt`, checks
+that ngspice, Verilator, Icarus, Yosys and `signoff` are on the path, and runs
 `make test`.
 
 The project needs `signoff`, the sign-off command installed on this machine. It
@@ -89,7 +91,10 @@ model run's training trace at typical.
 | folder | contents |
 |---|---|
 | `spice/` | one leaf block a file, and the levels above them in `spice/levels/` |
-| `benches/` | ngspice benches driven by Python, one a file |
+| `rtl/` | `rx_logic`, synthesisable SystemVerilog, one module a file |
+| `model/` | the real-number SystemVerilog model of channel, CTLE, slicers, ring and demux |
+| `tb/` | the Verilator testbench of the logic on the model and the Icarus reset test |
+| `benches/` | ngspice, Verilator and Icarus benches driven by Python, one a file |
 | `rxbench/` | measurement code, channel and transmitter, mismatch draw |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, inputs in `tests/cases/` |
