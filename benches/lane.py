@@ -10,7 +10,7 @@ from rxbench import channel, kit, measure, mismatch, period, prbs, rawfile  # no
 
 SEED = "lane_a"
 # The typical pulse falls under 1 mV a cursor about 10 UI after its main cursor.
-PREAMBLE = 32
+PREAMBLE = 12
 COMPARED = 127
 UI_NOMINAL = 62.5e-12
 F_TARGET = 4.0e9
@@ -18,12 +18,22 @@ TX_LIMIT_PPM = 400.0
 IREF = 20e-6
 PRE_RUN = 3e-9
 RING_STOP = 3e-9
-# slicer input to d2g, about three ring periods plus the retime, with margin
-DEMUX_DELAY = 2.0e-9
+# A run that starts from a settled ring's state needs only a few periods.
+WARM_RUN = 1.5e-9
+WARM_SKIP = 0.25e-9
+RING_NODES = "xlane.xring."
+# The last compared bit reached its clk2g sample 1.03 ns after the slicer at
+# typical, and a word boundary can add one clk2g period.
+DEMUX_DELAY = 1.7e-9
 LEVELS = ["ctle", "ring", "demux", "rx_lane"]
 LANE_COLUMNS = ["slp", "sln", "ck0", "clk2g"] + [f"d2g{i}" for i in range(8)] + [f"e2g{i}" for i in range(8)] + ["ia", "ic", "id"]
 CLOCK_PORTS = [f"ck{k}" for k in range(8)]
 STEP = "1p"
+# Runs of the whole lane take 2 ps steps, which they held at 1 ps for 99% of
+# the time. The ring then reads about 500 ppm slower than at 1 ps, so the loaded
+# clock run that sets the model's table, the pre-run and the lane run all take
+# this same step.
+WHOLE_STEP = "2p"
 # KLU ran a 1 ns whole-lane deck at tt in 123 s against 159 s, on the same time
 # points and with ck0 edges within a femtosecond.
 WHOLE_LANE_OPTIONS = ".option klu\n"
@@ -206,17 +216,25 @@ class Lane:
 
     # pre-run and the lane run
 
-    def pre_run(self, name, stop=PRE_RUN):
-        """The whole lane with the far end idle: ring frequency, clock edges and the final state."""
-        body = self.drivers(0, 0.1e-9) + channel.far_end([], ui=UI_NOMINAL, start=stop, idle=stop)
+    def pre_run(self, name, stop=PRE_RUN, start=None):
+        """The whole lane with the far end idle: ring frequency, clock edges and the final state.
+
+        start is the saved state of a settled ring to begin from, with reset
+        held released; without it the ring is kicked from RING_START. Only the
+        ring's own nodes take that state, because a deck that lacks the channel
+        or the front end leaves their nodes elsewhere.
+        """
+        body = self.drivers(0, 0.1e-9 if start is None else None)
+        body += channel.far_end([], ui=UI_NOMINAL, start=stop, idle=stop)
+        ic = RING_START if start is None else kit.ic_lines(start, prefix=RING_NODES)
         wave = f"{name}.txt"
         control = (
-            f"tran {STEP} {stop:.5g}\n" + kit.wrdata_lines(wave, ["v(xlane.ck0)", "v(xlane.ck4)"])
+            f"tran {WHOLE_STEP} {stop:.5g}\n" + kit.wrdata_lines(wave, ["v(xlane.ck0)", "v(xlane.ck4)"])
             + f"set filetype=binary\nwrite {name}.raw\n"
         )
-        self.run(name, self.deck(name, "lane", body, control, ic=RING_START, options=WHOLE_LANE_OPTIONS), "lane")
+        self.run(name, self.deck(name, "lane", body, control, ic=ic, options=WHOLE_LANE_OPTIONS), "lane")
         data = kit.read_wrdata(self.s.workdir / wave, ["ck0", "ck4"])
-        window = data["time"] > stop / 2
+        window = data["time"] > (stop / 2 if start is None else WARM_SKIP)
         frequency = period.frequency(data["time"][window], data["ck0"][window], cycles=4, level=self.vdd / 2)
         edges = rising_edges(data["time"][window], data["ck0"][window], self.vdd / 2)
         try:
@@ -232,7 +250,7 @@ class Lane:
         vectors = ["v(xlane.slp)", "v(xlane.sln)", "v(xlane.ck0)", "v(clk2g)"]
         vectors += [f"v(d2g{i})" for i in range(8)] + [f"v(e2g{i})" for i in range(8)]
         vectors += ["i(vvdda)", "i(vvddc)", "i(vvddd)"]
-        control = f"tran {STEP} {stop:.5g}\n" + kit.wrdata_lines("lane.txt", vectors)
+        control = f"tran {WHOLE_STEP} {stop:.5g}\n" + kit.wrdata_lines("lane.txt", vectors)
         deck = self.deck("lane", "lane", body, control, ic=kit.ic_lines(state), options=WHOLE_LANE_OPTIONS)
         self.run("lane", deck, "lane")
         return bits, kit.read_wrdata(self.s.workdir / "lane.txt", LANE_COLUMNS)

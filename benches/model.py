@@ -30,9 +30,10 @@ PULSE_SPAN = 3.6e-9
 PULSE_STEP = 1e-12
 LEAK_WAIT = 0.4e-9
 
-# slicer thresholds: a wide staircase, then a narrow one on its result (half span, levels)
-OFFSET_STAGES = [(0.064, 17), (0.006, 13)]
-TRIM_STAGES = [(0.13, 27), (0.008, 17)]
+# slicer thresholds: a wide staircase, then a narrow one on its result (half span, levels, largest step)
+# A 3 ps step moves a flip by less than a level of the wide stages, which only centre the narrow ones.
+OFFSET_STAGES = [(0.064, 17, "3p"), (0.006, 13, None)]
+TRIM_STAGES = [(0.13, 27, "3p"), (0.008, 17, None)]
 TRIM_CODES = [0, 16, 32, 48, 63, 88, 108, 127]
 LEAD_CYCLES = 2
 MAX_DITHER = 0.003
@@ -142,7 +143,7 @@ class Characterisation:
                       f"vinn{k} inn{k}_src 0 {inn}", f"rinn{k} inn{k}_src inn{k} {INPUT_OHMS}"]
         return "\n".join(lines) + "\n" + bench_clocks(self.vdd, same_phase=same_phase)
 
-    def staircase(self, codes, centres, span, count, name, common_mode):
+    def staircase(self, codes, centres, span, count, max_step, name, common_mode):
         """Threshold of each slicer at its code: one rising staircase, a level a clock cycle."""
         lane = self.lane
         vdd = self.vdd
@@ -164,7 +165,8 @@ class Characterisation:
         stop = first_edge + cycles * T_RING
         vectors = [f"v(ck{k})" for k in range(8)] + [f"v(xlane.q{k})" for k in range(8)]
         names = [f"ck{k}" for k in range(8)] + [f"q{k}" for k in range(8)]
-        control = f"tran {STEP} {stop:.5g}\n" + kit.wrdata_lines(f"{name}.txt", vectors)
+        limit = f" 0 {max_step}" if max_step else ""
+        control = f"tran {STEP} {stop:.5g}{limit}\n" + kit.wrdata_lines(f"{name}.txt", vectors)
         lane.run(name, lane.deck(name, "slicers", body, control), "slicers")
         data = kit.read_wrdata(self.s.workdir / f"{name}.txt", names)
         found = []
@@ -272,38 +274,55 @@ class Characterisation:
 
     # ring
 
-    def ring_light(self, band, code):
-        """Ring alone with lumped clock loads: frequency and mean tail voltage."""
+    def ring_light(self, band, code, tail=None):
+        """Ring alone with lumped clock loads: frequency, mean tail voltage and, from a given tail, the final state."""
         lane = self.lane
         codes = lanebench.Codes(band=band, dac=code)
         body = lane.drivers(0, 0.1e-9, codes) + "".join(f"cload{k} ck{k} 0 3f\n" for k in range(8))
         name = f"ring_b{band}_c{code}"
         stop = lanebench.RING_STOP
-        # A 2 ps step reads the ring about 500 ppm low. Only ratios of these runs
-        # enter the table, and the loaded run at 1 ps sets its level.
+        ic = lanebench.RING_START
         control = f"tran {LIGHT_STEP} {stop}\n" + kit.wrdata_lines(f"{name}.txt", ["v(ck0)", "v(xlane.xring.tail)"])
-        lane.run(name, lane.deck(name, "ring", body, control, ic=lanebench.RING_START), "ring")
+        if tail is not None:
+            # The DAC's cascodes settle for about 2 ns when the tail starts far from its running level.
+            ic += f".ic v(xlane.xring.tail)={tail:.4g}\n"
+            control += f"set filetype=binary\nwrite {name}.raw\n"
+        # Only ratios of these runs enter the table, and the loaded run sets its level.
+        lane.run(name, lane.deck(name, "ring", body, control, ic=ic), "ring")
         data = kit.read_wrdata(self.s.workdir / f"{name}.txt", ["ck0", "tail"])
         window = data["time"] > stop / 2
         f = period.frequency(data["time"][window], data["ck0"][window], cycles=4, level=self.vdd / 2)
-        return f, float(np.mean(data["tail"][window]))
+        if tail is None:
+            return f, float(np.mean(data["tail"][window]))
+        return f, float(np.mean(data["tail"][window])), self.take_state(name)
 
-    def ring_loaded(self, band, code):
-        """Ring with every load the lane puts on it: frequency, phase skews and the clk2g delay."""
+    def take_state(self, name):
+        try:
+            state = rawfile.read_last(self.s.workdir / f"{name}.raw")
+        except rawfile.RawError as exc:
+            raise kit.BenchError(str(exc)) from exc
+        (self.s.workdir / f"{name}.raw").unlink()
+        return state
+
+    def ring_loaded(self, band, code, start):
+        """Ring with every load the lane puts on it, from the settled ring alone: frequency, phase skews, clk2g delay."""
         lane = self.lane
-        body = lane.drivers(0, 0.1e-9, lanebench.Codes(band=band, dac=code))
+        body = lane.drivers(0, None, lanebench.Codes(band=band, dac=code))
         name = f"clock_b{band}_c{code}"
-        stop = lanebench.PRE_RUN
+        stop = lanebench.WARM_RUN
         vectors = [f"v(ck{k})" for k in range(8)] + ["v(clk2g)"]
-        control = f"tran {STEP} {stop}\n" + kit.wrdata_lines(f"{name}.txt", vectors)
-        deck = lane.deck(name, "clock", body, control, ic=lanebench.RING_START, options=lanebench.WHOLE_LANE_OPTIONS)
+        control = f"tran {lanebench.WHOLE_STEP} {stop}\n" + kit.wrdata_lines(f"{name}.txt", vectors)
+        control += f"set filetype=binary\nwrite {name}.raw\n"
+        ic = kit.ic_lines(start, prefix=lanebench.RING_NODES)
+        deck = lane.deck(name, "clock", body, control, ic=ic, options=lanebench.WHOLE_LANE_OPTIONS)
         lane.run(name, deck, "clock")
         data = kit.read_wrdata(self.s.workdir / f"{name}.txt", [f"ck{k}" for k in range(8)] + ["clk2g"])
-        window = data["time"] > stop / 2
+        window = data["time"] > lanebench.WARM_SKIP
         time = data["time"][window]
         f = period.frequency(time, data["ck0"][window], cycles=4, level=self.vdd / 2)
         edges = {k: lanebench.rising_edges(time, data[f"ck{k}"][window], self.vdd / 2) for k in range(8)}
         clk2g = lanebench.rising_edges(time, data["clk2g"][window], self.vdd / 2)
+        self.loaded_state = self.take_state(name)
         try:
             return f, characterise.phase_skews(edges, f), characterise.delay_after(edges[0], clk2g)
         except characterise.CharacteriseError as exc:
@@ -359,7 +378,10 @@ class Characterisation:
         code = int(np.argmin(np.abs(row - lanebench.F_TARGET)))
         if code in (0, 1023):
             raise kit.BenchError(f"the ring alone reaches 4 GHz only at a rail of band {band}")
-        return {"table": table, "band": band, "code": code, "exponent": exponent}
+
+        # the loaded run goes on from this one's settled state
+        _, _, state = self.ring_light(band, code, tail=float(np.mean(tails)))
+        return {"table": table, "band": band, "code": code, "exponent": exponent, "state": state}
 
     def dac_steps(self, code):
         """Phase jumps of an LSB step and of the thermometer carry nearest the code, both ways."""
@@ -388,7 +410,7 @@ class Characterisation:
         }
 
     def ring_loaded_at(self, shape):
-        f_loaded, skews, clk2g = self.ring_loaded(shape["band"], shape["code"])
+        f_loaded, skews, clk2g = self.ring_loaded(shape["band"], shape["code"], shape["state"])
         row = shape["table"][shape["band"] * 1024:(shape["band"] + 1) * 1024]
         scale = f_loaded / row[shape["code"]]
         log(f"ring with the lane's loads, band {shape['band']} code {shape['code']}: {f_loaded / 1e9:.5f} GHz, "
@@ -461,7 +483,7 @@ def characterise_blocks(lane, pool):
         "  the measured carry's; dac_settle_ns is a third of the longest settling time of these steps",
         *STATED,
     ])
-    return table, title, {"t_main": t_main * 1e-12}
+    return table, title, {"t_main": t_main * 1e-12, "state": char.loaded_state}
 
 
 # logic on the model
@@ -507,7 +529,7 @@ def handover_lines(lock):
 def run_lane(setup, lane, params, extras, lock):
     band, dac = int(lock["band"]), int(lock["dac_int"])
     lane.codes = lanebench.Codes(band=band, dac=dac, trim=[int(lock[f"trim{k}"]) for k in range(8)])
-    frequency, edges, state = lane.pre_run("prerun")
+    frequency, edges, state = lane.pre_run("prerun", stop=lanebench.WARM_RUN, start=extras["state"])
     model_hz = params["ring_hz"][band * 1024 + dac]
     ring_error = characterise.ring_error_ppm(frequency, model_hz)
     ui = 1 / frequency / 4
@@ -518,7 +540,7 @@ def run_lane(setup, lane, params, extras, lock):
         raise kit.BenchError(f"transmitter would run {tx_offset_ppm:.0f} ppm from 16 Gb/s (limit {lanebench.TX_LIMIT_PPM:g})")
 
     t_main = extras["t_main"]
-    clock_edge = edges[-1] - lanebench.PRE_RUN
+    clock_edge = edges[-1] - lanebench.WARM_RUN
     t_first = characterise.transmitter_start(clock_edge, params["clock_delay_ps"][0] * 1e-12, t_main,
                                              lock["phase_ui"], ui, earliest=0.3e-9)
     stop = t_first + (lanebench.PREAMBLE + lanebench.COMPARED) * ui + t_main + lanebench.DEMUX_DELAY

@@ -22,9 +22,13 @@ ANCHORS = [0, 32, START, 95, 127]
 GAIN_GUESS = 0.24
 ROUNDS = 4
 
-# raw offset at the start code, then the two codes of each dither
-RAW_STAGES = [(0.08, 17, "3p"), (0.012, 13, "3p")]
-FINAL_STAGES = [(0.0024, 13, None)]
+# Ramp stages: half span (V), levels and largest time step. The raw offset at
+# the start code comes from 8 mV levels and then 1.5 mV ones, so it is known
+# within 0.75 mV. Each code of a dither then gets 0.6 mV levels around its
+# prediction, which puts the residual within 0.3 mV. Near mid-code a 3 ps step
+# moves a flip by 0.2 mV at most against 1 ps.
+RAW_STAGES = [(0.04, 11, "3p"), (0.006, 9, "3p")]
+FINAL_STAGES = [(0.0024, 9, "3p")]
 
 
 def seed_name(index):

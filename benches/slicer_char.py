@@ -19,6 +19,8 @@ COMMON_MODE = 0.5
 LEAD_CYCLES = 2
 TIME_STEP = "1p"
 MAX_DITHER = 0.0025
+DECK_SLICERS = 2
+FALLBACK_STEPS = ["2p", None]
 
 # Ramp stages from no prediction: half span (V), levels and largest time step.
 # A 3 ps step moves a flip by up to one 0.4 mV level against 1 ps, so only the
@@ -137,9 +139,10 @@ class Ramp:
     """One slicer behind its own mux, ramped across a window around centre.
 
     seed names a mismatch draw for the slicer, its mux and its load, or is None
-    for a nominal slicer. Ramps with the same link share one window, so that the
-    difference of their thresholds carries no error from the level grid.
-    centre holds the threshold once it is measured.
+    for a nominal slicer. Ramps with the same link run in one deck on one grid
+    of levels, so that the difference of their thresholds carries no error from
+    the level grid or the time step. centre holds the threshold once it is
+    measured.
     """
 
     def __init__(self, name, code, centre, seed=None, link=None):
@@ -149,6 +152,28 @@ class Ramp:
         self.seed = seed
         self.link = link if link is not None else f"own_{name}"
         self.window = self.centre
+
+
+def grid_windows(centres, pitch):
+    """Window centres for linked ramps, each nearest its own centre on a grid shared by all."""
+    if not len(centres) or not pitch > 0:
+        raise kit.BenchError("a grid needs centres and a positive pitch")
+    origin = float(np.mean(centres))
+    return [origin + pitch * round((centre - origin) / pitch) for centre in centres]
+
+
+def deck_groups(sizes, limit):
+    """Links in run order, packed into decks of at most limit slicers (a larger link runs alone)."""
+    if limit < 1 or any(size < 1 for size in sizes.values()):
+        raise kit.BenchError("decks and links hold one slicer at least")
+    groups = []
+    for link, size in sizes.items():
+        if groups and groups[-1][1] + size <= limit:
+            groups[-1][0].append(link)
+            groups[-1][1] += size
+        else:
+            groups.append([[link], size])
+    return [links for links, _ in groups]
 
 
 def ramp_edges(count):
@@ -201,77 +226,79 @@ def ramp_deck(setup, ramps, span, count, data_file, common_mode, max_step=None):
     return deck(setup, bodies, count, vectors, data_file, mismatch.alter_lines(table), max_step=max_step), table
 
 
+def run_ramps(setup, running, span, count, name, common_mode, max_step):
+    """Decisions of every ramp in one deck, by ramp name."""
+    # A 3 ps step stalls on the ladder's top node in about a third of the small
+    # decks at ff, so a stalled deck runs again at 2 ps, which has not stalled
+    # there, and then at 1 ps.
+    steps = [max_step] + [step for step in FALLBACK_STEPS if max_step is not None and step != max_step]
+    for index, step in enumerate(steps):
+        deck_name = name if index == 0 else f"{name}_{step or '1p'}"
+        text, table = ramp_deck(setup, running, span, count, f"{name}.dat", common_mode, step)
+        try:
+            log = setup.run(deck_name, text)
+            break
+        except kit.BenchError as exc:
+            if step is None or "timestep too small" not in str(exc).lower():
+                raise
+            print(f"# {deck_name}: timestep too small with a {step} step, run again")
+    mismatch.verify(log, table)
+    names = [f"q_{ramp.name}" for ramp in running] + [f"qb_{ramp.name}" for ramp in running]
+    wave = kit.read_wrdata(setup.workdir / f"{name}.dat", names)
+    instants = [edge + 0.8 * PERIOD for edge in ramp_edges(count)[LEAD_CYCLES:]]
+    found = {}
+    for ramp in running:
+        try:
+            found[ramp.name] = trimcalc.sample_decisions(
+                wave["time"], wave[f"q_{ramp.name}"], wave[f"qb_{ramp.name}"], instants, setup.vdd)
+        except trimcalc.TrimError as exc:
+            raise kit.BenchError(f"{name}, slicer {ramp.name} at code {ramp.code}: {exc}") from exc
+    return found
+
+
 def ramp_thresholds(setup, ramps, stages, tag, common_mode=COMMON_MODE, retries=4):
     """Input threshold of every ramp's slicer at its code, by rising ramps in stages.
 
-    Each stage ramps over a window of +- span in count levels around the centres
-    (their mean for linked ramps), with the simulator's step held to max_step
-    (None for the 1 ps default), and moves each centre to the flip it finds. A
-    window that misses a flip, or holds it within two levels of an end, is moved
-    by 1.6 spans and run again with the other misses. Linked ramps whose flips
-    lie on both sides of their window, or that still disagree once it has moved,
-    are measured alone from then on.
+    Each stage ramps over a window of +- span in count levels around each
+    centre, with the simulator's step held to max_step (None for the 1 ps
+    default), and moves the centre to the flip it finds. A window that misses
+    its flip, or holds it within two levels of an end, runs again with its link
+    and the other misses. It moves by half the span it can find a flip in, so
+    that a flip whose dither reaches over the border of two windows lands well
+    inside the next one.
+    Decks hold at most DECK_SLICERS slicers, since the operating point and the
+    matrix of a large deck cost more per slicer than the slicers themselves.
     """
     links = {}
     for ramp in ramps:
         links.setdefault(ramp.link, []).append(ramp)
     for stage, (span, count, max_step) in enumerate(stages):
         levels = np.linspace(-span, span, count)
+        pitch = levels[1] - levels[0]
+        jump = pitch * max((count - 3) // 2, 1)
         for members in links.values():
-            window = float(np.mean([ramp.centre for ramp in members]))
-            for ramp in members:
+            for ramp, window in zip(members, grid_windows([ramp.centre for ramp in members], pitch)):
                 ramp.window = window
         pending = list(links)
         for attempt in range(retries + 1):
-            name = f"{tag}_{stage}_{attempt}"
-            running = [ramp for link in pending for ramp in links[link]]
-            text, table = ramp_deck(setup, running, span, count, f"{name}.dat", common_mode, max_step)
-            try:
-                log = setup.run(name, text)
-            except kit.BenchError as exc:
-                # a 3 ps step can stall on the ladder nodes at ff, so the deck runs again at 1 ps
-                if max_step is None or "timestep too small" not in str(exc).lower():
-                    raise
-                print(f"# {name}: timestep too small with a {max_step} step, run again at 1 ps")
-                text, table = ramp_deck(setup, running, span, count, f"{name}.dat", common_mode)
-                log = setup.run(f"{name}_1p", text)
-            mismatch.verify(log, table)
-            names = [f"q_{ramp.name}" for ramp in running] + [f"qb_{ramp.name}" for ramp in running]
-            wave = kit.read_wrdata(setup.workdir / f"{name}.dat", names)
-            instants = [edge + 0.8 * PERIOD for edge in ramp_edges(count)[LEAD_CYCLES:]]
             missed = []
-            for link in pending:
-                found = {}
-                side = {}
-                for ramp in links[link]:
-                    try:
-                        found[ramp.name] = trimcalc.sample_decisions(
-                            wave["time"], wave[f"q_{ramp.name}"], wave[f"qb_{ramp.name}"], instants, setup.vdd)
-                        side[ramp.name] = trimcalc.bracket(found[ramp.name], margin=2)
-                    except trimcalc.TrimError as exc:
-                        raise kit.BenchError(f"{name}, slicer {ramp.name} at code {ramp.code}: {exc}") from exc
-                sides = set(side.values())
-
-                # thresholds further apart than the window go on alone, and so do
-                # linked ramps that still disagree after their window has moved once
-                moved = attempt > 0 and len(links[link]) > 1 and len(sides) > 1
-                if {"above", "below"} <= sides or moved:
-                    for ramp in links.pop(link):
-                        links[ramp.name] = [ramp]
-                        if side[ramp.name] == "inside":
-                            ramp.centre = trimcalc.flip_threshold(ramp.window + levels, found[ramp.name], MAX_DITHER)
-                        else:
-                            ramp.window += 1.6 * span * (1 if side[ramp.name] == "above" else -1)
-                            missed.append(ramp.name)
-                    continue
-
-                if sides == {"inside"}:
+            groups = deck_groups({link: len(links[link]) for link in pending}, DECK_SLICERS)
+            for index, group in enumerate(groups):
+                name = f"{tag}_{stage}_{attempt}_{index}"
+                running = [ramp for link in group for ramp in links[link]]
+                found = run_ramps(setup, running, span, count, name, common_mode, max_step)
+                for link in group:
                     for ramp in links[link]:
-                        ramp.centre = trimcalc.flip_threshold(ramp.window + levels, found[ramp.name], MAX_DITHER)
-                    continue
-                for ramp in links[link]:
-                    ramp.window += 1.6 * span * (1 if "above" in sides else -1)
-                missed.append(link)
+                        try:
+                            side = trimcalc.bracket(found[ramp.name], margin=2)
+                            if side == "inside":
+                                ramp.centre = trimcalc.flip_threshold(ramp.window + levels, found[ramp.name], MAX_DITHER)
+                        except trimcalc.TrimError as exc:
+                            raise kit.BenchError(f"{name}, slicer {ramp.name} at code {ramp.code}: {exc}") from exc
+                        if side != "inside":
+                            ramp.window += jump if side == "above" else -jump
+                            if link not in missed:
+                                missed.append(link)
             pending = missed
             if not pending:
                 break

@@ -23,11 +23,13 @@ import slicer_char  # noqa: E402
 ANCHORS = [0, 16, 32, 64, 95, 111, 127]
 GAIN_GUESS = 0.24
 
-# Ramp stages: half span (V), levels and largest time step. Every group end
-# gets a last stage at 1 ps with 0.3 mV levels, and both codes of a carry share
-# its window, because the smallest carry step at typical is under 0.2 mV.
-ANCHOR_STAGES = [(0.024, 13, "3p"), (0.004, 11, "3p")]
-FINAL_STAGES = [(0.0024, 17, None)]
+# Ramp stages: half span (V), levels and largest time step. The anchors end on
+# 1 mV levels. Every group end then gets 0.3 mV levels around its prediction,
+# and both codes of a carry run in one deck on one grid of levels, because the
+# smallest carry step at typical is under 0.2 mV. A 3 ps step leaves a carry
+# step as it is at 1 ps and widens the range by 0.4 mV a side.
+ANCHOR_STAGES = [(0.024, 11, "3p"), (0.004, 9, "3p")]
+FINAL_STAGES = [(0.0021, 15, "3p")]
 
 
 def main():

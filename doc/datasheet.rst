@@ -9,19 +9,19 @@ a 4 GHz four-stage differential ring. Each slicer carries its own offset trim, a
 auxiliary PMOS pair driven by a sign-magnitude voltage picked from one shared
 resistor ladder.
 
-Every figure on this page comes from the schematic: the hand-written transistor
-netlists with estimated wire loads (0.15 fF a local net, 1 fF a clock-phase
-route). Mismatch (15 mV of threshold at one fin over the square root of the fin
-count) is carried only where a bench draws it. The lane and model benches apply
-one draw (``lane_a``) to each of the lane's 2277 transistors, and the offset
-bench applies 32 named draws to the CTLE, slicers and trim. The ring bench
-applies 32 named draws to the DAC cells for its band overlap and none for its
-band edges. The ``rl``, ``ctle_ac``, ``demux``, ``trim`` and ``ring_start``
-benches carry no mismatch. Nothing is drawn, and
-the logic and the real-number model are not built yet, so no figure comes from
-an extracted layout or from the model. Each table names its run. The runs named
-"full signoff run" are one ``signoff run signoff/lane.toml`` made while this
-page was written, whose figures CI repeats on every landing.
+Figures come from the schematic (the hand-written transistor netlists with
+estimated wire loads of 0.15 fF a local net and 1 fF a clock-phase route) or,
+where a table says so, from the real-number model running ``rx_logic``. Nothing
+is drawn, so no figure comes from an extracted layout. Mismatch (15 mV of
+threshold at one fin over the square root of the fin count) is carried only
+where a bench draws it. The lane and model benches apply one draw (``lane_a``)
+to each of the lane's 2267 transistors, and the offset bench applies 32 named
+draws to the CTLE, slicers and trim. The ring bench applies 32 named draws to
+the DAC cells for its band overlap and none for its band edges. The ``rl``,
+``ctle_ac``, ``demux``, ``trim``, ``dac_step`` and ``ring_start`` benches carry
+no mismatch. Each table names its run. The runs named "full signoff run" are
+one ``.ci/run`` on a clean clone made while this page was written, whose
+figures CI repeats on every landing.
 
 Operation
 ---------

@@ -96,6 +96,31 @@ Trim bench over its CPU budget
    3 ps and keeps 1 ps for the last stage alone. The same command then took 501
    CPU s at tt and 504 s at ss under the same load.
 
+Offset bench over its CPU budget
+   The offset bench took 1850 to 2650 CPU s a corner with all 37 ramps of a
+   stage in one deck. A 32-slicer deck spent 34 s of its 137 s on the operating
+   point, and the cost of a time step grows faster than the number of slicers.
+   Decks of two slicers cost about 0.2 s a slicer and clock cycle, where decks
+   of 8 to 32 cost 0.33 to 0.39 s. The benches now run two slicers a deck, with
+   windows predicted from the trim voltage in place of the wide stages, and
+   every stage at a 3 ps step limit, which moved flips by 0.2 mV near mid-code
+   and 0.4 mV at codes 0 and 127 against 1 ps and left the carry differences
+   as they were. Both codes of a carry still share one grid of levels in one
+   deck. The offset bench then took 416, 433 and 700 CPU s at tt, ss and ff and
+   the trim bench 166, 191 and 257 s (``python3 benches/offset.py`` and
+   ``benches/trim.py``, load 3 to 6 on 8 cores). At ff about a third of the
+   two-slicer decks stall at 3 ps at the ladder's top node ``c7`` and run again
+   at 2 ps, which keeps ff over its budget. ``gmin``, ``rshunt`` and ``vntol``
+   settings fixed some of those decks and not others.
+
+Ramp windows that bounced
+   A missed window moved by nearly its whole span, so a flip with dither on the
+   border bounced between two windows until the retries ran out (draw 15 at
+   code 80 at tt, and code 23 at ss, whose dither spread over four levels). A
+   missed window now moves by half the span. Predicting the group ends between
+   anchors misses by up to ±1.65 mV at tt, in a sawtooth that follows the coarse
+   carries, so the last window of every group end holds 15 levels.
+
 Carry steps from separate windows
    The first ramp version measured every group end in a window of its own and gave
    a step of −0.22 mV at code 7 at tt, where the staircases had found +0.08 mV.
@@ -288,6 +313,44 @@ Ring bench over its CPU budget
    the DAC's own operating point, and the period comes from both clock edges. The
    bench takes 290 to 371 CPU s a point with three runs sharing the machine, still
    over its 2-minute budget, because the loads stay.
+   About three quarters of each run then still went into its operating point,
+   where gmin stepping failed twice and source stepping took about 3800 Newton
+   iterations, because the nodeset held only the DAC's nodes. Every run now
+   takes a full nodeset from an earlier run's starting solution, with the DAC's
+   nodes at the run's own code and the band and plate nodes set from the band
+   bits. All eight bands run at code 0, but at full code only bands 0 and 7 and
+   the edge nearest 4 GHz run, and the other full-code edges come from the span,
+   linear in the band number. Against runs at all 16 edges at tt 25 °C these
+   were within 0.015%. A 4 ps step moved the frequency by 0.05 to 0.11% and a
+   5 ps step stopped with "timestep too small", so the step stays at 3 ps. The
+   bench then took 99 to 117 CPU s at tt 25 °C, ss 100 °C with doubled wires and
+   ff at 0 and 100 °C (``python3 benches/ring.py``, load about 4.6 on 8 cores),
+   against 296 to 529 s before.
+
+Ring bench read low from its start kick
+   The ``.ic`` put the ring's low nodes 0.35 V under the supply and left the tail
+   free, so the operating point held the tail about 70 mV below its running
+   level. At release the tail jumped and kicked the DAC's cascode and fine bias
+   through the wide devices, which took 1 to 2 ns to recover, and the
+   0.25 to 1.05 ns window read up to 0.3% low at tt (band 0, code 0: 2.9273
+   against 2.9356 GHz settled) and up to 0.57% at ff 0 °C. The low nodes and
+   the tail now start at the running tail voltage, which a short first run
+   finds, and a point whose tail ends more than 3 mV away runs again. A start
+   30 mV off still leaves 0.15% for about 1 ns, and at ss 100 °C with doubled
+   wires the fast bands drift about 0.15% over 2 ns (band 7 at full code reads
+   4.7201 GHz against 4.7274 GHz over 1.5 to 2.5 ns). The supply sensitivity
+   there now reads −67 ppm/mV, as 2.5 ns runs give (−66), where the old bench
+   read −94.
+
+DAC step bench measuring drift
+   The DAC step bench started its ring the same way, and the period was still
+   falling by 0.6 ps across the step from 63 to 64, which by itself should move
+   it by about 0.02 ps. From the running tail it moved by 0.022 ps, and the
+   longest settling went from 0.176 to 0.153 ns (``python3 benches/dac_step.py
+   --corner tt``). A first step 0.2 ns after the start added 50 ps to the first
+   carry's settling, so the first step stays 0.85 ns in. A 3 ps step changed the
+   jumps by 0.0004 UI but the settling times by up to 100 ps, so the bench keeps
+   2 ps and takes 321 CPU s at tt.
 
 Supply sensitivity
    The ring's high level is the supply and the tail floats below it, so the
@@ -427,6 +490,39 @@ Ring period still growing after the pre-run
    ``ibdac`` and the tail hold steady. The slow node is not found yet, so the
    ring must settle within its 2 ns start-up budget, or the benches must start it
    from its running state, before the lane can hold the handed-over phase.
+
+Transmitter set from a ring still settling
+   With the dense DAC base the lane passed at ss (0 errors, ``signoff sim
+   signoff/lane.toml lane --corner ss``), but its sampling phase still walked
+   from −0.15 to −0.30 UI over the 127 compared bits. The 3 ns pre-run started
+   the ring from ``.ic`` on its eight nodes only, so the DAC's cascode nodes and
+   the tail settled from their operating point for about 2 ns, and the period
+   was still falling by 0.1 ps a cycle when the pre-run measured it over its
+   second half. The transmitter was then about 1000 ppm slow against the ring
+   of the lane run. The last run of the ring alone in the model bench now
+   starts with its tail at the running level the earlier runs measured and
+   saves its final state. The loaded clock run starts from that state and the
+   pre-run from the loaded run's state, each for 1.5 ns. In a trial the loaded
+   ring then ran at 249.89 ps from its first cycle. Only the ring's own nodes
+   take the saved state. When the bias and front-end nodes of the ring-alone
+   deck were applied too, the loaded ring restarted from a disturbed state and
+   ran 1.2% fast after 1.5 ns. At tt the phase then moved from −0.011 to
+   −0.014 UI over the compared bits.
+
+Lane bench over its CPU budget
+   The lane bench took 2548 CPU s at ss (3 ns loaded clock run and 3 ns
+   pre-run at 1 ps, a 13.4 ns lane run with a 32-bit preamble), against its
+   25-minute budget. The whole-lane runs held their 1 ps step limit for 99% of
+   the time, so they now run at 2 ps. Their ring reads about 500 ppm slower
+   than at 1 ps, so the loaded run that sets the model's table, the pre-run and
+   the lane run all take that step. The preamble is 12 bits, because the pulse
+   falls under 1 mV about 10 UI after its main cursor, and the run ends 1.7 ns
+   after the last compared bit reaches the slicer, where it reached its clk2g
+   sample after 1.03 ns at typical. The coarse staircases of the slicer runs
+   take a 3 ps step limit. Against the 1 ps runs at tt the eye moved from 338.7
+   to 338.2 mV and 0.883 to 0.873 UI and the energy from 0.389 to 0.387 pJ/bit
+   (``signoff sim signoff/lane.toml lane --corner tt``, 1747 CPU s with a 2 ns
+   demultiplexer allowance on a machine with a load of 4 to 8).
 
 Slicer kickback in the pulse
    The step response at the slicer input carries ripple at the ring period from

@@ -130,3 +130,17 @@ def differential(time, wave_p, wave_n, min_swing, cycles=4, spread=0.05):
             break
         start = edges[index]
     return Differential(frequency=rate, swing=2 * amplitude, correlation=correlation, start=start)
+
+
+def average(time, wave, start, stop):
+    """Time average of a wave from start to stop, both ends interpolated.
+
+    Over whole periods of an oscillator this is its mean however the time steps fall.
+    """
+    time, (wave,) = _checked(time, wave)
+    if not time[0] <= start < stop <= time[-1]:
+        raise PeriodError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, wave)
+    return float(np.trapezoid(values, points) / (stop - start))

@@ -70,11 +70,12 @@ def fit_line(edges, numbers=None, alternate=False):
     return Line(start=float(start), period=float(period))
 
 
-def mean_period(rising, falling, spread=0.05):
+def mean_period(rising, falling, spread=0.05, least=2):
     """Mean period from interleaved rising and falling crossings of a differential clock.
 
     Both edges are used, so a short window still holds several half periods;
-    taking whole periods from each edge list keeps duty-cycle error out.
+    taking whole periods from each edge list keeps duty-cycle error out. The
+    lists must hold at least `least` whole periods between them.
     """
     rising = _edges(rising, "rising edges")
     falling = _edges(falling, "falling edges")
@@ -84,8 +85,8 @@ def mean_period(rising, falling, spread=0.05):
         if edges.size >= 2:
             spans.append((edges[-1] - edges[0], edges.size - 1))
             periods.extend(np.diff(edges))
-    if sum(count for _, count in spans) < 2:
-        raise StepError("fewer than two whole periods in the window")
+    if least < 1 or sum(count for _, count in spans) < least:
+        raise StepError(f"fewer than {max(least, 1)} whole periods in the window")
     mean = sum(span for span, _ in spans) / sum(count for _, count in spans)
     if np.ptp(periods) > spread * mean:
         raise StepError(f"periods scatter from {min(periods):.4g} to {max(periods):.4g} s")
@@ -163,11 +164,15 @@ def kt_over_c_jitter(time, wave_p, wave_n, frequency, current, temp_c, stages=4)
         raise StepError("frequency and current must be positive")
     swing = 0.5 * (np.ptp(wave_p) + np.ptp(wave_n))
     difference = wave_p - wave_n
-    slope = np.gradient(wave_p, time)
-    crossing = np.nonzero(np.diff(np.sign(difference)) != 0)[0]
-    if crossing.size < 2:
-        raise StepError("the halves do not cross")
-    slew = float(np.mean(np.abs(slope[crossing])))
+    slope = np.abs(np.gradient(wave_p, time))
+    sign = np.sign(difference)
+    crossing = np.nonzero(np.diff(sign) != 0)[0]
+    rising, falling = crossing[sign[crossing + 1] > 0], crossing[sign[crossing + 1] < 0]
+    if rising.size == 0 or falling.size == 0:
+        raise StepError("the halves do not cross both ways")
+    # Rising and falling edges are weighted alike, so a short window with one
+    # more of either does not lean toward its slew.
+    slew = float(0.5 * (slope[rising].mean() + slope[falling].mean()))
     node = current / frequency / (2 * stages * swing)
     noise = np.sqrt(BOLTZMANN * (temp_c + 273.15) / node)
     cycle = np.sqrt(2 * stages) * noise / (np.sqrt(2) * slew)

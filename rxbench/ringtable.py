@@ -1,5 +1,7 @@
 """DAC cell currents from DC operating points, and the ring table built on them."""
 
+import re
+
 import numpy as np
 
 from rxbench import kit, mismatch
@@ -17,22 +19,22 @@ class RingTableError(ValueError):
 DECODE_CODES = [64 * level for level in range(16)] + [1 << bit for bit in range(6)]
 
 
-def dac_deck(s, tail_v, table=None, name="dac", decode=True, nodeset=None):
-    """ring_dac alone with its tail held at tail_v.
+def dac_deck(s, tail_v, table=None, name="dac", decode=True, nodeset=None, code=0, options=""):
+    """ring_dac alone with its tail held at tail_v, at one code (default 0).
 
-    At code 0 it prints the base current and every cell's current. With decode
-    set it then prints every cell's output node at each code of DECODE_CODES.
+    It prints the base current and every cell's current. With decode set it also
+    prints every cell's output node, marked with the code for parse_decode.
     """
     lines = [
         f"* ring DAC cell currents, {name}",
         s.includes().rstrip(),
-        ".option rshunt=1e9",
+        f".option rshunt=1e9 {options}".rstrip(),
         "Ibias 0 ibdac 20.32u",
         "Rbias ibdac 0 1Meg",
         f"vtail tail 0 {tail_v:.6g}",
         "vsupply vdd 0 {vdd}",
     ]
-    lines += [f"vdac{bit} dac{bit} 0 0" for bit in range(10)]
+    lines += [f"vdac{bit} dac{bit} 0 {((code >> bit) & 1) * s.vdd:.4g}" for bit in range(10)]
     lines += ["Xdac " + " ".join(f"dac{bit}" for bit in range(10)) + " ibdac tail vdd 0 ring_dac"]
     if nodeset:
         lines.append(nodeset_lines(nodeset).rstrip())
@@ -43,11 +45,9 @@ def dac_deck(s, tail_v, table=None, name="dac", decode=True, nodeset=None):
     lines += [f"print @r.xdac.r{cell}[i]" for cell in CELLS]
     lines += ["echo CELLS_END"]
     if decode:
-        for code in DECODE_CODES:
-            lines += [f"alter vdac{bit} dc={((code >> bit) & 1) * s.vdd:.4g}" for bit in range(10)]
-            lines += ["op", f"echo DECODE_BEGIN {code}"]
-            lines += [f"print v(xdac.{cell})" for cell in CELLS]
-            lines += ["echo DECODE_END"]
+        lines += [f"echo DECODE_BEGIN {code}"]
+        lines += [f"print v(xdac.{cell})" for cell in CELLS]
+        lines += ["echo DECODE_END"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -113,6 +113,36 @@ def parse_decode(log, tail_v, vdd):
     return decode
 
 
+def initial_solution(log):
+    """Node voltages of the operating point a transient started from, as ngspice prints it in batch mode.
+
+    Branch currents and the nodes ngspice adds inside devices are left out.
+    """
+    start = log.find("Initial Transient Solution")
+    if start < 0:
+        raise RingTableError("the run printed no initial transient solution")
+    state = {}
+    for line in log[start:].splitlines()[3:]:
+        parts = line.split()
+        if not parts:
+            if state:
+                break
+            continue
+        if len(parts) != 2 or parts[0] in ("Node", "----"):
+            continue
+        try:
+            value = float(parts[1])
+        except ValueError as exc:
+            raise RingTableError(f"unparsed line {line.strip()!r}") from exc
+        if not np.isfinite(value):
+            raise RingTableError(f"node {parts[0]} is not a number")
+        if "#" not in parts[0]:
+            state[parts[0]] = value
+    if not state:
+        raise RingTableError("the initial transient solution lists no node")
+    return state
+
+
 def nodeset_lines(state, prefix=""):
     """`.nodeset` cards for the DAC's internal nodes and ibdac, under an instance prefix.
 
@@ -130,27 +160,86 @@ def nodeset_lines(state, prefix=""):
     return "".join(f".nodeset {card}\n" for card in cards)
 
 
-def cell_currents(s, tail_v, table=None, name="dac", decode=False, nodeset=None):
+def cell_of(node):
+    """The cell whose output, source or switch stack a DAC node belongs to, or None."""
+    match = re.fullmatch(r"xdac\.(bit\d|unit\d+)(?:_\w+)?", node)
+    return match.group(1) if match and match.group(1) in CELLS else None
+
+
+def code_nodeset(off, on, cells):
+    """A guess at a code's DAC state, with the listed cells' nodes from the all-on state."""
+    return {node: (on[node] if cell_of(node) in cells and node in on else value) for node, value in off.items()}
+
+
+def cell_currents(s, tail_v, table=None, name="dac", decode=False, nodeset=None, codes=()):
     """Current of the base and of every DAC cell at the corner of s, with an optional mismatch table.
 
     Every cell draws the same current on or off, so one operating point at code 0
     gives them all. The base is the tail current at code 0. The result also holds
-    the node voltages of that operating point under "state", and with decode set
-    the cells each code of DECODE_CODES turns on under "decode". nodeset may hold
-    such a state from an earlier run to start the operating point from.
+    the node voltages of that operating point under "state", those of each code
+    in codes under "states", and with decode set the cells each code of
+    DECODE_CODES turns on under "decode". nodeset may hold a state from an
+    earlier run to start the operating point from.
     """
     log = s.run(name, dac_deck(s, tail_v, table, name, False, nodeset))
     if table:
         mismatch.verify(log, table)
     cells = parse_cells(log)
-    state = kit.read_raw_last(s.workdir / f"{name}_state.raw")
-    cells["state"] = {key[2:-1]: value for key, value in state.items() if key.startswith("v(")}
+    cells["state"] = _state(s, name)
+    if not decode and not codes:
+        return cells
+
+    # every cell on, the guess for the cells a code turns on
+    full = f"{name}_full"
+    _run_code(s, full, tail_v, table, False, cells["state"], 1023)
+    on = _state(s, full)
+    cells["states"] = {0: cells["state"], 1023: on}
+    designed = nominal_decode()
+    for code in codes:
+        if code not in cells["states"]:
+            run = f"{name}_code{code}"
+            _run_code(s, run, tail_v, table, False, code_nodeset(cells["state"], on, _designed_cells(designed, code)), code)
+            cells["states"][code] = _state(s, run)
     if decode:
-        # the decode run starts each code's operating point from the one just found
-        log = s.run(f"{name}_decode", dac_deck(s, tail_v, table, f"{name}_decode", True, cells["state"]))
-        if table:
-            mismatch.verify(log, table)
-        cells["decode"] = parse_decode(log, tail_v, s.vdd)
+        logs = []
+        for code in DECODE_CODES:
+            run = f"{name}_decode{code}"
+            logs.append(_run_code(s, run, tail_v, table, True, code_nodeset(cells["state"], on, designed[code]), code))
+        cells["decode"] = parse_decode("\n".join(logs), tail_v, s.vdd)
+    return cells
+
+
+def _run_code(s, name, tail_v, table, decode, guess, code):
+    """One DAC operating point at a code, from a guess.
+
+    From the guess a code with a thermometer unit on still needs a homotopy,
+    because the nodes inside the units' decode stacks follow every code bit.
+    Source stepping alone takes a third fewer iterations there than ngspice's
+    default of gmin stepping first, and the default remains if it fails.
+    """
+    log = None
+    if code >> 6:
+        try:
+            log = s.run(name, dac_deck(s, tail_v, table, name, decode, guess, code, "noopiter gminsteps=0"))
+        except kit.BenchError:
+            log = None
+    if log is None:
+        log = s.run(name, dac_deck(s, tail_v, table, name, decode, guess, code))
+    if table:
+        mismatch.verify(log, table)
+    return log
+
+
+def _state(s, name):
+    state = kit.read_raw_last(s.workdir / f"{name}_state.raw")
+    return {key[2:-1]: value for key, value in state.items() if key.startswith("v(")}
+
+
+def _designed_cells(decode, code):
+    cells = set(decode[64 * (code >> 6)])
+    for bit in range(6):
+        if code >> bit & 1:
+            cells |= decode[1 << bit]
     return cells
 
 
@@ -187,6 +276,26 @@ def dac_currents(cells, decode=None):
     levels = np.array([sum(current[name] for name in decode[64 * level]) for level in range(16)])
     codes = np.arange(1024)
     return cells["base"] + low[codes & 63] + levels[codes >> 6]
+
+
+def full_code_edges(low, high):
+    """Every band's edge at full code from its edge at code 0 and the bands measured at both.
+
+    low maps every band to its frequency at code 0, high some bands (at least two,
+    among them the lowest and highest) to theirs at full code. The log of the span
+    high / low runs smoothly with the band's capacitance, so between measured bands
+    it is interpolated linearly in the band number.
+    """
+    if sorted(low) != list(range(8)):
+        raise RingTableError(f"code-0 edges of bands {sorted(low)}, all eight needed")
+    measured = sorted(high)
+    if len(measured) < 2 or measured[0] != 0 or measured[-1] != 7:
+        raise RingTableError(f"full-code edges of bands {measured}, bands 0 and 7 needed")
+    for band, frequency in list(low.items()) + list(high.items()):
+        if not np.isfinite(frequency) or frequency <= 0:
+            raise RingTableError(f"frequency {frequency} in band {band}")
+    spans = np.interp(np.arange(8), measured, [np.log(high[band] / low[band]) for band in measured])
+    return {band: float(low[band] * np.exp(spans[band])) for band in range(8)}
 
 
 def band_fit(currents, points):

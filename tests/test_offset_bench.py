@@ -49,6 +49,31 @@ def test_ramp_reaches_each_level_at_its_edge():
     assert edges[1] - edges[0] == pytest.approx(250e-12)
 
 
+# windows and decks
+
+def test_linked_windows_share_one_grid():
+    pitch = 0.3e-3
+    windows = slicer_char.grid_windows([0.0, 1.0e-3], pitch)
+    # origin 0.5 mV, so the windows sit at -0.1 mV and 1.1 mV, four levels apart
+    assert windows == pytest.approx([-0.1e-3, 1.1e-3])
+    assert slicer_char.grid_windows([2.0e-3], pitch) == pytest.approx([2.0e-3])
+
+
+def test_bad_grid_fails():
+    with pytest.raises(kit.BenchError):
+        slicer_char.grid_windows([], 0.3e-3)
+    with pytest.raises(kit.BenchError):
+        slicer_char.grid_windows([0.0, 1e-3], -0.3e-3)
+
+
+def test_decks_keep_links_whole():
+    sizes = {"a": 2, "b": 1, "c": 1, "d": 3, "e": 1}
+    assert slicer_char.deck_groups(sizes, 2) == [["a"], ["b", "c"], ["d"], ["e"]]
+    assert slicer_char.deck_groups(sizes, 4) == [["a", "b", "c"], ["d", "e"]]
+    with pytest.raises(kit.BenchError):
+        slicer_char.deck_groups(sizes, 0)
+
+
 # draws by instance
 
 def test_draw_follows_the_seed_not_the_instance():

@@ -151,3 +151,31 @@ def test_start_follows_delay(delay):
     wave = 0.35 * growth * np.sin(2 * np.pi * 4e9 * (time - delay))
     check = period.differential(time, 0.35 + wave, 0.35 - wave, min_swing=0.3)
     assert delay < check.start < delay + 0.6e-9
+
+
+# average
+
+def test_average_whole_periods():
+    # 0.35 V offset, window of three periods starting off a time step
+    time, wave = sine(4e9, step=3e-12)
+    assert period.average(time, wave, 0.1e-9, 0.85e-9) == pytest.approx(0.35, abs=1e-4)
+
+
+def test_average_uneven_steps():
+    # a ramp on a grid that crowds its samples at one end
+    time = np.sort(np.concatenate([np.linspace(0, 1e-9, 11), np.linspace(0.9e-9, 1e-9, 200)[1:-1]]))
+    wave = 2e9 * time
+    assert period.average(time, wave, 0.0, 1e-9) == pytest.approx(1.0, rel=1e-9)
+    assert period.average(time, -wave, 0.25e-9, 0.75e-9) == pytest.approx(-1.0, rel=1e-9)
+
+
+def test_average_bad_window_or_wave():
+    time, wave = sine(4e9)
+    with pytest.raises(period.PeriodError):
+        period.average(time, wave, 1e-9, 0.5e-9)
+    with pytest.raises(period.PeriodError):
+        period.average(time, wave, 0.0, 4e-9)
+    broken = wave.copy()
+    broken[10] = np.nan
+    with pytest.raises(period.PeriodError):
+        period.average(time, broken, 0.0, 1e-9)

@@ -125,3 +125,24 @@ def test_tracked_jitter_scales_with_bandwidth():
     narrow = ringstep.tracked_jitter(0.1e-12, 4e9, 2e6)
     assert narrow == pytest.approx(2 * wide)
     assert wide == pytest.approx(0.1e-12 * np.sqrt(4e9 / (4 * np.pi * 8e6)))
+
+
+def test_mean_period_least_one():
+    rising = np.arange(2) * PERIOD
+    falling = rising[:1] + 0.45 * PERIOD
+    assert ringstep.mean_period(rising, falling, least=1) == pytest.approx(PERIOD, rel=1e-9)
+    with pytest.raises(ringstep.StepError):
+        ringstep.mean_period(rising, falling)
+    with pytest.raises(ringstep.StepError):
+        ringstep.mean_period(rising, falling, least=0)
+
+
+def test_kt_over_c_weighs_both_edges_alike():
+    # rises in 60% of the period and falls in 40%, so the falling slew is 1.5 times the rising
+    time = np.linspace(0, 0.9e-9, 3601)
+    phase = (time * 4e9 + 0.3) % 1.0
+    wave_p = 0.4 + 0.3 * np.where(phase < 0.6, phase / 0.6, (1 - phase) / 0.4)
+    wave_n = 1.1 - wave_p
+    jitter = ringstep.kt_over_c_jitter(time, wave_p, wave_n, 4e9, 1e-3, 27.0)
+    rising, falling = 0.3 / (0.6 * 250e-12), 0.3 / (0.4 * 250e-12)
+    assert jitter.slew_v_per_s == pytest.approx(0.5 * (rising + falling), rel=0.01)

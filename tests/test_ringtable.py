@@ -106,3 +106,62 @@ def test_nodeset_lines_prefix():
     assert "tail" not in text
     with pytest.raises(ringtable.RingTableError):
         ringtable.nodeset_lines({"tail": 0.4})
+
+
+def test_initial_solution_known():
+    state = ringtable.initial_solution(log("ring_initial_solution.log"))
+    assert state["xring.tail"] == pytest.approx(0.431)
+    assert state["xring.xdac.unit9_on_m1"] == pytest.approx(-1.25e-5)
+    assert state["ibdac"] == pytest.approx(0.32234)
+    assert len(state) == 7
+    assert not any("#" in node for node in state)
+
+
+def test_initial_solution_garbled_and_missing():
+    with pytest.raises(ringtable.RingTableError):
+        ringtable.initial_solution(log("ring_initial_solution_garbled.log"))
+    with pytest.raises(ringtable.RingTableError):
+        ringtable.initial_solution("Transient analysis only\n")
+    with pytest.raises(ringtable.RingTableError):
+        ringtable.initial_solution("Initial Transient Solution\n----\n\nNode  Voltage\n----  -------\n\n\n")
+
+
+def test_cell_of_names():
+    assert ringtable.cell_of("xdac.unit1") == "unit1"
+    assert ringtable.cell_of("xdac.unit10_dump_m2") == "unit10"
+    assert ringtable.cell_of("xdac.bit5_c") == "bit5"
+    assert ringtable.cell_of("xdac.fine") is None
+    assert ringtable.cell_of("xdac.unit16") is None
+    assert ringtable.cell_of("tail") is None
+
+
+def test_code_nodeset_takes_on_cells_only():
+    off = {"xdac.unit1": 0.65, "xdac.unit1_c": 0.22, "xdac.unit10": 0.68, "xdac.fine": 0.25}
+    on = {"xdac.unit1": 0.38, "xdac.unit1_c": 0.21, "xdac.unit10": 0.39, "xdac.fine": 0.26}
+    guess = ringtable.code_nodeset(off, on, {"unit1"})
+    assert guess == {"xdac.unit1": 0.38, "xdac.unit1_c": 0.21, "xdac.unit10": 0.68, "xdac.fine": 0.25}
+
+
+def test_full_code_edges_interpolate_the_span():
+    low = {band: 3e9 * 1.06 ** band for band in range(8)}
+    spans = {band: 0.105 - 0.0002 * band for band in range(8)}
+    high = {band: low[band] * np.exp(spans[band]) for band in (0, 4, 7)}
+    edges = ringtable.full_code_edges(low, high)
+    for band in range(8):
+        assert edges[band] == pytest.approx(low[band] * np.exp(spans[band]), rel=1e-12)
+    assert edges[4] == high[4]
+    # a span that bends between the measured bands is followed only at them
+    high[4] *= 1.001
+    assert ringtable.full_code_edges(low, high)[2] / edges[2] - 1 == pytest.approx(0.0005, rel=1e-3)
+
+
+def test_full_code_edges_need_both_ends():
+    low = {band: 3e9 + band * 1e8 for band in range(8)}
+    with pytest.raises(ringtable.RingTableError):
+        ringtable.full_code_edges(low, {0: 3.3e9})
+    with pytest.raises(ringtable.RingTableError):
+        ringtable.full_code_edges(low, {0: 3.3e9, 6: 4.0e9})
+    with pytest.raises(ringtable.RingTableError):
+        ringtable.full_code_edges({band: low[band] for band in range(7)}, {0: 3.3e9, 7: 4.2e9})
+    with pytest.raises(ringtable.RingTableError):
+        ringtable.full_code_edges(low, {0: 3.3e9, 7: float("nan")})
