@@ -52,6 +52,8 @@ APERTURE_ZONE = 3e-12
 BAND_START = 4
 BAND_RATIO_GUESS = 1.08
 MID_CODE = 512
+# codes between the loaded clock run and the lock code beyond which the loaded run is repeated
+NEAR_CODES = 2
 LIGHT_STEP = "2p"
 
 # logic on the model
@@ -60,12 +62,12 @@ PPM = 400
 
 # Stated, not simulated: ngspice devices are silent in transient.
 NOISE_MV = 1.0
-JITTER_PS = 0.046
+JITTER_PS = 0.048
 STATED = [
     "noise_mv 1.0: estimate, not simulated; kT/C of a 1 fF StrongARM integrating node is 2 mV rms,",
     "  taken as about 1 mV at the input after the pair's gain of about two",
-    "jitter_ps 0.046: estimate, not simulated; the largest kT/C period jitter the ring bench estimates",
-    "  for the repaired ring over corners and wire loads (jitter_cycle_ps, 0.030 to 0.046 ps)",
+    "jitter_ps 0.048: estimate, not simulated; the largest kT/C period jitter the ring bench estimates",
+    "  for the repaired ring over corners and wire loads (jitter_cycle_ps, 0.031 to 0.048 ps)",
 ]
 
 
@@ -274,25 +276,27 @@ class Characterisation:
 
     # ring
 
-    def ring_light(self, band, code, tail=None):
-        """Ring alone with lumped clock loads: frequency, mean tail voltage and, from a given tail, the final state."""
+    def ring_light(self, band, code, tail=None, keep=False):
+        """Ring alone with lumped clock loads: frequency, mean tail voltage and, when kept, the final state."""
         lane = self.lane
         codes = lanebench.Codes(band=band, dac=code)
         body = lane.drivers(0, 0.1e-9, codes) + "".join(f"cload{k} ck{k} 0 3f\n" for k in range(8))
         name = f"ring_b{band}_c{code}"
         stop = lanebench.RING_STOP
         ic = lanebench.RING_START
-        control = f"tran {LIGHT_STEP} {stop}\n" + kit.wrdata_lines(f"{name}.txt", ["v(ck0)", "v(xlane.xring.tail)"])
         if tail is not None:
             # The DAC's cascodes settle for about 2 ns when the tail starts far from its running level.
             ic += f".ic v(xlane.xring.tail)={tail:.4g}\n"
+            name += "_warm"
+        control = f"tran {LIGHT_STEP} {stop}\n" + kit.wrdata_lines(f"{name}.txt", ["v(ck0)", "v(xlane.xring.tail)"])
+        if keep:
             control += f"set filetype=binary\nwrite {name}.raw\n"
         # Only ratios of these runs enter the table, and the loaded run sets its level.
         lane.run(name, lane.deck(name, "ring", body, control, ic=ic), "ring")
         data = kit.read_wrdata(self.s.workdir / f"{name}.txt", ["ck0", "tail"])
         window = data["time"] > stop / 2
         f = period.frequency(data["time"][window], data["ck0"][window], cycles=4, level=self.vdd / 2)
-        if tail is None:
+        if not keep:
             return f, float(np.mean(data["tail"][window]))
         return f, float(np.mean(data["tail"][window])), self.take_state(name)
 
@@ -348,9 +352,13 @@ class Characterisation:
         points = {}
         tails = []
 
+        # A first run finds the running tail, and every run that enters the
+        # table starts from it, so that all of them have settled alike.
+        _, cold_tail = self.ring_light(BAND_START, MID_CODE)
+
         def light(band, code):
             if (band, code) not in points:
-                f, tail = self.ring_light(band, code)
+                f, tail = self.ring_light(band, code, tail=cold_tail)
                 points[(band, code)] = f
                 tails.append(tail)
                 log(f"ring alone, band {band} code {code}: {f / 1e9:.5f} GHz")
@@ -380,7 +388,7 @@ class Characterisation:
             raise kit.BenchError(f"the ring alone reaches 4 GHz only at a rail of band {band}")
 
         # the loaded run goes on from this one's settled state
-        _, _, state = self.ring_light(band, code, tail=float(np.mean(tails)))
+        _, _, state = self.ring_light(band, code, tail=float(np.mean(tails)), keep=True)
         return {"table": table, "band": band, "code": code, "exponent": exponent, "state": state}
 
     def dac_steps(self, code):
@@ -410,12 +418,26 @@ class Characterisation:
         }
 
     def ring_loaded_at(self, shape):
-        f_loaded, skews, clk2g = self.ring_loaded(shape["band"], shape["code"], shape["state"])
-        row = shape["table"][shape["band"] * 1024:(shape["band"] + 1) * 1024]
-        scale = f_loaded / row[shape["code"]]
-        log(f"ring with the lane's loads, band {shape['band']} code {shape['code']}: {f_loaded / 1e9:.5f} GHz, "
+        band, code = shape["band"], shape["code"]
+        row = shape["table"][band * 1024:(band + 1) * 1024]
+        f_loaded, skews, clk2g = self.ring_loaded(band, code, shape["state"])
+        loaded = {code: f_loaded}
+        scale = characterise.table_scale(row, loaded, lanebench.F_TARGET)
+        log(f"ring with the lane's loads, band {band} code {code}: {f_loaded / 1e9:.5f} GHz, "
             f"{(scale - 1) * 1e6:.0f} ppm from the ring alone; exponent {shape['exponent']:.3f}")
-        return {**shape, "table": shape["table"] * scale, "skews": skews, "clk2g": clk2g, "loaded_hz": f_loaded}
+
+        # The table's slope between codes is good to about a quarter, so a
+        # second run next to the code the logic will lock at sets the level there.
+        near = int(np.argmin(np.abs(row * scale - lanebench.F_TARGET)))
+        if abs(near - code) > NEAR_CODES and 0 < near < 1023:
+            code = near
+            f_loaded, skews, clk2g = self.ring_loaded(band, code, self.loaded_state)
+            loaded[code] = f_loaded
+            scale = characterise.table_scale(row, loaded, lanebench.F_TARGET)
+            log(f"ring with the lane's loads, band {band} code {code}: {f_loaded / 1e9:.5f} GHz; "
+                f"table {(scale - 1) * 1e6:.0f} ppm from the ring alone at the lock")
+        return {**shape, "table": shape["table"] * scale, "skews": skews, "clk2g": clk2g, "loaded_hz": f_loaded,
+                "loaded_code": code, "loaded_codes": sorted(loaded)}
 
 
 def characterise_blocks(lane, pool):
@@ -477,7 +499,8 @@ def characterise_blocks(lane, pool):
         "  from staircases on the same slicers, linear in the trim voltage between them",
         "clock_delay_ps: phase skew of the loaded ring plus the slicers' sampling instant after the clock edge, pooled",
         f"ring_hz: DAC currents from operating points, f as current to the power {ring['exponent']:.3f} from the ring alone,",
-        f"  scaled to the loaded ring at band {ring['band']} code {ring['code']} ({ring['loaded_hz'] / 1e9:.5f} GHz)",
+        f"  scaled to the loaded ring at band {ring['band']}, codes {ring['loaded_codes']}, last at {ring['loaded_hz'] / 1e9:.5f} GHz",
+        "  (with two codes the factor is linear in the code and read where the scaled table meets 4 GHz)",
         f"dac_jump_up_ui, dac_jump_down_ui: ring alone in band {dac_step.BAND}, nominal devices, steps between codes",
         f"  {steps['steps']}; the other binary carries take the LSB's jump and the other thermometer carries",
         "  the measured carry's; dac_settle_ns is a third of the longest settling time of these steps",

@@ -33,18 +33,24 @@ corner (``benches/model.py``):
    pulse at the slicer input from a step of the far end, the CTLE's output with
    ``trim_short`` closed, each slicer's threshold from staircases at code 64 and
    at eight other codes, the trim voltage of every code, the slicers' sampling
-   instant, the DAC current of every code, and the ring alone and with the
-   lane's loads.
+   instant, the DAC current of every code, the ring alone at four codes and the
+   ring with every load of the lane at the code nearest 4 GHz. That loaded run
+   starts from the settled state of the ring alone at the same code and sets the
+   level of the model's ring table.
 2. ``rx_logic`` trains on the model from reset with the far end idle until
    20 µs, and its lock at 0 ppm hands over the band, the integral DAC code, the
    eight trim codes and the sampling phase.
-3. A 3 ns pre-run of the whole lane with the far end idle measures the ring at
-   those codes. The transmitter's bit time is a quarter of the measured period,
-   and the bench fails beyond 400 ppm.
+3. A 1.5 ns pre-run of the whole lane with the far end idle starts the ring from
+   the loaded run's final state and measures it at the handed-over codes. The
+   transmitter's bit time is a quarter of the measured period, and the bench
+   fails beyond 400 ppm.
 4. The lane run starts every node from the pre-run's final state and sends a
-   32-bit PRBS7 preamble and 127 compared bits. The transmitter's start is set
+   12-bit PRBS7 preamble and 127 compared bits. The transmitter's start is set
    so that slicer 0 samples at the model's locked phase, from the pulse's main
    cursor and slicer 0's clock delay, never from the transistor eye.
+
+The runs of the whole lane and the loaded clock run take a 2 ps step limit, the
+slicer staircases and the pulse 1 ps (3 ps for the coarse staircases).
 
 The decisions are read from ``d2g`` and ``e2g`` at the rising edges of
 ``clk2g`` (the demux launches on the falling edge), put in time order and
@@ -254,7 +260,7 @@ end (``python3 benches/channel_check.py``, ``benches/plot_channel.py``):
 Offset trim
 -----------
 
-Runs: ``python3 benches/trim.py --corner tt`` (and ``ss``, ``ff``), one nominal
+Runs: bench ``trim`` in the full signoff run (``python3 benches/trim.py --corner C``), one nominal
 slicer on the ladder and its mux, for the range and steps, and the full signoff
 run (``lane``) for the lane's codes.
 
@@ -267,19 +273,19 @@ run (``lane``) for the lane's codes.
      - ff
      - limit
    * - trim range referred to the input, smaller side (mV)
-     - 68.6
-     - 60.0
-     - 74.8
+     - 69.4
+     - 60.9
+     - 74.7
      - 45 at least
    * - smallest step over the 127 steps (mV)
-     - 0 (code 7)
+     - 0.30 (code 7)
      - 0.70 (code 126)
-     - 0.3 (code 7)
+     - 0.66 (code 125)
      - 0 at least
    * - largest step (mV)
-     - 2.4 (code 39)
-     - 1.8 (code 23)
-     - 4.44 (code 39)
+     - 3.0 (code 95)
+     - 2.1 (code 95)
+     - 4.2 (code 31)
      - 2 by design, not a limit
    * - lane trim codes of the eight slicers
      - 62 73 29 57 62 58 77 54
@@ -288,10 +294,12 @@ run (``lane``) for the lane's codes.
      -
 
 The bench measures the threshold by rising ramps at both codes of every coarse
-carry, which share one window of 0.3 mV levels, and takes it as linear in the
-trim voltage inside a group. A step reads 0 when both codes of a carry flip in
-the same level, as at code 7 at tt, where the earlier staircase version had
-found 0.08 mV. The step Δ of the ladder is 4.495 mV at 0.70 V and every step of the trim
+carry, which share one grid of 0.3 mV levels in one deck, and takes it as linear
+in the trim voltage inside a group. Its windows are predicted from anchors at
+seven codes, found in 1 mV levels, and every ramp runs with a 3 ps step limit. A step reads 0 when both codes of a carry flip in
+the same level. At code 7 at tt the earlier staircase version found 0.08 mV,
+the first ramp version 0 and the present one 0.30 mV, all within a level of
+each other. The step Δ of the ladder is 4.495 mV at 0.70 V and every step of the trim
 voltage lies between 4.49 and 4.51 mV. The largest steps sit at the coarse
 carries, where the aux pair's gate common mode jumps 7.5Δ, and miss the 2 mV
 design target. Mid-code is 63.5, so the lane's trim codes show how far each
@@ -301,22 +309,24 @@ about 35 steps (roughly 37 mV) at typical.
 Offset before and after trim
 ----------------------------
 
-Runs: ``python3 benches/offset.py --corner tt`` (and ``ss``, ``ff``), bench
-``offset``, on the schematic.
+Runs: bench ``offset`` in the full signoff run (``python3 benches/offset.py
+--corner C``), on the schematic.
 
 The ``trim`` bench carries no mismatch. The ``offset`` bench does, with 32 named
 draws (``offset_00`` to ``offset_31``). Each draw covers one slicer with its mux
 and load, and a front end of ``rx_term``, ``rx_bias`` and both CTLE stages. With
 ``trim_short`` closed, an operating point gives the CTLE's output offset in each
 draw. Rising ramps at the slicer input find the slicer's threshold at the
-counter's reset code 64, first in 10 mV and then in 2 mV levels, and the offset
+counter's reset code 64, first in 8 mV and then in 1.5 mV levels, and the offset
 before trim is that threshold less the CTLE's offset. A Python copy of the
 logic's offset counter, which matches ``rtl/offset_counter.sv`` cycle for cycle
 in Icarus, then trims each draw. It votes on decisions predicted from the trim
 voltage at all 128 codes (operating points) and from nominal thresholds at five
 codes, moved to the draw's own measured thresholds. Both codes of the final
-dither are measured by ramps in 0.4 mV levels at a 1 ps step, and the search is
-repeated until its final code stays put. The residual is the threshold measured
+dither are measured by ramps in 0.6 mV levels, and the search is repeated until
+its final code stays put. Every ramp deck holds two slicers and runs with a
+3 ps step limit, which moves a flip by up to 0.2 mV near mid-code and 0.4 mV at
+the end codes against 1 ps. The residual is the threshold measured
 at that code, less the CTLE's offset.
 
 .. list-table::
@@ -328,19 +338,19 @@ at that code, less the CTLE's offset.
      - ff
      - limit
    * - residual offset after trim, worst draw (mV)
-     - 1.35
-     - 1.91
-     - 3.11
+     - 1.60
+     - 1.81
+     - 1.66
      - 12 at most
    * - offset before trim, worst draw (mV)
-     - 24.3
-     - 25.0
-     - 26.2
+     - 25.5
+     - 24.7
+     - 26.9
      - printed only
    * - offset before trim, one sigma over the draws (mV)
-     - 9.9
+     - 10.0
      - 9.7
-     - 10.5
+     - 10.6
      - 12 by design
    * - CTLE output offset, worst draw (mV)
      - 6.3
@@ -354,19 +364,20 @@ at that code, less the CTLE's offset.
      - 0
 
 The counter leaves the lower code of its dither, so every residual is positive
-and smaller than the step above it. The worst residual at ff (``offset_15``,
-code 79) sits next to a carry, where the steps at ff reach 4.4 mV. The offset before trim comes from ramps with
-a 3 ps largest step and 2 mV levels, so it is good to about 1 mV. The tt run
-took the ramp's flip as found once the window held a 0 first and a 1 last. The
-ss and ff runs also wanted two of each at the ends, which moved a few windows
-and ran them again.
+and smaller than the step above it. The offset before trim comes from ramps in
+1.5 mV levels, so it is good to about 1 mV. Next to a carry the steps reach
+4.2 mV at ff, so a draw whose counter ends one code further would show a
+residual of that size.
 
 Clock
 -----
 
-Runs: ``python3 benches/ring.py --corner C --temp T`` (the runs that the ``ring``
-rows make), schematic, slicers and ``div2`` as loads, each point started from
-``.ic`` and measured over the last 0.8 ns of a 1.05 ns run. The overlap over 32
+Runs: bench ``ring`` in the full signoff run (``python3 benches/ring.py
+--corner C --temp T --wire-scale W``), schematic, slicers and ``div2`` as
+loads. Each run starts with the ring's low nodes and the tail at the running
+tail voltage and with a nodeset from an earlier run's operating point, runs at a
+3 ps step limit for 0.2 ns plus 1.6 periods of a slower point, and measures the
+period from both clock edges. The overlap over 32
 draws comes from DC currents of ``ring_dac`` with each named draw and the
 measured frequency of each band at codes 0 and 1023, not from ring transients.
 The supply sensitivity is measured with ±10 mV on the ring's supply at the band
@@ -383,61 +394,62 @@ edge nearest 4 GHz.
      - supply (ppm/mV)
      - wire loads doubled: lowest / highest (GHz) / overlap (MHz)
    * - tt 0 °C
-     - 2.946
-     - 4.848
-     - 175
-     - 155
-     - +240
-     - 2.943 / 4.826 / 177
+     - 2.883
+     - 4.756
+     - 181
+     - 161
+     - +276
+     - 2.881 / 4.735 / 180
    * - tt 100 °C
-     - 3.135
-     - 5.042
-     - 173
-     - 156
-     - -165
-     - 3.133 / 5.021 / 176
+     - 3.004
+     - 4.846
+     - 184
+     - 170
+     - −78
+     - 3.002 / 4.823 / 186
    * - ss 0 °C
-     - 2.690
-     - 4.757
-     - 109
-     - 98
-     - +207
-     - 2.688 / 4.734 / 114
+     - 2.643
+     - 4.681
+     - 113
+     - 101
+     - +236
+     - 2.640 / 4.658 / 118
    * - ss 100 °C
-     - 2.851
-     - 4.925
-     - 106
-     - 95
-     - -267
-     - 2.851 / 4.902 / 112
+     - 2.740
+     - 4.741
+     - 112
+     - 102
+     - −77
+     - 2.738 / 4.720 / 118
    * - ff 0 °C
-     - 3.218
-     - 4.939
-     - 225
-     - 200
-     - +267
-     - 3.216 / 4.919 / 223
-   * - ff 100 °C
-     - 3.442
-     - 5.177
+     - 3.130
+     - 4.819
      - 228
-     - 207
-     - -146
-     - 3.440 / 5.157 / 228
+     - 205
+     - +310
+     - 3.127 / 4.798 / 225
+   * - ff 100 °C
+     - 3.266
+     - 4.930
+     - 238
+     - 218
+     - −166
+     - 3.264 / 4.912 / 240
 
 The ring covers 3.6 to 4.4 GHz at every corner and both temperatures, with the
 estimated wire loads and with them doubled. Band code 0 is the slowest band and
-a higher DAC code is faster. The DAC span of one band is 1.30 to 2.05 times the widest band spacing,
-and 1.30 times at ss 100 °C, where the band capacitors are largest. Without
-mismatch a DAC step is 91 to 111 ppm of the frequency. Over the 32 draws every
-step stays positive (11.8 ppm at least) but the largest reaches 201 ppm at ff
-0 °C, above the 150 ppm of the design target.
+a higher DAC code is faster. The DAC span of one band is 1.35 to 2.20 times the
+widest band spacing, least at ss, where the band capacitors are largest. Without
+mismatch a DAC step is 94 to 114 ppm of the frequency. Over the 32 draws every
+step stays positive (12.2 ppm at least) but the largest reaches 207 ppm at ff
+0 °C, above the 150 ppm of the design target. The band edges at full code other
+than bands 0 and 7 and the one nearest 4 GHz are interpolated in the band
+number from the measured spans (within 0.015% of measured edges at tt 25 °C).
 
-Near 4 GHz at typical (tt 0 °C) the ring, DAC and phase buffers draw 1.95 mW,
-and 1.60 to 2.80 mW over the other corners. The supply sensitivity is large and
-changes sign with temperature, from −268 ppm/mV at ss 100 °C to +267 ppm/mV at
-ff 0 °C. The lane's energy per bit has not been rerun with this ring. With the
-1.76 mW added at typical it is estimated at 0.36 pJ/bit.
+Near 4 GHz at typical (tt 0 °C) the ring, DAC and phase buffers draw 2.23 mW,
+and 1.83 to 3.14 mW over the other corners and temperatures. The supply
+sensitivity is large and changes sign with temperature, from −166 ppm/mV at
+ff 100 °C to +310 ppm/mV at ff 0 °C.
 
 Random jitter of the ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -462,50 +474,52 @@ jitter times sqrt(f / (4π · f_bw)). We take f_bw = 4 MHz.
      - a period (ps rms)
      - under a 4 MHz CDR (ps rms)
    * - tt 0 °C
-     - 161
-     - 0.299
+     - 143
+     - 0.295
      - 10.0
-     - 0.031
-     - 0.27
-   * - tt 100 °C
-     - 201
-     - 0.255
-     - 7.3
-     - 0.044
-     - 0.39
-   * - ss 0 °C
-     - 135
-     - 0.312
-     - 10.3
-     - 0.033
+     - 0.032
      - 0.29
-   * - ss 100 °C
-     - 182
-     - 0.275
-     - 7.7
+   * - tt 100 °C
+     - 195
+     - 0.252
+     - 7.4
      - 0.044
-     - 0.39
+     - 0.40
+   * - ss 0 °C
+     - 148
+     - 0.315
+     - 10.2
+     - 0.031
+     - 0.28
+   * - ss 100 °C
+     - 162
+     - 0.264
+     - 7.5
+     - 0.048
+     - 0.42
    * - ff 0 °C
-     - 157
-     - 0.282
-     - 9.3
-     - 0.034
-     - 0.30
+     - 176
+     - 0.284
+     - 9.4
+     - 0.031
+     - 0.28
    * - ff 100 °C
-     - 226
-     - 0.240
+     - 196
+     - 0.229
      - 6.8
-     - 0.045
-     - 0.39
+     - 0.048
+     - 0.43
 
-These are estimates from the schematic. The first ring's estimate was 0.34 to
-0.57 ps a period and 2 to 3 ps under the CDR. Supply noise adds to them through
+These are estimates from the schematic, from the ring bench in the full signoff
+run. The slew weighs rising and falling crossings alike. The first ring's
+estimate was 0.34 to 0.57 ps a period and 2 to 3 ps under the CDR. Supply noise adds to them through
 the sensitivity above, at several hundred ppm a millivolt.
 
 DAC code steps
 ~~~~~~~~~~~~~~
 
-Runs: ``python3 benches/dac_step.py --corner tt``, schematic, band 3, ring and
+Runs: ``python3 benches/dac_step.py --corner tt`` in the full signoff run's
+``make test``, schematic, band 3, ring and
 DAC with 4 fF on each phase, codes driven through 1 kΩ with 20 ps edges. Each
 step is measured against the phase the ring would have had if its frequency had
 changed ideally at the step, from the edges of ``ck0`` and ``ck4`` over 0.6 ns
@@ -520,34 +534,35 @@ carry, both ways. The table gives the largest jump of each highest changed bit.
      - jump up (UI)
      - jump down (UI)
    * - 0
+     - −0.0009
      - +0.0003
-     - +0.0017
    * - 1
-     - +0.0003
-     - +0.0011
+     - −0.0007
+     - −0.0004
    * - 2
-     - +0.0011
-     - +0.0007
+     - −0.0008
+     - −0.0014
    * - 5
-     - +0.0008
-     - −0.0038
+     - −0.0013
+     - −0.0063
    * - 6
-     - −0.0115
-     - −0.0022
+     - −0.0149
+     - −0.0044
    * - 7
-     - −0.0065
-     - −0.0074
+     - −0.0097
+     - −0.0100
    * - 8
-     - +0.0036
-     - −0.0199
+     - +0.0016
+     - −0.0213
    * - 9
-     - +0.0098
-     - −0.0384
+     - +0.0074
+     - −0.0410
 
-Every step settled within 0.15 ns of the code edge. Bits 3 and 4 are not
-stepped. The jumps carry about ±0.003 UI of error from the ring's slow drift
-after its start from ``.ic`` (design notes). The bench took 399 CPU s at tt with
-two other benches running, over its 300 s budget.
+Every step settled within 0.16 ns of the code edge. Bits 3 and 4 are not
+stepped. The bench starts the ring with its tail at the running level, so the
+period no longer drifts across the first steps, and it took 331 CPU s at tt in
+the full signoff run, over its 300 s budget. The largest jump, −0.041 UI at 512
+to 511, is twice the 0.02 UI design target.
 
 Demultiplexer
 -------------
@@ -595,12 +610,13 @@ bit (48 a case, every line in three words) matched its slicer's decision in all
 
 The ring start-up bench (``python3 benches/ring_start.py --corner C``) starts the
 ring from an operating point, a supply ramp and the common-mode pattern at the
-slowest and fastest codes. With the first ring every case oscillated
-differentially within 0.7 ns of reset at typical. With the present ring, at ss
-(100 °C) and ff (0 °C) the operating-point and common-mode cases start within
-0.54 ns and the kick holds the ring still in every case, but both supply-ramp
-cases miss, since the ring does not run 2 ns after a reset released 0.3 ns
-after the ramp. The typical run has not been repeated with the present ring.
+slowest and fastest codes. In the full signoff run's ``make test`` the
+operating-point and common-mode cases started within 0.55 ns of reset at tt, ss
+and ff, and the kick held the ring still in every case. The supply-ramp case at
+the slowest code missed at tt and ss, where the periods still scattered (341 to
+454 ps at one corner, 366 to 490 ps at the other) 2 ns after a reset released
+0.3 ns after the ramp. At ff every case passed. The bench took 222 to 236 CPU s
+a corner.
 CI runs the demux bench at typical and the start-up bench at all three corners.
 
 Wire loads doubled

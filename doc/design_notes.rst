@@ -509,6 +509,20 @@ Transmitter set from a ring still settling
    ran 1.2% fast after 1.5 ns. At tt the phase then moved from −0.011 to
    −0.014 UI over the compared bits.
 
+Ring table slope between the loaded code and the lock
+   With the loaded clock run settled, the first clean-clone run at ss measured
+   the pre-run 152 ppm above the model's table (``ring_model_error``, limit
+   150 ppm). The runs of the ring alone still started with the tail far from
+   its running level and read the ring about 900 ppm slow, so the table scaled
+   to the loaded run put the lock nine codes below the loaded code (837 against
+   846), and there the table's slope, taken as a power of the DAC current with an
+   exponent fitted to runs that had not settled alike, was off by a quarter
+   (72 ppm a code on transistors against 96 in the table). Every run of the ring
+   alone now starts its tail at the running level that a first run finds, and
+   when the lock code in the scaled table lies more than two codes from the
+   loaded run's code, the loaded run is repeated at that code from its own
+   final state.
+
 Lane bench over its CPU budget
    The lane bench took 2548 CPU s at ss (3 ns loaded clock run and 3 ns
    pre-run at 1 ps, a 13.4 ns lane run with a 32-bit preamble), against its

@@ -235,6 +235,43 @@ def ring_table(currents, points, reference_band):
 
 # hand-over to the transistor lane
 
+def table_scale(row, loaded, target, reach=8):
+    """Factor on a band's ring table from loaded runs at one or two of its codes.
+
+    loaded maps a code to the loaded ring's frequency there. With one run the
+    factor is their ratio. With two the ratio is taken as linear in the code
+    and read at the code the scaled row puts nearest the target, no further
+    than reach codes beyond the runs, so the level is right where the lock
+    will land even when the row's slope is not.
+    """
+    row = np.asarray(row, dtype=float)
+    if row.ndim != 1 or row.size < 2 or not np.all(np.isfinite(row)) or np.any(row <= 0):
+        raise CharacteriseError("the ring table's row must hold positive frequencies")
+    if not 1 <= len(loaded) <= 2:
+        raise CharacteriseError(f"{len(loaded)} loaded runs given, one or two expected")
+    ratios = {}
+    for code, frequency in loaded.items():
+        if not 0 <= code < row.size or not np.isfinite(frequency) or frequency <= 0:
+            raise CharacteriseError(f"loaded run at code {code} is out of the row or not a frequency")
+        ratios[int(code)] = frequency / row[int(code)]
+    if len(ratios) == 1:
+        return next(iter(ratios.values()))
+    (first, r_first), (second, r_second) = sorted(ratios.items())
+    if first == second:
+        raise CharacteriseError("two loaded runs at the same code")
+    low, high = max(first - reach, 0), min(second + reach, row.size - 1)
+
+    def ratio_at(code):
+        return r_first + (r_second - r_first) * (code - first) / (second - first)
+
+    code = second
+    for _ in range(4):
+        codes = np.arange(low, high + 1)
+        scaled = row[low:high + 1] * ratio_at(codes)
+        code = int(codes[np.argmin(np.abs(scaled - target))])
+    return ratio_at(code)
+
+
 def transmitter_start(clock_edge, clock_delay, t_main, phase_ui, ui, earliest):
     """Start of the first bit so that slicer 0 samples at the model's locked phase.
 

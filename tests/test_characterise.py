@@ -276,3 +276,42 @@ def test_delay_after_takes_the_latest_reference():
     assert ch.delay_after(reference, np.array([1.284e-9, 1.784e-9])) == pytest.approx(34e-12)
     with pytest.raises(ch.CharacteriseError):
         ch.delay_after(reference, np.array([0.5e-9]))
+
+
+def test_table_scale_one_run_is_the_ratio():
+    row = np.linspace(3.9e9, 4.1e9, 1024)
+    assert ch.table_scale(row, {512: row[512] * 1.001}, 4.0e9) == pytest.approx(1.001)
+
+
+def test_table_scale_two_runs_follow_the_slope_to_the_lock():
+    # true ring rises 60 ppm a code, the row 100 ppm a code; both runs near 4 GHz
+    codes = np.arange(1024)
+    row = 4.0e9 * (1 + 100e-6 * (codes - 500))
+    true = 4.0e9 * (1 + 500e-6 + 60e-6 * (codes - 500))
+    factor = ch.table_scale(row, {505: true[505], 495: true[495]}, 4.0e9)
+    lock = int(np.argmin(np.abs(row * factor - 4.0e9)))
+    assert abs(row[lock] * factor / true[lock] - 1) < 20e-6
+    # the one-run factor from code 505 would be 200 ppm off at that code
+    single = true[505] / row[505]
+    assert abs(row[lock] * single / true[lock] - 1) > 150e-6
+
+
+def test_table_scale_order_of_runs_does_not_matter():
+    codes = np.arange(1024)
+    row = 4.0e9 * (1 + 100e-6 * (codes - 500))
+    true = 4.0e9 * (1 + 300e-6 + 70e-6 * (codes - 500))
+    a = ch.table_scale(row, {510: true[510], 503: true[503]}, 4.0e9)
+    b = ch.table_scale(row, {503: true[503], 510: true[510]}, 4.0e9)
+    assert a == pytest.approx(b)
+
+
+def test_table_scale_rejects_bad_input():
+    row = np.linspace(3.9e9, 4.1e9, 1024)
+    with pytest.raises(ch.CharacteriseError):
+        ch.table_scale(row, {}, 4.0e9)
+    with pytest.raises(ch.CharacteriseError):
+        ch.table_scale(row, {2000: 4e9}, 4.0e9)
+    with pytest.raises(ch.CharacteriseError):
+        ch.table_scale(row, {10: float("nan")}, 4.0e9)
+    with pytest.raises(ch.CharacteriseError):
+        ch.table_scale(-row, {10: 4e9}, 4.0e9)

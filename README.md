@@ -80,7 +80,8 @@ blocks on transistors at the corner with the lane's mismatch draw, writes the
 model's parameter file and runs `rx_logic` on the model from reset (bench
 `model`). With `--lane` (bench `lane`, also `python3 benches/lane.py`) it goes
 on to the whole lane on transistors with the band, integral DAC code and trim
-codes of the model's lock at 0 ppm. A 3 ns pre-run with the far end idle
+codes of the model's lock at 0 ppm. A 1.5 ns pre-run with the far end idle
+starts from the settled ring of the characterisation's loaded clock run and
 measures the ring at those codes, the transmitter's bit time is set to a
 quarter of that period, and the transmitter is placed so that slicer 0 samples
 at the model's locked phase. `python3 benches/plot_training.py` draws the
