@@ -59,6 +59,8 @@ LIGHT_STEP = "2p"
 # logic on the model
 CHECK_BITS = 1_000_000
 PPM = 400
+# A run that ends without a lock that counts reports this as its lock time.
+STOP_US = 60.0
 
 # Stated, not simulated: ngspice devices are silent in transient.
 NOISE_MV = 1.0
@@ -517,13 +519,14 @@ def model_eye(folder, params, tx_ppm):
 
 
 def logic_run(binary, params, folder, name, **plusargs):
-    figures = verilate.run(binary, verilate.plusargs(params, **plusargs), Path(folder) / f"{name}.log",
-                           require=verilate.LOCKED)
-    if figures["locked"] != 1 or figures["fault"] != 0:
-        raise kit.BenchError(f"{name}: no clean lock on the model (locked {figures['locked']:g}, fault {figures['fault']:g})")
+    """Figures of one run of the logic on the model, and why its lock does not count, or None."""
+    figures = verilate.run(binary, verilate.plusargs(params, stop_us=STOP_US, **plusargs),
+                           Path(folder) / f"{name}.log")
+    if figures["locked"] != 1 or figures["fault"] != 0 or "lock_us" not in figures:
+        return figures, f"no clean lock on the model (locked {figures['locked']:g}, fault {figures['fault']:g})"
     if figures["model_errors"] != 0:
-        raise kit.BenchError(f"{name}: the model reported {figures['model_errors']:g} assertion errors")
-    return figures
+        return figures, f"the model reported {figures['model_errors']:g} assertion errors"
+    return figures, None
 
 
 def train(setup, params, pool, both_offsets):
@@ -535,7 +538,13 @@ def train(setup, params, pool, both_offsets):
         for sign, tag in ((1, "plus"), (-1, "minus")):
             jobs[tag] = pool.submit(logic_run, binary, params, folder, f"check_{tag}{PPM}", tx_ppm=sign * PPM,
                                     check_bits=CHECK_BITS)
-    return {name: job.result() for name, job in jobs.items()}
+    runs, refused = {}, {}
+    for name, job in jobs.items():
+        runs[name], reason = job.result()
+        if reason:
+            refused[name] = reason
+            log(f"{name}: {reason}, so its lock does not count")
+    return runs, refused
 
 
 def handover_lines(lock):
@@ -604,21 +613,28 @@ def main(argv):
             raise kit.BenchError(f"model parameters: {exc}") from exc
         log(f"characterisation done at {cpu_now() - start:.0f} CPU s, parameters in {params_path}")
 
-        runs = train(setup, params_path, pool, both_offsets=not args.lane)
+        runs, refused = train(setup, params_path, pool, both_offsets=not args.lane)
     lock = runs["lock"]
-    for line in handover_lines(lock):
-        log(line)
 
     if not args.lane:
-        kit.figures(
-            lock_us=max(run["lock_us"] for run in runs.values()),
-            errors_plus400=runs["plus"]["errors"],
-            bits_plus400=runs["plus"]["bits"],
-            errors_minus400=runs["minus"]["errors"],
-            bits_minus400=runs["minus"]["bits"],
-            cpu_s=cpu_now() - start,
-        )
+        # A lock that does not count takes the run's end as its lock time, and
+        # a check run without one has no error count to give.
+        figures = {"lock_us": max(STOP_US if name in refused else run["lock_us"] for name, run in runs.items()),
+                   "model_errors": max(run["model_errors"] for run in runs.values())}
+        for tag in ("plus", "minus"):
+            if tag not in refused:
+                figures[f"errors_{tag}400"] = runs[tag]["errors"]
+                figures[f"bits_{tag}400"] = runs[tag]["bits"]
+        if "lock" not in refused:
+            for line in handover_lines(lock):
+                log(line)
+        kit.figures(**figures, cpu_s=cpu_now() - start)
         return 0
+
+    if "lock" in refused:
+        raise kit.BenchError(f"lock_0ppm: {refused['lock']}; nothing to hand over to the lane")
+    for line in handover_lines(lock):
+        log(line)
 
     result, handover = run_lane(setup, lane, table, extras, lock)
     kit.figures(

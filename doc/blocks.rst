@@ -545,11 +545,13 @@ Checks
 A missing or garbled parameter file stops the model with ``$fatal``, and so does
 an unknown key, a missing entry, a value that is not a finite number, a gap in
 ``pulse_mv``, a pulse shorter than four unit intervals, or a value out of range.
-The ring table must rise with every DAC code in every band, so a DAC slip in the
-circuit's table stops the model before it runs. While the far end sends,
-``trim_short`` must be low (unless ``+tx_during_trim`` is given). A violation is
-printed and counted in ``lane_model.assertion_errors``, which the logic bench
-reports as ``model_errors``.
+The ring table must rise with every DAC code in every band. A code where it
+falls or holds is a circuit fault, such as a DAC slip, so the model prints the
+first one, counts them and runs on. While the far end sends, ``trim_short`` must
+be low (unless ``+tx_during_trim`` is given). Every violation is counted, and
+``tb_lane`` reports the sum as ``model_errors``. The model bench does not count
+a lock from a run with model errors, and prints the run's end (60 µs) as
+``lock_us`` for it, so a DAC slip fails ``lock_time``.
 
 Parameter file
 ~~~~~~~~~~~~~~

@@ -561,6 +561,18 @@ Parameter file read as empty
    The model now splits each line into fields itself and checks there are
    exactly three.
 
+DAC slip that stopped the bench instead of failing its row
+   The planted DAC slip (unit 9 decoded from ``dac9``) made the ring table fall
+   by 63 codes' worth from code 575 to 576, and the characterisation refused
+   the table, so the model bench exited without a lock time. The sign-off run
+   then saw no value for ``lock_time`` rather than a failing one, and did not
+   count the fault as caught. The table now keeps what the circuit gives, the
+   model counts every code where the ring falls or holds as an assertion error
+   and runs on, and the model bench refuses a lock from a run with model errors
+   and prints the run's end (60 µs) as its lock time. With the ring table of the
+   typical corner dented at code 576 the logic still locked at 21.06 µs, the
+   model reported one assertion error, and the lock did not count.
+
 Static variables in procedural blocks
    A variable declared with an initial value inside an ``initial`` block is
    static and takes that value once at time zero. In the eye bench the walk to

@@ -58,7 +58,8 @@ Serious findings
      - ``benches/ring_start.py`` from an operating point, a supply ramp and the
        common-mode pattern at the slowest and fastest codes. ``make test`` runs it
        at tt, ss and ff.
-     - built; the supply-ramp cases miss at ss and ff (``signoff/pending``)
+     - built; the supply-ramp case at the slowest code misses at tt and ss
+       (``signoff/pending``)
    * - R5
      - A short at the CTLE output cannot null live data and hides the CTLE offset.
      - ``trim_short`` across the CTLE inputs, with the far end in electrical idle
@@ -210,7 +211,7 @@ Review of the first lane
      - The ring's frequency followed the supply by several hundred ppm per mV.
      - Cascoded DAC cells and base, a stated sensitivity.
      - ``ring`` prints ``supply_ppm_per_mv`` at every point.
-     - measured; still −396 to +267 ppm/mV (``signoff/pending``)
+     - measured; still −166 to +310 ppm/mV (``signoff/pending``)
    * - L3
      - A DAC cell switched off discharged its nodes and spiked at turn-on, a
        phase jump of an estimated 0.27 UI.
@@ -304,4 +305,5 @@ Review of the training plan
      - DC runs and ramps for characterisation, shorter block benches, logic bench
        parameter sets in ``tests/cases``.
      - Every bench prints ``cpu_s``; the datasheet lists them with the CI time.
-     - model, lane, offset and ring benches over budget (``signoff/pending``)
+     - lane and model over budget at every corner, offset and trim at ff, the
+       DAC step bench and some ring points slightly over (``signoff/pending``)

@@ -30,6 +30,8 @@ module eye_tb;
     real bit_ps, first_ps, left_ps, right_ps;
     int  steps, best;
     load("eye_tb");
+    if (ring_errors > 0)
+      $fatal(1, "eye_tb: the ring frequency falls or holds at %0d DAC codes, so the model has no eye", ring_errors);
     report("eye_tb");
     void'($value$plusargs("tx_ppm=%f", tx_ppm));
     bit_ps = ui_ps / (1 + tx_ppm * 1e-6);

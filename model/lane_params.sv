@@ -27,6 +27,7 @@ package lane_params;
   bit  ring_stopped;
   real clk2g_delay_ps;
   real ref_hz;
+  int  ring_errors;
 
   // derived from the pulse
   int  pulse_first;
@@ -166,14 +167,22 @@ package lane_params;
     if (!condition) $fatal(1, "lane_params: %s", message);
   endfunction
 
+  // A ring that does not speed up with every DAC code is a circuit fault, not a
+  // bad file, so the model runs on and counts it among its assertion errors.
   function automatic void check_ring();
+    ring_errors = 0;
     for (int band = 0; band < BANDS; band++) begin
       require(ring_hz[band*RING_CODES] > 0, $sformatf("ring_hz of band %0d is not positive", band));
       for (int code = 1; code < RING_CODES; code++)
-        if (ring_hz[band*RING_CODES + code] <= ring_hz[band*RING_CODES + code - 1])
-          $fatal(1, "lane_params: ring frequency falls from DAC code %0d to %0d in band %0d (%.6g to %.6g Hz)",
-                 code - 1, code, band, ring_hz[band*RING_CODES + code - 1], ring_hz[band*RING_CODES + code]);
+        if (ring_hz[band*RING_CODES + code] <= ring_hz[band*RING_CODES + code - 1]) begin
+          if (ring_errors == 0)
+            $display("lane_params: assertion: ring frequency falls or holds from DAC code %0d to %0d in band %0d (%.6g to %.6g Hz)",
+                   code - 1, code, band, ring_hz[band*RING_CODES + code - 1], ring_hz[band*RING_CODES + code]);
+          ring_errors++;
+        end
     end
+    if (ring_errors > 0)
+      $display("lane_params: ring frequency falls or holds at %0d DAC codes", ring_errors);
   endfunction
 
   function automatic void find_pulse();

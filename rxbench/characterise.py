@@ -200,12 +200,14 @@ def ring_table(currents, points, reference_band):
     band furthest apart in current. Each measured band is scaled to its own
     points, and the period of the other bands is taken as linear in the band
     code, since every band bit switches its share of the same unit capacitor.
+    A current that falls or holds from one code to the next stays in the
+    table, where the model's own check reports it.
     """
     currents = _vector("currents", currents)
     if currents.size != 1024:
         raise CharacteriseError(f"expected 1024 DAC currents, got {currents.size}")
-    if np.any(currents <= 0) or np.any(np.diff(currents) <= 0):
-        raise CharacteriseError("the DAC current does not rise with every code")
+    if np.any(currents <= 0):
+        raise CharacteriseError("a DAC current is zero or negative")
     own = sorted((code, f) for (band, code), f in points.items() if band == reference_band)
     if len(own) < 2 or own[0][0] == own[-1][0]:
         raise CharacteriseError(f"band {reference_band} needs points at two codes")

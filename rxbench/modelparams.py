@@ -68,8 +68,6 @@ def check(table):
         row = ring[band * RING_CODES:(band + 1) * RING_CODES]
         if min(row) <= 0:
             raise ParameterError(f"ring_hz of band {band} is not positive")
-        if any(b <= a for a, b in zip(row, row[1:])):
-            raise ParameterError(f"ring_hz of band {band} does not rise with every DAC code")
     return values
 
 

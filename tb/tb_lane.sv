@@ -151,7 +151,7 @@ module tb_lane;
     reg_read(6'h19, value);
     $display("trim_check = %0d", value);
     $display("phase_ui = %.4f", model.phase_ui);
-    $display("model_errors = %0d", model.assertion_errors);
+    $display("model_errors = %0d", model.assertion_errors + lane_params::ring_errors);
     if (fault_us >= 0)
       $display("fault_us = %.3f", fault_us);
     if (with_lock)

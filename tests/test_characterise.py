@@ -164,13 +164,18 @@ def test_ring_table_from_currents_and_runs():
         assert table[band * 1024 + code] == pytest.approx(truth(band, code), rel=1e-3)
 
 
-def test_ring_table_refuses_falling_currents_and_one_band():
+def test_ring_table_keeps_a_falling_current_and_refuses_one_band():
     currents = dac_currents(27e-6, [4.6e-9 * 2 ** b for b in range(6)], [295e-9] * 15)
     points = {(5, 512): 4.0e9, (5, 896): 4.2e9}
     with pytest.raises(ch.CharacteriseError):
         ch.ring_table(currents, points, 5)
+
+    # the dent stays in the table for the model's check to report
     dented = currents.copy()
     dented[600] = dented[599] - 1e-9
+    table, _ = ch.ring_table(dented, {**points, (4, 512): 3.7e9}, 5)
+    assert table[5 * 1024 + 600] < table[5 * 1024 + 599] < table[5 * 1024 + 601]
+    dented[700] = -1e-9
     with pytest.raises(ch.CharacteriseError):
         ch.ring_table(dented, {**points, (4, 512): 3.7e9}, 5)
 

@@ -95,7 +95,7 @@ def test_short_pulse_fails(binary, tmp_path):
 
 
 def test_ring_dac_slip_fails(binary, tmp_path):
-    # a DAC code that runs slower than the one below it must stop the model
+    # a DAC code that runs slower than the one below it must stop the eye bench
     path = tmp_path / "params.txt"
     override = tmp_path / "slip.txt"
     modelparams.write(path, table(pulse_mv=pulse()), "test")

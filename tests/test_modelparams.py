@@ -53,10 +53,18 @@ def test_write_refuses(tmp_path, changes):
         modelparams.write(tmp_path / "p.txt", table(**changes), "t")
 
 
-def test_falling_ring_code_refused(tmp_path):
+def test_falling_ring_code_is_written_for_the_model_to_report(tmp_path):
     ring = table()["ring_hz"]
     ring[3 * 1024 + 64], ring[3 * 1024 + 63] = ring[3 * 1024 + 63], ring[3 * 1024 + 64]
-    with pytest.raises(modelparams.ParameterError, match="band 3"):
+    modelparams.write(tmp_path / "p.txt", table(ring_hz=ring), "t")
+    back = modelparams.read(tmp_path / "p.txt")
+    assert back["ring_hz"][3 * 1024 + 64] < back["ring_hz"][3 * 1024 + 63]
+
+
+def test_zero_ring_frequency_refused(tmp_path):
+    ring = table()["ring_hz"]
+    ring[2 * 1024 + 5] = 0.0
+    with pytest.raises(modelparams.ParameterError, match="band 2"):
         modelparams.write(tmp_path / "p.txt", table(ring_hz=ring), "t")
 
 
