@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Generates doc/plots/eye_tt.png from the slicer-input waveform of a typical-corner `make lane` run."""
+"""Generates doc/plots/eye_tt.png from the slicer-input waveform of a typical-corner lane run."""
 
 import argparse
-import json
+import re
 import sys
 from pathlib import Path
 
@@ -14,9 +14,22 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from rxbench import kit
+from rxbench import kit, prbs
 
-RUN = kit.ROOT / "build" / "signoff" / "lane.sim.lane" / "spec" / "lane" / "tt"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lane as lanebench  # noqa: E402
+
+RUN = kit.ROOT / "build" / "signoff" / "lane" / "spec" / "lane" / "tt"
+
+
+def run_summary(run):
+    """Bit time, first bit and main cursor of a lane run, from the lines its bench printed."""
+    text = (run / "command.log").read_text(errors="replace")
+    bit = re.search(r"transmitter bit time ([\d.]+) ps", text)
+    first = re.search(r"lane run: first bit at ([\d.]+) ns, main cursor ([\d.]+) ps later", text)
+    if not bit or not first:
+        raise SystemExit(f"{run / 'command.log'} holds no transmitter bit time or lane run line")
+    return float(bit.group(1)) * 1e-12, float(first.group(1)) * 1e-9, float(first.group(2)) * 1e-12
 
 
 def main():
@@ -25,12 +38,16 @@ def main():
     parser.add_argument("--out", type=Path, default=kit.ROOT / "doc" / "plots" / "eye_tt.png")
     args = parser.parse_args()
 
-    summary = json.loads((args.run / "eye.json").read_text())
-    data = kit.read_wrdata(args.run / "lane.txt", summary["columns"])
-    ui = summary["ui"]
-    start = summary["t0"]
-    count = summary["bits"]
+    ui, t_first, t_main = run_summary(args.run)
+    data = kit.read_wrdata(args.run / "lane.txt", lanebench.LANE_COLUMNS)
+    bits = prbs.prbs7(lanebench.PREAMBLE + lanebench.COMPARED)
+    # the clock phases swing rail to rail, so their top is the supply
+    vdd = float(np.max(data["ck0"]))
+    eye = lanebench.analyse(vdd, bits, data, ui, t_first, t_main)["eye"]
+    count = lanebench.COMPARED
+    start = eye.t0
     diff = (data["slp"] - data["sln"]) * 1e3
+    summary = {"phase": eye.phase, "eye_mv": eye.height * 1e3, "eye_ui": eye.width}
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     grid = np.linspace(-0.5, 1.5, 161)

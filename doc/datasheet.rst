@@ -63,10 +63,13 @@ while trim runs, because ``trim_short`` across the CTLE inputs is a small switch
 Whole lane
 ----------
 
-Runs: ``signoff sim signoff/lane.toml lane --corner tt`` (typical, both wire
-loads), ``python3 benches/lane.py --corner ss`` and ``--corner ff``. The
-``make test`` run on a clean clone of these circuits repeated every figure below
-to the last printed digit, and added the fast corner with doubled wire loads.
+Runs: bench ``lane`` in the full signoff run, at tt, ss and ff with the
+estimated wire loads and with them doubled (``signoff sim signoff/lane.toml lane
+--corner C`` runs both wire loads of a corner), schematic with the lane's draw.
+Every point took its band, DAC code, trim codes and sampling phase from the logic
+on the model at the same corner and wire load. At ss with doubled wire loads the logic locked in a band that the loaded
+clock runs had not scaled, the pre-run read the ring 700 ppm below the model,
+and the bench stopped before the lane run (design notes, ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -75,14 +78,16 @@ to the last printed digit, and added the fast corner with doubled wire loads.
      - tt
      - ss
      - ff
-     - tt, wire loads doubled
-     - ff, wire loads doubled
+     - tt, wires doubled
+     - ss, wires doubled
+     - ff, wires doubled
      - limit
    * - PRBS7 errors in the compared bits
      - 0
      - 0
      - 0
      - 0
+     - n/a
      - 0
      - 0
    * - bits compared
@@ -90,71 +95,107 @@ to the last printed digit, and added the fast corner with doubled wire loads.
      - 127
      - 127
      - 127
+     - n/a
      - 127
      - 127 at least
    * - eye height at the slicer input (mV)
-     - 344.9
-     - 359.9
-     - 296.9
-     - 344.9
-     - 298.4
+     - 338.2
+     - 356.0
+     - 283.7
+     - 337.8
+     - n/a
+     - 283.5
      - 40 at least
    * - eye width at the slicer input (UI)
-     - 0.880
-     - 0.897
-     - 0.892
-     - 0.880
-     - 0.893
+     - 0.873
+     - 0.879
+     - 0.879
+     - 0.873
+     - n/a
+     - 0.879
      - 0.35 at least
+   * - model against transistors, eye height (%)
+     - 2.17
+     - 0.78
+     - 3.57
+     - 2.06
+     - n/a
+     - 3.52
+     - 20 at most
    * - edge decisions against equal data neighbours, wrong of checked
-     - 0 of 62
-     - 0 of 62
-     - 0 of 62
-     - 0 of 62
-     - 0 of 62
+     - 0 of 63
+     - 0 of 63
+     - 0 of 63
+     - 0 of 63
+     - n/a
+     - 0 of 63
      - 0
-   * - mean at the slicer input (mV)
-     - 4.07
-     - 3.48
-     - 4.14
-     - 4.41
-     - 4.07
-     -
+   * - transistor ring against the model at the handed-over codes (ppm)
+     - −11
+     - −19
+     - −6
+     - −3
+     - n/a
+     - −7
+     - ±150
    * - transmitter offset from 16 Gb/s (ppm)
-     - −230
-     - −90
-     - −86
-     - +25
-     - +374
+     - −42
+     - −19
+     - +14
+     - +6
+     - n/a
+     - −45
      - ±400
    * - sampling phase from the eye centre, first and last compared bit (UI)
-     - 0.055, 0.169
-     - 0.047, 0.158
-     - 0.033, 0.171
-     - 0.061, 0.204
-     - 0.012, 0.148
-     -
-   * - band and DAC code
-     - 5, 240
-     - 6, 236
-     - 3, 542
-     - 7, 651
-     - 6, 393
-     -
+     - −0.012, −0.014
+     - −0.065, −0.085
+     - +0.028, +0.025
+     - −0.071, −0.068
+     - n/a
+     - +0.071, +0.068
+     - 
+   * - mean at the slicer input (mV)
+     - 3.04
+     - 2.12
+     - 3.05
+     - 2.86
+     - n/a
+     - 3.11
+     - 
+   * - band and integral DAC code from the model
+     - 5, 470
+     - 5, 834
+     - 4, 643
+     - 5, 500
+     - 5, 864
+     - 4, 661
+     - 
+   * - energy per bit (pJ/bit)
+     - 0.387
+     - 0.342
+     - 0.454
+     - 0.394
+     - n/a
+     - 0.461
+     - 1.0 at most at tt
+   * - CPU time of the bench (s)
+     - 1862
+     - 1951
+     - 2231
+     - 1840
+     - n/a
+     - 2004
+     - 
 
-At slow with doubled wire loads the ring cannot reach 4 GHz, so the lane does not
-run there (``signoff/pending``). At fast with doubled wire loads the DAC's secant
-step after the pre-run overshot to +374 ppm, close to the 400 ppm the bench
-allows.
+The sampling phase moved by 0.019 UI at most over the compared bits, so the
+transmitter's bit time from the 1.5 ns pre-run matched the ring of the lane run.
+The transistor ring at the handed-over codes lay within −19 to
+−3 ppm of the model's table.
 
-The eye at the slicer input at typical (``doc/plots/eye_tt.png``, from the typical
-run above, made by ``benches/plot_eye.py``):
+The eye at the slicer input at typical (``doc/plots/eye_tt.png``, from the
+typical point of the full signoff run, made by ``benches/plot_eye.py``):
 
 .. image:: plots/eye_tt.png
-
-The sampling phase walks by about 0.1 UI over the compared bits because the
-ring period drifts during the run (see the design notes on the DAC's fine
-reference). At typical the ring period grew from 250.09 ps to 250.25 ps.
 
 Energy
 ------
@@ -162,7 +203,8 @@ Energy
 Energy per bit counts every supply of the lane over the compared bits: the CTLE,
 termination divider, bias and ladder (``vdda``), the ring, DAC and phase buffers
 (``vddc``), and the slicers, trim muxes, divider and demux (``vddd``). The logic
-is not built, so its power from the flow is not added yet.
+is not built, so its power from the flow is not added yet. Runs: bench ``lane``
+in the full signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -172,24 +214,83 @@ is not built, so its power from the flow is not added yet.
      - ss
      - ff
    * - ``vdda``: CTLE, termination divider, bias, ladder
-     - 0.217
-     - 0.191
-     - 0.242
+     - 0.225
+     - 0.203
+     - 0.249
    * - ``vddc``: ring, DAC, phase buffers
-     - 0.012
-     - 0.009
-     - 0.018
+     - 0.141
+     - 0.122
+     - 0.175
    * - ``vddd``: slicers, trim muxes, divider, demux
      - 0.022
      - 0.017
      - 0.029
    * - total, against 1.0 pJ/bit at typical
-     - 0.250
-     - 0.217
-     - 0.288
+     - 0.387
+     - 0.342
+     - 0.454
 
-At typical the lane draws 4.0 mW at 16 Gb/s, of which the two CTLE stages take
-most. With the wire loads doubled the total at typical is 0.257 pJ/bit.
+At typical the lane draws 6.2 mW at 16 Gb/s. The two CTLE stages take
+most of it and the ring with its DAC and buffers the next share. With the wire
+loads doubled the total at typical is 0.394 pJ/bit.
+
+Training on the model
+---------------------
+
+Runs: bench ``model`` in the full signoff run (``signoff sim signoff/lane.toml
+model --corner C``). The logic trains on the model from reset with the far end
+idle until 20 µs, then checks 10^6 bits of PRBS7 with the far end 400 ppm fast
+and 400 ppm slow. The model's noise (1.0 mV) and the ring's random jitter
+(0.048 ps a period) are stated estimates, seeded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - lock after reset (µs)
+     - 21.05
+     - 21.05
+     - 21.05
+     - 50 at most
+   * - errors in 10^6 bits at +400 ppm
+     - 0
+     - 0
+     - 0
+     - 0
+   * - errors in 10^6 bits at −400 ppm
+     - 0
+     - 0
+     - 0
+     - 0
+   * - model assertion errors
+     - 0
+     - 0
+     - 0
+     - 
+   * - band and integral DAC code at lock
+     - 5, 470
+     - 5, 834
+     - 4, 643
+     - 
+   * - trim codes of the eight slicers
+     - 62 73 26 57 62 58 75 54
+     - 62 75 18 57 62 57 77 52
+     - 62 72 29 58 62 58 77 54
+     - 
+   * - CPU time of the bench (s)
+     - 980
+     - 1052
+     - 997
+     - 600 (budget)
+
+The training trace at typical (``doc/plots/training_tt.png``, from the typical
+point of the full signoff run, made by ``benches/plot_training.py``):
+
+.. image:: plots/training_tt.png
 
 Front end
 ---------
@@ -288,9 +389,9 @@ run (``lane``) for the lane's codes.
      - 4.2 (code 31)
      - 2 by design, not a limit
    * - lane trim codes of the eight slicers
-     - 62 73 29 57 62 58 77 54
-     - 63 76 23 56 62 58 79 53
-     - 62 73 31 58 62 57 80 55
+     - 62 73 26 57 62 58 75 54
+     - 62 75 18 57 62 57 77 52
+     - 62 72 29 58 62 58 77 54
      -
 
 The bench measures the threshold by rising ramps at both codes of every coarse
@@ -304,7 +405,7 @@ voltage lies between 4.49 and 4.51 mV. The largest steps sit at the coarse
 carries, where the aux pair's gate common mode jumps 7.5Δ, and miss the 2 mV
 design target. Mid-code is 63.5, so the lane's trim codes show how far each
 slicer with the CTLE sat off before trim in this draw. Slicer 2 took the most,
-about 35 steps (roughly 37 mV) at typical.
+about 38 steps (roughly 41 mV) at typical.
 
 Offset before and after trim
 ----------------------------
@@ -623,48 +724,60 @@ Wire loads doubled
 ------------------
 
 With every estimated wire load doubled (0.30 fF a local net, 2 fF a clock-phase
-route), at typical the eye height moved from 344.9 mV to 344.9 mV and the width from 0.880 UI to 0.880 UI, the energy per bit from
-0.250 to 0.257 pJ/bit, and the return loss by under 0.01 dB. The slicers' and clock phases'
-loads mattered most through the first ring, whose highest frequency fell by about
-19%. With the present ring doubled wire loads move its highest frequency by under
-1% (4.757 to 4.734 GHz at ss 0 °C, ring bench), because device capacitance sets
-the ring nodes. The lane has not been rerun with the present ring.
+route), at typical the eye height moved from 338.2 to 337.8 mV, the width from
+0.873 to 0.873 UI and the energy per bit from 0.387 to 0.394 pJ/bit,
+and the return loss at ss by 0.004 dB. The ring's highest frequency at ss 0 °C moved
+from 4.681 to 4.658 GHz, because device capacitance sets the ring nodes.
+Every figure is from the full signoff run.
 
 CPU time
 --------
 
+The full signoff run is one ``.ci/run`` on a clean clone with an empty home
+folder, on 8 cores shared with nothing else, where up to eight benches and
+their ngspice runs share the cores (a load of 9 to 13), which inflates each
+bench's CPU time against a quiet machine.
+
 .. list-table::
    :header-rows: 1
 
-   * - run
+   * - bench
      - CPU s
-   * - ``lane`` at tt (band and DAC search, trim search, two pre-runs, latency run, 191-bit lane run)
-     - 1236
-   * - ``lane`` at ss
-     - 1160
-   * - ``lane`` at ff
-     - 1257
-   * - ``trim`` at tt, ss and ff (``python3 benches/trim.py --corner C``)
-     - 501, 504 and 769
-   * - ``offset`` at tt, ss and ff (``python3 benches/offset.py --corner C``)
-     - 1833, 1929 and 2654
-   * - ``ring`` at one corner and temperature (three runs sharing the machine)
-     - 290 to 371
-   * - ``demux`` bench at one corner and temperature, two cases (shared machine)
-     - 200 to 258
-   * - ``rl`` and ``ctle_ac`` at one corner
-     - 1 to 2
-   * - ``ring_start`` bench at tt, ss and ff
-     - 156, 192 and 258
-   * - ``dac_step`` bench at tt
-     - 399
+     - budget (s)
+   * - ``lane`` at tt, ss, ff
+     - 1862, 1951, 2231
+     - 1500 a point
+   * - ``lane`` at tt, ss, ff with doubled wire loads
+     - 1840, stopped, 2004
+     - 1500 a point
+   * - ``model`` at tt, ss, ff
+     - 980, 1052, 997
+     - 600 a corner
+   * - ``offset`` at tt, ss, ff
+     - 461, 452, 806
+     - 600 a corner
+   * - ``trim`` at tt, ss, ff
+     - 193, 198, 299
+     - 180 a corner
+   * - ``ring``, twelve points
+     - 97 to 155
+     - 120 a point
+   * - ``rl``, six points
+     - 1 to 1
+     -
+   * - ``logic``
+     - 93
+     -
+   * - ``demux`` at tt (``make test``)
+     - 213
+     - 300
+   * - ``ring_start`` at tt, ss and ff (``make test``)
+     - 239 to 248
+     - 300 a corner
+   * - ``dac_step`` at tt (``make test``)
+     - 345
+     - 300
 
-The lane figures are from the clean-clone ``make test`` run, where six lane runs
-share the machine with the other benches, which inflates their CPU time. An
-earlier typical run on a quieter machine, with one pre-run, took 885 s. The
-whole ``make test`` took 40 minutes on 8 cores, of which ``signoff run`` took 31.
-The ``trim`` and ``offset`` runs shared the machine with other benches at a load
-of about 10 on 8 cores. There the earlier staircase version of ``trim`` took
-1064 CPU s at tt, against 241 to 243 s in the signoff run above, so we expect
-about a quarter of these figures on a quiet machine, which was not measured. At
-ff both benches ran their coarse ramps again at 1 ps after a 3 ps step stopped.
+The whole ``.ci/run`` took 75 min 45 s and 6.33 CPU hours
+(user time of all its processes), of which ``signoff run`` took 54 minutes
+for its table and 15 for the three planted faults.

@@ -523,6 +523,17 @@ Ring table slope between the loaded code and the lock
    loaded run's code, the loaded run is repeated at that code from its own
    final state.
 
+Lock in a band the loaded runs had not scaled
+   In the second clean-clone run at ss with doubled wire loads the loaded clock
+   runs scaled the table in band 6 (codes 153 and 149), but the logic on the
+   model locked in band 5 at code 864, because both bands put 4 GHz about as far
+   from mid-range (352 and 362 codes). Band 5's row rested on a ring-alone run
+   at code 512 only, so the pre-run read the ring 700 ppm below the model and
+   the bench refused a transmitter 734 ppm off. The fix is to scale the row of
+   the band the logic locks in to a loaded run at the lock code, train the logic
+   again and start the pre-run from that band's loaded state. Until a full run
+   shows it, the point stands in ``signoff/pending``.
+
 Lane bench over its CPU budget
    The lane bench took 2548 CPU s at ss (3 ns loaded clock run and 3 ns
    pre-run at 1 ps, a 13.4 ns lane run with a 32-bit preamble), against its

@@ -24,35 +24,37 @@ together with each slicer's.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated
-wire loads, no layout) and names the run that made it, except the lock and
-±400 ppm figures, which come from the logic on the model.
+Every figure below names the run that made it and says whether it comes from
+the schematic (transistor netlists with estimated wire loads, no layout) or from
+the logic on the real-number model. The full signoff run is one `.ci/run` on a
+clean clone, which CI repeats on every landing.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| PRBS7 errors, 127 bits, first lane with its own transistor searches | 0 at tt, ss and ff | 0 | `signoff sim signoff/lane.toml lane --corner tt`; `python3 benches/lane.py --corner ss` and `--corner ff` |
-| eye at the slicer input, slow corner | 359.9 mV, 0.897 UI | 40 mV, 0.35 UI | `python3 benches/lane.py --corner ss` |
-| eye at the slicer input, typical | 344.9 mV, 0.880 UI | | `signoff sim signoff/lane.toml lane --corner tt` |
-| energy per bit at typical, clock buffers included | 0.250 pJ/bit | 1.0 pJ/bit | `signoff sim signoff/lane.toml lane --corner tt` |
-| differential return loss to 8 GHz, worst corner | 9.83 dB at ss | 8 dB | `signoff sim signoff/lane.toml rl --corner ss` |
-| trim range referred to the input, weakest corner | ±60.0 mV at ss | ±45 mV | `python3 benches/trim.py --corner ss` (bench `trim`) |
-| smallest trim step over all codes | 0 mV at tt (both codes of the carry at code 7 flip in the same 0.3 mV level) | 0 mV | `python3 benches/trim.py --corner tt` (bench `trim`) |
-| ring coverage at tt, ss and ff, 0 and 100 °C | lowest 3.442 GHz at most (ff 100 °C), highest 4.757 GHz at least (ss 0 °C), bands overlapping by 106 MHz at least | 3.6 to 4.4 GHz | `python3 benches/ring.py --corner C --temp T` |
-| least band overlap over 32 DAC mismatch draws | 94.9 MHz (ss 100 °C) | | `python3 benches/ring.py --corner ss --temp 100` |
-| ring, DAC and phase buffers near 4 GHz, typical | 1.95 mW | 1.5 to 2.5 mW (design budget) | `python3 benches/ring.py --corner tt --temp 0` |
-| lock after reset, model | 21.06 µs at tt | 50 µs | `signoff sim signoff/lane.toml model --corner tt` |
-| errors after lock at +400 and −400 ppm, model | 0 in 10^6 bits each at tt | 0 | `signoff sim signoff/lane.toml model --corner tt` |
-| PRBS7 errors on the model's codes, 127 bits | 50 at tt, the ring drifts during the run | 0 | `signoff sim signoff/lane.toml lane --corner tt` |
-| model against transistors, eye height at the slicer input | 1.5% at tt (344.9 against 339.7 mV) | 20% | `signoff sim signoff/lane.toml lane --corner tt` |
-| residual offset after trim, worst of 32 mismatch draws | 3.11 mV at ff (1.35 at tt, 1.91 at ss) | 12 mV | `python3 benches/offset.py --corner ff` (bench `offset`) |
-| offset before trim, worst of 32 mismatch draws | 26.2 mV at ff (24.3 at tt, 25.0 at ss) | printed only | `python3 benches/offset.py --corner C` (bench `offset`) |
+| PRBS7 errors in 127 bits on the model's codes, schematic | 0 at tt, ss, ff, tt with doubled wires, ff with doubled wires (ss with doubled wires stopped before its lane run, see `signoff/pending`) | 0 | the full signoff run (`lane`) |
+| eye at the slicer input, schematic, worst point | 283.5 mV (ff with doubled wires), 0.873 UI (tt with doubled wires) | 40 mV, 0.35 UI | the full signoff run (`lane`) |
+| energy per bit at typical, clock buffers included, schematic | 0.387 pJ/bit (0.394 with doubled wires) | 1.0 pJ/bit | the full signoff run (`lane`) |
+| model against transistors, eye height at the slicer input | 3.57% at most (ff) | 20% | the full signoff run (`lane`) |
+| transistor ring at the handed-over codes against the model's table | −19 to −3 ppm | ±150 ppm | the full signoff run (`lane`) |
+| lock after reset, model | 21.05 µs at most over tt, ss and ff | 50 µs | the full signoff run (`model`) |
+| errors after lock at +400 and −400 ppm, model | 0 in 10^6 bits each at tt, ss and ff | 0 | the full signoff run (`model`) |
+| logic bench around the model, and reset test in Icarus | 0 failures in 19 tests, 0 unknown outputs after reset | 0 failures, 0 unknowns | the full signoff run (`logic`) |
+| residual offset after trim, worst of 32 mismatch draws, schematic | 1.81 mV at ss | 12 mV | the full signoff run (`offset`) |
+| offset before trim, worst of 32 mismatch draws, schematic | 26.9 mV at ff | printed only | the full signoff run (`offset`) |
+| trim range referred to the input, weakest corner, schematic | ±60.9 mV at ss | ±45 mV | the full signoff run (`trim`) |
+| smallest trim step over all codes, schematic | 0.30 mV at tt | 0 mV | the full signoff run (`trim`) |
+| differential return loss to 8 GHz, worst point, schematic | 9.82 dB (ss with doubled wires) | 8 dB | the full signoff run (`rl`) |
+| ring coverage at tt, ss and ff, 0 and 100 °C, both wire loads, schematic | lowest 3.266 GHz at most, highest 4.658 GHz at least, bands overlapping by 112 MHz at least | 3.6 to 4.4 GHz | the full signoff run (`ring`) |
+| least band overlap over 32 DAC mismatch draws, schematic | 101 MHz |  | the full signoff run (`ring`) |
+| ring, DAC and phase buffers near 4 GHz at typical (tt 0 °C), schematic | 2.23 mW | 2.5 mW (design budget) | the full signoff run (`ring`) |
 
-Every figure is from the schematic at the corner named. The lane and model
-benches carry one mismatch draw on every transistor and the offset bench 32
-draws, while the `rl`, `ctle_ac`, `demux`, `trim` and `ring_start` benches and the
-ring's band edges carry none. The datasheet (`doc/datasheet.rst`) has the full tables,
-and `signoff/pending` lists every row not met and every part not built, with
-its reason.
+The lane and model benches carry one mismatch draw on every transistor and the
+offset bench 32 draws, while the `rl`, `ctle_ac`, `demux`, `trim` and
+`ring_start` benches and the ring's band edges carry none. The lane's band, DAC
+and trim codes and its sampling phase come from the logic trained on the model
+at the same corner, never from a search on transistors. The datasheet
+(`doc/datasheet.rst`) has the full tables, and `signoff/pending` lists every row
+not met and every part not built, with its reason.
 
 ## Using it
 
