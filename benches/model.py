@@ -390,7 +390,8 @@ class Characterisation:
             raise kit.BenchError(f"the ring alone reaches 4 GHz only at a rail of band {band}")
 
         # the loaded run goes on from this one's settled state
-        _, _, state = self.ring_light(band, code, tail=float(np.mean(tails)), keep=True)
+        self.tail = float(np.mean(tails))
+        _, _, state = self.ring_light(band, code, tail=self.tail, keep=True)
         return {"table": table, "band": band, "code": code, "exponent": exponent, "state": state}
 
     def dac_steps(self, code):
@@ -440,6 +441,14 @@ class Characterisation:
                 f"table {(scale - 1) * 1e6:.0f} ppm from the ring alone at the lock")
         return {**shape, "table": shape["table"] * scale, "skews": skews, "clk2g": clk2g, "loaded_hz": f_loaded,
                 "loaded_code": code, "loaded_codes": sorted(loaded)}
+
+
+    def calibrate_band(self, band, code):
+        """Loaded ring at a band the table has not been scaled in, from the settled ring alone there."""
+        _, _, state = self.ring_light(band, code, tail=self.tail, keep=True)
+        f_loaded, _, _ = self.ring_loaded(band, code, state)
+        log(f"ring with the lane's loads, band {band} code {code}: {f_loaded / 1e9:.5f} GHz")
+        return f_loaded
 
 
 def characterise_blocks(lane, pool):
@@ -508,7 +517,7 @@ def characterise_blocks(lane, pool):
         "  the measured carry's; dac_settle_ns is a third of the longest settling time of these steps",
         *STATED,
     ])
-    return table, title, {"t_main": t_main * 1e-12, "state": char.loaded_state}
+    return table, title, {"t_main": t_main * 1e-12, "states": {ring["band"]: char.loaded_state}, "char": char}
 
 
 # logic on the model
@@ -561,7 +570,7 @@ def handover_lines(lock):
 def run_lane(setup, lane, params, extras, lock):
     band, dac = int(lock["band"]), int(lock["dac_int"])
     lane.codes = lanebench.Codes(band=band, dac=dac, trim=[int(lock[f"trim{k}"]) for k in range(8)])
-    frequency, edges, state = lane.pre_run("prerun", stop=lanebench.WARM_RUN, start=extras["state"])
+    frequency, edges, state = lane.pre_run("prerun", stop=lanebench.WARM_RUN, start=extras["states"][band])
     model_hz = params["ring_hz"][band * 1024 + dac]
     ring_error = characterise.ring_error_ppm(frequency, model_hz)
     ui = 1 / frequency / 4
@@ -633,6 +642,30 @@ def main(argv):
 
     if "lock" in refused:
         raise kit.BenchError(f"lock_0ppm: {refused['lock']}; nothing to hand over to the lane")
+
+    # Two bands can lie about equally near mid-range, and the logic may lock in
+    # the one the loaded runs did not scale. That band's row is then scaled to a
+    # loaded run at the lock code, and the logic trains again.
+    band, dac = int(lock["band"]), int(lock["dac_int"])
+    if band not in extras["states"]:
+        log(f"the logic locked in band {band}, where the table is not scaled to a loaded run")
+        char = extras["char"]
+        row = slice(band * 1024, (band + 1) * 1024)
+        f_loaded = char.calibrate_band(band, dac)
+        factor = f_loaded / table["ring_hz"][row][dac]
+        table["ring_hz"][row] = [f * factor for f in table["ring_hz"][row]]
+        extras["states"][band] = char.loaded_state
+        title += (f"\nring_hz of band {band} scaled by {(factor - 1) * 1e6:+.0f} ppm to a loaded run at code {dac},"
+                  " where the logic first locked")
+        try:
+            modelparams.write(params_path, table, title)
+        except modelparams.ParameterError as exc:
+            raise kit.BenchError(f"model parameters: {exc}") from exc
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            runs, refused = train(setup, params_path, pool, both_offsets=False)
+        lock = runs["lock"]
+        if "lock" in refused or int(lock["band"]) not in extras["states"]:
+            raise kit.BenchError(f"the second training gave no lock in a scaled band (band {lock['band']:g})")
     for line in handover_lines(lock):
         log(line)
 

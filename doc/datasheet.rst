@@ -69,7 +69,10 @@ estimated wire loads and with them doubled (``signoff sim signoff/lane.toml lane
 Every point took its band, DAC code, trim codes and sampling phase from the logic
 on the model at the same corner and wire load. At ss with doubled wire loads the logic locked in a band that the loaded
 clock runs had not scaled, the pre-run read the ring 700 ppm below the model,
-and the bench stopped before the lane run (design notes, ``signoff/pending``).
+and the bench stopped before the lane run (design notes). With the band's row
+now scaled to a loaded run at the lock code, ``signoff sim signoff/lane.toml lane --corner ss --at wire_scale=2.0`` gave 0 errors in
+127 bits, an eye of 356.3 mV and 0.879 UI, 0.348 pJ/bit and a ring
++151 ppm from the model, in 2074 CPU s.
 
 .. list-table::
    :header-rows: 1

@@ -529,10 +529,13 @@ Lock in a band the loaded runs had not scaled
    model locked in band 5 at code 864, because both bands put 4 GHz about as far
    from mid-range (352 and 362 codes). Band 5's row rested on a ring-alone run
    at code 512 only, so the pre-run read the ring 700 ppm below the model and
-   the bench refused a transmitter 734 ppm off. The fix is to scale the row of
-   the band the logic locks in to a loaded run at the lock code, train the logic
-   again and start the pre-run from that band's loaded state. Until a full run
-   shows it, the point stands in ``signoff/pending``.
+   the bench refused a transmitter 734 ppm off. When the logic locks in a band
+   without a loaded run, the lane bench now runs the ring alone and then the
+   loaded clock deck at the lock code in that band, scales that band's row to
+   it, trains the logic again and starts the pre-run from that band's loaded
+   state. In ``signoff sim signoff/lane.toml lane --corner ss --at wire_scale=2.0`` the logic then locked in band 5 at code 868, the pre-run
+   read the ring +151 ppm from the model four codes from the loaded run,
+   and the lane made 0 errors in 127 bits with an eye of 356.3 mV and 0.879 UI.
 
 Lane bench over its CPU budget
    The lane bench took 2548 CPU s at ss (3 ns loaded clock run and 3 ns

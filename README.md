@@ -31,7 +31,7 @@ clean clone, which CI repeats on every landing.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| PRBS7 errors in 127 bits on the model's codes, schematic | 0 at tt, ss, ff, tt with doubled wires, ff with doubled wires (ss with doubled wires stopped before its lane run, see `signoff/pending`) | 0 | the full signoff run (`lane`) |
+| PRBS7 errors in 127 bits on the model's codes, schematic | 0 at tt, ss, ff, tt with doubled wires, ff with doubled wires (ss with doubled wires stopped before its lane run there; after the band fix, 0 errors in `signoff sim signoff/lane.toml lane --corner ss --at wire_scale=2.0`) | 0 | the full signoff run (`lane`) |
 | eye at the slicer input, schematic, worst point | 283.5 mV (ff with doubled wires), 0.873 UI (tt with doubled wires) | 40 mV, 0.35 UI | the full signoff run (`lane`) |
 | energy per bit at typical, clock buffers included, schematic | 0.387 pJ/bit (0.394 with doubled wires) | 1.0 pJ/bit | the full signoff run (`lane`) |
 | model against transistors, eye height at the slicer input | 3.57% at most (ff) | 20% | the full signoff run (`lane`) |
