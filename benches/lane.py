@@ -237,12 +237,16 @@ class Lane:
         window = data["time"] > (stop / 2 if start is None else WARM_SKIP)
         frequency = period.frequency(data["time"][window], data["ck0"][window], cycles=4, level=self.vdd / 2)
         edges = rising_edges(data["time"][window], data["ck0"][window], self.vdd / 2)
+        return frequency, edges, self.take_state(name)
+
+    def take_state(self, name):
+        """Last point of a run's binary raw file, which is then deleted."""
         try:
             state = rawfile.read_last(self.s.workdir / f"{name}.raw")
         except rawfile.RawError as exc:
             raise kit.BenchError(str(exc)) from exc
         (self.s.workdir / f"{name}.raw").unlink()
-        return frequency, edges, state
+        return state
 
     def lane_run(self, ui, t_first, state, stop):
         bits = prbs.prbs7(PREAMBLE + COMPARED)

@@ -300,15 +300,7 @@ class Characterisation:
         f = period.frequency(data["time"][window], data["ck0"][window], cycles=4, level=self.vdd / 2)
         if not keep:
             return f, float(np.mean(data["tail"][window]))
-        return f, float(np.mean(data["tail"][window])), self.take_state(name)
-
-    def take_state(self, name):
-        try:
-            state = rawfile.read_last(self.s.workdir / f"{name}.raw")
-        except rawfile.RawError as exc:
-            raise kit.BenchError(str(exc)) from exc
-        (self.s.workdir / f"{name}.raw").unlink()
-        return state
+        return f, float(np.mean(data["tail"][window])), self.lane.take_state(name)
 
     def ring_loaded(self, band, code, start):
         """Ring with every load the lane puts on it, from the settled ring alone: frequency, phase skews, clk2g delay."""
@@ -328,7 +320,7 @@ class Characterisation:
         f = period.frequency(time, data["ck0"][window], cycles=4, level=self.vdd / 2)
         edges = {k: lanebench.rising_edges(time, data[f"ck{k}"][window], self.vdd / 2) for k in range(8)}
         clk2g = lanebench.rising_edges(time, data["clk2g"][window], self.vdd / 2)
-        self.loaded_state = self.take_state(name)
+        self.loaded_state = self.lane.take_state(name)
         try:
             return f, characterise.phase_skews(edges, f), characterise.delay_after(edges[0], clk2g)
         except characterise.CharacteriseError as exc:

@@ -259,19 +259,10 @@ def table_scale(row, loaded, target, reach=8):
     if len(ratios) == 1:
         return next(iter(ratios.values()))
     (first, r_first), (second, r_second) = sorted(ratios.items())
-    if first == second:
-        raise CharacteriseError("two loaded runs at the same code")
-    low, high = max(first - reach, 0), min(second + reach, row.size - 1)
-
-    def ratio_at(code):
-        return r_first + (r_second - r_first) * (code - first) / (second - first)
-
-    code = second
-    for _ in range(4):
-        codes = np.arange(low, high + 1)
-        scaled = row[low:high + 1] * ratio_at(codes)
-        code = int(codes[np.argmin(np.abs(scaled - target))])
-    return ratio_at(code)
+    slope = (r_second - r_first) / (second - first)
+    codes = np.arange(max(first - reach, 0), min(second + reach, row.size - 1) + 1)
+    factors = r_first + slope * (codes - first)
+    return factors[np.argmin(np.abs(row[codes] * factors - target))]
 
 
 def transmitter_start(clock_edge, clock_delay, t_main, phase_ui, ui, earliest):
