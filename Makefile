@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build logic-lint logic-bench lane unit blocks demux-bench ring-start-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench signoff pending test plots clean
+.PHONY: all build logic-lint logic-bench lane unit blocks demux-bench ring-start-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench signoff pending test plots clean margins margins-report
 
 all: test
 
@@ -59,3 +59,11 @@ plots:
 
 clean:
 	rm -rf build spec
+
+# Margins at four wire cases (normal, slicer group doubled, clock-phase group
+# doubled, every wire doubled); outside CI, results into doc/margins.rst
+margins: build
+	$(PYTHON) benches/margins.py run
+
+margins-report:
+	$(PYTHON) benches/margins.py report

@@ -133,6 +133,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's own")
     parser.add_argument("--wire-scale", type=float)
+    kit.wire_arguments(parser, scale=False)
     parser.add_argument("--capacitor-load", action="store_true", help="load with 10 fF a leg even when slicers exist")
     args = parser.parse_args()
 
@@ -140,7 +141,7 @@ def main():
     cells = CELLS + (["slicer"] if with_slicers else [])
     try:
         setup = kit.Setup("ctle_ac", cells, corner_name=args.corner, wire_scale=args.wire_scale,
-                           temp=args.temp)
+                           temp=args.temp, groups=kit.wire_groups(args))
         log = setup.run("ctle_ac", deck(setup, with_slicers))
         point = operating_point(log)
         margins = rl.tail_margins(log, [name for name, _, _ in TAILS])

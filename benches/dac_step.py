@@ -77,7 +77,7 @@ def deck(s, codes, times, stop, name, tail=None, nodeset=""):
         + " rst_n ibdac " + " ".join(f"ck{phase}" for phase in range(8)) + " vdd_ring 0 ring",
         "* each phase drives its route and a slicer clock input of about 3 fF",
     ]
-    lines += [f"Cload{phase} ck{phase} 0 {{1f*wire_scale+3f}}" for phase in range(8)]
+    lines += [f"Cload{phase} ck{phase} 0 {{1f*wire_clock+3f}}" for phase in range(8)]
     lines += [
         nodeset.rstrip(),
         ".ic " + " ".join(ic),
@@ -133,9 +133,10 @@ def started(s, code, dac_state):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
+    kit.wire_arguments(parser)
     parser.add_argument("--temp", type=float)
     args = parser.parse_args()
-    s = kit.Setup("dac_step", CELLS, corner_name=args.corner, temp=args.temp)
+    s = kit.Setup("dac_step", CELLS, corner_name=args.corner, temp=args.temp, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
     start = kit.stopwatch()
     print(f"corner {s.corner}, {s.temp:g} C, {s.vdd:g} V, band {BAND}")
 

@@ -182,7 +182,7 @@ def deck(setup, release, bits, waves):
     for k in range(8):
         lines += [
             f"Xbuffer{k} ring{k} ring{(k + 4) % 8} ck{k} vddc 0 phase_buffer",
-            f"Croute{k} ck{k} 0 {{1f*wire_scale}}",
+            f"Croute{k} ck{k} 0 {{1f*wire_clock}}",
         ]
 
     lines += [
@@ -360,11 +360,12 @@ def main():
     parser.add_argument("--corner", help="corner when run outside signoff (tt by default)")
     parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's own")
     parser.add_argument("--wire-scale", type=float)
+    kit.wire_arguments(parser, scale=False)
     parser.add_argument("--start", choices=sorted(RELEASES), action="append", help="divider start, both by default")
     args = parser.parse_args()
 
     setup = kit.Setup("demux", ["phase_buffer", "slicer", "div2", "demux_cell"], corner_name=args.corner,
-                      temp=args.temp, wire_scale=args.wire_scale)
+                      temp=args.temp, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
     bits = patterns(int(max(stop_time(release) for release in RELEASES.values()) / PERIOD) + 2)
     cases = []
     misses = 0

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dac_step  # noqa: E402
 import lane as lanebench  # noqa: E402
 from rxbench import (  # noqa: E402
-    channel, characterise, kit, measure, mismatch, modeleye, modelparams, period, rawfile, ringstep, ringtable,
+    cdrmargin, channel, characterise, kit, measure, mismatch, modeleye, modelparams, period, rawfile, ringstep, ringtable,
     trimcalc, verilate,
 )
 
@@ -443,6 +443,14 @@ class Characterisation:
         return f_loaded
 
 
+class FallingTable(Exception):
+    """The ring table falls or holds at some DAC codes."""
+
+    def __init__(self, count):
+        super().__init__(f"the ring table falls or holds at {count} DAC codes")
+        self.count = count
+
+
 def characterise_blocks(lane, pool):
     """Every block run the model needs, two ngspice runs at a time."""
     char = Characterisation(lane)
@@ -454,6 +462,9 @@ def characterise_blocks(lane, pool):
 
     # A DAC that fails its table stops the bench before the slicer runs start.
     shape = shape.result()
+    falls = characterise.falling_codes(shape["table"])
+    if falls:
+        raise FallingTable(falls)
     slicers = pool.submit(char.offsets_and_trim, common_mode)
     aperture = pool.submit(char.aperture, common_mode)
     ring = pool.submit(char.ring_loaded_at, shape)
@@ -548,6 +559,30 @@ def train(setup, params, pool, both_offsets):
     return runs, refused
 
 
+def training_figures(setup, table, runs, refused):
+    """lock_us, the +-400 ppm checks and the CDR's phase margin from the runs of train().
+
+    A lock that does not count takes the run's end as its lock time, and a check
+    run without one has no error count or phase to give.
+    """
+    figures = {"lock_us": max(STOP_US if name in refused else run["lock_us"] for name, run in runs.items()),
+               "model_errors": max(run["model_errors"] for run in runs.values())}
+    for tag in ("plus", "minus"):
+        if tag not in refused:
+            figures[f"errors_{tag}400"] = runs[tag]["errors"]
+            figures[f"bits_{tag}400"] = runs[tag]["bits"]
+    checks = {tag: runs[tag] for tag in ("plus", "minus") if tag not in refused}
+    if checks:
+        eye = model_eye(setup.workdir / "eye", setup.workdir / "model_params.txt", 0)
+        try:
+            margin, side = cdrmargin.phase_margin_ui(eye, checks, table["clock_delay_ps"], UI * 1e12)
+        except cdrmargin.MarginError as exc:
+            raise kit.BenchError(f"phase margin: {exc}") from exc
+        log(f"CDR phase margin {margin:.3f} UI on the {side} side of the model's eye over the +-{PPM:g} ppm checks")
+        figures["phase_margin_ui"] = margin
+    return figures
+
+
 def handover_lines(lock):
     trims = " ".join(f"{int(lock[f'trim{k}'])}" for k in range(8))
     return [
@@ -598,15 +633,28 @@ def cpu_now():
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff")
+    kit.wire_arguments(parser)
     parser.add_argument("--lane", action="store_true", help="go on to the transistor lane (bench lane)")
+    parser.add_argument("--ppm", action="store_true",
+                        help="with --lane, also check the lock at +-400 ppm on the model (margin sweep)")
     args = parser.parse_args(argv)
     start = cpu_now()
-    setup = kit.Setup("lane" if args.lane else "model", kit.LEAVES, corner_name=args.corner)
+    setup = kit.Setup("lane" if args.lane else "model", kit.LEAVES, corner_name=args.corner, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
     lane = lanebench.Lane(setup)
     log(f"mismatch draw {lanebench.SEED} on {lane.draw_mismatch()} transistors, corner {setup.corner}")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        table, title, extras = characterise_blocks(lane, pool)
+        try:
+            table, title, extras = characterise_blocks(lane, pool)
+        except FallingTable as stop:
+            # The model asserts that the ring's frequency rises with every DAC
+            # code and refuses any lock from a run that breaks an assertion, so
+            # with such a table the run's end stands as the lock time, as it
+            # would after the whole characterisation and training.
+            log(f"the ring table falls or holds at {stop.count} DAC codes (the model's check_ring), so no lock "
+                f"can count; lock_us is the run's end and the bench stops here")
+            kit.figures(lock_us=STOP_US, model_errors=stop.count, cpu_s=cpu_now() - start)
+            return 0
         params_path = setup.workdir / "model_params.txt"
         try:
             modelparams.write(params_path, table, title)
@@ -614,18 +662,12 @@ def main(argv):
             raise kit.BenchError(f"model parameters: {exc}") from exc
         log(f"characterisation done at {cpu_now() - start:.0f} CPU s, parameters in {params_path}")
 
-        runs, refused = train(setup, params_path, pool, both_offsets=not args.lane)
+        both = not args.lane or args.ppm
+        runs, refused = train(setup, params_path, pool, both_offsets=both)
     lock = runs["lock"]
+    figures = training_figures(setup, table, runs, refused) if both else {}
 
     if not args.lane:
-        # A lock that does not count takes the run's end as its lock time, and
-        # a check run without one has no error count to give.
-        figures = {"lock_us": max(STOP_US if name in refused else run["lock_us"] for name, run in runs.items()),
-                   "model_errors": max(run["model_errors"] for run in runs.values())}
-        for tag in ("plus", "minus"):
-            if tag not in refused:
-                figures[f"errors_{tag}400"] = runs[tag]["errors"]
-                figures[f"bits_{tag}400"] = runs[tag]["bits"]
         if "lock" not in refused:
             for line in handover_lines(lock):
                 log(line)
@@ -633,7 +675,11 @@ def main(argv):
         return 0
 
     if "lock" in refused:
-        raise kit.BenchError(f"lock_0ppm: {refused['lock']}; nothing to hand over to the lane")
+        # The lane has nothing to take over, so its rows go without figures;
+        # lock_us says why, as the model bench prints it.
+        log(f"lock_0ppm: {refused['lock']}; nothing to hand over to the lane")
+        kit.figures(lock_us=STOP_US, model_errors=lock["model_errors"], cpu_s=cpu_now() - start)
+        return 0
 
     # Two bands can lie about equally near mid-range, and the logic may lock in
     # the one the loaded runs did not scale. That band's row is then scaled to a
@@ -643,26 +689,39 @@ def main(argv):
         log(f"the logic locked in band {band}, where the table is not scaled to a loaded run")
         char = extras["char"]
         row = slice(band * 1024, (band + 1) * 1024)
-        f_loaded = char.calibrate_band(band, dac)
-        factor = f_loaded / table["ring_hz"][row][dac]
-        table["ring_hz"][row] = [f * factor for f in table["ring_hz"][row]]
-        extras["states"][band] = char.loaded_state
-        title += (f"\nring_hz of band {band} scaled by {(factor - 1) * 1e6:+.0f} ppm to a loaded run at code {dac},"
-                  " where the logic first locked")
-        try:
-            modelparams.write(params_path, table, title)
-        except modelparams.ParameterError as exc:
-            raise kit.BenchError(f"model parameters: {exc}") from exc
-        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-            runs, refused = train(setup, params_path, pool, both_offsets=False)
-        lock = runs["lock"]
-        if "lock" in refused or int(lock["band"]) not in extras["states"]:
-            raise kit.BenchError(f"the second training gave no lock in a scaled band (band {lock['band']:g})")
+        alone = np.array(table["ring_hz"][row])
+        loaded = {dac: char.calibrate_band(band, dac)}
+        # As in the first band, a second loaded run next to the new lock code
+        # sets the level there when the lock moved by more than NEAR_CODES.
+        for attempt in (1, 2):
+            factor = characterise.table_scale(alone, loaded, lanebench.F_TARGET)
+            table["ring_hz"][row] = [float(f * factor) for f in alone]
+            extras["states"][band] = char.loaded_state
+            note = (f"\nring_hz of band {band} scaled by {(factor - 1) * 1e6:+.0f} ppm to loaded runs at codes "
+                    f"{sorted(loaded)}, where the logic locked")
+            try:
+                modelparams.write(params_path, table, title + note)
+            except modelparams.ParameterError as exc:
+                raise kit.BenchError(f"model parameters: {exc}") from exc
+            with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+                runs, refused = train(setup, params_path, pool, both_offsets=args.ppm)
+            lock = runs["lock"]
+            if "lock" in refused or int(lock["band"]) not in extras["states"]:
+                raise kit.BenchError(f"training again gave no lock in a scaled band (band {lock['band']:g})")
+            new_dac = int(lock["dac_int"])
+            if int(lock["band"]) != band or attempt == 2 or min(abs(new_dac - c) for c in loaded) <= NEAR_CODES:
+                break
+            log(f"the lock moved to code {new_dac}; loaded run there")
+            loaded = {max(loaded): loaded[max(loaded)], new_dac: char.ring_loaded(band, new_dac, char.loaded_state)[0]}
+        if args.ppm:
+            figures = training_figures(setup, table, runs, refused)
     for line in handover_lines(lock):
         log(line)
 
     result, handover = run_lane(setup, lane, table, extras, lock)
+    figures.setdefault("lock_us", lock["lock_us"])
     kit.figures(
+        **figures,
         errors=result["errors"],
         bits=result["bits"],
         eye_mv=result["eye_mv"],

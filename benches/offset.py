@@ -98,8 +98,9 @@ def counter_result(lane_thresholds):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner outside signoff (default tt)")
+    kit.wire_arguments(parser)
     args = parser.parse_args()
-    setup = kit.Setup("offset", CELLS, corner_name=args.corner)
+    setup = kit.Setup("offset", CELLS, corner_name=args.corner, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
 
     # trim voltage by code and the CTLE's share of each draw
     voltage = slicer_char.trim_voltages(setup)

@@ -58,7 +58,7 @@ def loads():
     for phase in range(8):
         lines += [
             f"Xslicer{phase} slice_p slice_n ck{phase} trim trim q{phase} qb{phase} vdd_load 0 slicer",
-            f"Croute{phase} ck{phase} 0 {{1f*wire_scale}}",
+            f"Croute{phase} ck{phase} 0 {{1f*wire_clock}}",
             f"Cdemux{phase} ck{phase} 0 0.5f $ four demux flop clock inputs",
             f"Cq{phase} q{phase} 0 0.15f",
             f"Cqb{phase} qb{phase} 0 0.15f",
@@ -282,8 +282,9 @@ def main():
     parser.add_argument("--corner", help="corner outside signoff (default tt)")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--wire-scale", type=float)
+    kit.wire_arguments(parser, scale=False)
     args = parser.parse_args()
-    s = kit.Setup("ring", CELLS, corner_name=args.corner, temp=args.temp, wire_scale=args.wire_scale)
+    s = kit.Setup("ring", CELLS, corner_name=args.corner, temp=args.temp, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
     start = kit.stopwatch()
     print(f"corner {s.corner}, {s.temp:g} C, {s.vdd:g} V, wire_scale {s.wire_scale:g}")
 

@@ -92,8 +92,9 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--wire-scale", type=float)
+    kit.wire_arguments(parser, scale=False)
     args = parser.parse_args()
-    s = kit.Setup("ring_start", CELLS, corner_name=args.corner, temp=args.temp, wire_scale=args.wire_scale)
+    s = kit.Setup("ring_start", CELLS, corner_name=args.corner, temp=args.temp, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
     start = kit.stopwatch()
     print(f"corner {s.corner}, {s.temp:g} C, {s.vdd:g} V")
 

@@ -77,10 +77,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--wire-scale", type=float)
+    kit.wire_arguments(parser, scale=False)
     args = parser.parse_args()
 
     try:
-        setup = kit.Setup("rl", CELLS, corner_name=args.corner, wire_scale=args.wire_scale)
+        setup = kit.Setup("rl", CELLS, corner_name=args.corner, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
         setup.run("rl", deck(setup))
         wave = kit.read_wrdata(setup.workdir / "rl.txt", ["vre", "vim"])
         impedance = rl.differential_impedance(wave["vre"] + 1j * wave["vim"], 1.0, REFERENCE)

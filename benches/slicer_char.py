@@ -57,7 +57,7 @@ def slicer_lines(name, code, vdd, inp, inn):
     lines += [
         f"xmux_{name} {' '.join(nets)} {taps} trp_{name} trn_{name} vdd 0 trim_mux",
         f"rclock_{name} clock_source clock_{name} {CLOCK_RESISTANCE}",
-        f"croute_{name} clock_{name} 0 {{1f*wire_scale}}",
+        f"croute_{name} clock_{name} 0 {{1f*wire_clock}}",
         f"vinp_{name} inp_{name} 0 {inp}",
         f"vinn_{name} inn_{name} 0 {inn}",
         f"xslicer_{name} inp_{name} inn_{name} clock_{name} trp_{name} trn_{name} q_{name} qb_{name} vdd 0 slicer",
@@ -350,8 +350,9 @@ def crossing(time, value, level, start, rising):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", choices=sorted(kit.corners()))
+    kit.wire_arguments(parser)
     args = parser.parse_args()
-    setup = kit.Setup("slicer_char", CELLS, corner_name=args.corner)
+    setup = kit.Setup("slicer_char", CELLS, corner_name=args.corner, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
 
     # nominal thresholds
     codes = [0, 7, 8, 32, 55, 56, 63, 64, 71, 72, 95, 119, 120, 127]

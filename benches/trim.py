@@ -35,8 +35,9 @@ FINAL_STAGES = [(0.0021, 15, "3p")]
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner outside signoff (default tt)")
+    kit.wire_arguments(parser)
     args = parser.parse_args()
-    setup = kit.Setup("trim", slicer_char.CELLS, corner_name=args.corner)
+    setup = kit.Setup("trim", slicer_char.CELLS, corner_name=args.corner, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
 
     voltage = slicer_char.trim_voltages(setup)
     falls = int(np.count_nonzero(np.diff(voltage) <= 0))

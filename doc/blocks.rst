@@ -15,7 +15,13 @@ Conventions
 * Resistors are ideal and scale as ``{R*res_scale}``, capacitors as ``{C*cap_scale}``.
 * Every net that a leaf drives (internal nodes and outputs) carries
   ``{0.15f*wire_scale}`` to ``vss``. Each clock-phase route from the ring to a
-  slicer carries ``{1f*wire_scale}``, placed in ``rx_lane``.
+  slicer carries ``{1f*wire_clock}``, placed in ``rx_lane``.
+* Two wire groups can be scaled alone for the margin sweep without touching a
+  leaf. ``slicer``, ``trim_mux`` and ``trim_ladder`` take a subcircuit parameter
+  ``wire`` whose default is the global ``wire_slicer``, and ``phase_buffer`` one
+  whose default is ``wire_clock``, which also scales the clock-phase routes.
+  Every bench sets both to ``{wire_scale}`` unless its header names them
+  (``rxbench/kit.py``), so with ``wire_scale`` alone every wire follows it.
 * The supply is ``{vdd}`` from the header (0.70 V typical, 0.665 V slow, 0.735 V fast).
 
 Leaf blocks

@@ -726,12 +726,33 @@ CI runs the demux bench at typical and the start-up bench at all three corners.
 Wire loads doubled
 ------------------
 
-With every estimated wire load doubled (0.30 fF a local net, 2 fF a clock-phase
-route), at typical the eye height moved from 338.2 to 337.8 mV, the width from
-0.873 to 0.873 UI and the energy per bit from 0.387 to 0.394 pJ/bit,
-and the return loss at ss by 0.004 dB. The ring's highest frequency at ss 0 °C moved
-from 4.681 to 4.658 GHz, because device capacitance sets the ring nodes.
-Every figure is from the full signoff run.
+Nothing analog is drawn, so doubled wire loads stand in for a layout. Every
+``_wire2`` row of the specification runs in CI with every estimated wire load
+at twice its estimate (0.30 fF a local net, 2 fF a clock-phase route); its
+figures are in the tables above under "doubled wires". The lane bench there
+characterises the blocks and trains the model at the same wire scale, so the
+model follows the wires and ``agree_pct`` is judged there too
+(``model_agreement_wire2``).
+
+The margin sweep (``make margins``, ``benches/margins.py``, outside CI) runs
+each margin in four cases: normal wire loads; the slicer group's wires doubled
+alone (slicer, trim mux, trim ladder); the clock-phase routes and phase buffers
+doubled alone; every wire doubled. The leaf netlists are the same in every case:
+each group's leaves take a subcircuit parameter ``wire`` whose default is the
+group's global ``wire_slicer`` or ``wire_clock``, which the benches set to
+``wire_scale`` unless a case names it. Each bench runs at the corner where its
+margin was least at normal wire loads in the full signoff run, and the lane with
+its training and its ±400 ppm checks on the model at tt (energy) and ss (eye).
+The CDR's phase margin is the least distance, over the compared bits of the
+±400 ppm checks and the four data slicers, from a sampling instant to the edge
+of the model's noise-free eye at the slicer input. Figures are from the
+schematic and, for lock time, phase margin and agreement, from the model
+characterised in the same run. The table is generated from the sweep's
+results, failures and gaps included.
+
+.. include:: margins.rst
+
+.. image:: plots/margins.png
 
 CPU time
 --------

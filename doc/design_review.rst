@@ -307,3 +307,58 @@ Review of the training plan
      - Every bench prints ``cpu_s``; the datasheet lists them with the CI time.
      - lane and model over budget at every corner, offset and trim at ff, the
        DAC step bench and some ring points slightly over (``signoff/pending``)
+
+Wire loads
+----------
+
+Nothing analog is drawn, so doubled wire loads stand in for a layout. Each item
+below names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 30 10
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+     - state
+   * - W1
+     - Before the ring's repair the ring reached only 3.91 GHz at ss 0 °C and
+       4.23 GHz at tt 0 °C with doubled wires, and the ``_wire2`` rows were
+       pending.
+     - Ring repair (device capacitance sets the nodes); the lane bench scales
+       the band the logic locks in to loaded runs next to the lock code.
+     - Rows ``prbs_wire2``, ``eye_height_wire2``, ``eye_width_wire2``,
+       ``energy_wire2``, ``return_loss_wire2``, ``band_low_wire2``,
+       ``band_high_wire2`` and ``band_overlap_wire2`` in ``signoff run``.
+     - STATE_W1
+   * - W2
+     - No document said how each margin moves when the wires double, or which
+       wires move it.
+     - Wire groups scaled by subcircuit parameters whose defaults follow
+       ``wire_scale``, so the leaves stay as they are; a sweep of four cases.
+     - ``make margins`` (``benches/margins.py``), its table in the datasheet
+       under "Wire loads doubled"; ``tests/test_kit_wires.py`` for the group
+       parameters.
+     - STATE_W2
+   * - W3
+     - A model characterised at normal wires would drift from a lane with
+       doubled wires.
+     - The lane bench characterises and trains at its own wire scale.
+     - Row ``model_agreement_wire2`` (``lane.agree_pct`` at doubled wires).
+     - STATE_W3
+   * - W4
+     - A planted fault might pass once the wires double.
+     - The trim and DAC faults are planted again against rows at doubled wires.
+     - Faults ``trim_fine_bit_order_wire2`` (row ``trim_monotonic_wire2``) and
+       ``dac_thermometer_slip_wire2`` (row ``lock_time_wire2``). The logic fault
+       runs on the model's parameter sets in ``tests/cases``, where no wire load
+       enters.
+     - STATE_W4
+   * - W5
+     - The CDR's phase margin had no figure.
+     - The model bench prints ``phase_margin_ui`` from its ±400 ppm checks
+       (``rxbench/cdrmargin.py``, tests in ``tests/test_cdrmargin.py``).
+     - ``model`` in ``signoff run``; the lane in ``make margins``.
+     - STATE_W5

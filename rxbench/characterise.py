@@ -297,3 +297,17 @@ def ring_error_ppm(transistor_hz, model_hz):
     if not (np.isfinite(transistor_hz) and np.isfinite(model_hz)) or model_hz <= 0 or transistor_hz <= 0:
         raise CharacteriseError("ring frequencies must be positive numbers")
     return (transistor_hz / model_hz - 1.0) * 1e6
+
+
+def falling_codes(table, codes=1024):
+    """DAC codes at which the ring table falls or holds within a band.
+
+    The count is the model's own assertion (check_ring in model/lane_params.sv):
+    frequency must rise with every code of each band.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 1 or table.size == 0 or table.size % codes or not np.all(np.isfinite(table)):
+        raise CharacteriseError(f"the ring table must hold finite frequencies in rows of {codes} codes")
+    rows = table.reshape(-1, codes)
+    return int(np.count_nonzero(np.diff(rows, axis=1) <= 0))
+

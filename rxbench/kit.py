@@ -31,6 +31,12 @@ LEAVES = [
 ]
 
 
+# Wire groups that a margin case may scale alone. Each leaf of a group takes its
+# subcircuit parameter `wire` from the group's global parameter, which the
+# benches set to wire_scale unless the header names the group.
+WIRE_GROUPS = ("wire_slicer", "wire_clock")
+
+
 class BenchError(RuntimeError):
     """A bench that cannot produce a trustworthy figure."""
 
@@ -48,12 +54,16 @@ def corner(name):
     return table[name]
 
 
-def header_text(name, wire_scale=None, temp=None):
-    """The header a signoff run writes for this corner."""
+def header_text(name, wire_scale=None, temp=None, groups=None):
+    """The header a signoff run writes for this corner, with `--at` parameters as it writes them."""
     c = corner(name)
     params = dict(c.get("params", {}))
     if wire_scale is not None:
         params["wire_scale"] = wire_scale
+    for group, value in (groups or {}).items():
+        if group not in WIRE_GROUPS:
+            raise BenchError(f"unknown wire group '{group}' (known: {', '.join(WIRE_GROUPS)})")
+        params[group] = value
     process = c.get("process", name)
     if process not in MODELS:
         raise BenchError(f"no models for process '{process}'")
@@ -66,6 +76,27 @@ def header_text(name, wire_scale=None, temp=None):
     ]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
+
+
+def group_defaults(header):
+    """`.param` lines that set each wire group the header leaves out to wire_scale."""
+    defined = {name.lower() for name in re.findall(r"^\s*\.param\s+(\w+)\s*=", header, re.MULTILINE | re.IGNORECASE)}
+    if "wire_scale" not in defined:
+        raise BenchError("the header sets no wire_scale")
+    return [f".param {group}={{wire_scale}}" for group in WIRE_GROUPS if group not in defined]
+
+
+def wire_arguments(parser, scale=True):
+    """Command-line wire scales of a bench run outside signoff."""
+    if scale:
+        parser.add_argument("--wire-scale", type=float, help="every wire load times this (outside signoff)")
+    for group in WIRE_GROUPS:
+        parser.add_argument(f"--{group.replace('_', '-')}", type=float, dest=group,
+                            help=f"the {group[5:]} group's wire loads alone times this (outside signoff)")
+
+
+def wire_groups(args):
+    return {group: getattr(args, group) for group in WIRE_GROUPS if getattr(args, group, None) is not None}
 
 
 def netlist_text(cells):
@@ -81,11 +112,13 @@ def netlist_text(cells):
 class Setup:
     """Header, netlist and work folder of one bench run at one corner."""
 
-    def __init__(self, bench, cells, corner_name=None, workdir=None, wire_scale=None, temp=None):
+    def __init__(self, bench, cells, corner_name=None, workdir=None, wire_scale=None, temp=None, groups=None):
         self.bench = bench
         env_corner = os.environ.get("SIGNOFF_CORNER")
         self.corner = corner_name or env_corner or "tt"
         if env_corner and corner_name is None:
+            if groups:
+                raise BenchError("under signoff the wire groups come from its header (--at), not the command line")
             header = os.environ.get("SIGNOFF_HEADER")
             netlist = os.environ.get("SIGNOFF_NETLIST")
             work = os.environ.get("SIGNOFF_DIR")
@@ -109,10 +142,12 @@ class Setup:
                 tag += f"_wire{wire_scale:g}"
             if temp is not None:
                 tag += f"_t{temp:g}"
+            for group, value in sorted((groups or {}).items()):
+                tag += f"_{group}{value:g}"
             self.workdir = Path(workdir) if workdir else ROOT / "build" / "bench" / bench / tag
             self.workdir.mkdir(parents=True, exist_ok=True)
             self.header = self.workdir / "header.spice"
-            self.header.write_text(header_text(self.corner, wire_scale, temp))
+            self.header.write_text(header_text(self.corner, wire_scale, temp, groups))
             self.netlist = self.workdir / "cells.spice"
             self.netlist.write_text(netlist_text(cells))
             self.vdd = float(c["vdd"])
@@ -123,7 +158,8 @@ class Setup:
         self.cpu_s = 0.0
 
     def includes(self, levels=()):
-        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines = [f".include {self.header}"] + group_defaults(self.header.read_text())
+        lines += [f".include {self.netlist}"]
         lines += [f".include {LEVELS / (level + '.sp')}" for level in levels]
         return "\n".join(lines) + "\n"
 

@@ -1,5 +1,5 @@
 * Phase buffer, ring swing to full-swing clock
-.subckt phase_buffer inp inn out vdd vss
+.subckt phase_buffer inp inn out vdd vss wire={wire_clock}
 
 * input inverters, threshold raised toward the ring's mid swing
 Nin_up_p front_n inp vdd vdd pmos_slvt l=20n nfin=12 $ 12 fins: threshold near the ring's mid swing
@@ -23,10 +23,11 @@ Ndummy_down dummy front_n vss vss nmos_slvt l=20n nfin=2 $ 2 fins: loads front_n
 Nout_up out drive vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: drives about 5 fF of clock load
 Nout_down out drive vss vss nmos_slvt l=20n nfin=4 $ 4 fins: drives about 5 fF of clock load
 
-* wire loads
-Cw_front_p front_p vss {0.15f*wire_scale}
-Cw_front_n front_n vss {0.15f*wire_scale}
-Cw_drive drive vss {0.15f*wire_scale}
-Cw_dummy dummy vss {0.15f*wire_scale}
-Cw_out out vss {0.15f*wire_scale}
+* wire loads: 0.15 fF a net times wire, the clock-phase group's (phase buffers and routes) scale wire_clock;
+* the benches set wire_clock to wire_scale unless a margin case scales this group alone
+Cw_front_p front_p vss {0.15f*wire}
+Cw_front_n front_n vss {0.15f*wire}
+Cw_drive drive vss {0.15f*wire}
+Cw_dummy dummy vss {0.15f*wire}
+Cw_out out vss {0.15f*wire}
 .ends phase_buffer

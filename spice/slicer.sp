@@ -1,5 +1,5 @@
 * StrongARM slicer with PMOS offset trim pair and NAND SR latch
-.subckt slicer inp inn clk trp trn q qb vdd vss
+.subckt slicer inp inn clk trp trn q qb vdd vss wire={wire_slicer}
 
 * input pair and tail
 Ntail tail clk vss vss nmos_slvt l=20n nfin=6 $ 6 fins: 5 mV resolves in 60 ps at ss
@@ -41,15 +41,16 @@ Nreset_hold qb q vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: holds qb
 Nreset_hold_down qb q reset_mid vss nmos_slvt l=20n nfin=2 $ 2 fins: stack of two
 Nreset_down reset_mid out_p vss vss nmos_slvt l=20n nfin=2 $ 2 fins: stack of two
 
-* wire loads
-Cw_tail tail vss {0.15f*wire_scale}
-Cw_drain_p drain_p vss {0.15f*wire_scale}
-Cw_drain_n drain_n vss {0.15f*wire_scale}
-Cw_out_p out_p vss {0.15f*wire_scale}
-Cw_out_n out_n vss {0.15f*wire_scale}
-Cw_trim_tail trim_tail vss {0.15f*wire_scale}
-Cw_set_mid set_mid vss {0.15f*wire_scale}
-Cw_reset_mid reset_mid vss {0.15f*wire_scale}
-Cw_q q vss {0.15f*wire_scale}
-Cw_qb qb vss {0.15f*wire_scale}
+* wire loads: 0.15 fF a net times wire, the slicer group's (slicer, trim mux, trim ladder) scale wire_slicer;
+* the benches set wire_slicer to wire_scale unless a margin case scales this group alone
+Cw_tail tail vss {0.15f*wire}
+Cw_drain_p drain_p vss {0.15f*wire}
+Cw_drain_n drain_n vss {0.15f*wire}
+Cw_out_p out_p vss {0.15f*wire}
+Cw_out_n out_n vss {0.15f*wire}
+Cw_trim_tail trim_tail vss {0.15f*wire}
+Cw_set_mid set_mid vss {0.15f*wire}
+Cw_reset_mid reset_mid vss {0.15f*wire}
+Cw_q q vss {0.15f*wire}
+Cw_qb qb vss {0.15f*wire}
 .ends slicer

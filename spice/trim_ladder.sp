@@ -1,5 +1,5 @@
 * Offset trim ladder shared by the eight slicers
-.subckt trim_ladder c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 vdd vss
+.subckt trim_ladder c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 vdd vss wire={wire_slicer}
 
 * top, sets the string current near 50 uA
 Rtop vdd c7 {7500*res_scale}
@@ -28,21 +28,22 @@ Rf67 f6 f7 {90*res_scale}
 * bottom, keeps f7 near 40 mV
 Rbottom f7 vss {800*res_scale}
 
-* wire loads
-Cw_c0 c0 vss {0.15f*wire_scale}
-Cw_c1 c1 vss {0.15f*wire_scale}
-Cw_c2 c2 vss {0.15f*wire_scale}
-Cw_c3 c3 vss {0.15f*wire_scale}
-Cw_c4 c4 vss {0.15f*wire_scale}
-Cw_c5 c5 vss {0.15f*wire_scale}
-Cw_c6 c6 vss {0.15f*wire_scale}
-Cw_c7 c7 vss {0.15f*wire_scale}
-Cw_f0 f0 vss {0.15f*wire_scale}
-Cw_f1 f1 vss {0.15f*wire_scale}
-Cw_f2 f2 vss {0.15f*wire_scale}
-Cw_f3 f3 vss {0.15f*wire_scale}
-Cw_f4 f4 vss {0.15f*wire_scale}
-Cw_f5 f5 vss {0.15f*wire_scale}
-Cw_f6 f6 vss {0.15f*wire_scale}
-Cw_f7 f7 vss {0.15f*wire_scale}
+* wire loads: 0.15 fF a net times wire, the slicer group's (slicer, trim mux, trim ladder) scale wire_slicer;
+* the benches set wire_slicer to wire_scale unless a margin case scales this group alone
+Cw_c0 c0 vss {0.15f*wire}
+Cw_c1 c1 vss {0.15f*wire}
+Cw_c2 c2 vss {0.15f*wire}
+Cw_c3 c3 vss {0.15f*wire}
+Cw_c4 c4 vss {0.15f*wire}
+Cw_c5 c5 vss {0.15f*wire}
+Cw_c6 c6 vss {0.15f*wire}
+Cw_c7 c7 vss {0.15f*wire}
+Cw_f0 f0 vss {0.15f*wire}
+Cw_f1 f1 vss {0.15f*wire}
+Cw_f2 f2 vss {0.15f*wire}
+Cw_f3 f3 vss {0.15f*wire}
+Cw_f4 f4 vss {0.15f*wire}
+Cw_f5 f5 vss {0.15f*wire}
+Cw_f6 f6 vss {0.15f*wire}
+Cw_f7 f7 vss {0.15f*wire}
 .ends trim_ladder

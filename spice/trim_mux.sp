@@ -1,5 +1,5 @@
 * Offset trim tap selector, NMOS pass gates only
-.subckt trim_mux sign m5 m4 m3 m2 m1 m0 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 trp trn vdd vss
+.subckt trim_mux sign m5 m4 m3 m2 m1 m0 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 trp trn vdd vss wire={wire_slicer}
 
 * bit complements
 Ninv_sign_up sign_b sign vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: static select line
@@ -59,28 +59,29 @@ Nswap_fine trp sign_b fine vss nmos_slvt l=20n nfin=1 $ 1 fin: carries no DC cur
 Chold_p trp vss {2f*cap_scale}
 Chold_n trn vss {2f*cap_scale}
 
-* wire loads
-Cw_sign_b sign_b vss {0.15f*wire_scale}
-Cw_m5_b m5_b vss {0.15f*wire_scale}
-Cw_m4_b m4_b vss {0.15f*wire_scale}
-Cw_m3_b m3_b vss {0.15f*wire_scale}
-Cw_m2_b m2_b vss {0.15f*wire_scale}
-Cw_m1_b m1_b vss {0.15f*wire_scale}
-Cw_m0_b m0_b vss {0.15f*wire_scale}
-Cw_coarse_0_0 coarse_0_0 vss {0.15f*wire_scale}
-Cw_coarse_0_1 coarse_0_1 vss {0.15f*wire_scale}
-Cw_coarse_0_2 coarse_0_2 vss {0.15f*wire_scale}
-Cw_coarse_0_3 coarse_0_3 vss {0.15f*wire_scale}
-Cw_coarse_1_0 coarse_1_0 vss {0.15f*wire_scale}
-Cw_coarse_1_1 coarse_1_1 vss {0.15f*wire_scale}
-Cw_coarse coarse vss {0.15f*wire_scale}
-Cw_fine_0_0 fine_0_0 vss {0.15f*wire_scale}
-Cw_fine_0_1 fine_0_1 vss {0.15f*wire_scale}
-Cw_fine_0_2 fine_0_2 vss {0.15f*wire_scale}
-Cw_fine_0_3 fine_0_3 vss {0.15f*wire_scale}
-Cw_fine_1_0 fine_1_0 vss {0.15f*wire_scale}
-Cw_fine_1_1 fine_1_1 vss {0.15f*wire_scale}
-Cw_fine fine vss {0.15f*wire_scale}
-Cw_trp trp vss {0.15f*wire_scale}
-Cw_trn trn vss {0.15f*wire_scale}
+* wire loads: 0.15 fF a net times wire, the slicer group's (slicer, trim mux, trim ladder) scale wire_slicer;
+* the benches set wire_slicer to wire_scale unless a margin case scales this group alone
+Cw_sign_b sign_b vss {0.15f*wire}
+Cw_m5_b m5_b vss {0.15f*wire}
+Cw_m4_b m4_b vss {0.15f*wire}
+Cw_m3_b m3_b vss {0.15f*wire}
+Cw_m2_b m2_b vss {0.15f*wire}
+Cw_m1_b m1_b vss {0.15f*wire}
+Cw_m0_b m0_b vss {0.15f*wire}
+Cw_coarse_0_0 coarse_0_0 vss {0.15f*wire}
+Cw_coarse_0_1 coarse_0_1 vss {0.15f*wire}
+Cw_coarse_0_2 coarse_0_2 vss {0.15f*wire}
+Cw_coarse_0_3 coarse_0_3 vss {0.15f*wire}
+Cw_coarse_1_0 coarse_1_0 vss {0.15f*wire}
+Cw_coarse_1_1 coarse_1_1 vss {0.15f*wire}
+Cw_coarse coarse vss {0.15f*wire}
+Cw_fine_0_0 fine_0_0 vss {0.15f*wire}
+Cw_fine_0_1 fine_0_1 vss {0.15f*wire}
+Cw_fine_0_2 fine_0_2 vss {0.15f*wire}
+Cw_fine_0_3 fine_0_3 vss {0.15f*wire}
+Cw_fine_1_0 fine_1_0 vss {0.15f*wire}
+Cw_fine_1_1 fine_1_1 vss {0.15f*wire}
+Cw_fine fine vss {0.15f*wire}
+Cw_trp trp vss {0.15f*wire}
+Cw_trn trn vss {0.15f*wire}
 .ends trim_mux

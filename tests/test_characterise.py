@@ -320,3 +320,22 @@ def test_table_scale_rejects_bad_input():
         ch.table_scale(row, {10: float("nan")}, 4.0e9)
     with pytest.raises(ch.CharacteriseError):
         ch.table_scale(-row, {10: 4e9}, 4.0e9)
+
+
+# falling codes of the ring table, as the model's assertion counts them
+
+def test_falling_codes_counts_within_bands_only():
+    rows = np.tile(np.linspace(3.5e9, 4.5e9, 8), 2)
+    assert ch.falling_codes(rows, codes=8) == 0
+    # the drop from the top of the first band to the bottom of the next is not a code step
+    slipped = rows.copy()
+    slipped[4] = slipped[3]          # holds
+    slipped[8 + 6] = slipped[8 + 4]  # falls
+    assert ch.falling_codes(slipped, codes=8) == 2
+
+
+def test_falling_codes_refuses_a_garbled_table():
+    with pytest.raises(ch.CharacteriseError):
+        ch.falling_codes(np.ones(12), codes=8)
+    with pytest.raises(ch.CharacteriseError):
+        ch.falling_codes(np.array([1.0, np.nan] * 4), codes=8)

@@ -44,14 +44,14 @@ xslicer7 slp sln ck7 trp7 trn7 q7 qb7 vddd vss slicer
 xring band0 band1 band2
 + dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 rst_n ibdac
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vddc vss ring
-croute0 ck0 vss {1f*wire_scale}
-croute1 ck1 vss {1f*wire_scale}
-croute2 ck2 vss {1f*wire_scale}
-croute3 ck3 vss {1f*wire_scale}
-croute4 ck4 vss {1f*wire_scale}
-croute5 ck5 vss {1f*wire_scale}
-croute6 ck6 vss {1f*wire_scale}
-croute7 ck7 vss {1f*wire_scale}
+croute0 ck0 vss {1f*wire_clock}
+croute1 ck1 vss {1f*wire_clock}
+croute2 ck2 vss {1f*wire_clock}
+croute3 ck3 vss {1f*wire_clock}
+croute4 ck4 vss {1f*wire_clock}
+croute5 ck5 vss {1f*wire_clock}
+croute6 ck6 vss {1f*wire_clock}
+croute7 ck7 vss {1f*wire_clock}
 
 * demultiplexer
 xdemux

@@ -65,6 +65,7 @@ tools of this repository's CI installed:
 |---|---|
 | `make lane` | characterises the blocks, trains the logic on the model and runs the whole lane at the typical corner, printing its progress and figures |
 | `make logic-bench` | runs the logic's self-checking bench around the model and its reset test |
+| `make margins` | outside CI: runs the margin sweep over four wire-load cases (about 7 CPU hours) and writes the datasheet's margin table and plot |
 | `make test` | lints the logic, builds the netlists, runs the unit tests and block benches, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
 `.ci/run` installs the Python packages pinned in `requirements.txt`, checks
