@@ -536,6 +536,14 @@ Lock in a band the loaded runs had not scaled
    state. In ``signoff sim signoff/lane.toml lane --corner ss --at wire_scale=2.0`` the logic then locked in band 5 at code 868, the pre-run
    read the ring +151 ppm from the model four codes from the loaded run,
    and the lane made 0 errors in 127 bits with an eye of 356.3 mV and 0.879 UI.
+   The margin sweep's first run with every wire doubled read the same +151 ppm
+   at ss. As in the first band, when the second training locks more than two
+   codes from the loaded run, a loaded run at the new lock code joins the first,
+   the row's level is taken as linear in code between them, and the logic
+   trains once more. In the sweep's run of that case again
+   (``python3 benches/margins.py run --case all --bench lane --corner ss``) the
+   loaded runs sat at codes 864 and 868, the logic locked at 867, and the
+   pre-run read the ring +108 ppm from the model, with 0 errors in 127 bits.
 
 Lane bench over its CPU budget
    The lane bench took 2548 CPU s at ss (3 ns loaded clock run and 3 ns

@@ -332,7 +332,7 @@ below names the test or run that covers it.
      - Rows ``prbs_wire2``, ``eye_height_wire2``, ``eye_width_wire2``,
        ``energy_wire2``, ``return_loss_wire2``, ``band_low_wire2``,
        ``band_high_wire2`` and ``band_overlap_wire2`` in ``signoff run``.
-     - STATE_W1
+     - met in the clean-clone run on commit 57cec3c at every point (0 errors in 127 bits at tt, ss and ff with doubled wires)
    * - W2
      - No document said how each margin moves when the wires double, or which
        wires move it.
@@ -341,13 +341,13 @@ below names the test or run that covers it.
      - ``make margins`` (``benches/margins.py``), its table in the datasheet
        under "Wire loads doubled"; ``tests/test_kit_wires.py`` for the group
        parameters.
-     - STATE_W2
+     - built; one recorded sweep, 68 runs, 0 failed; only the trim step's design target misses
    * - W3
      - A model characterised at normal wires would drift from a lane with
        doubled wires.
      - The lane bench characterises and trains at its own wire scale.
      - Row ``model_agreement_wire2`` (``lane.agree_pct`` at doubled wires).
-     - STATE_W3
+     - met, 0.70 to 3.52% at doubled wires in the clean-clone run on commit 57cec3c
    * - W4
      - A planted fault might pass once the wires double.
      - The trim and DAC faults are planted again against rows at doubled wires.
@@ -355,10 +355,10 @@ below names the test or run that covers it.
        ``dac_thermometer_slip_wire2`` (row ``lock_time_wire2``). The logic fault
        runs on the model's parameter sets in ``tests/cases``, where no wire load
        enters.
-     - STATE_W4
+     - both caught in the clean-clone run on commit 57cec3c
    * - W5
      - The CDR's phase margin had no figure.
      - The model bench prints ``phase_margin_ui`` from its ±400 ppm checks
        (``rxbench/cdrmargin.py``, tests in ``tests/test_cdrmargin.py``).
      - ``model`` in ``signoff run``; the lane in ``make margins``.
-     - STATE_W5
+     - built; 0.214 to 0.250 UI at tt, ss and ff
