@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build logic-lint logic-bench lane unit blocks demux-bench ring-start-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench signoff pending test plots clean margins margins-report
+.PHONY: all build logic-lint logic-bench lane unit blocks demux-bench ring-start-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench signoff pending test plots clean margins margins-report link-budget
 
 all: test
 
@@ -46,11 +46,15 @@ dac-step-bench:
 signoff: build
 	signoff run signoff/lane.toml
 
+# link budget at typical from the signoff run's printed figures
+link-budget:
+	$(PYTHON) benches/link_budget.py --write
+
 pending:
 	@echo "signoff/pending (open items):"
 	@cat signoff/pending
 
-test: build unit blocks signoff pending
+test: build unit blocks signoff link-budget pending
 
 plots:
 	$(PYTHON) benches/plot_channel.py

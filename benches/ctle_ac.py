@@ -130,7 +130,7 @@ def cpu_seconds():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", help="corner outside signoff (default tt)")
     parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's own")
     parser.add_argument("--wire-scale", type=float)
     kit.wire_arguments(parser, scale=False)
@@ -166,6 +166,7 @@ def main():
         ibdac_min_ua=dac.min(),
         ibdac_max_ua=dac.max(),
         **{f"tail_{name}_margin_mv": margin for name, margin in margins.items()},
+        tail_margin_mv=min(margins.values()),
         cpu_s=cpu_seconds(),
     )
 

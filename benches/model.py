@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import math
 import os
 import re
 import sys
@@ -15,9 +16,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import dac_step  # noqa: E402
 import lane as lanebench  # noqa: E402
+import ring as ringbench  # noqa: E402
 from rxbench import (  # noqa: E402
-    cdrmargin, channel, characterise, kit, measure, mismatch, modeleye, modelparams, period, rawfile, ringstep, ringtable,
-    trimcalc, verilate,
+    ber, cdrmargin, channel, characterise, kit, measure, mismatch, modeleye, modelparams, period, rawfile, ringstep,
+    ringtable, trimcalc, verilate,
 )
 
 UI = channel.UI
@@ -71,6 +73,15 @@ STATED = [
     "jitter_ps 0.048: estimate, not simulated; the largest kT/C period jitter the ring bench estimates",
     "  for the repaired ring over corners and wire loads (jitter_cycle_ps, 0.031 to 0.048 ps)",
 ]
+
+
+# error rate estimate
+# Ring supply sensitivity (ppm/mV) from the ring bench's last full run (datasheet, Clock), ss at
+# its 100 C and ff at its 0 C. No run is at 25 C, so tt takes the larger of +276 at 0 C and -78 at 100 C.
+SUPPLY_PPM_PER_MV = {"tt": 276.0, "ss": -77.0, "ff": 310.0}
+# Assumed, no source: 1 mV rms on the ring's own supply pin (vddc), which the specification leaves open.
+SUPPLY_NOISE_MV = 1.0
+NOISE_POINTS_PER_DECADE = 20
 
 
 def log(text):
@@ -592,6 +603,79 @@ def handover_lines(lock):
     ]
 
 
+# error rate at the 0 ppm lock
+
+def noise_spectrum(lane):
+    """Differential noise density at the slicer inputs, from a .noise run of the front end with the far end idle.
+
+    Every clock is held low, so the slicers sit in reset and their own devices,
+    which noise_mv stands for, stay quiet.
+    """
+    far = channel.far_end([], ui=UI, start=1e-9, idle=1e-9)
+    far, count = re.subn(r"^(Vfep \S+ 0) PWL\(.*\)$", rf"\1 dc {channel.COMMON_MODE:g} ac 1", far, flags=re.MULTILINE)
+    if count != 1:
+        raise kit.BenchError("the far end has no source Vfep to drive the noise run")
+    clocks = "".join(f"vck{k} ck{k}_drv 0 0\nrck{k} ck{k}_drv ck{k} 50\n" for k in range(8))
+    low, high = ber.NOISE_BAND_HZ
+    control = (f"noise v(xlane.slp,xlane.sln) vfep dec {NOISE_POINTS_PER_DECADE} {low:g} {high:g}\n"
+               "setplot noise1\n" + kit.wrdata_lines("noise.txt", ["onoise_spectrum"]))
+    out = lane.run("noise", lane.deck("slicer input noise", "front", lane.drivers(0, None) + far + clocks, control),
+                   "front")
+    # KLU gives wrong .noise results, so a run that picked it up is refused.
+    if re.search(r"using klu", out, re.IGNORECASE):
+        raise kit.BenchError("the noise run used KLU")
+    try:
+        return ber.read_spectrum(lane.s.workdir / "noise.txt")
+    except ber.BerError as exc:
+        raise kit.BenchError(str(exc)) from exc
+
+
+def error_rate(setup, lane, params_path, lock, checks):
+    """ber_log10 at the 0 ppm lock's phase with its assumptions as figures, and bathtub.csv."""
+    if setup.corner not in SUPPLY_PPM_PER_MV:
+        raise kit.BenchError(f"no supply sensitivity stated for corner {setup.corner}")
+    try:
+        params = modelparams.read(params_path)
+    except modelparams.ParameterError as exc:
+        raise kit.BenchError(f"model parameters: {exc}") from exc
+    frequency, density = noise_spectrum(lane)
+    sensitivity = SUPPLY_PPM_PER_MV[setup.corner]
+    try:
+        ctle_mv = ber.integrated_noise_mv(frequency, density)
+        random_ps = ber.tracked_jitter_ps(params["jitter_ps"], lanebench.F_TARGET, ringbench.TRACKING_HZ)
+        supply_ps = ber.supply_jitter_ps(sensitivity, SUPPLY_NOISE_MV, ringbench.TRACKING_HZ)
+        noise = ber.Noise(math.hypot(ctle_mv, params["noise_mv"]), math.hypot(random_ps, supply_ps))
+        result = ber.estimate(params, lock, noise)
+        ber.write_bathtub(setup.workdir / "bathtub.csv", result.bathtub,
+                          f"corner {setup.corner}, model, locked phase_ui {result.phase_ui:.4f}, "
+                          f"voltage noise {noise.voltage_mv:.3f} mV, jitter {noise.jitter_ps:.3f} ps rms")
+        figures = {"ber_log10": result.ber_log10}
+        if checks:
+            phases = [run[key] for run in checks.values() for key in ("phase_low_ui", "phase_high_ui")]
+            figures["ber_log10_checks"], worst_phase = ber.worst_at_phases(params, lock, noise, phases)
+    except ber.BerError as exc:
+        raise kit.BenchError(f"error rate: {exc}") from exc
+    log(f"error rate at phase_ui {result.phase_ui:.4f}: CTLE noise {ctle_mv:.3f} mV rms ({frequency[0]:.3g} to "
+        f"{frequency[-1]:.3g} Hz, .noise), slicer {params['noise_mv']:g} mV (stated), ring {params['jitter_ps']:g} ps "
+        f"a period tracked at {ringbench.TRACKING_HZ / 1e6:g} MHz to {random_ps:.3f} ps, supply "
+        f"{SUPPLY_NOISE_MV:g} mV at {sensitivity:+g} ppm/mV to {supply_ps:.3f} ps")
+    log("error rate by data slicer (log10): " + " ".join(f"{k}: {v:.2f}" for k, v in result.slicer_log10.items())
+        + f"; floor {ber.LOG10_FLOOR:g}; bathtub in {setup.workdir / 'bathtub.csv'}")
+    if checks:
+        log(f"with slicer 0 at the worse end of the +-{PPM:g} ppm checks' phase span ({worst_phase:+.4f} UI) "
+            f"the rate would be 10^{figures['ber_log10_checks']:.2f}")
+    return {
+        **figures,
+        "noise_ctle_mv": ctle_mv,
+        "noise_slicer_mv": params["noise_mv"],
+        "jitter_rj_ps": random_ps,
+        "supply_ppm_per_mv": sensitivity,
+        "supply_noise_mv": SUPPLY_NOISE_MV,
+        "supply_jitter_ps": supply_ps,
+        "sigma_total_mv": result.sigma_mv,
+    }
+
+
 # the transistor lane at the codes the logic found
 
 def run_lane(setup, lane, params, extras, lock):
@@ -671,6 +755,8 @@ def main(argv):
         if "lock" not in refused:
             for line in handover_lines(lock):
                 log(line)
+            checks = {tag: runs[tag] for tag in ("plus", "minus") if tag not in refused}
+            figures.update(error_rate(setup, lane, params_path, lock, checks))
         kit.figures(**figures, cpu_s=cpu_now() - start)
         return 0
 
