@@ -67,12 +67,7 @@ Runs: bench ``lane`` in the full signoff run, at tt, ss and ff with the
 estimated wire loads and with them doubled (``signoff sim signoff/lane.toml lane
 --corner C`` runs both wire loads of a corner), schematic with the lane's draw.
 Every point took its band, DAC code, trim codes and sampling phase from the logic
-on the model at the same corner and wire load. At ss with doubled wire loads the logic locked in a band that the loaded
-clock runs had not scaled, the pre-run read the ring 700 ppm below the model,
-and the bench stopped before the lane run (design notes). With the band's row
-now scaled to a loaded run at the lock code, ``signoff sim signoff/lane.toml lane --corner ss --at wire_scale=2.0`` gave 0 errors in
-127 bits, an eye of 356.3 mV and 0.879 UI, 0.348 pJ/bit and a ring
-+151 ppm from the model, in 2074 CPU s.
+on the model at the same corner and wire load.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +85,7 @@ now scaled to a loaded run at the lock code, ``signoff sim signoff/lane.toml lan
      - 0
      - 0
      - 0
-     - n/a
+     - 0
      - 0
      - 0
    * - bits compared
@@ -98,7 +93,7 @@ now scaled to a loaded run at the lock code, ``signoff sim signoff/lane.toml lan
      - 127
      - 127
      - 127
-     - n/a
+     - 127
      - 127
      - 127 at least
    * - eye height at the slicer input (mV)
@@ -106,7 +101,7 @@ now scaled to a loaded run at the lock code, ``signoff sim signoff/lane.toml lan
      - 356.0
      - 283.7
      - 337.8
-     - n/a
+     - 356.1
      - 283.5
      - 40 at least
    * - eye width at the slicer input (UI)
@@ -114,7 +109,7 @@ now scaled to a loaded run at the lock code, ``signoff sim signoff/lane.toml lan
      - 0.879
      - 0.879
      - 0.873
-     - n/a
+     - 0.879
      - 0.879
      - 0.35 at least
    * - model against transistors, eye height (%)
@@ -122,7 +117,7 @@ now scaled to a loaded run at the lock code, ``signoff sim signoff/lane.toml lan
      - 0.78
      - 3.57
      - 2.06
-     - n/a
+     - 0.70
      - 3.52
      - 20 at most
    * - edge decisions against equal data neighbours, wrong of checked
@@ -130,7 +125,7 @@ now scaled to a loaded run at the lock code, ``signoff sim signoff/lane.toml lan
      - 0 of 63
      - 0 of 63
      - 0 of 63
-     - n/a
+     - 0 of 63
      - 0 of 63
      - 0
    * - transistor ring against the model at the handed-over codes (ppm)
@@ -138,7 +133,7 @@ now scaled to a loaded run at the lock code, ``signoff sim signoff/lane.toml lan
      - −19
      - −6
      - −3
-     - n/a
+     - +108
      - −7
      - ±150
    * - transmitter offset from 16 Gb/s (ppm)
@@ -146,7 +141,7 @@ now scaled to a loaded run at the lock code, ``signoff sim signoff/lane.toml lan
      - −19
      - +14
      - +6
-     - n/a
+     - +144
      - −45
      - ±400
    * - sampling phase from the eye centre, first and last compared bit (UI)
@@ -154,7 +149,7 @@ now scaled to a loaded run at the lock code, ``signoff sim signoff/lane.toml lan
      - −0.065, −0.085
      - +0.028, +0.025
      - −0.071, −0.068
-     - n/a
+     - −0.130, −0.144
      - +0.071, +0.068
      - 
    * - mean at the slicer input (mV)
@@ -162,7 +157,7 @@ now scaled to a loaded run at the lock code, ``signoff sim signoff/lane.toml lan
      - 2.12
      - 3.05
      - 2.86
-     - n/a
+     - 2.54
      - 3.11
      - 
    * - band and integral DAC code from the model
@@ -170,7 +165,7 @@ now scaled to a loaded run at the lock code, ``signoff sim signoff/lane.toml lan
      - 5, 834
      - 4, 643
      - 5, 500
-     - 5, 864
+     - 5, 867
      - 4, 661
      - 
    * - energy per bit (pJ/bit)
@@ -178,22 +173,22 @@ now scaled to a loaded run at the lock code, ``signoff sim signoff/lane.toml lan
      - 0.342
      - 0.454
      - 0.394
-     - n/a
+     - 0.348
      - 0.461
      - 1.0 at most at tt
    * - CPU time of the bench (s)
-     - 1862
-     - 1951
-     - 2231
-     - 1840
-     - n/a
-     - 2004
+     - 1822
+     - 1952
+     - 2148
+     - 1639
+     - 2070
+     - 1741
      - 
 
 The sampling phase moved by 0.019 UI at most over the compared bits, so the
 transmitter's bit time from the 1.5 ns pre-run matched the ring of the lane run.
 The transistor ring at the handed-over codes lay within −19 to
-−3 ppm of the model's table.
++108 ppm of the model's table.
 
 The eye at the slicer input at typical (``doc/plots/eye_tt.png``, from the
 typical point of the full signoff run, made by ``benches/plot_eye.py``):
@@ -284,10 +279,20 @@ and 400 ppm slow. The model's noise (1.0 mV) and the ring's random jitter
      - 62 75 18 57 62 57 77 52
      - 62 72 29 58 62 58 77 54
      - 
+   * - CDR phase margin at +-400 ppm (UI)
+     - 0.226
+     - 0.250
+     - 0.214
+     - 
+   * - error rate estimate at the locked phase (log10)
+     - -7.9
+     - -40.0
+     - -6.8
+     - −12 (stretch)
    * - CPU time of the bench (s)
-     - 980
-     - 1052
-     - 997
+     - 932
+     - 1023
+     - 971
      - 600 (budget)
 
 The training trace at typical (``doc/plots/training_tt.png``, from the typical
@@ -769,39 +774,42 @@ bench's CPU time against a quiet machine.
      - CPU s
      - budget (s)
    * - ``lane`` at tt, ss, ff
-     - 1862, 1951, 2231
+     - 1822, 1952, 2148
      - 1500 a point
    * - ``lane`` at tt, ss, ff with doubled wire loads
-     - 1840, stopped, 2004
+     - 1639, 2070, 1741
      - 1500 a point
    * - ``model`` at tt, ss, ff
-     - 980, 1052, 997
+     - 932, 1023, 971
      - 600 a corner
    * - ``offset`` at tt, ss, ff
-     - 461, 452, 806
+     - 457, 445, 758
      - 600 a corner
    * - ``trim`` at tt, ss, ff
-     - 193, 198, 299
+     - 184, 190, 309
      - 180 a corner
    * - ``ring``, twelve points
-     - 97 to 155
+     - 78 to 135
      - 120 a point
    * - ``rl``, six points
      - 1 to 1
      -
    * - ``logic``
-     - 93
+     - 94
+     -
+   * - ``ctle`` at tt, ss, ff
+     - 1, 1, 1
      -
    * - ``demux`` at tt (``make test``)
-     - 213
+     - 214
      - 300
    * - ``ring_start`` at tt, ss and ff (``make test``)
-     - 239 to 248
+     - 241 to 251
      - 300 a corner
    * - ``dac_step`` at tt (``make test``)
-     - 345
+     - 352
      - 300
 
-The whole ``.ci/run`` took 75 min 45 s and 6.33 CPU hours
-(user time of all its processes), of which ``signoff run`` took 54 minutes
-for its table and 15 for the three planted faults.
+The whole ``.ci/run`` took 76 min 6 s and 5.93 CPU hours
+(user time of all its processes), of which ``signoff run`` took 58 minutes
+for its table and 11 for the planted faults.

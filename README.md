@@ -31,13 +31,16 @@ clean clone, which CI repeats on every landing.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| PRBS7 errors in 127 bits on the model's codes, schematic | 0 at tt, ss, ff, tt with doubled wires, ff with doubled wires (ss with doubled wires stopped before its lane run there; after the band fix, 0 errors in `signoff sim signoff/lane.toml lane --corner ss --at wire_scale=2.0`) | 0 | the full signoff run (`lane`) |
+| PRBS7 errors in 127 bits on the model's codes, schematic | 0 at tt, ss, ff, tt with doubled wires, ss with doubled wires, ff with doubled wires | 0 | the full signoff run (`lane`) |
 | eye at the slicer input, schematic, worst point | 283.5 mV (ff with doubled wires), 0.873 UI (tt with doubled wires) | 40 mV, 0.35 UI | the full signoff run (`lane`) |
 | energy per bit at typical, clock buffers included, schematic | 0.387 pJ/bit (0.394 with doubled wires) | 1.0 pJ/bit | the full signoff run (`lane`) |
 | model against transistors, eye height at the slicer input | 3.57% at most (ff) | 20% | the full signoff run (`lane`) |
-| transistor ring at the handed-over codes against the model's table | −19 to −3 ppm | ±150 ppm | the full signoff run (`lane`) |
+| transistor ring at the handed-over codes against the model's table | −19 to +108 ppm | ±150 ppm | the full signoff run (`lane`) |
 | lock after reset, model | 21.05 µs at most over tt, ss and ff | 50 µs | the full signoff run (`model`) |
 | errors after lock at +400 and −400 ppm, model | 0 in 10^6 bits each at tt, ss and ff | 0 | the full signoff run (`model`) |
+| CDR phase margin over the ±400 ppm checks, model | 0.214 UI at least over tt, ss and ff |  | the full signoff run (`model`) |
+| error-rate estimate at the locked phase, model (an estimate with the noise and jitter stated in the datasheet) | 10^-7.9 at tt, 10^-40.0 at ss, 10^-6.8 at ff | 10^−12 (stretch) | the full signoff run (`model`) |
+| least CTLE tail margin over saturation, schematic | 55 mV (tt, ss at 100 °C, ff at 0 °C) | 0 mV | the full signoff run (`ctle`) |
 | logic bench around the model, and reset test in Icarus | 0 failures in 19 tests, 0 unknown outputs after reset | 0 failures, 0 unknowns | the full signoff run (`logic`) |
 | residual offset after trim, worst of 32 mismatch draws, schematic | 1.81 mV at ss | 12 mV | the full signoff run (`offset`) |
 | offset before trim, worst of 32 mismatch draws, schematic | 26.9 mV at ff | printed only | the full signoff run (`offset`) |
