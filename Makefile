@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build logic-lint logic-bench lane unit blocks demux-bench ring-start-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench signoff pending test plots clean margins margins-report link-budget
+.PHONY: all build logic-lint logic-bench lane unit blocks demux-bench ring-start-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench signoff pending test plots clean margins margins-report link-budget flow
 
 all: test
 
@@ -60,6 +60,10 @@ plots:
 	$(PYTHON) benches/plot_channel.py
 	$(PYTHON) benches/plot_eye.py
 	$(PYTHON) benches/plot_training.py
+
+# rx_logic through the stock OpenROAD flow and its sign-off timing (build/flow)
+flow:
+	$(PYTHON) benches/flow.py
 
 clean:
 	rm -rf build spec

@@ -634,3 +634,51 @@ CDR slips beyond its proportional range
    phase dither in lock from about ±0.22 to ±0.28 UI, so it was not kept. The default
    step is 10 codes, 950 ppm at the typical DAC step, against the 700 ppm that
    the lock budget needs.
+
+Logic through the OpenROAD flow
+-------------------------------
+
+Ripple count in the ``clk2g`` domain
+   Synthesised flat, ABC worked to the slowest paths (the ``clk_ref`` and word
+   domains) and left the deserialiser's 16-bit ``clk2g`` count a ripple chain,
+   170 ps short of its 416.7 ps cycle once the clock tree was in. The
+   deserialiser is now kept as its own module (``SYNTH_KEEP_MODULES``), so ABC
+   maps it for its own critical path, and the platform's half-adder map, which
+   builds the same ripple, is left out.
+
+Generated clock on the divider's register
+   A generated clock for the word clock on the output of the deserialiser's
+   phase register crashed the clock tree builder. It now sits on the inverter
+   behind that register, which the pre-tree hook sizes to x4 (synthesis left it
+   at x1 driving the root of the word clock's tree) and marks don't-touch, so
+   that the repair of clock inverters does not clone it away.
+
+Forwarded word clock before the tree
+   A second generated clock on the ``clk_word`` port shares its net with the
+   word clock before the tree, and the builder stopped (CTS-0114). The port's
+   own clock is created only once the tree is built and one corner is loaded;
+   before that the word port is timed against the word clock, which has the
+   same edge.
+
+Hold repair on a mixed-corner latency
+   With the slow and fast corners loaded in one session, the word port saw hold
+   misses of up to 150 ps that the one-corner sessions do not show, and the flow
+   put some 490 hold buffers onto it. The forwarded clock is therefore judged
+   with one corner loaded, as the sign-off timing does.
+
+Enable path of the one async-reset flop
+   The kit's only flop with an asynchronous reset comes in one size. With
+   regular-VT cells alone its enable path in the ``clk2g`` domain missed by
+   0.3 ps at the slow corner; low-VT cells are now offered to synthesis and
+   repair as well.
+
+Detailed routing over an hour of CPU
+   The routed logic (about 12,300 cells with fill and taps, 1,573 of them tie
+   cells for the set pins of the async-reset flops) took 62 CPU minutes of
+   detailed routing on two threads: 2,804 violations after the first pass, 0
+   after the fourth. A core at 40% utilisation and 0.55 placement density in
+   place of 50% and 0.65 left 2,522 violations after the first pass and took
+   about the same time a pass. The flow now runs on four threads, and keeps the
+   routed design with a key of every file its implementation reads, so that a
+   fault planted in the sign-off timing takes it up again instead of routing
+   anew.

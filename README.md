@@ -68,12 +68,14 @@ tools of this repository's CI installed:
 |---|---|
 | `make lane` | characterises the blocks, trains the logic on the model and runs the whole lane at the typical corner, printing its progress and figures |
 | `make logic-bench` | runs the logic's self-checking bench around the model and its reset test |
+| `make flow` | takes `rx_logic` through the stock OpenROAD flow on asap7 (`flow/run.sh`, into `build/flow`) and prints its slack at the slow and fast corners, routing violations, derate and power |
 | `make margins` | outside CI: runs the margin sweep over four wire-load cases (about 7 CPU hours) and writes the datasheet's margin table and plot |
 | `make test` | lints the logic, builds the netlists, runs the unit tests and block benches, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
 `.ci/run` installs the Python packages pinned in `requirements.txt`, checks
-that ngspice, Verilator, Icarus, Yosys and `signoff` are on the path, and runs
-`make test`.
+that ngspice, Verilator, Icarus, Yosys, OpenROAD and `signoff` are on the path
+and that `FLOW_HOME` (default `/opt/orfs/flow`) holds the OpenROAD flow scripts
+with the asap7 platform, and runs `make test`.
 
 The project needs `signoff`, the sign-off command installed on this machine. It
 judges the figures that the benches print against the limits in
@@ -99,6 +101,7 @@ model run's training trace at typical.
 |---|---|
 | `spice/` | one leaf block a file, and the levels above them in `spice/levels/` |
 | `rtl/` | `rx_logic`, synthesisable SystemVerilog, one module a file |
+| `flow/` | the script, `config.mk`, constraints, on-chip variation and hooks that take `rx_logic` through the stock OpenROAD flow, and its sign-off timing |
 | `model/` | the real-number SystemVerilog model of channel, CTLE, slicers, ring and demux |
 | `tb/` | the Verilator testbench of the logic on the model and the Icarus reset test |
 | `benches/` | ngspice, Verilator and Icarus benches driven by Python, one a file |
