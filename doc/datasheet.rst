@@ -20,8 +20,8 @@ draws to the CTLE, slicers and trim. The ring bench applies 32 named draws to
 the DAC cells for its band overlap and none for its band edges. The ``rl``,
 ``ctle_ac``, ``demux``, ``trim``, ``dac_step`` and ``ring_start`` benches carry
 no mismatch. Each table names its run. The runs named "full signoff run" are
-one ``.ci/run`` on a clean clone made while this page was written, whose
-figures CI repeats on every landing.
+one ``.ci/run`` on a clean clone of commit fcd9cae (last line SIGNOFF PASS),
+whose figures CI repeats on every landing.
 
 Operation
 ---------
@@ -177,12 +177,12 @@ on the model at the same corner and wire load.
      - 0.461
      - 1.0 at most at tt
    * - CPU time of the bench (s)
-     - 1822
-     - 1952
-     - 2148
-     - 1639
-     - 2070
-     - 1741
+     - 1622
+     - 1703
+     - 1837
+     - 1473
+     - 1963
+     - 1742
      - 
 
 The sampling phase moved by 0.019 UI at most over the compared bits, so the
@@ -200,8 +200,8 @@ Energy
 
 Energy per bit counts every supply of the lane over the compared bits: the CTLE,
 termination divider, bias and ladder (``vdda``), the ring, DAC and phase buffers
-(``vddc``), and the slicers, trim muxes, divider and demux (``vddd``). The logic
-is not built, so its power from the flow is not added yet. Runs: bench ``lane``
+(``vddc``), and the slicers, trim muxes, divider and demux (``vddd``). The logic's
+power from the flow is added under Logic implementation. Runs: bench ``lane``
 in the full signoff run.
 
 .. list-table::
@@ -290,9 +290,9 @@ and 400 ppm slow. The model's noise (1.0 mV) and the ring's random jitter
      - -6.8
      - −12 (stretch)
    * - CPU time of the bench (s)
-     - 932
-     - 1023
-     - 971
+     - 729
+     - 831
+     - 749
      - 600 (budget)
 
 The training trace at typical (``doc/plots/training_tt.png``, from the typical
@@ -728,6 +728,71 @@ the slowest code missed at tt and ss, where the periods still scattered (341 to
 a corner.
 CI runs the demux bench at typical and the start-up bench at all three corners.
 
+Logic implementation
+--------------------
+
+Runs: bench ``flow`` in the full signoff run (``python3 benches/flow.py``, or
+``make flow``), which runs ``flow/run.sh``: ``rx_logic`` from the RTL in ``rtl/``
+through the kit's stock OpenROAD flow scripts on the asap7 platform (synthesis
+with read_slang, floorplan, placement, clock tree, routing, extraction), with
+regular- and low-VT cells. The flow repairs timing at the slow and fast corners
+together. Sign-off timing then takes each corner alone (one OpenROAD session a
+corner, the corner's Liberty, the routed design and its extracted parasitics),
+with every cell and net delay 5% late on the late path and 5% early on the early
+path, clock and data alike (``flow/ocv.sdc``). Figures are from the extracted
+layout of the logic.
+
+Constraints (``flow/rx_logic.sdc``): ``clk2g`` is timed at 2.4 GHz and the word
+clock (``clk2g`` divided by four in the deserialiser) at 600 MHz, above the 2 GHz
+and 500 MHz they run at, since the band search can take the ring above 4 GHz;
+``clk_ref`` at 500 MHz. ``d2g`` and ``e2g`` arrive 22.9 to 38.2 ps after the
+falling edge of ``clk2g`` at the logic's port, the least and most of the demux
+bench over ff 0 °C to ss 100 °C (Demultiplexer, above), at both corners. Every
+code to the analog blocks (band, DAC, trims) settles within one ``clk2g`` cycle of
+the word clock's edge, so the CDR's loop latency grows by less than a cycle. The
+crossings are those the design makes: the Gray count into its synchroniser
+within one ``clk2g`` cycle, the handshakes and their held words within one word
+clock period, with no hold check; ``rst_n`` is released through a two-flop
+synchroniser in each domain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+   * - setup slack, slow corner (ns)
+     - +0.037
+     - 0 at least
+   * - hold slack, slow corner (ns)
+     - +0.040
+     - 0 at least
+   * - setup slack, fast corner (ns)
+     - +0.202
+     - 0 at least
+   * - hold slack, fast corner (ns)
+     - +0.018
+     - 0 at least
+   * - routing violations after detailed routing
+     - 0
+     - 0
+   * - on-chip variation derate read back from each corner's timing session (%)
+     - 5.0
+     - 5 at least
+   * - standard cells (fill and tap included), cell area
+     - 12322, 1581 µm² in a core of 2922 µm²
+     -
+   * - power at typical, ``clk2g`` at 2 GHz, decisions toggling half the cycles (mW)
+     - 5.501
+     -
+   * - CPU time of the bench (s)
+     - 5578
+     -
+
+The logic's power at typical adds 0.344 pJ/bit at 16 Gb/s to the
+lane's energy per bit (Energy, above), which counts the analog and mixed-signal
+blocks alone; together they make 0.731 pJ/bit at typical.
+
 Wire loads doubled
 ------------------
 
@@ -774,28 +839,31 @@ bench's CPU time against a quiet machine.
      - CPU s
      - budget (s)
    * - ``lane`` at tt, ss, ff
-     - 1822, 1952, 2148
+     - 1622, 1703, 1837
      - 1500 a point
    * - ``lane`` at tt, ss, ff with doubled wire loads
-     - 1639, 2070, 1741
+     - 1473, 1963, 1742
      - 1500 a point
    * - ``model`` at tt, ss, ff
-     - 932, 1023, 971
+     - 729, 831, 749
      - 600 a corner
    * - ``offset`` at tt, ss, ff
-     - 457, 445, 758
+     - 411, 405, 658
      - 600 a corner
    * - ``trim`` at tt, ss, ff
-     - 184, 190, 309
+     - 167, 183, 263
      - 180 a corner
    * - ``ring``, twelve points
-     - 78 to 135
+     - 78 to 123
      - 120 a point
    * - ``rl``, six points
      - 1 to 1
      -
    * - ``logic``
-     - 94
+     - 87
+     -
+   * - ``flow`` (rx_logic through OpenROAD, four threads, and its sign-off timing)
+     - 5578
      -
    * - ``ctle`` at tt, ss, ff
      - 1, 1, 1
@@ -804,12 +872,24 @@ bench's CPU time against a quiet machine.
      - 214
      - 300
    * - ``ring_start`` at tt, ss and ff (``make test``)
-     - 241 to 251
+     - 226 to 257
      - 300 a corner
    * - ``dac_step`` at tt (``make test``)
-     - 352
+     - 378
      - 300
 
-The whole ``.ci/run`` took 76 min 6 s and 5.93 CPU hours
-(user time of all its processes), of which ``signoff run`` took 58 minutes
-for its table and 11 for the planted faults.
+The whole ``.ci/run`` took 70 min 14 s and 6.85 CPU hours
+(user time of all its processes), of which ``signoff run`` took 53 minutes
+for its table and 10 for the planted faults.
+
+CI aims at 30 minutes on 8 cores with its benches at 5 CPU hours or less. Two
+benches keep it over. The ``lane`` bench's six points run side by side on one
+thread each and took 25 to 33 CPU minutes apiece, 2.9 CPU hours together; they
+ended 51 minutes into the table. The ``flow`` bench started 13 minutes into the
+table, when the queue reached it, and took 40 minutes on four threads (1.5 CPU
+hours, most of it in detailed routing); it ended the table at 53 minutes. The
+other benches had ended by 34 minutes. The ``model`` bench adds 0.6 CPU hours,
+repeating the lane's characterisation at each corner. The planted faults then
+took 10 minutes; the flow's fault takes up the routed design and reruns only
+its sign-off timing. Longer sweeps (``make margins``) stay outside CI, with
+their results recorded in the margin table, failures included.

@@ -143,9 +143,13 @@ Minor findings
    * - R14
      - The demux's clock-to-output is close to the logic's clock insertion delay at
        the fast corner.
-     - Input delays in the SDC from the demux bench.
-     - Flow hold slack at the fast corner.
-     - flow not built
+     - Input delays in the SDC from the demux bench: 22.9 to 38.2 ps after the
+       falling edge of ``clk2g`` at the logic's port.
+     - ``flow`` bench (``benches/flow.py``, ``flow/run.sh``): hold slack at the
+       fast corner of the routed logic with its extracted parasitics and a 5%
+       derate, row ``hold_fast``; the planted fault
+       ``tests/faults/signoff_ocv_left_out.patch`` must fail ``flow_derate``.
+     - met; hold slack +18.3 ps at the fast corner and +40.0 ps at the slow, extracted layout, in the clean-clone run on commit fcd9cae; the planted fault caught there
    * - R15
      - Coupling capacitors starting at a logic level put the zeros on the threshold,
        and the energy row leaves out the logic.
@@ -153,7 +157,9 @@ Minor findings
        input, add the flow's logic power in the datasheet.
      - ``lane`` starts the transmitter idle so the operating point charges the
        coupling capacitors to the mean of balanced data, and prints ``mean_mv``.
-     - built; logic power waits for the flow
+       The ``flow`` bench prints the routed logic's power at typical
+       (``power_mw``), which the datasheet adds to the lane's energy per bit.
+     - built; 5.50 mW at typical (0.344 pJ/bit), extracted layout, in the clean-clone run on commit fcd9cae
 
 Second review
 -------------
@@ -183,8 +189,11 @@ Second review
      - The demux launches on the falling edge of ``clk2g`` and the logic captures on
        the rising edge. The SDC takes minimum and maximum input delays from the
        demux bench at each corner.
-     - Demux bench prints the launch timing. The SDC and flow are not built.
-     - partly built
+     - Demux bench prints the launch timing; ``flow/rx_logic.sdc`` takes its
+       least and most as input delays after the falling edge, and the ``flow``
+       bench's rows ``setup_slow``, ``hold_slow``, ``setup_fast`` and
+       ``hold_fast`` judge the routed logic.
+     - met; setup +37.5 ps and hold +40.0 ps at the slow corner, +201.7 and +18.3 ps at the fast, in the clean-clone run on commit fcd9cae
 
 Review of the first lane
 ------------------------

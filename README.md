@@ -25,9 +25,11 @@ together with each slicer's.
 ## Results
 
 Every figure below names the run that made it and says whether it comes from
-the schematic (transistor netlists with estimated wire loads, no layout) or from
-the logic on the real-number model. The full signoff run is one `.ci/run` on a
-clean clone, which CI repeats on every landing.
+the schematic (transistor netlists with estimated wire loads; no analog block is
+drawn), from the logic on the real-number model, or, for the logic's own timing
+and power, from its routed and extracted layout. The full signoff run is one `.ci/run` on a
+clean clone of commit fcd9cae, whose last line was `SIGNOFF PASS`, and which CI
+repeats on every landing.
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -42,6 +44,9 @@ clean clone, which CI repeats on every landing.
 | error-rate estimate at the locked phase, model (an estimate with the noise and jitter stated in the datasheet) | 10^-7.9 at tt, 10^-40.0 at ss, 10^-6.8 at ff | 10^−12 (stretch) | the full signoff run (`model`) |
 | least CTLE tail margin over saturation, schematic | 55 mV (tt, ss at 100 °C, ff at 0 °C) | 0 mV | the full signoff run (`ctle`) |
 | logic bench around the model, and reset test in Icarus | 0 failures in 19 tests, 0 unknown outputs after reset | 0 failures, 0 unknowns | the full signoff run (`logic`) |
+| logic through the stock OpenROAD flow, routed, extracted layout: setup and hold slack with a 5% derate | setup +37.5 ps and hold +40.0 ps at the slow corner, setup +201.7 ps and hold +18.3 ps at the fast corner | 0 ps | the full signoff run (`flow`) |
+| routing violations, and the derate read back from sign-off timing, extracted layout | 0 violations, 5.0% derate | 0, 5% at least | the full signoff run (`flow`) |
+| logic power at typical, 2 GHz, extracted layout | 5.501 mW (0.344 pJ/bit, added to the lane's 0.387 pJ/bit: 0.731) | 1.0 pJ/bit with the lane | the full signoff run (`flow`) |
 | residual offset after trim, worst of 32 mismatch draws, schematic | 1.81 mV at ss | 12 mV | the full signoff run (`offset`) |
 | offset before trim, worst of 32 mismatch draws, schematic | 26.9 mV at ff | printed only | the full signoff run (`offset`) |
 | trim range referred to the input, weakest corner, schematic | ±60.9 mV at ss | ±45 mV | the full signoff run (`trim`) |
