@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build logic-lint logic-bench lane unit blocks demux-bench ring-start-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench signoff pending test plots clean margins margins-report link-budget flow
+.PHONY: all build logic-lint logic-bench lane unit blocks demux-bench ring-start-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench signoff pending test plots clean margins margins-report link-budget flow crossings
 
 all: test
 
@@ -60,6 +60,20 @@ plots:
 	$(PYTHON) benches/plot_channel.py
 	$(PYTHON) benches/plot_eye.py
 	$(PYTHON) benches/plot_training.py
+
+# Crossed corners, outside CI: each block's shortest signoff bench at the
+# crossings that the specification's ranges allow (slow and cold; fast and hot
+# at low supply; slow transistors with fast passives and the reverse). The
+# figures are judged against the same rows; logs in build/crossings/
+CROSS = signoff sim signoff/lane.toml rl ctle trim ring
+crossings: build
+	mkdir -p build/crossings
+	status=0; \
+	$(CROSS) --corner ss --at temp=0 --out build/crossings/ss_cold > build/crossings/ss_cold.log 2>&1 || status=1; \
+	$(CROSS) --corner ff --at temp=100 --at vdd=0.665 --out build/crossings/ff_hot_low > build/crossings/ff_hot_low.log 2>&1 || status=1; \
+	$(CROSS) --corner ss --at res_scale=0.85 --at cap_scale=0.85 --out build/crossings/ss_fast_rc > build/crossings/ss_fast_rc.log 2>&1 || status=1; \
+	$(CROSS) --corner ff --at res_scale=1.15 --at cap_scale=1.15 --out build/crossings/ff_slow_rc > build/crossings/ff_slow_rc.log 2>&1 || status=1; \
+	grep -h "^row " build/crossings/*.log; exit $$status
 
 # rx_logic through the stock OpenROAD flow and its sign-off timing (build/flow)
 flow:

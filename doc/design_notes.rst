@@ -130,6 +130,29 @@ Carry steps from separate windows
    carry step can be wider than the window, and a pair that still disagrees
    after its window has moved once is measured alone.
 
+Reversed carry step at ss 0 °C
+   The crossed corners (``make crossings``) ran the trim bench at ss and 0 °C,
+   a crossing the specification's temperature range allows but the locked ss
+   corner (100 °C) does not reach. The step at the coarse carry of code 7 read
+   −1.2 mV (−0.9 mV at code 119 with doubled wires), where every locked corner
+   reads 0.30 mV or more; both carries lie near the top of the ladder
+   (magnitude 56 of 63). Four changes to the trim pair were run at that crossing
+   (``signoff sim signoff/lane.toml trim --corner ss --at temp=0``), each in a
+   copy of the project:
+
+   1. three slvt fins and one lvt fin a side in place of two and two:
+      −0.6 mV at code 119 (−0.3 mV with doubled wires);
+   2. three slvt and two lvt fins a side: −1.2 mV at code 119 (−0.6 mV);
+   3. the trim tail at four lvt fins in place of two: −1.2 mV at code 7
+      (−0.6 mV);
+   4. the trim tail as two slvt fins: −1.2 mV at code 119 (−0.9 mV).
+
+   None turned the step positive, so neither the flavour mix of the pair nor the
+   tail current sets it, and the design stays as it was. The reading moves in
+   0.3 mV levels, and the slicer's dither zone is widest at slow, so part of it
+   may come from the threshold measurement; that is not shown yet. The miss is
+   listed in ``signoff/pending`` (``trim_monotonic_ss_cold``).
+
 Largest time step and threshold accuracy
    With a 4 ps or 10 ps largest step, a deck of four slicers on 10 ps staircase
    edges stopped with "timestep too small" at ladder node ``c7``. Continuous ramps

@@ -5,7 +5,9 @@ The lane plan was reviewed twice against the specification by hand calculation,
 before any circuit was simulated. The first review gave fifteen findings (R1 to
 R15), the second two more (S1 and S2). The first transistor lane was then read
 as netlists and benches (L1 to L8), and the plan for the logic, the model and
-the repaired ring was worked by hand (T1 to T5). Each row names the failing
+the repaired ring was worked by hand (T1 to T5). Doubled wire loads stand in
+for a layout (W1 to W5), and the corners the locked ones do not reach were run
+once outside CI (C1). Each row names the failing
 case, the fix taken into the design and the test or run that covers it. Where
 that test is not built yet or misses, the row says so and the item stands in
 ``signoff/pending``.
@@ -371,3 +373,28 @@ below names the test or run that covers it.
        (``rxbench/cdrmargin.py``, tests in ``tests/test_cdrmargin.py``).
      - ``model`` in ``signoff run``; the lane in ``make margins``.
      - built; 0.214 to 0.250 UI at tt, ss and ff
+
+Crossed corners
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 30 10
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+     - state
+   * - C1
+     - The three locked corners pair slow transistors with hot, low supply and
+       slow passives, and fast with cold, high supply and fast passives. A block
+       could fail at a crossing the ranges allow (slow and cold, fast and hot at
+       low supply, passives against transistors) and no row would see it.
+     - Each block's shortest bench runs once at four crossings against the same
+       rows; a miss is mended or listed.
+     - ``make crossings`` (``rl``, ``ctle``, ``trim``, ``ring``); the whole lane
+       at the two passive crossings by ``signoff sim`` (datasheet, "Crossed
+       corners").
+     - run on the circuits of commit fcd9cae; the trim's step at one carry
+       reverses at ss 0 °C (−1.2 mV), listed in ``signoff/pending``
