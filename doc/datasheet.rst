@@ -793,6 +793,124 @@ The logic's power at typical adds 0.344 pJ/bit at 16 Gb/s to the
 lane's energy per bit (Energy, above), which counts the analog and mixed-signal
 blocks alone; together they make 0.731 pJ/bit at typical.
 
+Crossed corners
+---------------
+
+Runs: ``make crossings`` (outside CI) on the circuits of commit fcd9cae, which
+runs the ``rl``, ``ctle``, ``trim`` and ``ring`` benches, the shortest bench of
+each block, at four crossings that the specification's ranges allow and the
+locked corners do not reach, against the same rows; schematic, with the
+estimated wire loads and with them doubled. Each crossing keeps the named
+corner's other settings (ss: 0.665 V, 100 °C, R and C +15%; ff: 0.735 V, 0 °C,
+R and C −15%). The ring runs at 0 and 100 °C where the crossing names no
+temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 0 °C
+     - ff, 100 °C, 0.665 V
+     - ss, R and C −15%
+     - ff, R and C +15%
+     - limit
+   * - return loss to 8 GHz, worst (dB)
+     - 9.79
+     - 13.05
+     - 13.12
+     - 9.66
+     - 8 at least
+   * - CTLE gain at 8 GHz, peaking (dB)
+     - 13.4, 13.6
+     - 7.4, 9.8
+     - 4.6, 8.6
+     - 16.8, 15.8
+     -
+   * - least CTLE tail margin (mV)
+     - 60.9
+     - 106.4
+     - 61.6
+     - 146.6
+     - 0 at least
+   * - trim range referred to the input (mV)
+     - ±62.3
+     - ±63.3
+     - ±58.4
+     - ±70.9
+     - ±45 at least
+   * - smallest trim step (mV)
+     - **−1.2** (code 7; −0.9 at code 119 with doubled wires)
+     - 0.67
+     - 0.67
+     - 0.60
+     - 0 at least
+   * - ring's lowest and highest frequency, worst of its runs (GHz)
+     - 2.64 to 4.66
+     - 3.20 to 4.82
+     - 3.04 to 4.68
+     - 2.96 to 4.78
+     - 3.6 at most, 4.4 at least
+   * - least band overlap, and over 32 DAC draws (MHz)
+     - 113, 101
+     - 235, 216
+     - 197, 177
+     - 161, 142
+     - 0 at least
+
+Every row held at every crossing but the trim's monotonicity at ss and 0 °C,
+where the coarse carry near the top of the ladder steps back by 0.9 to 1.2 mV.
+Four changes to the trim pair did not mend it (design notes, "Reversed carry
+step at ss 0 °C"), and it is listed in ``signoff/pending``. The CTLE's gain at
+8 GHz falls to 4.6 dB with slow transistors and fast passives, against 10.9 dB
+at the locked ss corner. The whole lane with its training on the model ran at the two
+passive crossings (``signoff sim signoff/lane.toml lane --corner ss --at
+res_scale=0.85 --at cap_scale=0.85 --at wire_scale=1.0``, and ff with 1.15),
+schematic with the lane's draw:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, R and C −15%
+     - ff, R and C +15%
+     - limit
+   * - PRBS7 errors in 127 compared bits
+     - 0
+     - 0
+     - 0
+   * - eye height at the slicer input (mV)
+     - 173.9
+     - 470.1
+     - 40 at least
+   * - eye width at the slicer input (UI)
+     - 0.853
+     - 0.845
+     - 0.35 at least
+   * - model against transistors, eye height (%)
+     - 3.41
+     - 2.41
+     - 20 at most
+   * - transistor ring against the model's table (ppm)
+     - +29
+     - +12
+     - ±150
+   * - lock after reset on the model (µs)
+     - 21.06
+     - 21.05
+     - 50 at most
+   * - energy per bit (pJ/bit)
+     - 0.349
+     - 0.447
+     -
+   * - CPU time of the bench (s)
+     - 1318
+     - 1694
+     -
+
+The eye at ss with fast passives is the smallest of any lane run (173.9 mV
+against 283.5 mV at the locked corners), from the CTLE's lower gain there, and
+still far above its limit.
+
 Wire loads doubled
 ------------------
 
