@@ -20,8 +20,9 @@ REPORTS = Path("reports") / "asap7" / "rx_logic" / "base"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PREFIX = {"f": 1e-6, "p": 1e-3, "n": 1.0, "u": 1e3, "m": 1e6, "": 1e9}
-# OpenROAD's own messages can land inside a section when timing updates
+# flow/run.sh prints this when the key of the implementation's inputs still holds
 REUSED = re.compile(r"^flow: the routed design of key \w+ is reused$", re.MULTILINE)
+# OpenROAD's own messages can land inside a section when timing updates
 TOOL_MESSAGE = re.compile(r"\[(INFO|WARNING) [A-Z]+-\d+\]")
 
 
