@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Build check of the lane's netlists: every leaf present, no behavioural element, the hierarchy loads in ngspice."""
+"""Build check of the lane's netlists: every leaf present, no behavioural element, junctions by the rule, the hierarchy loads in ngspice."""
 
 import re
 import sys
@@ -10,6 +10,43 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from rxbench import kit, mismatch
 
 BEHAVIOURAL = re.compile(r"^[befgha]", re.IGNORECASE)
+JUNCTIONS = {"asej": kit.FIN_JUNCTION_AREA, "adej": kit.FIN_JUNCTION_AREA,
+             "psej": kit.FIN_JUNCTION_PERIMETER, "pdej": kit.FIN_JUNCTION_PERIMETER}
+
+
+def junction_problems(name, line, params):
+    """A transistor must carry each junction of its fin count by the rule."""
+    device = line.split()[0]
+    values = {}
+    for token in line.split()[6:]:
+        if "=" in token:
+            key, value = token.split("=", 1)
+            values[key.lower()] = value
+    try:
+        fins = mismatch.number(values["nfin"], params)
+    except (KeyError, mismatch.MismatchError) as exc:
+        return [f"{name}: {device} has no readable fin count ({exc})"]
+    problems = []
+    for key, per_fin in JUNCTIONS.items():
+        if key not in values:
+            problems.append(f"{name}: {device} has no {key}")
+            continue
+        try:
+            value = mismatch.number(values[key], params)
+        except mismatch.MismatchError as exc:
+            problems.append(f"{name}: {device} {key} cannot be read ({exc})")
+            continue
+        if abs(value - fins * per_fin) > 1e-6 * fins * per_fin:
+            problems.append(f"{name}: {device} {key}={value:.4g} off the rule's {fins * per_fin:.4g} for {fins:g} fins")
+    return problems
+
+
+def subckt_params(body):
+    params = {}
+    for line in body:
+        if line.lower().startswith(".param"):
+            params.update(mismatch.assignments(line.split()[1:], params))
+    return params
 
 
 def leaf_problems(name, text):
@@ -20,7 +57,10 @@ def leaf_problems(name, text):
     if top:
         problems.append(f"{name}: lines outside the subcircuit: {top[:2]}")
     for body in subckts.values():
+        params = subckt_params(body)
         for line in body:
+            if line[0].lower() == "n":
+                problems += junction_problems(name, line, params)
             if BEHAVIOURAL.match(line):
                 problems.append(f"{name}: behavioural element '{line.split()[0]}'")
             if line[0].lower() == "n" and "delvtrand" in line.lower():
@@ -59,7 +99,7 @@ def main():
     )
     setup.run("load", deck)
     devices = mismatch.devices(mismatch.expand_includes(deck, base=setup.workdir))
-    print(f"rx_lane: {len(devices)} transistors, {sum(d[2] for d in devices):g} fins; every leaf present, no behavioural element")
+    print(f"rx_lane: {len(devices)} transistors, {sum(d[2] for d in devices):g} fins; every leaf present, no behavioural element, every junction by the rule")
 
 
 if __name__ == "__main__":

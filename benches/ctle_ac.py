@@ -56,7 +56,7 @@ vsupply vdd 0 {{vdd}}
 {SHUNT}iref iref 0 {IREF}
 Xbias iref ib1 ib2 ibdac vdd 0 rx_bias
 * ring DAC input stand-in
-Ndac ibdac ibdac 0 0 nmos_slvt l=20n nfin=4
+Ndac ibdac ibdac 0 0 nmos_slvt l=20n nfin=4 {kit.junctions(4)}
 
 * pads, termination and CTLE
 Cpadp inp 0 {{200f*cap_scale}}

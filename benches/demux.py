@@ -51,15 +51,17 @@ SHIFTS = (0, 2, 1, 3, 2, 0, 3, 1)
 
 BENCH_CELLS = """\
 .subckt bench_logic_input in out vdd vss
-Nup out in vdd vdd pmos_slvt l=20n nfin=2
-Ndown out in vss vss nmos_slvt l=20n nfin=2
+.param junction_area=9.18e-16 junction_perimeter=68n
+Nup out in vdd vdd pmos_slvt l=20n nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
+Ndown out in vss vss nmos_slvt l=20n nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
 Cw_out out vss {0.15f*wire_scale}
 Croute in vss {0.5f*wire_scale}
 .ends bench_logic_input
 
 .subckt bench_logic_clock in out vdd vss
-Nup out in vdd vdd pmos_slvt l=20n nfin=4
-Ndown out in vss vss nmos_slvt l=20n nfin=4
+.param junction_area=9.18e-16 junction_perimeter=68n
+Nup out in vdd vdd pmos_slvt l=20n nfin=4 asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
+Ndown out in vss vss nmos_slvt l=20n nfin=4 asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
 Cw_out out vss {0.15f*wire_scale}
 Croute in vss {1f*wire_scale}
 .ends bench_logic_clock

@@ -41,7 +41,7 @@ FRONT = f""".subckt offset_front outp outn vdd vss
 iiref iref vss {IREF:g}
 riref iref vss 10meg
 xbias iref ib1 ib2 ibdac vdd vss rx_bias
-ndac ibdac ibdac vss vss nmos_slvt l=20n nfin=4
+ndac ibdac ibdac vss vss nmos_slvt l=20n nfin=4 {kit.junctions(4)}
 xterm inp inn vdd vss rx_term
 xctle inp inn outp outn vdd ib1 ib2 vdd vss ctle
 .ends offset_front

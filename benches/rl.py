@@ -38,7 +38,7 @@ vsupply vdd 0 {{vdd}}
 iiref iref 0 {IREF}
 riref iref 0 10meg
 Xbias iref ib1 ib2 ibdac vdd 0 rx_bias
-Ndac ibdac ibdac 0 0 nmos_slvt l=20n nfin=4
+Ndac ibdac ibdac 0 0 nmos_slvt l=20n nfin=4 {kit.junctions(4)}
 
 * pads and ESD
 Cpadp inp 0 {{200f*cap_scale}}

@@ -68,14 +68,15 @@ def slicer_lines(name, code, vdd, inp, inn):
 
 # next stage stand-in: two small gates on each output
 SLICER_LOAD = """.subckt slicer_load q qb vdd vss
-nq0_up q0 q vdd vdd pmos_slvt l=20n nfin=1
-nq0_down q0 q vss vss nmos_slvt l=20n nfin=1
-nq1_up q1 q vdd vdd pmos_slvt l=20n nfin=1
-nq1_down q1 q vss vss nmos_slvt l=20n nfin=1
-nqb0_up qb0 qb vdd vdd pmos_slvt l=20n nfin=1
-nqb0_down qb0 qb vss vss nmos_slvt l=20n nfin=1
-nqb1_up qb1 qb vdd vdd pmos_slvt l=20n nfin=1
-nqb1_down qb1 qb vss vss nmos_slvt l=20n nfin=1
+.param junction_area=9.18e-16 junction_perimeter=68n
+nq0_up q0 q vdd vdd pmos_slvt l=20n nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+nq0_down q0 q vss vss nmos_slvt l=20n nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+nq1_up q1 q vdd vdd pmos_slvt l=20n nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+nq1_down q1 q vss vss nmos_slvt l=20n nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+nqb0_up qb0 qb vdd vdd pmos_slvt l=20n nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+nqb0_down qb0 qb vss vss nmos_slvt l=20n nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+nqb1_up qb1 qb vdd vdd pmos_slvt l=20n nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+nqb1_down qb1 qb vss vss nmos_slvt l=20n nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
 .ends slicer_load
 """
 

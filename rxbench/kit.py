@@ -37,6 +37,19 @@ LEAVES = [
 WIRE_GROUPS = ("wire_slicer", "wire_clock")
 
 
+# Junction of one fin: a 27 nm fin pitch by the 34 nm between gates, and both
+# 34 nm sides as perimeter (architecture, Corners and wire loads)
+FIN_JUNCTION_AREA = 27e-9 * 34e-9
+FIN_JUNCTION_PERIMETER = 2 * 34e-9
+
+
+def junctions(fins):
+    """Source and drain junction geometry of a bench's own transistor of `fins` fins."""
+    area = fins * FIN_JUNCTION_AREA
+    perimeter = fins * FIN_JUNCTION_PERIMETER
+    return f"asej={area:.4e} adej={area:.4e} psej={perimeter:.4e} pdej={perimeter:.4e}"
+
+
 class BenchError(RuntimeError):
     """A bench that cannot produce a trustworthy figure."""
 

@@ -91,7 +91,7 @@ def number(text, params=None):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def _assignments(tokens, params):
+def assignments(tokens, params):
     values = {}
     for token in tokens:
         if "=" in token:
@@ -166,7 +166,7 @@ def devices(text):
         params = dict(params)
         for line in lines:
             if line.lower().startswith(".param"):
-                params.update(_assignments(line.split()[1:], params))
+                params.update(assignments(line.split()[1:], params))
         for line in lines:
             kind = line[0].lower()
             name = line.split()[0].lower()
@@ -180,13 +180,13 @@ def devices(text):
                 if target not in subckts:
                     raise MismatchError(f"instance {name} of unknown subcircuit {target}")
                 walk(subckts[target], prefix + [name], depth + 1,
-                     {**headers.get(target, {}), **_assignments(line.split()[1:], params)})
+                     {**headers.get(target, {}), **assignments(line.split()[1:], params)})
 
     headers = {}
     for line in logical_lines(text):
         if line.lower().startswith(".subckt"):
             tokens = line.split()
-            headers[tokens[1].lower()] = _assignments(tokens[2:], {})
+            headers[tokens[1].lower()] = assignments(tokens[2:], {})
     walk(top, [], 0, {})
     if not found:
         raise MismatchError("no transistors in the deck")

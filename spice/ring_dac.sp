@@ -1,36 +1,59 @@
 * 10-bit ring DAC, four thermometer-coded top bits and six binary bits
 .subckt ring_dac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 ibdac tail vdd vss
+.param junction_area=9.18e-16 junction_perimeter=68n $ one fin: 27 by 34 nm, both 34 nm sides
 
 * reference, 20 uA sourced into ibdac
 Nref_top ibdac ibdac ref_s1 vss nmos_lvt l=20n nfin=16 $ 16 fins: ibdac near 0.33 V
++ asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter}
 Nref_mid ref_s1 ibdac ref_s2 vss nmos_lvt l=20n nfin=16 $ three in series stand in for a long channel
++ asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter}
 Nref_bot ref_s2 ibdac vss vss nmos_lvt l=20n nfin=16 $ matches Nref_top
++ asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter}
 
 * feed, copied to the diodes of the base and the cells
 Nfeed_top feed ibdac feed_s1 vss nmos_lvt l=20n nfin=39 $ 39 fins: about 2.4 times the reference, sets the full scale of the DAC
++ asej={39*junction_area} adej={39*junction_area} psej={39*junction_perimeter} pdej={39*junction_perimeter}
 Nfeed_mid feed_s1 ibdac feed_s2 vss nmos_lvt l=20n nfin=39 $ matches Nfeed_top
++ asej={39*junction_area} adej={39*junction_area} psej={39*junction_perimeter} pdej={39*junction_perimeter}
 Nfeed_bot feed_s2 ibdac vss vss nmos_lvt l=20n nfin=39 $ matches Nfeed_top
++ asej={39*junction_area} adej={39*junction_area} psej={39*junction_perimeter} pdej={39*junction_perimeter}
 Nfeed_diode_top feed_diode_p1 feed vdd vdd pmos_lvt l=20n nfin=64 $ 64 fins: wide for matching, three high against the drain voltage
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nfeed_diode_mid feed_diode_p2 feed feed_diode_p1 vdd pmos_lvt l=20n nfin=64 $ matches Nfeed_diode_top
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nfeed_diode_bot feed feed feed_diode_p2 vdd pmos_lvt l=20n nfin=64 $ matches Nfeed_diode_top
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nfine_mirror_top fine_mirror_p1 feed vdd vdd pmos_lvt l=20n nfin=238 $ 238 fins: 1024 LSB into the fine diode
++ asej={238*junction_area} adej={238*junction_area} psej={238*junction_perimeter} pdej={238*junction_perimeter}
 Nfine_mirror_mid fine_mirror_p2 feed fine_mirror_p1 vdd pmos_lvt l=20n nfin=238 $ matches Nfine_mirror_top
++ asej={238*junction_area} adej={238*junction_area} psej={238*junction_perimeter} pdej={238*junction_perimeter}
 Nfine_mirror_bot fine feed fine_mirror_p2 vdd pmos_lvt l=20n nfin=238 $ matches Nfine_mirror_top
++ asej={238*junction_area} adej={238*junction_area} psej={238*junction_perimeter} pdej={238*junction_perimeter}
 Nbase_mirror_top base_mirror_p1 feed vdd vdd pmos_lvt l=20n nfin=436 $ 436 fins: 1848 LSB into the base diode, so the base gate settles within 1 ns
++ asej={436*junction_area} adej={436*junction_area} psej={436*junction_perimeter} pdej={436*junction_perimeter}
 Nbase_mirror_mid base_mirror_p2 feed base_mirror_p1 vdd pmos_lvt l=20n nfin=436 $ matches Nbase_mirror_top
++ asej={436*junction_area} adej={436*junction_area} psej={436*junction_perimeter} pdej={436*junction_perimeter}
 Nbase_mirror_bot base_gate feed base_mirror_p2 vdd pmos_lvt l=20n nfin=436 $ matches Nbase_mirror_top
++ asej={436*junction_area} adej={436*junction_area} psej={436*junction_perimeter} pdej={436*junction_perimeter}
 Ncascode_mirror_top cascode_mirror_p1 feed vdd vdd pmos_lvt l=20n nfin=256 $ 256 fins: four times the feed, so the cascode gate settles within 1 ns
++ asej={256*junction_area} adej={256*junction_area} psej={256*junction_perimeter} pdej={256*junction_perimeter}
 Ncascode_mirror_mid cascode_mirror_p2 feed cascode_mirror_p1 vdd pmos_lvt l=20n nfin=256 $ matches Ncascode_mirror_top
++ asej={256*junction_area} adej={256*junction_area} psej={256*junction_perimeter} pdej={256*junction_perimeter}
 Ncascode_mirror_bot cascode_gate feed cascode_mirror_p2 vdd pmos_lvt l=20n nfin=256 $ matches Ncascode_mirror_top
++ asej={256*junction_area} adej={256*junction_area} psej={256*junction_perimeter} pdej={256*junction_perimeter}
 
 * diodes of the cells and the base
 * Both diodes are cascoded like the cells, so every mirror device sees the same
 * drain voltage at every corner. A plain diode moved the span 40% between ss and ff.
 Nfine_cascode fine cascode_gate fine_c vss nmos_lvt l=20n nfin=1024 $ at the cells' cascode density
++ asej={1024*junction_area} adej={1024*junction_area} psej={1024*junction_perimeter} pdej={1024*junction_perimeter}
 Nfine fine_c fine fine_s vss nmos_rvt l=20n nfin=32768 $ 32768 fins: 1024 LSB at the cells' density, a kick decays to 10% in 0.7 ns
++ asej={32768*junction_area} adej={32768*junction_area} psej={32768*junction_perimeter} pdej={32768*junction_perimeter}
 Rfine fine_s vss {389.65*res_scale} $ 1024 LSB at the cells' degeneration
 Nbase_diode_cascode base_gate cascode_gate base_d vss nmos_lvt l=20n nfin=1848 $ at the cells' cascode density
++ asej={1848*junction_area} adej={1848*junction_area} psej={1848*junction_perimeter} pdej={1848*junction_perimeter}
 Nbase_diode base_d base_gate base_ds vss nmos_rvt l=20n nfin=3696 $ a quarter of the base at the base's density
++ asej={3696*junction_area} adej={3696*junction_area} psej={3696*junction_perimeter} pdej={3696*junction_perimeter}
 Rbase_diode base_ds vss {215.91*res_scale}
 
 * base current, 7392 LSB
@@ -39,11 +62,14 @@ Rbase_diode base_ds vss {215.91*res_scale}
 * in triode and followed the cascode gate, and a base at the cells' density had
 * so much gate that its bias took 5 ns to settle at ss.
 Nbase base_c base_gate base_s vss nmos_rvt l=20n nfin=14784 $ 14784 fins, sixteen times the cells' density: its gate settles within 1 ns
++ asej={14784*junction_area} adej={14784*junction_area} psej={14784*junction_perimeter} pdej={14784*junction_perimeter}
 Rbase base_s vss {53.977*res_scale}
 Nbase_cascode tail cascode_gate base_c vss nmos_lvt l=20n nfin=7392 $ holds the base off the tail voltage, so off the supply
++ asej={7392*junction_area} adej={7392*junction_area} psej={7392*junction_perimeter} pdej={7392*junction_perimeter}
 
 * cascode bias
 Ncascode_bias cascode_gate cascode_gate vss vss nmos_lvt l=20n nfin=16 $ 16 fins: dense, so the cascode sources sit about 0.2 V up
++ asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter}
 
 * current cells
 * Each cell is degenerated, because its 80 mV across the resistor divides the
@@ -54,198 +80,350 @@ Ncascode_bias cascode_gate cascode_gate vss vss nmos_lvt l=20n nfin=16 $ 16 fins
 * that from the code bits directly and its PMOS network is the dual.
 
 Nbit0 bit0_c fine bit0_s vss nmos_rvt l=20n nfin=32 $ 32 fins: weight 1
++ asej={32*junction_area} adej={32*junction_area} psej={32*junction_perimeter} pdej={32*junction_perimeter}
 Rbit0 bit0_s vss {3.99e+05*res_scale} $ about 80 mV at the cell current
 Nbit0_cascode bit0 cascode_gate bit0_c vss nmos_lvt l=20n nfin=1 $ narrow, so a switching cell kicks little charge into the tail
++ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
 Nbit0_on_dac0 bit0 dac0 tail vss nmos_slvt l=20n nfin=1 $ 1 fin slvt: a few mV at the LSB current
++ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
 Nbit0_dump_dac0 bit0 dac0 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins rvt: dump to vdd, leaks little while off
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
 
 Nbit1 bit1_c fine bit1_s vss nmos_rvt l=20n nfin=64 $ 64 fins: weight 2
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Rbit1 bit1_s vss {1.995e+05*res_scale}
 Nbit1_cascode bit1 cascode_gate bit1_c vss nmos_lvt l=20n nfin=2
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
 Nbit1_on_dac1 bit1 dac1 tail vss nmos_slvt l=20n nfin=2
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
 Nbit1_dump_dac1 bit1 dac1 vdd vdd pmos_rvt l=20n nfin=2
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
 
 Nbit2 bit2_c fine bit2_s vss nmos_rvt l=20n nfin=128 $ 128 fins: weight 4
++ asej={128*junction_area} adej={128*junction_area} psej={128*junction_perimeter} pdej={128*junction_perimeter}
 Rbit2 bit2_s vss {99750*res_scale}
 Nbit2_cascode bit2 cascode_gate bit2_c vss nmos_lvt l=20n nfin=4
++ asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
 Nbit2_on_dac2 bit2 dac2 tail vss nmos_slvt l=20n nfin=4
++ asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
 Nbit2_dump_dac2 bit2 dac2 vdd vdd pmos_rvt l=20n nfin=2
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
 
 Nbit3 bit3_c fine bit3_s vss nmos_rvt l=20n nfin=256 $ 256 fins: weight 8
++ asej={256*junction_area} adej={256*junction_area} psej={256*junction_perimeter} pdej={256*junction_perimeter}
 Rbit3 bit3_s vss {49875*res_scale}
 Nbit3_cascode bit3 cascode_gate bit3_c vss nmos_lvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nbit3_on_dac3 bit3 dac3 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nbit3_dump_dac3 bit3 dac3 vdd vdd pmos_rvt l=20n nfin=2
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
 
 Nbit4 bit4_c fine bit4_s vss nmos_rvt l=20n nfin=512 $ 512 fins: weight 16
++ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
 Rbit4 bit4_s vss {24938*res_scale}
 Nbit4_cascode bit4 cascode_gate bit4_c vss nmos_lvt l=20n nfin=16
++ asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter}
 Nbit4_on_dac4 bit4 dac4 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nbit4_dump_dac4 bit4 dac4 vdd vdd pmos_rvt l=20n nfin=2
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
 
 Nbit5 bit5_c fine bit5_s vss nmos_rvt l=20n nfin=1024 $ 1024 fins: weight 32
++ asej={1024*junction_area} adej={1024*junction_area} psej={1024*junction_perimeter} pdej={1024*junction_perimeter}
 Rbit5 bit5_s vss {12469*res_scale}
 Nbit5_cascode bit5 cascode_gate bit5_c vss nmos_lvt l=20n nfin=32
++ asej={32*junction_area} adej={32*junction_area} psej={32*junction_perimeter} pdej={32*junction_perimeter}
 Nbit5_on_dac5 bit5 dac5 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nbit5_dump_dac5 bit5 dac5 vdd vdd pmos_rvt l=20n nfin=2
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
 
 Nunit1 unit1_c fine unit1_s vss nmos_rvt l=20n nfin=2048 $ 2048 fins: weight 64
++ asej={2048*junction_area} adej={2048*junction_area} psej={2048*junction_perimeter} pdej={2048*junction_perimeter}
 Runit1 unit1_s vss {6234.4*res_scale}
 Nunit1_cascode unit1 cascode_gate unit1_c vss nmos_lvt l=20n nfin=64
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nunit1_on_dac9 unit1 dac9 tail vss nmos_slvt l=20n nfin=8 $ 8 fins slvt: a few mV at 14 uA in a stack of four
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit1_on_dac8 unit1 dac8 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit1_on_dac7 unit1 dac7 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit1_on_dac6 unit1 dac6 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit1_dump_dac9 unit1 dac9 unit1_dump_m1 vdd pmos_rvt l=20n nfin=8 $ 8 fins rvt: keeps a dumped unit within about 0.1 V of vdd
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit1_dump_dac8 unit1_dump_m1 dac8 unit1_dump_m2 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit1_dump_dac7 unit1_dump_m2 dac7 unit1_dump_m3 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit1_dump_dac6 unit1_dump_m3 dac6 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 
 Nunit2 unit2_c fine unit2_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
++ asej={2048*junction_area} adej={2048*junction_area} psej={2048*junction_perimeter} pdej={2048*junction_perimeter}
 Runit2 unit2_s vss {6234.4*res_scale}
 Nunit2_cascode unit2 cascode_gate unit2_c vss nmos_lvt l=20n nfin=64
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nunit2_on_dac9 unit2 dac9 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit2_on_dac8 unit2 dac8 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit2_on_dac7 unit2 dac7 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit2_dump_dac9 unit2 dac9 unit2_dump_m1 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit2_dump_dac8 unit2_dump_m1 dac8 unit2_dump_m2 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit2_dump_dac7 unit2_dump_m2 dac7 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 
 Nunit3 unit3_c fine unit3_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
++ asej={2048*junction_area} adej={2048*junction_area} psej={2048*junction_perimeter} pdej={2048*junction_perimeter}
 Runit3 unit3_s vss {6234.4*res_scale}
 Nunit3_cascode unit3 cascode_gate unit3_c vss nmos_lvt l=20n nfin=64
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nunit3_on_dac9 unit3 dac9 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit3_on_dac8 unit3 dac8 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit3_on_dac7 unit3 dac7 unit3_on_m1 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit3_on_dac6 unit3_on_m1 dac6 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit3_dump_dac9 unit3 dac9 unit3_dump_m1 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit3_dump_dac8 unit3_dump_m1 dac8 unit3_dump_m2 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit3_dump_dac7 unit3_dump_m2 dac7 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit3_dump_dac6 unit3_dump_m2 dac6 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 
 Nunit4 unit4_c fine unit4_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
++ asej={2048*junction_area} adej={2048*junction_area} psej={2048*junction_perimeter} pdej={2048*junction_perimeter}
 Runit4 unit4_s vss {6234.4*res_scale}
 Nunit4_cascode unit4 cascode_gate unit4_c vss nmos_lvt l=20n nfin=64
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nunit4_on_dac9 unit4 dac9 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit4_on_dac8 unit4 dac8 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit4_dump_dac9 unit4 dac9 unit4_dump_m1 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit4_dump_dac8 unit4_dump_m1 dac8 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 
 Nunit5 unit5_c fine unit5_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
++ asej={2048*junction_area} adej={2048*junction_area} psej={2048*junction_perimeter} pdej={2048*junction_perimeter}
 Runit5 unit5_s vss {6234.4*res_scale}
 Nunit5_cascode unit5 cascode_gate unit5_c vss nmos_lvt l=20n nfin=64
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nunit5_on_dac9 unit5 dac9 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit5_on_dac8 unit5 dac8 unit5_on_m1 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit5_on_dac7 unit5_on_m1 dac7 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit5_on_dac6 unit5_on_m1 dac6 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit5_dump_dac9 unit5 dac9 unit5_dump_m1 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit5_dump_dac8 unit5_dump_m1 dac8 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit5_dump_dac7 unit5_dump_m1 dac7 unit5_dump_m2 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit5_dump_dac6 unit5_dump_m2 dac6 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 
 Nunit6 unit6_c fine unit6_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
++ asej={2048*junction_area} adej={2048*junction_area} psej={2048*junction_perimeter} pdej={2048*junction_perimeter}
 Runit6 unit6_s vss {6234.4*res_scale}
 Nunit6_cascode unit6 cascode_gate unit6_c vss nmos_lvt l=20n nfin=64
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nunit6_on_dac9 unit6 dac9 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit6_on_dac8 unit6 dac8 unit6_on_m1 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit6_on_dac7 unit6_on_m1 dac7 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit6_dump_dac9 unit6 dac9 unit6_dump_m1 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit6_dump_dac8 unit6_dump_m1 dac8 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit6_dump_dac7 unit6_dump_m1 dac7 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 
 Nunit7 unit7_c fine unit7_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
++ asej={2048*junction_area} adej={2048*junction_area} psej={2048*junction_perimeter} pdej={2048*junction_perimeter}
 Runit7 unit7_s vss {6234.4*res_scale}
 Nunit7_cascode unit7 cascode_gate unit7_c vss nmos_lvt l=20n nfin=64
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nunit7_on_dac9 unit7 dac9 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit7_on_dac8 unit7 dac8 unit7_on_m1 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit7_on_dac7 unit7_on_m1 dac7 unit7_on_m2 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit7_on_dac6 unit7_on_m2 dac6 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit7_dump_dac9 unit7 dac9 unit7_dump_m1 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit7_dump_dac8 unit7_dump_m1 dac8 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit7_dump_dac7 unit7_dump_m1 dac7 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit7_dump_dac6 unit7_dump_m1 dac6 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 
 Nunit8 unit8_c fine unit8_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
++ asej={2048*junction_area} adej={2048*junction_area} psej={2048*junction_perimeter} pdej={2048*junction_perimeter}
 Runit8 unit8_s vss {6234.4*res_scale}
 Nunit8_cascode unit8 cascode_gate unit8_c vss nmos_lvt l=20n nfin=64
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nunit8_on_dac9 unit8 dac9 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit8_dump_dac9 unit8 dac9 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 
 Nunit9 unit9_c fine unit9_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
++ asej={2048*junction_area} adej={2048*junction_area} psej={2048*junction_perimeter} pdej={2048*junction_perimeter}
 Runit9 unit9_s vss {6234.4*res_scale}
 Nunit9_cascode unit9 cascode_gate unit9_c vss nmos_lvt l=20n nfin=64
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nunit9_on_dac9 unit9 dac9 unit9_on_m1 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit9_on_dac8 unit9_on_m1 dac8 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit9_on_dac7 unit9_on_m1 dac7 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit9_on_dac6 unit9_on_m1 dac6 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit9_dump_dac9 unit9 dac9 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit9_dump_dac8 unit9 dac8 unit9_dump_m1 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit9_dump_dac7 unit9_dump_m1 dac7 unit9_dump_m2 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit9_dump_dac6 unit9_dump_m2 dac6 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 
 Nunit10 unit10_c fine unit10_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
++ asej={2048*junction_area} adej={2048*junction_area} psej={2048*junction_perimeter} pdej={2048*junction_perimeter}
 Runit10 unit10_s vss {6234.4*res_scale}
 Nunit10_cascode unit10 cascode_gate unit10_c vss nmos_lvt l=20n nfin=64
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nunit10_on_dac9 unit10 dac9 unit10_on_m1 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit10_on_dac8 unit10_on_m1 dac8 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit10_on_dac7 unit10_on_m1 dac7 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit10_dump_dac9 unit10 dac9 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit10_dump_dac8 unit10 dac8 unit10_dump_m1 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit10_dump_dac7 unit10_dump_m1 dac7 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 
 Nunit11 unit11_c fine unit11_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
++ asej={2048*junction_area} adej={2048*junction_area} psej={2048*junction_perimeter} pdej={2048*junction_perimeter}
 Runit11 unit11_s vss {6234.4*res_scale}
 Nunit11_cascode unit11 cascode_gate unit11_c vss nmos_lvt l=20n nfin=64
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nunit11_on_dac9 unit11 dac9 unit11_on_m1 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit11_on_dac8 unit11_on_m1 dac8 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit11_on_dac7 unit11_on_m1 dac7 unit11_on_m2 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit11_on_dac6 unit11_on_m2 dac6 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit11_dump_dac9 unit11 dac9 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit11_dump_dac8 unit11 dac8 unit11_dump_m1 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit11_dump_dac7 unit11_dump_m1 dac7 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit11_dump_dac6 unit11_dump_m1 dac6 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 
 Nunit12 unit12_c fine unit12_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
++ asej={2048*junction_area} adej={2048*junction_area} psej={2048*junction_perimeter} pdej={2048*junction_perimeter}
 Runit12 unit12_s vss {6234.4*res_scale}
 Nunit12_cascode unit12 cascode_gate unit12_c vss nmos_lvt l=20n nfin=64
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nunit12_on_dac9 unit12 dac9 unit12_on_m1 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit12_on_dac8 unit12_on_m1 dac8 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit12_dump_dac9 unit12 dac9 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit12_dump_dac8 unit12 dac8 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 
 Nunit13 unit13_c fine unit13_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
++ asej={2048*junction_area} adej={2048*junction_area} psej={2048*junction_perimeter} pdej={2048*junction_perimeter}
 Runit13 unit13_s vss {6234.4*res_scale}
 Nunit13_cascode unit13 cascode_gate unit13_c vss nmos_lvt l=20n nfin=64
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nunit13_on_dac9 unit13 dac9 unit13_on_m1 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit13_on_dac8 unit13_on_m1 dac8 unit13_on_m2 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit13_on_dac7 unit13_on_m2 dac7 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit13_on_dac6 unit13_on_m2 dac6 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit13_dump_dac9 unit13 dac9 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit13_dump_dac8 unit13 dac8 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit13_dump_dac7 unit13 dac7 unit13_dump_m1 vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit13_dump_dac6 unit13_dump_m1 dac6 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 
 Nunit14 unit14_c fine unit14_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
++ asej={2048*junction_area} adej={2048*junction_area} psej={2048*junction_perimeter} pdej={2048*junction_perimeter}
 Runit14 unit14_s vss {6234.4*res_scale}
 Nunit14_cascode unit14 cascode_gate unit14_c vss nmos_lvt l=20n nfin=64
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nunit14_on_dac9 unit14 dac9 unit14_on_m1 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit14_on_dac8 unit14_on_m1 dac8 unit14_on_m2 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit14_on_dac7 unit14_on_m2 dac7 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit14_dump_dac9 unit14 dac9 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit14_dump_dac8 unit14 dac8 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit14_dump_dac7 unit14 dac7 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 
 Nunit15 unit15_c fine unit15_s vss nmos_rvt l=20n nfin=2048 $ matches Nunit1
++ asej={2048*junction_area} adej={2048*junction_area} psej={2048*junction_perimeter} pdej={2048*junction_perimeter}
 Runit15 unit15_s vss {6234.4*res_scale}
 Nunit15_cascode unit15 cascode_gate unit15_c vss nmos_lvt l=20n nfin=64
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nunit15_on_dac9 unit15 dac9 unit15_on_m1 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit15_on_dac8 unit15_on_m1 dac8 unit15_on_m2 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit15_on_dac7 unit15_on_m2 dac7 unit15_on_m3 vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit15_on_dac6 unit15_on_m3 dac6 tail vss nmos_slvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit15_dump_dac9 unit15 dac9 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit15_dump_dac8 unit15 dac8 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit15_dump_dac7 unit15 dac7 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nunit15_dump_dac6 unit15 dac6 vdd vdd pmos_rvt l=20n nfin=8
++ asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 
 * bias decoupling
 * The wide base couples every tail step into its gate and the cascode gate. With
