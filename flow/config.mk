@@ -54,3 +54,9 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export SETUP_SLACK_MARGIN = 10
 export HOLD_SLACK_MARGIN = 15
+
+# Routing
+# Global routing has already run pin access, so detailed routing skips its own
+# pass (about 4 CPU minutes). DETAILED_ROUTE_ARGS replaces the flow's default
+# arguments, so they are repeated here as detail_route.tcl builds them.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access

@@ -1,28 +1,62 @@
 #!/usr/bin/env bash
 # rx_logic through the stock OpenROAD flow on asap7, then sign-off timing and power
-# of the routed design at the slow, fast and typical corners.
-#   flow/run.sh [WORK]     WORK defaults to build/flow; FLOW_CORES threads (default 4)
-# The routed design is kept with a key of every file the implementation reads
-# (the RTL, config.mk, the constraints, the on-chip variation, the two hooks and
-# the tools' versions); while the key holds, only the sign-off timing runs again.
 set -euo pipefail
+shopt -s inherit_errexit
+export LC_ALL=C
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-work=$(realpath -m "${1:-$root/build/flow}")
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts folder}"
+cores=${FLOW_CORES:-4}
+
+# flow/run.sh [--key] [WORK], where --key prints the implementation key alone
+key_only=0
+if [[ ${1:-} == --key ]]; then
+  key_only=1
+  shift
+fi
+work=$(realpath -m "${1:-$root/build/flow}")
 logs=$work/logs/asap7/rx_logic/base
 results=$work/results/asap7/rx_logic/base
 flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
-      NUM_CORES="${FLOW_CORES:-4}")
+      NUM_CORES="$cores")
 
-key=$(
+# Implementation key
+# While the key holds, only the sign-off timing runs again. Project files are
+# named from the project's root, so that a copy of the project keeps its key, and
+# signoff_sta.tcl stays out because only the timing sessions read it. We hash the
+# whole asap7 platform rather than a list, since the flow's scripts find some
+# platform files by their own paths.
+implementation_inputs() {
   cd "$root"
-  sha256sum rtl/*.sv flow/config.mk flow/rx_logic.sdc flow/ocv.sdc flow/pre_cts.tcl flow/post_cts.tcl
-  echo "$FLOW_HOME"
-  openroad -version
-  yosys -V
-)
-key=$(sha256sum <<<"$key" | cut -c1-16)
+  sha256sum -- rtl/*.sv flow/run.sh flow/config.mk flow/rx_logic.sdc flow/ocv.sdc \
+    flow/pre_cts.tcl flow/post_cts.tcl
+
+  cd "$FLOW_HOME"
+  { find -L . -maxdepth 1 ! -type d -print0
+    find -L scripts util platforms/asap7 ! -type d -print0; } |
+    sort -z | xargs -0 -r sha256sum --
+  echo "flow home $FLOW_HOME"
+  echo "cores $cores"
+
+  # The tools' versions, of the executables that the flow itself runs
+  local tools openroad yosys
+  tools=$("${flow[@]}" -s --no-print-directory print-OPENROAD_EXE print-YOSYS_EXE)
+  openroad=$(sed -n 's/^OPENROAD_EXE: *//p' <<<"$tools")
+  yosys=$(sed -n 's/^YOSYS_EXE: *//p' <<<"$tools")
+  if [[ -z $openroad || -z $yosys ]]; then
+    echo "flow: the flow names no OpenROAD or Yosys executable" >&2
+    return 1
+  fi
+  "$openroad" -version
+  "$yosys" -V
+}
+
+inputs=$(implementation_inputs)
+key=$(sha256sum <<<"$inputs" | cut -c1-16)
+if (( key_only )); then
+  echo "$key"
+  exit 0
+fi
 
 if [[ -f $work/implementation.key && $(<"$work/implementation.key") == "$key" &&
       -f $results/6_final.odb && -f $results/6_final.spef && -f $logs/5_2_route.log ]]; then

@@ -1,5 +1,8 @@
 import importlib.util
+import os
+import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -151,3 +154,154 @@ def test_folder_without_a_report_fails(tmp_path):
     (folder / flow.STEM / "5_2_route.log").unlink()
     with pytest.raises(BenchError):
         flow.measure(folder)
+
+
+# implementation key
+
+def stock_flow(tmp_path):
+    home = tmp_path / "orfs"
+    shutil.copytree(CASES / "flow_home", home)
+    return home
+
+
+def project_copy(tmp_path, name="project"):
+    root = tmp_path / name
+    shutil.copytree(ROOT / "flow", root / "flow")
+    (root / "rtl").mkdir()
+    for source in (ROOT / "rtl").glob("*.sv"):
+        shutil.copy(source, root / "rtl")
+    return root
+
+
+def run_key(root, home, **settings):
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("FLOW_CORES", "MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    environment.update(FLOW_HOME=str(home), **settings)
+    return subprocess.run([str(root / "flow" / "run.sh"), "--key"], env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def key(root, home, **settings):
+    result = run_key(root, home, **settings)
+    assert result.returncode == 0, result.stderr
+    assert re.fullmatch(r"[0-9a-f]{16}\n", result.stdout), result.stdout
+    return result.stdout
+
+
+def append(path):
+    with open(path, "a") as handle:
+        handle.write("# changed\n")
+
+
+def test_key_holds_for_a_copy_of_the_project(tmp_path):
+    home = stock_flow(tmp_path)
+    first = project_copy(tmp_path, "first")
+    second = project_copy(tmp_path, "second")
+    assert key(first, home) == key(second, home) == key(first, home)
+
+
+@pytest.mark.parametrize("tree, name", [
+    ("project", "flow/run.sh"),
+    ("project", "flow/config.mk"),
+    ("project", "flow/rx_logic.sdc"),
+    ("project", "flow/ocv.sdc"),
+    ("project", "flow/pre_cts.tcl"),
+    ("project", "flow/post_cts.tcl"),
+    ("project", "rtl/rx_logic.sv"),
+    ("flow", "Makefile"),
+    ("flow", "scripts/detail_route.tcl"),
+    ("flow", "scripts/variables.mk"),
+    ("flow", "util/utils.mk"),
+    ("flow", "platforms/asap7/config.mk"),
+    ("flow", "platforms/asap7/setRC.tcl"),
+    ("flow", "platforms/asap7/lef/asap7_tech.lef"),
+    ("flow", "platforms/asap7/lib/NLDM/asap7sc7p5t_SIMPLE_RVT_SS.lib"),
+])
+def test_a_changed_input_changes_the_key(tmp_path, tree, name):
+    home = stock_flow(tmp_path)
+    root = project_copy(tmp_path)
+    before = key(root, home)
+    append((root if tree == "project" else home) / name)
+    assert key(root, home) != before
+
+
+def test_a_new_platform_file_or_a_changed_link_target_changes_the_key(tmp_path):
+    home = stock_flow(tmp_path)
+    root = project_copy(tmp_path)
+    lib = home / "platforms" / "asap7" / "lib" / "NLDM"
+    before = key(root, home)
+    (lib / "asap7sc7p5t_SIMPLE_RVT_FF_new.lib").write_text("library (fast) { }\n")
+    (lib / "asap7sc7p5t_SIMPLE_RVT_FF.lib").symlink_to("asap7sc7p5t_SIMPLE_RVT_FF_new.lib")
+    linked = key(root, home)
+    assert linked != before
+    append(lib / "asap7sc7p5t_SIMPLE_RVT_FF_new.lib")
+    assert key(root, home) != linked
+
+
+def test_the_core_count_changes_the_key(tmp_path):
+    home = stock_flow(tmp_path)
+    root = project_copy(tmp_path)
+    default = key(root, home)
+    assert key(root, home, FLOW_CORES="4") == default
+    assert key(root, home, FLOW_CORES="8") != default
+    assert key(root, home, FLOW_CORES="2") != key(root, home, FLOW_CORES="8")
+
+
+def test_a_tool_version_changes_the_key(tmp_path):
+    home = stock_flow(tmp_path)
+    root = project_copy(tmp_path)
+    assert key(root, home, STAND_IN_OPENROAD_VERSION="26Q3") != key(root, home)
+
+
+def test_the_sign_off_timing_script_leaves_the_key(tmp_path):
+    # the planted fault in signoff_sta.tcl must take up the routed design
+    home = stock_flow(tmp_path)
+    root = project_copy(tmp_path)
+    before = key(root, home)
+    append(root / "flow" / "signoff_sta.tcl")
+    assert key(root, home) == before
+
+
+def dangling_platform_link(root, home):
+    (home / "platforms" / "asap7" / "lib" / "NLDM" / "missing.lib").symlink_to("nowhere.lib")
+
+
+def config_as_folder(root, home):
+    (root / "flow" / "config.mk").unlink()
+    (root / "flow" / "config.mk").mkdir()
+
+
+def no_rtl(root, home):
+    for source in (root / "rtl").glob("*.sv"):
+        source.unlink()
+
+
+def no_platform(root, home):
+    shutil.rmtree(home / "platforms" / "asap7")
+
+
+def no_tool_named(root, home):
+    makefile = home / "Makefile"
+    makefile.write_text(makefile.read_text().replace("OPENROAD_EXE =", "OTHER_EXE ="))
+
+
+@pytest.mark.parametrize("damage", [dangling_platform_link, config_as_folder, no_rtl, no_platform, no_tool_named])
+def test_an_unreadable_input_fails(tmp_path, damage):
+    home = stock_flow(tmp_path)
+    root = project_copy(tmp_path)
+    damage(root, home)
+    result = run_key(root, home)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_a_failing_tool_fails(tmp_path):
+    result = run_key(project_copy(tmp_path), stock_flow(tmp_path), STAND_IN_FAIL="1")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_no_flow_home_fails(tmp_path):
+    result = run_key(project_copy(tmp_path), tmp_path / "absent")
+    assert result.returncode != 0
+    assert result.stdout == ""

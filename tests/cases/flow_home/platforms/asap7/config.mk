@@ -1,0 +1,1 @@
+export TECH_LEF = $(PLATFORM_DIR)/lef/asap7_tech.lef

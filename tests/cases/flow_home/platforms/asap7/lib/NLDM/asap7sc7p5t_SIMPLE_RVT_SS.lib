@@ -1,0 +1,1 @@
+library (asap7sc7p5t_SIMPLE_RVT_SS) { }

@@ -1,0 +1,1 @@
+detailed_route {*}$all_args

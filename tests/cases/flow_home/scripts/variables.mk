@@ -1,0 +1,1 @@
+export SCRIPTS_DIR ?= $(FLOW_HOME)/scripts
