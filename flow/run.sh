@@ -24,8 +24,8 @@ flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work
 # While the key holds, only the sign-off timing runs again. Project files are
 # named from the project's root, so that a copy of the project keeps its key, and
 # signoff_sta.tcl stays out because only the timing sessions read it. We hash the
-# whole asap7 platform rather than a list, since the flow's scripts find some
-# platform files by their own paths.
+# whole asap7 platform and the adder map in platforms/common rather than a list,
+# since the flow's scripts find some platform files by their own paths.
 implementation_inputs() {
   cd "$root"
   sha256sum -- rtl/*.sv flow/run.sh flow/config.mk flow/rx_logic.sdc flow/ocv.sdc \
@@ -33,7 +33,7 @@ implementation_inputs() {
 
   cd "$FLOW_HOME"
   { find -L . -maxdepth 1 ! -type d -print0
-    find -L scripts util platforms/asap7 ! -type d -print0; } |
+    find -L scripts util platforms/common platforms/asap7 ! -type d -print0; } |
     sort -z | xargs -0 -r sha256sum --
   echo "flow home $FLOW_HOME"
   echo "cores $cores"

@@ -212,6 +212,7 @@ def test_key_holds_for_a_copy_of_the_project(tmp_path):
     ("flow", "scripts/detail_route.tcl"),
     ("flow", "scripts/variables.mk"),
     ("flow", "util/utils.mk"),
+    ("flow", "platforms/common/lcu_kogge_stone.v"),
     ("flow", "platforms/asap7/config.mk"),
     ("flow", "platforms/asap7/setRC.tcl"),
     ("flow", "platforms/asap7/lef/asap7_tech.lef"),

@@ -1,0 +1,1 @@
+module _80_lcu_kogge_stone; endmodule
