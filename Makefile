@@ -3,10 +3,21 @@
 PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all build logic-lint logic-bench lane unit blocks demux-bench ring-start-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench signoff pending test plots clean margins margins-report link-budget flow crossings
 
 all: test
+
+# Pinned Python packages, installed once before the first target that runs Python
+PACKAGES := build/requirements.stamp
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	mkdir -p $(@D)
+	touch $@
+
+build lane test unit logic-bench flow demux-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench link-budget plots margins margins-report: $(PACKAGES)
 
 RTL := $(wildcard rtl/*.sv)
 

@@ -74,11 +74,15 @@ tools of this repository's CI installed:
 | `make lane` | characterises the blocks, trains the logic on the model and runs the whole lane at the typical corner, printing its progress and figures |
 | `make logic-bench` | runs the logic's self-checking bench around the model and its reset test |
 | `make crossings` | outside CI: runs the `rl`, `ctle`, `trim` and `ring` benches at four crossed corners (slow and cold, fast and hot at low supply, slow transistors with fast passives and the reverse) against the same rows; results in the datasheet under "Crossed corners" |
-| `make flow` | takes `rx_logic` through the stock OpenROAD flow on asap7 (`flow/run.sh`, into `build/flow`) and prints its slack at the slow and fast corners, routing violations, derate and power |
+| `make flow` | takes `rx_logic` through the stock OpenROAD flow on asap7 (`flow/run.sh`, into `build/flow`) and prints its slack at the slow and fast corners, routing violations, derate and power. While the files the implementation reads, the tools and the core count stay the same, it only times the kept routed design again |
 | `make margins` | outside CI: runs the margin sweep over four wire-load cases (about 7 CPU hours) and writes the datasheet's margin table and plot |
 | `make test` | lints the logic, builds the netlists, runs the unit tests and block benches, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-`.ci/run` installs the Python packages pinned in `requirements.txt`, checks
+Every target that runs Python first installs the packages pinned in
+`requirements.txt` with `python3 -m pip`, and again whenever that file changes
+(`build/requirements.stamp` records the install).
+
+`.ci/run` installs make and rsync, checks
 that ngspice, Verilator, Icarus, Yosys, OpenROAD and `signoff` are on the path
 and that `FLOW_HOME` (default `/opt/orfs/flow`) holds the OpenROAD flow scripts
 with the asap7 platform, and runs `make test`.
