@@ -118,6 +118,53 @@ def launch_window(changes, launches, after):
     return float(min(delays)), float(max(delays))
 
 
+# phase buffers
+
+def edge_delays(references, outputs, limit):
+    """Delay from every reference time to the first output edge after it.
+
+    Every reference must see an output edge within `limit`, so the caller
+    passes only references that lie that far before the end of the run.
+    """
+    references = _times("references", references)
+    outputs = np.sort(_times("outputs", outputs))
+    limit = _number("limit", limit, positive=True)
+    if references.size == 0:
+        raise ValueError("no reference edge to measure from")
+    index = np.searchsorted(outputs, references, side="right")
+    if np.any(index >= outputs.size):
+        raise ValueError("a reference edge has no output edge after it")
+    delays = outputs[index] - references
+    if np.any(delays > limit):
+        late = references[np.argmax(delays > limit)]
+        raise ValueError(f"no output edge within {limit * 1e12:.1f} ps of the reference at {late * 1e12:.1f} ps")
+    return delays
+
+
+def duty_cycles(rises, falls):
+    """High time over period of every whole cycle, from a rise through a fall to the next rise."""
+    rises = np.sort(_times("rises", rises))
+    falls = np.sort(_times("falls", falls))
+    duties = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling edges between rises at {start * 1e12:.1f} and {end * 1e12:.1f} ps")
+        duties.append((inside[0] - start) / (end - start))
+    if not duties:
+        raise ValueError("no whole cycle between two rising edges")
+    return np.array(duties)
+
+
+def extent(groups):
+    """Least and greatest value over several arrays."""
+    values = [_vector("values", group) for group in groups]
+    values = np.concatenate(values) if values else np.empty(0)
+    if values.size == 0:
+        raise ValueError("no value to take the extent of")
+    return float(np.min(values)), float(np.max(values))
+
+
 # word framing
 
 def frame_start(launch, ck0_edges, period):

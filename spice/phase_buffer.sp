@@ -1,26 +1,26 @@
-* Phase buffer, ring swing to full-swing clock
+* Phase buffer, ring swing to a clock of 0 to vring
 .subckt phase_buffer inp inn out vdd vss wire={wire_clock}
 .param junction_area=9.18e-16 junction_perimeter=68n $ one fin: 27 by 34 nm, both 34 nm sides
 
 * input inverters, threshold raised toward the ring's mid swing
-Nin_up_p front_n inp vdd vdd pmos_slvt l=20n nfin=12 $ 12 fins: threshold near the ring's mid swing
+Nin_up_p front_n inp vdd vdd pmos_slvt l=20n nfin=12 $ 12 fins: threshold 0.35 to 0.37 V, near the ring's mid swing on 0.55 V
 + asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter}
-Nin_down_p front_n inp vss vss nmos_rvt l=20n nfin=6 $ 6 fins rvt: loses to the pull-up at the ring's low level of 0.35 to 0.45 V
-+ asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter}
+Nin_down_p front_n inp vss vss nmos_rvt l=20n nfin=4 $ 4 fins rvt: loses to the pull-up at the ring's low level, about 0.27 V
++ asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
 Nin_up_n front_p inn vdd vdd pmos_slvt l=20n nfin=12 $ matches Nin_up_p
 + asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter}
-Nin_down_n front_p inn vss vss nmos_rvt l=20n nfin=6 $ matches Nin_down_p
-+ asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter}
+Nin_down_n front_p inn vss vss nmos_rvt l=20n nfin=4 $ matches Nin_down_p
++ asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
 
 * cross-coupled restore, keeps the duty cycle symmetric
-Nlatch_up_p front_p front_n vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: weaker than the input inverters
-+ asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter}
-Nlatch_down_p front_p front_n vss vss nmos_slvt l=20n nfin=6 $ 6 fins: weaker than the input inverters
-+ asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter}
-Nlatch_up_n front_n front_p vdd vdd pmos_slvt l=20n nfin=6 $ matches Nlatch_up_p
-+ asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter}
-Nlatch_down_n front_n front_p vss vss nmos_slvt l=20n nfin=6 $ matches Nlatch_down_p
-+ asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter}
+Nlatch_up_p front_p front_n vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: couples the halves without holding off the input inverters
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
+Nlatch_down_p front_p front_n vss vss nmos_slvt l=20n nfin=2 $ 2 fins: couples the halves without holding off the input inverters
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
+Nlatch_up_n front_n front_p vdd vdd pmos_slvt l=20n nfin=2 $ matches Nlatch_up_p
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
+Nlatch_down_n front_n front_p vss vss nmos_slvt l=20n nfin=2 $ matches Nlatch_down_p
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
 
 * predriver and dummy
 Npre_up drive front_p vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: fanout of three into the driver

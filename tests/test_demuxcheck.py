@@ -253,6 +253,101 @@ def test_launch_window_rejects_garbled_input(changes, launches):
         demuxcheck.launch_window(changes, launches, 0.0)
 
 
+# phase buffers
+
+def test_edge_delays_by_hand():
+    delays = demuxcheck.edge_delays([100.0, 350.0], [40.0, 152.0, 405.0], 80.0)
+    assert delays == pytest.approx([52.0, 55.0])
+
+
+def test_edge_delays_of_a_buffer_from_waveforms():
+    # Ring crossings every 125 ps and a clock that follows 50 ps later, half high
+    crossings_at = [100 * PS, 225 * PS, 350 * PS, 475 * PS]
+    time, clock = trapezoid([c + 50 * PS for c in crossings_at], 700 * PS, high=0.55)
+    rises = demuxcheck.crossings(time, clock, 0.275, "rise")
+    falls = demuxcheck.crossings(time, clock, 0.275, "fall")
+    assert demuxcheck.edge_delays(crossings_at[0::2], rises, 100 * PS) == pytest.approx([50 * PS] * 2, abs=1e-16)
+    assert demuxcheck.edge_delays(crossings_at[1::2], falls, 100 * PS) == pytest.approx([50 * PS] * 2, abs=1e-16)
+
+
+def test_edge_delays_sort_the_outputs():
+    assert demuxcheck.edge_delays([100.0], [405.0, 152.0, 40.0], 80.0) == pytest.approx([52.0])
+
+
+def test_edge_delays_fail_on_a_missing_or_late_edge():
+    with pytest.raises(ValueError):
+        demuxcheck.edge_delays([100.0, 350.0], [152.0], 80.0)
+    with pytest.raises(ValueError):
+        demuxcheck.edge_delays([100.0, 350.0], [152.0, 440.0], 80.0)
+
+
+@pytest.mark.parametrize("references, outputs, limit", [
+    ([], [1.0], 1.0),
+    (None, [1.0], 1.0),
+    ([0.5], [[1.0]], 1.0),
+    ([0.5], [np.nan], 1.0),
+    ([0.5], [1.0], 0.0),
+    ([0.5], [1.0], None),
+])
+def test_edge_delays_reject_garbled_input(references, outputs, limit):
+    with pytest.raises(ValueError):
+        demuxcheck.edge_delays(references, outputs, limit)
+
+
+def test_duty_cycle_of_a_known_clock():
+    # High for 30 of every 100
+    assert demuxcheck.duty_cycles([0.0, 100.0, 200.0], [30.0, 130.0, 230.0]) == pytest.approx([0.3, 0.3])
+
+
+def test_duty_cycle_with_rises_and_falls_swapped():
+    assert demuxcheck.duty_cycles([30.0, 130.0, 230.0], [100.0, 200.0]) == pytest.approx([0.7, 0.7])
+
+
+def test_duty_cycle_from_a_waveform():
+    # Rises every 250 ps, each high for 120 ps
+    edges = [e for start in (100, 350, 600) for e in (start * PS, (start + 120) * PS)]
+    time, clock = trapezoid(edges, 900 * PS, high=0.55)
+    rises = demuxcheck.crossings(time, clock, 0.275, "rise")
+    falls = demuxcheck.crossings(time, clock, 0.275, "fall")
+    assert demuxcheck.duty_cycles(rises, falls) == pytest.approx([0.48, 0.48], abs=1e-6)
+
+
+def test_duty_cycle_fails_on_a_missing_or_doubled_fall():
+    with pytest.raises(ValueError):
+        demuxcheck.duty_cycles([0.0, 100.0, 200.0], [30.0])
+    with pytest.raises(ValueError):
+        demuxcheck.duty_cycles([0.0, 100.0], [30.0, 60.0])
+
+
+@pytest.mark.parametrize("rises, falls", [
+    ([0.0], [30.0]),
+    ([], []),
+    (None, [30.0]),
+    ([0.0, 100.0], None),
+    ([0.0, np.nan], [30.0]),
+    ([[0.0, 100.0]], [30.0]),
+])
+def test_duty_cycle_rejects_garbled_input(rises, falls):
+    with pytest.raises(ValueError):
+        demuxcheck.duty_cycles(rises, falls)
+
+
+@pytest.mark.parametrize("groups", list(permutations([[0.49, 0.51], [0.47], [0.5, 0.53, 0.5]])))
+def test_extent_in_any_order(groups):
+    assert demuxcheck.extent(groups) == pytest.approx((0.47, 0.53))
+
+
+def test_extent_within_one_group_in_both_orders():
+    assert demuxcheck.extent([[3.0, 1.0, 2.0]]) == (1.0, 3.0)
+    assert demuxcheck.extent([[2.0, 1.0, 3.0]]) == (1.0, 3.0)
+
+
+@pytest.mark.parametrize("groups", [[], [[]], [[1.0], []], [[np.nan]], [None], [["wide"]]])
+def test_extent_rejects_empty_or_garbled_input(groups):
+    with pytest.raises(ValueError):
+        demuxcheck.extent(groups)
+
+
 # word framing
 
 CK0 = (100 + 250 * np.arange(16)) * PS
