@@ -16,7 +16,7 @@ PERIOD = 250e-12
 EDGE = 20e-12
 CLOCK_RESISTANCE = 50
 COMMON_MODE = 0.5
-LEAD_CYCLES = 2
+LEAD_CYCLES = 1
 TIME_STEP = "1p"
 MAX_DITHER = 0.0025
 DECK_SLICERS = 2
@@ -88,7 +88,8 @@ def deck(setup, bodies, cycles, vectors, data_file, alter="", time_step=TIME_STE
         setup.includes(),
         SLICER_LOAD,
         "vsupply vdd 0 {vdd}",
-        f"vclock clock_source 0 pulse(0 {{vdd}} {PERIOD - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+        f".param clock_high={kit.ring_rail(setup.corner):g}",
+        f"vclock clock_source 0 pulse(0 {{clock_high}} {PERIOD - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
         "xladder " + " ".join([f"c{i}" for i in range(8)] + [f"f{j}" for j in range(8)]) + " vdd 0 trim_ladder",
         *bodies,
         ".control",
@@ -111,9 +112,12 @@ def trim_voltages(setup):
         values = [sign] + [(magnitude >> bit) & 1 for bit in (5, 4, 3, 2, 1, 0)]
         control += [f"alter v{bit} dc={setup.vdd * value:g}" for bit, value in zip(bits, values)]
         control += ["op", f"echo TRIM {code} $&v(trp) $&v(trn)"]
+    # A plain Newton solve of this deck never converges, and ngspice only falls
+    # back to gmin stepping after 100 iterations, so every point starts there.
     text = "\n".join([
         "* trim voltage by code",
         setup.includes(),
+        ".options noopiter",
         "vsupply vdd 0 {vdd}",
         *[f"v{bit} {bit} 0 0" for bit in bits],
         f"xladder {taps} vdd 0 trim_ladder",
@@ -183,10 +187,19 @@ def ramp_edges(count):
 
 
 def ramp_source(start, stop, count, common_mode, sign):
-    """PWL of one input leg: held at start through the lead cycles, then linear to stop."""
+    """PWL of one input leg, linear from start at the first measured edge to stop at the last.
+
+    Its corners sit half a period before the first and after the last measured
+    edge, on a falling clock edge. A PWL corner is a breakpoint, where ngspice
+    restarts its integration, and one on a rising edge moved that decision by
+    more than two 0.3 mV levels.
+    """
     edges = ramp_edges(count)
     first, last = edges[LEAD_CYCLES], edges[-1]
-    points = [(0.0, start), (first, start), (last, stop)]
+    slope = (stop - start) / (last - first) if count > 1 else 0.0
+    before = first - PERIOD / 2
+    after = last + PERIOD / 2
+    points = [(0.0, start - slope * PERIOD / 2), (before, start - slope * PERIOD / 2), (after, stop + slope * PERIOD / 2)]
     return "pwl(" + " ".join(f"{time:.5e} {common_mode + sign * value / 2:.7e}" for time, value in points) + ")"
 
 
@@ -321,7 +334,7 @@ def resolve_times(setup, code, threshold, amplitude=0.005, cycles=6):
     half = setup.vdd / 2
     delays = []
     for cycle in range(LEAD_CYCLES, LEAD_CYCLES + cycles):
-        edge = crossing(wave["time"], wave["clock"], half, clock_edge(cycle) - 0.2 * PERIOD, True)
+        edge = crossing(wave["time"], wave["clock"], kit.ring_rail(setup.corner) / 2, clock_edge(cycle) - 0.2 * PERIOD, True)
         rising_q = levels[cycle] > threshold
         late = max(
             crossing(wave["time"], wave["q"], half, edge, rising_q),

@@ -2,10 +2,10 @@
 """Trim range and step of one slicer on its ladder and mux, referred to the input.
 
 The trim voltage V(trp) - V(trn) is measured at all 128 codes by operating
-points. The slicer's input threshold is measured by rising ramps at both ends
-of every coarse group (32 codes, so every carry and the zero crossing is
-measured directly), and inside a group it is taken as linear in the measured
-trim voltage.
+points. The slicer's input threshold is measured by rising ramps at both codes
+of every coarse carry (so every carry and the zero crossing is measured
+directly) and at both end codes, and inside a coarse group it is taken as
+linear in the measured trim voltage.
 """
 
 import argparse
@@ -13,23 +13,20 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rxbench import kit, mismatch, trimcalc  # noqa: E402
 import slicer_char  # noqa: E402
 
-ANCHORS = [0, 16, 32, 64, 95, 111, 127]
-GAIN_GUESS = 0.24
+GAIN_GUESS = 0.2
 
-# Ramp stages: half span (V), levels and largest time step. The anchors end on
-# 1 mV levels. Every group end then gets 0.3 mV levels around its prediction,
-# and both codes of a carry run in one deck on one grid of levels, because the
-# smallest carry step at typical is under 0.2 mV. A 3 ps step leaves a carry
-# step as it is at 1 ps and widens the range by 0.4 mV a side.
-ANCHOR_STAGES = [(0.024, 11, "3p"), (0.004, 9, "3p")]
-FINAL_STAGES = [(0.0021, 15, "3p")]
+# One ramp stage of 0.3 mV levels: half span (V), levels and largest time step.
+# Both codes of a carry run in one deck on one grid of levels, because the
+# smallest carry step at typical is under 0.3 mV. The carries are measured from
+# mid-code outward, and each window is predicted from the codes measured before
+# it. Steps of 2, 3 and 4 ps moved the flips near the ends of the range by up
+# to 0.6 mV, but each carry step by one level at most.
+STAGES = [(0.0015, 11, "4p")]
 
 
 def main():
@@ -40,19 +37,19 @@ def main():
     setup = kit.Setup("trim", slicer_char.CELLS, corner_name=args.corner, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
 
     voltage = slicer_char.trim_voltages(setup)
-    falls = int(np.count_nonzero(np.diff(voltage) <= 0))
+    falls = sum(1 for step in voltage[1:] - voltage[:-1] if step <= 0)
     if falls:
         print(f"# the trim voltage falls or stands still at {falls} of {trimcalc.CODES - 1} steps")
 
-    # anchors from a guessed gain, then every group end from a prediction between them
-    ramps = [slicer_char.Ramp(str(code), code, -GAIN_GUESS * voltage[code]) for code in ANCHORS]
-    anchors = dict(zip(ANCHORS, slicer_char.ramp_thresholds(setup, ramps, ANCHOR_STAGES, "anchor")))
-    known = sorted(anchors, key=lambda code: voltage[code])
-    ends = trimcalc.group_ends()
-    guess = np.interp(voltage[ends], voltage[known], [anchors[code] for code in known])
-    ramps = [slicer_char.Ramp(str(code), code, centre, link=f"carry{(code + 1) // 8}")
-             for code, centre in zip(ends, guess)]
-    measured = dict(zip(ends, slicer_char.ramp_thresholds(setup, ramps, FINAL_STAGES, "ends")))
+    # carries from mid-code outward, then both end codes
+    measured = {}
+    groups = [(f"carry{high // 8}", (low, high)) for low, high in trimcalc.carry_pairs()]
+    groups.append(("ends", (0, trimcalc.CODES - 1)))
+    for tag, codes in groups:
+        ramps = [slicer_char.Ramp(str(code), code, trimcalc.predict_threshold(code, measured, voltage, GAIN_GUESS),
+                                  link=tag if tag != "ends" else None)
+                 for code in codes]
+        measured.update(zip(codes, slicer_char.ramp_thresholds(setup, ramps, STAGES, tag)))
 
     thresholds = trimcalc.fill_groups(measured, voltage)
     result = trimcalc.summary(thresholds)

@@ -37,6 +37,18 @@ LEAVES = [
 WIRE_GROUPS = ("wire_slicer", "wire_clock")
 
 
+# Rail of ring_regulator by corner. Every ring phase swings from 0 to this
+# level, so a block bench clocks its slicers, div2 and demux cells with it.
+RING_RAIL = {"tt": 0.55, "ss": 0.55, "ff": 0.55}
+
+
+def ring_rail(corner_name):
+    """High level of the ring phases at a corner."""
+    if corner_name not in RING_RAIL:
+        raise BenchError(f"no ring rail for corner '{corner_name}'")
+    return RING_RAIL[corner_name]
+
+
 # Junction of one fin: a 27 nm fin pitch by the 34 nm between gates, and both
 # 34 nm sides as perimeter (architecture, Corners and wire loads)
 FIN_JUNCTION_AREA = 27e-9 * 34e-9

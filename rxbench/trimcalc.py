@@ -103,6 +103,46 @@ def group_ends():
     return sorted(codes)
 
 
+def carry_pairs():
+    """Both codes of every coarse carry, the zero crossing first and then outward."""
+    middle = CODES // 16
+    order = [middle] + [k for distance in range(1, middle) for k in (middle - distance, middle + distance)]
+    return [(8 * k - 1, 8 * k) for k in order]
+
+
+def predict_threshold(code, measured, trim_voltage, gain, wide=0.02):
+    """Threshold expected at code from the codes measured so far on its side of mid-code.
+
+    Codes on the same fine tap lie on a smooth curve in the trim voltage, which
+    bends over toward the ends of the range, so the three outermost of them
+    carry on by a parabola (two by a line). With fewer, the threshold is the trim
+    voltage times the gain of the measured codes beyond `wide` volts of trim, or
+    times `gain` before there are any.
+    """
+    sign, _, _, fine = code_fields(code)
+    voltage = np.asarray(trim_voltage, dtype=float)
+    if voltage.shape != (CODES,) or not np.all(np.isfinite(voltage)):
+        raise TrimError(f"expected {CODES} finite trim voltages")
+    same = [other for other in measured if code_fields(other)[0] == sign and code_fields(other)[3] == fine]
+    same.sort(key=lambda other: abs(voltage[other]))
+    if len(same) >= 2:
+        points = same[-3:]
+        if len({voltage[other] for other in points}) < len(points):
+            raise TrimError(f"codes {points} do not give distinct trim voltages")
+        prediction = 0.0
+        for other in points:
+            weight = 1.0
+            for rest in points:
+                if rest != other:
+                    weight *= (voltage[code] - voltage[rest]) / (voltage[other] - voltage[rest])
+            prediction += weight * measured[other]
+        return prediction
+    known = [other for other in measured if abs(voltage[other]) >= wide]
+    if known:
+        gain = -sum(measured[other] * voltage[other] for other in known) / sum(voltage[other] ** 2 for other in known)
+    return -gain * voltage[code]
+
+
 def fill_groups(measured, trim_voltage):
     """Thresholds at every code from those measured at the coarse-group ends.
 

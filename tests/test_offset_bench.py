@@ -44,9 +44,17 @@ def test_ramp_reaches_each_level_at_its_edge():
     difference = np.interp(edges, *plus) - np.interp(edges, *minus)
     middle = 0.5 * (np.interp(edges, *plus) + np.interp(edges, *minus))
     assert np.allclose(difference[slicer_char.LEAD_CYCLES:], np.linspace(start, stop, count), atol=1e-9)
-    assert np.allclose(difference[:slicer_char.LEAD_CYCLES], start, atol=1e-9)
+    assert np.allclose(difference[:slicer_char.LEAD_CYCLES], start - 0.2e-3, atol=1e-9)
     assert np.allclose(middle, common_mode, atol=1e-9)
     assert edges[1] - edges[0] == pytest.approx(250e-12)
+
+
+def test_ramp_corners_stay_off_the_rising_edges():
+    count = 11
+    edges = np.array(slicer_char.ramp_edges(count))
+    times, _ = pwl_points(slicer_char.ramp_source(-1.5e-3, 1.5e-3, count, 0.5, +1))
+    for time in times[1:]:
+        assert np.abs(edges - time).min() == pytest.approx(125e-12)
 
 
 # windows and decks

@@ -145,6 +145,66 @@ def test_fill_groups_follows_the_trim_voltage():
     assert np.allclose(trimcalc.fill_groups(measured, voltage), truth)
 
 
+def test_carry_pairs_start_at_mid_code_and_cover_every_carry():
+    pairs = trimcalc.carry_pairs()
+    assert pairs[0] == (63, 64)
+    assert pairs[1:3] == [(55, 56), (71, 72)]
+    assert sorted(pairs) == [(8 * k - 1, 8 * k) for k in range(1, 16)]
+    distances = [abs(high - 64) for _, high in pairs]
+    assert distances == sorted(distances)
+
+
+def trim_voltage():
+    return 4.5e-3 * np.array([trimcalc.trim_steps(code) for code in range(128)])
+
+
+def test_prediction_before_any_measurement_uses_the_guess():
+    voltage = trim_voltage()
+    assert trimcalc.predict_threshold(72, {}, voltage, 0.2) == pytest.approx(-0.2 * voltage[72])
+    assert trimcalc.predict_threshold(55, {}, voltage, 0.2) == pytest.approx(-0.2 * voltage[55])
+    assert trimcalc.predict_threshold(55, {}, voltage, 0.2) > 0
+
+
+def test_prediction_follows_its_own_fine_tap():
+    # fine tap 0 codes sit 1 mV above fine tap 7 codes, as a common-mode jump would put them
+    voltage = trim_voltage()
+    truth = np.array([-0.21 * voltage[code] + (1e-3 if trimcalc.code_fields(code)[3] == 0 else 0.0)
+                      for code in range(128)])
+    measured = {code: truth[code] for code in (71, 72, 79, 80, 63, 64)}
+    for code in (87, 88):
+        assert trimcalc.predict_threshold(code, measured, voltage, 0.5) == pytest.approx(truth[code])
+    # the other side has no two codes of a tap yet, so the measured gain scales the trim voltage
+    gain = -sum(truth[code] * voltage[code] for code in (71, 72, 79, 80)) / sum(voltage[code] ** 2 for code in (71, 72, 79, 80))
+    assert gain == pytest.approx(0.21, abs=0.02)
+    assert trimcalc.predict_threshold(47, measured, voltage, 0.5) == pytest.approx(-gain * voltage[47])
+
+
+def test_prediction_follows_a_bending_curve_from_the_outermost_codes():
+    voltage = trim_voltage()
+    curve = -0.2 * voltage + 1.5 * voltage ** 2
+    # a wild inner code must not count once three outer ones are known
+    measured = {64: 5e-3, 72: curve[72], 80: curve[80], 88: curve[88]}
+    reversed_order = dict(reversed(list(measured.items())))
+    for table in (measured, reversed_order):
+        assert trimcalc.predict_threshold(96, table, voltage, 0.2) == pytest.approx(curve[96])
+        assert trimcalc.predict_threshold(104, table, voltage, 0.2) == pytest.approx(curve[104])
+    # with two codes a line through them
+    two = {72: curve[72], 80: curve[80]}
+    line = curve[80] + (curve[80] - curve[72]) / (voltage[80] - voltage[72]) * (voltage[96] - voltage[80])
+    assert trimcalc.predict_threshold(96, two, voltage, 0.2) == pytest.approx(line)
+
+
+def test_prediction_with_garbled_voltages_fails():
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.predict_threshold(70, {}, np.zeros(100), 0.2)
+    voltage = trim_voltage()
+    voltage[5] = np.nan
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.predict_threshold(70, {}, voltage, 0.2)
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.predict_threshold(128, {}, trim_voltage(), 0.2)
+
+
 def test_fill_groups_with_a_missing_end_fails():
     voltage = 4.5e-3 * np.array([trimcalc.trim_steps(code) for code in range(128)])
     measured = {code: 0.0 for code in trimcalc.group_ends() if code != 71}
