@@ -17,7 +17,7 @@
 * input and equaliser
 xterm padp padn vdda vss rx_term
 xctle padp padn slp sln short ib1 ib2 vdda vss ctle
-xbias iref ib1 ib2 ibdac vdda vss rx_bias
+xbias iref ib1 ib2 ibdac ibreg vdda vss rx_bias
 
 * offset trim
 xladder c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 vdda vss trim_ladder
@@ -40,10 +40,11 @@ xslicer5 slp sln ck5 trp5 trn5 q5 qb5 vddd vss slicer
 xslicer6 slp sln ck6 trp6 trn6 q6 qb6 vddd vss slicer
 xslicer7 slp sln ck7 trp7 trn7 q7 qb7 vddd vss slicer
 
-* clock and phase routes
+* clock supply, clock and phase routes
+xreg vddc vring ibreg vss ring_regulator
 xring band0 band1 band2
 + dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 rst_n ibdac
-+ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vddc vss ring
++ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vring vss ring
 croute0 ck0 vss {1f*wire_clock}
 croute1 ck1 vss {1f*wire_clock}
 croute2 ck2 vss {1f*wire_clock}
