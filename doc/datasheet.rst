@@ -677,45 +677,94 @@ Demultiplexer
 -------------
 
 Runs: ``python3 benches/demux.py --corner C`` with ``--temp`` for the other
-temperature, eight real slicers on phase-buffered clocks, one case for each
-divider start state. Every data slicer swaps between 5 mV and full-swing inputs
-every two ring periods, and the edge slicers see 0.5 mV. Every ``d2g`` and ``e2g``
-bit (48 a case, every line in three words) matched its slicer's decision in all
-10 cases. The worst margins are in ps.
+temperature, which is also bench ``demux`` of the signoff run at ss and ff. The
+bench drives the eight phase buffers from ring nodes that are 4 GHz sine waves
+between ``vring`` and 0.28 V below it, with ``vring`` from a bench supply at
+0.55 V, and the buffers clock eight real slicers, ``div2`` and the demux. Every
+output drives a logic input. One case runs for each divider start state. Every
+data slicer swaps between 5 mV and full-swing inputs every two ring periods, and
+the edge slicers see 0.5 mV. Every ``d2g`` and ``e2g`` bit (32 a case, every line
+in two words) matched its slicer's decision in all 10 cases. Figures are from
+the schematic, and the worst margins are in ps.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - capture setup/hold
+     - select setup/hold
      - retime setup/hold
      - ``clk2g`` fall to output
      - power (mW)
    * - tt
-     - 93.5/141.9
-     - 77.5/46.9
-     - 27.7 to 28.9
-     - 0.188
+     - 87.1/144.8
+     - 43.6/77.5
+     - 79.7/44.9
+     - 32.7 to 33.9
+     - 0.234
    * - ss 100 °C
-     - 83.8/146.8
-     - 81.2/43.5
-     - 36.2 to 38.2
-     - 0.166
+     - 74.6/150.1
+     - 30.2/89.8
+     - 84.7/40.2
+     - 42.9 to 45.3
+     - 0.207
    * - ss 0 °C
-     - 88.4/144.5
-     - 79.2/45.6
-     - 33.1 to 34.7
-     - 0.152
+     - 80.1/148.1
+     - 35.9/85.3
+     - 82.6/42.3
+     - 39.5 to 41.2
+     - 0.187
    * - ff 0 °C
-     - 98.9/139.3
-     - 75.3/49.1
-     - 22.9 to 23.7
-     - 0.231
+     - 94.0/141.6
+     - 51.9/70.7
+     - 76.9/47.7
+     - 26.7 to 27.9
+     - 0.288
    * - ff 100 °C
-     - 95.6/141.0
-     - 76.6/48.0
-     - 24.8 to 25.6
-     - 0.255
+     - 89.5/143.1
+     - 47.8/74.4
+     - 78.4/46.2
+     - 29.0 to 30.2
+     - 0.333
+
+The logic is timed with ``d2g`` and ``e2g`` arriving 22.9 to 38.2 ps after the
+falling edge of ``clk2g``, and the rows ``demux_launch_min`` and
+``demux_launch_max`` hold the demux to that window at ss and ff. At ss 100 °C
+the demux launches up to 45.3 ps after the edge, so ``demux_launch_max`` fails
+there until the flow's input delays are set from the measured window of 26.7 to
+45.3 ps (``signoff/pending``).
+
+The same runs measure the phase buffers, from the zero crossing of their ring
+nodes to their clock at half of ``vring``, and the current the eight of them draw
+from ``vring`` while they drive the slicers, ``div2`` and the demux.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay (ps)
+     - duty cycle (%)
+     - ``vring`` current (µA)
+   * - tt
+     - 50.4 to 52.5
+     - 49.42 to 49.53
+     - 235
+   * - ss 100 °C
+     - 52.3 to 53.9
+     - 50.26 to 50.36
+     - 225
+   * - ss 0 °C
+     - 59.0 to 61.3
+     - 49.32 to 49.44
+     - 203
+   * - ff 0 °C
+     - 46.9 to 49.5
+     - 49.18 to 49.30
+     - 268
+   * - ff 100 °C
+     - 41.5 to 42.5
+     - 49.84 to 49.93
+     - 310
 
 The ring start-up bench (``python3 benches/ring_start.py --corner C``) starts the
 ring from an operating point, a supply ramp and the common-mode pattern at the
@@ -726,7 +775,8 @@ the slowest code missed at tt and ss, where the periods still scattered (341 to
 454 ps at one corner, 366 to 490 ps at the other) 2 ns after a reset released
 0.3 ns after the ramp. At ff every case passed. The bench took 222 to 236 CPU s
 a corner.
-CI runs the demux bench at typical and the start-up bench at all three corners.
+CI runs the demux bench at typical in ``make test`` and at ss and ff in the
+signoff run, and the start-up bench at all three corners.
 
 Logic implementation
 --------------------

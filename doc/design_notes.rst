@@ -240,6 +240,19 @@ Phase buffer input
    the ring current returns through the shared tail node. An slvt input device
    would not turn off there, so the phase buffer's input NMOS is rvt.
 
+Phase buffer on the ring's rail
+   The phase buffers now run from ``vring`` (0.55 V), and the ring swings from
+   the rail down to about 0.28 V below it. With the earlier sizes the 6-fin
+   restore latch held each front node until the input had nearly reached its
+   peak. The buffer took 77.3 to 78.6 ps at tt and 94.1 to 95.0 ps at ss 0 °C from
+   the ring's crossing to its clock, and the eight buffers drew 551 µA and 515 µA
+   from ``vring`` (demux bench with the earlier sizes, ``python3 benches/demux.py
+   --corner tt`` and ``--corner ss --temp 0``, schematic). The latch is now 2 fins,
+   which still makes both halves switch together, and the input pull-downs are
+   4 fins instead of 6, so the input inverters switch near the middle of the
+   ring's swing. The delay is 50.4 to 52.5 ps at tt and 59.0 to 61.3 ps at
+   ss 0 °C, with 235 µA and 203 µA from ``vring`` (same runs with the new sizes).
+
 Start-up from initial conditions
    The ring bench first set the ring nodes with ``.ic``, which failed to converge
    at DAC codes of 512 and up. It now starts with the reset kick released at
@@ -435,6 +448,37 @@ Start-up sensitive to the first steps
    ``ring0`` when the step limit was 1 ps or 6 ps, and ran with 3 ps. The same
    deck had run to 4 ns with a 1 ps limit. We did not find the cause, so a change
    of the bench's stop time or step limit must be run at every corner.
+
+Bench over its budget again with junctions
+   With junctions on every device and the clocks on ``vring`` the bench took
+   233 CPU s at tt with the machine nearly idle (``python3 benches/demux.py
+   --corner tt``), against 120 s. Most of it was the time step. The PWL edges of
+   the sixteen slicer inputs put sixteen breakpoints into every ring period, and
+   ngspice cuts its step after each one, so half of the 1186 time points of a
+   case were shorter than 1.5 ps. The inputs are now tanh steps of behavioural
+   sources, which set no breakpoints, and the same case took 766 time points.
+   Each case now checks two words instead of three, which still gives every line
+   both bit values and every data line both amplitudes. The step limit went from
+   3 to 4 ps, which moved the margins by 1.2 ps at most and the launch delays by
+   0.6 ps against a 1 ps limit (tt, state0). Gmin stepping then still took 300
+   to 470 of the 2500 or so iterations of each case, because plain Newton never
+   converges on the unreset latches. An operating point run now finds it once,
+   and both cases start from it as nodesets in a few iterations. The state1 case
+   runs the slicers' pattern one period on instead of holding reset for a
+   period, so both cases last 1.75 ns. The three runs at tt now take 4454 Newton
+   iterations against about 10000, and the bench took 105 to 114 CPU s at tt, ss
+   and ff with the machine at a load of about 9 (``python3 benches/demux.py``).
+
+Launch outside the logic's window
+   With junctions the retime flops launch later. At ss 100 °C ``d2g`` and ``e2g``
+   change 42.9 to 45.3 ps after the falling edge of ``clk2g``, beyond the 38.2 ps
+   that the logic's constraints allow, while ff 0 °C gives 26.7 to 27.9 ps, above
+   the 22.9 ps floor (``python3 benches/demux.py --corner ss`` and ``--corner ff``,
+   schematic). Faster retime flops cannot bring both ends inside, because the
+   slow corner's delay is 1.70 times the fast corner's and the window spans only
+   1.67 times. The flow's input delays have to be set from the measured window
+   instead, 26.7 to 45.3 ps, and the rows ``demux_launch_min`` and
+   ``demux_launch_max`` then follow them.
 
 Channel
 -------
