@@ -21,6 +21,9 @@ IREF = 20e-6
 REJECTION_FREQS = (1e6, 10e6, 20e6)
 REJECTION_UPTO = 20e6
 
+# vdda steps for the DAC reference's supply sensitivity
+SUPPLY_STEP = 0.01
+
 # extra load on the rail, on top of the ring's own current
 LOAD_STEPS = np.arange(-1.0e-3, 1.5e-3 + 1e-9, 0.25e-3)
 
@@ -137,7 +140,8 @@ def operating_deck(s, ring_current):
         "Xbias iref ib1 ib2 ibdac ibreg vdda 0 rx_bias",
         f"Nctle1 ib1 ib1 0 0 nmos_lvt l=20n nfin=20 {kit.junctions(20)}",
         f"Nctle2 ib2 ib2 0 0 nmos_lvt l=20n nfin=20 {kit.junctions(20)}",
-        f"Ndac ibdac ibdac 0 0 nmos_lvt l=20n nfin=16 {kit.junctions(16)}",
+        "vdac_current ibdac ibdac_load 0",
+        f"Ndac ibdac_load ibdac_load 0 0 nmos_lvt l=20n nfin=16 {kit.junctions(16)}",
         "Xreg vddc vring ibreg 0 ring_regulator",
         f"Iring vring 0 {ring_current:.6g}",
         "Iextra vring 0 0",
@@ -147,6 +151,12 @@ def operating_deck(s, ring_current):
         "ac dec 20 1e3 1e9",
         "let gain = db(v(vring))",
         kit.wrdata_lines("rejection.txt", ["gain"]).rstrip(),
+        "alter @vdda[acmag]=1",
+        "ac dec 20 1e3 1e9",
+        "let gain = db(v(vring))",
+        kit.wrdata_lines("rejection_both.txt", ["gain"]).rstrip(),
+        f"dc vdda {s.vdd - SUPPLY_STEP:.6g} {s.vdd + SUPPLY_STEP:.6g} {SUPPLY_STEP:g}",
+        kit.wrdata_lines("dac_supply.txt", ["i(vdac_current)"]).rstrip(),
         "dc Iextra " + " ".join(f"{value:.6g}" for value in (LOAD_STEPS[0], LOAD_STEPS[-1], LOAD_STEPS[1] - LOAD_STEPS[0])),
         kit.wrdata_lines("load.txt", ["v(vring)"]).rstrip(),
         ".endc",
@@ -222,7 +232,9 @@ def settle_deck(s):
         "* ring regulator: start-up from a supply ramp, ring in reset",
         netlist(s, ramp_supplies(), "vreset reset_drive 0 0", reference=f"Iref iref 0 pwl 0 0 {RAMP:g} {IREF:g}",
                 lumped=True).rstrip(),
-        ".option method=gear",
+        # With the default step control the ramp stopped with "timestep too small"
+        # where the phase buffers' latches pass 0.25 V of rail; these settings ran at every corner.
+        ".option method=gear trtol=1 reltol=1e-4",
         f".tran 1n {SETTLE_STOP:g}",
         ".control",
         "run",
@@ -306,11 +318,16 @@ def main():
     ac = kit.read_wrdata(s.workdir / "rejection.txt", ["gain"])
     worst = regulation.worst_rejection(ac["time"], ac["gain"], REJECTION_UPTO)
     at = [regulation.rejection_at(ac["time"], ac["gain"], f) for f in REJECTION_FREQS]
+    both = kit.read_wrdata(s.workdir / "rejection_both.txt", ["gain"])
+    worst_both = regulation.worst_rejection(both["time"], both["gain"], REJECTION_UPTO)
+    reference = kit.read_wrdata(s.workdir / "dac_supply.txt", ["current"])
+    reference_ppm = regulation.ppm_per_mv(reference["time"], reference["current"])
     load = kit.read_wrdata(s.workdir / "load.txt", ["rail"])
     slope, span = regulation.load_regulation(load["time"] + ring, load["rail"])
     print(f"regulator draws {quiescent * 1e3:.3f} mA of its own")
     print("rejection " + ", ".join(f"{value:.1f} dB at {f / 1e6:g} MHz" for f, value in zip(REJECTION_FREQS, at))
-          + f", least {worst:.1f} dB from 1 kHz to 20 MHz")
+          + f", least {worst:.1f} dB from 1 kHz to 20 MHz, {worst_both:.1f} dB with vdda moving too")
+    print(f"DAC reference {np.mean(reference['current']) * 1e6:.3f} uA, {reference_ppm:+.2f} ppm/mV of vdda")
     print(f"load {(ring + LOAD_STEPS[0]) * 1e3:.2f} to {(ring + LOAD_STEPS[-1]) * 1e3:.2f} mA: "
           f"{slope:.3f} mV/mA, rail spans {span * 1e3:.2f} mV")
 
@@ -337,6 +354,8 @@ def main():
         rejection_1mhz_db=at[0],
         rejection_10mhz_db=at[1],
         rejection_20mhz_db=at[2],
+        rejection_both_db=worst_both,
+        dac_reference_ppm_per_mv=reference_ppm,
         rail_v=rail,
         ring_ma=ring * 1e3,
         quiescent_ma=quiescent * 1e3,

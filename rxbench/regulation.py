@@ -65,6 +65,16 @@ def load_regulation(currents, rail):
     return float(slope), float(np.ptp(rail))
 
 
+def ppm_per_mv(volts, values):
+    """Relative slope of values against a swept supply, in ppm per mV, from a least-squares line."""
+    volts, values = _curve(volts, values, "supply", "value", minimum=3)
+    slope, offset = np.polyfit(volts, values, 1)
+    middle = slope * np.mean(volts) + offset
+    if middle == 0:
+        raise RegulationError("the value is zero in the middle of the sweep")
+    return float(slope / middle * 1e3)
+
+
 def settle_time(time, wave, tolerance, start=0.0, final=None):
     """Time from `start` after which the wave stays within `tolerance` of its final value.
 

@@ -110,6 +110,27 @@ def test_load_sweep_needs_three_points():
         regulation.load_regulation([1e-3, 2e-3], [0.55, 0.549])
 
 
+# supply sensitivity
+
+def test_relative_slope_in_ppm_per_mv():
+    volts = np.array([0.69, 0.70, 0.71])
+    current = 20e-6 * (1 + 2.5e-6 * (volts - 0.70) * 1e3)
+    assert regulation.ppm_per_mv(volts, current) == pytest.approx(2.5, rel=1e-6)
+
+
+def test_falling_value_gives_negative_ppm():
+    volts = np.array([0.69, 0.70, 0.71])
+    current = 20e-6 * (1 - 40e-6 * (volts - 0.70) * 1e3)
+    assert regulation.ppm_per_mv(volts, current) == pytest.approx(-40.0, rel=1e-6)
+
+
+def test_sensitivity_of_nothing_raises():
+    with pytest.raises(regulation.RegulationError):
+        regulation.ppm_per_mv([0.69, 0.70, 0.71], [0.0, 0.0, 0.0])
+    with pytest.raises(regulation.RegulationError):
+        regulation.ppm_per_mv([0.69, 0.70], [1.0, 1.0])
+
+
 # settling
 
 def test_exponential_settles_where_it_enters_the_band():
