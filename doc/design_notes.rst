@@ -407,6 +407,76 @@ Phase jump at the carries
    slowly during these runs (see the slow recovery above), which leaves about
    ±0.003 UI of uncertainty on each jump.
 
+Regulator amplifier in triode at the slow corner
+   The first ``ring_regulator`` fed the rail itself to a 16-fin input pair, so
+   the pair's inputs sat at 0.55 V. At ss 100 °C the pass gate had to sit at
+   0.42 V, 78 mV above the pair's tail, the output device was in triode and vddc
+   reached the rail at −18 dB (an AC run of the regulator alone with an ideal
+   0.55 V reference and a 3.5 mA current load, not kept). A divider now feeds
+   0.818 of the rail to a 300-fin pair in weak inversion, so the inputs sit near
+   0.45 V, and 8000 lvt pass fins need less gate drive and keep the gate high.
+   The same run then read −40 dB at ss 100 °C.
+
+Reference that followed vddc
+   The reference's amplifier drives a PMOS source from vddc, and its output
+   followed vddc only about halfway, so vddc reached ``tap_a`` at −40 dB and the
+   rail at −33 dB at DC (ss 100 °C, same kind of run). NMOS cascodes on the
+   reference pair, gated from ``tap_a``, and a three-high source bring ``tap_a``
+   to −49 dB at ss 100 °C and −56 dB at tt.
+
+Phase margin with a cascoded error amplifier
+   Cascodes on the error amplifier added 2 to 4 dB of loop gain but left 24 to
+   37 degrees of phase margin with 1 nF on the rail (loop-gain runs with the loop
+   broken at the amplifier input, tt, ss and ff). Without them, and with 1 Ω in
+   series with three quarters of the decoupling, the margin is 56 to 84 degrees
+   and the crossover 60 to 240 MHz over 1.5 to 5 mA of load at tt, ss and ff, at
+   0 and 100 °C. Plain decoupling needed 2 nF and twice the amplifier current for
+   about the same margin.
+
+Reference filter that carried vddc
+   A 100 kΩ and 0.25 pF filter between the reference and the amplifier let the
+   gate-drain capacitance of the amplifier's reference input, whose drain is the
+   pass gate and follows vddc, set the filtered node. The rejection fell to 33 dB
+   at 20 MHz at ss 100 °C. The filter is now 4 kΩ and 5 pF, which gives the same
+   8 MHz corner from a low impedance.
+
+Slow start of the rail
+   With a 400 kHz reference filter the rail needed about 2 µs to settle after a
+   supply ramp, and simulating that start alone took 63 CPU s. With the 8 MHz
+   filter the rail is within 5 mV 67 to 135 ns after a 20 ns ramp
+   (``python3 benches/regulator.py --corner C``, every corner).
+
+DAC reference current that followed vdda
+   The ring DAC's 20 µA came from a three-high PMOS mirror on ``vdda`` into the
+   DAC's diode. Its current moved by 200 to 324 ppm/mV of ``vdda`` (DC runs of
+   ``rx_bias`` with that diode as load at tt, ss 0 and 100 °C and ff 0 °C), which
+   is most of the ring's 197 ppm/mV from ``vdda``. The top two devices now copy
+   the reference stack's top two, and an amplifier holds the node below them
+   (``dac2``) on the reference's (``ref2``) through a cascode, so both pairs see
+   the same gate, source and drain. A first amplifier left 17 to 38 ppm/mV,
+   because its output had to follow ``vdda`` one for one while its tail current
+   rose with the common mode. A cascoded tail, three-high input and four-high
+   load stacks and a four-high cascode bring it to 1.2 to 3.1 ppm/mV over those
+   points, and 1.49 ppm/mV at tt in the regulator bench.
+
+No operating point for the ring as an AC load
+   With ``rst_n`` low the kick's pull-down fights the held stage's pull-up, and
+   the ring draws 11.1 mA from the rail at tt against 2.33 mA while it runs. With
+   ``rst_n`` high the operating point does not converge. The regulator bench
+   therefore runs the ring at band 7, code 1023 and loads its AC run with the
+   ring's average current as a sink. The ring's own conductance, 2.4 mS at tt
+   from two runs at 0.538 and 0.558 V, would only add to the rejection. Note
+   that releasing reset steps the regulator's load by about 8.7 mA.
+
+Supply ramp stopped with "timestep too small"
+   Ramping every supply from zero with the ring in reset stopped when the rail
+   passed about 0.25 V, with ngspice naming node ``iref``. Without the phase
+   buffers the ramp ran, so their latches at a low rail are the cause, and at tt
+   the slicers on the phases stopped it as well. The ramp and release decks now
+   put 1 fF (a slicer's clock pin at mid swing) in place of each slicer and of
+   ``div2``, and run with ``method=gear trtol=1 reltol=1e-4``, which ran at tt,
+   ss 0 and 100 °C and ff 0 and 100 °C. The running deck keeps the slicers.
+
 Demultiplexer
 -------------
 
