@@ -71,8 +71,8 @@ Rdivider_bottom feedback vss {22.5k*res_scale}
 
 * decoupling
 * The 1 ohm in series with three quarters of the decoupling puts a zero near
-* 200 MHz, under the loop's crossover, so 1 nF gives 55 degrees or more of
-* phase margin where 2 nF would be needed without it.
+* 200 MHz, close to the loop's crossover, so 1 nF keeps 56 degrees or more of
+* phase margin, where plain decoupling needed 2 nF and twice the amplifier current.
 Cdecouple vring vss {0.25n*cap_scale}
 Cdamp vring damp {0.75n*cap_scale}
 Rdamp damp vss {1*res_scale}
