@@ -81,12 +81,20 @@ Nhold_load_3 dac_gate hold_mirror hold_load_3 vdd pmos_lvt l=20n nfin=32
 + asej={32*junction_area} adej={32*junction_area} psej={32*junction_perimeter} pdej={32*junction_perimeter}
 
 * ring regulator reference, 10 uA
+* Half the DAC branch at the same density, under the same cascode gate, so it
+* rejects vdda as well as ibdac does.
 Nreg1 reg1 iref vdd vdd pmos_slvt l=20n nfin=4  $ 1:2
 + asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
-Nreg2 reg2 iref reg1 vdd pmos_slvt l=20n nfin=4  $ stack of three
+Nreg2 reg2 iref reg1 vdd pmos_slvt l=20n nfin=4  $ 1:2
 + asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
-Nreg3 ibreg iref reg2 vdd pmos_slvt l=20n nfin=4  $ stack of three
-+ asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
+Nreg_cascode reg_cascode_1 dac_gate reg2 vdd pmos_slvt l=20n nfin=512  $ half of Ndac_cascode
++ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
+Nreg_cascode_1 reg_cascode_2 dac_gate reg_cascode_1 vdd pmos_slvt l=20n nfin=512  $ stack of four
++ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
+Nreg_cascode_2 reg_cascode_3 dac_gate reg_cascode_2 vdd pmos_slvt l=20n nfin=512  $ stack of four
++ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
+Nreg_cascode_3 ibreg dac_gate reg_cascode_3 vdd pmos_slvt l=20n nfin=512  $ stack of four
++ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
 
 * first CTLE stage, 40 uA
 Nstage1a s1a iref vdd vdd pmos_slvt l=20n nfin=16  $ 1:2
@@ -136,6 +144,9 @@ Cwire_hold_load_2 hold_load_2 vss {0.15f*wire_scale}
 Cwire_hold_load_3 hold_load_3 vss {0.15f*wire_scale}
 Cwire_reg1 reg1 vss {0.15f*wire_scale}
 Cwire_reg2 reg2 vss {0.15f*wire_scale}
+Cwire_reg_cascode_1 reg_cascode_1 vss {0.15f*wire_scale}
+Cwire_reg_cascode_2 reg_cascode_2 vss {0.15f*wire_scale}
+Cwire_reg_cascode_3 reg_cascode_3 vss {0.15f*wire_scale}
 Cwire_ibreg ibreg vss {0.15f*wire_scale}
 Cwire_s1a s1a vss {0.15f*wire_scale}
 Cwire_s1b s1b vss {0.15f*wire_scale}
