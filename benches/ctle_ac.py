@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rxbench import kit, rl  # noqa: E402
 
-CELLS = ["rx_term", "ctle_stage1", "ctle_stage2", "rx_bias"]
+CELLS = ["rx_term", "ctle_stage1", "ctle_stage2", "rx_bias", "slicer"]
 SLICERS = 8
 IREF = 20e-6
 
@@ -28,10 +28,7 @@ TAILS = [
 ]
 
 
-def loads(with_slicers):
-    if not with_slicers:
-        # eight slicer inputs, gate capacitance only
-        return "Cslicersp outp 0 10f\nCslicersn outn 0 10f\n"
+def loads():
     lines = ["vclock clock 0 0", "vtrimp trp 0 0.2", "vtrimn trn 0 0.2"]
     for index in range(SLICERS):
         lines.append(f"Xslicer{index} outp outn clock trp trn q{index} qb{index} vdd 0 slicer")
@@ -49,14 +46,15 @@ def tail_lines():
     return "\n".join(lines)
 
 
-def deck(setup, with_slicers):
+def deck(setup):
     return f"""* CTLE gain
 {setup.includes(levels=["ctle"])}
 vsupply vdd 0 {{vdd}}
 {SHUNT}iref iref 0 {IREF}
-Xbias iref ib1 ib2 ibdac vdd 0 rx_bias
-* ring DAC input stand-in
+Xbias iref ib1 ib2 ibdac ibreg vdd 0 rx_bias
+* ring DAC and regulator inputs
 Ndac ibdac ibdac 0 0 nmos_slvt l=20n nfin=4 {kit.junctions(4)}
+Nreg ibreg ibreg 0 0 nmos_lvt l=20n nfin=4 {kit.junctions(4)}
 
 * pads, termination and CTLE
 Cpadp inp 0 {{200f*cap_scale}}
@@ -64,7 +62,7 @@ Cpadn inn 0 {{200f*cap_scale}}
 Xterm inp inn vdd 0 rx_term
 vshort short 0 0
 Xctle inp inn outp outn short ib1 ib2 vdd 0 ctle
-{loads(with_slicers)}
+{loads()}
 * differential port, blocked at DC so the tap sets the common mode
 vportp sourcep 0 dc 0 ac 0.5
 vportn sourcen 0 dc 0 ac 0.5 180
@@ -97,8 +95,9 @@ def bias_deck(setup):
 {setup.includes()}
 vsupply vdd 0 {{vdd}}
 {SHUNT}iref iref 0 {IREF}
-Xbias iref ib1 ib2 ibdac vdd 0 rx_bias
+Xbias iref ib1 ib2 ibdac ibreg vdd 0 rx_bias
 vstage1 ib1 0 0.3
+vregulator ibreg 0 0.3
 vstage2 ib2 0 0.3
 vdac ibdac 0 0.3
 
@@ -122,6 +121,14 @@ def operating_point(log):
         raise kit.BenchError(f"garbled operating point '{match.group(1)}'") from exc
 
 
+def require_cells(text, cells):
+    """Refuse a netlist that leaves out a subcircuit the bench instantiates."""
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
+    missing = [cell for cell in cells if cell.lower() not in defined]
+    if missing:
+        raise kit.BenchError(f"the netlist defines no {', '.join(missing)}")
+
+
 def cpu_seconds():
     """CPU time of this process and its finished ngspice runs."""
     times = os.times()
@@ -134,15 +141,13 @@ def main():
     parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's own")
     parser.add_argument("--wire-scale", type=float)
     kit.wire_arguments(parser, scale=False)
-    parser.add_argument("--capacitor-load", action="store_true", help="load with 10 fF a leg even when slicers exist")
     args = parser.parse_args()
 
-    with_slicers = (kit.SPICE / "slicer.sp").exists() and not args.capacitor_load
-    cells = CELLS + (["slicer"] if with_slicers else [])
     try:
-        setup = kit.Setup("ctle_ac", cells, corner_name=args.corner, wire_scale=args.wire_scale,
+        setup = kit.Setup("ctle_ac", CELLS, corner_name=args.corner, wire_scale=args.wire_scale,
                            temp=args.temp, groups=kit.wire_groups(args))
-        log = setup.run("ctle_ac", deck(setup, with_slicers))
+        require_cells(setup.netlist.read_text(), CELLS)
+        log = setup.run("ctle_ac", deck(setup))
         point = operating_point(log)
         margins = rl.tail_margins(log, [name for name, _, _ in TAILS])
         wave = kit.read_wrdata(setup.workdir / "ctle_ac.txt", ["hre", "him"])
@@ -152,7 +157,7 @@ def main():
     except (kit.BenchError, ValueError) as exc:
         sys.exit(f"CTLE bench failed: {exc}")
 
-    print(f"# {setup.corner} at {setup.temp:g} C, loaded by {'eight slicers' if with_slicers else '10 fF a leg'}")
+    print(f"# {setup.corner} at {setup.temp:g} C, loaded by {SLICERS} slicers")
     kit.figures(
         dc_db=figures["dc_db"],
         peak_db=figures["peak_db"],

@@ -37,8 +37,9 @@ vsupply vdd 0 {{vdd}}
 * reference current and bias, as in the lane
 iiref iref 0 {IREF}
 riref iref 0 10meg
-Xbias iref ib1 ib2 ibdac vdd 0 rx_bias
+Xbias iref ib1 ib2 ibdac ibreg vdd 0 rx_bias
 Ndac ibdac ibdac 0 0 nmos_slvt l=20n nfin=4 {kit.junctions(4)}
+Nreg ibreg ibreg 0 0 nmos_lvt l=20n nfin=4 {kit.junctions(4)}
 
 * pads and ESD
 Cpadp inp 0 {{200f*cap_scale}}
