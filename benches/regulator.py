@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rxbench import kit, period, rawfile, regulation  # noqa: E402
 
-CELLS = ["ring_regulator", "rx_bias", "ring_stage", "ring_dac", "phase_buffer", "slicer", "div2"]
+CELLS = ["ring_regulator", "rx_bias", "ring_stage", "ring_dac", "phase_buffer"]
 
 # the ring at its heaviest point, as in the headroom requirement
 BAND = 7
@@ -24,26 +24,26 @@ REJECTION_UPTO = 20e6
 # vdda steps for the DAC reference's supply sensitivity
 SUPPLY_STEP = 0.01
 
-# extra load on the rail, on top of the ring's own current
-LOAD_STEPS = np.arange(-1.0e-3, 1.5e-3 + 1e-9, 0.25e-3)
+# load on the rail from 1 mA under to 1.5 mA over the ring's own current
+LOAD_LESS = 1.0e-3
+LOAD_MORE = 1.5e-3
+LOAD_STEP = 0.25e-3
 
-# running ring for the headroom figures
-STEP = 3e-12
-RUN_STOP = 1.2e-9
-RUN_SETTLE = 0.4e-9
-RAIL_GUESS = 0.55
-TAIL_GUESS = 0.28
-
-# start-up: supplies and reference ramp together, the ring stays in reset until
-# the rail has settled, then runs at a 3 ps step from the saved state
+# start-up: the supplies ramp, then the reference current, with the ring in
+# reset until the rail has settled; then reset is released and the ring runs
+# at a 3 ps step from the saved state, its last nanosecond giving the running figures
 RAMP = 20e-9
 SETTLE_STOP = 300e-9
 SETTLE_BAND = 0.005
-START_STOP = 2.3e-9
-START_LIMIT = 2e-9
+STEP = 3e-12
+RELEASE_STOP = 3.0e-9
+RUN_WINDOW = 1.0e-9
 
 # the DAC falls this far below its running current at its compliance
 COMPLIANCE_FRACTION = 1e-3
+
+# gate load of the two phase buffers on each ring node, 16 fins each
+BUFFER_INPUTS = 2e-15
 
 START = {"p0": "high", "n0": "low", "p1": "low", "n1": "high", "p2": "high", "n2": "low", "p3": "low", "n3": "high"}
 
@@ -52,35 +52,48 @@ def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def loads(lumped=False):
-    """A slicer clock, its route and four demux clock inputs on every phase, div2 on ck0 and ck3.
+def loads():
+    """A slicer clock pin, its route and four demux clock inputs on every phase, div2 on ck0 and ck3.
 
-    Lumped loads put 1 fF (a slicer's clock pin at mid swing) in place of each
-    slicer and of div2, because a supply ramp with slicers on the phases stops
-    with "timestep too small" once the rail passes about 0.2 V.
+    Each slicer and div2 is 1 fF, its clock pin at mid swing. With the slicers
+    and div2 themselves on the phases the release run took twice as long, and
+    their clock pins draw little of the rail's current.
     """
-    lines = [] if lumped else ["vslice_p slice_p 0 0.46", "vslice_n slice_n 0 0.44", "vtrim trim 0 0.2"]
+    lines = []
     for phase in range(8):
-        if lumped:
-            lines.append(f"Cslicer{phase} ck{phase} 0 1f")
-        else:
-            lines += [
-                f"Xslicer{phase} slice_p slice_n ck{phase} trim trim q{phase} qb{phase} vddd 0 slicer",
-                f"Cq{phase} q{phase} 0 0.15f",
-                f"Cqb{phase} qb{phase} 0 0.15f",
-            ]
-        lines += [f"Croute{phase} ck{phase} 0 {{1f*wire_clock}}", f"Cdemux{phase} ck{phase} 0 0.5f"]
-    if lumped:
-        lines += ["Cdiv0 ck0 0 1f", "Cdiv3 ck3 0 1f"]
-    else:
-        lines += ["Xdiv ck0 ck3 rst_n clk2g select vddd 0 div2", "Cclk2g clk2g 0 2f", "Cselect select 0 1f"]
+        lines += [f"Cslicer{phase} ck{phase} 0 1f", f"Croute{phase} ck{phase} 0 {{1f*wire_clock}}",
+                  f"Cdemux{phase} ck{phase} 0 0.5f"]
+    lines += ["Cdiv0 ck0 0 1f", "Cdiv3 ck3 0 1f"]
     return "\n".join(lines)
 
 
-def netlist(s, supplies, reset, reference=None, lumped=False):
+def unbuffered_ring():
+    """The ring level without its phase buffers, their input load as a capacitor on each ring node.
+
+    A supply ramp with the ring in reset stops with "timestep too small" where
+    the odd buffers' restore latches pass their midpoint at about 0.25 V of
+    rail, so the ramp runs without them and reset is released with them.
+    """
+    lines = []
+    for line in (kit.LEVELS / "ring.sp").read_text().splitlines():
+        if re.match(r"\s*(xbuffer|\*)", line, re.IGNORECASE):
+            continue
+        line = re.sub(r"^(\.subckt\s+)ring\b", r"\1ring_unbuffered", line, flags=re.IGNORECASE)
+        if re.match(r"\s*\.ends\b", line, re.IGNORECASE):
+            lines += [f"Cbuffers_{node} {node} vss {BUFFER_INPUTS:g}" for node in START]
+            line = ".ends ring_unbuffered"
+        lines.append(line)
+    text = "\n".join(lines)
+    if "ring_unbuffered" not in text or "Cbuffers_p0" not in text:
+        raise kit.BenchError("the ring level could not be read without its buffers")
+    return text + "\n"
+
+
+def netlist(s, supplies, reset, reference=None, buffered=True):
     """Bias, regulator and ring with its loads; the supplies and reset come from the caller."""
     lines = [
         s.includes(levels=["ring"]).rstrip(),
+        "" if buffered else unbuffered_ring().rstrip(),
         ".option rshunt=1e9",
         "",
         "* supplies",
@@ -106,10 +119,11 @@ def netlist(s, supplies, reset, reference=None, lumped=False):
     lines += [f"Rdac{index} dac{index}_drive dac{index} 1k" for index in range(10)]
     lines += [
         "Xring band0 band1 band2 " + " ".join(f"dac{index}" for index in range(10))
-        + " rst_n ibdac " + " ".join(f"ck{phase}" for phase in range(8)) + " vring_ring 0 ring",
+        + " rst_n ibdac " + " ".join(f"ck{phase}" for phase in range(8))
+        + f" vring_ring 0 {'ring' if buffered else 'ring_unbuffered'}",
         "",
         "* ring loads",
-        loads(lumped),
+        loads(),
     ]
     return "\n".join(lines) + "\n"
 
@@ -157,8 +171,12 @@ def operating_deck(s, ring_current):
         kit.wrdata_lines("rejection_both.txt", ["gain"]).rstrip(),
         f"dc vdda {s.vdd - SUPPLY_STEP:.6g} {s.vdd + SUPPLY_STEP:.6g} {SUPPLY_STEP:g}",
         kit.wrdata_lines("dac_supply.txt", ["i(vdac_current)"]).rstrip(),
-        "dc Iextra " + " ".join(f"{value:.6g}" for value in (LOAD_STEPS[0], LOAD_STEPS[-1], LOAD_STEPS[1] - LOAD_STEPS[0])),
-        kit.wrdata_lines("load.txt", ["v(vring)"]).rstrip(),
+        # Each sweep starts from the nominal load and walks outward, because a cold
+        # operating point at 1 mA less load failed at ss 100 C.
+        f"dc Iextra 0 {LOAD_MORE:g} {LOAD_STEP:g}",
+        kit.wrdata_lines("load_more.txt", ["v(vring)"]).rstrip(),
+        f"dc Iextra 0 {-LOAD_LESS:g} {-LOAD_STEP:g}",
+        kit.wrdata_lines("load_less.txt", ["v(vring)"]).rstrip(),
         ".endc",
         ".end",
     ]) + "\n"
@@ -174,23 +192,6 @@ def parse_op(log):
         raise kit.BenchError(f"garbled operating point line: {match.group(0)}") from exc
     # a source's current flows into its + node, so a supply delivering current reads negative
     return rail, -supply
-
-
-def running_deck(s, rail, tail):
-    """The ring running at band 7, code 1023, from a differential start at its running levels."""
-    cards = [f"v(xring.{node})={rail if level == 'high' else tail:.4g}" for node, level in START.items()]
-    cards.append(f"v(xring.tail)={tail:.4g}")
-    return "\n".join([
-        f"* ring regulator: ring running at band {BAND}, code {CODE}",
-        netlist(s, steady_supplies(), "vreset reset_drive 0 {vdd}").rstrip(),
-        ".ic " + " ".join(cards),
-        f".tran {STEP:g} {RUN_STOP:g} 0 {STEP:g}",
-        ".control",
-        "run",
-        kit.wrdata_lines("running.txt", ["v(vring)", "v(xring.tail)", "v(ck0)", "v(ck4)", "i(vring_current)"]).rstrip(),
-        ".endc",
-        ".end",
-    ]) + "\n"
 
 
 def dac_deck(s, rail, tail):
@@ -227,14 +228,17 @@ def ramp_supplies():
 
 
 def settle_deck(s):
-    """Supplies and reference ramp from zero with the ring in reset; the final state is kept."""
+    """Supplies ramp from zero with the ring in reset, and the reference current after them.
+
+    An ideal reference current ramping with vdda drove iref several volts below
+    ground while the supply could not yet carry it, and the gate tunnelling of
+    every mirror on that node then stopped the run with "timestep too small".
+    The final state is kept.
+    """
     return "\n".join([
         "* ring regulator: start-up from a supply ramp, ring in reset",
-        netlist(s, ramp_supplies(), "vreset reset_drive 0 0", reference=f"Iref iref 0 pwl 0 0 {RAMP:g} {IREF:g}",
-                lumped=True).rstrip(),
-        # With the default step control the ramp stopped with "timestep too small"
-        # where the phase buffers' latches pass 0.25 V of rail; these settings ran at every corner.
-        ".option method=gear trtol=1 reltol=1e-4",
+        netlist(s, ramp_supplies(), "vreset reset_drive 0 0",
+                reference=f"Iref iref 0 pwl 0 0 {RAMP:g} 0 {2 * RAMP:g} {IREF:g}", buffered=False).rstrip(),
         f".tran 1n {SETTLE_STOP:g}",
         ".control",
         "run",
@@ -247,22 +251,37 @@ def settle_deck(s):
 
 
 def release_deck(s, state):
-    """Reset released from the settled state; the ring must run differentially within 2 ns."""
+    """Reset released from the settled state, then the ring running at band 7, code 1023.
+
+    The ring must run differentially within 2 ns, and its last nanosecond gives
+    the running rail, tail and current.
+    """
     cards = [f".ic v({node})={value:.6g}" for node, value in state.items()]
     return "\n".join([
-        "* ring regulator: reset released after the start-up",
-        netlist(s, steady_supplies(), "vreset reset_drive 0 pwl 0 0 20p {vdd}", lumped=True).rstrip(),
+        "* ring regulator: reset released after the start-up, ring running",
+        netlist(s, steady_supplies(), "vreset reset_drive 0 pwl 0 0 20p {vdd}").rstrip(),
         "\n".join(cards),
-        f".tran {STEP:g} {START_STOP:g} 0 {STEP:g}",
+        f".tran {STEP:g} {RELEASE_STOP:g} 0 {STEP:g}",
         ".control",
         "run",
-        kit.wrdata_lines("release.txt", ["v(xring.p0)", "v(xring.n0)", "v(vring)"]).rstrip(),
+        kit.wrdata_lines("release.txt", ["v(xring.p0)", "v(xring.n0)", "v(vring)", "v(xring.tail)",
+                                         "v(ck0)", "v(ck4)", "i(vring_current)"]).rstrip(),
         ".endc",
         ".end",
     ]) + "\n"
 
 
 DRIVEN = re.compile(r"(vddc|vdda|vddd|reset_drive|band\d|dac\d_drive)")
+
+
+def saved_state(path):
+    """Node voltages at the end of a run's binary raw file, which is then deleted."""
+    try:
+        return node_state(rawfile.read_last(path))
+    except rawfile.RawError as exc:
+        raise kit.BenchError(str(exc)) from exc
+    finally:
+        path.unlink(missing_ok=True)
 
 
 def node_state(raw):
@@ -273,7 +292,7 @@ def node_state(raw):
         if not match or "#" in match.group(1) or DRIVEN.fullmatch(match.group(1)):
             continue
         state[match.group(1)] = value
-    if "vring" not in state or "xring.p0" not in state:
+    if "vring" not in state or "xring.p0" not in state or "xring.tail" not in state:
         raise kit.BenchError("saved state lacks the rail or the ring's nodes")
     return state
 
@@ -288,16 +307,25 @@ def main():
     start = kit.stopwatch()
     print(f"corner {s.corner}, {s.temp:g} C, {s.vdd:g} V, wire_scale {s.wire_scale:g}")
 
-    # the ring running at band 7, code 1023 on the regulated rail
-    s.run("running", running_deck(s, RAIL_GUESS, TAIL_GUESS))
-    wave = kit.read_wrdata(s.workdir / "running.txt", ["rail", "tail", "ck0", "ck4", "current"])
-    late = wave["time"] >= RUN_SETTLE
+    # start-up from a supply ramp, then reset released from the settled state
+    s.run("settle", settle_deck(s))
+    settle = kit.read_wrdata(s.workdir / "settle.txt", ["rail"])
+    startup = regulation.settle_time(settle["time"], settle["rail"], SETTLE_BAND, start=RAMP)
+    overshoot = float(np.max(settle["rail"]) - settle["rail"][-1])
+    s.run("release", release_deck(s, saved_state(s.workdir / "settle.raw")))
+    wave = kit.read_wrdata(s.workdir / "release.txt", ["p0", "n0", "rail", "tail", "ck0", "ck4", "current"])
+    ring_start = period.differential(wave["time"], wave["p0"], wave["n0"], min_swing=0.1).start
+    print(f"rail within {SETTLE_BAND * 1e3:g} mV {startup * 1e9:.1f} ns after a {RAMP * 1e9:g} ns ramp, "
+          f"overshoot {overshoot * 1e3:.1f} mV; ring steady {ring_start * 1e9:.3f} ns after reset")
+
+    # the ring running at band 7, code 1023 over the last nanosecond
+    late = wave["time"] >= RELEASE_STOP - RUN_WINDOW
     clock = wave["ck0"][late] - wave["ck4"][late]
     rising, falling = (period.crossings(wave["time"][late], clock, 0.0, edge, hysteresis=0.1 * s.vdd)
                        for edge in ("rising", "falling"))
     edges = rising if rising.size >= falling.size else falling
     if edges.size < 2:
-        raise kit.BenchError(f"the ring shows {edges.size} clock edges after {RUN_SETTLE * 1e9:g} ns, not running")
+        raise kit.BenchError(f"the ring shows {edges.size} clock edges in its last {RUN_WINDOW * 1e9:g} ns")
     rail = period.average(wave["time"], wave["rail"], edges[0], edges[-1])
     tail = period.average(wave["time"], wave["tail"], edges[0], edges[-1])
     ring = period.average(wave["time"], wave["current"], edges[0], edges[-1])
@@ -322,32 +350,17 @@ def main():
     worst_both = regulation.worst_rejection(both["time"], both["gain"], REJECTION_UPTO)
     reference = kit.read_wrdata(s.workdir / "dac_supply.txt", ["current"])
     reference_ppm = regulation.ppm_per_mv(reference["time"], reference["current"])
-    load = kit.read_wrdata(s.workdir / "load.txt", ["rail"])
-    slope, span = regulation.load_regulation(load["time"] + ring, load["rail"])
+    more = kit.read_wrdata(s.workdir / "load_more.txt", ["rail"])
+    less = kit.read_wrdata(s.workdir / "load_less.txt", ["rail"])
+    extra = np.concatenate([less["time"][:0:-1], more["time"]])
+    rail_load = np.concatenate([less["rail"][:0:-1], more["rail"]])
+    slope, span = regulation.load_regulation(extra + ring, rail_load)
     print(f"regulator draws {quiescent * 1e3:.3f} mA of its own")
     print("rejection " + ", ".join(f"{value:.1f} dB at {f / 1e6:g} MHz" for f, value in zip(REJECTION_FREQS, at))
           + f", least {worst:.1f} dB from 1 kHz to 20 MHz, {worst_both:.1f} dB with vdda moving too")
     print(f"DAC reference {np.mean(reference['current']) * 1e6:.3f} uA, {reference_ppm:+.2f} ppm/mV of vdda")
-    print(f"load {(ring + LOAD_STEPS[0]) * 1e3:.2f} to {(ring + LOAD_STEPS[-1]) * 1e3:.2f} mA: "
+    print(f"load {(ring - LOAD_LESS) * 1e3:.2f} to {(ring + LOAD_MORE) * 1e3:.2f} mA: "
           f"{slope:.3f} mV/mA, rail spans {span * 1e3:.2f} mV")
-
-    # start-up from a supply ramp, then reset released from the settled state
-    s.run("settle", settle_deck(s))
-    settle = kit.read_wrdata(s.workdir / "settle.txt", ["rail"])
-    startup = regulation.settle_time(settle["time"], settle["rail"], SETTLE_BAND, start=RAMP)
-    overshoot = float(np.max(settle["rail"]) - settle["rail"][-1])
-    raw = s.workdir / "settle.raw"
-    try:
-        state = node_state(rawfile.read_last(raw))
-    except rawfile.RawError as exc:
-        raise kit.BenchError(str(exc)) from exc
-    finally:
-        raw.unlink(missing_ok=True)
-    s.run("release", release_deck(s, state))
-    release = kit.read_wrdata(s.workdir / "release.txt", ["p0", "n0", "rail"])
-    ring_start = period.differential(release["time"], release["p0"], release["n0"], min_swing=0.1).start
-    print(f"rail within {SETTLE_BAND * 1e3:g} mV {startup * 1e9:.1f} ns after a {RAMP * 1e9:g} ns ramp, "
-          f"overshoot {overshoot * 1e3:.1f} mV; ring steady {ring_start * 1e9:.3f} ns after reset")
 
     kit.figures(
         rejection_db=worst,

@@ -214,12 +214,19 @@ def test_garbled_sweep_file_raises():
 
 
 def test_saved_state_keeps_the_ring_and_drops_driven_nets():
-    raw = {"v(vring)": 0.548, "v(xring.p0)": 0.4, "v(vddc)": 0.7, "v(dac3_drive)": 0.7, "i(vddc)": -3e-3,
-           "v(xring.xdac#internal)": 0.1}
+    raw = {"v(vring)": 0.548, "v(xring.p0)": 0.4, "v(xring.tail)": 0.28, "v(vddc)": 0.7, "v(dac3_drive)": 0.7,
+           "i(vddc)": -3e-3, "v(xring.xdac#internal)": 0.1}
     state = regulator.node_state(raw)
-    assert state == {"vring": 0.548, "xring.p0": 0.4}
+    assert state == {"vring": 0.548, "xring.p0": 0.4, "xring.tail": 0.28}
 
 
 def test_saved_state_without_the_ring_raises():
     with pytest.raises(kit.BenchError):
         regulator.node_state({"v(vring)": 0.548})
+    with pytest.raises(kit.BenchError):
+        regulator.node_state({"v(vring)": 0.548, "v(xring.p0)": 0.4})
+
+
+def test_missing_raw_state_raises(tmp_path):
+    with pytest.raises(kit.BenchError):
+        regulator.saved_state(tmp_path / "absent.raw")
