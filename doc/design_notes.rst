@@ -58,12 +58,6 @@ Unclocked slicers in a transient
    ``rl`` and ``ctle_ac`` benches run AC only. A transient front end should clock
    its slicers or use the capacitors.
 
-CTLE bench on a capacitor load
-   The ``ctle_ac`` bench loaded the CTLE with 10 fF a leg whenever the slicer
-   netlist was missing, so a deck without slicers still printed a gain and a
-   peaking. It now always loads the CTLE with the eight slicers and stops with
-   an error when the netlist defines no ``slicer``.
-
 Slicer and trim
 ---------------
 
@@ -72,31 +66,13 @@ Hysteresis from the SR latch
    state of the latch fed back into the integrating nodes and gave about 11 mV of
    hysteresis. Each input device now sits at the bottom of its stack.
 
-Slicer clocked from the ring rail
-   The phase buffers run from the ring regulator's rail, so every slicer clock
-   swings from 0 to about 0.55 V while the slicer itself runs from vdd. With
-   such a clock and the junction rule, the slicer took 64.6 ps to resolve 5 mV
-   at ss (``python3 benches/slicer_char.py ss``, schematic), over the 60 ps the
-   architecture allows, and 59.3 ps in the same deck with the clock at vdd.
-   Half of it was the NAND latch, 22 ps from the falling StrongARM output to
-   ``q``. The tail now has 10 fins in place of 6, which wins back the current
-   that the lower gate drive costs, and each latch pull-up 2 fins in place of 1.
-   Note that an slvt precharge device with 0.55 V on its gate and vdd on its
-   source is not off. One fin leaks 0.35 µA at tt and 0.84 µA at ff, about 1% of
-   its on current (DC runs of single devices). The four precharge devices are
-   lvt now, which leak a seventh of that and reset as fast. The same command
-   then gives 47.4 ps at ss, and the trim range moved by less than 1 mV. The
-   benches clock their slicers at the rail's level from ``rxbench/kit.py``
-   (0.55 V at every corner), and the resolve time runs from the clock's
-   crossing of half that level.
-
 Trim gain follows the aux-pair common mode
    The gate common mode of the trim pair jumps 7.5Δ at every coarse carry. An
    all-slvt pair gained 16% per 150 mV at fast, which makes the carry steps too
    large, and an all-lvt pair lost 10% at typical, which risks a reversed step.
-   Each side now mixes slvt and lvt fins. The steps at the carries still reach
-   2.4 mV at typical and 3.3 mV at ff (``python3 benches/trim.py --corner C``,
-   schematic), so the largest step misses the 2 mV design target.
+   Each side now mixes slvt and lvt fins. The steps at the carries still spread
+   from 0.18 to 2.88 mV at typical (``benches/trim.py --corner tt``), so the
+   largest step misses the 2 mV design target.
 
 Source degeneration of the trim devices
    Separate degeneration for each trim device made the common-mode effect
@@ -108,8 +84,7 @@ Slicer dither around its threshold
    at slow. Larger hold capacitors on the trim nodes did not change it, so the
    cause is inside the latch and is not found yet. The trim bench takes the middle
    of the dither zone as the threshold, which leaves about ±0.2 mV of uncertainty
-   on each carry step. At ss with the 0.55 V clock a ramp often alternates over
-   two or three 0.3 mV levels (``00001011111``).
+   on each carry step.
 
 Trim bench over its CPU budget
    The trim bench searched each threshold with staircases of up to 49 levels at a
@@ -489,9 +464,10 @@ No operating point for the ring as an AC load
    the ring draws 11.1 mA from the rail at tt against 2.33 mA while it runs. With
    ``rst_n`` high the operating point does not converge. The regulator bench
    therefore runs the ring at band 7, code 1023 after releasing reset and loads
-   its AC run with the ring's average current as a sink. The ring's own conductance, 2.4 mS at tt
-   from two runs at 0.538 and 0.558 V, would only add to the rejection. Note
-   that releasing reset steps the regulator's load by about 8.7 mA.
+   its AC run with the ring's average current as a sink. The ring's own
+   conductance, 2.4 mS at tt from two runs at 0.538 and 0.558 V, would only add
+   to the rejection. Note that releasing reset steps the regulator's load by
+   about 8.7 mA.
 
 Supply ramp stopped with "timestep too small"
    Ramping every supply from zero with the ring in reset stopped 4 to 18 ns
