@@ -19,16 +19,17 @@ DRAWS = 32
 IREF = 20e-6
 START = trimsearch.START_CODE
 ANCHORS = [0, 32, START, 95, 127]
-GAIN_GUESS = 0.24
-ROUNDS = 4
+GAIN_GUESS = 0.2
+ROUNDS = 5
 
 # Ramp stages: half span (V), levels and largest time step. The raw offset at
-# the start code comes from 8 mV levels and then 1.5 mV ones, so it is known
-# within 0.75 mV. Each code of a dither then gets 0.6 mV levels around its
-# prediction, which puts the residual within 0.3 mV. Near mid-code a 3 ps step
-# moves a flip by 0.2 mV at most against 1 ps.
-RAW_STAGES = [(0.04, 11, "3p"), (0.006, 9, "3p")]
-FINAL_STAGES = [(0.0024, 9, "3p")]
+# the start code comes from 10 mV levels and then 2 mV ones, so it is known
+# within 1 mV. The trim voltage is near zero there, where a 6 ps step moved
+# flips by one 1.5 mV level at most against 4 ps. Both codes of the counter's
+# dither then get 0.8 mV levels around their prediction, which puts the
+# residual within 0.4 mV.
+RAW_STAGES = [(0.04, 9, "6p"), (0.007, 8, "6p")]
+FINAL_STAGES = [(0.0024, 7, "4p")]
 
 
 def seed_name(index):
@@ -40,8 +41,9 @@ def seed_name(index):
 FRONT = f""".subckt offset_front outp outn vdd vss
 iiref iref vss {IREF:g}
 riref iref vss 10meg
-xbias iref ib1 ib2 ibdac vdd vss rx_bias
+xbias iref ib1 ib2 ibdac ibreg vdd vss rx_bias
 ndac ibdac ibdac vss vss nmos_slvt l=20n nfin=4 {kit.junctions(4)}
+nreg ibreg ibreg vss vss nmos_lvt l=20n nfin=4 {kit.junctions(4)}
 xterm inp inn vdd vss rx_term
 xctle inp inn outp outn vdd ib1 ib2 vdd vss ctle
 .ends offset_front
@@ -89,6 +91,11 @@ def draw_curve(voltage, shape, measured):
     return shape + np.interp(voltage, voltage[codes], error)
 
 
+def dither_codes(code, fault):
+    """Codes whose thresholds settle where the counter ends: both of its dither, or the rail alone."""
+    return [code] if fault else [code, min(code + 1, trimsearch.TOP_CODE)]
+
+
 def counter_result(lane_thresholds):
     """Code the logic's counter leaves on one slicer, and whether it faulted at a rail."""
     code, fault, _ = trimsearch.search(trimsearch.threshold_decisions(lane_thresholds))
@@ -98,9 +105,11 @@ def counter_result(lane_thresholds):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner outside signoff (default tt)")
+    parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's own (outside signoff)")
     kit.wire_arguments(parser)
     args = parser.parse_args()
-    setup = kit.Setup("offset", CELLS, corner_name=args.corner, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
+    setup = kit.Setup("offset", CELLS, corner_name=args.corner, wire_scale=args.wire_scale, temp=args.temp,
+                      groups=kit.wire_groups(args))
 
     # trim voltage by code and the CTLE's share of each draw
     voltage = slicer_char.trim_voltages(setup)
@@ -117,7 +126,8 @@ def main():
     shape = nominal_curve(voltage, dict(zip(ANCHORS, found[DRAWS:])))
 
     # counter search on each draw, confirmed by ramps at both codes of its dither
-    # (the midpoint is the lower one)
+    # (the midpoint is the lower one). The first round measures the planned code
+    # alone, because a third of the plans move by a code once it is known.
     measured = {name: {START: raw[name]} for name in seeds}
     fine = {name: set() for name in seeds}
     final = {}
@@ -130,7 +140,7 @@ def main():
             plans[name] = (code, fault, curve)
         ramps = []
         for name, (code, fault, curve) in plans.items():
-            for probe in sorted({code, code if fault else min(code + 1, trimsearch.TOP_CODE)}):
+            for probe in dither_codes(code, fault)[:1 if round_index == 0 else None]:
                 if probe not in fine[name]:
                     ramps.append(slicer_char.Ramp(f"{name}_{probe}", probe, curve[probe], seeds[name]))
         if ramps:
@@ -143,7 +153,7 @@ def main():
         for name, (code, _, _) in plans.items():
             curve = draw_curve(voltage, shape, measured[name])
             again, fault = counter_result(curve - front[name])
-            if again == code:
+            if again == code and set(dither_codes(code, fault)) <= fine[name]:
                 final[name] = (code, fault)
             else:
                 still_open.append(name)

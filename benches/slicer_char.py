@@ -20,12 +20,22 @@ LEAD_CYCLES = 1
 TIME_STEP = "1p"
 MAX_DITHER = 0.0025
 DECK_SLICERS = 2
-FALLBACK_STEPS = ["2p", None]
+FALLBACK_STEPS = ["3p", "2p", None]
+
+# A dither zone spans at most about 1 mV, so windows of coarser levels need one
+# clean level at each end and finer ones two.
+COARSE_PITCH = 1.5e-3
 
 # Ramp stages from no prediction: half span (V), levels and largest time step.
 # A 3 ps step moves a flip by up to one 0.4 mV level against 1 ps, so only the
 # coarse stages take it.
 STAGES = [(0.08, 17, "3p"), (0.012, 13, "3p"), (0.0024, 13, None)]
+
+
+# A plain Newton solve of a slicer's operating point never converged here, and
+# ngspice only falls back to gmin stepping after 100 iterations, so every
+# operating point starts there.
+NO_NEWTON = ".options noopiter"
 
 
 def clock_edge(cycle):
@@ -82,10 +92,12 @@ nqb1_down qb1 qb vss vss nmos_slvt l=20n nfin=1 asej={1*junction_area} adej={1*j
 
 
 def deck(setup, bodies, cycles, vectors, data_file, alter="", time_step=TIME_STEP, max_step=None):
-    stop = clock_edge(cycles - 1) + PERIOD
+    # the last decision is read 0.8 of a period after its edge
+    stop = clock_edge(cycles - 1) + 0.85 * PERIOD
     return "\n".join([
         "* slicer bench",
         setup.includes(),
+        NO_NEWTON,
         SLICER_LOAD,
         "vsupply vdd 0 {vdd}",
         f".param clock_high={kit.ring_rail(setup.corner):g}",
@@ -112,12 +124,10 @@ def trim_voltages(setup):
         values = [sign] + [(magnitude >> bit) & 1 for bit in (5, 4, 3, 2, 1, 0)]
         control += [f"alter v{bit} dc={setup.vdd * value:g}" for bit, value in zip(bits, values)]
         control += ["op", f"echo TRIM {code} $&v(trp) $&v(trn)"]
-    # A plain Newton solve of this deck never converges, and ngspice only falls
-    # back to gmin stepping after 100 iterations, so every point starts there.
     text = "\n".join([
         "* trim voltage by code",
         setup.includes(),
-        ".options noopiter",
+        NO_NEWTON,
         "vsupply vdd 0 {vdd}",
         *[f"v{bit} {bit} 0 0" for bit in bits],
         f"xladder {taps} vdd 0 trim_ladder",
@@ -240,12 +250,20 @@ def ramp_deck(setup, ramps, span, count, data_file, common_mode, max_step=None):
     return deck(setup, bodies, count, vectors, data_file, mismatch.alter_lines(table), max_step=max_step), table
 
 
+def picoseconds(step):
+    """A time step such as "4p" in picoseconds."""
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)p", step)
+    if not match:
+        raise kit.BenchError(f"time step '{step}' is not in picoseconds")
+    return float(match.group(1))
+
+
 def run_ramps(setup, running, span, count, name, common_mode, max_step):
     """Decisions of every ramp in one deck, by ramp name."""
-    # A 3 ps step stalls on the ladder's top node in about a third of the small
-    # decks at ff, so a stalled deck runs again at 2 ps, which has not stalled
-    # there, and then at 1 ps.
-    steps = [max_step] + [step for step in FALLBACK_STEPS if max_step is not None and step != max_step]
+    # A deck can stop with "timestep too small" at large steps (at ff it named
+    # the ladder's top node), so a stalled deck runs again at each finer step.
+    steps = [max_step] + [step for step in FALLBACK_STEPS
+                          if max_step is not None and (step is None or picoseconds(step) < picoseconds(max_step))]
     for index, step in enumerate(steps):
         deck_name = name if index == 0 else f"{name}_{step or '1p'}"
         text, table = ramp_deck(setup, running, span, count, f"{name}.dat", common_mode, step)
@@ -276,7 +294,8 @@ def ramp_thresholds(setup, ramps, stages, tag, common_mode=COMMON_MODE, retries=
     Each stage ramps over a window of +- span in count levels around each
     centre, with the simulator's step held to max_step (None for the 1 ps
     default), and moves the centre to the flip it finds. A window that misses
-    its flip, or holds it within two levels of an end, runs again with its link
+    its flip, or holds it within two levels of an end (one for levels of
+    COARSE_PITCH and more), runs again with its link
     and the other misses. It moves by half the span it can find a flip in, so
     that a flip whose dither reaches over the border of two windows lands well
     inside the next one.
@@ -294,6 +313,7 @@ def ramp_thresholds(setup, ramps, stages, tag, common_mode=COMMON_MODE, retries=
             for ramp, window in zip(members, grid_windows([ramp.centre for ramp in members], pitch)):
                 ramp.window = window
         pending = list(links)
+        margin = 1 if pitch >= COARSE_PITCH else 2
         for attempt in range(retries + 1):
             missed = []
             groups = deck_groups({link: len(links[link]) for link in pending}, DECK_SLICERS)
@@ -304,7 +324,7 @@ def ramp_thresholds(setup, ramps, stages, tag, common_mode=COMMON_MODE, retries=
                 for link in group:
                     for ramp in links[link]:
                         try:
-                            side = trimcalc.bracket(found[ramp.name], margin=2)
+                            side = trimcalc.bracket(found[ramp.name], margin=margin)
                             if side == "inside":
                                 ramp.centre = trimcalc.flip_threshold(ramp.window + levels, found[ramp.name], MAX_DITHER)
                         except trimcalc.TrimError as exc:

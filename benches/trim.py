@@ -32,9 +32,11 @@ STAGES = [(0.0015, 11, "4p")]
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner outside signoff (default tt)")
+    parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's own (outside signoff)")
     kit.wire_arguments(parser)
     args = parser.parse_args()
-    setup = kit.Setup("trim", slicer_char.CELLS, corner_name=args.corner, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
+    setup = kit.Setup("trim", slicer_char.CELLS, corner_name=args.corner, wire_scale=args.wire_scale, temp=args.temp,
+                      groups=kit.wire_groups(args))
 
     voltage = slicer_char.trim_voltages(setup)
     falls = sum(1 for step in voltage[1:] - voltage[:-1] if step <= 0)

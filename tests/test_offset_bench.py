@@ -109,6 +109,12 @@ def test_counter_ends_within_one_step_of_the_crossing():
     assert offset.counter_result(thresholds - 24.4e-3) == (49, False)
 
 
+def test_dither_codes_are_both_codes_or_the_rail():
+    assert offset.dither_codes(77, False) == [77, 78]
+    assert offset.dither_codes(127, True) == [127]
+    assert offset.dither_codes(0, True) == [0]
+
+
 def test_trim_of_the_wrong_sign_runs_to_a_rail():
     thresholds = (12.2 - 0.9 * (np.arange(128) - 63.5)) * 1e-3
     assert offset.counter_result(-thresholds)[1]
