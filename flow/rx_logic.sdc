@@ -54,13 +54,14 @@ set_load 5 [all_outputs]
 
 # Demultiplexer decisions
 # The demux launches d2g and e2g on the falling edge of clk2g at its clk2g pin,
-# which is the logic's clk2g port. Its bench measured 22.9 ps (ff 0 C) to 38.2 ps
+# which is the logic's clk2g port. Its bench measured 26.7 ps (ff 0 C) to 45.3 ps
 # (ss 100 C) from that edge to the outputs, so the fast corner's least sets hold
-# and the slow corner's most sets setup. The delay counts from the port, not from
+# and the slow corner's most sets setup. The window below is
+# a little wider than measured. The delay counts from the port, not from
 # the registers, because the logic's clock tree delays only the capture.
 set decisions [get_ports {d2g[*] e2g[*]}]
-set_input_delay -clock clk2g -clock_fall -max 38.2 $decisions
-set_input_delay -clock clk2g -clock_fall -min 22.9 $decisions
+set_input_delay -clock clk2g -clock_fall -max 46.0 $decisions
+set_input_delay -clock clk2g -clock_fall -min 26.0 $decisions
 
 # Ring, DAC and trim codes
 # The logic bench and the model take a new code at the clock edge, and the CDR's
