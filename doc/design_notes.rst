@@ -446,6 +446,17 @@ Slow start of the rail
    filter the rail is within 5 mV 67 to 135 ns after a 20 ns ramp
    (``python3 benches/regulator.py --corner C``, every corner).
 
+Rail rejection at ss 100 °C
+   With 8000 pass fins and 300 µA in the error amplifier the rail rejected vddc
+   by 40.7 dB at DC at ss 100 °C, where the pass device has 0.11 V across it
+   and its gain is about 3. With the old ring, whose DAC alone moves by
+   +525 ppm/mV of its rail there, every supply moving together then moved the
+   ring by +7.4 ppm/mV (+5.7 ppm/mV from vddc, +1.6 ppm/mV from vdda, runs of
+   the regulator bench's netlist at vdd ± 10 mV). 12000 pass fins and 450 µA
+   give 43.4 dB (``python3 benches/regulator.py --corner ss``), and the
+   reference ratio was lowered by 0.9% so that the pass device keeps 112 mV at
+   ss 100 °C. The rest has to come from the DAC's mirrors on the rail.
+
 DAC reference current that followed vdda
    The ring DAC's 20 µA came from a three-high PMOS mirror on ``vdda`` into the
    DAC's diode. Its current moved by 200 to 324 ppm/mV of ``vdda`` (DC runs of

@@ -7,8 +7,8 @@ Nbias ibreg ibreg vss vss nmos_lvt l=20n nfin=8  $ 8 fins: ibreg near 0.3 V
 + asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
 Nref_tail ref_tail ibreg vss vss nmos_lvt l=20n nfin=52  $ 65 uA: the pair's fins at 0.25 uA each
 + asej={52*junction_area} adej={52*junction_area} psej={52*junction_perimeter} pdej={52*junction_perimeter}
-Namp_tail amp_tail ibreg vss vss nmos_lvt l=20n nfin=240  $ 300 uA: puts the pass gate's pole above the loop's crossover
-+ asej={240*junction_area} adej={240*junction_area} psej={240*junction_perimeter} pdej={240*junction_perimeter}
+Namp_tail amp_tail ibreg vss vss nmos_lvt l=20n nfin=360  $ 450 uA: puts the pass gate's pole above the loop's crossover
++ asej={360*junction_area} adej={360*junction_area} psej={360*junction_perimeter} pdej={360*junction_perimeter}
 
 * reference
 * An rvt and an slvt device at the same current density differ in gate voltage
@@ -36,7 +36,7 @@ Nref_source_mid source_2 ref_gate source_1 vddc pmos_lvt l=20n nfin=64  $ stack 
 Nref_source_bot tap_a ref_gate source_2 vddc pmos_lvt l=20n nfin=64  $ stack of three
 + asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Rref_ab tap_a tap_b {12.8k*res_scale}
-Rref_b tap_b vss {31.5k*res_scale}
+Rref_b tap_b vss {31.2k*res_scale}
 Cref tap_a vss {5p*cap_scale}
 
 * start-up, pulls ref_gate down until tap_a is up
@@ -52,18 +52,18 @@ Rfilter tap_a ref_filtered {4k*res_scale}
 Cfilter ref_filtered vss {5p*cap_scale}  $ large against the amplifier input, whose gate-drain capacitance carries vddc
 
 * error amplifier
-Namp_sense amp_mirror feedback amp_tail vss nmos_lvt l=20n nfin=300  $ 300 fins: 0.5 uA a fin, weak inversion for gain
-+ asej={300*junction_area} adej={300*junction_area} psej={300*junction_perimeter} pdej={300*junction_perimeter}
-Namp_ref gate ref_filtered amp_tail vss nmos_lvt l=20n nfin=300  $ matches Namp_sense
-+ asej={300*junction_area} adej={300*junction_area} psej={300*junction_perimeter} pdej={300*junction_perimeter}
-Namp_diode amp_mirror amp_mirror vddc vddc pmos_lvt l=20n nfin=300  $ 300 fins: the mirror follows vddc, so the pass gate does too
-+ asej={300*junction_area} adej={300*junction_area} psej={300*junction_perimeter} pdej={300*junction_perimeter}
-Namp_load gate amp_mirror vddc vddc pmos_lvt l=20n nfin=300  $ matches Namp_diode
-+ asej={300*junction_area} adej={300*junction_area} psej={300*junction_perimeter} pdej={300*junction_perimeter}
+Namp_sense amp_mirror feedback amp_tail vss nmos_lvt l=20n nfin=450  $ 450 fins: 0.5 uA a fin, weak inversion for gain
++ asej={450*junction_area} adej={450*junction_area} psej={450*junction_perimeter} pdej={450*junction_perimeter}
+Namp_ref gate ref_filtered amp_tail vss nmos_lvt l=20n nfin=450  $ matches Namp_sense
++ asej={450*junction_area} adej={450*junction_area} psej={450*junction_perimeter} pdej={450*junction_perimeter}
+Namp_diode amp_mirror amp_mirror vddc vddc pmos_lvt l=20n nfin=450  $ 450 fins: the mirror follows vddc, so the pass gate does too
++ asej={450*junction_area} adej={450*junction_area} psej={450*junction_perimeter} pdej={450*junction_perimeter}
+Namp_load gate amp_mirror vddc vddc pmos_lvt l=20n nfin=450  $ matches Namp_diode
++ asej={450*junction_area} adej={450*junction_area} psej={450*junction_perimeter} pdej={450*junction_perimeter}
 
 * pass device
-Npass vring gate vddc vddc pmos_lvt l=20n nfin=8000  $ 8000 lvt fins: 5 mA with 0.11 V across it at ss, still saturated
-+ asej={8000*junction_area} adej={8000*junction_area} psej={8000*junction_perimeter} pdej={8000*junction_perimeter}
+Npass vring gate vddc vddc pmos_lvt l=20n nfin=12000  $ 12000 lvt fins: 5 mA in weak inversion with 0.11 V across it at ss
++ asej={12000*junction_area} adej={12000*junction_area} psej={12000*junction_perimeter} pdej={12000*junction_perimeter}
 
 * feedback divider, 20 uA
 Rdivider_top vring feedback {5k*res_scale}
