@@ -141,7 +141,7 @@ def operating_deck(s, ring_current):
 
     The ring has no steady state to linearise while it runs, and in reset its
     kick fights the stage it holds, so the AC run loads the rail with the ring's
-    average current at band 7, code 1023 from the running deck, as a current sink.
+    average current at band 7, code 1023 from the release run, as a current sink.
     The ring's own conductance (about 2.4 mS at tt) would only add to the
     rejection, so it is left out.
     """
@@ -231,9 +231,8 @@ def settle_deck(s):
     """Supplies ramp from zero with the ring in reset, and the reference current after them.
 
     An ideal reference current ramping with vdda drove iref several volts below
-    ground while the supply could not yet carry it, and the gate tunnelling of
-    every mirror on that node then stopped the run with "timestep too small".
-    The final state is kept.
+    ground while the supply could not yet carry it, and the run stopped with
+    "timestep too small". The final state is kept.
     """
     return "\n".join([
         "* ring regulator: start-up from a supply ramp, ring in reset",
