@@ -22,12 +22,14 @@ ANCHORS = [0, 32, START, 95, 127]
 GAIN_GUESS = 0.2
 ROUNDS = 5
 
-# Ramp stages: half span (V), levels and largest time step. The raw offset at
-# the start code comes from 10 mV levels and then 2 mV ones, so it is known
-# within 1 mV. The trim voltage is near zero there, where a 6 ps step moved
-# flips by one 1.5 mV level at most against 4 ps. Both codes of the counter's
-# dither then get 0.8 mV levels around their prediction, which puts the
-# residual within 0.4 mV.
+# The raw offset at the start code comes from the bench's tracking loop, within
+# 0.1 mV. The trim voltage is near zero there, so a 6 ps step does, except at
+# ff, where 5 and 6 ps stopped a third of the loops near the threshold with
+# "timestep too small". A loop that does not settle is measured by ramps
+# instead. Ramp stages: half span (V), levels and largest time step. Both codes
+# of the counter's dither get 0.8 mV levels around their prediction, which puts
+# the residual within 0.4 mV.
+LOOP_STEP = {"tt": "6p", "ss": "6p", "ff": "4p"}
 RAW_STAGES = [(0.04, 9, "6p"), (0.007, 8, "6p")]
 FINAL_STAGES = [(0.0024, 7, "4p")]
 
@@ -121,7 +123,11 @@ def main():
     # raw threshold at the start code, with nominal anchors for the trim's shape
     ramps = [slicer_char.Ramp(name, START, 0.0, seed) for name, seed in seeds.items()]
     ramps += [slicer_char.Ramp(f"n{code}", code, -GAIN_GUESS * voltage[code]) for code in ANCHORS]
-    found = slicer_char.ramp_thresholds(setup, ramps, RAW_STAGES, "raw", common_mode)
+    found = slicer_char.loop_thresholds(setup, ramps, "raw", common_mode, LOOP_STEP[setup.corner])
+    unsettled = [ramp for ramp, value in zip(ramps, found) if value is None]
+    if unsettled:
+        again = iter(slicer_char.ramp_thresholds(setup, unsettled, RAW_STAGES, "raw", common_mode))
+        found = [next(again) if value is None else value for value in found]
     raw = dict(zip(seeds, found[:DRAWS]))
     shape = nominal_curve(voltage, dict(zip(ANCHORS, found[DRAWS:])))
 

@@ -20,7 +20,7 @@ LEAD_CYCLES = 1
 TIME_STEP = "1p"
 MAX_DITHER = 0.0025
 DECK_SLICERS = 2
-FALLBACK_STEPS = ["3p", "2p", None]
+FALLBACK_STEPS = ["4p", "3p", "2p", None]
 
 # A dither zone spans at most about 1 mV, so windows of coarser levels need one
 # clean level at each end and finer ones two.
@@ -60,7 +60,7 @@ def code_sources(name, code, vdd):
     return nets, lines
 
 
-def slicer_lines(name, code, vdd, inp, inn):
+def slicer_lines(name, code, vdd, inp, inn, source="v"):
     """One slicer behind its own mux on the shared ladder, its own clock route and gate loads."""
     nets, lines = code_sources(name, code, vdd)
     taps = " ".join([f"c{i}" for i in range(8)] + [f"f{j}" for j in range(8)])
@@ -68,8 +68,8 @@ def slicer_lines(name, code, vdd, inp, inn):
         f"xmux_{name} {' '.join(nets)} {taps} trp_{name} trn_{name} vdd 0 trim_mux",
         f"rclock_{name} clock_source clock_{name} {CLOCK_RESISTANCE}",
         f"croute_{name} clock_{name} 0 {{1f*wire_clock}}",
-        f"vinp_{name} inp_{name} 0 {inp}",
-        f"vinn_{name} inn_{name} 0 {inn}",
+        f"{source}inp_{name} inp_{name} 0 {inp}",
+        f"{source}inn_{name} inn_{name} 0 {inn}",
         f"xslicer_{name} inp_{name} inn_{name} clock_{name} trp_{name} trn_{name} q_{name} qb_{name} vdd 0 slicer",
     ]
     lines.append(f"xload_{name} q_{name} qb_{name} vdd 0 slicer_load")
@@ -248,6 +248,87 @@ def ramp_deck(setup, ramps, span, count, data_file, common_mode, max_step=None):
     text = deck(setup, bodies, count, vectors, data_file)
     table = draw_table(text, seeds)
     return deck(setup, bodies, count, vectors, data_file, mismatch.alter_lines(table), max_step=max_step), table
+
+
+# Tracking loop of the bench: a capacitor holds the differential input, and
+# after every decision a current steps it toward the threshold by a step that
+# shrinks by LOOP_RATIO a cycle, from LOOP_FIRST_STEP. It reaches 34 mV either
+# side of its start and ends on steps of 0.07 mV.
+LOOP_CYCLES = 12
+LOOP_FIRST_STEP = 0.012
+LOOP_RATIO = 0.65
+LOOP_CAPACITANCE = 1e-12
+LOOP_SPREAD = 0.0015
+
+
+def loop_lines(name, start, common_mode, vdd):
+    """The loop's capacitor, its current and the two input legs of one slicer, from start (V)."""
+    begin = ramp_edges(0)[-1] + 0.25 * PERIOD
+    decay = -PERIOD / np.log(LOOP_RATIO)
+    current = LOOP_FIRST_STEP * LOOP_CAPACITANCE / PERIOD
+    return [
+        f"ctrack_{name} track_{name} 0 {LOOP_CAPACITANCE:g}",
+        f"btrack_{name} 0 track_{name} i={current:.6e}*u(time-{begin:.5e})*exp(-(time-{begin:.5e})/{decay:.5e})"
+        f"*(v(qb_{name})-v(q_{name}))/{vdd:g}",
+        f".ic v(track_{name})={start:.7e}",
+    ], f"v={common_mode:g}+v(track_{name})/2", f"v={common_mode:g}-v(track_{name})/2"
+
+
+def loop_deck(setup, loops, data_file, common_mode, max_step=None):
+    """Deck with every loop's slicer, the shared ladder and the draws of all instances."""
+    bodies = []
+    seeds = {}
+    for loop in loops:
+        lines, inp, inn = loop_lines(loop.name, loop.window, common_mode, setup.vdd)
+        bodies += lines + slicer_lines(loop.name, loop.code, setup.vdd, inp, inn, source="b")
+        for instance in ("xslicer", "xmux", "xload"):
+            seeds[f"{instance}_{loop.name}".lower()] = (loop.seed, instance)
+    vectors = [f"v({net}_{loop.name})" for net in ("q", "qb", "track") for loop in loops]
+    text = deck(setup, bodies, LOOP_CYCLES, vectors, data_file)
+    table = draw_table(text, seeds)
+    return deck(setup, bodies, LOOP_CYCLES, vectors, data_file, mismatch.alter_lines(table), max_step=max_step), table
+
+
+def loop_thresholds(setup, ramps, tag, common_mode=COMMON_MODE, max_step="6p"):
+    """Input threshold of every ramp's slicer at its code by the tracking loop, from each centre.
+
+    Returns the thresholds in the order of ramps, None for a loop that did not
+    settle, so that those can be measured by ramps.
+    """
+    found = []
+    for index in range(0, len(ramps), DECK_SLICERS):
+        running = ramps[index:index + DECK_SLICERS]
+        name = f"{tag}_{index // DECK_SLICERS}"
+        steps = [max_step] + [step for step in FALLBACK_STEPS
+                              if step is None or picoseconds(step) < picoseconds(max_step)]
+        for attempt, step in enumerate(steps):
+            deck_name = name if attempt == 0 else f"{name}_{step or '1p'}"
+            text, table = loop_deck(setup, running, f"{name}.dat", common_mode, step)
+            try:
+                log = setup.run(deck_name, text)
+                break
+            except kit.BenchError as exc:
+                if step is None or "timestep too small" not in str(exc).lower():
+                    raise
+                print(f"# {deck_name}: timestep too small with a {step} step, run again")
+        mismatch.verify(log, table)
+        names = [f"{net}_{ramp.name}" for net in ("q", "qb", "track") for ramp in running]
+        wave = kit.read_wrdata(setup.workdir / f"{name}.dat", names)
+        edges = ramp_edges(LOOP_CYCLES)[LEAD_CYCLES:]
+        instants = [edge + 0.8 * PERIOD for edge in edges]
+        for ramp in running:
+            try:
+                decisions = trimcalc.sample_decisions(
+                    wave["time"], wave[f"q_{ramp.name}"], wave[f"qb_{ramp.name}"], instants, setup.vdd)
+                levels = np.interp(edges, wave["time"], wave[f"track_{ramp.name}"])
+            except trimcalc.TrimError as exc:
+                raise kit.BenchError(f"{name}, slicer {ramp.name} at code {ramp.code}: {exc}") from exc
+            try:
+                found.append(trimcalc.loop_threshold(levels, decisions, LOOP_SPREAD))
+            except trimcalc.TrimError as exc:
+                print(f"# {name}, slicer {ramp.name} at code {ramp.code}: {exc}")
+                found.append(None)
+    return found
 
 
 def picoseconds(step):

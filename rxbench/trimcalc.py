@@ -208,3 +208,30 @@ def bracket(decisions, margin=1):
     if not all(decisions[-margin:]):
         return "above"
     return "inside"
+
+
+def loop_threshold(levels, decisions, max_spread):
+    """Input threshold from a tracking loop's levels and the decisions taken at them.
+
+    The loop steps its input down after a 1 and up after a 0, by steps that
+    shrink, so once it has found the threshold its last levels straddle it. The
+    threshold is the middle of the last level decided 0 and the last decided 1.
+    Both must lie in the last three decisions and within max_spread of each
+    other (in input volts), or the loop has not settled.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or len(levels) < 3:
+        raise TrimError("levels and decisions must be two equal 1-D sequences of three or more")
+    if not np.all(np.isfinite(levels)):
+        raise TrimError("levels hold non-numbers")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise TrimError("decisions must be 0 or 1")
+    last = decisions[-3:]
+    if last.min() == last.max():
+        raise TrimError(f"the loop did not settle (last decisions {''.join(map(str, last))})")
+    zero = levels[np.flatnonzero(decisions == 0)[-1]]
+    one = levels[np.flatnonzero(decisions == 1)[-1]]
+    if abs(one - zero) > max_spread:
+        raise TrimError(f"the loop's last levels lie {abs(one - zero) * 1e3:.3g} mV apart")
+    return 0.5 * (zero + one)

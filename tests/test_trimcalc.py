@@ -299,3 +299,57 @@ def test_bracket_keeps_a_margin_at_both_ends():
     assert trimcalc.bracket([0, 1, 0, 1, 1, 1], margin=2) == "below"
     assert trimcalc.bracket([0, 0, 0, 0, 1, 0, 1], margin=2) == "above"
     assert trimcalc.bracket([0, 0, 0, 0, 0, 1], margin=1) == "inside"
+
+
+# tracking loop
+
+def run_loop(threshold, start, first_step, ratio, cycles, hysteresis=0.0):
+    """A slicer with an ideal threshold (moved by the previous decision) in the bench's loop."""
+    level, previous, levels, decisions = start, 0, [], []
+    for cycle in range(cycles):
+        shifted = threshold + (hysteresis / 2 if previous else -hysteresis / 2)
+        decision = 1 if level > shifted else 0
+        levels.append(level)
+        decisions.append(decision)
+        level += first_step * ratio ** cycle * (-1 if decision else 1)
+        previous = decision
+    return levels, decisions
+
+
+@pytest.mark.parametrize("threshold", [-23.4e-3, -0.7e-3, 0.0, 5.15e-3, 26.9e-3])
+def test_loop_finds_a_known_threshold(threshold):
+    levels, decisions = run_loop(threshold, 0.0, 12e-3, 0.65, 12)
+    found = trimcalc.loop_threshold(levels, decisions, 1e-3)
+    assert found == pytest.approx(threshold, abs=0.1e-3)
+
+
+def test_loop_with_a_dither_zone_lands_inside_it():
+    levels, decisions = run_loop(4.0e-3, 0.0, 12e-3, 0.65, 12, hysteresis=0.6e-3)
+    assert trimcalc.loop_threshold(levels, decisions, 1.5e-3) == pytest.approx(4.0e-3, abs=0.35e-3)
+
+
+def test_loop_sign_follows_the_decisions():
+    levels = [0.0, 2e-3, 1e-3, 1.5e-3]
+    # 1 above the threshold: between 1 mV (0) and 1.5 mV (1)
+    assert trimcalc.loop_threshold(levels, [0, 1, 0, 1], 1e-3) == pytest.approx(1.25e-3)
+    # swapped decisions put it between the same two levels, and a wide pair fails
+    assert trimcalc.loop_threshold(levels, [1, 0, 1, 0], 1e-3) == pytest.approx(1.25e-3)
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.loop_threshold([0.0, 2e-3, 0.5e-3, 2.5e-3], [0, 1, 0, 1], 1e-3)
+
+
+def test_loop_beyond_its_reach_fails():
+    levels, decisions = run_loop(60e-3, 0.0, 12e-3, 0.65, 12)
+    with pytest.raises(trimcalc.TrimError, match="settle"):
+        trimcalc.loop_threshold(levels, decisions, 1e-3)
+
+
+@pytest.mark.parametrize("levels, decisions", [
+    ([0.0, 1e-3], [0, 1]),
+    ([0.0, 1e-3, 2e-3], [0, 1]),
+    ([0.0, np.nan, 2e-3], [0, 1, 0]),
+    ([0.0, 1e-3, 2e-3], [0, 2, 1]),
+])
+def test_garbled_loop_fails(levels, decisions):
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.loop_threshold(levels, decisions, 1e-3)
