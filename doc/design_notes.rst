@@ -58,6 +58,12 @@ Unclocked slicers in a transient
    ``rl`` and ``ctle_ac`` benches run AC only. A transient front end should clock
    its slicers or use the capacitors.
 
+CTLE bench on a capacitor load
+   The ``ctle_ac`` bench loaded the CTLE with 10 fF a leg whenever the slicer
+   netlist was missing, so a deck without slicers still printed a gain and a
+   peaking. It now always loads the CTLE with the eight slicers and stops with
+   an error when the netlist defines no ``slicer``.
+
 Slicer and trim
 ---------------
 
@@ -66,13 +72,31 @@ Hysteresis from the SR latch
    state of the latch fed back into the integrating nodes and gave about 11 mV of
    hysteresis. Each input device now sits at the bottom of its stack.
 
+Slicer clocked from the ring rail
+   The phase buffers run from the ring regulator's rail, so every slicer clock
+   swings from 0 to about 0.55 V while the slicer itself runs from vdd. With
+   such a clock and the junction rule, the slicer took 64.6 ps to resolve 5 mV
+   at ss (``python3 benches/slicer_char.py ss``, schematic), over the 60 ps the
+   architecture allows, and 59.3 ps in the same deck with the clock at vdd.
+   Half of it was the NAND latch, 22 ps from the falling StrongARM output to
+   ``q``. The tail now has 10 fins in place of 6, which wins back the current
+   that the lower gate drive costs, and each latch pull-up 2 fins in place of 1.
+   Note that an slvt precharge device with 0.55 V on its gate and vdd on its
+   source is not off. One fin leaks 0.35 µA at tt and 0.84 µA at ff, about 1% of
+   its on current (DC runs of single devices). The four precharge devices are
+   lvt now, which leak a seventh of that and reset as fast. The same command
+   then gives 47.4 ps at ss, and the trim range moved by less than 1 mV. The
+   benches clock their slicers at the rail's level from ``rxbench/kit.py``
+   (0.55 V at every corner), and the resolve time runs from the clock's
+   crossing of half that level.
+
 Trim gain follows the aux-pair common mode
    The gate common mode of the trim pair jumps 7.5Δ at every coarse carry. An
    all-slvt pair gained 16% per 150 mV at fast, which makes the carry steps too
    large, and an all-lvt pair lost 10% at typical, which risks a reversed step.
-   Each side now mixes slvt and lvt fins. The steps at the carries still spread
-   from 0.18 to 2.88 mV at typical (``benches/trim.py --corner tt``), so the
-   largest step misses the 2 mV design target.
+   Each side now mixes slvt and lvt fins. The steps at the carries still reach
+   2.4 mV at typical and 3.3 mV at ff (``python3 benches/trim.py --corner C``,
+   schematic), so the largest step misses the 2 mV design target.
 
 Source degeneration of the trim devices
    Separate degeneration for each trim device made the common-mode effect
@@ -84,42 +108,91 @@ Slicer dither around its threshold
    at slow. Larger hold capacitors on the trim nodes did not change it, so the
    cause is inside the latch and is not found yet. The trim bench takes the middle
    of the dither zone as the threshold, which leaves about ±0.2 mV of uncertainty
-   on each carry step.
+   on each carry step. At ss with the 0.55 V clock a ramp often alternates over
+   two or three 0.3 mV levels (``00001011111``).
 
 Trim bench over its CPU budget
    The trim bench searched each threshold with staircases of up to 49 levels at a
    1 ps step and took 1064 CPU s at tt (``python3 benches/trim.py --corner tt``,
-   on a loaded machine). Each slicer in those decks has its own mux of 46
-   transistors, more than the slicer and its load, and an operating mux costs as
-   much to evaluate as a switching one. The bench now uses ramps centred on
-   predictions from the trim voltage, runs its coarse stages with a largest step of
-   3 ps and keeps 1 ps for the last stage alone. The same command then took 501
-   CPU s at tt and 504 s at ss under the same load.
+   on a loaded machine). The first ramp version cut that to 501 s, and the
+   two-slicer decks of the next note to 166 to 257 s. With the junctions it took 201 CPU s
+   at tt, against 120 s a run. Each slicer has its own mux of 46 transistors,
+   which costs more than the slicer and its load (a deck whose muxes were
+   replaced by sources took 3.5 s against 9.4 s), so only fewer slicer cycles
+   help. Three changes were run at tt, each on top of the one before:
+
+   1. the carries measured from mid-code outward, each window predicted from the
+      codes measured before it, so no anchors are needed, with 11 levels in
+      place of 15 and one lead cycle in place of two: 149 to 170 CPU s;
+   2. a 4 ps step in place of 3 ps, and the prediction by a parabola through the
+      three outermost codes on the same fine tap: 126 s;
+   3. every operating point started by gmin stepping (``.options noopiter``),
+      because a plain Newton solve of a slicer never converged here and ngspice
+      only gave it up after 100 iterations. The 128 operating points of the trim
+      voltage went from 15 s to 5 s.
+
+   The bench then took 115, 125, 108 and 99 CPU s at tt, ss, ff and tt with
+   doubled wires (``python3 benches/trim.py --corner C``, schematic, load 5 to 9
+   on 8 cores), and 83, 87, 88 and 89 s with the load at 2 to 3. Predictions still miss by up to about 1 mV, because a parabola
+   through flips read in 0.3 mV levels carries their error forward, so one or two
+   carries a run take a second window.
 
 Offset bench over its CPU budget
    The offset bench took 1850 to 2650 CPU s a corner with all 37 ramps of a
    stage in one deck. A 32-slicer deck spent 34 s of its 137 s on the operating
    point, and the cost of a time step grows faster than the number of slicers.
    Decks of two slicers cost about 0.2 s a slicer and clock cycle, where decks
-   of 8 to 32 cost 0.33 to 0.39 s. The benches now run two slicers a deck, with
-   windows predicted from the trim voltage in place of the wide stages, and
-   every stage at a 3 ps step limit, which moved flips by 0.2 mV near mid-code
-   and 0.4 mV at codes 0 and 127 against 1 ps and left the carry differences
-   as they were. Both codes of a carry still share one grid of levels in one
-   deck. The offset bench then took 416, 433 and 700 CPU s at tt, ss and ff and
-   the trim bench 166, 191 and 257 s (``python3 benches/offset.py`` and
-   ``benches/trim.py``, load 3 to 6 on 8 cores). At ff about a third of the
-   two-slicer decks stall at 3 ps at the ladder's top node ``c7`` and run again
-   at 2 ps, which keeps ff over its budget. ``gmin``, ``rshunt`` and ``vntol``
-   settings fixed some of those decks and not others.
+   of 8 to 32 cost 0.33 to 0.39 s, so the benches run two slicers a deck, with
+   windows predicted from the trim voltage. That version took 405 to 658 CPU s a
+   corner in the clean-clone CI run, against 300 s. With the junctions, one lead
+   cycle and a 4 ps step it took 446 CPU s at tt (``python3 benches/offset.py
+   --corner tt``, load 8 to 9 on 8 cores). Further changes at tt, each on top of
+   the one before unless it was taken out:
+
+   1. the raw stages at 6 ps, and the code above the counter's final one judged
+      by two decisions with the CTLE's offset held at the input instead of a
+      ramp: 376 s. Held decisions inside the dither zone disagreed with the
+      ramps' thresholds, so a third of the draws took another round, and this
+      test was taken out again;
+   2. the raw stages in 9 levels of 10 mV and 8 of 2 mV, with one clean level at
+      each end of a window coarser than 1.5 mV: 333 s;
+   3. a first round that ramps the planned code alone, since a third of the
+      plans move by a code once it is measured: 391 s, with 10% fewer time
+      points than the run before;
+   4. the final windows in 7 levels of 0.8 mV: 376 s;
+   5. gmin stepping for every operating point and decks that stop just after
+      their last read: 351 s at tt, 316 s at ss and 484 s at ff, where 5 of the
+      19 fine raw decks stopped at 6 ps and ran again at 3 ps;
+   6. the raw offset from a tracking loop of the bench in place of the two
+      ramp stages (below): 309 s at tt, where one loop deck stopped at 6 ps and
+      ran again, 201 s at ss and 341 s at ff. With the load at 2 to 3 the bench
+      took 239 s at tt and 284 s at ff.
+
+   The CPU time of the same work moved by about 15% from run to run with the
+   machine's load, so the third change is judged by its time points.
+
+Raw offset from a tracking loop
+   A ramp needs a coarse and a fine stage to find an offset anywhere in ±40 mV.
+   The offset bench now finds the raw offset with a loop in the bench instead.
+   A 1 pF capacitor holds the slicer's differential input, and after every
+   decision a current steps it toward the threshold, by 12 mV first and 0.65
+   of the step before every cycle after, so it reaches 34 mV either side of
+   its start and ends on steps of 0.07 mV after 12 cycles. The threshold is the
+   middle of the last levels decided 0 and 1. Over the 32 draws at ff the loop
+   and the 2 mV ramps differed by 0.9 mV rms (``python3 benches/offset.py
+   --corner ff`` before and after), and a deck of two loops has about 720 time
+   points at tt against 1116 for the two ramp stages. A loop that does not
+   settle is measured by the ramps. At ff the loops run at 4 ps, since 5 and
+   6 ps stopped one deck in three near the threshold.
 
 Ramp windows that bounced
    A missed window moved by nearly its whole span, so a flip with dither on the
    border bounced between two windows until the retries ran out (draw 15 at
    code 80 at tt, and code 23 at ss, whose dither spread over four levels). A
    missed window now moves by half the span. Predicting the group ends between
-   anchors misses by up to ±1.65 mV at tt, in a sawtooth that follows the coarse
-   carries, so the last window of every group end holds 15 levels.
+   anchors missed by up to ±1.65 mV at tt, in a sawtooth that follows the coarse
+   carries, which is why the trim bench now predicts each carry from the codes
+   measured before it.
 
 Carry steps from separate windows
    The first ramp version measured every group end in a window of its own and gave
@@ -150,19 +223,36 @@ Reversed carry step at ss 0 °C
    None turned the step positive, so neither the flavour mix of the pair nor the
    tail current sets it, and the design stays as it was. The reading moves in
    0.3 mV levels, and the slicer's dither zone is widest at slow, so part of it
-   may come from the threshold measurement; that is not shown yet. The miss is
-   listed in ``signoff/pending`` (``trim_monotonic_ss_cold``).
+   may come from the threshold measurement; that is not shown yet.
+
+   With the slicer for the 0.55 V clock the same command reads −0.6 mV at
+   code 119 (−0.6 mV at code 7 with doubled wires). A fifth change, the coarse
+   tree and the four polarity switches of ``trim_mux`` at 2 fins to halve their
+   resistance, read −0.6 mV at code 119 again (``python3 benches/trim.py
+   --corner ss --temp 0`` in a copy), so the mux's resistance does not set it
+   either. The miss is listed in ``signoff/pending``
+   (``trim_monotonic_ss_cold``).
 
 Largest time step and threshold accuracy
    With a 4 ps or 10 ps largest step, a deck of four slicers on 10 ps staircase
-   edges stopped with "timestep too small" at ladder node ``c7``. Continuous ramps
-   run with 3 ps, but they move a flip by up to 0.5 mV against 1 ps, and not by the
-   same amount at every code (the 32 group ends of the trim bench at tt, rerun
-   with 3 ps). Only the coarse stages use 3 ps, and every figure comes from a
-   stage at 1 ps, except the offset before trim. At ff even a ramp deck stopped
-   once with 3 ps at ``c7`` (the trim bench's first anchor stage), and the same
-   deck ran with 2 ps. A coarse stage that stops this way now runs again at 1 ps
-   and says so in the bench's output.
+   edges stopped with "timestep too small" at ladder node ``c7``. ngspice names
+   the first node of the deck there, and the stop comes during a decision.
+   Over the 18 decks of a trim run at tt, steps of 2, 3 and 4 ps moved the
+   flips of the outer codes by up to 0.6 mV and each carry step by one 0.3 mV
+   level at most, and 6 ps moved the outer flips by up to 1.5 mV. At code 64,
+   where the trim voltage is near zero, 6 ps moved a raw offset by one 1.5 mV
+   level at most against 4 ps, but 8 ps stopped 6 of 19 raw decks and 10 ps all
+   of them. The trim bench and the final ramps of the offset bench therefore run
+   at 4 ps, and the raw offsets at 6 ps (4 ps at ff). A deck that stops runs
+   again at 4, 3, 2 and 1 ps and says so in the bench's output.
+
+Ramp corners on a rising clock edge
+   The ramp sources held their first level until the first measured clock edge
+   and stopped at the last one, so both corners of each PWL sat on rising clock
+   edges, where ngspice breaks its time step. At tt the last level of a ramp
+   then came out 0 although it lay 0.75 mV above the flip (codes 111 and 112 of
+   the trim bench, both slicers of the deck). The corners now sit half a period
+   before the first and after the last measured edge, on falling clock edges.
 
 Bench loads outside the mismatch draw
    The slicer bench put its stand-in for the next stage (two small gates on each
