@@ -39,7 +39,7 @@ NO_NEWTON = ".options noopiter"
 
 
 def clock_edge(cycle):
-    """Time where the clock crosses half supply on its rising edge."""
+    """Time where the clock crosses half its swing on its rising edge."""
     return (LEAD_CYCLES + cycle + 1) * PERIOD
 
 
