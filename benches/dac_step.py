@@ -13,71 +13,62 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rxbench import kit, period, ringstep, ringtable  # noqa: E402
 from ring import START, TAIL_GUESS, TAIL_MATCH, bits, ring_nodeset  # noqa: E402
 
-CELLS = ["ring_stage", "ring_dac", "phase_buffer"]
+CELLS = ["ring_stage", "ring_kick", "ring_dac", "phase_buffer", "rx_bias"]
 BAND = 3
-STEP = 2e-12
+STEP = 3e-12
 EDGE = 20e-12
-SEGMENT = 0.85e-9
-SETTLE = 0.25e-9
-FIT = 0.6e-9
-# A run from the old start (0.35 V below the supply, tail free) lets the ring
+SETTLE = 0.15e-9
+# The fit windows hold at least two periods, four edges of ck0 and ck4.
+FIT = 0.55e-9
+SEGMENT = SETTLE + FIT
+# A run from a start 0.25 V under the rail with the tail free lets the ring
 # settle for 1.2 ns before its first step. One from the running tail needs only
-# a step's own settling time before the first fit window. With 0.2 ns the first
-# carry read 50 ps more settling.
+# a step's own settling time before the first fit window.
 FIRST = 1.2e-9
 FIRST_FROM_TAIL = SETTLE + FIT
 # the short run that finds the running tail and the operating point
 PRE_STOP = 0.6e-9
 
-# Each run walks a code sequence, one segment a code. A step marked True is
-# measured, the others only move the code to the next carry.
-SEQUENCES = [
-    [515, (516, True), (515, True), (514, True), (513, True), (514, True), (515, True)],
-    [543, (544, True), (543, True)],
-] + [[64 * unit - 1, (64 * unit, True), (64 * unit - 1, True)] for unit in range(1, 16)]
+# One run walks every measured step: an LSB step both ways, then each
+# thermometer carry up and down with a move to the next carry between them.
+# A step marked True is measured, the others only move the code.
+SEQUENCE = [514, (515, True), (514, True), (63, False)]
+for _unit in range(1, 16):
+    SEQUENCE += [(64 * _unit, True), (64 * _unit - 1, True)]
+    if _unit < 15:
+        SEQUENCE.append((64 * _unit + 63, False))
 
 
 def highest_bit(first, second):
     return (first ^ second).bit_length() - 1
 
 
-def code_sources(vdd, codes, times):
-    """One PWL source a DAC bit, switching with 20 ps edges at the given times."""
-    lines = []
-    for bit in range(10):
-        levels = [bits(code, 10)[bit] * vdd for code in codes]
-        points = [f"0 {levels[0]:.4g}"]
-        for time, before, after in zip(times, levels, levels[1:]):
-            if before != after:
-                points.append(f"{time:.6g} {before:.4g} {time + EDGE:.6g} {after:.4g}")
-        lines.append(f"vdac{bit} dac{bit}_drive 0 pwl " + " ".join(points))
-    return lines
-
-
 def deck(s, codes, times, stop, name, tail=None, nodeset=""):
+    """The ring on an ideal rail with its bias through rx_bias, stepping its code at the given times."""
     vdd = s.vdd
-    low = vdd - 0.35 if tail is None else tail
-    ic = [f"v(xring.{node})={vdd if level == 'high' else low:.4g}" for node, level in START.items()]
+    rail = kit.ring_rail(s.corner)
+    low = TAIL_GUESS if tail is None else tail
+    ic = [f"v(xring.{node})={rail if level == 'high' else low:.4g}" for node, level in START.items()]
     if tail is not None:
         ic.append(f"v(xring.tail)={tail:.4g}")
     lines = [
         f"* DAC steps {' '.join(str(code) for code in codes)}",
         s.includes(levels=["ring"]).rstrip(),
-        ".option rshunt=1e9",
-        "vring vdd_ring 0 {vdd}",
-        "Ibias 0 ibdac 20.32u",
-        "Rbias ibdac 0 1Meg",
-        "vreset rst_n 0 {vdd}",
+        ".option rshunt=1e9 klu",
+        f"vring vring 0 {rail:.6g}",
+        f"vdda vdda 0 {vdd:g}",
+        ringtable.bias_lines(),
+        f"vreset rst_n 0 {vdd:g}",
     ]
-    lines += [f"vband{index} band{index} 0 {bit * vdd}" for index, bit in enumerate(bits(BAND, 3))]
-    lines += code_sources(vdd, codes, times)
-    lines += [f"Rdac{index} dac{index}_drive dac{index} 1k" for index in range(10)]
+    lines += [f"vband{index} band{index} 0 {level * vdd:g}" for index, level in enumerate(bits(BAND, 3))]
+    lines += ringtable.code_sources(vdd, codes, SEGMENT, EDGE, node="dac_drive", offset=times[0] - SEGMENT if times else 0.0)
+    lines += [f"Rdac{index} dac_drive{index} dac{index} 1k" for index in range(10)]
     lines += [
         "Xring band0 band1 band2 " + " ".join(f"dac{index}" for index in range(10))
-        + " rst_n ibdac " + " ".join(f"ck{phase}" for phase in range(8)) + " vdd_ring 0 ring",
-        "* each phase drives its route and a slicer clock input of about 3 fF",
+        + " rst_n ibdac " + " ".join(f"ck{phase}" for phase in range(8)) + " vring 0 ring",
+        "* each phase drives its route, a slicer clock input and the demux clock inputs",
     ]
-    lines += [f"Cload{phase} ck{phase} 0 {{1f*wire_clock+3f}}" for phase in range(8)]
+    lines += [f"Cload{phase} ck{phase} 0 {{1f*wire_clock+3.5f}}" for phase in range(8)]
     lines += [
         nodeset.rstrip(),
         ".ic " + " ".join(ic),
@@ -94,7 +85,7 @@ def deck(s, codes, times, stop, name, tail=None, nodeset=""):
 def run_sequence(s, sequence, index, tail=None, nodeset=""):
     """Phase jump of every measured step of a sequence, as (code before, code after, step).
 
-    Without a tail the ring starts 0.35 V below the supply and settles for 1.2 ns.
+    Without a tail the ring starts 0.25 V under the rail and settles for 1.2 ns.
     """
     return measure_sequence(s, sequence, index, tail, nodeset)[0]
 
@@ -109,10 +100,11 @@ def measure_sequence(s, sequence, index, tail=None, nodeset=""):
     name = f"steps{index}"
     log = s.run(name, deck(s, codes, times, stop, name, tail, nodeset))
     wave = kit.read_wrdata(s.workdir / f"{name}.txt", ["ck0", "ck4", "tail"])
-    swing = 0.5 * s.vdd
-    ck0 = period.crossings(wave["time"], wave["ck0"], 0.5 * s.vdd, "rising", hysteresis=0.5 * swing)
-    ck4 = period.crossings(wave["time"], wave["ck4"], 0.5 * s.vdd, "rising", hysteresis=0.5 * swing)
-    edges = np.sort(np.concatenate([ck0, ck4]))
+    rail = kit.ring_rail(s.corner)
+    difference = wave["ck0"] - wave["ck4"]
+    rising = period.crossings(wave["time"], difference, 0.0, "rising", hysteresis=0.25 * rail)
+    falling = period.crossings(wave["time"], difference, 0.0, "falling", hysteresis=0.25 * rail)
+    edges = np.sort(np.concatenate([rising, falling]))
     results = []
     for (code, measured), before, time in zip(steps, codes, times):
         if not measured:
@@ -138,43 +130,37 @@ def main():
     args = parser.parse_args()
     s = kit.Setup("dac_step", CELLS, corner_name=args.corner, temp=args.temp, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
     start = kit.stopwatch()
-    print(f"corner {s.corner}, {s.temp:g} C, {s.vdd:g} V, band {BAND}")
+    print(f"corner {s.corner}, {s.temp:g} C, {s.vdd:g} V, ring rail {kit.ring_rail(s.corner):g} V, band {BAND}")
 
-    # DAC states at every start code, and the ring's running tail at the lowest
-    starts = sorted(range(len(SEQUENCES)), key=lambda index: SEQUENCES[index][0])
-    dac = ringtable.cell_currents(s, TAIL_GUESS, name="dac", codes=tuple(sequence[0] for sequence in SEQUENCES))
-    tail, reference = started(s, SEQUENCES[starts[0]][0], dac["states"][SEQUENCES[starts[0]][0]])
+    # DAC state at the first code, and the ring's running tail there
+    first = SEQUENCE[0]
+    dac = ringtable.cell_currents(s, TAIL_GUESS, name="dac", codes=(first,))
+    tail, reference = started(s, first, dac["states"][first])
 
-    # Sequences run in order of their start code, each from the running tail of
-    # the one before, which moves by well under a millivolt between them.
-    up, down = {}, {}
-    settle = []
-    for index in starts:
-        sequence = SEQUENCES[index]
-        nodeset = ring_nodeset(reference, dac["states"][sequence[0]])
-        for _ in range(2):
-            results, running, log = measure_sequence(s, sequence, index, tail, nodeset)
-            moved, tail = abs(running - tail) > TAIL_MATCH, running
-            reference = ringtable.initial_solution(log)
-            nodeset = ring_nodeset(reference, dac["states"][sequence[0]])
-            if not moved:
-                break
-            print(f"sequence from {sequence[0]}: tail ran at {running:.4f} V, run again", flush=True)
-        for before, after, step in results:
-            bit = highest_bit(before, after)
-            table = up if after > before else down
-            if bit not in table or abs(step.jump_ui) > abs(table[bit]):
-                table[bit] = step.jump_ui
-            settle.append(step.settle_s)
-            print(f"step {before:4d} -> {after:4d} bit {bit}: jump {step.jump_ui:+.5f} UI, "
-                  f"settled in {step.settle_s * 1e12:.0f} ps, period {step.before.period * 2e12:.3f} -> "
-                  f"{step.after.period * 2e12:.3f} ps", flush=True)
+    # every step in one run from the running tail, again if the tail moved
+    nodeset = ring_nodeset(reference, dac["states"][first], BAND, kit.ring_rail(s.corner))
+    for _ in range(2):
+        results, running, log = measure_sequence(s, SEQUENCE, "", tail, nodeset)
+        moved, tail = abs(running - tail) > TAIL_MATCH, running
+        if not moved:
+            break
+        print(f"tail ran at {running:.4f} V, run again", flush=True)
+        nodeset = ring_nodeset(ringtable.initial_solution(log), dac["states"][first], BAND, kit.ring_rail(s.corner))
 
-    for name, table in (("dac_jump_up_ui", up), ("dac_jump_down_ui", down)):
-        for bit in sorted(table):
-            print(f"{name} {bit} {table[bit]:+.5f}")
+    up, down, settle = {}, {}, []
+    for before, after, step in results:
+        key = highest_bit(before, after)
+        key = f"unit{after >> 6 if after > before else before >> 6}" if key >= 6 else f"bit{key}"
+        (up if after > before else down)[key] = step.jump_ui
+        settle.append(step.settle_s)
+        print(f"step {before:4d} -> {after:4d} {key}: jump {step.jump_ui:+.5f} UI, "
+              f"settled in {step.settle_s * 1e12:.0f} ps, period {step.before.period * 2e12:.3f} -> "
+              f"{step.after.period * 2e12:.3f} ps", flush=True)
+    jumps = list(up.values()) + list(down.values())
     kit.figures(
-        jump_max_ui=max(abs(value) for value in list(up.values()) + list(down.values())),
+        jump_max_ui=max(abs(value) for value in jumps),
+        jump_up_max_ui=max(up.values(), key=abs),
+        jump_down_max_ui=max(down.values(), key=abs),
         settle_max_ns=max(settle) * 1e9,
         cpu_s=s.cpu_s + kit.stopwatch() - start,
     )

@@ -27,7 +27,7 @@ MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 LEAVES = [
     "rx_term", "ctle_stage1", "ctle_stage2", "slicer", "trim_ladder",
     "trim_mux", "ring_stage", "ring_dac", "phase_buffer", "div2",
-    "demux_cell", "rx_bias", "ring_regulator",
+    "demux_cell", "rx_bias", "ring_regulator", "ring_kick",
 ]
 
 

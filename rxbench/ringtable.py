@@ -6,6 +6,8 @@ import numpy as np
 
 from rxbench import kit, mismatch
 
+DAC_FULL = 1023
+BIAS_NODES = {"ibdac", "iref", "ib1", "ib2", "ibreg"}
 BINARY = [f"bit{bit}" for bit in range(6)]
 UNITS = [f"unit{unit}" for unit in range(1, 16)]
 CELLS = BINARY + UNITS
@@ -15,24 +17,47 @@ class RingTableError(ValueError):
     pass
 
 
-# codes whose operating points show which cells each code bit turns on
+# codes whose cell states show which cells each code bit turns on
 DECODE_CODES = [64 * level for level in range(16)] + [1 << bit for bit in range(6)]
+# Each decode code is held for a segment and the cells are read 20 ps before
+# its end. A dumped LSB cell reaches the rail within about 30 ps.
+DECODE_SEGMENT = 0.4e-9
+DECODE_SAMPLE = 10e-12
+DECODE_STEP = 20e-12
 
 
-def dac_deck(s, tail_v, table=None, name="dac", decode=True, nodeset=None, code=0, options=""):
+def bias_lines(reference="20u", regulator=False):
+    """Bench reference current through rx_bias into ibdac, its other outputs into diodes.
+
+    The CTLE tails stand as diodes, and so does the regulator's input unless the
+    deck has the regulator. The diodes sit in a subcircuit of their own, because a
+    mismatch draw cannot reach a top-level transistor.
+    """
+    diodes = [("ctle1", "ib1", 20), ("ctle2", "ib2", 20)] + ([] if regulator else [("regulator", "ibreg", 8)])
+    lines = [".subckt bias_loads " + " ".join(node for _, node, _ in diodes) + " vss"]
+    lines += [f"N{name} {node} {node} vss vss nmos_lvt l=20n nfin={fins} {kit.junctions(fins)}" for name, node, fins in diodes]
+    lines += [".ends bias_loads",
+              f"Iref iref 0 {reference}",
+              "Xbias iref ib1 ib2 ibdac ibreg vdda 0 rx_bias",
+              "Xbias_loads " + " ".join(node for _, node, _ in diodes) + " 0 bias_loads"]
+    return "\n".join(lines)
+
+
+def dac_deck(s, tail_v, table=None, name="dac", nodeset=None, code=0, options=""):
     """ring_dac alone with its tail held at tail_v, at one code (default 0).
 
-    It prints the base current and every cell's current. With decode set it also
-    prints every cell's output node, marked with the code for parse_decode.
+    Its reference comes through rx_bias from the bench's 20 uA, and its supply is
+    the ring's rail at the corner. It prints the base current and every cell's
+    current.
     """
     lines = [
         f"* ring DAC cell currents, {name}",
         s.includes().rstrip(),
         f".option rshunt=1e9 {options}".rstrip(),
-        "Ibias 0 ibdac 20.32u",
-        "Rbias ibdac 0 1Meg",
+        "vdda vdda 0 {vdd}",
+        bias_lines(),
         f"vtail tail 0 {tail_v:.6g}",
-        "vsupply vdd 0 {vdd}",
+        f"vsupply vdd 0 {kit.ring_rail(s.corner):.6g}",
     ]
     lines += [f"vdac{bit} dac{bit} 0 {((code >> bit) & 1) * s.vdd:.4g}" for bit in range(10)]
     lines += ["Xdac " + " ".join(f"dac{bit}" for bit in range(10)) + " ibdac tail vdd 0 ring_dac"]
@@ -43,12 +68,7 @@ def dac_deck(s, tail_v, table=None, name="dac", decode=True, nodeset=None, code=
         lines.append(mismatch.alter_lines(table).rstrip())
     lines += ["op", "set filetype=ascii", f"write {name}_state.raw all", "echo CELLS_BEGIN", "print -i(vtail)"]
     lines += [f"print @r.xdac.r{cell}[i]" for cell in CELLS]
-    lines += ["echo CELLS_END"]
-    if decode:
-        lines += [f"echo DECODE_BEGIN {code}"]
-        lines += [f"print v(xdac.{cell})" for cell in CELLS]
-        lines += ["echo DECODE_END"]
-    lines += [".endc", ".end"]
+    lines += ["echo CELLS_END", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -86,25 +106,62 @@ def parse_cells(log):
     return values
 
 
-def parse_decode(log, tail_v, vdd):
-    """Cells that each code of DECODE_CODES turns on, from their output nodes.
+def code_sources(vdd, codes, segment, edge=20e-12, prefix="vdac", node="dac", offset=0.0):
+    """One PWL source a DAC bit, holding each code for a segment and stepping with the given edge.
+
+    Code k (from 1) starts at offset + k * segment.
+    """
+    lines = []
+    for bit in range(10):
+        levels = [((code >> bit) & 1) * vdd for code in codes]
+        points = [f"0 {levels[0]:.4g}"]
+        for index, (before, after) in enumerate(zip(levels, levels[1:]), start=1):
+            if before != after:
+                time = offset + index * segment
+                points.append(f"{time:.6g} {before:.4g} {time + edge:.6g} {after:.4g}")
+        lines.append(f"{prefix}{bit} {node}{bit} 0 pwl " + " ".join(points))
+    return lines
+
+
+def decode_deck(s, tail_v, table=None, name="dac_decode", nodeset=None):
+    """ring_dac stepped through DECODE_CODES with its tail held, writing every cell's output node."""
+    lines = [
+        f"* ring DAC decode, {name}",
+        s.includes().rstrip(),
+        ".option rshunt=1e9",
+        "vdda vdda 0 {vdd}",
+        bias_lines(),
+        f"vtail tail 0 {tail_v:.6g}",
+        f"vsupply vdd 0 {kit.ring_rail(s.corner):.6g}",
+    ]
+    lines += code_sources(s.vdd, DECODE_CODES, DECODE_SEGMENT)
+    lines += ["Xdac " + " ".join(f"dac{bit}" for bit in range(10)) + " ibdac tail vdd 0 ring_dac"]
+    if nodeset:
+        lines.append(nodeset_lines(nodeset).rstrip())
+    lines += [f".tran {DECODE_STEP:g} {DECODE_SEGMENT * len(DECODE_CODES):g}", ".control"]
+    if table:
+        lines.append(mismatch.alter_lines(table).rstrip())
+    lines += ["run", kit.wrdata_lines(f"{name}.txt", [f"v(xdac.{cell})" for cell in CELLS]).rstrip(), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def decode_from_wave(wave, tail_v):
+    """Cells that each code of DECODE_CODES turns on, from their output nodes at the end of its segment.
 
     A cell switched to the tail sits below tail_v (by its switch drop, plus at
     most 50 mV of margin), and a dumped one more than 150 mV above it.
     """
+    time = np.asarray(wave.get("time", []), dtype=float)
+    if time.size < 2 or time[-1] < DECODE_SEGMENT * len(DECODE_CODES) * (1 - 1e-6):
+        raise RingTableError("the decode run stops before its last code")
     decode = {}
-    for code in DECODE_CODES:
-        start = log.find(f"DECODE_BEGIN {code}\n")
-        end = log.find("DECODE_END", start)
-        if start < 0 or end < 0:
-            raise RingTableError(f"the run printed no cell nodes at code {code}")
-        printed = _printed(log[start:end])
+    for index, code in enumerate(DECODE_CODES):
+        at = (index + 1) * DECODE_SEGMENT - DECODE_SAMPLE
         on = set()
         for cell in CELLS:
-            key = f"v(xdac.{cell})"
-            if key not in printed:
-                raise RingTableError(f"no node voltage of {cell} at code {code}")
-            level = printed[key]
+            if cell not in wave:
+                raise RingTableError(f"the decode run wrote no node of {cell}")
+            level = float(np.interp(at, time, wave[cell]))
             if tail_v + 0.05 < level < tail_v + 0.15:
                 raise RingTableError(f"{cell} sits at {level:.3f} V at code {code}, neither on nor dumped")
             if level <= tail_v + 0.05:
@@ -144,7 +201,9 @@ def initial_solution(log):
 
 
 def nodeset_lines(state, prefix=""):
-    """`.nodeset` cards for the DAC's internal nodes and ibdac, under an instance prefix.
+    """`.nodeset` cards for the DAC's internal nodes under an instance prefix, and for rx_bias.
+
+    rx_bias and its outputs keep their top-level names, as in every deck that uses them.
 
     A draw starts its operating point from the nominal one, which takes about a
     tenth of the Newton iterations of a cold start.
@@ -153,8 +212,8 @@ def nodeset_lines(state, prefix=""):
     for node, value in state.items():
         if node.startswith("xdac."):
             cards.append(f"v({prefix}{node})={value:.6g}")
-        elif node == "ibdac":
-            cards.append(f"v(ibdac)={value:.6g}")
+        elif node in BIAS_NODES or node.startswith("xbias."):
+            cards.append(f"v({node})={value:.6g}")
     if not cards:
         raise RingTableError("the saved state holds no DAC node")
     return "".join(f".nodeset {card}\n" for card in cards)
@@ -181,35 +240,55 @@ def cell_currents(s, tail_v, table=None, name="dac", decode=False, nodeset=None,
     DECODE_CODES turns on under "decode". nodeset may hold a state from an
     earlier run to start the operating point from.
     """
-    log = s.run(name, dac_deck(s, tail_v, table, name, False, nodeset))
+    table = completed(s, table)
+    log = s.run(name, dac_deck(s, tail_v, table, name, nodeset))
     if table:
         mismatch.verify(log, table)
     cells = parse_cells(log)
     cells["state"] = _state(s, name)
-    if not decode and not codes:
-        return cells
-
-    # every cell on, the guess for the cells a code turns on
-    full = f"{name}_full"
-    _run_code(s, full, tail_v, table, False, cells["state"], 1023)
-    on = _state(s, full)
-    cells["states"] = {0: cells["state"], 1023: on}
-    designed = nominal_decode()
-    for code in codes:
-        if code not in cells["states"]:
-            run = f"{name}_code{code}"
-            _run_code(s, run, tail_v, table, False, code_nodeset(cells["state"], on, _designed_cells(designed, code)), code)
-            cells["states"][code] = _state(s, run)
+    if codes:
+        cells["states"] = {0: cells["state"]}
+        full = f"{name}_full"
+        _run_code(s, full, tail_v, table, cells["state"], DAC_FULL)
+        cells["states"][DAC_FULL] = _state(s, full)
+        for code in codes:
+            if code not in cells["states"]:
+                cells["states"][code] = code_state(s, tail_v, cells["states"], code, table, f"{name}_code{code}")
     if decode:
-        logs = []
-        for code in DECODE_CODES:
-            run = f"{name}_decode{code}"
-            logs.append(_run_code(s, run, tail_v, table, True, code_nodeset(cells["state"], on, designed[code]), code))
-        cells["decode"] = parse_decode("\n".join(logs), tail_v, s.vdd)
+        run = f"{name}_decode"
+        log = s.run(run, decode_deck(s, tail_v, table, run, cells["state"]))
+        if table:
+            mismatch.verify(log, table)
+        wave = kit.read_wrdata(s.workdir / f"{run}.txt", CELLS)
+        cells["decode"] = decode_from_wave(wave, tail_v)
     return cells
 
 
-def _run_code(s, name, tail_v, table, decode, guess, code):
+def code_state(s, tail_v, states, code, table=None, name=None):
+    """Node voltages of the DAC's operating point at a code.
+
+    states holds the operating points at codes 0 and 1023, from which the guess
+    takes every node of the cells that the code turns on by design.
+    """
+    name = name or f"dac_code{code}"
+    guess = code_nodeset(states[0], states[DAC_FULL], _designed_cells(nominal_decode(), code))
+    _run_code(s, name, tail_v, completed(s, table), guess, code)
+    return _state(s, name)
+
+
+def completed(s, table):
+    """A draw on the DAC's devices, with every other device of the DAC deck at zero."""
+    if not table:
+        return table
+    text = mismatch.expand_includes(dac_deck(s, 0.3), base=s.workdir)
+    full = {path: 0.0 for path, _model, _fins in mismatch.devices(text)}
+    unknown = sorted(set(table) - set(full))
+    if unknown:
+        raise RingTableError(f"the draw holds devices outside the DAC deck: {unknown[:3]}")
+    return full | table
+
+
+def _run_code(s, name, tail_v, table, guess, code):
     """One DAC operating point at a code, from a guess.
 
     From the guess a code with a thermometer unit on still needs a homotopy,
@@ -220,11 +299,11 @@ def _run_code(s, name, tail_v, table, decode, guess, code):
     log = None
     if code >> 6:
         try:
-            log = s.run(name, dac_deck(s, tail_v, table, name, decode, guess, code, "noopiter gminsteps=0"))
+            log = s.run(name, dac_deck(s, tail_v, table, name, guess, code, "noopiter gminsteps=0"))
         except kit.BenchError:
             log = None
     if log is None:
-        log = s.run(name, dac_deck(s, tail_v, table, name, decode, guess, code))
+        log = s.run(name, dac_deck(s, tail_v, table, name, guess, code))
     if table:
         mismatch.verify(log, table)
     return log
@@ -244,9 +323,12 @@ def _designed_cells(decode, code):
 
 
 def dac_devices(s):
-    """Device list of the DAC deck, for mismatch.draw."""
-    text = mismatch.expand_includes(dac_deck(s, 0.35, decode=False), base=s.workdir)
-    return mismatch.devices(text)
+    """Devices of ring_dac in the DAC deck, for mismatch.draw."""
+    text = mismatch.expand_includes(dac_deck(s, 0.3), base=s.workdir)
+    found = [device for device in mismatch.devices(text) if device[0].startswith("n.xdac.")]
+    if not found:
+        raise RingTableError("the DAC deck holds no device of ring_dac")
+    return found
 
 
 def nominal_decode():

@@ -16,8 +16,21 @@ def log(name="ringtable_dac.log"):
 
 def cells():
     values = ringtable.parse_cells(log())
-    values["decode"] = ringtable.parse_decode(log(), 0.35, 0.7)
+    values["decode"] = ringtable.nominal_decode()
     return values
+
+
+def decode_wave(tail=0.3, on=0.302, dumped=0.53, decode=None):
+    """Cell nodes stepped through the decode codes, each settled at its level by the sample time."""
+    decode = decode or ringtable.nominal_decode()
+    segment = ringtable.DECODE_SEGMENT
+    time = np.linspace(0, segment * len(ringtable.DECODE_CODES), 40 * len(ringtable.DECODE_CODES) + 1)
+    index = np.minimum((time / segment).astype(int), len(ringtable.DECODE_CODES) - 1)
+    wave = {"time": time}
+    for cell in ringtable.CELLS:
+        states = np.array([cell in decode[code] for code in ringtable.DECODE_CODES])
+        wave[cell] = np.where(states[index], on, dumped)
+    return wave
 
 
 def test_parse_cells_known():
@@ -38,13 +51,43 @@ def test_parse_cells_garbled_and_missing():
 
 
 def test_decode_matches_design():
-    assert ringtable.parse_decode(log(), 0.35, 0.7) == ringtable.nominal_decode()
+    assert ringtable.decode_from_wave(decode_wave(), 0.3) == ringtable.nominal_decode()
+
+
+def test_decode_reads_a_slip():
+    slipped = ringtable.nominal_decode()
+    slipped[512] = slipped[512] | {"unit9"}
+    assert ringtable.decode_from_wave(decode_wave(decode=slipped), 0.3)[512] == slipped[512]
+    assert "unit9" not in ringtable.decode_from_wave(decode_wave(), 0.3)[512]
+
+
+def test_decode_follows_the_tail():
+    # the same levels read against a tail 0.25 V lower are all dumped
+    assert all(not cells for cells in ringtable.decode_from_wave(decode_wave(), 0.05).values())
 
 
 def test_decode_rejects_a_cell_between_levels():
-    text = log().replace("v(xdac.unit2) = 6.600000e-01", "v(xdac.unit2) = 4.500000e-01", 1)
+    wave = decode_wave()
+    wave["unit2"] = np.where(wave["time"] > 0.1e-9, 0.4, wave["unit2"])
     with pytest.raises(ringtable.RingTableError):
-        ringtable.parse_decode(text, 0.35, 0.7)
+        ringtable.decode_from_wave(wave, 0.3)
+
+
+def test_decode_rejects_a_short_or_missing_wave():
+    wave = decode_wave()
+    short = {name: values[: len(values) // 2] for name, values in wave.items()}
+    with pytest.raises(ringtable.RingTableError):
+        ringtable.decode_from_wave(short, 0.3)
+    del wave["unit15"]
+    with pytest.raises(ringtable.RingTableError):
+        ringtable.decode_from_wave(wave, 0.3)
+
+
+def test_code_sources_step_each_bit():
+    lines = ringtable.code_sources(0.7, [0, 3, 1], 1e-9)
+    assert lines[0] == "vdac0 dac0 0 pwl 0 0 1e-09 0 1.02e-09 0.7"
+    assert lines[1] == "vdac1 dac1 0 pwl 0 0 1e-09 0 1.02e-09 0.7 2e-09 0.7 2.02e-09 0"
+    assert lines[9] == "vdac9 dac9 0 pwl 0 0"
 
 
 def test_dac_currents_known():
@@ -100,9 +143,10 @@ def test_least_overlap_both_orders():
 
 
 def test_nodeset_lines_prefix():
-    text = ringtable.nodeset_lines({"xdac.fine": 0.25, "ibdac": 0.32, "tail": 0.4}, "xring.")
+    text = ringtable.nodeset_lines({"xdac.fine": 0.25, "ibdac": 0.32, "xbias.dac1": 0.6, "tail": 0.4}, "xring.")
     assert ".nodeset v(xring.xdac.fine)=0.25\n" in text
     assert ".nodeset v(ibdac)=0.32\n" in text
+    assert ".nodeset v(xbias.dac1)=0.6\n" in text
     assert "tail" not in text
     with pytest.raises(ringtable.RingTableError):
         ringtable.nodeset_lines({"tail": 0.4})

@@ -2,11 +2,13 @@
 .subckt ring band0 band1 band2 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 rst_n ibdac ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd vss
 
 * four stages, crossed at the wrap
+Xstage0 n3 p3 p0 n0 band0 band1 band2 tail vdd vss ring_stage
+Xstage1 p0 n0 p1 n1 band0 band1 band2 tail vdd vss ring_stage
+Xstage2 p1 n1 p2 n2 band0 band1 band2 tail vdd vss ring_stage
+Xstage3 p2 n2 p3 n3 band0 band1 band2 tail vdd vss ring_stage
+
 * While rst_n is low stage 0 is kicked (p0 high, n0 low) and the ring stands still.
-Xstage0 n3 p3 p0 n0 band0 band1 band2 rst_n tail vdd vss ring_stage
-Xstage1 p0 n0 p1 n1 band0 band1 band2 vdd tail vdd vss ring_stage
-Xstage2 p1 n1 p2 n2 band0 band1 band2 vdd tail vdd vss ring_stage
-Xstage3 p2 n2 p3 n3 band0 band1 band2 vdd tail vdd vss ring_stage
+Xkick p0 n0 rst_n vdd vss ring_kick
 
 * tail current
 Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 ibdac tail vdd vss ring_dac
