@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rxbench import kit, period, rawfile, regulation  # noqa: E402
 
-CELLS = ["ring_regulator", "rx_bias", "ring_stage", "ring_dac", "phase_buffer"]
+CELLS = ["ring_regulator", "rx_bias", "ring_stage", "ring_kick", "ring_dac", "phase_buffer"]
 
 # the ring at its heaviest point, as in the headroom requirement
 BAND = 7
