@@ -33,6 +33,7 @@ LOAD_STEP = 0.25e-3
 # reset until the rail has settled; then reset is released and the ring runs
 # at a 3 ps step from the saved state, its last nanosecond giving the running figures
 RAMP = 20e-9
+REFERENCE_EDGE = 1e-9
 SETTLE_STOP = 300e-9
 SETTLE_BAND = 0.005
 STEP = 3e-12
@@ -231,13 +232,18 @@ def settle_deck(s):
     """Supplies ramp from zero with the ring in reset, and the reference current after them.
 
     An ideal reference current ramping with vdda drove iref several volts below
-    ground while the supply could not yet carry it, and the run stopped with
-    "timestep too small". The final state is kept.
+    ground while the supply could not yet carry it, so it steps up in 1 ns
+    after the supplies. The final state is kept.
     """
     return "\n".join([
         "* ring regulator: start-up from a supply ramp, ring in reset",
         netlist(s, ramp_supplies(), "vreset reset_drive 0 0",
-                reference=f"Iref iref 0 pwl 0 0 {RAMP:g} 0 {2 * RAMP:g} {IREF:g}", buffered=False).rstrip(),
+                reference=f"Iref iref 0 pwl 0 0 {RAMP:g} 0 {RAMP + REFERENCE_EDGE:g} {IREF:g}",
+                buffered=False).rstrip(),
+        # Backward Euler: the trapezoidal rule stopped with "timestep too small" while
+        # the rail rose through 0.2 to 0.3 V at tt and ss 0 C; the settling time
+        # moved by 1 ns at ss 100 C between the two.
+        ".option method=gear maxord=1",
         f".tran 1n {SETTLE_STOP:g}",
         ".control",
         "run",
