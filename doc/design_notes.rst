@@ -583,7 +583,12 @@ Supply ramp stopped with "timestep too small"
    buffers, with 2 fF on each ring node for their inputs, and reset is released
    with the buffers in place from the ramp's final state. With slicers and
    ``div2`` on the phases the release run took twice as long, so every phase
-   carries a slicer's 1 fF clock pin instead.
+   carries a slicer's 1 fF clock pin instead. With the re-centred ring the ramp
+   stopped again at tt 0 °C, ss 0 °C and ff while the rail rose through 0.2 to
+   0.3 V, with the reference current ramping over 20 ns after the supplies.
+   The current now steps up in 1 ns, and the ramp integrates by backward Euler
+   (``method=gear maxord=1``), which ran at tt, ss and ff at 0, 25 and 100 °C.
+   At ss 100 °C the rail settled 1 ns later than with the trapezoidal rule.
 
 Demultiplexer
 -------------
