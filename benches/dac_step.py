@@ -15,11 +15,13 @@ from ring import START, TAIL_GUESS, TAIL_MATCH, bits, ring_nodeset  # noqa: E402
 
 CELLS = ["ring_stage", "ring_kick", "ring_dac", "phase_buffer", "rx_bias"]
 BAND = 3
-STEP = 3e-12
+STEP = 4e-12
 EDGE = 20e-12
 SETTLE = 0.15e-9
-# The fit windows hold at least two periods, four edges of ck0 and ck4.
-FIT = 0.55e-9
+# Each pair of opposite phases crosses twice a period, so the eight phases give
+# eight edges a period. The fit windows hold at least ten, about 1.3 periods.
+FIT = 0.35e-9
+PHASES = 8
 SEGMENT = SETTLE + FIT
 # A run from a start 0.25 V under the rail with the tail free lets the ring
 # settle for 1.2 ns before its first step. One from the running tail needs only
@@ -29,14 +31,15 @@ FIRST_FROM_TAIL = SETTLE + FIT
 # the short run that finds the running tail and the operating point
 PRE_STOP = 0.6e-9
 
-# One run walks every measured step: an LSB step both ways, then each
-# thermometer carry up and down with a move to the next carry between them.
-# A step marked True is measured, the others only move the code.
-SEQUENCE = [514, (515, True), (514, True), (63, False)]
+# One run walks every measured step: each thermometer carry up and down with a
+# move to the next carry between them, then an LSB step both ways. A step
+# marked True is measured, the others only move the code.
+SEQUENCE = [63]
 for _unit in range(1, 16):
     SEQUENCE += [(64 * _unit, True), (64 * _unit - 1, True)]
     if _unit < 15:
         SEQUENCE.append((64 * _unit + 63, False))
+SEQUENCE += [(958, True), (959, True)]
 
 
 def highest_bit(first, second):
@@ -75,11 +78,21 @@ def deck(s, codes, times, stop, name, tail=None, nodeset=""):
         f".tran {STEP:g} {stop:g}",
         ".control",
         "run",
-        kit.wrdata_lines(f"{name}.txt", ["v(ck0)", "v(ck4)", "v(xring.tail)"]).rstrip(),
+        kit.wrdata_lines(f"{name}.txt", [f"v(ck{phase})" for phase in range(8)] + ["v(xring.tail)"]).rstrip(),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def phase_edges(wave, rail):
+    """Crossings of the four pairs of opposite phases, both ways, in time order."""
+    edges = []
+    for phase in range(4):
+        difference = wave[f"ck{phase}"] - wave[f"ck{phase + 4}"]
+        for edge in ("rising", "falling"):
+            edges.append(period.crossings(wave["time"], difference, 0.0, edge, hysteresis=0.25 * rail))
+    return np.sort(np.concatenate(edges))
 
 
 def run_sequence(s, sequence, index, tail=None, nodeset=""):
@@ -99,17 +112,13 @@ def measure_sequence(s, sequence, index, tail=None, nodeset=""):
     stop = first + SEGMENT * len(steps) if steps else PRE_STOP
     name = f"steps{index}"
     log = s.run(name, deck(s, codes, times, stop, name, tail, nodeset))
-    wave = kit.read_wrdata(s.workdir / f"{name}.txt", ["ck0", "ck4", "tail"])
-    rail = kit.ring_rail(s.corner)
-    difference = wave["ck0"] - wave["ck4"]
-    rising = period.crossings(wave["time"], difference, 0.0, "rising", hysteresis=0.25 * rail)
-    falling = period.crossings(wave["time"], difference, 0.0, "falling", hysteresis=0.25 * rail)
-    edges = np.sort(np.concatenate([rising, falling]))
+    wave = kit.read_wrdata(s.workdir / f"{name}.txt", [f"ck{phase}" for phase in range(8)] + ["tail"])
+    edges = phase_edges(wave, kit.ring_rail(s.corner))
     results = []
     for (code, measured), before, time in zip(steps, codes, times):
         if not measured:
             continue
-        step = ringstep.phase_jump(edges, time + EDGE / 2, SETTLE, FIT, edges_per_cycle=2)
+        step = ringstep.phase_jump(edges, time + EDGE / 2, SETTLE, FIT, edges_per_cycle=PHASES)
         results.append((before, code, step))
     running = period.average(wave["time"], wave["tail"], SETTLE, times[0] if times else stop)
     return results, running, log
@@ -154,8 +163,8 @@ def main():
         (up if after > before else down)[key] = step.jump_ui
         settle.append(step.settle_s)
         print(f"step {before:4d} -> {after:4d} {key}: jump {step.jump_ui:+.5f} UI, "
-              f"settled in {step.settle_s * 1e12:.0f} ps, period {step.before.period * 2e12:.3f} -> "
-              f"{step.after.period * 2e12:.3f} ps", flush=True)
+              f"settled in {step.settle_s * 1e12:.0f} ps, period {step.before.period * PHASES * 1e12:.3f} -> "
+              f"{step.after.period * PHASES * 1e12:.3f} ps", flush=True)
     jumps = list(up.values()) + list(down.values())
     kit.figures(
         jump_max_ui=max(abs(value) for value in jumps),

@@ -45,27 +45,30 @@ def _edges(edges, name="edges"):
     return edges
 
 
-def fit_line(edges, numbers=None, alternate=False):
+def fit_line(edges, numbers=None, phases=1):
     """Least-squares line through edges at the given edge numbers (default 0, 1, 2, ...).
 
-    With alternate set, edges of two interleaved clocks (ck0 and ck4) are fitted
-    with a term that flips sign from edge to edge, so their duty-cycle error
-    does not bias the line.
+    With phases above one, the edges come from that many interleaved clock
+    edges (the crossings of ck0 and ck4 for two, of all eight phases for eight), and each gets
+    an offset of its own that averages to zero, so their skews and duty-cycle
+    error do not bias the line.
     """
     edges = _edges(edges)
-    needed = 4 if alternate else 3
+    if phases not in (1, 2, 4, 8):
+        raise StepError("phases must be 1, 2, 4 or 8")
+    needed = 3 if phases == 1 else phases + 2
     if edges.size < needed:
         raise StepError(f"{edges.size} edges, at least {needed} needed for a period")
     numbers = np.arange(edges.size) if numbers is None else np.asarray(numbers, dtype=float)
     columns = [numbers, np.ones_like(numbers)]
-    if alternate:
-        columns.append(np.where(numbers % 2 == 0, 0.5, -0.5))
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), edges, rcond=None)
+    columns += [np.where(numbers % phases == phase, 1.0, 0.0) - 1.0 / phases for phase in range(1, phases)]
+    design = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(design, edges, rcond=None)
     period, start = solution[0], solution[1]
     if period <= 0:
         raise StepError("edges give a period of zero or less")
-    residual = edges - np.column_stack(columns) @ solution
-    if np.max(np.abs(residual)) > 0.05 * period:
+    residual = edges - design @ solution
+    if np.max(np.abs(residual)) > 0.05 * period * phases:
         raise StepError(f"edges stray {np.max(np.abs(residual)):.3g} s from a steady period")
     return Line(start=float(start), period=float(period))
 
@@ -97,38 +100,35 @@ def phase_jump(edges, t_step, settle_window, fit_window, edges_per_cycle=1):
     """Signed phase jump and settling time of one code step.
 
     edges are clock edges in order, edges_per_cycle of them a ring cycle (1 for
-    the rising edges of ck0, 2 for ck0 and ck4 merged). The edges in fit_window
-    before t_step give the old line, and the edges from t_step + settle_window
-    over fit_window give the new line. The ideal phase follows the old line up
-    to t_step and then runs at the new period. The jump is the new line's lead
-    over that ideal phase, in UI. The settling time runs from t_step to the
-    last edge that strays from the new line by more than a tenth of the jump or
-    0.002 UI, whichever is larger.
+    the rising edges of ck0, 2 for the crossings of ck0 and ck4, 8 for those of
+    every pair of opposite phases). The edges in fit_window before t_step give the old line, and
+    the edges from t_step + settle_window over fit_window give the new line. The
+    ideal phase follows the old line up to t_step and then runs at the new
+    period. The jump is the new line's lead over that ideal phase, in UI. The
+    settling time runs from t_step to the last edge that strays from the new
+    line by more than a tenth of the jump or 0.002 UI, whichever is larger.
     """
     edges = _edges(edges)
     if settle_window <= 0 or fit_window <= 0:
         raise StepError("windows must be positive")
-    if edges_per_cycle not in (1, 2):
-        raise StepError("edges_per_cycle must be 1 or 2")
-    alternate = edges_per_cycle == 2
+    if edges_per_cycle not in (1, 2, 4, 8):
+        raise StepError("edges_per_cycle must be 1, 2, 4 or 8")
     numbers = np.arange(edges.size)
     before = (edges < t_step) & (edges >= t_step - fit_window)
     after_start = t_step + settle_window
     after = (edges >= after_start) & (edges <= after_start + fit_window)
-    old = fit_line(edges[before], numbers[before], alternate)
-    new = fit_line(edges[after], numbers[after], alternate)
+    old = fit_line(edges[before], numbers[before], edges_per_cycle)
+    new = fit_line(edges[after], numbers[after], edges_per_cycle)
     jump_ui = UI_PER_CYCLE * (new.cycles(t_step) - old.cycles(t_step)) / edges_per_cycle
     tolerance = max(0.1 * abs(jump_ui), 0.002) / UI_PER_CYCLE * new.period * edges_per_cycle
     # Only edges up to the end of the new window are judged, so a slow drift of the
     # ring long after the step is not taken for settling.
     later = (edges > t_step) & (edges <= after_start + fit_window)
     ideal = new.start + new.period * numbers[later]
-    if alternate:
-        # compare like edges only, so the duty-cycle term drops out
-        offsets = edges[after] - (new.start + new.period * numbers[after])
-        parity = numbers[after] % 2
-        for value in (0, 1):
-            ideal[numbers[later] % 2 == value] += offsets[parity == value].mean()
+    # compare like edges only, so each phase's offset drops out
+    offsets = edges[after] - (new.start + new.period * numbers[after])
+    for phase in range(edges_per_cycle):
+        ideal[numbers[later] % edges_per_cycle == phase] += offsets[numbers[after] % edges_per_cycle == phase].mean()
     stray = np.abs(edges[later] - ideal) > tolerance
     settle = float(edges[later][np.nonzero(stray)[0][-1]] - t_step) if np.any(stray) else 0.0
     return Step(jump_ui=float(jump_ui), settle_s=settle, before=old, after=new)

@@ -148,8 +148,9 @@ def decode_deck(s, tail_v, table=None, name="dac_decode", nodeset=None):
 def decode_from_wave(wave, tail_v):
     """Cells that each code of DECODE_CODES turns on, from their output nodes at the end of its segment.
 
-    A cell switched to the tail sits below tail_v (by its switch drop, plus at
-    most 50 mV of margin), and a dumped one more than 150 mV above it.
+    A cell switched to the tail sits just below tail_v, since its current flows in
+    from the tail, so 30 mV above it is taken as on. A dumped one sits more than
+    80 mV above it.
     """
     time = np.asarray(wave.get("time", []), dtype=float)
     if time.size < 2 or time[-1] < DECODE_SEGMENT * len(DECODE_CODES) * (1 - 1e-6):
@@ -162,9 +163,9 @@ def decode_from_wave(wave, tail_v):
             if cell not in wave:
                 raise RingTableError(f"the decode run wrote no node of {cell}")
             level = float(np.interp(at, time, wave[cell]))
-            if tail_v + 0.05 < level < tail_v + 0.15:
+            if tail_v + 0.03 < level < tail_v + 0.08:
                 raise RingTableError(f"{cell} sits at {level:.3f} V at code {code}, neither on nor dumped")
-            if level <= tail_v + 0.05:
+            if level <= tail_v + 0.03:
                 on.add(cell)
         decode[code] = on
     return decode

@@ -92,7 +92,39 @@ def test_jump_from_two_clocks_ignores_duty(lead):
 
 def test_two_clock_fit_needs_four_edges():
     with pytest.raises(ringstep.StepError):
-        ringstep.fit_line([0.0, 125e-12, 250e-12], alternate=True)
+        ringstep.fit_line([0.0, 125e-12, 250e-12], phases=2)
+
+
+def four_phases(edges, skews=(0.0, 0.26, 0.47, 0.74)):
+    """ck0 edges with the ck2, ck4 and ck6 edges of each cycle at skewed fractions of it."""
+    edges = np.asarray(edges)
+    cycles = [edges[:-1] + fraction * np.diff(edges) for fraction in skews]
+    return np.sort(np.concatenate(cycles + [edges[-1:]]))
+
+
+@pytest.mark.parametrize("lead", [0.02, -0.02])
+def test_jump_from_four_phases_ignores_skew(lead):
+    edges = four_phases(stepped_edges(lead, count=20))
+    step = ringstep.phase_jump(edges, 1.03e-9, 0.2e-9, 0.4e-9, edges_per_cycle=4)
+    assert step.jump_ui == pytest.approx(lead, abs=1e-3)
+    # only the edges of the cycle that holds the step lie between the two lines
+    assert step.settle_s < PERIOD
+
+
+def test_four_phase_fit_needs_six_edges_and_known_phases():
+    with pytest.raises(ringstep.StepError):
+        ringstep.fit_line(np.arange(5) * 62.5e-12, phases=4)
+    with pytest.raises(ringstep.StepError):
+        ringstep.fit_line(np.arange(8) * 62.5e-12, phases=3)
+
+
+def test_eight_phases_recover_period_and_start():
+    skews = np.array([0.0, 0.13, 0.25, 0.38, 0.5, 0.62, 0.76, 0.87])
+    edges = np.concatenate([(cycle + skews) * PERIOD for cycle in range(3)])
+    line = ringstep.fit_line(edges, phases=8)
+    assert line.period == pytest.approx(PERIOD / 8, rel=1e-9)
+    # the start is the mean of each phase's lag behind its share of the period
+    assert line.start == pytest.approx((skews - np.arange(8) / 8).mean() * PERIOD, abs=1e-15)
 
 
 def test_kt_over_c_known_triangle():

@@ -68,7 +68,7 @@ def test_decode_follows_the_tail():
 
 def test_decode_rejects_a_cell_between_levels():
     wave = decode_wave()
-    wave["unit2"] = np.where(wave["time"] > 0.1e-9, 0.4, wave["unit2"])
+    wave["unit2"] = np.where(wave["time"] > 0.1e-9, 0.35, wave["unit2"])
     with pytest.raises(ringtable.RingTableError):
         ringtable.decode_from_wave(wave, 0.3)
 
