@@ -24,9 +24,10 @@ REJECTION_UPTO = 20e6
 # vdda steps for the DAC reference's supply sensitivity
 SUPPLY_STEP = 0.01
 
-# load on the rail from 1 mA under to 1.5 mA over the ring's own current
+# load on the rail from 1 mA under the running ring's current to about what it
+# draws in reset, 2 mA over
 LOAD_LESS = 1.0e-3
-LOAD_MORE = 1.5e-3
+LOAD_MORE = 2.25e-3
 LOAD_STEP = 0.25e-3
 
 # start-up: the supplies ramp, then the reference current, with the ring in
@@ -40,8 +41,10 @@ STEP = 3e-12
 RELEASE_STOP = 3.0e-9
 RUN_WINDOW = 1.0e-9
 
-# the DAC falls this far below its running current at its compliance
+# the DAC falls this far under the line through its currents at the running
+# tail and 50 mV above it, at its compliance
 COMPLIANCE_FRACTION = 1e-3
+COMPLIANCE_SPAN = 0.05
 
 # gate load of the two phase buffers on each ring node, 16 fins each
 BUFFER_INPUTS = 2e-15
@@ -340,7 +343,7 @@ def main():
     # the DAC's compliance on that rail
     s.run("dac", dac_deck(s, rail, tail))
     dac = kit.read_wrdata(s.workdir / "dac.txt", ["current"])
-    limit = regulation.compliance(dac["time"], dac["current"], tail, COMPLIANCE_FRACTION)
+    limit = regulation.compliance(dac["time"], dac["current"], tail, COMPLIANCE_FRACTION, COMPLIANCE_SPAN)
     print(f"ring at {frequency / 1e9:.3f} GHz draws {ring * 1e3:.3f} mA: rail {rail:.4f} V, "
           f"{pass_v * 1e3:.1f} mV across the pass device, tail {tail:.4f} V over a DAC compliance of {limit:.4f} V")
 

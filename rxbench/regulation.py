@@ -99,24 +99,26 @@ def settle_time(time, wave, tolerance, start=0.0, final=None):
     return float(settled - start)
 
 
-def compliance(tail, current, running, fraction=1e-3):
-    """Tail voltage below which the DAC current falls by `fraction` from its value at `running`.
+def compliance(tail, current, running, fraction=1e-3, span=0.05):
+    """Tail voltage below which the DAC current falls by `fraction` under its own straight line.
 
-    The sweep must cover the running tail and reach below the compliance; the
-    falling edge is interpolated between the two points around it.
+    The line runs through the current at the running tail and `span` above it,
+    so the DAC's finite output conductance does not count as a loss of
+    compliance. The sweep must reach `span` above the running tail and fall
+    below the line somewhere beneath it; the crossing is interpolated.
     """
     tail, current = _curve(tail, current, "tail voltage", "DAC current", minimum=3)
-    if not tail[0] <= running <= tail[-1]:
-        raise RegulationError(f"running tail {running:.4g} V lies outside the sweep")
-    target = (1 - fraction) * float(np.interp(running, tail, current))
-    below = np.nonzero((tail <= running) & (current < target))[0]
+    if not (tail[0] <= running and running + span <= tail[-1]):
+        raise RegulationError(f"the sweep {tail[0]:.4g} to {tail[-1]:.4g} V does not hold {running:.4g} V and {span:g} V above it")
+    at_running = float(np.interp(running, tail, current))
+    slope = (float(np.interp(running + span, tail, current)) - at_running) / span
+    shortfall = current - (1 - fraction) * (at_running + slope * (tail - running))
+    below = np.nonzero((tail <= running) & (shortfall < 0))[0]
     if below.size == 0:
-        raise RegulationError("the DAC current never falls by the fraction within the sweep")
+        raise RegulationError("the DAC current never falls that far under its line within the sweep")
     index = below[-1]
     if index + 1 >= tail.size:
         raise RegulationError("the falling edge lies at the top of the sweep")
     x0, x1 = tail[index], tail[index + 1]
-    y0, y1 = current[index], current[index + 1]
-    if y1 == y0:
-        return float(x1)
-    return float(x0 + (target - y0) * (x1 - x0) / (y1 - y0))
+    y0, y1 = shortfall[index], shortfall[index + 1]
+    return float(x0 - y0 * (x1 - x0) / (y1 - y0))

@@ -166,26 +166,38 @@ def test_wave_still_moving_at_the_end_raises():
 
 # DAC compliance
 
+def knee(tail, start=0.05, width=0.02, conductance=0.0):
+    return 2e-3 * (1 - np.exp(-(tail - start) / width)) * (1 + conductance * (tail - 0.3))
+
+
 def test_compliance_of_a_known_curve():
     tail = np.arange(0.05, 0.55, 0.0025)
-    current = 2e-3 * (1 - np.exp(-(tail - 0.05) / 0.02))
     running = 0.30
-    target = 0.999 * 2e-3 * (1 - np.exp(-(running - 0.05) / 0.02))
-    expected = 0.05 - 0.02 * np.log(1 - target / 2e-3)
-    assert regulation.compliance(tail, current, running) == pytest.approx(expected, abs=2e-4)
+    # far above the knee the line is flat, so the crossing is where the exponential reaches 0.1%
+    expected = 0.05 + 0.02 * np.log(1e3)
+    assert regulation.compliance(tail, knee(tail), running) == pytest.approx(expected, abs=5e-4)
+
+
+def test_output_conductance_is_not_a_loss_of_compliance():
+    tail = np.arange(0.05, 0.55, 0.0025)
+    flat = regulation.compliance(tail, knee(tail), 0.30)
+    sloped = regulation.compliance(tail, knee(tail, conductance=0.05), 0.30)
+    assert sloped == pytest.approx(flat, abs=2e-3)
 
 
 def test_compliance_moves_with_the_knee():
     tail = np.arange(0.05, 0.55, 0.0025)
-    low = regulation.compliance(tail, 2e-3 * (1 - np.exp(-(tail - 0.05) / 0.02)), 0.35)
-    high = regulation.compliance(tail, 2e-3 * (1 - np.exp(-(tail - 0.10) / 0.02)), 0.35)
+    low = regulation.compliance(tail, knee(tail, start=0.05), 0.35)
+    high = regulation.compliance(tail, knee(tail, start=0.10), 0.35)
     assert high - low == pytest.approx(0.05, abs=2e-3)
 
 
 def test_running_tail_outside_the_sweep_raises():
-    tail = np.arange(0.05, 0.30, 0.0025)
+    tail = np.arange(0.05, 0.33, 0.0025)
     with pytest.raises(regulation.RegulationError):
-        regulation.compliance(tail, 2e-3 * (1 - np.exp(-(tail - 0.05) / 0.02)), 0.35)
+        regulation.compliance(tail, knee(tail), 0.30)
+    with pytest.raises(regulation.RegulationError):
+        regulation.compliance(tail, knee(tail), 0.02)
 
 
 def test_current_that_never_falls_raises():
