@@ -567,8 +567,8 @@ No operating point for the ring as an AC load
    therefore runs the ring at band 7, code 1023 after releasing reset and loads
    its AC run with the ring's average current as a sink. The ring's own
    conductance, 2.4 mS at tt from two runs at 0.538 and 0.558 V, would only add
-   to the rejection. Note that releasing reset steps the regulator's load by
-   about 8.7 mA.
+   to the rejection. Releasing reset stepped the regulator's load by about
+   8.7 mA with that ring, and steps it by about 2 mA with the re-centred one.
 
 Supply ramp stopped with "timestep too small"
    Ramping every supply from zero with the ring in reset stopped 4 to 18 ns
