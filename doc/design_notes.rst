@@ -497,6 +497,119 @@ Phase jump at the carries
    slowly during these runs (see the slow recovery above), which leaves about
    ±0.003 UI of uncertainty on each jump.
 
+Ring slowed by the junctions and the kick's dead load
+   With junction geometry on every fin the ring read 2.02 to 2.80 GHz at tt
+   (``signoff sim signoff/lane.toml ring --corner tt``). Each ring output carried
+   3200 drain fins, and 1280 of them were the kick's pull-up, which stages 1 to 3
+   carried without using it. The kick is now a leaf of its own, ``ring_kick``,
+   on stage 0 only, with a 160-fin pull-up and an 80-fin pull-down. The stages
+   were then re-sized for the 0.55 V rail (below).
+
+Gate drive and DAC compliance on a 0.55 V rail
+   The lvt pull-downs left the running tail 0.30 V below the rail at ss 0 °C and
+   the DAC held its current only above about 0.30 V of tail, which does not fit
+   in 0.55 V. Sandbox decks of the ring on an ideal current showed that at a
+   given frequency the tail sits at the same level whatever the device sizes
+   (about 0.28 V at 4.5 GHz, ss 0 °C), so the gate drive is set by the
+   frequency and the pull-down flavour. The pull-downs are now slvt (480 fins,
+   pull-ups 560, cross-coupled pair 100 fins each, where 160 slowed the ring by
+   14% at the same current). Each DAC current device is an rvt device under a
+   narrow slvt cascode and 40 mV of degeneration in place of 80 mV. In the ring
+   bench at ss 0 °C band 7, code 1023 runs on 0.275 V of gate drive and a
+   0.272 V tail, and the DAC holds its current to 0.1% of its straight line down
+   to 0.226 V (0.318 V and 0.264 V at ss 100 °C), which leaves 46 and 54 mV
+   (``python3 benches/ring.py --corner ss --temp T`` and a DC sweep of
+   ``ring_dac`` alone, schematic).
+
+Fixed band capacitors against the swing
+   With ideal band capacitors the fast corner ran away from the slow one: at the
+   same current band 0 was 23% faster at ff 100 °C than at ss 0 °C, because the
+   swing is smallest there and the capacitors are at −15%. The coverage then
+   needed a DAC span near 14%, whose step could not stay within 150 ppm under
+   mismatch. The band units are now lvt gate capacitors with their channels on
+   a plate that the band bit drives to ground or to the rail. Their capacitance
+   grows at the fast corner, and band 0 at ff 100 °C then runs within 1% of
+   ss 0 °C (sandbox decks at 1.2 mA). A removed unit keeps about a third of its
+   capacitance, so the unit is 170 fins.
+
+Ring frequency that rose with temperature
+   At a fixed DAC current the ring ran 7% faster at 100 °C than at 0 °C at ss
+   and 11% at ff, so ss 0 °C missed 4.532 GHz at the top while ss 100 °C missed
+   3.492 GHz at the bottom (4.454 and 3.575 GHz, ring bench on an ideal rail).
+   About a third of the base current now comes from an lvt device on the base
+   diode's rvt gate, whose current falls by 25% from 0 to 100 °C, and the base
+   diode is degenerated 5 mV more than the base, which keeps the base within
+   1.3% between ss, tt and ff at each temperature. The base falls from 1.32 to
+   1.22 mA between 0 and 100 °C (DC runs of ``ring_dac`` alone at six corner
+   points).
+
+Fine diode without headroom at ff 100 °C
+   At 2 nA a fin the fine diode's gate sits only 65 mV above its degeneration at
+   ff 100 °C, too little for a cascode in its drain, and the cells' current ran
+   6% above its ratio there. The cascode bias is now an slvt diode that stands on
+   the fine diode's own lower drain, and the cells' cascodes copy it, so every
+   cell's lower drain follows the diode's. The cells are within 2.2% of their
+   ratio at ff 100 °C and within 0.6% at the other corners (DC runs of
+   ``ring_dac`` alone).
+
+Mirror error onto the rail
+   With three-high lvt mirrors from the feed diode onto the rail the fine and
+   base diode currents were 7% higher at ff 100 °C than at ss 0 °C, because the
+   feed diode sat 0.2 V from its copies' drain voltage there. Each mirror is now
+   two rvt devices under an slvt cascode on the same gate, and the fine diode's
+   current differs by 1.3% between those corners (DC runs of ``ring_dac``
+   alone).
+
+Phase jumps at the carries
+   Cascodes as wide as 24 fins an LSB sharing the cells' gate put 52 fF on every
+   unit's switched node, and a carry moved the ring by −0.03 to −0.17 UI (DAC
+   step bench at tt, first run). Narrow cascodes (2 fins an LSB) brought 512 to
+   511 to −0.10 UI, and slvt dumps of 4 fins, which stay off because the code
+   bits swing to vddd, and 4-fin unit switches to −0.041 UI. The remaining jump
+   is the charge of the switch gates coupled into the tail: at 512 to 511 nine
+   code bits rise and one falls, so the charge does not cancel. Every jump is now
+   within −0.041 to +0.002 UI, the LSB steps within ±0.001 UI, and each step
+   settles within 150 ps (``python3 benches/dac_step.py --corner tt``). Switches
+   below the cascodes, where the gate charge stays off the tail, would be the
+   next step.
+
+DAC step under mismatch
+   With 32 fins an LSB the largest step over the ring bench's 32 draws reached
+   207 ppm. The cells now have 96 fins an LSB, and the span is 7% instead of
+   14%, so the steps lie between 5.3 and 133.7 ppm over every corner and both
+   wire loads (ring bench).
+
+Operating point with reset held
+   With ``rst_n`` low stage 0 fights the kick, and no operating point was found,
+   even from a nodeset of the settled held state. The start-up bench therefore
+   finds the operating point with reset released, where the ring stands exactly
+   balanced, and pulses reset from 0.05 to 0.25 ns.
+
+Start after a supply ramp
+   With reset released 0.3 ns after a 0.5 ns ramp, the period still drifted by
+   9% over 2 ns, because the DAC's reference through ``rx_bias`` settles for
+   about 5 ns. Reset is now held for 6 ns after the ramp, which runs at a 20 ps
+   step since the held ring stands still, and a second run takes up that state
+   and releases reset. Every case then starts within 0.24 ns at tt, ss and ff
+   (``python3 benches/ring_start.py --corner C``).
+
+Ring bench over its CPU budget
+   With the regulator, ``rx_bias`` and 22 DC runs for the decode the re-centred
+   ring bench took 110 CPU s at tt 0 °C. Three changes were tried. KLU and a
+   decode read from one transient that steps the code brought it to 66 to
+   81 s. A window of 1.15 periods in place of 1.6 left some runs without one
+   whole period on either edge, so it was not kept. Only bands 0 and 7 now run
+   at codes 0 and 1023, and the middle bands at code 0 follow from a period
+   linear in the band number, which matched runs of all eight bands within
+   0.05% at tt 0 °C. The bench then took 49 to 66 CPU s a point, with ten points
+   run two at a time and other work on the machine.
+
+Decode read against a lower dump level
+   On the 0.55 V rail a dumped unit sits near 0.45 V, less than 0.15 V above the
+   tail held at 0.3 V, so the first stepped decode called it neither on nor
+   dumped. An on cell sits just below the tail, since its current comes from it,
+   so the decode now reads 30 mV above the tail as on and 80 mV as dumped.
+
 Regulator amplifier in triode at the slow corner
    The first ``ring_regulator`` fed the rail itself to a 16-fin input pair, so
    the pair's inputs sat at 0.55 V. At ss 100 °C the pass gate had to sit at
