@@ -117,6 +117,9 @@ def deck(s, case, band, code, name, nodeset="", held=None):
 
 def judge(time, wave, release, rail):
     """Whether the ring oscillates differentially within LIMIT of the release, and how."""
+    for name, values in wave.items():
+        if np.shape(values) != np.shape(time):
+            raise period.PeriodError(f"{name} has {np.size(values)} samples against {np.size(time)} time points")
     late = time >= release
     reset = (time >= release - HOLD) & (time < release)
     held = np.ptp(wave["p0"][reset] - wave["n0"][reset]) < 0.05
@@ -197,6 +200,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (kit.BenchError, ringtable.RingTableError) as error:
+    except (kit.BenchError, period.PeriodError, ringtable.RingTableError) as error:
         print(f"ring_start: {error}", file=sys.stderr)
         sys.exit(1)

@@ -568,7 +568,7 @@ Phase jumps at the carries
    bits swing to vddd, and 4-fin unit switches to −0.041 UI. The remaining jump
    is the charge of the switch gates coupled into the tail: at 512 to 511 nine
    code bits rise and one falls, so the charge does not cancel. Every jump is now
-   within −0.041 to +0.002 UI, the LSB steps within ±0.001 UI, and each step
+   within −0.043 to +0.003 UI, the LSB steps within ±0.002 UI, and each step
    settles within 150 ps (``python3 benches/dac_step.py --corner tt``). Switches
    below the cascodes, where the gate charge stays off the tail, would be the
    next step.
@@ -576,8 +576,15 @@ Phase jumps at the carries
 DAC step under mismatch
    With 32 fins an LSB the largest step over the ring bench's 32 draws reached
    207 ppm. The cells now have 96 fins an LSB, and the span is 7% instead of
-   14%, so the steps lie between 5.3 and 133.7 ppm over every corner and both
+   14%, so the steps lie between 7.4 and 132.9 ppm over every corner and both
    wire loads (ring bench).
+
+Reference mirrors that moved with a mismatch draw
+   The reference and feed mirrors at 64 and 128 fins put the whole DAC 23% high
+   in the lane's ``lane_a`` draw at tt (DC runs of ``ring_dac`` alone with that
+   draw), which moves the ring by 16%. They now have 512 and 1024 fins over 70 mV
+   of degeneration, and the PMOS mirrors onto the rail 1024 fins per 40 µA over
+   40 mV, and the same draw moves the base by 2.5%.
 
 Operating point with reset held
    With ``rst_n`` low stage 0 fights the kick, and no operating point was found,
@@ -601,8 +608,8 @@ Ring bench over its CPU budget
    whole period on either edge, so it was not kept. Only bands 0 and 7 now run
    at codes 0 and 1023, and the middle bands at code 0 follow from a period
    linear in the band number, which matched runs of all eight bands within
-   0.05% at tt 0 °C. The bench then took 49 to 66 CPU s a point, with ten points
-   run two at a time and other work on the machine.
+   0.05% at tt 0 °C. The bench then took 47 to 59 CPU s at each of its twelve
+   points, run two at a time with other work on the machine.
 
 Decode read against a lower dump level
    On the 0.55 V rail a dumped unit sits near 0.45 V, less than 0.15 V above the

@@ -6,40 +6,46 @@
 * Every mirror here is an rvt device under an slvt cascode that shares its
 * gate. The threshold step between the two, about 0.12 V at every corner,
 * holds the lower drain in saturation without a cascode bias of its own.
-Nref_cascode ibdac ibdac ref_c vss nmos_slvt l=20n nfin=64 $ 64 fins: ibdac near 0.3 V
-+ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
-Nref ref_c ibdac vss vss nmos_rvt l=20n nfin=64 $ matches Nref_cascode
-+ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
+Nref_cascode ibdac ibdac ref_c vss nmos_slvt l=20n nfin=512 $ 512 fins: with 70 mV below, ibdac near 0.3 V
++ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
+Nref ref_c ibdac ref_s vss nmos_rvt l=20n nfin=512 $ wide and degenerated: 0.5% of current mismatch
++ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
+Rref ref_s vss {3500*res_scale}
 
 * feed, turned round onto the rail and copied into the fine and base diodes
-Nfeed_cascode feed ibdac feed_c vss nmos_slvt l=20n nfin=128 $ 128 fins: 2 times the reference
-+ asej={128*junction_area} adej={128*junction_area} psej={128*junction_perimeter} pdej={128*junction_perimeter}
-Nfeed feed_c ibdac vss vss nmos_rvt l=20n nfin=128 $ matches Nfeed_cascode
-+ asej={128*junction_area} adej={128*junction_area} psej={128*junction_perimeter} pdej={128*junction_perimeter}
-Nfeed_diode feed_diode_p1 feed vdd vdd pmos_rvt l=20n nfin=128 $ 128 fins: two rvt under the slvt cascode, so the drain voltage moves the copies little
-+ asej={128*junction_area} adej={128*junction_area} psej={128*junction_perimeter} pdej={128*junction_perimeter}
-Nfeed_diode_mid feed_diode_p2 feed feed_diode_p1 vdd pmos_rvt l=20n nfin=128 $ matches Nfeed_diode
-+ asej={128*junction_area} adej={128*junction_area} psej={128*junction_perimeter} pdej={128*junction_perimeter}
-Nfeed_diode_cascode feed feed feed_diode_p2 vdd pmos_slvt l=20n nfin=128 $ matches Nfeed_diode
-+ asej={128*junction_area} adej={128*junction_area} psej={128*junction_perimeter} pdej={128*junction_perimeter}
-Nfine_mirror fine_mirror_p1 feed vdd vdd pmos_rvt l=20n nfin=410 $ 410 fins: 1024 LSB into the fine diode
-+ asej={410*junction_area} adej={410*junction_area} psej={410*junction_perimeter} pdej={410*junction_perimeter}
-Nfine_mirror_mid fine_mirror_p2 feed fine_mirror_p1 vdd pmos_rvt l=20n nfin=410 $ matches Nfine_mirror
-+ asej={410*junction_area} adej={410*junction_area} psej={410*junction_perimeter} pdej={410*junction_perimeter}
-Nfine_mirror_cascode fine feed fine_mirror_p2 vdd pmos_slvt l=20n nfin=410 $ matches Nfine_mirror
-+ asej={410*junction_area} adej={410*junction_area} psej={410*junction_perimeter} pdej={410*junction_perimeter}
-Nbase_mirror base_mirror_p1 feed vdd vdd pmos_rvt l=20n nfin=512 $ 512 fins: 1280 LSB into the base diode
-+ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
-Nbase_mirror_mid base_mirror_p2 feed base_mirror_p1 vdd pmos_rvt l=20n nfin=512 $ matches Nbase_mirror
-+ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
-Nbase_mirror_cascode base_gate feed base_mirror_p2 vdd pmos_slvt l=20n nfin=512 $ matches Nbase_mirror
-+ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
-Ncascode_mirror cascode_mirror_p1 feed vdd vdd pmos_rvt l=20n nfin=102 $ 102 fins: 256 LSB into the cascode bias
-+ asej={102*junction_area} adej={102*junction_area} psej={102*junction_perimeter} pdej={102*junction_perimeter}
-Ncascode_mirror_mid cascode_mirror_p2 feed cascode_mirror_p1 vdd pmos_rvt l=20n nfin=102 $ matches Ncascode_mirror
-+ asej={102*junction_area} adej={102*junction_area} psej={102*junction_perimeter} pdej={102*junction_perimeter}
-Ncascode_mirror_cascode cascode_gate feed cascode_mirror_p2 vdd pmos_slvt l=20n nfin=102 $ matches Ncascode_mirror
-+ asej={102*junction_area} adej={102*junction_area} psej={102*junction_perimeter} pdej={102*junction_perimeter}
+Nfeed_cascode feed ibdac feed_c vss nmos_slvt l=20n nfin=1024 $ 1024 fins: 2 times the reference
++ asej={1024*junction_area} adej={1024*junction_area} psej={1024*junction_perimeter} pdej={1024*junction_perimeter}
+Nfeed feed_c ibdac feed_s vss nmos_rvt l=20n nfin=1024 $ matches Nfeed_cascode
++ asej={1024*junction_area} adej={1024*junction_area} psej={1024*junction_perimeter} pdej={1024*junction_perimeter}
+Rfeed feed_s vss {1750*res_scale}
+Rfeed_diode vdd feed_diode_s {1000*res_scale}
+Nfeed_diode feed_diode_p1 feed feed_diode_s vdd pmos_rvt l=20n nfin=1024 $ 1024 fins and 40 mV: two rvt under the slvt cascode, so the drain voltage moves the copies little
++ asej={1024*junction_area} adej={1024*junction_area} psej={1024*junction_perimeter} pdej={1024*junction_perimeter}
+Nfeed_diode_mid feed_diode_p2 feed feed_diode_p1 vdd pmos_rvt l=20n nfin=1024 $ matches Nfeed_diode
++ asej={1024*junction_area} adej={1024*junction_area} psej={1024*junction_perimeter} pdej={1024*junction_perimeter}
+Nfeed_diode_cascode feed feed feed_diode_p2 vdd pmos_slvt l=20n nfin=1024 $ matches Nfeed_diode
++ asej={1024*junction_area} adej={1024*junction_area} psej={1024*junction_perimeter} pdej={1024*junction_perimeter}
+Rfine_mirror vdd fine_mirror_s {312.5*res_scale}
+Nfine_mirror fine_mirror_p1 feed fine_mirror_s vdd pmos_rvt l=20n nfin=3277 $ 3277 fins: 1024 LSB into the fine diode
++ asej={3277*junction_area} adej={3277*junction_area} psej={3277*junction_perimeter} pdej={3277*junction_perimeter}
+Nfine_mirror_mid fine_mirror_p2 feed fine_mirror_p1 vdd pmos_rvt l=20n nfin=3277 $ matches Nfine_mirror
++ asej={3277*junction_area} adej={3277*junction_area} psej={3277*junction_perimeter} pdej={3277*junction_perimeter}
+Nfine_mirror_cascode fine feed fine_mirror_p2 vdd pmos_slvt l=20n nfin=3277 $ matches Nfine_mirror
++ asej={3277*junction_area} adej={3277*junction_area} psej={3277*junction_perimeter} pdej={3277*junction_perimeter}
+Rbase_mirror vdd base_mirror_s {250*res_scale}
+Nbase_mirror base_mirror_p1 feed base_mirror_s vdd pmos_rvt l=20n nfin=4096 $ 4096 fins: 1280 LSB into the base diode
++ asej={4096*junction_area} adej={4096*junction_area} psej={4096*junction_perimeter} pdej={4096*junction_perimeter}
+Nbase_mirror_mid base_mirror_p2 feed base_mirror_p1 vdd pmos_rvt l=20n nfin=4096 $ matches Nbase_mirror
++ asej={4096*junction_area} adej={4096*junction_area} psej={4096*junction_perimeter} pdej={4096*junction_perimeter}
+Nbase_mirror_cascode base_gate feed base_mirror_p2 vdd pmos_slvt l=20n nfin=4096 $ matches Nbase_mirror
++ asej={4096*junction_area} adej={4096*junction_area} psej={4096*junction_perimeter} pdej={4096*junction_perimeter}
+Rcascode_mirror vdd cascode_mirror_s {1250*res_scale}
+Ncascode_mirror cascode_mirror_p1 feed cascode_mirror_s vdd pmos_rvt l=20n nfin=819 $ 819 fins: 256 LSB into the cascode bias
++ asej={819*junction_area} adej={819*junction_area} psej={819*junction_perimeter} pdej={819*junction_perimeter}
+Ncascode_mirror_mid cascode_mirror_p2 feed cascode_mirror_p1 vdd pmos_rvt l=20n nfin=819 $ matches Ncascode_mirror
++ asej={819*junction_area} adej={819*junction_area} psej={819*junction_perimeter} pdej={819*junction_perimeter}
+Ncascode_mirror_cascode cascode_gate feed cascode_mirror_p2 vdd pmos_slvt l=20n nfin=819 $ matches Ncascode_mirror
++ asej={819*junction_area} adej={819*junction_area} psej={819*junction_perimeter} pdej={819*junction_perimeter}
 
 * fine diode, at the cells' density
 * Its lower device also carries the cascode bias, whose slvt diode sits on
@@ -433,16 +439,22 @@ Ctail tail vss {1p*cap_scale} $ holds the tail through the ring edges and the co
 * wire loads
 Cw_ibdac ibdac vss {0.15f*wire_scale}
 Cw_ref_c ref_c vss {0.15f*wire_scale}
+Cw_ref_s ref_s vss {0.15f*wire_scale}
 Cw_feed feed vss {0.15f*wire_scale}
 Cw_feed_c feed_c vss {0.15f*wire_scale}
+Cw_feed_s feed_s vss {0.15f*wire_scale}
+Cw_feed_diode_s feed_diode_s vss {0.15f*wire_scale}
 Cw_feed_diode_p1 feed_diode_p1 vss {0.15f*wire_scale}
 Cw_feed_diode_p2 feed_diode_p2 vss {0.15f*wire_scale}
+Cw_fine_mirror_s fine_mirror_s vss {0.15f*wire_scale}
 Cw_fine_mirror_p1 fine_mirror_p1 vss {0.15f*wire_scale}
 Cw_fine_mirror_p2 fine_mirror_p2 vss {0.15f*wire_scale}
 Cw_fine fine vss {0.15f*wire_scale}
+Cw_base_mirror_s base_mirror_s vss {0.15f*wire_scale}
 Cw_base_mirror_p1 base_mirror_p1 vss {0.15f*wire_scale}
 Cw_base_mirror_p2 base_mirror_p2 vss {0.15f*wire_scale}
 Cw_base_gate base_gate vss {0.15f*wire_scale}
+Cw_cascode_mirror_s cascode_mirror_s vss {0.15f*wire_scale}
 Cw_cascode_mirror_p1 cascode_mirror_p1 vss {0.15f*wire_scale}
 Cw_cascode_mirror_p2 cascode_mirror_p2 vss {0.15f*wire_scale}
 Cw_cascode_gate cascode_gate vss {0.15f*wire_scale}
