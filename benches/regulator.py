@@ -35,6 +35,16 @@ LOAD_STEP = 0.25e-3
 # at a 3 ps step from the saved state, its last nanosecond giving the running figures
 RAMP = 20e-9
 REFERENCE_EDGE = 1e-9
+
+# The ramp has stopped with "timestep too small" while the rail rose through 0.2
+# to 0.3 V, at points that moved with the corner and with every change to the
+# DAC, and each of these settings has run where another stopped. The settling
+# time moved by 1 ns at ss 100 C between backward Euler and the trapezoidal rule.
+SETTLE_OPTIONS = (
+    ".option method=gear maxord=1",
+    ".option trtol=1",
+    ".option method=gear trtol=1 reltol=1e-4",
+)
 SETTLE_STOP = 300e-9
 SETTLE_BAND = 0.005
 STEP = 3e-12
@@ -231,7 +241,7 @@ def ramp_supplies():
     return "\n".join([f"vddc vddc 0 {ramp}", f"vdda vdda 0 {ramp}", f"vddd vddd 0 {ramp}"])
 
 
-def settle_deck(s):
+def settle_deck(s, option):
     """Supplies ramp from zero with the ring in reset, and the reference current after them.
 
     An ideal reference current ramping with vdda drove iref several volts below
@@ -243,10 +253,7 @@ def settle_deck(s):
         netlist(s, ramp_supplies(), "vreset reset_drive 0 0",
                 reference=f"Iref iref 0 pwl 0 0 {RAMP:g} 0 {RAMP + REFERENCE_EDGE:g} {IREF:g}",
                 buffered=False).rstrip(),
-        # Backward Euler: the trapezoidal rule stopped with "timestep too small" while
-        # the rail rose through 0.2 to 0.3 V at tt and ss 0 C; the settling time
-        # moved by 1 ns at ss 100 C between the two.
-        ".option method=gear maxord=1",
+        option,
         f".tran 1n {SETTLE_STOP:g}",
         ".control",
         "run",
@@ -316,7 +323,16 @@ def main():
     print(f"corner {s.corner}, {s.temp:g} C, {s.vdd:g} V, wire_scale {s.wire_scale:g}")
 
     # start-up from a supply ramp, then reset released from the settled state
-    s.run("settle", settle_deck(s))
+    for option in SETTLE_OPTIONS:
+        try:
+            s.run("settle", settle_deck(s, option))
+            break
+        except kit.BenchError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"start-up with '{option}' stopped with \"timestep too small\", run again", flush=True)
+    else:
+        raise kit.BenchError("the start-up stopped with \"timestep too small\" under every setting")
     settle = kit.read_wrdata(s.workdir / "settle.txt", ["rail"])
     startup = regulation.settle_time(settle["time"], settle["rail"], SETTLE_BAND, start=RAMP)
     overshoot = float(np.max(settle["rail"]) - settle["rail"][-1])
