@@ -709,6 +709,10 @@ Supply ramp stopped with "timestep too small"
    The current now steps up in 1 ns, and the ramp integrates by backward Euler
    (``method=gear maxord=1``), which ran at tt, ss and ff at 0, 25 and 100 °C.
    At ss 100 °C the rail settled 1 ns later than with the trapezoidal rule.
+   After the next change to the DAC the same ramp stopped at ss 100 °C under
+   backward Euler and ran with ``trtol=1``, so the point where Newton fails moves
+   with every design change. The bench now tries backward Euler, then
+   ``trtol=1``, then ``method=gear trtol=1 reltol=1e-4``, and prints each retry.
 
 Demultiplexer
 -------------
