@@ -78,8 +78,9 @@ def pulse_deck(setup, bits, short):
 {setup.includes(levels=["ctle"])}.option rshunt=1e9
 vsupply vdd 0 {vdd}
 iiref iref 0 {IREF}
-xbias iref ib1 ib2 ibdac vdd 0 rx_bias
-ndac ibdac ibdac 0 0 nmos_slvt l=20n nfin=4
+xbias iref ib1 ib2 ibdac ibreg vdd 0 rx_bias
+ndac ibdac ibdac 0 0 nmos_slvt l=20n nfin=4 {kit.junctions(4)}
+nreg ibreg ibreg 0 0 nmos_lvt l=20n nfin=4 {kit.junctions(4)}
 {channel.far_end(bits, start=START, idle=START)}
 xterm padp padn vdd 0 rx_term
 vshort short_drv 0 {short * vdd}
