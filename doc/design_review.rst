@@ -7,7 +7,9 @@ R15), the second two more (S1 and S2). The first transistor lane was then read
 as netlists and benches (L1 to L8), and the plan for the logic, the model and
 the repaired ring was worked by hand (T1 to T5). Doubled wire loads stand in
 for a layout (W1 to W5), and the corners the locked ones do not reach were run
-once outside CI (C1). Each row names the failing
+once outside CI (C1). The trained lane was then read as netlists, RTL, model
+and benches, and its weak points run with separate decks (P1 to P13), and the
+plan revised for them was worked again (V1 to V5). Each row names the failing
 case, the fix taken into the design and the test or run that covers it. Where
 that test is not built yet or misses, the row says so and the item stands in
 ``signoff/pending``.
@@ -33,7 +35,7 @@ Serious findings
      - ``benches/demux.py``: slicers, divider and demux on transistors, 5 mV and
        full-swing inputs, both divider start states, every ``d2g`` and ``e2g`` bit
        checked, worst setup and hold printed. ``make test`` runs it at typical.
-     - built; 0 misses at tt, ss and ff at 0 and 100 °C, CI runs tt
+     - built; 0 misses at tt, ss and ff at 0 and 100 °C; CI runs tt in ``make test`` and ss and ff in ``signoff run``
    * - R2
      - Without a CDR the transistor run walks out of the eye over 191 UI.
      - The ring is measured at its codes in a pre-run of the same netlist and the
@@ -221,8 +223,8 @@ Review of the first lane
    * - L2
      - The ring's frequency followed the supply by several hundred ppm per mV.
      - Cascoded DAC cells and base, a stated sensitivity.
-     - ``ring`` prints ``supply_ppm_per_mv`` at every point.
-     - measured; still −166 to +310 ppm/mV (``signoff/pending``)
+     - ``ring`` prints ``supply_ppm_mv`` at every point; see P2.
+     - met through ``ring_regulator`` (P2)
    * - L3
      - A DAC cell switched off discharged its nodes and spiked at turn-on, a
        phase jump of an estimated 0.27 UI.
@@ -361,12 +363,15 @@ below names the test or run that covers it.
      - met, 0.70 to 3.52% at doubled wires in the clean-clone run on commit 57cec3c
    * - W4
      - A planted fault might pass once the wires double.
-     - The trim and DAC faults are planted again against rows at doubled wires.
-     - Faults ``trim_fine_bit_order_wire2`` (row ``trim_monotonic_wire2``) and
-       ``dac_thermometer_slip_wire2`` (row ``lock_time_wire2``). The logic fault
-       runs on the model's parameter sets in ``tests/cases``, where no wire load
-       enters.
-     - both caught in the clean-clone run on commit 57cec3c
+     - The trim fault and one of the two DAC faults are aimed at rows at
+       doubled wires.
+     - Faults ``trim_fine_bit_order`` (row ``trim_monotonic_wire2``) and
+       ``dac_thermometer_slip_model`` (row ``lock_time_wire2``). The other DAC
+       fault is caught by the ring bench's DC currents of the DAC, where no wire
+       load enters, and the logic fault runs on the model's parameter sets in
+       ``tests/cases``.
+     - both caught in the clean-clone run on commit 57cec3c, under their earlier
+       names
    * - W5
      - The CDR's phase margin had no figure.
      - The model bench prints ``phase_margin_ui`` from its ±400 ppm checks
@@ -398,3 +403,91 @@ Crossed corners
        corners").
      - run on the circuits of commit fcd9cae; the trim's step at one carry
        reverses at ss 0 °C (−1.2 mV), listed in ``signoff/pending``
+
+Review of the trained lane and of the revised plan
+--------------------------------------------------
+
+The rows below are those of this review that the clock and the junctions
+answer. Its findings on training under noise, restarts and the error-rate
+estimate (P3 to P9, P12, V3 to V5) are not built yet and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 30 10
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+     - state
+   * - P1
+     - No transistor carried junction geometry, since BSIM-CMG defaults it to
+       zero and the kit's card has none, so every drain carried only its gate
+       overlap. With the junctions the ring at ss 0 °C, band 7, code 1023 fell
+       from 4.586 to 2.508 GHz, and each ring output carried 1280 fins of a
+       kick device that stages 1 to 3 never used.
+     - Every transistor takes ``asej``, ``adej``, ``psej`` and ``pdej`` from its
+       fin count (9.18e-16 m² and 68 nm a fin). The kick moved into its own cell
+       on stage 0 (``ring_kick``), and ring and DAC were re-centred on the
+       regulated rail with slvt pull-downs and MOS band capacitors.
+     - The netlist check of ``make build`` (``benches/check_netlists.py``,
+       tests in ``tests/test_check_netlists.py``) fails any transistor off the
+       rule. Every locked row in ``signoff run``.
+     - built; see the datasheet for every row with junctions
+   * - P2
+     - The ring rejected its supplies by about 11 dB: +232 ppm/mV from
+       ``vddc`` and +197 from ``vdda`` at ss 0 °C, so a 10 mV step moved it six
+       times the CDR's pull-in. The ``ring`` bench stepped ``vddc`` alone on an
+       ideal bias.
+     - ``ring_regulator`` supplies ring, DAC and phase buffers from ``vddc`` on
+       a threshold-step reference, and ``rx_bias`` holds the DAC branch's
+       cascode against ``vdda``.
+     - ``regulator`` bench, row ``regulator_rejection`` (30 dB from DC to
+       20 MHz at every corner); ``ring`` bench steps every supply by ±5 mV
+       through ``rx_bias`` and the regulator, row ``ring_supply_sensitivity``
+       (±10 ppm/mV at every corner and temperature).
+     - met; 43.8 dB least rejection, +1.6 to +6.3 ppm/mV (``regulator`` and
+       ``ring`` benches, schematic)
+   * - P10
+     - The flow's input delays rested on demux runs that CI never repeated.
+     - The demux bench runs at ss and ff in ``signoff run``, and
+       ``flow/rx_logic.sdc`` takes its window from it.
+     - Rows ``demux_bits``, ``demux_launch_min`` and ``demux_launch_max`` hold
+       every bit and the launch inside the SDC's 26.0 to 46.0 ps.
+     - met; 26.7 ps at ff 0 °C to 45.3 ps at ss 100 °C (``demux`` bench,
+       schematic)
+   * - P11
+     - The ring rows ran on an ideal 20.32 µA bias, where ``rx_bias`` gives
+       19.74 µA, so the top band edge showed 6.4% of margin where 4.2% was real.
+     - The ``ring``, DAC-table and DAC-step benches take their bias from
+       ``rx_bias`` with the bench's 20 µA reference.
+     - ``ring``, ``ring_start`` and ``dac_step`` benches.
+     - built
+   * - P13
+     - Silent passes: ``ring_start.py`` exited 0 whatever it measured,
+       ``ctle_ac.py`` put 10 fF in place of a missing slicer netlist, and the
+       flow's reuse key left out ``run.sh``, the flow's scripts and the core
+       count.
+     - ``ring_start.py`` fails on a miss that ``signoff/pending`` does not list,
+       ``ctle_ac.py`` fails without the slicer, and the key hashes ``run.sh``,
+       the stock flow's makefiles, scripts and asap7 platform by content, the
+       tools' versions and the core count.
+     - ``tests/test_ring_benches.py``, ``tests/test_ctle_bench.py``,
+       ``tests/test_flow.py``.
+     - built
+   * - V1
+     - At ss 0.665 V the ring's gate drive and the DAC's compliance left a
+       regulator's pass device 50 to 65 mV.
+     - slvt pull-downs, a DAC at 40 mV of degeneration and a 0.55 V rail.
+     - ``regulator`` bench prints the pass device's voltage and the DAC's margin
+       over its compliance at band 7, code 1023; row ``regulator_headroom``
+       (0.10 V at ss, 0 and 100 °C).
+     - met; 112 mV at ss 100 °C, DAC margin 46.7 mV at ss 0 °C (schematic)
+   * - V2
+     - The benches' budgets summed past what two cores finish in 120 minutes.
+     - One CPU table in the plan, faults and ``make test`` included, each fault
+       aimed at the shortest run that catches it.
+     - Every bench prints ``cpu_s``; the datasheet's CPU table against the plan's.
+     - open; the flow alone took 7066 CPU s against 2400 (``signoff/pending``)
+
