@@ -260,6 +260,50 @@ Bench loads outside the mismatch draw
    ``delvtrand``, so its mismatch option could not have passed the check that
    every transistor carries its draw. The loads now sit in a bench subcircuit.
 
+Carry steps from the trim gates' common mode
+   At a fixed trim voltage the threshold moves with the common mode of ``trp``
+   and ``trn``. With ideal sources on both gates at ff, 186 mV of trim read
+   −41.2, −43.6, −45.1 and −45.7 mV at a common mode of 100, 135, 170 and
+   205 mV. An ideal 72 µA source in place of ``Ntrim_tail`` (its current while
+   deciding at ff) gave a steeper slope, so the tail is not the cause. At ss
+   0 °C the same sweep stayed within 0.3 mV up to 170 mV and fell by 3 mV
+   between 170 and 240 mV. With the fine taps at the bottom of the ladder every
+   coarse carry lifts the common mode by 7.5Δ (35 mV at ff) at nearly the same
+   trim voltage, which makes the large mid-range carries at ff and the reversed
+   top carry at ss 0 °C.
+
+   We tried the fine string at the top of the ladder and the coarse string
+   below it (``Rtop`` to f7, f0 to c0 through ``Rhalf``, ``Rbottom`` under c7),
+   with the four polarity switches of ``trim_mux`` swapped so that the sign
+   still follows the code. The common mode then falls at every carry and stays
+   between about 0.19 and 0.31 V at ff. Both netlists were run in a copy of the
+   project (``python3 benches/trim.py --corner C``, schematic, ss 0 °C with
+   ``--temp 0`` and doubled wires with ``--wire-scale 2``).
+
+   ===================  =========  ==========  ==================  =================
+   corner               fine taps  range (mV)  smallest step (mV)  largest step (mV)
+   ===================  =========  ==========  ==================  =================
+   tt                   bottom     59.1        0.63                2.4 (code 95)
+   tt                   top        59.0        0.60                1.8 (code 47)
+   ss                   bottom     51.2        0.60                1.5 (code 15)
+   ss                   top        51.2        0.60                1.2 (code 103)
+   ff                   bottom     65.1        0.63                3.3 (code 23)
+   ff                   top        65.1        0.30                2.1 (code 55)
+   ss 0 °C              bottom     55.7        −0.60 (code 119)    1.8 (code 47)
+   ss 0 °C              top        55.5        0.51                2.1 (code 23)
+   tt, doubled wires    bottom     58.5        0.60                2.4 (code 95)
+   tt, doubled wires    top        58.6        0.60                1.8 (code 31)
+   ===================  =========  ==========  ==================  =================
+
+   The largest step at ff still misses 2 mV by one 0.3 mV level, at the first
+   three carries on either side of mid-code. There the common mode lies near
+   0.3 V, where the trim gain at ff now falls as it rises. The top carries at
+   ff read 0.3 mV, so moving the whole string down would trade one end for the
+   other. The planted fault ``trim_fine_bit_order`` still reads −5.1 mV at tt
+   with doubled wires. The change is not in the netlists. It clears the
+   reversed step at ss 0 °C and brings ff from 3.3 to 2.1 mV, but it misses the
+   2 mV target and the offset and lane benches have not run on it.
+
 Clock
 -----
 
