@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rxbench import channel, kit, measure, mismatch, period, prbs, rawfile  # noqa: E402
+from rxbench import channel, characterise, kit, measure, mismatch, prbs, rawfile  # noqa: E402
 
 SEED = "lane_a"
 # The typical pulse falls under 1 mV a cursor about 10 UI after its main cursor.
@@ -17,57 +17,119 @@ F_TARGET = 4.0e9
 TX_LIMIT_PPM = 400.0
 IREF = 20e-6
 PRE_RUN = 3e-9
-RING_STOP = 3e-9
 # A run that starts from a settled ring's state needs only a few periods.
-WARM_RUN = 1.5e-9
+WARM_RUN = 1.3e-9
 WARM_SKIP = 0.25e-9
-RING_NODES = "xlane.xring."
-# The last compared bit reached its clk2g sample 1.03 ns after the slicer at
-# typical, and a word boundary can add one clk2g period.
-DEMUX_DELAY = 1.7e-9
+WARM_CYCLES = 3
+# The loaded clock run settles for about 2.5 ns after the ring alone's state
+# (its period rose by 275 ppm at typical while rail, tail and bias held), so
+# it runs longer and is read over its end.
+LOADED_RUN = 2.8e-9
+LOADED_SKIP = 1.5e-9
+# nodes that follow the trim codes, which differ between the loaded clock run and the lane
+TRIM_NODES = ("xlane.xmux", "xlane.trp", "xlane.trn")
+# The last compared bit reached its clk2g sample 0.62 ns after the slicer at
+# typical, and a word boundary can add one clk2g period. A run cut short
+# compares fewer bits, which fails the rows.
+DEMUX_DELAY = 1.3e-9
 LEVELS = ["ctle", "ring", "demux", "rx_lane"]
 LANE_COLUMNS = ["slp", "sln", "ck0", "clk2g"] + [f"d2g{i}" for i in range(8)] + [f"e2g{i}" for i in range(8)] + ["ia", "ic", "id"]
 CLOCK_PORTS = [f"ck{k}" for k in range(8)]
 STEP = "1p"
-# Runs of the whole lane take 2 ps steps, which they held at 1 ps for 99% of
-# the time. The ring then reads about 500 ppm slower than at 1 ps, so the loaded
-# clock run that sets the model's table, the pre-run and the lane run all take
-# this same step.
-WHOLE_STEP = "2p"
+# Runs of the whole lane take 3 ps steps, which they hold for most of the time.
+# The ring then reads about 400 ppm slower than at 1 ps, so the loaded clock run
+# that sets the model's table, the pre-run and the lane run all take this same
+# step. A 4 ps step stalls at the pads.
+WHOLE_STEP = "3p"
 # KLU ran a 1 ns whole-lane deck at tt in 123 s against 159 s, on the same time
-# points and with ck0 edges within a femtosecond.
-WHOLE_LANE_OPTIONS = ".option klu\n"
+# points and with ck0 edges within a femtosecond. From a state that fixes only
+# the ring's nodes, source stepping finds the operating point in half the
+# iterations of gmin stepping, and the default remains if it fails.
+WHOLE_LANE_OPTIONS = ".option klu noopiter gminsteps=0\n"
+WHOLE_LANE_FALLBACK = ".option klu\n"
 
-# Instances of rx_lane that each reduced deck keeps. `ring` is the ring alone
-# with lumped clock loads, `clock` carries every load the lane puts on the ring.
+# Instances of rx_lane that each reduced deck keeps, as name prefixes. `ring`
+# (the ring level alone with lumped clock loads) and `clock` (every load the
+# lane puts on the ring) are read from rx_lane itself, in keep().
 KEEP = {
-    "ring": ("xbias", "xring", "croute"),
-    "clock": ("xterm", "xctle", "xbias", "xladder", "xmux", "xslicer", "xring", "croute", "xdemux"),
     "front": ("xterm", "xctle", "xbias", "xladder", "xmux", "xslicer", "croute"),
+    "bare_front": ("xterm", "xctle", "xbias", "xslicer", "croute"),
     "slicers": ("xladder", "xmux", "xslicer", "croute"),
+    "bare_slicers": ("xslicer", "croute"),
     "trim": ("xladder", "xmux"),
-    "lane": None,
 }
 
-# devices of each deck that carry the draw, as path prefixes below xlane
-DRAWN = {
-    "ring": ("xbias", "xring"),
-    "clock": KEEP["clock"],
-    "front": KEEP["front"],
-    "slicers": KEEP["slicers"],
-    "trim": KEEP["trim"],
-    "lane": None,
-}
+# The ring starts from a differential state, as the reset kick leaves it, with
+# its low nodes here until a run has found the running tail.
+RING_LOW = 0.25
 
-# The ring starts from a differential state, as the reset kick leaves it.
-RING_START = (
-    ".ic v(xlane.xring.p0)={vdd} v(xlane.xring.n0)=0.25 v(xlane.xring.p1)=0.25 v(xlane.xring.n1)={vdd}\n"
-    ".ic v(xlane.xring.p2)={vdd} v(xlane.xring.n2)=0.25 v(xlane.xring.p3)=0.25 v(xlane.xring.n3)={vdd}\n"
-)
+
+def ring_start(high, low=RING_LOW):
+    """`.ic` cards of the ring's kicked state, its high nodes at the ring's rail."""
+    levels = {"p0": high, "n0": low, "p1": low, "n1": high, "p2": high, "n2": low, "p3": low, "n3": high}
+    return "".join(f".ic v(xlane.xring.{node})={level:.4g}\n" for node, level in levels.items())
+
+
+# Bias outputs whose load a reduced deck leaves out take a resistor near the
+# 0.3 V of the DAC's and the regulator's input diodes, which keeps their
+# regulated cascodes in range.
+BIAS_LOAD_OHMS = {"ibdac": 15e3, "ibreg": 30e3}
 
 
 def lane_lines():
     return mismatch.logical_lines((kit.LEVELS / "rx_lane.sp").read_text())
+
+
+def lane_elements():
+    """Every element of rx_lane by name, with the nets it connects."""
+    elements = {}
+    for line in lane_lines():
+        tokens = [token for token in line.lower().split() if "=" not in token]
+        if tokens[0].startswith("."):
+            continue
+        elements[tokens[0]] = tokens[1:-1] if tokens[0].startswith("x") else tokens[1:3]
+    return elements
+
+
+def ring_level():
+    """The elements of rx_lane on the ring's supply net (the ring and what supplies it), and that net."""
+    ports = None
+    for line in mismatch.logical_lines((kit.LEVELS / "ring.sp").read_text()):
+        if line.lower().startswith(".subckt ring "):
+            ports = line.lower().split()[2:]
+    elements = lane_elements()
+    if not ports or "vdd" not in ports or "xring" not in elements:
+        raise kit.BenchError("rx_lane has no instance xring of a ring with a vdd port")
+    supply = elements["xring"][ports.index("vdd")]
+    return tuple(name for name, nets in elements.items() if supply in nets), supply
+
+
+def keep(kind):
+    """Name prefixes of the elements a deck keeps, or None for the whole lane."""
+    if kind == "lane":
+        return None
+    if kind == "clock":
+        return tuple(lane_elements())
+    if kind == "ring":
+        return ("xbias",) + ring_level()[0] + ("croute",)
+    return KEEP[kind]
+
+
+def ring_supply_node():
+    """The ring's supply as a node of the decks, inside xlane unless it is a port of rx_lane."""
+    supply = ring_level()[1]
+    return supply if supply in [port.lower() for port in lane_ports()] else f"xlane.{supply}"
+
+
+def ring_nodes():
+    """Node name prefixes of the ring level under xlane, whose state a loaded run takes."""
+    names, supply = ring_level()
+    return tuple(f"xlane.{name}." for name in names) + (f"xlane.{supply}",)
+
+
+def supply_nodes():
+    """ring_nodes() less the ring's own: those of what supplies it, if anything."""
+    return tuple(prefix for prefix in ring_nodes() if prefix != "xlane.xring.")
 
 
 def lane_ports():
@@ -77,17 +139,33 @@ def lane_ports():
     raise kit.BenchError("no rx_lane port list")
 
 
+def open_bias(kind):
+    """Nets of rx_bias that a deck keeps without their load, among BIAS_LOAD_OHMS."""
+    kept = keep(kind)
+    if kept is None or "xbias" not in kept:
+        return []
+    elements = lane_elements()
+    used = set()
+    for name, nets in elements.items():
+        if name != "xbias" and name.startswith(kept):
+            used.update(nets)
+    return [net for net in elements["xbias"] if net in BIAS_LOAD_OHMS and net not in used]
+
+
 def extra_ports(kind):
+    if kind.startswith("bare_"):
+        return extra_ports(kind[len("bare_"):]) + [f"trp{k}" for k in range(8)] + [f"trn{k}" for k in range(8)]
+    ports = open_bias(kind)
     if kind in ("ring", "clock", "front"):
-        return list(CLOCK_PORTS)
+        return list(CLOCK_PORTS) + ports
     if kind == "slicers":
-        return list(CLOCK_PORTS) + [f"inp{k}" for k in range(8)] + [f"inn{k}" for k in range(8)]
-    return []
+        return list(CLOCK_PORTS) + [f"inp{k}" for k in range(8)] + [f"inn{k}" for k in range(8)] + ports
+    return ports
 
 
 def probe_subckt(kind):
     """rx_lane cut down to the instances one deck needs, under the same names."""
-    keep = KEEP[kind]
+    kept = keep(kind)
     name = f"rx_{kind}"
     out = [f".subckt {name} " + " ".join(lane_ports() + extra_ports(kind))]
     for line in lane_lines():
@@ -97,10 +175,10 @@ def probe_subckt(kind):
         if lower.startswith(".ends"):
             out.append(f".ends {name}")
             continue
-        if not lower.startswith(keep):
+        if not lower.startswith(kept):
             continue
         tokens = line.split()
-        if kind == "slicers" and lower.startswith("xslicer"):
+        if kind in ("slicers", "bare_slicers") and lower.startswith("xslicer"):
             k = tokens[0][len("xslicer"):]
             tokens[1:3] = [f"inp{k}", f"inn{k}"]
         out.append(" ".join(tokens))
@@ -134,15 +212,20 @@ class Lane:
     def __init__(self, setup):
         self.s = setup
         self.vdd = setup.vdd
+        # The phase buffers swing from ground to the ring's rail.
+        self.rail = kit.ring_rail(setup.corner)
         self.ports = lane_ports()
         self.codes = Codes()
         self.table = None
 
     # deck pieces
 
-    def drivers(self, short, rst_rise, codes=None):
-        """Supplies, bias and control pins; `short` is a level of 0 or 1, or a PWL of the trim short."""
-        vdd = self.vdd
+    def drivers(self, short, rst_rise, codes=None, supply=None):
+        """Supplies, bias and control pins; `short` is a level of 0 or 1, or a PWL of the trim short.
+
+        supply moves every supply and control level away from the corner's.
+        """
+        vdd = self.vdd if supply is None else supply
         codes = codes or self.codes
         lines = [
             "* supplies and reference",
@@ -176,6 +259,7 @@ class Lane:
 
     def deck(self, title, kind, body, control, ic="", draw=True, options=""):
         extra = probe_subckt(kind) if kind != "lane" else ""
+        body += "".join(f"rload_{net} {net} 0 {BIAS_LOAD_OHMS[net]:g}\n" for net in open_bias(kind))
         return (
             f"* {title}\n" + self.s.includes(LEVELS) + ".option rshunt=1e9\n" + options + extra + self.instance(kind)
             + body + ic + ".control\n" + (self.alters(kind) if draw else "") + control + ".endc\n.end\n"
@@ -183,7 +267,7 @@ class Lane:
 
     def drawn(self, kind):
         """The part of the draw that falls on the devices of one deck."""
-        prefixes = DRAWN[kind]
+        prefixes = keep(kind)
         chosen = {}
         for device, value in self.table.items():
             below = ".".join(device.split(".")[2:])
@@ -203,6 +287,13 @@ class Lane:
             mismatch.verify(log, self.drawn(kind))
         return log
 
+    def run_whole(self, name, kind, body, control, ic):
+        """A long run of the lane or its clock deck, by source stepping first."""
+        try:
+            return self.run(name, self.deck(name, kind, body, control, ic=ic, options=WHOLE_LANE_OPTIONS), kind)
+        except kit.BenchError:
+            return self.run(name, self.deck(name, kind, body, control, ic=ic, options=WHOLE_LANE_FALLBACK), kind)
+
     # mismatch draw
 
     def draw_mismatch(self):
@@ -219,25 +310,33 @@ class Lane:
     def pre_run(self, name, stop=PRE_RUN, start=None):
         """The whole lane with the far end idle: ring frequency, clock edges and the final state.
 
-        start is the saved state of a settled ring to begin from, with reset
-        held released; without it the ring is kicked from RING_START. Only the
-        ring's own nodes take that state, because a deck that lacks the channel
-        or the front end leaves their nodes elsewhere.
+        start is the saved state of the loaded clock run to begin from, with
+        reset held released; without it the ring is kicked from ring_start().
+        The clock deck holds every instance of the lane, so all their nodes
+        take that state except the trim network's, whose codes differ.
         """
         body = self.drivers(0, 0.1e-9 if start is None else None)
         body += channel.far_end([], ui=UI_NOMINAL, start=stop, idle=stop)
-        ic = RING_START if start is None else kit.ic_lines(start, prefix=RING_NODES)
+        ic = ring_start(self.rail) if start is None else kit.ic_lines(lane_state(start))
         wave = f"{name}.txt"
         control = (
-            f"tran {WHOLE_STEP} {stop:.5g}\n" + kit.wrdata_lines(wave, ["v(xlane.ck0)", "v(xlane.ck4)"])
+            f"tran {WHOLE_STEP} {stop:.5g}\n" + kit.wrdata_lines(wave, [f"v(xlane.{port})" for port in CLOCK_PORTS])
             + f"set filetype=binary\nwrite {name}.raw\n"
         )
-        self.run(name, self.deck(name, "lane", body, control, ic=ic, options=WHOLE_LANE_OPTIONS), "lane")
-        data = kit.read_wrdata(self.s.workdir / wave, ["ck0", "ck4"])
+        self.run_whole(name, "lane", body, control, ic)
+        data = kit.read_wrdata(self.s.workdir / wave, CLOCK_PORTS)
         window = data["time"] > (stop / 2 if start is None else WARM_SKIP)
-        frequency = period.frequency(data["time"][window], data["ck0"][window], cycles=4, level=self.vdd / 2)
-        edges = rising_edges(data["time"][window], data["ck0"][window], self.vdd / 2)
+        frequency = self.clock_frequency(data, window)
+        edges = rising_edges(data["time"][window], data["ck0"][window], self.rail / 2)
         return frequency, edges, self.take_state(name)
+
+    def clock_frequency(self, data, window, cycles=WARM_CYCLES):
+        """Ring frequency from every clock phase of a run over its window."""
+        try:
+            return characterise.phases_frequency(data["time"][window], [data[port][window] for port in CLOCK_PORTS],
+                                                 self.rail / 2, cycles)
+        except characterise.CharacteriseError as exc:
+            raise kit.BenchError(f"ring frequency: {exc}") from exc
 
     def take_state(self, name):
         """Last point of a run's binary raw file, which is then deleted."""
@@ -255,9 +354,13 @@ class Lane:
         vectors += [f"v(d2g{i})" for i in range(8)] + [f"v(e2g{i})" for i in range(8)]
         vectors += ["i(vvdda)", "i(vvddc)", "i(vvddd)"]
         control = f"tran {WHOLE_STEP} {stop:.5g}\n" + kit.wrdata_lines("lane.txt", vectors)
-        deck = self.deck("lane", "lane", body, control, ic=kit.ic_lines(state), options=WHOLE_LANE_OPTIONS)
-        self.run("lane", deck, "lane")
+        self.run_whole("lane", "lane", body, control, kit.ic_lines(state))
         return bits, kit.read_wrdata(self.s.workdir / "lane.txt", LANE_COLUMNS)
+
+
+def lane_state(state):
+    """A loaded clock run's final state on the lane's nodes, less the trim network's."""
+    return {name: value for name, value in state.items() if not name[2:].startswith(TRIM_NODES)}
 
 
 def rising_edges(time, wave, threshold):
@@ -265,8 +368,9 @@ def rising_edges(time, wave, threshold):
     return times
 
 
-def analyse(vdd, bits, data, ui, t_first, latency):
-    """Figures of one lane run from its waveforms."""
+def analyse(vdd, bits, data, ui, t_first, latency, rail=None):
+    """Figures of one lane run from its waveforms; ck0 swings to rail, by default vdd."""
+    rail = vdd if rail is None else rail
     diff = data["slp"] - data["sln"]
     start = t_first + latency - 0.5 * ui + PREAMBLE * ui
     eye = measure.find_eye(data["time"], diff, ui, bits[PREAMBLE:], start - 0.5 * ui, start + 0.5 * ui, 0.5e-12)
@@ -287,7 +391,7 @@ def analyse(vdd, bits, data, ui, t_first, latency):
     currents = {"vdda": data["ia"], "vddc": data["ic"], "vddd": data["id"]}
     energy, split = measure.energy_pj_per_bit(data["time"], currents, vdd, window[0], window[1], COMPARED)
 
-    clock_edges = rising_edges(data["time"], data["ck0"], vdd / 2)
+    clock_edges = rising_edges(data["time"], data["ck0"], rail / 2)
     sampled = clock_edges[(clock_edges > window[0]) & (clock_edges < window[1])]
     if len(sampled) < 2:
         raise kit.BenchError("no slicer clock edges inside the compared bits")

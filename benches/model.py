@@ -25,22 +25,32 @@ from rxbench import (  # noqa: E402
 UI = channel.UI
 T_RING = 4 * UI
 IDLE_END = 0.2e-9
-STEP = "1p"
+# Slicer decks at 3 ps found the same thresholds and sampling instant as at 1 ps (typical).
+STEP = "3p"
 
 # pulse from a step, then the trim short closes on the settled level
 PULSE_SPAN = 3.6e-9
 PULSE_STEP = 1e-12
+# The slicers sit in reset through the step, since clocked ones hold the run
+# near 1 ps steps. Against a run at 1 ps with clocked slicers that moved the
+# pulse by 1.1 mV at most and the model's eye by 0.13% (typical). In reset the
+# slicers' trim inputs carry no kickback, so the trim network is left out.
+PULSE_RUN_STEP = "2p"
 LEAK_WAIT = 0.4e-9
 
 # slicer thresholds: a wide staircase, then a narrow one on its result (half span, levels, largest step)
-# A 3 ps step moves a flip by less than a level of the wide stages, which only centre the narrow ones.
-OFFSET_STAGES = [(0.064, 17, "3p"), (0.006, 13, None)]
-TRIM_STAGES = [(0.13, 27, "3p"), (0.008, 17, None)]
+# The narrow stages found the same flips at 1, 2 and 3 ps at typical.
+OFFSET_STAGES = [(0.064, 17, "3p"), (0.006, 13, "3p")]
+TRIM_STAGES = [(0.13, 27, "3p"), (0.008, 17, "3p")]
 TRIM_CODES = [0, 16, 32, 48, 63, 88, 108, 127]
 LEAD_CYCLES = 2
 MAX_DITHER = 0.003
 # the second CTLE stage's load resistor, the source impedance the slicers see
 INPUT_OHMS = 160
+# The bare slicers' trim inputs see about the mux's four pass gates in series and
+# its hold capacitor.
+BARE_TRIM_OHMS = 20e3
+BARE_TRIM_FARADS = 2e-15
 
 # aperture: input steps swept across the clock edge, 1 ps apart over eight slicers
 APERTURE_FIRST = -20e-12
@@ -56,7 +66,21 @@ BAND_RATIO_GUESS = 1.08
 MID_CODE = 512
 # codes between the loaded clock run and the lock code beyond which the loaded run is repeated
 NEAR_CODES = 2
-LIGHT_STEP = "2p"
+# Runs of the ring alone take the whole lane's step, so that the loaded run's
+# level differs from theirs by the loads alone.
+LIGHT_STEP = lanebench.WHOLE_STEP
+# The first run of the ring alone lets its supply settle: from an operating
+# point the regulator's pass device slews for about 5 ns, and the ring's period
+# moves by 0.3% meanwhile (typical). Later runs start settled and need only a
+# few periods, read after SHORT_LIGHT's skip.
+SETTLE_LIGHT = {"stop": 6e-9, "skip": 4.5e-9, "step": "5p"}
+SHORT_LIGHT = {"stop": 1.7e-9, "skip": 0.5e-9, "cycles": 3}
+# nodes of the ring and its DAC, below the ring's supply and bias
+RING_OWN = "xlane.xring."
+
+# The lane run starts from the pre-run's state on every node of the lane, so
+# its first bit needs no settling time ahead of it.
+TX_EARLIEST = 0.05e-9
 
 # logic on the model
 CHECK_BITS = 1_000_000
@@ -76,11 +100,16 @@ STATED = [
 
 
 # error rate estimate
-# Ring supply sensitivity (ppm/mV) from the ring bench's last full run (datasheet, Clock), ss at
-# its 100 C and ff at its 0 C. No run is at 25 C, so tt takes the larger of +276 at 0 C and -78 at 100 C.
-SUPPLY_PPM_PER_MV = {"tt": 276.0, "ss": -77.0, "ff": 310.0}
-# Assumed, no source: 1 mV rms on the ring's own supply pin (vddc), which the specification leaves open.
-SUPPLY_NOISE_MV = 1.0
+# Stated supply noise on every supply at once, white over ber.SUPPLY_BAND_HZ
+# (architecture, Model and benches).
+SUPPLY_NOISE_MV = 5.0
+# The ring's supply sensitivity comes from runs with every supply this far up
+# and down, each of SUPPLY_RUN (stop, skip), read over two periods.
+SUPPLY_STEP = 0.005
+SUPPLY_RUN = (1.0e-9, 0.25e-9)
+# At 3 ps the error of reading an edge between time points repeats only every
+# three periods (250 / 3 ps), so runs read over two periods take 2 ps.
+SUPPLY_RUN_STEP = "2p"
 NOISE_POINTS_PER_DECADE = 20
 
 
@@ -88,14 +117,19 @@ def log(text):
     print(f"# {text}", flush=True)
 
 
-def bench_clocks(vdd, same_phase=False, start=50e-12):
-    """Eight clock phases with 20 ps edges through 50 ohm; all on phase 0 when same_phase."""
+def bench_clocks(high, same_phase=False, start=50e-12):
+    """Eight clock phases from 0 to high with 20 ps edges through 50 ohm; all on phase 0 when same_phase."""
     lines = []
     for k in range(8):
         delay = start + (0 if same_phase else k * T_RING / 8)
-        lines.append(f"vck{k} ck{k}_drv 0 pulse(0 {vdd} {delay:.5g} 20p 20p {T_RING / 2 - 20e-12:.5g} {T_RING:.5g})")
+        lines.append(f"vck{k} ck{k}_drv 0 pulse(0 {high} {delay:.5g} 20p 20p {T_RING / 2 - 20e-12:.5g} {T_RING:.5g})")
         lines.append(f"rck{k} ck{k}_drv ck{k} 50")
     return "\n".join(lines) + "\n"
+
+
+def held_clocks():
+    """Every clock held low through 50 ohm, so the slicers sit in reset."""
+    return "".join(f"vck{k} ck{k}_drv 0 0\nrck{k} ck{k}_drv ck{k} 50\n" for k in range(8))
 
 
 def pwl(points):
@@ -107,6 +141,7 @@ class Characterisation:
         self.lane = lane
         self.s = lane.s
         self.vdd = lane.vdd
+        self.rail = lane.rail
 
     # pulse and short leak
 
@@ -117,14 +152,13 @@ class Characterisation:
         bits = [1] * (int((stop - IDLE_END) / UI) + 2)
         short = pwl([(0, 0), (t_close, 0), (t_close + 20e-12, self.vdd)])
         body = lane.drivers(short, 0.05e-9) + channel.far_end(bits, ui=UI, start=IDLE_END, idle=IDLE_END)
-        body += bench_clocks(self.vdd)
-        control = f"tran {STEP} {stop:.5g}\n" + kit.wrdata_lines("step.txt", ["v(xlane.slp)", "v(xlane.sln)"])
-        lane.run("step", lane.deck("step response", "front", body, control), "front")
+        body += held_clocks() + self.bare_trim([64] * 8)
+        control = f"tran {PULSE_RUN_STEP} {stop:.5g}\n" + kit.wrdata_lines("step.txt", ["v(xlane.slp)", "v(xlane.sln)"])
+        lane.run("step", lane.deck("step response", "bare_front", body, control), "bare_front")
         data = kit.read_wrdata(self.s.workdir / "step.txt", ["slp", "sln"])
         diff = data["slp"] - data["sln"]
         grid, pulse, idle = characterise.pulse_from_step(data["time"], diff, IDLE_END, UI, PULSE_STEP, PULSE_SPAN)
 
-        # ripple from the clocked slicers averages out over one ring period
         def mean(t_end):
             return measure.mean_level(data["time"], diff, t_end - T_RING, t_end)
         open_level, closed_level = mean(t_close) - idle, mean(stop) - idle
@@ -139,7 +173,7 @@ class Characterisation:
 
     def idle_level(self):
         lane = self.lane
-        body = lane.drivers(1, None) + channel.far_end([], ui=UI, start=1e-9, idle=1e-9) + bench_clocks(self.vdd)
+        body = lane.drivers(1, None) + channel.far_end([], ui=UI, start=1e-9, idle=1e-9) + bench_clocks(self.rail)
         control = "op\necho IDLE $&v(xlane.slp) $&v(xlane.sln)\n"
         out = lane.run("idle", lane.deck("idle level, trim short closed", "front", body, control), "front")
         match = re.search(r"^IDLE (\S+) (\S+)\s*$", out, re.MULTILINE)
@@ -156,10 +190,23 @@ class Characterisation:
         for k, (inp, inn) in enumerate(inputs):
             lines += [f"vinp{k} inp{k}_src 0 {inp}", f"rinp{k} inp{k}_src inp{k} {INPUT_OHMS}",
                       f"vinn{k} inn{k}_src 0 {inn}", f"rinn{k} inn{k}_src inn{k} {INPUT_OHMS}"]
-        return "\n".join(lines) + "\n" + bench_clocks(self.vdd, same_phase=same_phase)
+        return "\n".join(lines) + "\n" + bench_clocks(self.rail, same_phase=same_phase)
 
-    def staircase(self, codes, centres, span, count, max_step, name, common_mode):
-        """Threshold of each slicer at its code: one rising staircase, a level a clock cycle."""
+    def bare_trim(self, codes):
+        """Trim inputs of the bare slicers from sources at their codes' levels, through the mux's stand-in."""
+        lines = []
+        for k, code in enumerate(codes):
+            for pin, level in zip(("trp", "trn"), self.trim_levels[code]):
+                lines += [f"v{pin}{k} {pin}{k}_src 0 {level:.6g}", f"r{pin}{k} {pin}{k}_src {pin}{k} {BARE_TRIM_OHMS:g}",
+                          f"c{pin}{k} {pin}{k} 0 {BARE_TRIM_FARADS:g}"]
+        return "\n".join(lines) + "\n"
+
+    def staircase(self, codes, centres, span, count, max_step, name, common_mode, bare=False):
+        """Threshold of each slicer at its code: one rising staircase, a level a clock cycle.
+
+        With bare set the run leaves out the ladder and the muxes, and the trim
+        levels of the operating points drive the slicers instead.
+        """
         lane = self.lane
         vdd = self.vdd
         cycles = LEAD_CYCLES + count
@@ -177,16 +224,20 @@ class Characterisation:
                 points_n += [(switch, points_n[-1][1]), (switch + 10e-12, common_mode - level / 2)]
             inputs.append((pwl(points_p), pwl(points_n)))
         body = lane.drivers(0, 0.05e-9, lanebench.Codes(trim=codes)) + self.slicer_body(inputs, True)
+        kind = "slicers"
+        if bare:
+            body += self.bare_trim(codes)
+            kind = "bare_slicers"
         stop = first_edge + cycles * T_RING
         vectors = [f"v(ck{k})" for k in range(8)] + [f"v(xlane.q{k})" for k in range(8)]
         names = [f"ck{k}" for k in range(8)] + [f"q{k}" for k in range(8)]
         limit = f" 0 {max_step}" if max_step else ""
         control = f"tran {STEP} {stop:.5g}{limit}\n" + kit.wrdata_lines(f"{name}.txt", vectors)
-        lane.run(name, lane.deck(name, "slicers", body, control), "slicers")
+        lane.run(name, lane.deck(name, kind, body, control), kind)
         data = kit.read_wrdata(self.s.workdir / f"{name}.txt", names)
         found = []
         for k in range(8):
-            falls, bits = measure.sample_lines(data["time"], data[f"ck{k}"], {"q": data[f"q{k}"]}, vdd / 2, edge="fall")
+            falls, bits = measure.sample_lines(data["time"], data[f"ck{k}"], {"q": data[f"q{k}"]}, self.rail / 2, edge="fall")
             if falls.size < cycles:
                 raise kit.BenchError(f"{name}: slicer {k} saw {falls.size} clock cycles of {cycles}")
             try:
@@ -196,13 +247,15 @@ class Characterisation:
         return np.array(found)
 
     def thresholds(self, codes, name, common_mode, stages):
-        wide = self.staircase(codes, [0.0] * 8, *stages[0], f"{name}_wide", common_mode)
+        # The wide stage only centres the narrow one, so it runs on the bare slicers.
+        wide = self.staircase(codes, [0.0] * 8, *stages[0], f"{name}_wide", common_mode, bare=True)
         return self.staircase(codes, wide, *stages[1], f"{name}_narrow", common_mode)
 
     def trim_voltages(self):
         """V(trp) - V(trn) of every code, sixteen operating points of the ladder and eight muxes.
 
-        The slicers' trim inputs are PMOS gates and draw no DC current, so they are left out.
+        The slicers' trim inputs are PMOS gates and draw no DC current, so they
+        are left out. Both levels of every code are kept in trim_levels.
         """
         lane = self.lane
         vdd = self.vdd
@@ -219,16 +272,16 @@ class Characterisation:
         out = lane.run("trim_voltage", text, "trim")
         found = {}
         for match in re.finditer(r"^TRIMV (\d+) (\S+) (\S+)\s*$", out, re.MULTILINE):
-            found[int(match.group(1))] = float(match.group(2)) - float(match.group(3))
+            found[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
         if sorted(found) != list(range(128)):
             raise kit.BenchError(f"trim voltages read for {len(found)} of 128 codes")
-        return np.array([found[code] for code in range(128)])
+        self.trim_levels = found
+        return np.array([found[code][0] - found[code][1] for code in range(128)])
 
-    def offsets_and_trim(self, common_mode):
+    def offsets_and_trim(self, common_mode, voltages):
         """Thresholds at code 64 and at the trim anchors on the same slicers, so each slicer's own offset cancels."""
         middle = self.thresholds([64] * 8, "offset", common_mode, OFFSET_STAGES)
         anchors = self.thresholds(TRIM_CODES, "trim", common_mode, TRIM_STAGES)
-        voltages = self.trim_voltages()
         moved = {64: 0.0}
         for k, code in enumerate(TRIM_CODES):
             moved[code] = anchors[k] - middle[k]
@@ -237,11 +290,11 @@ class Characterisation:
             table = characterise.trim_table(codes, [moved[code] for code in codes], voltages)
         except characterise.CharacteriseError as exc:
             raise kit.BenchError(f"trim table: {exc}") from exc
-        return middle, table, voltages
+        return middle, table
 
     # sampling instant after the clock edge
 
-    def aperture(self, cm):
+    def aperture(self, cm, bare=False):
         lane = self.lane
         vdd = self.vdd
         cycles = LEAD_CYCLES + APERTURE_CYCLES
@@ -265,18 +318,22 @@ class Characterisation:
             n.append((edge_at + cycles * T_RING - T_RING / 2 + 20e-12, cm - half))
             inputs.append((pwl(p), pwl(n)))
         body = lane.drivers(0, 0.05e-9) + self.slicer_body(inputs, True)
+        kind = "slicers"
+        if bare:
+            body += self.bare_trim([64] * 8)
+            kind = "bare_slicers"
         stop = edge_at + cycles * T_RING
         vectors = [f"v(ck{k})" for k in range(8)] + [f"v(xlane.q{k})" for k in range(8)]
         names = [f"ck{k}" for k in range(8)] + [f"q{k}" for k in range(8)]
         control = f"tran {STEP} {stop:.5g}\n" + kit.wrdata_lines("aperture.txt", vectors)
-        lane.run("aperture", lane.deck("sampling instant", "slicers", body, control), "slicers")
+        lane.run("aperture", lane.deck("sampling instant", kind, body, control), kind)
         data = kit.read_wrdata(self.s.workdir / "aperture.txt", names)
         # The sweep interleaves the slicers a picosecond apart, so their points are
         # pooled. A 15 mV offset moves a slicer's instant by 1 ps on this step.
         after_edge, decided = [], []
         for k in range(8):
-            rises, _ = measure.sample_lines(data["time"], data[f"ck{k}"], {"x": data[f"ck{k}"]}, vdd / 2, edge="rise")
-            falls, bits = measure.sample_lines(data["time"], data[f"ck{k}"], {"q": data[f"q{k}"]}, vdd / 2, edge="fall")
+            rises, _ = measure.sample_lines(data["time"], data[f"ck{k}"], {"x": data[f"ck{k}"]}, self.rail / 2, edge="rise")
+            falls, bits = measure.sample_lines(data["time"], data[f"ck{k}"], {"q": data[f"q{k}"]}, self.rail / 2, edge="fall")
             if rises.size < cycles or falls.size < cycles:
                 raise kit.BenchError(f"aperture: slicer {k} saw {rises.size} clock edges of {cycles}")
             crossing = np.array([edge_at + (LEAD_CYCLES + i) * T_RING + d for i, d in enumerate(delays[k])])
@@ -289,47 +346,87 @@ class Characterisation:
 
     # ring
 
-    def ring_light(self, band, code, tail=None, keep=False):
-        """Ring alone with lumped clock loads: frequency, mean tail voltage and, when kept, the final state."""
+    def ring_light(self, band, code, stop, skip, cycles=4, start=None, keep=False, step=LIGHT_STEP):
+        """Ring alone with lumped clock loads: frequency, mean tail and rail and, when kept, the final state.
+
+        start holds the running tail and rail of an earlier run, where the ring's
+        low and high nodes begin, and its final state, which the nodes of the
+        ring's supply take. The means are taken after skip.
+        """
         lane = self.lane
         codes = lanebench.Codes(band=band, dac=code)
-        body = lane.drivers(0, 0.1e-9, codes) + "".join(f"cload{k} ck{k} 0 3f\n" for k in range(8))
+        # Reset stays released: in reset the kick draws about 2 mA more, and the
+        # regulator's pass device then slews for about 5 ns after the release.
+        body = lane.drivers(0, None, codes) + "".join(f"cload{k} ck{k} 0 3f\n" for k in range(8))
         name = f"ring_b{band}_c{code}"
-        stop = lanebench.RING_STOP
-        ic = lanebench.RING_START
-        if tail is not None:
+        if start is None:
+            ic = lanebench.ring_start(self.rail)
+        else:
             # The DAC's cascodes settle for about 2 ns when the tail starts far from its running level.
-            ic += f".ic v(xlane.xring.tail)={tail:.4g}\n"
+            ic = lanebench.ring_start(start["rail"], start["tail"]) + f".ic v(xlane.xring.tail)={start['tail']:.4g}\n"
+            supply_nodes = lanebench.supply_nodes()
+            if supply_nodes:
+                ic += kit.ic_lines(start["state"], prefix=supply_nodes)
             name += "_warm"
-        control = f"tran {LIGHT_STEP} {stop}\n" + kit.wrdata_lines(f"{name}.txt", ["v(ck0)", "v(xlane.xring.tail)"])
+        supply = lanebench.ring_supply_node()
+        vectors = [f"v({port})" for port in lanebench.CLOCK_PORTS] + ["v(xlane.xring.tail)", f"v({supply})"]
+        control = f"tran {step} {stop}\n" + kit.wrdata_lines(f"{name}.txt", vectors)
         if keep:
             control += f"set filetype=binary\nwrite {name}.raw\n"
         # Only ratios of these runs enter the table, and the loaded run sets its level.
         lane.run(name, lane.deck(name, "ring", body, control, ic=ic), "ring")
-        data = kit.read_wrdata(self.s.workdir / f"{name}.txt", ["ck0", "tail"])
-        window = data["time"] > stop / 2
-        f = period.frequency(data["time"][window], data["ck0"][window], cycles=4, level=self.vdd / 2)
-        if not keep:
-            return f, float(np.mean(data["tail"][window]))
-        return f, float(np.mean(data["tail"][window])), self.lane.take_state(name)
+        data = kit.read_wrdata(self.s.workdir / f"{name}.txt", lanebench.CLOCK_PORTS + ["tail", "rail"])
+        window = data["time"] > skip
+        found = {
+            "f": lane.clock_frequency(data, window, cycles),
+            "tail": float(np.mean(data["tail"][window])),
+            "rail": float(np.mean(data["rail"][window])),
+        }
+        if keep:
+            found["state"] = self.lane.take_state(name)
+        return found
+
+    def supply_sensitivity(self, shape):
+        """ppm/mV of the ring alone at the shape's code, every supply moving together.
+
+        Both runs start from the settled ring's own nodes, while the bias and
+        the regulator take their operating points at the moved supply. They
+        settle alike from there, so the difference holds the supplies' share.
+        """
+        lane = self.lane
+        band, code = shape["band"], shape["code"]
+        found = {}
+        for sign, tag in ((1, "up"), (-1, "down")):
+            supply = self.vdd + sign * SUPPLY_STEP
+            body = lane.drivers(0, None, lanebench.Codes(band=band, dac=code), supply=supply)
+            body += "".join(f"cload{k} ck{k} 0 3f\n" for k in range(8))
+            name = f"supply_{tag}"
+            stop, skip = SUPPLY_RUN
+            vectors = [f"v({port})" for port in lanebench.CLOCK_PORTS]
+            control = f"tran {SUPPLY_RUN_STEP} {stop}\n" + kit.wrdata_lines(f"{name}.txt", vectors)
+            lane.run(name, lane.deck(name, "ring", body, control, ic=kit.ic_lines(shape["state"], RING_OWN)), "ring")
+            data = kit.read_wrdata(self.s.workdir / f"{name}.txt", lanebench.CLOCK_PORTS)
+            found[tag] = lane.clock_frequency(data, data["time"] > skip, cycles=2)
+        sensitivity = characterise.supply_ppm_per_mv(found["up"], found["down"], SUPPLY_STEP)
+        log(f"ring alone, band {band} code {code}, every supply {SUPPLY_STEP * 1e3:g} mV up and down: "
+            f"{found['up'] / 1e9:.5f} and {found['down'] / 1e9:.5f} GHz, {sensitivity:+.1f} ppm/mV")
+        return sensitivity
 
     def ring_loaded(self, band, code, start):
         """Ring with every load the lane puts on it, from the settled ring alone: frequency, phase skews, clk2g delay."""
         lane = self.lane
         body = lane.drivers(0, None, lanebench.Codes(band=band, dac=code))
         name = f"clock_b{band}_c{code}"
-        stop = lanebench.WARM_RUN
+        stop = lanebench.LOADED_RUN
         vectors = [f"v(ck{k})" for k in range(8)] + ["v(clk2g)"]
         control = f"tran {lanebench.WHOLE_STEP} {stop}\n" + kit.wrdata_lines(f"{name}.txt", vectors)
         control += f"set filetype=binary\nwrite {name}.raw\n"
-        ic = kit.ic_lines(start, prefix=lanebench.RING_NODES)
-        deck = lane.deck(name, "clock", body, control, ic=ic, options=lanebench.WHOLE_LANE_OPTIONS)
-        lane.run(name, deck, "clock")
+        lane.run_whole(name, "clock", body, control, kit.ic_lines(start, prefix=lanebench.ring_nodes()))
         data = kit.read_wrdata(self.s.workdir / f"{name}.txt", [f"ck{k}" for k in range(8)] + ["clk2g"])
-        window = data["time"] > lanebench.WARM_SKIP
+        window = data["time"] > lanebench.LOADED_SKIP
         time = data["time"][window]
-        f = period.frequency(time, data["ck0"][window], cycles=4, level=self.vdd / 2)
-        edges = {k: lanebench.rising_edges(time, data[f"ck{k}"][window], self.vdd / 2) for k in range(8)}
+        f = lane.clock_frequency(data, window)
+        edges = {k: lanebench.rising_edges(time, data[f"ck{k}"][window], self.rail / 2) for k in range(8)}
         clk2g = lanebench.rising_edges(time, data["clk2g"][window], self.vdd / 2)
         self.loaded_state = self.lane.take_state(name)
         try:
@@ -357,19 +454,23 @@ class Characterisation:
         points = {}
         tails = []
 
-        # A first run finds the running tail, and every run that enters the
-        # table starts from it, so that all of them have settled alike.
-        _, cold_tail = self.ring_light(BAND_START, MID_CODE)
+        # A first run lets the ring's supply settle, and every later run starts
+        # from its state, tail and rail. Its frequency, at a coarse step, only
+        # guides the choice of band.
+        settled = self.ring_light(BAND_START, MID_CODE, keep=True, **SETTLE_LIGHT)
+        f_start = settled["f"]
+        self.start = settled
+        log(f"ring alone, band {BAND_START} code {MID_CODE}, supply settled: {f_start / 1e9:.5f} GHz, "
+            f"tail {settled['tail']:.4f} V, rail {settled['rail']:.4f} V")
 
         def light(band, code):
             if (band, code) not in points:
-                f, tail = self.ring_light(band, code, tail=cold_tail)
-                points[(band, code)] = f
-                tails.append(tail)
-                log(f"ring alone, band {band} code {code}: {f / 1e9:.5f} GHz")
+                run = self.ring_light(band, code, start=settled, **SHORT_LIGHT)
+                points[(band, code)] = run["f"]
+                tails.append(run["tail"])
+                log(f"ring alone, band {band} code {code}: {run['f'] / 1e9:.5f} GHz")
             return points[(band, code)]
 
-        f_start = light(BAND_START, MID_CODE)
         guess = BAND_START + np.log(lanebench.F_TARGET / f_start) / np.log(BAND_RATIO_GUESS)
         other = int(np.clip(round(guess), 0, 7))
         if other == BAND_START:
@@ -381,28 +482,33 @@ class Characterisation:
         band = int(np.clip(round(BAND_START + np.log(lanebench.F_TARGET / f_start) / np.log(ratio)), 0, 7))
         f_mid = light(band, MID_CODE)
         light(band, 128 if f_mid > lanebench.F_TARGET else 896)
+        # the bands' fit needs a second band
+        if len({measured for measured, _ in points}) < 2:
+            light(BAND_START, MID_CODE)
 
         currents = self.dac_currents(float(np.mean(tails)))
         try:
             table, exponent = characterise.ring_table(currents, points, band)
         except characterise.CharacteriseError as exc:
             raise kit.BenchError(f"ring table: {exc}") from exc
-        row = table[band * 1024:(band + 1) * 1024]
-        code = int(np.argmin(np.abs(row - lanebench.F_TARGET)))
+        # The logic keeps the band whose 4 GHz code lies nearest mid-range,
+        # which need not be the one measured, whose row then gives the level.
+        chosen, code = characterise.lock_band(table, lanebench.F_TARGET, MID_CODE)
         if code in (0, 1023):
-            raise kit.BenchError(f"the ring alone reaches 4 GHz only at a rail of band {band}")
+            raise kit.BenchError(f"the ring alone reaches 4 GHz only at a rail of band {chosen}")
+        if chosen != band:
+            log(f"band {chosen} puts 4 GHz at code {code}, nearer mid-range than band {band}")
+            band = chosen
 
         # the loaded run goes on from this one's settled state
-        self.tail = float(np.mean(tails))
-        _, _, state = self.ring_light(band, code, tail=self.tail, keep=True)
+        state = self.ring_light(band, code, start=settled, keep=True, **SHORT_LIGHT)["state"]
         return {"table": table, "band": band, "code": code, "exponent": exponent, "state": state}
 
     def dac_steps(self, code):
-        """Phase jumps of an LSB step and of the thermometer carry nearest the code, both ways."""
-        low = min(max(code - code % 2, 2), 1020)
+        """Phase jumps of the thermometer carry nearest the code and of an LSB step below it, both ways."""
         carry = 64 * int(np.clip(round(code / 64), 1, 15))
-        # The first segment only lets the ring settle from its initial state.
-        sequence = [low, (low, False), (low + 1, True), (low, True), (carry - 1, False), (carry, True), (carry - 1, True)]
+        low = carry - 2
+        sequence = [carry - 1, (carry, True), (carry - 1, True), (low, True), (carry - 1, True)]
         try:
             results = dac_step.run_sequence(self.s, sequence, "_model")
         except ringstep.StepError as exc:
@@ -420,7 +526,7 @@ class Characterisation:
             "up": [up[0]] * 6 + [up[thermometer]] * 4,
             "down": [down[0]] * 6 + [down[thermometer]] * 4,
             "settle": max(settle),
-            "steps": f"{low} and {low + 1}, {carry - 1} and {carry}",
+            "steps": f"{carry - 1} and {carry}, {low} and {low + 1}",
         }
 
     def ring_loaded_at(self, shape):
@@ -433,11 +539,14 @@ class Characterisation:
             f"{(scale - 1) * 1e6:.0f} ppm from the ring alone; exponent {shape['exponent']:.3f}")
 
         # The table's slope between codes is good to about a quarter, so a
-        # second run next to the code the logic will lock at sets the level there.
+        # second run next to the code the logic will lock at sets the level
+        # there. It starts from the ring alone at that code, because a start
+        # from another code's state leaves the DAC settling through the run.
         near = int(np.argmin(np.abs(row * scale - lanebench.F_TARGET)))
         if abs(near - code) > NEAR_CODES and 0 < near < 1023:
             code = near
-            f_loaded, skews, clk2g = self.ring_loaded(band, code, self.loaded_state)
+            state = self.ring_light(band, code, start=self.start, keep=True, **SHORT_LIGHT)["state"]
+            f_loaded, skews, clk2g = self.ring_loaded(band, code, state)
             loaded[code] = f_loaded
             scale = characterise.table_scale(row, loaded, lanebench.F_TARGET)
             log(f"ring with the lane's loads, band {band} code {code}: {f_loaded / 1e9:.5f} GHz; "
@@ -448,7 +557,7 @@ class Characterisation:
 
     def calibrate_band(self, band, code):
         """Loaded ring at a band the table has not been scaled in, from the settled ring alone there."""
-        _, _, state = self.ring_light(band, code, tail=self.tail, keep=True)
+        state = self.ring_light(band, code, start=self.start, keep=True, **SHORT_LIGHT)["state"]
         f_loaded, _, _ = self.ring_loaded(band, code, state)
         log(f"ring with the lane's loads, band {band} code {code}: {f_loaded / 1e9:.5f} GHz")
         return f_loaded
@@ -462,11 +571,16 @@ class FallingTable(Exception):
         self.count = count
 
 
-def characterise_blocks(lane, pool):
-    """Every block run the model needs, two ngspice runs at a time."""
+def characterise_blocks(lane, pool, supply=True):
+    """Every block run the model needs, two ngspice runs at a time.
+
+    The ring's supply sensitivity serves only the error-rate estimate, so it
+    is left out where supply is false.
+    """
     char = Characterisation(lane)
-    idle = pool.submit(char.idle_level)
     shape = pool.submit(char.ring_shape)
+    voltages = pool.submit(char.trim_voltages).result()
+    idle = pool.submit(char.idle_level)
     pulse = pool.submit(char.pulse)
     idle, common_mode = idle.result()
     log(f"slicer input with the trim short closed: {idle * 1e3:.2f} mV at {common_mode:.3f} V common mode")
@@ -476,12 +590,14 @@ def characterise_blocks(lane, pool):
     falls = characterise.falling_codes(shape["table"])
     if falls:
         raise FallingTable(falls)
-    slicers = pool.submit(char.offsets_and_trim, common_mode)
-    aperture = pool.submit(char.aperture, common_mode)
+    slicers = pool.submit(char.offsets_and_trim, common_mode, voltages)
+    # The trim network moved the sampling instant by 0.00001 ps against the bare slicers (typical).
+    aperture = pool.submit(char.aperture, common_mode, bare=True)
     ring = pool.submit(char.ring_loaded_at, shape)
     steps = pool.submit(char.dac_steps, shape["code"])
+    sensitivity = pool.submit(char.supply_sensitivity, shape) if supply else None
     pulse, ring, aperture, steps = pulse.result(), ring.result(), aperture.result(), steps.result()
-    middle, trim_mv, voltages = slicers.result()
+    middle, trim_mv = slicers.result()
     trim_mv = trim_mv * 1e3
     offset_mv = [characterise.input_offset(th, idle, trim_mv[64] * 1e-3) * 1e3 for th in middle]
     clock_delay_ps = (ring["skews"] + aperture) * 1e12
@@ -515,7 +631,7 @@ def characterise_blocks(lane, pool):
     }
     title = "\n".join([
         f"written by benches/model.py at corner {lane.s.corner}, with the lane's mismatch draw {lanebench.SEED} unless stated",
-        "pulse_mv: step of the far end at the slicer input, differentiated over one UI, front deck with eight clocked slicers;",
+        "pulse_mv: step of the far end at the slicer input, differentiated over one UI, front deck with the slicers in reset;",
         "  dc_mv is 0 because the pulse is taken from the idle level, which offset_mv carries",
         "short_leak: settled step level with trim_short closed over the level with it open",
         "offset_mv: slicer thresholds at code 64 from staircases through the CTLE's output resistance, less the",
@@ -531,7 +647,8 @@ def characterise_blocks(lane, pool):
         "  the measured carry's; dac_settle_ns is a third of the longest settling time of these steps",
         *STATED,
     ])
-    return table, title, {"t_main": t_main * 1e-12, "states": {ring["band"]: char.loaded_state}, "char": char}
+    return table, title, {"t_main": t_main * 1e-12, "states": {ring["band"]: char.loaded_state}, "char": char,
+                          "supply_ppm_per_mv": sensitivity.result() if supply else None}
 
 
 # logic on the model
@@ -615,7 +732,7 @@ def noise_spectrum(lane):
     far, count = re.subn(r"^(Vfep \S+ 0) PWL\(.*\)$", rf"\1 dc {channel.COMMON_MODE:g} ac 1", far, flags=re.MULTILINE)
     if count != 1:
         raise kit.BenchError("the far end has no source Vfep to drive the noise run")
-    clocks = "".join(f"vck{k} ck{k}_drv 0 0\nrck{k} ck{k}_drv ck{k} 50\n" for k in range(8))
+    clocks = held_clocks()
     low, high = ber.NOISE_BAND_HZ
     control = (f"noise v(xlane.slp,xlane.sln) vfep dec {NOISE_POINTS_PER_DECADE} {low:g} {high:g}\n"
                "setplot noise1\n" + kit.wrdata_lines("noise.txt", ["onoise_spectrum"]))
@@ -630,16 +747,16 @@ def noise_spectrum(lane):
         raise kit.BenchError(str(exc)) from exc
 
 
-def error_rate(setup, lane, params_path, lock, checks):
-    """ber_log10 at the 0 ppm lock's phase with its assumptions as figures, and bathtub.csv."""
-    if setup.corner not in SUPPLY_PPM_PER_MV:
-        raise kit.BenchError(f"no supply sensitivity stated for corner {setup.corner}")
+def error_rate(setup, lane, params_path, lock, checks, sensitivity):
+    """ber_log10 at the 0 ppm lock's phase with its assumptions as figures, and bathtub.csv.
+
+    sensitivity is the ring's supply sensitivity (ppm/mV) from the characterisation.
+    """
     try:
         params = modelparams.read(params_path)
     except modelparams.ParameterError as exc:
         raise kit.BenchError(f"model parameters: {exc}") from exc
     frequency, density = noise_spectrum(lane)
-    sensitivity = SUPPLY_PPM_PER_MV[setup.corner]
     try:
         ctle_mv = ber.integrated_noise_mv(frequency, density)
         random_ps = ber.tracked_jitter_ps(params["jitter_ps"], lanebench.F_TARGET, ringbench.TRACKING_HZ)
@@ -694,12 +811,12 @@ def run_lane(setup, lane, params, extras, lock):
     t_main = extras["t_main"]
     clock_edge = edges[-1] - lanebench.WARM_RUN
     t_first = characterise.transmitter_start(clock_edge, params["clock_delay_ps"][0] * 1e-12, t_main,
-                                             lock["phase_ui"], ui, earliest=0.3e-9)
+                                             lock["phase_ui"], ui, earliest=TX_EARLIEST)
     stop = t_first + (lanebench.PREAMBLE + lanebench.COMPARED) * ui + t_main + lanebench.DEMUX_DELAY
     log(f"lane run: first bit at {t_first * 1e9:.4f} ns, main cursor {t_main * 1e12:.1f} ps later, "
         f"{lanebench.PREAMBLE + lanebench.COMPARED} bits to {stop * 1e9:.3f} ns")
     bits, data = lane.lane_run(ui, t_first, state, stop)
-    result = lanebench.analyse(lane.vdd, bits, data, ui, t_first, t_main)
+    result = lanebench.analyse(lane.vdd, bits, data, ui, t_first, t_main, rail=lane.rail)
     eye = model_eye(setup.workdir / "eye", setup.workdir / "model_params.txt", tx_offset_ppm)
     agree = characterise.agree_pct(eye["eye_mv"], result["eye_mv"])
     log(f"eye at the slicer input: {result['eye_mv']:.1f} mV on transistors, {eye['eye_mv']:.1f} mV on the model")
@@ -729,7 +846,7 @@ def main(argv):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         try:
-            table, title, extras = characterise_blocks(lane, pool)
+            table, title, extras = characterise_blocks(lane, pool, supply=not args.lane)
         except FallingTable as stop:
             # The model asserts that the ring's frequency rises with every DAC
             # code and refuses any lock from a run that breaks an assertion, so
@@ -756,7 +873,7 @@ def main(argv):
             for line in handover_lines(lock):
                 log(line)
             checks = {tag: runs[tag] for tag in ("plus", "minus") if tag not in refused}
-            figures.update(error_rate(setup, lane, params_path, lock, checks))
+            figures.update(error_rate(setup, lane, params_path, lock, checks, extras["supply_ppm_per_mv"]))
         kit.figures(**figures, cpu_s=cpu_now() - start)
         return 0
 
@@ -798,7 +915,7 @@ def main(argv):
             if int(lock["band"]) != band or attempt == 2 or min(abs(new_dac - c) for c in loaded) <= NEAR_CODES:
                 break
             log(f"the lock moved to code {new_dac}; loaded run there")
-            loaded = {max(loaded): loaded[max(loaded)], new_dac: char.ring_loaded(band, new_dac, char.loaded_state)[0]}
+            loaded = {max(loaded): loaded[max(loaded)], new_dac: char.calibrate_band(band, new_dac)}
         if args.ppm:
             figures = training_figures(setup, table, runs, refused)
     for line in handover_lines(lock):

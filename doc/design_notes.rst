@@ -979,10 +979,112 @@ Lane bench over its CPU budget
    demultiplexer allowance on a machine with a load of 4 to 8).
 
 Slicer kickback in the pulse
-   The step response at the slicer input carries ripple at the ring period from
-   the eight clocked slicers, so the differentiated pulse shows bumps of 0.1 to
-   0.5 mV every fourth post-cursor (step run at typical). The model sums them as
-   inter-symbol interference. They are not removed.
+   The step response at the slicer input carried ripple at the ring period from
+   the eight clocked slicers, so the differentiated pulse showed bumps of 0.1 to
+   0.5 mV every fourth post-cursor (step run at typical), which the model summed
+   as inter-symbol interference. The step run now holds every clock low, so the
+   slicers sit in reset. Against the clocked run at 1 ps the pulse moved by
+   1.1 mV at most and the model's eye height by 0.13% (345.03 against 345.47 mV,
+   typical on the ring before junctions).
+
+Lane bench over the plan's 900 CPU s, first attempt
+   On the commit before junctions (dee9779) the lane bench took 2006 CPU s at tt
+   on a machine shared with five other benches (load 7 to 10), of which the
+   characterisation took 909 s, the two Verilator builds 125 s, the pre-run
+   190 s and the 11.9 ns lane run 844 s. The first attempt ran every
+   whole-lane deck at 3 ps with source stepping for its operating point (both
+   below), the slicer staircases and the sampling-instant sweep at 3 ps, the
+   step run at 2 ps, the DAC steps as four steps around one carry from one
+   start, the pre-run and loaded clock run for 1.3 ns, and the first bit
+   0.05 ns into the lane run. It took 1410 CPU s (``python3 benches/lane.py
+   --corner tt`` on that commit, load 4 to 6), with 0 errors, 338.8 mV and
+   0.870 UI.
+
+Operating point of the whole lane
+   From a state that fixes only the ring's nodes, the first Newton pass on the
+   lane met a singular matrix at the devices' internal nodes and fell back to
+   gmin stepping, which took 777 iterations and 54 CPU s of a 64 s clock run at
+   tt. Source stepping alone found the same point in about 20 CPU s, so the
+   whole-lane decks now ask for it (``noopiter gminsteps=0``) and run again with
+   the defaults if it fails. Even from a full state the operating point costs
+   about 20 CPU s, because the devices' internal nodes cannot take ``.ic``.
+
+Whole lane at 4 ps
+   With a 4 ps step limit the lane run stopped with "timestep too small" at
+   ``padp`` within 0.5 ns, with trapezoidal and with gear integration, and with
+   10 ps within 10 ps. The whole-lane runs take 3 ps. Over 3.2 ns of the lane
+   run at tt the slicer input then moved by 7.8 mV at most (1.6 mV rms) against
+   1 ps, where 2 ps gave 3.0 mV, and the ring read 421 ppm slow, where 2 ps gave
+   137 ppm. The runs of the ring alone, the loaded clock run, the pre-run and
+   the lane run all take this step, so the model's table carries the same
+   offset as the lane.
+
+Lane bench over the plan's 900 CPU s, second attempt
+   The runs of the ring alone were cut from 3 ns to 1.5 ns. They then read the
+   ring about 0.13% slow, the table put 4 GHz 13 codes too high, and the loaded
+   run there read 1137 ppm above the table, so a second loaded run was needed,
+   which cost more than the shorter runs saved (1430 CPU s, same command and
+   commit, load 4 to 6). The runs went back to 3 ns until the ring's supply
+   was settled first (below).
+
+Slicers without the trim network
+   The wide staircases, which only centre the narrow ones, the sampling-instant
+   sweep and the step run now drive the slicers' trim inputs from the levels of
+   the trim operating points through 20 kΩ and 2 fF, in place of the ladder and
+   muxes, which hold 368 of the slicer deck's 560 transistors. The sampling
+   instant moved by 0.00001 ps (typical). The narrow staircases stay on the
+   full deck, because on the bare slicers 4 of 16 thresholds moved by 1 mV, one
+   level of the narrow stage.
+
+Lane bench over the plan's 900 CPU s, third attempt
+   With the bare slicers, the pre-run started from every node of the loaded
+   clock run but the trim network's, and the lane run ended 1.3 ns after the
+   last compared bit reached the slicer (its word reached clk2g 0.62 ns after
+   it at typical, and a word boundary adds up to 0.5 ns), the bench took
+   1091 CPU s (same command and commit, load 2 to 4): characterisation 439 s,
+   pre-run 92 s, lane run 448 s. It made 0 errors with 338.6 mV and 0.870 UI,
+   and the ring lay 17 ppm from the model.
+
+Ring supply settling after an operating point
+   On the regulated rail, a run of the ring alone that starts from an operating
+   point drifts for about 5 ns, because with the ring's nodes held the regulator
+   carries less current than with the ring running. Its pass device's gate slewed
+   from 0.571 to 0.493 V, vring fell from 0.5258 to 0.5213 V and the period moved
+   by 0.3% (band 4, code 512, tt). In reset the kick draws about 2 mA more and
+   the slew is larger. The first run of the ring alone now lasts 6 ns at a 5 ps
+   step with reset released, and every later run starts from its regulator's
+   nodes, rail and tail, and lasts 1.7 ns. From that start the period at band 2,
+   code 713 held within 0.01 ps after 0.75 ns.
+
+Lock in a band the characterisation had not measured
+   On the re-centred ring the band guess chose band 3, where 4 GHz lay at code
+   290, and the logic then locked in band 2 at code 730, which is nearer
+   mid-range. The lane bench had to run the ring alone and loaded in band 2 and
+   train again, twice. The characterisation now picks the band the way the
+   band search does, from the table of the ring alone.
+
+Second loaded run from another code's state
+   A second loaded run that started from the first one's state 4 codes away
+   read 4.00379 GHz at code 717, where the first had read 3.99897 GHz at 713.
+   The pre-run at 714 then read 3.99882 GHz, 341 ppm below the table
+   (``ring_error_ppm``, limit ±150 ppm), while the lane run's ck0 averaged
+   within 27 ppm of the pre-run, so the second loaded run was wrong. Its DAC
+   and tail had started at the other code's levels. A second loaded run now
+   starts from a run of the ring alone at its own code.
+
+Reading the ring's period on a 3 ps grid
+   Read on ck0 alone, with a straight line between time points, successive
+   periods of a steady ring scattered by about ±0.07 ps (±300 ppm) at a 3 ps
+   step. Every ring frequency is now the mean over the eight phases, each edge
+   read off a cubic through the four time points around it.
+
+Loaded clock run still settling
+   At the same code (band 3, 755) the pre-run read the ring 166 ppm below the
+   loaded clock run that set the table's level (``python3 benches/lane.py
+   --corner tt``, 658 CPU s at load 2, 0 errors). Over a 3 ns loaded run from
+   the ring alone's state the period rose by 275 ppm and levelled off after
+   about 2.5 ns, while vring, the tail and the DAC's bias held within 0.1 mV.
+   The loaded run now lasts 2.8 ns and is read after 1.5 ns.
 
 Model
 -----
@@ -1019,6 +1121,17 @@ Static variables in procedural blocks
    the eye's edges therefore started from the first scan point, and the width
    came out as 1.0 UI instead of 0.92 UI. Such variables are now declared
    ``automatic``.
+
+Supply sensitivity typed in
+   The error-rate estimate took the ring's supply sensitivity from a typed
+   table of an older ring bench run (+276, −77 and +310 ppm/mV) and 1 mV rms on
+   ``vddc`` alone. The model bench now runs the ring alone at its 4 GHz code
+   with every supply 5 mV up and then down, the bias through ``rx_bias`` and the
+   ring on its regulator, each run starting from the settled ring's own nodes
+   with the bias and regulator at their operating points. The estimate takes
+   5 mV rms on every supply, white from 100 kHz to 100 MHz, through the 4 MHz
+   tracking loop. At tt the first run on the regulated ring read +5.5 ppm/mV,
+   which gives 0.27 ps rms (``python3 benches/model.py --corner tt``).
 
 Logic
 -----

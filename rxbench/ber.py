@@ -22,6 +22,9 @@ NOISE_BAND_HZ = (1e3, 1e12)
 
 BATHTUB_HEADER = "offset_ui,phase_ui,ber_log10"
 
+# the stated supply noise is white over this band
+SUPPLY_BAND_HZ = (1e5, 1e8)
+
 
 class BerError(ValueError):
     pass
@@ -104,18 +107,23 @@ def tracked_jitter_ps(cycle_ps, ring_hz, tracking_hz):
     return cycle * math.sqrt(ring / (4 * math.pi * tracking))
 
 
-def supply_jitter_ps(ppm_per_mv, supply_mv, tracking_hz):
+def supply_jitter_ps(ppm_per_mv, supply_mv, tracking_hz, band_hz=SUPPLY_BAND_HZ):
     """Rms phase error from supply noise on the ring, through a first-order tracking loop.
 
-    Noise well below the tracking frequency leaves the largest error, a frequency
-    offset over 2 pi times the tracking frequency, and we take that bound.
+    The supply noise is white over band_hz with supply_mv rms. The ring turns it
+    into frequency noise, and the loop leaves the phase that it integrates above
+    the tracking frequency, so the error spectrum is the frequency noise over
+    (2 pi)^2 (f^2 + f_t^2).
     """
     sensitivity, supply, tracking = (_finite(name, value) for name, value in
                                      (("supply sensitivity", ppm_per_mv), ("supply noise", supply_mv),
                                       ("tracking", tracking_hz)))
-    if supply < 0 or tracking <= 0:
-        raise BerError("supply noise must not be negative and tracking must be positive")
-    return abs(sensitivity) * supply * 1e-6 / (2 * math.pi * tracking) * 1e12
+    low, high = (_finite("supply band", value) for value in band_hz)
+    if supply < 0 or tracking <= 0 or not 0 <= low < high:
+        raise BerError("supply noise must not be negative, tracking positive and the band rising")
+    density = (sensitivity * 1e-6 * supply) ** 2 / (high - low)
+    spread = (math.atan(high / tracking) - math.atan(low / tracking)) / tracking
+    return math.sqrt(density * spread) / (2 * math.pi) * 1e12
 
 
 def bit_sigmas_mv(slopes_mv_per_ps, noise):

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from rxbench import period
+
 
 class CharacteriseError(ValueError):
     """A waveform or table that gives no trustworthy model parameter."""
@@ -111,6 +113,47 @@ def phase_skews(edges, frequency):
             raise CharacteriseError(f"no ck{k} edge follows a ck0 edge")
         skews.append(float(np.mean(found)))
     return np.array(skews)
+
+
+def cubic_crossings(time, wave, level):
+    """Rising crossings of level, each read off a cubic through the four time points around it.
+
+    On the coarse steps of a long run a straight line between two points reads
+    a clock edge several times worse than the cubic does.
+    """
+    time, wave = _waveform(time, wave)
+    swing = float(np.ptp(wave))
+    rough = period.crossings(time, wave, level, "rising", hysteresis=0.25 * swing)
+    found = []
+    for guess in rough:
+        after = int(np.searchsorted(time, guess))
+        if after < 2 or after + 1 >= time.size:
+            continue
+        span = slice(after - 2, after + 2)
+        origin, scale = time[after - 1], time[after] - time[after - 1]
+        cubic = np.polynomial.Polynomial.fit((time[span] - origin) / scale, wave[span] - level, 3, domain=[-1, 1])
+        roots = [root.real for root in cubic.roots() if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= 1 + 1e-9]
+        found.append(origin + scale * roots[0] if len(roots) == 1 else guess)
+    return np.array(found)
+
+
+def phases_frequency(time, waves, level, cycles):
+    """Mean frequency of several clock phases over the last cycles periods of each."""
+    if cycles < 1:
+        raise CharacteriseError("cycles must be at least one")
+    if not waves:
+        raise CharacteriseError("no clock phase given")
+    rates = []
+    for index, wave in enumerate(waves):
+        edges = cubic_crossings(time, wave, level)
+        if edges.size < cycles + 1:
+            raise CharacteriseError(f"phase {index} shows {edges.size} rising edges, {cycles + 1} needed")
+        edges = edges[-(cycles + 1):]
+        periods = np.diff(edges)
+        if np.ptp(periods) > 0.05 * periods.mean():
+            raise CharacteriseError(f"phase {index} has periods from {periods.min():.4g} to {periods.max():.4g} s")
+        rates.append(cycles / (edges[-1] - edges[0]))
+    return float(np.mean(rates))
 
 
 def delay_after(reference, edges):
@@ -299,6 +342,21 @@ def ring_error_ppm(transistor_hz, model_hz):
     return (transistor_hz / model_hz - 1.0) * 1e6
 
 
+def lock_band(table, target, middle=512, codes=1024):
+    """Band and code the band search would keep: the band whose code nearest the target lies nearest middle.
+
+    Of two bands equally near, the lower wins, since the search climbs from band 0.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 1 or table.size == 0 or table.size % codes or not np.all(np.isfinite(table)):
+        raise CharacteriseError(f"the ring table must hold finite frequencies in rows of {codes} codes")
+    if not np.isfinite(target) or target <= 0:
+        raise CharacteriseError("the target must be a positive frequency")
+    nearest = np.argmin(np.abs(table.reshape(-1, codes) - target), axis=1)
+    band = int(np.argmin(np.abs(nearest - middle)))
+    return band, int(nearest[band])
+
+
 def falling_codes(table, codes=1024):
     """DAC codes at which the ring table falls or holds within a band.
 
@@ -311,3 +369,11 @@ def falling_codes(table, codes=1024):
     rows = table.reshape(-1, codes)
     return int(np.count_nonzero(np.diff(rows, axis=1) <= 0))
 
+
+
+def supply_ppm_per_mv(up_hz, down_hz, step_v):
+    """Ring frequency change per mV of supply from runs step_v above and below, in ppm of their mean."""
+    for name, value in (("up_hz", up_hz), ("down_hz", down_hz), ("step_v", step_v)):
+        if value is None or not np.isfinite(value) or value <= 0:
+            raise CharacteriseError(f"{name} must be a positive number")
+    return (up_hz - down_hz) / (0.5 * (up_hz + down_hz)) / (2 * step_v * 1e3) * 1e6

@@ -33,7 +33,7 @@ def build(folder):
             raise BenchError(f"missing {path}")
     command = [
         "verilator", "--binary", "-Wno-fatal", "--top-module", "eye_tb",
-        "-Mdir", str(folder), "-o", BINARY, "-CFLAGS", "-O1",
+        "-Mdir", str(folder), "-o", BINARY, "-CFLAGS", "-O0",
     ] + [str(path) for path in SOURCES]
     start = _children_cpu()
     try:

@@ -168,8 +168,25 @@ def test_tracked_ring_jitter():
 
 
 def test_supply_jitter_through_the_tracking_loop():
-    assert ber.supply_jitter_ps(276.0, 1.0, 4e6) == pytest.approx(276e-6 / (2 * math.pi * 4e6) * 1e12)
+    # noise far below the tracking frequency: a frequency offset over 2 pi f_t
+    assert ber.supply_jitter_ps(276.0, 1.0, 4e6, band_hz=(0, 1e3)) == pytest.approx(
+        276e-6 / (2 * math.pi * 4e6) * 1e12, rel=1e-6)
+    # 5 mV white from 100 kHz to 100 MHz at 10 ppm/mV, against a sum over the spectrum
+    frequency = np.linspace(1e5, 1e8, 200001)
+    density = (10e-6 * 5.0) ** 2 / (1e8 - 1e5)
+    error = density / ((2 * math.pi) ** 2 * (frequency ** 2 + 4e6 ** 2))
+    summed = math.sqrt(np.sum((error[1:] + error[:-1]) / 2 * np.diff(frequency))) * 1e12
+    assert ber.supply_jitter_ps(10.0, 5.0, 4e6) == pytest.approx(summed, rel=1e-4)
+    assert ber.supply_jitter_ps(10.0, 5.0, 4e6) == pytest.approx(0.49, abs=0.01)
     assert ber.supply_jitter_ps(-77.0, 2.0, 4e6) == pytest.approx(2 * ber.supply_jitter_ps(77.0, 1.0, 4e6))
+    # a faster loop leaves less
+    assert ber.supply_jitter_ps(10.0, 5.0, 8e6) < ber.supply_jitter_ps(10.0, 5.0, 4e6)
+
+
+@pytest.mark.parametrize("band", [(1e8, 1e5), (-1.0, 1e8), (1e5, float("nan"))])
+def test_supply_jitter_refuses_a_garbled_band(band):
+    with pytest.raises(ber.BerError):
+        ber.supply_jitter_ps(10.0, 5.0, 4e6, band_hz=band)
 
 
 def test_bathtub_file_round_trip(tmp_path):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from rxbench import characterise as ch
-from rxbench import rawfile
+from rxbench import period, rawfile
 
 UI = 62.5e-12
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
@@ -339,3 +339,77 @@ def test_falling_codes_refuses_a_garbled_table():
         ch.falling_codes(np.ones(12), codes=8)
     with pytest.raises(ch.CharacteriseError):
         ch.falling_codes(np.array([1.0, np.nan] * 4), codes=8)
+
+
+def test_supply_sensitivity_known_and_signed():
+    # 4 GHz moving by 1000 ppm over 10 mV is 100 ppm/mV
+    assert ch.supply_ppm_per_mv(4.002e9, 3.998e9, 0.005) == pytest.approx(100.0, rel=1e-6)
+    assert ch.supply_ppm_per_mv(3.998e9, 4.002e9, 0.005) == pytest.approx(-100.0, rel=1e-6)
+    assert ch.supply_ppm_per_mv(4.002e9, 3.998e9, 0.010) == pytest.approx(50.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("args", [(float("nan"), 4e9, 0.005), (4e9, 0.0, 0.005), (4e9, 4e9, 0.0), (None, 4e9, 0.005)])
+def test_supply_sensitivity_refuses_garbled_runs(args):
+    with pytest.raises(ch.CharacteriseError):
+        ch.supply_ppm_per_mv(*args)
+
+
+def test_lock_band_picks_the_code_nearest_mid_range():
+    codes = np.arange(1024)
+    rows = [3.6e9 + 0.001e9 * codes * (1 + band / 10) + band * 0.15e9 for band in range(3)]
+    table = np.concatenate(rows)
+    nearest = [int(np.argmin(np.abs(row - 4e9))) for row in rows]
+    band, code = ch.lock_band(table, 4e9)
+    assert band == int(np.argmin(np.abs(np.array(nearest) - 512))) and code == nearest[band]
+    # equally near, 12 codes below and above mid-range: the lower band, in either order of the rows
+    row = 3.5e9 + 1e6 * codes
+    below, above = row, row - (row[524] - row[500])
+    assert ch.lock_band(np.concatenate([below, above]), row[500]) == (0, 500)
+    assert ch.lock_band(np.concatenate([above, below]), row[500]) == (0, 524)
+    # one code nearer wins whatever its place
+    assert ch.lock_band(np.concatenate([above, row - (row[501] - row[500])]), row[500]) == (1, 501)
+
+
+@pytest.mark.parametrize("table", [np.full(1000, 4e9), np.array([4e9] * 1023 + [float("nan")]), np.zeros((2, 1024))])
+def test_lock_band_refuses_a_garbled_table(table):
+    with pytest.raises(ch.CharacteriseError):
+        ch.lock_band(table, 4e9)
+
+
+def clock_phases(period_s, step, stop, count=8, swing=0.55):
+    """Clipped sines as clock phases, sampled on a grid of step."""
+    time = np.arange(0.0, stop, step)
+    waves = [np.clip(0.5 + 0.7 * np.sin(2 * np.pi * (time / period_s - k / count)), 0, 1) * swing for k in range(count)]
+    return time, waves
+
+
+def test_phases_frequency_reads_a_coarse_grid_closely():
+    time, waves = clock_phases(250.3e-12, 3e-12, 1.3e-9)
+    found = ch.phases_frequency(time, waves, 0.275, 3)
+    assert found == pytest.approx(1 / 250.3e-12, rel=5e-6)
+    # a straight line between time points reads the same edges worse
+    straight = []
+    for wave in waves:
+        edges = period.crossings(time, wave, 0.275)[-4:]
+        straight.append(3 / (edges[-1] - edges[0]))
+    assert abs(found * 250.3e-12 - 1) < abs(np.mean(straight) * 250.3e-12 - 1)
+
+
+def test_cubic_crossings_known_edges():
+    # the sine crosses mid-swing rising at every whole period
+    time, waves = clock_phases(250e-12, 3e-12, 1.0e-9, count=1)
+    edges = ch.cubic_crossings(time, waves[0], 0.275)
+    assert edges == pytest.approx([250e-12, 500e-12, 750e-12], abs=2e-15)
+
+
+def test_phases_frequency_refuses_short_or_garbled_runs():
+    time, waves = clock_phases(250e-12, 3e-12, 0.6e-9)
+    with pytest.raises(ch.CharacteriseError):
+        ch.phases_frequency(time, waves, 0.275, 3)
+    time, waves = clock_phases(250e-12, 3e-12, 1.3e-9)
+    waves[2] = waves[2].copy()
+    waves[2][10] = float("nan")
+    with pytest.raises(ch.CharacteriseError):
+        ch.phases_frequency(time, waves, 0.275, 3)
+    with pytest.raises(ch.CharacteriseError):
+        ch.phases_frequency(time, [], 0.275, 3)

@@ -153,3 +153,68 @@ def test_failed_run_by_exit_code_fails():
 
 def test_clean_log_passes():
     kit.check_log("case", 0, "Note: Simulation executed from .control section\n")
+
+
+# reduced decks read from rx_lane
+
+def test_ring_level_takes_the_regulator_with_the_ring(monkeypatch):
+    monkeypatch.setattr(lane.kit, "LEVELS", CASES / "levels_regulated")
+    assert lane.ring_level() == (("xreg", "xring"), "vring")
+    assert lane.keep("ring") == ("xbias", "xreg", "xring", "croute")
+    assert lane.ring_nodes() == ("xlane.xreg.", "xlane.xring.", "xlane.vring")
+    assert lane.keep("clock") == ("xterm", "xctle", "xbias", "xslicer0", "xreg", "xring", "croute0")
+
+
+def test_ring_level_on_the_supply_itself(monkeypatch):
+    monkeypatch.setattr(lane.kit, "LEVELS", CASES / "levels_plain")
+    assert lane.ring_level() == (("xring",), "vddc")
+    assert "xreg" not in lane.keep("clock")
+
+
+def test_bias_outputs_without_their_load_are_loaded(monkeypatch):
+    monkeypatch.setattr(lane.kit, "LEVELS", CASES / "levels_regulated")
+    assert lane.open_bias("front") == ["ibdac", "ibreg"]
+    assert lane.open_bias("ring") == []
+    assert lane.open_bias("clock") == []
+    assert lane.open_bias("slicers") == []
+    assert lane.extra_ports("bare_front")[-18:-16] == ["ibdac", "ibreg"]
+
+
+def test_lane_without_a_ring_fails(monkeypatch):
+    monkeypatch.setattr(lane.kit, "LEVELS", CASES / "levels_no_ring")
+    with pytest.raises(kit.BenchError):
+        lane.keep("ring")
+
+
+def test_missing_levels_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(lane.kit, "LEVELS", tmp_path)
+    with pytest.raises(OSError):
+        lane.keep("clock")
+
+
+def test_ring_start_puts_the_high_nodes_at_the_rail():
+    cards = lane.ring_start(0.55)
+    assert ".ic v(xlane.xring.p0)=0.55\n" in cards and ".ic v(xlane.xring.n3)=0.55\n" in cards
+    assert ".ic v(xlane.xring.n0)=0.25\n" in cards and ".ic v(xlane.xring.p3)=0.25\n" in cards
+    assert cards.count(".ic") == 8
+
+
+def test_lane_state_leaves_the_trim_network_out():
+    state = {"v(xlane.xring.p0)": 0.5, "v(xlane.trp3)": 0.2, "v(xlane.xmux3.coarse)": 0.1, "v(xlane.slp)": 0.45,
+             "v(padp)": 0.4}
+    assert lane.lane_state(state) == {"v(xlane.xring.p0)": 0.5, "v(xlane.slp)": 0.45, "v(padp)": 0.4}
+    assert kit.ic_lines(lane.lane_state(state)) == ".ic v(xlane.xring.p0)=0.5\n.ic v(xlane.slp)=0.45\n"
+
+
+def test_sampling_phase_reads_the_clock_at_half_its_rail():
+    bits, data = synthetic_run()
+    # ck0 swinging to 0.55 V on 40 ps edges: read at half of 0.7 V it crosses
+    # (0.35 - 0.275) / 0.55 of an edge late
+    step = data["time"][1] - data["time"][0]
+    width = int(round(40e-12 / step))
+    data["ck0"] = np.convolve(data["ck0"] * 0.55 / VDD, np.ones(width) / width, mode="same")
+    at_rail = lane.analyse(VDD, bits, data, UI, T_FIRST, LATENCY, rail=0.55)
+    at_vdd = lane.analyse(VDD, bits, data, UI, T_FIRST, LATENCY)
+    assert at_rail["phase_first_ui"] == pytest.approx(0.0, abs=0.03)
+    late = (0.35 - 0.275) / 0.55 * 40e-12 / UI
+    assert at_vdd["phase_first_ui"] - at_rail["phase_first_ui"] == pytest.approx(late, abs=0.005)
