@@ -50,7 +50,7 @@ Leaf blocks
      - StrongARM and SR latch, ``q`` high when ``inp`` > ``inn`` at the rising edge of ``clk``
    * - ``trim_ladder``
      - ``c0`` … ``c7 f0`` … ``f7 vdd vss``
-     - one resistor string, coarse and fine taps with V(c\ *i*) − V(f\ *j*) = (8\ *i* + *j* + 0.5)Δ
+     - one resistor string, fine taps above the coarse ones with V(f\ *j*) − V(c\ *i*) = (8\ *i* + *j* + 0.5)Δ
    * - ``trim_mux``
      - ``sign m5 m4 m3 m2 m1 m0 c0`` … ``c7 f0`` … ``f7 trp trn vdd vss``
      - NMOS pass gates pick tap ``c[m5:m3]`` and ``f[m2:m0]``, the sign swaps them onto ``trp``, ``trn``

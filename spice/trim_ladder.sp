@@ -1,32 +1,36 @@
 * Offset trim ladder shared by the eight slicers
 .subckt trim_ladder c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 vdd vss wire={wire_slicer}
 
-* top, sets the string current near 50 uA
-Rtop vdd c7 {7500*res_scale}
+* The fine taps sit above the coarse ones, so the trim pair's gate common mode
+* falls by 7.5 steps at every coarse carry. With the fine taps at the bottom it
+* rose, and at ff the trim gain climbs with the common mode below about 0.2 V.
 
-* coarse taps, eight steps apart
-Rc76 c7 c6 {720*res_scale}
-Rc65 c6 c5 {720*res_scale}
-Rc54 c5 c4 {720*res_scale}
-Rc43 c4 c3 {720*res_scale}
-Rc32 c3 c2 {720*res_scale}
-Rc21 c2 c1 {720*res_scale}
-Rc10 c1 c0 {720*res_scale}
-
-* half step between c0 and f0
-Rhalf c0 f0 {45*res_scale}
+* top, sets the string current near 50 uA and keeps f7 below 0.35 V
+Rtop vdd f7 {7500*res_scale}
 
 * fine taps, one step of 90 ohm each
-Rf01 f0 f1 {90*res_scale}
-Rf12 f1 f2 {90*res_scale}
-Rf23 f2 f3 {90*res_scale}
-Rf34 f3 f4 {90*res_scale}
-Rf45 f4 f5 {90*res_scale}
-Rf56 f5 f6 {90*res_scale}
-Rf67 f6 f7 {90*res_scale}
+Rf76 f7 f6 {90*res_scale}
+Rf65 f6 f5 {90*res_scale}
+Rf54 f5 f4 {90*res_scale}
+Rf43 f4 f3 {90*res_scale}
+Rf32 f3 f2 {90*res_scale}
+Rf21 f2 f1 {90*res_scale}
+Rf10 f1 f0 {90*res_scale}
 
-* bottom, keeps f7 near 40 mV
-Rbottom f7 vss {800*res_scale}
+* half step between f0 and c0
+Rhalf f0 c0 {45*res_scale}
+
+* coarse taps, eight steps apart
+Rc01 c0 c1 {720*res_scale}
+Rc12 c1 c2 {720*res_scale}
+Rc23 c2 c3 {720*res_scale}
+Rc34 c3 c4 {720*res_scale}
+Rc45 c4 c5 {720*res_scale}
+Rc56 c5 c6 {720*res_scale}
+Rc67 c6 c7 {720*res_scale}
+
+* bottom, keeps c7 near 40 mV
+Rbottom c7 vss {800*res_scale}
 
 * wire loads: 0.15 fF a net times wire, the slicer group's (slicer, trim mux, trim ladder) scale wire_slicer;
 * the benches set wire_slicer to wire_scale unless a margin case scales this group alone

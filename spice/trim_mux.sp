@@ -93,13 +93,14 @@ Npass_fine_2_1 fine m2 fine_1_1 vss nmos_slvt l=20n nfin=1 $ 1 fin: carries no D
 + asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
 
 * polarity
-Nsign_coarse trp sign coarse vss nmos_slvt l=20n nfin=1 $ 1 fin: carries no DC current
+* The fine taps lie above the coarse ones, so a set sign puts the fine tap on trp.
+Nsign_coarse trn sign coarse vss nmos_slvt l=20n nfin=1 $ 1 fin: carries no DC current
 + asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
-Nsign_fine trn sign fine vss nmos_slvt l=20n nfin=1 $ 1 fin: carries no DC current
+Nsign_fine trp sign fine vss nmos_slvt l=20n nfin=1 $ 1 fin: carries no DC current
 + asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
-Nswap_coarse trn sign_b coarse vss nmos_slvt l=20n nfin=1 $ 1 fin: carries no DC current
+Nswap_coarse trp sign_b coarse vss nmos_slvt l=20n nfin=1 $ 1 fin: carries no DC current
 + asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
-Nswap_fine trp sign_b fine vss nmos_slvt l=20n nfin=1 $ 1 fin: carries no DC current
+Nswap_fine trn sign_b fine vss nmos_slvt l=20n nfin=1 $ 1 fin: carries no DC current
 + asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
 
 * hold against kickback from the trim pair
