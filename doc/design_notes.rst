@@ -760,6 +760,27 @@ Supply ramp stopped with "timestep too small"
    with every design change. The bench now tries backward Euler, then
    ``trtol=1``, then ``method=gear trtol=1 reltol=1e-4``, and prints each retry.
 
+Rail that moved with a mismatch draw
+   In the lane's own decks at tt the rail sat at 0.522 V, where the regulator
+   bench read 0.546 V. The lane carries the ``lane_a`` draw on every transistor,
+   and the reference's 128-fin pair and mirror reach the rail about four times
+   over, so an operating point of the regulator alone with a 269 Ω load moved
+   from −23 to +15 mV over eight draws at tt (``lane_a``, ``lane_b``,
+   ``lane_c`` and ``ring_overlap_00`` to ``_04``). That is about 13 mV of sigma,
+   so at ss one sigma up would leave the pass device under its 0.10 V. A
+   2048-fin pair and mirror at 130 µA cut the spread to −8 to +3 mV but lost
+   4 dB of rejection at ss 100 °C (39.7 dB), and the ring's supply sensitivity
+   there rose to 9.0 ppm/mV with doubled wires. A 512-fin pair, cascodes and
+   mirror at 130 µA with ``Rref_ab`` at 13.2 kΩ kept 45 dB but lowered the rail
+   by 10 mV, and the ring's highest frequency at ss 0 °C with doubled wires fell
+   to 4.526 GHz, under the 4.532 GHz that keeps 3% of margin over 4.4 GHz. We kept those sizes
+   with ``Rref_ab`` at 13.0 kΩ. Over nine draws at ss 100 °C the rail then moves
+   from −13 to +7 mV around 0.542 V, the regulator bench reads 44.1 dB, 123 mV
+   across the pass device and 50 mV of DAC margin at ss 100 °C, and 53.2 dB,
+   128 mV and 42 mV at ss 0 °C (``python3 benches/regulator.py --corner ss``,
+   with ``--temp 0``), and the ring reaches 4.538 GHz at ss 0 °C with doubled
+   wires (``signoff sim signoff/lane.toml ring --corner ss``).
+
 Demultiplexer
 -------------
 

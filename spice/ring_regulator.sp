@@ -5,8 +5,8 @@
 * bias, 10 uA from rx_bias
 Nbias ibreg ibreg vss vss nmos_lvt l=20n nfin=8  $ 8 fins: ibreg near 0.3 V
 + asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter}
-Nref_tail ref_tail ibreg vss vss nmos_lvt l=20n nfin=52  $ 65 uA: the pair's fins at 0.25 uA each
-+ asej={52*junction_area} adej={52*junction_area} psej={52*junction_perimeter} pdej={52*junction_perimeter}
+Nref_tail ref_tail ibreg vss vss nmos_lvt l=20n nfin=104  $ 130 uA: the pair's fins at 0.13 uA each
++ asej={104*junction_area} adej={104*junction_area} psej={104*junction_perimeter} pdej={104*junction_perimeter}
 Namp_tail amp_tail ibreg vss vss nmos_lvt l=20n nfin=360  $ 450 uA: puts the pass gate's pole above the loop's crossover
 + asej={360*junction_area} adej={360*junction_area} psej={360*junction_perimeter} pdej={360*junction_perimeter}
 
@@ -17,25 +17,25 @@ Namp_tail amp_tail ibreg vss vss nmos_lvt l=20n nfin=360  $ 450 uA: puts the pas
 * a resistor ratio. A reference of the bench current times a resistor would
 * move the rail by the resistors' 15% spread, up at ss where headroom is least,
 * and a single gate voltage moves by 45 mV between ss and ff.
-Nref_high ref_high_c tap_a ref_tail vss nmos_rvt l=20n nfin=128  $ 128 fins: about 2 mV of offset, which the divider multiplies by four
-+ asej={128*junction_area} adej={128*junction_area} psej={128*junction_perimeter} pdej={128*junction_perimeter}
-Nref_low ref_low_c tap_b ref_tail vss nmos_slvt l=20n nfin=128  $ same fins as Nref_high, so same density
-+ asej={128*junction_area} adej={128*junction_area} psej={128*junction_perimeter} pdej={128*junction_perimeter}
-Nref_high_cascode ref_mirror tap_a ref_high_c vss nmos_slvt l=20n nfin=256  $ 256 slvt fins: source about 0.1 V above the pair's drain limit
-+ asej={256*junction_area} adej={256*junction_area} psej={256*junction_perimeter} pdej={256*junction_perimeter}
-Nref_low_cascode ref_gate tap_a ref_low_c vss nmos_slvt l=20n nfin=256  $ matches Nref_high_cascode
-+ asej={256*junction_area} adej={256*junction_area} psej={256*junction_perimeter} pdej={256*junction_perimeter}
-Nref_diode ref_mirror ref_mirror vddc vddc pmos_lvt l=20n nfin=128  $ 128 fins: low gate drive, so ref_gate sits high
-+ asej={128*junction_area} adej={128*junction_area} psej={128*junction_perimeter} pdej={128*junction_perimeter}
-Nref_load ref_gate ref_mirror vddc vddc pmos_lvt l=20n nfin=128  $ matches Nref_diode
-+ asej={128*junction_area} adej={128*junction_area} psej={128*junction_perimeter} pdej={128*junction_perimeter}
+Nref_high ref_high_c tap_a ref_tail vss nmos_rvt l=20n nfin=512  $ 512 fins: its offset reaches the rail four times over, so 0.9 mV of pair sigma
++ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
+Nref_low ref_low_c tap_b ref_tail vss nmos_slvt l=20n nfin=512  $ same fins as Nref_high, so same density
++ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
+Nref_high_cascode ref_mirror tap_a ref_high_c vss nmos_slvt l=20n nfin=512  $ 512 slvt fins: source about 0.1 V above the pair's drain limit
++ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
+Nref_low_cascode ref_gate tap_a ref_low_c vss nmos_slvt l=20n nfin=512  $ matches Nref_high_cascode
++ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
+Nref_diode ref_mirror ref_mirror vddc vddc pmos_lvt l=20n nfin=512  $ 512 fins: low gate drive, so ref_gate sits high, and its mismatch small against the pair's
++ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
+Nref_load ref_gate ref_mirror vddc vddc pmos_lvt l=20n nfin=512  $ matches Nref_diode
++ asej={512*junction_area} adej={512*junction_area} psej={512*junction_perimeter} pdej={512*junction_perimeter}
 Nref_source source_1 ref_gate vddc vddc pmos_lvt l=20n nfin=64  $ three of 64 fins: long, so vddc reaches the divider weakly
 + asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nref_source_mid source_2 ref_gate source_1 vddc pmos_lvt l=20n nfin=64  $ stack of three
 + asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
 Nref_source_bot tap_a ref_gate source_2 vddc pmos_lvt l=20n nfin=64  $ stack of three
 + asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
-Rref_ab tap_a tap_b {12.8k*res_scale}
+Rref_ab tap_a tap_b {13.0k*res_scale}
 Rref_b tap_b vss {31.2k*res_scale}
 Cref tap_a vss {5p*cap_scale}
 
