@@ -37,10 +37,11 @@ LEAVES = [
 WIRE_GROUPS = ("wire_slicer", "wire_clock")
 
 
-# Rail of ring_regulator by corner, its design level. Every ring phase swings
-# from 0 to this level, so a block bench clocks its slicers, div2 and demux cells
-# with it. The regulator bench reads 0.541 to 0.553 V over corners and temperatures.
-RING_RAIL = {"tt": 0.55, "ss": 0.55, "ff": 0.55}
+# Rail of ring_regulator by corner, from its bench at each corner's own
+# temperature (python3 benches/regulator.py --corner C). Every ring phase swings
+# from 0 to this level, so a block bench clocks its slicers, div2 and demux
+# cells with it.
+RING_RAIL = {"tt": 0.536, "ss": 0.542, "ff": 0.532}
 
 
 def ring_rail(corner_name):
