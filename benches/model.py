@@ -137,11 +137,17 @@ def pwl(points):
 
 
 class Characterisation:
-    def __init__(self, lane):
+    def __init__(self, lane, settle_loaded=True):
         self.lane = lane
         self.s = lane.s
         self.vdd = lane.vdd
-        self.rail = lane.rail
+        # Only a lane run needs the loaded ring's level within a few hundred ppm.
+        self.loaded_run = ((lanebench.LOADED_RUN, lanebench.LOADED_SKIP) if settle_loaded
+                           else (lanebench.WARM_RUN, lanebench.WARM_SKIP))
+
+    @property
+    def rail(self):
+        return self.lane.rail
 
     # pulse and short leak
 
@@ -417,13 +423,13 @@ class Characterisation:
         lane = self.lane
         body = lane.drivers(0, None, lanebench.Codes(band=band, dac=code))
         name = f"clock_b{band}_c{code}"
-        stop = lanebench.LOADED_RUN
+        stop, skip = self.loaded_run
         vectors = [f"v(ck{k})" for k in range(8)] + ["v(clk2g)"]
         control = f"tran {lanebench.WHOLE_STEP} {stop}\n" + kit.wrdata_lines(f"{name}.txt", vectors)
         control += f"set filetype=binary\nwrite {name}.raw\n"
         lane.run_whole(name, "clock", body, control, kit.ic_lines(start, prefix=lanebench.ring_nodes()))
         data = kit.read_wrdata(self.s.workdir / f"{name}.txt", [f"ck{k}" for k in range(8)] + ["clk2g"])
-        window = data["time"] > lanebench.LOADED_SKIP
+        window = data["time"] > skip
         time = data["time"][window]
         f = lane.clock_frequency(data, window)
         edges = {k: lanebench.rising_edges(time, data[f"ck{k}"][window], self.rail / 2) for k in range(8)}
@@ -502,7 +508,8 @@ class Characterisation:
 
         # the loaded run goes on from this one's settled state
         state = self.ring_light(band, code, start=settled, keep=True, **SHORT_LIGHT)["state"]
-        return {"table": table, "band": band, "code": code, "exponent": exponent, "state": state}
+        return {"table": table, "band": band, "code": code, "exponent": exponent, "state": state,
+                "rail": settled["rail"]}
 
     def dac_steps(self, code):
         """Phase jumps of the thermometer carry nearest the code and of an LSB step below it, both ways."""
@@ -571,13 +578,15 @@ class FallingTable(Exception):
         self.count = count
 
 
-def characterise_blocks(lane, pool, supply=True):
+def characterise_blocks(lane, pool, for_lane=False):
     """Every block run the model needs, two ngspice runs at a time.
 
-    The ring's supply sensitivity serves only the error-rate estimate, so it
-    is left out where supply is false.
+    The ring's supply sensitivity serves only the error-rate estimate, so a
+    characterisation for the lane leaves it out, and only the lane needs the
+    longer loaded clock run.
     """
-    char = Characterisation(lane)
+    supply = not for_lane
+    char = Characterisation(lane, settle_loaded=for_lane)
     shape = pool.submit(char.ring_shape)
     voltages = pool.submit(char.trim_voltages).result()
     idle = pool.submit(char.idle_level)
@@ -590,6 +599,12 @@ def characterise_blocks(lane, pool, supply=True):
     falls = characterise.falling_codes(shape["table"])
     if falls:
         raise FallingTable(falls)
+    # From here the bench clocks swing to the ring's own rail, and every clock
+    # edge is read at half of it.
+    if not 0.5 * lane.vdd < shape["rail"] <= lane.vdd:
+        raise kit.BenchError(f"the ring's rail sits at {shape['rail']:.4f} V")
+    lane.rail = shape["rail"]
+    log(f"ring rail {lane.rail:.4f} V")
     slicers = pool.submit(char.offsets_and_trim, common_mode, voltages)
     # The trim network moved the sampling instant by 0.00001 ps against the bare slicers (typical).
     aperture = pool.submit(char.aperture, common_mode, bare=True)
@@ -846,7 +861,7 @@ def main(argv):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         try:
-            table, title, extras = characterise_blocks(lane, pool, supply=not args.lane)
+            table, title, extras = characterise_blocks(lane, pool, for_lane=args.lane)
         except FallingTable as stop:
             # The model asserts that the ring's frequency rises with every DAC
             # code and refuses any lock from a run that breaks an assertion, so

@@ -15,7 +15,7 @@ where a table says so, from the real-number model running ``rx_logic``. Nothing
 is drawn, so no figure comes from an extracted layout. Mismatch (15 mV of
 threshold at one fin over the square root of the fin count) is carried only
 where a bench draws it. The lane and model benches apply one draw (``lane_a``)
-to each of the lane's 2267 transistors, and the offset bench applies 32 named
+to each of the lane's 2332 transistors, and the offset bench applies 32 named
 draws to the CTLE, slicers and trim. The ring bench applies 32 named draws to
 the DAC cells for its band overlap and none for its band edges. The ``rl``,
 ``ctle_ac``, ``demux``, ``trim``, ``dac_step`` and ``ring_start`` benches carry
@@ -33,15 +33,19 @@ corner (``benches/model.py``):
    pulse at the slicer input from a step of the far end, the CTLE's output with
    ``trim_short`` closed, each slicer's threshold from staircases at code 64 and
    at eight other codes, the trim voltage of every code, the slicers' sampling
-   instant, the DAC current of every code, the ring alone at four codes and the
-   ring with every load of the lane at the code nearest 4 GHz. That loaded run
-   starts from the settled state of the ring alone at the same code and sets the
-   level of the model's ring table.
+   instant, the DAC current of every code, the ring alone on its regulator
+   (first for 6 ns, so that the regulator settles, then at three or four codes
+   from that state) and the ring with every load of the lane at the code nearest
+   4 GHz in the band that the band search will keep. That loaded run starts
+   from the ring alone's state at the same code, lasts 2.8 ns, is read over its
+   last 1.3 ns and sets the level of the model's ring table. The bench clocks of
+   the slicer runs swing to the ring's rail as the ring alone measured it.
 2. ``rx_logic`` trains on the model from reset with the far end idle until
    20 µs, and its lock at 0 ppm hands over the band, the integral DAC code, the
    eight trim codes and the sampling phase.
-3. A 1.5 ns pre-run of the whole lane with the far end idle starts the ring from
-   the loaded run's final state and measures it at the handed-over codes. The
+3. A 1.3 ns pre-run of the whole lane with the far end idle starts every node
+   but the trim network's from the loaded run's final state and measures the
+   ring at the handed-over codes, over all eight phases. The
    transmitter's bit time is a quarter of the measured period, and the bench
    fails beyond 400 ppm.
 4. The lane run starts every node from the pre-run's final state and sends a
@@ -49,8 +53,9 @@ corner (``benches/model.py``):
    so that slicer 0 samples at the model's locked phase, from the pulse's main
    cursor and slicer 0's clock delay, never from the transistor eye.
 
-The runs of the whole lane and the loaded clock run take a 2 ps step limit, the
-slicer staircases and the pulse 1 ps (3 ps for the coarse staircases).
+The runs of the whole lane, the loaded clock run and the runs of the ring alone
+take a 3 ps step limit, as do the slicer staircases and the sampling-instant
+sweep. The pulse comes from a step run at 2 ps with the slicers held in reset.
 
 The decisions are read from ``d2g`` and ``e2g`` at the rising edges of
 ``clk2g`` (the demux launches on the falling edge), put in time order and
