@@ -1109,6 +1109,17 @@ Loaded clock run still settling
    about 2.5 ns, while vring, the tail and the DAC's bias held within 0.1 mV.
    The loaded run now lasts 2.8 ns and is read after 1.5 ns.
 
+Lane bench over the plan's 900 CPU s, fourth attempt
+   On the regulated ring (``python3 benches/lane.py --corner tt`` after
+   85e7af5) the bench took 918 CPU s with a second loaded
+   run and the pre-run 341 ppm off the table, then 658 CPU s with one loaded
+   run of 1.3 ns and the pre-run 166 ppm off (both fail ``ring_error_ppm``),
+   then 1015 CPU s with the 2.8 ns loaded run and the pre-run 73 ppm off. The
+   same decks took between 22 and 45 ms a Newton iteration from one run to the
+   next, with other benches running on the machine, so these figures carry the
+   load as much as the bench. The lane run costs about 19000
+   iterations, the loaded clock run about 4200 and the pre-run about 2100.
+
 Model
 -----
 
