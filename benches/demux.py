@@ -39,7 +39,7 @@ SETTLE_BEFORE_EDGE = 5e-12
 # Checked words a case, and the time from a frame's ck0 sample to just after
 # the clk2g edge that captures it.
 WORDS = 2
-CAPTURE_SPAN = 4.4 * PERIOD
+CAPTURE_SPAN = 4.6 * PERIOD
 
 # Reset is released half a period before the first ck0 rise, so the divider
 # wakes on it. In state1 the slicers run their pattern one period on, so that
@@ -80,6 +80,19 @@ CELL_NODES = ["captured", "pick", "early_d", "late_d", "early_q", "late_q"]
 
 def cell_clocks():
     """Capture, select and split phase of each demux cell, read from the demux level."""
+    return {k: wiring[:3] for k, wiring in cell_wiring().items()}
+
+
+def cell_selects():
+    """The select net of each demux cell, read from the demux level."""
+    return {k: wiring[3] for k, wiring in cell_wiring().items()}
+
+
+SELECT_NETS = ("sel", "sel_early")
+
+
+def cell_wiring():
+    """Capture, select and split phase and the select net of each demux cell."""
     clocks = {}
     for line in (kit.LEVELS / "demux.sp").read_text().splitlines():
         tokens = line.split()
@@ -87,7 +100,9 @@ def cell_clocks():
             if len(tokens) != 12 or tokens[-1].lower() != "demux_cell":
                 raise kit.BenchError(f"garbled demux cell instance: {line!r}")
             k = int(tokens[0][5:])
-            clocks[k] = tuple(int(token[2:]) for token in tokens[2:5])
+            if tokens[5].lower() not in SELECT_NETS:
+                raise kit.BenchError(f"demux cell {k} selects on {tokens[5]}, not on {' or '.join(SELECT_NETS)}")
+            clocks[k] = tuple(int(token[2:]) for token in tokens[2:5]) + (tokens[5].lower(),)
     if sorted(clocks) != list(range(8)):
         raise kit.BenchError(f"the demux level wires cells {sorted(clocks)}, not 0 to 7")
     return clocks
@@ -165,7 +180,7 @@ def stop_time():
 
 def vectors():
     names = [f"ck{k}" for k in range(8)] + [f"q{k}" for k in range(8)] + OUTPUTS
-    names += ["clk2g", "xdemux.sel", "rst_n"] + [f"ring{k}" for k in range(8)]
+    names += ["clk2g"] + [f"xdemux.{net}" for net in SELECT_NETS] + ["rst_n"] + [f"ring{k}" for k in range(8)]
     names += [f"xdemux.xcell{k}.{node}" for k in range(8) for node in CELL_NODES]
     return names
 
@@ -331,7 +346,8 @@ class Case:
         cells = range(8)
         clocks = cell_clocks()
         self.stage("capture", [(self.edges[clocks[k][0]], f"q{k}") for k in cells])
-        self.stage("select", [(self.edges[clocks[k][1]], "xdemux.sel") for k in cells])
+        selects = cell_selects()
+        self.stage("select", [(self.edges[clocks[k][1]], f"xdemux.{selects[k]}") for k in cells])
         self.stage("split", [(self.edges[clocks[k][2]], f"xdemux.xcell{k}.{line}_d")
                              for k in cells for line in ("early", "late")])
         self.stage("retime", [(self.clk_fall, f"xdemux.xcell{k}.{line}_q")

@@ -67,9 +67,10 @@ def loads():
             f"Cqb{phase} qb{phase} 0 0.15f",
         ]
     lines += [
-        "Xdiv ck0 ck3 rst_n clk2g select vddd 0 div2",
+        "Xdiv ck0 ck3 rst_n clk2g select select_early vddd 0 div2",
         "Cclk2g clk2g 0 2f",
         "Cselect select 0 1f",
+        "Cselect_early select_early 0 0.6f",
     ]
     return "\n".join(lines) + "\n"
 

@@ -854,6 +854,28 @@ Launch outside the logic's window
    instead, 26.7 to 45.3 ps, and the rows ``demux_launch_min`` and
    ``demux_launch_max`` then follow them.
 
+Select too late for the cell that selects on ck6
+   The first clean-clone CI run with the regulated ring failed ``prbs_wire2``
+   at ss: 7 errors in 127 bits (``signoff run signoff/lane.toml``), with a
+   359 mV, 0.87 UI eye and the sampling phase 0.014 UI from its centre. The
+   same point run alone (``python3 benches/model.py --lane --corner ss
+   --wire-scale 2``, schematic with draw ``lane_a``) gave the same 7. Every
+   error sat on ``d2g0`` or ``d2g4``, the two lines of demux cell 0: ``d2g4``
+   stayed low and ``d2g0`` carried the bits meant for ``d2g4``, so that cell's
+   pick never changed. Cell 0 samples ``sel`` on ck6, 3/8 of a ring period
+   after the ck3 edge that resamples the divider into ``sel``, and the demux
+   bench at ss with doubled wires gave that select flop 12.3 ps of setup (30.2
+   ps with the estimated wires); the lane's mismatch draw and its real ring took
+   the rest. Cause: the select path from ck3 through the resample flop and two
+   inverters to ck6 is the demux's shortest window. Fix: ``div2`` gives the
+   divider's own state, buffered, as ``sel_early``, which equals ``sel`` from
+   ck3 to the next ck0 and settles about 70 ps after ck0, and the cells that
+   select on ck6 and ck7 (0, 1 and 4) take it. The demux bench's least select
+   setup rose to 93.3 ps at ss and 76.4 ps at ss with doubled wires, with
+   hold at 89.2 and 104.7 ps. The bench's capture span also grew from 4.4 to
+   4.6 periods, since with doubled wires the last word's ``clk2g`` edge fell
+   outside the run and the bench checked one word a line instead of two.
+
 Channel
 -------
 

@@ -1,5 +1,6 @@
-* Divide-by-two of one ring phase, with the resampled demux select
-.subckt div2 ck ck_select rst_n clk2g sel vdd vss
+* Divide-by-two of one ring phase, with the resampled demux select and the
+* divider's own state as the select of the cells that sample early
+.subckt div2 ck ck_select rst_n clk2g sel sel_early vdd vss
 .param junction_area=9.18e-16 junction_perimeter=68n $ one fin: 27 by 34 nm, both 34 nm sides
 
 * reset polarity
@@ -22,19 +23,29 @@ Nclk_down clk2g clk2g_n vss vss nmos_slvt l=20n nfin=6 $ 6 fins: sixteen retime 
 + asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter}
 
 * select, the divider resampled on ck_select
-Ntoggle_n_up toggle_n toggle vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: one flop input
-+ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
-Ntoggle_n_down toggle_n toggle vss vss nmos_slvt l=20n nfin=1 $ 1 fin: one flop input
-+ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+Ntoggle_n_up toggle_n toggle vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: one flop input and the early select driver
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
+Ntoggle_n_down toggle_n toggle vss vss nmos_slvt l=20n nfin=2 $ 2 fins: one flop input and the early select driver
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
 Xselect toggle_n ck_select rst_n rst select vdd vss div2_flop
 Nsel_n_up sel_n select vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: a third of the final stage
 + asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
 Nsel_n_down sel_n select vss vss nmos_slvt l=20n nfin=1 $ 1 fin: a third of the final stage
 + asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
-Nsel_up sel sel_n vdd vdd pmos_slvt l=20n nfin=3 $ 3 fins: eight select flop inputs across the demux
+Nsel_up sel sel_n vdd vdd pmos_slvt l=20n nfin=3 $ 3 fins: five select flop inputs across the demux
 + asej={3*junction_area} adej={3*junction_area} psej={3*junction_perimeter} pdej={3*junction_perimeter}
-Nsel_down sel sel_n vss vss nmos_slvt l=20n nfin=3 $ 3 fins: eight select flop inputs across the demux
+Nsel_down sel sel_n vss vss nmos_slvt l=20n nfin=3 $ 3 fins: five select flop inputs across the demux
 + asej={3*junction_area} adej={3*junction_area} psej={3*junction_perimeter} pdej={3*junction_perimeter}
+
+* early select, the divider's state buffered: the select flop inverts, so sel
+* equals toggle as sampled on ck3, and sel_early equals sel from ck3 to the
+* next ck0. It is valid from about 70 ps after ck0, so select flops clocked on
+* ck6 and ck7 see it settled for about 100 ps either side, where sel through
+* the ck3 resample reaches ck6 with 12 ps to spare at ss with doubled wires
+Nsel_early_up sel_early toggle_n vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: three select flop inputs across the demux
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
+Nsel_early_down sel_early toggle_n vss vss nmos_slvt l=20n nfin=2 $ 2 fins: three select flop inputs across the demux
++ asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}
 
 * wire loads
 Cw_rst rst vss {0.15f*wire_scale}
@@ -43,6 +54,7 @@ Cw_clk2g clk2g vss {0.15f*wire_scale}
 Cw_toggle_n toggle_n vss {0.15f*wire_scale}
 Cw_sel_n sel_n vss {0.15f*wire_scale}
 Cw_sel sel vss {0.15f*wire_scale}
+Cw_sel_early sel_early vss {0.15f*wire_scale}
 .ends div2
 
 * Inverting rising-edge flop, q low while rst is high. The master resets through
