@@ -5,22 +5,24 @@ piste-lock receives 16 Gb/s NRZ from a package and board channel of 14 dB loss
 at 8 GHz and delivers 16 demultiplexed decisions at 2 GHz (``d2g[7:0]`` data,
 ``e2g[7:0]`` edges) on ASAP7 at 0.7 V. A 50 Ω termination and a two-stage CTLE
 drive four data and four edge StrongARM slicers, clocked by the eight phases of
-a 4 GHz four-stage differential ring. Each slicer carries its own offset trim, an
-auxiliary PMOS pair driven by a sign-magnitude voltage picked from one shared
-resistor ladder.
+a 4 GHz four-stage differential ring on its own regulated rail. Each slicer
+carries its own offset trim, an auxiliary PMOS pair driven by a sign-magnitude
+voltage picked from one shared resistor ladder.
 
 Figures come from the schematic (the hand-written transistor netlists with
-estimated wire loads of 0.15 fF a local net and 1 fF a clock-phase route) or,
+estimated wire loads of 0.15 fF a local net and 1 fF a clock-phase route, and
+every transistor's junctions from its fin count: 9.18e-16 m² and 68 nm of
+perimeter a fin on source and drain) or,
 where a table says so, from the real-number model running ``rx_logic``. Nothing
 is drawn, so no figure comes from an extracted layout. Mismatch (15 mV of
 threshold at one fin over the square root of the fin count) is carried only
 where a bench draws it. The lane and model benches apply one draw (``lane_a``)
-to each of the lane's 2332 transistors, and the offset bench applies 32 named
+to each of the lane's 2334 transistors, and the offset bench applies 32 named
 draws to the CTLE, slicers and trim. The ring bench applies 32 named draws to
 the DAC cells for its band overlap and none for its band edges. The ``rl``,
-``ctle_ac``, ``demux``, ``trim``, ``dac_step`` and ``ring_start`` benches carry
-no mismatch. Each table names its run. The runs named "full signoff run" are
-one ``.ci/run`` on a clean clone of commit fcd9cae (last line SIGNOFF PASS),
+``ctle_ac``, ``demux``, ``trim``, ``regulator``, ``dac_step`` and
+``ring_start`` benches carry no mismatch. Each table names its run. The runs named "full signoff run" are
+one ``.ci/run`` on a clean clone of commit c5a9880 (last line SIGNOFF PASS),
 whose figures CI repeats on every landing.
 
 Operation
@@ -102,28 +104,28 @@ on the model at the same corner and wire load.
      - 127
      - 127 at least
    * - eye height at the slicer input (mV)
-     - 338.2
-     - 356.0
-     - 283.7
-     - 337.8
-     - 356.1
-     - 283.5
+     - 341.4
+     - 357.3
+     - 291.7
+     - 341.1
+     - 357.7
+     - 291.2
      - 40 at least
    * - eye width at the slicer input (UI)
+     - 0.866
      - 0.873
-     - 0.879
-     - 0.879
+     - 0.880
+     - 0.866
      - 0.873
-     - 0.879
-     - 0.879
+     - 0.880
      - 0.35 at least
    * - model against transistors, eye height (%)
+     - 2.09
+     - 0.18
+     - 3.54
      - 2.17
-     - 0.78
-     - 3.57
-     - 2.06
-     - 0.70
-     - 3.52
+     - 0.16
+     - 3.71
      - 20 at most
    * - edge decisions against equal data neighbours, wrong of checked
      - 0 of 63
@@ -134,66 +136,68 @@ on the model at the same corner and wire load.
      - 0 of 63
      - 0
    * - transistor ring against the model at the handed-over codes (ppm)
+     - −75
+     - −20
      - −11
+     - −21
+     - −22
      - −19
-     - −6
-     - −3
-     - +108
-     - −7
      - ±150
    * - transmitter offset from 16 Gb/s (ppm)
-     - −42
-     - −19
-     - +14
-     - +6
-     - +144
-     - −45
+     - −41
+     - +11
+     - +25
+     - −28
+     - −52
+     - +17
      - ±400
    * - sampling phase from the eye centre, first and last compared bit (UI)
-     - −0.012, −0.014
-     - −0.065, −0.085
-     - +0.028, +0.025
-     - −0.071, −0.068
-     - −0.130, −0.144
-     - +0.071, +0.068
+     - +0.041, +0.029
+     - −0.099, −0.097
+     - −0.006, −0.009
+     - −0.071, −0.074
+     - −0.100, −0.099
+     - +0.084, +0.080
      - 
    * - mean at the slicer input (mV)
-     - 3.04
-     - 2.12
-     - 3.05
-     - 2.86
-     - 2.54
-     - 3.11
+     - 3.03
+     - 2.53
+     - 2.89
+     - 2.85
+     - 2.48
+     - 3.16
      - 
    * - band and integral DAC code from the model
-     - 5, 470
-     - 5, 834
-     - 4, 643
-     - 5, 500
-     - 5, 867
-     - 4, 661
+     - 4, 264
+     - 4, 406
+     - 4, 420
+     - 4, 276
+     - 4, 418
+     - 4, 432
      - 
    * - energy per bit (pJ/bit)
-     - 0.387
-     - 0.342
-     - 0.454
-     - 0.394
-     - 0.348
-     - 0.461
+     - 0.360
+     - 0.326
+     - 0.400
+     - 0.366
+     - 0.332
+     - 0.407
      - 1.0 at most at tt
    * - CPU time of the bench (s)
-     - 1622
-     - 1703
-     - 1837
-     - 1473
-     - 1963
-     - 1742
-     - 
+     - 1009
+     - 953
+     - 1120
+     - 1124
+     - 931
+     - 964
+     - 900 a point (plan)
 
-The sampling phase moved by 0.019 UI at most over the compared bits, so the
-transmitter's bit time from the 1.5 ns pre-run matched the ring of the lane run.
-The transistor ring at the handed-over codes lay within −19 to
-+108 ppm of the model's table.
+The sampling phase moved by 0.012 UI at most over the compared bits, so the
+transmitter's bit time from the pre-run matched the ring of the lane run. The
+transistor ring at the handed-over codes lay within −75 to −11 ppm of the
+model's table. The same ss point with doubled wires made 7 errors on the demux
+as it stood before ``sel_early`` (design notes, Demultiplexer, "Select too late
+for the cell that selects on ck6"); the table is from the repaired demux.
 
 The eye at the slicer input at typical (``doc/plots/eye_tt.png``, from the
 typical point of the full signoff run, made by ``benches/plot_eye.py``):
@@ -204,10 +208,11 @@ Energy
 ------
 
 Energy per bit counts every supply of the lane over the compared bits: the CTLE,
-termination divider, bias and ladder (``vdda``), the ring, DAC and phase buffers
-(``vddc``), and the slicers, trim muxes, divider and demux (``vddd``). The logic's
-power from the flow is added under Logic implementation. Runs: bench ``lane``
-in the full signoff run.
+termination divider, bias and ladder (``vdda``), ``ring_regulator`` with the
+ring, DAC and phase buffers behind it (``vddc``), and the slicers, trim muxes,
+divider and demux (``vddd``). The logic's power from the flow is added under
+Logic implementation. Runs: bench ``lane`` in the full signoff run, schematic
+with the lane's draw.
 
 .. list-table::
    :header-rows: 1
@@ -216,26 +221,36 @@ in the full signoff run.
      - tt
      - ss
      - ff
+     - plan at typical
    * - ``vdda``: CTLE, termination divider, bias, ladder
-     - 0.225
-     - 0.203
-     - 0.249
-   * - ``vddc``: ring, DAC, phase buffers
-     - 0.141
-     - 0.122
-     - 0.175
+     - 0.226
+     - 0.204
+     - 0.250
+     - 0.300
+   * - ``vddc``: ``ring_regulator``, ring, DAC, phase buffers
+     - 0.110
+     - 0.103
+     - 0.119
+     - 0.200
    * - ``vddd``: slicers, trim muxes, divider, demux
-     - 0.022
-     - 0.017
-     - 0.029
+     - 0.024
+     - 0.020
+     - 0.031
+     - 0.050
    * - total, against 1.0 pJ/bit at typical
-     - 0.387
-     - 0.342
-     - 0.454
+     - 0.360
+     - 0.326
+     - 0.400
+     - 0.55
 
-At typical the lane draws 6.2 mW at 16 Gb/s. The two CTLE stages take
-most of it and the ring with its DAC and buffers the next share. With the wire
-loads doubled the total at typical is 0.394 pJ/bit.
+At typical the lane draws 5.8 mW at 16 Gb/s, against the plan's 8.8 mW with
+junctions. The two CTLE stages take most of it and the clock the next share.
+Of the clock's 1.76 mW at typical the regulator's own current (0.61 mA from
+``vddc``, ``regulator`` bench at tt in the full signoff run) takes 0.43 mW, or
+0.027 pJ/bit, and the ring, DAC and phase buffers on its rail draw 2.02 mA. The
+plan's column splits its 8.8 mW budget by the same supplies (CTLE, bias and
+ladder 4.8 mW; clock 3.2 mW; slicers, divider and demux 0.8 mW). With the wire
+loads doubled the total at typical is 0.366 pJ/bit.
 
 Training on the model
 ---------------------
@@ -244,7 +259,8 @@ Runs: bench ``model`` in the full signoff run (``signoff sim signoff/lane.toml
 model --corner C``). The logic trains on the model from reset with the far end
 idle until 20 µs, then checks 10^6 bits of PRBS7 with the far end 400 ppm fast
 and 400 ppm slow. The model's noise (1.0 mV) and the ring's random jitter
-(0.048 ps a period) are stated estimates, seeded.
+(0.048 ps a period) are stated estimates, seeded. Figures are from the model
+characterised on the schematic with the lane's draw.
 
 .. list-table::
    :header-rows: 1
@@ -275,30 +291,49 @@ and 400 ppm slow. The model's noise (1.0 mV) and the ring's random jitter
      - 0
      - 
    * - band and integral DAC code at lock
-     - 5, 470
-     - 5, 834
-     - 4, 643
+     - 3, 765
+     - 4, 405
+     - 4, 419
      - 
    * - trim codes of the eight slicers
-     - 62 73 26 57 62 58 75 54
-     - 62 75 18 57 62 57 77 52
-     - 62 72 29 58 62 58 77 54
+     - 62 72 25 57 61 60 69 54
+     - 61 74 17 56 60 60 71 51
+     - 61 70 31 58 61 60 70 53
      - 
    * - CDR phase margin at +-400 ppm (UI)
-     - 0.226
-     - 0.250
-     - 0.214
+     - 0.303
+     - 0.287
+     - 0.305
+     - 
+   * - ring supply sensitivity from the bench's own runs (ppm/mV)
+     - +8.2
+     - +11.8
+     - +10.9
      - 
    * - error rate estimate at the locked phase (log10)
-     - -7.9
-     - -40.0
-     - -6.8
+     - −40
+     - −40
+     - −40
      - −12 (stretch)
    * - CPU time of the bench (s)
-     - 729
-     - 831
-     - 749
-     - 600 (budget)
+     - 591
+     - 468
+     - 636
+     - 400 (plan)
+
+The model bench trains on its own characterisation, which has no loaded clock
+run, so at typical it locked in band 3 where the lane bench's logic locked in
+band 4 (Whole lane). The error-rate estimate takes the CTLE's noise from
+``.noise`` (2.19 to 2.33 mV), 1 mV stated for the slicer, the ring's jitter at a
+stated 0.048 ps a period and 5 mV rms on every supply through the sensitivity
+above; it reaches the model's floor of 10^−40 at every corner. The method reads
+jitter through the eye's slope at the sampling instant, which the design review
+found unsound (``signoff/pending``, ``review_P6``), so the figure is not a
+claim on the lane's error rate. The bench's own supply sensitivity comes from
+two 5 mV steps of every supply on the ring alone with the lane's draw, each a
+short run from the settled ring, and reads +8.2 to +11.8 ppm/mV where the
+``ring`` bench reads +1.3 to +7.6 ppm/mV over its corners and temperatures
+(Clock); the cause is not shown yet (``signoff/pending``).
 
 The training trace at typical (``doc/plots/training_tt.png``, from the typical
 point of the full signoff run, made by ``benches/plot_training.py``):
@@ -308,8 +343,9 @@ point of the full signoff run, made by ``benches/plot_training.py``):
 Front end
 ---------
 
-Runs: ``python3 benches/rl.py --corner C`` with and without ``--wire-scale 2``,
-``python3 benches/ctle_ac.py --corner C``. Both benches bias the CTLE from
+Runs: benches ``rl`` (with the estimated and doubled wire loads) and ``ctle``
+in the full signoff run (``python3 benches/rl.py --corner C``, ``python3
+benches/ctle_ac.py --corner C``), schematic. Both benches bias the CTLE from
 ``rx_bias`` with the bench's 20 µA reference and load it with the eight slicers.
 
 .. list-table::
@@ -321,35 +357,40 @@ Runs: ``python3 benches/rl.py --corner C`` with and without ``--wire-scale 2``,
      - ff
      - limit
    * - differential return loss to 8 GHz (dB)
-     - 11.61
+     - 11.59
      - 9.83
-     - 13.05
+     - 13.03
      - 8 at least
    * - the same with wire loads doubled (dB)
-     - 11.60
+     - 11.58
      - 9.82
-     - 13.05
+     - 13.02
      - 8 at least
    * - CTLE DC gain (dB)
      - −0.97
      - −1.41
      - −0.93
      -
+   * - CTLE gain at 8 GHz (dB)
+     - 11.62
+     - 10.85
+     - 10.09
+     -
    * - CTLE peaking at 8 GHz (dB)
-     - 12.48
-     - 12.28
-     - 10.76
+     - 12.59
+     - 12.27
+     - 11.02
      -
    * - first-stage tail, V_DS − V_DSAT (mV)
      - 106
      - 60
      - 148
-     -
+     - 0 at least
    * - second-stage tail, V_DS − V_DSAT (mV)
      - 139
      - 55
      - 215
-     -
+     - 0 at least
    * - CTLE output common mode (V)
      - 0.503
      - 0.451
@@ -360,10 +401,16 @@ Runs: ``python3 benches/rl.py --corner C`` with and without ``--wire-scale 2``,
      - 0.432
      - 0.478
      -
+   * - front-end power (mW)
+     - 3.68
+     - 3.32
+     - 4.12
+     -
 
-At ss 0 °C (``--temp 0``) the tail margins are 61 and 68 mV and the peaking is
-13.59 dB. Both tails of a stage sit at the same operating point, since the
-bench applies no mismatch.
+Both tails of a stage sit at the same operating point, since the bench applies
+no mismatch. The figures at ss 0 °C (61 and 68 mV of tail margin, 13.59 dB of
+peaking) are from an earlier run of the same bench before the junctions
+(``python3 benches/ctle_ac.py --corner ss --temp 0``) and were not repeated.
 
 The worst return loss lies at 8 GHz at every corner. The channel model loses
 14.00 dB at 8 GHz between the bumps and 14.46 dB with the 200 fF pads at each
@@ -387,38 +434,44 @@ run (``lane``) for the lane's codes.
      - ff
      - limit
    * - trim range referred to the input, smaller side (mV)
-     - 69.4
-     - 60.9
-     - 74.7
+     - 59.2
+     - 51.2
+     - 64.9
      - 45 at least
    * - smallest step over the 127 steps (mV)
-     - 0.30 (code 7)
-     - 0.70 (code 126)
-     - 0.66 (code 125)
+     - 0.60 (code 119)
+     - 0.60 (code 119)
+     - 0 (code 7)
      - 0 at least
    * - largest step (mV)
-     - 3.0 (code 95)
-     - 2.1 (code 95)
-     - 4.2 (code 31)
+     - 1.8 (code 47)
+     - 1.2 (code 71)
+     - 2.1 (code 55)
      - 2 by design, not a limit
    * - lane trim codes of the eight slicers
-     - 62 73 26 57 62 58 75 54
-     - 62 75 18 57 62 57 77 52
-     - 62 72 29 58 62 58 77 54
+     - 61 72 26 57 62 61 69 54
+     - 61 74 17 56 60 60 71 51
+     - 61 70 31 58 62 61 70 53
      -
+
+With doubled wire loads at tt the range is 58.7 mV, the smallest step 0.60 mV
+and the largest 1.8 mV (``trim_monotonic_wire2`` and its neighbours in the full
+signoff run). The ladder has its fine taps above the coarse ones, so the trim
+gates' common mode falls at every coarse carry (design notes, Slicer and trim,
+"Carry steps from the trim gates' common mode").
 
 The bench measures the threshold by rising ramps at both codes of every coarse
 carry, which share one grid of 0.3 mV levels in one deck, and takes it as linear
 in the trim voltage inside a group. Its windows are predicted from anchors at
-seven codes, found in 1 mV levels, and every ramp runs with a 3 ps step limit. A step reads 0 when both codes of a carry flip in
-the same level. At code 7 at tt the earlier staircase version found 0.08 mV,
-the first ramp version 0 and the present one 0.30 mV, all within a level of
-each other. The step Δ of the ladder is 4.495 mV at 0.70 V and every step of the trim
-voltage lies between 4.49 and 4.51 mV. The largest steps sit at the coarse
-carries, where the aux pair's gate common mode jumps 7.5Δ, and miss the 2 mV
-design target. Mid-code is 63.5, so the lane's trim codes show how far each
-slicer with the CTLE sat off before trim in this draw. Slicer 2 took the most,
-about 38 steps (roughly 41 mV) at typical.
+seven codes, found in 1 mV levels, and every ramp runs with a 3 ps step limit.
+A step reads 0 when both codes of a carry flip in the same level, as at code 7
+at ff, where a run in a copy before this landing read 0.30 mV. The step Δ of
+the ladder is 4.495 mV at 0.70 V and every step of the trim voltage lies
+between 4.49 and 4.51 mV. The largest steps sit at the coarse carries and miss
+the 2 mV design target at ff by one level (``signoff/pending``). Mid-code is
+63.5, so the lane's trim codes show how far each slicer with the CTLE sat off
+before trim in this draw. Slicer 2 took the most, about 37 steps (roughly
+35 mV) at typical.
 
 Offset before and after trim
 ----------------------------
@@ -452,19 +505,19 @@ at that code, less the CTLE's offset.
      - ff
      - limit
    * - residual offset after trim, worst draw (mV)
-     - 1.60
-     - 1.81
-     - 1.66
+     - 1.98
+     - 1.28
+     - 1.65
      - 12 at most
    * - offset before trim, worst draw (mV)
-     - 25.5
-     - 24.7
-     - 26.9
+     - 18.8
+     - 19.1
+     - 19.9
      - printed only
    * - offset before trim, one sigma over the draws (mV)
-     - 10.0
-     - 9.7
-     - 10.6
+     - 8.8
+     - 8.5
+     - 9.0
      - 12 by design
    * - CTLE output offset, worst draw (mV)
      - 6.3
@@ -476,11 +529,16 @@ at that code, less the CTLE's offset.
      - 0
      - 0
      - 0
+   * - CPU time of the bench (s)
+     - 222
+     - 184
+     - 226
+     - 300 (plan)
 
 The counter leaves the lower code of its dither, so every residual is positive
 and smaller than the step above it. The offset before trim comes from ramps in
 1.5 mV levels, so it is good to about 1 mV. Next to a carry the steps reach
-4.2 mV at ff, so a draw whose counter ends one code further would show a
+2.1 mV at ff, so a draw whose counter ends one code further would show a
 residual of that size.
 
 Clock
@@ -488,14 +546,16 @@ Clock
 
 Runs: bench ``ring`` in the full signoff run (``python3 benches/ring.py
 --corner C --temp T --wire-scale W``), schematic, slicers and ``div2`` as
-loads. Each run starts with the ring's low nodes and the tail at the running
-tail voltage and with a nodeset from an earlier run's operating point, runs at a
-3 ps step limit for 0.2 ns plus 1.6 periods of a slower point, and measures the
-period from both clock edges. The overlap over 32
-draws comes from DC currents of ``ring_dac`` with each named draw and the
-measured frequency of each band at codes 0 and 1023, not from ring transients.
-The supply sensitivity is measured with ±10 mV on the ring's supply at the band
-edge nearest 4 GHz.
+loads, the ring on ``ring_regulator`` and the DAC and regulator biased from
+``rx_bias`` with the bench's 20 µA reference. Each run starts with the ring's
+low nodes and the tail at the running tail voltage and with a nodeset from an
+earlier run's operating point, runs at a 3 ps step limit for 0.2 ns plus 1.6
+periods of a slower point, and measures the period from both clock edges. The
+overlap and the DAC steps over 32 draws come from DC currents of ``ring_dac``
+with each named draw and the measured frequency of each band at codes 0 and
+1023, not from ring transients. The supply sensitivity is measured with every
+supply (``vddc``, ``vdda``, ``vddd``) 5 mV up and then down at the code nearest
+4 GHz, through ``rx_bias`` and the regulator.
 
 .. list-table::
    :header-rows: 1
@@ -505,74 +565,203 @@ edge nearest 4 GHz.
      - highest (GHz)
      - least overlap (MHz)
      - least overlap, 32 DAC draws (MHz)
+     - DAC step over 32 draws (ppm)
      - supply (ppm/mV)
-     - wire loads doubled: lowest / highest (GHz) / overlap (MHz)
+     - power (mW)
+     - wire loads doubled: lowest / highest (GHz) / overlap (MHz) / supply (ppm/mV)
    * - tt 0 °C
-     - 2.883
-     - 4.756
-     - 181
-     - 161
-     - +276
-     - 2.881 / 4.735 / 180
+     - 3.403
+     - 4.667
+     - 128
+     - 125
+     - 19.5 to 125.1
+     - +1.3
+     - 1.07
+     - 3.400 / 4.662 / 128 / +2.7
    * - tt 100 °C
-     - 3.004
-     - 4.846
-     - 184
-     - 170
-     - −78
-     - 3.002 / 4.823 / 186
+     - 3.442
+     - 4.731
+     - 137
+     - 135
+     - 16.1 to 122.4
+     - +5.4
+     - 1.07
+     - 3.439 / 4.726 / 137 / +4.5
    * - ss 0 °C
-     - 2.643
-     - 4.681
-     - 113
-     - 101
-     - +236
-     - 2.640 / 4.658 / 118
+     - 3.448
+     - 4.552
+     - 153
+     - 151
+     - 23.4 to 119.9
+     - +1.6
+     - 1.06
+     - 3.444 / 4.547 / 153 / +2.1
    * - ss 100 °C
-     - 2.740
-     - 4.741
-     - 112
-     - 102
-     - −77
-     - 2.738 / 4.720 / 118
+     - 3.445
+     - 4.567
+     - 152
+     - 150
+     - 22.2 to 115.2
+     - +4.7
+     - 1.04
+     - 3.442 / 4.562 / 152 / +4.3
    * - ff 0 °C
-     - 3.130
-     - 4.819
-     - 228
-     - 205
-     - +310
-     - 3.127 / 4.798 / 225
+     - 3.278
+     - 4.741
+     - 90
+     - 87
+     - 14.8 to 132.8
+     - +3.0
+     - 1.09
+     - 3.276 / 4.735 / 88 / +2.0
    * - ff 100 °C
-     - 3.266
-     - 4.930
-     - 238
-     - 218
-     - −166
-     - 3.264 / 4.912 / 240
+     - 3.354
+     - 4.854
+     - 109
+     - 106
+     - 6.3 to 133.5
+     - +7.6
+     - 1.11
+     - 3.352 / 4.849 / 109 / +3.5
+   * - limit
+     - 3.6 at most
+     - 4.4 at least
+     - 0 at least
+     - 0 at least
+     - above 0 (150 by design)
+     - ±10
+     - 
+     - as without doubling
 
 The ring covers 3.6 to 4.4 GHz at every corner and both temperatures, with the
-estimated wire loads and with them doubled. Band code 0 is the slowest band and
-a higher DAC code is faster. The DAC span of one band is 1.35 to 2.20 times the
-widest band spacing, least at ss, where the band capacitors are largest. Without
-mismatch a DAC step is 94 to 114 ppm of the frequency. Over the 32 draws every
-step stays positive (12.2 ppm at least) but the largest reaches 207 ppm at ff
-0 °C, above the 150 ppm of the design target. The band edges at full code other
-than bands 0 and 7 and the one nearest 4 GHz are interpolated in the band
-number from the measured spans (within 0.015% of measured edges at tt 25 °C).
+estimated wire loads and with them doubled. The worst margin is at ss 0 °C with
+doubled wires, where the highest frequency is 4.547 GHz, 3.3% above 4.4 GHz;
+the lowest frequency is at most 3.448 GHz, 4.2% below 3.6 GHz. Band code 0 is
+the slowest band and a higher DAC code is faster. The DAC span of one band is
+1.75 times the widest band spacing at tt 0 °C (``ring`` bench log). Over the 32
+draws every DAC step stays positive, and the largest is 133.5 ppm, within the
+150 ppm of the design target. The band edges at full code other than bands 0
+and 7 are interpolated in the band number from the measured spans.
 
-Near 4 GHz at typical (tt 0 °C) the ring, DAC and phase buffers draw 2.23 mW,
-and 1.83 to 3.14 mW over the other corners and temperatures. The supply
-sensitivity is large and changes sign with temperature, from −166 ppm/mV at
-ff 100 °C to +310 ppm/mV at ff 0 °C.
+The ring, its DAC and the phase buffers draw 1.04 to 1.11 mW from the
+regulated rail near 4 GHz (``power_mw``), under the plan's 1.5 to 2.5 mW: the
+ring nodes are 151 to 208 fF, dominated by the devices' own junctions and gates,
+which is what the plan's range was for. The supply sensitivity stays within
++1.3 to +7.6 ppm/mV over corners, temperatures and both wire loads, against
+−166 to +310 ppm/mV with ``vddc`` alone stepped before the regulator.
+
+Ring regulator
+~~~~~~~~~~~~~~
+
+``ring_regulator`` makes the ring's rail ``vring`` from ``vddc``: a PMOS pass
+device of 12000 lvt fins, driven by a differential error amplifier at
+450 µA, with a 5k/22.5k feedback divider. Its reference is the threshold step
+between an rvt and an slvt device of 512 fins each at the same current (126 to
+129 mV at every corner), multiplied by a resistor ratio and filtered at 8 MHz,
+so the rail follows neither the resistors' spread nor a single gate voltage.
+The DAC's reference current is mirrored onto the rail through cascoded devices
+in ``rx_bias``. The rail carries 1 nF, three quarters of it behind 1 Ω.
+
+Runs: bench ``regulator`` in the full signoff run (``python3
+benches/regulator.py --corner C --temp T``), schematic, with the ring, DAC and
+phase buffers as its load, biased from ``rx_bias`` with the bench's 20 µA
+reference. Rejection is from ``vddc`` to the rail, with ``vdda`` moving too in
+the "every supply" column. The pass device's voltage and the DAC's margin over
+its compliance are read at band 7, code 1023. Start-up is the time for the rail
+to come within 5 mV after a 20 ns ramp of every supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss 0 °C
+     - ss 100 °C
+     - ff 0 °C
+     - limit
+   * - rail (V)
+     - 0.536
+     - 0.537
+     - 0.542
+     - 0.532
+     -
+   * - rejection at 1, 10, 20 MHz (dB)
+     - 50.4, 51.0, 51.2
+     - 53.3, 54.5, 54.9
+     - 44.2, 48.1, 49.7
+     - 48.8, 48.5, 48.3
+     -
+   * - least rejection, 1 kHz to 20 MHz (dB)
+     - 50.4
+     - 53.2
+     - 44.1
+     - 48.3
+     - 30 at least
+   * - least rejection with every supply moving (dB)
+     - 48.9
+     - 52.8
+     - 44.1
+     - 46.0
+     -
+   * - voltage across the pass device (mV)
+     - 164
+     - 128
+     - 123
+     - 203
+     - 100 at least at ss
+   * - DAC margin over its compliance (mV)
+     - 57.0
+     - 41.6
+     - 50.0
+     - 65.6
+     -
+   * - ring current / regulator's own current (mA)
+     - 2.02 / 0.61
+     - 2.00 / 0.58
+     - 1.95 / 0.61
+     - 2.08 / 0.63
+     -
+   * - load regulation (mV/mA)
+     - −0.80
+     - −0.68
+     - −1.45
+     - −0.71
+     -
+   * - DAC reference against ``vdda`` (ppm/mV)
+     - +1.5
+     - +1.2
+     - +2.2
+     - +1.7
+     -
+   * - start-up after the ramp, rail within 5 mV (ns)
+     - 98
+     - 131
+     - 136
+     - 70
+     -
+   * - CPU time of the bench (s)
+     - 24
+     - 23
+     - 57
+     - 22
+     - 60 (plan)
+
+The ss corner of the sign-off run is 100 °C, so its ``ss`` point and the
+``ss 100 °C`` point are the same run. Load regulation is over the ring's
+current range of 1.0 to 4.25 mA. The ring is steady 0.14 ns after reset is
+released in every start-up run. Over 9 mismatch draws at ss 100 °C the rail
+spread from −13 to +7 mV in an earlier run (design notes, Clock, "Rail that
+moved with a mismatch draw"). The benches that clock slicers from a bench
+supply take the rail of this table (``RING_RAIL`` in ``rxbench/kit.py``).
 
 Random jitter of the ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Transient runs are noiseless, so the ring's random jitter is an estimate from
-its kT/C noise, computed by the ring bench at the band edge nearest 4 GHz. The
-node capacitance C is the charge that the DAC current delivers in a period,
-spread over the eight node swings of a period. Each of the eight stage delays
-of a period sees sqrt(kT/C) on both halves of the stage against twice the
+its kT/C noise, computed by the ring bench at the code nearest 4 GHz. The node
+capacitance C is the charge that the DAC current delivers in a period, spread
+over the eight node swings of a period. Each of the eight stage delays of a
+period sees sqrt(kT/C) on both halves of the stage against twice the
 single-ended slew S at the crossing, so the period jitter is
 sqrt(8) · sqrt(kT/C) / (sqrt(2) · S). A bang-bang CDR tracks the resulting random
 walk like a first-order loop, which leaves an rms phase error of the period
@@ -582,115 +771,96 @@ jitter times sqrt(f / (4π · f_bw)). We take f_bw = 4 MHz.
    :header-rows: 1
 
    * - corner
-     - node C (fF)
-     - swing (V)
-     - slew (mV/ps)
      - a period (ps rms)
      - under a 4 MHz CDR (ps rms)
    * - tt 0 °C
-     - 143
-     - 0.295
-     - 10.0
-     - 0.032
-     - 0.29
+     - 0.038
+     - 0.34
    * - tt 100 °C
-     - 195
-     - 0.252
-     - 7.4
-     - 0.044
-     - 0.40
+     - 0.059
+     - 0.53
    * - ss 0 °C
-     - 148
-     - 0.315
-     - 10.2
-     - 0.031
-     - 0.28
+     - 0.038
+     - 0.33
    * - ss 100 °C
-     - 162
-     - 0.264
-     - 7.5
-     - 0.048
-     - 0.42
+     - 0.059
+     - 0.52
    * - ff 0 °C
-     - 176
-     - 0.284
-     - 9.4
-     - 0.031
-     - 0.28
+     - 0.040
+     - 0.35
    * - ff 100 °C
-     - 196
-     - 0.229
-     - 6.8
-     - 0.048
-     - 0.43
+     - 0.064
+     - 0.57
 
 These are estimates from the schematic, from the ring bench in the full signoff
-run. The slew weighs rising and falling crossings alike. The first ring's
-estimate was 0.34 to 0.57 ps a period and 2 to 3 ps under the CDR. Supply noise adds to them through
-the sensitivity above, at several hundred ppm a millivolt.
+run, with the estimated wire loads (doubled wires read within 0.03 ps). At tt
+0 °C the bench read a node of 167 fF, a swing of 0.271 V and a slew of 7.8 mV/ps
+at the crossing. Supply noise adds to them through the sensitivity above: 5 mV
+rms at 10 ppm/mV gives about 0.4 ps under the same loop.
 
 DAC code steps
 ~~~~~~~~~~~~~~
 
 Runs: ``python3 benches/dac_step.py --corner tt`` in the full signoff run's
-``make test``, schematic, band 3, ring and
-DAC with 4 fF on each phase, codes driven through 1 kΩ with 20 ps edges. Each
-step is measured against the phase the ring would have had if its frequency had
-changed ideally at the step, from the edges of ``ck0`` and ``ck4`` over 0.6 ns
-before the step and over 0.6 ns from 0.25 ns after it. A positive jump is a phase
-advance. The bench steps at an LSB, at bit 1, 2 and 5 and at every thermometer
-carry, both ways. The table gives the largest jump of each highest changed bit.
+``make test``, schematic, band 3, ring and DAC on the regulator with 4 fF on
+each phase, codes driven through 1 kΩ with 20 ps edges. Each step is measured
+against the phase the ring would have had if its frequency had changed ideally
+at the step, from the edges of ``ck0`` and ``ck4`` before the step and after
+it. A positive jump is a phase advance. The bench steps at every thermometer
+carry (unit *k* between codes 64\ *k* − 1 and 64\ *k*), both ways, and at an LSB.
 
 .. list-table::
    :header-rows: 1
 
-   * - highest changed bit
+   * - step
      - jump up (UI)
      - jump down (UI)
-   * - 0
-     - −0.0009
-     - +0.0003
-   * - 1
-     - −0.0007
-     - −0.0004
-   * - 2
-     - −0.0008
-     - −0.0014
-   * - 5
-     - −0.0013
-     - −0.0063
-   * - 6
-     - −0.0149
-     - −0.0044
-   * - 7
-     - −0.0097
-     - −0.0100
-   * - 8
-     - +0.0016
-     - −0.0213
-   * - 9
-     - +0.0074
-     - −0.0410
+   * - LSB, 958 and 959
+     - −0.0011
+     - +0.0008
+   * - units 1 to 7 and 9 to 15, worst
+     - −0.0110
+     - −0.0260
+   * - unit 4 (255 and 256)
+     - −0.0010
+     - −0.0253
+   * - unit 8 (511 and 512)
+     - +0.0029
+     - −0.0426
+   * - unit 12 (767 and 768)
+     - −0.0029
+     - −0.0260
 
-Every step settled within 0.16 ns of the code edge. Bits 3 and 4 are not
-stepped. The bench starts the ring with its tail at the running level, so the
-period no longer drifts across the first steps, and it took 331 CPU s at tt in
-the full signoff run, over its 300 s budget. The largest jump, −0.041 UI at 512
-to 511, is twice the 0.02 UI design target.
+Every step settled within 0.15 ns of the code edge. The bench took 122 CPU s.
+The largest jump, −0.043 UI at 512 to 511, is twice the 0.02 UI design target
+(``signoff/pending``): there nine code bits rise and one falls, and the charge
+of the switch gates does not cancel.
+
+Start-up
+~~~~~~~~
+
+The ring start-up bench (``python3 benches/ring_start.py --corner C``, in the
+full signoff run's ``make test`` at tt, ss and ff) starts the ring on its
+regulator from an operating point, a supply ramp and the common-mode pattern at
+the slowest and fastest codes. Every case at every corner ran cleanly from
+0.18 to 0.24 ns after reset (0 misses). The bench took 77 to 89 CPU s a corner.
 
 Demultiplexer
 -------------
 
-Runs: ``python3 benches/demux.py --corner C`` with ``--temp`` for the other
-temperature, which is also bench ``demux`` of the signoff run at ss and ff. The
+Runs: bench ``demux`` of the full signoff run at ss (100 °C) and ff (0 °C), and
+``python3 benches/demux.py --corner tt`` in its ``make test``; ss 0 °C, ff
+100 °C and ss with doubled wire loads (``--temp``, ``--wire-scale 2``) from
+single runs of the same bench on the circuits of the full signoff run. The
 bench drives the eight phase buffers from ring nodes that are 4 GHz sine waves
-between ``vring`` and 0.28 V below it, with ``vring`` from a bench supply at
-0.55 V, and the buffers clock eight real slicers, ``div2`` and the demux. Every
-output drives a logic input. One case runs for each divider start state. Every
-data slicer swaps between 5 mV and full-swing inputs every two ring periods, and
-the edge slicers see 0.5 mV. Every ``d2g`` and ``e2g`` bit (32 a case, every line
-in two words) matched its slicer's decision in all 10 cases. Figures are from
-the schematic, and the worst margins are in ps.
+between ``vring`` and 0.28 V below it, with ``vring`` from a bench supply at the
+corner's regulated rail (Ring regulator), and the buffers clock eight real
+slicers, ``div2`` and the demux. Every output drives a logic input through a
+0.5 fF route. One case runs for each divider start state. Every data slicer
+swaps between 5 mV and full-swing inputs every two ring periods, and the edge
+slicers see 0.5 mV. Every ``d2g`` and ``e2g`` bit (32 a case, every line in two
+words) matched its slicer's decision in all 12 cases. Figures are from the
+schematic, and the worst margins are in ps.
 
 .. list-table::
    :header-rows: 1
@@ -698,46 +868,65 @@ the schematic, and the worst margins are in ps.
    * - corner
      - capture setup/hold
      - select setup/hold
+     - split setup/hold
      - retime setup/hold
      - ``clk2g`` fall to output
      - power (mW)
    * - tt
-     - 87.1/144.8
-     - 43.6/77.5
-     - 79.7/44.9
-     - 32.7 to 33.9
-     - 0.234
+     - 86.5/145.2
+     - 106.9/77.7
+     - 51.5/103.1
+     - 80.5/44.3
+     - 32.7 to 34.3
+     - 0.238
    * - ss 100 °C
-     - 74.6/150.1
-     - 30.2/89.8
-     - 84.7/40.2
-     - 42.9 to 45.3
-     - 0.207
+     - 74.3/150.4
+     - 93.3/89.2
+     - 39.8/114.1
+     - 85.5/39.3
+     - 42.9 to 45.2
+     - 0.210
    * - ss 0 °C
-     - 80.1/148.1
-     - 35.9/85.3
-     - 82.6/42.3
-     - 39.5 to 41.2
-     - 0.187
+     - 79.8/148.4
+     - 98.7/84.5
+     - 44.4/109.8
+     - 83.1/41.7
+     - 39.4 to 41.5
+     - 0.188
    * - ff 0 °C
-     - 94.0/141.6
-     - 51.9/70.7
-     - 76.9/47.7
-     - 26.7 to 27.9
-     - 0.288
+     - 93.3/142.1
+     - 114.5/70.8
+     - 58.1/96.6
+     - 77.8/47.2
+     - 26.5 to 27.9
+     - 0.297
    * - ff 100 °C
-     - 89.5/143.1
-     - 47.8/74.4
-     - 78.4/46.2
-     - 29.0 to 30.2
-     - 0.333
+     - 88.7/143.7
+     - 110.2/74.5
+     - 54.7/99.8
+     - 79.3/45.4
+     - 28.8 to 30.0
+     - 0.349
+   * - ss 100 °C, wires doubled
+     - 65.5/155.4
+     - 76.4/104.7
+     - 22.8/130.4
+     - 84.6/36.3
+     - 57.0 to 60.1
+     - 0.274
 
-The logic is timed with ``d2g`` and ``e2g`` arriving 22.9 to 38.2 ps after the
-falling edge of ``clk2g``, and the rows ``demux_launch_min`` and
-``demux_launch_max`` hold the demux to that window at ss and ff. At ss 100 °C
-the demux launches up to 45.3 ps after the edge, so ``demux_launch_max`` fails
-there until the flow's input delays are set from the measured window of 26.7 to
-45.3 ps (``signoff/pending``).
+The cells that select on ck6 and ck7 take the divider's own state
+(``sel_early``) and the others the divider resampled on ck3 (``sel``). Before
+that split, cell 0 selected on ``sel`` with 12.3 ps of setup at ss with doubled
+wires, and the lane lost ``d2g4`` there (design notes, Demultiplexer).
+
+The logic is timed with ``d2g`` and ``e2g`` arriving 26.0 to 46.0 ps after the
+falling edge of ``clk2g`` (``flow/rx_logic.sdc``), and the rows
+``demux_launch_min`` and ``demux_launch_max`` hold the demux bench at ss and ff
+inside that window: 26.5 ps at ff 0 °C and 45.2 ps at ss 100 °C. With every
+wire load doubled the demux launches up to 60.1 ps after the edge, 14.1 ps past
+the window; the logic's slow-corner setup slack (+37.5 ps) is larger, but the
+flow does not time that case (``signoff/pending``, ``demux_launch_wire2``).
 
 The same runs measure the phase buffers, from the zero crossing of their ring
 nodes to their clock at half of ``vring``, and the current the eight of them draw
@@ -751,37 +940,32 @@ from ``vring`` while they drive the slicers, ``div2`` and the demux.
      - duty cycle (%)
      - ``vring`` current (µA)
    * - tt
-     - 50.4 to 52.5
-     - 49.42 to 49.53
-     - 235
+     - 52.5 to 53.8
+     - 49.72 to 49.84
+     - 219
    * - ss 100 °C
-     - 52.3 to 53.9
-     - 50.26 to 50.36
-     - 225
+     - 52.8 to 55.0
+     - 50.48 to 50.59
+     - 217
    * - ss 0 °C
-     - 59.0 to 61.3
-     - 49.32 to 49.44
-     - 203
+     - 60.4 to 62.2
+     - 49.51 to 49.63
+     - 196
    * - ff 0 °C
-     - 46.9 to 49.5
-     - 49.18 to 49.30
-     - 268
+     - 49.5 to 51.3
+     - 49.50 to 49.64
+     - 243
    * - ff 100 °C
-     - 41.5 to 42.5
-     - 49.84 to 49.93
-     - 310
+     - 42.8 to 44.2
+     - 50.24 to 50.35
+     - 280
+   * - ss 100 °C, wires doubled
+     - 59.0 to 62.0
+     - 50.84 to 50.95
+     - 248
 
-The ring start-up bench (``python3 benches/ring_start.py --corner C``) starts the
-ring from an operating point, a supply ramp and the common-mode pattern at the
-slowest and fastest codes. In the full signoff run's ``make test`` the
-operating-point and common-mode cases started within 0.55 ns of reset at tt, ss
-and ff, and the kick held the ring still in every case. The supply-ramp case at
-the slowest code missed at tt and ss, where the periods still scattered (341 to
-454 ps at one corner, 366 to 490 ps at the other) 2 ns after a reset released
-0.3 ns after the ramp. At ff every case passed. The bench took 222 to 236 CPU s
-a corner.
-CI runs the demux bench at typical in ``make test`` and at ss and ff in the
-signoff run, and the start-up bench at all three corners.
+The demux bench took 58 and 69 CPU s at ss and ff in the full signoff run and
+70 s at tt in its ``make test``; the single runs took 82 to 104 CPU s.
 
 Logic implementation
 --------------------
@@ -800,9 +984,9 @@ layout of the logic.
 Constraints (``flow/rx_logic.sdc``): ``clk2g`` is timed at 2.4 GHz and the word
 clock (``clk2g`` divided by four in the deserialiser) at 600 MHz, above the 2 GHz
 and 500 MHz they run at, since the band search can take the ring above 4 GHz;
-``clk_ref`` at 500 MHz. ``d2g`` and ``e2g`` arrive 22.9 to 38.2 ps after the
-falling edge of ``clk2g`` at the logic's port, the least and most of the demux
-bench over ff 0 °C to ss 100 °C (Demultiplexer, above), at both corners. Every
+``clk_ref`` at 500 MHz. ``d2g`` and ``e2g`` arrive 26.0 to 46.0 ps after the
+falling edge of ``clk2g`` at the logic's port, around the least and most of the
+demux bench over ff 0 °C to ss 100 °C (Demultiplexer, above), at both corners. Every
 code to the analog blocks (band, DAC, trims) settles within one ``clk2g`` cycle of
 the word clock's edge, so the CDR's loop latency grows by less than a cycle. The
 crossings are those the design makes: the Gray count into its synchroniser
@@ -817,16 +1001,16 @@ synchroniser in each domain.
      - value
      - limit
    * - setup slack, slow corner (ns)
-     - +0.037
+     - +0.032
      - 0 at least
    * - hold slack, slow corner (ns)
-     - +0.040
+     - +0.051
      - 0 at least
    * - setup slack, fast corner (ns)
-     - +0.202
+     - +0.196
      - 0 at least
    * - hold slack, fast corner (ns)
-     - +0.018
+     - +0.021
      - 0 at least
    * - routing violations after detailed routing
      - 0
@@ -834,22 +1018,33 @@ synchroniser in each domain.
    * - on-chip variation derate read back from each corner's timing session (%)
      - 5.0
      - 5 at least
-   * - standard cells (fill and tap included), cell area
-     - 12322, 1581 µm² in a core of 2922 µm²
-     -
+   * - standard cells after synthesis, their area
+     - 10,405, 1467 µm²
+     - 7000 cells (plan)
    * - power at typical, ``clk2g`` at 2 GHz, decisions toggling half the cycles (mW)
-     - 5.501
+     - 5.503
      -
    * - CPU time of the bench (s)
-     - 5578
-     -
+     - 5179
+     - 2400 (plan)
 
 The logic's power at typical adds 0.344 pJ/bit at 16 Gb/s to the
 lane's energy per bit (Energy, above), which counts the analog and mixed-signal
-blocks alone; together they make 0.731 pJ/bit at typical.
+blocks alone; together they make 0.704 pJ/bit at typical. The logic is not yet
+cut to the plan's 7000 cells and 3.5 mW, so the flow's CPU time stays over its
+line (``signoff/pending``).
 
 Crossed corners
 ---------------
+
+The figures in this section come from circuits of commit fcd9cae, before every
+transistor carried its junctions and before ``ring_regulator``; they were not
+repeated on the present circuits, and they stand here as a record of that
+design, not of this one. At ss 0 °C the present trim's smallest step reads
++0.51 mV where this table reads −1.2 mV (``python3 benches/trim.py --corner ss
+--temp 0`` in a copy with the present ladder; design notes, Slicer and trim,
+"Carry steps from the trim gates' common mode"), and the ring bench now runs at
+0 and 100 °C at every locked corner (Clock).
 
 Runs: ``make crossings`` (outside CI) on the circuits of commit fcd9cae, which
 runs the ``rl``, ``ctle``, ``trim`` and ``ring`` benches, the shortest bench of
@@ -915,7 +1110,7 @@ temperature.
 Every row held at every crossing but the trim's monotonicity at ss and 0 °C,
 where the coarse carry near the top of the ladder steps back by 0.9 to 1.2 mV.
 Four changes to the trim pair did not mend it (design notes, "Reversed carry
-step at ss 0 °C"), and it is listed in ``signoff/pending``. The CTLE's gain at
+step at ss 0 °C"); the ladder with its fine taps on top mended it later. The CTLE's gain at
 8 GHz falls to 4.6 dB with slow transistors and fast passives, against 10.9 dB
 at the locked ss corner. The whole lane with its training on the model ran at the two
 passive crossings (``signoff sim signoff/lane.toml lane --corner ss --at
@@ -977,7 +1172,9 @@ characterises the blocks and trains the model at the same wire scale, so the
 model follows the wires and ``agree_pct`` is judged there too
 (``model_agreement_wire2``).
 
-The margin sweep (``make margins``, ``benches/margins.py``, outside CI) runs
+The margin sweep (``make margins``, ``benches/margins.py``, outside CI; its
+table below is from circuits before the junctions and the regulator, and was
+not repeated on the present circuits) runs
 each margin in four cases: normal wire loads; the slicer group's wires doubled
 alone (slicer, trim mux, trim ladder); the clock-phase routes and phase buffers
 doubled alone; every wire doubled. The leaf netlists are the same in every case:
@@ -1002,67 +1199,63 @@ CPU time
 
 The full signoff run is one ``.ci/run`` on a clean clone with an empty home
 folder, on 8 cores shared with nothing else, where up to eight benches and
-their ngspice runs share the cores (a load of 9 to 13), which inflates each
-bench's CPU time against a quiet machine.
+their ngspice runs share the cores (a load of up to about 10), which inflates
+each bench's CPU time against a quiet machine. The plan's column is its CPU
+table for a quiet machine.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - CPU s
-     - budget (s)
+     - plan (s)
    * - ``lane`` at tt, ss, ff
-     - 1622, 1703, 1837
-     - 1500 a point
+     - 1009, 953, 1120
+     - 900 a point
    * - ``lane`` at tt, ss, ff with doubled wire loads
-     - 1473, 1963, 1742
-     - 1500 a point
+     - 1124, 931, 964
+     - 900 a point
    * - ``model`` at tt, ss, ff
-     - 729, 831, 749
-     - 600 a corner
+     - 591, 468, 636
+     - 400 a corner
    * - ``offset`` at tt, ss, ff
-     - 411, 405, 658
-     - 600 a corner
-   * - ``trim`` at tt, ss, ff
-     - 167, 183, 263
-     - 180 a corner
-   * - ``ring``, twelve points
-     - 78 to 123
+     - 222, 184, 226
+     - 300 a corner
+   * - ``trim`` at tt, ss, ff and tt with doubled wires
+     - 73, 76, 84, 60
      - 120 a point
-   * - ``rl``, six points
-     - 1 to 1
+   * - ``ring``, twelve points, and ``regulator``, five points
+     - 44 to 69 (676 together), 22 to 57 (173 together)
+     - 60 a point, 900 together
+   * - ``demux`` at ss and ff
+     - 58, 69
+     - 150 a corner
+   * - ``rl``, six points, and ``ctle``, three
+     - 1 to 2
      -
    * - ``logic``
-     - 87
-     -
+     - 83
+     - 300
    * - ``flow`` (rx_logic through OpenROAD, four threads, and its sign-off timing)
-     - 5578
-     -
-   * - ``ctle`` at tt, ss, ff
-     - 1, 1, 1
-     -
-   * - ``demux`` at tt (``make test``)
-     - 214
-     - 300
-   * - ``ring_start`` at tt, ss and ff (``make test``)
-     - 226 to 257
-     - 300 a corner
-   * - ``dac_step`` at tt (``make test``)
-     - 378
-     - 300
+     - 5179
+     - 2400
+   * - ``make test`` block benches: ``demux`` at tt, ``ring_start`` at tt, ss, ff, ``dac_step`` at tt
+     - 70; 77 to 89 a corner; 122 (439 together)
+     - 600 together
+   * - planted faults, five
+     - 122 s of wall time
+     - 600
+   * - whole ``.ci/run``
+     - 16028 (4.45 h)
+     - 13080 (3.63 h)
 
-The whole ``.ci/run`` took 70 min 14 s and 6.85 CPU hours
-(user time of all its processes), of which ``signoff run`` took 53 minutes
-for its table and 10 for the planted faults.
-
-CI aims at 30 minutes on 8 cores with its benches at 5 CPU hours or less. Two
-benches keep it over. The ``lane`` bench's six points run side by side on one
-thread each and took 25 to 33 CPU minutes apiece, 2.9 CPU hours together; they
-ended 51 minutes into the table. The ``flow`` bench started 13 minutes into the
-table, when the queue reached it, and took 40 minutes on four threads (1.5 CPU
-hours, most of it in detailed routing); it ended the table at 53 minutes. The
-other benches had ended by 34 minutes. The ``model`` bench adds 0.6 CPU hours,
-repeating the lane's characterisation at each corner. The planted faults then
-took 10 minutes; the flow's fault takes up the routed design and reruns only
-its sign-off timing. Longer sweeps (``make margins``) stay outside CI, with
-their results recorded in the margin table, failures included.
+The whole ``.ci/run`` took 46.2 minutes and 16028 CPU s, user and system time
+of all its processes as ``.ci/run`` prints it, of which the table of
+``signoff run`` took 41 minutes of wall time and the planted faults 2. The
+flow (5179 CPU s against 2400), the lane bench (6101 against 5400) and the
+model bench (1695 against 1200) keep it over the plan's table; the other
+benches stay within their lines. On two cores 4.45 CPU hours would take at
+least 134 minutes, past the 120 minutes in which CI must land
+(``signoff/pending``, ``ci_budget``). Longer sweeps (``make margins``,
+``make crossings``) stay outside CI, with their results recorded above,
+failures included.

@@ -230,8 +230,9 @@ Reversed carry step at ss 0 °C
    tree and the four polarity switches of ``trim_mux`` at 2 fins to halve their
    resistance, read −0.6 mV at code 119 again (``python3 benches/trim.py
    --corner ss --temp 0`` in a copy), so the mux's resistance does not set it
-   either. The miss is listed in ``signoff/pending``
-   (``trim_monotonic_ss_cold``).
+   either. The miss stood in ``signoff/pending`` (``trim_monotonic_ss_cold``)
+   until the ladder's fine taps moved above the coarse ones ("Carry steps from
+   the trim gates' common mode", below), which reads +0.51 mV there.
 
 Largest time step and threshold accuracy
    With a 4 ps or 10 ps largest step, a deck of four slicers on 10 ps staircase
@@ -1144,6 +1145,18 @@ Lane bench over the plan's 900 CPU s, fourth attempt
 
 Model
 -----
+
+Model bench over the plan's 400 CPU s
+   The model bench took 729 to 831 CPU s a corner in the clean-clone CI run of
+   commit fcd9cae. It repeats the lane bench's characterisation at each corner,
+   since benches share no results. With the loaded clock run left to the lane
+   bench, the slicer clocks taken at the ring alone's settled rail and the
+   ring's supply sensitivity measured by two short runs, it took 591, 468 and
+   636 CPU s at tt, ss and ff in the clean-clone CI run of commit c5a9880 (8
+   cores, load up to about 10), of which the characterisation took 503, 374
+   and 544 s and the logic's Verilator build and training the rest. One
+   attempt is recorded; the bench stays over the plan's 400 s
+   (``signoff/pending``).
 
 Level under the pulses
    The first typical parameter set took ``dc_mv`` as the level under a long

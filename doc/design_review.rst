@@ -410,7 +410,7 @@ Review of the trained lane and of the revised plan
 The rows below are those of this review that the clock and the junctions
 answer. Its findings on training under noise, restarts and the error-rate
 estimate (P3 to P9, P12, V3 to V5) are not built yet and stand in
-``signoff/pending``.
+``signoff/pending`` under keys ``review_P3`` to ``review_V5``.
 
 .. list-table::
    :header-rows: 1
@@ -434,7 +434,8 @@ estimate (P3 to P9, P12, V3 to V5) are not built yet and stand in
      - The netlist check of ``make build`` (``benches/check_netlists.py``,
        tests in ``tests/test_check_netlists.py``) fails any transistor off the
        rule. Every locked row in ``signoff run``.
-     - built; see the datasheet for every row with junctions
+     - met; every locked row at every corner and both wire loads in one
+       clean-clone CI run of commit c5a9880 (datasheet)
    * - P2
      - The ring rejected its supplies by about 11 dB: +232 ppm/mV from
        ``vddc`` and +197 from ``vdda`` at ss 0 °C, so a 10 mV step moved it six
@@ -447,16 +448,19 @@ estimate (P3 to P9, P12, V3 to V5) are not built yet and stand in
        20 MHz at every corner); ``ring`` bench steps every supply by ±5 mV
        through ``rx_bias`` and the regulator, row ``ring_supply_sensitivity``
        (±10 ppm/mV at every corner and temperature).
-     - met; 43.8 dB least rejection, +1.6 to +6.3 ppm/mV (``regulator`` and
-       ``ring`` benches, schematic)
+     - met; 44.1 dB least rejection (ss 100 °C), +1.3 to +7.6 ppm/mV
+       (``regulator`` and ``ring`` benches in the clean-clone CI run of commit
+       c5a9880, schematic)
    * - P10
      - The flow's input delays rested on demux runs that CI never repeated.
      - The demux bench runs at ss and ff in ``signoff run``, and
        ``flow/rx_logic.sdc`` takes its window from it.
      - Rows ``demux_bits``, ``demux_launch_min`` and ``demux_launch_max`` hold
        every bit and the launch inside the SDC's 26.0 to 46.0 ps.
-     - met; 26.7 ps at ff 0 °C to 45.3 ps at ss 100 °C (``demux`` bench,
-       schematic)
+     - met; 26.5 ps at ff 0 °C to 45.2 ps at ss 100 °C (``demux`` bench in
+       the clean-clone CI run of commit c5a9880, schematic); with every wire
+       doubled the launch reaches 60.1 ps, outside the window
+       (``signoff/pending``)
    * - P11
      - The ring rows ran on an ideal 20.32 µA bias, where ``rx_bias`` gives
        19.74 µA, so the top band edge showed 6.4% of margin where 4.2% was real.
@@ -483,11 +487,15 @@ estimate (P3 to P9, P12, V3 to V5) are not built yet and stand in
      - ``regulator`` bench prints the pass device's voltage and the DAC's margin
        over its compliance at band 7, code 1023; row ``regulator_headroom``
        (0.10 V at ss, 0 and 100 °C).
-     - met; 112 mV at ss 100 °C, DAC margin 46.7 mV at ss 0 °C (schematic)
+     - met; 123 mV at ss 100 °C and 128 mV at ss 0 °C, DAC margin 41.6 mV
+       at ss 0 °C (``regulator`` bench in the clean-clone CI run of commit
+       c5a9880, schematic)
    * - V2
      - The benches' budgets summed past what two cores finish in 120 minutes.
      - One CPU table in the plan, faults and ``make test`` included, each fault
        aimed at the shortest run that catches it.
      - Every bench prints ``cpu_s``; the datasheet's CPU table against the plan's.
-     - open; the flow alone took 7066 CPU s against 2400 (``signoff/pending``)
+     - open; the clean-clone CI run of commit c5a9880 took 16028 CPU s
+       against 13080, with the flow at 5179 CPU s against 2400
+       (``signoff/pending``, ``ci_budget``)
 

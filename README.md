@@ -17,7 +17,8 @@ together with each slicer's.
  bench TX ─ pads ─ package+board ─┬ rx_term ─ trim short ─ ctle_stage1 ─ ctle_stage2 ─┬ 4 data slicers ─┐
  0.6 Vppd  200 fF  (14 dB at 8 GHz)│ 50 Ω a leg                                          ├ 4 edge slicers ─┤
                                    200 fF a leg                 trim_mux x8 ◄─ trim_ladder                │
-     ring: 4 x ring_stage + ring_dac ─ 8 x phase_buffer ─ 1 fF routes ─► slicer clocks                    │
+     ring: 4 x ring_stage + ring_kick + ring_dac ─ 8 x phase_buffer ─ 1 fF routes ─► slicer clocks        │
+     (on vring from ring_regulator)                                                                       │
                       └─► div2 ─► demux_cell x8 ◄────────────────────────────────────────────────────────┘
  rx_bias ◄─ iref (bench)              └─► d2g[7:0] e2g[7:0] clk2g
 ```
@@ -25,40 +26,46 @@ together with each slicer's.
 ## Results
 
 Every figure below names the run that made it and says whether it comes from
-the schematic (transistor netlists with estimated wire loads; no analog block is
-drawn), from the logic on the real-number model, or, for the logic's own timing
-and power, from its routed and extracted layout. The full signoff run is one `.ci/run` on a
-clean clone of commit fcd9cae, whose last line was `SIGNOFF PASS`, and which CI
-repeats on every landing.
+the schematic (transistor netlists with estimated wire loads and the junctions
+of every transistor; no analog block is drawn), from the logic on the
+real-number model, or, for the logic's own timing and power, from its routed and
+extracted layout. The full signoff run is one `.ci/run` on a clean clone of
+commit c5a9880, whose last line was `SIGNOFF PASS`, and which CI repeats on every
+landing.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | PRBS7 errors in 127 bits on the model's codes, schematic | 0 at tt, ss, ff, tt with doubled wires, ss with doubled wires, ff with doubled wires | 0 | the full signoff run (`lane`) |
-| eye at the slicer input, schematic, worst point | 283.5 mV (ff with doubled wires), 0.873 UI (tt with doubled wires) | 40 mV, 0.35 UI | the full signoff run (`lane`) |
-| energy per bit at typical, clock buffers included, schematic | 0.387 pJ/bit (0.394 with doubled wires) | 1.0 pJ/bit | the full signoff run (`lane`) |
-| model against transistors, eye height at the slicer input | 3.57% at most (ff) | 20% | the full signoff run (`lane`) |
-| transistor ring at the handed-over codes against the model's table | −19 to +108 ppm | ±150 ppm | the full signoff run (`lane`) |
+| eye at the slicer input, schematic, worst point | 291.2 mV (ff with doubled wires), 0.866 UI (tt) | 40 mV, 0.35 UI | the full signoff run (`lane`) |
+| energy per bit at typical, regulator and clock buffers included, schematic | 0.360 pJ/bit (0.366 with doubled wires) | 1.0 pJ/bit (0.55 in the plan) | the full signoff run (`lane`) |
+| model against transistors, eye height at the slicer input | 3.71% at most (ff with doubled wires) | 20% | the full signoff run (`lane`) |
+| transistor ring at the handed-over codes against the model's table | −75 to −11 ppm | ±150 ppm | the full signoff run (`lane`) |
 | lock after reset, model | 21.05 µs at most over tt, ss and ff | 50 µs | the full signoff run (`model`) |
 | errors after lock at +400 and −400 ppm, model | 0 in 10^6 bits each at tt, ss and ff | 0 | the full signoff run (`model`) |
-| CDR phase margin over the ±400 ppm checks, model | 0.214 UI at least over tt, ss and ff |  | the full signoff run (`model`) |
-| error-rate estimate at the locked phase, model (an estimate with the noise and jitter stated in the datasheet) | 10^-7.9 at tt, 10^-40.0 at ss, 10^-6.8 at ff | 10^−12 (stretch) | the full signoff run (`model`) |
-| least CTLE tail margin over saturation, schematic | 55 mV (tt, ss at 100 °C, ff at 0 °C) | 0 mV | the full signoff run (`ctle`) |
+| CDR phase margin over the ±400 ppm checks, model | 0.287 UI at least over tt, ss and ff |  | the full signoff run (`model`) |
+| error-rate estimate at the locked phase, model (by a method the design review found unsound; see the datasheet) | 10^-40 (the model's floor) at tt, ss and ff | 10^−12 (stretch) | the full signoff run (`model`) |
+| least CTLE tail margin over saturation, schematic | 55 mV (ss) | 0 mV | the full signoff run (`ctle`) |
 | logic bench around the model, and reset test in Icarus | 0 failures in 19 tests, 0 unknown outputs after reset | 0 failures, 0 unknowns | the full signoff run (`logic`) |
-| logic through the stock OpenROAD flow, routed, extracted layout: setup and hold slack with a 5% derate | setup +37.5 ps and hold +40.0 ps at the slow corner, setup +201.7 ps and hold +18.3 ps at the fast corner | 0 ps | the full signoff run (`flow`) |
+| logic through the stock OpenROAD flow, routed, extracted layout: setup and hold slack with a 5% derate | setup +32.3 ps and hold +50.8 ps at the slow corner, setup +196.3 ps and hold +20.7 ps at the fast corner | 0 ps | the full signoff run (`flow`) |
 | routing violations, and the derate read back from sign-off timing, extracted layout | 0 violations, 5.0% derate | 0, 5% at least | the full signoff run (`flow`) |
-| logic power at typical, 2 GHz, extracted layout | 5.501 mW (0.344 pJ/bit, added to the lane's 0.387 pJ/bit: 0.731) | 1.0 pJ/bit with the lane | the full signoff run (`flow`) |
-| residual offset after trim, worst of 32 mismatch draws, schematic | 1.81 mV at ss | 12 mV | the full signoff run (`offset`) |
-| offset before trim, worst of 32 mismatch draws, schematic | 26.9 mV at ff | printed only | the full signoff run (`offset`) |
-| trim range referred to the input, weakest corner, schematic | ±60.9 mV at ss | ±45 mV | the full signoff run (`trim`) |
-| smallest trim step over all codes, schematic | 0.30 mV at tt | 0 mV | the full signoff run (`trim`) |
+| logic power at typical, 2 GHz, extracted layout | 5.503 mW (0.344 pJ/bit, added to the lane's 0.360 pJ/bit: 0.704) | 1.0 pJ/bit with the lane | the full signoff run (`flow`) |
+| residual offset after trim, worst of 32 mismatch draws, schematic | 1.98 mV at tt | 12 mV | the full signoff run (`offset`) |
+| offset before trim, worst of 32 mismatch draws, schematic | 19.9 mV at ff | printed only | the full signoff run (`offset`) |
+| trim range referred to the input, weakest corner, schematic | ±51.2 mV at ss | ±45 mV | the full signoff run (`trim`) |
+| smallest and largest trim step over all codes, schematic | 0 mV (ff, code 7) and 2.1 mV (ff, code 55) | 0 mV at least; 2 mV by design | the full signoff run (`trim`) |
 | differential return loss to 8 GHz, worst point, schematic | 9.82 dB (ss with doubled wires) | 8 dB | the full signoff run (`rl`) |
-| ring coverage at tt, ss and ff, 0 and 100 °C, both wire loads, schematic | lowest 3.266 GHz at most, highest 4.658 GHz at least, bands overlapping by 112 MHz at least | 3.6 to 4.4 GHz | the full signoff run (`ring`) |
-| least band overlap over 32 DAC mismatch draws, schematic | 101 MHz |  | the full signoff run (`ring`) |
-| ring, DAC and phase buffers near 4 GHz at typical (tt 0 °C), schematic | 2.23 mW | 2.5 mW (design budget) | the full signoff run (`ring`) |
+| ring coverage at tt, ss and ff, 0 and 100 °C, both wire loads, schematic | lowest 3.448 GHz at most, highest 4.547 GHz at least, bands overlapping by 88 MHz at least | 3.6 to 4.4 GHz with 3% of margin | the full signoff run (`ring`) |
+| least band overlap and largest DAC step over 32 DAC mismatch draws, schematic | 86 MHz, 133.5 ppm | above 0; 150 ppm by design | the full signoff run (`ring`) |
+| ring supply sensitivity, every supply ±5 mV through `rx_bias` and the regulator, schematic | +1.3 to +7.6 ppm/mV | ±10 ppm/mV | the full signoff run (`ring`) |
+| ring regulator: least rejection from `vddc` to 20 MHz, schematic | 44.1 dB (ss 100 °C) | 30 dB | the full signoff run (`regulator`) |
+| ring regulator: voltage across its pass device at ss, band 7, code 1023, schematic | 123 mV (100 °C), 128 mV (0 °C) | 100 mV | the full signoff run (`regulator`) |
+| demux launch after the falling edge of `clk2g`, ss and ff, schematic | 26.5 to 45.2 ps | inside the logic's 26.0 to 46.0 ps | the full signoff run (`demux`) |
+| ring, DAC and phase buffers near 4 GHz, schematic | 1.04 to 1.11 mW over corners, with the regulator's own 0.58 to 0.63 mA from `vddc` | 3.2 mW with the regulator (plan) | the full signoff run (`ring`, `regulator`) |
 
 The lane and model benches carry one mismatch draw on every transistor and the
-offset bench 32 draws, while the `rl`, `ctle_ac`, `demux`, `trim` and
-`ring_start` benches and the ring's band edges carry none. The lane's band, DAC
+offset bench 32 draws, while the `rl`, `ctle_ac`, `demux`, `trim`,
+`regulator`, `dac_step` and `ring_start` benches and the ring's band edges
+carry none. The lane's band, DAC
 and trim codes and its sampling phase come from the logic trained on the model
 at the same corner, never from a search on transistors. The datasheet
 (`doc/datasheet.rst`) has the full tables, and `signoff/pending` lists every row
@@ -98,7 +105,7 @@ blocks on transistors at the corner with the lane's mismatch draw, writes the
 model's parameter file and runs `rx_logic` on the model from reset (bench
 `model`). With `--lane` (bench `lane`, also `python3 benches/lane.py`) it goes
 on to the whole lane on transistors with the band, integral DAC code and trim
-codes of the model's lock at 0 ppm. A 1.5 ns pre-run with the far end idle
+codes of the model's lock at 0 ppm. A 1.3 ns pre-run with the far end idle
 starts from the settled ring of the characterisation's loaded clock run and
 measures the ring at those codes, the transmitter's bit time is set to a
 quarter of that period, and the transmitter is placed so that slicer 0 samples
