@@ -76,23 +76,12 @@ Croute in vss {1f*wire_scale}
 OUTPUTS = [f"d2g{i}" for i in range(8)] + [f"e2g{i}" for i in range(8)]
 CURRENTS = ["i(vddd)", "i(vring)"]
 CELL_NODES = ["captured", "pick", "early_d", "late_d", "early_q", "late_q"]
-
-
-def cell_clocks():
-    """Capture, select and split phase of each demux cell, read from the demux level."""
-    return {k: wiring[:3] for k, wiring in cell_wiring().items()}
-
-
-def cell_selects():
-    """The select net of each demux cell, read from the demux level."""
-    return {k: wiring[3] for k, wiring in cell_wiring().items()}
-
-
+# nets a demux cell may take its select from
 SELECT_NETS = ("sel", "sel_early")
 
 
 def cell_wiring():
-    """Capture, select and split phase and the select net of each demux cell."""
+    """Capture, select and split phase and the select net of each demux cell, read from the demux level."""
     clocks = {}
     for line in (kit.LEVELS / "demux.sp").read_text().splitlines():
         tokens = line.split()
@@ -344,11 +333,10 @@ class Case:
 
     def check_timing(self):
         cells = range(8)
-        clocks = cell_clocks()
-        self.stage("capture", [(self.edges[clocks[k][0]], f"q{k}") for k in cells])
-        selects = cell_selects()
-        self.stage("select", [(self.edges[clocks[k][1]], f"xdemux.{selects[k]}") for k in cells])
-        self.stage("split", [(self.edges[clocks[k][2]], f"xdemux.xcell{k}.{line}_d")
+        wiring = cell_wiring()
+        self.stage("capture", [(self.edges[wiring[k][0]], f"q{k}") for k in cells])
+        self.stage("select", [(self.edges[wiring[k][1]], f"xdemux.{wiring[k][3]}") for k in cells])
+        self.stage("split", [(self.edges[wiring[k][2]], f"xdemux.xcell{k}.{line}_d")
                              for k in cells for line in ("early", "late")])
         self.stage("retime", [(self.clk_fall, f"xdemux.xcell{k}.{line}_q")
                               for k in cells for line in ("early", "late")])

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rxbench import kit, mismatch, period, ringstep, ringtable  # noqa: E402
+from rxbench import characterise, kit, mismatch, period, ringstep, ringtable  # noqa: E402
 
 CELLS = ["ring_stage", "ring_kick", "ring_dac", "phase_buffer", "slicer", "div2", "ring_regulator", "rx_bias"]
 DAC_FULL = 1023
@@ -341,7 +341,10 @@ def main():
     up = runs.measure(band, code, tail, bound, delta=SUPPLY_STEP)
     down = runs.measure(band, code, tail, bound, delta=-SUPPLY_STEP)
     centre = 0.5 * (up.frequency + down.frequency)
-    sensitivity = (up.frequency - down.frequency) / centre / (2 * SUPPLY_STEP * 1e3) * 1e6
+    try:
+        sensitivity = characterise.supply_ppm_per_mv(up.frequency, down.frequency, SUPPLY_STEP)
+    except characterise.CharacteriseError as exc:
+        raise kit.BenchError(f"supply sensitivity: {exc}") from exc
 
     # overlap over mismatch draws of the DAC
     overlap32, step_low, step_high, nominal_steps = overlap_under_mismatch(s, edges, nominal)

@@ -32,28 +32,28 @@ def with_level(monkeypatch, tmp_path, text):
 
 
 def test_project_level_selects_early_on_ck6_and_ck7():
-    clocks, selects = demux.cell_clocks(), demux.cell_selects()
+    wiring = demux.cell_wiring()
     for k in range(8):
-        expected = "sel_early" if clocks[k][1] in (6, 7) else "sel"
-        assert selects[k] == expected, k
-    assert clocks[0] == (4, 6, 2)
+        expected = "sel_early" if wiring[k][1] in (6, 7) else "sel"
+        assert wiring[k][3] == expected, k
+    assert wiring[0][:3] == (4, 6, 2)
 
 
 def test_each_cell_keeps_its_own_select(monkeypatch, tmp_path):
     with_level(monkeypatch, tmp_path, LEVEL.format(select0="sel_early"))
-    selects = demux.cell_selects()
-    assert (selects[0], selects[1], selects[4]) == ("sel_early", "sel", "sel_early")
-    assert demux.cell_clocks()[1] == (5, 0, 3)
+    wiring = demux.cell_wiring()
+    assert (wiring[0][3], wiring[1][3], wiring[4][3]) == ("sel_early", "sel", "sel_early")
+    assert wiring[1][:3] == (5, 0, 3)
 
 
 def test_unknown_select_net_fails(monkeypatch, tmp_path):
     with_level(monkeypatch, tmp_path, LEVEL.format(select0="clk2g"))
     with pytest.raises(kit.BenchError, match="selects on clk2g"):
-        demux.cell_selects()
+        demux.cell_wiring()
 
 
 def test_missing_cell_fails(monkeypatch, tmp_path):
     text = "\n".join(line for line in LEVEL.format(select0="sel").splitlines() if not line.startswith("Xcell5"))
     with_level(monkeypatch, tmp_path, text + "\n")
     with pytest.raises(kit.BenchError, match="not 0 to 7"):
-        demux.cell_clocks()
+        demux.cell_wiring()
