@@ -85,32 +85,21 @@ TX_EARLIEST = 0.05e-9
 # logic on the model
 CHECK_BITS = 1_000_000
 PPM = 400
-# A run that ends without a lock that counts reports this as its lock time.
+# Each run of the logic stops here if it has neither locked nor faulted.
 STOP_US = 60.0
 
-# Stated, not simulated: ngspice devices are silent in transient.
-NOISE_MV = 1.0
-JITTER_PS = 0.048
-STATED = [
-    "noise_mv 1.0: estimate, not simulated; kT/C of a 1 fF StrongARM integrating node is 2 mV rms,",
-    "  taken as about 1 mV at the input after the pair's gain of about two",
-    "jitter_ps 0.048: estimate, not simulated; the largest kT/C period jitter the ring bench estimates",
-    "  for the repaired ring over corners and wire loads (jitter_cycle_ps, 0.031 to 0.048 ps)",
-]
-
-
-# error rate estimate
+# noise and jitter
 # Stated supply noise on every supply at once, white over ber.SUPPLY_BAND_HZ
 # (architecture, Model and benches).
 SUPPLY_NOISE_MV = 5.0
-# The ring's supply sensitivity comes from runs with every supply this far up
-# and down, each of SUPPLY_RUN (stop, skip), read over two periods.
-SUPPLY_STEP = 0.005
-SUPPLY_RUN = (1.0e-9, 0.25e-9)
-# At 3 ps the error of reading an edge between time points repeats only every
-# three periods (250 / 3 ps), so runs read over two periods take 2 ps.
-SUPPLY_RUN_STEP = "2p"
 NOISE_POINTS_PER_DECADE = 20
+# slicer noise: one slicer, nominal devices, a settling cycle and then inputs of both signs
+SLICER_NOISE_INPUTS = (0.0, 0.002, -0.002)
+SLICER_NOISE_STEP = "1p"
+# An integration ends where a latch output has fallen this far.
+SLICER_NOISE_DROP = 0.05
+# Short-channel excess noise factor of the input pair, taken at 1 rather than 2/3.
+SLICER_GAMMA = 1.0
 
 
 def log(text):
@@ -352,19 +341,27 @@ class Characterisation:
 
     # ring
 
-    def ring_light(self, band, code, stop, skip, cycles=4, start=None, keep=False, step=LIGHT_STEP):
+    def ring_light(self, band, code, stop, skip, cycles=4, start=None, keep=False, step=LIGHT_STEP,
+                   bench_loads=False):
         """Ring alone with lumped clock loads: frequency, mean tail and rail and, when kept, the final state.
 
         start holds the running tail and rail of an earlier run, where the ring's
         low and high nodes begin, and its final state, which the nodes of the
-        ring's supply take. The means are taken after skip.
+        ring's supply take. The means are taken after skip. With bench_loads the
+        clocks carry the ring bench's slicers, demux inputs and divider instead,
+        and the run also returns its waveforms.
         """
         lane = self.lane
         codes = lanebench.Codes(band=band, dac=code)
         # Reset stays released: in reset the kick draws about 2 mA more, and the
         # regulator's pass device then slews for about 5 ns after the release.
-        body = lane.drivers(0, None, codes) + "".join(f"cload{k} ck{k} 0 3f\n" for k in range(8))
-        name = f"ring_b{band}_c{code}"
+        body = lane.drivers(0, None, codes)
+        if bench_loads:
+            # the clock routes are rx_lane's own
+            body += "".join(line + "\n" for line in ringbench.loads().splitlines() if not line.startswith("Croute"))
+        else:
+            body += "".join(f"cload{k} ck{k} 0 3f\n" for k in range(8))
+        name = f"ring_b{band}_c{code}" + ("_loaded" if bench_loads else "")
         if start is None:
             ic = lanebench.ring_start(self.rail)
         else:
@@ -376,12 +373,16 @@ class Characterisation:
             name += "_warm"
         supply = lanebench.ring_supply_node()
         vectors = [f"v({port})" for port in lanebench.CLOCK_PORTS] + ["v(xlane.xring.tail)", f"v({supply})"]
+        columns = lanebench.CLOCK_PORTS + ["tail", "rail"]
+        if bench_loads:
+            vectors.append("v(clk2g)")
+            columns.append("clk2g")
         control = f"tran {step} {stop}\n" + kit.wrdata_lines(f"{name}.txt", vectors)
         if keep:
             control += f"set filetype=binary\nwrite {name}.raw\n"
         # Only ratios of these runs enter the table, and the loaded run sets its level.
         lane.run(name, lane.deck(name, "ring", body, control, ic=ic), "ring")
-        data = kit.read_wrdata(self.s.workdir / f"{name}.txt", lanebench.CLOCK_PORTS + ["tail", "rail"])
+        data = kit.read_wrdata(self.s.workdir / f"{name}.txt", columns)
         window = data["time"] > skip
         found = {
             "f": lane.clock_frequency(data, window, cycles),
@@ -390,33 +391,108 @@ class Characterisation:
         }
         if keep:
             found["state"] = self.lane.take_state(name)
+        if bench_loads:
+            found["data"], found["window"] = data, window
         return found
 
-    def supply_sensitivity(self, shape):
-        """ppm/mV of the ring alone at the shape's code, every supply moving together.
+    def ring_bench_point(self, shape):
+        """Supply sensitivity and kT/C period jitter at the lock point, from the ring bench's own runs.
 
-        Both runs start from the settled ring's own nodes, while the bias and
-        the regulator take their operating points at the moved supply. They
-        settle alike from there, so the difference holds the supplies' share.
+        The ring bench's deck has nominal devices, the ring on its regulator with
+        rx_bias, and the ring bench's loads; each run starts from an operating
+        point at its supply, every supply 5 mV up and then down.
         """
-        lane = self.lane
+        s = self.s
         band, code = shape["band"], shape["code"]
-        found = {}
-        for sign, tag in ((1, "up"), (-1, "down")):
-            supply = self.vdd + sign * SUPPLY_STEP
-            body = lane.drivers(0, None, lanebench.Codes(band=band, dac=code), supply=supply)
-            body += "".join(f"cload{k} ck{k} 0 3f\n" for k in range(8))
-            name = f"supply_{tag}"
-            stop, skip = SUPPLY_RUN
-            vectors = [f"v({port})" for port in lanebench.CLOCK_PORTS]
-            control = f"tran {SUPPLY_RUN_STEP} {stop}\n" + kit.wrdata_lines(f"{name}.txt", vectors)
-            lane.run(name, lane.deck(name, "ring", body, control, ic=kit.ic_lines(shape["state"], RING_OWN)), "ring")
-            data = kit.read_wrdata(self.s.workdir / f"{name}.txt", lanebench.CLOCK_PORTS)
-            found[tag] = lane.clock_frequency(data, data["time"] > skip, cycles=2)
-        sensitivity = characterise.supply_ppm_per_mv(found["up"], found["down"], SUPPLY_STEP)
-        log(f"ring alone, band {band} code {code}, every supply {SUPPLY_STEP * 1e3:g} mV up and down: "
-            f"{found['up'] / 1e9:.5f} and {found['down'] / 1e9:.5f} GHz, {sensitivity:+.1f} ppm/mV")
-        return sensitivity
+        try:
+            nominal = ringtable.cell_currents(s, ringbench.TAIL_GUESS, name="dac_nominal", decode=True, codes=(code,))
+            runs = ringbench.Runs(s, nominal["states"])
+            bound = 1.05 / lanebench.F_TARGET
+            up = runs.measure(band, code, shape["tail"], bound, delta=ringbench.SUPPLY_STEP)
+            down = runs.measure(band, code, shape["tail"], bound, delta=-ringbench.SUPPLY_STEP)
+            centre = 0.5 * (up.frequency + down.frequency)
+            cycle, tracked = ringbench.jitter(s, f"band{band}_code{code}_up", centre,
+                                              ringtable.dac_currents(nominal)[code])
+        except (period.PeriodError, ringtable.RingTableError, ringstep.StepError) as exc:
+            raise kit.BenchError(f"ring bench runs at band {band} code {code}: {exc}") from exc
+        try:
+            sensitivity = characterise.supply_ppm_per_mv(up.frequency, down.frequency, ringbench.SUPPLY_STEP)
+        except characterise.CharacteriseError as exc:
+            raise kit.BenchError(f"supply sensitivity: {exc}") from exc
+        log(f"ring bench deck, band {band} code {code}, every supply {ringbench.SUPPLY_STEP * 1e3:g} mV up and down: "
+            f"{up.frequency / 1e9:.5f} and {down.frequency / 1e9:.5f} GHz, {sensitivity:+.2f} ppm/mV; "
+            f"kT/C jitter {cycle * 1e12:.4f} ps a period, {tracked * 1e12:.3f} ps tracked at "
+            f"{ringbench.TRACKING_HZ / 1e6:g} MHz")
+        return {"supply_ppm_per_mv": sensitivity, "jitter_ps": cycle * 1e12, "tracked_ps": tracked * 1e12}
+
+    # noise of the front end and the slicers
+
+    def front_end_noise(self):
+        """Rms differential noise at the slicer inputs, from .noise of the front end."""
+        frequency, density = noise_spectrum(self.lane)
+        try:
+            return ber.integrated_noise_mv(frequency, density), (frequency[0], frequency[-1])
+        except ber.BerError as exc:
+            raise kit.BenchError(f"front-end noise: {exc}") from exc
+
+    def slicer_noise(self, common_mode):
+        """Input-referred noise of one slicer, from its integrating nodes at this corner (nominal devices).
+
+        The slicer's ground and supply currents are read through sources of
+        their own, so the charge the pair draws from its integrating nodes is
+        known. Trim sits at code 64.
+        """
+        s = self.s
+        count = len(SLICER_NOISE_INPUTS)
+        clock_start = 50e-12
+        first = SLICER_NOISE_INPUTS[0]
+        points_p, points_n = [(0, common_mode + first / 2)], [(0, common_mode - first / 2)]
+        for cycle, vin in enumerate(SLICER_NOISE_INPUTS[1:], start=1):
+            switch = clock_start + cycle * T_RING - T_RING / 2 + 20e-12
+            points_p += [(switch, points_p[-1][1]), (switch + 10e-12, common_mode + vin / 2)]
+            points_n += [(switch, points_n[-1][1]), (switch + 10e-12, common_mode - vin / 2)]
+        trp, trn = self.trim_levels[64]
+        stop = clock_start + count * T_RING
+        lines = [
+            "* slicer noise",
+            s.includes().rstrip(),
+            ".option rshunt=1e9",
+            f"vvddd vddd 0 {self.vdd}",
+            f"vck ck_drv 0 pulse(0 {self.rail} {clock_start:.5g} 20p 20p {T_RING / 2 - 20e-12:.5g} {T_RING:.5g})",
+            "rck ck_drv ck 50",
+            "croute ck 0 {1f*wire_clock}",
+            f"vinp inp_src 0 {pwl(points_p)}",
+            f"rinp inp_src inp {INPUT_OHMS}",
+            f"vinn inn_src 0 {pwl(points_n)}",
+            f"rinn inn_src inn {INPUT_OHMS}",
+            f"vtrp trp 0 {trp:.6g}",
+            f"vtrn trn 0 {trn:.6g}",
+            "vsupply vddd slicer_vdd 0",
+            "vground slicer_vss 0 0",
+            "xnoise inp inn ck trp trn q qb slicer_vdd slicer_vss slicer",
+            "cq q 0 0.15f",
+            "cqb qb 0 0.15f",
+            ".control",
+            f"tran {SLICER_NOISE_STEP} {stop:.5g}",
+            kit.wrdata_lines("slicer_noise.txt", ["v(ck)", "v(xnoise.drain_p)", "v(xnoise.drain_n)", "v(xnoise.out_p)",
+                                                  "v(xnoise.out_n)", "i(vground)", "i(vsupply)"]).rstrip(),
+            ".endc",
+            ".end",
+        ]
+        s.run("slicer_noise", "\n".join(lines) + "\n")
+        data = kit.read_wrdata(s.workdir / "slicer_noise.txt", ["ck", "dp", "dn", "op", "on", "ground", "supply"])
+        try:
+            windows = characterise.integration_windows(data["time"], data["ck"], data["op"], data["on"], self.rail / 2,
+                                                       SLICER_NOISE_DROP)
+            if len(windows) != count:
+                raise characterise.CharacteriseError(f"{len(windows)} integrations of {count}")
+            found = characterise.slicer_noise(data["time"], data["dp"], data["dn"], data["ground"] - data["supply"],
+                                              windows[1:], SLICER_NOISE_INPUTS[1:], s.temp, SLICER_GAMMA)
+        except characterise.CharacteriseError as exc:
+            raise kit.BenchError(f"slicer noise: {exc}") from exc
+        log(f"slicer noise: integrating nodes {found.node_f * 1e15:.2f} fF, gain {found.gain:.2f} over "
+            f"{found.window_s * 1e12:.1f} ps, {found.sigma_v * 1e3:.3f} mV rms at the input")
+        return found
 
     def ring_loaded(self, band, code, start):
         """Ring with every load the lane puts on it, from the settled ring alone: frequency, phase skews, clk2g delay."""
@@ -507,9 +583,9 @@ class Characterisation:
             band = chosen
 
         # the loaded run goes on from this one's settled state
-        state = self.ring_light(band, code, start=settled, keep=True, **SHORT_LIGHT)["state"]
-        return {"table": table, "band": band, "code": code, "exponent": exponent, "state": state,
-                "rail": settled["rail"]}
+        last = self.ring_light(band, code, start=settled, keep=True, **SHORT_LIGHT)
+        return {"table": table, "band": band, "code": code, "exponent": exponent, "state": last["state"],
+                "rail": settled["rail"], "tail": last["tail"]}
 
     def dac_steps(self, code):
         """Phase jumps of the thermometer carry nearest the code and of an LSB step below it, both ways."""
@@ -562,6 +638,30 @@ class Characterisation:
                 "loaded_code": code, "loaded_codes": sorted(loaded)}
 
 
+    def ring_at_lock(self, shape):
+        """Ring alone with the ring bench's clock loads at the 4 GHz code: table level, phase skews, clk2g delay.
+
+        The model bench stands this short run in for the lane's loaded clock
+        run, which only the lane needs within a few hundred ppm.
+        """
+        band, code = shape["band"], shape["code"]
+        row = shape["table"][band * 1024:(band + 1) * 1024]
+        run = self.ring_light(band, code, start=self.start, bench_loads=True, **SHORT_LIGHT)
+        data, window = run["data"], run["window"]
+        time = data["time"][window]
+        edges = {k: lanebench.rising_edges(time, data[f"ck{k}"][window], self.rail / 2) for k in range(8)}
+        clk2g = lanebench.rising_edges(time, data["clk2g"][window], self.vdd / 2)
+        try:
+            skews = characterise.phase_skews(edges, run["f"])
+            delay = characterise.delay_after(edges[0], clk2g)
+            scale = characterise.table_scale(row, {code: run["f"]}, lanebench.F_TARGET)
+        except characterise.CharacteriseError as exc:
+            raise kit.BenchError(f"ring with the bench loads: {exc}") from exc
+        log(f"ring with the ring bench's loads, band {band} code {code}: {run['f'] / 1e9:.5f} GHz, "
+            f"{(scale - 1) * 1e6:.0f} ppm from the table; exponent {shape['exponent']:.3f}")
+        return {**shape, "table": shape["table"] * scale, "skews": skews, "clk2g": delay, "loaded_hz": run["f"],
+                "loaded_code": code, "loaded_codes": [code]}
+
     def calibrate_band(self, band, code):
         """Loaded ring at a band the table has not been scaled in, from the settled ring alone there."""
         state = self.ring_light(band, code, start=self.start, keep=True, **SHORT_LIGHT)["state"]
@@ -581,11 +681,11 @@ class FallingTable(Exception):
 def characterise_blocks(lane, pool, for_lane=False):
     """Every block run the model needs, two ngspice runs at a time.
 
-    The ring's supply sensitivity serves only the error-rate estimate, so a
-    characterisation for the lane leaves it out, and only the lane needs the
-    longer loaded clock run.
+    Only the lane needs the ring table's level within a few hundred ppm, so
+    only the lane runs the whole lane's loaded clock deck. The model bench
+    takes the level, the phase skews and the clk2g delay from a short run of
+    the ring alone with the ring bench's loads.
     """
-    supply = not for_lane
     char = Characterisation(lane, settle_loaded=for_lane)
     shape = pool.submit(char.ring_shape)
     voltages = pool.submit(char.trim_voltages).result()
@@ -608,10 +708,13 @@ def characterise_blocks(lane, pool, for_lane=False):
     slicers = pool.submit(char.offsets_and_trim, common_mode, voltages)
     # The trim network moved the sampling instant by 0.00001 ps against the bare slicers (typical).
     aperture = pool.submit(char.aperture, common_mode, bare=True)
-    ring = pool.submit(char.ring_loaded_at, shape)
+    ring = pool.submit(char.ring_loaded_at if for_lane else char.ring_at_lock, shape)
     steps = pool.submit(char.dac_steps, shape["code"])
-    sensitivity = pool.submit(char.supply_sensitivity, shape) if supply else None
+    point = pool.submit(char.ring_bench_point, shape)
+    front = pool.submit(char.front_end_noise)
+    slicer = pool.submit(char.slicer_noise, common_mode)
     pulse, ring, aperture, steps = pulse.result(), ring.result(), aperture.result(), steps.result()
+    point, (front_mv, band_hz), slicer = point.result(), front.result(), slicer.result()
     middle, trim_mv = slicers.result()
     trim_mv = trim_mv * 1e3
     offset_mv = [characterise.input_offset(th, idle, trim_mv[64] * 1e-3) * 1e3 for th in middle]
@@ -623,6 +726,7 @@ def characterise_blocks(lane, pool, for_lane=False):
     log(f"trim: {trim_mv[0]:.2f} to {trim_mv[127]:.2f} mV; trim voltage {voltages[0] * 1e3:.1f} to {voltages[127] * 1e3:.1f} mV")
     log(f"sampling instant {aperture * 1e12:.2f} ps after the clock edge")
     log("clock_delay_ps: " + " ".join(f"{v:.2f}" for v in clock_delay_ps) + f"; clk2g {ring['clk2g'] * 1e12:.1f} ps")
+    log(f"front-end noise at the slicer input {front_mv:.3f} mV rms ({band_hz[0]:.3g} to {band_hz[1]:.3g} Hz, .noise)")
 
     table = {
         "ui_ps": UI * 1e12,
@@ -632,18 +736,39 @@ def characterise_blocks(lane, pool, for_lane=False):
         "short_leak": pulse["leak"],
         "offset_mv": offset_mv,
         "trim_mv": [float(v) for v in trim_mv],
-        "noise_mv": NOISE_MV,
+        "noise_mv": front_mv,
+        "slicer_noise_mv": slicer.sigma_v * 1e3,
         "clock_delay_ps": [float(v) for v in clock_delay_ps],
         "ring_hz": [float(v) for v in ring["table"]],
         "dac_jump_up_ui": steps["up"],
         "dac_jump_down_ui": steps["down"],
         "dac_settle_ns": steps["settle"] * 1e9 / 3,
-        "jitter_ps": JITTER_PS,
+        "jitter_ps": point["jitter_ps"],
+        "supply_ppm_per_mv": point["supply_ppm_per_mv"],
+        "supply_noise_mv": SUPPLY_NOISE_MV,
+        "supply_noise_low_hz": ber.SUPPLY_BAND_HZ[0],
+        "supply_noise_high_hz": ber.SUPPLY_BAND_HZ[1],
         "ring_max_hz": 0.0,
         "ring_stopped": 0.0,
         "clk2g_delay_ps": ring["clk2g"] * 1e12,
         "ref_hz": 500e6,
     }
+    if for_lane:
+        clocks = [
+            "clock_delay_ps: phase skew of the loaded ring plus the slicers' sampling instant after the clock edge, pooled",
+            f"ring_hz: DAC currents from operating points, f as current to the power {ring['exponent']:.3f} from the ring alone,",
+            f"  scaled to the loaded ring at band {ring['band']}, codes {ring['loaded_codes']}, last at "
+            f"{ring['loaded_hz'] / 1e9:.5f} GHz",
+            "  (with two codes the factor is linear in the code and read where the scaled table meets 4 GHz)",
+        ]
+    else:
+        clocks = [
+            "clock_delay_ps: phase skew of the ring alone with the ring bench's clock loads plus the slicers'",
+            "  sampling instant after the clock edge, pooled; clk2g_delay_ps from the same run",
+            f"ring_hz: DAC currents from operating points, f as current to the power {ring['exponent']:.3f} from the ring alone,",
+            f"  scaled to the ring alone with the ring bench's clock loads at band {ring['band']}, code "
+            f"{ring['loaded_code']}, {ring['loaded_hz'] / 1e9:.5f} GHz",
+        ]
     title = "\n".join([
         f"written by benches/model.py at corner {lane.s.corner}, with the lane's mismatch draw {lanebench.SEED} unless stated",
         "pulse_mv: step of the far end at the slicer input, differentiated over one UI, front deck with the slicers in reset;",
@@ -653,17 +778,24 @@ def characterise_blocks(lane, pool, for_lane=False):
         "  CTLE's output with trim_short closed from an operating point of the front end",
         "trim_mv: trim voltages from operating points of ladder and muxes, and threshold shifts at eight codes",
         "  from staircases on the same slicers, linear in the trim voltage between them",
-        "clock_delay_ps: phase skew of the loaded ring plus the slicers' sampling instant after the clock edge, pooled",
-        f"ring_hz: DAC currents from operating points, f as current to the power {ring['exponent']:.3f} from the ring alone,",
-        f"  scaled to the loaded ring at band {ring['band']}, codes {ring['loaded_codes']}, last at {ring['loaded_hz'] / 1e9:.5f} GHz",
-        "  (with two codes the factor is linear in the code and read where the scaled table meets 4 GHz)",
+        *clocks,
         f"dac_jump_up_ui, dac_jump_down_ui: ring alone in band {dac_step.BAND}, nominal devices, steps between codes",
         f"  {steps['steps']}; the other binary carries take the LSB's jump and the other thermometer carries",
         "  the measured carry's; dac_settle_ns is a third of the longest settling time of these steps",
-        *STATED,
+        f"noise_mv: .noise of the front end, differential at the slicer input with the slicers in reset, "
+        f"{band_hz[0]:.3g} to {band_hz[1]:.3g} Hz",
+        "slicer_noise_mv: one slicer, nominal devices, input-referred from its integrating nodes: the input pair's",
+        f"  channel noise 4kT*gamma/(A*C) with gamma {SLICER_GAMMA:g} and the precharge's 2kT/(C*A^2), with C "
+        f"{slicer.node_f * 1e15:.2f} fF from the",
+        f"  pair's charge over the nodes' fall and A {slicer.gain:.2f} from inputs of +-2 mV over "
+        f"{slicer.window_s * 1e12:.1f} ps of integration",
+        f"jitter_ps: kT/C period jitter of the ring by the ring bench's estimate, band {shape['band']} code "
+        f"{shape['code']}, nominal devices",
+        "supply_ppm_per_mv: the ring bench's runs at the same point, every supply 5 mV up and down",
+        f"supply_noise_mv: stated, {SUPPLY_NOISE_MV:g} mV rms on every supply, white from 100 kHz to 100 MHz",
     ])
-    return table, title, {"t_main": t_main * 1e-12, "states": {ring["band"]: char.loaded_state}, "char": char,
-                          "supply_ppm_per_mv": sensitivity.result() if supply else None}
+    states = {ring["band"]: char.loaded_state} if for_lane else {}
+    return table, title, {"t_main": t_main * 1e-12, "states": states, "char": char}
 
 
 # logic on the model
@@ -673,15 +805,21 @@ def model_eye(folder, params, tx_ppm):
     return modeleye.run(binary, params, tx_ppm=tx_ppm)
 
 
-def logic_run(binary, params, folder, name, **plusargs):
-    """Figures of one run of the logic on the model, and why its lock does not count, or None."""
+def logic_run(binary, params, folder, name, require=verilate.LOCKED, **plusargs):
+    """Figures of one run of the logic on the model, which must lock with no fault."""
     figures = verilate.run(binary, verilate.plusargs(params, stop_us=STOP_US, **plusargs),
-                           Path(folder) / f"{name}.log")
-    if figures["locked"] != 1 or figures["fault"] != 0 or "lock_us" not in figures:
-        return figures, f"no clean lock on the model (locked {figures['locked']:g}, fault {figures['fault']:g})"
-    if figures["model_errors"] != 0:
-        return figures, f"the model reported {figures['model_errors']:g} assertion errors"
-    return figures, None
+                           Path(folder) / f"{name}.log", require=verilate.FIGURES)
+    if figures["locked"] != 1 or figures["fault"] != 0:
+        raise kit.BenchError(f"{name}: no lock on the model by {STOP_US:g} us "
+                             f"(locked {figures['locked']:g}, fault {figures['fault']:g})")
+    try:
+        verilate.parse_required(figures, require)
+    except kit.BenchError as exc:
+        raise kit.BenchError(f"{name}: {exc}") from exc
+    if "locked_after" in require and figures["locked_after"] != 1:
+        raise kit.BenchError(f"{name}: the logic lost its lock during the check (locked_after "
+                             f"{figures['locked_after']:g})")
+    return figures
 
 
 def train(setup, params, pool, both_offsets):
@@ -691,30 +829,27 @@ def train(setup, params, pool, both_offsets):
     jobs = {"lock": pool.submit(logic_run, binary, params, folder, "lock_0ppm", tx_ppm=0, trace=trace)}
     if both_offsets:
         for sign, tag in ((1, "plus"), (-1, "minus")):
-            jobs[tag] = pool.submit(logic_run, binary, params, folder, f"check_{tag}{PPM}", tx_ppm=sign * PPM,
-                                    check_bits=CHECK_BITS)
-    runs, refused = {}, {}
-    for name, job in jobs.items():
-        runs[name], reason = job.result()
-        if reason:
-            refused[name] = reason
-            log(f"{name}: {reason}, so its lock does not count")
-    return runs, refused
+            jobs[tag] = pool.submit(logic_run, binary, params, folder, f"check_{tag}{PPM}", require=verilate.CHECKED,
+                                    tx_ppm=sign * PPM, check_bits=CHECK_BITS)
+    return {name: job.result() for name, job in jobs.items()}
 
 
-def training_figures(setup, table, runs, refused):
+def training_figures(setup, table, runs):
     """lock_us, the +-400 ppm checks and the CDR's phase margin from the runs of train().
 
-    A lock that does not count takes the run's end as its lock time, and a check
-    run without one has no error count or phase to give.
+    lock_us is the latest lock the logic made in these runs. The error counts
+    are the testbench's own comparison of the received words with the bits
+    sent, over the bits it compared.
     """
-    figures = {"lock_us": max(STOP_US if name in refused else run["lock_us"] for name, run in runs.items()),
+    figures = {"lock_us": max(run["lock_us"] for run in runs.values()),
                "model_errors": max(run["model_errors"] for run in runs.values())}
-    for tag in ("plus", "minus"):
-        if tag not in refused:
-            figures[f"errors_{tag}400"] = runs[tag]["errors"]
-            figures[f"bits_{tag}400"] = runs[tag]["bits"]
-    checks = {tag: runs[tag] for tag in ("plus", "minus") if tag not in refused}
+    checks = {tag: runs[tag] for tag in ("plus", "minus") if tag in runs}
+    for tag, run in checks.items():
+        figures[f"errors_{tag}400"] = run["sent_errors"]
+        figures[f"bits_{tag}400"] = run["bits"]
+        log(f"check at {'+' if tag == 'plus' else '-'}{PPM:g} ppm: {run['sent_errors']:g} errors against the bits sent "
+            f"in {run['bits']:g}, the logic's own checker counted {run['errors']:g}; locked after: "
+            f"{run['locked_after']:g}")
     if checks:
         eye = model_eye(setup.workdir / "eye", setup.workdir / "model_params.txt", 0)
         try:
@@ -863,13 +998,12 @@ def main(argv):
         try:
             table, title, extras = characterise_blocks(lane, pool, for_lane=args.lane)
         except FallingTable as stop:
-            # The model asserts that the ring's frequency rises with every DAC
-            # code and refuses any lock from a run that breaks an assertion, so
-            # with such a table the run's end stands as the lock time, as it
-            # would after the whole characterisation and training.
-            log(f"the ring table falls or holds at {stop.count} DAC codes (the model's check_ring), so no lock "
-                f"can count; lock_us is the run's end and the bench stops here")
-            kit.figures(lock_us=STOP_US, model_errors=stop.count, cpu_s=cpu_now() - start)
+            # The logic is not run on such a table, which the model's check_ring
+            # would refuse, so every figure but this count is left out and its
+            # row fails for want of it.
+            kit.figures(falling_codes=stop.count, cpu_s=cpu_now() - start)
+            print(f"{'lane' if args.lane else 'model'} bench: the ring table falls or holds at {stop.count} DAC codes, "
+                  "so the logic is not run on the model and no other figure is printed", file=sys.stderr)
             return 0
         params_path = setup.workdir / "model_params.txt"
         try:
@@ -879,24 +1013,17 @@ def main(argv):
         log(f"characterisation done at {cpu_now() - start:.0f} CPU s, parameters in {params_path}")
 
         both = not args.lane or args.ppm
-        runs, refused = train(setup, params_path, pool, both_offsets=both)
+        runs = train(setup, params_path, pool, both_offsets=both)
     lock = runs["lock"]
-    figures = training_figures(setup, table, runs, refused) if both else {}
+    figures = training_figures(setup, table, runs) if both else {}
+    figures["falling_codes"] = 0
 
     if not args.lane:
-        if "lock" not in refused:
-            for line in handover_lines(lock):
-                log(line)
-            checks = {tag: runs[tag] for tag in ("plus", "minus") if tag not in refused}
-            figures.update(error_rate(setup, lane, params_path, lock, checks, extras["supply_ppm_per_mv"]))
+        for line in handover_lines(lock):
+            log(line)
+        checks = {tag: runs[tag] for tag in ("plus", "minus")}
+        figures.update(error_rate(setup, params_path, lock, checks))
         kit.figures(**figures, cpu_s=cpu_now() - start)
-        return 0
-
-    if "lock" in refused:
-        # The lane has nothing to take over, so its rows go without figures;
-        # lock_us says why, as the model bench prints it.
-        log(f"lock_0ppm: {refused['lock']}; nothing to hand over to the lane")
-        kit.figures(lock_us=STOP_US, model_errors=lock["model_errors"], cpu_s=cpu_now() - start)
         return 0
 
     # Two bands can lie about equally near mid-range, and the logic may lock in
@@ -922,9 +1049,9 @@ def main(argv):
             except modelparams.ParameterError as exc:
                 raise kit.BenchError(f"model parameters: {exc}") from exc
             with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-                runs, refused = train(setup, params_path, pool, both_offsets=args.ppm)
+                runs = train(setup, params_path, pool, both_offsets=args.ppm)
             lock = runs["lock"]
-            if "lock" in refused or int(lock["band"]) not in extras["states"]:
+            if int(lock["band"]) not in extras["states"]:
                 raise kit.BenchError(f"training again gave no lock in a scaled band (band {lock['band']:g})")
             new_dac = int(lock["dac_int"])
             if int(lock["band"]) != band or attempt == 2 or min(abs(new_dac - c) for c in loaded) <= NEAR_CODES:
@@ -932,12 +1059,13 @@ def main(argv):
             log(f"the lock moved to code {new_dac}; loaded run there")
             loaded = {max(loaded): loaded[max(loaded)], new_dac: char.calibrate_band(band, new_dac)}
         if args.ppm:
-            figures = training_figures(setup, table, runs, refused)
+            figures = {**training_figures(setup, table, runs), "falling_codes": 0}
     for line in handover_lines(lock):
         log(line)
 
     result, handover = run_lane(setup, lane, table, extras, lock)
     figures.setdefault("lock_us", lock["lock_us"])
+    figures.setdefault("model_errors", lock["model_errors"])
     kit.figures(
         **figures,
         errors=result["errors"],

@@ -1,5 +1,7 @@
 """Figures of the model's characterisation, from the waveforms of short transistor runs."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from rxbench import period
@@ -377,3 +379,89 @@ def supply_ppm_per_mv(up_hz, down_hz, step_v):
         if value is None or not np.isfinite(value) or value <= 0:
             raise CharacteriseError(f"{name} must be a positive number")
     return (up_hz - down_hz) / (0.5 * (up_hz + down_hz)) / (2 * step_v * 1e3) * 1e6
+
+
+# slicer noise
+
+BOLTZMANN = 1.380649e-23
+
+
+@dataclass
+class SlicerNoise:
+    node_f: float
+    gain: float
+    window_s: float
+    sigma_v: float
+
+
+def integration_windows(time, clock, out_p, out_n, clock_level, drop):
+    """Start and end of each integration: a rising clock edge, and the first output node drop after it.
+
+    An integration ends when either latch output has fallen by drop below its
+    level at the clock edge, which is where the cross-coupled pair takes over.
+    """
+    time, clock = _waveform(time, clock)
+    out_p = _vector("out_p", out_p)
+    out_n = _vector("out_n", out_n)
+    if out_p.size != time.size or out_n.size != time.size:
+        raise CharacteriseError("the latch outputs do not match the time points")
+    if not drop > 0:
+        raise CharacteriseError("drop must be positive")
+    windows = []
+    for start in period.crossings(time, clock, clock_level, "rising", hysteresis=0.25 * clock_level):
+        index = int(np.searchsorted(time, start))
+        if index >= time.size:
+            break
+        level_p, level_n = np.interp(start, time, out_p), np.interp(start, time, out_n)
+        after = np.arange(index, time.size)
+        fallen = after[(out_p[after] < level_p - drop) | (out_n[after] < level_n - drop)]
+        if fallen.size:
+            windows.append((float(start), float(time[fallen[0]])))
+    return windows
+
+
+def slicer_noise(time, drain_p, drain_n, current, windows, inputs, temp_c, gamma=1.0):
+    """Input-referred rms noise of a StrongARM slicer from its integrating nodes.
+
+    Two integrations with inputs of opposite sign give the gain A from the
+    input to the nodes' difference at the end of integration, so the slicer's
+    offset cancels. Each node's capacitance C is the charge the pair draws
+    (current, the slicer's ground current less its supply current) over the
+    fall of the nodes' common mode. With A = gm T / C, the pair's channel
+    noise over the integration refers to 4 kT gamma / (A C) at the input, and
+    the nodes' precharge leaves 2 kT / C, which refers to 2 kT / (C A^2).
+    """
+    time, current = _waveform(time, current)
+    drain_p = _vector("drain_p", drain_p)
+    drain_n = _vector("drain_n", drain_n)
+    if drain_p.size != time.size or drain_n.size != time.size:
+        raise CharacteriseError("the integrating nodes do not match the time points")
+    inputs = _vector("inputs", inputs)
+    if len(windows) != inputs.size or inputs.size < 2:
+        raise CharacteriseError(f"{len(windows)} integrations for {inputs.size} inputs, two or more of each needed")
+    if inputs.max() <= 0 or inputs.min() >= 0:
+        raise CharacteriseError("the inputs need both signs")
+    if not np.isfinite(temp_c) or not gamma > 0:
+        raise CharacteriseError("temperature and gamma must be numbers, gamma positive")
+    difference = drain_p - drain_n
+    common = 0.5 * (drain_p + drain_n)
+    moved, nodes, spans = [], [], []
+    for start, end in windows:
+        if not time[0] <= start < end <= time[-1]:
+            raise CharacteriseError(f"integration {start:.4g} to {end:.4g} s lies outside the run")
+        moved.append(np.interp(end, time, difference) - np.interp(start, time, difference))
+        inside = (time > start) & (time < end)
+        points = np.concatenate([[start], time[inside], [end]])
+        charge = np.trapezoid(np.interp(points, time, current), points)
+        fall = np.interp(start, time, common) - np.interp(end, time, common)
+        if fall <= 0 or charge <= 0:
+            raise CharacteriseError("the integrating nodes do not discharge")
+        nodes.append(charge / (2 * fall))
+        spans.append(end - start)
+    gain = abs(np.polyfit(inputs, moved, 1)[0])
+    if not gain > 0:
+        raise CharacteriseError("the nodes do not follow the input")
+    node = float(np.mean(nodes))
+    kt = BOLTZMANN * (temp_c + 273.15)
+    sigma = np.sqrt(4 * kt * gamma / (gain * node) + 2 * kt / (node * gain ** 2))
+    return SlicerNoise(node_f=node, gain=float(gain), window_s=float(np.mean(spans)), sigma_v=float(sigma))

@@ -20,6 +20,8 @@ FIGURES = [
     "model_errors", "errors", "bits",
 ] + [f"trim{k}" for k in range(8)]
 LOCKED = FIGURES + ["lock_us"]
+# and those of a locked run that checked bits against the sequence sent
+CHECKED = LOCKED + ["sent_errors", "locked_after", "phase_low_ui", "phase_high_ui"]
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -91,10 +93,15 @@ def parse(text, require=FIGURES):
             raise BenchError(f"garbled figure line '{line}'") from exc
         if not math.isfinite(figures[name]):
             raise BenchError(f"figure line '{line}' is not a finite number")
+    parse_required(figures, require)
+    return figures
+
+
+def parse_required(figures, require):
+    """Raise unless every name in require is among the figures."""
     missing = [name for name in require if name not in figures]
     if missing:
         raise BenchError(f"tb_lane printed no {', '.join(missing)}")
-    return figures
 
 
 def plusargs(params, override=None, **values):
