@@ -55,7 +55,8 @@ module lane_model (
 
   // data slicer 0 against the main cursor, in UI
   always @(posedge ck0) begin
-    automatic real position = (edge_ps + lane_params::clock_delay_ps[0] - first_bit_ps - lane_params::main_cursor_ps) / bit_ps;
+    automatic real position = (lane_params::far_end_time(edge_ps + lane_params::clock_delay_ps[0])
+                               - first_bit_ps - lane_params::main_cursor_ps) / bit_ps;
     phase_ui = position - $floor(position + 0.5);
   end
 

@@ -329,6 +329,27 @@ package lane_params;
     $display("%s: main cursor %.2f mV at %.2f ps", tag, main_cursor_mv, main_cursor_ps);
   endfunction
 
+  // far-end timing
+
+  real tx_step_ppm = 0;
+  real tx_step_ps = -1;
+  real sj_ui = 0;
+  real sj_hz = 0;
+
+  // Time on the far end's nominal bit grid that the line shows at `t`. After
+  // a frequency step the far end's clock runs faster by tx_step_ppm, and the
+  // sinusoidal jitter delays every edge by half of sj_ui (peak to peak) times
+  // the sine. Both move slowly against the pulse's span, so we warp the time
+  // axis rather than each bit.
+  function automatic real far_end_time(real t);
+    real warped = t;
+    if (tx_step_ps >= 0 && t > tx_step_ps)
+      warped += (t - tx_step_ps) * tx_step_ppm * 1e-6;
+    if (sj_ui != 0 && sj_hz > 0)
+      warped -= 0.5 * sj_ui * ui_ps * $sin(6.283185307179586 * sj_hz * t * 1e-12);
+    return warped;
+  endfunction
+
   // signal at the slicer input
 
   // Pulse sum, without dc_mv, at `since_first` ps after the first bit's start.

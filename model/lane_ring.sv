@@ -19,6 +19,19 @@ module lane_ring (
   real target_hz;
   logic [2:0] band_seen;
   logic [9:0] dac_seen;
+  real stop_ps = -1;
+  real drift_ppm = 0;
+  real drift_start_ps = 0;
+  real drift_ps = 0;
+
+  // slow drift after lock, a ramp to drift_ppm held at its end
+  function automatic real drift_factor(real t);
+    real fraction;
+    if (drift_ppm == 0 || t <= drift_start_ps) return 1.0;
+    fraction = drift_ps > 0 ? (t - drift_start_ps) / drift_ps : 1.0;
+    if (fraction > 1.0) fraction = 1.0;
+    return 1.0 + drift_ppm * 1e-6 * fraction;
+  endfunction
 
   function automatic real table_hz(logic [2:0] band_code, logic [9:0] dac_code);
     real value = ring_hz[{band_code, dac_code}];
@@ -54,7 +67,7 @@ module lane_ring (
     target_hz = table_hz(band_seen, dac_seen);
 
     edge_ps = $realtime;
-    period_ps = 1e12 / frequency_hz;
+    period_ps = 1e12 / (frequency_hz * drift_factor($realtime));
     // local copy of the state, as in lane_slicers
     if (jitter_ps > 0) begin
       longint unsigned state = jitter_state;
@@ -72,6 +85,24 @@ module lane_ring (
     load("lane_model");
     void'($value$plusargs("seed=%d", seed));
     jitter_state = 64'h6a09e667f3bcc908 ^ longint'(seed);
+    begin
+      real stop_us = -1;
+      real start_us = 0;
+      real length_us = 0;
+      void'($value$plusargs("ring_stop_us=%f", stop_us));
+      void'($value$plusargs("ring_drift_ppm=%f", drift_ppm));
+      void'($value$plusargs("ring_drift_start_us=%f", start_us));
+      void'($value$plusargs("ring_drift_us=%f", length_us));
+      if (length_us < 0 || start_us < 0)
+        $fatal(1, "lane_model: +ring_drift_start_us and +ring_drift_us must not be negative");
+      stop_ps = stop_us * 1e6;
+      drift_start_ps = start_us * 1e6;
+      drift_ps = length_us * 1e6;
+      if (stop_us >= 0)
+        $display("lane_model: the ring stops at %.3f us", stop_us);
+      if (drift_ppm != 0)
+        $display("lane_model: the ring drifts by %g ppm from %.3f us over %.3f us", drift_ppm, start_us, length_us);
+    end
 
     // A stopped ring never makes an edge.
     if (ring_stopped) begin
@@ -92,6 +123,11 @@ module lane_ring (
         while (rst_n) begin
           #(next_ps - $realtime);
           if (!rst_n) break;
+          // A stopped ring holds ck0 low from here on.
+          if (stop_ps >= 0 && $realtime >= stop_ps) begin
+            ck0 = 0;
+            wait (0);
+          end
           ring_edge();
           ck0 = 1;
           #(0.5 * period_ps);

@@ -50,7 +50,7 @@ module lane_slicers (
         noise_state = state;
       end
       sample_ps[k] = edge_ps + k * period_ps / 8 + clock_delay_ps[k];
-      input_mv[k] = dc_mv + pulse_sum(sample_ps[k] - first_bit_ps, bit_ps, -1);
+      input_mv[k] = dc_mv + pulse_sum(far_end_time(sample_ps[k]) - first_bit_ps, bit_ps, -1);
       if (trim_short) input_mv[k] *= short_leak;
       next[k] = input_mv[k] + offset_mv[k] + trim_mv[trim_code(k)] + noise > 0;
     end
