@@ -2,22 +2,25 @@
 // An Alexander detector votes early or late on every transition of the word,
 // and the sign of the vote total drives a proportional step and an integral
 // accumulator with eight fractional bits. While disabled the DAC follows the
-// search code, and once enabled the integral starts from it and moves only
-// after the far end has been seen, so that the random votes of an idle input
-// cannot walk it away.
+// search code. Once enabled the integral starts from it and moves only after a
+// word of either the data or the edge decisions obeys PRBS7, so the random
+// votes of an idle input cannot walk it away, and it never moves further up
+// while the ring runs fast against clk_ref (ring_fast) nor down while slow.
 
 module bangbang_cdr (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        enable,
-  input  logic        integrate,
+  input  logic        ring_fast,
+  input  logic        ring_slow,
   input  logic [9:0]  start_code,
   input  logic [3:0]  kp,
   input  logic [3:0]  ki_shift,
   input  logic [31:0] data_word,
   input  logic [31:0] edge_word,
   output logic [9:0]  dac,
-  output logic [9:0]  integral_code
+  output logic [9:0]  integral_code,
+  output logic        active
 );
 
   localparam int FRACTION = 8;
@@ -37,11 +40,27 @@ module bangbang_cdr (
   logic [18:0] ki_step;
   logic [10:0] proportional_up;
   logic [10:0] proportional_down;
+  logic [6:0]  data_history;
+  logic [6:0]  edge_history;
+  logic        data_clean;
+  logic        edge_clean;
+  logic        move_up;
+  logic        move_down;
 
   function automatic logic [5:0] ones(input logic [31:0] bits);
     ones = '0;
     for (int i = 0; i < 32; i++)
       ones = ones + {5'd0, bits[i]};
+  endfunction
+
+  // PRBS7 recursion over a word and the seven bits before it
+  function automatic logic prbs_clean(input logic [31:0] bits, input logic [6:0] history);
+    logic [38:0] stream;
+    stream = {bits, history};
+    prbs_clean = bits != '0;
+    for (int n = 0; n < 32; n++)
+      if (stream[n + 7] ^ stream[n] ^ stream[n + 1])
+        prbs_clean = 1'b0;
   endfunction
 
   // Alexander detector, bit 31 pairs with the next word's bit 0
@@ -57,12 +76,27 @@ module bangbang_cdr (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      last_data <= 1'b0;
-      last_edge <= 1'b0;
+      data_history <= '0;
+      edge_history <= '0;
     end else begin
-      last_data <= data_word[31];
-      last_edge <= edge_word[31];
+      data_history <= data_word[31:25];
+      edge_history <= edge_word[31:25];
     end
+
+  assign last_data = data_history[6];
+  assign last_edge = edge_history[6];
+
+  // far-end activity, whatever the sampling phase
+  assign data_clean = prbs_clean(data_word, data_history);
+  assign edge_clean = prbs_clean(edge_word, edge_history);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      active <= 1'b0;
+    else if (!enable)
+      active <= 1'b0;
+    else if (data_clean || edge_clean)
+      active <= 1'b1;
 
   assign early_count = ones(early);
   assign late_count = ones(late);
@@ -71,9 +105,11 @@ module bangbang_cdr (
   assign vote_down = early_count > late_count;
 
   // loop filter
+  assign move_up = vote_up && !ring_fast;
+  assign move_down = vote_down && !ring_slow;
   assign ki_step = 19'(1 << FRACTION) >> ki_shift;
-  assign integral_next = vote_up ? {1'b0, integral} + ki_step
-                       : vote_down ? {1'b0, integral} - ki_step
+  assign integral_next = move_up ? {1'b0, integral} + ki_step
+                       : move_down ? {1'b0, integral} - ki_step
                        : {1'b0, integral};
   assign proportional_up = {1'b0, integral_code} + {7'd0, kp};
   assign proportional_down = {1'b0, integral_code} - {7'd0, kp};
@@ -87,9 +123,9 @@ module bangbang_cdr (
         integral <= {start_code, 8'd0};
         dac <= start_code;
       end else begin
-        if (integrate) begin
+        if (active) begin
           if (integral_next[18])
-            integral <= vote_up ? '1 : '0;
+            integral <= move_up ? '1 : '0;
           else
             integral <= integral_next[17:0];
         end

@@ -1,10 +1,13 @@
-// Snapshot of another clock domain's status, requested again after each answer
+// Snapshot of another clock domain's status, requested again after each answer.
+// A flush returns the reader side to its reset state, and must last until the
+// source side, held in reset meanwhile, has answered through ack_sync.
 
 module pull_sync #(
   parameter int WIDTH = 8
 ) (
   input  logic             clk_reader,
   input  logic             rst_reader_n,
+  input  logic             flush,
   output logic [WIDTH-1:0] reader_data,
   output logic             fresh,
   input  logic             clk_source,
@@ -25,6 +28,9 @@ module pull_sync #(
     if (!rst_reader_n) begin
       request <= 1'b0;
       reader_data <= '0;
+      fresh <= 1'b0;
+    end else if (flush) begin
+      request <= 1'b0;
       fresh <= 1'b0;
     end else begin
       fresh <= request == acknowledge;

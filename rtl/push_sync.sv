@@ -1,10 +1,13 @@
-// Toggle handshake that carries a held value into another clock domain
+// Toggle handshake that carries a held value into another clock domain.
+// A flush returns the source side to its reset state, and must last until the
+// destination side, held in reset meanwhile, has answered through ack_sync.
 
 module push_sync #(
   parameter int WIDTH = 8
 ) (
   input  logic             clk_source,
   input  logic             rst_source_n,
+  input  logic             flush,
   input  logic             send,
   input  logic [WIDTH-1:0] source_data,
   output logic             busy,
@@ -23,6 +26,8 @@ module push_sync #(
   always_ff @(posedge clk_source or negedge rst_source_n)
     if (!rst_source_n) begin
       hold <= '0;
+      request <= 1'b0;
+    end else if (flush) begin
       request <= 1'b0;
     end else if (send && !busy) begin
       hold <= source_data;

@@ -2,7 +2,8 @@
 // PRBS7 checker. The sequencer and registers run on clk_ref so that a dead or
 // wrong ring is still reported, and the trim, CDR and checker run on the word
 // clock divided from clk2g. Commands and status cross between the two with
-// toggle handshakes, and the clk2g count crosses in Gray code.
+// toggle handshakes, and the clk2g count crosses in Gray code. A restart holds
+// the word domain in reset, all but the trim, whose codes a restart may keep.
 
 module rx_logic (
   input  logic            clk2g,
@@ -28,10 +29,13 @@ module rx_logic (
 );
 
   localparam int COMMAND_BITS = 34;
-  localparam int STATUS_BITS = 102;
+  localparam int STATUS_BITS = 32;
 
   logic                    rst_ref_n;
   logic                    rst_word_n;
+  logic                    rst_trim_n;
+  logic                    rst_flush_n;
+  logic                    flush;
   logic [31:0]             data_word;
   logic [31:0]             edge_word;
   logic [15:0]             count_gray;
@@ -40,14 +44,20 @@ module rx_logic (
 
   logic                    hold;
   logic                    restart;
+  logic                    full_retrain;
   logic [3:0]              kp;
   logic [3:0]              ki_shift;
   logic [2:0]              check_steps;
-  logic [7:0]              bad_limit;
+  logic [7:0]              wrong_limit;
   logic [3:0]              fault_code;
   logic [3:0]              state;
   logic [2:0]              band_visited;
   logic [15:0]             fll_error;
+  logic [9:0]              ring_error;
+  logic                    ring_fast;
+  logic                    ring_slow;
+  logic [1:0]              word_ring_bound;
+  logic                    codes_steady;
   logic [15:0]             time_band;
   logic [15:0]             time_dac;
   logic [15:0]             time_trim;
@@ -72,7 +82,7 @@ module rx_logic (
   logic [3:0]              word_kp;
   logic [3:0]              word_ki_shift;
   logic [2:0]              word_check_steps;
-  logic [7:0]              word_bad_limit;
+  logic [7:0]              word_wrong_limit;
   logic [7:0][6:0]         trim_codes;
   logic                    trim_done;
   logic [7:0]              rail_mask;
@@ -82,11 +92,11 @@ module rx_logic (
   logic                    prbs_stable;
   logic [15:0]             errors;
   logic [9:0]              integral_code;
+  logic                    far_end_active;
 
-  logic [7:0][6:0]         ref_trim_codes;
   logic                    ref_trim_done;
-  logic [7:0]              ref_rail_mask;
-  logic [7:0]              ref_check_mask;
+  logic                    ref_rail_any;
+  logic                    ref_check_any;
   logic                    ref_synced;
   logic                    ref_seen;
   logic                    ref_stable;
@@ -99,54 +109,64 @@ module rx_logic (
   );
 
   reset_sync reset_ref (.clk(clk_ref), .rst_n, .rst_sync_n(rst_ref_n));
-  reset_sync reset_word (.clk(clk_word), .rst_n, .rst_sync_n(rst_word_n));
+  reset_sync reset_trim (.clk(clk_word), .rst_n, .rst_sync_n(rst_trim_n));
+
+  // flush is a flop, so the word domain's reset does not glitch
+  assign rst_flush_n = rst_n && !flush;
+  reset_sync reset_word (.clk(clk_word), .rst_n(rst_flush_n), .rst_sync_n(rst_word_n));
 
   // reference domain
   rx_registers registers (
     .clk(clk_ref), .rst_n(rst_ref_n),
     .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
-    .hold, .restart, .kp, .ki_shift, .check_steps, .bad_limit,
+    .hold, .restart, .full_retrain, .kp, .ki_shift, .check_steps, .wrong_limit,
     .locked, .fault, .fault_code, .state,
     .trim_done(ref_trim_done), .prbs_synced(ref_synced), .prbs_seen(ref_seen),
     .prbs_stable(ref_stable), .band(command_band), .band_visited,
-    .dac_fll(command_dac), .dac_integral(ref_integral), .fll_error,
+    .dac_fll(command_dac), .dac_integral(ref_integral), .fll_error, .ring_error,
     .errors(ref_errors), .time_band, .time_dac, .time_trim, .time_lock,
-    .trim_codes(ref_trim_codes), .rail_mask(ref_rail_mask), .check_mask(ref_check_mask)
+    .codes_steady, .trim_codes, .rail_mask, .check_mask
   );
 
   rx_sequencer sequencer (
-    .clk(clk_ref), .rst_n(rst_ref_n), .count_gray, .hold, .restart,
+    .clk(clk_ref), .rst_n(rst_ref_n), .count_gray, .hold, .restart, .full_retrain,
     .command_band, .command_dac, .command_trim, .command_cdr, .command_send, .command_busy,
-    .status_fresh, .trim_done(ref_trim_done), .rail_mask(ref_rail_mask),
-    .check_mask(ref_check_mask), .prbs_synced(ref_synced), .prbs_stable(ref_stable),
-    .locked, .fault, .fault_code, .state, .band_visited, .fll_error,
+    .flush, .ring_fast, .ring_slow, .codes_steady,
+    .status_fresh, .trim_done(ref_trim_done), .rail_any(ref_rail_any),
+    .check_any(ref_check_any), .prbs_synced(ref_synced), .prbs_stable(ref_stable),
+    .locked, .fault, .fault_code, .state, .band_visited, .fll_error, .ring_error,
     .time_band, .time_dac, .time_trim, .time_lock
   );
 
   // crossings
   assign command_ref = {command_band, command_dac, command_trim, command_cdr, kp, ki_shift,
-                        check_steps, bad_limit};
+                        check_steps, wrong_limit};
 
   push_sync #(.WIDTH(COMMAND_BITS)) command_crossing (
-    .clk_source(clk_ref), .rst_source_n(rst_ref_n), .send(command_send),
+    .clk_source(clk_ref), .rst_source_n(rst_ref_n), .flush, .send(command_send),
     .source_data(command_ref), .busy(command_busy),
     .clk_dest(clk_word), .rst_dest_n(rst_word_n), .dest_data(command_word)
   );
 
   assign {band, word_dac, word_trim, word_cdr, word_kp, word_ki_shift, word_check_steps,
-          word_bad_limit} = command_word;
+          word_wrong_limit} = command_word;
 
-  assign status_word = {trim_done, rail_mask, check_mask, trim_codes, prbs_synced, prbs_seen,
-                        prbs_stable, errors, integral_code};
+  assign status_word = {trim_done, |rail_mask, |check_mask, prbs_synced, far_end_active, prbs_stable,
+                        errors, integral_code};
 
   pull_sync #(.WIDTH(STATUS_BITS)) status_crossing (
-    .clk_reader(clk_ref), .rst_reader_n(rst_ref_n), .reader_data(status_ref),
+    .clk_reader(clk_ref), .rst_reader_n(rst_ref_n), .flush, .reader_data(status_ref),
     .fresh(status_fresh),
     .clk_source(clk_word), .rst_source_n(rst_word_n), .source_data(status_word)
   );
 
-  assign {ref_trim_done, ref_rail_mask, ref_check_mask, ref_trim_codes, ref_synced, ref_seen,
-          ref_stable, ref_errors, ref_integral} = status_ref;
+  assign {ref_trim_done, ref_rail_any, ref_check_any, ref_synced, ref_seen, ref_stable,
+          ref_errors, ref_integral} = status_ref;
+
+  // integral bound from the ring monitor, each bit a level of its own
+  sync_bits #(.WIDTH(2)) bound_sync (
+    .clk(clk_word), .rst_n(rst_word_n), .async_in({ring_fast, ring_slow}), .sync_out(word_ring_bound)
+  );
 
   // word domain
   always_ff @(posedge clk_word or negedge rst_word_n)
@@ -159,18 +179,19 @@ module rx_logic (
     end
 
   trim_control trim (
-    .clk(clk_word), .rst_n(rst_word_n), .enable(word_trim),
+    .clk(clk_word), .rst_n(rst_trim_n), .enable(word_trim),
     .data_word(data_q), .edge_word(edge_q),
-    .check_steps(word_check_steps), .bad_limit(word_bad_limit),
+    .check_steps(word_check_steps), .wrong_limit(word_wrong_limit),
     .trim_sign, .trim_coarse, .trim_fine, .trim_short,
     .codes(trim_codes), .done(trim_done),
     .rail_mask, .check_mask
   );
 
   bangbang_cdr cdr (
-    .clk(clk_word), .rst_n(rst_word_n), .enable(word_cdr), .integrate(prbs_seen),
+    .clk(clk_word), .rst_n(rst_word_n), .enable(word_cdr),
+    .ring_fast(word_ring_bound[1]), .ring_slow(word_ring_bound[0]),
     .start_code(word_dac), .kp(word_kp), .ki_shift(word_ki_shift),
-    .data_word(data_q), .edge_word(edge_q), .dac, .integral_code
+    .data_word(data_q), .edge_word(edge_q), .dac, .integral_code, .active(far_end_active)
   );
 
   prbs7_checker prbs_check (

@@ -1,4 +1,7 @@
-// Register block on clk_ref, read data one cycle after the address
+// Register block on clk_ref, read data one cycle after the address.
+// Trim codes and masks are read straight from the word domain, and only once
+// the sequencer has seen the trim finish (codes_steady): they never change
+// after that until it starts another trim.
 
 module rx_registers (
   input  logic            clk,
@@ -10,10 +13,11 @@ module rx_registers (
 
   output logic            hold,
   output logic            restart,
+  output logic            full_retrain,
   output logic [3:0]      kp,
   output logic [3:0]      ki_shift,
   output logic [2:0]      check_steps,
-  output logic [7:0]      bad_limit,
+  output logic [7:0]      wrong_limit,
 
   input  logic            locked,
   input  logic            fault,
@@ -28,11 +32,13 @@ module rx_registers (
   input  logic [9:0]      dac_fll,
   input  logic [9:0]      dac_integral,
   input  logic [15:0]     fll_error,
+  input  logic [9:0]      ring_error,
   input  logic [15:0]     errors,
   input  logic [15:0]     time_band,
   input  logic [15:0]     time_dac,
   input  logic [15:0]     time_trim,
   input  logic [15:0]     time_lock,
+  input  logic            codes_steady,
   input  logic [7:0][6:0] trim_codes,
   input  logic [7:0]      rail_mask,
   input  logic [7:0]      check_mask
@@ -43,17 +49,19 @@ module rx_registers (
     if (!rst_n) begin
       hold <= 1'b0;
       restart <= 1'b0;
+      full_retrain <= 1'b0;
       kp <= 4'd10;
       ki_shift <= 4'd5;
-      check_steps <= 3'd4;
-      bad_limit <= 8'd8;
+      check_steps <= 3'd7;
+      wrong_limit <= 8'd32;
     end else begin
       restart <= 1'b0;
+      full_retrain <= 1'b0;
       if (reg_write)
         case (reg_addr)
-          6'h00: {restart, hold} <= reg_wdata[1:0];
+          6'h00: {full_retrain, restart, hold} <= {reg_wdata[2], |reg_wdata[2:1], reg_wdata[0]};
           6'h01: {ki_shift, kp} <= reg_wdata[7:0];
-          6'h02: {bad_limit, check_steps} <= {reg_wdata[15:8], reg_wdata[2:0]};
+          6'h02: {wrong_limit, check_steps} <= {reg_wdata[15:8], reg_wdata[2:0]};
           default: ;
         endcase
     end
@@ -66,7 +74,7 @@ module rx_registers (
       case (reg_addr)
         6'h00: reg_rdata <= {15'd0, hold};
         6'h01: reg_rdata <= {8'd0, ki_shift, kp};
-        6'h02: reg_rdata <= {bad_limit, 5'd0, check_steps};
+        6'h02: reg_rdata <= {wrong_limit, 5'd0, check_steps};
         6'h04: reg_rdata <= {4'd0, state, 2'd0, prbs_stable, prbs_seen, prbs_synced, trim_done, fault, locked};
         6'h05: reg_rdata <= {12'd0, fault_code};
         6'h06: reg_rdata <= {9'd0, band_visited, 1'b0, band};
@@ -78,10 +86,11 @@ module rx_registers (
         6'h0c: reg_rdata <= time_dac;
         6'h0d: reg_rdata <= time_trim;
         6'h0e: reg_rdata <= time_lock;
+        6'h0f: reg_rdata <= {{6{ring_error[9]}}, ring_error};
         6'h10, 6'h11, 6'h12, 6'h13, 6'h14, 6'h15, 6'h16, 6'h17:
-          reg_rdata <= {9'd0, trim_codes[reg_addr[2:0]]};
-        6'h18: reg_rdata <= {8'd0, rail_mask};
-        6'h19: reg_rdata <= {8'd0, check_mask};
+          reg_rdata <= codes_steady ? {9'd0, trim_codes[reg_addr[2:0]]} : '0;
+        6'h18: reg_rdata <= codes_steady ? {8'd0, rail_mask} : '0;
+        6'h19: reg_rdata <= codes_steady ? {8'd0, check_mask} : '0;
         default: reg_rdata <= '0;
       endcase
 

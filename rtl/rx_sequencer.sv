@@ -2,9 +2,10 @@
 // It counts clk2g through the Gray count to find a ring, climbs the bands from
 // the slowest at DAC code 0 and then descends at code 1023, keeping the band
 // whose DAC estimate lies nearest mid-range. A frequency loop then closes on the
-// DAC in three windows of growing length. It
-// then starts the trim and hands the DAC code to the CDR, and every state ends
-// in a fault code if it does not finish within its time-out.
+// DAC in three windows of growing length, the trim runs unless a restart kept
+// an earlier passed one, and the CDR takes over. Every state ends in a fault if
+// it does not finish within its time-out, and while the CDR runs we keep
+// measuring the ring against clk_ref to bound its integral and watch the lock.
 
 module rx_sequencer (
   input  logic        clk,
@@ -12,6 +13,7 @@ module rx_sequencer (
   input  logic [15:0] count_gray,
   input  logic        hold,
   input  logic        restart,
+  input  logic        full_retrain,
 
   output logic [2:0]  command_band,
   output logic [9:0]  command_dac,
@@ -19,11 +21,15 @@ module rx_sequencer (
   output logic        command_cdr,
   output logic        command_send,
   input  logic        command_busy,
+  output logic        flush,
+  output logic        ring_fast,
+  output logic        ring_slow,
+  output logic        codes_steady,
 
   input  logic        status_fresh,
   input  logic        trim_done,
-  input  logic [7:0]  rail_mask,
-  input  logic [7:0]  check_mask,
+  input  logic        rail_any,
+  input  logic        check_any,
   input  logic        prbs_synced,
   input  logic        prbs_stable,
 
@@ -33,6 +39,7 @@ module rx_sequencer (
   output logic [3:0]  state,
   output logic [2:0]  band_visited,
   output logic [15:0] fll_error,
+  output logic [9:0]  ring_error,
   output logic [15:0] time_band,
   output logic [15:0] time_dac,
   output logic [15:0] time_trim,
@@ -50,7 +57,7 @@ module rx_sequencer (
                          FAULT_DAC_HIGH = 4'd4, FAULT_DAC_TIMEOUT = 4'd5,
                          FAULT_WORD_CLOCK = 4'd6, FAULT_TRIM_RAIL = 4'd7,
                          FAULT_TRIM_TIMEOUT = 4'd8, FAULT_TRIM_CHECK = 4'd9,
-                         FAULT_CDR = 4'd10;
+                         FAULT_CDR = 4'd10, FAULT_SNAPSHOT = 4'd11, FAULT_FREQUENCY = 4'd12;
 
   // windows and time-outs in clk_ref cycles (2 ns)
   localparam logic [15:0] SETTLE = 16'd16;
@@ -63,6 +70,16 @@ module rx_sequencer (
   localparam logic [15:0] DAC_LIMIT = 16'd4000;
   localparam logic [15:0] TRIM_LIMIT = 16'd2000;
   localparam logic [15:0] CDR_LIMIT = 16'd16000;
+  localparam logic [7:0]  SNAPSHOT_LIMIT = 8'd128;
+  localparam logic [15:0] FLUSH_CYCLES = 16'd16;
+
+  // Ring monitor: four windows of 512 cycles make 8192 counts of clk2g, so
+  // one count is 122 ppm. Six counts (732 ppm) bound the integral and 17
+  // (2075 ppm) drop the lock.
+  localparam logic [15:0] MONITOR_WINDOW = 16'd512;
+  localparam logic [15:0] MONITOR_COUNTS = 16'd2048;
+  localparam logic signed [9:0] BOUND_COUNTS = 10'sd6;
+  localparam logic signed [9:0] WANDER_COUNTS = 10'sd17;
 
   localparam logic [1:0] MEASURE_SEND = 2'd0, MEASURE_WAIT = 2'd1, MEASURE_SETTLE = 2'd2,
                          MEASURE_COUNT = 2'd3;
@@ -79,14 +96,14 @@ module rx_sequencer (
   logic [15:0] timer;
   logic [15:0] state_time;
   logic [15:0] state_limit;
-  logic [23:0] elapsed;
+  logic [18:0] elapsed;
   logic [2:0]  band_index;
   logic        candidate;
   logic [2:0]  best_band;
   logic [9:0]  best_code;
   logic [9:0]  best_distance;
   logic [15:0] best_span;
-  logic [7:0][15:0] low_count;
+  logic [7:0][8:0] low_count;
   logic [15:0] span;
   logic [15:0] target;
   logic [1:0]  iteration;
@@ -109,6 +126,17 @@ module rx_sequencer (
   logic        timed;
   logic [1:0]  status_skip;
   logic        status_ready;
+  logic [7:0]  handshake_time;
+  logic        handshake_late;
+  logic [7:0]  snapshot_age;
+  logic        snapshot_late;
+  logic        trim_kept;
+  logic        monitoring;
+  logic        monitor_primed;
+  logic [15:0] monitor_count;
+  logic [3:0][7:0] monitor_error;
+  logic signed [9:0] monitor_sum;
+  logic        wandering;
 
   // clk2g count in this domain
   sync_bits #(.WIDTH(16)) gray_in (.clk, .rst_n, .async_in(count_gray), .sync_out(gray_sync));
@@ -154,7 +182,64 @@ module rx_sequencer (
     end else begin
       ring_count <= count_binary;
       if (elapsed != '1)
-        elapsed <= elapsed + 24'd1;
+        elapsed <= elapsed + 19'd1;
+    end
+
+  // handshake and snapshot watchdogs
+  assign handshake_late = handshake_time == HANDSHAKE_LIMIT[7:0];
+  assign snapshot_late = snapshot_age == SNAPSHOT_LIMIT;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      handshake_time <= '0;
+      snapshot_age <= '0;
+    end else begin
+      if (measuring && (measure_phase == MEASURE_SEND || measure_phase == MEASURE_WAIT) && !handshake_late)
+        handshake_time <= handshake_time + 8'd1;
+      else if (!measuring || measure_phase != MEASURE_SEND && measure_phase != MEASURE_WAIT)
+        handshake_time <= '0;
+      if (status_fresh || flush || !(state == TRIM || state == CDR || state == LOCKED))
+        snapshot_age <= '0;
+      else if (!snapshot_late)
+        snapshot_age <= snapshot_age + 8'd1;
+    end
+
+  // Ring monitor while the CDR runs. The monitor shares the window timer and
+  // start count with the measurements, which are idle by then.
+  assign monitoring = (state == CDR || state == LOCKED) && !measuring;
+  assign monitor_count = ring_count - window_start - MONITOR_COUNTS;
+  assign monitor_sum = 10'($signed(monitor_error[0])) + 10'($signed(monitor_error[1]))
+                     + 10'($signed(monitor_error[2])) + 10'($signed(monitor_error[3]));
+  assign wandering = monitor_sum >= WANDER_COUNTS || monitor_sum <= -WANDER_COUNTS;
+  assign ring_error = monitor_sum;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      monitor_primed <= 1'b0;
+      monitor_error <= '0;
+      ring_fast <= 1'b0;
+      ring_slow <= 1'b0;
+    end else if (!monitoring) begin
+      monitor_primed <= 1'b0;
+      if (state != CDR && state != LOCKED) begin
+        monitor_error <= '0;
+        ring_fast <= 1'b0;
+        ring_slow <= 1'b0;
+      end
+    end else begin
+      ring_fast <= monitor_sum >= BOUND_COUNTS;
+      ring_slow <= monitor_sum <= -BOUND_COUNTS;
+      if (timer == '0)
+        monitor_primed <= 1'b1;
+      if (timer == '0 && monitor_primed) begin
+        monitor_error[3:1] <= monitor_error[2:0];
+        if (!monitor_count[15] && monitor_count[14:7] != '0)
+          monitor_error[0] <= 8'sd127;
+        else if (monitor_count[15] && monitor_count[14:7] != '1)
+          monitor_error[0] <= -8'sd128;
+        else
+          monitor_error[0] <= monitor_count[7:0];
+      end
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -165,6 +250,9 @@ module rx_sequencer (
       command_trim <= 1'b0;
       command_cdr <= 1'b0;
       command_send <= 1'b0;
+      flush <= 1'b0;
+      codes_steady <= 1'b0;
+      trim_kept <= 1'b0;
       locked <= 1'b0;
       fault <= 1'b0;
       fault_code <= '0;
@@ -211,14 +299,12 @@ module rx_sequencer (
             if (!command_busy) begin
               command_send <= 1'b1;
               measure_phase <= MEASURE_WAIT;
-              timer <= HANDSHAKE_LIMIT;
             end
           MEASURE_WAIT:
             if (!command_busy && !command_send) begin
               measure_phase <= MEASURE_SETTLE;
               timer <= SETTLE;
-            end else
-              timer <= timer - 16'd1;
+            end
           MEASURE_SETTLE:
             if (timer == '0) begin
               measure_phase <= MEASURE_COUNT;
@@ -234,9 +320,22 @@ module rx_sequencer (
               timer <= timer - 16'd1;
         endcase
 
+      // monitor windows back to back
+      if (monitoring) begin
+        if (timer == '0) begin
+          window_start <= ring_count;
+          timer <= MONITOR_WINDOW - 16'd1;
+        end else
+          timer <= timer - 16'd1;
+      end
+
+      // The word domain is held in reset while we flush, and both sides of
+      // each crossing start again from their reset state.
       if (restart) begin
         state <= RESTART;
         state_time <= '0;
+        timer <= FLUSH_CYCLES;
+        flush <= 1'b1;
         command_band <= '0;
         command_dac <= '0;
         command_trim <= 1'b0;
@@ -244,12 +343,13 @@ module rx_sequencer (
         locked <= 1'b0;
         fault <= 1'b0;
         fault_code <= '0;
-        measuring <= 1'b1;
-        measure_phase <= MEASURE_SEND;
-        window <= 16'd1;
+        measuring <= 1'b0;
         band_visited <= '0;
         candidate <= 1'b0;
         fll_started <= 1'b0;
+        status_skip <= '0;
+        if (full_retrain)
+          trim_kept <= 1'b0;
         time_band <= '0;
         time_dac <= '0;
         time_trim <= '0;
@@ -266,11 +366,23 @@ module rx_sequencer (
           TRIM: fault_code <= FAULT_TRIM_TIMEOUT;
           default: fault_code <= FAULT_CDR;
         endcase
-      end else if (measuring && measure_phase == MEASURE_WAIT && timer == '0) begin
+      end else if (handshake_late) begin
         state <= FAULT;
         fault <= 1'b1;
         fault_code <= FAULT_WORD_CLOCK;
+        locked <= 1'b0;
         measuring <= 1'b0;
+      end else if (snapshot_late) begin
+        state <= FAULT;
+        fault <= 1'b1;
+        fault_code <= FAULT_SNAPSHOT;
+        locked <= 1'b0;
+        measuring <= 1'b0;
+      end else if (state == LOCKED && wandering) begin
+        state <= FAULT;
+        fault <= 1'b1;
+        fault_code <= FAULT_FREQUENCY;
+        locked <= 1'b0;
       end else
         case (state)
           IDLE:
@@ -283,10 +395,12 @@ module rx_sequencer (
               window <= RING_WINDOW;
             end
 
-          // zero command sent, then wait for release
           RESTART:
-            if (measure_done)
+            if (timer == '0) begin
               state <= IDLE;
+              flush <= 1'b0;
+            end else
+              timer <= timer - 16'd1;
 
           RING:
             if (measure_done) begin
@@ -309,7 +423,7 @@ module rx_sequencer (
           // climb at code 0 until a band starts above the target
           BAND_LOW:
             if (!measuring && !measure_done) begin
-              low_count[band_index] <= measured;
+              low_count[band_index] <= measured[8:0];
               if (measured > target && band_index == 3'd0) begin
                 state <= FAULT;
                 fault <= 1'b1;
@@ -332,7 +446,9 @@ module rx_sequencer (
               end
             end
 
-          // descend at code 1023 while the bands still reach the target
+          // Descend at code 1023 while the bands still reach the target. Only
+          // bands below the target at code 0 get here, so nine bits hold their
+          // low count.
           BAND_HIGH:
             if (!measuring && !measure_done) begin
               if (measured < target) begin
@@ -347,9 +463,9 @@ module rx_sequencer (
                 end
               end else begin
                 state <= BAND_ESTIMATE;
-                span <= measured - low_count[band_index];
-                numerator <= {target - low_count[band_index], 10'd0};
-                denominator <= measured - low_count[band_index];
+                span <= measured - {7'd0, low_count[band_index]};
+                numerator <= {target - {7'd0, low_count[band_index]}, 10'd0};
+                denominator <= measured - {7'd0, low_count[band_index]};
                 divide_start <= 1'b1;
                 divide_wait <= 1'b1;
               end
@@ -398,6 +514,8 @@ module rx_sequencer (
               denominator <= best_span;
             end
 
+          // A restart that follows a passed trim keeps its codes and goes
+          // straight to the CDR, since the far end may be sending by then.
           DAC_UPDATE:
             if (!divide_start && !divide_busy) begin
               fll_error <= slower ? error_size : 16'(-error_size);
@@ -407,11 +525,23 @@ module rx_sequencer (
                   state <= FAULT;
                   fault <= 1'b1;
                   fault_code <= next_code == 10'd0 ? FAULT_DAC_LOW : FAULT_DAC_HIGH;
+                end else if (trim_kept) begin
+                  state <= CDR;
+                  state_time <= '0;
+                  time_dac <= elapsed[18:3];
+                  time_trim <= elapsed[18:3];
+                  command_cdr <= 1'b1;
+                  measuring <= 1'b1;
+                  measure_phase <= MEASURE_SEND;
+                  window <= 16'd1;
+                  status_skip <= 2'd2;
                 end else begin
                   state <= TRIM;
                   state_time <= '0;
                   time_dac <= elapsed[18:3];
                   command_trim <= 1'b1;
+                  codes_steady <= 1'b0;
+                  trim_kept <= 1'b0;
                   measuring <= 1'b1;
                   measure_phase <= MEASURE_SEND;
                   window <= 16'd1;
@@ -429,11 +559,12 @@ module rx_sequencer (
           // trim in the word domain, polled through the status snapshot
           TRIM:
             if (!measuring && status_ready && trim_done) begin
-              if (rail_mask != '0) begin
+              codes_steady <= 1'b1;
+              if (rail_any) begin
                 state <= FAULT;
                 fault <= 1'b1;
                 fault_code <= FAULT_TRIM_RAIL;
-              end else if (check_mask != '0) begin
+              end else if (check_any) begin
                 state <= FAULT;
                 fault <= 1'b1;
                 fault_code <= FAULT_TRIM_CHECK;
@@ -441,6 +572,7 @@ module rx_sequencer (
                 state <= CDR;
                 state_time <= '0;
                 time_trim <= elapsed[18:3];
+                trim_kept <= 1'b1;
                 command_cdr <= 1'b1;
                 measuring <= 1'b1;
                 measure_phase <= MEASURE_SEND;

@@ -1,9 +1,10 @@
 // Foreground offset trim of the eight slicers on the word clock.
 // With the CTLE inputs shorted, every counter steps once each four words until
 // all have dithered, and then takes the midpoint of its dither. We then hold
-// each slicer a few steps above and below that midpoint and count the words
-// whose decisions are not unanimous, because a slicer fed by live data would
-// dither near mid-code too and must not pass as trimmed.
+// each slicer a few steps to one side of that midpoint and then to the other,
+// and count how many of its decisions fall on the wrong side, because a slicer
+// fed by live data dithers near mid-code too but decides about half of its
+// bits either way.
 
 module trim_control (
   input  logic            clk,
@@ -12,7 +13,7 @@ module trim_control (
   input  logic [31:0]     data_word,
   input  logic [31:0]     edge_word,
   input  logic [2:0]      check_steps,
-  input  logic [7:0]      bad_limit,
+  input  logic [7:0]      wrong_limit,
   output logic [7:0]      trim_sign,
   output logic [7:0][2:0] trim_coarse,
   output logic [7:0][2:0] trim_fine,
@@ -27,13 +28,13 @@ module trim_control (
                          CHECK_LOW = 3'd4, FINISHED = 3'd5;
 
   // words to wait after the short closes and after each check code change
-  localparam logic [5:0] SETTLE_WORDS = 6'd32;
-  localparam logic [5:0] CHECK_WAIT = 6'd8;
-  localparam logic [5:0] CHECK_WORDS = 6'd32;
+  localparam logic [7:0] SETTLE_WORDS = 8'd32;
+  localparam logic [7:0] CHECK_WAIT = 8'd8;
+  localparam logic [7:0] CHECK_WORDS = 8'd128;
 
   logic [2:0]      state;
   logic            enable_q;
-  logic [5:0]      words;
+  logic [7:0]      words;
   logic [1:0]      step_phase;
   logic            step;
   logic            clear;
@@ -42,9 +43,15 @@ module trim_control (
   logic [7:0][6:0] midpoint;
   logic [7:0]      dithered;
   logic [7:0]      rail_fault;
+  logic [7:0]      room_high;
+  logic [7:0]      room_low;
+  logic [7:0]      side_high;
+  logic [7:0]      wrong_side;
   logic [7:0][6:0] applied;
-  logic [7:0][5:0] bad_words;
+  logic [7:0][7:0] wrong;
+  logic [7:0]      over_limit;
   logic            checking;
+  logic            half_end;
 
   // slicer decisions of one word
   for (genvar k = 0; k < 8; k++) begin : slicer_bits
@@ -72,6 +79,8 @@ module trim_control (
   end
 
   // sequence
+  assign half_end = words == CHECK_WAIT + CHECK_WORDS - 8'd1;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= IDLE;
@@ -82,17 +91,19 @@ module trim_control (
       check_mask <= '0;
     end else begin
       enable_q <= enable;
-      words <= words + 6'd1;
+      words <= words + 8'd1;
       step_phase <= step_phase + 2'd1;
       if (clear) begin
         state <= SETTLE;
         words <= '0;
         rail_mask <= '0;
         check_mask <= '0;
+      end else if (!enable && state != FINISHED) begin
+        state <= IDLE;
       end else
         case (state)
           SETTLE:
-            if (words == SETTLE_WORDS - 6'd1) begin
+            if (words == SETTLE_WORDS - 8'd1) begin
               state <= RUN;
               step_phase <= '0;
             end
@@ -105,46 +116,54 @@ module trim_control (
               words <= '0;
             end
           CHECK_HIGH:
-            if (words == CHECK_WAIT + CHECK_WORDS - 6'd1) begin
-              for (int k = 0; k < 8; k++)
-                check_mask[k] <= {2'd0, bad_words[k]} > bad_limit;
+            if (half_end) begin
+              check_mask <= over_limit;
               state <= CHECK_LOW;
               words <= '0;
             end
           CHECK_LOW:
-            if (words == CHECK_WAIT + CHECK_WORDS - 6'd1) begin
-              for (int k = 0; k < 8; k++)
-                if ({2'd0, bad_words[k]} > bad_limit)
-                  check_mask[k] <= 1'b1;
+            if (half_end) begin
+              check_mask <= check_mask | over_limit;
               state <= FINISHED;
             end
           default: ;
         endcase
     end
 
-  // words that are not unanimous while held off the midpoint
+  // Held side of each half. A midpoint within the hold-off of an end is held
+  // to the side with room in both halves, since the other side would be
+  // clamped to a code that the slicer's own noise can still cross.
+  for (genvar k = 0; k < 8; k++) begin : sides
+    assign room_high[k] = midpoint[k] <= 7'd127 - {4'd0, check_steps};
+    assign room_low[k] = midpoint[k] >= {4'd0, check_steps};
+    assign side_high[k] = state == CHECK_HIGH ? room_high[k] : !room_low[k];
+    assign wrong_side[k] = decisions[k][0] != side_high[k];
+  end
+
+  // first decision of each word on the wrong side while held off the midpoint
   assign checking = (state == CHECK_HIGH || state == CHECK_LOW) && words >= CHECK_WAIT;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      bad_words <= '0;
+      wrong <= '0;
     else if (!checking)
-      bad_words <= '0;
+      wrong <= '0;
     else
       for (int k = 0; k < 8; k++)
-        if (state == CHECK_HIGH ? decisions[k] != 8'hff : decisions[k] != 8'h00)
-          bad_words[k] <= bad_words[k] + 6'd1;
+        if (wrong_side[k])
+          wrong[k] <= wrong[k] + 8'd1;
+
+  for (genvar k = 0; k < 8; k++) begin : limits
+    assign over_limit[k] = wrong[k] > wrong_limit;
+  end
 
   // code applied to each slicer
   always_comb
     for (int k = 0; k < 8; k++)
       case (state)
-        CHECK_HIGH:
-          applied[k] = midpoint[k] > 7'd127 - {4'd0, check_steps}
-                       ? 7'd127 : midpoint[k] + {4'd0, check_steps};
-        CHECK_LOW:
-          applied[k] = midpoint[k] < {4'd0, check_steps}
-                       ? 7'd0 : midpoint[k] - {4'd0, check_steps};
+        CHECK_HIGH, CHECK_LOW:
+          applied[k] = side_high[k] ? midpoint[k] + {4'd0, check_steps}
+                                    : midpoint[k] - {4'd0, check_steps};
         FINISHED:
           applied[k] = rail_mask != '0 ? count_code[k] : midpoint[k];
         default:

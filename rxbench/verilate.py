@@ -17,7 +17,7 @@ BINARY = "V" + TOP
 FIGURES = [
     "fault", "state", "locked", "band", "band_visited", "dac_fll", "dac_int", "fll_error",
     "fll_ppm", "band_us", "dac_us", "trim_us", "trim_rail", "trim_check", "phase_ui",
-    "model_errors", "errors", "bits",
+    "model_errors", "errors", "bits", "sent_errors", "locked_after", "ring_error",
 ] + [f"trim{k}" for k in range(8)]
 LOCKED = FIGURES + ["lock_us"]
 

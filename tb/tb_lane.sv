@@ -29,6 +29,14 @@ module tb_lane;
 
   real     stop_us = 60.0;
   real     restart_us = -1.0;
+  int      restart_state = -1;
+  real     restart_delay_us = 0.01;
+  bit      restart_full = 1'b0;
+  bit      restart_written = 1'b0;
+  int      restart_from = -1;
+  real     restart_at_us = -1.0;
+  logic [7:0][6:0] codes_before = '0;
+  real     run_to_us = -1.0;
   longint  check_bits = 0;
   string   trace_path;
   int      trace_file = 0;
@@ -43,6 +51,10 @@ module tb_lane;
   real     phase_high = -1.0;
   logic [6:0] history;
   bit      history_valid = 1'b0;
+  longint  sent_errors = 0;
+  int      sent_position = -1;
+  real     entered_us [12];
+  logic [3:0] last_state = '0;
 
   rx_logic dut (.*);
 
@@ -71,9 +83,22 @@ module tb_lane;
     reg_write = 1'b0;
   endtask
 
+  // first fault, counted again from a restart
   always @(posedge fault)
     if (fault_us < 0)
       fault_us = $realtime * 1e-6;
+
+  // first entry into each sequencer state
+  initial
+    foreach (entered_us[i])
+      entered_us[i] = -1.0;
+
+  always @(posedge clk_ref)
+    if (rst_n && dut.state != last_state) begin
+      last_state = dut.state;
+      if (dut.state < 4'd12 && entered_us[dut.state] < 0)
+        entered_us[dut.state] = $realtime * 1e-6;
+    end
 
   // ring frequency handed from the frequency loop to the trim
   always @(posedge trim_short)
@@ -82,7 +107,25 @@ module tb_lane;
       fll_ppm = (model.ring.frequency_hz / 4.0e9 - 1.0) * 1e6;
     end
 
-  // own check of the received words against PRBS7, self-synchronised
+  // Own checks of the received words: against PRBS7 self-synchronised, and
+  // against the sequence sent, aligned on the first word only, so that a slip
+  // of the CDR counts as errors from there on.
+  function automatic int sent_alignment(logic [31:0] bits);
+    int best = 0;
+    int least = 33;
+    for (int offset = 0; offset < lane_params::PRBS_PERIOD; offset++) begin
+      int count = 0;
+      for (int i = 0; i < 32; i++)
+        if (bits[i] != lane_params::prbs[(offset + i) % lane_params::PRBS_PERIOD])
+          count++;
+      if (count < least) begin
+        least = count;
+        best = offset;
+      end
+    end
+    return best;
+  endfunction
+
   always @(posedge clk_word)
     if (checking) begin
       logic [38:0] stream;
@@ -91,6 +134,12 @@ module tb_lane;
         for (int n = 7; n < 39; n++)
           if (stream[n] != (stream[n - 7] ^ stream[n - 6]))
             mismatches++;
+      if (sent_position < 0)
+        sent_position = sent_alignment(word);
+      for (int i = 0; i < 32; i++)
+        if (word[i] != lane_params::prbs[(sent_position + i) % lane_params::PRBS_PERIOD])
+          sent_errors++;
+      sent_position = (sent_position + 32) % lane_params::PRBS_PERIOD;
       history = word[31:25];
       history_valid = 1'b1;
       words_checked++;
@@ -150,12 +199,57 @@ module tb_lane;
     $display("trim_rail = %0d", value);
     reg_read(6'h19, value);
     $display("trim_check = %0d", value);
+    reg_read(6'h0f, value);
+    $display("ring_error = %0d", $signed(value));
+    for (int i = 0; i < 12; i++)
+      if (entered_us[i] >= 0)
+        $display("entered%0d_us = %.4f", i, entered_us[i]);
+    if (restart_written) begin
+      $display("restart_from = %0d", restart_from);
+      $display("restart_us = %.4f", restart_at_us);
+      for (int k = 0; k < 8; k++)
+        $display("trim_before%0d = %0d", k, codes_before[k]);
+    end
     $display("phase_ui = %.4f", model.phase_ui);
     $display("model_errors = %0d", model.assertion_errors + lane_params::ring_errors);
     if (fault_us >= 0)
       $display("fault_us = %.3f", fault_us);
     if (with_lock)
       $display("lock_us = %.3f", lock_us);
+  endtask
+
+  task automatic write_restart(input bit hold_idle);
+    restart_from = dut.state;
+    restart_at_us = $realtime * 1e-6;
+    codes_before = dut.trim_codes;
+    reg_write_word(6'h00, {13'd0, restart_full, 1'b1, hold_idle});
+  endtask
+
+  // Training restarted over the register port, at a time or once the
+  // sequencer has been in a state for restart_delay_us. To restart from idle
+  // we first hold it there through a restart, and to restart from the
+  // restart state we write twice.
+  task automatic restart_training();
+    if (restart_us > 0)
+      #(restart_us * 1e6 - $realtime);
+    if (restart_state == 0) begin
+      reg_write_word(6'h00, 16'h0003);
+      wait (dut.state == 4'd0);
+      #(restart_delay_us * 1e6);
+      write_restart(1'b0);
+    end else if (restart_state == 1) begin
+      reg_write_word(6'h00, 16'h0002);
+      wait (dut.state == 4'd1);
+      write_restart(1'b0);
+    end else if (restart_state > 1) begin
+      wait (dut.state == 4'(restart_state));
+      #(restart_delay_us * 1e6);
+      write_restart(1'b0);
+    end else
+      write_restart(1'b0);
+    fault_us = -1.0;
+    repeat (4) @(posedge clk_ref);
+    restart_written = 1'b1;
   endtask
 
   initial begin
@@ -166,6 +260,12 @@ module tb_lane;
     void'($value$plusargs("stop_us=%f", stop_us));
     void'($value$plusargs("check_bits=%d", check_bits));
     void'($value$plusargs("restart_us=%f", restart_us));
+    void'($value$plusargs("restart_state=%d", restart_state));
+    void'($value$plusargs("restart_delay_us=%f", restart_delay_us));
+    void'($value$plusargs("run_to_us=%f", run_to_us));
+    restart_full = $test$plusargs("restart_full");
+    if (restart_state > 11)
+      $fatal(1, "tb_lane: +restart_state=%0d is no sequencer state", restart_state);
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace_file = $fopen(trace_path, "w");
       if (trace_file == 0)
@@ -176,18 +276,21 @@ module tb_lane;
     #10000;
     rst_n = 1'b1;
 
-    // training restarted over the register port
-    if (restart_us > 0) begin
-      #(restart_us * 1e6 - $realtime);
-      reg_write_word(6'h00, 16'h0002);
+    if (restart_us > 0 || restart_state >= 0) begin
+      fork
+        restart_training();
+        #(stop_us * 1e6 - $realtime);
+      join_any
+      disable fork;
     end
 
     // training
-    fork
-      @(posedge locked);
-      @(posedge fault);
-      #(stop_us * 1e6);
-    join_any
+    if ($realtime < stop_us * 1e6)
+      fork
+        @(posedge locked);
+        @(posedge fault);
+        #(stop_us * 1e6 - $realtime);
+      join_any
     disable fork;
 
     if (locked) begin
@@ -196,17 +299,8 @@ module tb_lane;
         trace_line();
     end
 
-    if (!locked) begin
-      $display("tb_lane: no lock by %.3f us", $realtime * 1e-6);
-      print_figures(1'b0);
-      $display("errors = 0");
-      $display("bits = 0");
-    end else if (check_bits == 0) begin
-      print_figures(1'b1);
-      $display("errors = 0");
-      $display("bits = 0");
-    end else begin
-      // bit count after lock
+    // bit count after lock
+    if (locked && check_bits > 0) begin
       reg_read(6'h0a, errors_start);
       @(posedge clk_word);
       checking = 1'b1;
@@ -218,13 +312,26 @@ module tb_lane;
       disable fork;
       checking = 1'b0;
       reg_read(6'h0a, errors_end);
-      print_figures(1'b1);
-      $display("errors = %0d", errors_end - errors_start);
-      $display("bits = %0d", words_checked * 32);
+    end else begin
+      errors_start = '0;
+      errors_end = '0;
+    end
+
+    // on to a later time, for what happens after lock
+    if (run_to_us > $realtime * 1e-6)
+      #(run_to_us * 1e6 - $realtime);
+
+    if (!locked && lock_us < 0)
+      $display("tb_lane: no lock by %.3f us", $realtime * 1e-6);
+    print_figures(lock_us >= 0);
+    $display("errors = %0d", errors_end - errors_start);
+    $display("bits = %0d", words_checked * 32);
+    $display("sent_errors = %0d", sent_errors);
+    $display("locked_after = %0d", locked);
+    if (words_checked > 0) begin
       $display("word_mismatches = %0d", mismatches);
       $display("phase_low_ui = %.4f", phase_low);
       $display("phase_high_ui = %.4f", phase_high);
-      $display("locked_after = %0d", locked);
     end
 
     if (trace_file != 0)
