@@ -93,11 +93,12 @@ STOP_US = 60.0
 # (architecture, Model and benches).
 SUPPLY_NOISE_MV = 5.0
 NOISE_POINTS_PER_DECADE = 20
-# slicer noise: one slicer, nominal devices, a settling cycle and then inputs of both signs
-SLICER_NOISE_INPUTS = (0.0, 0.002, -0.002)
+# slicer noise: one slicer, nominal devices, balanced inputs, a settling cycle and two read
+SLICER_NOISE_CYCLES = 3
 SLICER_NOISE_STEP = "1p"
-# An integration ends where a latch output has fallen this far.
-SLICER_NOISE_DROP = 0.05
+# An integration ends where a latch output has fallen by the threshold of its
+# PMOS load (pmos_slvt at 100 nA a fin, 0.109 V at tt), where regeneration starts.
+SLICER_NOISE_DROP = 0.11
 # Short-channel excess noise factor of the input pair, taken at 1 rather than 2/3.
 SLICER_GAMMA = 1.0
 
@@ -381,7 +382,16 @@ class Characterisation:
         if keep:
             control += f"set filetype=binary\nwrite {name}.raw\n"
         # Only ratios of these runs enter the table, and the loaded run sets its level.
-        lane.run(name, lane.deck(name, "ring", body, control, ic=ic), "ring")
+        if bench_loads:
+            # The bench's loads stay nominal, as in the ring bench, but still
+            # take part in the check that every transistor carries its value.
+            bare = lane.deck(name, "ring", body, control, ic=ic, draw=False)
+            devices = mismatch.devices(mismatch.expand_includes(bare, base=self.s.workdir))
+            table = {path: 0.0 for path, _model, _fins in devices} | lane.drawn("ring")
+            text = bare.replace(".control\n", ".control\n" + mismatch.alter_lines(table), 1)
+            mismatch.verify(self.s.run(name, text), table)
+        else:
+            lane.run(name, lane.deck(name, "ring", body, control, ic=ic), "ring")
         data = kit.read_wrdata(self.s.workdir / f"{name}.txt", columns)
         window = data["time"] > skip
         found = {
@@ -408,10 +418,13 @@ class Characterisation:
             nominal = ringtable.cell_currents(s, ringbench.TAIL_GUESS, name="dac_nominal", decode=True, codes=(code,))
             runs = ringbench.Runs(s, nominal["states"])
             bound = 1.05 / lanebench.F_TARGET
-            up = runs.measure(band, code, shape["tail"], bound, delta=ringbench.SUPPLY_STEP)
-            down = runs.measure(band, code, shape["tail"], bound, delta=-ringbench.SUPPLY_STEP)
-            centre = 0.5 * (up.frequency + down.frequency)
-            cycle, tracked = ringbench.jitter(s, f"band{band}_code{code}_up", centre,
+            # As in the ring bench, a run at the corner's supply sets the tail
+            # and the operating point that both supply runs start from.
+            tail = ringbench.TAIL_AT_0C[s.corner] + ringbench.TAIL_PER_C * s.temp
+            centre = runs.measure(band, code, tail, bound)
+            up = runs.measure(band, code, centre.tail, bound, delta=ringbench.SUPPLY_STEP)
+            down = runs.measure(band, code, centre.tail, bound, delta=-ringbench.SUPPLY_STEP)
+            cycle, tracked = ringbench.jitter(s, f"band{band}_code{code}_up", 0.5 * (up.frequency + down.frequency),
                                               ringtable.dac_currents(nominal)[code])
         except (period.PeriodError, ringtable.RingTableError, ringstep.StepError) as exc:
             raise kit.BenchError(f"ring bench runs at band {band} code {code}: {exc}") from exc
@@ -436,23 +449,19 @@ class Characterisation:
             raise kit.BenchError(f"front-end noise: {exc}") from exc
 
     def slicer_noise(self, common_mode):
-        """Input-referred noise of one slicer, from its integrating nodes at this corner (nominal devices).
+        """Input-referred noise of one slicer, from its input pair and integrating nodes (nominal devices).
 
         The slicer's ground and supply currents are read through sources of
         their own, so the charge the pair draws from its integrating nodes is
-        known. Trim sits at code 64.
+        known, and the input devices' gm is saved through each run. Trim sits
+        at code 64.
         """
         s = self.s
-        count = len(SLICER_NOISE_INPUTS)
         clock_start = 50e-12
-        first = SLICER_NOISE_INPUTS[0]
-        points_p, points_n = [(0, common_mode + first / 2)], [(0, common_mode - first / 2)]
-        for cycle, vin in enumerate(SLICER_NOISE_INPUTS[1:], start=1):
-            switch = clock_start + cycle * T_RING - T_RING / 2 + 20e-12
-            points_p += [(switch, points_p[-1][1]), (switch + 10e-12, common_mode + vin / 2)]
-            points_n += [(switch, points_n[-1][1]), (switch + 10e-12, common_mode - vin / 2)]
         trp, trn = self.trim_levels[64]
-        stop = clock_start + count * T_RING
+        stop = clock_start + SLICER_NOISE_CYCLES * T_RING
+        saved = ["v(ck)", "v(xnoise.drain_p)", "v(xnoise.drain_n)", "v(xnoise.out_p)", "v(xnoise.out_n)",
+                 "i(vground)", "i(vsupply)", "@n.xnoise.ninp[gm]", "@n.xnoise.ninn[gm]"]
         lines = [
             "* slicer noise",
             s.includes().rstrip(),
@@ -461,9 +470,9 @@ class Characterisation:
             f"vck ck_drv 0 pulse(0 {self.rail} {clock_start:.5g} 20p 20p {T_RING / 2 - 20e-12:.5g} {T_RING:.5g})",
             "rck ck_drv ck 50",
             "croute ck 0 {1f*wire_clock}",
-            f"vinp inp_src 0 {pwl(points_p)}",
+            f"vinp inp_src 0 {common_mode:.6g}",
             f"rinp inp_src inp {INPUT_OHMS}",
-            f"vinn inn_src 0 {pwl(points_n)}",
+            f"vinn inn_src 0 {common_mode:.6g}",
             f"rinn inn_src inn {INPUT_OHMS}",
             f"vtrp trp 0 {trp:.6g}",
             f"vtrn trn 0 {trn:.6g}",
@@ -473,25 +482,27 @@ class Characterisation:
             "cq q 0 0.15f",
             "cqb qb 0 0.15f",
             ".control",
+            "save " + " ".join(saved),
             f"tran {SLICER_NOISE_STEP} {stop:.5g}",
-            kit.wrdata_lines("slicer_noise.txt", ["v(ck)", "v(xnoise.drain_p)", "v(xnoise.drain_n)", "v(xnoise.out_p)",
-                                                  "v(xnoise.out_n)", "i(vground)", "i(vsupply)"]).rstrip(),
+            kit.wrdata_lines("slicer_noise.txt", saved).rstrip(),
             ".endc",
             ".end",
         ]
         s.run("slicer_noise", "\n".join(lines) + "\n")
-        data = kit.read_wrdata(s.workdir / "slicer_noise.txt", ["ck", "dp", "dn", "op", "on", "ground", "supply"])
+        data = kit.read_wrdata(s.workdir / "slicer_noise.txt",
+                               ["ck", "dp", "dn", "op", "on", "ground", "supply", "gm_p", "gm_n"])
         try:
             windows = characterise.integration_windows(data["time"], data["ck"], data["op"], data["on"], self.rail / 2,
                                                        SLICER_NOISE_DROP)
-            if len(windows) != count:
-                raise characterise.CharacteriseError(f"{len(windows)} integrations of {count}")
+            if len(windows) != SLICER_NOISE_CYCLES:
+                raise characterise.CharacteriseError(f"{len(windows)} integrations of {SLICER_NOISE_CYCLES}")
             found = characterise.slicer_noise(data["time"], data["dp"], data["dn"], data["ground"] - data["supply"],
-                                              windows[1:], SLICER_NOISE_INPUTS[1:], s.temp, SLICER_GAMMA)
+                                              0.5 * (data["gm_p"] + data["gm_n"]), windows[1:], s.temp, SLICER_GAMMA)
         except characterise.CharacteriseError as exc:
             raise kit.BenchError(f"slicer noise: {exc}") from exc
-        log(f"slicer noise: integrating nodes {found.node_f * 1e15:.2f} fF, gain {found.gain:.2f} over "
-            f"{found.window_s * 1e12:.1f} ps, {found.sigma_v * 1e3:.3f} mV rms at the input")
+        log(f"slicer noise: integrating nodes {found.node_f * 1e15:.2f} fF, pair's gm over the integration "
+            f"{found.gm_integral_f * 1e15:.2f} fF ({found.window_s * 1e12:.1f} ps), "
+            f"{found.sigma_v * 1e3:.3f} mV rms at the input")
         return found
 
     def ring_loaded(self, band, code, start):
@@ -784,11 +795,11 @@ def characterise_blocks(lane, pool, for_lane=False):
         "  the measured carry's; dac_settle_ns is a third of the longest settling time of these steps",
         f"noise_mv: .noise of the front end, differential at the slicer input with the slicers in reset, "
         f"{band_hz[0]:.3g} to {band_hz[1]:.3g} Hz",
-        "slicer_noise_mv: one slicer, nominal devices, input-referred from its integrating nodes: the input pair's",
-        f"  channel noise 4kT*gamma/(A*C) with gamma {SLICER_GAMMA:g} and the precharge's 2kT/(C*A^2), with C "
-        f"{slicer.node_f * 1e15:.2f} fF from the",
-        f"  pair's charge over the nodes' fall and A {slicer.gain:.2f} from inputs of +-2 mV over "
-        f"{slicer.window_s * 1e12:.1f} ps of integration",
+        "slicer_noise_mv: one slicer, nominal devices, balanced inputs, input-referred: the pair's channel noise",
+        f"  4kT*gamma/G with gamma {SLICER_GAMMA:g} and G the integral of its gm over the integration "
+        f"({slicer.gm_integral_f * 1e15:.2f} fF over",
+        f"  {slicer.window_s * 1e12:.1f} ps, to the onset of regeneration), and the integrating nodes' precharge "
+        f"2kT*C/G^2 with C {slicer.node_f * 1e15:.2f} fF",
         f"jitter_ps: kT/C period jitter of the ring by the ring bench's estimate, band {shape['band']} code "
         f"{shape['code']}, nominal devices",
         "supply_ppm_per_mv: the ring bench's runs at the same point, every supply 5 mV up and down",
@@ -897,49 +908,36 @@ def noise_spectrum(lane):
         raise kit.BenchError(str(exc)) from exc
 
 
-def error_rate(setup, lane, params_path, lock, checks, sensitivity):
-    """ber_log10 at the 0 ppm lock's phase with its assumptions as figures, and bathtub.csv.
-
-    sensitivity is the ring's supply sensitivity (ppm/mV) from the characterisation.
-    """
+def error_rate(setup, table, lock, checks):
+    """ber_log10 at the 0 ppm lock's phase with its assumptions as figures, and bathtub.csv."""
     try:
-        params = modelparams.read(params_path)
+        params = modelparams.read(setup.workdir / "model_params.txt")
     except modelparams.ParameterError as exc:
         raise kit.BenchError(f"model parameters: {exc}") from exc
-    frequency, density = noise_spectrum(lane)
     try:
-        ctle_mv = ber.integrated_noise_mv(frequency, density)
-        random_ps = ber.tracked_jitter_ps(params["jitter_ps"], lanebench.F_TARGET, ringbench.TRACKING_HZ)
-        supply_ps = ber.supply_jitter_ps(sensitivity, SUPPLY_NOISE_MV, ringbench.TRACKING_HZ)
-        noise = ber.Noise(math.hypot(ctle_mv, params["noise_mv"]), math.hypot(random_ps, supply_ps))
+        voltage_mv = math.hypot(table["noise_mv"], table["slicer_noise_mv"])
+        random_ps = ber.tracked_jitter_ps(table["jitter_ps"], lanebench.F_TARGET, ringbench.TRACKING_HZ)
+        supply_ps = ber.supply_jitter_ps(table["supply_ppm_per_mv"], SUPPLY_NOISE_MV, ringbench.TRACKING_HZ)
+        noise = ber.Noise(voltage_mv, math.hypot(random_ps, supply_ps))
         result = ber.estimate(params, lock, noise)
         ber.write_bathtub(setup.workdir / "bathtub.csv", result.bathtub,
                           f"corner {setup.corner}, model, locked phase_ui {result.phase_ui:.4f}, "
                           f"voltage noise {noise.voltage_mv:.3f} mV, jitter {noise.jitter_ps:.3f} ps rms")
-        figures = {"ber_log10": result.ber_log10}
-        if checks:
-            phases = [run[key] for run in checks.values() for key in ("phase_low_ui", "phase_high_ui")]
-            figures["ber_log10_checks"], worst_phase = ber.worst_at_phases(params, lock, noise, phases)
     except ber.BerError as exc:
         raise kit.BenchError(f"error rate: {exc}") from exc
-    log(f"error rate at phase_ui {result.phase_ui:.4f}: CTLE noise {ctle_mv:.3f} mV rms ({frequency[0]:.3g} to "
-        f"{frequency[-1]:.3g} Hz, .noise), slicer {params['noise_mv']:g} mV (stated), ring {params['jitter_ps']:g} ps "
-        f"a period tracked at {ringbench.TRACKING_HZ / 1e6:g} MHz to {random_ps:.3f} ps, supply "
-        f"{SUPPLY_NOISE_MV:g} mV at {sensitivity:+g} ppm/mV to {supply_ps:.3f} ps")
-    log("error rate by data slicer (log10): " + " ".join(f"{k}: {v:.2f}" for k, v in result.slicer_log10.items())
-        + f"; floor {ber.LOG10_FLOOR:g}; bathtub in {setup.workdir / 'bathtub.csv'}")
-    if checks:
-        log(f"with slicer 0 at the worse end of the +-{PPM:g} ppm checks' phase span ({worst_phase:+.4f} UI) "
-            f"the rate would be 10^{figures['ber_log10_checks']:.2f}")
+    log(f"error rate at phase_ui {result.phase_ui:.4f}: front end {table['noise_mv']:.3f} mV, slicer "
+        f"{table['slicer_noise_mv']:.3f} mV, ring {table['jitter_ps']:.4f} ps a period tracked at "
+        f"{ringbench.TRACKING_HZ / 1e6:g} MHz to {random_ps:.3f} ps, supply {SUPPLY_NOISE_MV:g} mV at "
+        f"{table['supply_ppm_per_mv']:+.2f} ppm/mV to {supply_ps:.3f} ps")
     return {
-        **figures,
-        "noise_ctle_mv": ctle_mv,
-        "noise_slicer_mv": params["noise_mv"],
+        "ber_log10": result.ber_log10,
+        "noise_front_mv": table["noise_mv"],
+        "noise_slicer_mv": table["slicer_noise_mv"],
+        "jitter_cycle_ps": table["jitter_ps"],
         "jitter_rj_ps": random_ps,
-        "supply_ppm_per_mv": sensitivity,
+        "supply_ppm_per_mv": table["supply_ppm_per_mv"],
         "supply_noise_mv": SUPPLY_NOISE_MV,
         "supply_jitter_ps": supply_ps,
-        "sigma_total_mv": result.sigma_mv,
     }
 
 
@@ -1022,7 +1020,7 @@ def main(argv):
         for line in handover_lines(lock):
             log(line)
         checks = {tag: runs[tag] for tag in ("plus", "minus")}
-        figures.update(error_rate(setup, params_path, lock, checks))
+        figures.update(error_rate(setup, table, lock, checks))
         kit.figures(**figures, cpu_s=cpu_now() - start)
         return 0
 

@@ -389,6 +389,7 @@ BOLTZMANN = 1.380649e-23
 @dataclass
 class SlicerNoise:
     node_f: float
+    gm_integral_f: float
     gain: float
     window_s: float
     sigma_v: float
@@ -420,48 +421,46 @@ def integration_windows(time, clock, out_p, out_n, clock_level, drop):
     return windows
 
 
-def slicer_noise(time, drain_p, drain_n, current, windows, inputs, temp_c, gamma=1.0):
-    """Input-referred rms noise of a StrongARM slicer from its integrating nodes.
+def slicer_noise(time, drain_p, drain_n, current, transconductance, windows, temp_c, gamma=1.0):
+    """Input-referred rms noise of a StrongARM slicer from its input pair and integrating nodes.
 
-    Two integrations with inputs of opposite sign give the gain A from the
-    input to the nodes' difference at the end of integration, so the slicer's
-    offset cancels. Each node's capacitance C is the charge the pair draws
-    (current, the slicer's ground current less its supply current) over the
-    fall of the nodes' common mode. With A = gm T / C, the pair's channel
-    noise over the integration refers to 4 kT gamma / (A C) at the input, and
-    the nodes' precharge leaves 2 kT / C, which refers to 2 kT / (C A^2).
+    Over an integration the pair turns an input v into a charge difference
+    v * G, with G the integral of one input device's gm (transconductance, the
+    mean of both). Its channel noise over the same time refers to 4 kT gamma / G
+    at the input. Each integrating node's capacitance C is the charge the pair
+    draws (current, the slicer's ground current less its supply current) over
+    the fall of the nodes' common mode, and their precharge leaves a charge
+    difference of 2 kT C, which refers to 2 kT C / G^2. The figures are the
+    means over the integrations given.
     """
     time, current = _waveform(time, current)
     drain_p = _vector("drain_p", drain_p)
     drain_n = _vector("drain_n", drain_n)
-    if drain_p.size != time.size or drain_n.size != time.size:
-        raise CharacteriseError("the integrating nodes do not match the time points")
-    inputs = _vector("inputs", inputs)
-    if len(windows) != inputs.size or inputs.size < 2:
-        raise CharacteriseError(f"{len(windows)} integrations for {inputs.size} inputs, two or more of each needed")
-    if inputs.max() <= 0 or inputs.min() >= 0:
-        raise CharacteriseError("the inputs need both signs")
+    transconductance = _vector("transconductance", transconductance)
+    if any(wave.size != time.size for wave in (drain_p, drain_n, transconductance)):
+        raise CharacteriseError("the integrating nodes or the transconductance do not match the time points")
+    if not windows:
+        raise CharacteriseError("no integration to read")
     if not np.isfinite(temp_c) or not gamma > 0:
         raise CharacteriseError("temperature and gamma must be numbers, gamma positive")
-    difference = drain_p - drain_n
     common = 0.5 * (drain_p + drain_n)
-    moved, nodes, spans = [], [], []
+    charges, nodes, spans = [], [], []
     for start, end in windows:
         if not time[0] <= start < end <= time[-1]:
             raise CharacteriseError(f"integration {start:.4g} to {end:.4g} s lies outside the run")
-        moved.append(np.interp(end, time, difference) - np.interp(start, time, difference))
         inside = (time > start) & (time < end)
         points = np.concatenate([[start], time[inside], [end]])
-        charge = np.trapezoid(np.interp(points, time, current), points)
+        drawn = np.trapezoid(np.interp(points, time, current), points)
         fall = np.interp(start, time, common) - np.interp(end, time, common)
-        if fall <= 0 or charge <= 0:
+        if fall <= 0 or drawn <= 0:
             raise CharacteriseError("the integrating nodes do not discharge")
-        nodes.append(charge / (2 * fall))
+        charge = np.trapezoid(np.interp(points, time, transconductance), points)
+        if charge <= 0:
+            raise CharacteriseError("the input pair has no transconductance over the integration")
+        charges.append(charge)
+        nodes.append(drawn / (2 * fall))
         spans.append(end - start)
-    gain = abs(np.polyfit(inputs, moved, 1)[0])
-    if not gain > 0:
-        raise CharacteriseError("the nodes do not follow the input")
-    node = float(np.mean(nodes))
+    charge, node = float(np.mean(charges)), float(np.mean(nodes))
     kt = BOLTZMANN * (temp_c + 273.15)
-    sigma = np.sqrt(4 * kt * gamma / (gain * node) + 2 * kt / (node * gain ** 2))
-    return SlicerNoise(node_f=node, gain=float(gain), window_s=float(np.mean(spans)), sigma_v=float(sigma))
+    sigma = np.sqrt(4 * kt * gamma / charge + 2 * kt * node / charge ** 2)
+    return SlicerNoise(node_f=node, gm_integral_f=charge, gain=charge / node, window_s=float(np.mean(spans)), sigma_v=float(sigma))

@@ -413,3 +413,103 @@ def test_phases_frequency_refuses_short_or_garbled_runs():
         ch.phases_frequency(time, waves, 0.275, 3)
     with pytest.raises(ch.CharacteriseError):
         ch.phases_frequency(time, [], 0.275, 3)
+
+
+# slicer noise from its integrating nodes
+
+def integrating_slicer(count=2, node_f=1.0e-15, gm=5e-4, current=5e-6, window=20e-12, vdd=0.7):
+    """Waveforms of a slicer whose nodes fall at current / (2 C) while its pair holds gm over each window."""
+    time = np.arange(0, 250e-12 * (count + 1), 0.5e-12)
+    common = np.full_like(time, vdd)
+    drawn = np.zeros_like(time)
+    transconductance = np.full_like(time, 1e-6)
+    windows = []
+    for k in range(count):
+        start = 100e-12 + k * 250e-12
+        end = start + window
+        windows.append((start, end))
+        inside = (time >= start) & (time <= end)
+        held = (time > end) & (time < start + 200e-12)
+        common[inside] = vdd - current / (2 * node_f) * (time[inside] - start)
+        common[held] = vdd - current / (2 * node_f) * window
+        drawn[inside] = current
+        transconductance[inside] = gm
+    return time, common + 0.001, common - 0.001, drawn, transconductance, windows
+
+
+def expected_sigma(node_f, gm_integral, temp_c=26.85, gamma=1.0):
+    kt = ch.BOLTZMANN * (temp_c + 273.15)
+    return np.sqrt(4 * kt * gamma / gm_integral + 2 * kt * node_f / gm_integral ** 2)
+
+
+def test_slicer_noise_known_node_and_pair():
+    time, p, n, drawn, gm, windows = integrating_slicer()
+    found = ch.slicer_noise(time, p, n, drawn, gm, windows, 26.85)
+    assert found.node_f == pytest.approx(1.0e-15, rel=0.01)
+    assert found.gm_integral_f == pytest.approx(1.0e-14, rel=0.01)
+    assert found.gain == pytest.approx(10.0, rel=0.02)
+    assert found.window_s == pytest.approx(20e-12, rel=0.01)
+    assert found.sigma_v == pytest.approx(expected_sigma(1.0e-15, 1.0e-14), rel=0.01)
+    # 1.32 mV, of which the precharge's kT/C gives 0.29 mV
+    assert 1.25e-3 < found.sigma_v < 1.4e-3
+
+
+def test_slicer_noise_follows_the_pair_the_node_and_the_temperature():
+    time, p, n, drawn, gm, windows = integrating_slicer(gm=1e-3, node_f=2.0e-15)
+    strong = ch.slicer_noise(time, p, n, drawn, gm, windows, 26.85)
+    assert strong.node_f == pytest.approx(2.0e-15, rel=0.01)
+    assert strong.sigma_v == pytest.approx(expected_sigma(2.0e-15, 2.0e-14), rel=0.01)
+    hot = ch.slicer_noise(time, p, n, drawn, gm, windows, 126.85)
+    assert hot.sigma_v == pytest.approx(strong.sigma_v * np.sqrt(400 / 300), rel=0.01)
+    loud = ch.slicer_noise(time, p, n, drawn, gm, windows, 26.85, gamma=2.0)
+    assert loud.sigma_v > strong.sigma_v * 1.3
+
+
+@pytest.mark.parametrize("case", ["none", "short", "nan", "rising", "outside", "gamma", "no_gm"])
+def test_slicer_noise_refuses_garbled_runs(case):
+    time, p, n, drawn, gm, windows = integrating_slicer()
+    temp, gamma = 25.0, 1.0
+    if case == "none":
+        windows = []
+    elif case == "short":
+        gm = gm[:-1]
+    elif case == "nan":
+        p = p.copy()
+        p[10] = np.nan
+    elif case == "rising":
+        p, n = 1.4 - p, 1.4 - n
+    elif case == "outside":
+        windows = [windows[0], (windows[1][0], 1e-9)]
+    elif case == "gamma":
+        gamma = 0.0
+    elif case == "no_gm":
+        gm = -gm
+    with pytest.raises(ch.CharacteriseError):
+        ch.slicer_noise(time, p, n, drawn, gm, windows, temp, gamma)
+
+
+def test_integration_windows_from_clock_and_latch():
+    time = np.arange(0, 1e-9, 0.5e-12)
+    clock = np.where((time % 250e-12) >= 100e-12, 0.55, 0.0)
+    clock = np.where((time % 250e-12) >= 225e-12, 0.0, clock)
+    out_p = np.full_like(time, 0.7)
+    out_n = np.full_like(time, 0.7)
+    for k in range(4):
+        edge = 100e-12 + k * 250e-12
+        falling = (time > edge + 40e-12) & (time < edge + 125e-12)
+        (out_p if k % 2 else out_n)[falling] = 0.7 - 2e9 * (time[falling] - edge - 40e-12)
+    windows = ch.integration_windows(time, clock, out_p, out_n, 0.275, 0.05)
+    assert len(windows) == 4
+    for k, (start, end) in enumerate(windows):
+        assert start == pytest.approx(100e-12 + k * 250e-12, abs=0.6e-12)
+        assert end - start == pytest.approx(65e-12, abs=1.1e-12)
+
+
+def test_integration_windows_refuse_garbled_waves():
+    time = np.arange(0, 1e-9, 0.5e-12)
+    flat = np.zeros_like(time)
+    with pytest.raises(ch.CharacteriseError):
+        ch.integration_windows(time, flat, flat[:-1], flat, 0.275, 0.05)
+    with pytest.raises(ch.CharacteriseError):
+        ch.integration_windows(time, flat, flat, flat, 0.275, 0.0)
+    assert ch.integration_windows(time, flat, flat + 0.7, flat + 0.7, 0.275, 0.05) == []

@@ -89,3 +89,98 @@ def test_bare_trim_drives_each_slicer_at_its_code():
     assert "vtrp1 trp1_src 0 0.227" in lines and "vtrn1 trn1_src 0 0.073" in lines
     assert f"rtrp7 trp7_src trp7 {model.BARE_TRIM_OHMS:g}" in lines
     assert sum(line.startswith("c") for line in lines) == 16
+
+
+# lock time, falling ring table and the +-400 ppm checks
+
+def tb_figures(**changes):
+    figures = {name: 0 for name in model.verilate.FIGURES}
+    figures.update(locked=1, lock_us=21.5, bits=1_000_032, phase_low_ui=-0.1, phase_high_ui=0.05, locked_after=1)
+    figures.update(changes)
+    return {name: value for name, value in figures.items() if value is not None}
+
+
+def fake_binary(tmp_path, figures, extra=""):
+    script = tmp_path / "Vtb_lane"
+    lines = "".join(f"{name} = {value}\n" for name, value in figures.items())
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{lines}{extra}END\n")
+    script.chmod(0o755)
+    return script
+
+
+def test_locked_run_gives_its_own_lock_time(tmp_path):
+    binary = fake_binary(tmp_path, tb_figures(lock_us=17.25))
+    figures = model.logic_run(binary, tmp_path / "params.txt", tmp_path, "lock_0ppm", tx_ppm=0)
+    assert figures["lock_us"] == 17.25
+
+
+def test_run_without_lock_fails_the_bench(tmp_path):
+    binary = fake_binary(tmp_path, tb_figures(locked=0, fault=9, lock_us=None))
+    with pytest.raises(model.kit.BenchError, match="no lock"):
+        model.logic_run(binary, tmp_path / "params.txt", tmp_path, "lock_0ppm", tx_ppm=0)
+
+
+def test_check_that_loses_its_lock_fails_the_bench(tmp_path):
+    binary = fake_binary(tmp_path, tb_figures(locked_after=0))
+    with pytest.raises(model.kit.BenchError, match="lost its lock"):
+        model.logic_run(binary, tmp_path / "p.txt", tmp_path, "check_plus400", require=model.verilate.CHECKED,
+                        tx_ppm=400, check_bits=1000)
+
+
+@pytest.mark.parametrize("missing", ["sent_errors", "phase_low_ui", "lock_us"])
+def test_check_with_a_missing_figure_fails_the_bench(tmp_path, missing):
+    binary = fake_binary(tmp_path, tb_figures(**{missing: None}))
+    with pytest.raises(model.kit.BenchError, match=missing):
+        model.logic_run(binary, tmp_path / "p.txt", tmp_path, "check_minus400", require=model.verilate.CHECKED,
+                        tx_ppm=-400, check_bits=1000)
+
+
+def test_garbled_figure_fails_the_bench(tmp_path):
+    binary = fake_binary(tmp_path, tb_figures(), extra="sent_errors = many\n")
+    with pytest.raises(model.kit.BenchError, match="garbled"):
+        model.logic_run(binary, tmp_path / "p.txt", tmp_path, "check_plus400", require=model.verilate.CHECKED,
+                        tx_ppm=400, check_bits=1000)
+
+
+@pytest.mark.parametrize("order", [(18.0, 23.5), (23.5, 18.0)])
+def test_training_figures_take_the_sent_comparison_and_the_latest_lock(monkeypatch, tmp_path, order):
+    monkeypatch.setattr(model, "model_eye", lambda *args: {"eye_mv": 100.0})
+    monkeypatch.setattr(model.cdrmargin, "phase_margin_ui", lambda *args: (0.3, "late"))
+    setup = type("Setup", (), {"workdir": tmp_path})()
+    runs = {
+        "lock": tb_figures(lock_us=12.0),
+        "plus": tb_figures(lock_us=order[0], errors=0, sent_errors=7, bits=1_000_000),
+        "minus": tb_figures(lock_us=order[1], errors=65535, sent_errors=0, bits=999_968),
+    }
+    figures = model.training_figures(setup, {"clock_delay_ps": [0.0] * 8}, runs)
+    assert figures["lock_us"] == 23.5
+    assert (figures["errors_plus400"], figures["bits_plus400"]) == (7, 1_000_000)
+    assert (figures["errors_minus400"], figures["bits_minus400"]) == (0, 999_968)
+
+
+class FakeSetup:
+    def __init__(self, *args, **kwargs):
+        self.corner = "tt"
+
+
+class FakeLane:
+    def __init__(self, setup):
+        self.s = setup
+
+    def draw_mismatch(self):
+        return 0
+
+
+@pytest.mark.parametrize("args", [["--corner", "tt"], ["--corner", "tt", "--lane"]])
+def test_falling_table_prints_its_count_and_nothing_else(monkeypatch, capsys, args):
+    def falls(*_args, **_kwargs):
+        raise model.FallingTable(63)
+    monkeypatch.setattr(model.kit, "Setup", FakeSetup)
+    monkeypatch.setattr(model.lanebench, "Lane", FakeLane)
+    monkeypatch.setattr(model, "characterise_blocks", falls)
+    assert model.main(args) == 0
+    out, err = capsys.readouterr()
+    figures = [line.split(" = ")[0] for line in out.splitlines() if " = " in line]
+    assert figures == ["falling_codes", "cpu_s"]
+    assert "falling_codes = 63" in out
+    assert "no other figure" in err
