@@ -29,6 +29,14 @@ package lane_params;
   real ref_hz;
   int  ring_errors;
 
+  // slicer and supply noise, all five keys or none
+  bit  noise_group;
+  real slicer_noise_mv;
+  real supply_ppm_per_mv;
+  real supply_noise_mv;
+  real supply_noise_low_hz;
+  real supply_noise_high_hz;
+
   // derived from the pulse
   int  pulse_first;
   int  pulse_last;
@@ -84,6 +92,8 @@ package lane_params;
       "dac_jump_up_ui", "dac_jump_down_ui": return 10;
       "ui_ps", "pulse_step_ps", "dc_mv", "short_leak", "noise_mv", "dac_settle_ns",
       "jitter_ps", "ring_max_hz", "ring_stopped", "clk2g_delay_ps", "ref_hz": return 1;
+      "slicer_noise_mv", "supply_ppm_per_mv", "supply_noise_mv",
+      "supply_noise_low_hz", "supply_noise_high_hz": return 1;
       default:                           return 0;
     endcase
   endfunction
@@ -221,6 +231,36 @@ package lane_params;
     end
   endfunction
 
+  // The logic bench's sets predate the slicer and supply noise, so a file
+  // may leave out the whole group, and the model then injects neither and
+  // says so in its report. A file that gives part of the group is refused.
+  function automatic void load_noise_group();
+    string keys [$] = '{"slicer_noise_mv", "supply_ppm_per_mv", "supply_noise_mv",
+                        "supply_noise_low_hz", "supply_noise_high_hz"};
+    int given = 0;
+    foreach (keys[i])
+      if (entry.exists({keys[i], " 0"})) given++;
+    require(given == 0 || given == keys.size(),
+            $sformatf("%0d of the %0d keys slicer_noise_mv, supply_ppm_per_mv, supply_noise_mv, supply_noise_low_hz and supply_noise_high_hz are given; give all or none",
+                      given, keys.size()));
+    noise_group = given > 0;
+    slicer_noise_mv = 0;
+    supply_ppm_per_mv = 0;
+    supply_noise_mv = 0;
+    supply_noise_low_hz = 0;
+    supply_noise_high_hz = 0;
+    if (!noise_group) return;
+    slicer_noise_mv = get("slicer_noise_mv", 0);
+    supply_ppm_per_mv = get("supply_ppm_per_mv", 0);
+    supply_noise_mv = get("supply_noise_mv", 0);
+    supply_noise_low_hz = get("supply_noise_low_hz", 0);
+    supply_noise_high_hz = get("supply_noise_high_hz", 0);
+    require(slicer_noise_mv >= 0 && supply_noise_mv >= 0, "slicer_noise_mv and supply_noise_mv must not be negative");
+    require(supply_ppm_per_mv > -1e4 && supply_ppm_per_mv < 1e4, $sformatf("supply_ppm_per_mv %g out of range", supply_ppm_per_mv));
+    require(supply_noise_low_hz > 0 && supply_noise_high_hz > supply_noise_low_hz && supply_noise_high_hz < 1e9,
+            "supply noise needs 0 < supply_noise_low_hz < supply_noise_high_hz < 1 GHz");
+  endfunction
+
   // load
 
   function automatic void load(string tag);
@@ -262,6 +302,7 @@ package lane_params;
     ring_stopped = get("ring_stopped", 0) != 0;
     clk2g_delay_ps = get("clk2g_delay_ps", 0);
     ref_hz = get("ref_hz", 0);
+    load_noise_group();
 
     // ranges
     require(ui_ps > 10 && ui_ps < 1000, $sformatf("ui_ps %g out of range", ui_ps));
@@ -310,6 +351,14 @@ package lane_params;
              override_path == "" ? "" : ", override ", override_path);
     $display("%s: noise_mv = %g rms, gaussian at every decision (%s)", tag, noise_mv, source["noise_mv 0"]);
     $display("%s: jitter_ps = %g rms, gaussian on every ring period (%s)", tag, jitter_ps, source["jitter_ps 0"]);
+    if (noise_group) begin
+      $display("%s: slicer_noise_mv = %g rms, gaussian at every decision of each slicer (%s)", tag, slicer_noise_mv,
+               source["slicer_noise_mv 0"]);
+      $display("%s: supply_noise_mv = %g rms, white from %g to %g Hz with first-order corners, into the ring at supply_ppm_per_mv = %g (%s)",
+               tag, supply_noise_mv, supply_noise_low_hz, supply_noise_high_hz, supply_ppm_per_mv, source["supply_noise_mv 0"]);
+    end else begin
+      $display("%s: no slicer or supply noise keys in the parameter file, so neither is injected", tag);
+    end
     foreach (scalars[i])
       $display("%s: %s = %g (%s)", tag, scalars[i], entry[{scalars[i], " 0"}], source[{scalars[i], " 0"}]);
     foreach (tables[i]) begin

@@ -14,7 +14,11 @@ module lane_ring (
   import lane_params::*;
 
   longint unsigned jitter_state;
+  longint unsigned supply_state;
   int  seed = 1;
+  real supply_fast_mv;
+  real supply_slow_mv;
+  real supply_mv;
   real next_ps;
   real target_hz;
   logic [2:0] band_seen;
@@ -30,6 +34,23 @@ module lane_ring (
       if (value[b]) return b;
     return 0;
   endfunction
+
+  // Supply noise: white noise through a first-order low-pass at the upper
+  // corner, less its own first-order low-pass at the lower corner. The first
+  // section steps exactly between edges (an Ornstein-Uhlenbeck update), so an
+  // uneven edge spacing does not bend the spectrum. Its density between the
+  // corners is that of supply_noise_mv spread evenly over the band.
+  task automatic supply_step(real step_ps);
+    longint unsigned state = supply_state;
+    real density = supply_noise_mv * supply_noise_mv / (supply_noise_high_hz - supply_noise_low_hz);
+    real fast_rms = $sqrt(density * 1.5707963267948966 * supply_noise_high_hz);
+    real fast_decay = $exp(-6.283185307179586 * supply_noise_high_hz * step_ps * 1e-12);
+    real slow_gain = 1.0 - $exp(-6.283185307179586 * supply_noise_low_hz * step_ps * 1e-12);
+    supply_fast_mv = supply_fast_mv * fast_decay + fast_rms * $sqrt(1.0 - fast_decay * fast_decay) * gaussian(state);
+    supply_slow_mv += slow_gain * (supply_fast_mv - supply_slow_mv);
+    supply_mv = supply_fast_mv - supply_slow_mv;
+    supply_state = state;
+  endtask
 
   // The frequency relaxes toward the old target over the period just ended
   // and then takes the new codes. A band step moves it at once, and a DAC
@@ -55,6 +76,10 @@ module lane_ring (
 
     edge_ps = $realtime;
     period_ps = 1e12 / frequency_hz;
+    if (supply_noise_mv > 0) begin
+      supply_step(elapsed_ps);
+      period_ps /= 1.0 + supply_ppm_per_mv * 1e-6 * supply_mv;
+    end
     // local copy of the state, as in lane_slicers
     if (jitter_ps > 0) begin
       longint unsigned state = jitter_state;
@@ -72,6 +97,10 @@ module lane_ring (
     load("lane_model");
     void'($value$plusargs("seed=%d", seed));
     jitter_state = 64'h6a09e667f3bcc908 ^ longint'(seed);
+    supply_state = 64'h3c6ef372fe94f82b ^ longint'(seed);
+    supply_fast_mv = 0;
+    supply_slow_mv = 0;
+    supply_mv = 0;
 
     // A stopped ring never makes an edge.
     if (ring_stopped) begin

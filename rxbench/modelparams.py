@@ -29,16 +29,27 @@ SIZES = {
     "ref_hz": 1,
 }
 
+# Slicer and supply noise: a file gives all five or none, and the model
+# injects neither when they are absent (model/lane_params.sv).
+NOISE_KEYS = {
+    "slicer_noise_mv": 1,
+    "supply_ppm_per_mv": 1,
+    "supply_noise_mv": 1,
+    "supply_noise_low_hz": 1,
+    "supply_noise_high_hz": 1,
+}
+ALL_SIZES = {**SIZES, **NOISE_KEYS}
+
 
 class ParameterError(ValueError):
     pass
 
 
 def _values(key, value):
-    if key not in SIZES:
+    if key not in ALL_SIZES:
         raise ParameterError(f"unknown key {key}")
     values = [value] if isinstance(value, (int, float)) else list(value)
-    size = SIZES[key]
+    size = ALL_SIZES[key]
     if size is not None and len(values) != size:
         raise ParameterError(f"{key} needs {size} values, got {len(values)}")
     if not values:
@@ -54,7 +65,16 @@ def check(table):
     missing = [key for key in SIZES if key not in table]
     if missing:
         raise ParameterError(f"missing keys: {', '.join(missing)}")
-    values = {key: _values(key, table[key]) for key in SIZES}
+    noise = [key for key in NOISE_KEYS if key in table]
+    if noise and len(noise) != len(NOISE_KEYS):
+        raise ParameterError(f"the noise keys {', '.join(NOISE_KEYS)} come all together or not at all; "
+                             f"given {', '.join(noise)}")
+    values = {key: _values(key, table[key]) for key in list(SIZES) + noise}
+    if noise:
+        if values["slicer_noise_mv"][0] < 0 or values["supply_noise_mv"][0] < 0:
+            raise ParameterError("slicer_noise_mv and supply_noise_mv must not be negative")
+        if not 0 < values["supply_noise_low_hz"][0] < values["supply_noise_high_hz"][0] < 1e9:
+            raise ParameterError("supply noise needs 0 < supply_noise_low_hz < supply_noise_high_hz < 1 GHz")
     if values["pulse_step_ps"][0] <= 0 or values["ui_ps"][0] <= 0:
         raise ParameterError("ui_ps and pulse_step_ps must be positive")
     span = len(values["pulse_mv"]) * values["pulse_step_ps"][0]
@@ -75,17 +95,15 @@ def write(path, table, title):
     """Write a parameter file whose first line is `title` as a comment."""
     values = check(table)
     lines = [f"# {line}" for line in title.strip().splitlines()]
-    for key in SIZES:
+    for key in values:
         lines += [f"{key} {index} {value:.9g}" for index, value in enumerate(values[key])]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read(path):
-    """Read a parameter file into {key: [values]}, raising on anything garbled."""
+def _entries(path, entries):
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"missing parameter file {path}")
-    entries = {}
     for number, raw in enumerate(path.read_text().splitlines(), start=1):
         line = raw.split("#", 1)[0].strip()
         if not line:
@@ -99,15 +117,27 @@ def read(path):
             value = float(value)
         except ValueError as exc:
             raise ParameterError(f"{path}:{number}: {exc}") from exc
-        if key not in SIZES or index < 0 or not math.isfinite(value):
+        if key not in ALL_SIZES or index < 0 or not math.isfinite(value):
             raise ParameterError(f"{path}:{number}: bad entry {raw!r}")
         entries.setdefault(key, {})[index] = value
+
+
+def read(path, override=None):
+    """Read a parameter file into {key: [values]}, raising on anything garbled.
+
+    Entries of the override file replace the same key and index, as the
+    model's +override does.
+    """
+    entries = {}
+    _entries(path, entries)
+    if override is not None:
+        _entries(override, entries)
     table = {}
     for key, items in entries.items():
         if sorted(items) != list(range(len(items))):
             raise ParameterError(f"{path}: indices of {key} are not 0 to {len(items) - 1}")
         table[key] = [items[i] for i in range(len(items))]
-        if SIZES[key] == 1:
+        if ALL_SIZES[key] == 1:
             table[key] = table[key][0]
     check(table)
     return table
