@@ -1,13 +1,15 @@
 """Bit error rate of the locked lane, estimated from the model's eye and stated noise."""
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.special import log_ndtr, logsumexp
 
-from rxbench import characterise, prbs
+from rxbench import characterise, prbs, verilate
+from rxbench.kit import BenchError
 
 DATA_SLICERS = (0, 2, 4, 6)
 PATTERN = np.array(prbs.prbs7(127))
@@ -21,9 +23,16 @@ LOG10_FLOOR = -40.0
 NOISE_BAND_HZ = (1e3, 1e12)
 
 BATHTUB_HEADER = "offset_ui,phase_ui,ber_log10"
+PHASE_LOG_HEADER = "time_us,phase_ui"
+MIN_PHASES = 100
 
-# the stated supply noise is white over this band
+# stated supply noise on every supply, white over this band
+SUPPLY_NOISE_MV = 5.0
 SUPPLY_BAND_HZ = (1e5, 1e8)
+
+# Phases go on a grid of 1/500 UI (0.125 ps), and a Gaussian is carried to 8 sigma.
+GRID_UI = 0.002
+GAUSS_REACH = 8
 
 
 class BerError(ValueError):
@@ -32,7 +41,7 @@ class BerError(ValueError):
 
 @dataclass
 class Noise:
-    """Rms noise at the slicer input (mV) and rms sampling jitter (ps)."""
+    """Rms voltage noise at the slicer input (mV), and rms Gaussian timing jitter (ps) that the phase histogram lacks."""
 
     voltage_mv: float
     jitter_ps: float
@@ -107,32 +116,41 @@ def tracked_jitter_ps(cycle_ps, ring_hz, tracking_hz):
     return cycle * math.sqrt(ring / (4 * math.pi * tracking))
 
 
-def supply_jitter_ps(ppm_per_mv, supply_mv, tracking_hz, band_hz=SUPPLY_BAND_HZ):
-    """Rms phase error from supply noise on the ring, through a first-order tracking loop.
+def supply_density(frequency_hz, supply_mv, band_hz=SUPPLY_BAND_HZ):
+    """One-sided density (mV^2/Hz) of the model's supply noise.
 
-    The supply noise is white over band_hz with supply_mv rms. The ring turns it
-    into frequency noise, and the loop leaves the phase that it integrates above
-    the tracking frequency, so the error spectrum is the frequency noise over
-    (2 pi)^2 (f^2 + f_t^2).
+    White between first-order corners at the band's ends, at the density of
+    supply_mv spread evenly over the band, as model/lane_ring.sv makes it.
+    """
+    low, high = band_hz
+    f = np.asarray(frequency_hz, dtype=float)
+    flat = supply_mv ** 2 / (high - low)
+    return flat * f ** 2 / (f ** 2 + low ** 2) / (1 + (f / high) ** 2)
+
+
+def supply_rms_mv(supply_mv, band_hz=SUPPLY_BAND_HZ):
+    """Rms of the model's supply noise over all frequencies, a little above supply_mv."""
+    low, high = band_hz
+    return supply_mv * math.sqrt(math.pi / 2 * high ** 2 / ((high + low) * (high - low)))
+
+
+def supply_jitter_ps(ppm_per_mv, supply_mv, tracking_hz, band_hz=SUPPLY_BAND_HZ):
+    """Rms phase error from the model's supply noise on the ring, through a first-order tracking loop.
+
+    The ring turns the supply noise into frequency noise, and the loop leaves
+    the phase that it integrates above the tracking frequency, so the error
+    spectrum is the frequency noise over (2 pi)^2 (f^2 + f_t^2). Over the
+    model's spectrum the integral has the closed form used here.
     """
     sensitivity, supply, tracking = (_finite(name, value) for name, value in
                                      (("supply sensitivity", ppm_per_mv), ("supply noise", supply_mv),
                                       ("tracking", tracking_hz)))
     low, high = (_finite("supply band", value) for value in band_hz)
-    if supply < 0 or tracking <= 0 or not 0 <= low < high:
-        raise BerError("supply noise must not be negative, tracking positive and the band rising")
-    density = (sensitivity * 1e-6 * supply) ** 2 / (high - low)
-    spread = (math.atan(high / tracking) - math.atan(low / tracking)) / tracking
-    return math.sqrt(density * spread) / (2 * math.pi) * 1e12
-
-
-def bit_sigmas_mv(slopes_mv_per_ps, noise):
-    """Total rms noise of each bit: voltage noise and the jitter through the bit's slope."""
-    slopes = _vector("slopes", slopes_mv_per_ps)
-    voltage, jitter = _finite("voltage noise", noise.voltage_mv), _finite("jitter", noise.jitter_ps)
-    if voltage < 0 or jitter < 0 or (voltage == 0 and jitter == 0):
-        raise BerError("the noise must be positive")
-    return np.hypot(voltage, slopes * jitter)
+    if supply < 0 or tracking <= 0 or not 0 < low < high:
+        raise BerError("supply noise must not be negative, tracking positive and the band rising from above zero")
+    flat = (sensitivity * 1e-6 * supply) ** 2 / (high - low)
+    integral = high ** 2 * math.pi / (2 * (low + high) * (high + tracking) * (tracking + low))
+    return math.sqrt(flat * integral) / (2 * math.pi) * 1e12
 
 
 # levels at the slicer input
@@ -167,13 +185,6 @@ def levels_mv(pulse_mv, step_ps, bit_ps, since_start_ps, dc_mv=0.0, pattern=PATT
     return dc_mv + (symbols[senders] * taps[None, :]).sum(axis=1)
 
 
-def slopes_mv_per_ps(pulse_mv, step_ps, bit_ps, since_start_ps, pattern=PATTERN):
-    """Slope of every bit's level at the sampling instant, a central difference over one pulse step."""
-    later = levels_mv(pulse_mv, step_ps, bit_ps, since_start_ps + step_ps, pattern=pattern)
-    earlier = levels_mv(pulse_mv, step_ps, bit_ps, since_start_ps - step_ps, pattern=pattern)
-    return (later - earlier) / (2 * step_ps)
-
-
 def log10_mean_q(distances_mv, sigmas_mv):
     """log10 of the mean of Q(distance / sigma) over the bits, floored at LOG10_FLOOR."""
     distances = _vector("distances", distances_mv)
@@ -182,6 +193,65 @@ def log10_mean_q(distances_mv, sigmas_mv):
         raise BerError("every sigma must be positive")
     value = (logsumexp(log_ndtr(-distances / sigmas)) - math.log(distances.size)) / math.log(10)
     return max(LOG10_FLOOR, float(value))
+
+
+# timing
+
+@dataclass
+class PhaseHistogram:
+    """Measured phase of data slicer 0 from the main cursor (UI), binned on the estimate's grid."""
+
+    centres_ui: np.ndarray
+    weights: np.ndarray
+    samples: int
+
+    @classmethod
+    def from_phases(cls, phases_ui, bin_ui=GRID_UI):
+        phases = _vector("phases", phases_ui)
+        step = _finite("bin width", bin_ui)
+        if step <= 0:
+            raise BerError("the bin width must be positive")
+        index = np.round(phases / step).astype(int)
+        values, counts = np.unique(index, return_counts=True)
+        return cls(values * step, counts / counts.sum(), phases.size)
+
+    @classmethod
+    def point(cls, phase_ui):
+        return cls(np.array([_finite("phase_ui", phase_ui)]), np.array([1.0]), 1)
+
+    @property
+    def mean_ui(self):
+        return float(np.dot(self.centres_ui, self.weights))
+
+    @property
+    def rms_ui(self):
+        return float(np.sqrt(np.dot((self.centres_ui - self.mean_ui) ** 2, self.weights)))
+
+
+def timing_kernel(histogram, jitter_ui, step_ui=GRID_UI):
+    """Grid indices and natural-log weights of the histogram convolved with a Gaussian of jitter_ui rms."""
+    jitter = _finite("jitter", jitter_ui)
+    if jitter < 0:
+        raise BerError("jitter must not be negative")
+    base = np.round(np.asarray(histogram.centres_ui) / step_ui).astype(int)
+    weights = np.asarray(histogram.weights, dtype=float)
+    if base.size == 0 or weights.size != base.size or np.any(weights < 0) or not math.isclose(weights.sum(), 1, rel_tol=1e-9):
+        raise BerError("the phase histogram needs weights that are positive and sum to one")
+    if jitter < step_ui / 2:
+        offsets, log_gauss = np.array([0]), np.array([0.0])
+    else:
+        reach = math.ceil(GAUSS_REACH * jitter / step_ui)
+        offsets = np.arange(-reach, reach + 1)
+        log_gauss = -0.5 * (offsets * step_ui / jitter) ** 2
+        log_gauss -= logsumexp(log_gauss)
+    low = base.min() + offsets.min()
+    size = base.max() + offsets.max() - low + 1
+    density = np.zeros(size)
+    gauss = np.exp(log_gauss)
+    for index, weight in zip(base, weights):
+        density[index + offsets - low] += weight * gauss
+    keep = density > 0
+    return np.arange(low, low + size)[keep], np.log(density[keep])
 
 
 # the estimate
@@ -209,19 +279,25 @@ def _parameters(params):
     return values
 
 
-def _lock(lock):
-    names = ["phase_ui"] + [f"trim{k}" for k in DATA_SLICERS]
+def _codes(lock):
+    names = [f"trim{k}" for k in DATA_SLICERS]
     missing = [name for name in names if name not in lock]
     if missing:
         raise BerError(f"the lock lacks {', '.join(missing)}")
-    phase = _finite("phase_ui", lock["phase_ui"])
     codes = {}
     for k in DATA_SLICERS:
         code = _finite(f"trim{k}", lock[f"trim{k}"])
         if code != int(code) or not 0 <= code <= 127:
             raise BerError(f"trim{k} is not a 7-bit code: {code:g}")
         codes[k] = int(code)
-    return phase, codes
+    return codes
+
+
+def _noise(noise):
+    voltage, jitter = _finite("voltage noise", noise.voltage_mv), _finite("jitter", noise.jitter_ps)
+    if voltage <= 0 or jitter < 0:
+        raise BerError("the voltage noise must be positive and the jitter not negative")
+    return voltage, jitter
 
 
 def thresholds_mv(params, codes):
@@ -233,66 +309,96 @@ def thresholds_mv(params, codes):
     return {k: -(params["offset_mv"][k] + params["trim_mv"][code]) for k, code in codes.items()}
 
 
-def slicer_terms(params, thresholds, noise, phase_ui):
-    """Distance to the threshold on the correct side and total sigma of every bit, by data slicer.
+def levels_at_mv(pulse_mv, step_ps, bit_ps, since_start_ps, dc_mv=0.0, pattern=PATTERN):
+    """levels_mv at many sampling instants at once, one column an instant."""
+    symbols = np.where(np.asarray(pattern) > 0, 1.0, -1.0)
+    since = np.asarray(since_start_ps, dtype=float)
+    span = len(pulse_mv) * step_ps
+    shifts = np.arange(math.ceil(-since.max() / bit_ps), math.floor((span - since.min()) / bit_ps) + 1)
+    taps = pulse_at(pulse_mv, step_ps, since[None, :] + shifts[:, None] * bit_ps)
+    n = np.arange(symbols.size)
+    senders = (n[:, None] - shifts[None, :]) % symbols.size
+    return dc_mv + symbols[senders] @ taps
 
-    Slicer 0 samples phase_ui after the main cursor, and slicer k samples
-    clock_delay_ps[k] - clock_delay_ps[0] later.
+
+def voltage_log_rates(params, thresholds, sigma_mv, phases_ui):
+    """Natural log of each data slicer's error rate from voltage noise alone, with slicer 0 at each phase.
+
+    The rate at a phase is the mean over the pattern's bits of Q(distance /
+    sigma). Slicer 0 samples phase_ui after the main cursor, and slicer k
+    samples clock_delay_ps[k] - clock_delay_ps[0] later.
     """
     signs = np.where(PATTERN > 0, 1.0, -1.0)
+    phases = np.asarray(phases_ui, dtype=float)
     out = {}
     for k, threshold in thresholds.items():
-        since_start = (params["main_cursor_ps"] + phase_ui * params["ui_ps"]
+        since_start = (params["main_cursor_ps"] + phases * params["ui_ps"]
                        + params["clock_delay_ps"][k] - params["clock_delay_ps"][0])
-        levels = levels_mv(params["pulse_mv"], params["step_ps"], params["ui_ps"], since_start, params["dc_mv"])
-        slopes = slopes_mv_per_ps(params["pulse_mv"], params["step_ps"], params["ui_ps"], since_start)
-        out[k] = (signs * (levels - threshold), bit_sigmas_mv(slopes, noise))
+        levels = levels_at_mv(params["pulse_mv"], params["step_ps"], params["ui_ps"], since_start, params["dc_mv"])
+        out[k] = logsumexp(log_ndtr(-signs[:, None] * (levels - threshold) / sigma_mv), axis=0) - math.log(signs.size)
     return out
 
 
-def log10_ber(params, thresholds, noise, phase_ui):
-    """log10 of the error rate over the data slicers and the pattern's bits at one phase."""
-    terms = slicer_terms(params, thresholds, noise, phase_ui)
-    distances = np.concatenate([terms[k][0] for k in sorted(terms)])
-    sigmas = np.concatenate([terms[k][1] for k in sorted(terms)])
-    return log10_mean_q(distances, sigmas), terms
+def _log10(value):
+    return max(LOG10_FLOOR, float(value) / math.log(10))
 
 
 @dataclass
 class Estimate:
     ber_log10: float
     slicer_log10: dict
-    sigma_mv: float
     phase_ui: float
+    voltage_mv: float
+    jitter_ps: float
+    histogram: PhaseHistogram
     bathtub: np.ndarray
 
 
-def estimate(params, lock, noise, offsets_ui=BATHTUB_OFFSETS_UI):
-    """The error rate at the lock's phase and a bathtub of phase offsets from it.
+def estimate(params, lock, noise, histogram=None, offsets_ui=BATHTUB_OFFSETS_UI):
+    """The error rate over the data slicers with slicer 0's phase drawn from the timing distribution.
 
-    sigma_mv is the total sigma of the bit that lies the fewest sigmas from its threshold.
+    The timing distribution is the measured phase histogram (a point at
+    lock["phase_ui"] without one) convolved with a Gaussian of noise.jitter_ps.
+    At every phase the voltage noise gives each bit Q(distance / sigma), and
+    the rate is the mean over bits and data slicers, weighted over the timing.
+    The bathtub shifts the whole distribution by each offset.
     """
     values = _parameters(params)
-    phase, codes = _lock(lock)
-    thresholds = thresholds_mv(values, codes)
-    ber_log10, terms = log10_ber(values, thresholds, noise, phase)
-    per_slicer = {k: log10_mean_q(*pair) for k, pair in terms.items()}
-    distances = np.concatenate([terms[k][0] for k in sorted(terms)])
-    sigmas = np.concatenate([terms[k][1] for k in sorted(terms)])
-    nearest = int(np.argmin(distances / sigmas))
-    rows = [(offset, phase + offset, log10_ber(values, thresholds, noise, phase + offset)[0]) for offset in offsets_ui]
-    return Estimate(ber_log10, per_slicer, float(sigmas[nearest]), phase, np.array(rows))
+    codes = _codes(lock)
+    voltage, jitter = _noise(noise)
+    if histogram is None:
+        if "phase_ui" not in lock:
+            raise BerError("the lock lacks phase_ui and no phase histogram is given")
+        histogram = PhaseHistogram.point(lock["phase_ui"])
+    offsets = _vector("offsets", offsets_ui)
+    shifts = np.round(offsets / GRID_UI).astype(int)
+    if np.any(np.abs(shifts * GRID_UI - offsets) > 1e-9):
+        raise BerError(f"bathtub offsets must be multiples of {GRID_UI:g} UI")
+    if 0 not in shifts:
+        raise BerError("the bathtub offsets must include 0")
+
+    indices, log_weights = timing_kernel(histogram, jitter / values["ui_ps"])
+    low = indices.min() + shifts.min()
+    grid = np.arange(low, indices.max() + shifts.max() + 1)
+    rates = voltage_log_rates(values, thresholds_mv(values, codes), voltage, grid * GRID_UI)
+
+    def at(shift, slicers):
+        terms = [logsumexp(log_weights + rates[k][indices + shift - low]) for k in slicers]
+        return logsumexp(terms) - math.log(len(terms))
+
+    per_slicer = {k: _log10(at(0, [k])) for k in sorted(rates)}
+    centre = histogram.mean_ui
+    rows = np.array([(offset, centre + offset, _log10(at(shift, sorted(rates))))
+                     for offset, shift in zip(offsets, shifts)])
+    return Estimate(_log10(at(0, sorted(rates))), per_slicer, centre, voltage, jitter, histogram, rows)
 
 
 def worst_at_phases(params, lock, noise, phases_ui):
-    """The highest log10 error rate with slicer 0 at any of the given phases, and that phase."""
-    values = _parameters(params)
-    _, codes = _lock(lock)
-    thresholds = thresholds_mv(values, codes)
+    """The highest log10 error rate with the timing centred on any of the given phases, and that phase."""
     worst = None
     for phase in phases_ui:
         phase = _finite("phase", phase)
-        value = log10_ber(values, thresholds, noise, phase)[0]
+        value = estimate(params, lock, noise, PhaseHistogram.point(phase), offsets_ui=[0.0]).ber_log10
         if worst is None or value > worst[0]:
             worst = (value, phase)
     if worst is None:
@@ -353,3 +459,155 @@ def read_bathtub(path):
     if data[:, 2].max() > 0 or data[:, 2].min() < LOG10_FLOOR:
         raise BerError(f"bathtub file {path} holds a log10 rate outside {LOG10_FLOOR:g} to 0")
     return {"offset_ui": data[:, 0], "phase_ui": data[:, 1], "ber_log10": data[:, 2]}
+
+
+def read_phase_log(path, from_us, to_us=None):
+    """Phases (UI) of a model phase log (+phase_log) from from_us on, or up to to_us."""
+    path = Path(path)
+    if not path.is_file():
+        raise BerError(f"missing phase log {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != PHASE_LOG_HEADER:
+        raise BerError(f"phase log {path} does not start with '{PHASE_LOG_HEADER}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != 2:
+            raise BerError(f"{path}:{number}: garbled line {line!r}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as exc:
+            raise BerError(f"{path}:{number}: {exc}") from exc
+    data = np.array(rows).reshape(-1, 2)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0) or np.any(np.abs(data[:, 1]) > 0.5):
+        raise BerError(f"phase log {path} needs rising times and phases within half a UI")
+    keep = data[:, 0] >= from_us
+    if to_us is not None:
+        keep &= data[:, 0] <= to_us
+    if keep.sum() < MIN_PHASES:
+        raise BerError(f"phase log {path} holds {keep.sum()} phases from {from_us:g} us, fewer than {MIN_PHASES}")
+    return data[keep, 1]
+
+
+RUN_NOISE = {
+    "noise_mv": re.compile(r"^lane_model: noise_mv = (\S+) rms"),
+    "slicer_noise_mv": re.compile(r"^lane_model: slicer_noise_mv = (\S+) rms"),
+    "jitter_ps": re.compile(r"^lane_model: jitter_ps = (\S+) rms"),
+    "supply_noise_mv": re.compile(r"^lane_model: supply_noise_mv = (\S+) rms"),
+    "supply_ppm_per_mv": re.compile(r"^lane_model: supply_noise_mv = .* supply_ppm_per_mv = (\S+) "),
+}
+NOISE_FROM = re.compile(r"^lane_model: front-end and slicer noise from (\S+) us")
+
+
+def run_noise(text):
+    """The noise a tb_lane run carried, from the model's start-up lines, and when its voltage noise began (us)."""
+    carried = {}
+    for line in text.splitlines():
+        for name, pattern in RUN_NOISE.items():
+            match = pattern.match(line)
+            if match:
+                carried[name] = _finite(name, match.group(1))
+    for name in ("noise_mv", "jitter_ps"):
+        if name not in carried:
+            raise BerError(f"the run's log does not say what {name} the model carried")
+    if "no slicer or supply noise keys" in text:
+        carried.update(slicer_noise_mv=0.0, supply_noise_mv=0.0, supply_ppm_per_mv=0.0)
+    elif any(name not in carried for name in RUN_NOISE):
+        raise BerError("the run's log does not say what slicer and supply noise the model carried")
+    starts = [NOISE_FROM.match(line) for line in text.splitlines()]
+    starts = [match for match in starts if match]
+    return carried, (_finite("noise start", starts[0].group(1)) if starts else 0.0)
+
+
+def model_estimate(params, runs, offsets_ui=BATHTUB_OFFSETS_UI):
+    """The estimate from tb_lane runs with every noise of the parameter file on, and its assumptions.
+
+    runs is a list of (log text, phase log path). The lock's trim codes are
+    those of the first run, and the histogram pools every run's phases from
+    its lock on. The runs carried the ring's jitter and the supply noise, so
+    both are in the histogram and no Gaussian jitter is added to it.
+    """
+    if not runs:
+        raise BerError("no run to take the phase histogram from")
+    noise_mv = _finite("noise_mv", params.get("noise_mv"))
+    slicer_mv = _finite("slicer_noise_mv", params.get("slicer_noise_mv", 0.0))
+    supply_mv = _finite("supply_noise_mv", params.get("supply_noise_mv", 0.0))
+    phases, locks = [], []
+    for text, phase_log in runs:
+        try:
+            figures = verilate.parse(text, verilate.LOCKED + ["locked_after", "word_mismatches"])
+        except BenchError as exc:
+            raise BerError(f"run with {phase_log}: {exc}") from exc
+        if figures["locked"] != 1 or figures["locked_after"] != 1 or figures["fault"] != 0:
+            raise BerError(f"run with {phase_log} did not hold its lock")
+        carried, noise_from = run_noise(text)
+        expected = {"noise_mv": noise_mv, "slicer_noise_mv": slicer_mv, "jitter_ps": params["jitter_ps"],
+                    "supply_noise_mv": supply_mv}
+        if supply_mv > 0:
+            expected["supply_ppm_per_mv"] = params["supply_ppm_per_mv"]
+        for name, value in expected.items():
+            if not math.isclose(carried[name], value, rel_tol=1e-4, abs_tol=1e-9):
+                raise BerError(f"run with {phase_log} carried {name} = {carried[name]:g}, not the file's {value:g}")
+        if noise_from > figures["lock_us"]:
+            raise BerError(f"run with {phase_log} began its voltage noise at {noise_from:g} us, after its lock")
+        phases.append(read_phase_log(phase_log, figures["lock_us"]))
+        locks.append(figures)
+    histogram = PhaseHistogram.from_phases(np.concatenate(phases))
+    result = estimate(params, locks[0], Noise(math.hypot(noise_mv, slicer_mv), 0.0), histogram, offsets_ui)
+    notes = [
+        f"voltage noise {result.voltage_mv:.3f} mV rms: front end {noise_mv:g} mV (noise_mv) and slicer "
+        f"{slicer_mv:g} mV (slicer_noise_mv) in quadrature, Gaussian at each decision",
+        f"timing: histogram of data slicer 0's phase once a word after lock, {histogram.samples} words from "
+        f"{len(runs)} run(s), mean {histogram.mean_ui:+.4f} UI, rms {histogram.rms_ui:.4f} UI, "
+        f"span {histogram.centres_ui.min():+.3f} to {histogram.centres_ui.max():+.3f} UI",
+        f"the runs carried the ring's period jitter ({params['jitter_ps']:g} ps rms) and the supply noise "
+        f"({supply_mv:g} mV rms at {params.get('supply_ppm_per_mv', 0.0):+g} ppm/mV), so both are in the histogram "
+        "as the CDR tracked them, and no Gaussian jitter is added",
+        f"trim codes of the first run: " + " ".join(f"{int(locks[0][f'trim{k}'])}" for k in DATA_SLICERS)
+        + " (data slicers 0, 2, 4, 6); the pattern's 127 bits weigh equally",
+        f"the histogram's tails end at its {histogram.samples} samples, so timing beyond them is not counted",
+        "by data slicer (log10): " + " ".join(f"{k}: {v:.2f}" for k, v in result.slicer_log10.items())
+        + f"; floor {LOG10_FLOOR:g}",
+    ]
+    return result, notes
+
+
+def main(argv=None):
+    import argparse
+
+    from rxbench import modelparams
+
+    parser = argparse.ArgumentParser(description="Error rate of the locked model from tb_lane runs with their phase logs.")
+    parser.add_argument("params", help="model parameter file")
+    parser.add_argument("--override", help="file whose lines replace the same key and index")
+    parser.add_argument("--run", nargs=2, action="append", metavar=("LOG", "PHASE_LOG"), required=True,
+                        help="a tb_lane log and the phase log of the same run")
+    parser.add_argument("--bathtub", help="bathtub CSV to write")
+    args = parser.parse_args(argv)
+    try:
+        params = modelparams.read(args.params, args.override)
+    except modelparams.ParameterError as exc:
+        raise BerError(str(exc)) from exc
+    runs = []
+    for log, phase_log in args.run:
+        if not Path(log).is_file():
+            raise BerError(f"missing run log {log}")
+        runs.append((Path(log).read_text(errors="replace"), phase_log))
+    result, notes = model_estimate(params, runs)
+    for note in notes:
+        print(f"# {note}")
+    if args.bathtub:
+        write_bathtub(args.bathtub, result.bathtub, f"model, {args.params}, voltage noise {result.voltage_mv:.3f} mV, "
+                      f"timing from {result.histogram.samples} logged phases")
+        print(f"# bathtub in {args.bathtub}")
+    print(f"ber_log10 = {result.ber_log10:.2f}")
+
+
+if __name__ == "__main__":
+    import sys
+
+    try:
+        main()
+    except BerError as exc:
+        print(f"error rate failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -53,14 +53,12 @@ def test_prbs7_counts():
     assert (ONES, TRANSITIONS) == (64, 64)
 
 
-def test_levels_and_slopes_of_a_triangle_a_quarter_ui_late():
+def test_levels_of_a_triangle_a_quarter_ui_late():
     start = 100 + UI + UI / 4
     levels = ber.levels_mv(triangle(), STEP, UI, start)
-    slopes = ber.slopes_mv_per_ps(triangle(), STEP, UI, start)
     a = np.where(np.array(BITS) > 0, 1.0, -1.0)
     later = np.roll(a, -1)
     assert levels == pytest.approx(PEAK * (0.75 * a + 0.25 * later))
-    assert slopes == pytest.approx(PEAK / UI * (later - a))
 
 
 # known error rates
@@ -68,27 +66,76 @@ def test_levels_and_slopes_of_a_triangle_a_quarter_ui_late():
 def test_clean_eye_is_q_of_height_over_sigma():
     result = ber.estimate(params(), lock(), ber.Noise(10.0, 0.0))
     assert result.ber_log10 == pytest.approx(math.log10(q(10.0)), abs=1e-3)
-    assert result.sigma_mv == pytest.approx(10.0)
+    assert result.voltage_mv == pytest.approx(10.0)
     doubled = ber.estimate(params(), lock(), ber.Noise(20.0, 0.0))
     assert doubled.ber_log10 == pytest.approx(math.log10(q(5.0)), abs=1e-3)
 
 
-def test_jitter_enters_through_the_slope_of_each_bit():
-    phase = 0.25
-    voltage, jitter = 5.0, 2.0
-    slope = 2 * PEAK / UI
-    sigma = math.hypot(voltage, slope * jitter)
-    expected = (TRANSITIONS * q(0.5 * PEAK / sigma) + (127 - TRANSITIONS) * q(PEAK / voltage)) / 127
-    result = ber.estimate(params(), lock(phase), ber.Noise(voltage, jitter))
+def linear_edge_rate(phase, voltage, jitter_ui):
+    """A triangle's eye sampled late: transition bits sit PEAK (1 - 2 phase) from the threshold.
+
+    With the phase Gaussian, Q of a linear function of it is Q of the mean
+    over the root sum of squares, and the other bits sit PEAK away.
+    """
+    slope = 2 * PEAK
+    sigma = math.hypot(voltage, slope * jitter_ui)
+    return (TRANSITIONS * q((PEAK - slope * phase) / sigma) + (127 - TRANSITIONS) * q(PEAK / voltage)) / 127
+
+
+def test_gaussian_jitter_on_a_linear_edge_is_a_closed_form():
+    phase, voltage, jitter_ui = 0.25, 10.0, 0.04
+    result = ber.estimate(params(), lock(phase), ber.Noise(voltage, jitter_ui * UI))
+    assert result.ber_log10 == pytest.approx(math.log10(linear_edge_rate(phase, voltage, jitter_ui)), abs=0.02)
+    # a factor of two in either sigma moves it by more than a decade
+    for doubled in (ber.Noise(voltage, 2 * jitter_ui * UI), ber.Noise(2 * voltage, jitter_ui * UI)):
+        assert ber.estimate(params(), lock(phase), doubled).ber_log10 > result.ber_log10 + 1
+    halved = ber.estimate(params(), lock(phase), ber.Noise(voltage, jitter_ui * UI / 2))
+    assert halved.ber_log10 < result.ber_log10 - 1
+
+
+def test_measured_histogram_of_gaussian_phases_matches_the_closed_form():
+    phase, voltage, jitter_ui = 0.25, 10.0, 0.04
+    phases = np.random.default_rng(7).normal(phase, jitter_ui, 200_000)
+    histogram = ber.PhaseHistogram.from_phases(phases)
+    result = ber.estimate(params(), lock(0.0), ber.Noise(voltage, 0.0), histogram)
+    assert result.phase_ui == pytest.approx(phase, abs=1e-3)
+    assert result.ber_log10 == pytest.approx(math.log10(linear_edge_rate(phase, voltage, jitter_ui)), abs=0.05)
+
+
+def test_histogram_and_gaussian_add_in_quadrature():
+    phase, voltage = 0.25, 10.0
+    phases = np.random.default_rng(3).normal(phase, 0.03, 200_000)
+    result = ber.estimate(params(), lock(), ber.Noise(voltage, 0.04 * UI), ber.PhaseHistogram.from_phases(phases))
+    assert result.ber_log10 == pytest.approx(math.log10(linear_edge_rate(phase, voltage, 0.05)), abs=0.05)
+
+
+def test_two_point_histogram_averages_its_rates():
+    voltage = 10.0
+    histogram = ber.PhaseHistogram(np.array([0.1, 0.3]), np.array([0.5, 0.5]), 2)
+    expected = 0.5 * (linear_edge_rate(0.1, voltage, 0.0) + linear_edge_rate(0.3, voltage, 0.0))
+    result = ber.estimate(params(), lock(), ber.Noise(voltage, 0.0), histogram)
     assert result.ber_log10 == pytest.approx(math.log10(expected), abs=1e-3)
-    assert result.sigma_mv == pytest.approx(sigma)
-    doubled = ber.estimate(params(), lock(phase), ber.Noise(voltage, 2 * jitter))
-    assert doubled.ber_log10 > result.ber_log10 + 3
+    assert result.phase_ui == pytest.approx(0.2)
 
 
-def test_bit_sigma_from_a_known_slope():
-    sigmas = ber.bit_sigmas_mv([3.0, -3.0, 0.0], ber.Noise(8.0, 2.0))
-    assert sigmas == pytest.approx([10.0, 10.0, 8.0])
+def test_early_phases_use_the_earlier_bit():
+    voltage = 10.0
+    late = ber.estimate(params(), lock(0.25), ber.Noise(voltage, 0.0)).ber_log10
+    early = ber.estimate(params(), lock(-0.25), ber.Noise(voltage, 0.0)).ber_log10
+    assert early == pytest.approx(late, abs=1e-6)
+    assert late == pytest.approx(math.log10(linear_edge_rate(0.25, voltage, 0.0)), abs=1e-3)
+
+
+def test_a_lopsided_pulse_makes_the_worse_side_count():
+    pulse = triangle(fall_ui=2.0)
+    noise = ber.Noise(5.0, 0.02 * UI)
+    late = ber.estimate(params(pulse_mv=pulse), lock(0.3), noise).ber_log10
+    early = ber.estimate(params(pulse_mv=pulse), lock(-0.3), noise).ber_log10
+    assert early > late + 1
+    for centres in ([-0.3, 0.3], [0.3, -0.3]):
+        histogram = ber.PhaseHistogram(np.array(centres), np.array([0.5, 0.5]), 2)
+        both = ber.estimate(params(pulse_mv=pulse), lock(), noise, histogram).ber_log10
+        assert both == pytest.approx(math.log10(0.5 * (10 ** early + 10 ** late)), abs=1e-3)
 
 
 def test_threshold_follows_the_model_sign():
@@ -167,14 +214,25 @@ def test_tracked_ring_jitter():
     assert ber.tracked_jitter_ps(0.048, 4e9, 4e6) == pytest.approx(0.048 * math.sqrt(1e3 / (4 * math.pi)))
 
 
+def test_supply_spectrum_of_the_model():
+    frequency = np.geomspace(1e2, 1e12, 400001)
+    density = ber.supply_density(frequency, 5.0)
+    total = np.sum((density[1:] + density[:-1]) / 2 * np.diff(frequency))
+    assert math.sqrt(total) == pytest.approx(ber.supply_rms_mv(5.0), rel=1e-4)
+    assert ber.supply_rms_mv(5.0) == pytest.approx(6.27, abs=0.01)
+    flat = 25.0 / (1e8 - 1e5)
+    assert ber.supply_density([1e5, 1e8], 5.0) == pytest.approx([0.5 * flat, 0.5 * flat], rel=2e-3)
+    assert ber.supply_density(3e6, 5.0) == pytest.approx(flat / (1 + (1 / 30) ** 2) / (1 + 0.03 ** 2), rel=1e-9)
+
+
 def test_supply_jitter_through_the_tracking_loop():
     # noise far below the tracking frequency: a frequency offset over 2 pi f_t
-    assert ber.supply_jitter_ps(276.0, 1.0, 4e6, band_hz=(0, 1e3)) == pytest.approx(
-        276e-6 / (2 * math.pi * 4e6) * 1e12, rel=1e-6)
-    # 5 mV white from 100 kHz to 100 MHz at 10 ppm/mV, against a sum over the spectrum
-    frequency = np.linspace(1e5, 1e8, 200001)
-    density = (10e-6 * 5.0) ** 2 / (1e8 - 1e5)
-    error = density / ((2 * math.pi) ** 2 * (frequency ** 2 + 4e6 ** 2))
+    band = (1.0, 1e3)
+    assert ber.supply_jitter_ps(276.0, 1.0, 4e6, band_hz=band) == pytest.approx(
+        276e-6 * ber.supply_rms_mv(1.0, band) / (2 * math.pi * 4e6) * 1e12, rel=1e-3)
+    # 5 mV at 10 ppm/mV against a sum over the model's spectrum
+    frequency = np.geomspace(1e2, 1e12, 400001)
+    error = (10e-6) ** 2 * ber.supply_density(frequency, 5.0) / ((2 * math.pi) ** 2 * (frequency ** 2 + 4e6 ** 2))
     summed = math.sqrt(np.sum((error[1:] + error[:-1]) / 2 * np.diff(frequency))) * 1e12
     assert ber.supply_jitter_ps(10.0, 5.0, 4e6) == pytest.approx(summed, rel=1e-4)
     assert ber.supply_jitter_ps(10.0, 5.0, 4e6) == pytest.approx(0.49, abs=0.01)
@@ -183,7 +241,7 @@ def test_supply_jitter_through_the_tracking_loop():
     assert ber.supply_jitter_ps(10.0, 5.0, 8e6) < ber.supply_jitter_ps(10.0, 5.0, 4e6)
 
 
-@pytest.mark.parametrize("band", [(1e8, 1e5), (-1.0, 1e8), (1e5, float("nan"))])
+@pytest.mark.parametrize("band", [(1e8, 1e5), (-1.0, 1e8), (0.0, 1e8), (1e5, float("nan"))])
 def test_supply_jitter_refuses_a_garbled_band(band):
     with pytest.raises(ber.BerError):
         ber.supply_jitter_ps(10.0, 5.0, 4e6, band_hz=band)
@@ -250,3 +308,85 @@ def test_no_noise_fails():
         ber.estimate(params(), lock(), ber.Noise(0.0, 0.0))
     with pytest.raises(ber.BerError):
         ber.estimate(params(), lock(), ber.Noise(-1.0, 1.0))
+
+
+# runs of the model
+
+RUN_LINES = [
+    "lane_model: noise_mv = 2 rms, gaussian at every decision (noise.txt)",
+    "lane_model: jitter_ps = 0.048 rms, gaussian on every ring period (p.txt)",
+    "lane_model: slicer_noise_mv = 1 rms, gaussian at every decision of each slicer (noise.txt)",
+    "lane_model: supply_noise_mv = 5 rms, white from 100000 to 1e+08 Hz with first-order corners, "
+    "into the ring at supply_ppm_per_mv = 8 (noise.txt)",
+    "fault = 0", "state = 11", "locked = 1", "band = 3", "band_visited = 7", "dac_fll = 765", "dac_int = 771",
+    "fll_error = 1", "fll_ppm = 74.7", "band_us = 2.5", "dac_us = 9.1", "trim_us = 9.7",
+    *[f"trim{k} = 64" for k in range(8)],
+    "trim_rail = 0", "trim_check = 0", "phase_ui = 0.01", "model_errors = 0", "lock_us = 21.0",
+    "errors = 0", "bits = 1000000", "word_mismatches = 0", "locked_after = 1",
+]
+
+
+def noisy_params():
+    return params(noise_mv=2.0, slicer_noise_mv=1.0, jitter_ps=0.048, supply_noise_mv=5.0, supply_ppm_per_mv=8.0)
+
+
+def phase_log(path, phases, start_us=20.0):
+    lines = [ber.PHASE_LOG_HEADER] + [f"{start_us + 0.002 * n:.5f},{phase:.5f}" for n, phase in enumerate(phases)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_model_estimate_from_runs(tmp_path):
+    phases = np.tile([0.36, 0.4, 0.4, 0.4], 1000)
+    log = phase_log(tmp_path / "phase.csv", np.concatenate([np.full(500, 0.45), phases]))
+    result, notes = ber.model_estimate(noisy_params(), [("\n".join(RUN_LINES), log)])
+    # the 500 phases before the lock at 21 us are left out
+    assert result.histogram.samples == 4000
+    assert result.voltage_mv == pytest.approx(math.sqrt(5.0))
+    expected = 0.25 * linear_edge_rate(0.36, math.sqrt(5.0), 0.0) + 0.75 * linear_edge_rate(0.4, math.sqrt(5.0), 0.0)
+    assert result.ber_log10 == pytest.approx(math.log10(expected), abs=1e-3)
+    assert any("no Gaussian jitter is added" in note for note in notes)
+
+
+@pytest.mark.parametrize("change", [
+    ("slicer_noise_mv = 1 rms", "slicer_noise_mv = 0 rms"),
+    ("supply_ppm_per_mv = 8 ", "supply_ppm_per_mv = 4 "),
+    ("lane_model: jitter_ps = 0.048", "lane_model: jitter_ps = 0"),
+    ("locked_after = 1", "locked_after = 0"),
+    ("lock_us = 21.0", "lock_us = 21.0us"),
+    ("lane_model: noise_mv = 2 rms", "lane_model: noise is on"),
+])
+def test_a_run_without_the_files_noise_fails(tmp_path, change):
+    log = phase_log(tmp_path / "phase.csv", np.full(2000, 0.1))
+    text = "\n".join(RUN_LINES).replace(*change)
+    assert text != "\n".join(RUN_LINES)
+    with pytest.raises(ber.BerError):
+        ber.model_estimate(noisy_params(), [(text, log)])
+
+
+def test_voltage_noise_that_starts_after_the_lock_fails(tmp_path):
+    log = phase_log(tmp_path / "phase.csv", np.full(2000, 0.1))
+    text = "\n".join(RUN_LINES + ["lane_model: front-end and slicer noise from 30.000 us (+voltage_noise_from_us)"])
+    with pytest.raises(ber.BerError, match="after its lock"):
+        ber.model_estimate(noisy_params(), [(text, log)])
+
+
+def test_garbled_or_short_phase_logs_fail(tmp_path):
+    with pytest.raises(ber.BerError):
+        ber.read_phase_log(CASES / "ber_phase_log_garbled.csv", 0.0)
+    with pytest.raises(ber.BerError):
+        ber.read_phase_log(tmp_path / "absent.csv", 0.0)
+    log = phase_log(tmp_path / "phase.csv", np.full(2000, 0.1))
+    assert ber.read_phase_log(log, 0.0).size == 2000
+    with pytest.raises(ber.BerError, match="fewer than"):
+        ber.read_phase_log(log, 23.9)
+    phase_log(tmp_path / "wide.csv", np.full(2000, 0.7))
+    with pytest.raises(ber.BerError):
+        ber.read_phase_log(tmp_path / "wide.csv", 0.0)
+
+
+def test_histogram_weights_must_sum_to_one():
+    with pytest.raises(ber.BerError):
+        ber.estimate(params(), lock(), ber.Noise(10.0, 0.0), ber.PhaseHistogram(np.array([0.0, 0.1]), np.array([0.5, 0.4]), 2))
+    with pytest.raises(ber.BerError):
+        ber.estimate(params(), lock(), ber.Noise(10.0, 0.0), offsets_ui=[0.0, 0.0031])
