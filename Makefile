@@ -5,7 +5,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all build logic-lint logic-bench lane unit blocks demux-bench ring-start-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench signoff pending test plots clean margins margins-report link-budget flow crossings
+.PHONY: all build logic-lint logic-bench lane unit blocks demux-bench ring-start-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench signoff pending test plots clean margins margins-report link-budget flow crossings jtol ber-estimate
 
 all: test
 
@@ -17,7 +17,7 @@ $(PACKAGES): requirements.txt
 	mkdir -p $(@D)
 	touch $@
 
-build lane test unit logic-bench flow demux-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench link-budget plots margins margins-report: $(PACKAGES)
+build lane test unit logic-bench flow demux-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench link-budget plots margins margins-report jtol ber-estimate: $(PACKAGES)
 
 RTL := $(wildcard rtl/*.sv)
 
@@ -89,6 +89,34 @@ crossings: build
 # rx_logic through the stock OpenROAD flow and its sign-off timing (build/flow)
 flow:
 	$(PYTHON) benches/flow.py
+
+# Jitter tolerance of the model from 100 kHz to 80 MHz at three corners, outside
+# CI, from the recorded parameter files with every noise on; about 200 CPU s a
+# corner. The trim check still refuses the lane at its own noise, so the
+# front-end and slicer noise start when the far end does (MODEL_NOISE_FROM_US).
+MODEL_RUN ?= model parameters of the clean-clone CI run of commit b400b77
+MODEL_NOISE_FROM_US ?= 20
+MODEL_NOISE = $(if $(MODEL_NOISE_FROM_US),--voltage-noise-from-us $(MODEL_NOISE_FROM_US))
+MODEL_SET = benches/recorded/model_params_$$corner.txt --override benches/recorded/noise_$$corner.txt
+jtol:
+	mkdir -p build/jtol
+	for corner in tt ss ff; do \
+	  $(PYTHON) rxbench/jtol.py $(MODEL_SET) --build build/tb_lane --folder build/jtol/$$corner \
+	    --out doc/plots/jtol_$$corner.csv --name "$(MODEL_RUN), corner $$corner" $(MODEL_NOISE) || exit 1; \
+	done
+	$(PYTHON) benches/plot_jtol.py doc/plots/jtol_tt.csv doc/plots/jtol_ss.csv doc/plots/jtol_ff.csv
+
+# Error-rate estimate of the model at three corners, outside CI, from the same
+# files: the +-400 ppm checks with phase logs, the estimate and its bathtub
+ber-estimate:
+	mkdir -p build/ber
+	for corner in tt ss ff; do \
+	  $(PYTHON) -m rxbench.ber $(MODEL_SET) --build build/tb_lane --folder build/ber/$$corner \
+	    --bathtub doc/plots/bathtub_$$corner.csv --name "$(MODEL_RUN), corner $$corner" $(MODEL_NOISE) \
+	    > build/ber/$$corner.log || { cat build/ber/$$corner.log; exit 1; }; \
+	  cat build/ber/$$corner.log; \
+	done
+	$(PYTHON) benches/plot_bathtub.py doc/plots/bathtub_tt.csv doc/plots/bathtub_ss.csv doc/plots/bathtub_ff.csv
 
 clean:
 	rm -rf build spec

@@ -20,17 +20,35 @@ NAMES = {"tt": "typical", "ss": "slow", "ff": "fast"}
 LIMIT_LOG10 = -12
 
 
-def plot(curves, out):
-    figure, axis = plt.subplots(figsize=(6.0, 3.6), dpi=80)
+def bathtub_file(run):
+    """A bathtub CSV, or a model bench's work folder that holds bathtub.csv, and its corner."""
+    run = Path(run)
+    if run.suffix == ".csv":
+        return run, run.stem.rsplit("_", 1)[-1]
+    return run / "bathtub.csv", run.name
+
+
+def caption_of(path):
+    """The run named on the file's last comment line, less the corner, if it names one."""
+    lines = [line[2:] for line in Path(path).read_text().splitlines() if line.startswith("# ")]
+    return lines[-1].rsplit(", corner", 1)[0] if len(lines) > 1 else ""
+
+
+def plot(curves, caption, out):
+    figure, axis = plt.subplots(figsize=(6.0, 3.8), dpi=80)
     for name, table in curves:
         axis.plot(table["offset_ui"], table["ber_log10"], linewidth=1.2, label=name)
     axis.axhline(LIMIT_LOG10, color="grey", linestyle="--", linewidth=0.8, label="1e-12")
-    axis.set_xlabel("sampling phase from the locked phase (UI)")
+    axis.set_xlabel("shift of the timing from the measured phase histogram (UI)")
     axis.set_ylabel("log10 error rate (model estimate)")
     axis.set_ylim(ber.LOG10_FLOOR - 1, 0.5)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8, loc="lower center")
-    figure.tight_layout()
+    if caption:
+        figure.text(0.01, 0.01, f"model: {caption}", fontsize=6.5)
+        figure.tight_layout(rect=(0, 0.04, 1, 1))
+    else:
+        figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
 
@@ -38,14 +56,14 @@ def plot(curves, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="*", default=[str(run) for run in RUNS],
-                        help="work folders of model bench runs, each holding bathtub.csv")
+                        help="bathtub CSVs named bathtub_CORNER.csv, or work folders of model bench runs")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "bathtub.png"))
     args = parser.parse_args()
     curves = []
     for run in args.runs:
-        run = Path(run)
-        curves.append((NAMES.get(run.name, run.name), ber.read_bathtub(run / "bathtub.csv")))
-    plot(curves, args.out)
+        path, corner = bathtub_file(run)
+        curves.append((NAMES.get(corner, corner), ber.read_bathtub(path)))
+    plot(curves, caption_of(bathtub_file(args.runs[0])[0]), args.out)
     print(f"# wrote {args.out} from {', '.join(args.runs)}")
 
 

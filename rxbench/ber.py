@@ -339,6 +339,39 @@ def voltage_log_rates(params, thresholds, sigma_mv, phases_ui):
     return out
 
 
+def nearest_sigmas(params, thresholds, sigma_mv, phases_ui):
+    """Fewest sigmas of voltage noise between any bit and its data slicer's threshold over the phases."""
+    signs = np.where(PATTERN > 0, 1.0, -1.0)
+    phases = np.asarray(phases_ui, dtype=float)
+    nearest = math.inf
+    for k, threshold in thresholds.items():
+        since_start = (params["main_cursor_ps"] + phases * params["ui_ps"]
+                       + params["clock_delay_ps"][k] - params["clock_delay_ps"][0])
+        levels = levels_at_mv(params["pulse_mv"], params["step_ps"], params["ui_ps"], since_start, params["dc_mv"])
+        nearest = min(nearest, float((signs[:, None] * (levels - threshold)).min() / sigma_mv))
+    return nearest
+
+
+def bathtub_width_ui(rows, level_log10=-12.0):
+    """Width of the bathtub below level_log10 around offset 0, interpolated; 0 when offset 0 lies above it."""
+    rows = np.asarray(rows, dtype=float)
+    offsets, values = rows[:, 0], rows[:, 2]
+    centre = int(np.argmin(np.abs(offsets)))
+    if values[centre] > level_log10:
+        return 0.0
+    edges = []
+    for step in (-1, 1):
+        i = centre
+        while 0 <= i + step < len(values) and values[i + step] <= level_log10:
+            i += step
+        if 0 <= i + step < len(values):
+            j = i + step
+            edges.append(offsets[i] + (offsets[j] - offsets[i]) * (level_log10 - values[i]) / (values[j] - values[i]))
+        else:
+            edges.append(offsets[i])
+    return float(edges[1] - edges[0])
+
+
 def _log10(value):
     return max(LOG10_FLOOR, float(value) / math.log(10))
 
@@ -352,6 +385,7 @@ class Estimate:
     jitter_ps: float
     histogram: PhaseHistogram
     bathtub: np.ndarray
+    nearest_sigmas: float
 
 
 def estimate(params, lock, noise, histogram=None, offsets_ui=BATHTUB_OFFSETS_UI):
@@ -390,7 +424,8 @@ def estimate(params, lock, noise, histogram=None, offsets_ui=BATHTUB_OFFSETS_UI)
     centre = histogram.mean_ui
     rows = np.array([(offset, centre + offset, _log10(at(shift, sorted(rates))))
                      for offset, shift in zip(offsets, shifts)])
-    return Estimate(_log10(at(0, sorted(rates))), per_slicer, centre, voltage, jitter, histogram, rows)
+    nearest = nearest_sigmas(values, thresholds_mv(values, codes), voltage, indices * GRID_UI)
+    return Estimate(_log10(at(0, sorted(rates))), per_slicer, centre, voltage, jitter, histogram, rows, nearest)
 
 
 def worst_at_phases(params, lock, noise, phases_ui):
@@ -432,7 +467,7 @@ def read_spectrum(path):
 
 
 def write_bathtub(path, rows, comment):
-    lines = [f"# {comment}", BATHTUB_HEADER] + [f"{offset:.4f},{phase:.4f},{value:.4f}" for offset, phase, value in rows]
+    lines = [f"# {line}" for line in comment.strip().splitlines()] + [BATHTUB_HEADER] + [f"{offset:.4f},{phase:.4f},{value:.4f}" for offset, phase, value in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -566,41 +601,91 @@ def model_estimate(params, runs, offsets_ui=BATHTUB_OFFSETS_UI):
         f"trim codes of the first run: " + " ".join(f"{int(locks[0][f'trim{k}'])}" for k in DATA_SLICERS)
         + " (data slicers 0, 2, 4, 6); the pattern's 127 bits weigh equally",
         f"the histogram's tails end at its {histogram.samples} samples, so timing beyond them is not counted",
+        f"over every logged phase the nearest bit lies {result.nearest_sigmas:.1f} sigma of voltage noise from its "
+        f"threshold; the bathtub is {bathtub_width_ui(result.bathtub):.3f} UI wide at 1e-12",
         "by data slicer (log10): " + " ".join(f"{k}: {v:.2f}" for k, v in result.slicer_log10.items())
         + f"; floor {LOG10_FLOOR:g}",
     ]
     return result, notes
 
 
+CHECK_PPM = (400, -400)
+CHECK_BITS = 1_000_000
+
+
+def check_runs(binary, params, override, folder, extra=None):
+    """The +-400 ppm check runs of tb_lane with phase logs; returns [(log text, phase log path)]."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    runs = []
+    for ppm in CHECK_PPM:
+        name = f"check_{'plus' if ppm > 0 else 'minus'}{abs(ppm)}"
+        phase_log = folder / f"{name}_phase.csv"
+        args = verilate.plusargs(params, override, stop_us=60.0, tx_ppm=ppm, check_bits=CHECK_BITS,
+                                 phase_log=phase_log, **(extra or {}))
+        try:
+            verilate.run(binary, args, folder / f"{name}.log", require=verilate.FIGURES)
+        except BenchError as exc:
+            raise BerError(str(exc)) from exc
+        runs.append(((folder / f"{name}.log").read_text(errors="replace"), phase_log))
+    return runs
+
+
 def main(argv=None):
     import argparse
+    import os
 
     from rxbench import modelparams
 
     parser = argparse.ArgumentParser(description="Error rate of the locked model from tb_lane runs with their phase logs.")
     parser.add_argument("params", help="model parameter file")
     parser.add_argument("--override", help="file whose lines replace the same key and index")
-    parser.add_argument("--run", nargs=2, action="append", metavar=("LOG", "PHASE_LOG"), required=True,
+    parser.add_argument("--run", nargs=2, action="append", metavar=("LOG", "PHASE_LOG"),
                         help="a tb_lane log and the phase log of the same run")
+    parser.add_argument("--folder", help="without --run, make the +-400 ppm check runs here")
+    parser.add_argument("--build", default=str(Path(__file__).resolve().parent.parent / "build" / "tb_lane"),
+                        help="tb_lane build folder")
+    parser.add_argument("--voltage-noise-from-us", type=float,
+                        help="with --folder, start the front-end and slicer noise at this time")
     parser.add_argument("--bathtub", help="bathtub CSV to write")
+    parser.add_argument("--name", default="", help="run named in the bathtub's first line")
     args = parser.parse_args(argv)
     try:
         params = modelparams.read(args.params, args.override)
     except modelparams.ParameterError as exc:
         raise BerError(str(exc)) from exc
-    runs = []
-    for log, phase_log in args.run:
-        if not Path(log).is_file():
-            raise BerError(f"missing run log {log}")
-        runs.append((Path(log).read_text(errors="replace"), phase_log))
+    if args.run:
+        runs = []
+        for log, phase_log in args.run:
+            if not Path(log).is_file():
+                raise BerError(f"missing run log {log}")
+            runs.append((Path(log).read_text(errors="replace"), phase_log))
+    elif args.folder:
+        try:
+            binary, _ = verilate.build(args.build)
+        except BenchError as exc:
+            raise BerError(str(exc)) from exc
+        extra = {}
+        if args.voltage_noise_from_us is not None:
+            extra["voltage_noise_from_us"] = f"{args.voltage_noise_from_us:g}"
+        runs = check_runs(binary, args.params, args.override, Path(args.folder) / "runs", extra)
+    else:
+        raise BerError("give --run LOG PHASE_LOG or --folder")
     result, notes = model_estimate(params, runs)
     for note in notes:
         print(f"# {note}")
     if args.bathtub:
-        write_bathtub(args.bathtub, result.bathtub, f"model, {args.params}, voltage noise {result.voltage_mv:.3f} mV, "
-                      f"timing from {result.histogram.samples} logged phases")
+        noise_from = run_noise(runs[0][0])[1]
+        write_bathtub(args.bathtub, result.bathtub,
+                      f"generated by rxbench/ber.py from {args.params}"
+                      + (f" with {args.override}" if args.override else "")
+                      + f"; voltage noise {result.voltage_mv:.3f} mV rms"
+                      + (f" from {noise_from:g} us" if noise_from > 0 else "")
+                      + f", timing from {result.histogram.samples} logged phases of the +-400 ppm checks\n{args.name}")
         print(f"# bathtub in {args.bathtub}")
     print(f"ber_log10 = {result.ber_log10:.2f}")
+    times = os.times()
+    print(f"cpu_s = {times.user + times.system + times.children_user + times.children_system:.1f}")
 
 
 if __name__ == "__main__":

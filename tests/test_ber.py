@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.stats import norm
 
 from rxbench import ber, prbs
 
@@ -116,6 +117,18 @@ def test_two_point_histogram_averages_its_rates():
     result = ber.estimate(params(), lock(), ber.Noise(voltage, 0.0), histogram)
     assert result.ber_log10 == pytest.approx(math.log10(expected), abs=1e-3)
     assert result.phase_ui == pytest.approx(0.2)
+
+
+def test_nearest_bit_and_bathtub_width_of_a_linear_edge():
+    histogram = ber.PhaseHistogram(np.array([-0.1, 0.2]), np.array([0.5, 0.5]), 2)
+    result = ber.estimate(params(), lock(), ber.Noise(10.0, 0.0), histogram)
+    # at 0.2 UI a transition bit sits 60 mV from the threshold
+    assert result.nearest_sigmas == pytest.approx(6.0, abs=1e-6)
+    # below 1e-12 while 64/127 Q((100 - 200 |x|) / 10) is, |x| < 0.153
+    x = (100 - 10 * norm.isf(1e-12 * 127 / 64)) / 200
+    centred = ber.estimate(params(), lock(), ber.Noise(10.0, 0.0))
+    assert ber.bathtub_width_ui(centred.bathtub) == pytest.approx(2 * x, abs=0.002)
+    assert ber.bathtub_width_ui(ber.estimate(params(), lock(), ber.Noise(40.0, 0.0)).bathtub) == 0.0
 
 
 def test_early_phases_use_the_earlier_bit():
