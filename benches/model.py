@@ -18,8 +18,8 @@ import dac_step  # noqa: E402
 import lane as lanebench  # noqa: E402
 import ring as ringbench  # noqa: E402
 from rxbench import (  # noqa: E402
-    ber, cdrmargin, channel, characterise, kit, measure, mismatch, modeleye, modelparams, period, rawfile, ringstep,
-    ringtable, trimcalc, verilate,
+    ber, cdrmargin, channel, characterise, jtol, kit, measure, mismatch, modeleye, modelparams, period, rawfile,
+    ringstep, ringtable, trimcalc, verilate,
 )
 
 UI = channel.UI
@@ -84,6 +84,12 @@ TX_EARLIEST = 0.05e-9
 
 # logic on the model
 CHECK_BITS = 1_000_000
+# jitter tolerance: frequency (MHz), the row's limit (UIpp), where each search
+# starts, and the amplitudes searched, which reach three times the limit; a
+# figure at the top of its list is a lower bound and the log says so
+JTOL_MHZ = {1.0: (1.0, (0.5, 0.7, 1.0, 1.5, 2.0, 3.0)),
+            10.0: (0.3, (0.2, 0.3, 0.4, 0.5, 0.7, 1.0)),
+            50.0: (0.3, (0.2, 0.3, 0.4, 0.5, 0.7, 1.0))}
 PPM = 400
 # Each run of the logic stops here if it has neither locked nor faulted.
 STOP_US = 60.0
@@ -542,8 +548,12 @@ class Characterisation:
             raise kit.BenchError(f"DAC currents: {exc}") from exc
         return currents
 
-    def ring_shape(self):
-        """Band and the shape of the table from runs of the ring alone and the DAC currents."""
+    def ring_shape(self, for_lane=True):
+        """Band and the shape of the table from runs of the ring alone and the DAC currents.
+
+        For the lane a last run at the 4 GHz code gives the state its loaded
+        clock run starts from.
+        """
         points = {}
         tails = []
 
@@ -593,10 +603,10 @@ class Characterisation:
             log(f"band {chosen} puts 4 GHz at code {code}, nearer mid-range than band {band}")
             band = chosen
 
-        # the loaded run goes on from this one's settled state
-        last = self.ring_light(band, code, start=settled, keep=True, **SHORT_LIGHT)
-        return {"table": table, "band": band, "code": code, "exponent": exponent, "state": last["state"],
-                "rail": settled["rail"], "tail": last["tail"]}
+        shape = {"table": table, "band": band, "code": code, "exponent": exponent, "rail": settled["rail"]}
+        if for_lane:
+            shape["state"] = self.ring_light(band, code, start=settled, keep=True, **SHORT_LIGHT)["state"]
+        return shape
 
     def dac_steps(self, code):
         """Phase jumps of the thermometer carry nearest the code and of an LSB step below it, both ways."""
@@ -698,7 +708,7 @@ def characterise_blocks(lane, pool, for_lane=False):
     the ring alone with the ring bench's loads.
     """
     char = Characterisation(lane, settle_loaded=for_lane)
-    shape = pool.submit(char.ring_shape)
+    shape = pool.submit(char.ring_shape, for_lane)
     voltages = pool.submit(char.trim_voltages).result()
     idle = pool.submit(char.idle_level)
     pulse = pool.submit(char.pulse)
@@ -834,6 +844,11 @@ def logic_run(binary, params, folder, name, require=verilate.LOCKED, **plusargs)
 
 
 def train(setup, params, pool, both_offsets):
+    """The lock at 0 ppm and the checks at +-400 ppm; the runs' figures and the testbench binary.
+
+    Each check logs data slicer 0's phase once a word, which the error-rate
+    estimate takes as the CDR's phase histogram.
+    """
     folder = setup.workdir / "logic"
     binary, _ = verilate.build(folder)
     trace = setup.workdir / "training_trace.csv"
@@ -841,8 +856,23 @@ def train(setup, params, pool, both_offsets):
     if both_offsets:
         for sign, tag in ((1, "plus"), (-1, "minus")):
             jobs[tag] = pool.submit(logic_run, binary, params, folder, f"check_{tag}{PPM}", require=verilate.CHECKED,
-                                    tx_ppm=sign * PPM, check_bits=CHECK_BITS)
-    return {name: job.result() for name, job in jobs.items()}
+                                    tx_ppm=sign * PPM, check_bits=CHECK_BITS, phase_log=folder / f"phase_{tag}.csv")
+    return {name: job.result() for name, job in jobs.items()}, binary
+
+
+def tolerance(setup, binary, params, pool):
+    """Largest sinusoidal jitter carried with no error at each of JTOL_MHZ, searched from its row's limit."""
+    folder = setup.workdir / "jtol"
+    jobs = {mhz: pool.submit(jtol.tolerance, binary, params, mhz, folder, amplitudes=amplitudes, floor_ui=floor)
+            for mhz, (floor, amplitudes) in JTOL_MHZ.items()}
+    figures = {}
+    for mhz, job in jobs.items():
+        result = job.result()
+        trail = " ".join(f"{amplitude:g}{'+' if ok else '-'}" for amplitude, ok, _ in result.runs)
+        log(f"jitter tolerance at {mhz:g} MHz: {result.ui_pp:g} UIpp"
+            f"{', the top of the list' if result.capped else ''} ({trail}; {result.cpu_s:.1f} CPU s)")
+        figures[f"jtol_{mhz:g}mhz_ui"] = result.ui_pp
+    return figures
 
 
 def training_figures(setup, table, runs):
@@ -908,35 +938,28 @@ def noise_spectrum(lane):
         raise kit.BenchError(str(exc)) from exc
 
 
-def error_rate(setup, table, lock, checks):
-    """ber_log10 at the 0 ppm lock's phase with its assumptions as figures, and bathtub.csv."""
+def error_rate(setup, params_path):
+    """ber_log10 from the +-400 ppm checks' phase histogram at this corner's noise, and bathtub.csv."""
+    folder = setup.workdir / "logic"
     try:
-        params = modelparams.read(setup.workdir / "model_params.txt")
-    except modelparams.ParameterError as exc:
-        raise kit.BenchError(f"model parameters: {exc}") from exc
-    try:
-        voltage_mv = math.hypot(table["noise_mv"], table["slicer_noise_mv"])
-        random_ps = ber.tracked_jitter_ps(table["jitter_ps"], lanebench.F_TARGET, ringbench.TRACKING_HZ)
-        supply_ps = ber.supply_jitter_ps(table["supply_ppm_per_mv"], SUPPLY_NOISE_MV, ringbench.TRACKING_HZ)
-        noise = ber.Noise(voltage_mv, math.hypot(random_ps, supply_ps))
-        result = ber.estimate(params, lock, noise)
+        params = modelparams.read(params_path)
+        runs = [((folder / f"check_{tag}{PPM}.log").read_text(), folder / f"phase_{tag}.csv") for tag in ("plus", "minus")]
+        result, notes = ber.model_estimate(params, runs)
         ber.write_bathtub(setup.workdir / "bathtub.csv", result.bathtub,
-                          f"corner {setup.corner}, model, locked phase_ui {result.phase_ui:.4f}, "
-                          f"voltage noise {noise.voltage_mv:.3f} mV, jitter {noise.jitter_ps:.3f} ps rms")
-    except ber.BerError as exc:
+                          f"corner {setup.corner}, model, from the +-{PPM:g} ppm checks' phase histogram\n"
+                          + "\n".join(notes))
+    except (modelparams.ParameterError, ber.BerError, OSError) as exc:
         raise kit.BenchError(f"error rate: {exc}") from exc
-    log(f"error rate at phase_ui {result.phase_ui:.4f}: front end {table['noise_mv']:.3f} mV, slicer "
-        f"{table['slicer_noise_mv']:.3f} mV, ring {table['jitter_ps']:.4f} ps a period tracked at "
-        f"{ringbench.TRACKING_HZ / 1e6:g} MHz to {random_ps:.3f} ps, supply {SUPPLY_NOISE_MV:g} mV at "
-        f"{table['supply_ppm_per_mv']:+.2f} ppm/mV to {supply_ps:.3f} ps")
+    for line in notes:
+        log(f"error rate: {line}")
+    supply_ps = ber.supply_jitter_ps(params["supply_ppm_per_mv"], params["supply_noise_mv"], ringbench.TRACKING_HZ)
     return {
         "ber_log10": result.ber_log10,
-        "noise_front_mv": table["noise_mv"],
-        "noise_slicer_mv": table["slicer_noise_mv"],
-        "jitter_cycle_ps": table["jitter_ps"],
-        "jitter_rj_ps": random_ps,
-        "supply_ppm_per_mv": table["supply_ppm_per_mv"],
-        "supply_noise_mv": SUPPLY_NOISE_MV,
+        "noise_front_mv": params["noise_mv"],
+        "noise_slicer_mv": params["slicer_noise_mv"],
+        "jitter_cycle_ps": params["jitter_ps"],
+        "supply_ppm_per_mv": params["supply_ppm_per_mv"],
+        "supply_noise_mv": params["supply_noise_mv"],
         "supply_jitter_ps": supply_ps,
     }
 
@@ -1011,18 +1034,17 @@ def main(argv):
         log(f"characterisation done at {cpu_now() - start:.0f} CPU s, parameters in {params_path}")
 
         both = not args.lane or args.ppm
-        runs = train(setup, params_path, pool, both_offsets=both)
-    lock = runs["lock"]
-    figures = training_figures(setup, table, runs) if both else {}
-    figures["falling_codes"] = 0
-
-    if not args.lane:
-        for line in handover_lines(lock):
-            log(line)
-        checks = {tag: runs[tag] for tag in ("plus", "minus")}
-        figures.update(error_rate(setup, table, lock, checks))
-        kit.figures(**figures, cpu_s=cpu_now() - start)
-        return 0
+        runs, binary = train(setup, params_path, pool, both_offsets=both)
+        lock = runs["lock"]
+        figures = training_figures(setup, table, runs) if both else {}
+        figures["falling_codes"] = 0
+        if not args.lane:
+            for line in handover_lines(lock):
+                log(line)
+            figures.update(error_rate(setup, params_path))
+            figures.update(tolerance(setup, binary, params_path, pool))
+            kit.figures(**figures, cpu_s=cpu_now() - start)
+            return 0
 
     # Two bands can lie about equally near mid-range, and the logic may lock in
     # the one the loaded runs did not scale. That band's row is then scaled to a
@@ -1047,7 +1069,7 @@ def main(argv):
             except modelparams.ParameterError as exc:
                 raise kit.BenchError(f"model parameters: {exc}") from exc
             with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-                runs = train(setup, params_path, pool, both_offsets=args.ppm)
+                runs, _ = train(setup, params_path, pool, both_offsets=args.ppm)
             lock = runs["lock"]
             if int(lock["band"]) not in extras["states"]:
                 raise kit.BenchError(f"training again gave no lock in a scaled band (band {lock['band']:g})")

@@ -555,9 +555,14 @@ The ring table must rise with every DAC code in every band. A code where it
 falls or holds is a circuit fault, such as a DAC slip, so the model prints the
 first one, counts them and runs on. While the far end sends, ``trim_short`` must
 be low (unless ``+tx_during_trim`` is given). Every violation is counted, and
-``tb_lane`` reports the sum as ``model_errors``. The model bench does not count
-a lock from a run with model errors, and prints the run's end (60 µs) as
-``lock_us`` for it, so a DAC slip fails ``lock_time``.
+``tb_lane`` reports the sum as ``model_errors``, which the row
+``model_assertions`` holds at zero. The model bench counts the codes where its
+own ring table falls or holds before the logic runs. With any such code it
+prints that count (``falling_codes``, row ``model_falling_codes``) and no other
+figure, so a DAC slip fails that row and every other model row fails for want
+of a figure. ``lock_us`` is always the time at which the logic locked, the
+latest of the lock run and the ±400 ppm checks, and a run that does not lock
+fails the bench.
 
 Parameter file
 ~~~~~~~~~~~~~~
@@ -606,8 +611,24 @@ where matching matters.
      - slicer, ``trim_mux`` and ``trim_ladder``
    * - ``noise_mv``
      - 0
-     - rms noise at each decision
-     - stated, ngspice devices are silent in transient
+     - rms noise of the front end at the slicer input, drawn at each decision
+     - ``.noise`` of the front end with the far end idle and the slicers in
+       reset, integrated from 1 kHz to 1 THz
+   * - ``slicer_noise_mv``
+     - 0
+     - rms input-referred noise of each slicer, drawn at each of its decisions
+     - one slicer at the corner with balanced inputs: the input pair's channel
+       noise, 4\ *kT*\ γ/*G* with γ = 1 and *G* the integral of its *g*\ :sub:`m`
+       up to the onset of regeneration, and the integrating nodes' precharge,
+       2\ *kT* *C*/*G*\ :sup:`2`
+   * - ``supply_ppm_per_mv``
+     - 0
+     - ring frequency against every supply moving together
+     - the ring bench's runs at the lock band and code, every supply ±5 mV
+   * - ``supply_noise_mv``, ``supply_noise_low_hz``, ``supply_noise_high_hz``
+     - 0
+     - supply noise on every supply, white between the two corners
+     - stated: 5 mV rms from 100 kHz to 100 MHz
    * - ``clock_delay_ps``
      - *k*
      - delay from ideal phase *k* to the sampling instant of slicer *k*, from
@@ -616,7 +637,9 @@ where matching matters.
    * - ``ring_hz``
      - 1024 · band + code
      - ring frequency (8192 entries)
-     - lane clock deck near the lock code and DC currents of every DAC cell
+     - DC currents of every DAC cell and runs of the ring alone, scaled to the
+       lane clock deck near the lock code (lane bench) or to the ring alone with
+       the ring bench's clock loads at the 4 GHz code (model bench)
    * - ``dac_jump_up_ui``, ``dac_jump_down_ui``
      - *b*
      - phase jump of a code step whose highest changed bit is *b*, positive
@@ -629,7 +652,7 @@ where matching matters.
    * - ``jitter_ps``
      - 0
      - rms random jitter of each ring period
-     - stated, with the supply sensitivity of the ring
+     - the ring bench's kT/C estimate from its run at the lock band and code
    * - ``ring_max_hz``, ``ring_stopped``
      - 0
      - stress cases of the logic bench, 0 in a corner's file
@@ -637,7 +660,7 @@ where matching matters.
    * - ``clk2g_delay_ps``
      - 0
      - delay from a ``ck0`` rising edge to the ``clk2g`` rising edge
-     - lane clock deck
+     - lane clock deck (lane bench), the ring bench's divider (model bench)
    * - ``ref_hz``
      - 0
      - ``clk_ref`` frequency, 500 MHz

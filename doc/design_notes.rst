@@ -1202,6 +1202,63 @@ Supply sensitivity typed in
    tracking loop. At tt the first run on the regulated ring read +5.5 ppm/mV,
    which gives 0.27 ps rms (``python3 benches/model.py --corner tt``).
 
+Supply sensitivity read while the DAC settled
+   The model bench read +8.2, +11.8 and +10.9 ppm/mV at tt, ss and ff, where
+   the ring bench reads +1.3 to +7.6 ppm/mV. Its two supply runs started every
+   node of the ring instance from the settled ring at the corner's supply (191
+   ``.ic`` cards, 125 of them on the DAC's bias, cascode and cell nodes), while
+   ``rx_bias`` and the regulator took their operating points at the moved
+   supply. The DAC then settled towards the moved supply inside the 0.25 to
+   1 ns read window. Rerun 4 ns long from the typical decks of the clean-clone
+   CI run of commit c5a9880, the figure fell from 8.2 ppm/mV over the first
+   nanosecond to 7.9, 5.8 and 5.0 over the next three. With the DAC's nodes
+   left free it read 5.8, 5.1 and 4.7 over the first three, and holding the
+   code pins at the nominal supply changed it by 0.02 ppm/mV. Both benches read
+   inside the drift that follows a start from an operating point (about
+   +300 ppm over 3 ns in these decks), so the figure also depends on how the
+   runs start. The ring bench's own runs at the model's typical point (band 4,
+   code 263) read −2.5 ppm/mV when both supply runs started from a tail of
+   0.2775 V and −8.2 ppm/mV when they started from 0.2914 V. Two runs from one
+   common state, with every supply stepped by ±5 mV within 50 ps, showed how
+   slowly the ring settles after a supply step: 800, 1230, 695 and 143 ppm/mV
+   over the four nanoseconds after the step. The model bench now takes the
+   figure from the ring bench's runs at its own lock band and code, after a run
+   at the corner's supply that sets the start of both, and the ring's jitter
+   from the ring bench's kT/C estimate on the same runs. Neither bench's short
+   runs settle, so the figure is uncertain by several ppm/mV
+   (``signoff/pending``, ``model_supply_sensitivity``).
+
+Slicer noise from the first phase alone
+   The first estimate of the slicer's own noise ended the integration when a
+   latch output had fallen 50 mV, 9.4 ps after the clock edge at tt, and took
+   the gain from the integrating nodes' difference there (1.92 from ±2 mV of
+   input). That left out the second phase, in which the input pair goes on
+   integrating onto the outputs, and gave 3.88 mV rms at tt. The input devices'
+   *g*\ :sub:`m` is now saved through the run and integrated until an output
+   has fallen by the threshold of its PMOS load (0.109 V for ``pmos_slvt`` at
+   100 nA a fin at tt), where regeneration starts. The pair's channel noise
+   refers to 4\ *kT*\ γ over that integral, which gives 1.73 mV rms at tt
+   with γ = 1 (``python3 benches/model.py --corner tt``).
+
+Lock time that was a constant
+   With a ring table that fell, the model bench printed ``lock_us`` = 60 µs
+   without running the logic, and it printed the same for any lock from a run
+   with a model assertion error, so the planted DAC slip was caught by a
+   constant (Design review, Review of the trained lane, P7). ``lock_us`` is now
+   the latest lock the logic made in the bench's runs, and a run that does not
+   lock fails the bench. A falling table prints ``falling_codes`` alone, which
+   the row ``model_falling_codes`` holds at zero, and the row
+   ``model_assertions`` holds ``model_errors`` at zero.
+
+Check errors from the logic's own counter
+   The ±400 ppm rows read the logic's 16-bit error count, which saturates and
+   stops while the checker hunts again, so a slipping lane could read few
+   errors (Design review, Review of the trained lane, P9). The rows now read
+   ``sent_errors``, the testbench's comparison of every received word with the
+   sequence sent, over the bits it compared. A check run that prints no
+   ``sent_errors``, phase span or ``locked_after``, or whose ``locked_after`` is
+   not 1, fails the bench.
+
 Logic
 -----
 

@@ -335,7 +335,7 @@ RUN_LINES = [
     "fll_error = 1", "fll_ppm = 74.7", "band_us = 2.5", "dac_us = 9.1", "trim_us = 9.7",
     *[f"trim{k} = 64" for k in range(8)],
     "trim_rail = 0", "trim_check = 0", "phase_ui = 0.01", "model_errors = 0", "lock_us = 21.0",
-    "errors = 0", "bits = 1000000", "word_mismatches = 0", "locked_after = 1",
+    "errors = 0", "bits = 1000000", "sent_errors = 0", "ring_error = 0", "word_mismatches = 0", "locked_after = 1",
 ]
 
 

@@ -126,7 +126,7 @@ def test_reset_count_is_read_and_required():
 
 def figures(**changes):
     base = {name: 0.0 for name in verilate.FIGURES}
-    base.update(locked=1.0, lock_us=21.0, bits=20000.0, band_us=3.0, dac_us=9.5, trim_us=10.0)
+    base.update(locked=1.0, locked_after=1.0, lock_us=21.0, bits=20000.0, band_us=3.0, dac_us=9.5, trim_us=10.0)
     base.update(changes)
     return base
 
