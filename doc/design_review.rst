@@ -363,15 +363,16 @@ below names the test or run that covers it.
      - met, 0.70 to 3.52% at doubled wires in the clean-clone run on commit 57cec3c
    * - W4
      - A planted fault might pass once the wires double.
-     - The trim fault and one of the two DAC faults are aimed at rows at
-       doubled wires.
-     - Faults ``trim_fine_bit_order`` (row ``trim_monotonic_wire2``) and
-       ``dac_thermometer_slip_model`` (row ``lock_time_wire2``). The other DAC
-       fault is caught by the ring bench's DC currents of the DAC, where no wire
-       load enters, and the logic fault runs on the model's parameter sets in
-       ``tests/cases``.
-     - both caught in the clean-clone run on commit 57cec3c, under their earlier
-       names
+     - The trim fault is aimed at a row at doubled wires. The DAC slip shows
+       in the DAC's DC currents, where no wire load enters, so both of its
+       faults are aimed at rows at the normal wire loads.
+     - Fault ``trim_fine_bit_order`` (row ``trim_monotonic_wire2``). The DAC
+       slip is caught by the ring bench's DC currents (row
+       ``ring_dac_monotonic_tt``) and by the model bench's ring table (row
+       ``model_falling_codes``, ``dac_thermometer_slip_model``), and the logic
+       fault runs on the model's parameter sets in ``tests/cases``.
+     - the trim fault caught in the clean-clone run on commit 57cec3c; the DAC
+       slip on ``model_falling_codes`` not yet run under ``signoff``
    * - W5
      - The CDR's phase margin had no figure.
      - The model bench prints ``phase_margin_ui`` from its ±400 ppm checks
@@ -407,10 +408,10 @@ Crossed corners
 Review of the trained lane and of the revised plan
 --------------------------------------------------
 
-The rows below are those of this review that the clock and the junctions
-answer. Its findings on training under noise, restarts and the error-rate
-estimate (P3 to P9, P12, V3 to V5) are not built yet and stand in
-``signoff/pending`` under keys ``review_P3`` to ``review_V5``.
+The rows below are those of this review that the clock, the junctions and the
+model bench answer. Its findings on training under noise and restarts (P3 to
+P5, P8, V3 to V5) are not built yet and stand in ``signoff/pending`` under keys
+``review_P3`` to ``review_V5``.
 
 .. list-table::
    :header-rows: 1
@@ -451,6 +452,42 @@ estimate (P3 to P9, P12, V3 to V5) are not built yet and stand in
      - met; 44.1 dB least rejection (ss 100 °C), +1.3 to +7.6 ppm/mV
        (``regulator`` and ``ring`` benches in the clean-clone CI run of commit
        c5a9880, schematic)
+   * - P6
+     - The error-rate estimate turned jitter into voltage through the eye's
+       slope at the sampling instant, near zero at eye centre, took one phase
+       of a ±0.2 UI dither and typed in the supply sensitivity, so it read
+       10\ :sup:`−7.9` beside −1.6 UI of horizontal margin.
+     - The model injects this corner's measured noise and jitter (front end
+       from ``.noise``, slicer, ring kT/C jitter, supply noise through the
+       ring bench's sensitivity). The estimate convolves the voltage noise over
+       the CDR's phase histogram logged in the ±400 ppm checks.
+     - ``tests/test_ber.py`` (the method on cases with a closed-form answer),
+       ``tests/test_characterise.py`` (slicer noise), and ``ber_log10`` with
+       every assumption beside it in the model bench at every corner (row
+       ``ber_estimate``).
+     - built; see the datasheet for the figures of the sign-off run
+   * - P7
+     - With a falling ring table the model bench printed ``lock_us`` = 60
+       without running the logic, and any model assertion error did the same,
+       so the planted DAC slip was caught by a constant.
+     - ``lock_us`` is always the logic's own lock. A falling table prints
+       ``falling_codes`` alone and every other model row fails for want of a
+       figure. ``lock_time_wire2`` no longer carries a fault.
+     - Fault ``dac_thermometer_slip_model`` on row ``model_falling_codes`` at
+       every corner, row ``model_assertions``, and
+       ``tests/test_model_bench.py`` (a falling table prints its count alone,
+       a run without a lock fails the bench).
+     - built
+   * - P9
+     - The ±400 ppm error rows read the logic's own 16-bit count, which
+       saturates and stops while the checker hunts again.
+     - The rows read ``sent_errors``, ``tb_lane``'s comparison of every
+       received word with the sequence sent. A check that loses its lock or
+       prints no such figure fails the bench.
+     - ``tests/test_model_bench.py`` (the sent comparison is read, a lost lock,
+       a missing and a garbled figure fail), rows ``ppm_plus`` and
+       ``ppm_minus``.
+     - built
    * - P10
      - The flow's input delays rested on demux runs that CI never repeated.
      - The demux bench runs at ss and ff in ``signoff run``, and
@@ -467,6 +504,18 @@ estimate (P3 to P9, P12, V3 to V5) are not built yet and stand in
      - The ``ring``, DAC-table and DAC-step benches take their bias from
        ``rx_bias`` with the bench's 20 µA reference.
      - ``ring``, ``ring_start`` and ``dac_step`` benches.
+     - built
+   * - P12
+     - The logic bench's parameter sets in ``tests/cases`` described older
+       circuits (no ring at ff, unmeasured DAC jumps, 0.34 ps of jitter).
+     - ``benches/model_cases.py`` writes ``model_typical.txt``,
+       ``model_slow.txt`` and ``model_fast.txt`` from the model bench's
+       parameter file at each corner, with a header naming the run. Stress
+       cases say in their first line that they are not from a
+       characterisation.
+     - ``tests/test_model_cases.py`` (the sets read back, carry their noise
+       keys and a rising ring table, and name their generator and run; a
+       missing, garbled or foreign run fails).
      - built
    * - P13
      - Silent passes: ``ring_start.py`` exited 0 whatever it measured,

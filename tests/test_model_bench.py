@@ -184,3 +184,26 @@ def test_falling_table_prints_its_count_and_nothing_else(monkeypatch, capsys, ar
     assert figures == ["falling_codes", "cpu_s"]
     assert "falling_codes = 63" in out
     assert "no other figure" in err
+
+
+def test_tolerance_names_each_frequency_and_starts_at_its_limit(monkeypatch, tmp_path):
+    calls = {}
+
+    def fake(binary, params, mhz, folder, amplitudes, floor_ui):
+        calls[mhz] = (floor_ui, amplitudes)
+        return model.jtol.Tolerance(mhz, {1.0: 1.5, 10.0: 0.4, 50.0: 0.2}[mhz], False, [(floor_ui, True, {})])
+
+    monkeypatch.setattr(model.jtol, "tolerance", fake)
+    setup = type("Setup", (), {"workdir": tmp_path})()
+    with model.concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        figures = model.tolerance(setup, "Vtb_lane", tmp_path / "p.txt", pool)
+    assert figures == {"jtol_1mhz_ui": 1.5, "jtol_10mhz_ui": 0.4, "jtol_50mhz_ui": 0.2}
+    assert {mhz: floor for mhz, (floor, _) in calls.items()} == {1.0: 1.0, 10.0: 0.3, 50.0: 0.3}
+    assert all(floor in amplitudes for floor, amplitudes in calls.values())
+
+
+def test_error_rate_without_the_checks_phase_logs_fails(tmp_path):
+    setup = type("Setup", (), {"workdir": tmp_path, "corner": "tt"})()
+    (tmp_path / "logic").mkdir()
+    with pytest.raises(model.kit.BenchError, match="error rate"):
+        model.error_rate(setup, CASES / "model_typical.txt")
