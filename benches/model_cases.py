@@ -51,9 +51,13 @@ def case_text(source, corner, tree):
     if not any(f"at corner {corner}," in line for line in title):
         raise CaseError(f"{source} does not say it was written at corner {corner}")
     when = datetime.datetime.fromtimestamp(source.stat().st_mtime, datetime.timezone.utc)
+    try:
+        named = source.resolve().relative_to(ROOT)
+    except ValueError:
+        named = source
     header = [
         FIRST_LINE.format(corner=corner),
-        f"# source: {source}, written by python3 benches/model.py --corner {corner}",
+        f"# source: {named}, written by python3 benches/model.py --corner {corner}",
         f"#   at {when:%Y-%m-%d %H:%M} UTC; generated on the tree at commit {tree}. Do not edit; run the generator again.",
     ]
     body = [line for line in lines if line.strip() and not line.startswith("#")]
