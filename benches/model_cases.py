@@ -23,14 +23,16 @@ class CaseError(ValueError):
 
 
 def commit():
-    """Short hash of the checked-out tree, marked when it has changes, or 'unknown' outside git."""
+    """Short hash of the checked-out tree, marked when it has changes other than the sets, or 'unknown' outside git."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout.splitlines()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
+    sets = {f"tests/cases/model_{name}.txt" for name in NAMES.values()}
+    dirty = [line for line in status if line[3:].strip() not in sets]
     return head + (" with local changes" if dirty else "")
 
 
