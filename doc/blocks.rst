@@ -667,13 +667,13 @@ where matching matters.
      - bench
 
 The logic bench has no corner of its own, so it runs on
-``tests/cases/model_typical.txt``. That file is written by
-``tests/cases/model_params.py``, whose header lines give the source of every
-entry. Its pulse comes from a transistor run of the front end at typical without
-mismatch, while its offsets, trim, ring table and DAC figures are built from the
-figures in the datasheet and design notes, and its noise, jitter, DAC jumps and
-clock delays are stated values until the characterisation measures them.
-Stress cases of the logic bench override single entries.
+``tests/cases/model_typical.txt``, ``model_slow.txt`` and ``model_fast.txt``.
+``benches/model_cases.py`` copies them from the parameter files of model bench
+runs at tt, ss and ff (``python3 benches/model.py --corner CORNER``, then
+``python3 benches/model_cases.py``). Their first lines name the generator, the
+run and the commit, and the run's own header follows with the source of every
+entry. Stress cases of the logic bench override single entries and say in their
+first line that they are not from a characterisation.
 
 Model eye
 ~~~~~~~~~

@@ -1158,6 +1158,31 @@ Model bench over the plan's 400 CPU s
    attempt is recorded; the bench stays over the plan's 400 s
    (``signoff/pending``).
 
+Model bench over the plan's 400 CPU s, second attempt
+   The model bench now leaves the lane's loaded clock run to the lane bench. It
+   took 235 s of wall time of the 521 CPU s of characterisation at tt in the
+   clean-clone CI run of commit c5a9880. The model bench takes the ring table's
+   level, the phase skews and the ``clk2g`` delay from a 1.7 ns run of the ring
+   alone with the ring bench's clock loads at the 4 GHz code instead. That run
+   lies 71 to 97 ppm above the ring-alone table at tt, ss and ff, where the
+   lane's loaded run lay 8 to 89 ppm above it in the same CI run, within one
+   DAC step. The bench also leaves out the ring alone's last run at the 4 GHz
+   code, from which only the lane's loaded run starts, and takes the supply
+   sensitivity from the ring bench's three short runs in place of its own two
+   longer ones. Against that it adds ``.noise`` of the front end (about 5 s),
+   one slicer for 0.75 ns (under 1 s), the error-rate estimate from the
+   checks' phase logs, and the jitter tolerance, searched from each row's limit
+   over amplitudes up to three times it, three or four runs of 10\ :sup:`6`
+   bits a frequency. Before the jitter tolerance was added the bench took
+   355 CPU s at tt, 260 of them in the characterisation, with the machine at a
+   load of about 3 on 8 cores. With it, it took 450, 504 and 551 CPU s at tt,
+   ss and ff at a load of 4 to 6 (``python3 benches/model.py --corner CORNER``,
+   two threads). The characterisation took 313, 351 and 381 s of that, the
+   jitter tolerance 58 to 74 s and the Verilator build of ``tb_lane`` about
+   80 s. Under that load each run of the logic took 6 to 10 CPU s, where the
+   same run takes about 4 s on a quiet machine. Two attempts are recorded, and
+   the bench stays over the plan's 400 s (``signoff/pending``, ``cpu_model``).
+
 Level under the pulses
    The first typical parameter set took ``dc_mv`` as the level under a long
    stream of −1 bits plus the sum of their pulses, which gave −16 mV at typical.
