@@ -75,8 +75,6 @@ LIGHT_STEP = lanebench.WHOLE_STEP
 # few periods, read after SHORT_LIGHT's skip.
 SETTLE_LIGHT = {"stop": 6e-9, "skip": 4.5e-9, "step": "5p"}
 SHORT_LIGHT = {"stop": 1.7e-9, "skip": 0.5e-9, "cycles": 3}
-# nodes of the ring and its DAC, below the ring's supply and bias
-RING_OWN = "xlane.xring."
 
 # The lane run starts from the pre-run's state on every node of the lane, so
 # its first bit needs no settling time ahead of it.
@@ -917,7 +915,7 @@ def noise_spectrum(lane):
     """Differential noise density at the slicer inputs, from a .noise run of the front end with the far end idle.
 
     Every clock is held low, so the slicers sit in reset and their own devices,
-    which noise_mv stands for, stay quiet.
+    which slicer_noise_mv stands for, stay quiet.
     """
     far = channel.far_end([], ui=UI, start=1e-9, idle=1e-9)
     far, count = re.subn(r"^(Vfep \S+ 0) PWL\(.*\)$", rf"\1 dc {channel.COMMON_MODE:g} ac 1", far, flags=re.MULTILINE)

@@ -695,19 +695,19 @@ the eye is open, interpolated to the crossings. We run it with
      - eye width (UI)
      - run
    * - ``tests/cases/model_typical.txt``
-     - 327.3
-     - 0.931
+     - 348.5
+     - 0.904
      - ``python3 rxbench/modeleye.py tests/cases/model_typical.txt``, model
    * - ``tests/cases/model_slow.txt``
-     - 328.4
-     - 0.922
+     - 356.7
+     - 0.889
      - the same with ``model_slow.txt``, model
    * - ``tests/cases/model_fast.txt``
-     - 284.1
-     - 0.940
+     - 302.0
+     - 0.918
      - the same with ``model_fast.txt``, model
 
-The transistor lane measured 344.9 mV and 0.880 UI at typical, 359.9 mV and
-0.897 UI at slow and 296.9 mV and 0.892 UI at fast (datasheet, schematic). Those
-runs used the earlier CTLE netlists, so the two sets of figures are not a
-model-agreement result.
+The sets come from the model bench's characterisation on the schematic. The
+lane bench at typical (``python3 benches/model.py --corner tt --lane``, same
+tree) measured 341.5 mV and 0.866 UI on transistors against 348.5 mV on its own
+model, 2.06% apart.
