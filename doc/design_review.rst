@@ -372,7 +372,9 @@ below names the test or run that covers it.
        ``model_falling_codes``, ``dac_thermometer_slip_model``), and the logic
        fault runs on the model's parameter sets in ``tests/cases``.
      - the trim fault caught in the clean-clone run on commit 57cec3c; the DAC
-       slip on ``model_falling_codes`` not yet run under ``signoff``
+       slip gave ``falling_codes`` = 8 in 122 CPU s at tt in a patched copy
+       (``python3 benches/model.py --corner tt``), not yet run under
+       ``signoff``
    * - W5
      - The CDR's phase margin had no figure.
      - The model bench prints ``phase_margin_ui`` from its ±400 ppm checks
@@ -477,7 +479,8 @@ P5, P8, V3 to V5) are not built yet and stand in ``signoff/pending`` under keys
        every corner, row ``model_assertions``, and
        ``tests/test_model_bench.py`` (a falling table prints its count alone,
        a run without a lock fails the bench).
-     - built
+     - built; with the DAC slip patched in, the model bench at tt printed
+       ``falling_codes`` = 8 and ``cpu_s`` alone (122 CPU s)
    * - P9
      - The ±400 ppm error rows read the logic's own 16-bit count, which
        saturates and stops while the checker hunts again.
