@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from rxbench import ber
+from rxbench import ber, modelparams
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -26,10 +26,18 @@ def binary(tmp_path_factory):
     return folder / "Vsupply"
 
 
+def without_group(folder):
+    """The typical set less its slicer and supply noise keys."""
+    path = folder / "model_typical_quiet.txt"
+    lines = (CASES / "model_typical.txt").read_text().splitlines()
+    path.write_text("".join(line + "\n" for line in lines if line.split(" ", 1)[0] not in modelparams.NOISE_KEYS))
+    return path
+
+
 def run(binary, folder, keys, run_us=2000.0, edge_us=50.0):
     override = folder / "noise.txt"
     override.write_text("".join(f"{key} 0 {value:g}\n" for key, value in keys.items()))
-    return subprocess.run([str(binary), f"+params={CASES / 'model_typical.txt'}", f"+override={override}",
+    return subprocess.run([str(binary), f"+params={without_group(folder)}", f"+override={override}",
                            f"+out={folder / 'run'}", f"+run_us={run_us}", f"+edge_us={edge_us}"],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=600)
 
