@@ -1180,8 +1180,20 @@ Model bench over the plan's 400 CPU s, second attempt
    two threads). The characterisation took 313, 351 and 381 s of that, the
    jitter tolerance 58 to 74 s and the Verilator build of ``tb_lane`` about
    80 s. Under that load each run of the logic took 6 to 10 CPU s, where the
-   same run takes about 4 s on a quiet machine. Two attempts are recorded, and
-   the bench stays over the plan's 400 s (``signoff/pending``, ``cpu_model``).
+   same run takes about 4 s on a quiet machine.
+
+Model bench over the plan's 400 CPU s, third attempt
+   Verilator's C++ for ``tb_lane`` is now compiled at ``-O1``. Built alone, it
+   took 50 CPU s against 77 s at ``-O2``, and a check of 10\ :sup:`6` bits ran
+   in 4.3 s against 4.8 s. The bench then took 482 CPU s at tt with the
+   machine at a load of 2.5 to 4, 327 s of it in the characterisation. Between
+   runs of the same decks the staircases alone moved by more than the cut
+   (``trim_narrow`` 33 s of wall time in one run and 51 s in another), so on
+   this shared machine the three attempts cannot be told apart from its load.
+   The staircases on the full slicer deck (113 s of wall time at tt) and the
+   settling run of the ring alone (33 s) are now the largest items. Three
+   attempts are recorded, and the bench stays over the plan's 400 s
+   (``signoff/pending``, ``cpu_model``).
 
 Level under the pulses
    The first typical parameter set took ``dc_mv`` as the level under a long

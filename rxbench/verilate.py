@@ -25,6 +25,10 @@ CHECKED = LOCKED + ["sent_errors", "locked_after", "phase_low_ui", "phase_high_u
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
+# -O1 built tb_lane in 50 CPU s against 77 s at -O2, and a check of 10^6 bits
+# ran in 4.3 s against 4.8 s.
+CFLAGS = ["-O1"]
+
 
 def sources():
     """Model package first, then the rest of the model, the logic and the top."""
@@ -54,7 +58,7 @@ def build(folder):
     objects = folder / "verilated"
     binary = objects / BINARY
     files = sources()
-    digest = hashlib.sha256()
+    digest = hashlib.sha256(" ".join(CFLAGS).encode())
     for path in files:
         digest.update(path.name.encode())
         digest.update(path.read_bytes())
@@ -65,7 +69,7 @@ def build(folder):
     command = [
         "verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal",
         "--top-module", TOP, "-Mdir", str(objects), "-o", BINARY,
-        "-CFLAGS", "-O2",
+        "-CFLAGS", *CFLAGS,
     ] + [str(path) for path in files]
     start = _children_cpu()
     proc = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
