@@ -34,6 +34,15 @@ TRIM_RAIL = 7
 TRIM_TIMEOUT = 8
 TRIM_CHECK = 9
 CDR = 10
+SNAPSHOT = 11
+
+# sequencer states
+IDLE_STATE = 0
+RESTART_STATE = 1
+CDR_STATE = 9
+LOCKED_STATE = 10
+FAULT_STATE = 11
+STATES = 12
 
 # lock budget from reset, in us
 BAND_US = 4.0
@@ -47,6 +56,20 @@ RESTART_US = 5.0
 RING_LIMIT_US = 1.0
 BAND_LIMIT_US = 5.0
 CDR_LIMIT_US = 32.0
+SNAPSHOT_LIMIT_US = 0.256
+LOCK_HOLD_US = 16.4
+
+# The ring monitor bounds the integral at 6 counts of 8192 (732 ppm), read
+# with one count (122 ppm) of quantisation. A bounded integral code may pass
+# that by what the loop moves it in one monitor window, so we allow 1000 ppm.
+BOUND_PPM = 1000.0
+
+# far end idle for this long after a restart that retrains the trim
+IDLE_AFTER_RESTART_US = 20.0
+
+# noise at the slicer input, override files of each case that states its noise
+CORNER_NOISE = "logic_noise_corner.txt"
+STRESS_NOISE = "logic_noise_stress.txt"
 
 
 # parameter files
@@ -209,9 +232,10 @@ def locked_clean(f, bits):
         problems.append(f"lock at {f['lock_us']:g} us")
     if f["bits"] < bits:
         problems.append(f"only {f['bits']:g} bits checked")
-    if f["errors"] != 0 or f.get("word_mismatches", 0) != 0:
-        problems.append(f"{f['errors']:g} errors, {f.get('word_mismatches', 0):g} mismatches")
-    if f.get("locked_after", 1) != 1:
+    if f["sent_errors"] != 0 or f["errors"] != 0 or f.get("word_mismatches", 0) != 0:
+        problems.append(f"{f['sent_errors']:g} errors against the sent bits, {f['errors']:g} counted by the "
+                        f"checker, {f.get('word_mismatches', 0):g} self-synchronised mismatches")
+    if f["locked_after"] != 1:
         problems.append("lock lost while checking")
     return problems
 
@@ -238,20 +262,71 @@ def fault_within(f, code, limit_us):
 # the cases
 
 class Case:
+    """One run of tb_lane. `guards` names the part the case covers, and
+    `reference` a function of the first case's figures that gives plusargs
+    taken from that run, such as the time a state is entered."""
+
     def __init__(self, name, params="typical", override=None, generated=None, check=None,
-                 trace=False, **plusargs):
+                 trace=False, guards="", reference=None, **plusargs):
         self.name = name
         self.params = params
         self.override = override
         self.generated = generated
         self.check = check
         self.trace = trace
+        self.guards = guards
+        self.reference = reference
         self.plusargs = plusargs
 
 
-def lock_case(name, params, bits=20000):
-    return Case(name, params, check=lambda f, c: locked_clean(f, bits) + codes_near(f, ideal_codes(c["table"])),
+def lock_case(name, params, bits=20000, override=None, guards=""):
+    return Case(name, params, override=override, guards=guards,
+                check=lambda f, c: locked_clean(f, bits) + codes_near(f, ideal_codes(c["table"])),
                 check_bits=bits)
+
+
+def range_edge_case(name, params):
+    return Case(name, params, override=CORNER_NOISE, generated=range_edge_offsets, guards="V5",
+                check=lambda f, c: trained(f) + codes_near(f, ideal_codes(c["table"])),
+                stop_us=TRIM_END_US + 2)
+
+
+def entered(figures, state):
+    name = f"entered{state}_us"
+    if name not in figures:
+        raise BenchError(f"the reference run never entered state {state}")
+    return figures[name]
+
+
+def running_restart_case(state):
+    """The far end idles for the usual 20 us from the restart, unless the trim is kept."""
+    plusargs = {"restart_state": state, "check_bits": 20000}
+    if state in (IDLE_STATE, RESTART_STATE):
+        plusargs.update(restart_us=1.0, tx_idle_us=1.0 + IDLE_AFTER_RESTART_US)
+        return Case(f"restart_{state}_running", check=restart_running(state), guards="P5", **plusargs)
+    if state in (CDR_STATE, LOCKED_STATE):
+        return Case(f"restart_{state}_running", check=restart_running(state), guards="P5, V3", **plusargs)
+    if state == FAULT_STATE:
+        return Case(f"restart_{state}_running", check=restart_running(state), guards="P5",
+                    tx_during_trim=True, restart_state=state)
+    return Case(f"restart_{state}_running", check=restart_running(state), guards="P5",
+                reference=lambda f: {"tx_idle_us": round(entered(f, state) + IDLE_AFTER_RESTART_US, 3)},
+                **plusargs)
+
+
+def stopped_restart_case(state):
+    """The ring stops 4 ns into the state and the restart follows 10 ns into it."""
+    check = restart_stopped(state)
+    if state in (IDLE_STATE, RESTART_STATE):
+        return Case(f"restart_{state}_stopped", check=check, guards="P5",
+                    restart_state=state, restart_us=1.0, ring_stop_us=0.9, stop_us=4.0)
+    if state == FAULT_STATE:
+        return Case(f"restart_{state}_stopped", override="logic_ring_stopped.txt", check=check,
+                    guards="P5", restart_state=state, stop_us=4.0)
+    return Case(f"restart_{state}_stopped", check=check, guards="P5",
+                reference=lambda f: {"ring_stop_us": round(entered(f, state) + 0.004, 4),
+                                     "stop_us": round(entered(f, state) + 4.0, 3)},
+                restart_state=state)
 
 
 def band_climb(f, context):
@@ -262,12 +337,6 @@ def band_climb(f, context):
     if highest > HIGHEST_HZ:
         problems.append(f"ring ran at {highest / 1e9:.3f} GHz")
     return problems
-
-
-def cdr_far(f, context):
-    if f["locked"] == 1 and "lock_us" in f:
-        return locked_clean(f, 50000)
-    return fault_within(f, CDR, f["trim_us"] + CDR_LIMIT_US + 0.1)
 
 
 def carry_lock(f, context):
@@ -293,20 +362,148 @@ def rail_fault(f, context):
     return problems
 
 
-def restarted(f, context):
+def restarted(f, context, bits=20000):
     """Training restarted over the register port keeps its budgets from the restart."""
-    if f["band_us"] <= RESTART_US:
+    if "restart_us" not in f:
+        return ["no restart was written"]
+    start = f["restart_us"]
+    if f["band_us"] <= start:
         return [f"band search ended at {f['band_us']:g} us, before the restart"]
     shifted = dict(f)
-    for name in ("band_us", "dac_us", "trim_us"):
-        shifted[name] = f[name] - RESTART_US
-    return locked_clean(shifted, 20000)
+    for name in ("band_us", "dac_us", "trim_us", "lock_us"):
+        if name in f:
+            shifted[name] = f[name] - start
+    return locked_clean(shifted, bits)
 
+
+def restart_state(f, state):
+    if f.get("restart_from") != state:
+        return [f"restart written in state {f.get('restart_from', 'none')}, not {state}"]
+    return []
+
+
+def same_codes(f):
+    """Trim codes kept through a restart."""
+    before = [int(f.get(f"trim_before{k}", -1)) for k in range(8)]
+    after = [int(f[f"trim{k}"]) for k in range(8)]
+    if before != after:
+        return [f"trim codes {after} after the restart, {before} before"]
+    return []
+
+
+def check_mask(f, mask):
+    if int(f["trim_check"]) != mask:
+        return [f"trim check mask {int(f['trim_check']):#04x}, expected {mask:#04x}"]
+    return []
+
+
+def integral_ppm(f, context):
+    """Ring frequency at the integral code in the final band, against 4 GHz."""
+    band, code = int(f["band"]), int(f["dac_int"])
+    if not (0 <= band < BANDS and 0 <= code < CODES):
+        raise BenchError(f"band {band} code {code} out of range")
+    return (ring_table(context["table"])[band, code] / TARGET_HZ - 1) * 1e6
+
+
+def bounded(f, context):
+    ppm = integral_ppm(f, context)
+    if abs(ppm) > BOUND_PPM:
+        return [f"integral code {f['dac_int']:g} puts the ring at {ppm:+.0f} ppm, beyond {BOUND_PPM:g}"]
+    return []
+
+
+def lock_or_fault(f, context, bits, since_us):
+    """A clean lock, or fault 10 within the CDR's time-out, with the integral inside its bound.
+
+    A lock shorter than the lock hold does not restart the time-out, so the
+    fault may come up to one hold later.
+    """
+    if f["locked"] == 1 and f["fault"] == 0:
+        problems = locked_clean(f, bits)
+    else:
+        problems = fault_within(f, CDR, since_us + CDR_LIMIT_US + LOCK_HOLD_US + 0.1)
+    return problems + bounded(f, context)
+
+
+def drift_tracked(f, context, tx_ppm, drift_ppm):
+    """Locked through the ring's drift, the integral moved to the drifted code."""
+    problems = locked_clean(f, DRIFT_BITS)
+    ring = ring_table(context["table"])[int(f["band"])] * (1 + drift_ppm * 1e-6)
+    wanted = int(np.argmin(np.abs(ring - TARGET_HZ * (1 + tx_ppm * 1e-6))))
+    if abs(f["dac_int"] - wanted) > 3:
+        problems.append(f"integral code {f['dac_int']:g}, the drifted ring needs {wanted}")
+    return problems
+
+
+def stopped_after_lock(f, context, stop_us):
+    problems = fault_within(f, SNAPSHOT, stop_us + SNAPSHOT_LIMIT_US + 0.05)
+    if "lock_us" not in f or f["lock_us"] > stop_us:
+        problems.append("no lock before the ring stopped")
+    if f["locked_after"] != 0:
+        problems.append("locked still high at the end")
+    return problems
+
+
+def retrained_in_fault(f, context):
+    """A full retrain with the far end sending ends in the trim check's fault.
+
+    The model counts the short closing while the far end sends as its one
+    assertion error, which is what a full retrain with data must cause.
+    """
+    problems = fault_within(f, TRIM_CHECK, f.get("restart_us", 0) + IDLE_AFTER_RESTART_US)
+    problems += check_mask(f, 0xFF)
+    if f.get("fault_us", 0) <= f.get("restart_us", 0):
+        problems.append("no fault after the restart")
+    if f["model_errors"] != 1:
+        problems.append(f"{f['model_errors']:g} model assertion errors, expected the short's one")
+    return problems
+
+
+def restart_running(state):
+    """Restart from `state` with the ring running: trains again and locks."""
+    def check(f, context):
+        problems = restart_state(f, state)
+        if state == FAULT_STATE:
+            problems += fault_within(f, TRIM_CHECK, f.get("restart_us", 0) + IDLE_AFTER_RESTART_US)
+            if f.get("fault_us", 0) <= f.get("restart_us", 0):
+                problems.append("no fault after the restart")
+            return problems
+        problems += restarted(f, context)
+        if state in (CDR_STATE, LOCKED_STATE):
+            return problems + same_codes(f)
+        return problems + codes_near(f, ideal_codes(context["table"]))
+    return check
+
+
+def restart_stopped(state):
+    """Restart from `state` with the ring stopped: the ring fault within its time-out."""
+    def check(f, context):
+        problems = restart_state(f, state)
+        if "restart_us" not in f:
+            return problems + ["no restart was written"]
+        return problems + fault_within(f, RING, f["restart_us"] + RING_LIMIT_US)
+    return check
+
+
+DRIFT_START_US = 22.0
+DRIFT_US = 100.0
+DRIFT_PPM = 2000.0
+DRIFT_BITS = 1_700_000
+RING_STOP_US = 25.0
+STEP_US = 25.0
 
 CASE_LIST = [
+    # the first case is the reference of the restart cases
     lock_case("lock_typical", "typical"),
     lock_case("lock_slow", "slow"),
     lock_case("lock_fast", "fast"),
+    lock_case("lock_typical_noise", "typical", override=CORNER_NOISE, guards="P3"),
+    lock_case("lock_slow_noise", "slow", override=CORNER_NOISE, guards="P3"),
+    lock_case("lock_fast_noise", "fast", override=CORNER_NOISE, guards="P3"),
+    lock_case("lock_stress_noise", "typical", override=STRESS_NOISE, guards="P3, stress"),
+    range_edge_case("trim_range_edge_typical_noise", "typical"),
+    range_edge_case("trim_range_edge_slow_noise", "slow"),
+    range_edge_case("trim_range_edge_fast_noise", "fast"),
     Case("band_climb", check=band_climb, trace=True, stop_us=TRIM_END_US + 2),
     Case("ring_stopped", override="logic_ring_stopped.txt",
          check=lambda f, c: fault_within(f, RING, RESET_US + RING_LIMIT_US)),
@@ -322,7 +519,22 @@ CASE_LIST = [
          tx_ppm=-400, check_bits=200000),
     Case("cdr_700ppm", check=lambda f, c: locked_clean(f, 50000),
          tx_ppm=700, check_bits=50000),
-    Case("cdr_1500ppm", check=cdr_far, tx_ppm=1500, check_bits=50000),
+    Case("cdr_1500ppm", check=lambda f, c: lock_or_fault(f, c, 50000, f["trim_us"]), guards="P8, V4",
+         tx_ppm=1500, check_bits=50000, run_to_us=60),
+    Case("cdr_minus1500ppm", check=lambda f, c: lock_or_fault(f, c, 50000, f["trim_us"]), guards="P8, V4",
+         tx_ppm=-1500, check_bits=50000, run_to_us=60),
+    Case("step_plus1500", check=lambda f, c: lock_or_fault(f, c, 0, STEP_US + 1), guards="P8, V4",
+         tx_step_ppm=1500, tx_step_us=STEP_US, run_to_us=STEP_US + CDR_LIMIT_US + LOCK_HOLD_US + 3, stop_us=STEP_US),
+    Case("step_minus1500", check=lambda f, c: lock_or_fault(f, c, 0, STEP_US + 1), guards="P8, V4",
+         tx_step_ppm=-1500, tx_step_us=STEP_US, run_to_us=STEP_US + CDR_LIMIT_US + LOCK_HOLD_US + 3, stop_us=STEP_US),
+    Case("drift_plus400", check=lambda f, c: drift_tracked(f, c, 400, DRIFT_PPM), guards="V4",
+         tx_ppm=400, ring_drift_ppm=DRIFT_PPM, ring_drift_start_us=DRIFT_START_US, ring_drift_us=DRIFT_US,
+         check_bits=DRIFT_BITS, stop_us=DRIFT_START_US),
+    Case("drift_minus400", check=lambda f, c: drift_tracked(f, c, -400, DRIFT_PPM), guards="V4",
+         tx_ppm=-400, ring_drift_ppm=DRIFT_PPM, ring_drift_start_us=DRIFT_START_US, ring_drift_us=DRIFT_US,
+         check_bits=DRIFT_BITS, stop_us=DRIFT_START_US),
+    Case("ring_stop_after_lock", check=lambda f, c: stopped_after_lock(f, c, RING_STOP_US), guards="P4",
+         ring_stop_us=RING_STOP_US, run_to_us=RING_STOP_US + 2, stop_us=RING_STOP_US),
     Case("dac_carry_plus400", generated=lambda t: scaled_ring(t, nearest_band(t, 512), 512),
          check=carry_lock, tx_ppm=400, check_bits=200000),
     Case("dac_carry_minus400", generated=lambda t: scaled_ring(t, nearest_band(t, 512), 512),
@@ -334,13 +546,24 @@ CASE_LIST = [
          check=lambda f, c: trained(f) + codes_near(f, ideal_codes(c["table"])),
          stop_us=TRIM_END_US + 2),
     Case("trim_beyond_range", override="logic_offset_beyond.txt", check=rail_fault),
-    Case("tx_during_trim", check=trim_fault, tx_during_trim=True),
+    Case("tx_during_trim", check=lambda f, c: trim_fault(f, c) + check_mask(f, 0xFF), guards="P3",
+         tx_during_trim=True),
     Case("restart", check=restarted, restart_us=RESTART_US, check_bits=20000),
-]
+    Case("restart_locked_30us", check=lambda f, c: restarted(f, c) + same_codes(f), guards="V3",
+         restart_us=30.0, check_bits=20000),
+    Case("full_retrain_30us", check=retrained_in_fault, guards="V3",
+         restart_us=30.0, restart_full=True),
+] + [running_restart_case(state) for state in range(STATES)] + [
+    stopped_restart_case(state) for state in range(STATES)]
 
 
-def run_case(case, binary, workdir):
+def run_case(case, binary, workdir, reference=None):
     """Run one case; returns (problems, figures)."""
+    plusargs = dict(case.plusargs)
+    if case.reference:
+        if not reference:
+            raise BenchError("its reference run gave no figures")
+        plusargs.update(case.reference(reference))
     folder = workdir / case.name
     folder.mkdir(parents=True, exist_ok=True)
     table = read_params(PARAMS[case.params])
@@ -361,7 +584,7 @@ def run_case(case, binary, workdir):
         override.write_text(text)
     context = {"table": table, "trace": folder / "trace.csv"}
     args = verilate.plusargs(PARAMS[case.params], override,
-                             trace=context["trace"] if case.trace else None, **case.plusargs)
+                             trace=context["trace"] if case.trace else None, **plusargs)
     figures = verilate.run(binary, args, folder / "run.log")
     return case.check(figures, context), figures
 
@@ -412,15 +635,24 @@ def main():
     unknowns, reset_problems = reset_test(workdir)
     binary, _ = verilate.build(workdir)
 
-    def attempt(case):
+    def attempt(case, reference=None):
         try:
-            return run_case(case, binary, workdir)
+            return run_case(case, binary, workdir, reference)
         except BenchError as exc:
             return [f"did not run: {exc}"], {}
 
-    # two simulations at a time
+    # two simulations at a time, the cases that need the reference run after it
+    first = [case for case in cases if not case.reference]
+    later = [case for case in cases if case.reference]
+    if later and CASE_LIST[0] not in first:
+        first.insert(0, CASE_LIST[0])
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(attempt, cases))
+        results = dict(zip([case.name for case in first], pool.map(attempt, first)))
+        if later:
+            reference = results[CASE_LIST[0].name][1]
+            results.update(zip([case.name for case in later],
+                               pool.map(lambda case: attempt(case, reference), later)))
+    results = [results[case.name] for case in cases]
 
     failures = 0
     tests = len(cases) + 1
@@ -431,11 +663,12 @@ def main():
         print("pass reset_ring_fault")
     for case, (problems, figures) in zip(cases, results):
         lock = f" lock {figures['lock_us']:.2f} us" if "lock_us" in figures else ""
+        guards = f" ({case.guards})" if case.guards else ""
         if problems:
             failures += 1
-            print(f"FAIL {case.name}{lock}: {'; '.join(problems)}")
+            print(f"FAIL {case.name}{guards}{lock}: {'; '.join(problems)}")
         else:
-            print(f"pass {case.name}{lock}")
+            print(f"pass {case.name}{guards}{lock}")
 
     children = os.times()
     cpu = time.process_time() - start + children.children_user + children.children_system

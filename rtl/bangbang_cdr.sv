@@ -4,8 +4,11 @@
 // accumulator with eight fractional bits. While disabled the DAC follows the
 // search code. Once enabled the integral starts from it and moves only after a
 // word of either the data or the edge decisions obeys PRBS7, so the random
-// votes of an idle input cannot walk it away, and it never moves further up
-// while the ring runs fast against clk_ref (ring_fast) nor down while slow.
+// votes of an idle input cannot walk it away. While the ring runs fast
+// against clk_ref (ring_fast) neither the integral nor the proportional step
+// moves the DAC further up, and while it runs slow neither moves it down. The
+// integral also stays between a floor and a ceiling that follow the ring's
+// measured frequency slowly, since that measurement lags by microseconds.
 
 module bangbang_cdr (
   input  logic        clk,
@@ -13,6 +16,8 @@ module bangbang_cdr (
   input  logic        enable,
   input  logic        ring_fast,
   input  logic        ring_slow,
+  input  logic        at_ceiling,
+  input  logic        at_floor,
   input  logic [9:0]  start_code,
   input  logic [3:0]  kp,
   input  logic [3:0]  ki_shift,
@@ -46,6 +51,8 @@ module bangbang_cdr (
   logic        edge_clean;
   logic        move_up;
   logic        move_down;
+  logic        integrate_up;
+  logic        integrate_down;
 
   function automatic logic [5:0] ones(input logic [31:0] bits);
     ones = '0;
@@ -107,9 +114,11 @@ module bangbang_cdr (
   // loop filter
   assign move_up = vote_up && !ring_fast;
   assign move_down = vote_down && !ring_slow;
+  assign integrate_up = move_up && !at_ceiling;
+  assign integrate_down = move_down && !at_floor;
   assign ki_step = 19'(1 << FRACTION) >> ki_shift;
-  assign integral_next = move_up ? {1'b0, integral} + ki_step
-                       : move_down ? {1'b0, integral} - ki_step
+  assign integral_next = integrate_up ? {1'b0, integral} + ki_step
+                       : integrate_down ? {1'b0, integral} - ki_step
                        : {1'b0, integral};
   assign proportional_up = {1'b0, integral_code} + {7'd0, kp};
   assign proportional_down = {1'b0, integral_code} - {7'd0, kp};
@@ -125,14 +134,14 @@ module bangbang_cdr (
       end else begin
         if (active) begin
           if (integral_next[18])
-            integral <= move_up ? '1 : '0;
+            integral <= integrate_up ? '1 : '0;
           else
             integral <= integral_next[17:0];
         end
 
-        if (vote_up)
+        if (move_up)
           dac <= proportional_up[10] ? 10'd1023 : proportional_up[9:0];
-        else if (vote_down)
+        else if (move_down)
           dac <= proportional_down[10] ? 10'd0 : proportional_down[9:0];
         else
           dac <= integral_code;

@@ -56,7 +56,9 @@ module rx_logic (
   logic [9:0]              ring_error;
   logic                    ring_fast;
   logic                    ring_slow;
-  logic [1:0]              word_ring_bound;
+  logic                    at_ceiling;
+  logic                    at_floor;
+  logic [3:0]              word_ring_bound;
   logic                    codes_steady;
   logic [15:0]             time_band;
   logic [15:0]             time_dac;
@@ -131,9 +133,10 @@ module rx_logic (
   rx_sequencer sequencer (
     .clk(clk_ref), .rst_n(rst_ref_n), .count_gray, .hold, .restart, .full_retrain,
     .command_band, .command_dac, .command_trim, .command_cdr, .command_send, .command_busy,
-    .flush, .ring_fast, .ring_slow, .codes_steady,
+    .flush, .ring_fast, .ring_slow, .at_ceiling, .at_floor, .codes_steady,
     .status_fresh, .trim_done(ref_trim_done), .rail_any(ref_rail_any),
     .check_any(ref_check_any), .prbs_synced(ref_synced), .prbs_stable(ref_stable),
+    .integral_code(ref_integral),
     .locked, .fault, .fault_code, .state, .band_visited, .fll_error, .ring_error,
     .time_band, .time_dac, .time_trim, .time_lock
   );
@@ -164,8 +167,9 @@ module rx_logic (
           ref_errors, ref_integral} = status_ref;
 
   // integral bound from the ring monitor, each bit a level of its own
-  sync_bits #(.WIDTH(2)) bound_sync (
-    .clk(clk_word), .rst_n(rst_word_n), .async_in({ring_fast, ring_slow}), .sync_out(word_ring_bound)
+  sync_bits #(.WIDTH(4)) bound_sync (
+    .clk(clk_word), .rst_n(rst_word_n), .async_in({ring_fast, ring_slow, at_ceiling, at_floor}),
+    .sync_out(word_ring_bound)
   );
 
   // word domain
@@ -189,7 +193,8 @@ module rx_logic (
 
   bangbang_cdr cdr (
     .clk(clk_word), .rst_n(rst_word_n), .enable(word_cdr),
-    .ring_fast(word_ring_bound[1]), .ring_slow(word_ring_bound[0]),
+    .ring_fast(word_ring_bound[3]), .ring_slow(word_ring_bound[2]),
+    .at_ceiling(word_ring_bound[1]), .at_floor(word_ring_bound[0]),
     .start_code(word_dac), .kp(word_kp), .ki_shift(word_ki_shift),
     .data_word(data_q), .edge_word(edge_q), .dac, .integral_code, .active(far_end_active)
   );

@@ -24,6 +24,8 @@ module rx_sequencer (
   output logic        flush,
   output logic        ring_fast,
   output logic        ring_slow,
+  output logic        at_ceiling,
+  output logic        at_floor,
   output logic        codes_steady,
 
   input  logic        status_fresh,
@@ -32,6 +34,7 @@ module rx_sequencer (
   input  logic        check_any,
   input  logic        prbs_synced,
   input  logic        prbs_stable,
+  input  logic [9:0]  integral_code,
 
   output logic        locked,
   output logic        fault,
@@ -73,6 +76,11 @@ module rx_sequencer (
   localparam logic [7:0]  SNAPSHOT_LIMIT = 8'd128;
   localparam logic [15:0] FLUSH_CYCLES = 16'd16;
 
+  // A lock lost after fewer than sixteen monitor windows (16.4 us) does not
+  // restart the CDR's time-out, so a loop that locks and slips in turn still
+  // ends in fault 10.
+  localparam logic [4:0]  LOCK_HOLD = 5'd16;
+
   // Ring monitor: four windows of 512 cycles make 8192 counts of clk2g, so
   // one count is 122 ppm. Six counts (732 ppm) bound the integral and 17
   // (2075 ppm) drop the lock.
@@ -80,6 +88,12 @@ module rx_sequencer (
   localparam logic [15:0] MONITOR_COUNTS = 16'd2048;
   localparam logic signed [9:0] BOUND_COUNTS = 10'sd6;
   localparam logic signed [9:0] WANDER_COUNTS = 10'sd17;
+
+  // The integral starts within seven codes (about 700 ppm) either side of the
+  // frequency loop's code, and each edge moves by one code every two monitor
+  // windows. The edges open only while locked: a loop that slips votes mostly
+  // one way, so its proportional step biases what the monitor measures.
+  localparam logic [9:0] OPEN_CODES = 10'd7;
 
   localparam logic [1:0] MEASURE_SEND = 2'd0, MEASURE_WAIT = 2'd1, MEASURE_SETTLE = 2'd2,
                          MEASURE_COUNT = 2'd3;
@@ -137,6 +151,13 @@ module rx_sequencer (
   logic [3:0][7:0] monitor_error;
   logic signed [9:0] monitor_sum;
   logic        wandering;
+  logic        monitor_update;
+  logic [4:0]  lock_windows;
+  logic        window_turn;
+  logic [9:0]  ceiling;
+  logic [9:0]  floor;
+  logic [10:0] ceiling_start;
+  logic [10:0] floor_start;
 
   // clk2g count in this domain
   sync_bits #(.WIDTH(16)) gray_in (.clk, .rst_n, .async_in(count_gray), .sync_out(gray_sync));
@@ -161,7 +182,7 @@ module rx_sequencer (
   assign code_down = {1'b0, command_dac} - rounded;
   assign next_code = slower ? (code_up[10] ? 10'd1023 : code_up[9:0])
                             : (code_down[10] ? 10'd0 : code_down[9:0]);
-  assign timed = state >= RING && state <= CDR;
+  assign timed = state >= RING && state <= LOCKED;
   assign status_ready = status_fresh && status_skip == '0;
   assign measure_done = measuring && measure_phase == MEASURE_COUNT && timer == '0;
 
@@ -204,14 +225,28 @@ module rx_sequencer (
         snapshot_age <= snapshot_age + 8'd1;
     end
 
-  // Ring monitor while the CDR runs. The monitor shares the window timer and
-  // start count with the measurements, which are idle by then.
-  assign monitoring = (state == CDR || state == LOCKED) && !measuring;
+  // Ring monitor while the CDR runs, on after a fault too, so that the
+  // integral stays bounded. The monitor shares the window timer and start
+  // count with the measurements, which are idle by then.
+  assign monitoring = command_cdr && !measuring;
   assign monitor_count = ring_count - window_start - MONITOR_COUNTS;
   assign monitor_sum = 10'($signed(monitor_error[0])) + 10'($signed(monitor_error[1]))
                      + 10'($signed(monitor_error[2])) + 10'($signed(monitor_error[3]));
   assign wandering = monitor_sum >= WANDER_COUNTS || monitor_sum <= -WANDER_COUNTS;
   assign ring_error = monitor_sum;
+
+  assign monitor_update = monitoring && timer == '0 && monitor_primed;
+  assign ceiling_start = {1'b0, command_dac} + {1'b0, OPEN_CODES};
+  assign floor_start = {1'b0, command_dac} - {1'b0, OPEN_CODES};
+  // registered, since they cross into the word domain
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      at_ceiling <= 1'b0;
+      at_floor <= 1'b0;
+    end else begin
+      at_ceiling <= monitoring && integral_code >= ceiling;
+      at_floor <= monitoring && integral_code <= floor;
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -219,19 +254,25 @@ module rx_sequencer (
       monitor_error <= '0;
       ring_fast <= 1'b0;
       ring_slow <= 1'b0;
+      window_turn <= 1'b0;
+      ceiling <= '0;
+      floor <= '0;
     end else if (!monitoring) begin
       monitor_primed <= 1'b0;
-      if (state != CDR && state != LOCKED) begin
+      if (!command_cdr) begin
         monitor_error <= '0;
         ring_fast <= 1'b0;
         ring_slow <= 1'b0;
+        window_turn <= 1'b0;
+        ceiling <= ceiling_start[10] ? 10'd1023 : ceiling_start[9:0];
+        floor <= floor_start[10] ? 10'd0 : floor_start[9:0];
       end
     end else begin
       ring_fast <= monitor_sum >= BOUND_COUNTS;
       ring_slow <= monitor_sum <= -BOUND_COUNTS;
       if (timer == '0)
         monitor_primed <= 1'b1;
-      if (timer == '0 && monitor_primed) begin
+      if (monitor_update) begin
         monitor_error[3:1] <= monitor_error[2:0];
         if (!monitor_count[15] && monitor_count[14:7] != '0)
           monitor_error[0] <= 8'sd127;
@@ -239,6 +280,22 @@ module rx_sequencer (
           monitor_error[0] <= -8'sd128;
         else
           monitor_error[0] <= monitor_count[7:0];
+      end
+
+      // integral window, closing while the ring is out of bound and opening
+      // while locked with the integral pressing on an edge
+      if (monitor_update) begin
+        window_turn <= !window_turn;
+        if (window_turn) begin
+          if (ring_fast && ceiling > floor + 10'd1)
+            ceiling <= ceiling - 10'd1;
+          else if (locked && !ring_fast && at_ceiling && ceiling != 10'd1023)
+            ceiling <= ceiling + 10'd1;
+          if (ring_slow && floor + 10'd1 < ceiling)
+            floor <= floor + 10'd1;
+          else if (locked && !ring_slow && at_floor && floor != 10'd0)
+            floor <= floor - 10'd1;
+        end
       end
     end
 
@@ -284,13 +341,18 @@ module rx_sequencer (
       time_dac <= '0;
       time_trim <= '0;
       time_lock <= '0;
+      lock_windows <= '0;
     end else begin
       command_send <= 1'b0;
       divide_start <= 1'b0;
       if (status_fresh && status_skip != '0 && !measuring)
         status_skip <= status_skip - 2'd1;
-      if (timed)
+      if (timed && !(state == LOCKED && state_time == CDR_LIMIT))
         state_time <= state_time + 16'd1;
+      if (state != LOCKED)
+        lock_windows <= '0;
+      else if (monitor_update && lock_windows != LOCK_HOLD)
+        lock_windows <= lock_windows + 5'd1;
 
       // one window of the clk2g count, after a command and its settling time
       if (measuring)
@@ -354,7 +416,7 @@ module rx_sequencer (
         time_dac <= '0;
         time_trim <= '0;
         time_lock <= '0;
-      end else if (timed && state_time == state_limit) begin
+      end else if (timed && state != LOCKED && state_time == state_limit) begin
         state <= FAULT;
         fault <= 1'b1;
         locked <= 1'b0;
@@ -591,7 +653,8 @@ module rx_sequencer (
           LOCKED:
             if (status_ready && !prbs_synced) begin
               state <= CDR;
-              state_time <= '0;
+              if (lock_windows == LOCK_HOLD)
+                state_time <= '0;
               locked <= 1'b0;
             end
 

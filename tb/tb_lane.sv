@@ -55,6 +55,7 @@ module tb_lane;
   int      sent_position = -1;
   real     entered_us [12];
   logic [3:0] last_state = '0;
+  bit      state_log = 1'b0;
 
   rx_logic dut (.*);
 
@@ -96,6 +97,9 @@ module tb_lane;
   always @(posedge clk_ref)
     if (rst_n && dut.state != last_state) begin
       last_state = dut.state;
+      if (state_log)
+        $display("tb_lane: state %0d at %.4f us, integral code %0d", dut.state, $realtime * 1e-6,
+                 dut.integral_code);
       if (dut.state < 4'd12 && entered_us[dut.state] < 0)
         entered_us[dut.state] = $realtime * 1e-6;
     end
@@ -264,6 +268,7 @@ module tb_lane;
     void'($value$plusargs("restart_delay_us=%f", restart_delay_us));
     void'($value$plusargs("run_to_us=%f", run_to_us));
     restart_full = $test$plusargs("restart_full");
+    state_log = $test$plusargs("state_log");
     if (restart_state > 11)
       $fatal(1, "tb_lane: +restart_state=%0d is no sequencer state", restart_state);
     if ($value$plusargs("trace=%s", trace_path)) begin
