@@ -1,6 +1,7 @@
-// Toggle handshake that carries a held value into another clock domain.
-// A flush returns the source side to its reset state, and must last until the
-// destination side, held in reset meanwhile, has answered through ack_sync.
+// Toggle handshake that carries a value into another clock domain. The source
+// must hold source_data steady from send until busy falls. A flush returns the
+// source side to its reset state, and must last until the destination side,
+// held in reset meanwhile, has answered through ack_sync.
 
 module push_sync #(
   parameter int WIDTH = 8
@@ -16,7 +17,6 @@ module push_sync #(
   output logic [WIDTH-1:0] dest_data
 );
 
-  logic [WIDTH-1:0] hold;
   logic             request;
   logic             request_dest;
   logic             request_seen;
@@ -24,21 +24,18 @@ module push_sync #(
 
   // source side
   always_ff @(posedge clk_source or negedge rst_source_n)
-    if (!rst_source_n) begin
-      hold <= '0;
+    if (!rst_source_n)
       request <= 1'b0;
-    end else if (flush) begin
+    else if (flush)
       request <= 1'b0;
-    end else if (send && !busy) begin
-      hold <= source_data;
+    else if (send && !busy)
       request <= ~request;
-    end
 
   sync_bits ack_sync (.clk(clk_source), .rst_n(rst_source_n), .async_in(request_seen), .sync_out(acknowledge));
 
   assign busy = request != acknowledge;
 
-  // destination side, hold is steady while the toggle crosses
+  // destination side, source_data is steady while the toggle crosses
   sync_bits request_sync (.clk(clk_dest), .rst_n(rst_dest_n), .async_in(request), .sync_out(request_dest));
 
   always_ff @(posedge clk_dest or negedge rst_dest_n)
@@ -48,7 +45,7 @@ module push_sync #(
     end else begin
       request_seen <= request_dest;
       if (request_dest != request_seen)
-        dest_data <= hold;
+        dest_data <= source_data;
     end
 
 endmodule

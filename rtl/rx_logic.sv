@@ -28,7 +28,7 @@ module rx_logic (
   output logic            fault
 );
 
-  localparam int COMMAND_BITS = 34;
+  localparam int COMMAND_BITS = 15;
   localparam int STATUS_BITS = 32;
 
   logic                    rst_ref_n;
@@ -52,18 +52,14 @@ module rx_logic (
   logic [3:0]              fault_code;
   logic [3:0]              state;
   logic [2:0]              band_visited;
-  logic [15:0]             fll_error;
-  logic [9:0]              ring_error;
+  logic [13:0]             fll_error;
+  logic [7:0]              ring_error;
   logic                    ring_fast;
   logic                    ring_slow;
   logic                    at_ceiling;
   logic                    at_floor;
   logic [3:0]              word_ring_bound;
   logic                    codes_steady;
-  logic [15:0]             time_band;
-  logic [15:0]             time_dac;
-  logic [15:0]             time_trim;
-  logic [15:0]             time_lock;
 
   logic [2:0]              command_band;
   logic [9:0]              command_dac;
@@ -81,10 +77,6 @@ module rx_logic (
   logic                    word_trim;
   logic                    word_cdr;
   logic [9:0]              word_dac;
-  logic [3:0]              word_kp;
-  logic [3:0]              word_ki_shift;
-  logic [2:0]              word_check_steps;
-  logic [7:0]              word_wrong_limit;
   logic [7:0][6:0]         trim_codes;
   logic                    trim_done;
   logic [7:0]              rail_mask;
@@ -126,8 +118,7 @@ module rx_logic (
     .trim_done(ref_trim_done), .prbs_synced(ref_synced), .prbs_seen(ref_seen),
     .prbs_stable(ref_stable), .band(command_band), .band_visited,
     .dac_fll(command_dac), .dac_integral(ref_integral), .fll_error, .ring_error,
-    .errors(ref_errors), .time_band, .time_dac, .time_trim, .time_lock,
-    .codes_steady, .trim_codes, .rail_mask, .check_mask
+    .errors(ref_errors), .codes_steady, .trim_codes, .rail_mask, .check_mask
   );
 
   rx_sequencer sequencer (
@@ -137,13 +128,11 @@ module rx_logic (
     .status_fresh, .trim_done(ref_trim_done), .rail_any(ref_rail_any),
     .check_any(ref_check_any), .prbs_synced(ref_synced), .prbs_stable(ref_stable),
     .integral_code(ref_integral),
-    .locked, .fault, .fault_code, .state, .band_visited, .fll_error, .ring_error,
-    .time_band, .time_dac, .time_trim, .time_lock
+    .locked, .fault, .fault_code, .state, .band_visited, .fll_error, .ring_error
   );
 
   // crossings
-  assign command_ref = {command_band, command_dac, command_trim, command_cdr, kp, ki_shift,
-                        check_steps, wrong_limit};
+  assign command_ref = {command_band, command_dac, command_trim, command_cdr};
 
   push_sync #(.WIDTH(COMMAND_BITS)) command_crossing (
     .clk_source(clk_ref), .rst_source_n(rst_ref_n), .flush, .send(command_send),
@@ -151,8 +140,7 @@ module rx_logic (
     .clk_dest(clk_word), .rst_dest_n(rst_word_n), .dest_data(command_word)
   );
 
-  assign {band, word_dac, word_trim, word_cdr, word_kp, word_ki_shift, word_check_steps,
-          word_wrong_limit} = command_word;
+  assign {band, word_dac, word_trim, word_cdr} = command_word;
 
   assign status_word = {trim_done, |rail_mask, |check_mask, prbs_synced, far_end_active, prbs_stable,
                         errors, integral_code};
@@ -185,7 +173,7 @@ module rx_logic (
   trim_control trim (
     .clk(clk_word), .rst_n(rst_trim_n), .enable(word_trim),
     .data_word(data_q), .edge_word(edge_q),
-    .check_steps(word_check_steps), .wrong_limit(word_wrong_limit),
+    .check_steps, .wrong_limit,
     .trim_sign, .trim_coarse, .trim_fine, .trim_short,
     .codes(trim_codes), .done(trim_done),
     .rail_mask, .check_mask
@@ -195,7 +183,7 @@ module rx_logic (
     .clk(clk_word), .rst_n(rst_word_n), .enable(word_cdr),
     .ring_fast(word_ring_bound[3]), .ring_slow(word_ring_bound[2]),
     .at_ceiling(word_ring_bound[1]), .at_floor(word_ring_bound[0]),
-    .start_code(word_dac), .kp(word_kp), .ki_shift(word_ki_shift),
+    .start_code(word_dac), .kp, .ki_shift,
     .data_word(data_q), .edge_word(edge_q), .dac, .integral_code, .active(far_end_active)
   );
 

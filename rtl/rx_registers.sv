@@ -1,7 +1,9 @@
 // Register block on clk_ref, read data one cycle after the address.
 // Trim codes and masks are read straight from the word domain, and only once
 // the sequencer has seen the trim finish (codes_steady): they never change
-// after that until it starts another trim.
+// after that until it starts another trim. The word domain reads the CDR
+// gains and the trim check's settings straight from here too, so they may be
+// written only while the sequencer is held idle.
 
 module rx_registers (
   input  logic            clk,
@@ -31,13 +33,9 @@ module rx_registers (
   input  logic [2:0]      band_visited,
   input  logic [9:0]      dac_fll,
   input  logic [9:0]      dac_integral,
-  input  logic [15:0]     fll_error,
-  input  logic [9:0]      ring_error,
+  input  logic [13:0]     fll_error,
+  input  logic [7:0]      ring_error,
   input  logic [15:0]     errors,
-  input  logic [15:0]     time_band,
-  input  logic [15:0]     time_dac,
-  input  logic [15:0]     time_trim,
-  input  logic [15:0]     time_lock,
   input  logic            codes_steady,
   input  logic [7:0][6:0] trim_codes,
   input  logic [7:0]      rail_mask,
@@ -80,13 +78,9 @@ module rx_registers (
         6'h06: reg_rdata <= {9'd0, band_visited, 1'b0, band};
         6'h07: reg_rdata <= {6'd0, dac_fll};
         6'h08: reg_rdata <= {6'd0, dac_integral};
-        6'h09: reg_rdata <= fll_error;
+        6'h09: reg_rdata <= {{2{fll_error[13]}}, fll_error};
         6'h0a: reg_rdata <= errors;
-        6'h0b: reg_rdata <= time_band;
-        6'h0c: reg_rdata <= time_dac;
-        6'h0d: reg_rdata <= time_trim;
-        6'h0e: reg_rdata <= time_lock;
-        6'h0f: reg_rdata <= {{6{ring_error[9]}}, ring_error};
+        6'h0f: reg_rdata <= {{8{ring_error[7]}}, ring_error};
         6'h10, 6'h11, 6'h12, 6'h13, 6'h14, 6'h15, 6'h16, 6'h17:
           reg_rdata <= codes_steady ? {9'd0, trim_codes[reg_addr[2:0]]} : '0;
         6'h18: reg_rdata <= codes_steady ? {8'd0, rail_mask} : '0;

@@ -41,12 +41,8 @@ module rx_sequencer (
   output logic [3:0]  fault_code,
   output logic [3:0]  state,
   output logic [2:0]  band_visited,
-  output logic [15:0] fll_error,
-  output logic [9:0]  ring_error,
-  output logic [15:0] time_band,
-  output logic [15:0] time_dac,
-  output logic [15:0] time_trim,
-  output logic [15:0] time_lock
+  output logic [13:0] fll_error,
+  output logic [7:0]  ring_error
 );
 
   // states
@@ -63,18 +59,18 @@ module rx_sequencer (
                          FAULT_CDR = 4'd10, FAULT_SNAPSHOT = 4'd11, FAULT_FREQUENCY = 4'd12;
 
   // windows and time-outs in clk_ref cycles (2 ns)
-  localparam logic [15:0] SETTLE = 16'd16;
-  localparam logic [15:0] RING_WINDOW = 16'd128;
-  localparam logic [15:0] RING_LEAST = 16'd32;
-  localparam logic [15:0] BAND_WINDOW = 16'd112;
-  localparam logic [15:0] HANDSHAKE_LIMIT = 16'd250;
-  localparam logic [15:0] RING_LIMIT = 16'd500;
-  localparam logic [15:0] BAND_LIMIT = 16'd2500;
-  localparam logic [15:0] DAC_LIMIT = 16'd4000;
-  localparam logic [15:0] TRIM_LIMIT = 16'd2000;
-  localparam logic [15:0] CDR_LIMIT = 16'd16000;
+  localparam logic [10:0] SETTLE = 11'd16;
+  localparam logic [10:0] RING_WINDOW = 11'd128;
+  localparam logic [13:0] RING_LEAST = 14'd32;
+  localparam logic [10:0] BAND_WINDOW = 11'd112;
+  localparam logic [7:0]  HANDSHAKE_LIMIT = 8'd250;
+  localparam logic [13:0] RING_LIMIT = 14'd500;
+  localparam logic [13:0] BAND_LIMIT = 14'd2500;
+  localparam logic [13:0] DAC_LIMIT = 14'd4000;
+  localparam logic [13:0] TRIM_LIMIT = 14'd2000;
+  localparam logic [13:0] CDR_LIMIT = 14'd16000;
   localparam logic [7:0]  SNAPSHOT_LIMIT = 8'd128;
-  localparam logic [15:0] FLUSH_CYCLES = 16'd16;
+  localparam logic [10:0] FLUSH_CYCLES = 11'd16;
 
   // A lock lost after fewer than sixteen monitor windows (16.4 us) does not
   // restart the CDR's time-out, so a loop that locks and slips in turn still
@@ -83,11 +79,11 @@ module rx_sequencer (
 
   // Ring monitor: four windows of 512 cycles make 8192 counts of clk2g, so
   // one count is 122 ppm. Six counts (732 ppm) bound the integral and 17
-  // (2075 ppm) drop the lock.
-  localparam logic [15:0] MONITOR_WINDOW = 16'd512;
-  localparam logic [15:0] MONITOR_COUNTS = 16'd2048;
-  localparam logic signed [9:0] BOUND_COUNTS = 10'sd6;
-  localparam logic signed [9:0] WANDER_COUNTS = 10'sd17;
+  // (2075 ppm) drop the lock. Each window's error is clamped to 31 counts.
+  localparam logic [10:0] MONITOR_WINDOW = 11'd512;
+  localparam logic [13:0] MONITOR_COUNTS = 14'd2048;
+  localparam logic signed [7:0] BOUND_COUNTS = 8'sd6;
+  localparam logic signed [7:0] WANDER_COUNTS = 8'sd17;
 
   // The integral starts within seven codes (about 700 ppm) either side of the
   // frequency loop's code, and each edge moves by one code every two monitor
@@ -99,40 +95,41 @@ module rx_sequencer (
                          MEASURE_COUNT = 2'd3;
 
   logic [15:0] gray_sync;
-  logic [15:0] count_binary;
-  logic [15:0] ring_count;
-  logic [15:0] window_start;
-  logic [15:0] window;
-  logic [15:0] measured;
+  logic [13:0] count_binary;
+  logic [13:0] ring_count;
+  logic [13:0] window_start;
+  logic [10:0] window;
+  logic [13:0] measured;
   logic [1:0]  measure_phase;
   logic        measuring;
   logic        measure_done;
-  logic [15:0] timer;
-  logic [15:0] state_time;
-  logic [15:0] state_limit;
-  logic [18:0] elapsed;
+  logic [10:0] timer;
+  logic [13:0] state_time;
+  logic [13:0] state_limit;
   logic [2:0]  band_index;
   logic        candidate;
   logic [2:0]  best_band;
   logic [9:0]  best_code;
   logic [9:0]  best_distance;
-  logic [15:0] best_span;
-  logic [7:0][8:0] low_count;
-  logic [15:0] span;
-  logic [15:0] target;
+  logic [9:0]  best_span;
+  logic [8:0]  low_last;
+  logic [8:0]  low_before;
+  logic [1:0]  lows_held;
+  logic [9:0]  span;
+  logic [13:0] target;
   logic [1:0]  iteration;
   logic        slower;
-  logic [16:0] error_wide;
-  logic [15:0] error_size;
+  logic [14:0] error_wide;
+  logic [13:0] error_size;
   logic [9:0]  estimate;
   logic [9:0]  distance;
   logic [10:0] rounded;
   logic [10:0] code_up;
   logic [10:0] code_down;
   logic        divide_start;
-  logic [25:0] numerator;
-  logic [15:0] denominator;
-  logic [25:0] quotient;
+  logic [22:0] numerator;
+  logic [9:0]  denominator;
+  logic [22:0] quotient;
   logic        divide_busy;
   logic        divide_wait;
   logic        fll_started;
@@ -147,9 +144,9 @@ module rx_sequencer (
   logic        trim_kept;
   logic        monitoring;
   logic        monitor_primed;
-  logic [15:0] monitor_count;
-  logic [3:0][7:0] monitor_error;
-  logic signed [9:0] monitor_sum;
+  logic [13:0] monitor_count;
+  logic [3:0][5:0] monitor_error;
+  logic signed [7:0] monitor_sum;
   logic        wandering;
   logic        monitor_update;
   logic [4:0]  lock_windows;
@@ -163,21 +160,28 @@ module rx_sequencer (
   sync_bits #(.WIDTH(16)) gray_in (.clk, .rst_n, .async_in(count_gray), .sync_out(gray_sync));
 
   always_comb
-    for (int i = 0; i < 16; i++)
+    for (int i = 0; i < 14; i++)
       count_binary[i] = ^(gray_sync >> i);
 
-  serial_divider #(.NUMERATOR(26), .DENOMINATOR(16)) divider (
+  serial_divider #(.NUMERATOR(23), .DENOMINATOR(10)) divider (
     .clk, .rst_n, .start(divide_start), .numerator, .denominator, .quotient, .busy(divide_busy)
   );
 
   // target count of a window, four clk2g cycles a clk_ref cycle
-  assign target = window << 2;
+  assign target = {1'b0, window, 2'b00};
   assign error_wide = {1'b0, target} - {1'b0, measured};
-  assign slower = !error_wide[16];
-  assign error_size = slower ? error_wide[15:0] : 16'(-error_wide[15:0]);
-  assign estimate = quotient[25:10] != '0 ? 10'd1023 : quotient[9:0];
+  assign slower = !error_wide[14];
+  assign error_size = slower ? error_wide[13:0] : 14'(-error_wide[13:0]);
+  assign estimate = quotient[22:10] != '0 ? 10'd1023 : quotient[9:0];
   assign distance = estimate[9] ? {1'b0, estimate[8:0]} : 10'd512 - estimate;
-  assign rounded = quotient[25:12] != '0 ? 11'd1023 : 11'(quotient[11:1]) + 11'(quotient[0]);
+  assign rounded = quotient[22:12] != '0 ? 11'd1023 : 11'(quotient[11:1]) + 11'(quotient[0]);
+
+  // Divider operands, held steady by the state while it divides. A band
+  // estimate takes the low count of the band descended to (low_last).
+  assign span = measured[9:0] - {1'b0, low_last};
+  assign numerator = state == DAC_UPDATE ? 23'({error_size, 10'd0} >> (iteration + 2'd1))
+                                         : 23'({target[8:0] - low_last, 10'd0});
+  assign denominator = state == DAC_UPDATE ? best_span : span;
   assign code_up = {1'b0, command_dac} + rounded;
   assign code_down = {1'b0, command_dac} - rounded;
   assign next_code = slower ? (code_up[10] ? 10'd1023 : code_up[9:0])
@@ -197,17 +201,13 @@ module rx_sequencer (
     endcase
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+    if (!rst_n)
       ring_count <= '0;
-      elapsed <= '0;
-    end else begin
+    else
       ring_count <= count_binary;
-      if (elapsed != '1)
-        elapsed <= elapsed + 19'd1;
-    end
 
   // handshake and snapshot watchdogs
-  assign handshake_late = handshake_time == HANDSHAKE_LIMIT[7:0];
+  assign handshake_late = handshake_time == HANDSHAKE_LIMIT;
   assign snapshot_late = snapshot_age == SNAPSHOT_LIMIT;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -230,8 +230,8 @@ module rx_sequencer (
   // count with the measurements, which are idle by then.
   assign monitoring = command_cdr && !measuring;
   assign monitor_count = ring_count - window_start - MONITOR_COUNTS;
-  assign monitor_sum = 10'($signed(monitor_error[0])) + 10'($signed(monitor_error[1]))
-                     + 10'($signed(monitor_error[2])) + 10'($signed(monitor_error[3]));
+  assign monitor_sum = 8'($signed(monitor_error[0])) + 8'($signed(monitor_error[1]))
+                     + 8'($signed(monitor_error[2])) + 8'($signed(monitor_error[3]));
   assign wandering = monitor_sum >= WANDER_COUNTS || monitor_sum <= -WANDER_COUNTS;
   assign ring_error = monitor_sum;
 
@@ -274,12 +274,12 @@ module rx_sequencer (
         monitor_primed <= 1'b1;
       if (monitor_update) begin
         monitor_error[3:1] <= monitor_error[2:0];
-        if (!monitor_count[15] && monitor_count[14:7] != '0)
-          monitor_error[0] <= 8'sd127;
-        else if (monitor_count[15] && monitor_count[14:7] != '1)
-          monitor_error[0] <= -8'sd128;
+        if (!monitor_count[13] && monitor_count[12:5] != '0)
+          monitor_error[0] <= 6'sd31;
+        else if (monitor_count[13] && monitor_count[12:5] != '1)
+          monitor_error[0] <= -6'sd32;
         else
-          monitor_error[0] <= monitor_count[7:0];
+          monitor_error[0] <= monitor_count[5:0];
       end
 
       // integral window, closing while the ring is out of bound and opening
@@ -327,20 +327,15 @@ module rx_sequencer (
       best_code <= '0;
       best_distance <= '0;
       best_span <= '0;
-      low_count <= '0;
-      span <= '0;
+      low_last <= '0;
+      low_before <= '0;
+      lows_held <= '0;
       iteration <= '0;
       divide_start <= 1'b0;
       divide_wait <= 1'b0;
       fll_started <= 1'b0;
-      numerator <= '0;
-      denominator <= '0;
       status_skip <= '0;
       fll_error <= '0;
-      time_band <= '0;
-      time_dac <= '0;
-      time_trim <= '0;
-      time_lock <= '0;
       lock_windows <= '0;
     end else begin
       command_send <= 1'b0;
@@ -348,7 +343,7 @@ module rx_sequencer (
       if (status_fresh && status_skip != '0 && !measuring)
         status_skip <= status_skip - 2'd1;
       if (timed && !(state == LOCKED && state_time == CDR_LIMIT))
-        state_time <= state_time + 16'd1;
+        state_time <= state_time + 14'd1;
       if (state != LOCKED)
         lock_windows <= '0;
       else if (monitor_update && lock_windows != LOCK_HOLD)
@@ -371,24 +366,24 @@ module rx_sequencer (
             if (timer == '0) begin
               measure_phase <= MEASURE_COUNT;
               window_start <= ring_count;
-              timer <= window - 16'd1;
+              timer <= window - 11'd1;
             end else
-              timer <= timer - 16'd1;
+              timer <= timer - 11'd1;
           MEASURE_COUNT:
             if (timer == '0) begin
               measuring <= 1'b0;
               measured <= ring_count - window_start;
             end else
-              timer <= timer - 16'd1;
+              timer <= timer - 11'd1;
         endcase
 
       // monitor windows back to back
       if (monitoring) begin
         if (timer == '0) begin
           window_start <= ring_count;
-          timer <= MONITOR_WINDOW - 16'd1;
+          timer <= MONITOR_WINDOW - 11'd1;
         end else
-          timer <= timer - 16'd1;
+          timer <= timer - 11'd1;
       end
 
       // The word domain is held in reset while we flush, and both sides of
@@ -412,10 +407,6 @@ module rx_sequencer (
         status_skip <= '0;
         if (full_retrain)
           trim_kept <= 1'b0;
-        time_band <= '0;
-        time_dac <= '0;
-        time_trim <= '0;
-        time_lock <= '0;
       end else if (timed && state != LOCKED && state_time == state_limit) begin
         state <= FAULT;
         fault <= 1'b1;
@@ -462,7 +453,7 @@ module rx_sequencer (
               state <= IDLE;
               flush <= 1'b0;
             end else
-              timer <= timer - 16'd1;
+              timer <= timer - 11'd1;
 
           RING:
             if (measure_done) begin
@@ -473,6 +464,7 @@ module rx_sequencer (
               end else begin
                 state <= BAND_LOW;
                 state_time <= '0;
+                lows_held <= '0;
                 band_index <= '0;
                 command_band <= '0;
                 command_dac <= '0;
@@ -485,7 +477,12 @@ module rx_sequencer (
           // climb at code 0 until a band starts above the target
           BAND_LOW:
             if (!measuring && !measure_done) begin
-              low_count[band_index] <= measured[8:0];
+              if (measured <= target) begin
+                low_before <= low_last;
+                low_last <= measured[8:0];
+                if (lows_held != 2'd2)
+                  lows_held <= lows_held + 2'd1;
+              end
               if (measured > target && band_index == 3'd0) begin
                 state <= FAULT;
                 fault <= 1'b1;
@@ -508,16 +505,15 @@ module rx_sequencer (
               end
             end
 
-          // Descend at code 1023 while the bands still reach the target. Only
-          // bands below the target at code 0 get here, so nine bits hold their
-          // low count.
+          // Descend at code 1023 while the bands still reach the target. We
+          // keep the low counts of the last two bands climbed, and a third
+          // band down would only move the estimate further from mid-range.
           BAND_HIGH:
             if (!measuring && !measure_done) begin
-              if (measured < target) begin
+              if (measured < target || lows_held == 2'd0) begin
                 if (candidate) begin
                   state <= DAC;
                   state_time <= '0;
-                  time_band <= elapsed[18:3];
                 end else begin
                   state <= FAULT;
                   fault <= 1'b1;
@@ -525,9 +521,6 @@ module rx_sequencer (
                 end
               end else begin
                 state <= BAND_ESTIMATE;
-                span <= measured - {7'd0, low_count[band_index]};
-                numerator <= {target - {7'd0, low_count[band_index]}, 10'd0};
-                denominator <= measured - {7'd0, low_count[band_index]};
                 divide_start <= 1'b1;
                 divide_wait <= 1'b1;
               end
@@ -545,10 +538,11 @@ module rx_sequencer (
                 best_distance <= distance;
                 best_span <= span;
               end
+              low_last <= low_before;
+              lows_held <= lows_held - 2'd1;
               if (estimate >= 10'd512 || band_index == 3'd0) begin
                 state <= DAC;
                 state_time <= '0;
-                time_band <= elapsed[18:3];
               end else begin
                 state <= BAND_HIGH;
                 band_index <= band_index - 3'd1;
@@ -571,16 +565,13 @@ module rx_sequencer (
             end else if (!measuring) begin
               state <= DAC_UPDATE;
               divide_start <= 1'b1;
-              // twice the code change, rounded below
-              numerator <= {error_size, 10'd0} >> (iteration + 2'd1);
-              denominator <= best_span;
             end
 
           // A restart that follows a passed trim keeps its codes and goes
           // straight to the CDR, since the far end may be sending by then.
           DAC_UPDATE:
             if (!divide_start && !divide_busy) begin
-              fll_error <= slower ? error_size : 16'(-error_size);
+              fll_error <= slower ? error_size : 14'(-error_size);
               command_dac <= next_code;
               if (iteration == 2'd2) begin
                 if (next_code == 10'd1023 || next_code == 10'd0) begin
@@ -590,23 +581,20 @@ module rx_sequencer (
                 end else if (trim_kept) begin
                   state <= CDR;
                   state_time <= '0;
-                  time_dac <= elapsed[18:3];
-                  time_trim <= elapsed[18:3];
                   command_cdr <= 1'b1;
                   measuring <= 1'b1;
                   measure_phase <= MEASURE_SEND;
-                  window <= 16'd1;
+                  window <= 11'd1;
                   status_skip <= 2'd2;
                 end else begin
                   state <= TRIM;
                   state_time <= '0;
-                  time_dac <= elapsed[18:3];
                   command_trim <= 1'b1;
                   codes_steady <= 1'b0;
                   trim_kept <= 1'b0;
                   measuring <= 1'b1;
                   measure_phase <= MEASURE_SEND;
-                  window <= 16'd1;
+                  window <= 11'd1;
                   status_skip <= 2'd2;
                 end
               end else begin
@@ -633,7 +621,6 @@ module rx_sequencer (
               end else begin
                 state <= CDR;
                 state_time <= '0;
-                time_trim <= elapsed[18:3];
                 trim_kept <= 1'b1;
                 command_cdr <= 1'b1;
                 measuring <= 1'b1;
@@ -646,8 +633,6 @@ module rx_sequencer (
             if (!measuring && status_ready && prbs_stable) begin
               state <= LOCKED;
               locked <= 1'b1;
-              if (time_lock == '0)
-                time_lock <= elapsed[18:3];
             end
 
           LOCKED:

@@ -56,6 +56,9 @@ module tb_lane;
   real     entered_us [12];
   logic [3:0] last_state = '0;
   bit      state_log = 1'b0;
+  real     band_end_us = 0.0;
+  real     dac_end_us = 0.0;
+  real     trim_end_us = 0.0;
 
   rx_logic dut (.*);
 
@@ -94,14 +97,34 @@ module tb_lane;
     foreach (entered_us[i])
       entered_us[i] = -1.0;
 
+  // Ends of the band search, the DAC search and the trim, from the
+  // sequencer's state, counted again after a restart. A restart that keeps
+  // the trim ends both searches and the trim together.
   always @(posedge clk_ref)
     if (rst_n && dut.state != last_state) begin
-      last_state = dut.state;
+      automatic real now_us = $realtime * 1e-6;
       if (state_log)
-        $display("tb_lane: state %0d at %.4f us, integral code %0d", dut.state, $realtime * 1e-6,
+        $display("tb_lane: state %0d at %.4f us, integral code %0d", dut.state, now_us,
                  dut.integral_code);
       if (dut.state < 4'd12 && entered_us[dut.state] < 0)
-        entered_us[dut.state] = $realtime * 1e-6;
+        entered_us[dut.state] = now_us;
+      case (dut.state)
+        4'd1: begin
+          band_end_us = 0.0;
+          dac_end_us = 0.0;
+          trim_end_us = 0.0;
+        end
+        4'd6: if (last_state == 4'd4 || last_state == 4'd5) band_end_us = now_us;
+        4'd8: if (last_state == 4'd7) dac_end_us = now_us;
+        4'd9:
+          if (last_state == 4'd7) begin
+            dac_end_us = now_us;
+            trim_end_us = now_us;
+          end else if (last_state == 4'd8)
+            trim_end_us = now_us;
+        default: ;
+      endcase
+      last_state = dut.state;
     end
 
   // ring frequency handed from the frequency loop to the trim
@@ -189,12 +212,9 @@ module tb_lane;
     reg_read(6'h09, value);
     $display("fll_error = %0d", $signed(value));
     $display("fll_ppm = %.1f", fll_ppm);
-    reg_read(6'h0b, value);
-    $display("band_us = %.3f", value * 0.016);
-    reg_read(6'h0c, value);
-    $display("dac_us = %.3f", value * 0.016);
-    reg_read(6'h0d, value);
-    $display("trim_us = %.3f", value * 0.016);
+    $display("band_us = %.3f", band_end_us);
+    $display("dac_us = %.3f", dac_end_us);
+    $display("trim_us = %.3f", trim_end_us);
     for (int k = 0; k < 8; k++) begin
       reg_read(6'h10 + 6'(k), value);
       $display("trim%0d = %0d", k, value);
