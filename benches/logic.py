@@ -57,7 +57,7 @@ RING_LIMIT_US = 1.0
 BAND_LIMIT_US = 5.0
 CDR_LIMIT_US = 32.0
 SNAPSHOT_LIMIT_US = 0.256
-LOCK_HOLD_US = 16.4
+LOCK_HOLD_US = 14.4
 
 # The ring monitor bounds the integral at 6 counts of 8192 (732 ppm), read
 # with one count (122 ppm) of quantisation. A bounded integral code may pass

@@ -2,9 +2,10 @@
 // An Alexander detector votes early or late on every transition of the word,
 // and the sign of the vote total drives a proportional step and an integral
 // accumulator with eight fractional bits. While disabled the DAC follows the
-// search code. Once enabled the integral starts from it and moves only after a
-// word of either the data or the edge decisions obeys PRBS7, so the random
-// votes of an idle input cannot walk it away. While the ring runs fast
+// search code. Once enabled the integral starts from it and moves only after
+// four words in a row of either the data or the edge decisions obey PRBS7 in
+// their last eight bits, so the random votes of an idle input cannot walk it
+// away. While the ring runs fast
 // against clk_ref (ring_fast) neither the integral nor the proportional step
 // moves the DAC further up, and while it runs slow neither moves it down. The
 // integral also stays between a floor and a ceiling that follow the ring's
@@ -45,10 +46,10 @@ module bangbang_cdr (
   logic [18:0] ki_step;
   logic [10:0] proportional_up;
   logic [10:0] proportional_down;
-  logic [6:0]  data_history;
-  logic [6:0]  edge_history;
   logic        data_clean;
   logic        edge_clean;
+  logic [1:0]  data_run;
+  logic [1:0]  edge_run;
   logic        move_up;
   logic        move_down;
   logic        integrate_up;
@@ -60,14 +61,10 @@ module bangbang_cdr (
       ones = ones + {5'd0, bits[i]};
   endfunction
 
-  // PRBS7 recursion over a word and the seven bits before it
-  function automatic logic prbs_clean(input logic [31:0] bits, input logic [6:0] history);
-    logic [38:0] stream;
-    stream = {bits, history};
-    prbs_clean = bits != '0;
-    for (int n = 0; n < 32; n++)
-      if (stream[n + 7] ^ stream[n] ^ stream[n + 1])
-        prbs_clean = 1'b0;
+  // PRBS7 recursion on bits 24 to 31, which also need a one in bits 17 to 31
+  // since all zeros obey it
+  function automatic logic prbs_clean(input logic [31:17] bits);
+    prbs_clean = (bits[31:24] ^ bits[24:17] ^ bits[25:18]) == '0 && bits != '0;
   endfunction
 
   // Alexander detector, bit 31 pairs with the next word's bit 0
@@ -83,27 +80,32 @@ module bangbang_cdr (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      data_history <= '0;
-      edge_history <= '0;
+      last_data <= 1'b0;
+      last_edge <= 1'b0;
     end else begin
-      data_history <= data_word[31:25];
-      edge_history <= edge_word[31:25];
+      last_data <= data_word[31];
+      last_edge <= edge_word[31];
     end
 
-  assign last_data = data_history[6];
-  assign last_edge = edge_history[6];
-
   // far-end activity, whatever the sampling phase
-  assign data_clean = prbs_clean(data_word, data_history);
-  assign edge_clean = prbs_clean(edge_word, edge_history);
+  assign data_clean = prbs_clean(data_word[31:17]);
+  assign edge_clean = prbs_clean(edge_word[31:17]);
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
+    if (!rst_n) begin
+      data_run <= '0;
+      edge_run <= '0;
       active <= 1'b0;
-    else if (!enable)
+    end else if (!enable) begin
+      data_run <= '0;
+      edge_run <= '0;
       active <= 1'b0;
-    else if (data_clean || edge_clean)
-      active <= 1'b1;
+    end else begin
+      data_run <= data_clean ? data_run + {1'b0, data_run != 2'd3} : '0;
+      edge_run <= edge_clean ? edge_run + {1'b0, edge_run != 2'd3} : '0;
+      if (data_clean && data_run == 2'd3 || edge_clean && edge_run == 2'd3)
+        active <= 1'b1;
+    end
 
   assign early_count = ones(early);
   assign late_count = ones(late);

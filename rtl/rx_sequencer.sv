@@ -72,22 +72,21 @@ module rx_sequencer (
   localparam logic [7:0]  SNAPSHOT_LIMIT = 8'd128;
   localparam logic [10:0] FLUSH_CYCLES = 11'd16;
 
-  // A lock lost after fewer than sixteen monitor windows (16.4 us) does not
+  // A lock lost after fewer than seven monitor windows (14.3 us) does not
   // restart the CDR's time-out, so a loop that locks and slips in turn still
   // ends in fault 10.
-  localparam logic [4:0]  LOCK_HOLD = 5'd16;
+  localparam logic [2:0]  LOCK_HOLD = 3'd7;
 
-  // Ring monitor: four windows of 512 cycles make 8192 counts of clk2g, so
+  // Ring monitor: two windows of 1024 cycles make 8192 counts of clk2g, so
   // one count is 122 ppm. Six counts (732 ppm) bound the integral and 17
-  // (2075 ppm) drop the lock. Each window's error is clamped to 31 counts.
-  localparam logic [10:0] MONITOR_WINDOW = 11'd512;
-  localparam logic [13:0] MONITOR_COUNTS = 14'd2048;
+  // (2075 ppm) drop the lock. Each window's error is clamped to 63 counts.
+  localparam logic [10:0] MONITOR_WINDOW = 11'd1024;
   localparam logic signed [7:0] BOUND_COUNTS = 8'sd6;
   localparam logic signed [7:0] WANDER_COUNTS = 8'sd17;
 
   // The integral starts within seven codes (about 700 ppm) either side of the
-  // frequency loop's code, and each edge moves by one code every two monitor
-  // windows. The edges open only while locked: a loop that slips votes mostly
+  // frequency loop's code, and each edge moves by one code every monitor
+  // window. The edges open only while locked: a loop that slips votes mostly
   // one way, so its proportional step biases what the monitor measures.
   localparam logic [9:0] OPEN_CODES = 10'd7;
 
@@ -95,9 +94,9 @@ module rx_sequencer (
                          MEASURE_COUNT = 2'd3;
 
   logic [15:0] gray_sync;
-  logic [13:0] count_binary;
-  logic [13:0] ring_count;
-  logic [13:0] window_start;
+  logic [3:0]  count_low;
+  logic [3:0]  count_low_q;
+  logic [3:0]  increment;
   logic [10:0] window;
   logic [13:0] measured;
   logic [1:0]  measure_phase;
@@ -119,6 +118,8 @@ module rx_sequencer (
   logic [13:0] target;
   logic [1:0]  iteration;
   logic        slower;
+  logic        above;
+  logic        below;
   logic [14:0] error_wide;
   logic [13:0] error_size;
   logic [9:0]  estimate;
@@ -144,13 +145,14 @@ module rx_sequencer (
   logic        trim_kept;
   logic        monitoring;
   logic        monitor_primed;
-  logic [13:0] monitor_count;
-  logic [3:0][5:0] monitor_error;
+  logic signed [6:0] monitor_count;
+  logic signed [6:0] monitor_next;
+  logic signed [6:0] monitor_last;
   logic signed [7:0] monitor_sum;
   logic        wandering;
+  logic [7:0]  monitor_step;
   logic        monitor_update;
-  logic [4:0]  lock_windows;
-  logic        window_turn;
+  logic [2:0]  lock_windows;
   logic [9:0]  ceiling;
   logic [9:0]  floor;
   logic [10:0] ceiling_start;
@@ -159,9 +161,13 @@ module rx_sequencer (
   // clk2g count in this domain
   sync_bits #(.WIDTH(16)) gray_in (.clk, .rst_n, .async_in(count_gray), .sync_out(gray_sync));
 
+  // Low bits of the count, enough for its increment in one clk_ref cycle,
+  // which is four at 4 GHz and never reaches sixteen
   always_comb
-    for (int i = 0; i < 14; i++)
-      count_binary[i] = ^(gray_sync >> i);
+    for (int i = 0; i < 4; i++)
+      count_low[i] = ^(gray_sync >> i);
+
+  assign increment = count_low - count_low_q;
 
   serial_divider #(.NUMERATOR(23), .DENOMINATOR(10)) divider (
     .clk, .rst_n, .start(divide_start), .numerator, .denominator, .quotient, .busy(divide_busy)
@@ -171,6 +177,8 @@ module rx_sequencer (
   assign target = {1'b0, window, 2'b00};
   assign error_wide = {1'b0, target} - {1'b0, measured};
   assign slower = !error_wide[14];
+  assign above = error_wide[14];
+  assign below = !error_wide[14] && error_wide != '0;
   assign error_size = slower ? error_wide[13:0] : 14'(-error_wide[13:0]);
   assign estimate = quotient[22:10] != '0 ? 10'd1023 : quotient[9:0];
   assign distance = estimate[9] ? {1'b0, estimate[8:0]} : 10'd512 - estimate;
@@ -202,9 +210,9 @@ module rx_sequencer (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      ring_count <= '0;
+      count_low_q <= '0;
     else
-      ring_count <= count_binary;
+      count_low_q <= count_low;
 
   // handshake and snapshot watchdogs
   assign handshake_late = handshake_time == HANDSHAKE_LIMIT;
@@ -226,18 +234,18 @@ module rx_sequencer (
     end
 
   // Ring monitor while the CDR runs, on after a fault too, so that the
-  // integral stays bounded. The monitor shares the window timer and start
-  // count with the measurements, which are idle by then.
+  // integral stays bounded. Each window adds the count's increment less four
+  // every cycle, clamped to 63 counts either way, and shares the timer with
+  // the measurements, which are idle by then.
   assign monitoring = command_cdr && !measuring;
-  assign monitor_count = ring_count - window_start - MONITOR_COUNTS;
-  assign monitor_sum = 8'($signed(monitor_error[0])) + 8'($signed(monitor_error[1]))
-                     + 8'($signed(monitor_error[2])) + 8'($signed(monitor_error[3]));
-  assign wandering = monitor_sum >= WANDER_COUNTS || monitor_sum <= -WANDER_COUNTS;
-  assign ring_error = monitor_sum;
-
+  assign monitor_step = 8'(monitor_count) + {4'd0, increment} - 8'd4;
+  assign monitor_next = monitor_step[7] == monitor_step[6] ? monitor_step[6:0]
+                                                           : monitor_step[7] ? -7'sd64 : 7'sd63;
+  assign monitor_sum = 8'(monitor_last) + 8'(monitor_next);
   assign monitor_update = monitoring && timer == '0 && monitor_primed;
   assign ceiling_start = {1'b0, command_dac} + {1'b0, OPEN_CODES};
   assign floor_start = {1'b0, command_dac} - {1'b0, OPEN_CODES};
+
   // registered, since they cross into the word domain
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -251,51 +259,48 @@ module rx_sequencer (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       monitor_primed <= 1'b0;
-      monitor_error <= '0;
+      monitor_count <= '0;
+      monitor_last <= '0;
+      ring_error <= '0;
       ring_fast <= 1'b0;
       ring_slow <= 1'b0;
-      window_turn <= 1'b0;
+      wandering <= 1'b0;
       ceiling <= '0;
       floor <= '0;
     end else if (!monitoring) begin
       monitor_primed <= 1'b0;
+      monitor_count <= '0;
       if (!command_cdr) begin
-        monitor_error <= '0;
+        monitor_last <= '0;
         ring_fast <= 1'b0;
         ring_slow <= 1'b0;
-        window_turn <= 1'b0;
+        wandering <= 1'b0;
         ceiling <= ceiling_start[10] ? 10'd1023 : ceiling_start[9:0];
         floor <= floor_start[10] ? 10'd0 : floor_start[9:0];
       end
+    end else if (timer != '0) begin
+      monitor_count <= monitor_next;
     end else begin
-      ring_fast <= monitor_sum >= BOUND_COUNTS;
-      ring_slow <= monitor_sum <= -BOUND_COUNTS;
-      if (timer == '0)
-        monitor_primed <= 1'b1;
-      if (monitor_update) begin
-        monitor_error[3:1] <= monitor_error[2:0];
-        if (!monitor_count[13] && monitor_count[12:5] != '0)
-          monitor_error[0] <= 6'sd31;
-        else if (monitor_count[13] && monitor_count[12:5] != '1)
-          monitor_error[0] <= -6'sd32;
-        else
-          monitor_error[0] <= monitor_count[5:0];
-      end
+      monitor_primed <= 1'b1;
+      monitor_count <= '0;
+      if (monitor_primed) begin
+        monitor_last <= monitor_next;
+        ring_error <= monitor_sum;
+        ring_fast <= monitor_sum >= BOUND_COUNTS;
+        ring_slow <= monitor_sum <= -BOUND_COUNTS;
+        wandering <= monitor_sum >= WANDER_COUNTS || monitor_sum <= -WANDER_COUNTS;
 
-      // integral window, closing while the ring is out of bound and opening
-      // while locked with the integral pressing on an edge
-      if (monitor_update) begin
-        window_turn <= !window_turn;
-        if (window_turn) begin
-          if (ring_fast && ceiling > floor + 10'd1)
-            ceiling <= ceiling - 10'd1;
-          else if (locked && !ring_fast && at_ceiling && ceiling != 10'd1023)
-            ceiling <= ceiling + 10'd1;
-          if (ring_slow && floor + 10'd1 < ceiling)
-            floor <= floor + 10'd1;
-          else if (locked && !ring_slow && at_floor && floor != 10'd0)
-            floor <= floor - 10'd1;
-        end
+        // Integral window, closing while the ring is out of bound and
+        // opening while locked with the integral pressing on an edge.
+        // Should the edges cross, the integral simply holds.
+        if (ring_fast && ceiling != 10'd0)
+          ceiling <= ceiling - 10'd1;
+        else if (locked && !ring_fast && at_ceiling && ceiling != 10'd1023)
+          ceiling <= ceiling + 10'd1;
+        if (ring_slow && floor != 10'd1023)
+          floor <= floor + 10'd1;
+        else if (locked && !ring_slow && at_floor && floor != 10'd0)
+          floor <= floor - 10'd1;
       end
     end
 
@@ -316,7 +321,6 @@ module rx_sequencer (
       measuring <= 1'b0;
       measure_phase <= MEASURE_SEND;
       window <= '0;
-      window_start <= '0;
       measured <= '0;
       timer <= '0;
       state_time <= '0;
@@ -347,7 +351,7 @@ module rx_sequencer (
       if (state != LOCKED)
         lock_windows <= '0;
       else if (monitor_update && lock_windows != LOCK_HOLD)
-        lock_windows <= lock_windows + 5'd1;
+        lock_windows <= lock_windows + 3'd1;
 
       // one window of the clk2g count, after a command and its settling time
       if (measuring)
@@ -365,26 +369,22 @@ module rx_sequencer (
           MEASURE_SETTLE:
             if (timer == '0) begin
               measure_phase <= MEASURE_COUNT;
-              window_start <= ring_count;
+              measured <= '0;
               timer <= window - 11'd1;
             end else
               timer <= timer - 11'd1;
-          MEASURE_COUNT:
-            if (timer == '0) begin
+          MEASURE_COUNT: begin
+            measured <= measured + {10'd0, increment};
+            if (timer == '0)
               measuring <= 1'b0;
-              measured <= ring_count - window_start;
-            end else
+            else
               timer <= timer - 11'd1;
+          end
         endcase
 
       // monitor windows back to back
-      if (monitoring) begin
-        if (timer == '0) begin
-          window_start <= ring_count;
-          timer <= MONITOR_WINDOW - 11'd1;
-        end else
-          timer <= timer - 11'd1;
-      end
+      if (monitoring)
+        timer <= timer == '0 ? MONITOR_WINDOW - 11'd1 : timer - 11'd1;
 
       // The word domain is held in reset while we flush, and both sides of
       // each crossing start again from their reset state.
@@ -456,8 +456,8 @@ module rx_sequencer (
               timer <= timer - 11'd1;
 
           RING:
-            if (measure_done) begin
-              if (ring_count - window_start < RING_LEAST) begin
+            if (!measuring) begin
+              if (measured < RING_LEAST) begin
                 state <= FAULT;
                 fault <= 1'b1;
                 fault_code <= FAULT_RING;
@@ -477,19 +477,19 @@ module rx_sequencer (
           // climb at code 0 until a band starts above the target
           BAND_LOW:
             if (!measuring && !measure_done) begin
-              if (measured <= target) begin
+              if (!above) begin
                 low_before <= low_last;
                 low_last <= measured[8:0];
                 if (lows_held != 2'd2)
                   lows_held <= lows_held + 2'd1;
               end
-              if (measured > target && band_index == 3'd0) begin
+              if (above && band_index == 3'd0) begin
                 state <= FAULT;
                 fault <= 1'b1;
                 fault_code <= FAULT_BAND;
-              end else if (measured > target || band_index == 3'd7) begin
+              end else if (above || band_index == 3'd7) begin
                 state <= BAND_HIGH;
-                if (measured > target) begin
+                if (above) begin
                   band_index <= band_index - 3'd1;
                   command_band <= band_index - 3'd1;
                 end
@@ -510,7 +510,7 @@ module rx_sequencer (
           // band down would only move the estimate further from mid-range.
           BAND_HIGH:
             if (!measuring && !measure_done) begin
-              if (measured < target || lows_held == 2'd0) begin
+              if (below || lows_held == 2'd0) begin
                 if (candidate) begin
                   state <= DAC;
                   state_time <= '0;

@@ -1,10 +1,10 @@
 // Foreground offset trim of the eight slicers on the word clock.
 // With the CTLE inputs shorted, every counter steps once each four words until
 // all have dithered, and then takes the midpoint of its dither. We then hold
-// each slicer a few steps to one side of that midpoint and then to the other,
-// and count how many of its decisions fall on the wrong side, because a slicer
-// fed by live data dithers near mid-code too but decides about half of its
-// bits either way.
+// one slicer at a time a few steps to one side of its midpoint and then to the
+// other, and count how many of its decisions fall on the wrong side, because a
+// slicer fed by live data dithers near mid-code too but decides about half of
+// its bits either way.
 
 module trim_control (
   input  logic            clk,
@@ -27,31 +27,36 @@ module trim_control (
   localparam logic [2:0] IDLE = 3'd0, SETTLE = 3'd1, RUN = 3'd2, CHECK_HIGH = 3'd3,
                          CHECK_LOW = 3'd4, FINISHED = 3'd5;
 
-  // words to wait after the short closes and after each check code change
-  localparam logic [7:0] SETTLE_WORDS = 8'd32;
-  localparam logic [7:0] CHECK_WAIT = 8'd8;
-  localparam logic [7:0] CHECK_WORDS = 8'd128;
+  // words to wait after the short closes and after each check code change,
+  // and words counted in each half of a slicer's check (two decisions a word)
+  localparam logic [6:0] SETTLE_WORDS = 7'd32;
+  localparam logic [6:0] CHECK_WAIT = 7'd8;
+  localparam logic [6:0] CHECK_WORDS = 7'd64;
 
   logic [2:0]      state;
   logic            enable_q;
-  logic [7:0]      words;
+  logic [6:0]      words;
   logic [1:0]      step_phase;
   logic            step;
   logic            clear;
   logic [7:0][7:0] decisions;
+  logic [7:0]      first_decisions;
+  logic [7:0]      fifth_decisions;
   logic [7:0][6:0] count_code;
   logic [7:0][6:0] midpoint;
   logic [7:0]      dithered;
   logic [7:0]      rail_fault;
-  logic [7:0]      room_high;
-  logic [7:0]      room_low;
-  logic [7:0]      side_high;
-  logic [7:0]      wrong_side;
-  logic [7:0][6:0] applied;
-  logic [7:0][7:0] wrong;
-  logic [7:0]      over_limit;
+  logic [2:0]      checked;
+  logic [6:0]      checked_midpoint;
+  logic [1:0]      checked_decisions;
+  logic            side_high;
+  logic [6:0]      held_code;
+  logic [7:0]      wrong;
+  logic [1:0]      wrong_now;
   logic            checking;
   logic            half_end;
+  logic            over_limit;
+  logic [7:0][6:0] applied;
 
   // slicer decisions of one word
   for (genvar k = 0; k < 8; k++) begin : slicer_bits
@@ -62,6 +67,8 @@ module trim_control (
         assign decisions[k][j] = data_word[4 * j + k / 2];
       end
     end
+    assign first_decisions[k] = decisions[k][0];
+    assign fifth_decisions[k] = decisions[k][4];
   end
 
   assign clear = enable && !enable_q;
@@ -78,8 +85,8 @@ module trim_control (
     );
   end
 
-  // sequence
-  assign half_end = words == CHECK_WAIT + CHECK_WORDS - 8'd1;
+  // sequence, the check taking slicer 0 to 7 in turn
+  assign half_end = words == CHECK_WAIT + CHECK_WORDS - 7'd1;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -87,11 +94,12 @@ module trim_control (
       enable_q <= 1'b0;
       words <= '0;
       step_phase <= '0;
+      checked <= '0;
       rail_mask <= '0;
       check_mask <= '0;
     end else begin
       enable_q <= enable;
-      words <= words + 8'd1;
+      words <= words + 7'd1;
       step_phase <= step_phase + 2'd1;
       if (clear) begin
         state <= SETTLE;
@@ -103,7 +111,7 @@ module trim_control (
       end else
         case (state)
           SETTLE:
-            if (words == SETTLE_WORDS - 8'd1) begin
+            if (words == SETTLE_WORDS - 7'd1) begin
               state <= RUN;
               step_phase <= '0;
             end
@@ -113,35 +121,39 @@ module trim_control (
               state <= FINISHED;
             end else if (&dithered) begin
               state <= CHECK_HIGH;
+              checked <= '0;
               words <= '0;
             end
           CHECK_HIGH:
             if (half_end) begin
-              check_mask <= over_limit;
+              check_mask[checked] <= over_limit;
               state <= CHECK_LOW;
               words <= '0;
             end
           CHECK_LOW:
             if (half_end) begin
-              check_mask <= check_mask | over_limit;
-              state <= FINISHED;
+              if (over_limit)
+                check_mask[checked] <= 1'b1;
+              state <= checked == 3'd7 ? FINISHED : CHECK_HIGH;
+              checked <= checked + 3'd1;
+              words <= '0;
             end
           default: ;
         endcase
     end
 
-  // Held side of each half. A midpoint within the hold-off of an end is held
-  // to the side with room in both halves, since the other side would be
-  // clamped to a code that the slicer's own noise can still cross.
-  for (genvar k = 0; k < 8; k++) begin : sides
-    assign room_high[k] = midpoint[k] <= 7'd127 - {4'd0, check_steps};
-    assign room_low[k] = midpoint[k] >= {4'd0, check_steps};
-    assign side_high[k] = state == CHECK_HIGH ? room_high[k] : !room_low[k];
-    assign wrong_side[k] = decisions[k][0] != side_high[k];
-  end
+  // Held side of each half. A midpoint within seven steps of an end, the
+  // largest hold-off, is held to the side with room in both halves, since the
+  // other side would be clamped to a code that noise can still cross.
+  assign checked_midpoint = midpoint[checked];
+  assign side_high = state == CHECK_HIGH ? checked_midpoint <= 7'd120 : checked_midpoint < 7'd7;
+  assign held_code = checked_midpoint + (side_high ? {4'd0, check_steps} : 7'(-{4'd0, check_steps}));
 
-  // first decision of each word on the wrong side while held off the midpoint
+  // first and fifth decisions of each word on the wrong side
   assign checking = (state == CHECK_HIGH || state == CHECK_LOW) && words >= CHECK_WAIT;
+  assign checked_decisions = {fifth_decisions[checked], first_decisions[checked]};
+  assign wrong_now = checked_decisions ^ {2{side_high}};
+  assign over_limit = wrong > wrong_limit;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
@@ -149,21 +161,14 @@ module trim_control (
     else if (!checking)
       wrong <= '0;
     else
-      for (int k = 0; k < 8; k++)
-        if (wrong_side[k])
-          wrong[k] <= wrong[k] + 8'd1;
-
-  for (genvar k = 0; k < 8; k++) begin : limits
-    assign over_limit[k] = wrong[k] > wrong_limit;
-  end
+      wrong <= wrong + {7'd0, wrong_now[0]} + {7'd0, wrong_now[1]};
 
   // code applied to each slicer
   always_comb
     for (int k = 0; k < 8; k++)
       case (state)
         CHECK_HIGH, CHECK_LOW:
-          applied[k] = side_high[k] ? midpoint[k] + {4'd0, check_steps}
-                                    : midpoint[k] - {4'd0, check_steps};
+          applied[k] = checked == 3'(k) ? held_code : midpoint[k];
         FINISHED:
           applied[k] = rail_mask != '0 ? count_code[k] : midpoint[k];
         default:
