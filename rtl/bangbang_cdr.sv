@@ -1,15 +1,16 @@
 // Second-order bang-bang CDR acting on the ring DAC.
-// An Alexander detector votes early or late on every transition of the word,
-// and the sign of the vote total drives a proportional step and an integral
+// An Alexander detector votes early or late on the transitions that end at the
+// word's odd bits, and the sign of the vote total drives a proportional step
+// and an integral
 // accumulator with eight fractional bits. While disabled the DAC follows the
 // search code. Once enabled the integral starts from it and moves only after
 // four words in a row of either the data or the edge decisions obey PRBS7 in
 // their last eight bits, so the random votes of an idle input cannot walk it
-// away. While the ring runs fast
-// against clk_ref (ring_fast) neither the integral nor the proportional step
-// moves the DAC further up, and while it runs slow neither moves it down. The
-// integral also stays between a floor and a ceiling that follow the ring's
-// measured frequency slowly, since that measurement lags by microseconds.
+// away. While the ring runs fast against clk_ref (ring_fast) neither the
+// integral nor the proportional step moves the DAC further up, and while it
+// runs slow neither moves it down. The integral also stays between a floor and
+// a ceiling that follow the ring's measured frequency slowly, since that
+// measurement lags by microseconds.
 
 module bangbang_cdr (
   input  logic        clk,
@@ -31,14 +32,10 @@ module bangbang_cdr (
 
   localparam int FRACTION = 8;
 
-  logic        last_data;
-  logic        last_edge;
-  logic [32:0] data_ext;
-  logic [31:0] edge_ext;
-  logic [31:0] early;
-  logic [31:0] late;
-  logic [5:0]  early_count;
-  logic [5:0]  late_count;
+  logic [15:0] early;
+  logic [15:0] late;
+  logic [4:0]  early_count;
+  logic [4:0]  late_count;
   logic        vote_up;
   logic        vote_down;
   logic [17:0] integral;
@@ -55,10 +52,10 @@ module bangbang_cdr (
   logic        integrate_up;
   logic        integrate_down;
 
-  function automatic logic [5:0] ones(input logic [31:0] bits);
+  function automatic logic [4:0] ones(input logic [15:0] bits);
     ones = '0;
-    for (int i = 0; i < 32; i++)
-      ones = ones + {5'd0, bits[i]};
+    for (int i = 0; i < 16; i++)
+      ones = ones + {4'd0, bits[i]};
   endfunction
 
   // PRBS7 recursion on bits 24 to 31, which also need a one in bits 17 to 31
@@ -67,24 +64,14 @@ module bangbang_cdr (
     prbs_clean = (bits[31:24] ^ bits[24:17] ^ bits[25:18]) == '0 && bits != '0;
   endfunction
 
-  // Alexander detector, bit 31 pairs with the next word's bit 0
-  assign data_ext = {data_word, last_data};
-  assign edge_ext = {edge_word[30:0], last_edge};
-
-  // an edge sample equal to the earlier bit means the clock is early
+  // Alexander detector on the pairs of bits 2m and 2m + 1 with the edge
+  // between them. An edge sample equal to the earlier bit means the clock is
+  // early. Half the transitions give the same sign on average at half the
+  // logic.
   always_comb
-    for (int n = 0; n < 32; n++) begin
-      early[n] = (data_ext[n] ^ data_ext[n + 1]) & ~(edge_ext[n] ^ data_ext[n]);
-      late[n] = (data_ext[n] ^ data_ext[n + 1]) & (edge_ext[n] ^ data_ext[n]);
-    end
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      last_data <= 1'b0;
-      last_edge <= 1'b0;
-    end else begin
-      last_data <= data_word[31];
-      last_edge <= edge_word[31];
+    for (int m = 0; m < 16; m++) begin
+      early[m] = (data_word[2 * m] ^ data_word[2 * m + 1]) & ~(edge_word[2 * m] ^ data_word[2 * m]);
+      late[m] = (data_word[2 * m] ^ data_word[2 * m + 1]) & (edge_word[2 * m] ^ data_word[2 * m]);
     end
 
   // far-end activity, whatever the sampling phase
