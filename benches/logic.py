@@ -56,7 +56,7 @@ RESTART_US = 5.0
 RING_LIMIT_US = 1.0
 BAND_LIMIT_US = 5.0
 CDR_LIMIT_US = 32.0
-SNAPSHOT_LIMIT_US = 0.256
+SNAPSHOT_LIMIT_US = 0.5
 LOCK_HOLD_US = 14.4
 
 # The ring monitor bounds the integral at 6 counts of 8192 (732 ppm), read

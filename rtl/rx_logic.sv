@@ -52,7 +52,6 @@ module rx_logic (
   logic [3:0]              fault_code;
   logic [3:0]              state;
   logic [2:0]              band_visited;
-  logic [13:0]             fll_error;
   logic [7:0]              ring_error;
   logic                    ring_fast;
   logic                    ring_slow;
@@ -117,7 +116,7 @@ module rx_logic (
     .locked, .fault, .fault_code, .state,
     .trim_done(ref_trim_done), .prbs_synced(ref_synced), .prbs_seen(ref_seen),
     .prbs_stable(ref_stable), .band(command_band), .band_visited,
-    .dac_fll(command_dac), .dac_integral(ref_integral), .fll_error, .ring_error,
+    .dac_fll(command_dac), .dac_integral(ref_integral), .ring_error,
     .errors(ref_errors), .codes_steady, .trim_codes, .rail_mask, .check_mask
   );
 
@@ -128,7 +127,7 @@ module rx_logic (
     .status_fresh, .trim_done(ref_trim_done), .rail_any(ref_rail_any),
     .check_any(ref_check_any), .prbs_synced(ref_synced), .prbs_stable(ref_stable),
     .integral_code(ref_integral),
-    .locked, .fault, .fault_code, .state, .band_visited, .fll_error, .ring_error
+    .locked, .fault, .fault_code, .state, .band_visited, .ring_error
   );
 
   // crossings

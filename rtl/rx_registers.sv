@@ -33,7 +33,6 @@ module rx_registers (
   input  logic [2:0]      band_visited,
   input  logic [9:0]      dac_fll,
   input  logic [9:0]      dac_integral,
-  input  logic [13:0]     fll_error,
   input  logic [7:0]      ring_error,
   input  logic [15:0]     errors,
   input  logic            codes_steady,
@@ -78,7 +77,6 @@ module rx_registers (
         6'h06: reg_rdata <= {9'd0, band_visited, 1'b0, band};
         6'h07: reg_rdata <= {6'd0, dac_fll};
         6'h08: reg_rdata <= {6'd0, dac_integral};
-        6'h09: reg_rdata <= {{2{fll_error[13]}}, fll_error};
         6'h0a: reg_rdata <= errors;
         6'h0f: reg_rdata <= {{8{ring_error[7]}}, ring_error};
         6'h10, 6'h11, 6'h12, 6'h13, 6'h14, 6'h15, 6'h16, 6'h17:

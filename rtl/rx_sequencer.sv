@@ -41,7 +41,6 @@ module rx_sequencer (
   output logic [3:0]  fault_code,
   output logic [3:0]  state,
   output logic [2:0]  band_visited,
-  output logic [13:0] fll_error,
   output logic [7:0]  ring_error
 );
 
@@ -63,13 +62,12 @@ module rx_sequencer (
   localparam logic [10:0] RING_WINDOW = 11'd128;
   localparam logic [13:0] RING_LEAST = 14'd32;
   localparam logic [10:0] BAND_WINDOW = 11'd112;
-  localparam logic [7:0]  HANDSHAKE_LIMIT = 8'd250;
+  localparam logic [7:0]  WATCH_LIMIT = 8'd250;
   localparam logic [13:0] RING_LIMIT = 14'd500;
   localparam logic [13:0] BAND_LIMIT = 14'd2500;
   localparam logic [13:0] DAC_LIMIT = 14'd4000;
   localparam logic [13:0] TRIM_LIMIT = 14'd2000;
   localparam logic [13:0] CDR_LIMIT = 14'd16000;
-  localparam logic [7:0]  SNAPSHOT_LIMIT = 8'd128;
   localparam logic [10:0] FLUSH_CYCLES = 11'd16;
 
   // A lock lost after fewer than seven monitor windows (14.3 us) does not
@@ -84,11 +82,13 @@ module rx_sequencer (
   localparam logic signed [7:0] BOUND_COUNTS = 8'sd6;
   localparam logic signed [7:0] WANDER_COUNTS = 8'sd17;
 
-  // The integral starts within seven codes (about 700 ppm) either side of the
-  // frequency loop's code, and each edge moves by one code every monitor
-  // window. The edges open only while locked: a loop that slips votes mostly
-  // one way, so its proportional step biases what the monitor measures.
-  localparam logic [9:0] OPEN_CODES = 10'd7;
+  // The integral stays within seven codes (about 700 ppm) of an anchor that
+  // starts at the frequency loop's code and moves one code a monitor window:
+  // against the ring while it is out of bound, or after the integral while
+  // locked. Only a locked loop leads the anchor, because a loop that slips
+  // votes mostly one way, so its proportional step biases what the monitor
+  // measures.
+  localparam logic signed [10:0] OPEN_CODES = 11'sd7;
 
   localparam logic [1:0] MEASURE_SEND = 2'd0, MEASURE_WAIT = 2'd1, MEASURE_SETTLE = 2'd2,
                          MEASURE_COUNT = 2'd3;
@@ -138,10 +138,10 @@ module rx_sequencer (
   logic        timed;
   logic [1:0]  status_skip;
   logic        status_ready;
-  logic [7:0]  handshake_time;
-  logic        handshake_late;
-  logic [7:0]  snapshot_age;
-  logic        snapshot_late;
+  logic        handshake_wait;
+  logic        snapshot_wait;
+  logic [7:0]  watch_time;
+  logic        watch_late;
   logic        trim_kept;
   logic        monitoring;
   logic        monitor_primed;
@@ -153,10 +153,8 @@ module rx_sequencer (
   logic [7:0]  monitor_step;
   logic        monitor_update;
   logic [2:0]  lock_windows;
-  logic [9:0]  ceiling;
-  logic [9:0]  floor;
-  logic [10:0] ceiling_start;
-  logic [10:0] floor_start;
+  logic [9:0]  anchor;
+  logic signed [10:0] integral_lead;
 
   // clk2g count in this domain
   sync_bits #(.WIDTH(16)) gray_in (.clk, .rst_n, .async_in(count_gray), .sync_out(gray_sync));
@@ -215,23 +213,19 @@ module rx_sequencer (
       count_low_q <= count_low;
 
   // handshake and snapshot watchdogs
-  assign handshake_late = handshake_time == HANDSHAKE_LIMIT;
-  assign snapshot_late = snapshot_age == SNAPSHOT_LIMIT;
+  // One watchdog for both: a command handshake must finish, and in trim, CDR
+  // and lock a fresh status snapshot must arrive, within 0.5 us.
+  assign handshake_wait = measuring && (measure_phase == MEASURE_SEND || measure_phase == MEASURE_WAIT);
+  assign snapshot_wait = state == TRIM || state == CDR || state == LOCKED;
+  assign watch_late = watch_time == WATCH_LIMIT;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      handshake_time <= '0;
-      snapshot_age <= '0;
-    end else begin
-      if (measuring && (measure_phase == MEASURE_SEND || measure_phase == MEASURE_WAIT) && !handshake_late)
-        handshake_time <= handshake_time + 8'd1;
-      else if (!measuring || measure_phase != MEASURE_SEND && measure_phase != MEASURE_WAIT)
-        handshake_time <= '0;
-      if (status_fresh || flush || !(state == TRIM || state == CDR || state == LOCKED))
-        snapshot_age <= '0;
-      else if (!snapshot_late)
-        snapshot_age <= snapshot_age + 8'd1;
-    end
+    if (!rst_n)
+      watch_time <= '0;
+    else if (flush || !handshake_wait && (status_fresh || !snapshot_wait))
+      watch_time <= '0;
+    else if (!watch_late)
+      watch_time <= watch_time + 8'd1;
 
   // Ring monitor while the CDR runs, on after a fault too, so that the
   // integral stays bounded. Each window adds the count's increment less four
@@ -243,8 +237,7 @@ module rx_sequencer (
                                                            : monitor_step[7] ? -7'sd64 : 7'sd63;
   assign monitor_sum = 8'(monitor_last) + 8'(monitor_next);
   assign monitor_update = monitoring && timer == '0 && monitor_primed;
-  assign ceiling_start = {1'b0, command_dac} + {1'b0, OPEN_CODES};
-  assign floor_start = {1'b0, command_dac} - {1'b0, OPEN_CODES};
+  assign integral_lead = $signed({1'b0, integral_code}) - $signed({1'b0, anchor});
 
   // registered, since they cross into the word domain
   always_ff @(posedge clk or negedge rst_n)
@@ -252,8 +245,8 @@ module rx_sequencer (
       at_ceiling <= 1'b0;
       at_floor <= 1'b0;
     end else begin
-      at_ceiling <= monitoring && integral_code >= ceiling;
-      at_floor <= monitoring && integral_code <= floor;
+      at_ceiling <= monitoring && integral_lead >= OPEN_CODES;
+      at_floor <= monitoring && integral_lead <= -OPEN_CODES;
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -265,8 +258,7 @@ module rx_sequencer (
       ring_fast <= 1'b0;
       ring_slow <= 1'b0;
       wandering <= 1'b0;
-      ceiling <= '0;
-      floor <= '0;
+      anchor <= '0;
     end else if (!monitoring) begin
       monitor_primed <= 1'b0;
       monitor_count <= '0;
@@ -275,8 +267,7 @@ module rx_sequencer (
         ring_fast <= 1'b0;
         ring_slow <= 1'b0;
         wandering <= 1'b0;
-        ceiling <= ceiling_start[10] ? 10'd1023 : ceiling_start[9:0];
-        floor <= floor_start[10] ? 10'd0 : floor_start[9:0];
+        anchor <= command_dac;
       end
     end else if (timer != '0) begin
       monitor_count <= monitor_next;
@@ -290,17 +281,14 @@ module rx_sequencer (
         ring_slow <= monitor_sum <= -BOUND_COUNTS;
         wandering <= monitor_sum >= WANDER_COUNTS || monitor_sum <= -WANDER_COUNTS;
 
-        // Integral window, closing while the ring is out of bound and
-        // opening while locked with the integral pressing on an edge.
-        // Should the edges cross, the integral simply holds.
-        if (ring_fast && ceiling != 10'd0)
-          ceiling <= ceiling - 10'd1;
-        else if (locked && !ring_fast && at_ceiling && ceiling != 10'd1023)
-          ceiling <= ceiling + 10'd1;
-        if (ring_slow && floor != 10'd1023)
-          floor <= floor + 10'd1;
-        else if (locked && !ring_slow && at_floor && floor != 10'd0)
-          floor <= floor - 10'd1;
+        // anchor of the integral's window
+        if (ring_fast || locked && at_floor) begin
+          if (anchor != 10'd0)
+            anchor <= anchor - 10'd1;
+        end else if (ring_slow || locked && at_ceiling) begin
+          if (anchor != 10'd1023)
+            anchor <= anchor + 10'd1;
+        end
       end
     end
 
@@ -339,7 +327,6 @@ module rx_sequencer (
       divide_wait <= 1'b0;
       fll_started <= 1'b0;
       status_skip <= '0;
-      fll_error <= '0;
       lock_windows <= '0;
     end else begin
       command_send <= 1'b0;
@@ -419,16 +406,10 @@ module rx_sequencer (
           TRIM: fault_code <= FAULT_TRIM_TIMEOUT;
           default: fault_code <= FAULT_CDR;
         endcase
-      end else if (handshake_late) begin
+      end else if (watch_late) begin
         state <= FAULT;
         fault <= 1'b1;
-        fault_code <= FAULT_WORD_CLOCK;
-        locked <= 1'b0;
-        measuring <= 1'b0;
-      end else if (snapshot_late) begin
-        state <= FAULT;
-        fault <= 1'b1;
-        fault_code <= FAULT_SNAPSHOT;
+        fault_code <= handshake_wait ? FAULT_WORD_CLOCK : FAULT_SNAPSHOT;
         locked <= 1'b0;
         measuring <= 1'b0;
       end else if (state == LOCKED && wandering) begin
@@ -571,7 +552,6 @@ module rx_sequencer (
           // straight to the CDR, since the far end may be sending by then.
           DAC_UPDATE:
             if (!divide_start && !divide_busy) begin
-              fll_error <= slower ? error_size : 14'(-error_size);
               command_dac <= next_code;
               if (iteration == 2'd2) begin
                 if (next_code == 10'd1023 || next_code == 10'd0) begin

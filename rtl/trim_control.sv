@@ -163,17 +163,14 @@ module trim_control (
     else
       wrong <= wrong + {7'd0, wrong_now[0]} + {7'd0, wrong_now[1]};
 
-  // code applied to each slicer
+  // code applied to each slicer, the midpoint once the search is over (also
+  // after a rail fault, where it means nothing)
   always_comb
     for (int k = 0; k < 8; k++)
-      case (state)
-        CHECK_HIGH, CHECK_LOW:
-          applied[k] = checked == 3'(k) ? held_code : midpoint[k];
-        FINISHED:
-          applied[k] = rail_mask != '0 ? count_code[k] : midpoint[k];
-        default:
-          applied[k] = count_code[k];
-      endcase
+      if (state == CHECK_HIGH || state == CHECK_LOW || state == FINISHED)
+        applied[k] = checked == 3'(k) && state != FINISHED ? held_code : midpoint[k];
+      else
+        applied[k] = count_code[k];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -15,7 +15,7 @@ BINARY = "V" + TOP
 
 # figures tb_lane prints on every run, and those of a locked run
 FIGURES = [
-    "fault", "state", "locked", "band", "band_visited", "dac_fll", "dac_int", "fll_error",
+    "fault", "state", "locked", "band", "band_visited", "dac_fll", "dac_int",
     "fll_ppm", "band_us", "dac_us", "trim_us", "trim_rail", "trim_check", "phase_ui",
     "model_errors", "errors", "bits", "sent_errors", "locked_after", "ring_error",
 ] + [f"trim{k}" for k in range(8)]

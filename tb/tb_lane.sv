@@ -209,8 +209,6 @@ module tb_lane;
     $display("dac_fll = %0d", value);
     reg_read(6'h08, value);
     $display("dac_int = %0d", value);
-    reg_read(6'h09, value);
-    $display("fll_error = %0d", $signed(value));
     $display("fll_ppm = %.1f", fll_ppm);
     $display("band_us = %.3f", band_end_us);
     $display("dac_us = %.3f", dac_end_us);
