@@ -126,7 +126,8 @@ def test_reset_count_is_read_and_required():
 
 def figures(**changes):
     base = {name: 0.0 for name in verilate.FIGURES}
-    base.update(locked=1.0, lock_us=21.0, bits=20000.0, band_us=3.0, dac_us=9.5, trim_us=10.0)
+    base.update(locked=1.0, locked_after=1.0, lock_us=21.0, bits=20000.0, band_us=3.0, dac_us=9.5,
+                trim_us=10.0)
     base.update(changes)
     return base
 
@@ -134,6 +135,9 @@ def figures(**changes):
 def test_lock_checks_catch_each_miss():
     assert logic.locked_clean(figures(), 20000) == []
     assert logic.locked_clean(figures(errors=1.0), 20000)
+    assert logic.locked_clean(figures(sent_errors=1.0), 20000)
+    assert logic.locked_clean(figures(word_mismatches=3.0), 20000)
+    assert logic.locked_clean(figures(locked_after=0.0), 20000)
     assert logic.locked_clean(figures(lock_us=31.0), 20000)
     assert logic.locked_clean(figures(trim_us=16.5), 20000)
     assert logic.locked_clean(figures(dac_us=10.5), 20000)
@@ -189,3 +193,146 @@ def test_run_needs_a_clean_exit_and_its_figures(tmp_path):
         verilate.run(bad, [], tmp_path / "bad.log", require=["fault"])
     with pytest.raises(BenchError):
         verilate.run(tmp_path / "none", [], tmp_path / "none.log")
+
+
+def test_figures_include_the_sent_comparison():
+    for name in ("sent_errors", "bits", "locked_after", "ring_error"):
+        assert name in verilate.FIGURES
+    with pytest.raises(BenchError):
+        verilate.parse("fault = 0\nbits = 20000\n", ["fault", "bits", "sent_errors"])
+
+
+def test_kept_codes_must_match_in_order():
+    before = {f"trim_before{k}": float(60 + k) for k in range(8)}
+    same = figures(**before, **{f"trim{k}": float(60 + k) for k in range(8)})
+    assert logic.same_codes(same) == []
+    swapped = dict(same, trim2=63.0, trim3=62.0)
+    assert logic.same_codes(swapped)
+    missing = dict(same)
+    del missing["trim_before5"]
+    assert logic.same_codes(missing)
+
+
+def test_check_mask_is_exact():
+    assert logic.check_mask(figures(trim_check=255.0), 0xFF) == []
+    assert logic.check_mask(figures(trim_check=127.0), 0xFF)
+    assert logic.check_mask(figures(trim_check=0.0), 0xFF)
+
+
+def ring_context(tmp_path):
+    table = logic.read_params(write_params(tmp_path / "ring.txt", ring=linear_ring()))
+    return {"table": table}
+
+
+def test_integral_ppm_reads_the_final_band(tmp_path):
+    context = ring_context(tmp_path)
+    ring = linear_ring()
+    code = int(np.searchsorted(ring[3], 4e9))
+    expected = (ring[3, code + 3] / 4e9 - 1) * 1e6
+    assert logic.integral_ppm(figures(band=3.0, dac_int=float(code + 3)), context) == pytest.approx(expected)
+    # the same code in another band is another frequency
+    assert logic.integral_ppm(figures(band=4.0, dac_int=float(code + 3)), context) != pytest.approx(expected)
+    with pytest.raises(BenchError):
+        logic.integral_ppm(figures(band=8.0, dac_int=10.0), context)
+
+
+def test_bound_holds_both_ways(tmp_path):
+    context = ring_context(tmp_path)
+    ring = linear_ring()
+    code = int(np.searchsorted(ring[3], 4e9))
+    step = (ring[3, code + 1] / ring[3, code] - 1) * 1e6
+    inside = int(800 / step)
+    outside = int(1300 / step)
+    for sign in (1, -1):
+        assert logic.bounded(figures(band=3.0, dac_int=float(code + sign * inside)), context) == []
+        assert logic.bounded(figures(band=3.0, dac_int=float(code + sign * outside)), context)
+
+
+def test_lock_or_fault(tmp_path):
+    context = ring_context(tmp_path)
+    code = float(np.searchsorted(linear_ring()[3], 4e9))
+    locked = figures(band=3.0, dac_int=code)
+    assert logic.lock_or_fault(locked, context, 20000, 10.0) == []
+    faulted = figures(band=3.0, dac_int=code, locked=0.0, fault=10.0, fault_us=50.0)
+    assert logic.lock_or_fault(faulted, context, 20000, 10.0) == []
+    assert logic.lock_or_fault(dict(faulted, fault_us=60.0), context, 20000, 10.0)
+    assert logic.lock_or_fault(dict(faulted, fault=9.0), context, 20000, 10.0)
+    assert logic.lock_or_fault(dict(faulted, dac_int=code + 200), context, 20000, 10.0)
+
+
+def test_drift_wants_the_drifted_code(tmp_path):
+    context = ring_context(tmp_path)
+    ring = linear_ring()[3] * 1.002
+    wanted = int(np.argmin(np.abs(ring - 4e9 * 1.0004)))
+    good = figures(band=3.0, dac_int=float(wanted + 2), bits=float(logic.DRIFT_BITS))
+    assert logic.drift_tracked(good, context, 400, 2000) == []
+    assert logic.drift_tracked(dict(good, dac_int=float(wanted + 5)), context, 400, 2000)
+    # a drift of the other sign wants another code
+    assert logic.drift_tracked(good, context, 400, -2000)
+    assert logic.drift_tracked(dict(good, bits=1e6), context, 400, 2000)
+
+
+def test_ring_stop_needs_the_watchdog_fault_in_time():
+    stop = logic.RING_STOP_US
+    good = figures(locked=0.0, locked_after=0.0, fault=11.0, fault_us=stop + 0.3, lock_us=21.0)
+    assert logic.stopped_after_lock(good, {}, stop) == []
+    assert logic.stopped_after_lock(dict(good, fault_us=stop + 0.7), {}, stop)
+    assert logic.stopped_after_lock(dict(good, fault=10.0), {}, stop)
+    assert logic.stopped_after_lock(dict(good, locked_after=1.0), {}, stop)
+    assert logic.stopped_after_lock(dict(good, lock_us=stop + 1), {}, stop)
+
+
+def test_full_retrain_must_end_in_the_check_fault():
+    good = figures(locked=0.0, locked_after=0.0, fault=9.0, fault_us=40.0, restart_us=30.0,
+                   trim_check=255.0, model_errors=1.0)
+    del good["lock_us"]
+    assert logic.retrained_in_fault(good, {}) == []
+    assert logic.retrained_in_fault(dict(good, model_errors=0.0), {})
+    assert logic.retrained_in_fault(dict(good, fault=7.0), {})
+    assert logic.retrained_in_fault(dict(good, fault_us=20.0), {})
+    assert logic.retrained_in_fault(dict(good, trim_check=254.0), {})
+
+
+def test_restart_checks_need_the_state(tmp_path):
+    stopped = logic.restart_stopped(6)
+    good = figures(locked=0.0, locked_after=0.0, fault=1.0, fault_us=3.3, restart_us=3.0, restart_from=6.0)
+    del good["lock_us"]
+    assert stopped(good, {}) == []
+    assert stopped(dict(good, restart_from=7.0), {})
+    assert stopped(dict(good, fault_us=4.1), {})
+    assert stopped(dict(good, fault=6.0), {})
+    kept = logic.restart_running(logic.LOCKED_STATE)
+    before = {f"trim_before{k}": 64.0 for k in range(8)}
+    relocked = figures(restart_us=21.1, restart_from=10.0, band_us=24.0, dac_us=30.5, trim_us=30.5,
+                       lock_us=31.6, **before, **{f"trim{k}": 64.0 for k in range(8)})
+    assert kept(relocked, {}) == []
+    assert kept(dict(relocked, trim3=65.0), {})
+    assert kept(dict(relocked, lock_us=52.0), {})
+
+
+def test_cases_are_named_once_and_say_what_they_guard():
+    names = [case.name for case in logic.CASE_LIST]
+    assert len(names) == len(set(names))
+    assert logic.CASE_LIST[0].reference is None
+    for state in range(logic.STATES):
+        assert f"restart_{state}_running" in names and f"restart_{state}_stopped" in names
+    for name in ("lock_typical_noise", "lock_slow_noise", "lock_fast_noise", "lock_stress_noise",
+                 "trim_range_edge_typical_noise", "restart_locked_30us", "full_retrain_30us",
+                 "drift_plus400", "drift_minus400", "ring_stop_after_lock", "cdr_minus1500ppm",
+                 "step_plus1500", "step_minus1500"):
+        assert name in names
+        assert next(case for case in logic.CASE_LIST if case.name == name).guards
+
+
+def test_a_reference_without_the_state_cannot_run():
+    case = next(case for case in logic.CASE_LIST if case.name == "restart_6_stopped")
+    with pytest.raises(BenchError):
+        case.reference({"entered5_us": 2.5})
+    args = case.reference({"entered6_us": 2.835})
+    assert args["ring_stop_us"] == pytest.approx(2.839)
+
+
+def test_noise_overrides_state_their_figures():
+    corner = logic.read_params(CASES / logic.CORNER_NOISE)
+    assert corner["noise_mv"][0] == pytest.approx(np.hypot(2.3, 1.0), abs=0.001)
+    assert logic.read_params(CASES / logic.STRESS_NOISE)["noise_mv"][0] == 3.3
