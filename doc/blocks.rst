@@ -151,17 +151,20 @@ window a band, until a band starts above the 4 GHz target (a count of 448). It
 then descends at code 1023 from the band below, estimates the code of the target
 in each band that still reaches it by linear interpolation between its two
 counts, and keeps the band whose estimate lies nearest code 512. A lower band
-only moves the estimate up, so the descent stops once an estimate passes 512. For
+only moves the estimate up, so the descent stops once an estimate passes 512,
+and the sequencer keeps the low counts of the last two bands climbed only. For
 example, at the typical set the climb ends at band 6 and the descent picks band 5
-near code 240. The climb never runs a band above the target at its top
-code, so the ring stays below 4.8 GHz.
+near code 240. The climb never runs a band above the target at its top code, so
+the ring stays below 4.8 GHz.
 
-The DAC search is a frequency loop on the chosen band. It counts ``clk2g`` over
-windows of 0.9, 1.8 and 3.6 µs, and after each it moves the code by the count
-error over the band's counts per code, rounded. The last window resolves one
-count in 7168 (140 ppm), so the loop stops within about one DAC step. The trim
-follows with ``trim_short`` closed, and then the CDR takes over from the DAC code
-and waits for the far end.
+The sequencer counts ``clk2g`` through the low four bits of the Gray count,
+adding each reference cycle's increment (four at 4 GHz), so a window's count
+needs no start value. The DAC search is a frequency loop on the chosen band. It
+counts ``clk2g`` over windows of 0.9, 1.8 and 3.6 µs, and after each it moves the
+code by the count error over the band's counts per code, rounded. The last
+window resolves one count in 7168 (140 ppm), so the loop stops within about one
+DAC step. The trim follows with ``trim_short`` closed, and then the CDR takes
+over from the DAC code and waits for the far end.
 
 .. list-table::
    :header-rows: 1
@@ -178,17 +181,17 @@ and waits for the far end.
      - 1
    * - band search
      - 4 µs
-     - ends at 2.8 µs
+     - ends at 2.83 µs
      - 5 µs
      - 2
    * - DAC search
      - 7 µs
-     - 6.6 µs, ends at 9.4 µs
+     - 6.57 µs, ends at 9.40 µs
      - 8 µs
      - 3, 4, 5
    * - trim and its check
      - ends by 16 µs
-     - 0.6 µs, ends at 10.0 µs
+     - 2.71 µs, ends at 12.11 µs
      - 4 µs
      - 7, 8, 9
    * - CDR until lock
@@ -196,11 +199,18 @@ and waits for the far end.
      - lock at 21.05 µs
      - 32 µs
      - 10
+   * - locked
+     -
+     -
+     - watchdog 0.5 µs, ring monitor 4.1 µs
+     - 11, 12
 
 The typical column is the case ``lock_typical`` of the logic bench
 (``python3 benches/logic.py``) on ``tests/cases/model_typical.txt``, so it comes
-from the model. A handshake that the word domain does not answer within 0.5 µs
-gives fault 6 in any state.
+from the model. One watchdog covers the crossings. A command handshake that is
+not answered within 0.5 µs, waiting to send included, gives fault 6 in any state,
+and in trim, CDR and lock a status snapshot must arrive within 0.5 µs or the
+sequencer reports fault 11.
 
 .. list-table::
    :header-rows: 1
@@ -218,15 +228,37 @@ gives fault 6 in any state.
    * - 5
      - the DAC search timed out
    * - 6
-     - the word domain did not answer a handshake
+     - the word domain did not answer a command handshake within 0.5 µs
    * - 7
      - an offset counter was held at an end of its range for 16 steps
    * - 8
      - the trim timed out before every counter dithered
    * - 9
-     - the trim check found decisions that still mix
+     - the trim check found a slicer whose decisions still mix
    * - 10
      - the CDR did not lock within its time-out
+   * - 11
+     - no status snapshot for 0.5 µs in trim, CDR or lock, as when the ring stops
+   * - 12
+     - while locked, the ring ran 17 or more counts in 8192 (2075 ppm) away from
+       eight times ``clk_ref``
+
+Restart
+~~~~~~~
+
+Writing ``CONTROL``\ [1] restarts training from any state. For 16 reference
+cycles the sequencer holds the word domain in reset (``flush``) and returns the
+reference side of both crossings to its reset state, so no handshake is left
+half done, and then trains again with the fault cleared. Only the trim control
+keeps its state. If the last trim passed, the restart keeps its codes, trains
+band and DAC again and goes straight to the CDR, since the far end may be
+sending by then. ``CONTROL``\ [2] asks for a full retrain, which runs the trim
+again. That needs the far end idle, and with data on the inputs it ends in
+fault 9. With the ring stopped a restart ends in fault 1 within 0.4 µs.
+
+In the logic bench a restart from lock at 30 µs relocks at 40.49 µs with the
+same eight codes (``restart_locked_30us``), and a full retrain at 30 µs ends in
+fault 9 at 41.91 µs (``full_retrain_30us``).
 
 Offset counters
 ~~~~~~~~~~~~~~~
@@ -280,28 +312,62 @@ counts one reversal (saturating at 7). The code is then decoded as ``trim_sign``
 = *c*\ [6] and {``trim_coarse``, ``trim_fine``} = *c*\ [5:0] XOR ``{6{~c[6]}}``.
 
 Trim ends when all eight counters have dithered, and every slicer takes its
-midpoint. Each slicer is then held four steps above its midpoint for 32 words and
-four steps below for 32 words, after 8 words of settling each. A word counts as
-bad when its eight decisions are not all ones above or all zeros below, and more
-than 8 bad words in either half sets the slicer's bit in the check mask and gives
-fault 9. The steps and the limit are in the register ``TRIM_CHECK``.
+midpoint. The check then takes the slicers one at a time. Each is held a number
+of steps (the hold-off) above its midpoint and then below it, and after 8 words
+of settling the first and fifth decisions of each of 64 words are counted on the
+wrong side, 0 above and 1 below. More than the limit in either half sets the
+slicer's bit in the check mask and gives fault 9. A slicer whose midpoint lies
+within seven steps of an end is held to the side with room in both halves,
+since on the other side the code would stop at the end, where a trimmed slicer
+near the edge of the range still sees its own noise. The check takes 2.3 µs.
+
+The hold-off and the limit are in ``TRIM_CHECK``, and the defaults follow from
+the front end's noise. The weakest step is about 0.71 mV, and the front end's
+``.noise`` gives 3.12 mV at the slicer input. After the dither the midpoint lies
+within a step of the best code, so a hold-off of 7 steps puts a trimmed slicer
+at least 6 steps (4.3 mV, 1.37 σ) from its threshold, and 8.6% of its decisions
+fall on the wrong side: 11 of 128 on average, with a standard deviation of 3.2.
+Live data on the inputs swings far beyond the hold-off and gives about half, 64
+of 128 with a deviation of 5.7. The limit of 32 lies more than 5 σ from both.
 
 CDR
 ~~~
 
 The CDR is a second-order bang-bang loop on the DAC code. An Alexander detector
-looks at each of the 32 transitions that end in a word (the first one pairs the
-previous word's last bit and edge sample with bit 0). An edge sample equal to the
-earlier bit is a vote early, and equal to the later bit a vote late. The sign of
-late minus early steps an integral code with 8 fractional bits by *K*\ :sub:`i`,
-and the DAC is the integral code plus *K*\ :sub:`p` in the direction of the vote.
-While the far end is idle the votes are random, so the integral holds its start
-code until the PRBS checker has first synchronised.
+looks at the 16 transitions of a word between bits 2\ *m* and 2\ *m* + 1, with
+the edge sample between them. An edge sample equal to the earlier bit is a vote
+early, and equal to the later bit a vote late. Half the transitions give the
+same sign on average with half the logic. The sign of late minus early steps an
+integral code with 8 fractional bits by *K*\ :sub:`i`, and the DAC is the integral
+code plus *K*\ :sub:`p` in the direction of the vote.
 
-The lock and phase figures below come from the logic bench cases
-``band_edge_plus400``, ``band_edge_minus400``, ``dac_carry_plus400``,
-``dac_carry_minus400``, ``cdr_700ppm`` and ``cdr_1500ppm`` on the model's typical
-set, so they are model figures.
+While the far end is idle the votes are random, so the integral holds its start
+code until the far end is seen. That is when the last eight bits of either the
+data or the edge decisions obey the PRBS7 recursion, with a one among their last
+15 bits, in four words in a row. One of the two streams samples inside the eye
+whatever the phase, and random decisions pass one such test in 2\ :sup:`8`.
+
+The integral is bounded by the ring's frequency against ``clk_ref``. While the
+CDR runs, the sequencer counts ``clk2g`` over two windows of 1024 reference
+cycles, 8192 counts in all, so one count is 122 ppm, and it reads the error from
+8192 every 2.05 µs (register ``RING_ERROR``). At 6 counts (732 ppm) fast, no vote
+moves the DAC further up, neither the integral nor the proportional step, and at
+6 counts slow none moves it down. Because this measurement lags by microseconds
+while the integral can move 15 codes a microsecond, the integral also stays
+within 7 codes (about 700 ppm at the model's 92 to 108 ppm steps) of an anchor
+that starts at the frequency loop's code. Each 2.05 µs the anchor moves one code
+down while the ring is fast and up while it is slow, and while locked it follows
+an integral that presses on either edge. It follows only while locked, because a
+slipping loop votes mostly one way and its proportional step then biases the
+measured frequency. While locked the anchor follows at one code (about 100 ppm)
+each 2.05 µs, about 50 ppm/µs, where a ring drifting 2000 ppm over 100 µs needs
+20 ppm/µs.
+A lock lost less than 14.3 µs after it was gained does not restart the CDR's
+time-out, so a loop that locks and slips in turn still ends in fault 10.
+
+The lock and phase figures below come from the logic bench run
+``python3 benches/logic.py`` on the model's parameter sets (cases named), so they
+are model figures.
 
 .. list-table::
    :header-rows: 1
@@ -315,18 +381,23 @@ set, so they are model figures.
    * - update
      - every word (2 ns)
    * - latency in the logic
-     - 7 ``clk2g`` cycles (3.5 ns) from the capture of a word's last group to the DAC
-   * - pull-in without slips
-     - *K*\ :sub:`p` times the DAC step, 950 ppm at the typical set's 95 ppm step
-   * - lock in the model
-     - ±400 and +700 ppm lock 1.05 µs after the far end starts, +1500 ppm gives fault 10
-   * - phase of data slicer 0 in lock (model)
-     - −0.23 to +0.25 UI over 2 · 10\ :sup:`5` bits at ±400 ppm
-
-Beyond the proportional range the loop slips cycles, and the loop delay (the
-logic's latency, the model's demultiplexer and its 5 ns DAC settling) makes the
-average vote of a slip point the wrong way. At +1500 ppm the integral therefore
-walks down and the sequencer reports fault 10 at its time-out.
+     - 7 ``clk2g`` cycles (3.5 ns) from the capture of a word's last group to the
+       DAC, by count of the registers on the path
+   * - pull-in
+     - +700 ppm locks 1.07 µs after the far end starts (``cdr_700ppm``), ±400 ppm
+       1.05 to 1.06 µs (``band_edge_plus400``, ``dac_carry_minus400``)
+   * - beyond the range
+     - ±1500 ppm, fixed or stepped after lock, gives fault 10 at 44.1 µs with the
+       integral within 5 codes of the frequency loop's code (``cdr_1500ppm``,
+       ``cdr_minus1500ppm``, ``step_plus1500``, ``step_minus1500``)
+   * - tracking
+     - the ring drifting +2000 ppm over 100 µs after lock at ±400 ppm, 0 errors in
+       1.7 · 10\ :sup:`6` bits, the integral moved from the frequency loop's 240 to
+       224 and 215
+       (``drift_plus400``, ``drift_minus400``)
+   * - phase of data slicer 0 in lock
+     - −0.25 to +0.27 UI over 2 · 10\ :sup:`5` bits at ±400 ppm, −0.32 to +0.26 UI
+       over the drift
 
 The PRBS7 checker hunts by checking every bit against the bits seven and six
 places back in the received words, and a word must also hold a one, because all
@@ -347,7 +418,8 @@ Registers
    * - 0x00
      - ``CONTROL``
      - read, write
-     - [0] hold the sequencer idle, [1] restart training (write 1)
+     - [0] hold the sequencer idle, [1] restart training, keeping a passed trim
+       (write 1), [2] restart with a full retrain (write 1)
    * - 0x01
      - ``CDR_GAIN``
      - read, write
@@ -355,11 +427,12 @@ Registers
    * - 0x02
      - ``TRIM_CHECK``
      - read, write
-     - [2:0] check steps (4), [15:8] bad-word limit (8)
+     - [2:0] hold-off in steps (7), [15:8] limit of wrong-side decisions of 128 (32)
    * - 0x04
      - ``STATUS``
      - read
-     - [0] locked, [1] fault, [2] trim done, [3] checker synchronised, [4] far end seen, [5] 512 clean words, [11:8] state
+     - [0] locked, [1] fault, [2] trim done, [3] checker synchronised, [4] far end
+       seen by the CDR, [5] 512 clean words, [11:8] state
    * - 0x05
      - ``FAULT``
      - read
@@ -376,37 +449,38 @@ Registers
      - ``DAC_INTEGRAL``
      - read
      - [9:0] integral code of the CDR
-   * - 0x09
-     - ``FLL_ERROR``
-     - read
-     - count error of the last frequency window, signed
    * - 0x0a
      - ``ERRORS``
      - read
      - PRBS errors since the CDR started, saturating
-   * - 0x0b to 0x0e
-     - ``TIME_BAND``, ``TIME_DAC``, ``TIME_TRIM``, ``TIME_LOCK``
+   * - 0x0f
+     - ``RING_ERROR``
      - read
-     - end of each step after reset, in 16 ns units
+     - ring count less 8192 over the last two monitor windows (122 ppm a count),
+       signed, while the CDR runs
    * - 0x10 to 0x17
      - ``TRIM0`` to ``TRIM7``
      - read
-     - [6:0] trim code of slicer *k*
+     - [6:0] trim code of slicer *k*, 0 until a trim has finished
    * - 0x18
      - ``TRIM_RAIL``
      - read
-     - [7:0] slicers with a rail fault
+     - [7:0] slicers with a rail fault, 0 until a trim has finished
    * - 0x19
      - ``TRIM_CHECK_MASK``
      - read
-     - [7:0] slicers that failed the trim check
+     - [7:0] slicers that failed the trim check, 0 until a trim has finished
 
-The sequencer states read in ``STATUS`` are 0 idle, 1 restart, 2 ring check, 3
-band climb, 4 band descent, 5 band estimate, 6 DAC window, 7 DAC update, 8 trim,
-9 CDR, 10 locked and 11 fault. The logic is meant to be timed at ``clk2g`` 2.4 GHz
-and a word clock of 600 MHz, and no timing has been run on it yet. The word is
-handed from ``clk2g`` to ``clk_word`` two ``clk2g`` cycles after it is complete,
-which leaves two ``clk2g`` cycles of setup and of hold.
+The trim codes and masks are read straight from the word domain once the
+sequencer has seen the trim finish, since they do not change after that. The
+word domain reads ``CDR_GAIN`` and ``TRIM_CHECK`` straight from the registers as
+well, so they may be written only while the sequencer is held idle. The
+sequencer states read in ``STATUS`` are 0 idle, 1 restart, 2 ring check, 3 band
+climb, 4 band descent, 5 band estimate, 6 DAC window, 7 DAC update, 8 trim, 9
+CDR, 10 locked and 11 fault. The flow times the logic at ``clk2g`` 2.4 GHz and a
+word clock of 600 MHz (``flow/rx_logic.sdc``). The word is handed from ``clk2g`` to ``clk_word`` two ``clk2g``
+cycles after it is complete, which leaves two ``clk2g`` cycles of setup and of
+hold.
 
 Logic bench
 ~~~~~~~~~~~
@@ -415,13 +489,24 @@ Logic bench
 a run and trains the logic on the model's parameter sets in ``tests/cases``, with
 the override files ``tests/cases/logic_*.txt`` or ring tables and offsets that it
 derives from the typical set. Every case that misses its rule counts as one
-failure, and a case that cannot run counts as a failure too. The bench also runs
+failure, and a case that cannot run counts as a failure too. The bench runs two
+simulations at a time, and the cases that need a state's entry time take it from
+``lock_typical``, whose run is the same up to that time. It also runs
 ``tb/tb_reset.sv`` in Icarus, which releases reset with ``clk2g`` held still and
 counts the output ports that hold an X or Z bit.
 
-A clean training must meet the budgets (band search ends by 4 µs, DAC search
-within 7 µs, trim ends by 16 µs, lock by 30 µs), raise no model assertion and
-check its bits without error.
+``tb_lane`` checks the received words itself. It aligns the PRBS7 sequence sent
+once, on the first word after lock, and then compares every bit without
+resynchronising, so a slip of the CDR counts as errors from there on
+(``sent_errors``). It also prints the logic checker's count (``errors``), a
+self-synchronised comparison (``word_mismatches``), ``locked_after`` at the end of
+the check, and the ends of the band search, DAC search and trim from the
+sequencer's state. A clean lock must meet the budgets (band search ends by 4 µs,
+DAC search within 7 µs, trim ends by 16 µs, lock by 30 µs), raise no model
+assertion, check its bits with no error in any of the three counts and stay
+locked. The model's own noise is 1.0 mV in the parameter sets, and the noise
+cases override it with 2.51 mV, a stand-in for 2.3 mV of front-end noise and
+1.0 mV of the slicers' own summed in power, or with 3.3 mV as a stress case.
 
 .. list-table::
    :header-rows: 1
@@ -431,7 +516,17 @@ check its bits without error.
      - passes when
    * - ``lock_typical``, ``lock_slow``, ``lock_fast``
      - each parameter set, 2 · 10\ :sup:`4` bits
-     - clean training, every trim code within one step of the code that best cancels its offset
+     - clean lock, every trim code within one step of the code that best cancels its offset
+   * - ``lock_typical_noise``, ``lock_slow_noise``, ``lock_fast_noise``
+     - each set at 2.51 mV of noise (review P3)
+     - the same
+   * - ``lock_stress_noise``
+     - typical at 3.3 mV, a stress case (review P3)
+     - the same
+   * - ``trim_range_edge_typical_noise``, ``trim_range_edge_slow_noise``,
+       ``trim_range_edge_fast_noise``
+     - offsets 3 steps inside either end of the range, 2.51 mV (review V5)
+     - no fault, every trim code within one step of its ideal code
    * - ``band_climb``
      - typical
      - highest band visited at most two above the chosen one, ring below 4.8 GHz throughout (from the trace)
@@ -440,13 +535,26 @@ check its bits without error.
      - fault 1 within 1 µs, fault 2 within 6 µs of reset, read over the register port
    * - ``band_edge_plus400``, ``band_edge_minus400``
      - ring table scaled to put 4 GHz on the top (bottom) code of a band, far end at +400 (−400) ppm, 2 · 10\ :sup:`5` bits
-     - clean training
+     - clean lock
    * - ``dac_carry_plus400``, ``dac_carry_minus400``
      - 4 GHz at code 512 of a band, ±400 ppm, 2 · 10\ :sup:`5` bits
-     - clean training with the integral code within 8 of 512
-   * - ``cdr_700ppm``, ``cdr_1500ppm``
-     - far end at +700 or +1500 ppm, 5 · 10\ :sup:`4` bits
-     - clean training, and at 1500 ppm fault 10 within the CDR time-out also passes
+     - clean lock with the integral code within 8 of 512
+   * - ``cdr_700ppm``
+     - far end at +700 ppm, 5 · 10\ :sup:`4` bits
+     - clean lock
+   * - ``cdr_1500ppm``, ``cdr_minus1500ppm``
+     - far end at ±1500 ppm (review P8, V4)
+     - clean lock, or fault 10 within the CDR time-out plus one lock hold of the
+       trim's end, and the integral code within 1000 ppm of 4 GHz in the ring table
+   * - ``step_plus1500``, ``step_minus1500``
+     - far end steps by ±1500 ppm at 25 µs, after lock (review P8, V4)
+     - the same, counted from 26 µs
+   * - ``drift_plus400``, ``drift_minus400``
+     - ring drifts +2000 ppm from 22 µs over 100 µs, far end at ±400 ppm, 1.7 · 10\ :sup:`6` bits (review V4)
+     - clean lock through the drift, integral within 3 codes of the drifted ring's code for the far end
+   * - ``ring_stop_after_lock``
+     - ring stops at 25 µs (review P4)
+     - fault 11 within 0.55 µs, ``locked`` low
    * - ``trim_known``, ``trim_range_edge``
      - known offsets, or offsets 3 steps inside either end of the range, noise off
      - every trim code within one step of its ideal code, no fault
@@ -454,14 +562,33 @@ check its bits without error.
      - slicer 3 offset 90 mV
      - fault 7 with slicer 3 in ``TRIM_RAIL``
    * - ``tx_during_trim``
-     - far end sending from reset
-     - fault 7, 8 or 9 and no lock
+     - far end sending from reset (review P3)
+     - fault 9 with every slicer in ``TRIM_CHECK_MASK``, no lock
    * - ``restart``
      - restart written to ``CONTROL`` at 5 µs
-     - clean training, its budgets counted from the restart
+     - clean lock, its budgets counted from the restart
+   * - ``restart_locked_30us``
+     - restart at 30 µs with the far end sending (review V3)
+     - clean lock within the budgets from the restart, the same eight trim codes
+   * - ``full_retrain_30us``
+     - full retrain at 30 µs with the far end sending (review V3)
+     - fault 9 with every slicer in the mask, and the model's one assertion that the
+       short closed while the far end sends
+   * - ``restart_S_running``, *S* = 0 to 11
+     - restart from state *S* with the ring running, the far end idle for 20 µs
+       after it unless the trim is kept (review P5)
+     - clean lock from the restart, codes within one step of ideal or, from CDR and
+       lock, the codes kept; from the fault state (far end sending during trim)
+       fault 9 again
+   * - ``restart_S_stopped``, *S* = 0 to 11
+     - the ring stops 4 ns into state *S*, restart 10 ns into it (review P5)
+     - restart written in state *S*, fault 1 within 1 µs of it
    * - ``reset_ring_fault``
      - the Icarus reset test, 2 µs after release with ``clk2g`` still
      - ``fault`` high and fault code 1 in ``FAULT``
+
+The run of ``python3 benches/logic.py`` on the commit that adds these cases gave
+``failures = 0`` of ``tests = 58`` and ``reset_unknowns = 0`` in 165 CPU s.
 
 
 Model

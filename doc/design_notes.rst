@@ -1235,6 +1235,68 @@ CDR slips beyond its proportional range
    step is 10 codes, 950 ppm at the typical DAC step, against the 700 ppm that
    the lock budget needs.
 
+CDR locked and slipped in turn beyond its range
+   With the far end at +1500 ppm and the integral bounded, the loop still
+   gained lock for a few microseconds at a time, carried by the proportional
+   step while the ring monitor lagged, and each lock restarted the CDR's 32 µs
+   time-out, so the lane never reported fault 10 (logic bench case
+   ``step_plus1500``, state 9 at 60 µs). Two changes fixed it. While the monitor
+   reads the ring fast, the proportional step no longer moves the DAC up
+   either, and a lock lost less than seven monitor windows (14.3 µs) after it
+   was gained no longer restarts the time-out. All four ±1500 ppm cases now end
+   in fault 10 at 44.1 µs.
+
+Integral overshot its bound by the monitor's lag
+   The first bound blocked the integral only while the monitor, a 4.1 µs
+   window, read the ring more than 732 ppm away. The integral can move 15 codes
+   a microsecond, so at +1500 ppm it reached code 254, 14 codes (1330 ppm)
+   above the frequency loop's 240, before the flag came. The integral now also
+   stays within seven codes of an anchor that moves one code a monitor window.
+
+Integral walked the wrong way while slipping
+   The anchor first followed the integral whenever the monitor read the ring
+   inside its bound. After a −1500 ppm step the slipping loop voted mostly
+   down, so the proportional step pulled the measured frequency down while the
+   integral climbed to code 251 (+1043 ppm, case ``step_minus1500``). The
+   anchor now follows the integral only while locked, when the votes balance.
+
+Integral ran away after a fault
+   On fault 10 the sequencer stopped its ring monitor but left the CDR
+   running, so the integral had no bound and reached code 203 (−3508 ppm) by the
+   end of ``step_plus1500``. The monitor now runs whenever the CDR is commanded,
+   fault state included.
+
+rx_logic over its cell budget
+   With the repairs of the design review's P3 to P5, P8 and V3 to V5 added,
+   ``rx_logic`` synthesised to 10,558 cells against the 7000 it must end at
+   (the flow's own synthesis in a scratch work folder, not the flow bench). The
+   cuts in the sequencer, trim control, CDR and crossings brought it to 7799:
+   two low counts in place of the band table, divider operands taken from held
+   state, counts of 14 bits, ring counts from the count's increment each
+   reference cycle, no timing registers (the testbench times the steps from the
+   sequencer's state), a status snapshot of 32 bits with the trim codes and
+   masks read across once they are steady, a command crossing without its
+   copy, the trim check one slicer at a time with one counter, far-end activity
+   on eight bits a word, the integral window as one anchor, one watchdog for
+   handshakes and snapshots, and no ``FLL_ERROR`` register. The deserialiser,
+   checker, offset counters and divider are cut separately.
+
+CDR vote on half the transitions
+   The two 32-bit popcounts of the Alexander detector were the largest block of
+   the CDR and the largest share of the logic's estimated power. Voting on the
+   16 transitions that end at the word's odd bits took the CDR from 926 to 711
+   gates (yosys generic count). Every logic bench case still passes, and the
+   phase of data slicer 0 at ±400 ppm spans −0.25 to +0.27 UI over
+   2 · 10\ :sup:`5` bits against −0.24 to +0.24 UI before (cases
+   ``band_edge_plus400``, ``band_edge_minus400``, ``dac_carry_plus400``,
+   ``dac_carry_minus400``, model).
+
+Icarus and variable indexes into arrays of nets
+   Icarus 13 refuses a variable index into a packed array that is driven by
+   continuous assignments (``decisions[checked][0]``). The trim control now
+   gathers the decisions it checks into plain vectors first, which every tool
+   reads.
+
 Logic through the OpenROAD flow
 -------------------------------
 

@@ -407,10 +407,12 @@ Crossed corners
 Review of the trained lane and of the revised plan
 --------------------------------------------------
 
-The rows below are those of this review that the clock and the junctions
-answer. Its findings on training under noise, restarts and the error-rate
-estimate (P3 to P9, P12, V3 to V5) are not built yet and stand in
-``signoff/pending`` under keys ``review_P3`` to ``review_V5``.
+The rows below are those of this review that the clock, the junctions and the
+repaired logic answer. Its findings on the error-rate estimate, the model
+bench's lock time, the error rows and the parameter sets (P6, P7, P9, P12) are
+not built yet and stand in ``signoff/pending`` under their ``review_`` keys. The
+logic's rows name cases of the logic bench (``python3 benches/logic.py``), which
+runs the logic on the model.
 
 .. list-table::
    :header-rows: 1
@@ -451,6 +453,45 @@ estimate (P3 to P9, P12, V3 to V5) are not built yet and stand in
      - met; 44.1 dB least rejection (ss 100 °C), +1.3 to +7.6 ppm/mV
        (``regulator`` and ``ring`` benches in the clean-clone CI run of commit
        c5a9880, schematic)
+   * - P3
+     - The trim check counted a word as bad unless all eight decisions agreed,
+       with a hold-off of 4 steps, so a trimmed slicer at the front end's own
+       noise failed it (fault 9 at 2.0 mV, every slicer at 3.3 mV).
+     - The check holds each slicer 7 steps to either side of its midpoint and
+       counts its decisions on the wrong side, at most 32 of 128, sized from
+       3.12 mV of noise and a 0.71 mV step (block interfaces, Offset counters).
+     - Cases ``lock_typical_noise``, ``lock_slow_noise``, ``lock_fast_noise``
+       (2.51 mV), ``lock_stress_noise`` (3.3 mV) and ``tx_during_trim`` (far end
+       sending, fault 9 with every slicer).
+     - built; all pass, codes within one step of ideal; the noise is a stand-in
+       override until the parameter sets carry the front end's ``.noise``
+   * - P4
+     - A ring that died after lock left ``locked`` high with no fault.
+     - A watchdog on the status snapshots (fault 11 after 0.5 µs) and a ring
+       monitor against ``clk_ref`` while locked (fault 12 beyond 2075 ppm).
+     - Case ``ring_stop_after_lock``.
+     - built; fault 11 0.50 µs after the ring stops
+   * - P5
+     - Waiting to send a command had no timer, and a restart cleared the fault
+       and could hang with the handshake busy.
+     - One watchdog times every handshake wait, waiting to send included, and a
+       restart flushes both crossings and holds the word domain in reset for 16
+       reference cycles before training again.
+     - Cases ``restart_S_running`` and ``restart_S_stopped`` for every state
+       *S* from 0 to 11, and ``restart``.
+     - built; all 24 pass, a restart with the ring stopped ends in fault 1
+       within 0.34 µs
+   * - P8
+     - The integral started on the checker's sync and had no bound, so beyond
+       about 1.3 kppm it ran the wrong way (fault 10 at +1500 ppm, 2308 errors
+       after a −1500 ppm step).
+     - The integral starts when the data or edge decisions obey PRBS7 in four
+       words in a row, and is bounded by the ring's frequency against
+       ``clk_ref`` (block interfaces, CDR).
+     - Cases ``cdr_1500ppm``, ``cdr_minus1500ppm``, ``step_plus1500``,
+       ``step_minus1500``.
+     - built; each ends in fault 10 at 44.1 µs with the integral within 5 codes
+       of the frequency loop's code
    * - P10
      - The flow's input delays rested on demux runs that CI never repeated.
      - The demux bench runs at ss and ff in ``signoff run``, and
@@ -498,4 +539,29 @@ estimate (P3 to P9, P12, V3 to V5) are not built yet and stand in
      - open; the clean-clone CI run of commit c5a9880 took 16028 CPU s
        against 13080, with the flow at 5179 CPU s against 2400
        (``signoff/pending``, ``ci_budget``)
+   * - V3
+     - A restart after the far end started retrained the trim, which must fail
+       with live data, so a lane that lost lock could only fault.
+     - A restart after a passed trim keeps its codes and retrains band, DAC and
+       CDR. ``CONTROL``\ [2] asks for a full retrain, which needs the far end
+       idle.
+     - Cases ``restart_locked_30us`` and ``full_retrain_30us``.
+     - built; relock at 40.49 µs with the same codes, and fault 9 at 41.91 µs
+   * - V4
+     - A bound of ±700 ppm around the frequency loop's code pinned the integral
+       when the ring drifted with temperature after lock.
+     - The bound follows the ring's frequency against ``clk_ref`` (732 ppm, one
+       count of 122 ppm), with the integral within seven codes of an anchor
+       that follows it while locked.
+     - Cases ``drift_plus400`` and ``drift_minus400`` (+2000 ppm over 100 µs after
+       lock at ±400 ppm), and the four ±1500 ppm cases.
+     - built; 0 errors in 1.7 · 10\ :sup:`6` bits each
+   * - V5
+     - The trim check failed a slicer trimmed a few steps inside the range's
+       ends, where its held code stopped at 0 or 127.
+     - A slicer within seven steps of an end is held to the side with room in
+       both halves.
+     - Cases ``trim_range_edge_typical_noise``, ``trim_range_edge_slow_noise``
+       and ``trim_range_edge_fast_noise`` (offsets 3 steps inside each end, 2.51 mV).
+     - built; all pass
 
