@@ -66,7 +66,7 @@ module rx_sequencer (
   localparam logic [13:0] RING_LIMIT = 14'd500;
   localparam logic [13:0] BAND_LIMIT = 14'd2500;
   localparam logic [13:0] DAC_LIMIT = 14'd4000;
-  localparam logic [13:0] TRIM_LIMIT = 14'd2000;
+  localparam logic [13:0] TRIM_LIMIT = 14'd3000;
   localparam logic [13:0] CDR_LIMIT = 14'd16000;
   localparam logic [10:0] FLUSH_CYCLES = 11'd16;
 

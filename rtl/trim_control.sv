@@ -1,10 +1,10 @@
-// Foreground offset trim of the eight slicers on the word clock.
-// With the CTLE inputs shorted, every counter steps once each four words until
-// all have dithered, and then takes the midpoint of its dither. We then hold
-// one slicer at a time a few steps to one side of its midpoint and then to the
-// other, and count how many of its decisions fall on the wrong side, because a
-// slicer fed by live data dithers near mid-code too but decides about half of
-// its bits either way.
+// Foreground offset trim of the eight slicers on the word clock, one slicer at
+// a time through one offset counter. With the CTLE inputs shorted, the counter
+// steps once each four words until it has dithered, and the slicer keeps the
+// midpoint of its dither. We then hold each slicer a few steps to one side of
+// its midpoint and then to the other, and count how many of its decisions fall
+// on the wrong side, because a slicer fed by live data dithers near mid-code
+// too but decides about half of its bits either way.
 
 module trim_control (
   input  logic            clk,
@@ -28,35 +28,33 @@ module trim_control (
                          CHECK_LOW = 3'd4, FINISHED = 3'd5;
 
   // words to wait after the short closes and after each check code change,
-  // and words counted in each half of a slicer's check (two decisions a word)
-  localparam logic [6:0] SETTLE_WORDS = 7'd32;
-  localparam logic [6:0] CHECK_WAIT = 7'd8;
-  localparam logic [6:0] CHECK_WORDS = 7'd64;
+  // and words counted in each half of a slicer's check (eight decisions a word)
+  localparam logic [5:0] SETTLE_WORDS = 6'd32;
+  localparam logic [5:0] CHECK_WAIT = 6'd8;
+  localparam logic [5:0] CHECK_WORDS = 6'd16;
 
   logic [2:0]      state;
   logic            enable_q;
-  logic [6:0]      words;
+  logic [5:0]      words;
   logic [1:0]      step_phase;
   logic            step;
   logic            clear;
+  logic            next_slicer;
+  logic [2:0]      slicer;
   logic [7:0][7:0] decisions;
-  logic [7:0]      first_decisions;
-  logic [7:0]      fifth_decisions;
-  logic [7:0][6:0] count_code;
-  logic [7:0][6:0] midpoint;
-  logic [7:0]      dithered;
-  logic [7:0]      rail_fault;
-  logic [2:0]      checked;
-  logic [6:0]      checked_midpoint;
-  logic [1:0]      checked_decisions;
+  logic [7:0]      slicer_decisions;
+  logic [6:0]      count_code;
+  logic [6:0]      midpoint;
+  logic            dithered;
+  logic            rail_fault;
+  logic [6:0]      kept;
   logic            side_high;
   logic [6:0]      held_code;
   logic [7:0]      wrong;
-  logic [1:0]      wrong_now;
+  logic [3:0]      wrong_now;
   logic            checking;
   logic            half_end;
   logic            over_limit;
-  logic [7:0][6:0] applied;
 
   // slicer decisions of one word
   for (genvar k = 0; k < 8; k++) begin : slicer_bits
@@ -67,26 +65,26 @@ module trim_control (
         assign decisions[k][j] = data_word[4 * j + k / 2];
       end
     end
-    assign first_decisions[k] = decisions[k][0];
-    assign fifth_decisions[k] = decisions[k][4];
   end
 
-  assign clear = enable && !enable_q;
+  assign slicer_decisions = decisions[slicer];
+
+  // The counter starts again for each slicer.
+  assign clear = enable && !enable_q || next_slicer;
   assign step = state == RUN && step_phase == 2'd3;
+  assign next_slicer = state == RUN && dithered && slicer != 3'd7 && !rail_fault;
 
-  for (genvar k = 0; k < 8; k++) begin : slicer
-    offset_counter counter (
-      .clk, .rst_n, .clear, .step,
-      .decisions(decisions[k]),
-      .code(count_code[k]),
-      .midpoint(midpoint[k]),
-      .dithered(dithered[k]),
-      .rail_fault(rail_fault[k])
-    );
-  end
+  offset_counter counter (
+    .clk, .rst_n, .clear, .step,
+    .decisions(slicer_decisions),
+    .code(count_code),
+    .midpoint,
+    .dithered,
+    .rail_fault
+  );
 
-  // sequence, the check taking slicer 0 to 7 in turn
-  assign half_end = words == CHECK_WAIT + CHECK_WORDS - 7'd1;
+  // sequence: search slicer 0 to 7 in turn, then check them in turn
+  assign half_end = words == CHECK_WAIT + CHECK_WORDS - 6'd1;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -94,16 +92,20 @@ module trim_control (
       enable_q <= 1'b0;
       words <= '0;
       step_phase <= '0;
-      checked <= '0;
+      slicer <= '0;
+      kept <= '0;
+      codes <= {8{7'd64}};
       rail_mask <= '0;
       check_mask <= '0;
     end else begin
       enable_q <= enable;
-      words <= words + 7'd1;
+      words <= words + 6'd1;
       step_phase <= step_phase + 2'd1;
-      if (clear) begin
+      if (enable && !enable_q) begin
         state <= SETTLE;
         words <= '0;
+        slicer <= '0;
+        codes <= {8{7'd64}};
         rail_mask <= '0;
         check_mask <= '0;
       end else if (!enable && state != FINISHED) begin
@@ -111,33 +113,47 @@ module trim_control (
       end else
         case (state)
           SETTLE:
-            if (words == SETTLE_WORDS - 7'd1) begin
+            if (words == SETTLE_WORDS - 6'd1) begin
               state <= RUN;
               step_phase <= '0;
             end
-          RUN:
-            if (|rail_fault) begin
-              rail_mask <= rail_fault;
+          RUN: begin
+            codes[slicer] <= count_code;
+            if (rail_fault) begin
+              rail_mask[slicer] <= 1'b1;
               state <= FINISHED;
-            end else if (&dithered) begin
-              state <= CHECK_HIGH;
-              checked <= '0;
-              words <= '0;
+            end else if (dithered) begin
+              codes[slicer] <= midpoint;
+              step_phase <= '0;
+              if (slicer == 3'd7) begin
+                state <= CHECK_HIGH;
+                slicer <= '0;
+                kept <= codes[0];
+                words <= '0;
+              end else
+                slicer <= slicer + 3'd1;
             end
-          CHECK_HIGH:
+          end
+          CHECK_HIGH: begin
+            codes[slicer] <= held_code;
             if (half_end) begin
-              check_mask[checked] <= over_limit;
+              check_mask[slicer] <= over_limit;
               state <= CHECK_LOW;
               words <= '0;
             end
-          CHECK_LOW:
+          end
+          CHECK_LOW: begin
+            codes[slicer] <= held_code;
             if (half_end) begin
               if (over_limit)
-                check_mask[checked] <= 1'b1;
-              state <= checked == 3'd7 ? FINISHED : CHECK_HIGH;
-              checked <= checked + 3'd1;
+                check_mask[slicer] <= 1'b1;
+              codes[slicer] <= kept;
+              kept <= codes[slicer + 3'd1];
+              state <= slicer == 3'd7 ? FINISHED : CHECK_HIGH;
+              slicer <= slicer + 3'd1;
               words <= '0;
             end
+          end
           default: ;
         endcase
     end
@@ -145,15 +161,18 @@ module trim_control (
   // Held side of each half. A midpoint within seven steps of an end, the
   // largest hold-off, is held to the side with room in both halves, since the
   // other side would be clamped to a code that noise can still cross.
-  assign checked_midpoint = midpoint[checked];
-  assign side_high = state == CHECK_HIGH ? checked_midpoint <= 7'd120 : checked_midpoint < 7'd7;
-  assign held_code = checked_midpoint + (side_high ? {4'd0, check_steps} : 7'(-{4'd0, check_steps}));
+  assign side_high = state == CHECK_HIGH ? kept <= 7'd120 : kept < 7'd7;
+  assign held_code = kept + (side_high ? {4'd0, check_steps} : 7'(-{4'd0, check_steps}));
 
-  // first and fifth decisions of each word on the wrong side
+  // decisions on the wrong side while held off the midpoint
   assign checking = (state == CHECK_HIGH || state == CHECK_LOW) && words >= CHECK_WAIT;
-  assign checked_decisions = {fifth_decisions[checked], first_decisions[checked]};
-  assign wrong_now = checked_decisions ^ {2{side_high}};
   assign over_limit = wrong > wrong_limit;
+
+  always_comb begin
+    wrong_now = '0;
+    for (int j = 0; j < 8; j++)
+      wrong_now = wrong_now + {3'd0, slicer_decisions[j] ^ side_high};
+  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
@@ -161,25 +180,13 @@ module trim_control (
     else if (!checking)
       wrong <= '0;
     else
-      wrong <= wrong + {7'd0, wrong_now[0]} + {7'd0, wrong_now[1]};
-
-  // code applied to each slicer, the midpoint once the search is over (also
-  // after a rail fault, where it means nothing)
-  always_comb
-    for (int k = 0; k < 8; k++)
-      if (state == CHECK_HIGH || state == CHECK_LOW || state == FINISHED)
-        applied[k] = checked == 3'(k) && state != FINISHED ? held_code : midpoint[k];
-      else
-        applied[k] = count_code[k];
+      wrong <= wrong + {4'd0, wrong_now};
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      codes <= {8{7'd64}};
+    if (!rst_n)
       trim_short <= 1'b0;
-    end else begin
-      codes <= applied;
+    else
       trim_short <= state == SETTLE || state == RUN || state == CHECK_HIGH || state == CHECK_LOW;
-    end
 
   // sign and magnitude taps
   for (genvar k = 0; k < 8; k++) begin : taps
