@@ -191,12 +191,12 @@ over from the DAC code and waits for the far end.
      - 3, 4, 5
    * - trim and its check
      - ends by 16 µs
-     - 2.71 µs, ends at 12.11 µs
-     - 4 µs
+     - 2.06 µs, ends at 11.46 µs
+     - 6 µs
      - 7, 8, 9
    * - CDR until lock
      - 10 µs after the far end starts
-     - lock at 21.05 µs
+     - lock at 21.06 µs
      - 32 µs
      - 10
    * - locked
@@ -207,7 +207,9 @@ over from the DAC code and waits for the far end.
 
 The typical column is the case ``lock_typical`` of the logic bench
 (``python3 benches/logic.py``) on ``tests/cases/model_typical.txt``, so it comes
-from the model. One watchdog covers the crossings. A command handshake that is
+from the model. With every slicer 3 steps inside an end of its range the trim
+takes 5.33 µs and ends at 15.06 µs (``trim_range_edge_slow_noise``), which is
+why its time-out is 6 µs. One watchdog covers the crossings. A command handshake that is
 not answered within 0.5 µs, waiting to send included, gives fault 6 in any state,
 and in trim, CDR and lock a status snapshot must arrive within 0.5 µs or the
 sequencer reports fault 11.
@@ -232,7 +234,7 @@ sequencer reports fault 11.
    * - 7
      - an offset counter was held at an end of its range for 16 steps
    * - 8
-     - the trim timed out before every counter dithered
+     - the trim timed out before every slicer had dithered
    * - 9
      - the trim check found a slicer whose decisions still mix
    * - 10
@@ -258,15 +260,15 @@ fault 9. With the ring stopped a restart ends in fault 1 within 0.4 µs.
 
 In the logic bench a restart from lock at 30 µs relocks at 40.49 µs with the
 same eight codes (``restart_locked_30us``), and a full retrain at 30 µs ends in
-fault 9 at 41.91 µs (``full_retrain_30us``).
+fault 9 at 41.21 µs (``full_retrain_30us``).
 
 Offset counters
 ~~~~~~~~~~~~~~~
 
-Each slicer has an ``offset_counter`` (``rtl/offset_counter.sv``) on the word
-clock. Data slicer 2\ *i* owns the data bits *n* of a word with *n* mod 4 = *i*,
-and edge slicer 2\ *i*\ +1 the edge bits with *n* mod 4 = *i*, so each counter
-votes on eight decisions a word.
+One ``offset_counter`` (``rtl/offset_counter.sv``) on the word clock trims the
+slicers in turn. Data slicer 2\ *i* owns the data bits *n* of a word with *n* mod
+4 = *i*, and edge slicer 2\ *i*\ +1 the edge bits with *n* mod 4 = *i*, so the
+counter votes on eight decisions a word of the slicer it serves.
 
 .. list-table::
    :header-rows: 1
@@ -311,15 +313,19 @@ every held step, returns to zero on any other step, and ``rail_fault`` is set at
 counts one reversal (saturating at 7). The code is then decoded as ``trim_sign``
 = *c*\ [6] and {``trim_coarse``, ``trim_fine``} = *c*\ [5:0] XOR ``{6{~c[6]}}``.
 
-Trim ends when all eight counters have dithered, and every slicer takes its
-midpoint. The check then takes the slicers one at a time. Each is held a number
-of steps (the hold-off) above its midpoint and then below it, and after 8 words
-of settling the first and fifth decisions of each of 64 words are counted on the
-wrong side, 0 above and 1 below. More than the limit in either half sets the
-slicer's bit in the check mask and gives fault 9. A slicer whose midpoint lies
-within seven steps of an end is held to the side with room in both halves,
-since on the other side the code would stop at the end, where a trimmed slicer
-near the edge of the range still sees its own noise. The check takes 2.3 µs.
+The trim control (``rtl/trim_control.sv``) has one counter and trims the slicers
+one at a time, from slicer 0 to 7, with ``trim_short`` closed throughout. The
+counter is cleared for each slicer, and once it has dithered the slicer keeps
+its midpoint while the others wait at theirs or at 64. A rail fault ends the
+trim at once with the railed code applied. The check then takes the slicers in
+turn again. Each is held a number of steps (the hold-off) above its midpoint and
+then below it, and after 8 words of settling its eight decisions in each of 16
+words are counted on the wrong side, 0 above and 1 below. More than the limit in
+either half sets the slicer's bit in the check mask and gives fault 9. A slicer
+whose midpoint lies within seven steps of an end is held to the side with room
+in both halves, since on the other side the code would stop at the end, where a
+trimmed slicer near the edge of the range still sees its own noise. The check
+takes 0.77 µs.
 
 The hold-off and the limit are in ``TRIM_CHECK``, and the defaults follow from
 the front end's noise. The weakest step is about 0.71 mV, and the front end's
@@ -384,11 +390,11 @@ are model figures.
      - 7 ``clk2g`` cycles (3.5 ns) from the capture of a word's last group to the
        DAC, by count of the registers on the path
    * - pull-in
-     - +700 ppm locks 1.07 µs after the far end starts (``cdr_700ppm``), ±400 ppm
+     - +700 ppm locks 1.06 µs after the far end starts (``cdr_700ppm``), ±400 ppm
        1.05 to 1.06 µs (``band_edge_plus400``, ``dac_carry_minus400``)
    * - beyond the range
-     - ±1500 ppm, fixed or stepped after lock, gives fault 10 at 44.1 µs with the
-       integral within 5 codes of the frequency loop's code (``cdr_1500ppm``,
+     - ±1500 ppm, fixed or stepped after lock, gives fault 10 at 43.5 to 44.3 µs
+       with the integral within 5 codes of the frequency loop's code (``cdr_1500ppm``,
        ``cdr_minus1500ppm``, ``step_plus1500``, ``step_minus1500``)
    * - tracking
      - the ring drifting +2000 ppm over 100 µs after lock at ±400 ppm, 0 errors in
@@ -396,7 +402,7 @@ are model figures.
        224 and 215
        (``drift_plus400``, ``drift_minus400``)
    * - phase of data slicer 0 in lock
-     - −0.25 to +0.27 UI over 2 · 10\ :sup:`5` bits at ±400 ppm, −0.32 to +0.26 UI
+     - −0.24 to +0.27 UI over 2 · 10\ :sup:`5` bits at ±400 ppm, −0.30 to +0.26 UI
        over the drift
 
 The PRBS7 checker hunts by checking every bit against the bits seven and six
@@ -587,8 +593,9 @@ cases override it with 2.51 mV, a stand-in for 2.3 mV of front-end noise and
      - the Icarus reset test, 2 µs after release with ``clk2g`` still
      - ``fault`` high and fault code 1 in ``FAULT``
 
-The run of ``python3 benches/logic.py`` on the commit that adds these cases gave
-``failures = 0`` of ``tests = 58`` and ``reset_unknowns = 0`` in 165 CPU s.
+The run of ``python3 benches/logic.py`` on the logic as described here gave
+``failures = 0`` of ``tests = 58`` and ``reset_unknowns = 0`` in 137 CPU s, and
+the figures in this section come from it.
 
 
 Model

@@ -1244,7 +1244,7 @@ CDR locked and slipped in turn beyond its range
    reads the ring fast, the proportional step no longer moves the DAC up
    either, and a lock lost less than seven monitor windows (14.3 µs) after it
    was gained no longer restarts the time-out. All four ±1500 ppm cases now end
-   in fault 10 at 44.1 µs.
+   in fault 10 at 43.5 to 44.3 µs.
 
 Integral overshot its bound by the monitor's lag
    The first bound blocked the integral only while the monitor, a 4.1 µs
@@ -1270,23 +1270,27 @@ rx_logic over its cell budget
    With the repairs of the design review's P3 to P5, P8 and V3 to V5 added,
    ``rx_logic`` synthesised to 10,558 cells against the 7000 it must end at
    (the flow's own synthesis in a scratch work folder, not the flow bench). The
-   cuts in the sequencer, trim control, CDR and crossings brought it to 7799:
+   cuts in the sequencer, trim control, CDR and crossings brought it to 6373
+   cells and 872 flops:
    two low counts in place of the band table, divider operands taken from held
    state, counts of 14 bits, ring counts from the count's increment each
    reference cycle, no timing registers (the testbench times the steps from the
    sequencer's state), a status snapshot of 32 bits with the trim codes and
    masks read across once they are steady, a command crossing without its
-   copy, the trim check one slicer at a time with one counter, far-end activity
-   on eight bits a word, the integral window as one anchor, one watchdog for
-   handshakes and snapshots, and no ``FLL_ERROR`` register. The deserialiser,
-   checker, offset counters and divider are cut separately.
+   copy, far-end activity on eight bits a word, the integral window as one
+   anchor, one watchdog for handshakes and snapshots, no ``FLL_ERROR``
+   register, and above all the trim through one offset counter, one slicer at
+   a time (7799 to 6373 cells). That costs time: the trim takes 2.06 µs at the
+   typical set and 5.33 µs with every slicer 3 steps inside an end of its range,
+   which then ends at 15.06 µs, against 16 µs. The deserialiser, checker, offset
+   counter and divider are cut separately.
 
 CDR vote on half the transitions
    The two 32-bit popcounts of the Alexander detector were the largest block of
    the CDR and the largest share of the logic's estimated power. Voting on the
    16 transitions that end at the word's odd bits took the CDR from 926 to 711
    gates (yosys generic count). Every logic bench case still passes, and the
-   phase of data slicer 0 at ±400 ppm spans −0.25 to +0.27 UI over
+   phase of data slicer 0 at ±400 ppm spans −0.24 to +0.27 UI over
    2 · 10\ :sup:`5` bits against −0.24 to +0.24 UI before (cases
    ``band_edge_plus400``, ``band_edge_minus400``, ``dac_carry_plus400``,
    ``dac_carry_minus400``, model).

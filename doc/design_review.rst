@@ -458,7 +458,7 @@ runs the logic on the model.
        with a hold-off of 4 steps, so a trimmed slicer at the front end's own
        noise failed it (fault 9 at 2.0 mV, every slicer at 3.3 mV).
      - The check holds each slicer 7 steps to either side of its midpoint and
-       counts its decisions on the wrong side, at most 32 of 128, sized from
+       counts its decisions on the wrong side, at most 32 of 128 a side, sized from
        3.12 mV of noise and a 0.71 mV step (block interfaces, Offset counters).
      - Cases ``lock_typical_noise``, ``lock_slow_noise``, ``lock_fast_noise``
        (2.51 mV), ``lock_stress_noise`` (3.3 mV) and ``tx_during_trim`` (far end
@@ -490,8 +490,8 @@ runs the logic on the model.
        ``clk_ref`` (block interfaces, CDR).
      - Cases ``cdr_1500ppm``, ``cdr_minus1500ppm``, ``step_plus1500``,
        ``step_minus1500``.
-     - built; each ends in fault 10 at 44.1 µs with the integral within 5 codes
-       of the frequency loop's code
+     - built; each ends in fault 10 at 43.5 to 44.3 µs with the integral within
+       5 codes of the frequency loop's code
    * - P10
      - The flow's input delays rested on demux runs that CI never repeated.
      - The demux bench runs at ss and ff in ``signoff run``, and
@@ -546,7 +546,7 @@ runs the logic on the model.
        CDR. ``CONTROL``\ [2] asks for a full retrain, which needs the far end
        idle.
      - Cases ``restart_locked_30us`` and ``full_retrain_30us``.
-     - built; relock at 40.49 µs with the same codes, and fault 9 at 41.91 µs
+     - built; relock at 40.49 µs with the same codes, and fault 9 at 41.21 µs
    * - V4
      - A bound of ±700 ppm around the frequency loop's code pinned the integral
        when the ring drifted with temperature after lock.
