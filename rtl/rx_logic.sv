@@ -91,7 +91,7 @@ module rx_logic (
   logic                    ref_rail_any;
   logic                    ref_check_any;
   logic                    ref_synced;
-  logic                    ref_seen;
+  logic                    ref_active;
   logic                    ref_stable;
   logic [15:0]             ref_errors;
   logic [9:0]              ref_integral;
@@ -114,7 +114,7 @@ module rx_logic (
     .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
     .hold, .restart, .full_retrain, .kp, .ki_shift, .check_steps, .wrong_limit,
     .locked, .fault, .fault_code, .state,
-    .trim_done(ref_trim_done), .prbs_synced(ref_synced), .prbs_seen(ref_seen),
+    .trim_done(ref_trim_done), .prbs_synced(ref_synced), .far_end_seen(ref_active),
     .prbs_stable(ref_stable), .band(command_band), .band_visited,
     .dac_fll(command_dac), .dac_integral(ref_integral), .ring_error,
     .errors(ref_errors), .codes_steady, .trim_codes, .rail_mask, .check_mask
@@ -150,7 +150,7 @@ module rx_logic (
     .clk_source(clk_word), .rst_source_n(rst_word_n), .source_data(status_word)
   );
 
-  assign {ref_trim_done, ref_rail_any, ref_check_any, ref_synced, ref_seen, ref_stable,
+  assign {ref_trim_done, ref_rail_any, ref_check_any, ref_synced, ref_active, ref_stable,
           ref_errors, ref_integral} = status_ref;
 
   // integral bound from the ring monitor, each bit a level of its own

@@ -27,7 +27,7 @@ module rx_registers (
   input  logic [3:0]      state,
   input  logic            trim_done,
   input  logic            prbs_synced,
-  input  logic            prbs_seen,
+  input  logic            far_end_seen,
   input  logic            prbs_stable,
   input  logic [2:0]      band,
   input  logic [2:0]      band_visited,
@@ -72,7 +72,7 @@ module rx_registers (
         6'h00: reg_rdata <= {15'd0, hold};
         6'h01: reg_rdata <= {8'd0, ki_shift, kp};
         6'h02: reg_rdata <= {wrong_limit, 5'd0, check_steps};
-        6'h04: reg_rdata <= {4'd0, state, 2'd0, prbs_stable, prbs_seen, prbs_synced, trim_done, fault, locked};
+        6'h04: reg_rdata <= {4'd0, state, 2'd0, prbs_stable, far_end_seen, prbs_synced, trim_done, fault, locked};
         6'h05: reg_rdata <= {12'd0, fault_code};
         6'h06: reg_rdata <= {9'd0, band_visited, 1'b0, band};
         6'h07: reg_rdata <= {6'd0, dac_fll};

@@ -101,7 +101,6 @@ module rx_sequencer (
   logic [13:0] measured;
   logic [1:0]  measure_phase;
   logic        measuring;
-  logic        measure_done;
   logic [10:0] timer;
   logic [13:0] state_time;
   logic [13:0] state_limit;
@@ -194,7 +193,6 @@ module rx_sequencer (
                             : (code_down[10] ? 10'd0 : code_down[9:0]);
   assign timed = state >= RING && state <= LOCKED;
   assign status_ready = status_fresh && status_skip == '0;
-  assign measure_done = measuring && measure_phase == MEASURE_COUNT && timer == '0;
 
   always_comb
     case (state)
@@ -212,7 +210,6 @@ module rx_sequencer (
     else
       count_low_q <= count_low;
 
-  // handshake and snapshot watchdogs
   // One watchdog for both: a command handshake must finish, and in trim, CDR
   // and lock a fresh status snapshot must arrive, within 0.5 us.
   assign handshake_wait = measuring && (measure_phase == MEASURE_SEND || measure_phase == MEASURE_WAIT);
@@ -457,7 +454,7 @@ module rx_sequencer (
 
           // climb at code 0 until a band starts above the target
           BAND_LOW:
-            if (!measuring && !measure_done) begin
+            if (!measuring) begin
               if (!above) begin
                 low_before <= low_last;
                 low_last <= measured[8:0];
@@ -490,7 +487,7 @@ module rx_sequencer (
           // keep the low counts of the last two bands climbed, and a third
           // band down would only move the estimate further from mid-range.
           BAND_HIGH:
-            if (!measuring && !measure_done) begin
+            if (!measuring) begin
               if (below || lows_held == 2'd0) begin
                 if (candidate) begin
                   state <= DAC;
