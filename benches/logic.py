@@ -35,6 +35,7 @@ TRIM_TIMEOUT = 8
 TRIM_CHECK = 9
 CDR = 10
 SNAPSHOT = 11
+FREQUENCY = 12
 
 # sequencer states
 IDLE_STATE = 0
@@ -58,6 +59,7 @@ BAND_LIMIT_US = 5.0
 CDR_LIMIT_US = 32.0
 SNAPSHOT_LIMIT_US = 0.5
 LOCK_HOLD_US = 14.4
+MONITOR_WINDOW_US = 2.048
 
 # The ring monitor bounds the integral at 6 counts of 8192 (732 ppm), read
 # with one count (122 ppm) of quantisation. A bounded integral code may pass
@@ -435,6 +437,16 @@ def drift_tracked(f, context, tx_ppm, drift_ppm):
     return problems
 
 
+def wandered_after_lock(f, context, start_us):
+    """A ring pulled far off after lock: fault 12 within two monitor windows of the end of the pull."""
+    problems = fault_within(f, FREQUENCY, start_us + WANDER_US + 2 * MONITOR_WINDOW_US + 0.1)
+    if "lock_us" not in f or f["lock_us"] > start_us:
+        problems.append("no lock before the ring wandered")
+    if f["locked_after"] != 0:
+        problems.append("locked still high at the end")
+    return problems
+
+
 def stopped_after_lock(f, context, stop_us):
     problems = fault_within(f, SNAPSHOT, stop_us + SNAPSHOT_LIMIT_US + 0.05)
     if "lock_us" not in f or f["lock_us"] > stop_us:
@@ -490,6 +502,9 @@ DRIFT_US = 100.0
 DRIFT_PPM = 2000.0
 DRIFT_BITS = 1_700_000
 RING_STOP_US = 25.0
+WANDER_START_US = 25.0
+WANDER_US = 1.0
+WANDER_PPM = 8000.0
 STEP_US = 25.0
 
 CASE_LIST = [
@@ -535,6 +550,9 @@ CASE_LIST = [
          check_bits=DRIFT_BITS, stop_us=DRIFT_START_US),
     Case("ring_stop_after_lock", check=lambda f, c: stopped_after_lock(f, c, RING_STOP_US), guards="P4",
          ring_stop_us=RING_STOP_US, run_to_us=RING_STOP_US + 2, stop_us=RING_STOP_US),
+    Case("ring_wander_after_lock", check=lambda f, c: wandered_after_lock(f, c, WANDER_START_US), guards="P4",
+         ring_drift_ppm=WANDER_PPM, ring_drift_start_us=WANDER_START_US, ring_drift_us=WANDER_US,
+         run_to_us=WANDER_START_US + 8, stop_us=WANDER_START_US),
     Case("dac_carry_plus400", generated=lambda t: scaled_ring(t, nearest_band(t, 512), 512),
          check=carry_lock, tx_ppm=400, check_bits=200000),
     Case("dac_carry_minus400", generated=lambda t: scaled_ring(t, nearest_band(t, 512), 512),

@@ -199,7 +199,7 @@ over from the DAC code and waits for the far end.
      - lock at 21.06 µs
      - 32 µs
      - 10
-   * - locked
+   * - CDR and locked
      -
      -
      - watchdog 0.5 µs, ring monitor 4.1 µs
@@ -242,8 +242,9 @@ sequencer reports fault 11.
    * - 11
      - no status snapshot for 0.5 µs in trim, CDR or lock, as when the ring stops
    * - 12
-     - while locked, the ring ran 17 or more counts in 8192 (2075 ppm) away from
-       eight times ``clk_ref``
+     - in CDR or lock, the ring ran 17 or more counts in 8192 (2075 ppm) away from
+       eight times ``clk_ref``, as when it drifts further than the integral's
+       bound can follow
 
 Restart
 ~~~~~~~
@@ -561,6 +562,9 @@ cases override it with 2.51 mV, a stand-in for 2.3 mV of front-end noise and
    * - ``ring_stop_after_lock``
      - ring stops at 25 µs (review P4)
      - fault 11 within 0.55 µs, ``locked`` low
+   * - ``ring_wander_after_lock``
+     - ring drifts +8000 ppm from 25 µs over 1 µs (review P4)
+     - fault 12 within two monitor windows (4.1 µs) of the drift's end, ``locked`` low
    * - ``trim_known``, ``trim_range_edge``
      - known offsets, or offsets 3 steps inside either end of the range, noise off
      - every trim code within one step of its ideal code, no fault
@@ -593,8 +597,8 @@ cases override it with 2.51 mV, a stand-in for 2.3 mV of front-end noise and
      - the Icarus reset test, 2 µs after release with ``clk2g`` still
      - ``fault`` high and fault code 1 in ``FAULT``
 
-The run of ``python3 benches/logic.py`` on the logic as described here gave
-``failures = 0`` of ``tests = 58`` and ``reset_unknowns = 0`` in 137 CPU s, and
+The run of ``python3 benches/logic.py`` on the RTL of commit 5d98b01 gave
+``failures = 0`` of ``tests = 59`` and ``reset_unknowns = 0`` in 137 CPU s, and
 the figures in this section come from it.
 
 

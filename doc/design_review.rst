@@ -468,9 +468,11 @@ runs the logic on the model.
    * - P4
      - A ring that died after lock left ``locked`` high with no fault.
      - A watchdog on the status snapshots (fault 11 after 0.5 µs) and a ring
-       monitor against ``clk_ref`` while locked (fault 12 beyond 2075 ppm).
-     - Case ``ring_stop_after_lock``.
-     - built; fault 11 0.50 µs after the ring stops
+       monitor against ``clk_ref`` in CDR and lock (fault 12 beyond 2075 ppm).
+     - Cases ``ring_stop_after_lock`` and ``ring_wander_after_lock`` (+8000 ppm
+       over 1 µs).
+     - built; fault 11 0.50 µs after the ring stops, fault 12 1.9 µs after the
+       drift ends
    * - P5
      - Waiting to send a command had no timer, and a restart cleared the fault
        and could hang with the handshake busy.

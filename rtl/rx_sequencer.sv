@@ -409,7 +409,7 @@ module rx_sequencer (
         fault_code <= handshake_wait ? FAULT_WORD_CLOCK : FAULT_SNAPSHOT;
         locked <= 1'b0;
         measuring <= 1'b0;
-      end else if (state == LOCKED && wandering) begin
+      end else if ((state == CDR || state == LOCKED) && wandering) begin
         state <= FAULT;
         fault <= 1'b1;
         fault_code <= FAULT_FREQUENCY;

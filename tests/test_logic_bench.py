@@ -318,7 +318,8 @@ def test_cases_are_named_once_and_say_what_they_guard():
         assert f"restart_{state}_running" in names and f"restart_{state}_stopped" in names
     for name in ("lock_typical_noise", "lock_slow_noise", "lock_fast_noise", "lock_stress_noise",
                  "trim_range_edge_typical_noise", "restart_locked_30us", "full_retrain_30us",
-                 "drift_plus400", "drift_minus400", "ring_stop_after_lock", "cdr_minus1500ppm",
+                 "drift_plus400", "drift_minus400", "ring_stop_after_lock", "ring_wander_after_lock",
+                 "cdr_minus1500ppm",
                  "step_plus1500", "step_minus1500"):
         assert name in names
         assert next(case for case in logic.CASE_LIST if case.name == name).guards
@@ -336,3 +337,12 @@ def test_noise_overrides_state_their_figures():
     corner = logic.read_params(CASES / logic.CORNER_NOISE)
     assert corner["noise_mv"][0] == pytest.approx(np.hypot(2.3, 1.0), abs=0.001)
     assert logic.read_params(CASES / logic.STRESS_NOISE)["noise_mv"][0] == 3.3
+
+
+def test_wander_needs_the_frequency_fault_in_time():
+    start = logic.WANDER_START_US
+    good = figures(locked=0.0, locked_after=0.0, fault=12.0, fault_us=start + 2.9, lock_us=21.0)
+    assert logic.wandered_after_lock(good, {}, start) == []
+    assert logic.wandered_after_lock(dict(good, fault_us=start + 5.3), {}, start)
+    assert logic.wandered_after_lock(dict(good, fault=11.0), {}, start)
+    assert logic.wandered_after_lock(dict(good, locked_after=1.0), {}, start)
