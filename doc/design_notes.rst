@@ -1266,6 +1266,15 @@ Integral ran away after a fault
    end of ``step_plus1500``. The monitor now runs whenever the CDR is commanded,
    fault state included.
 
+Frequency fault that a lost lock always pre-empted
+   Fault 12 first applied only in lock. A ring pulled off frequency slips
+   within nanoseconds, so the checker lost sync and the sequencer left the
+   locked state long before a monitor window closed, and the fault could never
+   be reported. It now applies in the CDR state too. The ±1500 ppm cases stay
+   below its limit of 17 counts there and still end in fault 10, and a ring
+   pulled 8000 ppm off after lock gives fault 12 1.9 µs after the pull ends
+   (case ``ring_wander_after_lock``).
+
 rx_logic over its cell budget
    With the repairs of the design review's P3 to P5, P8 and V3 to V5 added,
    ``rx_logic`` synthesised to 10,558 cells against the 7000 it must end at
