@@ -42,6 +42,7 @@ module trim_control (
   logic            next_slicer;
   logic [2:0]      slicer;
   logic [7:0][7:0] decisions;
+  logic            searching;
   logic [7:0]      slicer_decisions;
   logic [6:0]      count_code;
   logic [6:0]      midpoint;
@@ -67,7 +68,10 @@ module trim_control (
     end
   end
 
-  assign slicer_decisions = decisions[slicer];
+  // held at zero outside the search and check, so the counter's logic does
+  // not toggle with every word while the lane runs
+  assign searching = state == RUN || state == CHECK_HIGH || state == CHECK_LOW;
+  assign slicer_decisions = searching ? decisions[slicer] : '0;
 
   // The counter starts again for each slicer.
   assign clear = enable && !enable_q || next_slicer;
@@ -99,8 +103,10 @@ module trim_control (
       check_mask <= '0;
     end else begin
       enable_q <= enable;
-      words <= words + 6'd1;
-      step_phase <= step_phase + 2'd1;
+      if (searching || state == SETTLE) begin
+        words <= words + 6'd1;
+        step_phase <= step_phase + 2'd1;
+      end
       if (enable && !enable_q) begin
         state <= SETTLE;
         words <= '0;
