@@ -597,8 +597,8 @@ cases override it with 2.51 mV, a stand-in for 2.3 mV of front-end noise and
      - the Icarus reset test, 2 µs after release with ``clk2g`` still
      - ``fault`` high and fault code 1 in ``FAULT``
 
-The run of ``python3 benches/logic.py`` on the RTL of commit 9767f88 gave
-``failures = 0`` of ``tests = 59`` and ``reset_unknowns = 0`` in 150 CPU s, and
+The run of ``python3 benches/logic.py`` on the RTL of commit 9048bb9 gave
+``failures = 0`` of ``tests = 59`` and ``reset_unknowns = 0`` in 145 CPU s, and
 the figures in this section come from it.
 
 

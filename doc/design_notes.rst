@@ -1279,7 +1279,7 @@ rx_logic over its cell budget
    With the repairs of the design review's P3 to P5, P8 and V3 to V5 added,
    ``rx_logic`` synthesised to 10,558 cells against the 7000 it must end at
    (the flow's own synthesis in a scratch work folder, not the flow bench). The
-   cuts in the sequencer, trim control, CDR and crossings brought it to 6322
+   cuts in the sequencer, trim control, CDR and crossings brought it to 6394
    cells and 872 flops:
    two low counts in place of the band table, divider operands taken from held
    state, counts of 14 bits, ring counts from the count's increment each
