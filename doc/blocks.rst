@@ -99,11 +99,12 @@ Logic
 ``rx_logic`` (``rtl/``, one module a file) turns ``d2g`` and ``e2g`` into 32-bit
 words and trains the lane from reset. It runs in three clock domains. The
 deserialiser and a Gray-coded count of ``clk2g`` run on ``clk2g``. The offset
-counters, the CDR and the PRBS7 checker run on ``clk_word``, which is ``clk2g``
+trim, the CDR and the PRBS7 checker run on ``clk_word``, which is ``clk2g``
 divided by four. The sequencer, its time-outs and the registers run on
 ``clk_ref``, so a dead or wrong ring is still reported. Commands cross into the
 word domain, and status back, through toggle handshakes with two-flop
-synchronisers.
+synchronisers. The trim codes and masks, and the CDR and trim settings, cross
+without one, because they do not change while they are read (see Registers).
 
 .. list-table::
    :header-rows: 1
