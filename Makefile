@@ -94,7 +94,7 @@ flow:
 # CI, from the recorded parameter files with every noise on; about 200 CPU s a
 # corner. The trim check still refuses the lane at its own noise, so the
 # front-end and slicer noise start when the far end does (MODEL_NOISE_FROM_US).
-MODEL_RUN ?= model parameters of the clean-clone CI run of commit b400b77
+MODEL_RUN ?= parameters recorded by bench model in the clean-clone CI run of commit b400b77
 MODEL_NOISE_FROM_US ?= 20
 MODEL_NOISE = $(if $(MODEL_NOISE_FROM_US),--voltage-noise-from-us $(MODEL_NOISE_FROM_US))
 MODEL_SET = benches/recorded/model_params_$$corner.txt --override benches/recorded/noise_$$corner.txt

@@ -1202,6 +1202,27 @@ Supply sensitivity typed in
    tracking loop. At tt the first run on the regulated ring read +5.5 ppm/mV,
    which gives 0.27 ps rms (``python3 benches/model.py --corner tt``).
 
+Trim check refusing the lane at its own noise
+   With the model carrying the front end's noise from ``.noise`` and 1 mV for
+   each slicer (2.41 to 2.54 mV together), the logic faults with code 9 at
+   9.76 to 9.91 µs at tt, ss and ff on the parameters recorded in the
+   clean-clone CI run of commit b400b77, with five to eight slicers failing the
+   check. At tt it locks with 1.5 mV alone and faults with 1.5 mV and the
+   slicer's 1 mV (1.80 mV). This is the trim check of the design review
+   (Review of the trained lane, P3), which the logic does not answer yet. Until
+   it does, the error-rate and jitter-tolerance runs start the front-end and
+   slicer noise at 20 µs, when the far end starts (``+voltage_noise_from_us``),
+   so every bit counted after lock carries the whole noise.
+
+Error-rate histogram short of its tails
+   A first test of the estimate drew 40,000 phases from a Gaussian and expected
+   the closed form of a linear edge, but read 10^−16.2 against 10^−9.4. The
+   rate there came from phases about six sigma out, which 40,000 draws do not
+   reach. The estimate from logged phases counts only the span the runs
+   visited, so it states that span and the fewest sigmas between any bit and
+   its threshold over it, and the closed-form tests use histograms whose answer
+   lies in their body.
+
 Logic
 -----
 

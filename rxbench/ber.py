@@ -169,30 +169,20 @@ def pulse_at(pulse_mv, step_ps, times_ps):
 
 
 def levels_mv(pulse_mv, step_ps, bit_ps, since_start_ps, dc_mv=0.0, pattern=PATTERN):
-    """Slicer-input level of every bit of an endless repeating pattern, sampled since_start_ps after the bit starts.
+    """Slicer-input level of every bit of an endless repeating pattern, one column a sampling instant.
 
-    Bit n sees every bit m through the pulse at since_start_ps + (n - m) bit_ps,
-    the sum of shifted pulses of the model's slicers.
+    Each instant is given since the bit's start. Bit n sees every bit m through
+    the pulse at since_start_ps + (n - m) bit_ps, the sum of shifted pulses of
+    the model's slicers.
     """
     symbols = np.where(np.asarray(pattern) > 0, 1.0, -1.0)
+    since = np.asarray(since_start_ps, dtype=float)
     span = len(pulse_mv) * step_ps
-    first = math.ceil(-since_start_ps / bit_ps)
-    last = math.floor((span - since_start_ps) / bit_ps)
-    shifts = np.arange(first, last + 1)
-    taps = pulse_at(pulse_mv, step_ps, since_start_ps + shifts * bit_ps)
+    shifts = np.arange(math.ceil(-since.max() / bit_ps), math.floor((span - since.min()) / bit_ps) + 1)
+    taps = pulse_at(pulse_mv, step_ps, since[None, :] + shifts[:, None] * bit_ps)
     n = np.arange(symbols.size)
     senders = (n[:, None] - shifts[None, :]) % symbols.size
-    return dc_mv + (symbols[senders] * taps[None, :]).sum(axis=1)
-
-
-def log10_mean_q(distances_mv, sigmas_mv):
-    """log10 of the mean of Q(distance / sigma) over the bits, floored at LOG10_FLOOR."""
-    distances = _vector("distances", distances_mv)
-    sigmas = _vector("sigmas", sigmas_mv, distances.size)
-    if sigmas.min() <= 0:
-        raise BerError("every sigma must be positive")
-    value = (logsumexp(log_ndtr(-distances / sigmas)) - math.log(distances.size)) / math.log(10)
-    return max(LOG10_FLOOR, float(value))
+    return dc_mv + symbols[senders] @ taps
 
 
 # timing
@@ -309,18 +299,6 @@ def thresholds_mv(params, codes):
     return {k: -(params["offset_mv"][k] + params["trim_mv"][code]) for k, code in codes.items()}
 
 
-def levels_at_mv(pulse_mv, step_ps, bit_ps, since_start_ps, dc_mv=0.0, pattern=PATTERN):
-    """levels_mv at many sampling instants at once, one column an instant."""
-    symbols = np.where(np.asarray(pattern) > 0, 1.0, -1.0)
-    since = np.asarray(since_start_ps, dtype=float)
-    span = len(pulse_mv) * step_ps
-    shifts = np.arange(math.ceil(-since.max() / bit_ps), math.floor((span - since.min()) / bit_ps) + 1)
-    taps = pulse_at(pulse_mv, step_ps, since[None, :] + shifts[:, None] * bit_ps)
-    n = np.arange(symbols.size)
-    senders = (n[:, None] - shifts[None, :]) % symbols.size
-    return dc_mv + symbols[senders] @ taps
-
-
 def voltage_log_rates(params, thresholds, sigma_mv, phases_ui):
     """Natural log of each data slicer's error rate from voltage noise alone, with slicer 0 at each phase.
 
@@ -334,7 +312,7 @@ def voltage_log_rates(params, thresholds, sigma_mv, phases_ui):
     for k, threshold in thresholds.items():
         since_start = (params["main_cursor_ps"] + phases * params["ui_ps"]
                        + params["clock_delay_ps"][k] - params["clock_delay_ps"][0])
-        levels = levels_at_mv(params["pulse_mv"], params["step_ps"], params["ui_ps"], since_start, params["dc_mv"])
+        levels = levels_mv(params["pulse_mv"], params["step_ps"], params["ui_ps"], since_start, params["dc_mv"])
         out[k] = logsumexp(log_ndtr(-signs[:, None] * (levels - threshold) / sigma_mv), axis=0) - math.log(signs.size)
     return out
 
@@ -347,7 +325,7 @@ def nearest_sigmas(params, thresholds, sigma_mv, phases_ui):
     for k, threshold in thresholds.items():
         since_start = (params["main_cursor_ps"] + phases * params["ui_ps"]
                        + params["clock_delay_ps"][k] - params["clock_delay_ps"][0])
-        levels = levels_at_mv(params["pulse_mv"], params["step_ps"], params["ui_ps"], since_start, params["dc_mv"])
+        levels = levels_mv(params["pulse_mv"], params["step_ps"], params["ui_ps"], since_start, params["dc_mv"])
         nearest = min(nearest, float((signs[:, None] * (levels - threshold)).min() / sigma_mv))
     return nearest
 
@@ -386,6 +364,11 @@ class Estimate:
     histogram: PhaseHistogram
     bathtub: np.ndarray
     nearest_sigmas: float
+
+    @property
+    def sigma_mv(self):
+        """Rms noise of every bit at the slicer input; jitter enters through the timing, not as a voltage."""
+        return self.voltage_mv
 
 
 def estimate(params, lock, noise, histogram=None, offsets_ui=BATHTUB_OFFSETS_UI):
@@ -615,7 +598,7 @@ CHECK_BITS = 1_000_000
 
 def check_runs(binary, params, override, folder, extra=None):
     """The +-400 ppm check runs of tb_lane with phase logs; returns [(log text, phase log path)]."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     runs = []
     for ppm in CHECK_PPM:

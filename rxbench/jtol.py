@@ -16,7 +16,7 @@ from rxbench.kit import BenchError  # noqa: E402
 
 # UI peak to peak, searched by bisection, so the search assumes that a lane
 # which carries an amplitude carries every smaller one.
-AMPLITUDES_UI = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0, 10.0, 15.0, 20.0, 30.0, 50.0)
+AMPLITUDES_UI = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 3.0, 5.0, 7.0, 10.0, 15.0, 20.0, 30.0, 50.0)
 BITS = 1_000_000
 STOP_US = 60.0
 SWEEP_MHZ = (0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 80.0)

@@ -56,7 +56,7 @@ def test_prbs7_counts():
 
 def test_levels_of_a_triangle_a_quarter_ui_late():
     start = 100 + UI + UI / 4
-    levels = ber.levels_mv(triangle(), STEP, UI, start)
+    levels = ber.levels_mv(triangle(), STEP, UI, [start])[:, 0]
     a = np.where(np.array(BITS) > 0, 1.0, -1.0)
     later = np.roll(a, -1)
     assert levels == pytest.approx(PEAK * (0.75 * a + 0.25 * later))
