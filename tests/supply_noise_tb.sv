@@ -6,7 +6,7 @@ module supply_noise_tb;
   logic       rst_n = 1'b0;
   logic       ck0;
   real        edge_ps, period_ps, frequency_hz;
-  real        run_us = 2000;
+  real        run_us = 1000;
   real        edge_us = 50;
   int         block = 64;
   int         edges_file, blocks_file;

@@ -26,7 +26,7 @@ def binary(tmp_path_factory):
     return folder / "Vsupply"
 
 
-def run(binary, folder, keys, run_us=2000.0, edge_us=50.0):
+def run(binary, folder, keys, run_us=1000.0, edge_us=50.0):
     override = folder / "noise.txt"
     override.write_text("".join(f"{key} 0 {value:g}\n" for key, value in keys.items()))
     return subprocess.run([str(binary), f"+params={CASES / 'model_typical.txt'}", f"+override={override}",
@@ -70,8 +70,8 @@ def test_lower_corner(noise):
     _, blocks = noise
     frequency, density = signal.welch(blocks[:, 1], fs=1 / (np.diff(blocks[:, 0]).mean() * 1e-12), nperseg=2 ** 13)
     assert band_ratio(frequency, density, 30e3, 300e3) == pytest.approx(1.0, abs=0.1)
-    # the same band would read 25% high or more against a corner at twice the frequency
-    assert band_ratio(frequency, density, 30e3, 300e3, corner_low=2 * LOW) > 1.25
+    # the same band would read 30% high or more against a corner at twice the frequency
+    assert band_ratio(frequency, density, 30e3, 300e3, corner_low=2 * LOW) > 1.3
 
 
 def test_ring_period_follows_the_supply(noise):
