@@ -241,8 +241,7 @@ package lane_params;
     foreach (keys[i])
       if (entry.exists({keys[i], " 0"})) given++;
     require(given == 0 || given == keys.size(),
-            $sformatf("%0d of the %0d keys slicer_noise_mv, supply_ppm_per_mv, supply_noise_mv, supply_noise_low_hz and supply_noise_high_hz are given; give all or none",
-                      given, keys.size()));
+            $sformatf("%0d of the %0d slicer and supply noise keys are given; give all or none", given, keys.size()));
     noise_group = given > 0;
     slicer_noise_mv = 0;
     supply_ppm_per_mv = 0;
@@ -354,8 +353,9 @@ package lane_params;
     if (noise_group) begin
       $display("%s: slicer_noise_mv = %g rms, gaussian at every decision of each slicer (%s)", tag, slicer_noise_mv,
                source["slicer_noise_mv 0"]);
-      $display("%s: supply_noise_mv = %g rms, white from %g to %g Hz with first-order corners, into the ring at supply_ppm_per_mv = %g (%s)",
-               tag, supply_noise_mv, supply_noise_low_hz, supply_noise_high_hz, supply_ppm_per_mv, source["supply_noise_mv 0"]);
+      $display("%s: supply_noise_mv = %g rms, white from %g to %g Hz with first-order corners, %s",
+               tag, supply_noise_mv, supply_noise_low_hz, supply_noise_high_hz,
+               $sformatf("into the ring at supply_ppm_per_mv = %g (%s)", supply_ppm_per_mv, source["supply_noise_mv 0"]));
     end else begin
       $display("%s: no slicer or supply noise keys in the parameter file, so neither is injected", tag);
     end

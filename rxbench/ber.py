@@ -225,7 +225,8 @@ def timing_kernel(histogram, jitter_ui, step_ui=GRID_UI):
         raise BerError("jitter must not be negative")
     base = np.round(np.asarray(histogram.centres_ui) / step_ui).astype(int)
     weights = np.asarray(histogram.weights, dtype=float)
-    if base.size == 0 or weights.size != base.size or np.any(weights < 0) or not math.isclose(weights.sum(), 1, rel_tol=1e-9):
+    if (base.size == 0 or weights.size != base.size or np.any(weights < 0)
+            or not math.isclose(weights.sum(), 1, rel_tol=1e-9)):
         raise BerError("the phase histogram needs weights that are positive and sum to one")
     if jitter < step_ui / 2:
         offsets, log_gauss = np.array([0]), np.array([0.0])
@@ -450,7 +451,8 @@ def read_spectrum(path):
 
 
 def write_bathtub(path, rows, comment):
-    lines = [f"# {line}" for line in comment.strip().splitlines()] + [BATHTUB_HEADER] + [f"{offset:.4f},{phase:.4f},{value:.4f}" for offset, phase, value in rows]
+    lines = [f"# {line}" for line in comment.strip().splitlines()] + [BATHTUB_HEADER]
+    lines += [f"{offset:.4f},{phase:.4f},{value:.4f}" for offset, phase, value in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
