@@ -17,6 +17,8 @@ from rxbench import jtol  # noqa: E402
 from rxbench.kit import BenchError  # noqa: E402
 
 NAMES = {"tt": "typical", "ss": "slow", "ff": "fast"}
+# the corners often coincide, so each curve has its own line and marker
+STYLES = [("-", "o"), ("--", "s"), (":", "D")]
 # project rows of the model bench
 LIMITS = [(1.0, 1.0), (10.0, 0.3), (50.0, 0.3)]
 
@@ -36,13 +38,14 @@ def caption_of(paths):
 
 def plot(curves, caption, out):
     figure, axis = plt.subplots(figsize=(6.0, 4.0), dpi=80)
-    for name, rows in curves:
+    for (name, rows), (style, marker) in zip(curves, STYLES * len(curves)):
         mhz = [row[0] for row in rows]
         ui = [row[1] for row in rows]
-        line, = axis.plot(mhz, ui, marker="o", markersize=3, linewidth=1.2, label=name)
+        line, = axis.plot(mhz, ui, linestyle=style, marker=marker, markersize=4, markerfacecolor="none",
+                          linewidth=1.2, label=name)
         capped = [(m, u) for m, u, c in rows if c]
         if capped:
-            axis.plot(*zip(*capped), linestyle="none", marker="^", color=line.get_color(), markersize=6)
+            axis.plot(*zip(*capped), linestyle="none", marker="^", color=line.get_color(), markersize=7)
     axis.plot(*zip(*LIMITS), linestyle="none", marker="_", markersize=14, color="grey", label="project rows")
     axis.set_xscale("log")
     axis.set_yscale("log")
