@@ -83,6 +83,8 @@ tools of this repository's CI installed:
 | `make crossings` | outside CI: runs the `rl`, `ctle`, `trim` and `ring` benches at four crossed corners (slow and cold, fast and hot at low supply, slow transistors with fast passives and the reverse) against the same rows; results in the datasheet under "Crossed corners" |
 | `make flow` | takes `rx_logic` through the stock OpenROAD flow on asap7 (`flow/run.sh`, into `build/flow`) and prints its slack at the slow and fast corners, routing violations, derate and power. While the files the implementation reads, the tools and the core count stay the same, it only times the kept routed design again |
 | `make margins` | outside CI: runs the margin sweep over four wire-load cases (about 7 CPU hours) and writes the datasheet's margin table and plot |
+| `make ber-estimate` | outside CI: the error-rate estimate on the model at tt, ss and ff from the recorded parameter files in `benches/recorded` (about 15 CPU s a corner after one Verilator build), with its bathtub CSVs and plot in `doc/plots` |
+| `make jtol` | outside CI: the jitter tolerance of the model from 100 kHz to 80 MHz at tt, ss and ff from the same files (about 190 CPU s a corner), with its CSVs and plot in `doc/plots` |
 | `make test` | lints the logic, builds the netlists, runs the unit tests and block benches, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
 Every target that runs Python first installs the packages pinned in
