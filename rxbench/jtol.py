@@ -43,7 +43,7 @@ def run_once(binary, params, mhz, amplitude, folder, override=None, seed=1, bits
     log = Path(folder) / f"sj_{mhz:g}MHz_{amplitude:g}UI.log"
     args = verilate.plusargs(params, override, stop_us=STOP_US, check_bits=bits, seed=seed,
                              sj_ui=f"{amplitude:g}", sj_mhz=f"{mhz:g}", **(extra or {}))
-    return verilate.run(binary, args, log, require=verilate.FIGURES)
+    return verilate.run(Path(binary).resolve(), args, log, require=verilate.FIGURES)
 
 
 def tolerance(binary, params, mhz, folder, override=None, seed=1, bits=BITS, amplitudes=AMPLITUDES_UI,
