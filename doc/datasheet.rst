@@ -407,7 +407,10 @@ over the logged span as well.
      - −40
 
 The estimate reaches the method's floor of 10^−40 at every corner, since the
-nearest bit lies about 50 σ from its threshold. In these runs the front-end and
+nearest bit lies about 50 σ from its threshold. The histogram is mostly the
+CDR's own dither. The same two runs at tt without the ring's jitter and the
+supply noise read 0.039 UI rms, so the two add about 0.46 ps in quadrature,
+where a first-order loop at 4 MHz would leave 0.58 ps. In these runs the front-end and
 slicer noise start at 20 µs, when the far end starts, because the trim check
 faults at the lane's own noise (``signoff/pending``, ``review_P3``), so every
 bit counted after lock carries all of it. The ring's random jitter and the
@@ -501,9 +504,12 @@ Each figure is the largest amplitude of the list that passed, so the next one
 up (for example 0.7 UIpp at 10 MHz) failed. Up to 5 MHz the limit is the
 frequency swing that the CDR can follow. Jitter of A UIpp at f swings the far
 end's bit rate by π·A·f over 16 Gb/s at its peak, and the points that passed
-swing it by 589 to 982 ppm, those that failed by 982 to 1178 ppm. Above
+swing it by 589 to 982 ppm, those that failed by 982 to 1178 ppm. From
 10 MHz the CDR no longer follows and the lane carries what its eye leaves, 0.5
-to 0.6 UIpp. The three
+to 0.6 UIpp. The jitter runs from reset, so a point also needs the lock. At 1,
+2 and 5 MHz the first amplitude above the figure never locked (fault 10, the
+CDR's time-out), while at 0.2 MHz and from 10 MHz it locked and made errors.
+A lane that met the jitter only after lock might carry more at 1 to 5 MHz. The three
 corners differ by at most one step of the list. The curves
 (``doc/plots/jtol.png``, made by ``benches/plot_jtol.py`` from
 ``doc/plots/jtol_C.csv``):
