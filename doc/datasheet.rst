@@ -409,7 +409,7 @@ over the logged span as well.
 The estimate reaches the method's floor of 10^−40 at every corner, since the
 nearest bit lies about 50 σ from its threshold. The histogram is mostly the
 CDR's own dither. The same two runs at tt without the ring's jitter and the
-supply noise read 0.039 UI rms, so the two add about 0.46 ps in quadrature,
+supply noise read 0.039 UI rms, so the two add about 0.45 ps in quadrature,
 where a first-order loop at 4 MHz would leave 0.58 ps. In these runs the front-end and
 slicer noise start at 20 µs, when the far end starts, because the trim check
 faults at the lane's own noise (``signoff/pending``, ``review_P3``), so every
