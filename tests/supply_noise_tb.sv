@@ -1,4 +1,4 @@
-// Ring model alone at fixed codes, writing its supply noise for test_supply_noise.py
+// Ring model alone at fixed codes, writing its supply noise and a phase log for test_supply_noise.py
 `timescale 1ps/1fs
 
 module supply_noise_tb;
@@ -17,6 +17,16 @@ module supply_noise_tb;
   lane_ring ring (
     .rst_n, .band(3'd4), .dac(10'd512), .ck0, .edge_ps, .period_ps, .frequency_hz
   );
+
+  // a phase that counts the ring's edges in thousandths of a UI
+  real phase_ui = 0;
+  int  rising = 0;
+  always @(posedge ck0) begin
+    rising++;
+    phase_ui = (rising % 400) * 1e-3;
+  end
+
+  lane_phase_log phase_log (.ck0, .phase_ui);
 
   initial begin
     void'($value$plusargs("run_us=%f", run_us));

@@ -10,7 +10,8 @@ from rxbench import ber
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
-SOURCES = [ROOT / "model" / "lane_params.sv", ROOT / "model" / "lane_ring.sv", Path(__file__).parent / "supply_noise_tb.sv"]
+SOURCES = [ROOT / "model" / "lane_params.sv", ROOT / "model" / "lane_ring.sv", ROOT / "model" / "lane_phase_log.sv",
+           Path(__file__).parent / "supply_noise_tb.sv"]
 LOW, HIGH, SUPPLY = 1e5, 1e8, 5.0
 NOISE = {"slicer_noise_mv": 0.0, "supply_ppm_per_mv": 10.0, "supply_noise_mv": SUPPLY,
          "supply_noise_low_hz": LOW, "supply_noise_high_hz": HIGH, "jitter_ps": 0.0}
@@ -26,11 +27,12 @@ def binary(tmp_path_factory):
     return folder / "Vsupply"
 
 
-def run(binary, folder, keys, run_us=1000.0, edge_us=50.0):
+def run(binary, folder, keys, run_us=1000.0, edge_us=50.0, phase_log=None):
     override = folder / "noise.txt"
     override.write_text("".join(f"{key} 0 {value:g}\n" for key, value in keys.items()))
+    extra = [f"+phase_log={phase_log}"] if phase_log else []
     return subprocess.run([str(binary), f"+params={CASES / 'model_typical.txt'}", f"+override={override}",
-                           f"+out={folder / 'run'}", f"+run_us={run_us}", f"+edge_us={edge_us}"],
+                           f"+out={folder / 'run'}", f"+run_us={run_us}", f"+edge_us={edge_us}"] + extra,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=600)
 
 
@@ -95,3 +97,18 @@ def test_a_set_without_the_group_injects_no_supply_noise(binary, tmp_path):
     edges = np.loadtxt(tmp_path / "run_edges.csv", delimiter=",", skiprows=1)
     assert np.all(edges[:, 1] == 0)
     assert np.ptp(edges[10:, 2]) < 1e-6
+
+
+def test_phase_log_once_a_word(binary, tmp_path):
+    proc = run(binary, tmp_path, {"jitter_ps": 0.0}, run_us=1.0, edge_us=1.0, phase_log=tmp_path / "phase.csv")
+    assert proc.returncode == 0
+    lines = (tmp_path / "phase.csv").read_text().splitlines()
+    assert lines[0] == ber.PHASE_LOG_HEADER
+    rows = np.array([[float(field) for field in line.split(",")] for line in lines[1:]])
+    # every eighth falling edge, with the phase set at the rising edge before it
+    assert len(rows) > 100
+    steps = np.diff(rows[:, 1])
+    assert steps[steps > 0] == pytest.approx(0.008, abs=1e-6)
+    assert np.all((steps > 0) | (rows[1:, 1] < 0.008))
+    assert np.diff(rows[:, 0]) == pytest.approx(np.median(np.diff(rows[:, 0])), rel=0.01)
+    assert ber.read_phase_log(tmp_path / "phase.csv", 0.0).size == len(rows)
