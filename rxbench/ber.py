@@ -1,14 +1,17 @@
-"""Bit error rate of the locked lane, estimated from the model's eye and stated noise."""
+"""Bit error rate of the locked lane on the model: voltage noise at every phase, over the CDR's measured phases."""
 
+import argparse
 import math
+import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.special import log_ndtr, logsumexp
 
-from rxbench import characterise, prbs, verilate
+from rxbench import characterise, modelparams, prbs, verilate
 from rxbench.kit import BenchError
 
 DATA_SLICERS = (0, 2, 4, 6)
@@ -617,11 +620,6 @@ def check_runs(binary, params, override, folder, extra=None):
 
 
 def main(argv=None):
-    import argparse
-    import os
-
-    from rxbench import modelparams
-
     parser = argparse.ArgumentParser(description="Error rate of the locked model from tb_lane runs with their phase logs.")
     parser.add_argument("params", help="model parameter file")
     parser.add_argument("--override", help="file whose lines replace the same key and index")
@@ -674,8 +672,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    import sys
-
     try:
         main()
     except BerError as exc:

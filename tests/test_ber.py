@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 from scipy.stats import norm
 
-from rxbench import ber, prbs
+from rxbench import ber, modelparams, prbs
+from test_modelparams import table as model_table
 
 CASES = Path(__file__).parent / "cases"
 UI = 62.5
@@ -403,3 +404,15 @@ def test_histogram_weights_must_sum_to_one():
         ber.estimate(params(), lock(), ber.Noise(10.0, 0.0), ber.PhaseHistogram(np.array([0.0, 0.1]), np.array([0.5, 0.4]), 2))
     with pytest.raises(ber.BerError):
         ber.estimate(params(), lock(), ber.Noise(10.0, 0.0), offsets_ui=[0.0, 0.0031])
+
+
+def test_command_refuses_missing_inputs(tmp_path):
+    path = tmp_path / "p.txt"
+    modelparams.write(path, model_table(), "test")
+    log = phase_log(tmp_path / "phase.csv", np.full(2000, 0.1))
+    with pytest.raises(ber.BerError):
+        ber.main([str(tmp_path / "absent.txt"), "--run", str(tmp_path / "run.log"), str(log)])
+    with pytest.raises(ber.BerError, match="missing run log"):
+        ber.main([str(path), "--run", str(tmp_path / "run.log"), str(log)])
+    with pytest.raises(ber.BerError, match="give --run"):
+        ber.main([str(path)])
