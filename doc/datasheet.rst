@@ -348,16 +348,16 @@ recorded at each corner in the clean-clone CI run of commit b400b77
 (``benches/recorded``), with the noise of that run. Every figure here comes
 from the model.
 
-The model carries the lane's noise, seeded. Each decision sees the front
-end's noise from ``.noise`` of the front end at the corner (``noise_mv``) and
-the slicer's own 1 mV, a stated estimate (``slicer_noise_mv``), both Gaussian
-and drawn afresh. The ring's period jitter (0.048 ps rms, stated) accumulates
-as a random walk in its phase. The supply carries 5 mV rms on every supply,
-white between first-order corners at 100 kHz and 100 MHz at the density of
-5 mV spread over that band (6.27 mV rms in all), and moves the ring's frequency
-through the sensitivity that bench ``model`` measured. The logic trains, locks
-and checks 10^6 bits at +400 and at −400 ppm, and the model logs the phase of
-data slicer 0 once a word.
+The model carries the lane's noise, seeded. Each decision sees the front end's
+noise at the slicer input, integrated from the corner's ``.noise`` run
+(``noise_mv``), and the slicer's own 1 mV, a stated estimate
+(``slicer_noise_mv``), both Gaussian and drawn afresh. The ring's period jitter
+(0.048 ps rms, stated) accumulates as a random walk in its phase. Every supply
+carries 5 mV rms of noise, white between first-order corners at 100 kHz and 100
+MHz at the density of 5 mV spread over that band (6.27 mV rms in all), which
+moves the ring's frequency through the sensitivity that bench ``model``
+measured. The logic trains, locks and checks 10^6 bits at +400 and at −400 ppm,
+and the model logs the phase of data slicer 0 once a word.
 
 At each phase the voltage noise gives every bit of the 127-bit pattern
 Q(distance / σ) against its data slicer's threshold, on the levels of the
@@ -410,11 +410,12 @@ The estimate reaches the method's floor of 10^−40 at every corner, since the
 nearest bit lies about 50 σ from its threshold. The histogram is mostly the
 CDR's own dither. The same two runs at tt without the ring's jitter and the
 supply noise read 0.039 UI rms, so the two add about 0.45 ps in quadrature,
-where a first-order loop at 4 MHz would leave 0.58 ps. In these runs the front-end and
-slicer noise start at 20 µs, when the far end starts, because the trim check
-faults at the lane's own noise (``signoff/pending``, ``review_P3``), so every
-bit counted after lock carries all of it. The ring's random jitter and the
-slicer's noise are stated estimates, not simulated (``model_noise_stated``).
+where a first-order loop at 4 MHz would leave 0.58 ps. In these runs the front-
+end and slicer noise start at 20 µs, when the far end starts, because the trim
+check faults at the lane's own noise (``signoff/pending``, ``review_P3``), so
+every bit counted after lock carries all of it. The ring's random jitter and
+the slicer's noise are stated estimates, not simulated
+(``model_noise_stated``).
 The bathtub (``doc/plots/bathtub.png``, made by ``benches/plot_bathtub.py``
 from the same runs):
 
@@ -504,12 +505,12 @@ Each figure is the largest amplitude of the list that passed, so the next one
 up (for example 0.7 UIpp at 10 MHz) failed. Up to 5 MHz the limit is the
 frequency swing that the CDR can follow. Jitter of A UIpp at f swings the far
 end's bit rate by π·A·f over 16 Gb/s at its peak, and the points that passed
-swing it by 589 to 982 ppm, those that failed by 982 to 1178 ppm. From
-10 MHz the CDR no longer follows and the lane carries what its eye leaves, 0.5
-to 0.6 UIpp. The jitter runs from reset, so a point also needs the lock. At 1,
-2 and 5 MHz the first amplitude above the figure never locked (fault 10, the
-CDR's time-out), while at 0.2 MHz and from 10 MHz it locked and made errors.
-A lane that met the jitter only after lock might carry more at 1 to 5 MHz. The three
+swing it by 589 to 982 ppm, those that failed by 982 to 1178 ppm. From 10 MHz
+the CDR no longer follows and the lane carries what its eye leaves, 0.5 to 0.6
+UIpp. The jitter runs from reset, so a point also needs the lock. At 1, 2 and 5
+MHz the first amplitude above the figure never locked (fault 10, the CDR's
+time-out), while at 0.2 MHz and from 10 MHz it locked and made errors. A lane
+that met the jitter only after lock might carry more at 1 to 5 MHz. The three
 corners differ by at most one step of the list. The curves
 (``doc/plots/jtol.png``, made by ``benches/plot_jtol.py`` from
 ``doc/plots/jtol_C.csv``):
