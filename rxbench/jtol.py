@@ -36,7 +36,8 @@ def passed(figures, bits=BITS):
     """Whether a run locked, held its lock and carried every checked bit without an error."""
     return (figures.get("locked") == 1 and figures.get("fault") == 0 and figures.get("locked_after") == 1
             and figures.get("model_errors") == 0 and figures.get("errors") == 0
-            and figures.get("word_mismatches") == 0 and figures.get("bits", 0) >= bits)
+            and figures.get("word_mismatches") == 0 and figures.get("sent_errors", 0) == 0
+            and figures.get("bits", 0) >= bits)
 
 
 def run_once(binary, params, mhz, amplitude, folder, override=None, seed=1, bits=BITS, extra=None):

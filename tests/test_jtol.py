@@ -50,6 +50,7 @@ def test_the_floor_is_run_first(monkeypatch, tmp_path):
     {"word_mismatches": 3}, {"bits": 999_968},
 ])
 def test_a_run_passes_only_when_every_figure_holds(change):
+    assert not jtol.passed(dict(GOOD, sent_errors=2))
     assert jtol.passed(GOOD)
     assert not jtol.passed(dict(GOOD, **change))
     missing = dict(GOOD)
