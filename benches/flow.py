@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""rx_logic through the stock OpenROAD flow: slack at each corner, route violations, derate and power."""
+"""rx_logic through the stock OpenROAD flow: cells after synthesis, slack at each corner, route violations, derate and power."""
 
 import argparse
 import os
@@ -55,6 +55,47 @@ def section(blocks, name, source):
     if name not in blocks:
         raise BenchError(f"{source}: no section {name}")
     return blocks[name]
+
+
+# synthesis
+
+STAT_KEYWORDS = {"wires", "wire bits", "public wires", "public wire bits", "ports", "port bits",
+                 "memories", "memory bits", "processes", "cells", "submodules"}
+
+
+def read_cells(text, source="synthesis report"):
+    """Cells and flops of the whole design from the flow's Yosys statistics, checked against its cell list."""
+    headings = re.findall(r"^=== (.+) ===\s*$", text, re.MULTILINE)
+    if "design hierarchy" in headings:
+        start = re.search(r"^=== design hierarchy ===\s*$", text, re.MULTILINE).end()
+    elif len(headings) == 1:
+        start = re.search(r"^=== .+ ===\s*$", text, re.MULTILINE).end()
+    else:
+        raise BenchError(f"{source}: no statistics of the whole design")
+    cells = None
+    listed = []
+    for line in text[start:].splitlines():
+        words = line.split()
+        if len(words) < 3 or not re.fullmatch(r"\d+", words[0]):
+            continue
+        name = " ".join(words[2:])
+        if name == "cells":
+            if cells is not None:
+                raise BenchError(f"{source}: two cell totals")
+            cells = int(words[0])
+        elif name == "submodules":
+            break
+        elif cells is not None and name not in STAT_KEYWORDS:
+            if len(words) != 3:
+                raise BenchError(f"{source}: unreadable line in the cell list: {line.strip()}")
+            listed.append((name, int(words[0])))
+    if cells is None:
+        raise BenchError(f"{source}: no cell total")
+    # cells of kept submodules are in the total but listed under them
+    if sum(count for _, count in listed) != cells:
+        raise BenchError(f"{source}: the cell list sums to {sum(count for _, count in listed)}, not the total {cells}")
+    flops = sum(count for name, count in listed if name.startswith(("DFF", "SDF")))
+    return cells, flops
 
 
 # timing
@@ -179,11 +220,14 @@ def run_flow(work):
 
 def measure(work):
     logs = work / STEM
+    cells, flops = read_cells(read_text(work / REPORTS / "synth_stat.txt"), "synthesis")
     setup_slow, hold_slow = read_timing(read_text(logs / "analysis_slow.log"), "slow corner")
     setup_fast, hold_fast = read_timing(read_text(logs / "analysis_fast.log"), "fast corner")
     derate = min(read_derate_pct(read_text(work / REPORTS / f"timing_{corner}.sdc"), f"{corner} constraints")
                  for corner in ("slow", "fast"))
     return {
+        "cells": cells,
+        "flops": flops,
         "setup_slow_ns": setup_slow,
         "hold_slow_ns": hold_slow,
         "setup_fast_ns": setup_fast,

@@ -17,6 +17,7 @@ fi
 work=$(realpath -m "${1:-$root/build/flow}")
 logs=$work/logs/asap7/rx_logic/base
 results=$work/results/asap7/rx_logic/base
+reports=$work/reports/asap7/rx_logic/base
 flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
       NUM_CORES="$cores")
 
@@ -59,7 +60,8 @@ if (( key_only )); then
 fi
 
 if [[ -f $work/implementation.key && $(<"$work/implementation.key") == "$key" &&
-      -f $results/6_final.odb && -f $results/6_final.spef && -f $logs/5_2_route.log ]]; then
+      -f $results/6_final.odb && -f $results/6_final.spef && -f $logs/5_2_route.log &&
+      -f $reports/synth_stat.txt ]]; then
   echo "flow: the routed design of key $key is reused"
 else
   rm -rf "$work"
@@ -71,7 +73,7 @@ else
 fi
 
 # Each corner alone
-rm -f "$logs"/analysis_*.log "$work"/reports/asap7/rx_logic/base/timing_*.sdc
+rm -f "$logs"/analysis_*.log "$reports"/timing_*.sdc
 for corner in slow:SLOW_LIB_FILES fast:FAST_LIB_FILES typical:TC_NLDM_LIB_FILES; do
   RX_CORNER=${corner%%:*} RX_LIBS=${corner#*:} RX_FLOW_DIR="$root/flow" \
     "${flow[@]}" RUN_SCRIPT="$root/flow/signoff_sta.tcl" RUN_LOG_NAME_STEM="analysis_${corner%%:*}" run

@@ -16,13 +16,11 @@ module offset_counter (
   output logic       rail_fault
 );
 
-  localparam int REVERSALS = 4;
-  localparam int RAIL_STEPS = 16;
-
   logic [3:0] ones;
   logic       up;
   logic       down;
   logic       held;
+  logic       turning;
   logic [6:0] top;
   logic [6:0] bottom;
   logic [1:0] direction;  // 01 up, 10 down, 00 none yet
@@ -38,6 +36,7 @@ module offset_counter (
   assign down = ones > 4'd4;
   assign up = ones < 4'd4;
   assign held = (code == 7'd0 && !up) || (code == 7'd127 && !down);
+  assign turning = (up && direction == 2'b10) || (down && direction == 2'b01);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -63,16 +62,12 @@ module offset_counter (
         code <= code - 7'd1;
 
       // turning points
-      if (up && direction == 2'b10) begin
+      if (up && direction == 2'b10)
         bottom <= code;
-        if (reversals != 3'd7)
-          reversals <= reversals + 3'd1;
-      end
-      if (down && direction == 2'b01) begin
+      if (down && direction == 2'b01)
         top <= code;
-        if (reversals != 3'd7)
-          reversals <= reversals + 3'd1;
-      end
+      if (turning && !dithered)
+        reversals <= reversals + 3'd1;
       if (up)
         direction <= 2'b01;
       else if (down)
@@ -80,7 +75,10 @@ module offset_counter (
     end
 
   assign midpoint = 7'(({1'b0, top} + {1'b0, bottom}) >> 1);
-  assign dithered = reversals >= 3'(REVERSALS);
-  assign rail_fault = rail_steps == 5'(RAIL_STEPS);
+  // Four turning points make a dither and sixteen steps held at a rail make a
+  // rail fault. Each count stops there (the step is blocked on a rail fault),
+  // so its top bit tells.
+  assign dithered = reversals[2];
+  assign rail_fault = rail_steps[4];
 
 endmodule

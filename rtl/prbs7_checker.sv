@@ -26,7 +26,6 @@ module prbs7_checker (
   logic [38:0] expected;
   logic [31:0] hunt_mismatch;
   logic [31:0] run_mismatch;
-  logic [5:0]  hunt_count;
   logic        hunt_good;
   logic [5:0]  run_count;
   logic [2:0]  good_words;
@@ -52,10 +51,8 @@ module prbs7_checker (
     run_mismatch = data_word ^ expected[38:7];
   end
 
-  assign hunt_count = ones(hunt_mismatch);
-
   // all zeros obey the recursion too, so a good word must hold a one
-  assign hunt_good = hunt_count == '0 && data_word != '0;
+  assign hunt_good = hunt_mismatch == '0 && data_word != '0;
   assign run_count = ones(run_mismatch);
   assign errors_next = {1'b0, errors} + {11'd0, run_count};
 

@@ -24,6 +24,34 @@ def case(name):
     return (CASES / name).read_text()
 
 
+# synthesis
+
+def test_cells_and_flops_of_the_whole_design_with_a_kept_module():
+    assert flow.read_cells(case("flow_synth.txt")) == (57, 14)
+
+
+def test_cells_and_flops_of_a_flat_design():
+    assert flow.read_cells(case("flow_synth_flat.txt")) == (21, 5)
+
+
+@pytest.mark.parametrize("name", [
+    "flow_synth_garbled.txt",
+    "flow_synth_cut.txt",
+    "flow_power.txt",
+])
+def test_bad_synthesis_report_fails(name):
+    with pytest.raises(BenchError):
+        flow.read_cells(case(name))
+
+
+def test_synthesis_report_without_the_whole_design_fails():
+    text = case("flow_synth.txt")
+    with pytest.raises(BenchError):
+        flow.read_cells(text[:text.index("=== design hierarchy ===")])
+    with pytest.raises(BenchError):
+        flow.read_cells(text.replace("11.361 cells", "11.361 total"))
+
+
 # timing
 
 def test_slack_in_ps_is_read_in_ns_with_its_sign():
@@ -131,6 +159,7 @@ def flow_folder(tmp_path, slow_derate, fast_derate):
     shutil.copy(CASES / "flow_analysis_ns.txt", logs / "analysis_fast.log")
     shutil.copy(CASES / "flow_power.txt", logs / "analysis_typical.log")
     shutil.copy(CASES / "flow_route.txt", logs / "5_2_route.log")
+    shutil.copy(CASES / "flow_synth.txt", reports / "synth_stat.txt")
     shutil.copy(CASES / slow_derate, reports / "timing_slow.sdc")
     shutil.copy(CASES / fast_derate, reports / "timing_fast.sdc")
     return tmp_path
@@ -147,11 +176,14 @@ def test_folder_figures_take_the_smaller_derate_of_the_corners(tmp_path, slow, f
     assert values["hold_fast_ns"] == pytest.approx(0.031)
     assert values["violations"] == 3
     assert values["power_mw"] == pytest.approx(2.1009)
+    assert values["cells"] == 57
+    assert values["flops"] == 14
 
 
-def test_folder_without_a_report_fails(tmp_path):
+@pytest.mark.parametrize("report", [flow.STEM / "5_2_route.log", flow.REPORTS / "synth_stat.txt"])
+def test_folder_without_a_report_fails(tmp_path, report):
     folder = flow_folder(tmp_path, "flow_derate.txt", "flow_derate.txt")
-    (folder / flow.STEM / "5_2_route.log").unlink()
+    (folder / report).unlink()
     with pytest.raises(BenchError):
         flow.measure(folder)
 
