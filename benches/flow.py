@@ -2,6 +2,7 @@
 """rx_logic through the stock OpenROAD flow: cells after synthesis, slack at each corner, route violations, derate and power."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -189,6 +190,31 @@ def read_violations(text, source="detailed route log"):
 
 # power
 
+def check_activity(text, source="power report"):
+    """The power analysis must clock every register and give the decisions a finite toggle rate."""
+    pins = rates = None
+    for line in section(sections(text, source), "activity", source):
+        if not line.strip():
+            continue
+        clocked = re.fullmatch(r"\s*register clock pins (\d+) without activity (\d+)\s*", line)
+        decisions = re.fullmatch(r"\s*decisions per second (\S+) to (\S+)\s*", line)
+        if clocked and pins is None:
+            pins = int(clocked.group(1)), int(clocked.group(2))
+        elif decisions and rates is None:
+            try:
+                rates = float(decisions.group(1)), float(decisions.group(2))
+            except ValueError as exc:
+                raise BenchError(f"{source}: garbled decision rate: {line.strip()}") from exc
+        else:
+            raise BenchError(f"{source}: unreadable line in the activity section: {line.strip()}")
+    if pins is None or rates is None:
+        raise BenchError(f"{source}: the activity section lacks the clock pins or the decision rate")
+    if pins[0] == 0 or pins[1] != 0:
+        raise BenchError(f"{source}: {pins[1]} of {pins[0]} register clock pins have no activity")
+    if not all(math.isfinite(rate) and rate > 0 for rate in rates):
+        raise BenchError(f"{source}: decisions toggle at {rates[0]} to {rates[1]} a second")
+
+
 def read_power_mw(text, source="power report"):
     lines = section(sections(text, source), "power", source)
     if not any("(Watts)" in line for line in lines):
@@ -221,6 +247,9 @@ def run_flow(work):
 def measure(work):
     logs = work / STEM
     cells, flops = read_cells(read_text(work / REPORTS / "synth_stat.txt"), "synthesis")
+    typical = read_text(logs / "analysis_typical.log")
+    check_activity(typical, "typical corner")
+    power_mw = read_power_mw(typical, "typical corner")
     setup_slow, hold_slow = read_timing(read_text(logs / "analysis_slow.log"), "slow corner")
     setup_fast, hold_fast = read_timing(read_text(logs / "analysis_fast.log"), "fast corner")
     derate = min(read_derate_pct(read_text(work / REPORTS / f"timing_{corner}.sdc"), f"{corner} constraints")
@@ -234,7 +263,7 @@ def measure(work):
         "hold_fast_ns": hold_fast,
         "violations": read_violations(read_text(logs / "5_2_route.log")),
         "derate_pct": derate,
-        "power_mw": read_power_mw(read_text(logs / "analysis_typical.log"), "typical corner"),
+        "power_mw": power_mw,
     }
 
 

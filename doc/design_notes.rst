@@ -1272,6 +1272,21 @@ Enable path of the one async-reset flop
    0.3 ps at the slow corner; low-VT cells are now offered to synthesis and
    repair as well.
 
+Power analysis without the word clock
+   The typical power of 5.50 mW left out every register on the word clock. That
+   clock comes out of the deserialiser's phase register, whose loop the activity
+   propagation never sees toggle, so 668 of the 1,570 register clock pins had no
+   activity and the CDR, trim and PRBS checker drew almost nothing. The same
+   analysis also gave ``d2g`` and ``e2g`` an unbounded toggle rate, because
+   ``set_power_activity -activity`` divides by the least clock period, which is
+   still zero for the generated clocks when the script sets it. The script now
+   gives the decisions 0.5 toggles per ``clk2g`` cycle and the word clock's root
+   its own rate as densities, and prints how many register clock pins have no
+   activity, which the flow bench requires to be none. The routed design of
+   commit d8940e6, at 5.50 mW before, reads 10.87 mW now, with about 4.0 mW in
+   the CDR's votes and 2.0 mW in the PRBS checker (instance powers summed by
+   the registers each gate feeds).
+
 Detailed routing over an hour of CPU
    The routed logic (about 12,300 cells with fill and taps, 1,573 of them tie
    cells for the set pins of the async-reset flops) took 62 CPU minutes of

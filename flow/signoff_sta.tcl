@@ -14,8 +14,33 @@ source $::env(RX_FLOW_DIR)/ocv.sdc
 
 if {$::env(RX_CORNER) eq "typical"} {
   # PRBS data toggles half the decisions every clk2g cycle
-  set_power_activity -input_ports [get_ports {d2g[*] e2g[*]}] -activity 0.5
+  # Densities are given per ps. We avoid -activity, which divides by the least
+  # clock period, and that is still zero here for the generated clocks, so the
+  # decisions would toggle without bound.
+  set_power_activity -input_ports [get_ports {d2g[*] e2g[*]}] -density [expr {0.5 / $clk2g_period}]
+
+  # The word clock comes out of the divider's register loop, where the activity
+  # propagation finds no toggling, so its root is given the clock's own rate.
+  # Without it every register on clk_word counts as unclocked.
+  set_power_activity -pins [word_clock_pin] -density [expr {2.0 / $word_period}] -duty 0.5
   report_clock_properties
+
+  puts "== activity"
+  set clock_pins [all_registers -clock_pins]
+  set idle 0
+  foreach pin $clock_pins {
+    if {[lindex [get_property $pin activity] 0] == 0} {
+      incr idle
+    }
+  }
+  puts "register clock pins [llength $clock_pins] without activity $idle"
+  set densities {}
+  foreach port [get_ports {d2g[*] e2g[*]}] {
+    lappend densities [lindex [get_property $port activity] 0]
+  }
+  set densities [lsort -real $densities]
+  puts "decisions per second [lindex $densities 0] to [lindex $densities end]"
+
   puts "== power"
   report_power -digits 4
 } else {

@@ -143,6 +143,37 @@ def test_bad_power_report_fails(name):
         flow.read_power_mw(case(name))
 
 
+def test_activity_that_clocks_every_register_passes():
+    flow.check_activity(case("flow_power.txt"))
+
+
+@pytest.mark.parametrize("name", [
+    "flow_power_unclocked.txt",
+    "flow_power_unbounded.txt",
+    "flow_power_garbled.txt",
+    "flow_analysis_slow.txt",
+])
+def test_bad_activity_fails(name):
+    with pytest.raises(BenchError):
+        flow.check_activity(case(name))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("without activity 0", "without activity 1"),
+    ("register clock pins 1570", "register clock pins 0"),
+    ("1.00000e+09 to 1.00000e+09", "0 to 1.00000e+09"),
+    ("1.00000e+09 to 1.00000e+09", "1.00000e+09 to nan"),
+    ("1.00000e+09 to 1.00000e+09", "1.00000e+09 to 1.0OOOOe+09"),
+    ("decisions per second 1.00000e+09 to 1.00000e+09\n", ""),
+    ("register clock pins 1570 without activity 0\n", ""),
+])
+def test_activity_with_an_idle_clock_pin_or_a_bad_rate_fails(old, new):
+    text = case("flow_power.txt")
+    assert old in text
+    with pytest.raises(BenchError):
+        flow.check_activity(text.replace(old, new))
+
+
 def test_power_in_other_units_fails():
     with pytest.raises(BenchError):
         flow.read_power_mw(case("flow_power.txt").replace("(Watts)", "(mW)"))
@@ -178,6 +209,13 @@ def test_folder_figures_take_the_smaller_derate_of_the_corners(tmp_path, slow, f
     assert values["power_mw"] == pytest.approx(2.1009)
     assert values["cells"] == 57
     assert values["flops"] == 14
+
+
+def test_folder_with_unclocked_registers_fails(tmp_path):
+    folder = flow_folder(tmp_path, "flow_derate.txt", "flow_derate.txt")
+    shutil.copy(CASES / "flow_power_unclocked.txt", folder / flow.STEM / "analysis_typical.log")
+    with pytest.raises(BenchError):
+        flow.measure(folder)
 
 
 @pytest.mark.parametrize("report", [flow.STEM / "5_2_route.log", flow.REPORTS / "synth_stat.txt"])
