@@ -25,20 +25,23 @@ module rx_deserialiser (
 
   reset_sync reset_clk2g (.clk(clk2g), .rst_n, .rst_sync_n);
 
+  // Capture and shift registers have no reset, which spares the async-reset
+  // flop and its tie cell. data_word keeps its reset, so the word domain and
+  // the outputs are known before clk2g runs, and the first word after reset
+  // is never used.
+  always_ff @(posedge clk2g) begin
+    data_capture <= d2g;
+    edge_capture <= e2g;
+    data_shift <= {data_capture, data_shift[23:8]};
+    edge_shift <= {edge_capture, edge_shift[23:8]};
+  end
+
   always_ff @(posedge clk2g or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      data_capture <= '0;
-      edge_capture <= '0;
-      data_shift <= '0;
-      edge_shift <= '0;
       data_word <= '0;
       edge_word <= '0;
       phase <= '0;
     end else begin
-      data_capture <= d2g;
-      edge_capture <= e2g;
-      data_shift <= {data_capture, data_shift[23:8]};
-      edge_shift <= {edge_capture, edge_shift[23:8]};
       phase <= phase + 2'd1;
       if (phase == 2'd3) begin
         data_word <= {data_capture, data_shift};
