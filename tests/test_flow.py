@@ -24,6 +24,34 @@ def case(name):
     return (CASES / name).read_text()
 
 
+# synthesis
+
+def test_cells_and_flops_of_the_whole_design_with_a_kept_module():
+    assert flow.read_cells(case("flow_synth.txt")) == (57, 14)
+
+
+def test_cells_and_flops_of_a_flat_design():
+    assert flow.read_cells(case("flow_synth_flat.txt")) == (21, 5)
+
+
+@pytest.mark.parametrize("name", [
+    "flow_synth_garbled.txt",
+    "flow_synth_cut.txt",
+    "flow_power.txt",
+])
+def test_bad_synthesis_report_fails(name):
+    with pytest.raises(BenchError):
+        flow.read_cells(case(name))
+
+
+def test_synthesis_report_without_the_whole_design_fails():
+    text = case("flow_synth.txt")
+    with pytest.raises(BenchError):
+        flow.read_cells(text[:text.index("=== design hierarchy ===")])
+    with pytest.raises(BenchError):
+        flow.read_cells(text.replace("11.361 cells", "11.361 total"))
+
+
 # timing
 
 def test_slack_in_ps_is_read_in_ns_with_its_sign():
@@ -115,6 +143,37 @@ def test_bad_power_report_fails(name):
         flow.read_power_mw(case(name))
 
 
+def test_activity_that_clocks_every_register_passes():
+    flow.check_activity(case("flow_power.txt"))
+
+
+@pytest.mark.parametrize("name", [
+    "flow_power_unclocked.txt",
+    "flow_power_unbounded.txt",
+    "flow_power_garbled.txt",
+    "flow_analysis_slow.txt",
+])
+def test_bad_activity_fails(name):
+    with pytest.raises(BenchError):
+        flow.check_activity(case(name))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("without activity 0", "without activity 1"),
+    ("register clock pins 1570", "register clock pins 0"),
+    ("1.00000e+09 to 1.00000e+09", "0 to 1.00000e+09"),
+    ("1.00000e+09 to 1.00000e+09", "1.00000e+09 to nan"),
+    ("1.00000e+09 to 1.00000e+09", "1.00000e+09 to 1.0OOOOe+09"),
+    ("decisions per second 1.00000e+09 to 1.00000e+09\n", ""),
+    ("register clock pins 1570 without activity 0\n", ""),
+])
+def test_activity_with_an_idle_clock_pin_or_a_bad_rate_fails(old, new):
+    text = case("flow_power.txt")
+    assert old in text
+    with pytest.raises(BenchError):
+        flow.check_activity(text.replace(old, new))
+
+
 def test_power_in_other_units_fails():
     with pytest.raises(BenchError):
         flow.read_power_mw(case("flow_power.txt").replace("(Watts)", "(mW)"))
@@ -131,6 +190,7 @@ def flow_folder(tmp_path, slow_derate, fast_derate):
     shutil.copy(CASES / "flow_analysis_ns.txt", logs / "analysis_fast.log")
     shutil.copy(CASES / "flow_power.txt", logs / "analysis_typical.log")
     shutil.copy(CASES / "flow_route.txt", logs / "5_2_route.log")
+    shutil.copy(CASES / "flow_synth.txt", reports / "synth_stat.txt")
     shutil.copy(CASES / slow_derate, reports / "timing_slow.sdc")
     shutil.copy(CASES / fast_derate, reports / "timing_fast.sdc")
     return tmp_path
@@ -147,11 +207,21 @@ def test_folder_figures_take_the_smaller_derate_of_the_corners(tmp_path, slow, f
     assert values["hold_fast_ns"] == pytest.approx(0.031)
     assert values["violations"] == 3
     assert values["power_mw"] == pytest.approx(2.1009)
+    assert values["cells"] == 57
+    assert values["flops"] == 14
 
 
-def test_folder_without_a_report_fails(tmp_path):
+def test_folder_with_unclocked_registers_fails(tmp_path):
     folder = flow_folder(tmp_path, "flow_derate.txt", "flow_derate.txt")
-    (folder / flow.STEM / "5_2_route.log").unlink()
+    shutil.copy(CASES / "flow_power_unclocked.txt", folder / flow.STEM / "analysis_typical.log")
+    with pytest.raises(BenchError):
+        flow.measure(folder)
+
+
+@pytest.mark.parametrize("report", [flow.STEM / "5_2_route.log", flow.REPORTS / "synth_stat.txt"])
+def test_folder_without_a_report_fails(tmp_path, report):
+    folder = flow_folder(tmp_path, "flow_derate.txt", "flow_derate.txt")
+    (folder / report).unlink()
     with pytest.raises(BenchError):
         flow.measure(folder)
 
