@@ -113,3 +113,25 @@ set_max_delay -ignore_clock_latency $word_period -from [get_clocks clk_word] -to
 set_false_path -hold -from [get_clocks clk2g] -to $gray_stage
 set_false_path -hold -from [get_clocks clk_ref] -to $into_word
 set_false_path -hold -from [get_clocks clk_word] -to $into_ref
+
+# Static settings and the trim readout
+# The gains and the trim check's settings are written only while the sequencer
+# holds idle, and the registers read the trim codes and masks only once the
+# sequencer has seen the trim finish, so neither changes while it is read. We
+# bound both to a word period and leave out hold.
+set settings [get_cells {registers.kp* registers.ki_shift* registers.check_steps* registers.wrong_limit*}]
+set readout [get_cells {registers.reg_rdata*}]
+set_max_delay -ignore_clock_latency $word_period -from $settings -to [get_clocks clk_word]
+set_max_delay -ignore_clock_latency $word_period -from [get_clocks clk_word] -to $readout
+set_false_path -hold -from $settings -to [get_clocks clk_word]
+set_false_path -hold -from [get_clocks clk_word] -to $readout
+
+# Ring monitor's bound and the restart flush
+# Each bound bit is a level into a two-flop synchroniser. The flush clears the
+# word domain through its reset synchroniser's asynchronous inputs.
+set bound_stage [get_cells {bound_sync.stage*}]
+set flushed [get_cells {reset_word.stage* reset_word.rst_sync_n*}]
+set_max_delay -ignore_clock_latency $word_period -from [get_clocks clk_ref] -to $bound_stage
+set_max_delay -ignore_clock_latency $word_period -from [get_cells {sequencer.flush*}] -to $flushed
+set_false_path -hold -from [get_clocks clk_ref] -to $bound_stage
+set_false_path -hold -from [get_cells {sequencer.flush*}] -to $flushed
