@@ -1295,6 +1295,26 @@ Check errors from the logic's own counter
    sequence sent, over the bits it compared. A check run that prints no
    ``sent_errors``, phase span or ``locked_after``, or whose ``locked_after`` is
    not 1, fails the bench.
+Trim check refusing the lane at its own noise
+   With the model carrying the front end's noise from ``.noise`` and 1 mV for
+   each slicer (2.41 to 2.54 mV together), the logic faults with code 9 at
+   9.76 to 9.91 µs at tt, ss and ff on the parameters recorded in the
+   clean-clone CI run of commit b400b77, with five to eight slicers failing the
+   check. At tt it locks with 1.5 mV alone and faults with 1.5 mV and the
+   slicer's 1 mV (1.80 mV). This is the trim check of the design review
+   (Review of the trained lane, P3), which the logic does not answer yet. Until
+   it does, the error-rate and jitter-tolerance runs start the front-end and
+   slicer noise at 20 µs, when the far end starts (``+voltage_noise_from_us``),
+   so every bit counted after lock carries the whole noise.
+
+Error-rate histogram short of its tails
+   A first test of the estimate drew 40,000 phases from a Gaussian and expected
+   the closed form of a linear edge, but read 10^−16.2 against 10^−9.4. The
+   rate there came from phases about six sigma out, which 40,000 draws do not
+   reach. The estimate from logged phases counts only the span the runs
+   visited, so it states that span and the fewest sigmas between any bit and
+   its threshold over it, and the closed-form tests use histograms whose answer
+   lies in their body.
 
 Logic
 -----
@@ -1328,6 +1348,81 @@ CDR slips beyond its proportional range
    phase dither in lock from about ±0.22 to ±0.28 UI, so it was not kept. The default
    step is 10 codes, 950 ppm at the typical DAC step, against the 700 ppm that
    the lock budget needs.
+
+CDR locked and slipped in turn beyond its range
+   With the far end at +1500 ppm and the integral bounded, the loop still
+   gained lock for a few microseconds at a time, carried by the proportional
+   step while the ring monitor lagged, and each lock restarted the CDR's 32 µs
+   time-out, so the lane never reported fault 10 (logic bench case
+   ``step_plus1500``, state 9 at 60 µs). Two changes fixed it. While the monitor
+   reads the ring fast, the proportional step no longer moves the DAC up
+   either, and a lock lost less than seven monitor windows (14.3 µs) after it
+   was gained no longer restarts the time-out. All four ±1500 ppm cases now end
+   in fault 10 at 43.5 to 44.3 µs.
+
+Integral overshot its bound by the monitor's lag
+   The first bound blocked the integral only while the monitor, a 4.1 µs
+   window, read the ring more than 732 ppm away. The integral can move 15 codes
+   a microsecond, so at +1500 ppm it reached code 254, 14 codes (1330 ppm)
+   above the frequency loop's 240, before the flag came. The integral now also
+   stays within seven codes of an anchor that moves one code a monitor window.
+
+Integral walked the wrong way while slipping
+   The anchor first followed the integral whenever the monitor read the ring
+   inside its bound. After a −1500 ppm step the slipping loop voted mostly
+   down, so the proportional step pulled the measured frequency down while the
+   integral climbed to code 251 (+1043 ppm, case ``step_minus1500``). The
+   anchor now follows the integral only while locked, when the votes balance.
+
+Integral ran away after a fault
+   On fault 10 the sequencer stopped its ring monitor but left the CDR
+   running, so the integral had no bound and reached code 203 (−3508 ppm) by the
+   end of ``step_plus1500``. The monitor now runs whenever the CDR is commanded,
+   fault state included.
+
+Frequency fault that a lost lock always pre-empted
+   Fault 12 first applied only in lock. A ring pulled off frequency slips
+   within nanoseconds, so the checker lost sync and the sequencer left the
+   locked state long before a monitor window closed, and the fault could never
+   be reported. It now applies in the CDR state too. The ±1500 ppm cases stay
+   below its limit of 17 counts there and still end in fault 10, and a ring
+   pulled 8000 ppm off after lock gives fault 12 1.9 µs after the pull ends
+   (case ``ring_wander_after_lock``).
+
+rx_logic over its cell budget
+   With the repairs of the design review's P3 to P5, P8 and V3 to V5 added,
+   ``rx_logic`` synthesised to 10,558 cells against the 7000 it must end at
+   (the flow's own synthesis in a scratch work folder, not the flow bench). The
+   cuts in the sequencer, trim control, CDR and crossings brought it to 6394
+   cells and 872 flops:
+   two low counts in place of the band table, divider operands taken from held
+   state, counts of 14 bits, ring counts from the count's increment each
+   reference cycle, no timing registers (the testbench times the steps from the
+   sequencer's state), a status snapshot of 32 bits with the trim codes and
+   masks read across once they are steady, a command crossing without its
+   copy, far-end activity on eight bits a word, the integral window as one
+   anchor, one watchdog for handshakes and snapshots, no ``FLL_ERROR``
+   register, and above all the trim through one offset counter, one slicer at
+   a time (7799 to 6373 cells). That costs time: the trim takes 2.06 µs at the
+   typical set and 5.33 µs with every slicer 3 steps inside an end of its range,
+   which then ends at 15.06 µs, against 16 µs. The deserialiser, checker, offset
+   counter and divider are cut separately.
+
+CDR vote on half the transitions
+   The two 32-bit popcounts of the Alexander detector were the largest block of
+   the CDR and the largest share of the logic's estimated power. Voting on the
+   16 transitions that end at the word's odd bits took the CDR from 926 to 711
+   gates (yosys generic count). Every logic bench case still passes, and the
+   phase of data slicer 0 at ±400 ppm spans −0.24 to +0.27 UI over
+   2 · 10\ :sup:`5` bits against −0.24 to +0.24 UI before (cases
+   ``band_edge_plus400``, ``band_edge_minus400``, ``dac_carry_plus400``,
+   ``dac_carry_minus400``, model).
+
+Icarus and variable indexes into arrays of nets
+   Icarus 13 refuses a variable index into a packed array that is driven by
+   continuous assignments (``decisions[checked][0]``). The trim control now
+   gathers the decisions it checks into plain vectors first, which every tool
+   reads.
 
 Logic through the OpenROAD flow
 -------------------------------
@@ -1365,6 +1460,21 @@ Enable path of the one async-reset flop
    regular-VT cells alone its enable path in the ``clk2g`` domain missed by
    0.3 ps at the slow corner; low-VT cells are now offered to synthesis and
    repair as well.
+
+Power analysis without the word clock
+   The typical power of 5.50 mW left out every register on the word clock. That
+   clock comes out of the deserialiser's phase register, whose loop the activity
+   propagation never sees toggle, so 668 of the 1,570 register clock pins had no
+   activity and the CDR, trim and PRBS checker drew almost nothing. The same
+   analysis also gave ``d2g`` and ``e2g`` an unbounded toggle rate, because
+   ``set_power_activity -activity`` divides by the least clock period, which is
+   still zero for the generated clocks when the script sets it. The script now
+   gives the decisions 0.5 toggles per ``clk2g`` cycle and the word clock's root
+   its own rate as densities, and prints how many register clock pins have no
+   activity, which the flow bench requires to be none. The routed design of
+   commit d8940e6, at 5.50 mW before, reads 10.87 mW now, with about 4.0 mW in
+   the CDR's votes and 2.0 mW in the PRBS checker (instance powers summed by
+   the registers each gate feeds).
 
 Detailed routing over an hour of CPU
    The routed logic (about 12,300 cells with fill and taps, 1,573 of them tie

@@ -28,7 +28,7 @@ module rx_logic (
   output logic            fault
 );
 
-  localparam int COMMAND_BITS = 34;
+  localparam int COMMAND_BITS = 15;
   localparam int STATUS_BITS = 32;
 
   logic                    rst_ref_n;
@@ -52,16 +52,13 @@ module rx_logic (
   logic [3:0]              fault_code;
   logic [3:0]              state;
   logic [2:0]              band_visited;
-  logic [15:0]             fll_error;
-  logic [9:0]              ring_error;
+  logic [7:0]              ring_error;
   logic                    ring_fast;
   logic                    ring_slow;
-  logic [1:0]              word_ring_bound;
+  logic                    at_ceiling;
+  logic                    at_floor;
+  logic [3:0]              word_ring_bound;
   logic                    codes_steady;
-  logic [15:0]             time_band;
-  logic [15:0]             time_dac;
-  logic [15:0]             time_trim;
-  logic [15:0]             time_lock;
 
   logic [2:0]              command_band;
   logic [9:0]              command_dac;
@@ -79,10 +76,6 @@ module rx_logic (
   logic                    word_trim;
   logic                    word_cdr;
   logic [9:0]              word_dac;
-  logic [3:0]              word_kp;
-  logic [3:0]              word_ki_shift;
-  logic [2:0]              word_check_steps;
-  logic [7:0]              word_wrong_limit;
   logic [7:0][6:0]         trim_codes;
   logic                    trim_done;
   logic [7:0]              rail_mask;
@@ -98,7 +91,7 @@ module rx_logic (
   logic                    ref_rail_any;
   logic                    ref_check_any;
   logic                    ref_synced;
-  logic                    ref_seen;
+  logic                    ref_active;
   logic                    ref_stable;
   logic [15:0]             ref_errors;
   logic [9:0]              ref_integral;
@@ -121,26 +114,24 @@ module rx_logic (
     .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
     .hold, .restart, .full_retrain, .kp, .ki_shift, .check_steps, .wrong_limit,
     .locked, .fault, .fault_code, .state,
-    .trim_done(ref_trim_done), .prbs_synced(ref_synced), .prbs_seen(ref_seen),
+    .trim_done(ref_trim_done), .prbs_synced(ref_synced), .far_end_seen(ref_active),
     .prbs_stable(ref_stable), .band(command_band), .band_visited,
-    .dac_fll(command_dac), .dac_integral(ref_integral), .fll_error, .ring_error,
-    .errors(ref_errors), .time_band, .time_dac, .time_trim, .time_lock,
-    .codes_steady, .trim_codes, .rail_mask, .check_mask
+    .dac_fll(command_dac), .dac_integral(ref_integral), .ring_error,
+    .errors(ref_errors), .codes_steady, .trim_codes, .rail_mask, .check_mask
   );
 
   rx_sequencer sequencer (
     .clk(clk_ref), .rst_n(rst_ref_n), .count_gray, .hold, .restart, .full_retrain,
     .command_band, .command_dac, .command_trim, .command_cdr, .command_send, .command_busy,
-    .flush, .ring_fast, .ring_slow, .codes_steady,
+    .flush, .ring_fast, .ring_slow, .at_ceiling, .at_floor, .codes_steady,
     .status_fresh, .trim_done(ref_trim_done), .rail_any(ref_rail_any),
     .check_any(ref_check_any), .prbs_synced(ref_synced), .prbs_stable(ref_stable),
-    .locked, .fault, .fault_code, .state, .band_visited, .fll_error, .ring_error,
-    .time_band, .time_dac, .time_trim, .time_lock
+    .integral_code(ref_integral),
+    .locked, .fault, .fault_code, .state, .band_visited, .ring_error
   );
 
   // crossings
-  assign command_ref = {command_band, command_dac, command_trim, command_cdr, kp, ki_shift,
-                        check_steps, wrong_limit};
+  assign command_ref = {command_band, command_dac, command_trim, command_cdr};
 
   push_sync #(.WIDTH(COMMAND_BITS)) command_crossing (
     .clk_source(clk_ref), .rst_source_n(rst_ref_n), .flush, .send(command_send),
@@ -148,8 +139,7 @@ module rx_logic (
     .clk_dest(clk_word), .rst_dest_n(rst_word_n), .dest_data(command_word)
   );
 
-  assign {band, word_dac, word_trim, word_cdr, word_kp, word_ki_shift, word_check_steps,
-          word_wrong_limit} = command_word;
+  assign {band, word_dac, word_trim, word_cdr} = command_word;
 
   assign status_word = {trim_done, |rail_mask, |check_mask, prbs_synced, far_end_active, prbs_stable,
                         errors, integral_code};
@@ -160,12 +150,13 @@ module rx_logic (
     .clk_source(clk_word), .rst_source_n(rst_word_n), .source_data(status_word)
   );
 
-  assign {ref_trim_done, ref_rail_any, ref_check_any, ref_synced, ref_seen, ref_stable,
+  assign {ref_trim_done, ref_rail_any, ref_check_any, ref_synced, ref_active, ref_stable,
           ref_errors, ref_integral} = status_ref;
 
   // integral bound from the ring monitor, each bit a level of its own
-  sync_bits #(.WIDTH(2)) bound_sync (
-    .clk(clk_word), .rst_n(rst_word_n), .async_in({ring_fast, ring_slow}), .sync_out(word_ring_bound)
+  sync_bits #(.WIDTH(4)) bound_sync (
+    .clk(clk_word), .rst_n(rst_word_n), .async_in({ring_fast, ring_slow, at_ceiling, at_floor}),
+    .sync_out(word_ring_bound)
   );
 
   // word domain
@@ -181,7 +172,7 @@ module rx_logic (
   trim_control trim (
     .clk(clk_word), .rst_n(rst_trim_n), .enable(word_trim),
     .data_word(data_q), .edge_word(edge_q),
-    .check_steps(word_check_steps), .wrong_limit(word_wrong_limit),
+    .check_steps, .wrong_limit,
     .trim_sign, .trim_coarse, .trim_fine, .trim_short,
     .codes(trim_codes), .done(trim_done),
     .rail_mask, .check_mask
@@ -189,8 +180,9 @@ module rx_logic (
 
   bangbang_cdr cdr (
     .clk(clk_word), .rst_n(rst_word_n), .enable(word_cdr),
-    .ring_fast(word_ring_bound[1]), .ring_slow(word_ring_bound[0]),
-    .start_code(word_dac), .kp(word_kp), .ki_shift(word_ki_shift),
+    .ring_fast(word_ring_bound[3]), .ring_slow(word_ring_bound[2]),
+    .at_ceiling(word_ring_bound[1]), .at_floor(word_ring_bound[0]),
+    .start_code(word_dac), .kp, .ki_shift,
     .data_word(data_q), .edge_word(edge_q), .dac, .integral_code, .active(far_end_active)
   );
 

@@ -24,6 +24,8 @@ module rx_sequencer (
   output logic        flush,
   output logic        ring_fast,
   output logic        ring_slow,
+  output logic        at_ceiling,
+  output logic        at_floor,
   output logic        codes_steady,
 
   input  logic        status_fresh,
@@ -32,18 +34,14 @@ module rx_sequencer (
   input  logic        check_any,
   input  logic        prbs_synced,
   input  logic        prbs_stable,
+  input  logic [9:0]  integral_code,
 
   output logic        locked,
   output logic        fault,
   output logic [3:0]  fault_code,
   output logic [3:0]  state,
   output logic [2:0]  band_visited,
-  output logic [15:0] fll_error,
-  output logic [9:0]  ring_error,
-  output logic [15:0] time_band,
-  output logic [15:0] time_dac,
-  output logic [15:0] time_trim,
-  output logic [15:0] time_lock
+  output logic [7:0]  ring_error
 );
 
   // states
@@ -60,65 +58,78 @@ module rx_sequencer (
                          FAULT_CDR = 4'd10, FAULT_SNAPSHOT = 4'd11, FAULT_FREQUENCY = 4'd12;
 
   // windows and time-outs in clk_ref cycles (2 ns)
-  localparam logic [15:0] SETTLE = 16'd16;
-  localparam logic [15:0] RING_WINDOW = 16'd128;
-  localparam logic [15:0] RING_LEAST = 16'd32;
-  localparam logic [15:0] BAND_WINDOW = 16'd112;
-  localparam logic [15:0] HANDSHAKE_LIMIT = 16'd250;
-  localparam logic [15:0] RING_LIMIT = 16'd500;
-  localparam logic [15:0] BAND_LIMIT = 16'd2500;
-  localparam logic [15:0] DAC_LIMIT = 16'd4000;
-  localparam logic [15:0] TRIM_LIMIT = 16'd2000;
-  localparam logic [15:0] CDR_LIMIT = 16'd16000;
-  localparam logic [7:0]  SNAPSHOT_LIMIT = 8'd128;
-  localparam logic [15:0] FLUSH_CYCLES = 16'd16;
+  localparam logic [10:0] SETTLE = 11'd16;
+  localparam logic [10:0] RING_WINDOW = 11'd128;
+  localparam logic [13:0] RING_LEAST = 14'd32;
+  localparam logic [10:0] BAND_WINDOW = 11'd112;
+  localparam logic [7:0]  WATCH_LIMIT = 8'd250;
+  localparam logic [13:0] RING_LIMIT = 14'd500;
+  localparam logic [13:0] BAND_LIMIT = 14'd2500;
+  localparam logic [13:0] DAC_LIMIT = 14'd4000;
+  localparam logic [13:0] TRIM_LIMIT = 14'd3000;
+  localparam logic [13:0] CDR_LIMIT = 14'd16000;
+  localparam logic [10:0] FLUSH_CYCLES = 11'd16;
 
-  // Ring monitor: four windows of 512 cycles make 8192 counts of clk2g, so
+  // A lock lost after fewer than seven monitor windows (14.3 us) does not
+  // restart the CDR's time-out, so a loop that locks and slips in turn still
+  // ends in fault 10.
+  localparam logic [2:0]  LOCK_HOLD = 3'd7;
+
+  // Ring monitor: two windows of 1024 cycles make 8192 counts of clk2g, so
   // one count is 122 ppm. Six counts (732 ppm) bound the integral and 17
-  // (2075 ppm) drop the lock.
-  localparam logic [15:0] MONITOR_WINDOW = 16'd512;
-  localparam logic [15:0] MONITOR_COUNTS = 16'd2048;
-  localparam logic signed [9:0] BOUND_COUNTS = 10'sd6;
-  localparam logic signed [9:0] WANDER_COUNTS = 10'sd17;
+  // (2075 ppm) drop the lock. Each window's error is clamped to 63 counts.
+  localparam logic [10:0] MONITOR_WINDOW = 11'd1024;
+  localparam logic signed [7:0] BOUND_COUNTS = 8'sd6;
+  localparam logic signed [7:0] WANDER_COUNTS = 8'sd17;
+
+  // The integral stays within seven codes (about 700 ppm) of an anchor that
+  // starts at the frequency loop's code and moves one code a monitor window:
+  // against the ring while it is out of bound, or after the integral while
+  // locked. Only a locked loop leads the anchor, because a loop that slips
+  // votes mostly one way, so its proportional step biases what the monitor
+  // measures.
+  localparam logic signed [10:0] OPEN_CODES = 11'sd7;
 
   localparam logic [1:0] MEASURE_SEND = 2'd0, MEASURE_WAIT = 2'd1, MEASURE_SETTLE = 2'd2,
                          MEASURE_COUNT = 2'd3;
 
   logic [15:0] gray_sync;
-  logic [15:0] count_binary;
-  logic [15:0] ring_count;
-  logic [15:0] window_start;
-  logic [15:0] window;
-  logic [15:0] measured;
+  logic [3:0]  count_low;
+  logic [3:0]  count_low_q;
+  logic [3:0]  increment;
+  logic [10:0] window;
+  logic [13:0] measured;
   logic [1:0]  measure_phase;
   logic        measuring;
-  logic        measure_done;
-  logic [15:0] timer;
-  logic [15:0] state_time;
-  logic [15:0] state_limit;
-  logic [18:0] elapsed;
+  logic [10:0] timer;
+  logic [13:0] state_time;
+  logic [13:0] state_limit;
   logic [2:0]  band_index;
   logic        candidate;
   logic [2:0]  best_band;
   logic [9:0]  best_code;
   logic [9:0]  best_distance;
-  logic [15:0] best_span;
-  logic [7:0][8:0] low_count;
-  logic [15:0] span;
-  logic [15:0] target;
+  logic [9:0]  best_span;
+  logic [8:0]  low_last;
+  logic [8:0]  low_before;
+  logic [1:0]  lows_held;
+  logic [9:0]  span;
+  logic [13:0] target;
   logic [1:0]  iteration;
   logic        slower;
-  logic [16:0] error_wide;
-  logic [15:0] error_size;
+  logic        above;
+  logic        below;
+  logic [14:0] error_wide;
+  logic [13:0] error_size;
   logic [9:0]  estimate;
   logic [9:0]  distance;
   logic [10:0] rounded;
   logic [10:0] code_up;
   logic [10:0] code_down;
   logic        divide_start;
-  logic [25:0] numerator;
-  logic [15:0] denominator;
-  logic [25:0] quotient;
+  logic [22:0] numerator;
+  logic [9:0]  denominator;
+  logic [22:0] quotient;
   logic        divide_busy;
   logic        divide_wait;
   logic        fll_started;
@@ -126,44 +137,62 @@ module rx_sequencer (
   logic        timed;
   logic [1:0]  status_skip;
   logic        status_ready;
-  logic [7:0]  handshake_time;
-  logic        handshake_late;
-  logic [7:0]  snapshot_age;
-  logic        snapshot_late;
+  logic        handshake_wait;
+  logic        snapshot_wait;
+  logic [7:0]  watch_time;
+  logic        watch_late;
   logic        trim_kept;
   logic        monitoring;
   logic        monitor_primed;
-  logic [15:0] monitor_count;
-  logic [3:0][7:0] monitor_error;
-  logic signed [9:0] monitor_sum;
+  logic signed [6:0] monitor_count;
+  logic signed [6:0] monitor_next;
+  logic signed [6:0] monitor_last;
+  logic signed [7:0] monitor_sum;
   logic        wandering;
+  logic [7:0]  monitor_step;
+  logic        monitor_update;
+  logic [2:0]  lock_windows;
+  logic [9:0]  anchor;
+  logic signed [10:0] integral_lead;
 
   // clk2g count in this domain
   sync_bits #(.WIDTH(16)) gray_in (.clk, .rst_n, .async_in(count_gray), .sync_out(gray_sync));
 
+  // Low bits of the count, enough for its increment in one clk_ref cycle,
+  // which is four at 4 GHz and never reaches sixteen
   always_comb
-    for (int i = 0; i < 16; i++)
-      count_binary[i] = ^(gray_sync >> i);
+    for (int i = 0; i < 4; i++)
+      count_low[i] = ^(gray_sync >> i);
 
-  serial_divider #(.NUMERATOR(26), .DENOMINATOR(16)) divider (
+  assign increment = count_low - count_low_q;
+
+  serial_divider #(.NUMERATOR(23), .DENOMINATOR(10)) divider (
     .clk, .rst_n, .start(divide_start), .numerator, .denominator, .quotient, .busy(divide_busy)
   );
 
   // target count of a window, four clk2g cycles a clk_ref cycle
-  assign target = window << 2;
+  assign target = {1'b0, window, 2'b00};
   assign error_wide = {1'b0, target} - {1'b0, measured};
-  assign slower = !error_wide[16];
-  assign error_size = slower ? error_wide[15:0] : 16'(-error_wide[15:0]);
-  assign estimate = quotient[25:10] != '0 ? 10'd1023 : quotient[9:0];
+  assign slower = !error_wide[14];
+  assign above = error_wide[14];
+  assign below = !error_wide[14] && error_wide != '0;
+  assign error_size = slower ? error_wide[13:0] : 14'(-error_wide[13:0]);
+  assign estimate = quotient[22:10] != '0 ? 10'd1023 : quotient[9:0];
   assign distance = estimate[9] ? {1'b0, estimate[8:0]} : 10'd512 - estimate;
-  assign rounded = quotient[25:12] != '0 ? 11'd1023 : 11'(quotient[11:1]) + 11'(quotient[0]);
+  assign rounded = quotient[22:12] != '0 ? 11'd1023 : 11'(quotient[11:1]) + 11'(quotient[0]);
+
+  // Divider operands, held steady by the state while it divides. A band
+  // estimate takes the low count of the band descended to (low_last).
+  assign span = measured[9:0] - {1'b0, low_last};
+  assign numerator = state == DAC_UPDATE ? 23'({error_size, 10'd0} >> (iteration + 2'd1))
+                                         : 23'({target[8:0] - low_last, 10'd0});
+  assign denominator = state == DAC_UPDATE ? best_span : span;
   assign code_up = {1'b0, command_dac} + rounded;
   assign code_down = {1'b0, command_dac} - rounded;
   assign next_code = slower ? (code_up[10] ? 10'd1023 : code_up[9:0])
                             : (code_down[10] ? 10'd0 : code_down[9:0]);
-  assign timed = state >= RING && state <= CDR;
+  assign timed = state >= RING && state <= LOCKED;
   assign status_ready = status_fresh && status_skip == '0;
-  assign measure_done = measuring && measure_phase == MEASURE_COUNT && timer == '0;
 
   always_comb
     case (state)
@@ -176,69 +205,87 @@ module rx_sequencer (
     endcase
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      ring_count <= '0;
-      elapsed <= '0;
-    end else begin
-      ring_count <= count_binary;
-      if (elapsed != '1)
-        elapsed <= elapsed + 19'd1;
-    end
+    if (!rst_n)
+      count_low_q <= '0;
+    else
+      count_low_q <= count_low;
 
-  // handshake and snapshot watchdogs
-  assign handshake_late = handshake_time == HANDSHAKE_LIMIT[7:0];
-  assign snapshot_late = snapshot_age == SNAPSHOT_LIMIT;
+  // One watchdog for both: a command handshake must finish, and in trim, CDR
+  // and lock a fresh status snapshot must arrive, within 0.5 us.
+  assign handshake_wait = measuring && (measure_phase == MEASURE_SEND || measure_phase == MEASURE_WAIT);
+  assign snapshot_wait = state == TRIM || state == CDR || state == LOCKED;
+  assign watch_late = watch_time == WATCH_LIMIT;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      handshake_time <= '0;
-      snapshot_age <= '0;
-    end else begin
-      if (measuring && (measure_phase == MEASURE_SEND || measure_phase == MEASURE_WAIT) && !handshake_late)
-        handshake_time <= handshake_time + 8'd1;
-      else if (!measuring || measure_phase != MEASURE_SEND && measure_phase != MEASURE_WAIT)
-        handshake_time <= '0;
-      if (status_fresh || flush || !(state == TRIM || state == CDR || state == LOCKED))
-        snapshot_age <= '0;
-      else if (!snapshot_late)
-        snapshot_age <= snapshot_age + 8'd1;
-    end
+    if (!rst_n)
+      watch_time <= '0;
+    else if (flush || !handshake_wait && (status_fresh || !snapshot_wait))
+      watch_time <= '0;
+    else if (!watch_late)
+      watch_time <= watch_time + 8'd1;
 
-  // Ring monitor while the CDR runs. The monitor shares the window timer and
-  // start count with the measurements, which are idle by then.
-  assign monitoring = (state == CDR || state == LOCKED) && !measuring;
-  assign monitor_count = ring_count - window_start - MONITOR_COUNTS;
-  assign monitor_sum = 10'($signed(monitor_error[0])) + 10'($signed(monitor_error[1]))
-                     + 10'($signed(monitor_error[2])) + 10'($signed(monitor_error[3]));
-  assign wandering = monitor_sum >= WANDER_COUNTS || monitor_sum <= -WANDER_COUNTS;
-  assign ring_error = monitor_sum;
+  // Ring monitor while the CDR runs, on after a fault too, so that the
+  // integral stays bounded. Each window adds the count's increment less four
+  // every cycle, clamped to 63 counts either way, and shares the timer with
+  // the measurements, which are idle by then.
+  assign monitoring = command_cdr && !measuring;
+  assign monitor_step = 8'(monitor_count) + {4'd0, increment} - 8'd4;
+  assign monitor_next = monitor_step[7] == monitor_step[6] ? monitor_step[6:0]
+                                                           : monitor_step[7] ? -7'sd64 : 7'sd63;
+  assign monitor_sum = 8'(monitor_last) + 8'(monitor_next);
+  assign monitor_update = monitoring && timer == '0 && monitor_primed;
+  assign integral_lead = $signed({1'b0, integral_code}) - $signed({1'b0, anchor});
+
+  // registered, since they cross into the word domain
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      at_ceiling <= 1'b0;
+      at_floor <= 1'b0;
+    end else begin
+      at_ceiling <= monitoring && integral_lead >= OPEN_CODES;
+      at_floor <= monitoring && integral_lead <= -OPEN_CODES;
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       monitor_primed <= 1'b0;
-      monitor_error <= '0;
+      monitor_count <= '0;
+      monitor_last <= '0;
+      ring_error <= '0;
       ring_fast <= 1'b0;
       ring_slow <= 1'b0;
+      wandering <= 1'b0;
+      anchor <= '0;
     end else if (!monitoring) begin
       monitor_primed <= 1'b0;
-      if (state != CDR && state != LOCKED) begin
-        monitor_error <= '0;
+      monitor_count <= '0;
+      if (!command_cdr) begin
+        monitor_last <= '0;
         ring_fast <= 1'b0;
         ring_slow <= 1'b0;
+        wandering <= 1'b0;
+        anchor <= command_dac;
       end
+    end else if (timer != '0) begin
+      monitor_count <= monitor_next;
     end else begin
-      ring_fast <= monitor_sum >= BOUND_COUNTS;
-      ring_slow <= monitor_sum <= -BOUND_COUNTS;
-      if (timer == '0)
-        monitor_primed <= 1'b1;
-      if (timer == '0 && monitor_primed) begin
-        monitor_error[3:1] <= monitor_error[2:0];
-        if (!monitor_count[15] && monitor_count[14:7] != '0)
-          monitor_error[0] <= 8'sd127;
-        else if (monitor_count[15] && monitor_count[14:7] != '1)
-          monitor_error[0] <= -8'sd128;
-        else
-          monitor_error[0] <= monitor_count[7:0];
+      monitor_primed <= 1'b1;
+      monitor_count <= '0;
+      if (monitor_primed) begin
+        monitor_last <= monitor_next;
+        ring_error <= monitor_sum;
+        ring_fast <= monitor_sum >= BOUND_COUNTS;
+        ring_slow <= monitor_sum <= -BOUND_COUNTS;
+        wandering <= monitor_sum >= WANDER_COUNTS || monitor_sum <= -WANDER_COUNTS;
+
+        // anchor of the integral's window
+        if (ring_fast || locked && at_floor) begin
+          if (anchor != 10'd0)
+            anchor <= anchor - 10'd1;
+        end else if (ring_slow || locked && at_ceiling) begin
+          if (anchor != 10'd1023)
+            anchor <= anchor + 10'd1;
+        end
       end
     end
 
@@ -259,7 +306,6 @@ module rx_sequencer (
       measuring <= 1'b0;
       measure_phase <= MEASURE_SEND;
       window <= '0;
-      window_start <= '0;
       measured <= '0;
       timer <= '0;
       state_time <= '0;
@@ -270,27 +316,26 @@ module rx_sequencer (
       best_code <= '0;
       best_distance <= '0;
       best_span <= '0;
-      low_count <= '0;
-      span <= '0;
+      low_last <= '0;
+      low_before <= '0;
+      lows_held <= '0;
       iteration <= '0;
       divide_start <= 1'b0;
       divide_wait <= 1'b0;
       fll_started <= 1'b0;
-      numerator <= '0;
-      denominator <= '0;
       status_skip <= '0;
-      fll_error <= '0;
-      time_band <= '0;
-      time_dac <= '0;
-      time_trim <= '0;
-      time_lock <= '0;
+      lock_windows <= '0;
     end else begin
       command_send <= 1'b0;
       divide_start <= 1'b0;
       if (status_fresh && status_skip != '0 && !measuring)
         status_skip <= status_skip - 2'd1;
-      if (timed)
-        state_time <= state_time + 16'd1;
+      if (timed && !(state == LOCKED && state_time == CDR_LIMIT))
+        state_time <= state_time + 14'd1;
+      if (state != LOCKED)
+        lock_windows <= '0;
+      else if (monitor_update && lock_windows != LOCK_HOLD)
+        lock_windows <= lock_windows + 3'd1;
 
       // one window of the clk2g count, after a command and its settling time
       if (measuring)
@@ -308,26 +353,22 @@ module rx_sequencer (
           MEASURE_SETTLE:
             if (timer == '0) begin
               measure_phase <= MEASURE_COUNT;
-              window_start <= ring_count;
-              timer <= window - 16'd1;
+              measured <= '0;
+              timer <= window - 11'd1;
             end else
-              timer <= timer - 16'd1;
-          MEASURE_COUNT:
-            if (timer == '0) begin
+              timer <= timer - 11'd1;
+          MEASURE_COUNT: begin
+            measured <= measured + {10'd0, increment};
+            if (timer == '0)
               measuring <= 1'b0;
-              measured <= ring_count - window_start;
-            end else
-              timer <= timer - 16'd1;
+            else
+              timer <= timer - 11'd1;
+          end
         endcase
 
       // monitor windows back to back
-      if (monitoring) begin
-        if (timer == '0) begin
-          window_start <= ring_count;
-          timer <= MONITOR_WINDOW - 16'd1;
-        end else
-          timer <= timer - 16'd1;
-      end
+      if (monitoring)
+        timer <= timer == '0 ? MONITOR_WINDOW - 11'd1 : timer - 11'd1;
 
       // The word domain is held in reset while we flush, and both sides of
       // each crossing start again from their reset state.
@@ -350,11 +391,7 @@ module rx_sequencer (
         status_skip <= '0;
         if (full_retrain)
           trim_kept <= 1'b0;
-        time_band <= '0;
-        time_dac <= '0;
-        time_trim <= '0;
-        time_lock <= '0;
-      end else if (timed && state_time == state_limit) begin
+      end else if (timed && state != LOCKED && state_time == state_limit) begin
         state <= FAULT;
         fault <= 1'b1;
         locked <= 1'b0;
@@ -366,19 +403,13 @@ module rx_sequencer (
           TRIM: fault_code <= FAULT_TRIM_TIMEOUT;
           default: fault_code <= FAULT_CDR;
         endcase
-      end else if (handshake_late) begin
+      end else if (watch_late) begin
         state <= FAULT;
         fault <= 1'b1;
-        fault_code <= FAULT_WORD_CLOCK;
+        fault_code <= handshake_wait ? FAULT_WORD_CLOCK : FAULT_SNAPSHOT;
         locked <= 1'b0;
         measuring <= 1'b0;
-      end else if (snapshot_late) begin
-        state <= FAULT;
-        fault <= 1'b1;
-        fault_code <= FAULT_SNAPSHOT;
-        locked <= 1'b0;
-        measuring <= 1'b0;
-      end else if (state == LOCKED && wandering) begin
+      end else if ((state == CDR || state == LOCKED) && wandering) begin
         state <= FAULT;
         fault <= 1'b1;
         fault_code <= FAULT_FREQUENCY;
@@ -400,17 +431,18 @@ module rx_sequencer (
               state <= IDLE;
               flush <= 1'b0;
             end else
-              timer <= timer - 16'd1;
+              timer <= timer - 11'd1;
 
           RING:
-            if (measure_done) begin
-              if (ring_count - window_start < RING_LEAST) begin
+            if (!measuring) begin
+              if (measured < RING_LEAST) begin
                 state <= FAULT;
                 fault <= 1'b1;
                 fault_code <= FAULT_RING;
               end else begin
                 state <= BAND_LOW;
                 state_time <= '0;
+                lows_held <= '0;
                 band_index <= '0;
                 command_band <= '0;
                 command_dac <= '0;
@@ -422,15 +454,20 @@ module rx_sequencer (
 
           // climb at code 0 until a band starts above the target
           BAND_LOW:
-            if (!measuring && !measure_done) begin
-              low_count[band_index] <= measured[8:0];
-              if (measured > target && band_index == 3'd0) begin
+            if (!measuring) begin
+              if (!above) begin
+                low_before <= low_last;
+                low_last <= measured[8:0];
+                if (lows_held != 2'd2)
+                  lows_held <= lows_held + 2'd1;
+              end
+              if (above && band_index == 3'd0) begin
                 state <= FAULT;
                 fault <= 1'b1;
                 fault_code <= FAULT_BAND;
-              end else if (measured > target || band_index == 3'd7) begin
+              end else if (above || band_index == 3'd7) begin
                 state <= BAND_HIGH;
-                if (measured > target) begin
+                if (above) begin
                   band_index <= band_index - 3'd1;
                   command_band <= band_index - 3'd1;
                 end
@@ -446,16 +483,15 @@ module rx_sequencer (
               end
             end
 
-          // Descend at code 1023 while the bands still reach the target. Only
-          // bands below the target at code 0 get here, so nine bits hold their
-          // low count.
+          // Descend at code 1023 while the bands still reach the target. We
+          // keep the low counts of the last two bands climbed, and a third
+          // band down would only move the estimate further from mid-range.
           BAND_HIGH:
-            if (!measuring && !measure_done) begin
-              if (measured < target) begin
+            if (!measuring) begin
+              if (below || lows_held == 2'd0) begin
                 if (candidate) begin
                   state <= DAC;
                   state_time <= '0;
-                  time_band <= elapsed[18:3];
                 end else begin
                   state <= FAULT;
                   fault <= 1'b1;
@@ -463,9 +499,6 @@ module rx_sequencer (
                 end
               end else begin
                 state <= BAND_ESTIMATE;
-                span <= measured - {7'd0, low_count[band_index]};
-                numerator <= {target - {7'd0, low_count[band_index]}, 10'd0};
-                denominator <= measured - {7'd0, low_count[band_index]};
                 divide_start <= 1'b1;
                 divide_wait <= 1'b1;
               end
@@ -483,10 +516,11 @@ module rx_sequencer (
                 best_distance <= distance;
                 best_span <= span;
               end
+              low_last <= low_before;
+              lows_held <= lows_held - 2'd1;
               if (estimate >= 10'd512 || band_index == 3'd0) begin
                 state <= DAC;
                 state_time <= '0;
-                time_band <= elapsed[18:3];
               end else begin
                 state <= BAND_HIGH;
                 band_index <= band_index - 3'd1;
@@ -509,16 +543,12 @@ module rx_sequencer (
             end else if (!measuring) begin
               state <= DAC_UPDATE;
               divide_start <= 1'b1;
-              // twice the code change, rounded below
-              numerator <= {error_size, 10'd0} >> (iteration + 2'd1);
-              denominator <= best_span;
             end
 
           // A restart that follows a passed trim keeps its codes and goes
           // straight to the CDR, since the far end may be sending by then.
           DAC_UPDATE:
             if (!divide_start && !divide_busy) begin
-              fll_error <= slower ? error_size : 16'(-error_size);
               command_dac <= next_code;
               if (iteration == 2'd2) begin
                 if (next_code == 10'd1023 || next_code == 10'd0) begin
@@ -528,23 +558,20 @@ module rx_sequencer (
                 end else if (trim_kept) begin
                   state <= CDR;
                   state_time <= '0;
-                  time_dac <= elapsed[18:3];
-                  time_trim <= elapsed[18:3];
                   command_cdr <= 1'b1;
                   measuring <= 1'b1;
                   measure_phase <= MEASURE_SEND;
-                  window <= 16'd1;
+                  window <= 11'd1;
                   status_skip <= 2'd2;
                 end else begin
                   state <= TRIM;
                   state_time <= '0;
-                  time_dac <= elapsed[18:3];
                   command_trim <= 1'b1;
                   codes_steady <= 1'b0;
                   trim_kept <= 1'b0;
                   measuring <= 1'b1;
                   measure_phase <= MEASURE_SEND;
-                  window <= 16'd1;
+                  window <= 11'd1;
                   status_skip <= 2'd2;
                 end
               end else begin
@@ -571,7 +598,6 @@ module rx_sequencer (
               end else begin
                 state <= CDR;
                 state_time <= '0;
-                time_trim <= elapsed[18:3];
                 trim_kept <= 1'b1;
                 command_cdr <= 1'b1;
                 measuring <= 1'b1;
@@ -584,14 +610,13 @@ module rx_sequencer (
             if (!measuring && status_ready && prbs_stable) begin
               state <= LOCKED;
               locked <= 1'b1;
-              if (time_lock == '0)
-                time_lock <= elapsed[18:3];
             end
 
           LOCKED:
             if (status_ready && !prbs_synced) begin
               state <= CDR;
-              state_time <= '0;
+              if (lock_windows == LOCK_HOLD)
+                state_time <= '0;
               locked <= 1'b0;
             end
 

@@ -16,7 +16,7 @@ from rxbench.kit import BenchError  # noqa: E402
 
 # UI peak to peak, searched by bisection, so the search assumes that a lane
 # which carries an amplitude carries every smaller one.
-AMPLITUDES_UI = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0, 10.0, 15.0, 20.0, 30.0, 50.0)
+AMPLITUDES_UI = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 3.0, 5.0, 7.0, 10.0, 15.0, 20.0, 30.0, 50.0)
 BITS = 1_000_000
 STOP_US = 60.0
 SWEEP_MHZ = (0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 80.0)
@@ -36,14 +36,15 @@ def passed(figures, bits=BITS):
     """Whether a run locked, held its lock and carried every checked bit without an error."""
     return (figures.get("locked") == 1 and figures.get("fault") == 0 and figures.get("locked_after") == 1
             and figures.get("model_errors") == 0 and figures.get("errors") == 0
-            and figures.get("word_mismatches") == 0 and figures.get("bits", 0) >= bits)
+            and figures.get("word_mismatches") == 0 and figures.get("sent_errors", 0) == 0
+            and figures.get("bits", 0) >= bits)
 
 
 def run_once(binary, params, mhz, amplitude, folder, override=None, seed=1, bits=BITS, extra=None):
     log = Path(folder) / f"sj_{mhz:g}MHz_{amplitude:g}UI.log"
     args = verilate.plusargs(params, override, stop_us=STOP_US, check_bits=bits, seed=seed,
                              sj_ui=f"{amplitude:g}", sj_mhz=f"{mhz:g}", **(extra or {}))
-    return verilate.run(binary, args, log, require=verilate.FIGURES)
+    return verilate.run(Path(binary).resolve(), args, log, require=verilate.FIGURES)
 
 
 def tolerance(binary, params, mhz, folder, override=None, seed=1, bits=BITS, amplitudes=AMPLITUDES_UI,

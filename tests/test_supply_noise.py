@@ -10,7 +10,8 @@ from rxbench import ber, modelparams
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
-SOURCES = [ROOT / "model" / "lane_params.sv", ROOT / "model" / "lane_ring.sv", Path(__file__).parent / "supply_noise_tb.sv"]
+SOURCES = [ROOT / "model" / "lane_params.sv", ROOT / "model" / "lane_ring.sv", ROOT / "model" / "lane_phase_log.sv",
+           Path(__file__).parent / "supply_noise_tb.sv"]
 LOW, HIGH, SUPPLY = 1e5, 1e8, 5.0
 NOISE = {"slicer_noise_mv": 0.0, "supply_ppm_per_mv": 10.0, "supply_noise_mv": SUPPLY,
          "supply_noise_low_hz": LOW, "supply_noise_high_hz": HIGH, "jitter_ps": 0.0}
@@ -34,11 +35,12 @@ def without_group(folder):
     return path
 
 
-def run(binary, folder, keys, run_us=2000.0, edge_us=50.0):
+def run(binary, folder, keys, run_us=1000.0, edge_us=50.0, phase_log=None):
     override = folder / "noise.txt"
     override.write_text("".join(f"{key} 0 {value:g}\n" for key, value in keys.items()))
+    extra = [f"+phase_log={phase_log}"] if phase_log else []
     return subprocess.run([str(binary), f"+params={without_group(folder)}", f"+override={override}",
-                           f"+out={folder / 'run'}", f"+run_us={run_us}", f"+edge_us={edge_us}"],
+                           f"+out={folder / 'run'}", f"+run_us={run_us}", f"+edge_us={edge_us}"] + extra,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=600)
 
 
@@ -78,8 +80,8 @@ def test_lower_corner(noise):
     _, blocks = noise
     frequency, density = signal.welch(blocks[:, 1], fs=1 / (np.diff(blocks[:, 0]).mean() * 1e-12), nperseg=2 ** 13)
     assert band_ratio(frequency, density, 30e3, 300e3) == pytest.approx(1.0, abs=0.1)
-    # the same band would read 25% high or more against a corner at twice the frequency
-    assert band_ratio(frequency, density, 30e3, 300e3, corner_low=2 * LOW) > 1.25
+    # the same band would read 30% high or more against a corner at twice the frequency
+    assert band_ratio(frequency, density, 30e3, 300e3, corner_low=2 * LOW) > 1.3
 
 
 def test_ring_period_follows_the_supply(noise):
@@ -103,3 +105,18 @@ def test_a_set_without_the_group_injects_no_supply_noise(binary, tmp_path):
     edges = np.loadtxt(tmp_path / "run_edges.csv", delimiter=",", skiprows=1)
     assert np.all(edges[:, 1] == 0)
     assert np.ptp(edges[10:, 2]) < 1e-6
+
+
+def test_phase_log_once_a_word(binary, tmp_path):
+    proc = run(binary, tmp_path, {"jitter_ps": 0.0}, run_us=1.0, edge_us=1.0, phase_log=tmp_path / "phase.csv")
+    assert proc.returncode == 0
+    lines = (tmp_path / "phase.csv").read_text().splitlines()
+    assert lines[0] == ber.PHASE_LOG_HEADER
+    rows = np.array([[float(field) for field in line.split(",")] for line in lines[1:]])
+    # every eighth falling edge, with the phase set at the rising edge before it
+    assert len(rows) > 100
+    steps = np.diff(rows[:, 1])
+    assert steps[steps > 0] == pytest.approx(0.008, abs=1e-6)
+    assert np.all((steps > 0) | (rows[1:, 1] < 0.008))
+    assert np.diff(rows[:, 0]) == pytest.approx(np.median(np.diff(rows[:, 0])), rel=0.01)
+    assert ber.read_phase_log(tmp_path / "phase.csv", 0.0).size == len(rows)
