@@ -47,7 +47,7 @@ def run(binary, folder, keys, run_us=1000.0, edge_us=50.0, phase_log=None):
 @pytest.fixture(scope="module")
 def noise(binary, tmp_path_factory):
     folder = tmp_path_factory.mktemp("supply_run")
-    proc = run(binary, folder, NOISE)
+    proc = run(binary, folder, NOISE, run_us=2000.0)
     assert proc.returncode == 0, proc.stdout.decode(errors="replace")[-2000:]
     edges = np.loadtxt(folder / "run_edges.csv", delimiter=",", skiprows=1)
     blocks = np.loadtxt(folder / "run_blocks.csv", delimiter=",", skiprows=1)
