@@ -91,18 +91,16 @@ flow:
 	$(PYTHON) benches/flow.py
 
 # Jitter tolerance of the model from 100 kHz to 80 MHz at three corners, outside
-# CI, from the recorded parameter files with every noise on; about 200 CPU s a
-# corner. The trim check still refuses the lane at its own noise, so the
-# front-end and slicer noise start when the far end does (MODEL_NOISE_FROM_US).
-MODEL_RUN ?= parameters recorded by bench model in the clean-clone CI run of commit b400b77
-MODEL_NOISE_FROM_US ?= 20
-MODEL_NOISE = $(if $(MODEL_NOISE_FROM_US),--voltage-noise-from-us $(MODEL_NOISE_FROM_US))
-MODEL_SET = benches/recorded/model_params_$$corner.txt --override benches/recorded/noise_$$corner.txt
+# CI, on the logic bench's parameter sets (each generated from the model bench at
+# its corner, with that corner's noise); about 200 CPU s a corner
+MODEL_SET = tests/cases/model_$$set.txt
+MODEL_RUN = parameter set tests/cases/model_$$set.txt (benches/model_cases.py)
 jtol:
 	mkdir -p build/jtol
-	for corner in tt ss ff; do \
+	for corner in tt:typical ss:slow ff:fast; do \
+	  set=$${corner#*:}; corner=$${corner%:*}; \
 	  $(PYTHON) rxbench/jtol.py $(MODEL_SET) --build build/tb_lane --folder build/jtol/$$corner \
-	    --out doc/plots/jtol_$$corner.csv --name "$(MODEL_RUN), corner $$corner" $(MODEL_NOISE) || exit 1; \
+	    --out doc/plots/jtol_$$corner.csv --name "$(MODEL_RUN), corner $$corner" || exit 1; \
 	done
 	$(PYTHON) benches/plot_jtol.py doc/plots/jtol_tt.csv doc/plots/jtol_ss.csv doc/plots/jtol_ff.csv
 
@@ -110,9 +108,10 @@ jtol:
 # files: the +-400 ppm checks with phase logs, the estimate and its bathtub
 ber-estimate:
 	mkdir -p build/ber
-	for corner in tt ss ff; do \
+	for corner in tt:typical ss:slow ff:fast; do \
+	  set=$${corner#*:}; corner=$${corner%:*}; \
 	  $(PYTHON) -m rxbench.ber $(MODEL_SET) --build build/tb_lane --folder build/ber/$$corner \
-	    --bathtub doc/plots/bathtub_$$corner.csv --name "$(MODEL_RUN), corner $$corner" $(MODEL_NOISE) \
+	    --bathtub doc/plots/bathtub_$$corner.csv --name "$(MODEL_RUN), corner $$corner" \
 	    > build/ber/$$corner.log || { cat build/ber/$$corner.log; exit 1; }; \
 	  cat build/ber/$$corner.log; \
 	done

@@ -251,9 +251,11 @@ def codes_near(f, ideal):
 
 
 def fault_within(f, code, limit_us):
+    """The run ended in fault `code` (or one of a tuple of codes) by limit_us, unlocked."""
+    codes = code if isinstance(code, tuple) else (code,)
     problems = []
-    if f["fault"] != code:
-        problems.append(f"fault code {f['fault']:g}, expected {code}")
+    if f["fault"] not in codes:
+        problems.append(f"fault code {f['fault']:g}, expected {' or '.join(str(c) for c in codes)}")
     if f["locked"] != 0:
         problems.append("locked")
     if "fault_us" not in f or f["fault_us"] > limit_us:
@@ -448,7 +450,9 @@ def wandered_after_lock(f, context, start_us):
 
 
 def stopped_after_lock(f, context, stop_us):
-    problems = fault_within(f, SNAPSHOT, stop_us + SNAPSHOT_LIMIT_US + 0.05)
+    # A stopped ring sends no snapshot and no count, so whichever of the
+    # watchdog and the ring monitor ends its window first reports it.
+    problems = fault_within(f, (SNAPSHOT, FREQUENCY), stop_us + SNAPSHOT_LIMIT_US + 0.05)
     if "lock_us" not in f or f["lock_us"] > stop_us:
         problems.append("no lock before the ring stopped")
     if f["locked_after"] != 0:

@@ -182,22 +182,22 @@ over from the DAC code and waits for the far end.
      - 1
    * - band search
      - 4 µs
-     - ends at 2.83 µs
+     - ends at 2.60 µs
      - 5 µs
      - 2
    * - DAC search
      - 7 µs
-     - 6.57 µs, ends at 9.40 µs
+     - 6.57 µs, ends at 9.18 µs
      - 8 µs
      - 3, 4, 5
    * - trim and its check
      - ends by 16 µs
-     - 2.06 µs, ends at 11.46 µs
+     - 3.68 µs, ends at 12.86 µs
      - 6 µs
      - 7, 8, 9
    * - CDR until lock
      - 10 µs after the far end starts
-     - lock at 21.06 µs
+     - lock at 21.05 µs
      - 32 µs
      - 10
    * - CDR and locked
@@ -209,8 +209,10 @@ over from the DAC code and waits for the far end.
 The typical column is the case ``lock_typical`` of the logic bench
 (``python3 benches/logic.py``) on ``tests/cases/model_typical.txt``, so it comes
 from the model. With every slicer 3 steps inside an end of its range the trim
-takes 5.33 µs and ends at 15.06 µs (``trim_range_edge_slow_noise``), which is
-why its time-out is 6 µs. One watchdog covers the crossings. A command handshake that is
+takes 4.45 µs and ends at 13.63 µs (``trim_range_edge_slow_noise``), and the
+time-out of 6 µs leaves room above that. The trim's typical 3.68 µs lies over the
+plan's 3 µs line because the mean of the dither takes 32 steps a slicer, one at
+a time, while the trim still ends well before the far end starts at 20 µs. One watchdog covers the crossings. A command handshake that is
 not answered within 0.5 µs, waiting to send included, gives fault 6 in any state,
 and in trim, CDR and lock a status snapshot must arrive within 0.5 µs or the
 sequencer reports fault 11.
@@ -286,7 +288,7 @@ counter votes on eight decisions a word of the slicer it serves.
      - back to the cleared state on the next clock
    * - ``step``
      - in
-     - one step on this clock (every fourth word during trim)
+     - one step on this clock (every word until the first turn, then every fourth word)
    * - ``decisions[7:0]``
      - in
      - the slicer's eight decisions in the last word
@@ -295,30 +297,38 @@ counter votes on eight decisions a word of the slicer it serves.
      - the counting code, 64 when cleared
    * - ``midpoint[6:0]``
      - out
-     - (``top`` + ``bottom``) / 2, rounded down
+     - mean of the 32 codes after the fourth turn, rounded to nearest with a tie going down
+   * - ``turned``
+     - out
+     - at least one reversal seen
    * - ``dithered``
      - out
-     - four or more reversals seen
+     - the mean is taken, after which the counter holds
    * - ``rail_fault``
      - out
      - 16 steps held at an end, after which the counter freezes
 
-When cleared, ``code``, ``top`` and ``bottom`` are 64 and the reversal and rail
-counts are zero. On a step with no rail fault, let *ones* be the number of ones
+When cleared, ``code`` is 64 and the reversal, rail and mean counts are zero. On a step with no rail fault, let *ones* be the number of ones
 in ``decisions``. More than four ones is a vote down, fewer than four a vote up,
 and four is a tie that does not move the code. A vote moves ``code`` by one
 unless it is at 0 (down) or 127 (up). A step is held at an end when ``code`` is 0
 and the vote is not up, or 127 and the vote is not down. The rail count rises on
 every held step, returns to zero on any other step, and ``rail_fault`` is set at
-16. A vote down after the last non-tie vote was up stores the present code as
-``top``, a vote up after a vote down stores it as ``bottom``, and each of these
-counts one reversal (saturating at 7). The code is then decoded as ``trim_sign``
+16. A vote down after the last non-tie vote was up, or a vote up after a vote
+down, counts one reversal. From the step after the fourth, every step adds the
+present code to a sum, and after 32 such steps ``midpoint`` is (sum + 15) / 32
+and the counter holds. A single pair of turning points lies up to two steps off
+at the lane's own noise (about 3 mV against steps of 0.7 mV and more), where the
+mean of 32 codes lies within one step. The code is then decoded as ``trim_sign``
 = *c*\ [6] and {``trim_coarse``, ``trim_fine``} = *c*\ [5:0] XOR ``{6{~c[6]}}``.
 
 The trim control (``rtl/trim_control.sv``) has one counter and trims the slicers
 one at a time, from slicer 0 to 7, with ``trim_short`` closed throughout. The
-counter is cleared for each slicer, and once it has dithered the slicer keeps
-its midpoint while the others wait at theirs or at 64. A rail fault ends the
+counter is cleared for each slicer and steps every word until its first turn,
+so that a slicer far from mid-range is reached quickly. It overshoots by the
+two or three words the decisions lag the code, and the dither that follows, at a
+step every four words, takes that back. Once the mean is taken the slicer keeps
+it while the others wait at theirs or at 64. A rail fault ends the
 trim at once with the railed code applied. The check then takes the slicers in
 turn again. Each is held a number of steps (the hold-off) above its midpoint and
 then below it, and after 8 words of settling its eight decisions in each of 16
@@ -331,7 +341,7 @@ takes 0.77 µs.
 
 The hold-off and the limit are in ``TRIM_CHECK``, and the defaults follow from
 the front end's noise. The weakest step is about 0.71 mV, and the front end's
-``.noise`` gives 3.12 mV at the slicer input. After the dither the midpoint lies
+``.noise`` gives 3.12 mV at the slicer input. After the dither the mean lies
 within a step of the best code, so a hold-off of 7 steps puts a trimmed slicer
 at least 6 steps (4.3 mV, 1.37 σ) from its threshold, and 8.6% of its decisions
 fall on the wrong side: 11 of 128 on average, with a standard deviation of 3.2.

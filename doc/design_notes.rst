@@ -1305,7 +1305,9 @@ Trim check refusing the lane at its own noise
    (Review of the trained lane, P3), which the logic does not answer yet. Until
    it does, the error-rate and jitter-tolerance runs start the front-end and
    slicer noise at 20 µs, when the far end starts (``+voltage_noise_from_us``),
-   so every bit counted after lock carries the whole noise.
+   so every bit counted after lock carries the whole noise. Once the logic
+   judged the check on its share of wrong-side decisions, the lane locked with
+   every noise on from reset, and that plusarg was taken out of the model.
 
 Error-rate histogram short of its tails
    A first test of the estimate drew 40,000 phases from a Gaussian and expected
@@ -1318,6 +1320,21 @@ Error-rate histogram short of its tails
 
 Logic
 -----
+
+Trim codes two steps off at the lane's own noise
+   With the parameter sets generated from the model bench, which carry each
+   corner's own noise (front end 2.19 to 2.33 mV, slicers 1.56 to 2.08 mV), 7 of
+   the logic bench's 59 cases ended with one or two slicers two trim steps from
+   the ideal code (``lock_fast``, the three ``trim_range_edge`` cases and two
+   restarts). The counter kept the midpoint of its last two turning points,
+   and at 3 mV of noise against steps of 0.7 to 2 mV each turning point lands a
+   step or two from the threshold. The counter now takes the mean of 32 codes
+   after its fourth turn. A Monte Carlo of the counter put the chance of more
+   than one step of error at 6 to 8% a slicer for the old midpoint and about
+   0.1% for the mean at a 0.7 mV step. The 32 steps cost 1 µs over the eight
+   slicers, so the counter now steps every word until its first turn, which
+   took the trim with every slicer near an end of its range from 5.33 to
+   4.45 µs. All 59 cases pass (``python3 benches/logic.py``, model).
 
 First DAC window read the band search's count
    The DAC loop started its first update on the same clock on which the window

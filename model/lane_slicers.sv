@@ -18,7 +18,6 @@ module lane_slicers (
 
   longint unsigned noise_state;
   int seed = 1;
-  real noise_from_us = 0;
   real sample_ps [8];
   real input_mv [8];
 
@@ -27,8 +26,6 @@ module lane_slicers (
     load("lane_model");
     void'($value$plusargs("seed=%d", seed));
     noise_state = 64'hbb67ae8584caa73b ^ longint'(seed);
-    if ($value$plusargs("voltage_noise_from_us=%f", noise_from_us))
-      $display("lane_model: front-end and slicer noise from %.3f us (+voltage_noise_from_us)", noise_from_us);
   end
 
   function automatic logic [6:0] trim_code(int k);
@@ -41,20 +38,18 @@ module lane_slicers (
   always @(posedge ck0) begin
     logic [7:0] next;
     longint unsigned state;
-    bit noisy;
-    noisy = $realtime >= noise_from_us * 1e6;
     for (int k = 0; k < 8; k++) begin
       automatic real noise = 0.0;
 
       // The simulator (Verilator 5.046) drops the update of a module
       // variable passed as an inout argument, so the state goes through a
       // local copy. The front end's draw comes first, then the slicer's own.
-      if (noisy && noise_mv > 0) begin
+      if (noise_mv > 0) begin
         state = noise_state;
         noise = noise_mv * gaussian(state);
         noise_state = state;
       end
-      if (noisy && slicer_noise_mv > 0) begin
+      if (slicer_noise_mv > 0) begin
         state = noise_state;
         noise += slicer_noise_mv * gaussian(state);
         noise_state = state;

@@ -1,8 +1,10 @@
 // Offset trim counter of one slicer.
 // The 7-bit code counts in offset binary from 64 and steps on each strobe by
 // the majority of the slicer's eight decisions in the last word: a majority of
-// ones steps down, a majority of zeros steps up and a tie holds. Turning points
-// of the dither are kept, and their midpoint is the trimmed code.
+// ones steps down, a majority of zeros steps up and a tie holds. Once the code
+// has turned four times, it dithers about the slicer's threshold, and the
+// trimmed code is the mean of the next 32 codes, because at the lane's own
+// noise a single pair of turning points lies up to two steps off.
 
 module offset_counter (
   input  logic       clk,
@@ -12,20 +14,21 @@ module offset_counter (
   input  logic [7:0] decisions,
   output logic [6:0] code,
   output logic [6:0] midpoint,
+  output logic       turned,
   output logic       dithered,
   output logic       rail_fault
 );
 
-  logic [3:0] ones;
-  logic       up;
-  logic       down;
-  logic       held;
-  logic       turning;
-  logic [6:0] top;
-  logic [6:0] bottom;
-  logic [1:0] direction;  // 01 up, 10 down, 00 none yet
-  logic [2:0] reversals;
-  logic [4:0] rail_steps;
+  logic [3:0]  ones;
+  logic        up;
+  logic        down;
+  logic        held;
+  logic        turning;
+  logic [1:0]  direction;  // 01 up, 10 down, 00 none yet
+  logic [2:0]  reversals;
+  logic [5:0]  averaged;
+  logic [11:0] sum;
+  logic [4:0]  rail_steps;
 
   always_comb begin
     ones = '0;
@@ -41,19 +44,19 @@ module offset_counter (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       code <= 7'd64;
-      top <= 7'd64;
-      bottom <= 7'd64;
       direction <= '0;
       reversals <= '0;
+      averaged <= '0;
+      sum <= '0;
       rail_steps <= '0;
     end else if (clear) begin
       code <= 7'd64;
-      top <= 7'd64;
-      bottom <= 7'd64;
       direction <= '0;
       reversals <= '0;
+      averaged <= '0;
+      sum <= '0;
       rail_steps <= '0;
-    end else if (step && !rail_fault) begin
+    end else if (step && !rail_fault && !dithered) begin
       rail_steps <= held ? rail_steps + 5'd1 : '0;
 
       if (up && code != 7'd127)
@@ -61,24 +64,27 @@ module offset_counter (
       else if (down && code != 7'd0)
         code <= code - 7'd1;
 
-      // turning points
-      if (up && direction == 2'b10)
-        bottom <= code;
-      if (down && direction == 2'b01)
-        top <= code;
-      if (turning && !dithered)
+      if (turning && !reversals[2])
         reversals <= reversals + 3'd1;
       if (up)
         direction <= 2'b01;
       else if (down)
         direction <= 2'b10;
+
+      // mean of the dither
+      if (reversals[2]) begin
+        sum <= sum + {5'd0, code};
+        averaged <= averaged + 6'd1;
+      end
     end
 
-  assign midpoint = 7'(({1'b0, top} + {1'b0, bottom}) >> 1);
-  // Four turning points make a dither and sixteen steps held at a rail make a
-  // rail fault. Each count stops there (the step is blocked on a rail fault),
-  // so its top bit tells.
-  assign dithered = reversals[2];
+  // Rounded to nearest, with a tie going down, so that a noiseless dither
+  // between two codes keeps the lower one.
+  assign midpoint = 7'((sum + 12'd15) >> 5);
+  assign turned = reversals != '0;
+  // Thirty-two codes make the mean and sixteen steps held at a rail make a
+  // rail fault. Each count stops there, so its top bit tells.
+  assign dithered = averaged[5];
   assign rail_fault = rail_steps[4];
 
 endmodule

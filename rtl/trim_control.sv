@@ -1,7 +1,7 @@
 // Foreground offset trim of the eight slicers on the word clock, one slicer at
 // a time through one offset counter. With the CTLE inputs shorted, the counter
-// steps once each four words until it has dithered, and the slicer keeps the
-// midpoint of its dither. We then hold each slicer a few steps to one side of
+// walks to the slicer's threshold and dithers there, and the slicer keeps the
+// mean code of its dither. We then hold each slicer a few steps to one side of
 // its midpoint and then to the other, and count how many of its decisions fall
 // on the wrong side, because a slicer fed by live data dithers near mid-code
 // too but decides about half of its bits either way.
@@ -46,6 +46,7 @@ module trim_control (
   logic [7:0]      slicer_decisions;
   logic [6:0]      count_code;
   logic [6:0]      midpoint;
+  logic            turned;
   logic            dithered;
   logic            rail_fault;
   logic [6:0]      kept;
@@ -75,7 +76,10 @@ module trim_control (
 
   // The counter starts again for each slicer.
   assign clear = enable && !enable_q || next_slicer;
-  assign step = state == RUN && step_phase == 2'd3;
+  // Until its first turn the code steps every word, so a slicer far from
+  // mid-range is reached quickly. It overshoots by the decisions' latency,
+  // which the dither that follows, at a step every four words, takes back.
+  assign step = state == RUN && (!turned || step_phase == 2'd3);
   assign next_slicer = state == RUN && dithered && slicer != 3'd7 && !rail_fault;
 
   offset_counter counter (
@@ -83,6 +87,7 @@ module trim_control (
     .decisions(slicer_decisions),
     .code(count_code),
     .midpoint,
+    .turned,
     .dithered,
     .rail_fault
   );

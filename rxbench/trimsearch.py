@@ -5,6 +5,7 @@ TOP_CODE = 127
 WORDS_PER_STEP = 4
 DECISIONS_PER_WORD = 8
 REVERSALS = 4
+AVERAGED_STEPS = 32
 RAIL_STEPS = 16
 
 
@@ -32,19 +33,24 @@ class OffsetCounter:
 
     def clear(self):
         self.code = START_CODE
-        self.top = START_CODE
-        self.bottom = START_CODE
         self.direction = 0
         self.reversals = 0
+        self.averaged = 0
+        self.total = 0
         self.rail_steps = 0
 
     @property
     def midpoint(self):
-        return (self.top + self.bottom) // 2
+        # mean of the dither's codes, a tie rounding down
+        return (self.total + AVERAGED_STEPS // 2 - 1) // AVERAGED_STEPS
+
+    @property
+    def turned(self):
+        return self.reversals > 0
 
     @property
     def dithered(self):
-        return self.reversals >= REVERSALS
+        return self.averaged >= AVERAGED_STEPS
 
     @property
     def rail_fault(self):
@@ -52,7 +58,7 @@ class OffsetCounter:
 
     def step(self, decisions):
         count = ones(decisions)
-        if self.rail_fault:
+        if self.rail_fault or self.dithered:
             return
         up = count * 2 < DECISIONS_PER_WORD
         down = count * 2 > DECISIONS_PER_WORD
@@ -68,13 +74,13 @@ class OffsetCounter:
         elif down and code != 0:
             self.code = code - 1
 
-        # turning points of the dither
-        if up and self.direction < 0:
-            self.bottom = code
-            self.reversals = min(self.reversals + 1, 7)
-        if down and self.direction > 0:
-            self.top = code
-            self.reversals = min(self.reversals + 1, 7)
+        # turning points, then the mean of the dither
+        turning = (up and self.direction < 0) or (down and self.direction > 0)
+        if self.reversals >= REVERSALS:
+            self.total += code
+            self.averaged += 1
+        elif turning:
+            self.reversals += 1
         if up:
             self.direction = +1
         elif down:
@@ -89,18 +95,22 @@ def search(decide, max_steps=1024):
 
     decide(code) returns the word the slicer makes with that code applied. The
     search ends once the counter has dithered or faulted, as trim_control's run
-    does for a single slicer. Returns the code left applied (the midpoint, or the
+    does for a single slicer. Each step sees the word of the code it steps from,
+    which in the logic is true only once the strobe comes every four words. Returns the code left applied (the midpoint, or the
     code at the rail after a fault), whether it faulted, and the words taken.
     """
     counter = OffsetCounter()
     steps = 0
+    words = 0
     while not (counter.dithered or counter.rail_fault):
         if steps >= max_steps:
             raise SearchError(f"the counter did not settle in {max_steps} steps (code {counter.code})")
+        # a step every word until the first turn, then every four
+        words += WORDS_PER_STEP if counter.turned else 1
         counter.step(decide(counter.code))
         steps += 1
     final = counter.code if counter.rail_fault else counter.midpoint
-    return final, counter.rail_fault, steps * WORDS_PER_STEP
+    return final, counter.rail_fault, words
 
 
 def threshold_decisions(thresholds, level=0.0):

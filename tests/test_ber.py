@@ -378,13 +378,6 @@ def test_a_run_without_the_files_noise_fails(tmp_path, change):
         ber.model_estimate(noisy_params(), [(text, log)])
 
 
-def test_voltage_noise_that_starts_after_the_lock_fails(tmp_path):
-    log = phase_log(tmp_path / "phase.csv", np.full(2000, 0.1))
-    text = "\n".join(RUN_LINES + ["lane_model: front-end and slicer noise from 30.000 us (+voltage_noise_from_us)"])
-    with pytest.raises(ber.BerError, match="after its lock"):
-        ber.model_estimate(noisy_params(), [(text, log)])
-
-
 def test_garbled_or_short_phase_logs_fail(tmp_path):
     with pytest.raises(ber.BerError):
         ber.read_phase_log(CASES / "ber_phase_log_garbled.csv", 0.0)

@@ -153,6 +153,8 @@ def test_fault_checks_need_code_and_time():
     assert logic.fault_within(fault, 1, 1.01) == []
     assert logic.fault_within(fault, 2, 1.01)
     assert logic.fault_within(dict(fault, fault_us=1.2), 1, 1.01)
+    assert logic.fault_within(fault, (2, 1), 1.01) == []
+    assert logic.fault_within(fault, (2, 3), 1.01)
 
 
 def test_codes_near_allows_one_step_either_way():
@@ -278,6 +280,7 @@ def test_ring_stop_needs_the_watchdog_fault_in_time():
     assert logic.stopped_after_lock(good, {}, stop) == []
     assert logic.stopped_after_lock(dict(good, fault_us=stop + 0.7), {}, stop)
     assert logic.stopped_after_lock(dict(good, fault=10.0), {}, stop)
+    assert logic.stopped_after_lock(dict(good, fault=12.0), {}, stop) == []
     assert logic.stopped_after_lock(dict(good, locked_after=1.0), {}, stop)
     assert logic.stopped_after_lock(dict(good, lock_us=stop + 1), {}, stop)
 

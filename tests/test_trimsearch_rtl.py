@@ -18,7 +18,7 @@ module tb;
   logic clk = 0, rst_n = 0, clear = 0, step = 0;
   logic [7:0] decisions = '0;
   logic [6:0] code, midpoint;
-  logic dithered, rail_fault;
+  logic turned, dithered, rail_fault;
   integer file, count, clear_in, step_in, word_in;
 
   offset_counter dut (.*);
