@@ -1329,9 +1329,8 @@ Trim codes two steps off at the lane's own noise
    restarts). The counter kept the midpoint of its last two turning points,
    and at 3 mV of noise against steps of 0.7 to 2 mV each turning point lands a
    step or two from the threshold. The counter now takes the mean of 32 codes
-   after its fourth turn. A Monte Carlo of the counter put the chance of more
-   than one step of error at 6 to 8% a slicer for the old midpoint and about
-   0.1% for the mean at a 0.7 mV step. The 32 steps cost 1 µs over the eight
+   after its fourth turn, which averages the dither's random walk about the
+   threshold instead of reading two of its extremes. The 32 steps cost 1 µs over the eight
    slicers, so the counter now steps every word until its first turn, which
    took the trim with every slicer near an end of its range from 5.33 to
    4.45 µs. All 59 cases pass (``python3 benches/logic.py``, model).
