@@ -343,21 +343,23 @@ point of the full signoff run, made by ``benches/plot_training.py``):
 Error rate on the model
 -----------------------
 
-Runs: ``make ber-estimate``, on the model parameters that bench ``model``
-recorded at each corner in the clean-clone CI run of commit b400b77
-(``benches/recorded``), with the noise of that run. Every figure here comes
+Runs: ``make ber-estimate`` on commit 4593b0d, on the logic bench's parameter
+sets (``tests/cases/model_typical.txt``, ``model_slow.txt`` and
+``model_fast.txt``), which ``benches/model_cases.py`` generated from bench
+``model`` at each corner with that corner's own noise. Every figure here comes
 from the model.
 
-The model carries the lane's noise, seeded. Each decision sees the front end's
-noise at the slicer input, integrated from the corner's ``.noise`` run
-(``noise_mv``), and the slicer's own 1 mV, a stated estimate
+The model carries the lane's noise, seeded, from reset on. Each decision sees
+the front end's noise at the slicer input, integrated from the corner's
+``.noise`` run (``noise_mv``), and the slicer's own noise from its input pair
 (``slicer_noise_mv``), both Gaussian and drawn afresh. The ring's period jitter
-(0.048 ps rms, stated) accumulates as a random walk in its phase. Every supply
-carries 5 mV rms of noise, white between first-order corners at 100 kHz and 100
-MHz at the density of 5 mV spread over that band (6.27 mV rms in all), which
-moves the ring's frequency through the sensitivity that bench ``model``
-measured. The logic trains, locks and checks 10^6 bits at +400 and at −400 ppm,
-and the model logs the phase of data slicer 0 once a word.
+(``jitter_ps``, the ring bench's estimate at the corner) accumulates as a
+random walk in its phase. Every supply carries 5 mV rms of noise, white between
+first-order corners at 100 kHz and 100 MHz at the density of 5 mV spread over
+that band (6.27 mV rms in all), which moves the ring's frequency through the
+supply sensitivity of the parameter set. The logic trains, locks and checks
+10^6 bits at +400 and at −400 ppm, and the model logs the phase of data slicer
+0 once a word.
 
 At each phase the voltage noise gives every bit of the 127-bit pattern
 Q(distance / σ) against its data slicer's threshold, on the levels of the
@@ -366,7 +368,7 @@ slicers, weighted by the histogram of the phases logged after lock. Since the
 runs carried the ring's jitter and the supply noise, the histogram holds them
 as the CDR tracked them, together with the CDR's own dither, and no further
 jitter is added. The bathtub (``doc/plots/bathtub_C.csv``) shifts the whole
-histogram by each offset. The histogram ends where the runs' 62,623 words
+histogram by each offset. The histogram ends where the runs' 62,605 words
 ended, so the table gives the fewest sigmas between any bit and its threshold
 over the logged span as well.
 
@@ -377,29 +379,37 @@ over the logged span as well.
      - tt
      - ss
      - ff
-   * - voltage noise at the slicer input (mV rms)
-     - 2.49
-     - 2.54
-     - 2.41
-   * - ring supply sensitivity (ppm/mV)
-     - +8.2
-     - +11.8
-     - +10.9
-   * - logged phase of data slicer 0, rms (UI)
-     - 0.040
-     - 0.042
+   * - front end and slicer noise at the slicer input (mV rms)
+     - 2.28 and 1.73
+     - 2.33 and 2.08
+     - 2.19 and 1.56
+   * - voltage noise in all (mV rms)
+     - 2.86
+     - 3.13
+     - 2.69
+   * - ring period jitter (ps rms)
      - 0.044
+     - 0.058
+     - 0.040
+   * - ring supply sensitivity (ppm/mV)
+     - +2.3
+     - +5.3
+     - +2.6
+   * - logged phase of data slicer 0, rms (UI)
+     - 0.035
+     - 0.031
+     - 0.043
    * - logged phase span (UI)
-     - −0.114 to +0.110
-     - −0.118 to +0.112
-     - −0.096 to +0.120
+     - −0.116 to +0.134
+     - −0.124 to +0.122
+     - −0.090 to +0.122
    * - nearest bit over the span (σ)
-     - 55.9
-     - 53.6
-     - 48.2
+     - 46.7
+     - 42.8
+     - 43.2
    * - bathtub width at 10^−12 (UI)
-     - 0.60
-     - 0.59
+     - 0.58
+     - 0.57
      - 0.62
    * - error rate estimate (log10)
      - −40
@@ -407,25 +417,19 @@ over the logged span as well.
      - −40
 
 The estimate reaches the method's floor of 10^−40 at every corner, since the
-nearest bit lies about 50 σ from its threshold. The histogram is mostly the
-CDR's own dither. The same two runs at tt without the ring's jitter and the
-supply noise read 0.039 UI rms, so the two add about 0.45 ps in quadrature,
-where a first-order loop at 4 MHz would leave 0.58 ps. In these runs the front-
-end and slicer noise start at 20 µs, when the far end starts, because the trim
-check faults at the lane's own noise (``signoff/pending``, ``review_P3``), so
-every bit counted after lock carries all of it. The ring's random jitter and
-the slicer's noise are stated estimates, not simulated
-(``model_noise_stated``).
-The bathtub (``doc/plots/bathtub.png``, made by ``benches/plot_bathtub.py``
-from the same runs):
+nearest bit lies more than 40 σ from its threshold over every phase the CDR
+visited. The histogram is mostly the CDR's own dither. The model bench makes the
+same estimate at each corner from its own characterisation (``ber_log10``,
+Training on the model). The bathtub (``doc/plots/bathtub.png``, made by
+``benches/plot_bathtub.py`` from the same runs):
 
 .. image:: plots/bathtub.png
 
 Jitter tolerance on the model
 -----------------------------
 
-Runs: ``make jtol``, on the same recorded parameters and noise as the error
-rate, seed 1. Every figure here comes from the model.
+Runs: ``make jtol`` on commit 4593b0d, on the same parameter sets with every
+noise on from reset, seed 1. Every figure here comes from the model.
 
 The far end adds sinusoidal jitter of a given amplitude and frequency to its
 bit times from reset on. The logic trains and locks with it, and a point
@@ -434,8 +438,6 @@ error in the testbench's own comparison or the logic's checker. For each
 frequency a bisection over a fixed list of amplitudes (0.05 to 50 UIpp) finds
 the largest that passes, in four or five runs of about 4 CPU s each. The
 search assumes that a lane carrying an amplitude carries every smaller one.
-The front-end and slicer noise start at 20 µs, as for the error rate, and the
-ring's jitter and the supply noise run throughout.
 
 .. list-table::
    :header-rows: 1
@@ -446,8 +448,8 @@ ring's jitter and the supply noise run throughout.
      - ff (UIpp)
      - project row (UIpp)
    * - 0.1
-     - 50 or more
-     - 50 or more
+     - 30
+     - 30
      - 50 or more
      -
    * - 0.2
@@ -495,25 +497,23 @@ ring's jitter and the supply noise run throughout.
      - 0.6
      - 0.6
      -
-   * - CPU time of the sweep's runs (s)
-     - 185
-     - 181
-     - 177
+   * - CPU time of the sweep (s)
+     - 140
+     - 198
+     - 197
      -
 
 Each figure is the largest amplitude of the list that passed, so the next one
 up (for example 0.7 UIpp at 10 MHz) failed. Up to 5 MHz the limit is the
 frequency swing that the CDR can follow. Jitter of A UIpp at f swings the far
 end's bit rate by π·A·f over 16 Gb/s at its peak, and the points that passed
-swing it by 589 to 982 ppm, those that failed by 982 to 1178 ppm. From 10 MHz
-the CDR no longer follows and the lane carries what its eye leaves, 0.5 to 0.6
-UIpp. The jitter runs from reset, so a point also needs the lock. At 1, 2 and 5
-MHz the first amplitude above the figure never locked (fault 10, the CDR's
-time-out), while at 0.2 MHz and from 10 MHz it locked and made errors. A lane
-that met the jitter only after lock might carry more at 1 to 5 MHz. The three
-corners differ by at most one step of the list. The curves
-(``doc/plots/jtol.png``, made by ``benches/plot_jtol.py`` from
-``doc/plots/jtol_C.csv``):
+swing it by 589 to 982 ppm. From 10 MHz the CDR no longer follows and the lane
+carries what its eye leaves, 0.5 to 0.6 UIpp. The jitter runs from reset, so a
+point also needs the lock, and a lane that met the jitter only after lock might
+carry more at 1 to 5 MHz. The three corners differ by at most one step of the
+list. The model bench holds the 1, 10 and 50 MHz points at every corner under
+project rows (Training on the model). The curves (``doc/plots/jtol.png``, made
+by ``benches/plot_jtol.py`` from ``doc/plots/jtol_C.csv``):
 
 .. image:: plots/jtol.png
 
