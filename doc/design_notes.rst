@@ -1493,6 +1493,22 @@ Power analysis without the word clock
    the CDR's votes and 2.0 mW in the PRBS checker (instance powers summed by
    the registers each gate feeds).
 
+Logic over its 3.5 mW at typical
+   With the word clock in the analysis the logic read 10.87 mW against the
+   plan's 3.5 mW. First attempt: the deserialiser's capture and shift registers
+   lost their reset, the PRBS checker hunts on an OR of its mismatches and the
+   offset counters' limit flags come from the top bit of their counts, which
+   gave 10.58 mW and 10,318 cells (flow bench on commit 6243107). Second
+   attempt: one offset counter serves the eight slicers in turn, the CDR votes on
+   16 of a word's 32 transitions, the sequencer keeps two low counts in place of
+   its per-band table with counts at 14 bits, and the command crossing and the
+   timing registers went, which gave 6.42 mW and 6,355 cells with 872 flops
+   (flow bench on commit bbe3ee4). Of the 6.42 mW, 4.37 mW is combinational,
+   1.19 mW sequential and 0.86 mW the clock tree. The analysis gives every
+   decision 0.5 toggles a ``clk2g`` cycle and carries that density through the
+   XOR trees of the CDR's vote and the PRBS checker, whose mismatch bits in fact
+   sit at zero while the lane is locked. The row stays open.
+
 Detailed routing over an hour of CPU
    The routed logic (about 12,300 cells with fill and taps, 1,573 of them tie
    cells for the set pins of the async-reset flops) took 62 CPU minutes of

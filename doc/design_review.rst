@@ -463,16 +463,20 @@ logic bench (``python3 benches/logic.py``), which runs the logic on the model.
      - Cases ``lock_typical_noise``, ``lock_slow_noise``, ``lock_fast_noise``
        (2.51 mV), ``lock_stress_noise`` (3.3 mV) and ``tx_during_trim`` (far end
        sending, fault 9 with every slicer).
-     - built; all pass, codes within one step of ideal; the noise is a stand-in
-       override until the parameter sets carry the front end's ``.noise``
+     - built; all pass with codes within one step of ideal on the generated
+       parameter sets, which carry each corner's own noise (front end 2.19 to
+       2.33 mV, slicers 1.56 to 2.08 mV); the ``_noise`` cases put 2.51 mV of
+       front-end noise in place of the set's own (logic bench on commit
+       4593b0d, model)
    * - P4
      - A ring that died after lock left ``locked`` high with no fault.
      - A watchdog on the status snapshots (fault 11 after 0.5 µs) and a ring
        monitor against ``clk_ref`` in CDR and lock (fault 12 beyond 2075 ppm).
      - Cases ``ring_stop_after_lock`` and ``ring_wander_after_lock`` (+8000 ppm
        over 1 µs).
-     - built; fault 11 0.50 µs after the ring stops, fault 12 1.9 µs after the
-       drift ends
+     - built; the stopped ring is reported 0.20 µs after it stops (fault 12,
+       the monitor's window ending before the watchdog's 0.5 µs), fault 12
+       1.9 µs after the drift ends (logic bench on commit 4593b0d, model)
    * - P5
      - Waiting to send a command had no timer, and a restart cleared the fault
        and could hang with the handshake busy.
@@ -519,8 +523,9 @@ logic bench (``python3 benches/logic.py``), which runs the logic on the model.
        ``clk_ref`` (block interfaces, CDR).
      - Cases ``cdr_1500ppm``, ``cdr_minus1500ppm``, ``step_plus1500``,
        ``step_minus1500``.
-     - built; each ends in fault 10 at 43.5 to 44.3 µs with the integral within
-       5 codes of the frequency loop's code
+     - built; each ends in fault 10 at 44.86 µs with the integral within
+       7 codes of the frequency loop's code (logic bench on commit 4593b0d,
+       model)
    * - P9
      - The ±400 ppm error rows read the logic's own 16-bit count, which
        saturates and stops while the checker hunts again.
@@ -597,7 +602,8 @@ logic bench (``python3 benches/logic.py``), which runs the logic on the model.
        CDR. ``CONTROL``\ [2] asks for a full retrain, which needs the far end
        idle.
      - Cases ``restart_locked_30us`` and ``full_retrain_30us``.
-     - built; relock at 40.49 µs with the same codes, and fault 9 at 41.21 µs
+     - built; relock at 40.27 µs with the same codes, and fault 9 at 42.70 µs
+       (logic bench on commit 4593b0d, model)
    * - V4
      - A bound of ±700 ppm around the frequency loop's code pinned the integral
        when the ring drifted with temperature after lock.
@@ -614,5 +620,5 @@ logic bench (``python3 benches/logic.py``), which runs the logic on the model.
        both halves.
      - Cases ``trim_range_edge_typical_noise``, ``trim_range_edge_slow_noise``
        and ``trim_range_edge_fast_noise`` (offsets 3 steps inside each end, 2.51 mV).
-     - built; all pass
+     - built; all pass (logic bench on commit 4593b0d, model)
 
