@@ -384,8 +384,8 @@ A lock lost less than 14.3 µs after it was gained does not restart the CDR's
 time-out, so a loop that locks and slips in turn still ends in fault 10.
 
 The lock and phase figures below come from the logic bench run
-``python3 benches/logic.py`` on the model's parameter sets (cases named), so they
-are model figures.
+``python3 benches/logic.py`` on commit 4593b0d, on the generated parameter sets
+(cases named), so they are model figures.
 
 .. list-table::
    :header-rows: 1
@@ -402,20 +402,20 @@ are model figures.
      - 7 ``clk2g`` cycles (3.5 ns) from the capture of a word's last group to the
        DAC, by count of the registers on the path
    * - pull-in
-     - +700 ppm locks 1.06 µs after the far end starts (``cdr_700ppm``), ±400 ppm
+     - +700 ppm locks 1.07 µs after the far end starts (``cdr_700ppm``), ±400 ppm
        1.05 to 1.06 µs (``band_edge_plus400``, ``dac_carry_minus400``)
    * - beyond the range
-     - ±1500 ppm, fixed or stepped after lock, gives fault 10 at 43.5 to 44.3 µs
-       with the integral within 5 codes of the frequency loop's code (``cdr_1500ppm``,
+     - ±1500 ppm, fixed or stepped after lock, gives fault 10 at 44.86 µs
+       with the integral within 7 codes of the frequency loop's code (``cdr_1500ppm``,
        ``cdr_minus1500ppm``, ``step_plus1500``, ``step_minus1500``)
    * - tracking
      - the ring drifting +2000 ppm over 100 µs after lock at ±400 ppm, 0 errors in
-       1.7 · 10\ :sup:`6` bits, the integral moved from the frequency loop's 240 to
-       224 and 215
+       1.7 · 10\ :sup:`6` bits, the integral moved from the frequency loop's 763 to
+       742 and 730
        (``drift_plus400``, ``drift_minus400``)
    * - phase of data slicer 0 in lock
-     - −0.24 to +0.27 UI over 2 · 10\ :sup:`5` bits at ±400 ppm, −0.30 to +0.26 UI
-       over the drift
+     - −0.11 to +0.13 UI over 2 · 10\ :sup:`5` bits at ±400 ppm (``band_edge`` and
+       ``dac_carry`` cases), −0.13 to +0.13 UI over the drift
 
 The PRBS7 checker hunts by checking every bit against the bits seven and six
 places back in the received words, and a word must also hold a one, because all
