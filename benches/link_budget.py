@@ -20,6 +20,9 @@ TX_SWING_MVPPD = 600.0
 CHANNEL_LOSS_DB = 14.0
 # the architecture's slicer requirement, 5 mV resolved within 60 ps at the slow corner
 SLICER_SENSITIVITY_MV = 5.0
+# the ring's period jitter is taken under a first-order loop of this bandwidth, as the ring bench does
+RING_HZ = 4e9
+TRACKING_HZ = 4e6
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -28,7 +31,7 @@ NEEDED = {
     "ctle": ["dc_db", "gain_8g_db", "peaking_db", "peak_ghz"],
     "lane": ["eye_mv", "eye_ui"],
     "offset": ["residual_mv"],
-    "model": ["noise_ctle_mv", "noise_slicer_mv", "jitter_rj_ps", "supply_jitter_ps", "supply_noise_mv",
+    "model": ["noise_front_mv", "noise_slicer_mv", "jitter_cycle_ps", "supply_jitter_ps", "supply_noise_mv",
               "phase_margin_ui", "ber_log10"],
 }
 
@@ -73,8 +76,9 @@ def gather(run, corner):
 def budget(figures, ui_ps=62.5):
     """Rows of (item, value, unit, source) and the vertical and horizontal margins at the target rate."""
     ctle, lane, offset, model = (figures[b] for b in ("ctle", "lane", "offset", "model"))
-    sigma_v = math.hypot(model["noise_ctle_mv"], model["noise_slicer_mv"])
-    sigma_t = math.hypot(model["jitter_rj_ps"], model["supply_jitter_ps"])
+    tracked_ps = model["jitter_cycle_ps"] * math.sqrt(RING_HZ / (4 * math.pi * TRACKING_HZ))
+    sigma_v = math.hypot(model["noise_front_mv"], model["noise_slicer_mv"])
+    sigma_t = math.hypot(tracked_ps, model["supply_jitter_ps"])
     noise_v = 2 * Q_TARGET * sigma_v
     offset_v = 2 * offset["residual_mv"]
     sensitivity_v = 2 * SLICER_SENSITIVITY_MV
@@ -88,19 +92,23 @@ def budget(figures, ui_ps=62.5):
         ("CTLE gain at 8 GHz", ctle["gain_8g_db"], "dB", "ctle, schematic"),
         ("CTLE peaking over low frequency", ctle["peaking_db"], "dB", "ctle, schematic"),
         ("Eye height at the slicer input", lane["eye_mv"], "mV", "lane, schematic, 127 bits"),
-        ("Noise at the slicer input, CTLE", model["noise_ctle_mv"], "mV rms", "model bench, .noise on the schematic"),
-        ("Noise at the slicer input, slicer", model["noise_slicer_mv"], "mV rms", "model, stated estimate"),
+        ("Noise at the slicer input, CTLE", model["noise_front_mv"], "mV rms", "model bench, .noise on the schematic"),
+        ("Noise at the slicer input, slicer", model["noise_slicer_mv"], "mV rms",
+         "model bench, the input pair's noise on the schematic"),
         (f"Noise allowance at {TARGET} (2 x {Q_TARGET:g} sigma)", -noise_v, "mV", "from the two above"),
         ("Residual offset after trim, both sides", -offset_v, "mV", "offset, schematic, worst of 32 draws at the corner"),
         ("Slicer sensitivity, both sides", -sensitivity_v, "mV", "architecture (5 mV in 60 ps at ss)"),
         (f"Vertical margin at {TARGET}", vertical, "mV", "budget"),
         ("Eye width at the slicer input", lane["eye_ui"], "UI", "lane, schematic, 127 bits"),
-        ("Random jitter of the ring, tracked", model["jitter_rj_ps"], "ps rms", "model, stated estimate"),
+        ("Random jitter of the ring a period", model["jitter_cycle_ps"], "ps rms",
+         "model bench, the ring bench's kT/C estimate on the schematic"),
+        (f"Random jitter of the ring under a {TRACKING_HZ / 1e6:g} MHz loop", tracked_ps, "ps rms",
+         "from the row above"),
         (f"Ring jitter from {model['supply_noise_mv']:g} mV rms of supply noise", model["supply_jitter_ps"], "ps rms",
          "model, stated supply noise"),
         (f"Jitter allowance at {TARGET} (2 x {Q_TARGET:g} sigma)", -noise_t, "UI", "from the two above"),
         (f"Horizontal margin at {TARGET}", horizontal, "UI", "budget"),
-        ("CDR phase margin at +-400 ppm, noise-free", model["phase_margin_ui"], "UI", "model"),
+        ("CDR phase margin at +-400 ppm", model["phase_margin_ui"], "UI", "model, the checks' phase span with every noise on"),
         ("Error rate estimate at the locked phase (log10)", model["ber_log10"], "", "model, estimate"),
     ]
     return rows, vertical, horizontal

@@ -12,9 +12,13 @@ CASES = Path(__file__).resolve().parent / "cases" / "link_budget"
 
 def test_known_budget():
     rows, vertical, horizontal = lb.budget(lb.gather(CASES / "good", "tt"))
-    # sigma 5 mV and 1 ps: 300 - 2*7.034*5 - 2*2 - 2*5 and 0.9 - 2*7.034*1/62.5
+    # sigma 5 mV: 300 - 2*7.034*5 - 2*2 - 2*5
     assert vertical == pytest.approx(300 - 70.34 - 4 - 10)
-    assert horizontal == pytest.approx(0.9 - 14.068 / 62.5)
+    # 0.1 ps a period under a 4 MHz loop at 4 GHz is 0.1 * sqrt(1000 / (16 pi)) = 0.892 ps,
+    # with 0.8 ps from the supply 1.198 ps: 0.9 - 2*7.034*1.198/62.5
+    assert horizontal == pytest.approx(0.9 - 14.068 * 1.19824 / 62.5, rel=1e-4)
+    items = {item: value for item, value, *_ in rows}
+    assert items["Random jitter of the ring under a 4 MHz loop"] == pytest.approx(0.89206, rel=1e-4)
     items = {item: value for item, value, *_ in rows}
     assert items["CTLE gain at 8 GHz"] == 11.5
     assert items["Residual offset after trim, both sides"] == -4
