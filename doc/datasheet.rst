@@ -256,11 +256,23 @@ Training on the model
 ---------------------
 
 Runs: bench ``model`` in the full signoff run (``signoff sim signoff/lane.toml
-model --corner C``). The logic trains on the model from reset with the far end
-idle until 20 µs, then checks 10^6 bits of PRBS7 with the far end 400 ppm fast
-and 400 ppm slow. The model's noise (1.0 mV) and the ring's random jitter
-(0.048 ps a period) are stated estimates, seeded. Figures are from the model
-characterised on the schematic with the lane's draw.
+model --corner C``). The bench characterises what the model needs on the
+schematic with the lane's draw, writes the model's parameters, and runs the
+logic on the model from reset with the far end idle until 20 µs. It then checks
+10^6 bits of PRBS7 against the bits sent with the far end 400 ppm fast and 400
+ppm slow, estimates the error rate from those two runs and searches the
+jitter tolerance at 1, 10 and 50 MHz. Every figure here comes from the model.
+
+The model carries this corner's noise and jitter, seeded, from reset on. The
+front end's noise at the slicer input comes from a ``.noise`` run of the front
+end with the slicers in reset, integrated from 1 kHz to 1 THz. The slicer's own
+noise is the input pair's channel noise integrated over the time its gm charges
+the integrating nodes before regeneration, with the precharge kT/C of those
+nodes, referred to the input (γ = 1). The ring's period jitter is the ring
+bench's kT/C estimate (Random jitter of the ring), and 5 mV rms of supply noise
+on every supply, white from 100 kHz to 100 MHz, moves the ring's frequency
+through the supply sensitivity that the bench reads from the ring bench's own
+runs at its lock band and code.
 
 .. list-table::
    :header-rows: 1
@@ -270,8 +282,28 @@ characterised on the schematic with the lane's draw.
      - ss
      - ff
      - limit
+   * - front-end noise at the slicer input (mV rms)
+     - 2.28
+     - 2.33
+     - 2.19
+     - 
+   * - slicer noise at its input (mV rms)
+     - 1.73
+     - 2.08
+     - 1.56
+     - 
+   * - ring period jitter (ps rms)
+     - 0.044
+     - 0.058
+     - 0.040
+     - 
+   * - ring supply sensitivity at the lock code (ppm/mV)
+     - +2.3
+     - +5.3
+     - +2.6
+     - 
    * - lock after reset (µs)
-     - 21.05
+     - 21.06
      - 21.05
      - 21.05
      - 50 at most
@@ -285,55 +317,52 @@ characterised on the schematic with the lane's draw.
      - 0
      - 0
      - 0
-   * - model assertion errors
-     - 0
-     - 0
-     - 0
-     - 
+   * - model assertion errors, falling ring-table codes
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - band and integral DAC code at lock
      - 3, 765
-     - 4, 405
-     - 4, 419
+     - 4, 404
+     - 4, 420
      - 
    * - trim codes of the eight slicers
-     - 62 72 25 57 61 60 69 54
-     - 61 74 17 56 60 60 71 51
-     - 61 70 31 58 61 60 70 53
+     - 62 72 26 57 62 61 69 53
+     - 62 75 18 56 61 61 71 51
+     - 61 71 32 58 62 60 70 54
      - 
-   * - CDR phase margin at +-400 ppm (UI)
-     - 0.303
-     - 0.287
-     - 0.305
+   * - CDR phase margin over the ±400 ppm checks (UI)
+     - 0.277
+     - 0.277
+     - 0.300
      - 
-   * - ring supply sensitivity from the bench's own runs (ppm/mV)
-     - +8.2
-     - +11.8
-     - +10.9
-     - 
-   * - error rate estimate at the locked phase (log10)
+   * - jitter tolerance at 1, 10 and 50 MHz (UIpp)
+     - 3, 0.5, 0.5
+     - 3, 0.5, 0.5
+     - 3, 0.5, 0.5
+     - 1.0, 0.3, 0.3 at least
+   * - error rate estimate (log10)
      - −40
      - −40
      - −40
      - −12 (stretch)
    * - CPU time of the bench (s)
-     - 591
-     - 468
-     - 636
+     - 504
+     - 486
+     - 522
      - 400 (plan)
 
-The model bench trains on its own characterisation, which has no loaded clock
-run, so at typical it locked in band 3 where the lane bench's logic locked in
-band 4 (Whole lane). The error-rate estimate takes the CTLE's noise from
-``.noise`` (2.19 to 2.33 mV), 1 mV stated for the slicer, the ring's jitter at a
-stated 0.048 ps a period and 5 mV rms on every supply through the sensitivity
-above; it reaches the model's floor of 10^−40 at every corner. The method reads
-jitter through the eye's slope at the sampling instant, which the design review
-found unsound (``signoff/pending``, ``review_P6``), so the figure is not a
-claim on the lane's error rate. The bench's own supply sensitivity comes from
-two 5 mV steps of every supply on the ring alone with the lane's draw, each a
-short run from the settled ring, and reads +8.2 to +11.8 ppm/mV where the
-``ring`` bench reads +1.3 to +7.6 ppm/mV over its corners and temperatures
-(Clock); the cause is not shown yet (``signoff/pending``).
+The lock time is the logic's own, from the run at 0 ppm, and a bench whose
+logic does not lock fails. A ring table that falls at any DAC code stops the
+bench with the count of those codes (``falling_codes``) as its only figure,
+which fails every other model row. The 1 MHz tolerance of 3 UIpp is the top of
+the list the bench searches, so it is a lower bound; the search and the error
+rate are described below. The model bench trains on its own characterisation,
+so at typical it locked in band 3 where the lane bench's logic locked in band 4
+(Whole lane). Its CPU time in the signoff run, with the machine loaded by the
+flow and the lane bench, lies over the plan's 400 s (``signoff/pending``,
+``cpu_model``).
 
 The training trace at typical (``doc/plots/training_tt.png``, from the typical
 point of the full signoff run, made by ``benches/plot_training.py``):
@@ -1169,7 +1198,11 @@ the word clock's edge, so the CDR's loop latency grows by less than a cycle. The
 crossings are those the design makes: the Gray count into its synchroniser
 within one ``clk2g`` cycle, the handshakes and their held words within one word
 clock period, with no hold check; ``rst_n`` is released through a two-flop
-synchroniser in each domain.
+synchroniser in each domain. The gains and trim-check settings, written only
+while the sequencer is held idle, and the trim codes, read by the registers only
+once the trim has finished, cross within one word clock period with no hold
+check, as do the ring monitor's bound bits into their synchroniser and the
+restart's flush into the word domain's reset synchroniser.
 
 .. list-table::
    :header-rows: 1
@@ -1178,16 +1211,16 @@ synchroniser in each domain.
      - value
      - limit
    * - setup slack, slow corner (ns)
-     - +0.032
+     - +0.030
      - 0 at least
    * - hold slack, slow corner (ns)
-     - +0.051
+     - +0.042
      - 0 at least
    * - setup slack, fast corner (ns)
-     - +0.196
+     - +0.201
      - 0 at least
    * - hold slack, fast corner (ns)
-     - +0.021
+     - +0.022
      - 0 at least
    * - routing violations after detailed routing
      - 0
@@ -1195,21 +1228,30 @@ synchroniser in each domain.
    * - on-chip variation derate read back from each corner's timing session (%)
      - 5.0
      - 5 at least
-   * - standard cells after synthesis, their area
-     - 10,405, 1467 µm²
-     - 7000 cells (plan)
+   * - standard cells after synthesis (flops), their area
+     - 6,402 (876), 880 µm²
+     - 7000 cells (project row)
    * - power at typical, ``clk2g`` at 2 GHz, decisions toggling half the cycles (mW)
-     - 5.503
-     -
+     - 6.206
+     - 3.5 (project row, open)
    * - CPU time of the bench (s)
-     - 5179
+     - 4842
      - 2400 (plan)
 
-The logic's power at typical adds 0.344 pJ/bit at 16 Gb/s to the
-lane's energy per bit (Energy, above), which counts the analog and mixed-signal
-blocks alone; together they make 0.704 pJ/bit at typical. The logic is not yet
-cut to the plan's 7000 cells and 3.5 mW, so the flow's CPU time stays over its
-line (``signoff/pending``).
+The power analysis gives ``d2g`` and ``e2g`` 0.5 toggles a ``clk2g`` cycle and
+the word clock's root its own rate, and the flow bench fails if any register's
+clock pin has no activity. Of the 6.21 mW, 4.17 mW is combinational, 1.19 mW
+sequential and 0.85 mW the clock tree. Most of the combinational power lies in
+the CDR's vote and the PRBS checker, which take every decision, and the
+analysis carries the decisions' density through their XOR trees even where a
+locked lane holds the checker's mismatch bits at zero. The logic is over the
+project's 3.5 mW after two recorded attempts (design notes, Logic through the
+OpenROAD flow), and the row stays open (``signoff/pending``). Its power adds
+0.388 pJ/bit at 16 Gb/s to the lane's energy per bit (Energy, above), which
+counts the analog and mixed-signal blocks alone; together they make 0.748
+pJ/bit at typical, within the specification's 1.0 pJ/bit. The flow's CPU time
+fell from 5179 s at 10,405 cells, and in the signoff run it shared a machine at
+a load of 8 to 10 (CPU time, below).
 
 Crossed corners
 ---------------

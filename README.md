@@ -30,25 +30,27 @@ the schematic (transistor netlists with estimated wire loads and the junctions
 of every transistor; no analog block is drawn), from the logic on the
 real-number model, or, for the logic's own timing and power, from its routed and
 extracted layout. The full signoff run is one `.ci/run` on a clean clone of
-commit c5a9880, whose last line was `SIGNOFF PASS`, and which CI repeats on every
-landing.
+commit RUNID, whose signoff line was `SIGNOFF OPEN` with the logic's power as its
+one open row (`signoff/pending`), and which CI repeats on every landing.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | PRBS7 errors in 127 bits on the model's codes, schematic | 0 at tt, ss, ff, tt with doubled wires, ss with doubled wires, ff with doubled wires | 0 | the full signoff run (`lane`) |
 | eye at the slicer input, schematic, worst point | 291.2 mV (ff with doubled wires), 0.866 UI (tt) | 40 mV, 0.35 UI | the full signoff run (`lane`) |
 | energy per bit at typical, regulator and clock buffers included, schematic | 0.360 pJ/bit (0.366 with doubled wires) | 1.0 pJ/bit (0.55 in the plan) | the full signoff run (`lane`) |
-| model against transistors, eye height at the slicer input | 3.71% at most (ff with doubled wires) | 20% | the full signoff run (`lane`) |
-| transistor ring at the handed-over codes against the model's table | −75 to −11 ppm | ±150 ppm | the full signoff run (`lane`) |
-| lock after reset, model | 21.05 µs at most over tt, ss and ff | 50 µs | the full signoff run (`model`) |
-| errors after lock at +400 and −400 ppm, model | 0 in 10^6 bits each at tt, ss and ff | 0 | the full signoff run (`model`) |
-| CDR phase margin over the ±400 ppm checks, model | 0.287 UI at least over tt, ss and ff |  | the full signoff run (`model`) |
-| error-rate estimate at the locked phase, model (by a method the design review found unsound; see the datasheet) | 10^-40 (the model's floor) at tt, ss and ff | 10^−12 (stretch) | the full signoff run (`model`) |
+| model against transistors, eye height at the slicer input | 3.73% at most (ff) | 20% | the full signoff run (`lane`) |
+| transistor ring at the handed-over codes against the model's table | −116 to −12 ppm | ±150 ppm | the full signoff run (`lane`) |
+| lock after reset, model, with the corner's noise and jitter | 21.06 µs at most over tt, ss and ff | 50 µs | the full signoff run (`model`) |
+| errors after lock at +400 and −400 ppm against the bits sent, model | 0 in 10^6 bits each at tt, ss and ff | 0 | the full signoff run (`model`) |
+| CDR phase margin over the ±400 ppm checks, model | 0.277 UI at least over tt, ss and ff |  | the full signoff run (`model`) |
+| jitter tolerance at 1, 10 and 50 MHz, 0 errors in 10^6 bits after lock, model | 3, 0.5 and 0.5 UIpp at tt, ss and ff | 1.0, 0.3 and 0.3 UIpp (project rows) | the full signoff run (`model`) |
+| error-rate estimate, the corner's voltage noise over the CDR's logged phases, model | 10^−40 (the method's floor) at tt, ss and ff | 10^−12 (stretch) | the full signoff run (`model`) |
 | least CTLE tail margin over saturation, schematic | 55 mV (ss) | 0 mV | the full signoff run (`ctle`) |
-| logic bench around the model, and reset test in Icarus | 0 failures in 19 tests, 0 unknown outputs after reset | 0 failures, 0 unknowns | the full signoff run (`logic`) |
-| logic through the stock OpenROAD flow, routed, extracted layout: setup and hold slack with a 5% derate | setup +32.3 ps and hold +50.8 ps at the slow corner, setup +196.3 ps and hold +20.7 ps at the fast corner | 0 ps | the full signoff run (`flow`) |
+| logic bench around the model, and reset test in Icarus | 0 failures in 59 tests, 0 unknown outputs after reset | 0 failures, 0 unknowns | the full signoff run (`logic`) |
+| logic through the stock OpenROAD flow, routed, extracted layout: setup and hold slack with a 5% derate | setup +30.4 ps and hold +42.1 ps at the slow corner, setup +200.8 ps and hold +22.4 ps at the fast corner | 0 ps | the full signoff run (`flow`) |
+| logic cells after the flow's synthesis | 6,402 (876 flops) | 7000 (project row) | the full signoff run (`flow`) |
 | routing violations, and the derate read back from sign-off timing, extracted layout | 0 violations, 5.0% derate | 0, 5% at least | the full signoff run (`flow`) |
-| logic power at typical, 2 GHz, extracted layout | 5.503 mW (0.344 pJ/bit, added to the lane's 0.360 pJ/bit: 0.704) | 1.0 pJ/bit with the lane | the full signoff run (`flow`) |
+| logic power at typical, 2 GHz, extracted layout | 6.206 mW (0.388 pJ/bit, added to the lane's 0.360 pJ/bit: 0.748) | 3.5 mW (project row, open); 1.0 pJ/bit with the lane | the full signoff run (`flow`) |
 | residual offset after trim, worst of 32 mismatch draws, schematic | 1.98 mV at tt | 12 mV | the full signoff run (`offset`) |
 | offset before trim, worst of 32 mismatch draws, schematic | 19.9 mV at ff | printed only | the full signoff run (`offset`) |
 | trim range referred to the input, weakest corner, schematic | ±51.2 mV at ss | ±45 mV | the full signoff run (`trim`) |
@@ -83,7 +85,7 @@ tools of this repository's CI installed:
 | `make crossings` | outside CI: runs the `rl`, `ctle`, `trim` and `ring` benches at four crossed corners (slow and cold, fast and hot at low supply, slow transistors with fast passives and the reverse) against the same rows; results in the datasheet under "Crossed corners" |
 | `make flow` | takes `rx_logic` through the stock OpenROAD flow on asap7 (`flow/run.sh`, into `build/flow`) and prints its slack at the slow and fast corners, routing violations, derate and power. While the files the implementation reads, the tools and the core count stay the same, it only times the kept routed design again |
 | `make margins` | outside CI: runs the margin sweep over four wire-load cases (about 7 CPU hours) and writes the datasheet's margin table and plot |
-| `make ber-estimate` | outside CI: the error-rate estimate on the model at tt, ss and ff from the recorded parameter files in `benches/recorded` (about 15 CPU s a corner after one Verilator build), with its bathtub CSVs and plot in `doc/plots` |
+| `make ber-estimate` | outside CI: the error-rate estimate on the model at tt, ss and ff on the logic bench's parameter sets, which `benches/model_cases.py` generates from the model bench at each corner (about 15 CPU s a corner after one Verilator build), with its bathtub CSVs and plot in `doc/plots` |
 | `make jtol` | outside CI: the jitter tolerance of the model from 100 kHz to 80 MHz at tt, ss and ff from the same files (about 190 CPU s a corner), with its CSVs and plot in `doc/plots` |
 | `make test` | lints the logic, builds the netlists, runs the unit tests and block benches, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
