@@ -22,8 +22,9 @@ draws to the CTLE, slicers and trim. The ring bench applies 32 named draws to
 the DAC cells for its band overlap and none for its band edges. The ``rl``,
 ``ctle_ac``, ``demux``, ``trim``, ``regulator``, ``dac_step`` and
 ``ring_start`` benches carry no mismatch. Each table names its run. The runs named "full signoff run" are
-one ``.ci/run`` on a clean clone of commit c5a9880 (last line SIGNOFF PASS),
-whose figures CI repeats on every landing.
+one ``.ci/run`` on a clean clone of commit 62e174e, whose signoff line was SIGNOFF
+OPEN with the logic's power as its one open row (``signoff/pending``), and whose
+figures CI repeats on every landing.
 
 Operation
 ---------
@@ -104,11 +105,11 @@ on the model at the same corner and wire load.
      - 127
      - 127 at least
    * - eye height at the slicer input (mV)
-     - 341.4
-     - 357.3
-     - 291.7
-     - 341.1
-     - 357.7
+     - 341.5
+     - 358.4
+     - 291.1
+     - 341.3
+     - 358.7
      - 291.2
      - 40 at least
    * - eye width at the slicer input (UI)
@@ -120,12 +121,12 @@ on the model at the same corner and wire load.
      - 0.880
      - 0.35 at least
    * - model against transistors, eye height (%)
-     - 2.09
-     - 0.18
-     - 3.54
-     - 2.17
-     - 0.16
-     - 3.71
+     - 2.05
+     - 0.48
+     - 3.73
+     - 2.13
+     - 0.43
+     - 3.70
      - 20 at most
    * - edge decisions against equal data neighbours, wrong of checked
      - 0 of 63
@@ -136,44 +137,44 @@ on the model at the same corner and wire load.
      - 0 of 63
      - 0
    * - transistor ring against the model at the handed-over codes (ppm)
-     - −75
+     - −12
      - −20
-     - −11
+     - −32
      - −21
-     - −22
-     - −19
+     - −23
+     - −116
      - ±150
    * - transmitter offset from 16 Gb/s (ppm)
-     - −41
+     - +59
      - +11
-     - +25
+     - −66
      - −28
      - −52
-     - +17
+     - −153
      - ±400
    * - sampling phase from the eye centre, first and last compared bit (UI)
-     - +0.041, +0.029
-     - −0.099, −0.097
-     - −0.006, −0.009
-     - −0.071, −0.074
-     - −0.100, −0.099
-     - +0.084, +0.080
+     - −0.030, −0.031
+     - −0.063, −0.063
+     - +0.095, +0.082
+     - +0.042, +0.042
+     - −0.049, −0.047
+     - +0.069, +0.055
      - 
    * - mean at the slicer input (mV)
      - 3.03
+     - 2.47
+     - 3.13
+     - 3.03
      - 2.53
-     - 2.89
-     - 2.85
-     - 2.48
-     - 3.16
+     - 3.13
      - 
    * - band and integral DAC code from the model
-     - 4, 264
+     - 3, 763
      - 4, 406
-     - 4, 420
+     - 4, 419
      - 4, 276
      - 4, 418
-     - 4, 432
+     - 4, 431
      - 
    * - energy per bit (pJ/bit)
      - 0.360
@@ -181,20 +182,20 @@ on the model at the same corner and wire load.
      - 0.400
      - 0.366
      - 0.332
-     - 0.407
+     - 0.406
      - 1.0 at most at tt
    * - CPU time of the bench (s)
-     - 1009
-     - 953
-     - 1120
-     - 1124
-     - 931
-     - 964
+     - 1655
+     - 930
+     - 1143
+     - 1095
+     - 943
+     - 983
      - 900 a point (plan)
 
-The sampling phase moved by 0.012 UI at most over the compared bits, so the
+The sampling phase moved by 0.014 UI at most over the compared bits, so the
 transmitter's bit time from the pre-run matched the ring of the lane run. The
-transistor ring at the handed-over codes lay within −75 to −11 ppm of the
+transistor ring at the handed-over codes lay within −116 to −12 ppm of the
 model's table. The same ss point with doubled wires made 7 errors on the demux
 as it stood before ``sel_early`` (design notes, Demultiplexer, "Select too late
 for the cell that selects on ck6"); the table is from the repaired demux.
@@ -348,9 +349,9 @@ runs at its lock band and code.
      - −40
      - −12 (stretch)
    * - CPU time of the bench (s)
-     - 504
-     - 486
-     - 522
+     - 417
+     - 411
+     - 434
      - 400 (plan)
 
 The lock time is the logic's own, from the run at 0 ppm, and a bench whose
@@ -358,9 +359,7 @@ logic does not lock fails. A ring table that falls at any DAC code stops the
 bench with the count of those codes (``falling_codes``) as its only figure,
 which fails every other model row. The 1 MHz tolerance of 3 UIpp is the top of
 the list the bench searches, so it is a lower bound; the search and the error
-rate are described below. The model bench trains on its own characterisation,
-so at typical it locked in band 3 where the lane bench's logic locked in band 4
-(Whole lane). Its CPU time in the signoff run, with the machine loaded by the
+rate are described below. Its CPU time in the signoff run, with the machine loaded by the
 flow and the lane bench, lies over the plan's 400 s (``signoff/pending``,
 ``cpu_model``).
 
@@ -1235,7 +1234,7 @@ restart's flush into the word domain's reset synchroniser.
      - 6.206
      - 3.5 (project row, open)
    * - CPU time of the bench (s)
-     - 4842
+     - 4064
      - 2400 (plan)
 
 The power analysis gives ``d2g`` and ``e2g`` 0.5 toggles a ``clk2g`` cycle and
@@ -1250,8 +1249,8 @@ OpenROAD flow), and the row stays open (``signoff/pending``). Its power adds
 0.388 pJ/bit at 16 Gb/s to the lane's energy per bit (Energy, above), which
 counts the analog and mixed-signal blocks alone; together they make 0.748
 pJ/bit at typical, within the specification's 1.0 pJ/bit. The flow's CPU time
-fell from 5179 s at 10,405 cells, and in the signoff run it shared a machine at
-a load of 8 to 10 (CPU time, below).
+fell from 5179 s at 10,405 cells, and in the signoff run it shared a machine
+with the lane benches (CPU time, below).
 
 Crossed corners
 ---------------
@@ -1429,52 +1428,52 @@ table for a quiet machine.
      - CPU s
      - plan (s)
    * - ``lane`` at tt, ss, ff
-     - 1009, 953, 1120
+     - 1655, 930, 1143
      - 900 a point
    * - ``lane`` at tt, ss, ff with doubled wire loads
-     - 1124, 931, 964
+     - 1095, 943, 983
      - 900 a point
    * - ``model`` at tt, ss, ff
-     - 591, 468, 636
+     - 417, 411, 434
      - 400 a corner
    * - ``offset`` at tt, ss, ff
-     - 222, 184, 226
+     - 200, 178, 204
      - 300 a corner
    * - ``trim`` at tt, ss, ff and tt with doubled wires
-     - 73, 76, 84, 60
+     - 70, 70, 80, 79
      - 120 a point
    * - ``ring``, twelve points, and ``regulator``, five points
-     - 44 to 69 (676 together), 22 to 57 (173 together)
+     - 46 to 64 (675 together), 31 to 75 (240 together)
      - 60 a point, 900 together
    * - ``demux`` at ss and ff
-     - 58, 69
+     - 81, 91
      - 150 a corner
    * - ``rl``, six points, and ``ctle``, three
-     - 1 to 2
+     - 1 to 3
      -
    * - ``logic``
-     - 83
+     - 121
      - 300
    * - ``flow`` (rx_logic through OpenROAD, four threads, and its sign-off timing)
-     - 5179
+     - 4064
      - 2400
    * - ``make test`` block benches: ``demux`` at tt, ``ring_start`` at tt, ss, ff, ``dac_step`` at tt
-     - 70; 77 to 89 a corner; 122 (439 together)
+     - 86; 86 to 89 a corner; 122 (470 together)
      - 600 together
    * - planted faults, five
-     - 122 s of wall time
+     - 204 s of wall time
      - 600
    * - whole ``.ci/run``
-     - 16028 (4.45 h)
+     - 15410 (4.28 h)
      - 13080 (3.63 h)
 
-The whole ``.ci/run`` took 46.2 minutes and 16028 CPU s, user and system time
+The whole ``.ci/run`` took 42.1 minutes and 15410 CPU s, user and system time
 of all its processes as ``.ci/run`` prints it, of which the table of
-``signoff run`` took 41 minutes of wall time and the planted faults 2. The
-flow (5179 CPU s against 2400), the lane bench (6101 against 5400) and the
-model bench (1695 against 1200) keep it over the plan's table; the other
-benches stay within their lines. On two cores 4.45 CPU hours would take at
-least 134 minutes, past the 120 minutes in which CI must land
+``signoff run`` took 35 minutes of wall time and the planted faults 3. The
+flow (4064 CPU s against 2400), the lane bench (6749 against 5400) and the
+model bench (1262 against 1200) keep it over the plan's table; the other
+benches stay within their lines. On two cores 4.28 CPU hours would take at
+least 128 minutes, past the 120 minutes in which CI must land
 (``signoff/pending``, ``ci_budget``). Longer sweeps (``make margins``,
 ``make crossings``) stay outside CI, with their results recorded above,
 failures included.

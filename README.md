@@ -30,7 +30,7 @@ the schematic (transistor netlists with estimated wire loads and the junctions
 of every transistor; no analog block is drawn), from the logic on the
 real-number model, or, for the logic's own timing and power, from its routed and
 extracted layout. The full signoff run is one `.ci/run` on a clean clone of
-commit RUNID, whose signoff line was `SIGNOFF OPEN` with the logic's power as its
+commit 62e174e, whose signoff line was `SIGNOFF OPEN` with the logic's power as its
 one open row (`signoff/pending`), and which CI repeats on every landing.
 
 | figure | value | limit | run |
