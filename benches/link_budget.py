@@ -7,6 +7,13 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import lane as lanebench  # noqa: E402
+import ring as ringbench  # noqa: E402
+from rxbench import ber  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "lane" / "spec"
 TABLE = ROOT / "doc" / "link_budget.rst"
@@ -20,9 +27,6 @@ TX_SWING_MVPPD = 600.0
 CHANNEL_LOSS_DB = 14.0
 # the architecture's slicer requirement, 5 mV resolved within 60 ps at the slow corner
 SLICER_SENSITIVITY_MV = 5.0
-# the ring's period jitter is taken under a first-order loop of this bandwidth, as the ring bench does
-RING_HZ = 4e9
-TRACKING_HZ = 4e6
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -76,7 +80,11 @@ def gather(run, corner):
 def budget(figures, ui_ps=62.5):
     """Rows of (item, value, unit, source) and the vertical and horizontal margins at the target rate."""
     ctle, lane, offset, model = (figures[b] for b in ("ctle", "lane", "offset", "model"))
-    tracked_ps = model["jitter_cycle_ps"] * math.sqrt(RING_HZ / (4 * math.pi * TRACKING_HZ))
+    # the ring's period jitter under the ring bench's tracking loop
+    try:
+        tracked_ps = ber.tracked_jitter_ps(model["jitter_cycle_ps"], lanebench.F_TARGET, ringbench.TRACKING_HZ)
+    except ber.BerError as exc:
+        raise BudgetError(f"ring jitter: {exc}") from exc
     sigma_v = math.hypot(model["noise_front_mv"], model["noise_slicer_mv"])
     sigma_t = math.hypot(tracked_ps, model["supply_jitter_ps"])
     noise_v = 2 * Q_TARGET * sigma_v
@@ -102,7 +110,7 @@ def budget(figures, ui_ps=62.5):
         ("Eye width at the slicer input", lane["eye_ui"], "UI", "lane, schematic, 127 bits"),
         ("Random jitter of the ring a period", model["jitter_cycle_ps"], "ps rms",
          "model bench, the ring bench's kT/C estimate on the schematic"),
-        (f"Random jitter of the ring under a {TRACKING_HZ / 1e6:g} MHz loop", tracked_ps, "ps rms",
+        (f"Random jitter of the ring under a {ringbench.TRACKING_HZ / 1e6:g} MHz loop", tracked_ps, "ps rms",
          "from the row above"),
         (f"Ring jitter from {model['supply_noise_mv']:g} mV rms of supply noise", model["supply_jitter_ps"], "ps rms",
          "model, stated supply noise"),

@@ -909,7 +909,7 @@ def handover_lines(lock):
     ]
 
 
-# error rate at the 0 ppm lock
+# noise and the error rate from the +-400 ppm checks
 
 def noise_spectrum(lane):
     """Differential noise density at the slicer inputs, from a .noise run of the front end with the far end idle.
