@@ -1,4 +1,4 @@
-"""One channel leg between 50 ohm ends: S21 by AC, pulse response by transient."""
+"""Each channel variant's leg between 50 ohm ends: S21 by AC, pulse response by transient."""
 
 import sys
 from pathlib import Path
@@ -20,12 +20,12 @@ MAX_TOLERANCE = 0.03
 RMS_TOLERANCE = 0.01
 
 
-def bench_deck(setup, analysis):
+def bench_deck(setup, analysis, loss=channel.NOMINAL_DB):
     return (
-        "channel leg between 50 ohm ends\n"
+        f"channel leg of {loss} dB between 50 ohm ends\n"
         + setup.includes()
-        + channel.channel_leg()
-        + "Rsource src in 50\nXleg in out channel_leg\nRload out 0 50\n"
+        + channel.channel_leg(loss)
+        + f"Rsource src in 50\nXleg in out {channel.leg_name(loss)}\nRload out 0 50\n"
         + analysis
         + ".end\n"
     )
@@ -39,7 +39,7 @@ def pulse_source(ui, edge, start):
     return "Vin src 0 PWL(" + " ".join(f"{t:.6e} {v:g}" for t, v in corners) + ")\n"
 
 
-def run_ac(setup):
+def run_ac(setup, loss=channel.NOMINAL_DB):
     points = int(round(FREQUENCY_STOP / FREQUENCY_STEP)) + 1
     analysis = (
         "Vin src 0 dc 0 ac 1\n.control\n"
@@ -48,21 +48,22 @@ def run_ac(setup):
         + kit.wrdata_lines("ac.txt", ["re", "im"])
         + ".endc\n"
     )
-    setup.run("ac", bench_deck(setup, analysis))
-    data = kit.read_wrdata(setup.workdir / "ac.txt", ["re", "im"])
+    name = f"ac_{loss}db"
+    setup.run(name, bench_deck(setup, analysis.replace("ac.txt", f"{name}.txt"), loss))
+    data = kit.read_wrdata(setup.workdir / f"{name}.txt", ["re", "im"])
     return data["time"], data["re"] + 1j * data["im"]
 
 
-def run_pulse(setup, ui=channel.UI, edge=channel.EDGE):
+def run_pulse(setup, ui=channel.UI, edge=channel.EDGE, loss=channel.NOMINAL_DB):
     analysis = (
         pulse_source(ui, edge, PULSE_START)
         + ".control\n"
         + f"tran {TIME_STEP:g} {STOP:g} 0 {TIME_STEP:g}\n"
-        + kit.wrdata_lines("pulse.txt", ["v(out)"])
+        + kit.wrdata_lines(f"pulse_{loss}db.txt", ["v(out)"])
         + ".endc\n"
     )
-    setup.run("pulse", bench_deck(setup, analysis))
-    data = kit.read_wrdata(setup.workdir / "pulse.txt", ["out"])
+    setup.run(f"pulse_{loss}db", bench_deck(setup, analysis, loss))
+    data = kit.read_wrdata(setup.workdir / f"pulse_{loss}db.txt", ["out"])
     return data["time"], data["out"]
 
 
@@ -112,33 +113,42 @@ def compare_pulse(time, wave, frequency, response, ui=channel.UI, edge=channel.E
     }
 
 
-def main():
-    setup = kit.Setup("channel", [], corner_name="tt")
-    frequency, response = run_ac(setup)
+def check_variant(setup, loss):
+    frequency, response = run_ac(setup, loss)
     s21 = 2 * response
-    loss = -20 * np.log10(np.abs(np.interp(channel.REFERENCE, frequency, s21)))
+    measured = -20 * np.log10(np.abs(np.interp(channel.REFERENCE, frequency, s21)))
 
     # netlist against its own ladder, and the ladder against the distributed line
     band = (frequency > 0) & (frequency <= 10e9)
-    written = channel.leg_response(frequency[band])
-    line = channel.line_response(frequency[band])
+    written = channel.leg_response(frequency[band], loss)
+    line = channel.line_response(frequency[band], loss)
     netlist_error = np.max(np.abs(20 * np.log10(np.abs(s21[band] / written))))
     line_error = np.max(np.abs(20 * np.log10(np.abs(written / line))))
 
-    time, wave = run_pulse(setup)
+    time, wave = run_pulse(setup, loss=loss)
     result = compare_pulse(time, wave, frequency, response)
-    kit.figures(
-        loss_8g_db=loss,
-        netlist_error_db=netlist_error,
-        line_error_db=line_error,
-        pulse_peak_mv=result["peak"] * 1e3,
-        pulse_error_max_pct=result["error_max"] * 100,
-        pulse_error_rms_pct=result["error_rms"] * 100,
-        cpu_s=setup.cpu_s,
-    )
-    if result["error_max"] > MAX_TOLERANCE or result["error_rms"] > RMS_TOLERANCE:
-        raise kit.BenchError("transient pulse response disagrees with the AC response")
-    return loss, result
+    return {
+        f"loss_8g_db_{loss}db": measured,
+        f"netlist_error_db_{loss}db": netlist_error,
+        f"line_error_db_{loss}db": line_error,
+        f"pulse_peak_mv_{loss}db": result["peak"] * 1e3,
+        f"pulse_error_max_pct_{loss}db": result["error_max"] * 100,
+        f"pulse_error_rms_pct_{loss}db": result["error_rms"] * 100,
+    }, result
+
+
+def main():
+    setup = kit.Setup("channel", [], corner_name="tt")
+    figures, failed = {}, []
+    for loss in channel.LOSSES:
+        found, result = check_variant(setup, loss)
+        figures.update(found)
+        if result["error_max"] > MAX_TOLERANCE or result["error_rms"] > RMS_TOLERANCE:
+            failed.append(f"{loss} dB")
+    kit.figures(**figures, cpu_s=setup.cpu_s)
+    if failed:
+        raise kit.BenchError(f"transient pulse response disagrees with the AC response at {', '.join(failed)}")
+    return figures
 
 
 if __name__ == "__main__":

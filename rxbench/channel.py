@@ -6,10 +6,11 @@ board's delay is a lossless T line behind it, because a ladder fine enough for
 10 GHz over the whole nanosecond would need hundreds of sections.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+from functools import lru_cache
 
 import numpy as np
-from scipy.optimize import nnls
+from scipy.optimize import brentq, nnls
 
 UI = 62.5e-12
 EDGE = 20e-12          # 0 to 100 %, linear ramp
@@ -25,6 +26,11 @@ DIELECTRIC_CORNERS = np.geomspace(300e6, 60e9, 4)
 SKIN_FIT_BAND = (50e6, 25e9)
 DIELECTRIC_FIT_BAND = (300e6, 25e9)
 REFERENCE = 8e9
+# channel variants, dB at REFERENCE bump to bump; 14 dB is the lane's own channel
+LOSSES = (8, 14, 20, 24)
+NOMINAL_DB = 14
+# Board ladder sections of each variant, so that a section carries about the same loss in each.
+BOARD_SECTIONS = {8: 12, 14: 24, 20: 36, 24: 44}
 
 
 @dataclass(frozen=True)
@@ -53,6 +59,40 @@ PACKAGE = Section(
     name="p", impedance=45.0, delay=80e-12, ladder_delay=80e-12, sections=16,
     dc_ohms=0.5, skin_db=0.9, dielectric_db=0.5, loss_every=4,
 )
+
+
+def board(loss=NOMINAL_DB):
+    """The board section of a variant, whose length sets the leg's loss at REFERENCE.
+
+    Its loss, DC resistance and delay scale together with the length. The
+    ladder's delay follows its count of sections, each as long as in the
+    14 dB leg, and the lossless bulk line takes the rest of the delay.
+    """
+    return scaled_board(loss, board_scale(loss))
+
+
+def scaled_board(loss, scale):
+    sections = BOARD_SECTIONS[loss]
+    return replace(BOARD, delay=BOARD.delay * scale, dc_ohms=BOARD.dc_ohms * scale,
+                   skin_db=BOARD.skin_db * scale, dielectric_db=BOARD.dielectric_db * scale,
+                   sections=sections, ladder_delay=BOARD.ladder_delay * sections / BOARD.sections)
+
+
+@lru_cache(maxsize=None)
+def board_scale(loss=NOMINAL_DB):
+    if loss not in LOSSES:
+        raise ValueError(f"no channel variant of {loss} dB; variants are {', '.join(map(str, LOSSES))} dB")
+    if loss == NOMINAL_DB:
+        return 1.0
+
+    def excess(scale):
+        return -20 * np.log10(abs(response(scaled_board(loss, scale), REFERENCE)[0])) - loss
+    return brentq(excess, 0.2, 3.0, xtol=1e-9)
+
+
+def leg_name(loss=NOMINAL_DB):
+    board_scale(loss)
+    return "channel_leg" if loss == NOMINAL_DB else f"channel_leg_{loss}db"
 
 
 def fit_weights(target, corners, band):
@@ -135,15 +175,17 @@ def section_lines(section, first, last):
     return lines
 
 
-def channel_leg():
-    """`.subckt channel_leg in out`, one leg referenced to ground."""
-    bulk = BOARD.delay - BOARD.ladder_delay
-    lines = [".subckt channel_leg in out", "* board ladder"]
-    lines += section_lines(BOARD, "in", "bt")
-    lines += ["* board bulk delay", f"Tbulk bt 0 pin 0 Z0={number(BOARD.impedance)} TD={number(bulk)} rel=10"]
+def channel_leg(loss_db=NOMINAL_DB):
+    """`.subckt channel_leg in out`, one leg referenced to ground; other variants name their loss."""
+    name = leg_name(loss_db)
+    section = board(loss_db)
+    bulk = section.delay - section.ladder_delay
+    lines = [f".subckt {name} in out", "* board ladder"]
+    lines += section_lines(section, "in", "bt")
+    lines += ["* board bulk delay", f"Tbulk bt 0 pin 0 Z0={number(section.impedance)} TD={number(bulk)} rel=10"]
     lines += ["* package"]
     lines += section_lines(PACKAGE, "pin", "out")
-    lines += [".ends channel_leg"]
+    lines += [f".ends {name}"]
     return "\n".join(lines) + "\n"
 
 
@@ -206,14 +248,15 @@ def transmitter(bits, ui=UI, start=1e-9, idle=None, outp="txp", outn="txn", pref
 
 
 def far_end(bits, ui=UI, start=1e-9, idle=None, outp="padp", outn="padn", prefix="fe",
-            with_subckt=True, **options):
-    """Transmitter, channel legs and receive pads, ending on outp and outn."""
-    lines = [channel_leg()] if with_subckt else []
+            with_subckt=True, loss_db=NOMINAL_DB, **options):
+    """Transmitter, channel legs of one variant and receive pads, ending on outp and outn."""
+    name = leg_name(loss_db)
+    lines = [channel_leg(loss_db)] if with_subckt else []
     lines.append(transmitter(bits, ui, start, idle, f"{prefix}_chp", f"{prefix}_chn", prefix, **options))
     lines += [
         "* channel and receive pads",
-        f"X{prefix}legp {prefix}_chp {outp} channel_leg",
-        f"X{prefix}legn {prefix}_chn {outn} channel_leg",
+        f"X{prefix}legp {prefix}_chp {outp} {name}",
+        f"X{prefix}legn {prefix}_chn {outn} {name}",
         f"C{prefix}rxp {outp} 0 {{{PAD}*cap_scale}}",
         f"C{prefix}rxn {outn} 0 {{{PAD}*cap_scale}}",
     ]
@@ -270,22 +313,26 @@ def s21(matrix, ohms=50.0):
     return 2 / (a + b / ohms + c * ohms + d)
 
 
-def leg_response(frequency):
-    """S21 of channel_leg exactly as written, in a 50 ohm system."""
+def response(section, frequency):
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-    bulk = line_matrix(BOARD.impedance, BOARD.delay - BOARD.ladder_delay, frequency)
-    return s21(chain(ladder_matrix(BOARD, frequency), bulk, ladder_matrix(PACKAGE, frequency)))
+    bulk = line_matrix(section.impedance, section.delay - section.ladder_delay, frequency)
+    return s21(chain(ladder_matrix(section, frequency), bulk, ladder_matrix(PACKAGE, frequency)))
 
 
-def line_response(frequency):
+def leg_response(frequency, loss=NOMINAL_DB):
+    """S21 of one variant's leg exactly as written, in a 50 ohm system."""
+    return response(board(loss), frequency)
+
+
+def line_response(frequency, loss=NOMINAL_DB):
     """S21 of the distributed lines the ladder stands for, in a 50 ohm system."""
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
     parts = []
-    for section in (BOARD, PACKAGE):
+    for section in (board(loss), PACKAGE):
         z_loss, y_loss = loss_impedance(section, frequency)
         parts.append(line_matrix(section.impedance, section.delay, frequency, z_loss, y_loss))
     return s21(chain(*parts))
 
 
-def loss_db(frequency=REFERENCE):
-    return -20 * np.log10(np.abs(leg_response(frequency)))
+def loss_db(frequency=REFERENCE, loss=NOMINAL_DB):
+    return -20 * np.log10(np.abs(leg_response(frequency, loss)))

@@ -202,3 +202,60 @@ def test_far_end_swing_and_coupling_state():
     assert np.mean(ones) == pytest.approx(0.3, abs=0.01)
     assert np.mean(zeros) == pytest.approx(-0.3, abs=0.01)
     assert np.max(data["far"]) > 0.15
+
+
+# channel variants
+
+# sha256 of channel_leg() before the variants were added
+NOMINAL_LEG_SHA256 = "a5ec3da16ad63ff2c1293905b80d04b44cc73c7ad2a3a3549d81e7418b1739eb"
+
+
+def test_nominal_leg_unchanged():
+    import hashlib
+    text = channel.channel_leg(14)
+    assert text == channel.channel_leg()
+    assert hashlib.sha256(text.encode()).hexdigest() == NOMINAL_LEG_SHA256
+    assert channel.board(14) == channel.BOARD
+
+
+@pytest.mark.parametrize("loss", channel.LOSSES)
+def test_variant_loss(loss):
+    assert channel.loss_db(loss=loss)[0] == pytest.approx(loss, abs=0.01)
+    frequency = np.geomspace(10e6, 10e9, 200)
+    ladder = channel.leg_response(frequency, loss)
+    line = channel.line_response(frequency, loss)
+    assert np.max(np.abs(20 * np.log10(np.abs(ladder / line)))) < 0.5
+
+
+def test_variants_scale_the_board_only():
+    short, long = channel.board(8), channel.board(24)
+    assert short.delay < channel.BOARD.delay < long.delay
+    for section in (short, long):
+        ratio = section.delay / channel.BOARD.delay
+        assert section.dc_ohms / channel.BOARD.dc_ohms == pytest.approx(ratio)
+        assert section.skin_db / channel.BOARD.skin_db == pytest.approx(ratio)
+        assert section.dielectric_db / channel.BOARD.dielectric_db == pytest.approx(ratio)
+    assert channel.PACKAGE.delay == 80e-12
+
+
+def test_variant_names():
+    assert channel.channel_leg(8).startswith(".subckt channel_leg_8db in out")
+    assert channel.channel_leg(8).rstrip().endswith(".ends channel_leg_8db")
+    text = channel.far_end([1, 0], loss_db=20)
+    assert "Xfelegp fe_chp padp channel_leg_20db" in text
+    with pytest.raises(ValueError):
+        channel.channel_leg(13)
+    with pytest.raises(ValueError):
+        channel.far_end([1], loss_db=30)
+
+
+def test_longest_variant_pulse_matches_ac():
+    setup = kit.Setup("channel_24db", [], corner_name="tt")
+    frequency, response = check.run_ac(setup, 24)
+    loss = -20 * np.log10(np.abs(2 * np.interp(8e9, frequency, response)))
+    assert loss == pytest.approx(24.0, abs=0.05)
+    time, wave = check.run_pulse(setup, loss=24)
+    result = check.compare_pulse(time, wave, frequency, response)
+    assert result["error_max"] < check.MAX_TOLERANCE
+    assert result["error_rms"] < check.RMS_TOLERANCE
+    assert 0.08 < result["peak"] < 0.15
