@@ -6,6 +6,7 @@ from pathlib import Path
 UI_PS = 62.5
 RING_CODES = 1024
 BANDS = 8
+PEAK_CODES = 8
 
 # key: number of entries, or None for a list of any length from index 0
 SIZES = {
@@ -38,7 +39,10 @@ NOISE_KEYS = {
     "supply_noise_low_hz": 1,
     "supply_noise_high_hz": 1,
 }
-ALL_SIZES = {**SIZES, **NOISE_KEYS}
+# One pulse a CTLE peaking code on pulse_mv's grid, code-major. Without it
+# every code takes pulse_mv.
+PEAK_KEYS = {"peak_pulse_mv": None}
+ALL_SIZES = {**SIZES, **NOISE_KEYS, **PEAK_KEYS}
 
 
 class ParameterError(ValueError):
@@ -69,7 +73,11 @@ def check(table):
     if noise and len(noise) != len(NOISE_KEYS):
         raise ParameterError(f"the noise keys {', '.join(NOISE_KEYS)} come all together or not at all; "
                              f"given {', '.join(noise)}")
-    values = {key: _values(key, table[key]) for key in list(SIZES) + noise}
+    peak = [key for key in PEAK_KEYS if key in table]
+    values = {key: _values(key, table[key]) for key in list(SIZES) + noise + peak}
+    if peak and len(values["peak_pulse_mv"]) != PEAK_CODES * len(values["pulse_mv"]):
+        raise ParameterError(f"peak_pulse_mv needs {PEAK_CODES} x {len(values['pulse_mv'])} values, "
+                             f"got {len(values['peak_pulse_mv'])}")
     if noise:
         if values["slicer_noise_mv"][0] < 0 or values["supply_noise_mv"][0] < 0:
             raise ParameterError("slicer_noise_mv and supply_noise_mv must not be negative")

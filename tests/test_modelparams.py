@@ -81,3 +81,36 @@ def test_read_refuses_garbled_and_missing(tmp_path):
         path.write_text(bad)
         with pytest.raises(modelparams.ParameterError):
             modelparams.read(path)
+
+
+def test_peak_pulses_round_trip(tmp_path):
+    pulse = table()["pulse_mv"]
+    peaks = [float(code) for code in range(8) for _ in pulse]
+    path = tmp_path / "p.txt"
+    modelparams.write(path, table(peak_pulse_mv=peaks), "t")
+    back = modelparams.read(path)
+    assert len(back["peak_pulse_mv"]) == 8 * len(pulse)
+    assert back["peak_pulse_mv"][5 * len(pulse) + 3] == 5.0
+    assert "peak_pulse_mv" not in modelparams.read(_plain(tmp_path))
+
+
+def _plain(tmp_path):
+    path = tmp_path / "plain.txt"
+    modelparams.write(path, table(), "t")
+    return path
+
+
+@pytest.mark.parametrize("count", [0, 7, 8 * 2001 - 1, 8 * 2001 + 1, 9 * 2001])
+def test_peak_pulses_wrong_count_refused(tmp_path, count):
+    with pytest.raises(modelparams.ParameterError):
+        modelparams.write(tmp_path / "p.txt", table(peak_pulse_mv=[1.0] * count), "t")
+
+
+def test_peak_pulses_garbled_refused(tmp_path):
+    path = tmp_path / "p.txt"
+    modelparams.write(path, table(peak_pulse_mv=[1.0] * (8 * 2001)), "t")
+    text = path.read_text()
+    for bad in (text.replace("peak_pulse_mv 17 1\n", ""), text.replace("peak_pulse_mv 17 1\n", "peak_pulse_mv 17 nan\n")):
+        path.write_text(bad)
+        with pytest.raises(modelparams.ParameterError):
+            modelparams.read(path)
