@@ -1,0 +1,81 @@
+"""Pulses of the CTLE's peaking codes from AC runs of the front end, and the choice of the best code."""
+
+import numpy as np
+
+CODES = 8
+
+
+class PeakingError(ValueError):
+    pass
+
+
+def _response(frequency, response):
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or len(frequency) < 16 or frequency.shape != response.shape:
+        raise PeakingError("a response needs matching frequency and value vectors of 16 points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise PeakingError("the response holds non-numbers")
+    step = frequency[1] - frequency[0]
+    if frequency[0] != 0 or step <= 0 or not np.allclose(np.diff(frequency), step, rtol=1e-6):
+        raise PeakingError("the response must be on a uniform grid from 0 Hz")
+    return frequency, response, step
+
+
+def bit_pulse(frequency, response, ui, edge, step, count):
+    """One bit through the response, on a grid of count points `step` apart from the bit's start.
+
+    The bit is a trapezoid of unit height, its linear edges `edge` long and
+    centred on the bit's ends, as the bench transmitter makes it. The response
+    carries the source's amplitude, and time aliases beyond 1 / (frequency step).
+    """
+    frequency, response, df = _response(frequency, response)
+    if not (ui > 0 and 0 < edge < ui and step > 0 and count >= 4):
+        raise PeakingError("need ui > 0, 0 < edge < ui, step > 0 and four points or more")
+    if count * step > 1 / df:
+        raise PeakingError(f"a frequency step of {df:.3g} Hz folds the pulse within its {count * step:.3g} s")
+    spectrum = ui * np.sinc(frequency * ui) * np.sinc(frequency * edge) * np.exp(-1j * np.pi * frequency * ui)
+    length = 2 * int(np.ceil(1 / (df * step) / 2))
+    padded = np.zeros(length // 2 + 1, dtype=complex)
+    if len(frequency) > len(padded):
+        raise PeakingError("the response runs past the pulse grid's Nyquist frequency")
+    padded[: len(frequency)] = response * spectrum
+    wave = np.fft.irfft(padded, length) * length * df
+    # the grid of irfft is 1 / (length * df), close to step but not exactly
+    grid = np.arange(length) / (length * df)
+    return np.interp(np.arange(count) * step, grid, wave)
+
+
+def code_pulses(responses, residual, ui, edge, step):
+    """Every code's pulse, code-major: the AC pulse of each code plus the residual on the same grid."""
+    residual = np.asarray(residual, dtype=float)
+    if residual.ndim != 1 or not np.all(np.isfinite(residual)):
+        raise PeakingError("the residual is garbled")
+    if sorted(responses) != list(range(CODES)):
+        raise PeakingError(f"responses given for codes {sorted(responses)}, not 0 to {CODES - 1}")
+    return np.concatenate([bit_pulse(*responses[code], ui, edge, step, residual.size) + residual
+                           for code in range(CODES)])
+
+
+def fit_pct(ac_pulse, transistor_pulse):
+    """Largest difference of the AC pulse from the transistor pulse, in percent of the transistor's main cursor."""
+    ac_pulse = np.asarray(ac_pulse, dtype=float)
+    transistor_pulse = np.asarray(transistor_pulse, dtype=float)
+    if ac_pulse.shape != transistor_pulse.shape or ac_pulse.ndim != 1 or ac_pulse.size < 4:
+        raise PeakingError("the pulses need the same grid")
+    if not (np.all(np.isfinite(ac_pulse)) and np.all(np.isfinite(transistor_pulse))):
+        raise PeakingError("a pulse holds non-numbers")
+    peak = transistor_pulse.max()
+    if peak <= 0 or -transistor_pulse.min() > peak:
+        raise PeakingError("the transistor pulse has no positive main cursor")
+    return float(np.max(np.abs(ac_pulse - transistor_pulse)) / peak * 100)
+
+
+def best_code(eyes):
+    """Code of the largest eye height from {code: eye_mv}; of equal heights the lower code."""
+    if sorted(eyes) != list(range(CODES)):
+        raise PeakingError(f"eye heights given for codes {sorted(eyes)}, not 0 to {CODES - 1}")
+    heights = [float(eyes[code]) for code in range(CODES)]
+    if not all(np.isfinite(heights)):
+        raise PeakingError("an eye height is not a number")
+    return int(np.argmax(heights))
