@@ -18,8 +18,8 @@ import dac_step  # noqa: E402
 import lane as lanebench  # noqa: E402
 import ring as ringbench  # noqa: E402
 from rxbench import (  # noqa: E402
-    ber, cdrmargin, channel, characterise, jtol, kit, measure, mismatch, modeleye, modelparams, period, rawfile,
-    ringstep, ringtable, trimcalc, verilate,
+    ber, cdrmargin, channel, characterise, jtol, kit, measure, mismatch, modeleye, modelparams, peaking, period,
+    rawfile, ringstep, ringtable, trimcalc, verilate,
 )
 
 UI = channel.UI
@@ -37,6 +37,13 @@ PULSE_STEP = 1e-12
 # slicers' trim inputs carry no kickback, so the trim network is left out.
 PULSE_RUN_STEP = "2p"
 LEAK_WAIT = 0.4e-9
+
+# CTLE peaking codes: AC of the far end to the slicer input, the same front deck as the noise run
+PEAK_AC_STEP = 50e6
+PEAK_AC_STOP = 30e9
+# the model's own channel variants, and the AC pulse's largest miss of the transistor pulse at code 4
+MODEL_LOSSES = (8, 14, 20)
+PULSE_FIT_PCT = 10.0
 
 # slicer thresholds: a wide staircase, then a narrow one on its result (half span, levels, largest step)
 # The narrow stages found the same flips at 1, 2 and 3 ps at typical.
@@ -130,6 +137,22 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
+def lane_codes(lane, **values):
+    """Codes of a deck, with the short-reach pin of the run."""
+    return lanebench.Codes(**values, low_bias=getattr(lane, "low_bias", False))
+
+
+def idle_far_end(loss, sources):
+    """The far end held at the common mode, each leg's source replaced by `sources[leg]` after its DC level."""
+    far = channel.far_end([], ui=UI, start=1e-9, idle=1e-9, loss_db=loss)
+    for leg, source in sources.items():
+        far, count = re.subn(rf"^(Vfe{leg} \S+ 0) PWL\(.*\)$", rf"\1 dc {channel.COMMON_MODE:g} {source}", far,
+                             flags=re.MULTILINE)
+        if count != 1:
+            raise kit.BenchError(f"the far end has no source Vfe{leg}")
+    return far
+
+
 class Characterisation:
     def __init__(self, lane, settle_loaded=True):
         self.lane = lane
@@ -168,6 +191,36 @@ class Characterisation:
         if not 0 < leak <= 1:
             raise kit.BenchError(f"trim_short leaves {leak:.3g} of the signal")
         return {"pulse": pulse * 1e3, "idle": idle, "leak": leak, "step_mv": open_level * 1e3}
+
+    # every peaking code by AC
+
+    def peak_responses(self, loss):
+        """{code: (frequency, response)} from the far end's sources to the slicer input through one channel variant.
+
+        The sources drive half the leg swing each, in opposite phase, so the
+        response carries the transmitter's differential step. The slicers sit
+        in reset and their trim inputs on sources, as in the step run.
+        """
+        lane = self.lane
+        half = channel.LEG_SWING / 2
+        far = idle_far_end(loss, {"p": f"ac {half:g} 0", "n": f"ac {half:g} 180"})
+        name = f"peak_ac_{loss}db"
+        points = int(round(PEAK_AC_STOP / PEAK_AC_STEP)) + 1
+        control = []
+        for code in range(peaking.CODES):
+            for pin, level in lane_codes(lane, peak=code).pins(lane.vdd).items():
+                if pin.startswith("peak"):
+                    control.append(f"alter v{pin} dc={level:.4g}")
+            control += [f"ac lin {points} 0 {PEAK_AC_STOP:g}", "let re = real(v(xlane.slp) - v(xlane.sln))",
+                        "let im = imag(v(xlane.slp) - v(xlane.sln))", kit.wrdata_lines(f"{name}_c{code}.txt", ["re", "im"])]
+        body = lane.drivers(0, None) + far + held_clocks() + self.bare_trim([64] * 8)
+        lane.run(name, lane.deck(f"peaking codes through {loss} dB", "bare_front", body, "\n".join(control)),
+                 "bare_front")
+        responses = {}
+        for code in range(peaking.CODES):
+            data = kit.read_wrdata(self.s.workdir / f"{name}_c{code}.txt", ["re", "im"])
+            responses[code] = (data["time"], data["re"] + 1j * data["im"])
+        return responses
 
     # idle level at the slicer input with the trim short closed
 
@@ -223,7 +276,7 @@ class Characterisation:
                 points_p += [(switch, points_p[-1][1]), (switch + 10e-12, common_mode + level / 2)]
                 points_n += [(switch, points_n[-1][1]), (switch + 10e-12, common_mode - level / 2)]
             inputs.append((pwl(points_p), pwl(points_n)))
-        body = lane.drivers(0, 0.05e-9, lanebench.Codes(trim=codes)) + self.slicer_body(inputs, True)
+        body = lane.drivers(0, 0.05e-9, lane_codes(lane, trim=codes)) + self.slicer_body(inputs, True)
         kind = "slicers"
         if bare:
             body += self.bare_trim(codes)
@@ -262,7 +315,7 @@ class Characterisation:
         body = lane.drivers(0, None)
         control = []
         for j in range(16):
-            codes = lanebench.Codes(trim=[8 * j + k for k in range(8)])
+            codes = lane_codes(lane, trim=[8 * j + k for k in range(8)])
             for pin, level in codes.pins(vdd).items():
                 if pin.startswith(("sign", "m")):
                     control.append(f"alter v{pin} dc={level:.4g}")
@@ -357,7 +410,7 @@ class Characterisation:
         and the run also returns its waveforms.
         """
         lane = self.lane
-        codes = lanebench.Codes(band=band, dac=code)
+        codes = lane_codes(lane, band=band, dac=code)
         # Reset stays released: in reset the kick draws about 2 mA more, and the
         # regulator's pass device then slews for about 5 ns after the release.
         body = lane.drivers(0, None, codes)
@@ -512,7 +565,7 @@ class Characterisation:
     def ring_loaded(self, band, code, start):
         """Ring with every load the lane puts on it, from the settled ring alone: frequency, phase skews, clk2g delay."""
         lane = self.lane
-        body = lane.drivers(0, None, lanebench.Codes(band=band, dac=code))
+        body = lane.drivers(0, None, lane_codes(lane, band=band, dac=code))
         name = f"clock_b{band}_c{code}"
         stop, skip = self.loaded_run
         vectors = [f"v(ck{k})" for k in range(8)] + ["v(clk2g)"]

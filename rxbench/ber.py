@@ -270,6 +270,13 @@ def _parameters(params):
         values["main_cursor_ps"], _ = characterise.main_cursor(values["pulse_mv"], values["step_ps"])
     except characterise.CharacteriseError as exc:
         raise BerError(str(exc)) from exc
+    # A run at another CTLE code takes that code's pulse; the phase reference stays pulse_mv's main cursor.
+    if params.get("peak_code") is not None and "peak_pulse_mv" in params:
+        code, size = params["peak_code"], len(values["pulse_mv"])
+        pulses = _vector("peak_pulse_mv", params["peak_pulse_mv"], 8 * size)
+        if code not in range(8):
+            raise BerError(f"CTLE code {code} is not 0 to 7")
+        values["pulse_mv"] = pulses[int(code) * size:(int(code) + 1) * size]
     return values
 
 
@@ -571,7 +578,15 @@ def model_estimate(params, runs, offsets_ui=BATHTUB_OFFSETS_UI):
         phases.append(read_phase_log(phase_log, figures["lock_us"]))
         locks.append(figures)
     histogram = PhaseHistogram.from_phases(np.concatenate(phases))
-    result = estimate(params, locks[0], Noise(math.hypot(noise_mv, slicer_mv), 0.0), histogram, offsets_ui)
+    # Runs that adapted the CTLE to different codes are estimated at each of them and the worse one is kept.
+    coded = sorted({int(lock["ctle_code"]) for lock in locks if "ctle_code" in lock})
+    noise = Noise(math.hypot(noise_mv, slicer_mv), 0.0)
+    if coded and "peak_pulse_mv" in params:
+        found = [(estimate({**params, "peak_code": code}, locks[0], noise, histogram, offsets_ui), code)
+                 for code in coded]
+        result, code = max(found, key=lambda item: item[0].ber_log10)
+    else:
+        result, code = estimate(params, locks[0], noise, histogram, offsets_ui), None
     notes = [
         f"voltage noise {result.voltage_mv:.3f} mV rms: front end {noise_mv:g} mV (noise_mv) and slicer "
         f"{slicer_mv:g} mV (slicer_noise_mv) in quadrature, Gaussian at each decision",
@@ -584,6 +599,8 @@ def model_estimate(params, runs, offsets_ui=BATHTUB_OFFSETS_UI):
         f"trim codes of the first run: " + " ".join(f"{int(locks[0][f'trim{k}'])}" for k in DATA_SLICERS)
         + " (data slicers 0, 2, 4, 6); the pattern's 127 bits weigh equally",
         f"the histogram's tails end at its {histogram.samples} samples, so timing beyond them is not counted",
+        *([f"CTLE code {code}'s pulse, the worst of the runs' codes {', '.join(map(str, coded))}"]
+          if code is not None else []),
         f"over every logged phase the nearest bit lies {result.nearest_sigmas:.1f} sigma of voltage noise from its "
         f"threshold; the bathtub is {bathtub_width_ui(result.bathtub):.3f} UI wide at 1e-12",
         "by data slicer (log10): " + " ".join(f"{k}: {v:.2f}" for k, v in result.slicer_log10.items())

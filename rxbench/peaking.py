@@ -28,8 +28,15 @@ def bit_pulse(frequency, response, ui, edge, step, count):
     The bit is a trapezoid of unit height, its linear edges `edge` long and
     centred on the bit's ends, as the bench transmitter makes it. The response
     carries the source's amplitude, and time aliases beyond 1 / (frequency step).
+
+    The 0 Hz point takes the real part of the first step's. The far end's
+    coupling capacitors block DC with a corner far below any step we use, and
+    their true 0 would fold their microseconds of droop into the window as an
+    offset of the pulse's area over the period.
     """
     frequency, response, df = _response(frequency, response)
+    response = response.copy()
+    response[0] = response[1].real
     if not (ui > 0 and 0 < edge < ui and step > 0 and count >= 4):
         raise PeakingError("need ui > 0, 0 < edge < ui, step > 0 and four points or more")
     if count * step > 1 / df:

@@ -409,3 +409,27 @@ def test_command_refuses_missing_inputs(tmp_path):
         ber.main([str(path), "--run", str(tmp_path / "run.log"), str(log)])
     with pytest.raises(ber.BerError, match="give --run"):
         ber.main([str(path)])
+
+
+def test_estimate_takes_the_runs_ctle_code_and_the_worse_of_two(tmp_path):
+    phases = np.tile([0.36, 0.4, 0.4, 0.4], 1000)
+    log = phase_log(tmp_path / "phase.csv", phases)
+    base = noisy_params()
+    pulse = np.asarray(base["pulse_mv"], dtype=float)
+    blocks = [pulse * (0.5 if code == 2 else 1.0) for code in range(8)]
+    coded = {**base, "peak_pulse_mv": list(np.concatenate(blocks))}
+    plain, _ = ber.model_estimate(base, [("\n".join(RUN_LINES), log)])
+    same, _ = ber.model_estimate(coded, [("\n".join(RUN_LINES + ["ctle_code = 5"]), log)])
+    assert same.ber_log10 == pytest.approx(plain.ber_log10)
+    half, _ = ber.model_estimate(coded, [("\n".join(RUN_LINES + ["ctle_code = 2"]), log)])
+    assert half.ber_log10 > plain.ber_log10 + 1
+    for first, second in ((2, 5), (5, 2)):
+        runs = [("\n".join(RUN_LINES + [f"ctle_code = {first}"]), log),
+                ("\n".join(RUN_LINES + [f"ctle_code = {second}"]), log)]
+        worse, notes = ber.model_estimate(coded, runs)
+        assert worse.ber_log10 == pytest.approx(half.ber_log10)
+        assert any("CTLE code 2" in note for note in notes)
+    with pytest.raises(ber.BerError):
+        ber.model_estimate(coded, [("\n".join(RUN_LINES + ["ctle_code = 9"]), log)])
+    with pytest.raises(ber.BerError):
+        ber.model_estimate({**coded, "peak_pulse_mv": list(pulse)}, [("\n".join(RUN_LINES + ["ctle_code = 2"]), log)])
