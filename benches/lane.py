@@ -217,6 +217,8 @@ class Lane:
         self.ports = lane_ports()
         self.codes = Codes()
         self.table = None
+        # channel variant of the far end in the lane's own runs
+        self.loss_db = channel.NOMINAL_DB
 
     # deck pieces
 
@@ -316,7 +318,7 @@ class Lane:
         take that state except the trim network's, whose codes differ.
         """
         body = self.drivers(0, 0.1e-9 if start is None else None)
-        body += channel.far_end([], ui=UI_NOMINAL, start=stop, idle=stop)
+        body += channel.far_end([], ui=UI_NOMINAL, start=stop, idle=stop, loss_db=self.loss_db)
         ic = ring_start(self.rail) if start is None else kit.ic_lines(lane_state(start))
         wave = f"{name}.txt"
         control = (
@@ -349,7 +351,7 @@ class Lane:
 
     def lane_run(self, ui, t_first, state, stop):
         bits = prbs.prbs7(PREAMBLE + COMPARED)
-        body = self.drivers(0, None) + channel.far_end(bits, ui=ui, start=t_first, idle=t_first)
+        body = self.drivers(0, None) + channel.far_end(bits, ui=ui, start=t_first, idle=t_first, loss_db=self.loss_db)
         vectors = ["v(xlane.slp)", "v(xlane.sln)", "v(xlane.ck0)", "v(clk2g)"]
         vectors += [f"v(d2g{i})" for i in range(8)] + [f"v(e2g{i})" for i in range(8)]
         vectors += ["i(vvdda)", "i(vvddc)", "i(vvddd)"]

@@ -89,6 +89,11 @@ TX_EARLIEST = 0.05e-9
 
 # logic on the model
 CHECK_BITS = 1_000_000
+# figures of a run that adapted the CTLE
+ADAPTED = ["ctle_code", "adapt_us"]
+# The lane bench's lock run checks this many bits, since its check starts only
+# once the adaptation is done and so hands over the adapted code.
+LANE_CHECK_BITS = 100_000
 # jitter tolerance: frequency (MHz), the row's limit (UIpp), where each search
 # starts, and the amplitudes searched, which reach three times the limit; a
 # figure at the top of its list is a lower bound and the log says so
@@ -750,7 +755,7 @@ class FallingTable(Exception):
         self.count = count
 
 
-def characterise_blocks(lane, pool, for_lane=False):
+def characterise_blocks(lane, pool, for_lane=False, losses=MODEL_LOSSES):
     """Every block run the model needs, two ngspice runs at a time.
 
     Only the lane needs the ring table's level within a few hundred ppm, so
@@ -785,6 +790,7 @@ def characterise_blocks(lane, pool, for_lane=False):
     point = pool.submit(char.ring_bench_point, shape)
     front = pool.submit(char.front_end_noise)
     slicer = pool.submit(char.slicer_noise, common_mode)
+    responses = {loss: pool.submit(char.peak_responses, loss) for loss in sorted(set(losses) | {channel.NOMINAL_DB})}
     pulse, ring, aperture, steps = pulse.result(), ring.result(), aperture.result(), steps.result()
     point, (front_mv, band_hz), slicer = point.result(), front.result(), slicer.result()
     middle, trim_mv = slicers.result()
@@ -867,18 +873,85 @@ def characterise_blocks(lane, pool, for_lane=False):
         f"supply_noise_mv: stated, {SUPPLY_NOISE_MV:g} mV rms on every supply, white from 100 kHz to 100 MHz",
     ])
     states = {ring["band"]: char.loaded_state} if for_lane else {}
-    return table, title, {"t_main": t_main * 1e-12, "states": states, "char": char}
+    responses = {loss: job.result() for loss, job in responses.items()}
+    channels, fit = channel_tables(table, title, responses, sorted(set(losses) | {channel.NOMINAL_DB}))
+    return channels[channel.NOMINAL_DB][0], channels[channel.NOMINAL_DB][1], {
+        "t_main": t_main * 1e-12, "states": states, "char": char, "channels": channels, "pulse_fit_pct": fit}
+
+
+def channel_tables(table, title, responses, losses):
+    """Parameters of each channel variant with every peaking code's pulse, and the AC pulse's fit in percent.
+
+    Each code's pulse is its AC pulse plus the residual of the transistor pulse
+    against the AC pulse at the reset code through 14 dB, so the model is
+    exactly the transistor pulse there. The other variants take their own
+    reset code's pulse as pulse_mv, whose main cursor is the model's phase
+    reference.
+    """
+    transistor = np.array(table["pulse_mv"])
+    step = table["pulse_step_ps"] * 1e-12
+
+    def ac_pulse(loss, code):
+        frequency, response = responses[loss][code]
+        return peaking.bit_pulse(frequency, response * 1e3, UI, channel.EDGE, step, transistor.size)
+
+    try:
+        reference = ac_pulse(channel.NOMINAL_DB, lanebench.PEAK_RESET)
+        fit = peaking.fit_pct(reference, transistor)
+        residual = transistor - reference
+        pulses = {loss: peaking.code_pulses({code: (f, h * 1e3) for code, (f, h) in responses[loss].items()},
+                                            residual, UI, channel.EDGE, step)
+                  for loss in losses}
+    except peaking.PeakingError as exc:
+        raise kit.BenchError(f"peaking codes: {exc}") from exc
+    log(f"AC pulse at code {lanebench.PEAK_RESET} through {channel.NOMINAL_DB} dB: main cursor {reference.max():.1f} mV "
+        f"against {transistor.max():.1f} mV on transistors, largest difference {fit:.1f}% of it")
+    size = transistor.size
+    note = [
+        f"peak_pulse_mv: pulse of each CTLE code, AC of the far end's source to the slicer input through the channel,",
+        f"  the front deck with the slicers in reset, times the transmitter's bit, plus the transistor pulse's residual",
+        f"  against the AC pulse at code {lanebench.PEAK_RESET} through {channel.NOMINAL_DB} dB "
+        f"(largest difference {fit:.1f}% of the main cursor)",
+    ]
+    channels = {}
+    for loss in losses:
+        blocks = pulses[loss]
+        peak_maxima = " ".join(f"{blocks[code * size:(code + 1) * size].max():.1f}" for code in range(peaking.CODES))
+        log(f"main cursors through {loss} dB, codes 0 to 7 (mV): {peak_maxima}")
+        variant = {**table, "peak_pulse_mv": [float(v) for v in blocks]}
+        lines = [f"channel of {loss} dB at {channel.REFERENCE / 1e9:g} GHz"] + note
+        if loss != channel.NOMINAL_DB:
+            reset = lanebench.PEAK_RESET
+            variant["pulse_mv"] = [float(v) for v in blocks[reset * size:(reset + 1) * size]]
+            lines.append(f"pulse_mv: the code {reset} pulse of peak_pulse_mv through this channel, not a transistor run")
+        t_main, _ = characterise.main_cursor(variant["pulse_mv"], table["pulse_step_ps"])
+        channels[loss] = (variant, title + "\n" + "\n".join(lines), t_main * 1e-12)
+    return channels, fit
+
+
+def params_name(loss):
+    return "model_params.txt" if loss == channel.NOMINAL_DB else f"model_params_{loss}db.txt"
 
 
 # logic on the model
 
-def model_eye(folder, params, tx_ppm):
-    binary, _ = modeleye.build(folder)
-    return modeleye.run(binary, params, tx_ppm=tx_ppm)
+def model_eye(binary, params, tx_ppm, peak_code=None):
+    return modeleye.run(binary, params, tx_ppm=tx_ppm, peak_code=peak_code)
 
 
-def logic_run(binary, params, folder, name, require=verilate.LOCKED, **plusargs):
-    """Figures of one run of the logic on the model, which must lock with no fault."""
+def code_eyes(binary, params, pool):
+    """Eye of the model at every peaking code, and the code with the largest eye height."""
+    jobs = {code: pool.submit(model_eye, binary, params, 0, code) for code in range(peaking.CODES)}
+    eyes = {code: job.result() for code, job in jobs.items()}
+    try:
+        best = peaking.best_code({code: eye["eye_mv"] for code, eye in eyes.items()})
+    except peaking.PeakingError as exc:
+        raise kit.BenchError(f"eyes by code: {exc}") from exc
+    return eyes, best
+
+
+def logic_run(binary, params, folder, name, require=verilate.LOCKED, adapted=False, **plusargs):
+    """Figures of one run of the logic on the model, which must lock with no fault (and adapt, when adapted)."""
     figures = verilate.run(binary, verilate.plusargs(params, stop_us=STOP_US, **plusargs),
                            Path(folder) / f"{name}.log", require=verilate.FIGURES)
     if figures["locked"] != 1 or figures["fault"] != 0:
@@ -891,23 +964,37 @@ def logic_run(binary, params, folder, name, require=verilate.LOCKED, **plusargs)
     if "locked_after" in require and figures["locked_after"] != 1:
         raise kit.BenchError(f"{name}: the logic lost its lock during the check (locked_after "
                              f"{figures['locked_after']:g})")
+    if adapted and figures["adapt_us"] < 0:
+        raise kit.BenchError(f"{name}: the logic never finished adapting the CTLE (code {figures['ctle_code']:g})")
     return figures
 
 
-def train(setup, params, pool, both_offsets):
-    """The lock at 0 ppm and the checks at +-400 ppm; the runs' figures and the testbench binary.
+def train(setup, params, pool, both_offsets, losses=(), logic=None, lock_bits=None):
+    """The lock at 0 ppm, the checks at +-400 ppm and a check at 0 ppm through each other channel in losses.
 
-    Each check logs data slicer 0's phase once a word, which the error-rate
-    estimate takes as the CDR's phase histogram.
+    Each +-400 ppm check logs data slicer 0's phase once a word, which the
+    error-rate estimate takes as the CDR's phase histogram. Every check starts
+    once the logic has adapted the CTLE. logic holds the plusargs of the
+    CTLE's mode, and lock_bits gives the lock run a check of its own.
     """
+    logic = logic or {}
+    held = bool(logic.get("peak_hold"))
+    adapted = [] if held else ADAPTED
     folder = setup.workdir / "logic"
     binary, _ = verilate.build(folder)
     trace = setup.workdir / "training_trace.csv"
-    jobs = {"lock": pool.submit(logic_run, binary, params, folder, "lock_0ppm", tx_ppm=0, trace=trace)}
+    lock_require = verilate.LOCKED + ADAPTED if lock_bits is None else verilate.CHECKED + ADAPTED
+    jobs = {"lock": pool.submit(logic_run, binary, params, folder, "lock_0ppm", require=lock_require, tx_ppm=0,
+                                trace=trace, check_bits=lock_bits, adapted=bool(lock_bits) and not held, **logic)}
     if both_offsets:
         for sign, tag in ((1, "plus"), (-1, "minus")):
-            jobs[tag] = pool.submit(logic_run, binary, params, folder, f"check_{tag}{PPM}", require=verilate.CHECKED,
-                                    tx_ppm=sign * PPM, check_bits=CHECK_BITS, phase_log=folder / f"phase_{tag}.csv")
+            jobs[tag] = pool.submit(logic_run, binary, params, folder, f"check_{tag}{PPM}",
+                                    require=verilate.CHECKED + ADAPTED, tx_ppm=sign * PPM, check_bits=CHECK_BITS,
+                                    phase_log=folder / f"phase_{tag}.csv", adapted=not held, **logic)
+    for loss in losses:
+        jobs[f"{loss}db"] = pool.submit(logic_run, binary, setup.workdir / params_name(loss), folder,
+                                        f"check_{loss}db", require=verilate.CHECKED + ADAPTED, tx_ppm=0,
+                                        check_bits=CHECK_BITS, adapted=not held, **logic)
     return {name: job.result() for name, job in jobs.items()}, binary
 
 
@@ -926,14 +1013,16 @@ def tolerance(setup, binary, params, pool):
     return figures
 
 
-def training_figures(setup, table, runs):
-    """lock_us, the +-400 ppm checks and the CDR's phase margin from the runs of train().
+def training_figures(setup, table, runs, eyes):
+    """lock_us, the checks, the CDR's phase margin and the CTLE's codes from the runs of train().
 
-    lock_us is the latest lock the logic made in these runs. The error counts
-    are the testbench's own comparison of the received words with the bits
-    sent, over the bits it compared.
+    lock_us is the latest lock the logic made in the 14 dB runs. The error
+    counts are the testbench's own comparison of the received words with the
+    bits sent, over the bits it compared. eyes holds, for each channel, the
+    model's eye at every code and the code of the largest eye height.
     """
-    figures = {"lock_us": max(run["lock_us"] for run in runs.values()),
+    nominal = [run for name, run in runs.items() if not name.endswith("db")]
+    figures = {"lock_us": max(run["lock_us"] for run in nominal),
                "model_errors": max(run["model_errors"] for run in runs.values())}
     checks = {tag: runs[tag] for tag in ("plus", "minus") if tag in runs}
     for tag, run in checks.items():
@@ -941,14 +1030,32 @@ def training_figures(setup, table, runs):
         figures[f"bits_{tag}400"] = run["bits"]
         log(f"check at {'+' if tag == 'plus' else '-'}{PPM:g} ppm: {run['sent_errors']:g} errors against the bits sent "
             f"in {run['bits']:g}, the logic's own checker counted {run['errors']:g}; locked after: "
-            f"{run['locked_after']:g}")
+            f"{run['locked_after']:g}; CTLE code {run['ctle_code']:g}, adapted at {run['adapt_us']:g} us")
+    for name, run in runs.items():
+        if name.endswith("db"):
+            loss = name[:-2]
+            figures[f"errors_{loss}db"] = run["sent_errors"]
+            figures[f"bits_{loss}db"] = run["bits"]
+            log(f"check through {loss} dB at 0 ppm: {run['sent_errors']:g} errors against the bits sent in "
+                f"{run['bits']:g}; CTLE code {run['ctle_code']:g}, adapted at {run['adapt_us']:g} us")
+    for loss, (codes_eyes, best) in eyes.items():
+        adapted = ([runs[f"{loss}db"]["ctle_code"]] if f"{loss}db" in runs
+                   else [run["ctle_code"] for run in checks.values()])
+        log(f"model eye through {loss} dB by code (mV): "
+            + " ".join(f"{codes_eyes[code]['eye_mv']:.1f}" for code in range(peaking.CODES)) + f"; best code {best}")
+        figures[f"ctle_code_{loss}db"] = adapted[0]
+        figures[f"best_code_{loss}db"] = best
+        figures[f"code_miss_{loss}db"] = max(abs(code - best) for code in adapted)
     if checks:
-        eye = model_eye(setup.workdir / "eye", setup.workdir / "model_params.txt", 0)
         try:
-            margin, side = cdrmargin.phase_margin_ui(eye, checks, table["clock_delay_ps"], UI * 1e12)
+            margins = [cdrmargin.phase_margin_ui(eyes[channel.NOMINAL_DB][0][int(run["ctle_code"])], {tag: run},
+                                                 table["clock_delay_ps"], UI * 1e12)
+                       for tag, run in checks.items()]
         except cdrmargin.MarginError as exc:
             raise kit.BenchError(f"phase margin: {exc}") from exc
-        log(f"CDR phase margin {margin:.3f} UI on the {side} side of the model's eye over the +-{PPM:g} ppm checks")
+        margin, side = min(margins)
+        log(f"CDR phase margin {margin:.3f} UI on the {side} side of the model's eye at each check's code over "
+            f"the +-{PPM:g} ppm checks")
         figures["phase_margin_ui"] = margin
     return figures
 
@@ -1017,9 +1124,9 @@ def error_rate(setup, params_path):
 
 # the transistor lane at the codes the logic found
 
-def run_lane(setup, lane, params, extras, lock):
-    band, dac = int(lock["band"]), int(lock["dac_int"])
-    lane.codes = lanebench.Codes(band=band, dac=dac, trim=[int(lock[f"trim{k}"]) for k in range(8)])
+def run_lane(setup, lane, params, extras, lock, loss, eye_binary):
+    band, dac, code = int(lock["band"]), int(lock["dac_int"]), int(lock["ctle_code"])
+    lane.codes = lane_codes(lane, band=band, dac=dac, trim=[int(lock[f"trim{k}"]) for k in range(8)], peak=code)
     frequency, edges, state = lane.pre_run("prerun", stop=lanebench.WARM_RUN, start=extras["states"][band])
     model_hz = params["ring_hz"][band * 1024 + dac]
     ring_error = characterise.ring_error_ppm(frequency, model_hz)
@@ -1030,7 +1137,7 @@ def run_lane(setup, lane, params, extras, lock):
     if abs(tx_offset_ppm) > lanebench.TX_LIMIT_PPM:
         raise kit.BenchError(f"transmitter would run {tx_offset_ppm:.0f} ppm from 16 Gb/s (limit {lanebench.TX_LIMIT_PPM:g})")
 
-    t_main = extras["t_main"]
+    t_main = extras["channels"][loss][2]
     clock_edge = edges[-1] - lanebench.WARM_RUN
     t_first = characterise.transmitter_start(clock_edge, params["clock_delay_ps"][0] * 1e-12, t_main,
                                              lock["phase_ui"], ui, earliest=TX_EARLIEST)
@@ -1039,9 +1146,10 @@ def run_lane(setup, lane, params, extras, lock):
         f"{lanebench.PREAMBLE + lanebench.COMPARED} bits to {stop * 1e9:.3f} ns")
     bits, data = lane.lane_run(ui, t_first, state, stop)
     result = lanebench.analyse(lane.vdd, bits, data, ui, t_first, t_main, rail=lane.rail)
-    eye = model_eye(setup.workdir / "eye", setup.workdir / "model_params.txt", tx_offset_ppm)
+    eye = model_eye(eye_binary, setup.workdir / params_name(loss), tx_offset_ppm, code)
     agree = characterise.agree_pct(eye["eye_mv"], result["eye_mv"])
-    log(f"eye at the slicer input: {result['eye_mv']:.1f} mV on transistors, {eye['eye_mv']:.1f} mV on the model")
+    log(f"eye at the slicer input through {loss} dB at CTLE code {code}: {result['eye_mv']:.1f} mV on transistors, "
+        f"{eye['eye_mv']:.1f} mV on the model")
     log(f"edge decisions between equal data bits: {result['edge_errors']} wrong of {result['edges_checked']}")
     log("energy split pJ/bit: " + ", ".join(f"{k} {v:.3f}" for k, v in result["split"].items()))
     return result, {"tx_offset_ppm": tx_offset_ppm, "ring_error_ppm": ring_error, "agree_pct": agree,
@@ -1060,15 +1168,30 @@ def main(argv):
     parser.add_argument("--lane", action="store_true", help="go on to the transistor lane (bench lane)")
     parser.add_argument("--ppm", action="store_true",
                         help="with --lane, also check the lock at +-400 ppm on the model (margin sweep)")
+    parser.add_argument("--channel-db", type=int, choices=channel.LOSSES, default=channel.NOMINAL_DB,
+                        help="with --lane, the far end's channel in every deck and the model's")
+    parser.add_argument("--fixed-peak", action="store_true", help="with --lane, the logic holds the reset code")
+    parser.add_argument("--low-bias", action="store_true",
+                        help="with --lane, short-reach mode in every deck and in the logic")
     args = parser.parse_args(argv)
+    if not args.lane and (args.channel_db != channel.NOMINAL_DB or args.fixed_peak or args.low_bias):
+        parser.error("--channel-db, --fixed-peak and --low-bias go with --lane")
     start = cpu_now()
     setup = kit.Setup("lane" if args.lane else "model", kit.LEAVES, corner_name=args.corner, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
     lane = lanebench.Lane(setup)
+    lane.low_bias = args.low_bias
+    if args.low_bias:
+        lane.codes = lane_codes(lane)
+    lane.loss_db = args.channel_db
+    logic = {"peak_hold": 1 if args.fixed_peak else None, "low_bias": 1 if args.low_bias else None}
+    loss = args.channel_db
+    losses = (loss,) if args.lane else MODEL_LOSSES
     log(f"mismatch draw {lanebench.SEED} on {lane.draw_mismatch()} transistors, corner {setup.corner}")
+    split = {}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         try:
-            table, title, extras = characterise_blocks(lane, pool, for_lane=args.lane)
+            table, title, extras = characterise_blocks(lane, pool, for_lane=args.lane, losses=losses)
         except FallingTable as stop:
             # The logic is not run on such a table, which the model's check_ring
             # would refuse, so every figure but this count is left out and its
@@ -1077,23 +1200,37 @@ def main(argv):
             print(f"{'lane' if args.lane else 'model'} bench: the ring table falls or holds at {stop.count} DAC codes, "
                   "so the logic is not run on the model and no other figure is printed", file=sys.stderr)
             return 0
-        params_path = setup.workdir / "model_params.txt"
-        try:
-            modelparams.write(params_path, table, title)
-        except modelparams.ParameterError as exc:
-            raise kit.BenchError(f"model parameters: {exc}") from exc
-        log(f"characterisation done at {cpu_now() - start:.0f} CPU s, parameters in {params_path}")
+        for variant, (values, text, _) in extras["channels"].items():
+            try:
+                modelparams.write(setup.workdir / params_name(variant), values, text)
+            except modelparams.ParameterError as exc:
+                raise kit.BenchError(f"model parameters: {exc}") from exc
+        params_path = setup.workdir / params_name(loss)
+        split["characterisation"] = cpu_now() - start
+        log(f"characterisation done at {split['characterisation']:.0f} CPU s, parameters in {params_path}")
 
         both = not args.lane or args.ppm
-        runs, binary = train(setup, params_path, pool, both_offsets=both)
+        eye_job = pool.submit(modeleye.build, setup.workdir / "eye")
+        runs, binary = train(setup, params_path, pool, both_offsets=both,
+                             losses=[] if args.lane else [v for v in losses if v != channel.NOMINAL_DB],
+                             logic=logic, lock_bits=LANE_CHECK_BITS if args.lane else None)
+        eye_binary, _ = eye_job.result()
         lock = runs["lock"]
-        figures = training_figures(setup, table, runs) if both else {}
+        figures = {"pulse_fit_pct": extras["pulse_fit_pct"]}
+        if both:
+            eyes = {variant: code_eyes(eye_binary, setup.workdir / params_name(variant), pool)
+                    for variant in (losses if not args.lane else (loss,))}
+            figures.update(training_figures(setup, table, runs, eyes))
         figures["falling_codes"] = 0
+        split["training"] = cpu_now() - start - split["characterisation"]
         if not args.lane:
             for line in handover_lines(lock):
                 log(line)
             figures.update(error_rate(setup, params_path))
+            split["error rate"] = cpu_now() - start - split["characterisation"] - split["training"]
             figures.update(tolerance(setup, binary, params_path, pool))
+            split["jitter tolerance"] = cpu_now() - start - sum(split.values())
+            log("CPU split (s): " + ", ".join(f"{name} {value:.0f}" for name, value in split.items()))
             kit.figures(**figures, cpu_s=cpu_now() - start)
             return 0
 
@@ -1111,16 +1248,22 @@ def main(argv):
         # sets the level there when the lock moved by more than NEAR_CODES.
         for attempt in (1, 2):
             factor = characterise.table_scale(alone, loaded, lanebench.F_TARGET)
-            table["ring_hz"][row] = [float(f * factor) for f in alone]
+            scaled = [float(f * factor) for f in alone]
+            table["ring_hz"][row] = scaled
             extras["states"][band] = char.loaded_state
             note = (f"\nring_hz of band {band} scaled by {(factor - 1) * 1e6:+.0f} ppm to loaded runs at codes "
                     f"{sorted(loaded)}, where the logic locked")
-            try:
-                modelparams.write(params_path, table, title + note)
-            except modelparams.ParameterError as exc:
-                raise kit.BenchError(f"model parameters: {exc}") from exc
+            for variant, (values, text, _) in extras["channels"].items():
+                values["ring_hz"][row] = scaled
+                try:
+                    modelparams.write(setup.workdir / params_name(variant), values, text + note)
+                except modelparams.ParameterError as exc:
+                    raise kit.BenchError(f"model parameters: {exc}") from exc
             with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-                runs, _ = train(setup, params_path, pool, both_offsets=args.ppm)
+                runs, _ = train(setup, params_path, pool, both_offsets=args.ppm, logic=logic,
+                                lock_bits=LANE_CHECK_BITS)
+                if args.ppm:
+                    eyes = {loss: code_eyes(eye_binary, params_path, pool)}
             lock = runs["lock"]
             if int(lock["band"]) not in extras["states"]:
                 raise kit.BenchError(f"training again gave no lock in a scaled band (band {lock['band']:g})")
@@ -1130,15 +1273,19 @@ def main(argv):
             log(f"the lock moved to code {new_dac}; loaded run there")
             loaded = {max(loaded): loaded[max(loaded)], new_dac: char.calibrate_band(band, new_dac)}
         if args.ppm:
-            figures = {**training_figures(setup, table, runs), "falling_codes": 0}
+            figures = {**figures, **training_figures(setup, table, runs, eyes), "falling_codes": 0}
     for line in handover_lines(lock):
         log(line)
+    log(f"CTLE code {lock['ctle_code']:g} through {loss} dB"
+        + (" (held at the reset code)" if args.fixed_peak else f", adapted at {lock['adapt_us']:g} us")
+        + (", short-reach mode" if args.low_bias else ""))
 
-    result, handover = run_lane(setup, lane, table, extras, lock)
+    result, handover = run_lane(setup, lane, table, extras, lock, loss, eye_binary)
     figures.setdefault("lock_us", lock["lock_us"])
     figures.setdefault("model_errors", lock["model_errors"])
     kit.figures(
         **figures,
+        ctle_code=lock["ctle_code"],
         errors=result["errors"],
         bits=result["bits"],
         eye_mv=result["eye_mv"],

@@ -144,18 +144,88 @@ def test_garbled_figure_fails_the_bench(tmp_path):
 
 @pytest.mark.parametrize("order", [(18.0, 23.5), (23.5, 18.0)])
 def test_training_figures_take_the_sent_comparison_and_the_latest_lock(monkeypatch, tmp_path, order):
-    monkeypatch.setattr(model, "model_eye", lambda *args: {"eye_mv": 100.0})
     monkeypatch.setattr(model.cdrmargin, "phase_margin_ui", lambda *args: (0.3, "late"))
     setup = type("Setup", (), {"workdir": tmp_path})()
     runs = {
         "lock": tb_figures(lock_us=12.0),
-        "plus": tb_figures(lock_us=order[0], errors=0, sent_errors=7, bits=1_000_000),
-        "minus": tb_figures(lock_us=order[1], errors=65535, sent_errors=0, bits=999_968),
+        "plus": tb_figures(lock_us=order[0], errors=0, sent_errors=7, bits=1_000_000, ctle_code=4, adapt_us=30),
+        "minus": tb_figures(lock_us=order[1], errors=65535, sent_errors=0, bits=999_968, ctle_code=4, adapt_us=31),
     }
-    figures = model.training_figures(setup, {"clock_delay_ps": [0.0] * 8}, runs)
+    figures = model.training_figures(setup, {"clock_delay_ps": [0.0] * 8}, runs, eyes_at(4))
     assert figures["lock_us"] == 23.5
     assert (figures["errors_plus400"], figures["bits_plus400"]) == (7, 1_000_000)
     assert (figures["errors_minus400"], figures["bits_minus400"]) == (0, 999_968)
+
+
+def eyes_at(best):
+    return {14: ({code: {"eye_mv": 100.0 - abs(code - best)} for code in range(8)}, best)}
+
+
+@pytest.mark.parametrize("codes", [(3, 6), (6, 3)])
+def test_code_miss_is_the_worse_check_and_each_channel_its_own(monkeypatch, tmp_path, codes):
+    margins = {}
+
+    def margin(eye, runs, *args):
+        margins[next(iter(runs))] = eye["eye_mv"]
+        return (0.2 if eye["eye_mv"] < 99 else 0.3, "early")
+
+    monkeypatch.setattr(model.cdrmargin, "phase_margin_ui", margin)
+    setup = type("Setup", (), {"workdir": tmp_path})()
+    runs = {
+        "lock": tb_figures(ctle_code=4, adapt_us=-1),
+        "plus": tb_figures(ctle_code=codes[0], adapt_us=30),
+        "minus": tb_figures(ctle_code=codes[1], adapt_us=30),
+        "8db": tb_figures(ctle_code=1, adapt_us=25, sent_errors=2, bits=1_000_000, lock_us=40.0),
+        "20db": tb_figures(ctle_code=7, adapt_us=25, sent_errors=0, bits=999_999),
+    }
+    eyes = {**eyes_at(4), **{8: eyes_at(3)[14], 20: eyes_at(7)[14]}}
+    figures = model.training_figures(setup, {"clock_delay_ps": [0.0] * 8}, runs, eyes)
+    assert figures["code_miss_14db"] == 2
+    assert figures["best_code_14db"] == 4 and figures["ctle_code_14db"] == codes[0]
+    assert (figures["ctle_code_8db"], figures["best_code_8db"], figures["code_miss_8db"]) == (1, 3, 2)
+    assert (figures["ctle_code_20db"], figures["code_miss_20db"]) == (7, 0)
+    assert (figures["errors_8db"], figures["bits_8db"], figures["errors_20db"], figures["bits_20db"]) == (
+        2, 1_000_000, 0, 999_999)
+    # the lock time stays the 14 dB runs'; the phase margin is the worse check's at its own code
+    assert figures["lock_us"] == 21.5
+    assert figures["phase_margin_ui"] == 0.2
+    assert margins == {"plus": 100.0 - abs(codes[0] - 4), "minus": 100.0 - abs(codes[1] - 4)}
+
+
+def test_run_that_never_adapts_fails_the_bench(tmp_path):
+    binary = fake_binary(tmp_path, tb_figures(ctle_code=4, adapt_us=-1))
+    with pytest.raises(model.kit.BenchError, match="adapting"):
+        model.logic_run(binary, tmp_path / "p.txt", tmp_path, "check_8db", require=model.verilate.CHECKED
+                        + model.ADAPTED, adapted=True, tx_ppm=0, check_bits=1000)
+    binary = fake_binary(tmp_path, tb_figures())
+    with pytest.raises(model.kit.BenchError, match="ctle_code"):
+        model.logic_run(binary, tmp_path / "p.txt", tmp_path, "check_8db", require=model.verilate.CHECKED
+                        + model.ADAPTED, adapted=True, tx_ppm=0, check_bits=1000)
+
+
+def test_channel_tables_make_the_reference_exact():
+    import numpy as np
+    step = 1.0
+    count = 3600
+    time = np.arange(count) * 1e-12
+    transistor = 200.0 * np.exp(-((time - 1.15e-9) / 20e-12) ** 2)
+    frequency = np.arange(0, 30e9 + 1, 50e6)
+
+    def response(delay, gain):
+        return frequency, gain * np.exp(-2j * np.pi * frequency * delay) / (1 + 2j * np.pi * frequency * 15e-12)
+
+    responses = {loss: {code: response(1.1e-9 * loss / 14, 0.3 * (1 + 0.05 * code) * 14 / loss)
+                        for code in range(8)} for loss in (8, 14)}
+    table = {"pulse_mv": list(transistor), "pulse_step_ps": step}
+    channels, fit = model.channel_tables(table, "title", responses, [8, 14])
+    nominal, _, t_nominal = channels[14]
+    assert np.allclose(nominal["peak_pulse_mv"][4 * count:5 * count], transistor, atol=1e-9)
+    assert nominal["pulse_mv"] == list(transistor)
+    short, title, t_short = channels[8]
+    assert short["pulse_mv"] == short["peak_pulse_mv"][4 * count:5 * count]
+    assert t_short < t_nominal - 0.3e-9
+    assert "channel of 8 dB" in title and "not a transistor run" in title
+    assert fit > 10
 
 
 class FakeSetup:
