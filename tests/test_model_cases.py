@@ -24,13 +24,14 @@ def small_table():
         clk2g_delay_ps=48.0, ref_hz=500e6, slicer_noise_mv=1.7, supply_ppm_per_mv=1.5, supply_noise_mv=5.0,
         supply_noise_low_hz=1e5, supply_noise_high_hz=1e8,
     )
+    table["peak_pulse_mv"] = [value * (1 + 0.1 * code) for code in range(8) for value in table["pulse_mv"]]
     return table
 
 
-def recorded(tmp_path, corner="tt", table=None):
+def recorded(tmp_path, corner="tt", table=None, name="model_params.txt"):
     folder = tmp_path / corner
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "model_params.txt"
+    path = folder / name
     modelparams.write(path, table or small_table(),
                       f"written by benches/model.py at corner {corner}, with the lane's mismatch draw lane_a")
     return path
@@ -40,7 +41,7 @@ def test_case_carries_the_run_values_under_a_generated_header(tmp_path):
     source = recorded(tmp_path, "ss")
     out = tmp_path / "cases"
     out.mkdir()
-    assert generator.main(["--runs", str(tmp_path), "--corner", "ss", "--out", str(out)]) == 0
+    assert generator.main(["--runs", str(tmp_path), "--corner", "ss", "--loss", "14", "--out", str(out)]) == 0
     text = (out / "model_slow.txt").read_text()
     lines = text.splitlines()
     assert lines[0] == generator.FIRST_LINE.format(corner="ss")
@@ -49,6 +50,25 @@ def test_case_carries_the_run_values_under_a_generated_header(tmp_path):
     case, run = modelparams.read(out / "model_slow.txt"), modelparams.read(source)
     assert case == run
     assert case["slicer_noise_mv"] == 1.7 and case["supply_ppm_per_mv"] == 1.5
+
+
+def test_each_channel_gets_its_own_case(tmp_path):
+    for loss, (name, _) in generator.CHANNELS.items():
+        table = small_table()
+        table["noise_mv"] = float(loss)
+        recorded(tmp_path, "tt", table, name)
+    out = tmp_path / "cases"
+    out.mkdir()
+    assert generator.main(["--runs", str(tmp_path), "--corner", "tt", "--out", str(out)]) == 0
+    for loss, suffix in ((14, ""), (8, "_8db"), (20, "_20db")):
+        case = modelparams.read(out / f"model_typical{suffix}.txt")
+        assert case["noise_mv"] == loss and len(case["peak_pulse_mv"]) == 8 * len(case["pulse_mv"])
+
+
+def test_run_without_peak_pulses_fails(tmp_path):
+    table = {key: value for key, value in small_table().items() if key != "peak_pulse_mv"}
+    with pytest.raises(generator.CaseError, match="peak_pulse_mv"):
+        generator.case_text(recorded(tmp_path, table=table), "tt", "unknown")
 
 
 def test_missing_or_garbled_run_fails(tmp_path):
