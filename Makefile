@@ -5,7 +5,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all build logic-lint logic-bench lane unit blocks demux-bench ring-start-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench signoff pending test plots clean margins margins-report link-budget flow crossings jtol ber-estimate
+.PHONY: all build logic-lint logic-bench lane unit blocks demux-bench ring-start-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench signoff pending test plots clean margins margins-report link-budget flow crossings jtol ber-estimate loss-scan
 
 all: test
 
@@ -17,7 +17,7 @@ $(PACKAGES): requirements.txt
 	mkdir -p $(@D)
 	touch $@
 
-build lane test unit logic-bench flow demux-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench link-budget plots margins margins-report jtol ber-estimate: $(PACKAGES)
+build lane test unit logic-bench flow demux-bench ring-start-tt ring-start-ss ring-start-ff dac-step-bench link-budget plots margins margins-report jtol ber-estimate loss-scan: $(PACKAGES)
 
 RTL := $(wildcard rtl/*.sv)
 
@@ -127,3 +127,13 @@ margins: build
 
 margins-report:
 	$(PYTHON) benches/margins.py report
+
+# Channel loss scan, outside CI: the lane bench at ss through 8, 20 and 24 dB with
+# the adapted CTLE code and with the reset code held, and at 8 dB in short-reach
+# mode, four runs at a time (each about 1000 to 1600 CPU s on two threads), each
+# in its own folder under build/loss_scan. The 14 dB point is the lane bench of
+# the signoff run at ss, added from its log when LOSS_SCAN_NOMINAL names it.
+LOSS_SCAN_NOMINAL ?=
+loss-scan: build
+	$(PYTHON) benches/loss_scan.py --corner ss $(if $(LOSS_SCAN_NOMINAL),--nominal $(LOSS_SCAN_NOMINAL))
+	$(PYTHON) benches/plot_loss_scan.py doc/loss_scan.csv

@@ -1173,11 +1173,13 @@ def main(argv):
     parser.add_argument("--fixed-peak", action="store_true", help="with --lane, the logic holds the reset code")
     parser.add_argument("--low-bias", action="store_true",
                         help="with --lane, short-reach mode in every deck and in the logic")
+    parser.add_argument("--folder", help="work folder outside signoff")
     args = parser.parse_args(argv)
     if not args.lane and (args.channel_db != channel.NOMINAL_DB or args.fixed_peak or args.low_bias):
         parser.error("--channel-db, --fixed-peak and --low-bias go with --lane")
     start = cpu_now()
-    setup = kit.Setup("lane" if args.lane else "model", kit.LEAVES, corner_name=args.corner, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
+    setup = kit.Setup("lane" if args.lane else "model", kit.LEAVES, corner_name=args.corner, workdir=args.folder,
+                      wire_scale=args.wire_scale, groups=kit.wire_groups(args))
     lane = lanebench.Lane(setup)
     lane.low_bias = args.low_bias
     if args.low_bias:
