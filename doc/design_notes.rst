@@ -892,6 +892,15 @@ Ladder impedance drift
    kept. The pulse response differs from the distributed line by about 2% of its
    peak.
 
+Longer boards past the ladder's accuracy
+   The first channel variants scaled only the board's loss, resistance and
+   delay and kept its 24 ladder sections. Through 24 dB the ladder then lost
+   0.65 dB more than the distributed line at 10 GHz, over the 0.5 dB the
+   channel tests allow, because each section carried 1.8 times the loss. Each
+   variant now has its own count of sections (12, 24, 36 and 44 for 8, 14, 20
+   and 24 dB), each 5 ps long as in the 14 dB leg, and the ladder stays within
+   0.25 to 0.39 dB of the line. The 14 dB leg is written exactly as before.
+
 Lane bench
 ----------
 
@@ -1318,6 +1327,17 @@ Error-rate histogram short of its tails
    visited, so it states that span and the fewest sigmas between any bit and
    its threshold over it, and the closed-form tests use histograms whose answer
    lies in their body.
+
+AC pulse offset by the coupling capacitors
+   The first AC pulses of the peaking codes sat 0.8 mV below zero before the
+   bit arrived. ngspice gives the far end's coupling capacitors their true
+   open circuit at 0 Hz, so the inverse FFT folds their microseconds of droop
+   into the 20 ns period of a 50 MHz grid, as the pulse's area spread over the
+   period (0.67 mV at tt). The 0 Hz point now takes the first step's value,
+   since the capacitors' corner lies near 30 kHz. A 100 MHz grid folds the
+   front end's own nanosecond tails into 10 ns (0.5 mV before the bit), so the
+   grid stays at 50 MHz, up to 30 GHz, where the response is still 5% of its
+   peak.
 
 Logic
 -----
