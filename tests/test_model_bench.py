@@ -197,7 +197,7 @@ def test_run_that_never_adapts_fails_the_bench(tmp_path):
     with pytest.raises(model.kit.BenchError, match="adapting"):
         model.logic_run(binary, tmp_path / "p.txt", tmp_path, "check_8db", require=model.verilate.CHECKED
                         + model.ADAPTED, adapted=True, tx_ppm=0, check_bits=1000)
-    binary = fake_binary(tmp_path, tb_figures())
+    binary = fake_binary(tmp_path, tb_figures(ctle_code=None, adapt_us=None))
     with pytest.raises(model.kit.BenchError, match="ctle_code"):
         model.logic_run(binary, tmp_path / "p.txt", tmp_path, "check_8db", require=model.verilate.CHECKED
                         + model.ADAPTED, adapted=True, tx_ppm=0, check_bits=1000)
