@@ -94,12 +94,12 @@ ADAPTED = ["ctle_code", "adapt_us"]
 # The lane bench's lock run checks this many bits, since its check starts only
 # once the adaptation is done and so hands over the adapted code.
 LANE_CHECK_BITS = 100_000
-# jitter tolerance: frequency (MHz), the row's limit (UIpp), where each search
-# starts, and the amplitudes searched, which reach three times the limit; a
-# figure at the top of its list is a lower bound and the log says so
-JTOL_MHZ = {1.0: (1.0, (0.5, 0.7, 1.0, 1.5, 2.0, 3.0)),
-            10.0: (0.3, (0.2, 0.3, 0.4, 0.5, 0.7, 1.0)),
-            50.0: (0.3, (0.2, 0.3, 0.4, 0.5, 0.7, 1.0))}
+# jitter tolerance: frequency (MHz), the row's limit (UIpp) and the amplitudes
+# searched. The bench runs each row's limit alone, so a figure equal to the
+# limit is a lower bound; make jtol sweeps the whole curve outside CI.
+JTOL_MHZ = {1.0: (1.0, (1.0,)),
+            10.0: (0.3, (0.3,)),
+            50.0: (0.3, (0.3,))}
 PPM = 400
 # Each run of the logic stops here if it has neither locked nor faulted.
 STOP_US = 60.0
@@ -999,7 +999,7 @@ def train(setup, params, pool, both_offsets, losses=(), logic=None, lock_bits=No
 
 
 def tolerance(setup, binary, params, pool):
-    """Largest sinusoidal jitter carried with no error at each of JTOL_MHZ, searched from its row's limit."""
+    """Sinusoidal jitter carried with no error at each of JTOL_MHZ, from its row's limit."""
     folder = setup.workdir / "jtol"
     jobs = {mhz: pool.submit(jtol.tolerance, binary, params, mhz, folder, amplitudes=amplitudes, floor_ui=floor)
             for mhz, (floor, amplitudes) in JTOL_MHZ.items()}
@@ -1008,7 +1008,7 @@ def tolerance(setup, binary, params, pool):
         result = job.result()
         trail = " ".join(f"{amplitude:g}{'+' if ok else '-'}" for amplitude, ok, _ in result.runs)
         log(f"jitter tolerance at {mhz:g} MHz: {result.ui_pp:g} UIpp"
-            f"{', the top of the list' if result.capped else ''} ({trail}; {result.cpu_s:.1f} CPU s)")
+            f"{', the limit run alone, so at least this' if result.capped else ''} ({trail}; {result.cpu_s:.1f} CPU s)")
         figures[f"jtol_{mhz:g}mhz_ui"] = result.ui_pp
     return figures
 
