@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rxbench import kit, rl  # noqa: E402
@@ -18,6 +20,19 @@ IREF = 20e-6
 # A current-fed node of an unbiased ASAP7 device can leave the first Newton step
 # singular, which kit treats as fatal, so every node gets 1 Gohm to ground.
 SHUNT = ".option rshunt=1e9\n"
+
+# Peaking codes and bias modes of one run, the reset code first. Short-reach
+# mode is read at every code for its tail margins, though it is only used at
+# the lowest codes.
+PEAK_RESET = 4
+CODES = range(8)
+LOW_FIGURE_CODES = (0, 1)
+RUNS = [(PEAK_RESET, False)] + [(code, False) for code in CODES if code != PEAK_RESET] + [(code, True) for code in CODES]
+SWEPT = [(code, low_bias) for code, low_bias in RUNS if not low_bias or code in LOW_FIGURE_CODES]
+
+# Source stepping finds each operating point about five times faster than the
+# default gmin stepping, to the same microvolt; the default remains if it fails.
+FAST_OPTIONS = ".option noopiter gminsteps=0\n"
 
 # tail name, drain node and device in the ctle level
 TAILS = [
@@ -35,22 +50,59 @@ def loads():
     return "\n".join(lines) + "\n"
 
 
-def tail_lines():
+def label(code, low_bias):
+    return f"{'low_' if low_bias else ''}c{code}"
+
+
+def pin_levels(code, low_bias, vdd):
+    levels = {f"peak{bit}": ((code >> bit) & 1) * vdd for bit in range(3)}
+    levels["lowbias"] = vdd if low_bias else 0.0
+    return levels
+
+
+def tail_lines(tag):
     lines = []
     for name, drain, device in TAILS:
         lines += [
             f"let vds_{name} = v({drain})",
             f"let vdsat_{name} = @{device}[vdssat]",
-            f'echo "tail {name} $&vds_{name} $&vdsat_{name}"',
+            f'echo "tail {name}_{tag} $&vds_{name} $&vdsat_{name}"',
         ]
     return "\n".join(lines)
 
 
-def deck(setup):
+def run_lines(vdd):
+    """One operating point and AC sweep for every code and bias mode, the pins set by alter."""
+    lines = []
+    for code, low_bias in RUNS:
+        tag = label(code, low_bias)
+        lines += [f"alter v{pin} {level:.4g}" for pin, level in pin_levels(code, low_bias, vdd).items()]
+        lines += [
+            "op",
+            "let supply_ma = -i(vsupply)*1000",
+            "let input_cm = (v(inp)+v(inn))/2",
+            "let middle_cm = (v(xctle.midp)+v(xctle.midn))/2",
+            "let output_cm = (v(outp)+v(outn))/2",
+            f'echo "operating {tag} supply_ma $&supply_ma input_cm $&input_cm middle_cm $&middle_cm output_cm $&output_cm"',
+            tail_lines(tag),
+        ]
+        if (code, low_bias) in SWEPT:
+            lines += [
+                "ac dec 50 10meg 40g",
+                "let hre = real((v(outp)-v(outn))/(v(inp)-v(inn)))",
+                "let him = imag((v(outp)-v(outn))/(v(inp)-v(inn)))",
+                kit.wrdata_lines(f"ctle_ac_{tag}.txt", ["hre", "him"]).rstrip(),
+            ]
+    return "\n".join(lines)
+
+
+def deck(setup, options=FAST_OPTIONS):
+    levels = pin_levels(PEAK_RESET, False, setup.vdd)
+    pins = "\n".join(f"v{pin} {pin} 0 {level:.4g}" for pin, level in levels.items())
     return f"""* CTLE gain
 {setup.includes(levels=["ctle"])}
 vsupply vdd 0 {{vdd}}
-{SHUNT}iref iref 0 {IREF}
+{SHUNT}{options}iref iref 0 {IREF}
 Xbias iref ib1 ib2 ibdac ibreg vdd 0 rx_bias
 * ring DAC and regulator inputs
 Ndac ibdac ibdac 0 0 nmos_slvt l=20n nfin=4 {kit.junctions(4)}
@@ -61,7 +113,8 @@ Cpadp inp 0 {{200f*cap_scale}}
 Cpadn inn 0 {{200f*cap_scale}}
 Xterm inp inn vdd 0 rx_term
 vshort short 0 0
-Xctle inp inn outp outn short ib1 ib2 vdd 0 ctle
+{pins}
+Xctle inp inn outp outn short peak0 peak1 peak2 lowbias ib1 ib2 vdd 0 ctle
 {loads()}
 * differential port, blocked at DC so the tap sets the common mode
 vportp sourcep 0 dc 0 ac 0.5
@@ -72,19 +125,7 @@ Cblockp blockp inp 1
 Cblockn blockn inn 1
 
 .control
-op
-let supply_ma = -i(vsupply)*1000
-let input_cm = (v(inp)+v(inn))/2
-let middle_cm = (v(xctle.midp)+v(xctle.midn))/2
-let output_cm = (v(outp)+v(outn))/2
-echo "operating supply_ma $&supply_ma input_cm $&input_cm middle_cm $&middle_cm output_cm $&output_cm"
-{tail_lines()}
-ac dec 50 10meg 40g
-let input = v(inp)-v(inn)
-let output = v(outp)-v(outn)
-let hre = real(output/input)
-let him = imag(output/input)
-{kit.wrdata_lines("ctle_ac.txt", ["hre", "him"])}
+{run_lines(setup.vdd)}
 .endc
 .end
 """
@@ -110,15 +151,49 @@ let dac_ua = i(vdac)*1e6
 """
 
 
-def operating_point(log):
-    match = re.search(r"operating (.*)", log)
-    if not match:
-        raise kit.BenchError("operating point not printed")
-    fields = match.group(1).split()
+OPERATING = ("supply_ma", "input_cm", "middle_cm", "output_cm")
+
+
+def operating_point(log, tag):
+    """The operating point one run printed, every value present and once."""
+    found = re.findall(rf"^operating {re.escape(tag)} (.*)$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise kit.BenchError(f"operating point of {tag} printed {len(found)} times")
+    fields = found[0].split()
     try:
-        return {fields[i]: float(fields[i + 1]) for i in range(0, len(fields), 2)}
+        point = {fields[i]: float(fields[i + 1]) for i in range(0, len(fields), 2)}
     except (IndexError, ValueError) as exc:
-        raise kit.BenchError(f"garbled operating point '{match.group(1)}'") from exc
+        raise kit.BenchError(f"garbled operating point '{found[0]}'") from exc
+    missing = [name for name in OPERATING if name not in point]
+    if missing or not all(np.isfinite(value) for value in point.values()):
+        raise kit.BenchError(f"garbled operating point '{found[0]}'")
+    return point
+
+
+def code_figures(peaking):
+    """Range and least step of the peaking over the codes, from one value in dB a code."""
+    codes = list(CODES)
+    if sorted(peaking) != codes:
+        raise ValueError(f"peaking for codes {sorted(peaking)}, expected {codes}")
+    values = np.array([peaking[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("peaking holds non-numbers")
+    return {
+        "peaking_step_min_db": float(np.diff(values).min()),
+        "peaking_low_db": values[0],
+        "peaking_high_db": values[-1],
+    }
+
+
+def least_margins(margins):
+    """Each tail's least margin over every run, from margins named TAIL_RUN."""
+    least = {}
+    for name, _, _ in TAILS:
+        values = [margin for key, margin in margins.items() if key.startswith(f"{name}_")]
+        if len(values) != len(RUNS):
+            raise ValueError(f"tail {name} has {len(values)} margins for {len(RUNS)} runs")
+        least[name] = min(values)
+    return least
 
 
 def require_cells(text, cells):
@@ -147,17 +222,38 @@ def main():
         setup = kit.Setup("ctle_ac", CELLS, corner_name=args.corner, wire_scale=args.wire_scale,
                            temp=args.temp, groups=kit.wire_groups(args))
         require_cells(setup.netlist.read_text(), CELLS)
-        log = setup.run("ctle_ac", deck(setup))
-        point = operating_point(log)
-        margins = rl.tail_margins(log, [name for name, _, _ in TAILS])
-        wave = kit.read_wrdata(setup.workdir / "ctle_ac.txt", ["hre", "him"])
-        figures = rl.gain_figures(wave["time"], wave["hre"] + 1j * wave["him"])
+        try:
+            log = setup.run("ctle_ac", deck(setup))
+        except kit.BenchError:
+            log = setup.run("ctle_ac", deck(setup, options=""))
+        points = {label(code, low_bias): operating_point(log, label(code, low_bias)) for code, low_bias in RUNS}
+        gains = {}
+        for code, low_bias in SWEPT:
+            tag = label(code, low_bias)
+            wave = kit.read_wrdata(setup.workdir / f"ctle_ac_{tag}.txt", ["hre", "him"])
+            gains[tag] = rl.gain_figures(wave["time"], wave["hre"] + 1j * wave["him"])
+        names = [f"{name}_{label(code, low_bias)}" for name, _, _ in TAILS for code, low_bias in RUNS]
+        margins = least_margins(rl.tail_margins(log, names))
+        span = code_figures({code: gains[label(code, False)]["peaking_db"] for code in CODES})
         setup.run("bias", bias_deck(setup))
         dac = kit.read_wrdata(setup.workdir / "bias.txt", ["dac_ua"])["dac_ua"]
     except (kit.BenchError, ValueError) as exc:
         sys.exit(f"CTLE bench failed: {exc}")
 
-    print(f"# {setup.corner} at {setup.temp:g} C, loaded by {SLICERS} slicers")
+    figures = gains[label(PEAK_RESET, False)]
+    point = points[label(PEAK_RESET, False)]
+    per_code = {}
+    for code in CODES:
+        gain = gains[label(code, False)]
+        per_code.update({f"dc_db_c{code}": gain["dc_db"], f"gain_8g_db_c{code}": gain["nyquist_db"],
+                         f"peaking_db_c{code}": gain["peaking_db"]})
+    for code in LOW_FIGURE_CODES:
+        gain = gains[label(code, True)]
+        per_code.update({f"low_dc_db_c{code}": gain["dc_db"], f"low_gain_8g_db_c{code}": gain["nyquist_db"],
+                         f"low_peaking_db_c{code}": gain["peaking_db"]})
+    low_point = points[label(LOW_FIGURE_CODES[0], True)]
+
+    print(f"# {setup.corner} at {setup.temp:g} C, loaded by {SLICERS} slicers; plain figures at the reset code {PEAK_RESET}")
     kit.figures(
         dc_db=figures["dc_db"],
         peak_db=figures["peak_db"],
@@ -172,6 +268,11 @@ def main():
         ibdac_max_ua=dac.max(),
         **{f"tail_{name}_margin_mv": margin for name, margin in margins.items()},
         tail_margin_mv=min(margins.values()),
+        **per_code,
+        **span,
+        low_front_power_mw=low_point["supply_ma"] * setup.vdd,
+        low_middle_cm_v=low_point["middle_cm"],
+        low_output_cm_v=low_point["output_cm"],
         cpu_s=cpu_seconds(),
     )
 

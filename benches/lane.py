@@ -185,13 +185,19 @@ def probe_subckt(kind):
     return "\n".join(out) + "\n"
 
 
+# the CTLE's peaking code out of reset
+PEAK_RESET = 4
+
+
 class Codes:
     """Static codes the bench drives onto the lane's control pins."""
 
-    def __init__(self, band=0, dac=512, trim=None):
+    def __init__(self, band=0, dac=512, trim=None, peak=PEAK_RESET, low_bias=False):
         self.band = band
         self.dac = dac
         self.trim = list(trim) if trim is not None else [64] * 8
+        self.peak = peak
+        self.low_bias = low_bias
 
     def pins(self, vdd):
         levels = {}
@@ -199,6 +205,9 @@ class Codes:
             levels[f"band{bit}"] = (self.band >> bit) & 1
         for bit in range(10):
             levels[f"dac{bit}"] = (self.dac >> bit) & 1
+        for bit in range(3):
+            levels[f"peak{bit}"] = (self.peak >> bit) & 1
+        levels["lowbias"] = int(bool(self.low_bias))
         for slicer, code in enumerate(self.trim):
             sign = (code >> 6) & 1
             magnitude = (code & 63) ^ (0 if sign else 63)

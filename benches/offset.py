@@ -47,7 +47,8 @@ xbias iref ib1 ib2 ibdac ibreg vdd vss rx_bias
 ndac ibdac ibdac vss vss nmos_slvt l=20n nfin=4 {kit.junctions(4)}
 nreg ibreg ibreg vss vss nmos_lvt l=20n nfin=4 {kit.junctions(4)}
 xterm inp inn vdd vss rx_term
-xctle inp inn outp outn vdd ib1 ib2 vdd vss ctle
+* trim short closed, peaking at the reset code 4
+xctle inp inn outp outn vdd vss vss vdd vss ib1 ib2 vdd vss ctle
 .ends offset_front
 """
 

@@ -17,6 +17,14 @@ LOW = 50e6
 HIGH = 8e9
 REFERENCE = 100.0
 
+# The degeneration and the tails' bias set how much of the input pair's gate
+# capacitance the pads see, so the least and most peaking are both run, and
+# short-reach mode at the least.
+RUNS = [(0, False), (7, False), (0, True)]
+# Source stepping finds the operating point about five times faster than the
+# default gmin stepping; the default remains if it fails.
+FAST_OPTIONS = ".option noopiter gminsteps=0\n"
+
 # A current-fed node of an unbiased ASAP7 device can leave the first Newton step
 # singular, which kit treats as fatal, so every node gets 1 Gohm to ground.
 SHUNT = ".option rshunt=1e9\n"
@@ -29,11 +37,35 @@ def slicer_loads():
     return "\n".join(lines) + "\n"
 
 
-def deck(setup):
+def label(code, low_bias):
+    return f"{'low_' if low_bias else ''}c{code}"
+
+
+def pin_levels(code, low_bias, vdd):
+    levels = {f"peak{bit}": ((code >> bit) & 1) * vdd for bit in range(3)}
+    levels["lowbias"] = vdd if low_bias else 0.0
+    return levels
+
+
+def run_lines(vdd):
+    lines = []
+    for code, low_bias in RUNS:
+        lines += [f"alter v{pin} {level:.4g}" for pin, level in pin_levels(code, low_bias, vdd).items()]
+        lines += [
+            "ac dec 100 10meg 20g",
+            "let vre = real(v(inp)-v(inn))",
+            "let vim = imag(v(inp)-v(inn))",
+            kit.wrdata_lines(f"rl_{label(code, low_bias)}.txt", ["vre", "vim"]).rstrip(),
+        ]
+    return "\n".join(lines)
+
+
+def deck(setup, options=FAST_OPTIONS):
+    pins = "\n".join(f"v{pin} {pin} 0 {level:.4g}" for pin, level in pin_levels(*RUNS[0], setup.vdd).items())
     return f"""* Differential return loss
 {setup.includes(levels=["ctle"])}
 vsupply vdd 0 {{vdd}}
-{SHUNT}
+{SHUNT}{options}
 * reference current and bias, as in the lane
 iiref iref 0 {IREF}
 riref iref 0 10meg
@@ -48,7 +80,8 @@ Cpadn inn 0 {{200f*cap_scale}}
 * termination, CTLE and the eight slicers it drives
 Xterm inp inn vdd 0 rx_term
 vshort short 0 0
-Xctle inp inn outp outn short ib1 ib2 vdd 0 ctle
+{pins}
+Xctle inp inn outp outn short peak0 peak1 peak2 lowbias ib1 ib2 vdd 0 ctle
 {slicer_loads()}
 * 100 ohm differential port, blocked at DC so the tap sets the common mode
 vportp sourcep 0 dc 0 ac 0.5
@@ -59,10 +92,7 @@ Cblockp blockp inp 1
 Cblockn blockn inn 1
 
 .control
-ac dec 100 10meg 20g
-let vre = real(v(inp)-v(inn))
-let vim = imag(v(inp)-v(inn))
-{kit.wrdata_lines("rl.txt", ["vre", "vim"])}
+{run_lines(setup.vdd)}
 .endc
 .end
 """
@@ -83,16 +113,22 @@ def main():
 
     try:
         setup = kit.Setup("rl", CELLS, corner_name=args.corner, wire_scale=args.wire_scale, groups=kit.wire_groups(args))
-        setup.run("rl", deck(setup))
-        wave = kit.read_wrdata(setup.workdir / "rl.txt", ["vre", "vim"])
-        impedance = rl.differential_impedance(wave["vre"] + 1j * wave["vim"], 1.0, REFERENCE)
-        loss = rl.return_loss_db(impedance, REFERENCE)
-        worst, frequency = rl.worst_over_band(wave["time"], loss, LOW, HIGH)
+        try:
+            setup.run("rl", deck(setup))
+        except kit.BenchError:
+            setup.run("rl", deck(setup, options=""))
+        worst = {}
+        for code, low_bias in RUNS:
+            wave = kit.read_wrdata(setup.workdir / f"rl_{label(code, low_bias)}.txt", ["vre", "vim"])
+            impedance = rl.differential_impedance(wave["vre"] + 1j * wave["vim"], 1.0, REFERENCE)
+            loss = rl.return_loss_db(impedance, REFERENCE)
+            worst[label(code, low_bias)] = rl.worst_over_band(wave["time"], loss, LOW, HIGH)
     except (kit.BenchError, ValueError) as exc:
         sys.exit(f"return loss bench failed: {exc}")
 
-    print(f"# worst at {frequency / 1e9:.3g} GHz, corner {setup.corner}")
-    kit.figures(rl_db=worst, cpu_s=cpu_seconds())
+    tag = min(worst, key=lambda key: worst[key][0])
+    print(f"# worst at {worst[tag][1] / 1e9:.3g} GHz, peaking code {tag}, corner {setup.corner}")
+    kit.figures(rl_db=worst[tag][0], **{f"rl_db_{key}": value[0] for key, value in worst.items()}, cpu_s=cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 * First CTLE stage and the trim short
 
-.subckt ctle_stage1 inp inn outp outn short ib vdd vss
+.subckt ctle_stage1 inp inn outp outn short peak0 peak1 peak2 lowbias ib vdd vss
 .param junction_area=9.18e-16 junction_perimeter=68n $ one fin: 27 by 34 nm, both 34 nm sides
 * input pair
 N1p outn inp sp vss nmos_slvt l=20n nfin=300  $ 300 fins: low V_GS keeps the tail out of triode at ss, about 12 fF a leg, 0.9 mV sigma
@@ -12,9 +12,37 @@ N1n outp inn sn vss nmos_slvt l=20n nfin=300  $ matches N1p
 Rloadp vdd outp {150*res_scale}  $ 0.18 V drop, DC gain near -1 dB with the wider pair
 Rloadn vdd outn {150*res_scale}  $ matches Rloadp
 
-* degeneration
-Rdegen sp sn {210*res_scale}  $ about -0.6 dB at DC
-Cdegen sp sn {270f*cap_scale}  $ zero near 2.8 GHz, peaking 12.5 dB at 8 GHz with stage 2
+* degeneration, a string whose segments the code bypasses
+Rdegen sp deg1 {6*res_scale}  $ with every switch on, about 90 ohm at code 0
+Rdegen2 deg1 deg2 {168*res_scale}  $ in at peak2
+Rdegen1 deg2 deg3 {84*res_scale}  $ in at peak1
+Rdegen0 deg3 sn {42*res_scale}  $ in at peak0
+Cdegen sp sn {263f*cap_scale}
+
+* bypass switches, on at a low code bit
+* The split tails leave no DC current in the string, so a switch drops nothing
+* and adds only its on-resistance, about 6 kohm a fin at 0.2 V. Each is sized
+* to about 0.4 of its segment, so every code step is the same fraction of it.
+Nbypass2 deg1 peak2b deg2 vss nmos_slvt l=20n nfin=90  $ about 67 ohm against 168
++ asej={90*junction_area} adej={90*junction_area} psej={90*junction_perimeter} pdej={90*junction_perimeter}
+Nbypass1 deg2 peak1b deg3 vss nmos_slvt l=20n nfin=180  $ about 33 ohm against 84
++ asej={180*junction_area} adej={180*junction_area} psej={180*junction_perimeter} pdej={180*junction_perimeter}
+Nbypass0 deg3 peak0b sn vss nmos_slvt l=20n nfin=360  $ about 17 ohm against 42
++ asej={360*junction_area} adej={360*junction_area} psej={360*junction_perimeter} pdej={360*junction_perimeter}
+
+* code inverters
+Ninv0n peak0b peak0 vss vss nmos_slvt l=20n nfin=1  $ 1 fin: static gates, the code moves rarely
++ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+Ninv0p peak0b peak0 vdd vdd pmos_slvt l=20n nfin=1
++ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+Ninv1n peak1b peak1 vss vss nmos_slvt l=20n nfin=1
++ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+Ninv1p peak1b peak1 vdd vdd pmos_slvt l=20n nfin=1
++ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+Ninv2n peak2b peak2 vss vss nmos_slvt l=20n nfin=1
++ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+Ninv2p peak2b peak2 vdd vdd pmos_slvt l=20n nfin=1
++ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
 
 * split tails
 Ntailp sp ib vss vss nmos_slvt l=20n nfin=600  $ 2 uA a fin keeps V_DSAT near 0.11 V at ss
@@ -23,6 +51,19 @@ Ntailn sn ib vss vss nmos_slvt l=20n nfin=600  $ matches Ntailp
 + asej={600*junction_area} adej={600*junction_area} psej={600*junction_perimeter} pdej={600*junction_perimeter}
 Nbias ib ib vss vss nmos_slvt l=20n nfin=20  $ 40 uA in, 1:30 to each tail
 + asej={20*junction_area} adej={20*junction_area} psej={20*junction_perimeter} pdej={20*junction_perimeter}
+
+* short-reach bias, a second diode beside Nbias
+* The diode's gate is switched rather than its drain, so the switch carries no current.
+Nlow ib lowgate vss vss nmos_slvt l=20n nfin=20  $ matches Nbias, which halves each tail
++ asej={20*junction_area} adej={20*junction_area} psej={20*junction_perimeter} pdej={20*junction_perimeter}
+Nlowpass ib lowbias lowgate vss nmos_slvt l=20n nfin=1  $ 1 fin: drives a gate only
++ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+Nlowoff lowgate lowbiasb vss vss nmos_slvt l=20n nfin=1
++ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+Nlowinvn lowbiasb lowbias vss vss nmos_slvt l=20n nfin=1
++ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+Nlowinvp lowbiasb lowbias vdd vdd pmos_slvt l=20n nfin=1
++ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
 
 * trim short, a transmission gate
 Nshortn inp short inn vss nmos_slvt l=20n nfin=4  $ 4 fins: well under 1 fF on the inputs when open
@@ -39,4 +80,12 @@ Cwire_outn outn vss {0.15f*wire_scale}
 Cwire_sp sp vss {0.15f*wire_scale}
 Cwire_sn sn vss {0.15f*wire_scale}
 Cwire_shortb shortb vss {0.15f*wire_scale}
+Cwire_deg1 deg1 vss {0.15f*wire_scale}
+Cwire_deg2 deg2 vss {0.15f*wire_scale}
+Cwire_deg3 deg3 vss {0.15f*wire_scale}
+Cwire_peak0b peak0b vss {0.15f*wire_scale}
+Cwire_peak1b peak1b vss {0.15f*wire_scale}
+Cwire_peak2b peak2b vss {0.15f*wire_scale}
+Cwire_lowgate lowgate vss {0.15f*wire_scale}
+Cwire_lowbiasb lowbiasb vss {0.15f*wire_scale}
 .ends ctle_stage1

@@ -18,6 +18,8 @@ CELLS_WITHOUT_SLICER = "".join(
 
 
 class FakeSetup:
+    vdd = 0.7
+
     def includes(self, levels=()):
         return "* includes\n"
 

@@ -1,7 +1,8 @@
 * rx_lane
 
 .subckt rx_lane
-+ padp padn short rst_n iref band0 band1 band2
++ padp padn short peak0 peak1 peak2 lowbias rst_n iref
++ band0 band1 band2
 + dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
 + dac8 dac9 sign0 m5_0 m4_0 m3_0 m2_0 m1_0
 + m0_0 sign1 m5_1 m4_1 m3_1 m2_1 m1_1 m0_1
@@ -16,7 +17,7 @@
 
 * input and equaliser
 xterm padp padn vdda vss rx_term
-xctle padp padn slp sln short ib1 ib2 vdda vss ctle
+xctle padp padn slp sln short peak0 peak1 peak2 lowbias ib1 ib2 vdda vss ctle
 xbias iref ib1 ib2 ibdac ibreg vdda vss rx_bias
 
 * offset trim
