@@ -11,6 +11,7 @@ module eye_tb;
   localparam real SCAN_STEP_PS = 0.5;
 
   real opening_mv [];
+  int  peak_code = -1;
 
   // Eye opening when bit n is sampled `offset_ps` after its start, over the
   // compared bits. The far end is idle before bit 0 and after the last bit.
@@ -18,7 +19,7 @@ module eye_tb;
     real lowest_one = 1e30;
     real highest_zero = -1e30;
     for (int n = PREAMBLE; n < PREAMBLE + COMPARED; n++) begin
-      real level = dc_mv + pulse_sum(n * bit_ps + offset_ps, bit_ps, LAST_BIT);
+      real level = dc_mv + pulse_sum(n * bit_ps + offset_ps, bit_ps, LAST_BIT, peak_code);
       if (prbs[n % PRBS_PERIOD]) lowest_one = (level < lowest_one) ? level : lowest_one;
       else highest_zero = (level > highest_zero) ? level : highest_zero;
     end
@@ -34,6 +35,8 @@ module eye_tb;
       $fatal(1, "eye_tb: the ring frequency falls or holds at %0d DAC codes, so the model has no eye", ring_errors);
     report("eye_tb");
     void'($value$plusargs("tx_ppm=%f", tx_ppm));
+    if ($value$plusargs("peak_code=%d", peak_code) && (peak_code < 0 || peak_code >= PEAK_CODES))
+      $fatal(1, "eye_tb: +peak_code=%0d is no peaking code", peak_code);
     bit_ps = ui_ps / (1 + tx_ppm * 1e-6);
 
     // scan one UI either side of the main cursor
@@ -67,6 +70,8 @@ module eye_tb;
     $display("eye_right_ps = %.3f", right_ps);
     $display("main_cursor_ps = %.3f", main_cursor_ps);
     $display("main_cursor_mv = %.4f", main_cursor_mv);
+    if (peak_code >= 0)
+      $display("peak_code = %0d", peak_code);
     $finish;
   end
 

@@ -1,8 +1,8 @@
 // Real-number model of the receive lane, from the far end to d2g, e2g and clk2g
 //
 // The far end sends PRBS7 after an idle time, and the slicer input is the sum of
-// the sent bits' pulse responses on the parameter file's grid. A phase accumulator
-// stands for the ring, and at each ck0 edge the eight slicers decide at their
+// the sent bits' pulse responses on the parameter file's grid, each the pulse of
+// the CTLE's present peaking code. A phase accumulator stands for the ring, and at each ck0 edge the eight slicers decide at their
 // phases with offset, trim and noise. The demux hands two ring cycles of
 // decisions to the logic on every falling edge of clk2g.
 `timescale 1ps/1fs
@@ -15,6 +15,7 @@ module lane_model (
   input  logic [7:0][2:0] trim_coarse,
   input  logic [7:0][2:0] trim_fine,
   input  logic            trim_short,
+  input  logic [2:0]      ctle_peak,
   output logic            clk2g,
   output logic [7:0]      d2g,
   output logic [7:0]      e2g
@@ -46,7 +47,7 @@ module lane_model (
 
   lane_slicers slicers (
     .ck0, .edge_ps, .period_ps, .first_bit_ps, .bit_ps,
-    .trim_sign, .trim_coarse, .trim_fine, .trim_short, .decision
+    .trim_sign, .trim_coarse, .trim_fine, .trim_short, .ctle_peak, .decision
   );
 
   lane_demux demux (

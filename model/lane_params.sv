@@ -12,6 +12,9 @@ package lane_params;
   real pulse_step_ps;
   int  pulse_count;
   real pulse_mv [PULSE_MAX];
+  localparam int PEAK_CODES = 8;
+  real peak_pulse_mv [PEAK_CODES][PULSE_MAX];
+  bit  peak_given;
   real dc_mv;
   real short_leak;
   real offset_mv [8];
@@ -86,6 +89,7 @@ package lane_params;
   function automatic int key_size(string key);
     case (key)
       "pulse_mv":                        return PULSE_MAX;
+      "peak_pulse_mv":                   return PEAK_CODES*PULSE_MAX;
       "offset_mv", "clock_delay_ps":     return 8;
       "trim_mv":                         return 128;
       "ring_hz":                         return BANDS*RING_CODES;
@@ -209,12 +213,18 @@ package lane_params;
     // Entries below a millionth of the peak are skipped at both ends, so the
     // sum only visits the bits that reach the slicer input.
     floor_mv = 1e-6 * peak;
-    pulse_first = 0;
-    while (pulse_first < top && pulse_mv[pulse_first] < floor_mv && pulse_mv[pulse_first] > -floor_mv)
-      pulse_first++;
-    pulse_last = pulse_count - 1;
-    while (pulse_last > top && pulse_mv[pulse_last] < floor_mv && pulse_mv[pulse_last] > -floor_mv)
-      pulse_last--;
+    pulse_first = top;
+    pulse_last = top;
+    for (int code = 0; code < PEAK_CODES; code++) begin
+      int first = 0;
+      int last = pulse_count - 1;
+      while (first < top && peak_pulse_mv[code][first] < floor_mv && peak_pulse_mv[code][first] > -floor_mv)
+        first++;
+      while (last > top && peak_pulse_mv[code][last] < floor_mv && peak_pulse_mv[code][last] > -floor_mv)
+        last--;
+      pulse_first = first < pulse_first ? first : pulse_first;
+      pulse_last = last > pulse_last ? last : pulse_last;
+    end
 
     // parabola through the three samples around the peak
     main_cursor_ps = top * pulse_step_ps;
@@ -229,6 +239,21 @@ package lane_params;
         main_cursor_mv = peak - 0.25 * (left - right) * shift;
       end
     end
+  endfunction
+
+  // Pulse of each CTLE peaking code, code-major on pulse_mv's grid. A file
+  // without peak_pulse_mv gives every code pulse_mv, and one with it must
+  // give exactly eight pulses.
+  function automatic void load_peak_pulses();
+    int given = 0;
+    foreach (entry[name])
+      if (name.len() > 14 && name.substr(0, 13) == "peak_pulse_mv ") given++;
+    peak_given = given > 0;
+    require(given == 0 || given == PEAK_CODES*pulse_count,
+            $sformatf("peak_pulse_mv has %0d entries, not %0d (8 codes of %0d)", given, PEAK_CODES*pulse_count, pulse_count));
+    for (int code = 0; code < PEAK_CODES; code++)
+      for (int i = 0; i < pulse_count; i++)
+        peak_pulse_mv[code][i] = peak_given ? get("peak_pulse_mv", code*pulse_count + i) : pulse_mv[i];
   endfunction
 
   // The logic bench's sets predate the slicer and supply noise, so a file
@@ -280,6 +305,7 @@ package lane_params;
     end
     for (int i = pulse_count; i < PULSE_MAX; i++)
       require(!entry.exists($sformatf("pulse_mv %0d", i)), $sformatf("pulse_mv has a gap before index %0d", i));
+    load_peak_pulses();
     dc_mv = get("dc_mv", 0);
     short_leak = get("short_leak", 0);
     get_array("offset_mv", values, 8);
@@ -342,7 +368,7 @@ package lane_params;
   function automatic void report(string tag);
     string scalars [$] = '{"ui_ps", "pulse_step_ps", "dc_mv", "short_leak", "dac_settle_ns",
                            "ring_max_hz", "ring_stopped", "clk2g_delay_ps", "ref_hz"};
-    string tables [$] = '{"pulse_mv", "offset_mv", "trim_mv", "clock_delay_ps", "ring_hz",
+    string tables [$] = '{"pulse_mv", "peak_pulse_mv", "offset_mv", "trim_mv", "clock_delay_ps", "ring_hz",
                           "dac_jump_up_ui", "dac_jump_down_ui"};
     string override_path = "";
     void'($value$plusargs("override=%s", override_path));
@@ -373,9 +399,14 @@ package lane_params;
         if (override_path != "" && source[name] == override_path) replaced++;
         count++;
       end
-      $display("%s: %s %0d entries from %g to %g, %0d from the override", tag, tables[i], count, low, high, replaced);
+      if (count == 0)
+        $display("%s: %s not given", tag, tables[i]);
+      else
+        $display("%s: %s %0d entries from %g to %g, %0d from the override", tag, tables[i], count, low, high, replaced);
     end
     $display("%s: main cursor %.2f mV at %.2f ps", tag, main_cursor_mv, main_cursor_ps);
+    if (!peak_given)
+      $display("%s: no peak_pulse_mv in the parameter file, so every peaking code uses pulse_mv", tag);
   endfunction
 
   // far-end timing
@@ -401,10 +432,11 @@ package lane_params;
 
   // signal at the slicer input
 
-  // Pulse sum, without dc_mv, at `since_first` ps after the first bit's start.
-  // Bits before the first and after last_bit are idle, and a negative
-  // last_bit means an endless stream.
-  function automatic real pulse_sum(real since_first, real bit_ps, longint last_bit);
+  // Pulse sum, without dc_mv, at `since_first` ps after the first bit's start,
+  // with the pulse of peaking code `code`, or pulse_mv itself for a negative
+  // code. Bits before the first and after
+  // last_bit are idle, and a negative last_bit means an endless stream.
+  function automatic real pulse_sum(real since_first, real bit_ps, longint last_bit, int code);
     real    sum = 0;
     longint low, high;
     low = longint'($ceil((since_first - pulse_last * pulse_step_ps) / bit_ps));
@@ -417,7 +449,11 @@ package lane_params;
       real fraction = position - i;
       real value;
       if (i < 0 || i >= pulse_count) continue;
-      value = (i + 1 < pulse_count) ? pulse_mv[i] + fraction * (pulse_mv[i + 1] - pulse_mv[i]) : pulse_mv[i];
+      if (code < 0)
+        value = (i + 1 < pulse_count) ? pulse_mv[i] + fraction * (pulse_mv[i + 1] - pulse_mv[i]) : pulse_mv[i];
+      else
+        value = (i + 1 < pulse_count) ? peak_pulse_mv[code][i] + fraction * (peak_pulse_mv[code][i + 1] - peak_pulse_mv[code][i])
+                                      : peak_pulse_mv[code][i];
       sum += prbs[int'(n % longint'(PRBS_PERIOD))] ? value : -value;
     end
     return sum;

@@ -11,6 +11,7 @@ module lane_slicers (
   input  logic [7:0][2:0] trim_coarse,
   input  logic [7:0][2:0] trim_fine,
   input  logic            trim_short,
+  input  logic [2:0]      ctle_peak,
   output logic [7:0]      decision
 );
 
@@ -55,7 +56,7 @@ module lane_slicers (
         noise_state = state;
       end
       sample_ps[k] = edge_ps + k * period_ps / 8 + clock_delay_ps[k];
-      input_mv[k] = dc_mv + pulse_sum(far_end_time(sample_ps[k]) - first_bit_ps, bit_ps, -1);
+      input_mv[k] = dc_mv + pulse_sum(far_end_time(sample_ps[k]) - first_bit_ps, bit_ps, -1, int'(ctle_peak));
       if (trim_short) input_mv[k] *= short_leak;
       next[k] = input_mv[k] + offset_mv[k] + trim_mv[trim_code(k)] + noise > 0;
     end

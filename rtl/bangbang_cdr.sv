@@ -27,13 +27,13 @@ module bangbang_cdr (
   input  logic [31:0] edge_word,
   output logic [9:0]  dac,
   output logic [9:0]  integral_code,
-  output logic        active
+  output logic        active,
+  output logic [15:0] early,
+  output logic [15:0] late
 );
 
   localparam int FRACTION = 8;
 
-  logic [15:0] early;
-  logic [15:0] late;
   logic [4:0]  early_count;
   logic [4:0]  late_count;
   logic        vote_up;

@@ -68,8 +68,8 @@ def parse(text):
     return figures
 
 
-def run(binary, params, override=None, tx_ppm=None, timeout=300):
-    """Eye figures of one parameter file, with cpu_s of the run."""
+def run(binary, params, override=None, tx_ppm=None, peak_code=None, timeout=300):
+    """Eye figures of one parameter file, at peaking code `peak_code` if given, with cpu_s of the run."""
     binary = Path(binary)
     if not binary.is_file():
         raise BenchError(f"missing eye bench binary {binary}")
@@ -78,6 +78,10 @@ def run(binary, params, override=None, tx_ppm=None, timeout=300):
         args.append(f"+override={Path(override).resolve()}")
     if tx_ppm is not None:
         args.append(f"+tx_ppm={float(tx_ppm):g}")
+    if peak_code is not None:
+        if peak_code not in range(8):
+            raise BenchError(f"peaking code {peak_code} is not 0 to 7")
+        args.append(f"+peak_code={int(peak_code)}")
     start = _children_cpu()
     try:
         proc = subprocess.run(args, cwd=binary.parent, stdin=subprocess.DEVNULL,
@@ -98,11 +102,12 @@ def main():
     parser.add_argument("params", help="model parameter file")
     parser.add_argument("--override", help="file whose lines replace the same key and index")
     parser.add_argument("--tx-ppm", type=float, help="far end bit rate offset from 16 Gb/s")
+    parser.add_argument("--peak-code", type=int, help="CTLE peaking code whose pulse to use (0 to 7)")
     parser.add_argument("--folder", default=str(ROOT / "build" / "model_eye"), help="build folder")
     args = parser.parse_args()
     start = _children_cpu()
     binary, _ = build(args.folder)
-    figures = run(binary, args.params, args.override, args.tx_ppm)
+    figures = run(binary, args.params, args.override, args.tx_ppm, args.peak_code)
     figures["cpu_s"] = _children_cpu() - start + os.times().user + os.times().system
     for name in FIGURES + ["cpu_s"]:
         print(f"{name} = {figures[name]:.6g}")

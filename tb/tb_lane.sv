@@ -5,6 +5,7 @@ module tb_lane;
 
   localparam real REF_HALF_PS = 1000.0;
   localparam real BIT_PS = 62.5;
+  localparam real ADAPT_WAIT_US = 20.0;
 
   logic            clk_ref = 1'b0;
   logic            rst_n = 1'b0;
@@ -26,6 +27,8 @@ module tb_lane;
   logic [15:0]     reg_rdata;
   logic            locked;
   logic            fault;
+  logic [2:0]      ctle_peak;
+  logic            ctle_low_bias;
 
   real     stop_us = 60.0;
   real     restart_us = -1.0;
@@ -59,11 +62,16 @@ module tb_lane;
   real     band_end_us = 0.0;
   real     dac_end_us = 0.0;
   real     trim_end_us = 0.0;
+  int      peak_start = -1;
+  bit      peak_hold = 1'b0;
+  bit      low_bias = 1'b0;
+  real     adapt_us = -1.0;
+  int      lock_drops = 0;
 
   rx_logic dut (.*);
 
   lane_model model (
-    .rst_n, .band, .dac, .trim_sign, .trim_coarse, .trim_fine, .trim_short,
+    .rst_n, .band, .dac, .trim_sign, .trim_coarse, .trim_fine, .trim_short, .ctle_peak,
     .clk2g, .d2g, .e2g
   );
 
@@ -91,6 +99,20 @@ module tb_lane;
   always @(posedge fault)
     if (fault_us < 0)
       fault_us = $realtime * 1e-6;
+
+  // end of the CTLE adaptation, and every lock lost after the first lock
+  always @(posedge dut.adapt_done)
+    if (adapt_us < 0)
+      adapt_us = $realtime * 1e-6;
+
+  always @(posedge clk_word)
+    if (state_log && dut.adapt.window_end)
+      $display("tb_lane: peaking code %0d, late less early %0d at %.4f us", ctle_peak, dut.adapt.balance,
+               $realtime * 1e-6);
+
+  always @(negedge locked)
+    if (lock_us >= 0)
+      lock_drops++;
 
   // first entry into each sequencer state
   initial
@@ -238,6 +260,12 @@ module tb_lane;
       $display("fault_us = %.3f", fault_us);
     if (with_lock)
       $display("lock_us = %.3f", lock_us);
+    reg_read(6'h09, value);
+    $display("ctle_code = %0d", value[2:0]);
+    $display("adapt_done = %0d", value[3]);
+    $display("adapt_us = %.3f", adapt_us);
+    $display("adapt_steps = %0d", dut.adapt.windows);
+    $display("lock_drops = %0d", lock_drops);
   endtask
 
   task automatic write_restart(input bit hold_idle);
@@ -286,6 +314,11 @@ module tb_lane;
     void'($value$plusargs("restart_delay_us=%f", restart_delay_us));
     void'($value$plusargs("run_to_us=%f", run_to_us));
     restart_full = $test$plusargs("restart_full");
+    void'($value$plusargs("peak_start=%d", peak_start));
+    void'($value$plusargs("peak_hold=%d", peak_hold));
+    void'($value$plusargs("low_bias=%d", low_bias));
+    if (peak_start > 7)
+      $fatal(1, "tb_lane: +peak_start=%0d is no peaking code", peak_start);
     state_log = $test$plusargs("state_log");
     if (restart_state > 11)
       $fatal(1, "tb_lane: +restart_state=%0d is no sequencer state", restart_state);
@@ -298,6 +331,12 @@ module tb_lane;
 
     #10000;
     rst_n = 1'b1;
+
+    // CTLE settings once the register block is out of reset, long before the CDR runs
+    if (peak_start >= 0 || peak_hold || low_bias) begin
+      repeat (4) @(posedge clk_ref);
+      reg_write_word(6'h03, {11'd0, low_bias, peak_hold, peak_start >= 0 ? 3'(peak_start) : 3'd4});
+    end
 
     if (restart_us > 0 || restart_state >= 0) begin
       fork
@@ -320,6 +359,16 @@ module tb_lane;
       lock_us = $realtime * 1e-6;
       if (trace_file != 0)
         trace_line();
+    end
+
+    // The bit count waits for the adaptation, unless the code is held.
+    if (locked && check_bits > 0 && !peak_hold && !dut.adapt_done) begin
+      fork
+        @(posedge dut.adapt_done);
+        @(posedge fault);
+        #(ADAPT_WAIT_US * 1e6);
+      join_any
+      disable fork;
     end
 
     // bit count after lock

@@ -24,6 +24,8 @@ module tb_reset;
   logic [15:0]     reg_rdata;
   logic            locked;
   logic            fault;
+  logic [2:0]      ctle_peak;
+  logic            ctle_low_bias;
 
   int unknowns = 0;
   int check_count = 0;
@@ -48,6 +50,8 @@ module tb_reset;
     if ($isunknown(reg_rdata)) unknowns++;
     if ($isunknown(locked)) unknowns++;
     if ($isunknown(fault)) unknowns++;
+    if ($isunknown(ctle_peak)) unknowns++;
+    if ($isunknown(ctle_low_bias)) unknowns++;
     check_count++;
     if (unknowns != previous)
       $display("tb_reset: %0d unknown outputs %s", unknowns - previous, moment);
