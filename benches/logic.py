@@ -15,12 +15,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rxbench import verilate  # noqa: E402
+from rxbench import modeleye, verilate  # noqa: E402
 from rxbench.kit import BenchError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 PARAMS = {name: CASES / f"model_{name}.txt" for name in ("typical", "slow", "fast")}
+
+# Parameter files with a pulse for every CTLE peaking code (peak_pulse_mv), at
+# 8, 14 and 20 dB of channel loss, for the adaptation cases
+ADAPT_FOLDER = CASES
+LOSS_SUFFIX = {8: "_8db", 14: "", 20: "_20db"}
+PEAK_CODES = 8
 
 TARGET_HZ = 4.0e9
 HIGHEST_HZ = 4.8e9
@@ -36,6 +42,7 @@ TRIM_CHECK = 9
 CDR = 10
 SNAPSHOT = 11
 FREQUENCY = 12
+ADAPT = 13
 
 # sequencer states
 IDLE_STATE = 0
@@ -263,6 +270,39 @@ def fault_within(f, code, limit_us):
     return problems
 
 
+def best_peak_code(eyes):
+    """Peaking code of the largest eye height, the lower code on a tie."""
+    if eyes is None or len(eyes) != PEAK_CODES:
+        raise BenchError("no eye height at every peaking code")
+    return int(np.argmax(eyes))
+
+
+def adapted(f, context, bits):
+    """Locked throughout, adaptation done, code within one of the model's largest eye."""
+    if "peak_pulse_mv" not in context["table"]:
+        return ["the parameter file has no peak_pulse_mv"]
+    problems = locked_clean(f, bits)
+    if f["lock_drops"] != 0:
+        problems.append(f"lock dropped {f['lock_drops']:g} times")
+    if f["adapt_done"] != 1:
+        problems.append(f"adaptation not done after {f['adapt_steps']:g} windows")
+    best = best_peak_code(context["eyes"])
+    if abs(f["ctle_code"] - best) > 1:
+        eyes = ", ".join(f"{eye:.0f}" for eye in context["eyes"])
+        problems.append(f"adapted to code {f['ctle_code']:g}, the largest eye is at code {best} ({eyes} mV)")
+    return problems
+
+
+def held(f, context, bits, code):
+    """The start code held, no adaptation, the low-bias pin set."""
+    problems = locked_clean(f, bits)
+    if f["ctle_code"] != code or f["adapt_done"] != 0 or f["adapt_steps"] != 0:
+        problems.append(f"code {f['ctle_code']:g} after {f['adapt_steps']:g} windows, held at {code}")
+    if f["low_bias"] != 1:
+        problems.append("ctle_low_bias not set")
+    return problems
+
+
 # the cases
 
 class Case:
@@ -300,6 +340,22 @@ def entered(figures, state):
     if name not in figures:
         raise BenchError(f"the reference run never entered state {state}")
     return figures[name]
+
+
+def adapt_params(loss, corner="typical"):
+    """Key of an adaptation parameter file, resolved in ADAPT_FOLDER when the case runs."""
+    return f"adapt:model_{corner}{LOSS_SUFFIX[loss]}.txt"
+
+
+def params_path(key):
+    if key.startswith("adapt:"):
+        return Path(ADAPT_FOLDER) / key.split(":", 1)[1]
+    return PARAMS[key]
+
+
+def adapt_case(loss, start, bits=20000):
+    return Case(f"adapt_{loss}db_from{start}", adapt_params(loss), guards="adaptive CTLE",
+                check=lambda f, c: adapted(f, c, bits), peak_start=start, check_bits=bits)
 
 
 def running_restart_case(state):
@@ -576,10 +632,19 @@ CASE_LIST = [
     Case("full_retrain_30us", check=retrained_in_fault, guards="V3",
          restart_us=30.0, restart_full=True),
 ] + [running_restart_case(state) for state in range(STATES)] + [
-    stopped_restart_case(state) for state in range(STATES)]
+    stopped_restart_case(state) for state in range(STATES)] + [
+    adapt_case(loss, start) for loss in (8, 14, 20) for start in (0, 7)] + [
+    Case("adapt_held_6", adapt_params(14), guards="adaptive CTLE",
+         check=lambda f, c: held(f, c, 20000, 6), peak_start=6, peak_hold=1, low_bias=1, check_bits=20000),
+]
 
 
-def run_case(case, binary, workdir, reference=None):
+def eye_heights(binary, path):
+    """Eye height of the model at every peaking code of one parameter file."""
+    return [modeleye.run(binary, path, peak_code=code)["eye_mv"] for code in range(PEAK_CODES)]
+
+
+def run_case(case, binary, workdir, reference=None, eyes=None):
     """Run one case; returns (problems, figures)."""
     plusargs = dict(case.plusargs)
     if case.reference:
@@ -588,7 +653,8 @@ def run_case(case, binary, workdir, reference=None):
         plusargs.update(case.reference(reference))
     folder = workdir / case.name
     folder.mkdir(parents=True, exist_ok=True)
-    table = read_params(PARAMS[case.params])
+    params = params_path(case.params)
+    table = read_params(params)
     override = None
     if case.override or case.generated:
         text = ""
@@ -604,8 +670,8 @@ def run_case(case, binary, workdir, reference=None):
             table = merged(table, extra)
         override = folder / "override.txt"
         override.write_text(text)
-    context = {"table": table, "trace": folder / "trace.csv"}
-    args = verilate.plusargs(PARAMS[case.params], override,
+    context = {"table": table, "trace": folder / "trace.csv", "eyes": (eyes or {}).get(params)}
+    args = verilate.plusargs(params, override,
                              trace=context["trace"] if case.trace else None, **plusargs)
     figures = verilate.run(binary, args, folder / "run.log")
     return case.check(figures, context), figures
@@ -636,10 +702,14 @@ def reset_test(workdir):
 
 
 def main():
+    global ADAPT_FOLDER
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workdir", help="run folder (default $SIGNOFF_DIR or build/bench/logic)")
     parser.add_argument("--only", nargs="*", help="run these cases alone")
+    parser.add_argument("--adapt-folder", help=f"folder of the adaptation cases' parameter files (default {ADAPT_FOLDER})")
     args = parser.parse_args()
+    if args.adapt_folder:
+        ADAPT_FOLDER = Path(args.adapt_folder).resolve()
 
     default = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench" / "logic"
     workdir = Path(args.workdir or default).resolve()
@@ -657,9 +727,36 @@ def main():
     unknowns, reset_problems = reset_test(workdir)
     binary, _ = verilate.build(workdir)
 
-    def attempt(case, reference=None):
+    # The model's eye at every peaking code of each adaptation file, with
+    # eye_tb built at -O1, which runs an eye in a third of the time at -O0.
+    eyes = {}
+    eye_problems = {}
+    eye_files = sorted({params_path(case.params) for case in cases if case.params.startswith("adapt:")})
+    if eye_files:
+        def eye_attempt(path):
+            try:
+                return eye_heights(eye_binary, path)
+            except BenchError as exc:
+                return f"no eye heights: {exc}"
+
         try:
-            return run_case(case, binary, workdir, reference)
+            eye_binary, _ = modeleye.build(workdir / "eye", cflags="-O1")
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                heights = list(pool.map(eye_attempt, eye_files))
+        except BenchError as exc:
+            heights = [f"no eye bench: {exc}"] * len(eye_files)
+        for path, height in zip(eye_files, heights):
+            if isinstance(height, str):
+                eye_problems[path] = height
+            else:
+                eyes[path] = height
+                print(f"eye_mv by peaking code, {path.name}: {' '.join(f'{eye:.1f}' for eye in height)}")
+
+    def attempt(case, reference=None):
+        if case.params.startswith("adapt:") and params_path(case.params) in eye_problems:
+            return [f"did not run: {eye_problems[params_path(case.params)]}"], {}
+        try:
+            return run_case(case, binary, workdir, reference, eyes)
         except BenchError as exc:
             return [f"did not run: {exc}"], {}
 
@@ -685,6 +782,10 @@ def main():
         print("pass reset_ring_fault")
     for case, (problems, figures) in zip(cases, results):
         lock = f" lock {figures['lock_us']:.2f} us" if "lock_us" in figures else ""
+        if case.params.startswith("adapt:") and "ctle_code" in figures:
+            lock += f", code {figures['ctle_code']:g} after {figures['adapt_steps']:g} windows"
+            if figures["adapt_us"] >= 0:
+                lock += f" at {figures['adapt_us']:.2f} us"
         guards = f" ({case.guards})" if case.guards else ""
         if problems:
             failures += 1

@@ -58,11 +58,9 @@ module ctle_adapt (
   // 10, 18 and 26.
   always_comb begin
     word_balance = '0;
-    for (int j = 0; j < PAIRS; j++) begin
-      automatic int m = 4 * j + 1;
-      if (counting && data_word[2 * m - 1] == data_word[2 * m])
-        word_balance = word_balance + (early[m] ? 4'sd1 : late[m] ? -4'sd1 : 4'sd0);
-    end
+    for (int j = 0; j < PAIRS; j++)
+      if (counting && data_word[8 * j + 1] == data_word[8 * j + 2])
+        word_balance = word_balance + (early[4 * j + 1] ? 4'sd1 : late[4 * j + 1] ? -4'sd1 : 4'sd0);
   end
 
   // window decision

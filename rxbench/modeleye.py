@@ -24,7 +24,7 @@ def _children_cpu():
     return times.children_user + times.children_system
 
 
-def build(folder):
+def build(folder, cflags="-O0"):
     """Verilate eye_tb into `folder`; returns the binary and the CPU seconds spent."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -33,7 +33,7 @@ def build(folder):
             raise BenchError(f"missing {path}")
     command = [
         "verilator", "--binary", "-Wno-fatal", "--top-module", "eye_tb",
-        "-Mdir", str(folder), "-o", BINARY, "-CFLAGS", "-O0",
+        "-Mdir", str(folder), "-o", BINARY, "-CFLAGS", cflags,
     ] + [str(path) for path in SOURCES]
     start = _children_cpu()
     try:

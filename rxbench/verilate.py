@@ -18,7 +18,7 @@ FIGURES = [
     "fault", "state", "locked", "band", "band_visited", "dac_fll", "dac_int",
     "fll_ppm", "band_us", "dac_us", "trim_us", "trim_rail", "trim_check", "phase_ui",
     "model_errors", "errors", "bits", "sent_errors", "locked_after", "ring_error",
-    "ctle_code", "adapt_done", "adapt_us", "adapt_steps", "lock_drops",
+    "ctle_code", "adapt_done", "adapt_us", "adapt_steps", "lock_drops", "low_bias",
 ] + [f"trim{k}" for k in range(8)]
 LOCKED = FIGURES + ["lock_us"]
 # and those of a locked run that checked bits against the sequence sent

@@ -266,6 +266,7 @@ module tb_lane;
     $display("adapt_us = %.3f", adapt_us);
     $display("adapt_steps = %0d", dut.adapt.windows);
     $display("lock_drops = %0d", lock_drops);
+    $display("low_bias = %0d", ctle_low_bias);
   endtask
 
   task automatic write_restart(input bit hold_idle);
