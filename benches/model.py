@@ -1212,7 +1212,8 @@ def main(argv):
         log(f"characterisation done at {split['characterisation']:.0f} CPU s, parameters in {params_path}")
 
         both = not args.lane or args.ppm
-        eye_job = pool.submit(modeleye.build, setup.workdir / "eye")
+        # eye_tb at -O1 runs an eye in a third of the time at -O0, which pays for its build over 24 eyes
+        eye_job = pool.submit(modeleye.build, setup.workdir / "eye", "-O1")
         runs, binary = train(setup, params_path, pool, both_offsets=both,
                              losses=[] if args.lane else [v for v in losses if v != channel.NOMINAL_DB],
                              logic=logic, lock_bits=LANE_CHECK_BITS if args.lane else None)
