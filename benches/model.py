@@ -43,7 +43,10 @@ PEAK_AC_STEP = 50e6
 PEAK_AC_STOP = 30e9
 # the model's own channel variants, and the AC pulse's largest miss of the transistor pulse at code 4
 MODEL_LOSSES = (8, 14, 20)
-PULSE_FIT_PCT = 10.0
+# The other channels run the reset code alone and take every other code's
+# response from 14 dB, which holds while the pads' voltage follows no code.
+PAD_SPREAD = 0.01
+PAD_BAND = 20e9
 
 # slicer thresholds: a wide staircase, then a narrow one on its result (half span, levels, largest step)
 # The narrow stages found the same flips at 1, 2 and 3 ps at typical.
@@ -199,8 +202,10 @@ class Characterisation:
 
     # every peaking code by AC
 
-    def peak_responses(self, loss):
-        """{code: (frequency, response)} from the far end's sources to the slicer input through one channel variant.
+    def peak_responses(self, loss, codes=range(peaking.CODES)):
+        """{code: (frequency, response, pads)} from the far end's sources to the slicer input through one channel variant.
+
+        pads is the response to the pads' differential voltage.
 
         The sources drive half the leg swing each, in opposite phase, so the
         response carries the transmitter's differential step. The slicers sit
@@ -212,19 +217,21 @@ class Characterisation:
         name = f"peak_ac_{loss}db"
         points = int(round(PEAK_AC_STOP / PEAK_AC_STEP)) + 1
         control = []
-        for code in range(peaking.CODES):
+        columns = ["re", "im", "pad_re", "pad_im"]
+        for code in codes:
             for pin, level in lane_codes(lane, peak=code).pins(lane.vdd).items():
                 if pin.startswith("peak"):
                     control.append(f"alter v{pin} dc={level:.4g}")
             control += [f"ac lin {points} 0 {PEAK_AC_STOP:g}", "let re = real(v(xlane.slp) - v(xlane.sln))",
-                        "let im = imag(v(xlane.slp) - v(xlane.sln))", kit.wrdata_lines(f"{name}_c{code}.txt", ["re", "im"])]
+                        "let im = imag(v(xlane.slp) - v(xlane.sln))", "let pad_re = real(v(padp) - v(padn))",
+                        "let pad_im = imag(v(padp) - v(padn))", kit.wrdata_lines(f"{name}_c{code}.txt", columns)]
         body = lane.drivers(0, None) + far + held_clocks() + self.bare_trim([64] * 8)
         lane.run(name, lane.deck(f"peaking codes through {loss} dB", "bare_front", body, "\n".join(control)),
                  "bare_front")
         responses = {}
-        for code in range(peaking.CODES):
-            data = kit.read_wrdata(self.s.workdir / f"{name}_c{code}.txt", ["re", "im"])
-            responses[code] = (data["time"], data["re"] + 1j * data["im"])
+        for code in codes:
+            data = kit.read_wrdata(self.s.workdir / f"{name}_c{code}.txt", columns)
+            responses[code] = (data["time"], data["re"] + 1j * data["im"], data["pad_re"] + 1j * data["pad_im"])
         return responses
 
     # idle level at the slicer input with the trim short closed
@@ -790,7 +797,9 @@ def characterise_blocks(lane, pool, for_lane=False, losses=MODEL_LOSSES):
     point = pool.submit(char.ring_bench_point, shape)
     front = pool.submit(char.front_end_noise)
     slicer = pool.submit(char.slicer_noise, common_mode)
-    responses = {loss: pool.submit(char.peak_responses, loss) for loss in sorted(set(losses) | {channel.NOMINAL_DB})}
+    nominal = pool.submit(char.peak_responses, channel.NOMINAL_DB)
+    others = {loss: pool.submit(char.peak_responses, loss, [lanebench.PEAK_RESET])
+              for loss in losses if loss != channel.NOMINAL_DB}
     pulse, ring, aperture, steps = pulse.result(), ring.result(), aperture.result(), steps.result()
     point, (front_mv, band_hz), slicer = point.result(), front.result(), slicer.result()
     middle, trim_mv = slicers.result()
@@ -873,10 +882,28 @@ def characterise_blocks(lane, pool, for_lane=False, losses=MODEL_LOSSES):
         f"supply_noise_mv: stated, {SUPPLY_NOISE_MV:g} mV rms on every supply, white from 100 kHz to 100 MHz",
     ])
     states = {ring["band"]: char.loaded_state} if for_lane else {}
-    responses = {loss: job.result() for loss, job in responses.items()}
+    responses = channel_responses(nominal.result(), {loss: job.result() for loss, job in others.items()})
     channels, fit = channel_tables(table, title, responses, sorted(set(losses) | {channel.NOMINAL_DB}))
     return channels[channel.NOMINAL_DB][0], channels[channel.NOMINAL_DB][1], {
         "t_main": t_main * 1e-12, "states": states, "char": char, "channels": channels, "pulse_fit_pct": fit}
+
+
+def channel_responses(nominal, others):
+    """Every code's response through each channel, from all codes through 14 dB and the reset code through the rest."""
+    reset = lanebench.PEAK_RESET
+    try:
+        spread = peaking.pad_spread({code: (f, pads) for code, (f, _, pads) in nominal.items()}, reset, PAD_BAND)
+        if spread > PAD_SPREAD:
+            raise peaking.PeakingError(f"the pads' voltage moves by {spread * 100:.2f}% between codes, over "
+                                       f"{PAD_SPREAD * 100:g}%, so the codes do not carry over between channels")
+        responses = {channel.NOMINAL_DB: {code: (f, h) for code, (f, h, _) in nominal.items()}}
+        for loss, found in others.items():
+            responses[loss] = peaking.through_channel(responses[channel.NOMINAL_DB], reset, found[reset][:2])
+    except peaking.PeakingError as exc:
+        raise kit.BenchError(f"peaking codes: {exc}") from exc
+    log(f"pads' voltage through {channel.NOMINAL_DB} dB within {spread * 100:.2f}% over the codes "
+        f"up to {PAD_BAND / 1e9:g} GHz")
+    return responses
 
 
 def channel_tables(table, title, responses, losses):
@@ -908,8 +935,9 @@ def channel_tables(table, title, responses, losses):
         f"against {transistor.max():.1f} mV on transistors, largest difference {fit:.1f}% of it")
     size = transistor.size
     note = [
-        f"peak_pulse_mv: pulse of each CTLE code, AC of the far end's source to the slicer input through the channel,",
-        f"  the front deck with the slicers in reset, times the transmitter's bit, plus the transistor pulse's residual",
+        f"peak_pulse_mv: pulse of each CTLE code, AC of the far end's source to the slicer input, the front deck with the",
+        f"  slicers in reset, through {channel.NOMINAL_DB} dB, and through other channels its ratio to the reset code's there;",
+        f"  times the transmitter's bit, plus the transistor pulse's residual",
         f"  against the AC pulse at code {lanebench.PEAK_RESET} through {channel.NOMINAL_DB} dB "
         f"(largest difference {fit:.1f}% of the main cursor)",
     ]

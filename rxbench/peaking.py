@@ -86,3 +86,50 @@ def best_code(eyes):
     if not all(np.isfinite(heights)):
         raise PeakingError("an eye height is not a number")
     return int(np.argmax(heights))
+
+
+def through_channel(nominal, reference, other):
+    """Every code's response through another channel from the nominal channel's codes and one reference code.
+
+    nominal holds {code: (frequency, response)} through the nominal channel,
+    and other the reference code's (frequency, response) through the other.
+    Each code's response takes the other channel's ratio to the nominal at the
+    reference code, which holds while the front end's input impedance does not
+    follow the code (pad_spread). At 0 Hz, where the coupling capacitors leave
+    nothing to divide, the ratio is the first step's.
+    """
+    if reference not in nominal:
+        raise PeakingError(f"no response at the reference code {reference}")
+    frequency, base = _response(*nominal[reference][:2])[:2]
+    other_frequency, target = _response(*other[:2])[:2]
+    if other_frequency.shape != frequency.shape or not np.allclose(other_frequency, frequency):
+        raise PeakingError("the two channels' responses are on different grids")
+    if np.any(np.abs(base[1:]) == 0):
+        raise PeakingError("the reference response vanishes above 0 Hz")
+    ratio = np.empty_like(base)
+    ratio[1:] = target[1:] / base[1:]
+    ratio[0] = ratio[1]
+    found = {}
+    for code, (code_frequency, response, *_) in nominal.items():
+        code_frequency, response, _ = _response(code_frequency, response)
+        if code_frequency.shape != frequency.shape or not np.allclose(code_frequency, frequency):
+            raise PeakingError(f"code {code} is on another grid")
+        found[code] = (frequency, response * ratio)
+    return found
+
+
+def pad_spread(pads, reference, band):
+    """Largest relative difference of any code's pad voltage from the reference code's, over 0 < f <= band."""
+    if reference not in pads:
+        raise PeakingError(f"no pad response at the reference code {reference}")
+    frequency, base, _ = _response(*pads[reference])
+    inside = (frequency > 0) & (frequency <= band)
+    if not np.any(inside) or np.any(np.abs(base[inside]) == 0):
+        raise PeakingError("the reference pad response is empty or vanishes in the band")
+    spread = 0.0
+    for code, (code_frequency, response) in pads.items():
+        code_frequency, response, _ = _response(code_frequency, response)
+        if code_frequency.shape != frequency.shape:
+            raise PeakingError(f"code {code} is on another grid")
+        spread = max(spread, float(np.max(np.abs(response[inside] / base[inside] - 1))))
+    return spread

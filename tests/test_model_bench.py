@@ -277,3 +277,18 @@ def test_error_rate_without_the_checks_phase_logs_fails(tmp_path):
     (tmp_path / "logic").mkdir()
     with pytest.raises(model.kit.BenchError, match="error rate"):
         model.error_rate(setup, CASES / "model_typical.txt")
+
+
+def test_channel_responses_carry_the_codes_and_refuse_moving_pads():
+    import numpy as np
+    frequency = np.arange(0, 30e9 + 1, 50e6)
+    base = 1 / (1 + 2j * np.pi * frequency * 15e-12)
+    nominal = {code: (frequency, base * (1 + 0.1 * code), base) for code in range(8)}
+    other = {4: (frequency, base * 1.4 * 0.5, base * 0.5)}
+    found = model.channel_responses(nominal, {8: other})
+    assert np.allclose(found[8][7][1], base * 1.7 * 0.5)
+    assert np.allclose(found[14][2][1], base * 1.2)
+    moving = dict(nominal)
+    moving[0] = (frequency, base, base * 1.02)
+    with pytest.raises(model.kit.BenchError, match="pads"):
+        model.channel_responses(moving, {8: other})

@@ -119,3 +119,36 @@ def test_garbled_inputs_fail(first_order):
         peaking.best_code({code: 1.0 for code in range(1, 8)})
     with pytest.raises(peaking.PeakingError):
         peaking.best_code({code: float("nan") if code == 2 else 1.0 for code in range(8)})
+
+
+def test_other_channel_takes_the_reference_codes_ratio(first_order):
+    (frequency, response), _ = first_order
+    longer = np.exp(-2j * np.pi * frequency * 0.3e-9) / (1 + 2j * np.pi * frequency * 10e-12)
+    codes = {code: (frequency, response * (1 + 0.1 * code) * (1 + 2j * np.pi * frequency * code * 1e-12))
+             for code in range(8)}
+    other = (frequency, codes[4][1] * longer)
+    found = peaking.through_channel(codes, 4, other)
+    for code in (0, 4, 7):
+        assert np.allclose(found[code][1][1:], codes[code][1][1:] * longer[1:])
+    # the pulse through the other channel is the code's pulse delayed 0.3 ns and slowed
+    direct = peaking.bit_pulse(frequency, codes[7][1] * longer, UI, EDGE, STEP, COUNT)
+    scaled = peaking.bit_pulse(*found[7], UI, EDGE, STEP, COUNT)
+    assert np.max(np.abs(direct - scaled)) < 1e-6 * direct.max()
+    with pytest.raises(peaking.PeakingError):
+        peaking.through_channel(codes, 9, other)
+    with pytest.raises(peaking.PeakingError):
+        peaking.through_channel(codes, 4, (frequency[:-1], other[1][:-1]))
+
+
+def test_pad_spread_in_either_order(first_order):
+    (frequency, response), _ = first_order
+    for low, high in ((0.99, 1.03), (1.03, 0.99)):
+        pads = {code: (frequency, response) for code in range(8)}
+        pads[1] = (frequency, response * low)
+        pads[6] = (frequency, response * high)
+        assert peaking.pad_spread(pads, 4, 20e9) == pytest.approx(0.03)
+    pads[2] = (frequency, np.where(frequency > 25e9, 2 * response, response))
+    assert peaking.pad_spread(pads, 4, 20e9) == pytest.approx(0.03)
+    assert peaking.pad_spread(pads, 4, 30e9) == pytest.approx(1.0)
+    with pytest.raises(peaking.PeakingError):
+        peaking.pad_spread(pads, 8, 20e9)
