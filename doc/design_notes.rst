@@ -1339,6 +1339,41 @@ AC pulse offset by the coupling capacitors
    grid stays at 50 MHz, up to 30 GHz, where the response is still 5% of its
    peak.
 
+AC pulse against the transistor pulse at the reset code
+   Each peaking code's pulse in the model comes from AC runs of the front end,
+   held to the transistor pulse at the reset code through 14 dB by adding
+   their difference. At tt the AC pulse's main cursor is 246.1 mV against
+   214.4 mV from the transistor step, so the largest difference is 16.0% of
+   the main cursor, over the 10% of the row ``peak_pulse_fit``
+   (``python3 benches/model.py --corner tt``, schematic). AC linearises the
+   CTLE at the idle point, while the step swings the far end by 0.6 V and the
+   CTLE compresses at the slicer input's 200 mV. Scaled by the ratio of the
+   main cursors (0.871) the AC pulse lies within 5.3% of the transistor pulse,
+   so the AC gets the shape and misses the gain. The added difference is the
+   same in millivolts for every code and channel, so through 8 dB, where the
+   signal is larger, the model still leaves out part of the compression and
+   its eye is optimistic. The row stays at 10% and is listed in
+   ``signoff/pending``.
+
+Model bench over the plan's 400 CPU s, fourth attempt
+   The peaking codes add AC runs of the front end, two checks of
+   10\ :sup:`6` bits through 8 and 20 dB, and the model's eye at all eight
+   codes through each of the three channels. As first built, with every code
+   run through each channel (about 15 CPU s a channel), the eyes at ``-O0``
+   (2 s each, most of it reading the parameter file, which the codes' pulses
+   make four times longer) and the jitter tolerance searched as before, the
+   bench took 636 CPU s at tt with the machine at a load of about 5. Three
+   changes bring it down without touching a row. The 8 and 20 dB channels run
+   the reset code alone and take every other code's response through the
+   ratio of the channels at the reset code; this holds because the pads'
+   voltage moves by at most 0.24% between codes up to 20 GHz, which the bench
+   checks against 1%. The eyes run on ``eye_tb`` built at ``-O1`` (0.7 s an
+   eye, 19 s to build against 14 s). The jitter tolerance runs each row's
+   limit alone (21 CPU s against 73 s), and ``make jtol`` still sweeps the
+   whole curve. The bench then took 345 CPU s at tt at a load of 1.4 to 2.7,
+   of which the characterisation took 280 s, with the Verilator build of
+   ``tb_lane`` kept from the run before; a fresh build adds about 50 s.
+
 Logic
 -----
 

@@ -99,3 +99,17 @@ def test_committed_sets_come_from_the_model_bench(corner):
     assert all(key in table for key in modelparams.NOISE_KEYS)
     assert characterise.falling_codes(table["ring_hz"]) == 0
     assert max(table["pulse_mv"]) > 100
+
+
+@pytest.mark.parametrize("loss", [8, 14, 20])
+def test_committed_typical_sets_carry_every_peaking_code(loss):
+    path = CASES / generator.case_name("tt", loss)
+    assert path.exists(), f"{path.name} is missing"
+    table = modelparams.read(path)
+    assert len(table["peak_pulse_mv"]) == modelparams.PEAK_CODES * len(table["pulse_mv"])
+    size = len(table["pulse_mv"])
+    reset = table["peak_pulse_mv"][4 * size:5 * size]
+    if loss == 14:
+        assert max(abs(a - b) for a, b in zip(reset, table["pulse_mv"])) < 1e-6
+    else:
+        assert reset == table["pulse_mv"]
