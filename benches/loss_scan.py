@@ -25,7 +25,7 @@ class ScanError(ValueError):
 
 
 def folder_of(root, corner, loss, mode):
-    return Path(root) / corner / f"{loss}db_{mode}"
+    return Path(root).resolve() / corner / f"{loss}db_{mode}"
 
 
 def command(corner, loss, mode, folder):

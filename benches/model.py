@@ -1206,7 +1206,8 @@ def main(argv):
     if not args.lane and (args.channel_db != channel.NOMINAL_DB or args.fixed_peak or args.low_bias):
         parser.error("--channel-db, --fixed-peak and --low-bias go with --lane")
     start = cpu_now()
-    setup = kit.Setup("lane" if args.lane else "model", kit.LEAVES, corner_name=args.corner, workdir=args.folder,
+    setup = kit.Setup("lane" if args.lane else "model", kit.LEAVES, corner_name=args.corner,
+                      workdir=Path(args.folder).resolve() if args.folder else None,
                       wire_scale=args.wire_scale, groups=kit.wire_groups(args))
     lane = lanebench.Lane(setup)
     lane.low_bias = args.low_bias
