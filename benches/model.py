@@ -38,10 +38,10 @@ PULSE_STEP = 1e-12
 PULSE_RUN_STEP = "2p"
 LEAK_WAIT = 0.4e-9
 
-# CTLE peaking codes: AC of the far end to the slicer input, the same front deck as the noise run
+# CTLE peaking codes: AC of the far end to the slicer input on the step run's deck
 PEAK_AC_STEP = 50e6
 PEAK_AC_STOP = 30e9
-# the model's own channel variants, and the AC pulse's largest miss of the transistor pulse at code 4
+# the model bench's channel variants (dB)
 MODEL_LOSSES = (8, 14, 20)
 # The other channels run the reset code alone and take every other code's
 # response from 14 dB, which holds while the pads' voltage follows no code.
@@ -203,10 +203,9 @@ class Characterisation:
     # every peaking code by AC
 
     def peak_responses(self, loss, codes=range(peaking.CODES)):
-        """{code: (frequency, response, pads)} from the far end's sources to the slicer input through one channel variant.
+        """{code: (frequency, response, pads)} from the far end's sources through one channel variant.
 
-        pads is the response to the pads' differential voltage.
-
+        response is the slicer input's and pads the pads' differential voltage.
         The sources drive half the leg swing each, in opposite phase, so the
         response carries the transmitter's differential step. The slicers sit
         in reset and their trim inputs on sources, as in the step run.
