@@ -623,6 +623,12 @@ end (``python3 benches/channel_check.py``, ``benches/plot_channel.py``):
 
 .. image:: plots/channel_loss.png
 
+For the loss scan and the CTLE's adaptation the board section is made shorter
+or longer, with its loss, resistance and delay in proportion, so that the
+channel loses 8.00, 20.00 or 24.00 dB at 8 GHz; the package stays. The same
+bench checks every variant's transient pulse against the inverse FFT of its own
+S21, and the largest difference is 2.3% of the pulse's peak (8 dB).
+
 Offset trim
 -----------
 
