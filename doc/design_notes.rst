@@ -1352,8 +1352,11 @@ AC pulse against the transistor pulse at the reset code
    so the AC gets the shape and misses the gain. The added difference is the
    same in millivolts for every code and channel, so through 8 dB, where the
    signal is larger, the model still leaves out part of the compression and
-   its eye is optimistic. The row stays at 10% and is listed in
-   ``signoff/pending``.
+   its eye is optimistic. The lane bench through 8 dB at tt (``python3
+   benches/loss_scan.py --corner tt --point 8:adapted``, schematic) saw an eye
+   of 557.2 mV at the adapted code 1 on transistors against 701.9 mV on the
+   model, 26% apart, where the rows hold the model to 20% at 14 dB only. The
+   row stays at 10% and is listed in ``signoff/pending``.
 
 Model bench over the plan's 400 CPU s, fourth attempt
    The peaking codes add AC runs of the front end, two checks of
