@@ -50,16 +50,6 @@ def loads():
     return "\n".join(lines) + "\n"
 
 
-def label(code, low_bias):
-    return f"{'low_' if low_bias else ''}c{code}"
-
-
-def pin_levels(code, low_bias, vdd):
-    levels = {f"peak{bit}": ((code >> bit) & 1) * vdd for bit in range(3)}
-    levels["lowbias"] = vdd if low_bias else 0.0
-    return levels
-
-
 def tail_lines(tag):
     lines = []
     for name, drain, device in TAILS:
@@ -75,8 +65,8 @@ def run_lines(vdd):
     """One operating point and AC sweep for every code and bias mode, the pins set by alter."""
     lines = []
     for code, low_bias in RUNS:
-        tag = label(code, low_bias)
-        lines += [f"alter v{pin} {level:.4g}" for pin, level in pin_levels(code, low_bias, vdd).items()]
+        tag = rl.run_label(code, low_bias)
+        lines += [f"alter v{pin} {level:.4g}" for pin, level in rl.peak_pins(code, low_bias, vdd).items()]
         lines += [
             "op",
             "let supply_ma = -i(vsupply)*1000",
@@ -97,7 +87,7 @@ def run_lines(vdd):
 
 
 def deck(setup, options=FAST_OPTIONS):
-    levels = pin_levels(PEAK_RESET, False, setup.vdd)
+    levels = rl.peak_pins(PEAK_RESET, False, setup.vdd)
     pins = "\n".join(f"v{pin} {pin} 0 {level:.4g}" for pin, level in levels.items())
     return f"""* CTLE gain
 {setup.includes(levels=["ctle"])}
@@ -226,32 +216,32 @@ def main():
             log = setup.run("ctle_ac", deck(setup))
         except kit.BenchError:
             log = setup.run("ctle_ac", deck(setup, options=""))
-        points = {label(code, low_bias): operating_point(log, label(code, low_bias)) for code, low_bias in RUNS}
+        points = {rl.run_label(code, low_bias): operating_point(log, rl.run_label(code, low_bias)) for code, low_bias in RUNS}
         gains = {}
         for code, low_bias in SWEPT:
-            tag = label(code, low_bias)
+            tag = rl.run_label(code, low_bias)
             wave = kit.read_wrdata(setup.workdir / f"ctle_ac_{tag}.txt", ["hre", "him"])
             gains[tag] = rl.gain_figures(wave["time"], wave["hre"] + 1j * wave["him"])
-        names = [f"{name}_{label(code, low_bias)}" for name, _, _ in TAILS for code, low_bias in RUNS]
+        names = [f"{name}_{rl.run_label(code, low_bias)}" for name, _, _ in TAILS for code, low_bias in RUNS]
         margins = least_margins(rl.tail_margins(log, names))
-        span = code_figures({code: gains[label(code, False)]["peaking_db"] for code in CODES})
+        span = code_figures({code: gains[rl.run_label(code, False)]["peaking_db"] for code in CODES})
         setup.run("bias", bias_deck(setup))
         dac = kit.read_wrdata(setup.workdir / "bias.txt", ["dac_ua"])["dac_ua"]
     except (kit.BenchError, ValueError) as exc:
         sys.exit(f"CTLE bench failed: {exc}")
 
-    figures = gains[label(PEAK_RESET, False)]
-    point = points[label(PEAK_RESET, False)]
+    figures = gains[rl.run_label(PEAK_RESET, False)]
+    point = points[rl.run_label(PEAK_RESET, False)]
     per_code = {}
     for code in CODES:
-        gain = gains[label(code, False)]
+        gain = gains[rl.run_label(code, False)]
         per_code.update({f"dc_db_c{code}": gain["dc_db"], f"gain_8g_db_c{code}": gain["nyquist_db"],
                          f"peaking_db_c{code}": gain["peaking_db"]})
     for code in LOW_FIGURE_CODES:
-        gain = gains[label(code, True)]
+        gain = gains[rl.run_label(code, True)]
         per_code.update({f"low_dc_db_c{code}": gain["dc_db"], f"low_gain_8g_db_c{code}": gain["nyquist_db"],
                          f"low_peaking_db_c{code}": gain["peaking_db"]})
-    low_point = points[label(LOW_FIGURE_CODES[0], True)]
+    low_point = points[rl.run_label(LOW_FIGURE_CODES[0], True)]
 
     print(f"# {setup.corner} at {setup.temp:g} C, loaded by {SLICERS} slicers; plain figures at the reset code {PEAK_RESET}")
     kit.figures(

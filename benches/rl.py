@@ -37,31 +37,21 @@ def slicer_loads():
     return "\n".join(lines) + "\n"
 
 
-def label(code, low_bias):
-    return f"{'low_' if low_bias else ''}c{code}"
-
-
-def pin_levels(code, low_bias, vdd):
-    levels = {f"peak{bit}": ((code >> bit) & 1) * vdd for bit in range(3)}
-    levels["lowbias"] = vdd if low_bias else 0.0
-    return levels
-
-
 def run_lines(vdd):
     lines = []
     for code, low_bias in RUNS:
-        lines += [f"alter v{pin} {level:.4g}" for pin, level in pin_levels(code, low_bias, vdd).items()]
+        lines += [f"alter v{pin} {level:.4g}" for pin, level in rl.peak_pins(code, low_bias, vdd).items()]
         lines += [
             "ac dec 100 10meg 20g",
             "let vre = real(v(inp)-v(inn))",
             "let vim = imag(v(inp)-v(inn))",
-            kit.wrdata_lines(f"rl_{label(code, low_bias)}.txt", ["vre", "vim"]).rstrip(),
+            kit.wrdata_lines(f"rl_{rl.run_label(code, low_bias)}.txt", ["vre", "vim"]).rstrip(),
         ]
     return "\n".join(lines)
 
 
 def deck(setup, options=FAST_OPTIONS):
-    pins = "\n".join(f"v{pin} {pin} 0 {level:.4g}" for pin, level in pin_levels(*RUNS[0], setup.vdd).items())
+    pins = "\n".join(f"v{pin} {pin} 0 {level:.4g}" for pin, level in rl.peak_pins(*RUNS[0], setup.vdd).items())
     return f"""* Differential return loss
 {setup.includes(levels=["ctle"])}
 vsupply vdd 0 {{vdd}}
@@ -119,14 +109,14 @@ def main():
             setup.run("rl", deck(setup, options=""))
         worst = {}
         for code, low_bias in RUNS:
-            wave = kit.read_wrdata(setup.workdir / f"rl_{label(code, low_bias)}.txt", ["vre", "vim"])
+            wave = kit.read_wrdata(setup.workdir / f"rl_{rl.run_label(code, low_bias)}.txt", ["vre", "vim"])
             impedance = rl.differential_impedance(wave["vre"] + 1j * wave["vim"], 1.0, REFERENCE)
             loss = rl.return_loss_db(impedance, REFERENCE)
-            worst[label(code, low_bias)] = rl.worst_over_band(wave["time"], loss, LOW, HIGH)
+            worst[rl.run_label(code, low_bias)] = rl.worst_over_band(wave["time"], loss, LOW, HIGH)
     except (kit.BenchError, ValueError) as exc:
         sys.exit(f"return loss bench failed: {exc}")
 
-    tag = min(worst, key=lambda key: worst[key][0])
+    tag = rl.worst_run(worst)
     print(f"# worst at {worst[tag][1] / 1e9:.3g} GHz, peaking code {tag}, corner {setup.corner}")
     kit.figures(rl_db=worst[tag][0], **{f"rl_db_{key}": value[0] for key, value in worst.items()}, cpu_s=cpu_seconds())
 

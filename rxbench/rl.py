@@ -103,3 +103,27 @@ def tail_margins(log, names):
     if missing:
         raise ValueError(f"no operating point for tail {', '.join(missing)}")
     return {name: found[name] for name in names}
+
+
+def run_label(code, low_bias):
+    """Name of one peaking code and bias mode in decks and figures, c4 or low_c0."""
+    return f"{'low_' if low_bias else ''}c{code}"
+
+
+def peak_pins(code, low_bias, vdd):
+    """Levels of the CTLE's peak0 to peak2 and lowbias pins."""
+    if not 0 <= code <= 7:
+        raise ValueError(f"peaking code {code} outside 0 to 7")
+    levels = {f"peak{bit}": ((code >> bit) & 1) * vdd for bit in range(3)}
+    levels["lowbias"] = vdd if low_bias else 0.0
+    return levels
+
+
+def worst_run(results):
+    """The run whose figure, the first of its tuple, is least."""
+    if not results:
+        raise ValueError("no runs")
+    for name, result in results.items():
+        if not np.isfinite(result[0]):
+            raise ValueError(f"run {name} has no figure")
+    return min(results, key=lambda name: results[name][0])

@@ -13,22 +13,21 @@ Rloadp vdd outp {160*res_scale}  $ output near 0.5 V for the NMOS StrongARM inpu
 Rloadn vdd outn {160*res_scale}  $ matches Rloadp
 
 * degeneration, a string whose segments the code bypasses
-Rdegen sp deg1 {6*res_scale}  $ with every switch on, about 90 ohm at code 0
-Rdegen2 deg1 deg2 {168*res_scale}  $ in at peak2
-Rdegen1 deg2 deg3 {84*res_scale}  $ in at peak1
-Rdegen0 deg3 sn {42*res_scale}  $ in at peak0
-Cdegen sp sn {353f*cap_scale}
+Rdegen2 sp deg2 {176*res_scale}  $ in at peak2
+Rdegen1 deg2 deg3 {88*res_scale}  $ in at peak1
+Rdegen0 deg3 sn {44*res_scale}  $ in at peak0
+Cdegen sp sn {352f*cap_scale}
 
 * bypass switches, on at a low code bit
 * The split tails leave no DC current in the string, so a switch drops nothing
 * and adds only its on-resistance, about 6 kohm a fin at 0.2 V. Each is sized
-* to about 0.4 of its segment, so every code step is the same fraction of it.
-Nbypass2 deg1 peak2b deg2 vss nmos_slvt l=20n nfin=90  $ about 67 ohm against 168
-+ asej={90*junction_area} adej={90*junction_area} psej={90*junction_perimeter} pdej={90*junction_perimeter}
-Nbypass1 deg2 peak1b deg3 vss nmos_slvt l=20n nfin=180  $ about 33 ohm against 84
-+ asej={180*junction_area} adej={180*junction_area} psej={180*junction_perimeter} pdej={180*junction_perimeter}
-Nbypass0 deg3 peak0b sn vss nmos_slvt l=20n nfin=360  $ about 17 ohm against 42
-+ asej={360*junction_area} adej={360*junction_area} psej={360*junction_perimeter} pdej={360*junction_perimeter}
+* to about 0.35 of its segment, so every code step is the same fraction of it.
+Nbypass2 sp peak2b deg2 vss nmos_slvt l=20n nfin=98  $ about 61 ohm against 176
++ asej={98*junction_area} adej={98*junction_area} psej={98*junction_perimeter} pdej={98*junction_perimeter}
+Nbypass1 deg2 peak1b deg3 vss nmos_slvt l=20n nfin=196  $ about 31 ohm against 88
++ asej={196*junction_area} adej={196*junction_area} psej={196*junction_perimeter} pdej={196*junction_perimeter}
+Nbypass0 deg3 peak0b sn vss nmos_slvt l=20n nfin=390  $ about 15 ohm against 44
++ asej={390*junction_area} adej={390*junction_area} psej={390*junction_perimeter} pdej={390*junction_perimeter}
 
 * code inverters
 Ninv0n peak0b peak0 vss vss nmos_slvt l=20n nfin=1  $ 1 fin: static gates, the code moves rarely
@@ -54,8 +53,8 @@ Nbias ib ib vss vss nmos_slvt l=20n nfin=20  $ 40 uA in, 1:30 to each tail
 
 * short-reach bias, a second diode beside Nbias
 * The diode's gate is switched rather than its drain, so the switch carries no current.
-Nlow ib lowgate vss vss nmos_slvt l=20n nfin=20  $ matches Nbias, which halves each tail
-+ asej={20*junction_area} adej={20*junction_area} psej={20*junction_perimeter} pdej={20*junction_perimeter}
+Nlow ib lowgate vss vss nmos_slvt l=20n nfin=7  $ a third of Nbias leaves each tail three quarters, so the output stays near 0.55 V
++ asej={7*junction_area} adej={7*junction_area} psej={7*junction_perimeter} pdej={7*junction_perimeter}
 Nlowpass ib lowbias lowgate vss nmos_slvt l=20n nfin=1  $ 1 fin: drives a gate only
 + asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
 Nlowoff lowgate lowbiasb vss vss nmos_slvt l=20n nfin=1
@@ -69,7 +68,6 @@ Cwire_outp outp vss {0.15f*wire_scale}
 Cwire_outn outn vss {0.15f*wire_scale}
 Cwire_sp sp vss {0.15f*wire_scale}
 Cwire_sn sn vss {0.15f*wire_scale}
-Cwire_deg1 deg1 vss {0.15f*wire_scale}
 Cwire_deg2 deg2 vss {0.15f*wire_scale}
 Cwire_deg3 deg3 vss {0.15f*wire_scale}
 Cwire_peak0b peak0b vss {0.15f*wire_scale}

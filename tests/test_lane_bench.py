@@ -218,3 +218,20 @@ def test_sampling_phase_reads_the_clock_at_half_its_rail():
     assert at_rail["phase_first_ui"] == pytest.approx(0.0, abs=0.03)
     late = (0.35 - 0.275) / 0.55 * 40e-12 / UI
     assert at_vdd["phase_first_ui"] - at_rail["phase_first_ui"] == pytest.approx(late, abs=0.005)
+
+
+def test_codes_drive_the_peaking_pins_at_the_reset_code():
+    pins = lane.Codes().pins(0.7)
+    assert lane.PEAK_RESET == 4
+    assert (pins["peak0"], pins["peak1"], pins["peak2"], pins["lowbias"]) == (0.0, 0.0, 0.7, 0.0)
+
+
+def test_codes_drive_a_peaking_code_and_short_reach():
+    pins = lane.Codes(peak=6, low_bias=True).pins(0.7)
+    assert (pins["peak0"], pins["peak1"], pins["peak2"], pins["lowbias"]) == (0.0, 0.7, 0.7, 0.7)
+
+
+def test_every_control_port_of_the_lane_is_driven():
+    driven = set(lane.Codes().pins(0.7)) | {"short", "rst_n", "iref", "vdda", "vddc", "vddd", "vss", "padp", "padn"}
+    outputs = {f"d2g{i}" for i in range(8)} | {f"e2g{i}" for i in range(8)} | {"clk2g"}
+    assert set(lane.lane_ports()) == driven | outputs

@@ -150,3 +150,29 @@ def test_tail_in_triode_is_negative():
 def test_missing_or_garbled_tail_is_refused(log):
     with pytest.raises(ValueError):
         rl.tail_margins(log, TAILS)
+
+
+def test_peak_pins_of_the_reset_code_and_short_reach():
+    assert rl.peak_pins(4, False, 0.7) == {"peak0": 0.0, "peak1": 0.0, "peak2": 0.7, "lowbias": 0.0}
+    assert rl.peak_pins(3, True, 0.7) == {"peak0": 0.7, "peak1": 0.7, "peak2": 0.0, "lowbias": 0.7}
+    assert rl.run_label(3, True) == "low_c3" and rl.run_label(7, False) == "c7"
+
+
+def test_peak_pins_outside_the_code_range_fail():
+    with pytest.raises(ValueError):
+        rl.peak_pins(8, False, 0.7)
+
+
+@pytest.mark.parametrize("results, worst", [
+    ({"c0": (9.0, 8e9), "c7": (11.0, 8e9)}, "c0"),
+    ({"c0": (11.0, 8e9), "c7": (9.0, 8e9)}, "c7"),
+])
+def test_worst_run_in_both_orders(results, worst):
+    assert rl.worst_run(results) == worst
+
+
+def test_worst_run_of_nothing_or_a_non_number_fails():
+    with pytest.raises(ValueError):
+        rl.worst_run({})
+    with pytest.raises(ValueError):
+        rl.worst_run({"c0": (float("nan"), 8e9)})
