@@ -37,10 +37,10 @@ Leaf blocks
      - ``inp inn vdd vss``
      - 50 ohm from each pad to a centre tap held at 0.40 to 0.50 V by a divider, decoupled
    * - ``ctle_stage1``
-     - ``inp inn outp outn short ib vdd vss``
+     - ``inp inn outp outn short peak0 peak1 peak2 lowbias ib vdd vss``
      - first degenerated stage, with the trim short across ``inp`` and ``inn`` while ``short`` is high
    * - ``ctle_stage2``
-     - ``inp inn outp outn ib vdd vss``
+     - ``inp inn outp outn peak0 peak1 peak2 lowbias ib vdd vss``
      - second degenerated stage, drives the eight slicers
    * - ``rx_bias``
      - ``iref ib1 ib2 ibdac vdd vss``
@@ -76,7 +76,7 @@ Levels
    * - level
      - ports
    * - ``ctle``
-     - ``inp inn outp outn short ib1 ib2 vdd vss``
+     - ``inp inn outp outn short peak0 peak1 peak2 lowbias ib1 ib2 vdd vss``
    * - ``ring``
      - ``band0 band1 band2 dac0`` … ``dac9 rst_n ibdac ck0`` … ``ck7 vdd vss``
    * - ``demux``
@@ -92,6 +92,89 @@ slicer 2\ *i*\ +1 feeds ``e2g``\ *i* and ``e2g``\ *i+4* the same way, so ``e2g``
 lies between ``d2g``\ *i* and ``d2g``\ *i+1*. Bit 0 is the earliest bit received.
 The demultiplexer launches ``d2g`` and ``e2g`` on the falling edge of ``clk2g``
 and the logic captures them on the rising edge.
+
+CTLE
+----
+
+The CTLE is two source-degenerated differential stages with split tails, each
+fed 40 µA from ``rx_bias`` into a 20-fin diode that the tails copy 1:30. The
+degeneration of each stage is a capacitor across the sources (262 fF in the
+first stage, 352 fF in the second) and a string of three resistors of 44, 88 and
+176 Ω. An NMOS switch across each resistor (390, 196 and 98 fins, driven through
+an inverter in the stage) bypasses it while its code bit is low, so the string
+grows by one step a code. The split tails leave no DC current in the string, so
+the switches drop nothing and the operating point is the same at every code.
+Each switch has about 0.35 of its resistor's value when on, so a bypassed
+resistor leaves 0.26 of itself and every code step is the same. The gain at 8
+GHz, set by the capacitors, moves by less than 1 dB over the codes, while the DC
+gain falls as the string grows, and the peaking follows.
+
+The 3-bit peaking code drives ``peak2 peak1 peak0`` (``peak0`` the LSB) of both
+stages, of the ``ctle`` level and of ``rx_lane``. It is 4 out of reset, which
+gives the response of the earlier fixed degeneration of 210 Ω to within 0.03 dB
+at typical and 0.17 dB at ss. The table gives the string and the peaking at 8
+GHz at typical (``python3 benches/ctle_ac.py --corner tt`` on commit 6251398,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - resistors not bypassed
+     - string, about (Ω)
+     - DC gain (dB)
+     - peaking at 8 GHz (dB)
+   * - 0
+     - none
+     - 80
+     - 6.97
+     - 4.05
+   * - 1
+     - 44
+     - 112
+     - 4.54
+     - 6.52
+   * - 2
+     - 88
+     - 145
+     - 2.45
+     - 8.84
+   * - 3
+     - 44, 88
+     - 177
+     - 0.63
+     - 10.80
+   * - 4 (reset)
+     - 176
+     - 210
+     - −0.99
+     - 12.61
+   * - 5
+     - 44, 176
+     - 243
+     - −2.43
+     - 14.15
+   * - 6
+     - 88, 176
+     - 275
+     - −3.73
+     - 15.60
+   * - 7
+     - all
+     - 308
+     - −4.91
+     - 16.85
+
+``lowbias`` selects short-reach mode, for short channels that need only the
+lowest codes. It switches a second diode in beside each stage's bias diode, of
+20 fins in the first stage and 7 in the second, so the first stage's tails carry
+half their current and the second stage's three quarters. The diode's gate is
+switched rather than its drain, so no switch carries bias current. The front end
+then draws 2.52 mW in place of 3.68 mW at typical and gains about 2.9 dB less at
+8 GHz. The second stage keeps more of its current because its load sets the
+slicers' input common mode, which must stay within 0.45 to 0.60 V. It reads
+0.545 V in short-reach mode at typical, against 0.503 V in normal mode. The
+peaking range is not held in this mode, and code 0 reads 4.35 dB.
 
 Logic
 -----

@@ -623,6 +623,201 @@ end (``python3 benches/channel_check.py``, ``benches/plot_channel.py``):
 
 .. image:: plots/channel_loss.png
 
+CTLE peaking codes
+------------------
+
+Runs: ``python3 benches/ctle_ac.py --corner C`` on commit 6251398, schematic,
+10.9, 9.7 and 16.0 CPU s at tt, ss and ff. One deck sets the peaking code and the
+short-reach pin by ``alter`` and runs an operating point for every code in both
+modes and an AC sweep for every code in normal mode and for codes 0 and 1 in
+short-reach mode. Gains run from the CTLE's input pins to the slicer inputs, in
+dB, with peaking as the gain at 8 GHz over the DC gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - DC gain tt
+     - DC gain ss
+     - DC gain ff
+     - gain at 8 GHz tt
+     - gain at 8 GHz ss
+     - gain at 8 GHz ff
+     - peaking tt
+     - peaking ss
+     - peaking ff
+   * - 0
+     - 6.97
+     - 5.07
+     - 7.37
+     - 11.02
+     - 10.18
+     - 10.22
+     - 4.05
+     - 5.11
+     - 2.85
+   * - 1
+     - 4.54
+     - 3.05
+     - 4.83
+     - 11.06
+     - 10.36
+     - 9.86
+     - 6.52
+     - 7.31
+     - 5.03
+   * - 2
+     - 2.45
+     - 1.30
+     - 2.65
+     - 11.28
+     - 10.57
+     - 9.91
+     - 8.84
+     - 9.27
+     - 7.25
+   * - 3
+     - 0.63
+     - −0.22
+     - 0.76
+     - 11.43
+     - 10.71
+     - 9.96
+     - 10.80
+     - 10.93
+     - 9.20
+   * - 4 (reset)
+     - −0.99
+     - −1.58
+     - −0.92
+     - 11.63
+     - 10.85
+     - 10.14
+     - 12.61
+     - 12.43
+     - 11.06
+   * - 5
+     - −2.43
+     - −2.79
+     - −2.41
+     - 11.73
+     - 10.92
+     - 10.21
+     - 14.15
+     - 13.71
+     - 12.63
+   * - 6
+     - −3.73
+     - −3.89
+     - −3.77
+     - 11.87
+     - 11.02
+     - 10.38
+     - 15.60
+     - 14.90
+     - 14.14
+   * - 7
+     - −4.91
+     - −4.88
+     - −5.00
+     - 11.94
+     - 11.07
+     - 10.45
+     - 16.85
+     - 15.95
+     - 15.45
+
+The peaking rises by at least 1.04 dB a code at every corner, and code 4 reads
+within 0.17 dB of the fixed CTLE's figures in the Front end table. The gain at
+8 GHz moves by less than 1 dB over the codes, so the code trades DC gain for
+peaking. The operating point does not depend on the code, so the tail margins
+and common modes of the Front end table hold at every code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit (project row)
+   * - least peaking step between neighbouring codes (dB)
+     - 1.25
+     - 1.04
+     - 1.30
+     - 0.3 at least
+   * - peaking at code 0 (dB)
+     - 4.05
+     - 5.11
+     - 2.85
+     - 6 at most, tt
+   * - peaking at code 7 (dB)
+     - 16.85
+     - 15.95
+     - 15.45
+     - 16 at least, tt
+   * - least tail margin, every code and both modes (mV)
+     - 106
+     - 56
+     - 148
+     - 0 at least
+
+Short-reach mode (``lowbias`` high) halves the first stage's tail current and
+takes the second stage's to three quarters. It is meant for the lowest codes on
+short channels, so the peaking range is not a requirement there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - DC gain at code 0 (dB)
+     - 3.74
+     - 1.80
+     - 4.03
+   * - gain at 8 GHz at code 0 (dB)
+     - 8.09
+     - 7.18
+     - 7.23
+   * - peaking at 8 GHz at code 0 (dB)
+     - 4.35
+     - 5.38
+     - 3.20
+   * - DC gain at code 1 (dB)
+     - 1.72
+     - 0.05
+     - 1.96
+   * - gain at 8 GHz at code 1 (dB)
+     - 8.20
+     - 7.35
+     - 7.06
+   * - peaking at 8 GHz at code 1 (dB)
+     - 6.47
+     - 7.30
+     - 5.10
+   * - front-end power (mW)
+     - 2.52
+     - 2.30
+     - 2.84
+   * - front-end power in normal mode (mW)
+     - 3.68
+     - 3.32
+     - 4.12
+   * - first-stage output common mode (V)
+     - 0.605
+     - 0.557
+     - 0.651
+   * - CTLE output common mode (V)
+     - 0.545
+     - 0.492
+     - 0.595
+
+The return loss is the least over codes 0 and 7 and short-reach mode at code 0
+(``python3 benches/rl.py --corner C`` on the same commit): 11.58, 9.82 and
+12.96 dB at tt, ss and ff, lowest at code 7 at tt and ss and at code 0 at ff.
+
 Offset trim
 -----------
 

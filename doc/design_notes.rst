@@ -64,6 +64,43 @@ CTLE bench on a capacitor load
    peaking. It now always loads the CTLE with the eight slicers and stops with
    an error when the netlist defines no ``slicer``.
 
+Peaking code from resistors in parallel
+   A sweep of the degeneration resistor of both stages at typical (the
+   ``ctle_ac`` deck, 0 to 1 kΩ) gave a peaking at 8 GHz close to linear in the
+   resistance, 5.6 dB at 100 Ω, 12.6 dB at 210 Ω and 16.6 dB at 300 Ω, with the
+   gain at 8 GHz within 0.5 dB. Binary-weighted resistors switched in parallel
+   step the conductance evenly, not the resistance. With code 4 at 210 Ω and
+   code 7 at 310 Ω, code 0 would have come out near 147 Ω, about 9 dB by the
+   sweep, so the range could not reach down to 6 dB. The degeneration is now a
+   string of resistors with a bypass switch across each, whose resistance rises
+   by the same step every code. Each switch is sized to the same fraction of its
+   resistor, so its on-resistance shortens the step but keeps it even.
+
+Reset code above the fixed peaking
+   The first string matched the fixed 210 Ω at code 4 in DC gain (−0.97 dB) but
+   read 11.74 dB at 8 GHz against 11.62 dB, so its peaking was 12.72 dB against
+   12.59 dB. The switches add capacitance at the string's nodes. The degeneration
+   capacitors went from 270 and 360 fF to 262 and 352 fF, and code 4 reads
+   12.61 dB at typical.
+
+Short-reach common mode at ff
+   With both stages' tails halved in short-reach mode, the CTLE's output common
+   mode was 0.638 V at ff (0.592 V at tt), above the 0.45 to 0.60 V that the
+   slicers' input pairs are designed for. The second stage's extra diode now has
+   7 fins beside the 20 of its bias diode, which leaves its tails three quarters
+   of their current. The output reads 0.595, 0.545 and 0.492 V at ff, tt and ss,
+   and the front end draws 2.52 mW in short-reach mode at tt, against 2.10 mW
+   with both stages halved and 3.68 mW in normal mode.
+
+Operating points of every code
+   The ``ctle_ac`` deck with an operating point for every code in both modes and
+   an AC sweep for each normal code took 51 CPU s at typical, because each
+   operating point ran dynamic gmin stepping for about 1.8 s. With
+   ``.option noopiter gminsteps=0`` source stepping finds each in about 0.3 s,
+   within a microvolt of the old solution at the outputs. The bench falls back
+   to the default if source stepping fails, and takes 10 to 16 CPU s. The
+   ``rl`` bench uses the same options for its three runs.
+
 Slicer and trim
 ---------------
 
