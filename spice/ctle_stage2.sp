@@ -21,7 +21,7 @@ Cdegen sp sn {352f*cap_scale}
 * bypass switches, on at a low code bit
 * The split tails leave no DC current in the string, so a switch drops nothing
 * and adds only its on-resistance, about 6 kohm a fin at 0.2 V. Each is sized
-* to about 0.35 of its segment, so every code step is the same fraction of it.
+* to about 0.35 of its segment, which keeps the code steps equal.
 Nbypass2 sp peak2b deg2 vss nmos_slvt l=20n nfin=98  $ about 61 ohm against 176
 + asej={98*junction_area} adej={98*junction_area} psej={98*junction_perimeter} pdej={98*junction_perimeter}
 Nbypass1 deg2 peak1b deg3 vss nmos_slvt l=20n nfin=196  $ about 31 ohm against 88
@@ -53,11 +53,11 @@ Nbias ib ib vss vss nmos_slvt l=20n nfin=20  $ 40 uA in, 1:30 to each tail
 
 * short-reach bias, a second diode beside Nbias
 * The diode's gate is switched rather than its drain, so the switch carries no current.
-Nlow ib lowgate vss vss nmos_slvt l=20n nfin=7  $ a third of Nbias leaves each tail three quarters, so the output stays near 0.55 V
+Nlow ib lowgate vss vss nmos_slvt l=20n nfin=7  $ 7 fins beside 20 leave each tail three quarters, so the output stays near 0.55 V
 + asej={7*junction_area} adej={7*junction_area} psej={7*junction_perimeter} pdej={7*junction_perimeter}
 Nlowpass ib lowbias lowgate vss nmos_slvt l=20n nfin=1  $ 1 fin: drives a gate only
 + asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
-Nlowoff lowgate lowbiasb vss vss nmos_slvt l=20n nfin=1
+Nlowoff lowgate lowbiasb vss vss nmos_slvt l=20n nfin=1  $ holds Nlow off in normal mode
 + asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
 Nlowinvn lowbiasb lowbias vss vss nmos_slvt l=20n nfin=1
 + asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
