@@ -135,3 +135,17 @@ set_max_delay -ignore_clock_latency $word_period -from [get_clocks clk_ref] -to 
 set_max_delay -ignore_clock_latency $word_period -from [get_cells {sequencer.flush*}] -to $flushed
 set_false_path -hold -from [get_clocks clk_ref] -to $bound_stage
 set_false_path -hold -from [get_cells {sequencer.flush*}] -to $flushed
+
+# CTLE peaking
+# The start code and the hold are written before training or while the
+# sequencer holds idle, and the adaptation reads them in the word domain, so we
+# bound them like the other static settings. The peaking code reaches its pins
+# within the same window as the ring and trim codes, and the low-bias bit goes
+# to its pin straight from the register on clk_ref.
+set peak_settings [get_cells {registers.peak_start* registers.peak_hold*}]
+set_max_delay -ignore_clock_latency $word_period -from $peak_settings -to [get_clocks clk_word]
+set_false_path -hold -from $peak_settings -to [get_clocks clk_word]
+set_output_delay -clock clk_word -max [expr {$word_period - $clk2g_period}] [get_ports {ctle_peak[*]}]
+set_output_delay -clock clk_word -min 0 [get_ports {ctle_peak[*]}]
+set_output_delay -clock clk_ref -max 800 [get_ports ctle_low_bias]
+set_output_delay -clock clk_ref -min 0 [get_ports ctle_low_bias]
