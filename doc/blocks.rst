@@ -99,8 +99,8 @@ Logic
 ``rx_logic`` (``rtl/``, one module a file) turns ``d2g`` and ``e2g`` into 32-bit
 words and trains the lane from reset. It runs in three clock domains. The
 deserialiser and a Gray-coded count of ``clk2g`` run on ``clk2g``. The offset
-trim, the CDR and the PRBS7 checker run on ``clk_word``, which is ``clk2g``
-divided by four. The sequencer, its time-outs and the registers run on
+trim, the CDR, the CTLE peaking adaptation and the PRBS7 checker run on
+``clk_word``, which is ``clk2g`` divided by four. The sequencer, its time-outs and the registers run on
 ``clk_ref``, so a dead or wrong ring is still reported. Commands cross into the
 word domain, and status back, through toggle handshakes with two-flop
 synchronisers. The trim codes and masks, and the CDR and trim settings, cross
@@ -141,6 +141,14 @@ without one, because they do not change while they are read (see Registers).
      - out
      - clk_ref
      - status
+   * - ``ctle_peak[2:0]``
+     - out
+     - word
+     - CTLE peaking code, 0 least and 7 most
+   * - ``ctle_low_bias``
+     - out
+     - clk_ref
+     - CTLE short-reach bias (register ``CTLE``)
 
 Training
 ~~~~~~~~
@@ -248,6 +256,8 @@ sequencer reports fault 11.
      - in CDR or lock, the ring ran 17 or more counts in 8192 (2075 ppm) away from
        eight times ``clk_ref``, as when it drifts further than the integral's
        bound can follow
+   * - 13
+     - the CTLE adaptation neither settled nor pinned at an end within 32 windows
 
 Restart
 ~~~~~~~
@@ -423,6 +433,66 @@ zeros obey the recursion too. After four clean words it runs its own register an
 counts every differing bit. Four words with more than eight errors send it back
 to hunting. The lane reports ``locked`` after 512 clean words in a row (1 µs).
 
+CTLE adaptation
+~~~~~~~~~~~~~~~
+
+Once the lane reports ``locked``, ``ctle_adapt`` (``rtl/ctle_adapt.sv``) sets the
+CTLE's peaking code from the received data. It looks at transitions that follow
+a run of two equal bits (*d*\ [*n*−2] = *d*\ [*n*−1] ≠ *d*\ [*n*]) and at the
+edge sample between *d*\ [*n*−1] and *d*\ [*n*]. An under-equalised channel
+still carries the run's level into the transition, so the crossing comes late
+and the edge sample equals *d*\ [*n*−1]. With too much peaking it comes early and
+the edge sample equals *d*\ [*n*]. The CDR itself balances early and late over
+every transition, so the sign of late less early on this subset alone tells
+which way the peaking has to move. We take the CDR's own Alexander votes (see
+CDR) on four of its sixteen pairs, those starting at bits 2, 10, 18 and 26, and
+check the bit before each pair for the run.
+
+Adaptation runs in windows. Each waits 16 words for the CDR to settle on the
+code and then sums late less early over 128 words, about 130 votes at PRBS7.
+At the end of a window the code steps by one in the sign of the sum, up when
+late wins, and holds on a sum of zero. After the code has turned twice it
+dithers about the best code, and the mean of the codes in the next eight
+windows, rounded with a tie going up, becomes the final code. A channel that
+needs less than code 0 or more than code 7 presses the code against the end,
+and four windows in a row pressing there end the adaptation at that code. If
+neither happens within 32 windows (9.3 µs) the adaptation stops with its code
+held, and the sequencer reports fault 13 and drops ``locked``. A typical run
+moves from either end to its final code in 11 to 16 windows (3.2 to 4.7 µs).
+
+The adaptation starts from the code in ``CTLE``\ [2:0], which ``ctle_peak``
+follows until the lane first locks. With ``CTLE``\ [3] set, that code is
+held and no adaptation runs. If the lock drops during the adaptation the
+current window is abandoned and the code is kept, and the adaptation goes on
+once the lane locks again. It runs once from each training, and a restart
+starts it afresh from the start code. Once finished, its inputs are held at
+zero so that its counters no longer toggle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - votes
+     - CDR pairs 1, 5, 9 and 13 of each word, after a run of two bits
+   * - window
+     - 16 words of settling and 128 counted (0.29 µs)
+   * - step
+     - one code in the sign of late less early, none on a tie
+   * - final code
+     - mean of 8 window codes after the second turn, or an end code pressed
+       for 4 windows
+   * - time-out
+     - 32 windows, fault 13
+   * - reset code
+     - 4
+
+In the logic bench the adaptation is checked against the model's eye. For each
+parameter file the bench runs ``model/eye_tb.sv`` at every peaking code, and an
+adapted code must lie within one code of the code with the largest eye height,
+with ``locked`` never dropping. The bench's cases start from codes 0 and 7 at 8,
+14 and 20 dB of channel loss, and one case holds code 6.
+
 Registers
 ~~~~~~~~~
 
@@ -446,6 +516,12 @@ Registers
      - ``TRIM_CHECK``
      - read, write
      - [2:0] hold-off in steps (7), [15:8] limit of wrong-side decisions of 128 (32)
+   * - 0x03
+     - ``CTLE``
+     - read, write
+     - [2:0] start code of the peaking adaptation and the code held (4), [3] hold
+       the start code with no adaptation, [4] CTLE low bias (drives
+       ``ctle_low_bias``)
    * - 0x04
      - ``STATUS``
      - read
@@ -467,6 +543,10 @@ Registers
      - ``DAC_INTEGRAL``
      - read
      - [9:0] integral code of the CDR
+   * - 0x09
+     - ``CTLE_STATUS``
+     - read
+     - [2:0] peaking code, [3] adaptation done, [4] adaptation timed out
    * - 0x0a
      - ``ERRORS``
      - read
@@ -491,8 +571,10 @@ Registers
 
 The trim codes and masks are read straight from the word domain once the
 sequencer has seen the trim finish, since they do not change after that. The
-word domain reads ``CDR_GAIN`` and ``TRIM_CHECK`` straight from the registers as
-well, so they may be written only while the sequencer is held idle. The
+word domain reads ``CDR_GAIN``, ``TRIM_CHECK`` and ``CTLE``\ [3:0] straight from
+the registers as well, so they may be written only while the sequencer is held
+idle, or for ``CTLE`` before the lane locks. ``CTLE_STATUS`` comes through the
+status snapshot, so it is at most one snapshot (0.5 µs) old. The
 sequencer states read in ``STATUS`` are 0 idle, 1 restart, 2 ring check, 3 band
 climb, 4 band descent, 5 band estimate, 6 DAC window, 7 DAC update, 8 trim, 9
 CDR, 10 locked and 11 fault. The flow times the logic at ``clk2g`` 2.4 GHz and a

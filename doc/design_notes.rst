@@ -1441,6 +1441,24 @@ Icarus and variable indexes into arrays of nets
    gathers the decisions it checks into plain vectors first, which every tool
    reads.
 
+CTLE adaptation over the cell limit
+   The first ``ctle_adapt`` summed late less early on all 16 of the CDR's pairs
+   each word, with two 16-bit popcounts and a 12-bit sum. The flow's synthesis
+   (quick run to ``1_2_yosys.v``) then gave rx_logic 7249 cells, over its 7000.
+   ASAP7's flow offers no XOR cell, so each adder bit costs several gates. The
+   adaptation now votes on four pairs a word (pairs 1, 5, 9 and 13) into an
+   11-bit sum, about 130 votes a window instead of 500, which gave 6746 cells.
+   The code still settles within one code of the largest eye from both ends at
+   8, 14 and 20 dB (``adapt_*`` cases of ``python3 benches/logic.py``, model,
+   on provisional parameter sets derived from ``tests/cases/model_typical.txt``
+   with a first-order CTLE zero for each code and a skin-effect channel length).
+
+Start code written into a register block still in reset
+   ``tb_lane`` wrote ``CTLE`` on the first clock edge after releasing ``rst_n``,
+   while the reset synchroniser still held the register block, so the write
+   was lost and every run started from code 4 whatever ``+peak_start`` said.
+   The testbench now waits four ``clk_ref`` cycles before the write.
+
 Logic through the OpenROAD flow
 -------------------------------
 

@@ -432,6 +432,18 @@ package lane_params;
 
   // signal at the slicer input
 
+  // The pulse in use is copied out of its table when the code changes, which
+  // is rare, because a two-dimensional read in the sum's inner loop made the
+  // lane model 60% slower under Verilator.
+  real pulse_now [PULSE_MAX];
+  int  pulse_code = -2;
+
+  function automatic void select_pulse(int code);
+    for (int i = 0; i < pulse_count; i++)
+      pulse_now[i] = code < 0 ? pulse_mv[i] : peak_pulse_mv[code][i];
+    pulse_code = code;
+  endfunction
+
   // Pulse sum, without dc_mv, at `since_first` ps after the first bit's start,
   // with the pulse of peaking code `code`, or pulse_mv itself for a negative
   // code. Bits before the first and after
@@ -443,17 +455,14 @@ package lane_params;
     high = longint'($floor((since_first - pulse_first * pulse_step_ps) / bit_ps));
     if (low < 0) low = 0;
     if (last_bit >= 0 && high > last_bit) high = last_bit;
+    if (code != pulse_code) select_pulse(code);
     for (longint n = low; n <= high; n++) begin
       real position = (since_first - n * bit_ps) / pulse_step_ps;
       int  i = int'($floor(position));
       real fraction = position - i;
       real value;
       if (i < 0 || i >= pulse_count) continue;
-      if (code < 0)
-        value = (i + 1 < pulse_count) ? pulse_mv[i] + fraction * (pulse_mv[i + 1] - pulse_mv[i]) : pulse_mv[i];
-      else
-        value = (i + 1 < pulse_count) ? peak_pulse_mv[code][i] + fraction * (peak_pulse_mv[code][i + 1] - peak_pulse_mv[code][i])
-                                      : peak_pulse_mv[code][i];
+      value = (i + 1 < pulse_count) ? pulse_now[i] + fraction * (pulse_now[i + 1] - pulse_now[i]) : pulse_now[i];
       sum += prbs[int'(n % longint'(PRBS_PERIOD))] ? value : -value;
     end
     return sum;

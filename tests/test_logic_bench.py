@@ -349,3 +349,48 @@ def test_wander_needs_the_frequency_fault_in_time():
     assert logic.wandered_after_lock(dict(good, fault_us=start + 5.3), {}, start)
     assert logic.wandered_after_lock(dict(good, fault=11.0), {}, start)
     assert logic.wandered_after_lock(dict(good, locked_after=1.0), {}, start)
+
+
+def test_best_peak_code_takes_the_tallest_eye_in_either_order():
+    rising = [100.0 + 10 * code for code in range(8)]
+    assert logic.best_peak_code(rising) == 7
+    assert logic.best_peak_code(rising[::-1]) == 0
+    assert logic.best_peak_code([50.0, 80.0, 120.0, 90.0, 60.0, 40.0, 30.0, 20.0]) == 2
+    assert logic.best_peak_code([5.0] * 8) == 0
+    with pytest.raises(BenchError):
+        logic.best_peak_code([100.0, 200.0, 150.0])
+    with pytest.raises(BenchError):
+        logic.best_peak_code(None)
+
+
+def adapt_context(peak=True):
+    table = {"pulse_mv": {0: 1.0}}
+    if peak:
+        table["peak_pulse_mv"] = {i: 1.0 for i in range(8)}
+    return {"table": table, "eyes": [50.0, 80.0, 120.0, 150.0, 130.0, 90.0, 60.0, 40.0]}
+
+
+def test_adaptation_within_one_code_of_the_largest_eye():
+    done = dict(adapt_done=1.0, adapt_steps=12.0, lock_drops=0.0)
+    for code in (2, 3, 4):
+        assert logic.adapted(figures(ctle_code=float(code), **done), adapt_context(), 20000) == []
+    for code in (0, 1, 5, 7):
+        assert logic.adapted(figures(ctle_code=float(code), **done), adapt_context(), 20000)
+    assert logic.adapted(figures(ctle_code=3.0, **dict(done, lock_drops=1.0)), adapt_context(), 20000)
+    assert logic.adapted(figures(ctle_code=3.0, **dict(done, adapt_done=0.0)), adapt_context(), 20000)
+    assert logic.adapted(figures(ctle_code=3.0, errors=2.0, **done), adapt_context(), 20000)
+    assert logic.adapted(figures(ctle_code=3.0, **done), adapt_context(peak=False), 20000)
+
+
+def test_held_code_must_stay():
+    assert logic.held(figures(ctle_code=6.0, low_bias=1.0), {}, 20000, 6) == []
+    assert logic.held(figures(ctle_code=5.0, low_bias=1.0), {}, 20000, 6)
+    assert logic.held(figures(ctle_code=6.0, low_bias=1.0, adapt_steps=3.0), {}, 20000, 6)
+    assert logic.held(figures(ctle_code=6.0, low_bias=0.0), {}, 20000, 6)
+
+
+def test_adaptation_files_follow_the_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "ADAPT_FOLDER", tmp_path)
+    assert logic.params_path(logic.adapt_params(20)) == tmp_path / "model_typical_20db.txt"
+    assert logic.params_path(logic.adapt_params(14, "slow")) == tmp_path / "model_slow.txt"
+    assert logic.params_path("typical") == CASES / "model_typical.txt"

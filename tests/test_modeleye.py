@@ -111,3 +111,39 @@ def test_override_replaces_entry(binary, tmp_path):
     override.write_text("# larger main cursor\npulse_mv 1000 200\n")
     figures = modeleye.run(binary, path, override=override)
     assert figures["main_cursor_mv"] == pytest.approx(200.0, abs=1.0)
+
+
+def with_peak_pulses(path, pulses):
+    """Append peak_pulse_mv, code-major, to a written parameter file."""
+    lines = [f"peak_pulse_mv {code * len(values) + i} {value:.9g}"
+             for code, values in enumerate(pulses) for i, value in enumerate(values)]
+    path.write_text(path.read_text() + "\n".join(lines) + "\n")
+
+
+def test_peak_code_takes_its_own_pulse(binary, tmp_path):
+    # code k has a post-cursor of 10k mV on a 100 mV cursor, so an eye of 200 - 20k
+    path = tmp_path / "params.txt"
+    modelparams.write(path, table(pulse_mv=pulse()), "test")
+    with_peak_pulses(path, [pulse(second=10.0 * code) for code in range(8)])
+    assert modeleye.run(binary, path, peak_code=1)["eye_mv"] == pytest.approx(180.0, abs=0.1)
+    assert modeleye.run(binary, path, peak_code=6)["eye_mv"] == pytest.approx(80.0, abs=0.1)
+    assert modeleye.run(binary, path)["eye_mv"] == pytest.approx(160.0, abs=0.1)
+
+
+def test_every_code_uses_pulse_mv_without_peak_pulses(binary, tmp_path):
+    path = tmp_path / "params.txt"
+    modelparams.write(path, table(pulse_mv=pulse()), "test")
+    assert modeleye.run(binary, path, peak_code=0)["eye_mv"] == pytest.approx(160.0, abs=0.1)
+    assert modeleye.run(binary, path, peak_code=7)["eye_mv"] == pytest.approx(160.0, abs=0.1)
+
+
+def test_peak_pulses_of_a_wrong_count_fail(binary, tmp_path):
+    path = tmp_path / "params.txt"
+    modelparams.write(path, table(pulse_mv=pulse()), "test")
+    pulses = [pulse() for _ in range(8)]
+    pulses[7] = pulses[7][:-1]
+    with_peak_pulses(path, pulses)
+    with pytest.raises(BenchError, match="peak_pulse_mv"):
+        modeleye.run(binary, path, peak_code=3)
+    with pytest.raises(BenchError):
+        modeleye.run(binary, path, peak_code=8)
