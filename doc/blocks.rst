@@ -457,8 +457,11 @@ windows, rounded with a tie going up, becomes the final code. A channel that
 needs less than code 0 or more than code 7 presses the code against the end,
 and four windows in a row pressing there end the adaptation at that code. If
 neither happens within 32 windows (9.3 µs) the adaptation stops with its code
-held, and the sequencer reports fault 13 and drops ``locked``. A typical run
-moves from either end to its final code in 11 to 16 windows (3.2 to 4.7 µs).
+held, and the sequencer reports fault 13 and drops ``locked``. In the logic bench a
+run moves from either end to its final code in 11 to 16 windows, 3.2 to 4.7 µs
+after lock (``adapt_*`` cases of ``python3 benches/logic.py``, model, on
+parameter sets derived from ``tests/cases/model_typical.txt`` with a
+first-order CTLE zero for each code).
 
 The adaptation starts from the code in ``CTLE``\ [2:0], which ``ctle_peak``
 follows until the lane first locks. With ``CTLE``\ [3] set, that code is
@@ -595,6 +598,12 @@ simulations at a time, and the cases that need a state's entry time take it from
 ``tb/tb_reset.sv`` in Icarus, which releases reset with ``clk2g`` held still and
 counts the output ports that hold an X or Z bit.
 
+The adaptation cases read their parameter files from ``ADAPT_FOLDER`` in the
+bench (``tests/cases``), and ``--adapt-folder`` points them elsewhere for a run.
+Their files must carry ``peak_pulse_mv``. Before any case runs, the bench
+builds ``model/eye_tb.sv`` at ``-O1`` and measures the eye of each of these
+files at all eight codes.
+
 ``tb_lane`` checks the received words itself. It aligns the PRBS7 sequence sent
 once, on the first word after lock, and then compares every bit without
 resynchronising, so a slip of the CDR counts as errors from there on
@@ -689,6 +698,14 @@ cases override it with 2.51 mV, a stand-in for 2.3 mV of front-end noise and
    * - ``reset_ring_fault``
      - the Icarus reset test, 2 µs after release with ``clk2g`` still
      - ``fault`` high and fault code 1 in ``FAULT``
+   * - ``adapt_L_fromK``, *L* = 8, 14, 20 dB, *K* = 0, 7
+     - the typical set at *L* dB with a pulse for every peaking code, adaptation
+       from code *K*, 2 · 10\ :sup:`4` bits after it
+     - clean lock, ``locked`` never dropping, adaptation done, code within one of
+       the code with the model's largest eye height (``eye_tb`` at every code)
+   * - ``adapt_held_6``
+     - 14 dB, ``CTLE`` holding code 6 with the low bias set
+     - clean lock, code 6 with no window run, ``ctle_low_bias`` high
 
 The run of ``python3 benches/logic.py`` on the RTL of commit 9048bb9 gave
 ``failures = 0`` of ``tests = 59`` and ``reset_unknowns = 0`` in 145 CPU s, and
