@@ -28,8 +28,8 @@ module ctle_adapt (
   // then counts 128 words.
   localparam logic [7:0] SETTLE_WORDS = 8'd16;
   localparam logic [7:0] LAST_WORD = 8'd144;
-  localparam logic [4:0] WINDOW_LIMIT = 5'd31;
-  localparam logic [1:0] PIN_WINDOWS = 2'd3;
+  localparam logic [4:0] LAST_WINDOW = 5'd31;
+  localparam logic [1:0] PINNED_BEFORE = 2'd3;
 
   logic [7:0]         words;
   logic [4:0]         windows;
@@ -37,6 +37,9 @@ module ctle_adapt (
   logic               running;
   logic               counting;
   logic signed [3:0]  word_balance;
+  logic               word_voted;
+  logic               voted;
+  logic               balanced;
   logic signed [10:0] balance;
   logic               window_end;
   logic               up;
@@ -58,15 +61,22 @@ module ctle_adapt (
   // 10, 18 and 26.
   always_comb begin
     word_balance = '0;
+    word_voted = 1'b0;
     for (int j = 0; j < PAIRS; j++)
-      if (counting && data_word[8 * j + 1] == data_word[8 * j + 2])
+      if (counting && data_word[8 * j + 1] == data_word[8 * j + 2]) begin
         word_balance = word_balance + (early[4 * j + 1] ? 4'sd1 : late[4 * j + 1] ? -4'sd1 : 4'sd0);
+        word_voted = word_voted | early[4 * j + 1] | late[4 * j + 1];
+      end
   end
 
   // window decision
   assign window_end = running && words == LAST_WORD;
   assign up = balance > 0;
   assign down = balance < 0;
+  // A window whose votes cancel exactly sits on the null, so it counts as a
+  // turn. One with no votes at all tells nothing and counts towards the
+  // time-out only.
+  assign balanced = voted && !up && !down;
   assign pressed = (code == 3'd7 && up) || (code == 3'd0 && down);
   assign sum_next = sum + {3'd0, code};
 
@@ -78,6 +88,7 @@ module ctle_adapt (
       fault <= 1'b0;
       words <= '0;
       balance <= '0;
+      voted <= 1'b0;
       windows <= '0;
       pinned <= '0;
       direction <= '0;
@@ -91,16 +102,18 @@ module ctle_adapt (
       if (!running || window_end) begin
         words <= '0;
         balance <= '0;
+        voted <= 1'b0;
       end else begin
         words <= words + 8'd1;
         balance <= balance + 11'(word_balance);
+        voted <= voted | word_voted;
       end
 
       if (window_end) begin
         windows <= windows + 5'd1;
         pinned <= pressed ? pinned + 2'd1 : '0;
 
-        if ((up && direction == 2'b10) || (down && direction == 2'b01))
+        if ((up && direction == 2'b10) || (down && direction == 2'b01) || balanced)
           if (turns != 2'd2)
             turns <= turns + 2'd1;
         if (up)
@@ -117,9 +130,9 @@ module ctle_adapt (
         if (turns == 2'd2 && averaged == 3'd7) begin
           code <= 3'((sum_next + 6'd4) >> 3);
           done <= 1'b1;
-        end else if (pressed && pinned == PIN_WINDOWS) begin
+        end else if (pressed && pinned == PINNED_BEFORE) begin
           done <= 1'b1;
-        end else if (windows == WINDOW_LIMIT) begin
+        end else if (windows == LAST_WINDOW) begin
           fault <= 1'b1;
         end else if (up && code != 3'd7)
           code <= code + 3'd1;
