@@ -451,13 +451,14 @@ check the bit before each pair for the run.
 Adaptation runs in windows. Each waits 16 words for the CDR to settle on the
 code and then sums late less early over 128 words, about 130 votes at PRBS7.
 At the end of a window the code steps by one in the sign of the sum, up when
-late wins, and holds on a sum of zero. After the code has turned twice it
-dithers about the best code, and the mean of the codes in the next eight
+late wins. A window whose votes cancel exactly holds the code and counts as a
+turn, since the code sits on the null, while a window without a single vote
+only holds it. After the code has turned twice it dithers about the best code, and the mean of the codes in the next eight
 windows, rounded with a tie going up, becomes the final code. A channel that
 needs less than code 0 or more than code 7 presses the code against the end,
 and four windows in a row pressing there end the adaptation at that code. If
-neither happens within 32 windows (9.3 µs) the adaptation stops with its code
-held, and the sequencer reports fault 13 and drops ``locked``. In the logic bench a
+neither happens within 32 windows (9.3 µs), as when no vote arrives at all,
+the adaptation stops with its code held, and the sequencer reports fault 13 and drops ``locked``. In the logic bench a
 run moves from either end to its final code in 11 to 16 windows, 3.2 to 4.7 µs
 after lock (``adapt_*`` cases of ``python3 benches/logic.py``, model, on
 parameter sets derived from ``tests/cases/model_typical.txt`` with a
@@ -481,7 +482,8 @@ zero so that its counters no longer toggle.
    * - window
      - 16 words of settling and 128 counted (0.29 µs)
    * - step
-     - one code in the sign of late less early, none on a tie
+     - one code in the sign of late less early, none on a tie, which counts as
+       a turn if there were votes
    * - final code
      - mean of 8 window codes after the second turn, or an end code pressed
        for 4 windows
@@ -494,7 +496,10 @@ In the logic bench the adaptation is checked against the model's eye. For each
 parameter file the bench runs ``model/eye_tb.sv`` at every peaking code, and an
 adapted code must lie within one code of the code with the largest eye height,
 with ``locked`` never dropping. The bench's cases start from codes 0 and 7 at 8,
-14 and 20 dB of channel loss, and one case holds code 6.
+14 and 20 dB of channel loss, and one case holds code 6. The module alone runs in
+Icarus under ``tests/test_ctle_adapt_rtl.py`` against a channel whose votes
+follow the code, which covers the pinned ends, the time-out and a lock lost
+during the adaptation.
 
 Registers
 ~~~~~~~~~

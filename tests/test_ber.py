@@ -337,7 +337,7 @@ RUN_LINES = [
     *[f"trim{k} = 64" for k in range(8)],
     "trim_rail = 0", "trim_check = 0", "phase_ui = 0.01", "model_errors = 0", "lock_us = 21.0",
     "errors = 0", "bits = 1000000", "sent_errors = 0", "ring_error = 0", "word_mismatches = 0", "locked_after = 1",
-    "ctle_code = 4", "adapt_done = 1", "adapt_us = 24.3", "adapt_steps = 12", "lock_drops = 0", "low_bias = 0",
+    "ctle_code = 4", "adapt_done = 1", "adapt_us = 24.5", "adapt_steps = 3", "lock_drops = 0", "low_bias = 0",
 ]
 
 
