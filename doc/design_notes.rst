@@ -1447,7 +1447,8 @@ CTLE adaptation over the cell limit
    (quick run to ``1_2_yosys.v``) then gave rx_logic 7249 cells, over its 7000.
    ASAP7's flow offers no XOR cell, so each adder bit costs several gates. The
    adaptation now votes on four pairs a word (pairs 1, 5, 9 and 13) into an
-   11-bit sum, about 130 votes a window instead of 500, which gave 6746 cells.
+   11-bit sum, about 130 votes a window instead of 500, which gave 6746 cells,
+   and 6829 once a window whose votes cancel counted as a turn.
    The code still settles within one code of the largest eye from both ends at
    8, 14 and 20 dB (``adapt_*`` cases of ``python3 benches/logic.py``, model,
    on provisional parameter sets derived from ``tests/cases/model_typical.txt``
