@@ -1406,13 +1406,15 @@ Model bench over the plan's 400 CPU s, fourth attempt
    changes bring it down without touching a row. The 8 and 20 dB channels run
    the reset code alone and take every other code's response through the
    ratio of the channels at the reset code; this holds because the pads'
-   voltage moves by at most 0.24% between codes up to 20 GHz, which the bench
+   voltage moves by at most 0.28% between codes up to 20 GHz, which the bench
    checks against 1%. The eyes run on ``eye_tb`` built at ``-O1`` (0.7 s an
    eye, 19 s to build against 14 s). The jitter tolerance runs each row's
    limit alone (21 CPU s against 73 s), and ``make jtol`` still sweeps the
    whole curve. The bench then took 345 CPU s at tt at a load of 1.4 to 2.7,
    of which the characterisation took 280 s, with the Verilator build of
-   ``tb_lane`` kept from the run before; a fresh build adds about 50 s.
+   ``tb_lane`` kept from the run before. With a fresh build, on the tree with
+   the adaptation's tie rule, it took 402 CPU s at tt at a load of 1.7 to 3.4
+   (characterisation 261 s, builds and training 117 s, jitter tolerance 22 s).
 
 Logic bench on the parameter sets with every code's pulse
    With ``tests/cases/model_typical.txt`` and its 8 and 20 dB sets generated
