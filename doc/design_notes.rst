@@ -1419,16 +1419,16 @@ Model bench over the plan's 400 CPU s, fourth attempt
 Logic bench on the parameter sets with every code's pulse
    With ``tests/cases/model_typical.txt`` and its 8 and 20 dB sets generated
    from the model bench at tt, where every code now has its own pulse, the
-   logic bench (``python3 benches/logic.py``) failed 3 of 66 cases, where the
-   earlier typical set gave every code the same pulse. At +700 ppm through
-   14 dB the logic locked at 21.06 µs, adapted to code 2 at 24.83 µs and lost
-   its lock once (``cdr_700ppm``). Through 8 dB from code 7 it settled at code
-   2, two codes from the model's largest eye at code 0 (``adapt_8db_from7``).
-   Through 20 dB from code 0 the model's eye is closed (−86 mV), so the logic
-   never locked and faulted with code 10 (``adapt_20db_from0``). These are
-   open; the model bench's own runs, which start at the reset code, adapted to
-   within one code at 8, 14 and 20 dB and checked 10\ :sup:`6` bits without
-   an error at each.
+   logic bench (``python3 benches/logic.py``) failed 3 of 66 cases on the
+   adaptation before its tie rule: at +700 ppm through 14 dB the logic adapted
+   to code 2 and lost its lock once (``cdr_700ppm``), and through 8 dB from
+   code 7 it settled two codes from the model's largest eye
+   (``adapt_8db_from7``). With the tie rule both pass. Through 20 dB from
+   code 0 the model's eye is closed (−126 mV at code 0), so the logic never
+   locks and faults with code 10 (``adapt_20db_from0``), and the adaptation,
+   which starts only after lock, never runs. This case stays open. The model
+   bench's own runs start at the reset code and adapted to within one code of
+   the largest eye at 8, 14 and 20 dB.
 
 Logic
 -----
