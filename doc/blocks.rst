@@ -520,7 +520,10 @@ CTLE adaptation
 ~~~~~~~~~~~~~~~
 
 Once the lane reports ``locked``, ``ctle_adapt`` (``rtl/ctle_adapt.sv``) sets the
-CTLE's peaking code from the received data. It looks at transitions that follow
+CTLE's peaking code from the received data. A start code can leave a long
+channel's eye closed (code 0 through 20 dB), and then the lane never locks, so
+the adaptation also starts once the CDR has run 4,095 words (8.2 µs) without a
+lock. It looks at transitions that follow
 a run of two equal bits (*d*\ [*n*−2] = *d*\ [*n*−1] ≠ *d*\ [*n*]) and at the
 edge sample between *d*\ [*n*−1] and *d*\ [*n*]. An under-equalised channel
 still carries the run's level into the transition, so the crossing comes late
@@ -542,13 +545,13 @@ needs less than code 0 or more than code 7 presses the code against the end,
 and four windows in a row pressing there end the adaptation at that code. If
 neither happens within 32 windows (9.3 µs), as when no vote arrives at all,
 the adaptation stops with its code held, and the sequencer reports fault 13 and drops ``locked``. In the logic bench a
-run moves from either end to its final code in 11 to 16 windows, 3.2 to 4.7 µs
-after lock (``adapt_*`` cases of ``python3 benches/logic.py``, model, on
-parameter sets derived from ``tests/cases/model_typical.txt`` with a
-first-order CTLE zero for each code).
+run moves from either end to its final code in 12 to 16 windows and finishes
+24.5 to 25.7 µs after reset (``adapt_*`` cases of ``python3 benches/logic.py``
+on commit FIXME, model, on the typical parameter sets at 8, 14 and 20 dB that
+``benches/model_cases.py`` generated from the model bench).
 
 The adaptation starts from the code in ``CTLE``\ [2:0], which ``ctle_peak``
-follows until the lane first locks. With ``CTLE``\ [3] set, that code is
+follows until the adaptation starts. With ``CTLE``\ [3] set, that code is
 held and no adaptation runs. If the lock drops during the adaptation the
 current window is abandoned and the code is kept, and the adaptation goes on
 once the lane locks again. It runs once from each training, and a restart

@@ -1426,9 +1426,14 @@ Logic bench on the parameter sets with every code's pulse
    (``adapt_8db_from7``). With the tie rule both pass. Through 20 dB from
    code 0 the model's eye is closed (−126 mV at code 0), so the logic never
    locks and faults with code 10 (``adapt_20db_from0``), and the adaptation,
-   which starts only after lock, never runs. This case stays open. The model
-   bench's own runs start at the reset code and adapted to within one code of
-   the largest eye at 8, 14 and 20 dB.
+   which started only after lock, never ran. Starting it as soon as the CDR
+   runs did not help: the CDR's phase acquisition biased the first windows,
+   and every case settled on code 2 or 6 whatever its channel. The adaptation
+   now starts at lock, or once the CDR has run 4,095 words (8.2 µs) without
+   one. The case then locks at 22.70 µs and adapts to code 4 at 25.12 µs, and
+   the logic bench passes its 66 cases (``python3 benches/logic.py``, model).
+   The model bench's own runs start at the reset code and adapted to within
+   one code of the largest eye at 8, 14 and 20 dB.
 
 Logic
 -----

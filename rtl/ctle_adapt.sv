@@ -1,4 +1,4 @@
-// CTLE peaking adaptation on the word clock, run once the lane has locked.
+// CTLE peaking adaptation on the word clock, run while the CDR runs.
 // On each transition that follows a run of two equal bits, the CDR's edge
 // sample tells whether the crossing came late, as it does when the channel is
 // under-equalised, or early. We sum late less early over a window of words
@@ -11,6 +11,7 @@ module ctle_adapt (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        enable,
+  input  logic        cdr,
   input  logic        hold,
   input  logic [2:0]  start_code,
   input  logic [31:0] data_word,
@@ -30,10 +31,14 @@ module ctle_adapt (
   localparam logic [7:0] LAST_WORD = 8'd144;
   localparam logic [4:0] LAST_WINDOW = 5'd31;
   localparam logic [1:0] PINNED_BEFORE = 2'd3;
+  localparam logic [11:0] UNLOCKED_WORDS = 12'd4095;
 
   logic [7:0]         words;
   logic [4:0]         windows;
   logic               started;
+  logic [11:0]        cdr_words;
+  logic               waited;
+  logic               go;
   logic               running;
   logic               counting;
   logic signed [3:0]  word_balance;
@@ -52,7 +57,18 @@ module ctle_adapt (
   logic [5:0]         sum;
   logic [5:0]         sum_next;
 
-  assign running = started && enable && !done && !fault;
+  assign waited = cdr_words == UNLOCKED_WORDS;
+  assign go = enable || waited;
+  assign running = started && go && !done && !fault;
+
+  // words since the CDR started
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      cdr_words <= '0;
+    else if (!cdr)
+      cdr_words <= '0;
+    else if (!waited)
+      cdr_words <= cdr_words + 12'd1;
   assign counting = running && words >= SETTLE_WORDS && words != LAST_WORD;
 
   // The CDR's early vote is an edge sample equal to the earlier bit, which is
@@ -95,7 +111,7 @@ module ctle_adapt (
       turns <= '0;
       averaged <= '0;
       sum <= '0;
-    end else if (hold || !started && !enable) begin
+    end else if (hold || !started && !go) begin
       code <= start_code;
     end else if (!done && !fault) begin
       started <= 1'b1;

@@ -201,7 +201,7 @@ module rx_logic (
   );
 
   ctle_adapt adapt (
-    .clk(clk_word), .rst_n(rst_word_n), .enable(word_ring_bound[0]), .hold(peak_hold),
+    .clk(clk_word), .rst_n(rst_word_n), .enable(word_ring_bound[0]), .cdr(word_cdr), .hold(peak_hold),
     .start_code(peak_start), .data_word(data_q), .early(cdr_early), .late(cdr_late),
     .code(ctle_peak), .done(adapt_done), .fault(adapt_fault)
   );

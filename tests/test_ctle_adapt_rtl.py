@@ -17,13 +17,13 @@ RTL = ROOT / "rtl" / "ctle_adapt.sv"
 BENCH = """\
 `timescale 1ns/1ps
 module tb;
-  logic clk = 0, rst_n = 0, enable = 0, hold = 0;
+  logic clk = 0, rst_n = 0, enable = 0, cdr = 0, hold = 0;
   logic [2:0] start_code;
   logic [31:0] data_word = '0;
   logic [15:0] early = '0, late = '0;
   logic [2:0] code;
   logic done, fault;
-  integer target2, start, held, drop_at, silent, words, code2;
+  integer target2, start, held, drop_at, silent, unlocked, words, code2;
 
   ctle_adapt dut (.*);
 
@@ -48,19 +48,21 @@ module tb;
     if (!$value$plusargs("hold=%d", held)) held = 0;
     if (!$value$plusargs("drop_at=%d", drop_at)) drop_at = -1;
     if (!$value$plusargs("silent=%d", silent)) silent = 0;
+    if (!$value$plusargs("unlocked=%d", unlocked)) unlocked = 0;
     start_code = start[2:0];
     hold = held[0];
     #5 rst_n = 1;
     repeat (3) @(posedge clk);
     $display("before %0d", code);
-    enable = 1;
-    for (words = 0; words < 6000 && !done && !fault; words++) begin
+    cdr = 1;
+    enable = !unlocked;
+    for (words = 0; words < 12000 && !done && !fault; words++) begin
       @(posedge clk);
       if (words == drop_at) begin
         enable = 0;
         repeat (20) @(posedge clk);
         $display("dropped %0d", code);
-        enable = 1;
+        enable = !unlocked;
       end
     end
     $display("code %0d done %0d fault %0d windows %0d words %0d", code, done, fault, dut.windows, words);
@@ -144,3 +146,12 @@ def test_lost_enable_keeps_the_code(image):
     result = run(image, 12, 0, drop_at=400)
     assert result["dropped"] == 2
     assert (result["code"], result["done"]) == (6, 1)
+
+
+def test_starts_without_a_lock_after_4095_cdr_words(image):
+    # a start code that keeps the eye closed never locks, so the CDR's time alone starts it
+    result = run(image, 8, 0, unlocked=1)
+    assert (result["code"], result["done"], result["fault"]) == (4, 1, 0)
+    assert result["words"] > 4095 + 4 * 145
+    locked = run(image, 8, 0)
+    assert locked["code"] == 4 and locked["words"] < result["words"] - 4000
