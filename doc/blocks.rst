@@ -547,7 +547,7 @@ neither happens within 32 windows (9.3 µs), as when no vote arrives at all,
 the adaptation stops with its code held, and the sequencer reports fault 13 and drops ``locked``. In the logic bench a
 run moves from either end to its final code in 12 to 16 windows and finishes
 24.5 to 25.7 µs after reset (``adapt_*`` cases of ``python3 benches/logic.py``
-on commit FIXME, model, on the typical parameter sets at 8, 14 and 20 dB that
+on commit f7fcbac, model, on the typical parameter sets at 8, 14 and 20 dB that
 ``benches/model_cases.py`` generated from the model bench).
 
 The adaptation starts from the code in ``CTLE``\ [2:0], which ``ctle_peak``
