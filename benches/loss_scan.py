@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import math
 import re
 import subprocess
 import sys
@@ -15,8 +16,9 @@ POINTS = [(8, "adapted"), (20, "adapted"), (24, "adapted"), (8, "fixed"), (20, "
           (8, "short_reach")]
 FLAGS = {"adapted": [], "fixed": ["--fixed-peak"], "short_reach": ["--low-bias"]}
 FIGURES = ["errors", "bits", "eye_mv", "eye_ui", "energy_pj", "ctle_code", "cpu_s"]
-HEADER = "channel_db,mode,source," + ",".join(FIGURES)
+HEADER = "channel_db,mode,source,result," + ",".join(FIGURES)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+FAILURE = re.compile(r"^\w+ bench failed: (.*)$", re.MULTILINE)
 JOBS = 4
 
 
@@ -69,13 +71,26 @@ def run(corner, points, root, jobs=JOBS):
         return [point for point, job in codes.items() if job.result() != 0]
 
 
+def failure(path):
+    """The reason a lane bench log gives for its failure, or None."""
+    found = FAILURE.findall(Path(path).read_text(errors="replace")) if Path(path).is_file() else []
+    return found[-1].strip() if found else None
+
+
 def collect(corner, points, root, nominal=None):
+    """Rows of the scan. A point whose bench failed is a row with its reason, since a miss is a result."""
     rows = []
     for loss, mode in points:
         log = folder_of(root, corner, loss, mode) / "bench.log"
-        rows.append((loss, mode, f"{log.relative_to(ROOT) if log.is_relative_to(ROOT) else log}", read_figures(log)))
+        source = f"{log.relative_to(ROOT) if log.is_relative_to(ROOT) else log}"
+        reason = failure(log)
+        if reason is not None:
+            rows.append((loss, mode, source, "failed: " + reason.replace(",", ";"),
+                         {name: float("nan") for name in FIGURES}))
+        else:
+            rows.append((loss, mode, source, "ok", read_figures(log)))
     if nominal:
-        rows.append((14, "adapted", str(nominal), read_figures(nominal)))
+        rows.append((14, "adapted", str(nominal), "ok", read_figures(nominal)))
     return sorted(rows, key=lambda row: (row[1], row[0]))
 
 
@@ -86,8 +101,8 @@ def write_csv(path, rows, corner):
         "# the 14 dB adapted point, when present, is the lane bench of the signoff run at the same corner",
         HEADER,
     ]
-    for loss, mode, source, figures in rows:
-        lines.append(f"{loss},{mode},{source}," + ",".join(f"{figures[name]:.6g}" for name in FIGURES))
+    for loss, mode, source, result, figures in rows:
+        lines.append(f"{loss},{mode},{source},{result}," + ",".join(f"{figures[name]:.6g}" for name in FIGURES))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -102,13 +117,17 @@ def read_csv(path):
     rows = []
     for line in lines[1:]:
         fields = line.split(",")
-        if len(fields) != 3 + len(FIGURES) or fields[1] not in FLAGS:
+        if len(fields) != 4 + len(FIGURES) or fields[1] not in FLAGS:
             raise ScanError(f"{path}: garbled line {line!r}")
+        if fields[3] != "ok" and not fields[3].startswith("failed: "):
+            raise ScanError(f"{path}: result is neither ok nor failed in {line!r}")
         try:
-            row = {"channel_db": int(fields[0]), "mode": fields[1], "source": fields[2]}
-            row.update({name: float(value) for name, value in zip(FIGURES, fields[3:])})
+            row = {"channel_db": int(fields[0]), "mode": fields[1], "source": fields[2], "result": fields[3]}
+            row.update({name: float(value) for name, value in zip(FIGURES, fields[4:])})
         except ValueError as exc:
             raise ScanError(f"{path}: garbled line {line!r}") from exc
+        if row["result"] == "ok" and not all(math.isfinite(row[name]) for name in FIGURES):
+            raise ScanError(f"{path}: a point without a failure has no figure in {line!r}")
         rows.append(row)
     if not rows:
         raise ScanError(f"{path} holds no point")
@@ -134,12 +153,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     points = args.point or POINTS
     if not args.collect:
-        failed = run(args.corner, points, args.root, args.jobs)
-        if failed:
-            raise ScanError("failed points: " + ", ".join(f"{loss} dB {mode}" for loss, mode in failed)
-                            + f" (logs under {args.root})")
-    write_csv(args.out, collect(args.corner, points, args.root, args.nominal), args.corner)
-    print(f"{args.out}: {len(points)} points at {args.corner}")
+        run(args.corner, points, args.root, args.jobs)
+    rows = collect(args.corner, points, args.root, args.nominal)
+    write_csv(args.out, rows, args.corner)
+    print(f"{args.out}: {len(rows)} points at {args.corner}")
+    for loss, mode, source, result, _ in rows:
+        if result != "ok":
+            print(f"{loss} dB {mode}: {result} ({source})")
     return 0
 
 

@@ -22,7 +22,10 @@ STYLES = {"adapted": ("-", "o", "adapted code"), "fixed": ("--", "s", "reset cod
 def plot(rows, corner, out):
     figure, (height, width) = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=80)
     for mode, (style, marker, label) in STYLES.items():
-        points = sorted((row["channel_db"], row) for row in rows if row["mode"] == mode)
+        points = sorted((row["channel_db"], row) for row in rows if row["mode"] == mode and row["result"] == "ok")
+        misses = [row["channel_db"] for row in rows if row["mode"] == mode and row["result"] != "ok"]
+        for axis in (height, width) if misses else ():
+            axis.plot(misses, [0] * len(misses), linestyle="none", marker="x", color="black")
         if not points:
             continue
         loss = [p[0] for p in points]
@@ -40,7 +43,7 @@ def plot(rows, corner, out):
         axis.grid(alpha=0.3)
     height.legend(fontsize=7, loc="upper right")
     figure.text(0.01, 0.01, f"transistor lane (schematic), corner {corner}, benches/loss_scan.py; "
-                "labels give the CTLE code", fontsize=6.5)
+                "labels give the CTLE code, x a point whose bench failed", fontsize=6.5)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(out)
     plt.close(figure)

@@ -49,7 +49,7 @@ def test_collect_and_round_trip(tmp_path):
     assert png.stat().st_size > 1000
 
 
-def test_missing_or_failed_point_fails(tmp_path):
+def test_missing_or_garbled_point_fails(tmp_path):
     with pytest.raises(scan.ScanError, match="missing"):
         scan.collect("ss", [(20, "adapted")], tmp_path)
     bench_log(scan.folder_of(tmp_path, "ss", 20, "adapted") / "bench.log", eye_mv=None)
@@ -60,14 +60,34 @@ def test_missing_or_failed_point_fails(tmp_path):
         scan.collect("ss", [(20, "adapted")], tmp_path)
 
 
+def test_failed_point_is_a_row_with_its_reason(tmp_path):
+    log = scan.folder_of(tmp_path, "ss", 24, "adapted") / "bench.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("# characterisation\nlane bench failed: training: no lock on the model by 60 us, fault 10\n")
+    bench_log(scan.folder_of(tmp_path, "ss", 24, "fixed") / "bench.log", eye_mv=40.0)
+    out = tmp_path / "scan.csv"
+    scan.write_csv(out, scan.collect("ss", [(24, "adapted"), (24, "fixed")], tmp_path), "ss")
+    rows = {row["mode"]: row for row in scan.read_csv(out)}
+    assert rows["adapted"]["result"] == "failed: training: no lock on the model by 60 us; fault 10"
+    assert rows["adapted"]["eye_mv"] != rows["adapted"]["eye_mv"]
+    assert rows["fixed"]["result"] == "ok" and rows["fixed"]["eye_mv"] == 40.0
+    plotter.plot(list(rows.values()), "ss", tmp_path / "scan.png")
+
+
 def test_garbled_csv_fails(tmp_path):
     path = tmp_path / "scan.csv"
     with pytest.raises(scan.ScanError):
         scan.read_csv(path)
-    path.write_text(scan.HEADER + "\n8,adapted,x,0,127,120,0.6,1.9\n")
+    path.write_text(scan.HEADER + "\n8,adapted,x,ok,0,127,120,0.6,1.9\n")
     with pytest.raises(scan.ScanError):
         scan.read_csv(path)
-    path.write_text(scan.HEADER + "\n8,sideways,x,0,127,120,0.6,1.9,5,100\n")
+    path.write_text(scan.HEADER + "\n8,sideways,x,ok,0,127,120,0.6,1.9,5,100\n")
+    with pytest.raises(scan.ScanError):
+        scan.read_csv(path)
+    path.write_text(scan.HEADER + "\n8,adapted,x,ok,0,127,nan,0.6,1.9,5,100\n")
+    with pytest.raises(scan.ScanError):
+        scan.read_csv(path)
+    path.write_text(scan.HEADER + "\n8,adapted,x,maybe,0,127,120,0.6,1.9,5,100\n")
     with pytest.raises(scan.ScanError):
         scan.read_csv(path)
     path.write_text("channel_db,eye\n8,1\n")
