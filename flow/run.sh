@@ -24,7 +24,7 @@ flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work
 # Implementation key
 # While the key holds, only the sign-off timing runs again. Project files are
 # named from the project's root, so that a copy of the project keeps its key, and
-# signoff_sta.tcl stays out because only the timing sessions read it. We hash the
+# signoff_sta.tcl and activity.py stay out because only the analysis reads them. We hash the
 # whole asap7 platform and the adder map in platforms/common rather than a list,
 # since the flow's scripts find some platform files by their own paths.
 implementation_inputs() {
@@ -72,9 +72,13 @@ else
   echo "$key" > "$work/implementation.key"
 fi
 
+# Switching activity of the routed netlist in a locked lane, for the power at typical
+rm -rf "$work/activity"
+python3 "$root/flow/activity.py" --netlist "$results/6_final.v" "$work/activity"
+
 # Each corner alone
 rm -f "$logs"/analysis_*.log "$reports"/timing_*.sdc
 for corner in slow:SLOW_LIB_FILES fast:FAST_LIB_FILES typical:TC_NLDM_LIB_FILES; do
-  RX_CORNER=${corner%%:*} RX_LIBS=${corner#*:} RX_FLOW_DIR="$root/flow" \
+  RX_CORNER=${corner%%:*} RX_LIBS=${corner#*:} RX_FLOW_DIR="$root/flow" RX_ACTIVITY="$work/activity" \
     "${flow[@]}" RUN_SCRIPT="$root/flow/signoff_sta.tcl" RUN_LOG_NAME_STEM="analysis_${corner%%:*}" run
 done

@@ -74,9 +74,10 @@ module bangbang_cdr (
       late[m] = (data_word[2 * m] ^ data_word[2 * m + 1]) & (edge_word[2 * m] ^ data_word[2 * m]);
     end
 
-  // far-end activity, whatever the sampling phase
-  assign data_clean = prbs_clean(data_word[31:17]);
-  assign edge_clean = prbs_clean(edge_word[31:17]);
+  // Far-end activity, whatever the sampling phase. Once the integral runs
+  // the checks are fed zeros, which fail them, so they stay still in lock.
+  assign data_clean = prbs_clean(active ? '0 : data_word[31:17]);
+  assign edge_clean = prbs_clean(active ? '0 : edge_word[31:17]);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
