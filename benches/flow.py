@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""rx_logic through the stock OpenROAD flow: cells after synthesis, slack at each corner, route violations, derate and power."""
+"""rx_logic through the stock OpenROAD flow: cells after synthesis, slack at each corner, route violations, derate, and power with
+the simulated activity of a locked lane and vectorless."""
 
 import argparse
 import math
@@ -190,14 +191,24 @@ def read_violations(text, source="detailed route log"):
 
 # power
 
+# A locked lane's decisions toggle at 0.5 a clk2g cycle, with clk2g at 2 GHz.
+# The simulated bits of a 2 us window come within 5% of it.
+DECISION_RATE = 0.5 * 2.0e9
+DECISION_TOLERANCE = 0.10
+# Every net of the routed netlist with a driver should be in the simulation's dump.
+LEAST_ANNOTATED = 0.99
+
+
 def check_activity(text, source="power report"):
-    """The power analysis must clock every register and give the decisions a finite toggle rate."""
-    pins = rates = None
+    """The power analysis must take nearly every net's activity from the simulation, clock every
+    register and see the decisions toggle at 0.5 a clk2g cycle."""
+    pins = rates = nets = None
     for line in section(sections(text, source), "activity", source):
         if not line.strip():
             continue
         clocked = re.fullmatch(r"\s*register clock pins (\d+) without activity (\d+)\s*", line)
         decisions = re.fullmatch(r"\s*decisions per second (\S+) to (\S+)\s*", line)
+        simulated = re.fullmatch(r"\s*nets from simulation (\d+) of (\d+) over (\S+) us\s*", line)
         if clocked and pins is None:
             pins = int(clocked.group(1)), int(clocked.group(2))
         elif decisions and rates is None:
@@ -205,18 +216,27 @@ def check_activity(text, source="power report"):
                 rates = float(decisions.group(1)), float(decisions.group(2))
             except ValueError as exc:
                 raise BenchError(f"{source}: garbled decision rate: {line.strip()}") from exc
+        elif simulated and nets is None:
+            try:
+                nets = int(simulated.group(1)), int(simulated.group(2)), float(simulated.group(3))
+            except ValueError as exc:
+                raise BenchError(f"{source}: garbled simulation window: {line.strip()}") from exc
         else:
             raise BenchError(f"{source}: unreadable line in the activity section: {line.strip()}")
-    if pins is None or rates is None:
-        raise BenchError(f"{source}: the activity section lacks the clock pins or the decision rate")
+    if pins is None or rates is None or nets is None:
+        raise BenchError(f"{source}: the activity section lacks the simulated nets, the clock pins or the decision rate")
+    if nets[1] == 0 or nets[0] < LEAST_ANNOTATED * nets[1] or not (math.isfinite(nets[2]) and nets[2] > 0):
+        raise BenchError(f"{source}: the simulation gave {nets[0]} of {nets[1]} nets over {nets[2]} us")
     if pins[0] == 0 or pins[1] != 0:
         raise BenchError(f"{source}: {pins[1]} of {pins[0]} register clock pins have no activity")
-    if not all(math.isfinite(rate) and rate > 0 for rate in rates):
-        raise BenchError(f"{source}: decisions toggle at {rates[0]} to {rates[1]} a second")
+    if not all(math.isfinite(rate) and abs(rate / DECISION_RATE - 1) <= DECISION_TOLERANCE for rate in rates):
+        raise BenchError(f"{source}: decisions toggle at {rates[0]} to {rates[1]} a second, "
+                         f"not {DECISION_RATE:.3g} within {DECISION_TOLERANCE:.0%}")
 
 
-def read_power_mw(text, source="power report"):
-    lines = section(sections(text, source), "power", source)
+def read_power_mw(text, source="power report", name="power"):
+    """Total of the power report in section `name`: power with the simulated activity, vectorless without."""
+    lines = section(sections(text, source), name, source)
     if not any("(Watts)" in line for line in lines):
         raise BenchError(f"{source}: the power report does not give watts")
     for line in lines:
@@ -250,6 +270,7 @@ def measure(work):
     typical = read_text(logs / "analysis_typical.log")
     check_activity(typical, "typical corner")
     power_mw = read_power_mw(typical, "typical corner")
+    vectorless_mw = read_power_mw(typical, "typical corner", "vectorless")
     setup_slow, hold_slow = read_timing(read_text(logs / "analysis_slow.log"), "slow corner")
     setup_fast, hold_fast = read_timing(read_text(logs / "analysis_fast.log"), "fast corner")
     derate = min(read_derate_pct(read_text(work / REPORTS / f"timing_{corner}.sdc"), f"{corner} constraints")
@@ -264,6 +285,7 @@ def measure(work):
         "violations": read_violations(read_text(logs / "5_2_route.log")),
         "derate_pct": derate,
         "power_mw": power_mw,
+        "power_vectorless_mw": vectorless_mw,
     }
 
 

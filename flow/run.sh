@@ -73,7 +73,6 @@ else
 fi
 
 # Switching activity of the routed netlist in a locked lane, for the power at typical
-rm -rf "$work/activity"
 python3 "$root/flow/activity.py" --netlist "$results/6_final.v" "$work/activity"
 
 # Each corner alone

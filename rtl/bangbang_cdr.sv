@@ -74,8 +74,9 @@ module bangbang_cdr (
       late[m] = (data_word[2 * m] ^ data_word[2 * m + 1]) & (edge_word[2 * m] ^ data_word[2 * m]);
     end
 
-  // Far-end activity, whatever the sampling phase. Once the integral runs
-  // the checks are fed zeros, which fail them, so they stay still in lock.
+  // far-end activity, whatever the sampling phase
+  // Once the integral runs the checks are fed zeros, which fail them, so that
+  // they stay still in lock.
   assign data_clean = prbs_clean(active ? '0 : data_word[31:17]);
   assign edge_clean = prbs_clean(active ? '0 : edge_word[31:17]);
 

@@ -137,6 +137,24 @@ def test_total_power_in_mw():
     assert flow.read_power_mw(case("flow_power.txt")) == pytest.approx(2.1009)
 
 
+def test_vectorless_power_is_read_from_its_own_section():
+    text = case("flow_power.txt")
+    assert flow.read_power_mw(text, name="vectorless") == pytest.approx(6.4198)
+    first, _, rest = text.partition("== activity\n")
+    activity, _, power = rest.partition("== power\n")
+    vectorless = first.partition("== vectorless\n")[2]
+    swapped = "== power\n" + power.replace("== end\n", "") + "== activity\n" + activity + \
+        "== vectorless\n" + vectorless + "== end\n"
+    assert flow.read_power_mw(swapped) == pytest.approx(2.1009)
+    assert flow.read_power_mw(swapped, name="vectorless") == pytest.approx(6.4198)
+
+
+def test_power_without_the_vectorless_section_fails():
+    text = case("flow_power.txt")
+    with pytest.raises(BenchError):
+        flow.read_power_mw(text.replace("== vectorless", "== other"), name="vectorless")
+
+
 @pytest.mark.parametrize("name", ["flow_power_garbled.txt", "flow_analysis_slow.txt"])
 def test_bad_power_report_fails(name):
     with pytest.raises(BenchError):
@@ -166,12 +184,31 @@ def test_bad_activity_fails(name):
     ("1.00000e+09 to 1.00000e+09", "1.00000e+09 to 1.0OOOOe+09"),
     ("decisions per second 1.00000e+09 to 1.00000e+09\n", ""),
     ("register clock pins 1570 without activity 0\n", ""),
+    # decisions at 0.5 a clk2g cycle of 2 GHz, within 10%
+    ("1.00000e+09 to 1.00000e+09", "1.00000e+09 to 1.12000e+09"),
+    ("1.00000e+09 to 1.00000e+09", "0.88000e+09 to 1.00000e+09"),
+    ("1.00000e+09 to 1.00000e+09", "2.00000e+09 to 2.00000e+09"),
+    ("1.00000e+09 to 1.00000e+09", "5.00000e+08 to 5.00000e+08"),
+    # nets from the simulation
+    ("simulation 7061 of 7061", "simulation 6900 of 7061"),
+    ("simulation 7061 of 7061", "simulation 0 of 0"),
+    ("over 2.000 us", "over 0.000 us"),
+    ("over 2.000 us", "over nan us"),
+    ("nets from simulation 7061 of 7061 over 2.000 us\n", ""),
 ])
 def test_activity_with_an_idle_clock_pin_or_a_bad_rate_fails(old, new):
     text = case("flow_power.txt")
     assert old in text
     with pytest.raises(BenchError):
         flow.check_activity(text.replace(old, new))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("1.00000e+09 to 1.00000e+09", "0.95000e+09 to 1.05000e+09"),
+    ("simulation 7061 of 7061", "simulation 7000 of 7061"),
+])
+def test_activity_within_its_bounds_passes(old, new):
+    flow.check_activity(case("flow_power.txt").replace(old, new))
 
 
 def test_power_in_other_units_fails():
@@ -207,6 +244,7 @@ def test_folder_figures_take_the_smaller_derate_of_the_corners(tmp_path, slow, f
     assert values["hold_fast_ns"] == pytest.approx(0.031)
     assert values["violations"] == 3
     assert values["power_mw"] == pytest.approx(2.1009)
+    assert values["power_vectorless_mw"] == pytest.approx(6.4198)
     assert values["cells"] == 57
     assert values["flops"] == 14
 
@@ -330,6 +368,16 @@ def test_the_sign_off_timing_script_leaves_the_key(tmp_path):
     root = project_copy(tmp_path)
     before = key(root, home)
     append(root / "flow" / "signoff_sta.tcl")
+    assert key(root, home) == before
+
+
+@pytest.mark.parametrize("name", ["activity.py", "activity_tb.sv"])
+def test_the_activity_simulation_leaves_the_key(tmp_path, name):
+    # only the power analysis reads the activity, which keeps its own digest
+    home = stock_flow(tmp_path)
+    root = project_copy(tmp_path)
+    before = key(root, home)
+    append(root / "flow" / name)
     assert key(root, home) == before
 
 

@@ -1,0 +1,76 @@
+// Routed rx_logic against the lane model, dumped for a window of lock
+`timescale 1ps/1fs
+
+module activity_tb;
+
+  logic            clk_ref = 1'b0;
+  logic            rst_n = 1'b0;
+  logic            clk2g;
+  logic [7:0]      d2g;
+  logic [7:0]      e2g;
+  logic [7:0]      trim_sign;
+  logic [7:0][2:0] trim_coarse;
+  logic [7:0][2:0] trim_fine;
+  logic            trim_short;
+  logic [2:0]      band;
+  logic [9:0]      dac;
+  logic            clk_word;
+  logic [31:0]     word;
+  logic            word_valid;
+  logic [5:0]      reg_addr = '0;
+  logic [15:0]     reg_wdata = '0;
+  logic            reg_write = 1'b0;
+  logic [15:0]     reg_rdata;
+  logic            locked;
+  logic            fault;
+
+  real   stop_us = 60.0;
+  real   settle_us = 1.0;
+  real   window_us = 2.0;
+  string dump_path = "activity.vcd";
+
+  rx_logic dut (.*);
+
+  lane_model model (
+    .rst_n, .band, .dac, .trim_sign, .trim_coarse, .trim_fine, .trim_short,
+    .clk2g, .d2g, .e2g
+  );
+
+  always #1000 clk_ref = ~clk_ref;
+
+  initial begin
+    void'($value$plusargs("stop_us=%f", stop_us));
+    void'($value$plusargs("settle_us=%f", settle_us));
+    void'($value$plusargs("window_us=%f", window_us));
+    void'($value$plusargs("dump=%s", dump_path));
+
+    #10000;
+    rst_n = 1'b1;
+
+    fork
+      @(posedge locked);
+      @(posedge fault);
+      #(stop_us * 1e6 - $realtime);
+    join_any
+    disable fork;
+    if (!locked) begin
+      $display("activity_tb: no lock by %.3f us (fault %0d)", $realtime * 1e-6, fault);
+      $finish;
+    end
+    $display("lock_us = %.3f", $realtime * 1e-6);
+
+    // Only the logic's own nets are dumped, one level deep, so that every
+    // name is a net of the routed netlist.
+    #(settle_us * 1e6);
+    $dumpfile(dump_path);
+    $dumpvars(1, dut);
+    $display("window_start_us = %.3f", $realtime * 1e-6);
+    #(window_us * 1e6);
+    $dumpflush;
+    $display("window_end_us = %.3f", $realtime * 1e-6);
+    $display("locked_after = %0d", locked);
+    $display("fault_after = %0d", fault);
+    $finish;
+  end
+
+endmodule
