@@ -23,10 +23,11 @@ flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work
 
 # Implementation key
 # While the key holds, only the sign-off timing runs again. Project files are
-# named from the project's root, so that a copy of the project keeps its key, and
-# signoff_sta.tcl and activity.py stay out because only the analysis reads them. We hash the
-# whole asap7 platform and the adder map in platforms/common rather than a list,
-# since the flow's scripts find some platform files by their own paths.
+# named from the project's root, so that a copy of the project keeps its key.
+# signoff_sta.tcl, activity.py and activity_tb.sv stay out because only the
+# analysis reads them, and the activity keeps a digest of its own inputs. We hash
+# the whole asap7 platform and the adder map in platforms/common rather than a
+# list, since the flow's scripts find some platform files by their own paths.
 implementation_inputs() {
   cd "$root"
   sha256sum -- rtl/*.sv flow/run.sh flow/config.mk flow/rx_logic.sdc flow/ocv.sdc \

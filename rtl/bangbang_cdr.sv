@@ -27,13 +27,13 @@ module bangbang_cdr (
   input  logic [31:0] edge_word,
   output logic [9:0]  dac,
   output logic [9:0]  integral_code,
-  output logic        active
+  output logic        active,
+  output logic [15:0] early,
+  output logic [15:0] late
 );
 
   localparam int FRACTION = 8;
 
-  logic [15:0] early;
-  logic [15:0] late;
   logic [4:0]  early_count;
   logic [4:0]  late_count;
   logic        vote_up;
@@ -75,10 +75,8 @@ module bangbang_cdr (
     end
 
   // far-end activity, whatever the sampling phase
-  // Once the integral runs the checks are fed zeros, which fail them, so that
-  // they stay still in lock.
-  assign data_clean = prbs_clean(active ? '0 : data_word[31:17]);
-  assign edge_clean = prbs_clean(active ? '0 : edge_word[31:17]);
+  assign data_clean = prbs_clean(data_word[31:17]);
+  assign edge_clean = prbs_clean(edge_word[31:17]);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -3,8 +3,6 @@
 // the received stream, which needs no word alignment. After four clean words
 // it runs its own register from the last seven bits received and counts every
 // bit that differs, and four words with more than eight errors send it back.
-// The hunt's checks see a word of zeros while synced, so they stay still in
-// lock.
 
 module prbs7_checker (
   input  logic        clk,
@@ -24,7 +22,6 @@ module prbs7_checker (
 
   logic [6:0]  history;
   logic [6:0]  state;
-  logic [31:0] hunted;
   logic [38:0] received;
   logic [38:0] expected;
   logic [31:0] hunt_mismatch;
@@ -43,8 +40,7 @@ module prbs7_checker (
   endfunction
 
   // self-synchronising and free-running predictions
-  assign hunted = synced ? '0 : data_word;
-  assign received = {hunted, history};
+  assign received = {data_word, history};
 
   always_comb begin
     expected = {32'd0, state};
@@ -56,7 +52,7 @@ module prbs7_checker (
   end
 
   // all zeros obey the recursion too, so a good word must hold a one
-  assign hunt_good = hunt_mismatch == '0 && hunted != '0;
+  assign hunt_good = hunt_mismatch == '0 && data_word != '0;
   assign run_count = ones(run_mismatch);
   assign errors_next = {1'b0, errors} + {11'd0, run_count};
 

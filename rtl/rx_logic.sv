@@ -1,5 +1,5 @@
-// Receive lane logic: deserialiser, training sequencer, offset trim, CDR and
-// PRBS7 checker. The sequencer and registers run on clk_ref so that a dead or
+// Receive lane logic: deserialiser, training sequencer, offset trim, CDR,
+// CTLE peaking adaptation and PRBS7 checker. The sequencer and registers run on clk_ref so that a dead or
 // wrong ring is still reported, and the trim, CDR and checker run on the word
 // clock divided from clk2g. Commands and status cross between the two with
 // toggle handshakes, and the clk2g count crosses in Gray code. A restart holds
@@ -25,11 +25,13 @@ module rx_logic (
   input  logic            reg_write,
   output logic [15:0]     reg_rdata,
   output logic            locked,
-  output logic            fault
+  output logic            fault,
+  output logic [2:0]      ctle_peak,
+  output logic            ctle_low_bias
 );
 
   localparam int COMMAND_BITS = 15;
-  localparam int STATUS_BITS = 32;
+  localparam int STATUS_BITS = 37;
 
   logic                    rst_ref_n;
   logic                    rst_word_n;
@@ -57,8 +59,10 @@ module rx_logic (
   logic                    ring_slow;
   logic                    at_ceiling;
   logic                    at_floor;
-  logic [3:0]              word_ring_bound;
+  logic [4:0]              word_ring_bound;
   logic                    codes_steady;
+  logic [2:0]              peak_start;
+  logic                    peak_hold;
 
   logic [2:0]              command_band;
   logic [9:0]              command_dac;
@@ -86,6 +90,10 @@ module rx_logic (
   logic [15:0]             errors;
   logic [9:0]              integral_code;
   logic                    far_end_active;
+  logic [15:0]             cdr_early;
+  logic [15:0]             cdr_late;
+  logic                    adapt_done;
+  logic                    adapt_fault;
 
   logic                    ref_trim_done;
   logic                    ref_rail_any;
@@ -95,6 +103,9 @@ module rx_logic (
   logic                    ref_stable;
   logic [15:0]             ref_errors;
   logic [9:0]              ref_integral;
+  logic [2:0]              ref_peak;
+  logic                    ref_adapt_done;
+  logic                    ref_adapt_fault;
 
   // clk2g domain
   rx_deserialiser deserialiser (
@@ -113,11 +124,13 @@ module rx_logic (
     .clk(clk_ref), .rst_n(rst_ref_n),
     .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
     .hold, .restart, .full_retrain, .kp, .ki_shift, .check_steps, .wrong_limit,
+    .peak_start, .peak_hold, .low_bias(ctle_low_bias),
     .locked, .fault, .fault_code, .state,
     .trim_done(ref_trim_done), .prbs_synced(ref_synced), .far_end_seen(ref_active),
     .prbs_stable(ref_stable), .band(command_band), .band_visited,
     .dac_fll(command_dac), .dac_integral(ref_integral), .ring_error,
-    .errors(ref_errors), .codes_steady, .trim_codes, .rail_mask, .check_mask
+    .errors(ref_errors), .codes_steady, .trim_codes, .rail_mask, .check_mask,
+    .peak_code(ref_peak), .adapt_done(ref_adapt_done), .adapt_fault(ref_adapt_fault)
   );
 
   rx_sequencer sequencer (
@@ -126,7 +139,7 @@ module rx_logic (
     .flush, .ring_fast, .ring_slow, .at_ceiling, .at_floor, .codes_steady,
     .status_fresh, .trim_done(ref_trim_done), .rail_any(ref_rail_any),
     .check_any(ref_check_any), .prbs_synced(ref_synced), .prbs_stable(ref_stable),
-    .integral_code(ref_integral),
+    .integral_code(ref_integral), .adapt_fault(ref_adapt_fault),
     .locked, .fault, .fault_code, .state, .band_visited, .ring_error
   );
 
@@ -142,7 +155,7 @@ module rx_logic (
   assign {band, word_dac, word_trim, word_cdr} = command_word;
 
   assign status_word = {trim_done, |rail_mask, |check_mask, prbs_synced, far_end_active, prbs_stable,
-                        errors, integral_code};
+                        errors, integral_code, ctle_peak, adapt_done, adapt_fault};
 
   pull_sync #(.WIDTH(STATUS_BITS)) status_crossing (
     .clk_reader(clk_ref), .rst_reader_n(rst_ref_n), .flush, .reader_data(status_ref),
@@ -151,11 +164,11 @@ module rx_logic (
   );
 
   assign {ref_trim_done, ref_rail_any, ref_check_any, ref_synced, ref_active, ref_stable,
-          ref_errors, ref_integral} = status_ref;
+          ref_errors, ref_integral, ref_peak, ref_adapt_done, ref_adapt_fault} = status_ref;
 
-  // integral bound from the ring monitor, each bit a level of its own
-  sync_bits #(.WIDTH(4)) bound_sync (
-    .clk(clk_word), .rst_n(rst_word_n), .async_in({ring_fast, ring_slow, at_ceiling, at_floor}),
+  // integral bound from the ring monitor and the lock, each bit a level of its own
+  sync_bits #(.WIDTH(5)) bound_sync (
+    .clk(clk_word), .rst_n(rst_word_n), .async_in({ring_fast, ring_slow, at_ceiling, at_floor, locked}),
     .sync_out(word_ring_bound)
   );
 
@@ -180,10 +193,17 @@ module rx_logic (
 
   bangbang_cdr cdr (
     .clk(clk_word), .rst_n(rst_word_n), .enable(word_cdr),
-    .ring_fast(word_ring_bound[3]), .ring_slow(word_ring_bound[2]),
-    .at_ceiling(word_ring_bound[1]), .at_floor(word_ring_bound[0]),
+    .ring_fast(word_ring_bound[4]), .ring_slow(word_ring_bound[3]),
+    .at_ceiling(word_ring_bound[2]), .at_floor(word_ring_bound[1]),
     .start_code(word_dac), .kp, .ki_shift,
-    .data_word(data_q), .edge_word(edge_q), .dac, .integral_code, .active(far_end_active)
+    .data_word(data_q), .edge_word(edge_q), .dac, .integral_code, .active(far_end_active),
+    .early(cdr_early), .late(cdr_late)
+  );
+
+  ctle_adapt adapt (
+    .clk(clk_word), .rst_n(rst_word_n), .enable(word_ring_bound[0]), .hold(peak_hold),
+    .start_code(peak_start), .data_word(data_q), .early(cdr_early), .late(cdr_late),
+    .code(ctle_peak), .done(adapt_done), .fault(adapt_fault)
   );
 
   prbs7_checker prbs_check (

@@ -35,6 +35,7 @@ module rx_sequencer (
   input  logic        prbs_synced,
   input  logic        prbs_stable,
   input  logic [9:0]  integral_code,
+  input  logic        adapt_fault,
 
   output logic        locked,
   output logic        fault,
@@ -55,7 +56,8 @@ module rx_sequencer (
                          FAULT_DAC_HIGH = 4'd4, FAULT_DAC_TIMEOUT = 4'd5,
                          FAULT_WORD_CLOCK = 4'd6, FAULT_TRIM_RAIL = 4'd7,
                          FAULT_TRIM_TIMEOUT = 4'd8, FAULT_TRIM_CHECK = 4'd9,
-                         FAULT_CDR = 4'd10, FAULT_SNAPSHOT = 4'd11, FAULT_FREQUENCY = 4'd12;
+                         FAULT_CDR = 4'd10, FAULT_SNAPSHOT = 4'd11, FAULT_FREQUENCY = 4'd12,
+                         FAULT_ADAPT = 4'd13;
 
   // windows and time-outs in clk_ref cycles (2 ns)
   localparam logic [10:0] SETTLE = 11'd16;
@@ -413,6 +415,11 @@ module rx_sequencer (
         state <= FAULT;
         fault <= 1'b1;
         fault_code <= FAULT_FREQUENCY;
+        locked <= 1'b0;
+      end else if ((state == CDR || state == LOCKED) && status_ready && adapt_fault) begin
+        state <= FAULT;
+        fault <= 1'b1;
+        fault_code <= FAULT_ADAPT;
         locked <= 1'b0;
       end else
         case (state)

@@ -83,7 +83,7 @@ tools of this repository's CI installed:
 | `make lane` | characterises the blocks, trains the logic on the model and runs the whole lane at the typical corner, printing its progress and figures |
 | `make logic-bench` | runs the logic's self-checking bench around the model and its reset test |
 | `make crossings` | outside CI: runs the `rl`, `ctle`, `trim` and `ring` benches at four crossed corners (slow and cold, fast and hot at low supply, slow transistors with fast passives and the reverse) against the same rows; results in the datasheet under "Crossed corners" |
-| `make flow` | takes `rx_logic` through the stock OpenROAD flow on asap7 (`flow/run.sh`, into `build/flow`) and prints its slack at the slow and fast corners, routing violations, derate and power. While the files the implementation reads, the tools and the core count stay the same, it only times the kept routed design again |
+| `make flow` | takes `rx_logic` through the stock OpenROAD flow on asap7 (`flow/run.sh`, into `build/flow`) and prints its slack at the slow and fast corners, routing violations, derate and power. The power at typical takes its switching activity from a simulation of the routed netlist against the model in a locked lane (`flow/activity.py`), and the vectorless figure is printed beside it. While the files the implementation reads, the tools and the core count stay the same, it only times the kept routed design again |
 | `make margins` | outside CI: runs the margin sweep over four wire-load cases (about 7 CPU hours) and writes the datasheet's margin table and plot |
 | `make ber-estimate` | outside CI: the error-rate estimate on the model at tt, ss and ff on the logic bench's parameter sets, which `benches/model_cases.py` generates from the model bench at each corner (about 15 CPU s a corner after one Verilator build), with its bathtub CSVs and plot in `doc/plots` |
 | `make jtol` | outside CI: the jitter tolerance of the model from 100 kHz to 80 MHz at tt, ss and ff from the same files (about 190 CPU s a corner), with its CSVs and plot in `doc/plots` |
