@@ -199,7 +199,10 @@ def make_print(names):
     command = ["make", "-s", "--no-print-directory", "-C", home,
                f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", "WORK_HOME=/nonexistent"]
     command += [f"print-{name}" for name in names]
-    text = subprocess.run(command, check=True, capture_output=True, text=True).stdout
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"make could not print {', '.join(names)}: {result.stderr.strip()[-500:]}")
+    text = result.stdout
     values = {}
     for name in names:
         match = re.search(rf"^{name}: *(.*)$", text, re.MULTILINE)
@@ -257,6 +260,8 @@ def simulate(netlist, work, flow):
                 f"+settle_us={SETTLE_US}", f"+window_us={WINDOW_US}", "+dump=locked.vcd"],
                work / "simulate.log", work)
     figures = {name: float(value) for name, value in FIGURE.findall(text)}
+    if "lock_us" not in figures:
+        raise BenchError(f"the lane did not lock (log {work / 'simulate.log'})")
     for name in ("lock_us", "window_start_us", "window_end_us", "locked_after", "fault_after"):
         if name not in figures:
             raise BenchError(f"the activity run printed no {name} (log {work / 'simulate.log'})")
