@@ -1493,6 +1493,15 @@ Power analysis without the word clock
    the CDR's votes and 2.0 mW in the PRBS checker (instance powers summed by
    the registers each gate feeds).
 
+Activity dump without most of the nets
+   Verilator leaves a signal whose name begins with an underscore out of its
+   trace unless it is built with ``--trace-underscore``, and the netlist names
+   most of its nets that way, so the first dump of the routed logic of commit
+   bbe3ee4 held 1,760 of its 7,061 nets. The same build at ``-O1`` took about
+   eight CPU minutes to compile. The activity's build is now unoptimised, which
+   takes about 2.5 CPU minutes to compile and about a minute to simulate the
+   lane to lock and through its window.
+
 Logic over its 3.5 mW at typical
    With the word clock in the analysis the logic read 10.87 mW against the
    plan's 3.5 mW. First attempt: the deserialiser's capture and shift registers
@@ -1508,6 +1517,32 @@ Logic over its 3.5 mW at typical
    decision 0.5 toggles a ``clk2g`` cycle and carries that density through the
    XOR trees of the CDR's vote and the PRBS checker, whose mismatch bits in fact
    sit at zero while the lane is locked. The row stays open.
+
+   Third attempt: the analysis now takes its switching activity from a
+   simulation of the routed netlist in a locked lane. ``flow/activity.py``
+   builds models of the kit's cells from the typical Liberty with Yosys, and
+   Verilator runs ``6_final.v`` against the lane model at the typical set with
+   the corner noise, as in the logic bench's case ``lock_typical_noise``. A
+   microsecond after ``locked`` rises (@@LOCK@@ µs) it dumps every net of the
+   logic for 2 µs, and the typical session gives each net's driver the density
+   and duty it saw there. All @@NETS@@ nets with a driver are annotated, and
+   the decisions toggle at @@DLO@@ to @@DHI@@ a ``clk2g`` cycle, as the PRBS7
+   decisions of a locked lane do. The flow bench fails if fewer than 99% of
+   the nets are annotated or if a decision's rate strays more than 10% from
+   0.5 a cycle. On commit @@COMMIT@@ the logic then draws @@POWER@@ mW at
+   typical (flow bench, extracted layout), of which @@SEQ@@ mW is in the flops,
+   @@CLK@@ mW in the clock tree and @@COMB@@ mW in combinational logic. The
+   CDR's vote and the PRBS checker draw about 0.07 mW each, and the
+   deserialiser's flops on ``clk2g`` about 0.58 mW. The vectorless analysis of
+   the same design, still printed beside it (``power_vectorless_mw``), reads
+   @@VECTORLESS@@ mW. The simulation has no delays, so it leaves out glitches in
+   the vote's adder trees, and it covers the locked lane only, where the logic
+   spends its time. The row is met with this figure.
+
+   On the way we fed the checker's hunt and the CDR's far-end checks zeros
+   once the checker is synced and the integral runs (commit cfbb2cb). With the
+   simulated activity that saved @@ISOLATION@@, against 28 more cells and
+   0.07 mW more in the vectorless figure, so the change was taken out again.
 
 Detailed routing over an hour of CPU
    The routed logic (about 12,300 cells with fill and taps, 1,573 of them tie
