@@ -37,10 +37,10 @@ Leaf blocks
      - ``inp inn vdd vss``
      - 50 ohm from each pad to a centre tap held at 0.40 to 0.50 V by a divider, decoupled
    * - ``ctle_stage1``
-     - ``inp inn outp outn short ib vdd vss``
+     - ``inp inn outp outn short peak0 peak1 peak2 lowbias ib vdd vss``
      - first degenerated stage, with the trim short across ``inp`` and ``inn`` while ``short`` is high
    * - ``ctle_stage2``
-     - ``inp inn outp outn ib vdd vss``
+     - ``inp inn outp outn peak0 peak1 peak2 lowbias ib vdd vss``
      - second degenerated stage, drives the eight slicers
    * - ``rx_bias``
      - ``iref ib1 ib2 ibdac vdd vss``
@@ -76,7 +76,7 @@ Levels
    * - level
      - ports
    * - ``ctle``
-     - ``inp inn outp outn short ib1 ib2 vdd vss``
+     - ``inp inn outp outn short peak0 peak1 peak2 lowbias ib1 ib2 vdd vss``
    * - ``ring``
      - ``band0 band1 band2 dac0`` … ``dac9 rst_n ibdac ck0`` … ``ck7 vdd vss``
    * - ``demux``
@@ -93,14 +93,97 @@ lies between ``d2g``\ *i* and ``d2g``\ *i+1*. Bit 0 is the earliest bit received
 The demultiplexer launches ``d2g`` and ``e2g`` on the falling edge of ``clk2g``
 and the logic captures them on the rising edge.
 
+CTLE
+----
+
+The CTLE is two source-degenerated differential stages with split tails, each
+fed 40 µA from ``rx_bias`` into a 20-fin diode that the tails copy 1:30. The
+degeneration of each stage is a capacitor across the sources (262 fF in the
+first stage, 352 fF in the second) and a string of three resistors of 44, 88 and
+176 Ω. An NMOS switch across each resistor (390, 196 and 98 fins, driven through
+an inverter in the stage) bypasses it while its code bit is low, so the string
+grows by one step a code. The split tails leave no DC current in the string, so
+the switches drop nothing and the operating point is the same at every code.
+Each switch has about 0.35 of its resistor's value when on, so a bypassed
+resistor leaves 0.26 of itself and every code step is the same. The gain at 8
+GHz, set by the capacitors, moves by less than 1 dB over the codes, while the DC
+gain falls as the string grows, and the peaking follows.
+
+The 3-bit peaking code drives ``peak2 peak1 peak0`` (``peak0`` the LSB) of both
+stages, of the ``ctle`` level and of ``rx_lane``. It is 4 out of reset, which
+gives the response of the earlier fixed degeneration of 210 Ω to within 0.03 dB
+at typical and 0.17 dB at ss. The table gives the string and the peaking at 8
+GHz at typical (``python3 benches/ctle_ac.py --corner tt`` on commit 6251398,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - resistors not bypassed
+     - string, about (Ω)
+     - DC gain (dB)
+     - peaking at 8 GHz (dB)
+   * - 0
+     - none
+     - 80
+     - 6.97
+     - 4.05
+   * - 1
+     - 44
+     - 112
+     - 4.54
+     - 6.52
+   * - 2
+     - 88
+     - 145
+     - 2.45
+     - 8.84
+   * - 3
+     - 44, 88
+     - 177
+     - 0.63
+     - 10.80
+   * - 4 (reset)
+     - 176
+     - 210
+     - −0.99
+     - 12.61
+   * - 5
+     - 44, 176
+     - 243
+     - −2.43
+     - 14.15
+   * - 6
+     - 88, 176
+     - 275
+     - −3.73
+     - 15.60
+   * - 7
+     - all
+     - 308
+     - −4.91
+     - 16.85
+
+``lowbias`` selects short-reach mode, for short channels that need only the
+lowest codes. It switches a second diode in beside each stage's bias diode, of
+20 fins in the first stage and 7 in the second, so the first stage's tails carry
+half their current and the second stage's three quarters. The diode's gate is
+switched rather than its drain, so no switch carries bias current. The front end
+then draws 2.52 mW in place of 3.68 mW at typical and gains about 2.9 dB less at
+8 GHz. The second stage keeps more of its current because its load sets the
+slicers' input common mode, which must stay within 0.45 to 0.60 V. It reads
+0.545 V in short-reach mode at typical, against 0.503 V in normal mode. The
+peaking range is not held in this mode, and code 0 reads 4.35 dB.
+
 Logic
 -----
 
 ``rx_logic`` (``rtl/``, one module a file) turns ``d2g`` and ``e2g`` into 32-bit
 words and trains the lane from reset. It runs in three clock domains. The
 deserialiser and a Gray-coded count of ``clk2g`` run on ``clk2g``. The offset
-trim, the CDR and the PRBS7 checker run on ``clk_word``, which is ``clk2g``
-divided by four. The sequencer, its time-outs and the registers run on
+trim, the CDR, the CTLE peaking adaptation and the PRBS7 checker run on
+``clk_word``, which is ``clk2g`` divided by four. The sequencer, its time-outs and the registers run on
 ``clk_ref``, so a dead or wrong ring is still reported. Commands cross into the
 word domain, and status back, through toggle handshakes with two-flop
 synchronisers. The trim codes and masks, and the CDR and trim settings, cross
@@ -141,6 +224,14 @@ without one, because they do not change while they are read (see Registers).
      - out
      - clk_ref
      - status
+   * - ``ctle_peak[2:0]``
+     - out
+     - word
+     - CTLE peaking code, 0 least and 7 most
+   * - ``ctle_low_bias``
+     - out
+     - clk_ref
+     - CTLE short-reach bias (register ``CTLE``)
 
 Training
 ~~~~~~~~
@@ -248,6 +339,8 @@ sequencer reports fault 11.
      - in CDR or lock, the ring ran 17 or more counts in 8192 (2075 ppm) away from
        eight times ``clk_ref``, as when it drifts further than the integral's
        bound can follow
+   * - 13
+     - the CTLE adaptation neither settled nor pinned at an end within 32 windows
 
 Restart
 ~~~~~~~
@@ -423,6 +516,74 @@ zeros obey the recursion too. After four clean words it runs its own register an
 counts every differing bit. Four words with more than eight errors send it back
 to hunting. The lane reports ``locked`` after 512 clean words in a row (1 µs).
 
+CTLE adaptation
+~~~~~~~~~~~~~~~
+
+Once the lane reports ``locked``, ``ctle_adapt`` (``rtl/ctle_adapt.sv``) sets the
+CTLE's peaking code from the received data. It looks at transitions that follow
+a run of two equal bits (*d*\ [*n*−2] = *d*\ [*n*−1] ≠ *d*\ [*n*]) and at the
+edge sample between *d*\ [*n*−1] and *d*\ [*n*]. An under-equalised channel
+still carries the run's level into the transition, so the crossing comes late
+and the edge sample equals *d*\ [*n*−1]. With too much peaking it comes early and
+the edge sample equals *d*\ [*n*]. The CDR itself balances early and late over
+every transition, so the sign of late less early on this subset alone tells
+which way the peaking has to move. We take the CDR's own Alexander votes (see
+CDR) on four of its sixteen pairs, those starting at bits 2, 10, 18 and 26, and
+check the bit before each pair for the run.
+
+Adaptation runs in windows. Each waits 16 words for the CDR to settle on the
+code and then sums late less early over 128 words, about 130 votes at PRBS7.
+At the end of a window the code steps by one in the sign of the sum, up when
+late wins. A window whose votes cancel exactly holds the code and counts as a
+turn, since the code sits on the null, while a window without a single vote
+only holds it. After the code has turned twice it dithers about the best code, and the mean of the codes in the next eight
+windows, rounded with a tie going up, becomes the final code. A channel that
+needs less than code 0 or more than code 7 presses the code against the end,
+and four windows in a row pressing there end the adaptation at that code. If
+neither happens within 32 windows (9.3 µs), as when no vote arrives at all,
+the adaptation stops with its code held, and the sequencer reports fault 13 and drops ``locked``. In the logic bench a
+run moves from either end to its final code in 11 to 16 windows, 3.2 to 4.7 µs
+after lock (``adapt_*`` cases of ``python3 benches/logic.py``, model, on
+parameter sets derived from ``tests/cases/model_typical.txt`` with a
+first-order CTLE zero for each code).
+
+The adaptation starts from the code in ``CTLE``\ [2:0], which ``ctle_peak``
+follows until the lane first locks. With ``CTLE``\ [3] set, that code is
+held and no adaptation runs. If the lock drops during the adaptation the
+current window is abandoned and the code is kept, and the adaptation goes on
+once the lane locks again. It runs once from each training, and a restart
+starts it afresh from the start code. Once finished, its inputs are held at
+zero so that its counters no longer toggle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - votes
+     - CDR pairs 1, 5, 9 and 13 of each word, after a run of two bits
+   * - window
+     - 16 words of settling and 128 counted (0.29 µs)
+   * - step
+     - one code in the sign of late less early, none on a tie, which counts as
+       a turn if there were votes
+   * - final code
+     - mean of 8 window codes after the second turn, or an end code pressed
+       for 4 windows
+   * - time-out
+     - 32 windows, fault 13
+   * - reset code
+     - 4
+
+In the logic bench the adaptation is checked against the model's eye. For each
+parameter file the bench runs ``model/eye_tb.sv`` at every peaking code, and an
+adapted code must lie within one code of the code with the largest eye height,
+with ``locked`` never dropping. The bench's cases start from codes 0 and 7 at 8,
+14 and 20 dB of channel loss, and one case holds code 6. The module alone runs in
+Icarus under ``tests/test_ctle_adapt_rtl.py`` against a channel whose votes
+follow the code, which covers the pinned ends, the time-out and a lock lost
+during the adaptation.
+
 Registers
 ~~~~~~~~~
 
@@ -446,6 +607,12 @@ Registers
      - ``TRIM_CHECK``
      - read, write
      - [2:0] hold-off in steps (7), [15:8] limit of wrong-side decisions of 128 (32)
+   * - 0x03
+     - ``CTLE``
+     - read, write
+     - [2:0] start code of the peaking adaptation and the code held (4), [3] hold
+       the start code with no adaptation, [4] CTLE low bias (drives
+       ``ctle_low_bias``)
    * - 0x04
      - ``STATUS``
      - read
@@ -467,6 +634,10 @@ Registers
      - ``DAC_INTEGRAL``
      - read
      - [9:0] integral code of the CDR
+   * - 0x09
+     - ``CTLE_STATUS``
+     - read
+     - [2:0] peaking code, [3] adaptation done, [4] adaptation timed out
    * - 0x0a
      - ``ERRORS``
      - read
@@ -491,8 +662,10 @@ Registers
 
 The trim codes and masks are read straight from the word domain once the
 sequencer has seen the trim finish, since they do not change after that. The
-word domain reads ``CDR_GAIN`` and ``TRIM_CHECK`` straight from the registers as
-well, so they may be written only while the sequencer is held idle. The
+word domain reads ``CDR_GAIN``, ``TRIM_CHECK`` and ``CTLE``\ [3:0] straight from
+the registers as well, so they may be written only while the sequencer is held
+idle, or for ``CTLE`` before the lane locks. ``CTLE_STATUS`` comes through the
+status snapshot, so it is at most one snapshot (0.5 µs) old. The
 sequencer states read in ``STATUS`` are 0 idle, 1 restart, 2 ring check, 3 band
 climb, 4 band descent, 5 band estimate, 6 DAC window, 7 DAC update, 8 trim, 9
 CDR, 10 locked and 11 fault. The flow times the logic at ``clk2g`` 2.4 GHz and a
@@ -512,6 +685,12 @@ simulations at a time, and the cases that need a state's entry time take it from
 ``lock_typical``, whose run is the same up to that time. It also runs
 ``tb/tb_reset.sv`` in Icarus, which releases reset with ``clk2g`` held still and
 counts the output ports that hold an X or Z bit.
+
+The adaptation cases read their parameter files from ``ADAPT_FOLDER`` in the
+bench (``tests/cases``), and ``--adapt-folder`` points them elsewhere for a run.
+Their files must carry ``peak_pulse_mv``. Before any case runs, the bench
+builds ``model/eye_tb.sv`` at ``-O1`` and measures the eye of each of these
+files at all eight codes.
 
 ``tb_lane`` checks the received words itself. It aligns the PRBS7 sequence sent
 once, on the first word after lock, and then compares every bit without
@@ -607,6 +786,14 @@ cases override it with 2.51 mV, a stand-in for 2.3 mV of front-end noise and
    * - ``reset_ring_fault``
      - the Icarus reset test, 2 µs after release with ``clk2g`` still
      - ``fault`` high and fault code 1 in ``FAULT``
+   * - ``adapt_L_fromK``, *L* = 8, 14, 20 dB, *K* = 0, 7
+     - the typical set at *L* dB with a pulse for every peaking code, adaptation
+       from code *K*, 2 · 10\ :sup:`4` bits after it
+     - clean lock, ``locked`` never dropping, adaptation done, code within one of
+       the code with the model's largest eye height (``eye_tb`` at every code)
+   * - ``adapt_held_6``
+     - 14 dB, ``CTLE`` holding code 6 with the low bias set
+     - clean lock, code 6 with no window run, ``ctle_low_bias`` high
 
 The run of ``python3 benches/logic.py`` on the RTL of commit 9048bb9 gave
 ``failures = 0`` of ``tests = 59`` and ``reset_unknowns = 0`` in 145 CPU s, and
