@@ -21,7 +21,7 @@ SCOPE = (TOP, "dut")
 PARAMS = ROOT / "tests" / "cases" / "model_typical.txt"
 NOISE = ROOT / "tests" / "cases" / "logic_noise_corner.txt"
 
-# one microsecond to settle after lock, then 1000 words
+# one microsecond to settle after the CTLE adaptation, then 1000 words
 SETTLE_US = 1.0
 WINDOW_US = 2.0
 
@@ -262,7 +262,9 @@ def simulate(netlist, work, flow):
     figures = {name: float(value) for name, value in FIGURE.findall(text)}
     if "lock_us" not in figures:
         raise BenchError(f"the lane did not lock (log {work / 'simulate.log'})")
-    for name in ("lock_us", "window_start_us", "window_end_us", "locked_after", "fault_after"):
+    if "adapt_us" not in figures:
+        raise BenchError(f"the CTLE adaptation did not finish (log {work / 'simulate.log'})")
+    for name in ("window_start_us", "window_end_us", "locked_after", "fault_after"):
         if name not in figures:
             raise BenchError(f"the activity run printed no {name} (log {work / 'simulate.log'})")
     if figures["locked_after"] != 1 or figures["fault_after"] != 0:
@@ -302,7 +304,8 @@ def main():
     (work / "locked.vcd").unlink()
     shutil.rmtree(work / "verilated")
     stamp.write_text(digest)
-    print(f"activity: lock at {figures['lock_us']:.3f} us, {len(activity)} bits over {window * 1e6:.3f} us")
+    print(f"activity: lock at {figures['lock_us']:.3f} us, adaptation done at {figures['adapt_us']:.3f} us, "
+          f"{len(activity)} bits over {window * 1e6:.3f} us")
 
 
 if __name__ == "__main__":

@@ -23,6 +23,8 @@ module activity_tb;
   logic [15:0]     reg_rdata;
   logic            locked;
   logic            fault;
+  logic [2:0]      ctle_peak;
+  logic            ctle_low_bias;
 
   real   stop_us = 60.0;
   real   settle_us = 1.0;
@@ -32,11 +34,20 @@ module activity_tb;
   rx_logic dut (.*);
 
   lane_model model (
-    .rst_n, .band, .dac, .trim_sign, .trim_coarse, .trim_fine, .trim_short,
+    .rst_n, .band, .dac, .trim_sign, .trim_coarse, .trim_fine, .trim_short, .ctle_peak,
     .clk2g, .d2g, .e2g
   );
 
   always #1000 clk_ref = ~clk_ref;
+
+  // register port, one access per clk_ref cycle
+  task automatic reg_read(input logic [5:0] address, output logic [15:0] value);
+    @(negedge clk_ref);
+    reg_addr = address;
+    @(negedge clk_ref);
+    @(negedge clk_ref);
+    value = reg_rdata;
+  endtask
 
   initial begin
     void'($value$plusargs("stop_us=%f", stop_us));
@@ -58,6 +69,25 @@ module activity_tb;
       $finish;
     end
     $display("lock_us = %.3f", $realtime * 1e-6);
+
+    // The CTLE adaptation runs once after lock, and the lane then stays as it
+    // leaves it. We poll its done bit, then leave the register port still.
+    fork
+      begin
+        logic [15:0] value;
+        do
+          reg_read(6'h09, value);
+        while (!value[3]);
+      end
+      #(stop_us * 1e6 - $realtime);
+    join_any
+    disable fork;
+    if ($realtime >= stop_us * 1e6) begin
+      $display("activity_tb: adaptation not done by %.3f us", $realtime * 1e-6);
+      $finish;
+    end
+    $display("adapt_us = %.3f", $realtime * 1e-6);
+    reg_addr = '0;
 
     // Only the logic's own nets are dumped, one level deep, so that every
     // name is a net of the routed netlist.
