@@ -4,7 +4,7 @@
 module activity_tb;
 
   logic            clk_ref = 1'b0;
-  logic            rst_n = 1'b0;
+  logic            rst_n = 1'b1;
   logic            clk2g;
   logic [7:0]      d2g;
   logic [7:0]      e2g;
@@ -49,12 +49,20 @@ module activity_tb;
     value = reg_rdata;
   endtask
 
-  initial begin
-    void'($value$plusargs("stop_us=%f", stop_us));
-    void'($value$plusargs("settle_us=%f", settle_us));
-    void'($value$plusargs("window_us=%f", window_us));
-    void'($value$plusargs("dump=%s", dump_path));
+  task automatic stop(input string what);
+    logic [15:0] code;
+    logic [15:0] status;
+    reg_read(6'h05, code);
+    reg_read(6'h04, status);
+    $display("activity_tb: %s at %.3f us, fault code %0d in state %0d", what, $realtime * 1e-6, code,
+             status[11:8]);
+  endtask
 
+  task automatic dump_locked();
+    // The cell models' flops start at one and take their asynchronous resets
+    // on an edge, so the reset falls after time zero.
+    #1000;
+    rst_n = 1'b0;
     #10000;
     rst_n = 1'b1;
 
@@ -65,8 +73,8 @@ module activity_tb;
     join_any
     disable fork;
     if (!locked) begin
-      $display("activity_tb: no lock by %.3f us (fault %0d)", $realtime * 1e-6, fault);
-      $finish;
+      stop("no lock");
+      return;
     end
     $display("lock_us = %.3f", $realtime * 1e-6);
 
@@ -83,8 +91,8 @@ module activity_tb;
     join_any
     disable fork;
     if ($realtime >= stop_us * 1e6) begin
-      $display("activity_tb: adaptation not done by %.3f us", $realtime * 1e-6);
-      $finish;
+      stop("no end of the CTLE adaptation");
+      return;
     end
     $display("adapt_us = %.3f", $realtime * 1e-6);
     reg_addr = '0;
@@ -100,6 +108,14 @@ module activity_tb;
     $display("window_end_us = %.3f", $realtime * 1e-6);
     $display("locked_after = %0d", locked);
     $display("fault_after = %0d", fault);
+  endtask
+
+  initial begin
+    void'($value$plusargs("stop_us=%f", stop_us));
+    void'($value$plusargs("settle_us=%f", settle_us));
+    void'($value$plusargs("window_us=%f", window_us));
+    void'($value$plusargs("dump=%s", dump_path));
+    dump_locked();
     $finish;
   end
 
