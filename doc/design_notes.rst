@@ -1558,6 +1558,16 @@ Activity dump without most of the nets
    takes about 2.5 CPU minutes to compile and about a minute to simulate the
    lane to lock and through its window.
 
+Netlist simulation that never reset
+   The first simulation of the routed logic with the CTLE adaptation faulted
+   at 12.99 µs with code 13, before the far end sent, where the same
+   testbench on the RTL trains. The cell models that Yosys writes from the
+   Liberty take an asynchronous reset on its edge and keep the flop's inverted
+   state, which starts at zero, so every flop started at one and ``rst_n``,
+   held low from time zero, never reset any of them. The adaptation's fault
+   flag thus stood from the start. The testbench now drops ``rst_n`` a
+   nanosecond after time zero.
+
 Logic over its 3.5 mW at typical
    With the word clock in the analysis the logic read 10.87 mW against the
    plan's 3.5 mW. First attempt: the deserialiser's capture and shift registers

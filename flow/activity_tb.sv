@@ -60,7 +60,13 @@ module activity_tb;
 
   task automatic dump_locked();
     // The cell models' flops start at one and take their asynchronous resets
-    // on an edge, so the reset falls after time zero.
+    // on an edge, so a reset low from time zero resets nothing, and one gated
+    // by a flop (the word domain's flush) only once that flop has been reset.
+    // We pulse rst_n once before the reset proper.
+    #1000;
+    rst_n = 1'b0;
+    #1000;
+    rst_n = 1'b1;
     #1000;
     rst_n = 1'b0;
     #10000;
