@@ -192,7 +192,7 @@ def read_violations(text, source="detailed route log"):
 # power
 
 # A locked lane's decisions toggle at 0.5 a clk2g cycle, with clk2g at 2 GHz.
-# Over the simulation's 2 us window each decision came within 7% of that.
+# Over the simulation's 2 us window each decision came within 8% of that.
 DECISION_RATE = 0.5 * 2.0e9
 DECISION_TOLERANCE = 0.10
 # Every net of the routed netlist with a driver should be in the simulation's dump.

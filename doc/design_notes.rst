@@ -1565,8 +1565,12 @@ Netlist simulation that never reset
    Liberty take an asynchronous reset on its edge and keep the flop's inverted
    state, which starts at zero, so every flop started at one and ``rst_n``,
    held low from time zero, never reset any of them. The adaptation's fault
-   flag thus stood from the start. The testbench now drops ``rst_n`` a
-   nanosecond after time zero.
+   flag thus stood from the start. A reset that fell a nanosecond after time
+   zero still left the word domain alone, because its reset is gated by the
+   sequencer's ``flush`` flop, which stood at one until the reference domain
+   was reset. The testbench now pulses ``rst_n`` once before the reset proper,
+   and the netlist then locks at 21.06 µs and ends its adaptation at 23.40 µs,
+   as the RTL does at 21.05 and 23.39 µs.
 
 Logic over its 3.5 mW at typical
    With the word clock in the analysis the logic read 10.87 mW against the
@@ -1588,27 +1592,35 @@ Logic over its 3.5 mW at typical
    simulation of the routed netlist in a locked lane. ``flow/activity.py``
    builds models of the kit's cells from the typical Liberty with Yosys, and
    Verilator runs ``6_final.v`` against the lane model at the typical set with
-   the corner noise, as in the logic bench's case ``lock_typical_noise``. A
-   microsecond after ``locked`` rises (@@LOCK@@ µs) it dumps every net of the
-   logic for 2 µs, and the typical session gives each net's driver the density
-   and duty it saw there. All @@NETS@@ nets with a driver are annotated, and
-   the decisions toggle at @@DLO@@ to @@DHI@@ a ``clk2g`` cycle, as the PRBS7
-   decisions of a locked lane do. The flow bench fails if fewer than 99% of
+   the corner noise, as in the logic bench's case ``lock_typical_noise``. Once
+   ``locked`` has risen (21.06 µs) and the CTLE adaptation has ended (23.40
+   µs), it waits a microsecond and dumps every net of the logic for 2 µs, and
+   the typical session gives each net's driver the density and duty it saw
+   there. All 7,577 nets with a driver are annotated, and the decisions toggle
+   at 0.48 to 0.54 a ``clk2g`` cycle, as the PRBS7 decisions of a locked lane
+   do. The flow bench fails if fewer than 99% of
    the nets are annotated or if a decision's rate strays more than 10% from
-   0.5 a cycle. On commit @@COMMIT@@ the logic then draws @@POWER@@ mW at
-   typical (flow bench, extracted layout), of which @@SEQ@@ mW is in the flops,
-   @@CLK@@ mW in the clock tree and @@COMB@@ mW in combinational logic. The
-   CDR's vote and the PRBS checker draw about 0.07 mW each, and the
-   deserialiser's flops on ``clk2g`` about 0.58 mW. The vectorless analysis of
-   the same design, still printed beside it (``power_vectorless_mw``), reads
-   @@VECTORLESS@@ mW. The simulation has no delays, so it leaves out glitches in
-   the vote's adder trees, and it covers the locked lane only, where the logic
-   spends its time. The row is met with this figure.
+   0.5 a cycle. The routed logic of commit ab7a7a6, with the CTLE adaptation
+   (6,829 cells, 939 flops), then draws 2.40 mW at typical (flow bench,
+   extracted layout, analysed on commit eb8ded4 with the same implementation
+   key), of which 1.13 mW is in the flops, 0.98 mW in the clock tree and 0.29
+   mW in combinational logic. The vectorless analysis of the same design,
+   still printed beside it (``power_vectorless_mw``), reads 6.88 mW. Most of
+   what the simulation leaves is clocking: 0.98 mW in the clock tree and 0.58
+   mW in the deserialiser's flops on ``clk2g``, against 0.08 mW for the CDR's
+   vote and 0.06 mW for the PRBS checker (instance powers summed by the
+   registers each gate feeds). The simulation has no delays, so it leaves out
+   glitches in the vote's adder trees, and it covers the locked lane after its
+   adaptation, where the logic spends its time. The row is met with this
+   figure.
 
    On the way we fed the checker's hunt and the CDR's far-end checks zeros
    once the checker is synced and the integral runs (commit cfbb2cb). With the
-   simulated activity that saved @@ISOLATION@@, against 28 more cells and
-   0.07 mW more in the vectorless figure, so the change was taken out again.
+   simulated activity the checker and the CDR's combinational logic still drew
+   about 0.07 mW each, so the change could save a few microwatts at most,
+   while it cost 28 cells and raised the vectorless figure to 6.49 mW (6.21 mW
+   without it in the clean-clone CI run of commit 62e174e). It was taken out
+   again.
 
 Detailed routing over an hour of CPU
    The routed logic (about 12,300 cells with fill and taps, 1,573 of them tie
