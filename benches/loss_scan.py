@@ -12,8 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # (channel dB, mode); the lane bench at 14 dB, adapted, runs in CI
-POINTS = [(8, "adapted"), (20, "adapted"), (24, "adapted"), (8, "fixed"), (20, "fixed"), (24, "fixed"),
-          (8, "short_reach")]
+POINTS = [(8, "adapted"), (20, "adapted"), (24, "adapted"), (8, "fixed"), (14, "fixed"), (20, "fixed"),
+          (24, "fixed"), (8, "short_reach")]
 FLAGS = {"adapted": [], "fixed": ["--fixed-peak"], "short_reach": ["--low-bias"]}
 FIGURES = ["errors", "bits", "eye_mv", "eye_ui", "energy_pj", "ctle_code", "cpu_s"]
 HEADER = "channel_db,mode,source,result," + ",".join(FIGURES)

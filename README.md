@@ -87,7 +87,7 @@ tools of this repository's CI installed:
 | `make margins` | outside CI: runs the margin sweep over four wire-load cases (about 7 CPU hours) and writes the datasheet's margin table and plot |
 | `make ber-estimate` | outside CI: the error-rate estimate on the model at tt, ss and ff on the logic bench's parameter sets, which `benches/model_cases.py` generates from the model bench at each corner (about 15 CPU s a corner after one Verilator build), with its bathtub CSVs and plot in `doc/plots` |
 | `make jtol` | outside CI: the jitter tolerance of the model from 100 kHz to 80 MHz at tt, ss and ff from the same files (about 190 CPU s a corner), with its CSVs and plot in `doc/plots` |
-| `make loss-scan` | outside CI: the whole lane at ss through 8, 20 and 24 dB of channel loss with the adapted CTLE code and with the reset code held, and at 8 dB in short-reach mode (seven lane bench runs, four at a time, each in its own folder under `build/loss_scan`), into `doc/loss_scan.csv` and `doc/plots/loss_scan.png`; the 14 dB point is the signoff run's lane bench at ss, added with `LOSS_SCAN_NOMINAL=LOG` |
+| `make loss-scan` | outside CI: the whole lane at ss through 8, 20 and 24 dB of channel loss with the adapted CTLE code, through 8, 14, 20 and 24 dB with the reset code held, and at 8 dB in short-reach mode (eight lane bench runs, four at a time, each in its own folder under `build/loss_scan`), into `doc/loss_scan.csv` and `doc/plots/loss_scan.png`; the adapted 14 dB point is the signoff run's lane bench at ss, added with `LOSS_SCAN_NOMINAL=LOG` |
 | `make test` | lints the logic, builds the netlists, runs the unit tests and block benches, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
 Every target that runs Python first installs the packages pinned in
