@@ -43,6 +43,11 @@ export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.65
+# Timing-driven global placement aborts inside OpenSTA's required-time search
+# (RequiredCmp::requiredsSave, an out-of-bounds index) on this netlist, with
+# two threads and with four, so placement runs on wirelength and density
+# alone. Timing is repaired after placement and after the clock tree as before.
+export GPL_TIMING_DRIVEN = 0
 
 # The tree builder skips a clock net that already drives a buffer (CTS-0105),
 # and buffer_ports would put one on the forwarded clk_word port.
