@@ -1570,6 +1570,19 @@ CTLE adaptation over the cell limit
    on provisional parameter sets derived from ``tests/cases/model_typical.txt``
    with a first-order CTLE zero for each code and a skin-effect channel length).
 
+Adapted code one below the largest eye through 20 dB
+   Through 20 dB at ss the logic adapted to code 3, and the transistor lane
+   there read an eye of 178.7 mV and 0.741 UI, against 211.8 mV and 0.819 UI
+   with the reset code 4 held (``python3 benches/loss_scan.py --corner ss``,
+   schematic, points 20:adapted and 20:fixed). The model agrees on the order
+   (155.1 against 179.1 mV), and the logic bench's 20 dB cases end on code 4
+   where the model's eye is largest at code 5. The loop balances late against
+   early crossings after runs of two bits, which levels the first post-cursor's
+   pull on the crossing, while the eye's height still gains from more peaking
+   on the longer channels. The rows hold the code within one of the largest
+   eye, and they pass. A fix would offset the balance the loop steers to, or
+   weigh runs longer than two bits, and it was not tried.
+
 Start code written into a register block still in reset
    ``tb_lane`` wrote ``CTLE`` on the first clock edge after releasing ``rst_n``,
    while the reset synchroniser still held the register block, so the write

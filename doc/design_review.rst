@@ -623,3 +623,96 @@ logic bench (``python3 benches/logic.py``), which runs the logic on the model.
        and ``trim_range_edge_fast_noise`` (offsets 3 steps inside each end, 2.51 mV).
      - built; all pass (logic bench on commit 4593b0d, model)
 
+
+Adaptive CTLE
+-------------
+
+The CTLE's peaking became a 3-bit code that the logic adapts while the lane
+runs, the first mode beyond the specification. Each new case below names the
+bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 30 10
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+     - state
+   * - A1
+     - A fixed peaking of about 12.5 dB over-equalises a short channel and
+       under-equalises a long one.
+     - Switched degeneration in both stages (``peak0`` to ``peak2``), 4.05 to
+       16.85 dB at 8 GHz at tt in steps of at least 1.04 dB at every corner,
+       with the operating point the same at every code.
+     - Rows ``ctle_peaking_monotonic``, ``ctle_peaking_low``,
+       ``ctle_peaking_high`` and ``ctle_tail_margin`` (least over every code
+       and both bias modes) of bench ``ctle``; ``rl`` takes the worst of codes
+       0 and 7.
+     - built; CI_CTLE
+   * - A2
+     - Nothing set the code for the channel at hand.
+     - ``ctle_adapt`` steps the code by the sign of late less early crossings
+       after runs of two equal bits, once a window of 145 words, and keeps the
+       mean of eight window codes once the code has turned twice.
+     - Cases ``adapt_8db_from0``, ``adapt_8db_from7``, ``adapt_14db_from0``,
+       ``adapt_14db_from7``, ``adapt_20db_from0`` and ``adapt_20db_from7``:
+       the adapted code within one code of the model's largest eye height, the
+       lane locked throughout. Model rows ``adapt_code_miss_8db``,
+       ``adapt_code_miss_14db`` and ``adapt_code_miss_20db`` at every corner.
+     - built; 8 dB codes 2 and 1 (best 1), 14 dB code 3 (best 3), 20 dB code 4
+       (best 5) in the logic bench on commit f7fcbac, model; CI_MISS
+   * - A3
+     - From code 0 through 20 dB the model's eye is closed (−126 mV), the lane
+       never locked, and the adaptation, which started at lock, never ran
+       (fault 10).
+     - The adaptation also starts once the CDR has run 4,095 words (8.2 µs)
+       without a lock.
+     - Case ``adapt_20db_from0``, and ``test_starts_without_a_lock_after_4095_cdr_words``
+       in ``tests/test_ctle_adapt_rtl.py`` (the module alone in Icarus).
+     - built; lock at 22.70 µs, code 4 at 25.12 µs (logic bench on commit
+       f7fcbac, model)
+   * - A4
+     - With late and early swapped the code runs to the wrong end of its range.
+     - Planted patch ``tests/faults/adapt_sign_swapped.patch`` (a deliberate
+       test bug on a copy).
+     - The patch must fail row ``logic_failures`` in ``signoff run``.
+     - CI_FAULT
+   * - A5
+     - An adaptation that neither settles nor pins would move the code for
+       ever.
+     - After 32 windows (9.3 µs) the code is held and the sequencer reports
+       fault 13 and drops ``locked``.
+     - ``test_no_votes_time_out_after_32_windows`` in
+       ``tests/test_ctle_adapt_rtl.py``. No logic-bench case: PRBS7 through a
+       locked CDR always gives votes, so no honest case on the model reaches the
+       time-out.
+     - built in the module's test only
+   * - A6
+     - A host that knows its channel needs a fixed code.
+     - ``CTLE``\ [3] holds the code in ``CTLE``\ [2:0].
+     - Case ``adapt_held_6``, which also sets the short-reach pin.
+     - built; code 6 after 0 windows (logic bench on commit f7fcbac, model)
+   * - A7
+     - The model had one pulse, that of the fixed CTLE through 14 dB, and
+       needs one for every code and channel.
+     - AC runs of the front end at every code through each channel, with the
+       difference between the transistor step's pulse and the AC pulse at the
+       reset code through 14 dB added to all.
+     - Row ``peak_pulse_fit`` (AC pulse against the transistor pulse at the
+       reset code, 10%) and ``model_agreement`` at the code the lane adapted.
+     - open; CI_FIT
+   * - A8
+     - The adapted lane must carry data at every loss it adapts to.
+     - Checks of 10\ :sup:`6` bits after adaptation through 8 and 20 dB, and
+       the ±400 ppm checks through 14 dB after adaptation.
+     - Rows ``adapt_errors_8db``, ``adapt_bits_8db``, ``adapt_errors_20db``,
+       ``adapt_bits_20db``, ``ppm_plus`` and ``ppm_minus`` at every corner.
+     - CI_BITS
+   * - A9
+     - The transistor lane's margins against loss were unknown.
+     - Loss scan at ss through 8, 20 and 24 dB with the adapted code and with
+       the reset code held, and at 8 dB in short-reach mode.
+     - ``make loss-scan`` (outside CI).
+     - SCAN
