@@ -353,8 +353,9 @@ def params_path(key):
     return PARAMS[key]
 
 
-def adapt_case(loss, start, bits=20000):
-    return Case(f"adapt_{loss}db_from{start}", adapt_params(loss), guards="adaptive CTLE",
+def adapt_case(loss, start, corner="typical", bits=20000):
+    name = f"adapt_{loss}db_from{start}" if corner == "typical" else f"adapt_{corner}_{loss}db_from{start}"
+    return Case(name, adapt_params(loss, corner), guards="adaptive CTLE",
                 check=lambda f, c: adapted(f, c, bits), peak_start=start, check_bits=bits)
 
 
@@ -634,6 +635,8 @@ CASE_LIST = [
 ] + [running_restart_case(state) for state in range(STATES)] + [
     stopped_restart_case(state) for state in range(STATES)] + [
     adapt_case(loss, start) for loss in (8, 14, 20) for start in (0, 7)] + [
+    # slow and fast from the reset code alone, to keep the bench's CPU down
+    adapt_case(loss, 4, corner) for corner in ("slow", "fast") for loss in (8, 14, 20)] + [
     Case("adapt_held_6", adapt_params(14), guards="adaptive CTLE",
          check=lambda f, c: held(f, c, 20000, 6), peak_start=6, peak_hold=1, low_bias=1, check_bits=20000),
 ]

@@ -523,21 +523,24 @@ Once the lane reports ``locked``, ``ctle_adapt`` (``rtl/ctle_adapt.sv``) sets th
 CTLE's peaking code from the received data. A start code can leave a long
 channel's eye closed (code 0 through 20 dB), and then the lane never locks, so
 the adaptation also starts once the CDR has run 4,095 words (8.2 µs) without a
-lock. It looks at transitions that follow
-a run of two equal bits (*d*\ [*n*−2] = *d*\ [*n*−1] ≠ *d*\ [*n*]) and at the
-edge sample between *d*\ [*n*−1] and *d*\ [*n*]. An under-equalised channel
-still carries the run's level into the transition, so the crossing comes late
-and the edge sample equals *d*\ [*n*−1]. With too much peaking it comes early and
-the edge sample equals *d*\ [*n*]. The CDR itself balances early and late over
-every transition, so the sign of late less early on this subset alone tells
-which way the peaking has to move. We take the CDR's own Alexander votes (see
-CDR) on four of its sixteen pairs, those starting at bits 2, 10, 18 and 26, and
-check the bit before each pair for the run.
+lock. It looks at the edge sample between *d*\ [*n*−1] and *d*\ [*n*] of
+each transition and at the bit before it. After a run of two equal bits
+(*d*\ [*n*−2] = *d*\ [*n*−1] ≠ *d*\ [*n*]) an under-equalised channel still
+carries the run's level into the transition, so the crossing comes late and
+the edge sample equals *d*\ [*n*−1]. After a single bit (*d*\ [*n*−2] ≠
+*d*\ [*n*−1]) the same channel makes the crossing come early. With too much
+peaking both turn round. We take the CDR's own Alexander votes (see CDR) on
+four of its sixteen pairs, those starting at bits 2, 10, 18 and 26, and count
+late less early after a run and early less late after a single bit. The CDR
+balances early and late over all of its pairs, which use two edge slicers,
+while these four pairs read only edge slicer 5. Counting both kinds of
+transition with opposite signs cancels, to first order, that slicer's own skew
+against the CDR's mean phase, which would otherwise read as a peaking error.
 
 Adaptation runs in windows. Each waits 16 words for the CDR to settle on the
-code and then sums late less early over 128 words, about 130 votes at PRBS7.
+code and then sums the votes over 128 words, about 250 at PRBS7.
 At the end of a window the code steps by one in the sign of the sum, up when
-late wins. A window whose votes cancel exactly holds the code and counts as a
+the channel reads under-equalised. A window whose votes cancel exactly holds the code and counts as a
 turn, since the code sits on the null, while a window without a single vote
 only holds it. After the code has turned twice it dithers about the best code, and the mean of the codes in the next eight
 windows, rounded with a tie going up, becomes the final code. A channel that
@@ -564,11 +567,12 @@ zero so that its counters no longer toggle.
    * - parameter
      - value
    * - votes
-     - CDR pairs 1, 5, 9 and 13 of each word, after a run of two bits
+     - CDR pairs 1, 5, 9 and 13 of each word, late counted up after a run of
+       two bits and down after a single bit
    * - window
      - 16 words of settling and 128 counted (0.29 µs)
    * - step
-     - one code in the sign of late less early, none on a tie, which counts as
+     - one code in the sign of the sum, none on a tie, which counts as
        a turn if there were votes
    * - final code
      - mean of 8 window codes after the second turn, or an end code pressed
@@ -582,7 +586,8 @@ In the logic bench the adaptation is checked against the model's eye. For each
 parameter file the bench runs ``model/eye_tb.sv`` at every peaking code, and an
 adapted code must lie within one code of the code with the largest eye height,
 with ``locked`` never dropping. The bench's cases start from codes 0 and 7 at 8,
-14 and 20 dB of channel loss, and one case holds code 6. The module alone runs in
+14 and 20 dB of channel loss on the typical sets and from the reset code on the
+slow and fast sets, and one case holds code 6. The module alone runs in
 Icarus under ``tests/test_ctle_adapt_rtl.py`` against a channel whose votes
 follow the code, which covers the pinned ends, the time-out and a lock lost
 during the adaptation.
@@ -794,6 +799,9 @@ cases override it with 2.51 mV, a stand-in for 2.3 mV of front-end noise and
        from code *K*, 2 · 10\ :sup:`4` bits after it
      - clean lock, ``locked`` never dropping, adaptation done, code within one of
        the code with the model's largest eye height (``eye_tb`` at every code)
+   * - ``adapt_C_L_from4``, *C* = slow, fast, *L* = 8, 14, 20 dB
+     - the set of corner *C* at *L* dB, adaptation from the reset code
+     - as ``adapt_L_fromK``
    * - ``adapt_held_6``
      - 14 dB, ``CTLE`` holding code 6 with the low bias set
      - clean lock, code 6 with no window run, ``ctle_low_bias`` high

@@ -72,16 +72,18 @@ module ctle_adapt (
   assign counting = running && words >= SETTLE_WORDS && words != LAST_WORD;
 
   // The CDR's early vote is an edge sample equal to the earlier bit, which is
-  // a crossing that came late. A quarter of its pairs give about 130 votes a
-  // window, which keeps the sum small. Pairs 1, 5, 9 and 13 start at bits 2,
-  // 10, 18 and 26.
+  // a crossing that came late. We count it up after two equal bits and down
+  // after a single bit. The CDR centres its edge over every slicer, while we
+  // read only the edge slicer of pairs 1, 5, 9 and 13 (bits 2, 10, 18 and 26),
+  // so that slicer's own skew shifts both kinds of transition alike and
+  // cancels in the difference. A window gets about 250 votes.
   always_comb begin
     word_balance = '0;
     word_voted = 1'b0;
     for (int j = 0; j < PAIRS; j++)
-      if (counting && data_word[8 * j + 1] == data_word[8 * j + 2]) begin
-        word_balance = word_balance + (early[4 * j + 1] ? 4'sd1 : late[4 * j + 1] ? -4'sd1 : 4'sd0);
-        word_voted = word_voted | early[4 * j + 1] | late[4 * j + 1];
+      if (counting && (early[4 * j + 1] || late[4 * j + 1])) begin
+        word_balance = word_balance + (early[4 * j + 1] == (data_word[8 * j + 1] == data_word[8 * j + 2]) ? 4'sd1 : -4'sd1);
+        word_voted = 1'b1;
       end
   end
 

@@ -11,9 +11,10 @@ RTL = ROOT / "rtl" / "ctle_adapt.sv"
 
 # The channel votes late on every voted pair below the target code and early
 # above it, and alternately on the target itself. At a half-integer target both
-# neighbours push towards each other, and +silent gives no votes at all. Every
-# word holds runs at the adaptation's four pairs, since the data word is all
-# zeros.
+# neighbours push towards each other, and +silent gives no votes at all. The
+# data word is all zeros, so each of the adaptation's four pairs follows a run
+# of two equal bits; with +single=1 each follows a single bit instead, which
+# reverses the sense of every vote.
 BENCH = """\
 `timescale 1ns/1ps
 module tb;
@@ -23,7 +24,7 @@ module tb;
   logic [15:0] early = '0, late = '0;
   logic [2:0] code;
   logic done, fault;
-  integer target2, start, held, drop_at, silent, unlocked, words, code2;
+  integer target2, start, held, drop_at, silent, unlocked, single, words, code2;
 
   ctle_adapt dut (.*);
 
@@ -49,6 +50,8 @@ module tb;
     if (!$value$plusargs("drop_at=%d", drop_at)) drop_at = -1;
     if (!$value$plusargs("silent=%d", silent)) silent = 0;
     if (!$value$plusargs("unlocked=%d", unlocked)) unlocked = 0;
+    if (!$value$plusargs("single=%d", single)) single = 0;
+    if (single) data_word = 32'h02020202;
     start_code = start[2:0];
     hold = held[0];
     #5 rst_n = 1;
@@ -114,6 +117,14 @@ def test_settles_on_the_target_from_either_side(image, target, start):
     result = run(image, 2 * target, start)
     assert result["before"] == start
     assert (result["code"], result["done"], result["fault"]) == (target, 1, 0)
+
+
+def test_votes_after_a_single_bit_count_the_other_way(image):
+    # below the target every vote says late, which after a single bit steps down
+    low = run(image, 12, 4, single=1)
+    assert (low["code"], low["done"], low["fault"]) == (0, 1, 0)
+    high = run(image, 2, 4, single=1)
+    assert (high["code"], high["done"], high["fault"]) == (7, 1, 0)
 
 
 def test_dither_between_two_codes_keeps_the_upper_on_a_tie(image):
