@@ -548,10 +548,12 @@ needs less than code 0 or more than code 7 presses the code against the end,
 and four windows in a row pressing there end the adaptation at that code. If
 neither happens within 32 windows (9.3 µs), as when no vote arrives at all,
 the adaptation stops with its code held, and the sequencer reports fault 13 and drops ``locked``. In the logic bench a
-run moves from either end to its final code in 12 to 16 windows and finishes
-24.5 to 25.7 µs after reset (``adapt_*`` cases of ``python3 benches/logic.py``
-on commit f7fcbac, model, on the typical parameter sets at 8, 14 and 20 dB that
-``benches/model_cases.py`` generated from the model bench).
+run reaches its final code in 11 to 18 windows and finishes 24.2 to 26.3 µs
+after reset (``adapt_*`` cases of ``python3 benches/logic.py`` on commit
+a2cd5db, model, on the parameter sets at 8, 14 and 20 dB that
+``benches/model_cases.py`` generated from the model bench at every corner).
+Through 20 dB at the slow corner it settles on code 3, two below the largest
+eye (see the design notes).
 
 The adaptation starts from the code in ``CTLE``\ [2:0], which ``ctle_peak``
 follows until the adaptation starts. With ``CTLE``\ [3] set, that code is

@@ -1570,6 +1570,88 @@ CTLE adaptation over the cell limit
    on provisional parameter sets derived from ``tests/cases/model_typical.txt``
    with a first-order CTLE zero for each code and a skin-effect channel length).
 
+Adaptation criterion at every corner
+   The model bench's run at every corner found the adapted code two from the
+   model's largest eye through 20 dB at ss (code 3, largest eye at 5) and
+   through 8 dB at ff (code 3, largest at 1). The logic bench now runs the
+   adaptation on the slow and fast sets too, from the reset code, and gave the
+   same codes. We tried six criteria on the nine sets (three corners at 8, 14
+   and 20 dB), each from the reset code with ``tb_lane`` seeds 1 to 3 or from
+   the bench's own starts. The table gives the adapted codes, with the code of
+   the largest eye in the header, and the sets missed by two or more.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - votes counted
+        - tt 8/14/20 (1/3/5)
+        - ss 8/14/20 (0/3/5)
+        - ff 8/14/20 (1/4/6)
+        - misses
+      * - after a run of two (before)
+        - 1-2 / 3 / 4
+        - 1 / 3 / 3
+        - 3 / 4 / 6
+        - ss 20, ff 8
+      * - after a run of three
+        - 2 / 3-4 / 4-5
+        - 1 / 3 / 3
+        - 4 / 5 / 6
+        - ss 20, ff 8
+      * - alternating −1, *x x y* +1, run of four +2
+        - 2 / 3-4 / 4
+        - 0-1 / 3-4 / 5-6
+        - 3-4 / 3-5 / 5-6
+        - ff 8
+      * - after a run of two and before one
+        - 1 / 3 / 3
+        - 0-1 / 3 / 4-5
+        - 3 / 4 / 5
+        - tt 20, ff 8
+      * - weights on *d*\ [*n*−3] to *d*\ [*n*+1] fitted to pulses
+        - 1-2 / 3 / 3
+        - 1 / 2-3 / 3
+        - 3 / 3-4 / 5
+        - tt 20, ss 20, ff 8
+      * - after a run of three +2, after a single bit −1
+        - 1-2 / 3 / 4
+        - 1 / 3 / 3-4
+        - 2-3 / 4 / 6
+        - ss 20, ff 8
+      * - after a run +1, after a single bit −1 (kept)
+        - 1 / 3 / 4
+        - 0-1 / 2-3 / 3
+        - 2 / 4 / 5
+        - ss 20
+
+   Only the last one helped. The CDR centres its edge over two edge slicers,
+   while the adaptation reads one of them, so that slicer's skew added a
+   constant to the old count. Counting votes after a single bit with the
+   opposite sign cancels it, and through 8 dB at ff the code moved from 3 to 2.
+   Through 20 dB at ss it stays at 3, where the eye is 155 mV against 184 mV at
+   code 5. A sign-only estimate from the sets' pulses (edge at the CDR's
+   balance point, the dither's 0.18 UI spread and 3 mV of noise) explains why.
+   Every criterion built from the edge votes and the bits around them nulls
+   the pulse near 1.5 UI in some form, and the code that does so lies at most
+   about 0.9 code further up at ss 20 dB than at ff 8 dB, while the largest
+   eyes lie four codes apart. The long channel wants over-equalisation at the
+   edge, and the short one wants less peaking because the peaking costs main
+   cursor. A fixed offset in the count moves both ends the same way, so it
+   cannot help either. With the kept criterion rx_logic synthesises to 6861
+   cells (quick synthesis to ``1_2_yosys.v``), and the logic bench
+   (``python3 benches/logic.py``, model, commit a2cd5db) fails 2 of 72 cases,
+   ``adapt_slow_20db_from4`` on the code and ``cdr_700ppm`` on a slip.
+
+Adaptation at +700 ppm
+   At +700 ppm through 14 dB the CDR slips a cycle while the adaptation steps
+   the code, and the checker, aligned once at lock, then counts errors to the
+   end. Over ``tb_lane`` seeds 1 to 12 on ``tests/cases/model_typical.txt`` it
+   slipped in 7 runs with the criterion on runs alone (code 2) and in 9 with
+   the kept one (code 3). With code 2 or 3 held from the start it never
+   slipped in seeds 1 and 2. The bench's seed 1 slips with the kept criterion,
+   so ``cdr_700ppm`` fails. We suspect the CDR's response to a code step at a
+   large frequency offset, which has not been looked into yet.
+
 Start code written into a register block still in reset
    ``tb_lane`` wrote ``CTLE`` on the first clock edge after releasing ``rst_n``,
    while the reset synchroniser still held the register block, so the write
