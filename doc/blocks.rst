@@ -523,12 +523,12 @@ Once the lane reports ``locked``, ``ctle_adapt`` (``rtl/ctle_adapt.sv``) sets th
 CTLE's peaking code from the received data. A start code can leave a long
 channel's eye closed (code 0 through 20 dB), and then the lane never locks, so
 the adaptation also starts once the CDR has run 4,095 words (8.2 µs) without a
-lock. It looks at the edge sample between *d*\ [*n*−1] and *d*\ [*n*] of
+lock. It looks at the edge sample between *d*\ [*n*\ −1] and *d*\ [*n*] of
 each transition and at the bit before it. After a run of two equal bits
-(*d*\ [*n*−2] = *d*\ [*n*−1] ≠ *d*\ [*n*]) an under-equalised channel still
+(*d*\ [*n*\ −2] = *d*\ [*n*\ −1] ≠ *d*\ [*n*]) an under-equalised channel still
 carries the run's level into the transition, so the crossing comes late and
-the edge sample equals *d*\ [*n*−1]. After a single bit (*d*\ [*n*−2] ≠
-*d*\ [*n*−1]) the same channel makes the crossing come early. With too much
+the edge sample equals *d*\ [*n*\ −1]. After a single bit (*d*\ [*n*\ −2] ≠
+*d*\ [*n*\ −1]) the same channel makes the crossing come early. With too much
 peaking both turn round. We take the CDR's own Alexander votes (see CDR) on
 four of its sixteen pairs, those starting at bits 2, 10, 18 and 26, and count
 late less early after a run and early less late after a single bit. The CDR

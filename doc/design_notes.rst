@@ -1608,7 +1608,7 @@ Adaptation criterion at every corner
         - 0-1 / 3 / 4-5
         - 3 / 4 / 5
         - tt 20, ff 8
-      * - weights on *d*\ [*n*−3] to *d*\ [*n*+1] fitted to pulses
+      * - weights on *d*\ [*n*\ −3] to *d*\ [*n*\ +1] fitted to pulses
         - 1-2 / 3 / 3
         - 1 / 2-3 / 3
         - 3 / 3-4 / 5

@@ -1,7 +1,7 @@
 // CTLE peaking adaptation on the word clock, run while the CDR runs.
-// On each transition that follows a run of two equal bits, the CDR's edge
-// sample tells whether the crossing came late, as it does when the channel is
-// under-equalised, or early. We sum late less early over a window of words
+// On an under-equalised channel a transition after a run of two equal bits
+// crosses late and one after a single bit crosses early, as the CDR's edge
+// sample tells. We sum these votes with opposite signs over a window of words
 // after a short settling time and step the code by the sign. Once the code
 // has turned twice it dithers, and we keep the rounded mean of the next eight
 // window codes. A code pressed against an end for four windows stays there,
