@@ -1799,6 +1799,18 @@ Logic over its 3.5 mW at typical
    without it in the clean-clone CI run of commit 62e174e). It was taken out
    again.
 
+Global placement aborted in the timing search
+   With the adaptation's start on an unlocked CDR in the logic, the flow of
+   the clean-clone CI run of commit b96a11f aborted in timing-driven global
+   placement (``3_3_place_gp``, signal 6 in
+   ``sta::RequiredCmp::requiredsSave`` under the resizer's slack estimate). The
+   same step aborted again on two threads, and ran through with
+   ``GPL_TIMING_DRIVEN = 0`` (``make`` of the flow to ``3_3_place_gp.odb`` in
+   separate work folders, commit b96a11f). The logic of commit ab7a7a6,
+   without that start, had placed with timing. Placement now runs without the
+   timing mode, and the repair after placement and after the clock tree is as
+   before.
+
 Detailed routing over an hour of CPU
    The routed logic (about 12,300 cells with fill and taps, 1,573 of them tie
    cells for the set pins of the async-reset flops) took 62 CPU minutes of

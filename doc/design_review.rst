@@ -653,16 +653,19 @@ bench or run that covers it.
      - built; CI_CTLE
    * - A2
      - Nothing set the code for the channel at hand.
-     - ``ctle_adapt`` steps the code by the sign of late less early crossings
-       after runs of two equal bits, once a window of 145 words, and keeps the
-       mean of eight window codes once the code has turned twice.
+     - ``ctle_adapt`` steps the code once a window of 145 words by the sign of
+       late less early crossings after runs of two equal bits, less the same
+       after single bits, and keeps the mean of eight window codes once the code
+       has turned twice.
      - Cases ``adapt_8db_from0``, ``adapt_8db_from7``, ``adapt_14db_from0``,
        ``adapt_14db_from7``, ``adapt_20db_from0`` and ``adapt_20db_from7``:
        the adapted code within one code of the model's largest eye height, the
-       lane locked throughout. Model rows ``adapt_code_miss_8db``,
+       lane locked throughout; the same from the reset code on the slow and
+       fast sets (``adapt_slow_*`` and ``adapt_fast_*``). Model rows ``adapt_code_miss_8db``,
        ``adapt_code_miss_14db`` and ``adapt_code_miss_20db`` at every corner.
-     - built; 8 dB codes 2 and 1 (best 1), 14 dB code 3 (best 3), 20 dB code 4
-       (best 5) in the logic bench on commit f7fcbac, model; CI_MISS
+     - open at ss through 20 dB (code 3, largest eye at 5; ``signoff/pending``);
+       every other case and set within one code (logic bench on commit
+       ac0dada, model); CI_MISS
    * - A3
      - From code 0 through 20 dB the model's eye is closed (−126 mV), the lane
        never locked, and the adaptation, which started at lock, never ran
@@ -716,3 +719,11 @@ bench or run that covers it.
        the reset code held, and at 8 dB in short-reach mode.
      - ``make loss-scan`` (outside CI).
      - SCAN
+   * - A10
+     - At +700 ppm, beyond the specification's ±400 ppm, the CDR slips a cycle
+       while the adaptation steps the code.
+     - None yet. Codes held from the start did not slip in the two seeds run.
+     - Case ``cdr_700ppm``, kept as a listed miss of the logic bench, and the
+       design note 'Adaptation at +700 ppm' (seeds 1 to 12).
+     - open; slips in 7 of 12 seeds with the criterion on runs alone and in 9
+       with the kept one
