@@ -1809,7 +1809,11 @@ Global placement aborted in the timing search
    separate work folders, commit b96a11f). The logic of commit ab7a7a6,
    without that start, had placed with timing. Placement now runs without the
    timing mode, and the repair after placement and after the clock tree is as
-   before.
+   before. The flow bench on commit b96a11f with that setting (``python3
+   benches/flow.py``, extracted layout, 3889 CPU s) met every timing row: setup
+   +25.3 ps and hold +44.3 ps at the slow corner, setup +194.8 ps and hold
+   +18.4 ps at the fast corner, against +31.9, +40.1, +198.9 and +21.1 ps with
+   timing-driven placement on commit ab7a7a6.
 
 Detailed routing over an hour of CPU
    The routed logic (about 12,300 cells with fill and taps, 1,573 of them tie
