@@ -824,6 +824,271 @@ The return loss is the least over codes 0 and 7 and short-reach mode at code 0
 (``python3 benches/rl.py --corner C`` on the same commit): 11.58, 9.82 and
 12.96 dB at tt, ss and ff, lowest at code 7 at tt and ss and at code 0 at ff.
 
+Adaptive CTLE
+-------------
+
+The logic sets the CTLE's peaking code (CTLE peaking codes) from the received
+data. Training starts from the code in register ``CTLE`` (reset 4), and once the
+lane locks, or once the CDR has run 8.2 µs without a lock, ``ctle_adapt``
+steps the code by the balance of late and early crossings on the CDR's own
+votes: after a run of two equal bits a late crossing asks for more peaking,
+and after a single bit an early one does. The code settles on the mean of its
+dither and is held from then on. ``CTLE``\ [3] holds the start code instead,
+and ``CTLE``\ [4] selects short-reach mode. ``CTLE_STATUS`` reads the code,
+done and the time-out (Block interfaces).
+
+On the model
+~~~~~~~~~~~~
+
+Runs: bench ``model`` in the full signoff run on commit ff2ecea, model. The
+bench builds every code's pulse through 8, 14 and 20 dB from AC runs of the
+front end at this corner, trains the logic from reset through each channel,
+checks 10\ :sup:`6` bits after the adaptation, and runs ``model/eye_tb.sv`` at
+every code for the code with the largest eye height. The 14 dB checks are
+those at ±400 ppm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - channel
+     - corner
+     - adapted code
+     - largest eye at code
+     - eye at the adapted code (mV)
+     - largest eye (mV)
+     - errors after adaptation
+   * - 8 dB
+     - tt
+     - 1
+     - 1
+     - 729.7
+     - 729.7
+     - 0 in 10\ :sup:`6` bits
+   * - 8 dB
+     - ss
+     - 0
+     - 0
+     - 729.9
+     - 729.9
+     - 0 in 10\ :sup:`6` bits
+   * - 8 dB
+     - ff
+     - 2
+     - 1
+     - 544.0
+     - 625.8
+     - 0 in 10\ :sup:`6` bits
+   * - 14 dB
+     - tt
+     - 3
+     - 3
+     - 389.1
+     - 389.1
+     - 0 and 0 in 10\ :sup:`6` bits at ±400 ppm
+   * - 14 dB
+     - ss
+     - 3
+     - 3
+     - 380.6
+     - 380.6
+     - 0 and 0 in 10\ :sup:`6` bits at ±400 ppm
+   * - 14 dB
+     - ff
+     - 4
+     - 4
+     - 305.3
+     - 305.3
+     - 0 and 0 in 10\ :sup:`6` bits at ±400 ppm
+   * - 20 dB
+     - tt
+     - 4
+     - 5
+     - 188.5
+     - 206.5
+     - 0 in 10\ :sup:`6` bits
+   * - 20 dB
+     - ss
+     - 3
+     - 5
+     - 155.0
+     - 183.5
+     - 0 in 10\ :sup:`6` bits
+   * - 20 dB
+     - ff
+     - 5
+     - 6
+     - 148.2
+     - 165.8
+     - 0 in 10\ :sup:`6` bits
+
+The AC pulses leave out the CTLE's compression under the far end's 0.6 V
+swing. They are held to the transistor step's pulse at the reset code through
+14 dB by adding the difference, which is 16.0, 21.8 and 10.3% of the main cursor at tt, ss
+and ff against the row's 10% (``signoff/pending``), so the model is optimistic
+on short channels and pessimistic on long ones (Loss scan below).
+
+The logic bench runs the adaptation on the generated parameter sets from codes
+0 and 7 at typical and from the reset code at slow and fast (``python3
+benches/logic.py`` on commit ac0dada, model, 327 CPU s for all 72 cases on a
+busy machine). The lane stayed locked in every case, and each ended within one
+code of the largest eye except at slow through 20 dB, which is a listed miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - set
+     - start code
+     - adapted code
+     - largest eye at code
+     - finished (µs after reset)
+   * - typical, 8 dB
+     - 0 / 7
+     - 1 / 1
+     - 1
+     - 24.54 / 26.28
+   * - typical, 14 dB
+     - 0 / 7
+     - 3 / 3
+     - 3
+     - 24.83 / 25.41
+   * - typical, 20 dB
+     - 0 / 7
+     - 4 / 4
+     - 5
+     - 25.12 / 25.12
+   * - slow, 8 / 14 / 20 dB
+     - 4
+     - 0 / 3 / 3
+     - 0 / 3 / 5
+     - 25.07 / 24.49 / 24.49
+   * - fast, 8 / 14 / 20 dB
+     - 4
+     - 2 / 4 / 5
+     - 1 / 4 / 6
+     - 25.02 / 24.15 / 24.15
+
+From code 0 through 20 dB the eye is closed and the lane first locks at 22.70
+µs, once the adaptation has started without a lock. At +700 ppm, beyond the
+specification's ±400 ppm, the CDR slips a cycle while the adaptation steps the
+code in most seeds (``cdr_700ppm`` is a listed miss of the logic bench).
+
+Loss scan
+~~~~~~~~~
+
+Runs: ``make loss-scan`` (``python3 benches/loss_scan.py --corner ss``), the
+lane bench at ss through each channel with the model characterised, trained
+and adapted through the same channel and the transistor lane run at the code
+the logic chose. The adapted points and short-reach mode ran on commit
+ff2ecea and the held points (reset code 4) on commit 436f160 (14 dB on
+d81cc18), whose circuits and logic with a held code are the same; the adapted
+14 dB point is the lane bench of the full signoff run at ss. Schematic, 127
+bits a point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - channel
+     - CTLE
+     - code
+     - errors in 127 bits
+     - eye height (mV)
+     - eye width (UI)
+     - energy (pJ/bit)
+     - CPU s
+   * - 8 dB
+     - adapted
+     - 1
+     - 0
+     - 534.6
+     - 0.916
+     - 0.325
+     - 989
+   * - 14 dB
+     - adapted
+     - 3
+     - 0
+     - 381.5
+     - 0.877
+     - 0.326
+     - 1072
+   * - 20 dB
+     - adapted
+     - 3
+     - 0
+     - 178.7
+     - 0.741
+     - 0.326
+     - 1046
+   * - 24 dB
+     - adapted
+     - 5
+     - 0
+     - 125.6
+     - 0.795
+     - 0.326
+     - 1066
+   * - 8 dB
+     - reset code 4 held
+     - 4
+     - 0
+     - 393.6
+     - 0.875
+     - 0.325
+     - 1036
+   * - 14 dB
+     - reset code 4 held
+     - 4
+     - 0
+     - 356.2
+     - 0.873
+     - 0.326
+     - 1007
+   * - 20 dB
+     - reset code 4 held
+     - 4
+     - 0
+     - 211.8
+     - 0.819
+     - 0.326
+     - 1122
+   * - 24 dB
+     - reset code 4 held
+     - 4
+     - no run
+     - no run
+     - no run
+     - no run
+     - model: no lock
+   * - 8 dB
+     - short-reach mode, adapted
+     - 0
+     - 0
+     - 382.8
+     - 0.894
+     - 0.258
+     - 1255
+
+.. image:: plots/loss_scan.png
+
+The held code fails through 24 dB before the transistor lane runs, since the
+logic finds no lock on the model there. With the code it adapted (5) the
+transistor lane carries the data at 125.6 mV and 0.795 UI. Through 8 dB the
+adapted code 1 opens the eye from 393.6 to 534.6 mV against the held code.
+Through 20 dB the adapted code 3 gives less eye than the held code 4 (178.7
+against 211.8 mV and 0.741 against 0.819 UI), the miss that the model's row
+at ss also shows (``signoff/pending``). The model's eye against the
+transistors' at the adapted code is 21.4% optimistic through 8 dB (33.3% in
+short-reach mode) and 13.3% and 52.3% pessimistic through 20 and 24 dB, while
+rows hold it to 20% through 14 dB only, because the per-code pulses leave out
+the CTLE's compression.
+
+Short-reach mode at 8 dB, where the adaptation chose code 0, takes the lane
+from 0.325 to 0.258 pJ/bit at ss, the logic's power left out, with an eye of
+382.8 mV and 0.894 UI, so a host
+that reads code 0 or 1 through ``CTLE_STATUS`` can set ``CTLE``\ [4] and
+retrain. The energies come from the loss scan's transistor runs at ss, the
+scan's corner.
+
 Offset trim
 -----------
 
