@@ -17,14 +17,17 @@ where a table says so, from the real-number model running ``rx_logic``. Nothing
 is drawn, so no figure comes from an extracted layout. Mismatch (15 mV of
 threshold at one fin over the square root of the fin count) is carried only
 where a bench draws it. The lane and model benches apply one draw (``lane_a``)
-to each of the lane's 2334 transistors, and the offset bench applies 32 named
+to each of the lane's 2362 transistors, and the offset bench applies 32 named
 draws to the CTLE, slicers and trim. The ring bench applies 32 named draws to
 the DAC cells for its band overlap and none for its band edges. The ``rl``,
 ``ctle_ac``, ``demux``, ``trim``, ``regulator``, ``dac_step`` and
 ``ring_start`` benches carry no mismatch. Each table names its run. The runs named "full signoff run" are
-one ``.ci/run`` on a clean clone of commit 62e174e, whose signoff line was SIGNOFF
-OPEN with the logic's power as its one open row (``signoff/pending``), and whose
-figures CI repeats on every landing.
+one ``.ci/run`` on a clean clone of commit ff2ecea, whose signoff line was SIGNOFF
+OPEN with the adapted code through 20 dB at ss and the model's AC pulse fit as
+its open rows (``signoff/pending``), and whose figures CI repeats on every
+landing. Tables of benches whose circuits that run did not change (ring,
+regulator, trim, demux) read the same there as in the run of commit 62e174e
+that some of them still name.
 
 Operation
 ---------
@@ -305,7 +308,7 @@ runs at its lock band and code.
      - 
    * - lock after reset (µs)
      - 21.06
-     - 21.05
+     - 21.06
      - 21.05
      - 50 at most
    * - errors in 10^6 bits at +400 ppm
@@ -326,7 +329,7 @@ runs at its lock band and code.
    * - band and integral DAC code at lock
      - 3, 765
      - 4, 404
-     - 4, 420
+     - 4, 419
      - 
    * - trim codes of the eight slicers
      - 62 72 26 57 62 61 69 53
@@ -334,14 +337,14 @@ runs at its lock band and code.
      - 61 71 32 58 62 60 70 54
      - 
    * - CDR phase margin over the ±400 ppm checks (UI)
-     - 0.277
-     - 0.277
-     - 0.300
+     - 0.306
+     - 0.308
+     - 0.304
      - 
-   * - jitter tolerance at 1, 10 and 50 MHz (UIpp)
-     - 3, 0.5, 0.5
-     - 3, 0.5, 0.5
-     - 3, 0.5, 0.5
+   * - jitter tolerance at 1, 10 and 50 MHz (UIpp, each row's limit alone)
+     - 1, 0.3, 0.3
+     - 1, 0.3, 0.3
+     - 1, 0.3, 0.3
      - 1.0, 0.3, 0.3 at least
    * - error rate estimate (log10)
      - −40
@@ -349,17 +352,19 @@ runs at its lock band and code.
      - −40
      - −12 (stretch)
    * - CPU time of the bench (s)
-     - 417
-     - 411
-     - 434
+     - 452
+     - 450
+     - 554
      - 400 (plan)
 
 The lock time is the logic's own, from the run at 0 ppm, and a bench whose
 logic does not lock fails. A ring table that falls at any DAC code stops the
 bench with the count of those codes (``falling_codes``) as its only figure,
-which fails every other model row. The 1 MHz tolerance of 3 UIpp is the top of
-the list the bench searches, so it is a lower bound; the search and the error
-rate are described below. Its CPU time in the signoff run, with the machine loaded by the
+which fails every other model row. The bench runs each jitter tolerance row at
+its limit alone, so these figures are lower bounds; ``make jtol`` sweeps the
+amplitude (Jitter tolerance on the model). The error rate is described below.
+The runs also adapt the CTLE code (Adaptive CTLE), and the ±400 ppm checks end
+at codes 3, 3 and 4 at tt, ss and ff. Its CPU time in the signoff run, with the machine loaded by the
 flow and the lane bench, lies over the plan's 400 s (``signoff/pending``,
 ``cpu_model``).
 
@@ -1676,16 +1681,16 @@ restart's flush into the word domain's reset synchroniser.
      - value
      - limit
    * - setup slack, slow corner (ns)
-     - +0.030
+     - +0.025
      - 0 at least
    * - hold slack, slow corner (ns)
-     - +0.042
+     - +0.038
      - 0 at least
    * - setup slack, fast corner (ns)
-     - +0.201
+     - +0.198
      - 0 at least
    * - hold slack, fast corner (ns)
-     - +0.022
+     - +0.015
      - 0 at least
    * - routing violations after detailed routing
      - 0
@@ -1694,29 +1699,36 @@ restart's flush into the word domain's reset synchroniser.
      - 5.0
      - 5 at least
    * - standard cells after synthesis (flops), their area
-     - 6,402 (876), 880 µm²
+     - 6,861 (951), 944 µm²
      - 7000 cells (project row)
-   * - power at typical, ``clk2g`` at 2 GHz, decisions toggling half the cycles (mW)
-     - 6.206
-     - 3.5 (project row, open)
+   * - power at typical, ``clk2g`` at 2 GHz, activity of a simulated locked lane (mW)
+     - 2.459
+     - 3.5 (project row)
+   * - the same with vectorless activity, decisions toggling half the cycles (mW)
+     - 7.443
+     -
    * - CPU time of the bench (s)
-     - 4064
+     - 3851
      - 2400 (plan)
 
-The power analysis gives ``d2g`` and ``e2g`` 0.5 toggles a ``clk2g`` cycle and
-the word clock's root its own rate, and the flow bench fails if any register's
-clock pin has no activity. Of the 6.21 mW, 4.17 mW is combinational, 1.19 mW
-sequential and 0.85 mW the clock tree. Most of the combinational power lies in
-the CDR's vote and the PRBS checker, which take every decision, and the
-analysis carries the decisions' density through their XOR trees even where a
-locked lane holds the checker's mismatch bits at zero. The logic is over the
-project's 3.5 mW after two recorded attempts (design notes, Logic through the
-OpenROAD flow), and the row stays open (``signoff/pending``). Its power adds
-0.388 pJ/bit at 16 Gb/s to the lane's energy per bit (Energy, above), which
-counts the analog and mixed-signal blocks alone; together they make 0.748
-pJ/bit at typical, within the specification's 1.0 pJ/bit. The flow's CPU time
-fell from 5179 s at 10,405 cells, and in the signoff run it shared a machine
-with the lane benches (CPU time, below).
+The power analysis takes every net's switching activity from a simulation of
+the routed netlist (``6_final.v``) against the lane model on the typical
+parameter set with the corner's noise (``flow/activity.py``): after lock and the
+end of the CTLE adaptation it records 2 µs of a locked lane, in which the
+decisions toggle 0.48 to 0.54 times a ``clk2g`` cycle, and the flow bench fails
+if fewer than 99% of the nets are annotated or if a decision's rate lies more
+than 10% from 0.5. The simulation has no delays, so glitches are not counted.
+Of the 2.46 mW, 1.13 mW is sequential, 1.03 mW the clock tree and 0.30 mW
+combinational, so the logic is now dominated by its clocking, most of it the
+deserialiser's flops on ``clk2g``. The vectorless analysis of the same layout,
+which carries the decisions' density through the XOR trees of the CDR's vote
+and the PRBS checker although their outputs sit still in lock, reads 7.44 mW
+(5.20 mW combinational). The logic's power adds 0.154 pJ/bit at 16 Gb/s to the
+lane's energy per bit (Energy, above), which counts the analog and
+mixed-signal blocks alone; together they make 0.514 pJ/bit at typical, within
+the specification's 1.0 pJ/bit. Global placement runs without its timing mode,
+which aborts inside the timing search on this netlist (design notes, Logic
+through the OpenROAD flow).
 
 Crossed corners
 ---------------
@@ -1881,11 +1893,11 @@ results, failures and gaps included.
 CPU time
 --------
 
-The full signoff run is one ``.ci/run`` on a clean clone with an empty home
-folder, on 8 cores shared with nothing else, where up to eight benches and
-their ngspice runs share the cores (a load of up to about 10), which inflates
-each bench's CPU time against a quiet machine. The plan's column is its CPU
-table for a quiet machine.
+The full signoff run is one ``.ci/run`` on a clean clone of commit ff2ecea
+with an empty home folder, on 8 cores, where up to eight benches and their
+ngspice runs share the cores. For its first half hour the loss scan's four lane
+runs (outside CI) loaded the same machine, which inflates each bench's CPU time
+against a quiet machine. The plan's column is its CPU table for a quiet machine.
 
 .. list-table::
    :header-rows: 1
@@ -1894,52 +1906,51 @@ table for a quiet machine.
      - CPU s
      - plan (s)
    * - ``lane`` at tt, ss, ff
-     - 1655, 930, 1143
+     - 1877, 1072, 1244
      - 900 a point
    * - ``lane`` at tt, ss, ff with doubled wire loads
-     - 1095, 943, 983
+     - 1155, 1082, 1262
      - 900 a point
    * - ``model`` at tt, ss, ff
-     - 417, 411, 434
+     - 452, 450, 554
      - 400 a corner
    * - ``offset`` at tt, ss, ff
-     - 200, 178, 204
+     - 248, 218, 257
      - 300 a corner
    * - ``trim`` at tt, ss, ff and tt with doubled wires
-     - 70, 70, 80, 79
+     - 87, 85, 83, 66
      - 120 a point
    * - ``ring``, twelve points, and ``regulator``, five points
-     - 46 to 64 (675 together), 31 to 75 (240 together)
+     - 54 to 74 (767 together), 34 to 77 (260 together)
      - 60 a point, 900 together
    * - ``demux`` at ss and ff
-     - 81, 91
+     - 81, 96
      - 150 a corner
    * - ``rl``, six points, and ``ctle``, three
-     - 1 to 3
+     - 1 to 3, and 9 to 16
      -
    * - ``logic``
-     - 121
+     - 273
      - 300
-   * - ``flow`` (rx_logic through OpenROAD, four threads, and its sign-off timing)
-     - 4064
+   * - ``flow`` (rx_logic through OpenROAD, four threads, the activity simulation and its sign-off timing)
+     - 3851
      - 2400
    * - ``make test`` block benches: ``demux`` at tt, ``ring_start`` at tt, ss, ff, ``dac_step`` at tt
-     - 86; 86 to 89 a corner; 122 (470 together)
+     - 83; 87, 84, 90; 129 (473 together)
      - 600 together
-   * - planted faults, five
-     - 204 s of wall time
+   * - planted faults, six
+     - 250 s of wall time
      - 600
    * - whole ``.ci/run``
-     - 15410 (4.28 h)
+     - 17458 (4.85 h)
      - 13080 (3.63 h)
 
-The whole ``.ci/run`` took 42.1 minutes and 15410 CPU s, user and system time
-of all its processes as ``.ci/run`` prints it, of which the table of
-``signoff run`` took 35 minutes of wall time and the planted faults 3. The
-flow (4064 CPU s against 2400), the lane bench (6749 against 5400) and the
-model bench (1262 against 1200) keep it over the plan's table; the other
-benches stay within their lines. On two cores 4.28 CPU hours would take at
-least 128 minutes, past the 120 minutes in which CI must land
-(``signoff/pending``, ``ci_budget``). Longer sweeps (``make margins``,
-``make crossings``) stay outside CI, with their results recorded above,
-failures included.
+The whole ``.ci/run`` took 55.6 minutes and 17458 CPU s, user and system time
+of all its processes as ``.ci/run`` prints it. The flow (3851 CPU s against
+2400), the lane bench (7692 against 5400) and the model bench (1456 against
+1200) keep it over the plan's table. On two cores 4.85 CPU hours would take at
+least 146 minutes, past the 120 minutes in which CI must land
+(``signoff/pending``, ``ci_budget``). The run of commit 62e174e, on a machine
+with nothing beside it, took 15410 CPU s. Longer sweeps (``make margins``,
+``make crossings``, ``make loss-scan``) stay outside CI, with their results
+recorded above, failures included.

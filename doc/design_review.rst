@@ -650,7 +650,8 @@ bench or run that covers it.
        ``ctle_peaking_high`` and ``ctle_tail_margin`` (least over every code
        and both bias modes) of bench ``ctle``; ``rl`` takes the worst of codes
        0 and 7.
-     - built; CI_CTLE
+     - met; 4.05 to 16.85 dB at tt, at least 1.04 dB a code, 55.9 mV of tail
+       margin at ss (clean-clone CI run of commit ff2ecea, schematic)
    * - A2
      - Nothing set the code for the channel at hand.
      - ``ctle_adapt`` steps the code once a window of 145 words by the sign of
@@ -665,7 +666,8 @@ bench or run that covers it.
        ``adapt_code_miss_14db`` and ``adapt_code_miss_20db`` at every corner.
      - open at ss through 20 dB (code 3, largest eye at 5; ``signoff/pending``);
        every other case and set within one code (logic bench on commit
-       ac0dada, model); CI_MISS
+       ac0dada, model); in the clean-clone CI run of commit ff2ecea the model
+       rows read a miss of 0 or 1 everywhere else
    * - A3
      - From code 0 through 20 dB the model's eye is closed (−126 mV), the lane
        never locked, and the adaptation, which started at lock, never ran
@@ -681,7 +683,8 @@ bench or run that covers it.
      - Planted patch ``tests/faults/adapt_sign_swapped.patch`` (a deliberate
        test bug on a copy).
      - The patch must fail row ``logic_failures`` in ``signoff run``.
-     - CI_FAULT
+     - met; the patch fails ``logic_failures`` (clean-clone CI run of commit
+       ff2ecea, faults 6 of 6)
    * - A5
      - An adaptation that neither settles nor pins would move the code for
        ever.
@@ -705,20 +708,25 @@ bench or run that covers it.
        reset code through 14 dB added to all.
      - Row ``peak_pulse_fit`` (AC pulse against the transistor pulse at the
        reset code, 10%) and ``model_agreement`` at the code the lane adapted.
-     - open; CI_FIT
+     - open; 16.0, 21.8 and 10.3% at tt, ss and ff (clean-clone CI run of
+       commit ff2ecea); agreement at the adapted code through 14 dB 2.9% at
+       most
    * - A8
      - The adapted lane must carry data at every loss it adapts to.
      - Checks of 10\ :sup:`6` bits after adaptation through 8 and 20 dB, and
        the ±400 ppm checks through 14 dB after adaptation.
      - Rows ``adapt_errors_8db``, ``adapt_bits_8db``, ``adapt_errors_20db``,
        ``adapt_bits_20db``, ``ppm_plus`` and ``ppm_minus`` at every corner.
-     - CI_BITS
+     - met; 0 errors in 10\ :sup:`6` bits each at tt, ss and ff (clean-clone CI
+       run of commit ff2ecea, model)
    * - A9
      - The transistor lane's margins against loss were unknown.
      - Loss scan at ss through 8, 20 and 24 dB with the adapted code and with
        the reset code held, and at 8 dB in short-reach mode.
      - ``make loss-scan`` (outside CI).
-     - SCAN
+     - built; 0 errors in 127 bits at 8 to 24 dB with the adapted code; the
+       held code fails to lock on the model through 24 dB (``make loss-scan``
+       on commit ff2ecea, schematic)
    * - A10
      - At +700 ppm, beyond the specification's ±400 ppm, the CDR slips a cycle
        while the adaptation steps the code.

@@ -13,6 +13,12 @@ an auxiliary PMOS pair driven by a sign-magnitude voltage that a per-slicer
 CTLE inputs shorted and the far end idle, so it cancels the CTLE's offset
 together with each slicer's.
 
+Beyond the specification, the CTLE's peaking is a 3-bit code (4 to 17 dB at
+8 GHz at typical) that the logic adapts once the CDR runs, from the balance of
+late and early crossings after runs and after single bits. With it the lane
+carried 8 to 24 dB channels at ss in the loss scan. A short-reach bit lowers
+the CTLE's bias on short channels.
+
 ```
  bench TX ─ pads ─ package+board ─┬ rx_term ─ trim short ─ ctle_stage1 ─ ctle_stage2 ─┬ 4 data slicers ─┐
  0.6 Vppd  200 fF  (14 dB at 8 GHz)│ 50 Ω a leg                                          ├ 4 edge slicers ─┤
@@ -30,28 +36,29 @@ the schematic (transistor netlists with estimated wire loads and the junctions
 of every transistor; no analog block is drawn), from the logic on the
 real-number model, or, for the logic's own timing and power, from its routed and
 extracted layout. The full signoff run is one `.ci/run` on a clean clone of
-commit 62e174e, whose signoff line was `SIGNOFF OPEN` with the logic's power as its
-one open row (`signoff/pending`), and which CI repeats on every landing.
+commit ff2ecea, whose signoff line was `SIGNOFF OPEN` with the adapted code
+through 20 dB at ss and the model's AC pulse fit as its open rows
+(`signoff/pending`), and which CI repeats on every landing.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | PRBS7 errors in 127 bits on the model's codes, schematic | 0 at tt, ss, ff, tt with doubled wires, ss with doubled wires, ff with doubled wires | 0 | the full signoff run (`lane`) |
-| eye at the slicer input, schematic, worst point | 291.2 mV (ff with doubled wires), 0.866 UI (tt) | 40 mV, 0.35 UI | the full signoff run (`lane`) |
+| eye at the slicer input, schematic, worst point | 296.5 mV (ff with doubled wires), 0.870 UI (tt with doubled wires) | 40 mV, 0.35 UI | the full signoff run (`lane`) |
 | energy per bit at typical, regulator and clock buffers included, schematic | 0.360 pJ/bit (0.366 with doubled wires) | 1.0 pJ/bit (0.55 in the plan) | the full signoff run (`lane`) |
-| model against transistors, eye height at the slicer input | 3.73% at most (ff) | 20% | the full signoff run (`lane`) |
-| transistor ring at the handed-over codes against the model's table | −116 to −12 ppm | ±150 ppm | the full signoff run (`lane`) |
+| model against transistors, eye height at the slicer input | 2.90% at most (ff with doubled wires), at the code the logic adapted | 20% | the full signoff run (`lane`) |
+| transistor ring at the handed-over codes against the model's table | −147 to −12 ppm | ±150 ppm | the full signoff run (`lane`) |
 | lock after reset, model, with the corner's noise and jitter | 21.06 µs at most over tt, ss and ff | 50 µs | the full signoff run (`model`) |
 | errors after lock at +400 and −400 ppm against the bits sent, model | 0 in 10^6 bits each at tt, ss and ff | 0 | the full signoff run (`model`) |
-| CDR phase margin over the ±400 ppm checks, model | 0.277 UI at least over tt, ss and ff |  | the full signoff run (`model`) |
-| jitter tolerance at 1, 10 and 50 MHz, 0 errors in 10^6 bits after lock, model | 3, 0.5 and 0.5 UIpp at tt, ss and ff | 1.0, 0.3 and 0.3 UIpp (project rows) | the full signoff run (`model`) |
+| CDR phase margin over the ±400 ppm checks, model | 0.306 UI at least over tt, ss and ff |  | the full signoff run (`model`) |
+| jitter tolerance at 1, 10 and 50 MHz, 0 errors in 10^6 bits after lock, model | 1, 0.3 and 0.3 UIpp at tt, ss and ff (the bench runs each row's limit alone, so these are lower bounds; `make jtol` sweeps) | 1.0, 0.3 and 0.3 UIpp (project rows) | the full signoff run (`model`) |
 | error-rate estimate, the corner's voltage noise over the CDR's logged phases, model | 10^−40 (the method's floor) at tt, ss and ff | 10^−12 (stretch) | the full signoff run (`model`) |
-| least CTLE tail margin over saturation, schematic | 55 mV (ss) | 0 mV | the full signoff run (`ctle`) |
-| logic bench around the model, and reset test in Icarus | 0 failures in 59 tests, 0 unknown outputs after reset | 0 failures, 0 unknowns | the full signoff run (`logic`) |
-| logic through the stock OpenROAD flow, routed, extracted layout: setup and hold slack with a 5% derate | setup +30.4 ps and hold +42.1 ps at the slow corner, setup +200.8 ps and hold +22.4 ps at the fast corner | 0 ps | the full signoff run (`flow`) |
-| logic cells after the flow's synthesis | 6,402 (876 flops) | 7000 (project row) | the full signoff run (`flow`) |
+| least CTLE tail margin over saturation, every peaking code and both bias modes, schematic | 55.9 mV (ss) | 0 mV | the full signoff run (`ctle`) |
+| logic bench around the model, and reset test in Icarus | 0 failures in 72 tests with 2 listed misses (`cdr_700ppm`, `adapt_slow_20db_from4`, both in `signoff/pending`), 0 unknown outputs after reset | 0 failures, 0 unknowns | the full signoff run (`logic`) |
+| logic through the stock OpenROAD flow, routed, extracted layout: setup and hold slack with a 5% derate | setup +24.8 ps and hold +37.6 ps at the slow corner, setup +198.0 ps and hold +15.2 ps at the fast corner | 0 ps | the full signoff run (`flow`) |
+| logic cells after the flow's synthesis | 6,861 (951 flops) | 7000 (project row) | the full signoff run (`flow`) |
 | routing violations, and the derate read back from sign-off timing, extracted layout | 0 violations, 5.0% derate | 0, 5% at least | the full signoff run (`flow`) |
-| logic power at typical, 2 GHz, extracted layout | 6.206 mW (0.388 pJ/bit, added to the lane's 0.360 pJ/bit: 0.748) | 3.5 mW (project row, open); 1.0 pJ/bit with the lane | the full signoff run (`flow`) |
-| residual offset after trim, worst of 32 mismatch draws, schematic | 1.98 mV at tt | 12 mV | the full signoff run (`offset`) |
+| logic power at typical, 2 GHz, extracted layout, switching activity of a simulated locked lane | 2.459 mW (0.154 pJ/bit, added to the lane's 0.360 pJ/bit: 0.514); 7.443 mW with vectorless activity | 3.5 mW (project row); 1.0 pJ/bit with the lane | the full signoff run (`flow`) |
+| residual offset after trim, worst of 32 mismatch draws, schematic | 1.95 mV at tt | 12 mV | the full signoff run (`offset`) |
 | offset before trim, worst of 32 mismatch draws, schematic | 19.9 mV at ff | printed only | the full signoff run (`offset`) |
 | trim range referred to the input, weakest corner, schematic | ±51.2 mV at ss | ±45 mV | the full signoff run (`trim`) |
 | smallest and largest trim step over all codes, schematic | 0 mV (ff, code 7) and 2.1 mV (ff, code 55) | 0 mV at least; 2 mV by design | the full signoff run (`trim`) |
@@ -62,6 +69,11 @@ one open row (`signoff/pending`), and which CI repeats on every landing.
 | ring regulator: least rejection from `vddc` to 20 MHz, schematic | 44.1 dB (ss 100 °C) | 30 dB | the full signoff run (`regulator`) |
 | ring regulator: voltage across its pass device at ss, band 7, code 1023, schematic | 123 mV (100 °C), 128 mV (0 °C) | 100 mV | the full signoff run (`regulator`) |
 | demux launch after the falling edge of `clk2g`, ss and ff, schematic | 26.5 to 45.2 ps | inside the logic's 26.0 to 46.0 ps | the full signoff run (`demux`) |
+| CTLE peaking at 8 GHz over its eight codes, schematic | 4.05 to 16.85 dB at tt, at least 1.04 dB a code at every corner | at most 6 and at least 16 dB at tt, rising with the code (project rows) | the full signoff run (`ctle`) |
+| adapted CTLE code against the code of the model's largest eye, through 8, 14 and 20 dB | within one code at every corner but ss through 20 dB (code 3 against 5, open) | one code (project rows) | the full signoff run (`model`) |
+| errors after adaptation through 8 and 20 dB against the bits sent, model | 0 in 10^6 bits each at tt, ss and ff | 0 | the full signoff run (`model`) |
+| transistor lane at ss through 8, 14, 20 and 24 dB with the adapted code, schematic | 0 errors in 127 bits each; eye 534.6, 381.5, 178.7 and 125.6 mV; the reset code held fails to lock on the model through 24 dB | outside CI | `make loss-scan` on commit ff2ecea (14 dB from the full signoff run) |
+| energy per bit through 8 dB at ss, normal and short-reach CTLE bias, schematic | 0.325 and 0.258 pJ/bit | outside CI | `make loss-scan` on commit ff2ecea |
 | ring, DAC and phase buffers near 4 GHz, schematic | 1.04 to 1.11 mW over corners, with the regulator's own 0.58 to 0.63 mA from `vddc` | 3.2 mW with the regulator (plan) | the full signoff run (`ring`, `regulator`) |
 
 The lane and model benches carry one mismatch draw on every transistor and the
