@@ -163,8 +163,9 @@ Minor findings
        coupling capacitors to the mean of balanced data, and prints ``mean_mv``.
        The ``flow`` bench prints the routed logic's power at typical
        (``power_mw``), which the datasheet adds to the lane's energy per bit.
-     - built; 6.21 mW at typical (0.388 pJ/bit), extracted layout, in the clean-clone CI run of commit
-       62e174e, once the power analysis clocked the word domain (the 5.50 mW of earlier runs left it out)
+     - built; 2.46 mW at typical (0.154 pJ/bit) with the activity of a simulated
+       locked lane, 7.44 mW vectorless, extracted layout, in the clean-clone CI
+       run of commit ff2ecea
 
 Second review
 -------------
@@ -593,9 +594,9 @@ logic bench (``python3 benches/logic.py``), which runs the logic on the model.
      - One CPU table in the plan, faults and ``make test`` included, each fault
        aimed at the shortest run that catches it.
      - Every bench prints ``cpu_s``; the datasheet's CPU table against the plan's.
-     - open; the clean-clone CI run of commit 62e174e took 15410 CPU s
-       against 13080, with the flow at 4064 CPU s against 2400 and
-       ``rx_logic`` cut to 6,402 cells (``signoff/pending``, ``ci_budget``)
+     - open; the clean-clone CI run of commit ff2ecea took 17458 CPU s
+       against 13080 with the loss scan loading the same machine, with the flow
+       at 3851 CPU s against 2400 (``signoff/pending``, ``ci_budget``)
    * - V3
      - A restart after the far end started retrained the trim, which must fail
        with live data, so a lane that lost lock could only fault.
