@@ -9,15 +9,57 @@ sys.path.insert(0, str(ROOT))
 
 from rxbench.kit import BenchError  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
 
 spec = importlib.util.spec_from_file_location("flow_activity", ROOT / "flow" / "activity.py")
 activity = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(activity)
 
 
+# a hand-written dump of a few nets with a known answer
+KNOWN = """\
+$version hand-written case of the activity reader $end
+$timescale 1ps $end
+ $scope module activity_tb $end
+  $var wire 1 ! clk_ref $end
+  $scope module dut $end
+   $var wire 1 " net1 $end
+   $var wire 2 # bus [1:0] $end
+   $var wire 1 $ late $end
+   $var wire 1 " net1_alias $end
+   $scope module _123_ $end
+    $var wire 1 % Y $end
+   $upscope $end
+  $upscope $end
+ $upscope $end
+$enddefinitions $end
+#0
+$dumpvars
+0!
+0"
+b0 #
+x$
+0%
+$end
+#100
+b10 #
+#250
+1"
+1%
+#500
+0"
+1$
+#600
+b1 #
+#750
+1"
+#1000
+0"
+1!
+"""
+
+
 def known():
-    return (CASES / "activity_known.vcd").read_text()
+    return KNOWN
 
 
 def read(text):
