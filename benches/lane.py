@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rxbench import channel, characterise, kit, measure, mismatch, prbs, rawfile  # noqa: E402
+from rxbench import channel, characterise, kit, measure, mismatch, prbs, rawfile, rl  # noqa: E402
 
 SEED = "lane_a"
 # The typical pulse falls under 1 mV a cursor about 10 UI after its main cursor.
@@ -205,9 +205,7 @@ class Codes:
             levels[f"band{bit}"] = (self.band >> bit) & 1
         for bit in range(10):
             levels[f"dac{bit}"] = (self.dac >> bit) & 1
-        for bit in range(3):
-            levels[f"peak{bit}"] = (self.peak >> bit) & 1
-        levels["lowbias"] = int(bool(self.low_bias))
+        levels.update(rl.peak_pins(self.peak, self.low_bias, 1.0))
         for slicer, code in enumerate(self.trim):
             sign = (code >> 6) & 1
             magnitude = (code & 63) ^ (0 if sign else 63)

@@ -1006,7 +1006,6 @@ def train(setup, params, pool, both_offsets, losses=(), logic=None, lock_bits=No
     """
     logic = logic or {}
     held = bool(logic.get("peak_hold"))
-    adapted = [] if held else ADAPTED
     folder = setup.workdir / "logic"
     binary, _ = verilate.build(folder)
     trace = setup.workdir / "training_trace.csv"
