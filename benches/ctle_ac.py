@@ -30,6 +30,10 @@ LOW_FIGURE_CODES = (0, 1)
 RUNS = [(PEAK_RESET, False)] + [(code, False) for code in CODES if code != PEAK_RESET] + [(code, True) for code in CODES]
 SWEPT = [(code, low_bias) for code, low_bias in RUNS if not low_bias or code in LOW_FIGURE_CODES]
 
+# trim short: the slicer inputs with it open and closed, reset code, over the band the data uses
+LEAK_BAND = (10e6, 8e9)
+LEAK_RUNS = (("open", 0), ("closed", 1))
+
 # Source stepping finds each operating point about five times faster than the
 # default gmin stepping, to the same microvolt; the default remains if it fails.
 FAST_OPTIONS = ".option noopiter gminsteps=0\n"
@@ -83,6 +87,16 @@ def run_lines(vdd):
                 "let him = imag((v(outp)-v(outn))/(v(inp)-v(inn)))",
                 kit.wrdata_lines(f"ctle_ac_{tag}.txt", ["hre", "him"]).rstrip(),
             ]
+    lines += [f"alter v{pin} {level:.4g}" for pin, level in rl.peak_pins(PEAK_RESET, False, vdd).items()]
+    for name, closed in LEAK_RUNS:
+        lines += [
+            f"alter vshort {closed * vdd:.4g}",
+            "ac dec 50 10meg 40g",
+            "let ore = real(v(outp)-v(outn))",
+            "let oim = imag(v(outp)-v(outn))",
+            kit.wrdata_lines(f"ctle_leak_{name}.txt", ["ore", "oim"]).rstrip(),
+        ]
+    lines.append("alter vshort 0")
     return "\n".join(lines)
 
 
@@ -225,6 +239,13 @@ def main():
         names = [f"{name}_{rl.run_label(code, low_bias)}" for name, _, _ in TAILS for code, low_bias in RUNS]
         margins = least_margins(rl.tail_margins(log, names))
         span = code_figures({code: gains[rl.run_label(code, False)]["peaking_db"] for code in CODES})
+        leak = {}
+        for name, _ in LEAK_RUNS:
+            wave = kit.read_wrdata(setup.workdir / f"ctle_leak_{name}.txt", ["ore", "oim"])
+            leak[name] = (wave["time"], wave["ore"] + 1j * wave["oim"])
+        if not np.array_equal(leak["open"][0], leak["closed"][0]):
+            raise kit.BenchError("the trim short's two sweeps differ in frequency")
+        leak_ratio, leak_hz = rl.short_leak(leak["open"][0], leak["open"][1], leak["closed"][1], *LEAK_BAND)
         setup.run("bias", bias_deck(setup))
         dac = kit.read_wrdata(setup.workdir / "bias.txt", ["dac_ua"])["dac_ua"]
     except (kit.BenchError, ValueError) as exc:
@@ -244,6 +265,8 @@ def main():
     low_point = points[rl.run_label(LOW_FIGURE_CODES[0], True)]
 
     print(f"# {setup.corner} at {setup.temp:g} C, loaded by {SLICERS} slicers; plain figures at the reset code {PEAK_RESET}")
+    print(f"# trim short closed: {leak_ratio * 100:.3g}% of the far end's signal at the slicer inputs, "
+          f"largest at {leak_hz / 1e9:.3g} GHz of {LEAK_BAND[0] / 1e6:g} MHz to {LEAK_BAND[1] / 1e9:g} GHz")
     kit.figures(
         dc_db=figures["dc_db"],
         peak_db=figures["peak_db"],
@@ -254,6 +277,7 @@ def main():
         input_cm_v=point["input_cm"],
         middle_cm_v=point["middle_cm"],
         output_cm_v=point["output_cm"],
+        short_leak_pct=leak_ratio * 100,
         ibdac_min_ua=dac.min(),
         ibdac_max_ua=dac.max(),
         **{f"tail_{name}_margin_mv": margin for name, margin in margins.items()},

@@ -78,6 +78,26 @@ def gain_figures(frequency, transfer, nyquist=8e9):
     }
 
 
+def short_leak(frequency, open_response, closed_response, low, high):
+    """Largest ratio of the response with the trim short closed to the response with it open, low to high.
+
+    Returns the ratio and the frequency where it falls. Both responses are
+    from the same source to the same output, so the ratio is the share of the
+    far end's signal that the closed short leaves.
+    """
+    frequency, open_response = _sweep(frequency, np.asarray(open_response, dtype=complex))
+    _, closed_response = _sweep(frequency, np.asarray(closed_response, dtype=complex))
+    if not low < high or low < frequency[0] or high > frequency[-1]:
+        raise ValueError(f"band {low:g} to {high:g} Hz lies outside the sweep")
+    if np.any(np.abs(open_response) == 0):
+        raise ValueError("the open response has a zero point")
+    ratio = np.abs(closed_response) / np.abs(open_response)
+    inside = (frequency > low) & (frequency < high)
+    candidates = [(value_at(frequency, ratio, low), low), (value_at(frequency, ratio, high), high)]
+    candidates += list(zip(ratio[inside], frequency[inside]))
+    return max(candidates, key=lambda item: item[0])
+
+
 def tail_margins(log, names):
     """Headroom of each tail over saturation, V_DS minus V_DSAT in mV.
 

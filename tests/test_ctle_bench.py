@@ -165,6 +165,16 @@ def test_deck_starts_at_the_reset_code_and_alters_every_run():
     text = ctle_ac.deck(FakeSetup())
     assert "vpeak2 peak2 0 0.7" in text and "vpeak0 peak0 0 0" in text and "vlowbias lowbias 0 0" in text
     assert text.count("\nop\n") == len(ctle_ac.RUNS)
-    assert text.count("\nac dec") == len(ctle_ac.SWEPT)
+    assert text.count("\nac dec") == len(ctle_ac.SWEPT) + len(ctle_ac.LEAK_RUNS)
     assert "alter vpeak0 0.7\nalter vpeak1 0.7\nalter vpeak2 0.7\nalter vlowbias 0\n" in text
     assert "alter vpeak0 0\nalter vpeak1 0\nalter vpeak2 0\nalter vlowbias 0.7\n" in text
+
+
+def test_leak_runs_close_the_short_at_the_reset_code_and_open_it_again():
+    text = ctle_ac.deck(FakeSetup())
+    leak = text[text.index("alter vshort 0\nac dec"):]
+    assert leak.index("wrdata ctle_leak_open.txt") < leak.index("alter vshort 0.7") < leak.index(
+        "wrdata ctle_leak_closed.txt")
+    assert text.rstrip().endswith("alter vshort 0\n.endc\n.end")
+    reset = text[:text.index("alter vshort 0\nac dec")]
+    assert reset.endswith("alter vpeak0 0\nalter vpeak1 0\nalter vpeak2 0.7\nalter vlowbias 0\n")
