@@ -30,8 +30,7 @@ LOW_FIGURE_CODES = (0, 1)
 RUNS = [(PEAK_RESET, False)] + [(code, False) for code in CODES if code != PEAK_RESET] + [(code, True) for code in CODES]
 SWEPT = [(code, low_bias) for code, low_bias in RUNS if not low_bias or code in LOW_FIGURE_CODES]
 
-# trim short: the slicer inputs with it open and closed, reset code, over the band the data uses
-LEAK_BAND = (10e6, 8e9)
+# trim short: the slicer inputs with it open and closed, reset code
 LEAK_RUNS = (("open", 0), ("closed", 1))
 
 # Source stepping finds each operating point about five times faster than the
@@ -115,10 +114,10 @@ Nreg ibreg ibreg 0 0 nmos_lvt l=20n nfin=4 {kit.junctions(4)}
 * pads, termination and CTLE
 Cpadp inp 0 {{200f*cap_scale}}
 Cpadn inn 0 {{200f*cap_scale}}
-Xterm inp inn vdd 0 rx_term
+Xterm inp inn tap vdd 0 rx_term
 vshort short 0 0
 {pins}
-Xctle inp inn outp outn short peak0 peak1 peak2 lowbias ib1 ib2 vdd 0 ctle
+Xctle inp inn tap outp outn short peak0 peak1 peak2 lowbias ib1 ib2 vdd 0 ctle
 {loads()}
 * differential port, blocked at DC so the tap sets the common mode
 vportp sourcep 0 dc 0 ac 0.5
@@ -245,7 +244,7 @@ def main():
             leak[name] = (wave["time"], wave["ore"] + 1j * wave["oim"])
         if not np.array_equal(leak["open"][0], leak["closed"][0]):
             raise kit.BenchError("the trim short's two sweeps differ in frequency")
-        leak_ratio, leak_hz = rl.short_leak(leak["open"][0], leak["open"][1], leak["closed"][1], *LEAK_BAND)
+        leak_ratio, leak_hz = rl.short_leak(leak["open"][0], leak["open"][1], leak["closed"][1], *rl.LEAK_BAND)
         setup.run("bias", bias_deck(setup))
         dac = kit.read_wrdata(setup.workdir / "bias.txt", ["dac_ua"])["dac_ua"]
     except (kit.BenchError, ValueError) as exc:
@@ -266,7 +265,7 @@ def main():
 
     print(f"# {setup.corner} at {setup.temp:g} C, loaded by {SLICERS} slicers; plain figures at the reset code {PEAK_RESET}")
     print(f"# trim short closed: {leak_ratio * 100:.3g}% of the far end's signal at the slicer inputs, "
-          f"largest at {leak_hz / 1e9:.3g} GHz of {LEAK_BAND[0] / 1e6:g} MHz to {LEAK_BAND[1] / 1e9:g} GHz")
+          f"largest at {leak_hz / 1e9:.3g} GHz of {rl.LEAK_BAND[0] / 1e6:g} MHz to {rl.LEAK_BAND[1] / 1e9:g} GHz")
     kit.figures(
         dc_db=figures["dc_db"],
         peak_db=figures["peak_db"],

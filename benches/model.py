@@ -19,7 +19,7 @@ import lane as lanebench  # noqa: E402
 import ring as ringbench  # noqa: E402
 from rxbench import (  # noqa: E402
     ber, cdrmargin, channel, characterise, jtol, kit, measure, mismatch, modeleye, modelparams, peaking, period,
-    rawfile, ringstep, ringtable, trimcalc, verilate,
+    rawfile, ringstep, ringtable, rl, trimcalc, verilate,
 )
 
 UI = channel.UI
@@ -28,7 +28,7 @@ IDLE_END = 0.2e-9
 # Slicer decks at 3 ps found the same thresholds and sampling instant as at 1 ps (typical).
 STEP = "3p"
 
-# pulse from a step, then the trim short closes on the settled level
+# pulse from a step
 PULSE_SPAN = 3.6e-9
 PULSE_STEP = 1e-12
 # The slicers sit in reset through the step, since clocked ones hold the run
@@ -36,7 +36,6 @@ PULSE_STEP = 1e-12
 # pulse by 1.1 mV at most and the model's eye by 0.13% (typical). In reset the
 # slicers' trim inputs carry no kickback, so the trim network is left out.
 PULSE_RUN_STEP = "2p"
-LEAK_WAIT = 0.4e-9
 
 # CTLE peaking codes: AC of the far end to the slicer input on the step run's deck
 PEAK_AC_STEP = 50e6
@@ -178,34 +177,28 @@ class Characterisation:
 
     def pulse(self):
         lane = self.lane
-        t_close = IDLE_END + PULSE_SPAN + 0.05e-9
-        stop = t_close + LEAK_WAIT
+        stop = IDLE_END + PULSE_SPAN + 0.05e-9
         bits = [1] * (int((stop - IDLE_END) / UI) + 2)
-        short = pwl([(0, 0), (t_close, 0), (t_close + 20e-12, self.vdd)])
-        body = lane.drivers(short, 0.05e-9) + channel.far_end(bits, ui=UI, start=IDLE_END, idle=IDLE_END)
+        body = lane.drivers(0, 0.05e-9) + channel.far_end(bits, ui=UI, start=IDLE_END, idle=IDLE_END)
         body += held_clocks() + self.bare_trim([64] * 8)
         control = f"tran {PULSE_RUN_STEP} {stop:.5g}\n" + kit.wrdata_lines("step.txt", ["v(xlane.slp)", "v(xlane.sln)"])
         lane.run("step", lane.deck("step response", "bare_front", body, control), "bare_front")
         data = kit.read_wrdata(self.s.workdir / "step.txt", ["slp", "sln"])
         diff = data["slp"] - data["sln"]
         grid, pulse, idle = characterise.pulse_from_step(data["time"], diff, IDLE_END, UI, PULSE_STEP, PULSE_SPAN)
-
-        def mean(t_end):
-            return measure.mean_level(data["time"], diff, t_end - T_RING, t_end)
-        open_level, closed_level = mean(t_close) - idle, mean(stop) - idle
-        if open_level <= 0:
-            raise kit.BenchError(f"the step left {open_level * 1e3:.3g} mV at the slicer input")
-        leak = closed_level / open_level
-        if not 0 < leak <= 1:
-            raise kit.BenchError(f"trim_short leaves {leak:.3g} of the signal")
-        return {"pulse": pulse * 1e3, "idle": idle, "leak": leak, "step_mv": open_level * 1e3}
+        step_level = measure.mean_level(data["time"], diff, stop - T_RING, stop) - idle
+        if step_level <= 0:
+            raise kit.BenchError(f"the step left {step_level * 1e3:.3g} mV at the slicer input")
+        return {"pulse": pulse * 1e3, "idle": idle, "step_mv": step_level * 1e3}
 
     # every peaking code by AC
 
-    def peak_responses(self, loss, codes=range(peaking.CODES)):
+    def peak_responses(self, loss, codes=range(peaking.CODES), leak=False):
         """{code: (frequency, response, pads)} from the far end's sources through one channel variant.
 
         response is the slicer input's and pads the pads' differential voltage.
+        With leak, the key "short" holds the same at the reset code with the
+        trim short closed.
         The sources drive half the leg swing each, in opposite phase, so the
         response carries the transmitter's differential step. The slicers sit
         in reset and their trim inputs on sources, as in the step run.
@@ -224,12 +217,22 @@ class Characterisation:
             control += [f"ac lin {points} 0 {PEAK_AC_STOP:g}", "let re = real(v(xlane.slp) - v(xlane.sln))",
                         "let im = imag(v(xlane.slp) - v(xlane.sln))", "let pad_re = real(v(padp) - v(padn))",
                         "let pad_im = imag(v(padp) - v(padn))", kit.wrdata_lines(f"{name}_c{code}.txt", columns)]
+        runs = list(codes)
+        if leak:
+            for pin, level in lane_codes(lane, peak=lanebench.PEAK_RESET).pins(lane.vdd).items():
+                if pin.startswith("peak"):
+                    control.append(f"alter v{pin} dc={level:.4g}")
+            control += [f"alter vshort dc={lane.vdd:.4g}", f"ac lin {points} 0 {PEAK_AC_STOP:g}",
+                        "let re = real(v(xlane.slp) - v(xlane.sln))", "let im = imag(v(xlane.slp) - v(xlane.sln))",
+                        "let pad_re = real(v(padp) - v(padn))", "let pad_im = imag(v(padp) - v(padn))",
+                        kit.wrdata_lines(f"{name}_short.txt", columns)]
+            runs.append("short")
         body = lane.drivers(0, None) + far + held_clocks() + self.bare_trim([64] * 8)
         lane.run(name, lane.deck(f"peaking codes through {loss} dB", "bare_front", body, "\n".join(control)),
                  "bare_front")
         responses = {}
-        for code in codes:
-            data = kit.read_wrdata(self.s.workdir / f"{name}_c{code}.txt", columns)
+        for code in runs:
+            data = kit.read_wrdata(self.s.workdir / f"{name}_{'short' if code == 'short' else f'c{code}'}.txt", columns)
             responses[code] = (data["time"], data["re"] + 1j * data["im"], data["pad_re"] + 1j * data["pad_im"])
         return responses
 
@@ -796,7 +799,7 @@ def characterise_blocks(lane, pool, for_lane=False, losses=MODEL_LOSSES):
     point = pool.submit(char.ring_bench_point, shape)
     front = pool.submit(char.front_end_noise)
     slicer = pool.submit(char.slicer_noise, common_mode)
-    nominal = pool.submit(char.peak_responses, channel.NOMINAL_DB)
+    nominal = pool.submit(char.peak_responses, channel.NOMINAL_DB, leak=True)
     others = {loss: pool.submit(char.peak_responses, loss, [lanebench.PEAK_RESET])
               for loss in losses if loss != channel.NOMINAL_DB}
     pulse, ring, aperture, steps = pulse.result(), ring.result(), aperture.result(), steps.result()
@@ -806,8 +809,10 @@ def characterise_blocks(lane, pool, for_lane=False, losses=MODEL_LOSSES):
     offset_mv = [characterise.input_offset(th, idle, trim_mv[64] * 1e-3) * 1e3 for th in middle]
     clock_delay_ps = (ring["skews"] + aperture) * 1e12
     t_main, peak = characterise.main_cursor(pulse["pulse"], PULSE_STEP * 1e12)
-    log(f"pulse: main cursor {peak:.1f} mV at {t_main:.1f} ps, step {pulse['step_mv']:.1f} mV, "
-        f"short leak {pulse['leak']:.4f}")
+    nominal = nominal.result()
+    leak, leak_hz = short_leak(nominal)
+    log(f"pulse: main cursor {peak:.1f} mV at {t_main:.1f} ps, step {pulse['step_mv']:.1f} mV")
+    log(f"trim short closed: {leak:.3g} of the far end's signal at the slicer input, largest at {leak_hz / 1e9:.3g} GHz")
     log("offsets (mV): " + " ".join(f"{v:.2f}" for v in offset_mv))
     log(f"trim: {trim_mv[0]:.2f} to {trim_mv[127]:.2f} mV; trim voltage {voltages[0] * 1e3:.1f} to {voltages[127] * 1e3:.1f} mV")
     log(f"sampling instant {aperture * 1e12:.2f} ps after the clock edge")
@@ -819,7 +824,7 @@ def characterise_blocks(lane, pool, for_lane=False, losses=MODEL_LOSSES):
         "pulse_step_ps": PULSE_STEP * 1e12,
         "pulse_mv": [float(v) for v in pulse["pulse"]],
         "dc_mv": 0.0,
-        "short_leak": pulse["leak"],
+        "short_leak": leak,
         "offset_mv": offset_mv,
         "trim_mv": [float(v) for v in trim_mv],
         "noise_mv": front_mv,
@@ -859,7 +864,8 @@ def characterise_blocks(lane, pool, for_lane=False, losses=MODEL_LOSSES):
         f"written by benches/model.py at corner {lane.s.corner}, with the lane's mismatch draw {lanebench.SEED} unless stated",
         "pulse_mv: step of the far end at the slicer input, differentiated over one UI, front deck with the slicers in reset;",
         "  dc_mv is 0 because the pulse is taken from the idle level, which offset_mv carries",
-        "short_leak: settled step level with trim_short closed over the level with it open",
+        f"short_leak: largest ratio of the slicer input with trim_short closed to it open, AC of the far end through",
+        f"  {channel.NOMINAL_DB} dB at code {lanebench.PEAK_RESET}, {rl.LEAK_BAND[0] / 1e6:g} MHz to {rl.LEAK_BAND[1] / 1e9:g} GHz",
         "offset_mv: slicer thresholds at code 64 from staircases through the CTLE's output resistance, less the",
         "  CTLE's output with trim_short closed from an operating point of the front end",
         "trim_mv: trim voltages from operating points of ladder and muxes, and threshold shifts at eight codes",
@@ -881,10 +887,25 @@ def characterise_blocks(lane, pool, for_lane=False, losses=MODEL_LOSSES):
         f"supply_noise_mv: stated, {SUPPLY_NOISE_MV:g} mV rms on every supply, white from 100 kHz to 100 MHz",
     ])
     states = {ring["band"]: char.loaded_state} if for_lane else {}
-    responses = channel_responses(nominal.result(), {loss: job.result() for loss, job in others.items()})
+    responses = channel_responses(nominal, {loss: job.result() for loss, job in others.items()})
     channels, fit = channel_tables(table, title, responses, sorted(set(losses) | {channel.NOMINAL_DB}))
     return channels[channel.NOMINAL_DB][0], channels[channel.NOMINAL_DB][1], {
         "t_main": t_main * 1e-12, "states": states, "char": char, "channels": channels, "pulse_fit_pct": fit}
+
+
+def short_leak(nominal):
+    """Share of the far end's signal at the slicer input with the trim short closed, and where it is largest."""
+    reset = lanebench.PEAK_RESET
+    if "short" not in nominal or reset not in nominal:
+        raise kit.BenchError("the peaking run has no trim short run beside the reset code")
+    frequency, response, _ = nominal.pop("short")
+    if not np.array_equal(frequency, nominal[reset][0]):
+        raise kit.BenchError("the trim short's run and the reset code's differ in frequency")
+    positive = frequency > 0
+    try:
+        return rl.short_leak(frequency[positive], nominal[reset][1][positive], response[positive], *rl.LEAK_BAND)
+    except ValueError as exc:
+        raise kit.BenchError(f"trim short: {exc}") from exc
 
 
 def channel_responses(nominal, others):

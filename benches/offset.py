@@ -46,9 +46,9 @@ riref iref vss 10meg
 xbias iref ib1 ib2 ibdac ibreg vdd vss rx_bias
 ndac ibdac ibdac vss vss nmos_slvt l=20n nfin=4 {kit.junctions(4)}
 nreg ibreg ibreg vss vss nmos_lvt l=20n nfin=4 {kit.junctions(4)}
-xterm inp inn vdd vss rx_term
+xterm inp inn tap vdd vss rx_term
 * trim short closed, peaking at the reset code 4
-xctle inp inn outp outn vdd vss vss vdd vss ib1 ib2 vdd vss ctle
+xctle inp inn tap outp outn vdd vss vss vdd vss ib1 ib2 vdd vss ctle
 .ends offset_front
 """
 

@@ -68,10 +68,10 @@ Cpadp inp 0 {{200f*cap_scale}}
 Cpadn inn 0 {{200f*cap_scale}}
 
 * termination, CTLE and the eight slicers it drives
-Xterm inp inn vdd 0 rx_term
+Xterm inp inn tap vdd 0 rx_term
 vshort short 0 0
 {pins}
-Xctle inp inn outp outn short peak0 peak1 peak2 lowbias ib1 ib2 vdd 0 ctle
+Xctle inp inn tap outp outn short peak0 peak1 peak2 lowbias ib1 ib2 vdd 0 ctle
 {slicer_loads()}
 * 100 ohm differential port, blocked at DC so the tap sets the common mode
 vportp sourcep 0 dc 0 ac 0.5

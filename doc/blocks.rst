@@ -34,11 +34,11 @@ Leaf blocks
      - ports
      - function
    * - ``rx_term``
-     - ``inp inn vdd vss``
-     - 50 ohm from each pad to a centre tap held at 0.40 to 0.50 V by a divider, decoupled
+     - ``inp inn tap vdd vss``
+     - 50 ohm from each pad to the centre tap ``tap``, held at 0.40 to 0.50 V by a divider, decoupled
    * - ``ctle_stage1``
-     - ``inp inn outp outn short peak0 peak1 peak2 lowbias ib vdd vss``
-     - first degenerated stage, with the trim short across ``inp`` and ``inn`` while ``short`` is high
+     - ``inp inn cm outp outn short peak0 peak1 peak2 lowbias ib vdd vss``
+     - first degenerated stage; while ``short`` is high its input pair is cut off from ``inp`` and ``inn`` and both gates are tied to ``cm``
    * - ``ctle_stage2``
      - ``inp inn outp outn peak0 peak1 peak2 lowbias ib vdd vss``
      - second degenerated stage, drives the eight slicers
@@ -76,7 +76,7 @@ Levels
    * - level
      - ports
    * - ``ctle``
-     - ``inp inn outp outn short peak0 peak1 peak2 lowbias ib1 ib2 vdd vss``
+     - ``inp inn cm outp outn short peak0 peak1 peak2 lowbias ib1 ib2 vdd vss``
    * - ``ring``
      - ``band0 band1 band2 dac0`` … ``dac9 rst_n ibdac ck0`` … ``ck7 vdd vss``
    * - ``demux``
@@ -108,6 +108,18 @@ Each switch has about 0.35 of its resistor's value when on, so a bypassed
 resistor leaves 0.26 of itself and every code step is the same. The gain at 8
 GHz, set by the capacitors, moves by less than 1 dB over the codes, while the DC
 gain falls as the string grows, and the peaking follows.
+
+The trim short acts on the first stage's gates, not on the pads. The pads see
+the far end and the termination, about 50 Ω differential, so no switch there
+could null the far end's signal. Each input leg passes to its gate through a
+transmission gate of 32 NMOS and 64 PMOS fins (120 Ω at typical, 180 Ω at ss),
+which is open while ``short`` is high. Both gates are then tied to ``cm``, the
+termination's centre tap, which holds the pads' own common mode, so the pair is
+trimmed at the operating point it runs at. Whatever the far end sends, the
+slicers then see under 10\ :sup:`−4` of it (row ``trim_short_leak``), and the
+trim can run while the far end sends. The series switch costs about 0.3 dB of
+return loss at ss and raises the front end's noise at the slicers from 2.28 to
+2.80 mV rms at typical.
 
 The 3-bit peaking code drives ``peak2 peak1 peak0`` (``peak0`` the LSB) of both
 stages, of the ``ctle`` level and of ``rx_lane``. It is 4 out of reset, which
@@ -948,8 +960,9 @@ where matching matters.
      - the same front end with the far end idle
    * - ``short_leak``
      - 0
-     - share of the signal left with ``trim_short`` closed
-     - the same front end with the short closed
+     - share of the far end's signal left with ``trim_short`` closed
+     - AC of the front end through 14 dB at the reset code with the short open
+       and closed, largest ratio from 50 MHz to 8 GHz
    * - ``offset_mv``
      - *k*
      - input-referred offset of slicer *k*, CTLE offset included

@@ -67,10 +67,6 @@ The decisions are read from ``d2g`` and ``e2g`` at the rising edges of
 ``clk2g`` (the demux launches on the falling edge), put in time order and
 compared with the bits sent.
 
-Interface requirement: the far end must hold electrical idle (zero differential)
-while trim runs, because ``trim_short`` across the CTLE inputs is a small switch
-(1.6 kΩ at typical) that cannot null live data.
-
 Whole lane
 ----------
 

@@ -78,6 +78,10 @@ def gain_figures(frequency, transfer, nyquist=8e9):
     }
 
 
+# band over which the trim short's leak is read
+LEAK_BAND = (50e6, 8e9)
+
+
 def short_leak(frequency, open_response, closed_response, low, high):
     """Largest ratio of the response with the trim short closed to the response with it open, low to high.
 

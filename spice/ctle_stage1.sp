@@ -1,11 +1,11 @@
-* First CTLE stage and the trim short
+* First CTLE stage, its input isolation and the trim short
 
-.subckt ctle_stage1 inp inn outp outn short peak0 peak1 peak2 lowbias ib vdd vss
+.subckt ctle_stage1 inp inn cm outp outn short peak0 peak1 peak2 lowbias ib vdd vss
 .param junction_area=9.18e-16 junction_perimeter=68n $ one fin: 27 by 34 nm, both 34 nm sides
 * input pair
-N1p outn inp sp vss nmos_slvt l=20n nfin=300  $ 300 fins: low V_GS keeps the tail out of triode at ss, about 12 fF a leg, 0.9 mV sigma
+N1p outn gp sp vss nmos_slvt l=20n nfin=300  $ 300 fins: low V_GS keeps the tail out of triode at ss, about 12 fF a leg, 0.9 mV sigma
 + asej={300*junction_area} adej={300*junction_area} psej={300*junction_perimeter} pdej={300*junction_perimeter}
-N1n outp inn sn vss nmos_slvt l=20n nfin=300  $ matches N1p
+N1n outp gn sn vss nmos_slvt l=20n nfin=300  $ matches N1p
 + asej={300*junction_area} adej={300*junction_area} psej={300*junction_perimeter} pdej={300*junction_perimeter}
 
 * loads
@@ -64,21 +64,49 @@ Nlowinvn lowbiasb lowbias vss vss nmos_slvt l=20n nfin=1
 Nlowinvp lowbiasb lowbias vdd vdd pmos_slvt l=20n nfin=1
 + asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
 
-* trim short, a transmission gate
-Nshortn inp short inn vss nmos_slvt l=20n nfin=4  $ 4 fins: well under 1 fF on the inputs when open
+* input isolation, open while the trim short is closed
+* The pads see the far end through about 50 ohm differential, which no short
+* there can overcome, so the trim short acts on the pair's gates behind these
+* switches. The PMOS carries most of the signal at the 0.45 V common mode.
+Nisopn inp shortb gp vss nmos_slvt l=20n nfin=32  $ with Nisopp 120 ohm at tt and 180 at ss, against 12 fF of gate
++ asej={32*junction_area} adej={32*junction_area} psej={32*junction_perimeter} pdej={32*junction_perimeter}
+Nisopp inp shortd gp vdd pmos_slvt l=20n nfin=64  $ twice the NMOS: 0.2 V more overdrive per fin, and 0.3 dB of return loss at ss
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
+Nisonn inn shortb gn vss nmos_slvt l=20n nfin=32  $ matches Nisopn
++ asej={32*junction_area} adej={32*junction_area} psej={32*junction_perimeter} pdej={32*junction_perimeter}
+Nisonp inn shortd gn vdd pmos_slvt l=20n nfin=64  $ matches Nisopp
++ asej={64*junction_area} adej={64*junction_area} psej={64*junction_perimeter} pdej={64*junction_perimeter}
+
+* trim short, both gates to the termination's centre tap
+* The tap holds the pads' own common mode, so the pair trims at the operating
+* point it runs at.
+Ntiepn gp shortd cm vss nmos_slvt l=20n nfin=4  $ 4 fins: settles the gates in tens of picoseconds, little load when open
 + asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
-Nshortp inp shortb inn vdd pmos_slvt l=20n nfin=4  $ carries the short near 0.45 V, where the NMOS is weak
+Ntiepp gp shortb cm vdd pmos_slvt l=20n nfin=4
 + asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
-Ninvn shortb short vss vss nmos_slvt l=20n nfin=1  $ 1 fin: drives one small gate
-+ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
-Ninvp shortb short vdd vdd pmos_slvt l=20n nfin=1  $ 1 fin: drives one small gate
-+ asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter}
+Ntienn gn shortd cm vss nmos_slvt l=20n nfin=4
++ asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
+Ntienp gn shortb cm vdd pmos_slvt l=20n nfin=4
++ asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
+
+* short drivers
+Ninvn shortb short vss vss nmos_slvt l=20n nfin=4  $ 4 fins: about 40 fins of switch gate, the short moves only at training
++ asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
+Ninvp shortb short vdd vdd pmos_slvt l=20n nfin=4
++ asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
+Nbufn shortd shortb vss vss nmos_slvt l=20n nfin=4  $ 4 fins: about 70 fins of switch gate
++ asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
+Nbufp shortd shortb vdd vdd pmos_slvt l=20n nfin=4
++ asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
 
 Cwire_outp outp vss {0.15f*wire_scale}
 Cwire_outn outn vss {0.15f*wire_scale}
 Cwire_sp sp vss {0.15f*wire_scale}
 Cwire_sn sn vss {0.15f*wire_scale}
 Cwire_shortb shortb vss {0.15f*wire_scale}
+Cwire_shortd shortd vss {0.15f*wire_scale}
+Cwire_gp gp vss {0.15f*wire_scale}
+Cwire_gn gn vss {0.15f*wire_scale}
 Cwire_deg2 deg2 vss {0.15f*wire_scale}
 Cwire_deg3 deg3 vss {0.15f*wire_scale}
 Cwire_peak0b peak0b vss {0.15f*wire_scale}

@@ -1,6 +1,6 @@
 * Line termination with a decoupled centre tap
 
-.subckt rx_term inp inn vdd vss
+.subckt rx_term inp inn tap vdd vss
 Rp inp tap {50*res_scale}  $ 50 ohm a leg, 100 ohm differential
 Rn inn tap {50*res_scale}  $ matches Rp
 

@@ -182,14 +182,14 @@ def test_worst_run_of_nothing_or_a_non_number_fails():
 
 def test_short_leak_of_a_flat_one_percent():
     response = 1 / (1 + 1j * FREQUENCY / 5e9)
-    ratio, _ = rl.short_leak(FREQUENCY, response, 0.01 * response, 10e6, 8e9)
+    ratio, _ = rl.short_leak(FREQUENCY, response, 0.01 * response, *rl.LEAK_BAND)
     assert ratio == pytest.approx(0.01, rel=1e-6)
 
 
 def test_short_leak_of_a_capacitive_path_is_largest_at_the_top():
     response = np.ones_like(FREQUENCY, dtype=complex)
     closed = 1j * FREQUENCY / 800e9
-    ratio, where = rl.short_leak(FREQUENCY, response, closed, 10e6, 8e9)
+    ratio, where = rl.short_leak(FREQUENCY, response, closed, *rl.LEAK_BAND)
     assert where == pytest.approx(8e9)
     assert ratio == pytest.approx(0.01, rel=1e-3)
 
@@ -199,24 +199,24 @@ def test_short_leak_bump_inside_the_band_in_both_orders(peak):
     other = 3e9 if peak == 200e6 else 200e6
     closed = 0.002 + 0.05 * np.exp(-np.log(FREQUENCY / peak) ** 2 / 0.01) \
         + 0.02 * np.exp(-np.log(FREQUENCY / other) ** 2 / 0.01)
-    ratio, where = rl.short_leak(FREQUENCY, np.ones_like(FREQUENCY), closed, 10e6, 8e9)
+    ratio, where = rl.short_leak(FREQUENCY, np.ones_like(FREQUENCY), closed, *rl.LEAK_BAND)
     assert where == pytest.approx(peak, rel=0.03)
     assert ratio == pytest.approx(0.052, rel=0.01)
 
 
 def test_short_leak_is_not_the_inverse_ratio():
-    ratio, _ = rl.short_leak(FREQUENCY, 2 * np.ones_like(FREQUENCY), np.ones_like(FREQUENCY), 10e6, 8e9)
+    ratio, _ = rl.short_leak(FREQUENCY, 2 * np.ones_like(FREQUENCY), np.ones_like(FREQUENCY), *rl.LEAK_BAND)
     assert ratio == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("closed", [np.full(300, 0.01), np.full(301, np.nan)])
 def test_short_leak_garbled_sweep_is_refused(closed):
     with pytest.raises(ValueError):
-        rl.short_leak(FREQUENCY, np.ones_like(FREQUENCY), closed, 10e6, 8e9)
+        rl.short_leak(FREQUENCY, np.ones_like(FREQUENCY), closed, *rl.LEAK_BAND)
 
 
 def test_short_leak_dead_open_response_or_band_outside_is_refused():
     with pytest.raises(ValueError):
-        rl.short_leak(FREQUENCY, np.zeros_like(FREQUENCY), np.ones_like(FREQUENCY), 10e6, 8e9)
+        rl.short_leak(FREQUENCY, np.zeros_like(FREQUENCY), np.ones_like(FREQUENCY), *rl.LEAK_BAND)
     with pytest.raises(ValueError):
         rl.short_leak(FREQUENCY, np.ones_like(FREQUENCY), np.ones_like(FREQUENCY), 1e6, 8e9)

@@ -16,8 +16,8 @@
 + e2g6 e2g7 clk2g vdda vddc vddd vss
 
 * input and equaliser
-xterm padp padn vdda vss rx_term
-xctle padp padn slp sln short peak0 peak1 peak2 lowbias ib1 ib2 vdda vss ctle
+xterm padp padn tap vdda vss rx_term
+xctle padp padn tap slp sln short peak0 peak1 peak2 lowbias ib1 ib2 vdda vss ctle
 xbias iref ib1 ib2 ibdac ibreg vdda vss rx_bias
 
 * offset trim

@@ -10,8 +10,8 @@ differential ring. A transistor 1:2 demultiplexer brings the decisions to
 What sets the lane apart is its foreground slicer offset trim. Each slicer has
 an auxiliary PMOS pair driven by a sign-magnitude voltage that a per-slicer
 7-bit up/down counter picks from one shared resistor ladder. Trim runs with the
-CTLE inputs shorted and the far end idle, so it cancels the CTLE's offset
-together with each slicer's.
+CTLE's inputs shorted behind switches that cut them off from the pads, so it
+cancels the CTLE's offset together with each slicer's whatever the far end sends.
 
 Beyond the specification, the CTLE's peaking is a 3-bit code (4 to 17 dB at
 8 GHz at typical) that the logic adapts once the CDR runs, from the balance of
@@ -20,7 +20,7 @@ carried 8 to 24 dB channels at ss in the loss scan. A short-reach bit lowers
 the CTLE's bias on short channels.
 
 ```
- bench TX ─ pads ─ package+board ─┬ rx_term ─ trim short ─ ctle_stage1 ─ ctle_stage2 ─┬ 4 data slicers ─┐
+ bench TX ─ pads ─ package+board ─┬ rx_term ─ gate short ─ ctle_stage1 ─ ctle_stage2 ─┬ 4 data slicers ─┐
  0.6 Vppd  200 fF  (14 dB at 8 GHz)│ 50 Ω a leg                                          ├ 4 edge slicers ─┤
                                    200 fF a leg                 trim_mux x8 ◄─ trim_ladder                │
      ring: 4 x ring_stage + ring_kick + ring_dac ─ 8 x phase_buffer ─ 1 fF routes ─► slicer clocks        │
