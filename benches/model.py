@@ -996,13 +996,15 @@ def logic_run(binary, params, folder, name, require=verilate.LOCKED, adapted=Fal
     return figures
 
 
-def train(setup, params, pool, both_offsets, losses=(), logic=None, lock_bits=None):
+def train(setup, params, pool, both_offsets, losses=(), logic=None, lock_bits=None, busy=False):
     """The lock at 0 ppm, the checks at +-400 ppm and a check at 0 ppm through each other channel in losses.
 
     Each +-400 ppm check logs data slicer 0's phase once a word, which the
     error-rate estimate takes as the CDR's phase histogram. Every check starts
     once the logic has adapted the CTLE. logic holds the plusargs of the
-    CTLE's mode, and lock_bits gives the lock run a check of its own.
+    CTLE's mode, and lock_bits gives the lock run a check of its own. With
+    busy set, one more run trains with the far end sending from reset (runs
+    key "busy"), and it may fault or never lock.
     """
     logic = logic or {}
     held = bool(logic.get("peak_hold"))
@@ -1021,7 +1023,39 @@ def train(setup, params, pool, both_offsets, losses=(), logic=None, lock_bits=No
         jobs[f"{loss}db"] = pool.submit(logic_run, binary, setup.workdir / params_name(loss), folder,
                                         f"check_{loss}db", require=verilate.CHECKED + ADAPTED, tx_ppm=0,
                                         check_bits=CHECK_BITS, adapted=not held, **logic)
+    if busy:
+        jobs["busy"] = pool.submit(busy_run, binary, params, folder, **logic)
     return {name: job.result() for name, job in jobs.items()}, binary
+
+
+# training with the far end sending from reset
+
+def busy_run(binary, params, folder, **logic):
+    """Figures of a run with the far end sending PRBS7 at +400 ppm from reset, locked or not."""
+    return verilate.run(binary, verilate.plusargs(params, stop_us=STOP_US, tx_ppm=PPM, tx_during_trim=True,
+                                                  check_bits=CHECK_BITS, **logic),
+                        Path(folder) / f"busy_plus{PPM}.log", require=verilate.FIGURES)
+
+
+def busy_figures(run, params_path):
+    """busy_* figures of busy_run: lock time if it locked, the check, and the threshold error its trim left."""
+    try:
+        params = modelparams.read(params_path)
+        codes = [int(run[f"trim{k}"]) for k in range(8)]
+        residual, slicer = trimcalc.residual_mv(params["dc_mv"], params["offset_mv"], params["trim_mv"], codes)
+    except (modelparams.ParameterError, trimcalc.TrimError, KeyError) as exc:
+        raise kit.BenchError(f"busy run's residual offset: {exc}") from exc
+    figures = {"busy_errors": run["sent_errors"], "busy_bits": run["bits"], "busy_residual_mv": residual}
+    outcome = f"no lock by {STOP_US:g} us"
+    if "fault_us" in run:
+        outcome = f"fault {run['fault']:g} at {run['fault_us']:g} us, no lock"
+    if "lock_us" in run:
+        figures["busy_lock_us"] = run["lock_us"]
+        outcome = f"locked at {run['lock_us']:g} us" + (f", fault {run['fault']:g} later" if run["fault"] else "")
+    log(f"far end sending from reset at +{PPM:g} ppm: {outcome}; {run['sent_errors']:g} errors against the bits "
+        f"sent in {run['bits']:g}; residual offset {residual:.2f} mV at slicer {slicer}, trim codes "
+        + " ".join(str(code) for code in codes))
+    return figures
 
 
 def tolerance(setup, binary, params, pool):
@@ -1243,10 +1277,12 @@ def main(argv):
         eye_job = pool.submit(modeleye.build, setup.workdir / "eye", "-O1")
         runs, binary = train(setup, params_path, pool, both_offsets=both,
                              losses=[] if args.lane else [v for v in losses if v != channel.NOMINAL_DB],
-                             logic=logic, lock_bits=LANE_CHECK_BITS if args.lane else None)
+                             logic=logic, lock_bits=LANE_CHECK_BITS if args.lane else None, busy=not args.lane)
         eye_binary, _ = eye_job.result()
         lock = runs["lock"]
         figures = {"pulse_fit_pct": extras["pulse_fit_pct"]}
+        if "busy" in runs:
+            figures.update(busy_figures(runs.pop("busy"), params_path))
         if both:
             eyes = {variant: code_eyes(eye_binary, setup.workdir / params_name(variant), pool)
                     for variant in (losses if not args.lane else (loss,))}

@@ -913,6 +913,17 @@ of a figure. ``lock_us`` is always the time at which the logic locked, the
 latest of the lock run and the ±400 ppm checks, and a run that does not lock
 fails the bench.
 
+One more run of the model bench trains with the far end sending PRBS7 at
++400 ppm from reset (``+tx_during_trim``) and checks 10\ :sup:`6` bits after
+the adaptation. It may fault or never lock without failing the bench. It
+prints ``busy_lock_us`` only when the logic locked, ``busy_errors`` and
+``busy_bits`` from its check (0 and 0 when no check ran), and
+``busy_residual_mv``, the largest magnitude of ``dc_mv`` +
+``offset_mv``\ [*k*] + ``trim_mv``\ [*c*\ :sub:`k`] over the slicers at the
+codes *c*\ :sub:`k` the run left. That is each slicer's threshold error with
+the far end idle and the short open, which the row ``busy_residual`` holds to
+12 mV.
+
 Parameter file
 ~~~~~~~~~~~~~~
 

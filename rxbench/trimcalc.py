@@ -235,3 +235,24 @@ def loop_threshold(levels, decisions, max_spread):
     if abs(one - zero) > max_spread:
         raise TrimError(f"the loop's last levels lie {abs(one - zero) * 1e3:.3g} mV apart")
     return 0.5 * (zero + one)
+
+
+def residual_mv(dc_mv, offset_mv, trim_mv, codes):
+    """Largest threshold error over the slicers at the codes the trim left, and its slicer.
+
+    Slicer k's error is dc_mv + offset_mv[k] + trim_mv[codes[k]], what it sees
+    with the far end idle and the short open, and we take its magnitude.
+    """
+    offsets = np.asarray(offset_mv, dtype=float)
+    trims = np.asarray(trim_mv, dtype=float)
+    if offsets.ndim != 1 or len(offsets) == 0 or len(codes) != len(offsets):
+        raise TrimError(f"{len(offsets)} offsets for {len(codes)} trim codes")
+    if trims.shape != (CODES,):
+        raise TrimError(f"expected {CODES} trim levels, got shape {trims.shape}")
+    if not (np.isfinite(dc_mv) and np.all(np.isfinite(offsets)) and np.all(np.isfinite(trims))):
+        raise TrimError("dc level, offsets or trim levels hold non-numbers")
+    for code in codes:
+        code_fields(code)
+    errors = np.abs(dc_mv + offsets + trims[[int(code) for code in codes]])
+    worst = int(np.argmax(errors))
+    return float(errors[worst]), worst

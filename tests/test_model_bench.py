@@ -292,3 +292,49 @@ def test_channel_responses_carry_the_codes_and_refuse_moving_pads():
     moving[0] = (frequency, base, base * 1.02)
     with pytest.raises(model.kit.BenchError, match="pads"):
         model.channel_responses(moving, {8: other})
+
+
+# training with the far end sending from reset
+
+def busy_params(tmp_path):
+    """The typical set with dc 1 mV, slicer 5 offset 3 mV and the rest 0, trim 1 mV a count."""
+    table = model.modelparams.read(CASES / "model_typical.txt")
+    table.update(dc_mv=1.0, offset_mv=[0.0] * 5 + [3.0] + [0.0] * 2, trim_mv=[code - 63.5 for code in range(128)])
+    path = tmp_path / "busy_params.txt"
+    model.modelparams.write(path, table, "busy bench test")
+    return path
+
+
+def test_busy_run_that_faults_prints_its_figures_without_a_lock(tmp_path):
+    figures = tb_figures(locked=0, fault=9, lock_us=None, bits=0, sent_errors=0, phase_low_ui=None,
+                         phase_high_ui=None, **{f"trim{k}": 64 for k in range(8)})
+    binary = fake_binary(tmp_path, figures)
+    binary.write_text(binary.read_text().replace("#!/bin/sh\n", '#!/bin/sh\necho "$@" > args.txt\n'))
+    run = model.busy_run(binary, tmp_path / "p.txt", tmp_path)
+    args = (tmp_path / "args.txt").read_text().split()
+    assert "+tx_during_trim" in args and f"+tx_ppm={model.PPM}" in args and f"+check_bits={model.CHECK_BITS}" in args
+    found = model.busy_figures(run, busy_params(tmp_path))
+    assert "busy_lock_us" not in found
+    assert (found["busy_errors"], found["busy_bits"]) == (0, 0)
+    assert found["busy_residual_mv"] == pytest.approx(3.0 + 1.0 + 0.5)
+
+
+@pytest.mark.parametrize("codes", [(60, 70), (70, 60)])
+def test_busy_figures_take_the_worst_slicer_and_the_lock(tmp_path, codes):
+    trims = {f"trim{k}": 64 for k in range(8)}
+    trims["trim1"], trims["trim6"] = codes
+    run = tb_figures(lock_us=24.5, sent_errors=3, bits=1_000_032, **trims)
+    found = model.busy_figures(run, busy_params(tmp_path))
+    assert found == {"busy_lock_us": 24.5, "busy_errors": 3, "busy_bits": 1_000_032,
+                     "busy_residual_mv": pytest.approx(1.0 + 6.5)}
+
+
+def test_busy_figures_with_a_garbled_set_or_a_missing_code_fail(tmp_path):
+    run = tb_figures(**{f"trim{k}": 64 for k in range(8)})
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(busy_params(tmp_path).read_text().replace("offset_mv 3 ", "offset_mv 3 x"))
+    with pytest.raises(model.kit.BenchError, match="residual"):
+        model.busy_figures(run, garbled)
+    del run["trim7"]
+    with pytest.raises(model.kit.BenchError, match="residual"):
+        model.busy_figures(run, busy_params(tmp_path))

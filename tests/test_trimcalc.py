@@ -353,3 +353,44 @@ def test_loop_beyond_its_reach_fails():
 def test_garbled_loop_fails(levels, decisions):
     with pytest.raises(trimcalc.TrimError):
         trimcalc.loop_threshold(levels, decisions, 1e-3)
+
+
+# threshold error left by the trim
+
+def ramp_mv():
+    """Trim levels of 1 mV a count, zero between codes 63 and 64."""
+    return np.arange(128) - 63.5
+
+
+def test_residual_known_answer():
+    offsets = [10.0, -5.0, 0.0, 2.0, -3.0, 7.0, -1.0, 4.0]
+    codes = [54, 68, 64, 60, 66, 57, 64, 60]
+    worst, slicer = trimcalc.residual_mv(0.0, offsets, ramp_mv(), codes)
+    assert worst == pytest.approx(1.5) and slicer == 3
+    # the dc level counts with its sign
+    worst, slicer = trimcalc.residual_mv(2.0, offsets, ramp_mv(), codes)
+    assert worst == pytest.approx(2.5) and slicer == 0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_residual_picks_the_worst_slicer_in_both_orders(order):
+    offsets = [0.0] * 8
+    codes = [64] * 8
+    codes[order[0]] = 75
+    codes[order[1]] = 40
+    worst, slicer = trimcalc.residual_mv(0.0, offsets, ramp_mv(), codes)
+    assert worst == pytest.approx(23.5) and slicer == order[1]
+
+
+@pytest.mark.parametrize("dc, offsets, trim, codes", [
+    (0.0, [1.0] * 7, np.arange(128.0), [64] * 8),
+    (0.0, [1.0] * 8, np.arange(127.0), [64] * 8),
+    (np.nan, [1.0] * 8, np.arange(128.0), [64] * 8),
+    (0.0, [1.0] * 7 + [np.nan], np.arange(128.0), [64] * 8),
+    (0.0, [1.0] * 8, np.arange(128.0), [64] * 7 + [128]),
+    (0.0, [1.0] * 8, np.arange(128.0), [64] * 7 + [3.5]),
+    (0.0, [], np.arange(128.0), []),
+])
+def test_residual_garbled_input_fails(dc, offsets, trim, codes):
+    with pytest.raises(trimcalc.TrimError):
+        trimcalc.residual_mv(dc, offsets, trim, codes)
