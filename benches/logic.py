@@ -377,8 +377,9 @@ def running_restart_case(state):
     if state in (CDR_STATE, LOCKED_STATE):
         return Case(f"restart_{state}_running", check=restart_running(state), guards="P5, V3", **plusargs)
     if state == FAULT_STATE:
-        return Case(f"restart_{state}_running", check=restart_running(state), guards="P5",
-                    tx_during_trim=True, restart_state=state)
+        # The rail fault, and the restart with it, come within the trim's budget.
+        return Case(f"restart_{state}_running", override="logic_offset_beyond.txt", check=restart_running(state),
+                    guards="P5", restart_state=state, tx_idle_us=TRIM_END_US + IDLE_AFTER_RESTART_US)
     return Case(f"restart_{state}_running", check=restart_running(state), guards="P5",
                 reference=lambda f: {"tx_idle_us": round(entered(f, state) + IDLE_AFTER_RESTART_US, 3)},
                 **plusargs)
@@ -416,17 +417,8 @@ def carry_lock(f, context):
     return problems
 
 
-def trim_fault(f, context):
-    problems = []
-    if f["fault"] not in (TRIM_RAIL, TRIM_TIMEOUT, TRIM_CHECK):
-        problems.append(f"fault code {f['fault']:g}, expected a trim fault")
-    if f["locked"] != 0 or "lock_us" in f:
-        problems.append("locked with the far end sending during trim")
-    return problems
-
-
-def rail_fault(f, context):
-    problems = fault_within(f, TRIM_RAIL, TRIM_END_US + 1)
+def rail_fault(f, context, since_us=0.0):
+    problems = fault_within(f, TRIM_RAIL, since_us + TRIM_END_US + 1)
     if not int(f["trim_rail"]) & (1 << 3):
         problems.append(f"rail mask {int(f['trim_rail']):#04x} misses slicer 3")
     return problems
@@ -458,12 +450,6 @@ def same_codes(f):
     after = [int(f[f"trim{k}"]) for k in range(8)]
     if before != after:
         return [f"trim codes {after} after the restart, {before} before"]
-    return []
-
-
-def check_mask(f, mask):
-    if int(f["trim_check"]) != mask:
-        return [f"trim check mask {int(f['trim_check']):#04x}, expected {mask:#04x}"]
     return []
 
 
@@ -526,18 +512,11 @@ def stopped_after_lock(f, context, stop_us):
     return problems
 
 
-def retrained_in_fault(f, context):
-    """A full retrain with the far end sending ends in the trim check's fault.
-
-    The model counts the short closing while the far end sends as its one
-    assertion error, which is what a full retrain with data must cause.
-    """
-    problems = fault_within(f, TRIM_CHECK, f.get("restart_us", 0) + IDLE_AFTER_RESTART_US)
-    problems += check_mask(f, 0xFF)
-    if f.get("fault_us", 0) <= f.get("restart_us", 0):
-        problems.append("no fault after the restart")
-    if f["model_errors"] != 1:
-        problems.append(f"{f['model_errors']:g} model assertion errors, expected the short's one")
+def retrained_in_full(f, context):
+    """A full retrain with the far end sending trims again and locks within the budgets from the restart."""
+    problems = restarted(f, context) + codes_near(f, ideal_codes(context["table"]))
+    if f["trim_us"] <= f["dac_us"]:
+        problems.append("the trim did not run again after the restart")
     return problems
 
 
@@ -546,7 +525,7 @@ def restart_running(state):
     def check(f, context):
         problems = restart_state(f, state)
         if state == FAULT_STATE:
-            problems += fault_within(f, TRIM_CHECK, f.get("restart_us", 0) + IDLE_AFTER_RESTART_US)
+            problems += rail_fault(f, context, f.get("restart_us", 0))
             if f.get("fault_us", 0) <= f.get("restart_us", 0):
                 problems.append("no fault after the restart")
             return problems
@@ -634,13 +613,13 @@ CASE_LIST = [
          check=lambda f, c: trained(f) + codes_near(f, ideal_codes(c["table"])),
          stop_us=TRIM_END_US + 2),
     Case("trim_beyond_range", override="logic_offset_beyond.txt", check=rail_fault),
-    Case("tx_during_trim", check=lambda f, c: trim_fault(f, c) + check_mask(f, 0xFF), guards="P3",
-         tx_during_trim=True),
+    Case("tx_during_trim", check=lambda f, c: locked_clean(f, 20000) + codes_near(f, ideal_codes(c["table"])),
+         guards="P3", tx_during_trim=True, check_bits=20000),
     Case("restart", check=restarted, restart_us=RESTART_US, check_bits=20000),
     Case("restart_locked_30us", check=lambda f, c: restarted(f, c) + same_codes(f), guards="V3",
          restart_us=30.0, check_bits=20000),
-    Case("full_retrain_30us", check=retrained_in_fault, guards="V3",
-         restart_us=30.0, restart_full=True),
+    Case("full_retrain_30us", check=retrained_in_full, guards="V3",
+         restart_us=30.0, restart_full=True, check_bits=20000),
 ] + [running_restart_case(state) for state in range(STATES)] + [
     stopped_restart_case(state) for state in range(STATES)] + [
     adapt_case(loss, start) for loss in (8, 14, 20) for start in (0, 7)] + [

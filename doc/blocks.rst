@@ -356,8 +356,11 @@ again. That needs the far end idle, and with data on the inputs it ends in
 fault 9. With the ring stopped a restart ends in fault 1 within 0.4 µs.
 
 In the logic bench a restart from lock at 30 µs relocks at 40.49 µs with the
-same eight codes (``restart_locked_30us``), and a full retrain at 30 µs ends in
-fault 9 at 41.21 µs (``full_retrain_30us``).
+same eight codes (``restart_locked_30us``). A full retrain at 30 µs with the
+far end sending must trim again and relock within the budgets from the restart
+(``full_retrain_30us``). With ``short_leak`` set to 0.001 in a copy of the
+typical set it relocks at 43.90 µs (logic bench, model), and on the sets in
+``tests/cases``, which carry 0.979 to 0.993, it ends in fault 9.
 
 Offset counters
 ~~~~~~~~~~~~~~~
@@ -772,8 +775,8 @@ cases override it with 2.51 mV, a stand-in for 2.3 mV of front-end noise and
      - slicer 3 offset 90 mV
      - fault 7 with slicer 3 in ``TRIM_RAIL``
    * - ``tx_during_trim``
-     - far end sending from reset (review P3)
-     - fault 9 with every slicer in ``TRIM_CHECK_MASK``, no lock
+     - far end sending from reset, 2 · 10\ :sup:`4` bits (review P3)
+     - clean lock, every trim code within one step of its ideal code
    * - ``restart``
      - restart written to ``CONTROL`` at 5 µs
      - clean lock, its budgets counted from the restart
@@ -781,15 +784,15 @@ cases override it with 2.51 mV, a stand-in for 2.3 mV of front-end noise and
      - restart at 30 µs with the far end sending (review V3)
      - clean lock within the budgets from the restart, the same eight trim codes
    * - ``full_retrain_30us``
-     - full retrain at 30 µs with the far end sending (review V3)
-     - fault 9 with every slicer in the mask, and the model's one assertion that the
-       short closed while the far end sends
+     - full retrain at 30 µs with the far end sending, 2 · 10\ :sup:`4` bits (review V3)
+     - the trim runs again, clean lock within the budgets from the restart, every
+       trim code within one step of its ideal code
    * - ``restart_S_running``, *S* = 0 to 11
      - restart from state *S* with the ring running, the far end idle for 20 µs
        after it unless the trim is kept (review P5)
      - clean lock from the restart, codes within one step of ideal or, from CDR and
-       lock, the codes kept; from the fault state (far end sending during trim)
-       fault 9 again
+       lock, the codes kept; from the fault state (slicer 3 offset 90 mV, as in
+       ``trim_beyond_range``) fault 7 again within 17 µs of the restart
    * - ``restart_S_stopped``, *S* = 0 to 11
      - the ring stops 4 ns into state *S*, restart 10 ns into it (review P5)
      - restart written in state *S*, fault 1 within 1 µs of it
@@ -902,16 +905,16 @@ an unknown key, a missing entry, a value that is not a finite number, a gap in
 ``pulse_mv``, a pulse shorter than four unit intervals, or a value out of range.
 The ring table must rise with every DAC code in every band. A code where it
 falls or holds is a circuit fault, such as a DAC slip, so the model prints the
-first one, counts them and runs on. While the far end sends, ``trim_short`` must
-be low (unless ``+tx_during_trim`` is given). Every violation is counted, and
-``tb_lane`` reports the sum as ``model_errors``, which the row
-``model_assertions`` holds at zero. The model bench counts the codes where its
+first one, counts them and runs on. ``tb_lane`` reports the count as
+``model_errors``, which the row ``model_assertions`` holds at zero. The far end
+may send at any time, also while ``trim_short`` is high, and the slicers then
+see its signal times ``short_leak``. The model bench counts the codes where its
 own ring table falls or holds before the logic runs. With any such code it
 prints that count (``falling_codes``, row ``model_falling_codes``) and no other
-figure, so a DAC slip fails that row and every other model row fails for want
-of a figure. ``lock_us`` is always the time at which the logic locked, the
-latest of the lock run and the ±400 ppm checks, and a run that does not lock
-fails the bench.
+figure, so a DAC slip fails that row and every other model row fails for want of
+a figure. ``lock_us`` is always the time at which the logic locked, the latest
+of the lock run and the ±400 ppm checks, and a run that does not lock fails the
+bench.
 
 One more run of the model bench trains with the far end sending PRBS7 at
 +400 ppm from reset (``+tx_during_trim``) and checks 10\ :sup:`6` bits after

@@ -349,12 +349,12 @@ Far end's signal through the trim short
    pads, and the far end drives them from about 50 Ω differential, so closing it
    leaves 98.7% of the far end's signal at the slicers (``short_leak`` 0.987 at
    tt). We ran the model bench at tt with one more run, the far end sending
-   PRBS7 at +400 ppm from reset (``python3 benches/model.py --corner tt``,
-   model). The trim counters settled on the far end's data, the trim check
-   faulted with code 9 at 12.83 µs with every slicer in its mask, and the lane
-   never locked. The codes left put slicer 2's threshold 31.8 mV off with the
-   far end idle and the short open, against the 12 mV residual-offset limit,
-   where the lock run with the far end idle leaves 0.42 mV. The fix is to
+   PRBS7 at +400 ppm from reset (``python3 benches/model.py --corner tt`` on
+   commit 8701b54, model). The trim counters settled on the far end's data, the
+   trim check faulted with code 9 at 12.83 µs with every slicer in its mask, and
+   the lane never locked. The codes left put slicer 2's threshold 31.8 mV off
+   with the far end idle and the short open, against the 12 mV residual-offset
+   limit, where the lock run with the far end idle leaves 0.42 mV. The fix is to
    isolate the CTLE's input pair from the pads during trim, so the slicers see
    nothing of the far end whatever it sends. Until the circuit has it, the rows
    ``busy_lock_time``, ``busy_errors``, ``busy_bits`` and ``busy_residual`` are

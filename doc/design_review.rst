@@ -69,9 +69,11 @@ Serious findings
      - ``trim_short`` across the CTLE inputs, with the far end in electrical idle
        during trim. Mismatch on every lane transistor.
      - ``lane`` trims with the short closed and the transmitter idle, on one
-       mismatch draw over every transistor. Logic bench case ``tx_during_trim``
-       must end in a trim fault, and the model asserts that trim ends before the
-       far end's first bit.
+       mismatch draw over every transistor. Logic bench case ``tx_during_trim``,
+       with the far end sending from reset, must lock cleanly with every trim
+       code within one step of ideal, and so must the model bench's run at
+       +400 ppm (rows ``busy_lock_time``, ``busy_errors``, ``busy_bits`` and
+       ``busy_residual``).
      - built; the model bench's transmitter idles until 20 µs
    * - R6
      - Status and registers on a ring-derived clock go silent with a dead ring.
@@ -313,7 +315,8 @@ Review of the training plan
        trimmed.
      - After the dither each counter is held a few steps either side of its
        midpoint, and mixed decisions within a word report a fault.
-     - Logic bench case ``tx_during_trim``.
+     - Logic bench case ``tx_during_trim``, which now checks a clean lock with
+       the far end sending from reset and every code within one step of ideal.
      - built
    * - T5
      - The CPU budgets overrun with the new benches.
@@ -464,7 +467,7 @@ logic bench (``python3 benches/logic.py``), which runs the logic on the model.
        3.12 mV of noise and a 0.71 mV step (block interfaces, Offset counters).
      - Cases ``lock_typical_noise``, ``lock_slow_noise``, ``lock_fast_noise``
        (2.51 mV), ``lock_stress_noise`` (3.3 mV) and ``tx_during_trim`` (far end
-       sending, fault 9 with every slicer).
+       sending from reset, a clean lock with codes within one step of ideal).
      - built; all pass with codes within one step of ideal on the generated
        parameter sets, which carry each corner's own noise (front end 2.19 to
        2.33 mV, slicers 1.56 to 2.08 mV); the ``_noise`` cases put 2.51 mV of
@@ -603,7 +606,9 @@ logic bench (``python3 benches/logic.py``), which runs the logic on the model.
      - A restart after a passed trim keeps its codes and retrains band, DAC and
        CDR. ``CONTROL``\ [2] asks for a full retrain, which needs the far end
        idle.
-     - Cases ``restart_locked_30us`` and ``full_retrain_30us``.
+     - Cases ``restart_locked_30us`` and ``full_retrain_30us``, which now checks
+       that a full retrain with the far end sending trims again and relocks
+       within the budgets from the restart.
      - built; relock at 40.27 µs with the same codes, and fault 9 at 42.70 µs
        (logic bench on commit 4593b0d, model)
    * - V4

@@ -22,7 +22,6 @@ module lane_model (
 );
 
   real        phase_ui;
-  int         assertion_errors;
   real        first_bit_ps, bit_ps;
   real        edge_ps, period_ps, frequency_hz;
   logic       ck0;
@@ -38,7 +37,7 @@ module lane_model (
   end
 
   lane_transmitter transmitter (
-    .trim_short, .first_bit_ps, .bit_ps, .trim_errors(assertion_errors)
+    .first_bit_ps, .bit_ps
   );
 
   lane_ring ring (

@@ -255,7 +255,7 @@ module tb_lane;
         $display("trim_before%0d = %0d", k, codes_before[k]);
     end
     $display("phase_ui = %.4f", model.phase_ui);
-    $display("model_errors = %0d", model.assertion_errors + lane_params::ring_errors);
+    $display("model_errors = %0d", lane_params::ring_errors);
     if (fault_us >= 0)
       $display("fault_us = %.3f", fault_us);
     if (with_lock)

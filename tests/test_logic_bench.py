@@ -215,12 +215,6 @@ def test_kept_codes_must_match_in_order():
     assert logic.same_codes(missing)
 
 
-def test_check_mask_is_exact():
-    assert logic.check_mask(figures(trim_check=255.0), 0xFF) == []
-    assert logic.check_mask(figures(trim_check=127.0), 0xFF)
-    assert logic.check_mask(figures(trim_check=0.0), 0xFF)
-
-
 def ring_context(tmp_path):
     table = logic.read_params(write_params(tmp_path / "ring.txt", ring=linear_ring()))
     return {"table": table}
@@ -285,15 +279,52 @@ def test_ring_stop_needs_the_watchdog_fault_in_time():
     assert logic.stopped_after_lock(dict(good, lock_us=stop + 1), {}, stop)
 
 
-def test_full_retrain_must_end_in_the_check_fault():
-    good = figures(locked=0.0, locked_after=0.0, fault=9.0, fault_us=40.0, restart_us=30.0,
-                   trim_check=255.0, model_errors=1.0)
+def centred(tmp_path):
+    """Context of a set with no offset, and figures with every slicer at its ideal code."""
+    context = {"table": logic.read_params(write_params(tmp_path / "centred.txt"))}
+    return context, {f"trim{k}": float(code) for k, code in enumerate(logic.ideal_codes(context["table"]))}
+
+
+def test_full_retrain_must_trim_again_and_lock(tmp_path):
+    context, codes = centred(tmp_path)
+    good = figures(restart_us=30.0, band_us=33.0, dac_us=39.5, trim_us=40.0, lock_us=51.0, **codes)
+    assert logic.retrained_in_full(good, context) == []
+    assert logic.retrained_in_full(dict(good, trim_us=39.5), context)
+    assert logic.retrained_in_full(dict(good, trim_us=46.5), context)
+    assert logic.retrained_in_full(dict(good, lock_us=61.0), context)
+    assert logic.retrained_in_full(dict(good, trim3=codes["trim3"] + 2), context)
+    assert logic.retrained_in_full(dict(good, sent_errors=1.0), context)
+    faulted = dict(good, locked=0.0, locked_after=0.0, fault=9.0, fault_us=40.0)
+    del faulted["lock_us"]
+    assert logic.retrained_in_full(faulted, context)
+
+
+def test_far_end_sending_during_trim_must_lock_at_the_ideal_codes(tmp_path):
+    case = next(case for case in logic.CASE_LIST if case.name == "tx_during_trim")
+    assert case.plusargs["tx_during_trim"] is True and case.plusargs["check_bits"] >= 20000
+    context, codes = centred(tmp_path)
+    good = figures(**codes)
+    assert case.check(good, context) == []
+    assert case.check(dict(good, trim5=codes["trim5"] - 2), context)
+    assert case.check(dict(good, bits=0.0), context)
+    faulted = dict(good, locked=0.0, locked_after=0.0, fault=9.0, fault_us=12.8, trim_check=255.0)
+    del faulted["lock_us"]
+    assert case.check(faulted, context)
+
+
+def test_restart_from_the_fault_state_reaches_it_by_the_rail_fault():
+    case = next(case for case in logic.CASE_LIST if case.name == f"restart_{logic.FAULT_STATE}_running")
+    assert case.override == "logic_offset_beyond.txt" and "tx_during_trim" not in case.plusargs
+    assert case.plusargs["tx_idle_us"] >= logic.TRIM_END_US + logic.IDLE_AFTER_RESTART_US
+    good = figures(locked=0.0, locked_after=0.0, fault=7.0, fault_us=27.0, restart_us=12.0, restart_from=11.0,
+                   trim_rail=8.0)
     del good["lock_us"]
-    assert logic.retrained_in_fault(good, {}) == []
-    assert logic.retrained_in_fault(dict(good, model_errors=0.0), {})
-    assert logic.retrained_in_fault(dict(good, fault=7.0), {})
-    assert logic.retrained_in_fault(dict(good, fault_us=20.0), {})
-    assert logic.retrained_in_fault(dict(good, trim_check=254.0), {})
+    assert case.check(good, {}) == []
+    assert case.check(dict(good, restart_from=10.0), {})
+    assert case.check(dict(good, fault=9.0), {})
+    assert case.check(dict(good, fault_us=11.5), {})
+    assert case.check(dict(good, fault_us=29.5), {})
+    assert case.check(dict(good, trim_rail=1.0), {})
 
 
 def test_restart_checks_need_the_state(tmp_path):
