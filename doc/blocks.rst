@@ -119,14 +119,14 @@ trimmed at the operating point it runs at. Whatever the far end sends, the
 slicers then see under 10\ :sup:`−4` of it (row ``trim_short_leak``), and the
 trim can run while the far end sends. The series switch costs about 0.3 dB of
 return loss at ss and raises the front end's noise at the slicers from 2.28 to
-2.80 mV rms at typical.
+2.80 mV rms at typical (benches ``rl`` and ``model`` on commit c5419b9,
+schematic, design notes, Front end).
 
 The 3-bit peaking code drives ``peak2 peak1 peak0`` (``peak0`` the LSB) of both
-stages, of the ``ctle`` level and of ``rx_lane``. It is 4 out of reset, which
-gives the response of the earlier fixed degeneration of 210 Ω to within 0.03 dB
-at typical and 0.17 dB at ss. The table gives the string and the peaking at 8
-GHz at typical (``python3 benches/ctle_ac.py --corner tt`` on commit 6251398,
-schematic).
+stages, of the ``ctle`` level and of ``rx_lane``. It is 4 out of reset, whose
+string is the 210 Ω of the earlier fixed degeneration. The table gives the
+string and the peaking at 8 GHz at typical (``python3 benches/ctle_ac.py
+--corner tt`` on commit 35d71f5, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -140,42 +140,42 @@ schematic).
      - none
      - 80
      - 6.97
-     - 4.05
+     - 4.07
    * - 1
      - 44
      - 112
      - 4.54
-     - 6.52
+     - 6.59
    * - 2
      - 88
      - 145
      - 2.45
-     - 8.84
+     - 8.94
    * - 3
      - 44, 88
      - 177
      - 0.63
-     - 10.80
+     - 10.93
    * - 4 (reset)
      - 176
      - 210
      - −0.99
-     - 12.61
+     - 12.76
    * - 5
      - 44, 176
      - 243
      - −2.43
-     - 14.15
+     - 14.31
    * - 6
      - 88, 176
      - 275
      - −3.73
-     - 15.60
+     - 15.76
    * - 7
      - all
      - 308
      - −4.91
-     - 16.85
+     - 17.02
 
 ``lowbias`` selects short-reach mode, for short channels that need only the
 lowest codes. It switches a second diode in beside each stage's bias diode, of
@@ -364,15 +364,13 @@ half done, and then trains again with the fault cleared. Only the trim control
 keeps its state. If the last trim passed, the restart keeps its codes, trains
 band and DAC again and goes straight to the CDR, since the far end may be
 sending by then. ``CONTROL``\ [2] asks for a full retrain, which runs the trim
-again. That needs the far end idle, and with data on the inputs it ends in
-fault 9. With the ring stopped a restart ends in fault 1 within 0.4 µs.
+again, also with data on the inputs. With the ring stopped a restart ends in
+fault 1 within 0.4 µs.
 
-In the logic bench a restart from lock at 30 µs relocks at 40.49 µs with the
-same eight codes (``restart_locked_30us``). A full retrain at 30 µs with the
-far end sending must trim again and relock within the budgets from the restart
-(``full_retrain_30us``). With ``short_leak`` set to 0.001 in a copy of the
-typical set it relocks at 43.90 µs (logic bench, model), and on the sets in
-``tests/cases``, which carry 0.979 to 0.993, it ends in fault 9.
+In the logic bench (``python3 benches/logic.py`` on commit 35d71f5, model) a
+restart from lock at 30 µs relocks at 40.26 µs with the same eight codes
+(``restart_locked_30us``), and a full retrain at 30 µs with the far end sending
+trims again and relocks at 43.91 µs (``full_retrain_30us``).
 
 Offset counters
 ~~~~~~~~~~~~~~~

@@ -106,23 +106,29 @@ Trim short that left the far end's signal
    1.6 kΩ at typical. The pads see the far end and the termination, about 50 Ω
    differential, so closing it left 97.2, 98.0 and 96.2% of the far end's signal
    at the slicer inputs at tt, ss and ff (AC of the ``ctle_ac`` deck from 50 Ω
-   sources with 200 fF pads, reset code). With the far end sending from reset,
-   training on the model at +400 ppm ended in fault 9 and left trim codes 18.4 mV
-   from their null, and the documents had asked the far end to hold electrical
-   idle during trim, which the specification does not ask. No short at the pads
-   can do better at that source impedance. The input pair's gates now sit behind
-   a transmission gate on each leg (32 NMOS and 64 PMOS fins, 120 Ω at tt and
-   180 Ω at ss), which opens while ``short`` is high, when both gates are tied to
-   the termination's centre tap. The tap holds the pads' own common mode, so the
-   pair trims at the operating point it runs at. The slicers then see 3e−7 of the
-   far end's signal at tt and 4e−5 at ss. We first tried 48 + 48 fins and swept
-   16 to 96 NMOS fins: the return loss at ss and the front end's noise trade
-   against each other by the total width, from 9.91 dB and 3.08 mV rms at 16 + 16
-   to 9.25 dB and 2.62 mV at 96 + 96. The switch costs 0.27 dB of return loss at
-   ss (9.83 to 9.56 dB, bench ``rl``), 0.43 dB at tt and 0.58 dB at ff, and raises
-   the front end's noise at the slicers from 2.28 to 2.80 mV rms at tt (model
-   bench). The gain at 8 GHz moved by under 0.15 dB and the residual offset of
-   the ``offset`` bench at tt by under 0.1 mV (1.95 mV).
+   sources with 200 fF pads, reset code). The model bench at tt, with one more
+   run in which the far end sends PRBS7 at +400 ppm from reset (commit 8701b54,
+   model), showed what that does. The trim counters settled on the far end's
+   data, the trim check faulted with code 9 at 12.83 µs with every slicer in its
+   mask, and the lane never locked. The codes left put slicer 2's threshold
+   31.8 mV off with the far end idle, against the 12 mV residual-offset limit.
+   The documents had asked the far end to hold electrical idle during trim,
+   which the specification does not ask.
+
+   No short at the pads can do better at that source impedance. The input
+   pair's gates now sit behind a transmission gate on each leg (32 NMOS and 64
+   PMOS fins, 120 Ω at tt and 180 Ω at ss), which opens while ``short`` is high,
+   when both gates are tied to the termination's centre tap. The tap holds the
+   pads' own common mode, so the pair trims at the operating point it runs at.
+   The slicers then see 3e−7 of the far end's signal at tt and 4e−5 at ss. We
+   first tried 48 + 48 fins and swept 16 to 96 NMOS fins with as many PMOS: the
+   return loss at ss and the front end's noise trade against each other by the
+   total width, from 9.91 dB and 3.08 mV rms at 16 + 16 to 9.25 dB and 2.62 mV at
+   96 + 96. The switch costs 0.27 dB of return loss at ss (9.83 to 9.56 dB,
+   bench ``rl``), 0.43 dB at tt and 0.58 dB at ff, and raises the front end's
+   noise at the slicers from 2.28 to 2.80 mV rms at tt (model bench). The gain
+   at 8 GHz moved by under 0.15 dB and the residual offset of the ``offset``
+   bench at tt by under 0.1 mV (1.95 mV).
 
 Slicer and trim
 ---------------
@@ -366,22 +372,6 @@ Carry steps from the trim gates' common mode
    misses the 2 mV target. In the netlists the offset bench then read 1.43 mV
    of residual over its 32 draws at tt (``python3 benches/offset.py --corner
    tt``) and the trim bench the same 2.1 mV at ff.
-
-Far end's signal through the trim short
-   The trim short (``trim_short``) is a 4+4-fin transmission gate across the
-   pads, and the far end drives them from about 50 Ω differential, so closing it
-   leaves 98.7% of the far end's signal at the slicers (``short_leak`` 0.987 at
-   tt). We ran the model bench at tt with one more run, the far end sending
-   PRBS7 at +400 ppm from reset (``python3 benches/model.py --corner tt`` on
-   commit 8701b54, model). The trim counters settled on the far end's data, the
-   trim check faulted with code 9 at 12.83 µs with every slicer in its mask, and
-   the lane never locked. The codes left put slicer 2's threshold 31.8 mV off
-   with the far end idle and the short open, against the 12 mV residual-offset
-   limit, where the lock run with the far end idle leaves 0.42 mV. The fix is to
-   isolate the CTLE's input pair from the pads during trim, so the slicers see
-   nothing of the far end whatever it sends. Until the circuit has it, the rows
-   ``busy_lock_time``, ``busy_errors``, ``busy_bits`` and ``busy_residual`` are
-   listed as pending.
 
 Clock
 -----

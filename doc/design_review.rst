@@ -66,15 +66,12 @@ Serious findings
        (``signoff/pending``)
    * - R5
      - A short at the CTLE output cannot null live data and hides the CTLE offset.
-     - ``trim_short`` across the CTLE inputs, with the far end in electrical idle
-       during trim. Mismatch on every lane transistor.
-     - ``lane`` trims with the short closed and the transmitter idle, on one
-       mismatch draw over every transistor. Logic bench case ``tx_during_trim``,
-       with the far end sending from reset, must lock cleanly with every trim
-       code within one step of ideal, and so must the model bench's run at
-       +400 ppm (rows ``busy_lock_time``, ``busy_errors``, ``busy_bits`` and
-       ``busy_residual``).
-     - built; the model bench's transmitter idles until 20 µs
+     - While ``trim_short`` is high, switches cut the first stage's gates off
+       the pads and tie both to the termination's centre tap. Mismatch on every
+       lane transistor.
+     - Row ``trim_short_leak``; model rows ``busy_*`` (far end sending from
+       reset); logic case ``tx_during_trim``.
+     - met; pending until the clean-clone CI run
    * - R6
      - Status and registers on a ring-derived clock go silent with a dead ring.
      - Sequencer, time-outs and registers on ``clk_ref``.
@@ -315,7 +312,7 @@ Review of the training plan
        trimmed.
      - After the dither each counter is held a few steps either side of its
        midpoint, and mixed decisions within a word report a fault.
-     - Logic bench case ``tx_during_trim``, which now checks a clean lock with
+     - Logic bench case ``tx_during_trim``, which checks a clean lock with
        the far end sending from reset and every code within one step of ideal.
      - built
    * - T5
@@ -606,7 +603,7 @@ logic bench (``python3 benches/logic.py``), which runs the logic on the model.
      - A restart after a passed trim keeps its codes and retrains band, DAC and
        CDR. ``CONTROL``\ [2] asks for a full retrain, which needs the far end
        idle.
-     - Cases ``restart_locked_30us`` and ``full_retrain_30us``, which now checks
+     - Cases ``restart_locked_30us`` and ``full_retrain_30us``, which checks
        that a full retrain with the far end sending trims again and relocks
        within the budgets from the restart.
      - built; relock at 40.27 µs with the same codes, and fault 9 at 42.70 µs
