@@ -724,9 +724,9 @@ the check, and the ends of the band search, DAC search and trim from the
 sequencer's state. A clean lock must meet the budgets (band search ends by 4 µs,
 DAC search within 7 µs, trim ends by 16 µs, lock by 30 µs), raise no model
 assertion, check its bits with no error in any of the three counts and stay
-locked. The model's own noise is 1.0 mV in the parameter sets, and the noise
-cases override it with 2.51 mV, a stand-in for 2.3 mV of front-end noise and
-1.0 mV of the slicers' own summed in power, or with 3.3 mV as a stress case.
+locked. Each parameter set carries its corner's front-end and slicer noise,
+and the noise cases raise the front-end noise to 2.9 mV, above every corner's
+2.65 to 2.83 mV, or to 3.3 mV as a stress case.
 
 .. list-table::
    :header-rows: 1
@@ -738,14 +738,14 @@ cases override it with 2.51 mV, a stand-in for 2.3 mV of front-end noise and
      - each parameter set, 2 · 10\ :sup:`4` bits
      - clean lock, every trim code within one step of the code that best cancels its offset
    * - ``lock_typical_noise``, ``lock_slow_noise``, ``lock_fast_noise``
-     - each set at 2.51 mV of noise (review P3)
+     - each set at 2.9 mV of front-end noise (review P3)
      - the same
    * - ``lock_stress_noise``
      - typical at 3.3 mV, a stress case (review P3)
      - the same
    * - ``trim_range_edge_typical_noise``, ``trim_range_edge_slow_noise``,
        ``trim_range_edge_fast_noise``
-     - offsets 3 steps inside either end of the range, 2.51 mV (review V5)
+     - offsets 3 steps inside either end of the range, 2.9 mV (review V5)
      - no fault, every trim code within one step of its ideal code
    * - ``band_climb``
      - typical

@@ -261,7 +261,12 @@ schematic with the lane's draw, writes the model's parameters, and runs the
 logic on the model from reset with the far end idle until 20 µs. It then checks
 10^6 bits of PRBS7 against the bits sent with the far end 400 ppm fast and 400
 ppm slow, estimates the error rate from those two runs and searches the
-jitter tolerance at 1, 10 and 50 MHz. Every figure here comes from the model.
+jitter tolerance at 1, 10 and 50 MHz. One more run trains with the far end
+sending PRBS7 at +400 ppm from reset, so the trim runs while data arrives, and
+checks 10^6 bits after lock. Its lock time, errors and the residual offset of
+the trim codes it leaves are held to the specification's limits (rows
+``busy_lock_time``, ``busy_errors``, ``busy_bits`` and ``busy_residual``).
+Every figure here comes from the model.
 
 The model carries this corner's noise and jitter, seeded, from reset on. The
 front end's noise at the slicer input comes from a ``.noise`` run of the front
