@@ -469,7 +469,7 @@ logic bench (``python3 benches/logic.py``), which runs the logic on the model.
        parameter sets, which carry each corner's own noise (front end 2.65 to
        2.83 mV, slicers 1.56 to 2.08 mV); the ``_noise`` cases put 2.9 mV of
        front-end noise in place of the set's own (logic bench on commit
-       PENDINGHASH, model)
+       5c3eed2, model)
    * - P4
      - A ring that died after lock left ``locked`` high with no fault.
      - A watchdog on the status snapshots (fault 11 after 0.5 µs) and a ring
