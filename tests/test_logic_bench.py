@@ -369,7 +369,9 @@ def test_a_reference_without_the_state_cannot_run():
 
 def test_noise_overrides_state_their_figures():
     corner = logic.read_params(CASES / logic.CORNER_NOISE)
-    assert corner["noise_mv"][0] == pytest.approx(np.hypot(2.3, 1.0), abs=0.001)
+    assert corner["noise_mv"][0] == 2.9
+    sets = [logic.read_params(CASES / f"model_{name}.txt")["noise_mv"][0] for name in ("typical", "slow", "fast")]
+    assert corner["noise_mv"][0] > max(sets)
     assert logic.read_params(CASES / logic.STRESS_NOISE)["noise_mv"][0] == 3.3
 
 
