@@ -1743,6 +1743,13 @@ design, not of this one. At ss 0 °C the present trim's smallest step reads
 "Carry steps from the trim gates' common mode"), and the ring bench now runs at
 0 and 100 °C at every locked corner (Clock).
 
+The front end's benches ran again at the four crossings on commit 6158055
+(``signoff sim signoff/lane.toml rl ctle`` with the crossing's settings,
+schematic, both wire loads). The worst return loss to 8 GHz reads 9.51, 12.49,
+12.64 and 9.30 dB in the order of the table, against 8 dB, and the least CTLE
+tail margin 60.9, 106.9, 61.8 and 146.6 mV. The closed trim short leaves at
+most 0.0044% of the far end's signal at the slicer inputs.
+
 Runs: ``make crossings`` (outside CI) on the circuits of commit fcd9cae, which
 runs the ``rl``, ``ctle``, ``trim`` and ``ring`` benches, the shortest bench of
 each block, at four crossings that the specification's ranges allow and the

@@ -130,6 +130,19 @@ Trim short that left the far end's signal
    at 8 GHz moved by under 0.15 dB and the residual offset of the ``offset``
    bench at tt by under 0.1 mV (1.95 mV).
 
+Whole-lane operating point with the gates behind switches
+   The first clean-clone CI run with the input isolation (commit 6158055)
+   failed the lane bench at ff with the estimated wires. The loaded clock deck,
+   the whole lane with KLU, found no operating point ("Timestep too small;
+   initial timepoint: trouble with node padp") under either of the bench's
+   option sets, while the same deck converged with the old first stage or
+   without KLU. During source stepping the short's drivers are not yet valid,
+   so both switches on each leg are off and the gates float on nothing but
+   the 1 GΩ ``rshunt``. A 100 kΩ resistor from each gate to ``cm`` keeps them
+   at the tap in any state of the switches, as they would need while the
+   supply ramps, and the deck then converged with KLU. It loses 0.12% of the
+   signal across the 120 Ω switch (0.01 dB at 8 GHz at typical).
+
 Slicer and trim
 ---------------
 
