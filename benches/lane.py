@@ -47,6 +47,10 @@ WHOLE_STEP = "3p"
 # iterations of gmin stepping, and the default remains if it fails.
 WHOLE_LANE_OPTIONS = ".option klu noopiter gminsteps=0\n"
 WHOLE_LANE_FALLBACK = ".option klu\n"
+# With the first stage's gates behind the trim short's switches, KLU found no
+# operating point for some clock decks ("trouble with node padp") under either
+# set above, while the sparse solver did, so it is the last resort.
+WHOLE_LANE_LAST = ""
 
 # Instances of rx_lane that each reduced deck keeps, as name prefixes. `ring`
 # (the ring level alone with lumped clock loads) and `clock` (every load the
@@ -298,10 +302,12 @@ class Lane:
 
     def run_whole(self, name, kind, body, control, ic):
         """A long run of the lane or its clock deck, by source stepping first."""
-        try:
-            return self.run(name, self.deck(name, kind, body, control, ic=ic, options=WHOLE_LANE_OPTIONS), kind)
-        except kit.BenchError:
-            return self.run(name, self.deck(name, kind, body, control, ic=ic, options=WHOLE_LANE_FALLBACK), kind)
+        for options in (WHOLE_LANE_OPTIONS, WHOLE_LANE_FALLBACK):
+            try:
+                return self.run(name, self.deck(name, kind, body, control, ic=ic, options=options), kind)
+            except kit.BenchError:
+                pass
+        return self.run(name, self.deck(name, kind, body, control, ic=ic, options=WHOLE_LANE_LAST), kind)
 
     # mismatch draw
 

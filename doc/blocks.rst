@@ -115,8 +115,7 @@ could null the far end's signal. Each input leg passes to its gate through a
 transmission gate of 32 NMOS and 64 PMOS fins (120 Ω at typical, 180 Ω at ss),
 which is open while ``short`` is high. Both gates are then tied to ``cm``, the
 termination's centre tap, which holds the pads' own common mode, so the pair is
-trimmed at the operating point it runs at. A 100 kΩ resistor from each gate to
-``cm`` keeps the gates defined while no switch is driven. Whatever the far end sends, the
+trimmed at the operating point it runs at. Whatever the far end sends, the
 slicers then see under 10\ :sup:`−4` of it (row ``trim_short_leak``), and the
 trim can run while the far end sends. The series switch costs about 0.3 dB of
 return loss at ss and raises the front end's noise at the slicers from 2.28 to

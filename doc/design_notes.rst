@@ -135,13 +135,16 @@ Whole-lane operating point with the gates behind switches
    failed the lane bench at ff with the estimated wires. The loaded clock deck,
    the whole lane with KLU, found no operating point ("Timestep too small;
    initial timepoint: trouble with node padp") under either of the bench's
-   option sets, while the same deck converged with the old first stage or
-   without KLU. During source stepping the short's drivers are not yet valid,
-   so both switches on each leg are off and the gates float on nothing but
-   the 1 GΩ ``rshunt``. A 100 kΩ resistor from each gate to ``cm`` keeps them
-   at the tap in any state of the switches, as they would need while the
-   supply ramps, and the deck then converged with KLU. It loses 0.12% of the
-   signal across the 120 Ω switch (0.01 dB at 8 GHz at typical).
+   option sets, while the same deck converged with the old first stage, without
+   KLU, or with a ``.nodeset`` of the pads, tap and gates at the tap's voltage.
+   We first took the cause for gates floating during source stepping, while
+   the short's drivers are not yet valid, and added 100 kΩ from each gate to
+   ``cm`` (commit a9bd363). The next clean-clone run passed ff but failed the
+   same way at tt, in a clock deck at a lock code four codes away, so the
+   resistors were taken out again. The whole-lane runs now try the sparse
+   solver when both KLU option sets fail, and the failed tt deck converged that
+   way (a copy of the deck, ngspice alone). The two failed attempts cost about
+   500 CPU s where they happen.
 
 Slicer and trim
 ---------------

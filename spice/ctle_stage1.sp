@@ -89,10 +89,6 @@ Ntienn gn shortd cm vss nmos_slvt l=20n nfin=4
 Ntienp gn shortb cm vdd pmos_slvt l=20n nfin=4
 + asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}
 
-* Undriven switches, as while the supply ramps, would leave the gates floating.
-Rbleedp gp cm {100k*res_scale}  $ 100 kohm: under 0.2% of the signal lost across the 120 ohm switch
-Rbleedn gn cm {100k*res_scale}  $ matches Rbleedp
-
 * short drivers
 Ninvn shortb short vss vss nmos_slvt l=20n nfin=4  $ 4 fins: about 40 fins of switch gate, the short moves only at training
 + asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}

@@ -235,3 +235,39 @@ def test_every_control_port_of_the_lane_is_driven():
     driven = set(lane.Codes().pins(0.7)) | {"short", "rst_n", "iref", "vdda", "vddc", "vddd", "vss", "padp", "padn"}
     outputs = {f"d2g{i}" for i in range(8)} | {f"e2g{i}" for i in range(8)} | {"clk2g"}
     assert set(lane.lane_ports()) == driven | outputs
+
+
+# option sets of a whole-lane run
+
+class WholeLane(lane.Lane):
+    """A lane whose runs fail for the option sets named in `failing`."""
+
+    def __init__(self, failing):
+        self.failing = failing
+        self.tried = []
+
+    def deck(self, title, kind, body, control, ic="", draw=True, options=""):
+        return options
+
+    def run(self, name, deck, kind, draw=True):
+        self.tried.append(deck)
+        if deck in self.failing:
+            raise kit.BenchError("no operating point")
+        return "log"
+
+
+def test_whole_run_takes_the_first_option_set_that_runs():
+    first = WholeLane(failing=())
+    assert first.run_whole("clock", "clock", "", "", "") == "log"
+    assert first.tried == [lane.WHOLE_LANE_OPTIONS]
+    last = WholeLane(failing=(lane.WHOLE_LANE_OPTIONS, lane.WHOLE_LANE_FALLBACK))
+    assert last.run_whole("clock", "clock", "", "", "") == "log"
+    assert last.tried == [lane.WHOLE_LANE_OPTIONS, lane.WHOLE_LANE_FALLBACK, lane.WHOLE_LANE_LAST]
+    assert "klu" not in lane.WHOLE_LANE_LAST
+
+
+def test_whole_run_fails_when_every_option_set_fails():
+    none = WholeLane(failing=(lane.WHOLE_LANE_OPTIONS, lane.WHOLE_LANE_FALLBACK, lane.WHOLE_LANE_LAST))
+    with pytest.raises(kit.BenchError):
+        none.run_whole("clock", "clock", "", "", "")
+    assert len(none.tried) == 3
