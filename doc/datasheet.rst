@@ -17,17 +17,16 @@ where a table says so, from the real-number model running ``rx_logic``. Nothing
 is drawn, so no figure comes from an extracted layout. Mismatch (15 mV of
 threshold at one fin over the square root of the fin count) is carried only
 where a bench draws it. The lane and model benches apply one draw (``lane_a``)
-to each of the lane's 2362 transistors, and the offset bench applies 32 named
+to each of the lane's 2370 transistors, and the offset bench applies 32 named
 draws to the CTLE, slicers and trim. The ring bench applies 32 named draws to
 the DAC cells for its band overlap and none for its band edges. The ``rl``,
 ``ctle_ac``, ``demux``, ``trim``, ``regulator``, ``dac_step`` and
 ``ring_start`` benches carry no mismatch. Each table names its run. The runs named "full signoff run" are
-one ``.ci/run`` on a clean clone of commit ff2ecea, whose signoff line was SIGNOFF
+one ``.ci/run`` on a clean clone of commit 5e88358, whose signoff line was SIGNOFF
 OPEN with the adapted code through 20 dB at ss and the model's AC pulse fit as
 its open rows (``signoff/pending``), and whose figures CI repeats on every
-landing. Tables of benches whose circuits that run did not change (ring,
-regulator, trim, demux) read the same there as in the run of commit 62e174e
-that some of them still name.
+landing. Tables of benches whose circuits were not changed since the runs they
+name (ring, regulator, trim, demux) keep those runs' figures.
 
 Operation
 ---------
@@ -104,28 +103,28 @@ on the model at the same corner and wire load.
      - 127
      - 127 at least
    * - eye height at the slicer input (mV)
-     - 341.5
-     - 358.4
-     - 291.1
-     - 341.3
-     - 358.7
-     - 291.2
+     - 385.2
+     - 384.5
+     - 296.7
+     - 384.1
+     - 384.6
+     - 296.5
      - 40 at least
    * - eye width at the slicer input (UI)
-     - 0.866
-     - 0.873
-     - 0.880
-     - 0.866
-     - 0.873
-     - 0.880
+     - 0.868
+     - 0.836
+     - 0.881
+     - 0.869
+     - 0.836
+     - 0.881
      - 0.35 at least
    * - model against transistors, eye height (%)
-     - 2.05
-     - 0.48
-     - 3.73
-     - 2.13
-     - 0.43
-     - 3.70
+     - 1.00
+     - 7.71
+     - 2.96
+     - 1.26
+     - 7.78
+     - 3.04
      - 20 at most
    * - edge decisions against equal data neighbours, wrong of checked
      - 0 of 63
@@ -136,73 +135,79 @@ on the model at the same corner and wire load.
      - 0 of 63
      - 0
    * - transistor ring against the model at the handed-over codes (ppm)
-     - −12
+     - −43
+     - −60
+     - −11
+     - −29
+     - −59
      - −20
-     - −32
-     - −21
-     - −23
-     - −116
      - ±150
    * - transmitter offset from 16 Gb/s (ppm)
-     - +59
-     - +11
-     - −66
-     - −28
-     - −52
-     - −153
+     - −1
+     - −64
+     - +25
+     - +34
+     - −54
+     - +19
      - ±400
    * - sampling phase from the eye centre, first and last compared bit (UI)
-     - −0.030, −0.031
-     - −0.063, −0.063
-     - +0.095, +0.082
-     - +0.042, +0.042
-     - −0.049, −0.047
-     - +0.069, +0.055
-     - 
+     - −0.047, −0.056
+     - −0.207, −0.211
+     - +0.005, −0.002
+     - −0.145, −0.146
+     - −0.239, −0.239
+     - −0.025, −0.023
+     -
    * - mean at the slicer input (mV)
-     - 3.03
-     - 2.47
-     - 3.13
-     - 3.03
-     - 2.53
-     - 3.13
-     - 
+     - 2.31
+     - 2.03
+     - 3.26
+     - 2.24
+     - 1.99
+     - 2.84
+     -
    * - band and integral DAC code from the model
-     - 3, 763
-     - 4, 406
-     - 4, 419
-     - 4, 276
+     - 3, 762
+     - 4, 405
+     - 4, 420
+     - 4, 277
      - 4, 418
-     - 4, 431
-     - 
+     - 4, 432
+     -
    * - energy per bit (pJ/bit)
      - 0.360
      - 0.326
      - 0.400
      - 0.366
-     - 0.332
-     - 0.406
+     - 0.331
+     - 0.407
      - 1.0 at most at tt
    * - CPU time of the bench (s)
-     - 1655
-     - 930
-     - 1143
-     - 1095
-     - 943
-     - 983
+     - 1768
+     - 1003
+     - 1904
+     - 1079
+     - 1036
+     - 1221
      - 900 a point (plan)
 
-The sampling phase moved by 0.014 UI at most over the compared bits, so the
+The sampling phase moved by 0.009 UI at most over the compared bits, so the
 transmitter's bit time from the pre-run matched the ring of the lane run. The
-transistor ring at the handed-over codes lay within −116 to −12 ppm of the
-model's table. The same ss point with doubled wires made 7 errors on the demux
-as it stood before ``sel_early`` (design notes, Demultiplexer, "Select too late
-for the cell that selects on ck6"); the table is from the repaired demux.
+transistor ring at the handed-over codes lay within −60 to −11 ppm of the
+model's table. At ff with the estimated wires the loaded clock deck found its
+operating point only with the sparse solver (design notes, Front end), which
+adds about 500 CPU s to that point. The same ss point with doubled wires made 7
+errors on the demux as it stood before ``sel_early`` (design notes,
+Demultiplexer, "Select too late for the cell that selects on ck6"); the table
+is from the repaired demux.
 
 The eye at the slicer input at typical (``doc/plots/eye_tt.png``, from the
 typical point of the full signoff run, made by ``benches/plot_eye.py``):
 
 .. image:: plots/eye_tt.png
+
+The link budget (``doc/link_budget.rst``, written by ``make link-budget`` in the
+same run) takes its eye height and width from the typical point of this table.
 
 Energy
 ------
@@ -224,7 +229,7 @@ with the lane's draw.
      - plan at typical
    * - ``vdda``: CTLE, termination divider, bias, ladder
      - 0.226
-     - 0.204
+     - 0.203
      - 0.250
      - 0.300
    * - ``vddc``: ``ring_regulator``, ring, DAC, phase buffers
@@ -288,28 +293,28 @@ runs at its lock band and code.
      - ff
      - limit
    * - front-end noise at the slicer input (mV rms)
-     - 2.28
-     - 2.33
-     - 2.19
-     - 
+     - 2.80
+     - 2.83
+     - 2.65
+     -
    * - slicer noise at its input (mV rms)
      - 1.73
      - 2.08
      - 1.56
-     - 
+     -
    * - ring period jitter (ps rms)
      - 0.044
      - 0.058
      - 0.040
-     - 
+     -
    * - ring supply sensitivity at the lock code (ppm/mV)
      - +2.3
      - +5.3
      - +2.6
-     - 
+     -
    * - lock after reset (µs)
-     - 21.06
-     - 21.06
+     - 21.05
+     - 21.05
      - 21.05
      - 50 at most
    * - errors in 10^6 bits at +400 ppm
@@ -322,6 +327,16 @@ runs at its lock band and code.
      - 0
      - 0
      - 0
+   * - far end sending from reset at +400 ppm: lock (µs), errors in 10^6 bits
+     - 13.91, 0
+     - 13.86, 0
+     - 13.85, 0
+     - 50 at most, 0
+   * - far end sending from reset: residual offset of the trim codes left (mV)
+     - 0.91
+     - 0.61
+     - 0.70
+     - 12 at most
    * - model assertion errors, falling ring-table codes
      - 0, 0
      - 0, 0
@@ -331,17 +346,17 @@ runs at its lock band and code.
      - 3, 765
      - 4, 404
      - 4, 419
-     - 
+     -
    * - trim codes of the eight slicers
-     - 62 72 26 57 62 61 69 53
-     - 62 75 18 56 61 61 71 51
+     - 62 72 26 58 62 61 69 53
+     - 62 75 18 56 60 61 71 51
      - 61 71 32 58 62 60 70 54
-     - 
+     -
    * - CDR phase margin over the ±400 ppm checks (UI)
+     - 0.309
+     - 0.314
      - 0.306
-     - 0.308
-     - 0.304
-     - 
+     -
    * - jitter tolerance at 1, 10 and 50 MHz (UIpp, each row's limit alone)
      - 1, 0.3, 0.3
      - 1, 0.3, 0.3
@@ -353,9 +368,9 @@ runs at its lock band and code.
      - −40
      - −12 (stretch)
    * - CPU time of the bench (s)
-     - 452
-     - 450
-     - 554
+     - 454
+     - 441
+     - 525
      - 400 (plan)
 
 The lock time is the logic's own, from the run at 0 ppm, and a bench whose
@@ -365,7 +380,7 @@ which fails every other model row. The bench runs each jitter tolerance row at
 its limit alone, so these figures are lower bounds; ``make jtol`` sweeps the
 amplitude (Jitter tolerance on the model). The error rate is described below.
 The runs also adapt the CTLE code (Adaptive CTLE), and the ±400 ppm checks end
-at codes 3, 3 and 4 at tt, ss and ff. Its CPU time in the signoff run, with the machine loaded by the
+at codes 3, 2 and 4 at tt, ss and ff. Its CPU time in the signoff run, with the machine loaded by the
 flow and the lane bench, lies over the plan's 400 s (``signoff/pending``,
 ``cpu_model``).
 
@@ -568,29 +583,29 @@ benches/ctle_ac.py --corner C``), schematic. Both benches bias the CTLE from
      - ff
      - limit
    * - differential return loss to 8 GHz (dB)
-     - 11.59
-     - 9.83
-     - 13.03
+     - 11.16
+     - 9.56
+     - 12.45
      - 8 at least
    * - the same with wire loads doubled (dB)
-     - 11.58
-     - 9.82
-     - 13.02
+     - 11.15
+     - 9.55
+     - 12.44
      - 8 at least
    * - CTLE DC gain (dB)
-     - −0.97
-     - −1.41
-     - −0.93
+     - −0.99
+     - −1.58
+     - −0.92
      -
    * - CTLE gain at 8 GHz (dB)
-     - 11.62
-     - 10.85
-     - 10.09
+     - 11.77
+     - 10.91
+     - 10.28
      -
    * - CTLE peaking at 8 GHz (dB)
-     - 12.59
-     - 12.27
-     - 11.02
+     - 12.76
+     - 12.49
+     - 11.19
      -
    * - first-stage tail, V_DS − V_DSAT (mV)
      - 106
@@ -599,7 +614,7 @@ benches/ctle_ac.py --corner C``), schematic. Both benches bias the CTLE from
      - 0 at least
    * - second-stage tail, V_DS − V_DSAT (mV)
      - 139
-     - 55
+     - 56
      - 215
      - 0 at least
    * - CTLE output common mode (V)
@@ -617,6 +632,11 @@ benches/ctle_ac.py --corner C``), schematic. Both benches bias the CTLE from
      - 3.32
      - 4.12
      -
+   * - far end's signal left at the slicer inputs with the trim short closed (%)
+     - 3.0e−5
+     - 4.4e−3
+     - 2.2e−6
+     - 1 at most
 
 Both tails of a stage sit at the same operating point, since the bench applies
 no mismatch. The figures at ss 0 °C (61 and 68 mV of tail margin, 13.59 dB of
@@ -638,8 +658,8 @@ S21, and the largest difference is 2.3% of the pulse's peak (8 dB).
 CTLE peaking codes
 ------------------
 
-Runs: ``python3 benches/ctle_ac.py --corner C`` on commit 6251398, schematic,
-10.9, 9.7 and 16.0 CPU s at tt, ss and ff. One deck sets the peaking code and the
+Runs: bench ``ctle`` in the full signoff run (``python3 benches/ctle_ac.py
+--corner C``), schematic, 10.6, 9.4 and 19.0 CPU s at tt, ss and ff. One deck sets the peaking code and the
 short-reach pin by ``alter`` and runs an operating point for every code in both
 modes and an AC sweep for every code in normal mode and for codes 0 and 1 in
 short-reach mode. Gains run from the CTLE's input pins to the slicer inputs, in
@@ -662,85 +682,84 @@ dB, with peaking as the gain at 8 GHz over the DC gain.
      - 6.97
      - 5.07
      - 7.37
-     - 11.02
-     - 10.18
-     - 10.22
-     - 4.05
-     - 5.11
-     - 2.85
+     - 11.04
+     - 10.16
+     - 10.24
+     - 4.07
+     - 5.09
+     - 2.87
    * - 1
      - 4.54
      - 3.05
      - 4.83
-     - 11.06
-     - 10.36
-     - 9.86
-     - 6.52
-     - 7.31
-     - 5.03
+     - 11.13
+     - 10.38
+     - 9.92
+     - 6.59
+     - 7.33
+     - 5.09
    * - 2
      - 2.45
      - 1.30
      - 2.65
-     - 11.28
-     - 10.57
-     - 9.91
-     - 8.84
-     - 9.27
-     - 7.25
+     - 11.39
+     - 10.61
+     - 10.00
+     - 8.94
+     - 9.31
+     - 7.35
    * - 3
      - 0.63
      - −0.22
      - 0.76
-     - 11.43
-     - 10.71
-     - 9.96
-     - 10.80
+     - 11.56
+     - 10.76
+     - 10.08
      - 10.93
-     - 9.20
+     - 10.98
+     - 9.32
    * - 4 (reset)
      - −0.99
      - −1.58
      - −0.92
-     - 11.63
-     - 10.85
-     - 10.14
-     - 12.61
-     - 12.43
-     - 11.06
+     - 11.77
+     - 10.91
+     - 10.28
+     - 12.76
+     - 12.49
+     - 11.19
    * - 5
      - −2.43
      - −2.79
      - −2.41
-     - 11.73
-     - 10.92
-     - 10.21
-     - 14.15
-     - 13.71
-     - 12.63
+     - 11.88
+     - 11.00
+     - 10.37
+     - 14.31
+     - 13.79
+     - 12.78
    * - 6
      - −3.73
      - −3.89
      - −3.77
-     - 11.87
-     - 11.02
-     - 10.38
-     - 15.60
-     - 14.90
-     - 14.14
+     - 12.03
+     - 11.10
+     - 10.54
+     - 15.76
+     - 14.98
+     - 14.31
    * - 7
      - −4.91
      - −4.88
      - −5.00
-     - 11.94
-     - 11.07
-     - 10.45
-     - 16.85
-     - 15.95
-     - 15.45
+     - 12.11
+     - 11.15
+     - 10.62
+     - 17.02
+     - 16.03
+     - 15.62
 
-The peaking rises by at least 1.04 dB a code at every corner, and code 4 reads
-within 0.17 dB of the fixed CTLE's figures in the Front end table. The gain at
+The peaking rises by at least 1.05 dB a code at every corner. The gain at
 8 GHz moves by less than 1 dB over the codes, so the code trades DC gain for
 peaking. The operating point does not depend on the code, so the tail margins
 and common modes of the Front end table hold at every code.
@@ -754,19 +773,19 @@ and common modes of the Front end table hold at every code.
      - ff
      - limit (project row)
    * - least peaking step between neighbouring codes (dB)
-     - 1.25
-     - 1.04
-     - 1.30
+     - 1.26
+     - 1.05
+     - 1.31
      - 0.3 at least
    * - peaking at code 0 (dB)
-     - 4.05
-     - 5.11
-     - 2.85
+     - 4.07
+     - 5.09
+     - 2.87
      - 6 at most, tt
    * - peaking at code 7 (dB)
-     - 16.85
-     - 15.95
-     - 15.45
+     - 17.02
+     - 16.03
+     - 15.62
      - 16 at least, tt
    * - least tail margin, every code and both modes (mV)
      - 106
@@ -846,7 +865,7 @@ done and the time-out (Block interfaces).
 On the model
 ~~~~~~~~~~~~
 
-Runs: bench ``model`` in the full signoff run on commit ff2ecea, model. The
+Runs: bench ``model`` in the full signoff run, model. The
 bench builds every code's pulse through 8, 14 and 20 dB from AC runs of the
 front end at this corner, trains the logic from reset through each channel,
 checks 10\ :sup:`6` bits after the adaptation, and runs ``model/eye_tb.sv`` at
@@ -866,70 +885,70 @@ those at ±400 ppm.
    * - 8 dB
      - tt
      - 1
-     - 1
-     - 729.7
-     - 729.7
+     - 0
+     - 727.3
+     - 729.5
      - 0 in 10\ :sup:`6` bits
    * - 8 dB
      - ss
      - 0
      - 0
-     - 729.9
-     - 729.9
+     - 727.9
+     - 727.9
      - 0 in 10\ :sup:`6` bits
    * - 8 dB
      - ff
      - 2
      - 1
-     - 544.0
-     - 625.8
+     - 541.8
+     - 630.3
      - 0 in 10\ :sup:`6` bits
    * - 14 dB
      - tt
      - 3
      - 3
-     - 389.1
-     - 389.1
+     - 389.0
+     - 389.0
      - 0 and 0 in 10\ :sup:`6` bits at ±400 ppm
    * - 14 dB
      - ss
+     - 2
      - 3
-     - 3
-     - 380.6
-     - 380.6
+     - 354.9
+     - 379.1
      - 0 and 0 in 10\ :sup:`6` bits at ±400 ppm
    * - 14 dB
      - ff
      - 4
      - 4
-     - 305.3
-     - 305.3
+     - 305.5
+     - 305.5
      - 0 and 0 in 10\ :sup:`6` bits at ±400 ppm
    * - 20 dB
      - tt
      - 4
      - 5
-     - 188.5
-     - 206.5
+     - 190.6
+     - 207.7
      - 0 in 10\ :sup:`6` bits
    * - 20 dB
      - ss
      - 3
      - 5
-     - 155.0
-     - 183.5
+     - 154.5
+     - 182.3
      - 0 in 10\ :sup:`6` bits
    * - 20 dB
      - ff
      - 5
      - 6
-     - 148.2
-     - 165.8
+     - 150.7
+     - 167.1
      - 0 in 10\ :sup:`6` bits
 
 The AC pulses leave out the CTLE's compression under the far end's 0.6 V
 swing. They are held to the transistor step's pulse at the reset code through
-14 dB by adding the difference, which is 16.0, 21.8 and 10.3% of the main cursor at tt, ss
+14 dB by adding the difference, which is 16.4, 22.4 and 10.6% of the main cursor at tt, ss
 and ff against the row's 10% (``signoff/pending``), so the model is optimistic
 on short channels and pessimistic on long ones (Loss scan below).
 
@@ -987,7 +1006,8 @@ and adapted through the same channel and the transistor lane run at the code
 the logic chose. The adapted points and short-reach mode ran on commit
 ff2ecea and the held points (reset code 4) on commit 436f160 (14 dB on
 d81cc18), whose circuits and logic with a held code are the same; the adapted
-14 dB point is the lane bench of the full signoff run at ss. Schematic, 127
+14 dB point is the lane bench at ss of the clean-clone CI run of ff2ecea. All
+of them ran before the input isolation of the first stage (Front end). Schematic, 127
 bits a point.
 
 .. list-table::
@@ -1182,13 +1202,13 @@ at that code, less the CTLE's offset.
      - ff
      - limit
    * - residual offset after trim, worst draw (mV)
-     - 1.98
-     - 1.28
-     - 1.65
+     - 1.95
+     - 1.27
+     - 1.66
      - 12 at most
    * - offset before trim, worst draw (mV)
      - 18.8
-     - 19.1
+     - 19.0
      - 19.9
      - printed only
    * - offset before trim, one sigma over the draws (mV)
@@ -1197,7 +1217,7 @@ at that code, less the CTLE's offset.
      - 9.0
      - 12 by design
    * - CTLE output offset, worst draw (mV)
-     - 6.3
+     - 6.4
      - 5.6
      - 6.4
      -
@@ -1207,9 +1227,9 @@ at that code, less the CTLE's offset.
      - 0
      - 0
    * - CPU time of the bench (s)
-     - 222
-     - 184
-     - 226
+     - 240
+     - 200
+     - 255
      - 300 (plan)
 
 The counter leaves the lower code of its dither, so every residual is positive
@@ -1901,11 +1921,10 @@ results, failures and gaps included.
 CPU time
 --------
 
-The full signoff run is one ``.ci/run`` on a clean clone of commit ff2ecea
+The full signoff run is one ``.ci/run`` on a clean clone of commit 5e88358
 with an empty home folder, on 8 cores, where up to eight benches and their
-ngspice runs share the cores. For its first half hour the loss scan's four lane
-runs (outside CI) loaded the same machine, which inflates each bench's CPU time
-against a quiet machine. The plan's column is its CPU table for a quiet machine.
+ngspice runs share the cores, with nothing else running on the machine. The
+plan's column is its CPU table for a quiet machine.
 
 .. list-table::
    :header-rows: 1
@@ -1914,51 +1933,51 @@ against a quiet machine. The plan's column is its CPU table for a quiet machine.
      - CPU s
      - plan (s)
    * - ``lane`` at tt, ss, ff
-     - 1877, 1072, 1244
+     - 1768, 1003, 1904
      - 900 a point
    * - ``lane`` at tt, ss, ff with doubled wire loads
-     - 1155, 1082, 1262
+     - 1079, 1036, 1221
      - 900 a point
    * - ``model`` at tt, ss, ff
-     - 452, 450, 554
+     - 454, 441, 525
      - 400 a corner
    * - ``offset`` at tt, ss, ff
-     - 248, 218, 257
+     - 240, 200, 255
      - 300 a corner
    * - ``trim`` at tt, ss, ff and tt with doubled wires
-     - 87, 85, 83, 66
+     - 67, 62, 79, 88
      - 120 a point
    * - ``ring``, twelve points, and ``regulator``, five points
-     - 54 to 74 (767 together), 34 to 77 (260 together)
+     - 57 to 69 (748 together), 26 to 81 (242 together)
      - 60 a point, 900 together
    * - ``demux`` at ss and ff
-     - 81, 96
+     - 86, 105
      - 150 a corner
    * - ``rl``, six points, and ``ctle``, three
-     - 1 to 3, and 9 to 16
+     - 1 to 3, and 9 to 19
      -
    * - ``logic``
-     - 273
+     - 241
      - 300
    * - ``flow`` (rx_logic through OpenROAD, four threads, the activity simulation and its sign-off timing)
-     - 3851
+     - 3966
      - 2400
    * - ``make test`` block benches: ``demux`` at tt, ``ring_start`` at tt, ss, ff, ``dac_step`` at tt
-     - 83; 87, 84, 90; 129 (473 together)
+     - 75; 84, 87, 91; 112 (449 together)
      - 600 together
    * - planted faults, six
-     - 250 s of wall time
+     - 297 s of wall time
      - 600
    * - whole ``.ci/run``
-     - 17458 (4.85 h)
+     - 17883 (4.97 h)
      - 13080 (3.63 h)
 
-The whole ``.ci/run`` took 55.6 minutes and 17458 CPU s, user and system time
-of all its processes as ``.ci/run`` prints it. The flow (3851 CPU s against
-2400), the lane bench (7692 against 5400) and the model bench (1456 against
-1200) keep it over the plan's table. On two cores 4.85 CPU hours would take at
-least 146 minutes, past the 120 minutes in which CI must land
-(``signoff/pending``, ``ci_budget``). The run of commit 62e174e, on a machine
-with nothing beside it, took 15410 CPU s. Longer sweeps (``make margins``,
-``make crossings``, ``make loss-scan``) stay outside CI, with their results
-recorded above, failures included.
+The whole ``.ci/run`` took 48.2 minutes and 17883 CPU s, user and system time
+of all its processes as ``.ci/run`` prints it. The flow (3966 CPU s against
+2400), the lane bench (8012 against 5400, with about 500 s at ff for the two
+option sets that found no operating point before the sparse solver did) and
+the model bench (1419 against 1200) keep it over the plan's table. On two cores
+4.97 CPU hours would take at least 149 minutes, past the 120 minutes in which
+CI must land (``signoff/pending``, ``ci_budget``). Longer sweeps (``make
+margins``, ``make crossings``, ``make loss-scan``) stay outside CI, with their
+results recorded above, failures included.

@@ -71,7 +71,9 @@ Serious findings
        lane transistor.
      - Row ``trim_short_leak``; model rows ``busy_*`` (far end sending from
        reset); logic case ``tx_during_trim``.
-     - met; pending until the clean-clone CI run
+     - met; 4.4e−5 of the far end's signal at most (ss); lock at 13.91 µs at
+       most, 0 errors in 10\ :sup:`6` bits, 0.91 mV residual (clean-clone CI
+       run of commit 5e88358)
    * - R6
      - Status and registers on a ring-derived clock go silent with a dead ring.
      - Sequencer, time-outs and registers on ``clk_ref``.
@@ -594,9 +596,9 @@ logic bench (``python3 benches/logic.py``), which runs the logic on the model.
      - One CPU table in the plan, faults and ``make test`` included, each fault
        aimed at the shortest run that catches it.
      - Every bench prints ``cpu_s``; the datasheet's CPU table against the plan's.
-     - open; the clean-clone CI run of commit ff2ecea took 17458 CPU s
-       against 13080 with the loss scan loading the same machine, with the flow
-       at 3851 CPU s against 2400 (``signoff/pending``, ``ci_budget``)
+     - open; the clean-clone CI run of commit 5e88358 took 17883 CPU s
+       against 13080, with the flow at 3966 CPU s against 2400
+       (``signoff/pending``, ``ci_budget``)
    * - V3
      - A restart after the far end started retrained the trim, which must fail
        with live data, so a lane that lost lock could only fault.

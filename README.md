@@ -36,24 +36,26 @@ the schematic (transistor netlists with estimated wire loads and the junctions
 of every transistor; no analog block is drawn), from the logic on the
 real-number model, or, for the logic's own timing and power, from its routed and
 extracted layout. The full signoff run is one `.ci/run` on a clean clone of
-commit ff2ecea, whose signoff line was `SIGNOFF OPEN` with the adapted code
+commit 5e88358, whose signoff line was `SIGNOFF OPEN` with the adapted code
 through 20 dB at ss and the model's AC pulse fit as its open rows
 (`signoff/pending`), and which CI repeats on every landing.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | PRBS7 errors in 127 bits on the model's codes, schematic | 0 at tt, ss, ff, tt with doubled wires, ss with doubled wires, ff with doubled wires | 0 | the full signoff run (`lane`) |
-| eye at the slicer input, schematic, worst point | 296.5 mV (ff with doubled wires), 0.870 UI (tt with doubled wires) | 40 mV, 0.35 UI | the full signoff run (`lane`) |
+| eye at the slicer input, schematic, worst point | 296.5 mV (ff with doubled wires), 0.836 UI (ss) | 40 mV, 0.35 UI | the full signoff run (`lane`) |
 | energy per bit at typical, regulator and clock buffers included, schematic | 0.360 pJ/bit (0.366 with doubled wires) | 1.0 pJ/bit (0.55 in the plan) | the full signoff run (`lane`) |
-| model against transistors, eye height at the slicer input | 2.90% at most (ff with doubled wires), at the code the logic adapted | 20% | the full signoff run (`lane`) |
-| transistor ring at the handed-over codes against the model's table | −147 to −12 ppm | ±150 ppm | the full signoff run (`lane`) |
-| lock after reset, model, with the corner's noise and jitter | 21.06 µs at most over tt, ss and ff | 50 µs | the full signoff run (`model`) |
+| model against transistors, eye height at the slicer input | 7.78% at most (ss with doubled wires), at the code the logic adapted | 20% | the full signoff run (`lane`) |
+| transistor ring at the handed-over codes against the model's table | −60 to −11 ppm | ±150 ppm | the full signoff run (`lane`) |
+| lock after reset, model, with the corner's noise and jitter | 21.05 µs at most over tt, ss and ff | 50 µs | the full signoff run (`model`) |
 | errors after lock at +400 and −400 ppm against the bits sent, model | 0 in 10^6 bits each at tt, ss and ff | 0 | the full signoff run (`model`) |
 | CDR phase margin over the ±400 ppm checks, model | 0.306 UI at least over tt, ss and ff |  | the full signoff run (`model`) |
 | jitter tolerance at 1, 10 and 50 MHz, 0 errors in 10^6 bits after lock, model | 1, 0.3 and 0.3 UIpp at tt, ss and ff (the bench runs each row's limit alone, so these are lower bounds; `make jtol` sweeps) | 1.0, 0.3 and 0.3 UIpp (project rows) | the full signoff run (`model`) |
 | error-rate estimate, the corner's voltage noise over the CDR's logged phases, model | 10^−40 (the method's floor) at tt, ss and ff | 10^−12 (stretch) | the full signoff run (`model`) |
 | least CTLE tail margin over saturation, every peaking code and both bias modes, schematic | 55.9 mV (ss) | 0 mV | the full signoff run (`ctle`) |
-| logic bench around the model, and reset test in Icarus | 0 failures in 72 tests with 2 listed misses (`cdr_700ppm`, `adapt_slow_20db_from4`, both in `signoff/pending`), 0 unknown outputs after reset | 0 failures, 0 unknowns | the full signoff run (`logic`) |
+| far end's signal left at the slicer inputs with the trim short closed, 50 MHz to 8 GHz, schematic | 0.0044% at most (ss) | 1% (project row) | the full signoff run (`ctle`) |
+| training with the far end sending PRBS7 from reset at +400 ppm, model | lock at 13.91 µs at most, 0 errors in 10^6 bits, residual offset of the codes left 0.91 mV at most, at tt, ss and ff | 50 µs, 0, 12 mV (project rows) | the full signoff run (`model`) |
+| logic bench around the model, and reset test in Icarus | 0 failures in 72 tests; of the 2 listed misses (both in `signoff/pending`) `adapt_slow_20db_from4` missed and `cdr_700ppm` passed at its seed; 0 unknown outputs after reset | 0 failures, 0 unknowns | the full signoff run (`logic`) |
 | logic through the stock OpenROAD flow, routed, extracted layout: setup and hold slack with a 5% derate | setup +24.8 ps and hold +37.6 ps at the slow corner, setup +198.0 ps and hold +15.2 ps at the fast corner | 0 ps | the full signoff run (`flow`) |
 | logic cells after the flow's synthesis | 6,861 (951 flops) | 7000 (project row) | the full signoff run (`flow`) |
 | routing violations, and the derate read back from sign-off timing, extracted layout | 0 violations, 5.0% derate | 0, 5% at least | the full signoff run (`flow`) |
@@ -62,17 +64,17 @@ through 20 dB at ss and the model's AC pulse fit as its open rows
 | offset before trim, worst of 32 mismatch draws, schematic | 19.9 mV at ff | printed only | the full signoff run (`offset`) |
 | trim range referred to the input, weakest corner, schematic | ±51.2 mV at ss | ±45 mV | the full signoff run (`trim`) |
 | smallest and largest trim step over all codes, schematic | 0 mV (ff, code 7) and 2.1 mV (ff, code 55) | 0 mV at least; 2 mV by design | the full signoff run (`trim`) |
-| differential return loss to 8 GHz, worst point, schematic | 9.82 dB (ss with doubled wires) | 8 dB | the full signoff run (`rl`) |
+| differential return loss to 8 GHz, worst point, schematic | 9.55 dB (ss with doubled wires) | 8 dB | the full signoff run (`rl`) |
 | ring coverage at tt, ss and ff, 0 and 100 °C, both wire loads, schematic | lowest 3.448 GHz at most, highest 4.547 GHz at least, bands overlapping by 88 MHz at least | 3.6 to 4.4 GHz with 3% of margin | the full signoff run (`ring`) |
 | least band overlap and largest DAC step over 32 DAC mismatch draws, schematic | 86 MHz, 133.5 ppm | above 0; 150 ppm by design | the full signoff run (`ring`) |
 | ring supply sensitivity, every supply ±5 mV through `rx_bias` and the regulator, schematic | +1.3 to +7.6 ppm/mV | ±10 ppm/mV | the full signoff run (`ring`) |
 | ring regulator: least rejection from `vddc` to 20 MHz, schematic | 44.1 dB (ss 100 °C) | 30 dB | the full signoff run (`regulator`) |
 | ring regulator: voltage across its pass device at ss, band 7, code 1023, schematic | 123 mV (100 °C), 128 mV (0 °C) | 100 mV | the full signoff run (`regulator`) |
 | demux launch after the falling edge of `clk2g`, ss and ff, schematic | 26.5 to 45.2 ps | inside the logic's 26.0 to 46.0 ps | the full signoff run (`demux`) |
-| CTLE peaking at 8 GHz over its eight codes, schematic | 4.05 to 16.85 dB at tt, at least 1.04 dB a code at every corner | at most 6 and at least 16 dB at tt, rising with the code (project rows) | the full signoff run (`ctle`) |
+| CTLE peaking at 8 GHz over its eight codes, schematic | 4.07 to 17.02 dB at tt, at least 1.05 dB a code at every corner | at most 6 and at least 16 dB at tt, rising with the code (project rows) | the full signoff run (`ctle`) |
 | adapted CTLE code against the code of the model's largest eye, through 8, 14 and 20 dB | within one code at every corner but ss through 20 dB (code 3 against 5, open) | one code (project rows) | the full signoff run (`model`) |
 | errors after adaptation through 8 and 20 dB against the bits sent, model | 0 in 10^6 bits each at tt, ss and ff | 0 | the full signoff run (`model`) |
-| transistor lane at ss through 8, 14, 20 and 24 dB with the adapted code, schematic | 0 errors in 127 bits each; eye 534.6, 381.5, 178.7 and 125.6 mV; the reset code held fails to lock on the model through 24 dB | outside CI | `make loss-scan` on commit ff2ecea (14 dB from the full signoff run) |
+| transistor lane at ss through 8, 14, 20 and 24 dB with the adapted code, schematic | 0 errors in 127 bits each; eye 534.6, 381.5, 178.7 and 125.6 mV; the reset code held fails to lock on the model through 24 dB | outside CI | `make loss-scan` on commit ff2ecea (14 dB from the clean-clone CI run of ff2ecea), all before the input isolation |
 | energy per bit through 8 dB at ss, normal and short-reach CTLE bias, schematic | 0.325 and 0.258 pJ/bit | outside CI | `make loss-scan` on commit ff2ecea |
 | ring, DAC and phase buffers near 4 GHz, schematic | 1.04 to 1.11 mW over corners, with the regulator's own 0.58 to 0.63 mA from `vddc` | 3.2 mW with the regulator (plan) | the full signoff run (`ring`, `regulator`) |
 
