@@ -210,30 +210,26 @@ class Characterisation:
         points = int(round(PEAK_AC_STOP / PEAK_AC_STEP)) + 1
         control = []
         columns = ["re", "im", "pad_re", "pad_im"]
-        for code in codes:
+        # key of the result, peaking code, trim short closed, file tag
+        runs = [(code, code, False, f"c{code}") for code in codes]
+        if leak:
+            runs.append(("short", lanebench.PEAK_RESET, True, "short"))
+        for _, code, closed, tag in runs:
             for pin, level in lane_codes(lane, peak=code).pins(lane.vdd).items():
                 if pin.startswith("peak"):
                     control.append(f"alter v{pin} dc={level:.4g}")
+            if closed:
+                control.append(f"alter vshort dc={lane.vdd:.4g}")
             control += [f"ac lin {points} 0 {PEAK_AC_STOP:g}", "let re = real(v(xlane.slp) - v(xlane.sln))",
                         "let im = imag(v(xlane.slp) - v(xlane.sln))", "let pad_re = real(v(padp) - v(padn))",
-                        "let pad_im = imag(v(padp) - v(padn))", kit.wrdata_lines(f"{name}_c{code}.txt", columns)]
-        runs = list(codes)
-        if leak:
-            for pin, level in lane_codes(lane, peak=lanebench.PEAK_RESET).pins(lane.vdd).items():
-                if pin.startswith("peak"):
-                    control.append(f"alter v{pin} dc={level:.4g}")
-            control += [f"alter vshort dc={lane.vdd:.4g}", f"ac lin {points} 0 {PEAK_AC_STOP:g}",
-                        "let re = real(v(xlane.slp) - v(xlane.sln))", "let im = imag(v(xlane.slp) - v(xlane.sln))",
-                        "let pad_re = real(v(padp) - v(padn))", "let pad_im = imag(v(padp) - v(padn))",
-                        kit.wrdata_lines(f"{name}_short.txt", columns)]
-            runs.append("short")
+                        "let pad_im = imag(v(padp) - v(padn))", kit.wrdata_lines(f"{name}_{tag}.txt", columns)]
         body = lane.drivers(0, None) + far + held_clocks() + self.bare_trim([64] * 8)
         lane.run(name, lane.deck(f"peaking codes through {loss} dB", "bare_front", body, "\n".join(control)),
                  "bare_front")
         responses = {}
-        for code in runs:
-            data = kit.read_wrdata(self.s.workdir / f"{name}_{'short' if code == 'short' else f'c{code}'}.txt", columns)
-            responses[code] = (data["time"], data["re"] + 1j * data["im"], data["pad_re"] + 1j * data["pad_im"])
+        for key, _, _, tag in runs:
+            data = kit.read_wrdata(self.s.workdir / f"{name}_{tag}.txt", columns)
+            responses[key] = (data["time"], data["re"] + 1j * data["im"], data["pad_re"] + 1j * data["pad_im"])
         return responses
 
     # idle level at the slicer input with the trim short closed

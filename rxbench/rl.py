@@ -49,14 +49,18 @@ def worst_over_band(frequency, return_loss, low, high):
     Returns the figure in dB and the frequency where it falls.
     """
     frequency, return_loss = _sweep(frequency, np.asarray(return_loss, dtype=float))
-    if not low < high:
-        raise ValueError("empty band")
     # an exact match counts as 1000 dB so that the edges can be interpolated
     finite = np.where(np.isinf(return_loss), 1e3, return_loss)
+    return min(_band_points(frequency, finite, low, high), key=lambda item: item[0])
+
+
+def _band_points(frequency, values, low, high):
+    """(value, frequency) at both band edges, interpolated, and at every sweep point between them."""
+    if not low < high:
+        raise ValueError("empty band")
     inside = (frequency > low) & (frequency < high)
-    candidates = [(value_at(frequency, finite, low), low), (value_at(frequency, finite, high), high)]
-    candidates += list(zip(finite[inside], frequency[inside]))
-    return min(candidates, key=lambda item: item[0])
+    points = [(value_at(frequency, values, low), low), (value_at(frequency, values, high), high)]
+    return points + list(zip(values[inside], frequency[inside]))
 
 
 def gain_figures(frequency, transfer, nyquist=8e9):
@@ -91,15 +95,10 @@ def short_leak(frequency, open_response, closed_response, low, high):
     """
     frequency, open_response = _sweep(frequency, np.asarray(open_response, dtype=complex))
     _, closed_response = _sweep(frequency, np.asarray(closed_response, dtype=complex))
-    if not low < high or low < frequency[0] or high > frequency[-1]:
-        raise ValueError(f"band {low:g} to {high:g} Hz lies outside the sweep")
     if np.any(np.abs(open_response) == 0):
         raise ValueError("the open response has a zero point")
     ratio = np.abs(closed_response) / np.abs(open_response)
-    inside = (frequency > low) & (frequency < high)
-    candidates = [(value_at(frequency, ratio, low), low), (value_at(frequency, ratio, high), high)]
-    candidates += list(zip(ratio[inside], frequency[inside]))
-    return max(candidates, key=lambda item: item[0])
+    return max(_band_points(frequency, ratio, low, high), key=lambda item: item[0])
 
 
 def tail_margins(log, names):
